@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Tuning curves of every band (f_osc against vctrl) from the figures benches/tuning.py printed.
+
+usage: python3 benches/plot_tuning.py FIGURES.txt "RUN NAME" docs/tuning_tt.png
+FIGURES.txt holds the bench's `name = number` lines (its stdout, or signoff's output of the run).
+"""
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main():
+    src, run, png = sys.argv[1], sys.argv[2], sys.argv[3]
+    fig_vals = {}
+    for line in open(src):
+        m = re.match(r"\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            fig_vals[m.group(1)] = float(m.group(2))
+    v = [fig_vals["vctrl_lo_v"], fig_vals["vctrl_mid_v"], fig_vals["vctrl_hi_v"]]
+    fig, ax = plt.subplots(figsize=(5.0, 4.2), dpi=80)
+    for c in range(32):
+        f = [fig_vals[f"f_{k}_b{c:02d}_ghz"] for k in ("lo", "mid", "hi")]
+        ax.plot(v, f, "-o", ms=2, lw=0.8, color="C0" if c % 2 else "C1")
+        if c % 4 == 0 or c == 31:
+            ax.text(v[2] + 0.01, f[2], str(c), fontsize=6, va="center")
+    ax.axhspan(2.88, 3.00, color="0.85", zorder=0, label="2.88 to 3.00 GHz (channels)")
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("f_osc from fdiv (GHz)")
+    ax.set_title(f"Tuning, 32 bands: {run}", fontsize=8)
+    ax.legend(fontsize=7, loc="upper left")
+    ax.grid(lw=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,299 @@
+retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each skew state (DR1)
+* The divider is the project's mmd (cells/mmd.sp) on an ideal rail-to-rail ck at 10 x 144 MHz (1.44 GHz,
+* 50 ps edges); its ratio P is the retime flops' q; retime samples the word on pfd_sr's rck; the word
+* changes on pfd_sr's mclk. The reference is ideal, 144 MHz.
+* The word is an ideal pattern of the MASH's range, P = 10 + y, y = -2 +4 -3 +1 -1 +3 -3 +1 (period 8, sum 0,
+* never the same word twice in a row): a 3-bit counter on mclk rising, its output delay tcw = 1.2 ns (worst
+* for setup) and 0.3 ns (worst for hold), one run each. With the ratio's mean exactly 10 the divider edge
+* walks over e = Tck x (running sum of y), a span of 4 Tck = 2.78 ns: every cycle sits at a different e.
+* The word is held at 10 for the first 25 ns, so the divider's phase is the same in every run; one first
+* run measures the divider edges' mean offset, and each state's runs delay the reference so that the mean
+* sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp
+* at tt). Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
+* Figures:
+*   retime_wrong_words  judged divider cycles whose length is not the pattern's ratio (a word repeated,
+*                       skipped or sampled while changing), plus samples where q after rck differs from
+*                       the word before rck
+*   retime_setup_ns     least time from the last word change to rck rising (50 % points)
+*   retime_hold_ns      least time from rck rising to the next word change
+*   retime_e_min_ns, retime_e_max_ns   range of e covered by the judged cycles
+*   retime_power_mw     average supply power of retime alone (own supply source), worst run
+
+.include cells/pfd_sr.sp
+.include cells/retime.sp
+.include cells/mmd.sp
+
+.param tper=6.944444n tck={tper/10} t0=1n tr=50p wd={tper/2}
+.func clamp01(x) = min(max(x,0),1)
+.func pl(x) = clamp01((x+tr/2)/tr)*clamp01((wd+tr/2-x)/tr)
+.func kk(t) = floor((t-t0-v(nrd)*1n)/tper)
+.func ph(t) = t-t0-v(nrd)*1n
+
+vsup vdd 0 {vdd}
+vsupr vddr 0 {vdd}
+* reference: ideal pulses, delayed by v(nrd) ns
+bref ref 0 v = {vdd}*max(pl(ph(time)-kk(time)*tper), pl(ph(time)-(kk(time)+1)*tper))
+vrd nrd 0 dc 0
+vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tck/2-tr} {tck})
+vsr nsr 0 dc 0
+vsd nsd 0 dc 0
+bsr sel_r 0 v = v(vdd)*v(nsr)
+bsd sel_d 0 v = v(vdd)*v(nsd)
+
+xmmd ck q3 q2 q1 q0 vdd 0 fdiv mmd
+xpfd ref fdiv sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
+cup up 0 10f
+cupb upb 0 10f
+cdn dn 0 10f
+cdnb dnb 0 10f
+cmclk mclk 0 10f
+xret d3 d2 d1 d0 rck vddr 0 q3 q2 q1 q0 retime
+
+* ---- ideal MASH word: two identical 3-bit counters on mclk, word delay 1.2 ns (s) and 0.3 ns (f) ----
+* clk_delay + half the 50 ps DAC edge = tcw at the 50 % point. Counter bit 0 toggles at each word change.
+aadc [mclk] [dmclk] adcm
+.model adcm adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model xorm d_xor(rise_delay=1e-12 fall_delay=1e-12)
+.model andm d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model ffs d_dff(clk_delay=1.175n set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model fff d_dff(clk_delay=0.275n set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model dacm dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
+as0 sc0b dmclk nul nul sc0 sc0b ffs
+axs1 [sc1 sc0] sd1 xorm
+as1 sd1 dmclk nul nul sc1 sc1b ffs
+aas [sc1 sc0] sa01 andm
+axs2 [sc2 sa01] sd2 xorm
+as2 sd2 dmclk nul nul sc2 sc2b ffs
+af0 fc0b dmclk nul nul fc0 fc0b fff
+axf1 [fc1 fc0] fd1 xorm
+af1 fd1 dmclk nul nul fc1 fc1b fff
+aaf [fc1 fc0] fa01 andm
+axf2 [fc2 fa01] fd2 xorm
+af2 fd2 dmclk nul nul fc2 fc2b fff
+adacs [sc2 sc1 sc0] [cs2 cs1 cs0] dacm
+adacf [fc2 fc1 fc0] [cf2 cf1 cf0] dacm
+* nw = 1 selects the slow counter (tcw 1.2 ns), 0 the fast one (0.3 ns); c = count 0..7 (edges kept)
+vnw nw 0 dc 1
+bc2 c2 0 v = v(nw)*v(cs2) + (1-v(nw))*v(cf2)
+bc1 c1 0 v = v(nw)*v(cs1) + (1-v(nw))*v(cf1)
+bc0 c0 0 v = v(nw)*v(cs0) + (1-v(nw))*v(cf0)
+* pattern by count: 8 14 7 11 9 13 7 11 = 1000 1110 0111 1011 1001 1101 0111 1011 (P3..P0)
+* bit3 = NOT(c1 AND NOT c0); bit2 = c1 XOR c0; bit1 = c1 OR (NOT c2 AND c0); bit0 = c2 OR c1
+.func w3(a,b,c) = 1 - b*(1-c)
+.func w2(a,b,c) = b + c - 2*b*c
+.func w1(a,b,c) = b + (1-a)*(1-b)*c
+.func w0(a,b,c) = a + b - a*b
+* The word is 10 (1010) until ten = 25 ns, so the divider's phase at the pattern's start is the same in
+* every run whatever tcw and the reference delay; from then on it follows the words the retime flops take.
+.param ten=25n
+bd3 d3 0 v = {vdd}*((time < ten) ? 1 : w3(v(c2),v(c1),v(c0)))
+bd2 d2 0 v = {vdd}*((time < ten) ? 0 : w2(v(c2),v(c1),v(c0)))
+bd1 d1 0 v = {vdd}*((time < ten) ? 1 : w1(v(c2),v(c1),v(c0)))
+bd0 d0 0 v = {vdd}*((time < ten) ? 0 : w0(v(c2),v(c1),v(c0)))
+btg dtg 0 v = {vdd}*v(c0)
+
+.options method=trap
+.tran 5p 95n 0 10p
+
+.control
+set num_threads=1
+let tp = 6.944444e-9
+let tck = tp/10
+let t0 = 1e-9
+let snom = 1.87
+* pattern of ratios by count 0..7
+let pat = vector(8)
+let pat[0] = 8
+let pat[1] = 14
+let pat[2] = 7
+let pat[3] = 11
+let pat[4] = 9
+let pat[5] = 13
+let pat[6] = 7
+let pat[7] = 11
+let wrong = 0
+let judged = 0
+let setup_worst = 100
+let hold_worst = 100
+let emin = 100
+let emax = -100
+let pwr_worst = 0
+let nruns = 0
+let s = 0
+let rd = 0
+let cc = 0
+* ---- calibration, once: the divider's phase does not depend on the state or on the reference ----
+* mean offset m0 of the divider edges (cycles 5..12) from the undelayed reference edges
+let rd0 = 0
+let m0 = 0
+alter vrd dc=0
+alter vnw dc=1
+tran 5p 95n 0 10p uic
+let vd = v(vdd)[0]
+let vh = vd/2
+let sacc = 0
+let o1 = 0
+let j = 5
+while j lt 13
+  let tr0 = t0 + j*tp
+  let tsa = tr0 - tp/2
+  meas tran f1 when v(fdiv)=$&vh rise=1 td=$&tsa
+  let of = (f1 - tr0)*1e9
+  if j = 5
+    let o1 = of
+  end
+  let dof = of - o1
+  let dof = dof - 6.944444*floor(dof/6.944444 + 0.5)
+  let sacc = sacc + o1 + dof
+  let j = j + 1
+end
+let const.m0 = sacc/8
+let m0v = const.m0
+echo "calib m0 $&m0v"
+foreach st 00 01 10
+  if $st = 00
+    alter vsr dc=0
+    alter vsd dc=0
+    let const.s = 0
+  end
+  if $st = 01
+    alter vsr dc=0
+    alter vsd dc=1
+    let const.s = const.snom
+  end
+  if $st = 10
+    alter vsr dc=1
+    alter vsd dc=0
+    let const.s = -const.snom
+  end
+  * window for cycle j: its pulses lie in [min(0, s-1.5), max(0, s+1.5) + 2.9] ns from the ref edge
+  let ce = (s-1.5 lt 0) ? s-1.5 : 0
+  let cl = ((s+1.5 gt 0) ? s+1.5 : 0) + 2.9
+  let cc = (ce + cl)/2*1e-9
+  let const.cc = cc
+  * reference phase for this state: the middle of the divider edges' span put on the lock point (s); the
+  * pattern's running sums (-2 2 -1 0 -1 2 -1 0) average 1/8 ck period below the middle of their span
+  let const.rd = const.rd0 + const.m0 + 0.125*tck*1e9 - s
+  let rdv = const.rd
+  alter vrd dc=$&rdv
+  echo "phase $st rd $&rdv"
+  * ---- the two runs: tcw 1.2 ns, then 0.3 ns ----
+  foreach w 1 0
+    alter vnw dc=$w
+    tran 5p 95n 0 10p uic
+    let vd = v(vdd)[0]
+    let vh = vd/2
+    * divider periods in ck periods, cycles 5..12 (one pattern period), against the pattern at its best
+    * rotation (the first period after the word is released still runs the held word)
+    let np = vector(8)
+    let j = 5
+    while j lt 13
+      let tr0 = t0 + const.rd*1e-9 + j*tp
+      let tsa = tr0 + const.s*1e-9 - 2.5e-9
+      let tsb = tsa + tp
+      meas tran f1 when v(fdiv)=$&vh rise=1 td=$&tsa
+      meas tran f2 when v(fdiv)=$&vh rise=1 td=$&tsb
+      let np[j-5] = floor((f2 - f1)/tck + 0.5)
+      let j = j + 1
+    end
+    let bestm = 100
+    let r = 0
+    while r lt 8
+      let m = 0
+      let k = 0
+      while k lt 8
+        let ix = r + k - 8*floor((r + k)/8)
+        if np[k] ne pat[ix]
+          let m = m + 1
+        end
+        let k = k + 1
+      end
+      if m lt bestm
+        let bestm = m
+      end
+      let r = r + 1
+    end
+    let const.wrong = const.wrong + bestm
+    let npv0 = np[0]
+    let npv1 = np[1]
+    let npv2 = np[2]
+    let npv3 = np[3]
+    let npv4 = np[4]
+    let npv5 = np[5]
+    let npv6 = np[6]
+    let npv7 = np[7]
+    echo "ratios $st tcw$w $&npv0 $&npv1 $&npv2 $&npv3 $&npv4 $&npv5 $&npv6 $&npv7 mismatches $&bestm"
+    * each sample: q after rck against the word before it; setup, hold and e
+    let j = 5
+    while j lt 13
+      let tr0 = t0 + const.rd*1e-9 + j*tp
+      let tsearch = tr0 + const.s*1e-9 - 2.5e-9
+      meas tran trk when v(rck)=$&vh rise=1 td=$&tsearch
+      let ta = tr0 + const.cc - tp/2
+      let tb = ta + tp
+      meas tran aup integ v(up) from=$&ta to=$&tb
+      meas tran adn integ v(dn) from=$&ta to=$&tb
+      let eact = (aup - adn)/vd*1e9
+      let tdb = trk - 0.05e-9
+      let tqa = trk + 1.0e-9
+      meas tran x3 find v(d3) at=$&tdb
+      meas tran x2 find v(d2) at=$&tdb
+      meas tran x1 find v(d1) at=$&tdb
+      meas tran x0 find v(d0) at=$&tdb
+      meas tran y3 find v(q3) at=$&tqa
+      meas tran y2 find v(q2) at=$&tqa
+      meas tran y1 find v(q1) at=$&tqa
+      meas tran y0 find v(q0) at=$&tqa
+      let wdv = 8*(x3 gt vh) + 4*(x2 gt vh) + 2*(x1 gt vh) + (x0 gt vh)
+      let wqv = 8*(y3 gt vh) + 4*(y2 gt vh) + 2*(y1 gt vh) + (y0 gt vh)
+      let bad = (wqv ne wdv) ? 1 : 0
+      let tsb = trk - tp + 0.05e-9
+      meas tran twp when v(dtg)=$&vh cross=1 td=$&tsb
+      meas tran twn when v(dtg)=$&vh cross=1 td=$&trk
+      let su = (trk - twp)*1e9
+      let ho = (twn - trk)*1e9
+      echo "sample $st tcw$w $&eact $&wdv $&wqv $&bad $&su $&ho"
+      let const.judged = const.judged + 1
+      let const.wrong = const.wrong + bad
+      if su lt const.setup_worst
+        let const.setup_worst = su
+      end
+      if ho lt const.hold_worst
+        let const.hold_worst = ho
+      end
+      if eact lt const.emin
+        let const.emin = eact
+      end
+      if eact gt const.emax
+        let const.emax = eact
+      end
+      let j = j + 1
+    end
+    let ta = t0 + 5*tp
+    let tb = t0 + 13*tp
+    meas tran isup avg i(vsupr) from=$&ta to=$&tb
+    let pw = -isup*vd*1000
+    if pw gt const.pwr_worst
+      let const.pwr_worst = pw
+    end
+    let const.nruns = const.nruns + 1
+  end
+end
+let wv = const.wrong
+let jv = const.judged
+let suv = const.setup_worst
+let hov = const.hold_worst
+let e1v = const.emin
+let e2v = const.emax
+let pwv = const.pwr_worst
+let nrv = const.nruns
+echo "retime_wrong_words = $&wv"
+echo "retime_judged_samples = $&jv"
+echo "retime_setup_ns = $&suv"
+echo "retime_hold_ns = $&hov"
+echo "retime_e_min_ns = $&e1v"
+echo "retime_e_max_ns = $&e2v"
+echo "retime_power_mw = $&pwv"
+echo "retime_runs = $&nrv"
+.endc
+.end

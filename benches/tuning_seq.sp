@@ -1,0 +1,60 @@
+tuning_seq: the chain at one band and vctrl, the MMD on a word that follows the simulated fdiv, lo_count on ck
+* Filled in by benches/tuning.py: <HEADER>, <NETLIST>, <ROOT>, <CODE>, <VCTRL>, <TSEQ> (counter released and
+* lo_count enabled), <TSTOP>, <TMAX>,
+* <LOOKUP> (the ratio sequence as a table of the counter's value) and <RAW>.
+* Word: an XSPICE ripple counter counts fdiv rising edges after <TSEQ> (held at 0 before); P = seq[count], so the
+* word changes 0.4 to 0.6 ns after each simulated fdiv edge, as the retime flops would, and follows the chain's
+* own ck whatever its frequency. The ripple passes through intermediate counts for at most 0.2 ns, inside the
+* window where the MMD lets P change (cells/mmd.sp: from just after one fdiv rising edge to just before the next).
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/mmd.sp
+.include @ROOT@/rf/coil.sp
+.include @ROOT@/rf/mixer_load.sp
+
+.param code=@CODE@ vc=@VCTRL@ tseq=@TSEQ@
+.param b4={floor(code/16)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+.include @ROOT@/benches/tuning_chain.sp
+vb4 band4 0 {vdd*b4}
+vb3 band3 0 {vdd*b3}
+vb2 band2 0 {vdd*b2}
+vb1 band1 0 {vdd*b1}
+vb0 band0 0 {vdd*b0}
+vctl vctrl 0 {vc}
+
+* ---- lo_count on ck, enabled at tseq ----
+vlen len 0 pwl(0 0 {tseq} 0 {tseq+40p} {vdd})
+xlc ck len vdd 0 g7 g6 g5 g4 g3 g2 g1 g0 lo_count
+
+* ---- word source: 7-bit ripple counter of fdiv rising edges, reset until tseq ----
+vrst rsta 0 pwl(0 1 {tseq} 1 {tseq+10p} 0)
+aadf [fdiv rsta] [fdivd rstd] adc_w
+.model adc_w adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
+aq0 q0b fdivd NULL rstd q0 q0b dff_first
+aq1 q1b q0b   NULL rstd q1 q1b dff_ripple
+aq2 q2b q1b   NULL rstd q2 q2b dff_ripple
+aq3 q3b q2b   NULL rstd q3 q3b dff_ripple
+aq4 q4b q3b   NULL rstd q4 q4b dff_ripple
+aq5 q5b q4b   NULL rstd q5 q5b dff_ripple
+aq6 q6b q5b   NULL rstd q6 q6b dff_ripple
+.model dff_first  d_dff(clk_delay=0.4n set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model dff_ripple d_dff(clk_delay=30p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+adac [q0 q1 q2 q3 q4 q5 q6] [n0 n1 n2 n3 n4 n5 n6] dac_w
+.model dac_w dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
+bcnt cnt 0 v = v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(n6)
+* ratio and word bits: piecewise-linear tables of the count (flat within 0.3 of each integer, so smooth)
+@LOOKUP@
+
+.options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6
+.control
+set num_threads=1
+save v(fdiv) v(ck) v(ratio) v(cnt) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
+tran @TMAX@ @TSTOP@ 0 @TMAX@
+write @RAW@ v(fdiv) v(ck) v(ratio) v(cnt) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
+.endc
+.end

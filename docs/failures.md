@@ -1,0 +1,31 @@
+# Design failures and their fixes
+
+Each line: what failed, in which run, its cause and the fix. Newest last.
+
+## Release 1: closing the loop
+
+- **Behavioural loop: two d_cosim instances crash ngspice.** Loop run with a behavioural divider in
+  Verilator beside the MASH in Icarus (`benches/loop.py --behav ...,mmd`): ngspice exited on a segmentation
+  fault after the operating point; two Icarus instances give "This VVP simulation has already run and can
+  not be reused", two Verilator instances crash as well. Cause: this ngspice build runs one d_cosim instance
+  a deck. Fix: the MASH keeps the deck's one d_cosim; the behavioural divider (`benches/behav/mmd.sp`) is
+  XSPICE gates.
+- **Behavioural divider stuck high.** Same run: fdiv rose once and stayed high. Cause: the retime flops start
+  at 0, a word of 0 made the stand-in reload every ck edge, and with no fdiv edge the flops never took a
+  real word. Fix: the stand-in divides by 4..7 for a word below 4, as the range-extended divider does.
+- **A Verilator build failed silently.** `ngspice vlnggen` stopped on the comment line `// Verilator wrapper
+  ...` (Verilator reads `// verilator ...` as a pragma) and ngspice ran the deck with the model unloaded
+  ("d_cosim failed to load"). Fix: the loop bench now fails on any such line in the ngspice log.
+- **Behavioural loop would not lock in fractional mode; integer mode locked.** The MASH words seen in the deck
+  differed from the bit-exact twin: a word skipped every 30 to 60 reference cycles, each a phase kick of up
+  to four LO periods. Cause: when ngspice rejects a time step just after the mclk edge it hands d_cosim the
+  edge again (a debug wrapper printed two mclk rising edges 5 ps apart), so the MASH stepped twice. Fix: the
+  simulation wrapper `rtl/mash_cosim.sv` takes an mclk rising edge only 1 ns or more after the last one it
+  took; after it the MASH saw one edge per reference period (6935 to 6945 ps apart) and the behavioural loop
+  locked to 30 ppm.
+- **Transistor loop deck far too slow.** First all-transistor run (428 transistors) advanced 7.8 ns a minute:
+  about 6 hours for 2.7 us. `rusage all` on a 5 ns run: 1683 time points, 3.0 Newton iterations each,
+  4.5 ms a matrix load. Cause: with XSPICE devices in the deck (the MASH's d_cosim and bridges) ngspice
+  tightens trtol from 7 to 1, so the truncation-error control cut the step to about 3 ps. Fix: `.options
+  xtrtol=7` in the loop deck (929 time points for the same 5 ns, half the time); transistor count and
+  points a cycle are the other levers (see the loop bench's figures).
