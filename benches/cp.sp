@@ -4,15 +4,16 @@ cp: up and down currents, mismatch over the compliance window, hold leakage, fil
 *   loop would by a lock servo (below) until the cycle's net charge is zero. The replica loop makes the
 *   dummy path's charge zero too, so in lock the two currents are equal whatever the drivers' skew; without
 *   the servo the bench would read the drivers' width difference as current mismatch.
-* Read in the last cycle of a 250 ns run: the up current at the end of the up-only interval, the down
-* current at the end of the down-only interval, vcp forced through rforce at 0.30, 0.575 and 0.85 V
-* (the window's ends and centre), codes 0, 20, 127:
+* Read in the last cycle of a 500 ns run (the replica's RF CF settle over 100 ns): the up current at the
+* end of the up-only interval, the down current at the end of the down-only interval, vcp forced through
+* rforce at 0.30, 0.575 and 0.85 V (the window's ends and centre), codes 0, 20, 127:
 *   mismatch = (I_up - I_dn) / ((I_up + I_dn) / 2); cp_mismatch_pct is the worst magnitude.
 * qnet_pct: the cycle's net charge over Icp x 2 ns (the servo's residue), same points.
 * Hold: hold high with dn stuck high, then up stuck high, code 127, vcp 0.30 and 0.85 V: hold_leak_na is the
 * largest |current| into vcp (operating point).
 * Presets: rforce opened, hold high, the filter starts at vmid (preset 10), then 01, 10, 11 for 5 us each,
-* then 00: preset_err_mv is the worst |vctrl - target| and |vcp - target| at each segment's end;
+* then 00: preset_err_mv is the worst |vctrl - target|, |vcp - target| and |c1 - target| (C1's node) at
+* each segment's end;
 * release_jump_mv is vctrl's move in the 0.5 us after the release (hold still high).
 .include cells/bias_beta.sp
 .include cells/cp.sp
@@ -72,8 +73,8 @@ let npts = 0
 let icode20 = 0
 let cp_power_mw = 0
 let worst_leak = 0
-* last full cycle of the run starts at 0.5 ns + 34 periods
-let t0 = 0.5e-9 + 34 * 6.944e-9
+* last full cycle of the run starts at 0.5 ns + 70 periods
+let t0 = 0.5e-9 + 70 * 6.944e-9
 let tq1 = t0 - 0.3e-9
 let tq2 = tq1 + 6.944e-9
 destroy op1
@@ -98,7 +99,7 @@ foreach code 0 20 127
   end
   foreach vc 0.30 0.575 0.85
     alter vforce dc=$vc
-    tran 5p 250n 225n
+    tran 10p 500n 475n
     meas tran xs find v(srvf) at=$&const.t0
     let tu1 = const.t0 + 1.3e-9 + xs * 1e-9
     let tu2 = const.t0 + 1.9e-9 + xs * 1e-9
@@ -165,16 +166,19 @@ tran 1n 15.6u
 meas tran e_lo1 find v(vctrl) at=5.09u
 meas tran e_lo2 find v(vlo) at=5.09u
 meas tran e_lo3 find v(vcp) at=5.09u
+meas tran e_lo4 find v(xlpf.c1) at=5.09u
 meas tran e_mid1 find v(vctrl) at=10.09u
 meas tran e_mid2 find v(vmid) at=10.09u
 meas tran e_mid3 find v(vcp) at=10.09u
+meas tran e_mid4 find v(xlpf.c1) at=10.09u
 meas tran e_hi1 find v(vctrl) at=15.09u
 meas tran e_hi2 find v(vhi) at=15.09u
 meas tran e_hi3 find v(vcp) at=15.09u
+meas tran e_hi4 find v(xlpf.c1) at=15.09u
 meas tran v_rel0 find v(vctrl) at=15.099u
 meas tran v_rel1 find v(vctrl) at=15.6u
 let perr = abs(e_lo1 - e_lo2)
-foreach ee e_lo3-e_lo2 e_mid1-e_mid2 e_mid3-e_mid2 e_hi1-e_hi2 e_hi3-e_hi2
+foreach ee e_lo3-e_lo2 e_lo4-e_lo2 e_mid1-e_mid2 e_mid3-e_mid2 e_mid4-e_mid2 e_hi1-e_hi2 e_hi3-e_hi2 e_hi4-e_hi2
   if abs($ee) > perr
     let perr = abs($ee)
   end

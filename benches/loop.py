@@ -30,16 +30,26 @@ T_STEP = 1.2e-6      # reference phase step of STEP_S
 STEP_S = 0.5e-9
 T_STOP = 2.7e-6
 WINDOW = 0.5e-6      # frequency error and power are read over the last WINDOW
-POINTS_PER_CYCLE = 30  # maximum time step: 1/(POINTS_PER_CYCLE x 3.2 GHz); the loop corrects the
-                       # oscillator's numerical frequency error, which the tuning bench (50) keeps small
+POINTS_PER_CYCLE = 20  # maximum time step: 1/(POINTS_PER_CYCLE x 3.2 GHz); the loop corrects the
+                       # oscillator's numerical frequency error, which the tuning bench (50) keeps small;
+                       # edges hold the step below this most of the time (20, 24, 30: 10200, 11056,
+                       # 12227 points for the same 102 ns of preset)
 
-# Preset codes at each corner for the default channel LK, from the tuning bench's band table.
-# band: the oscillator band whose range holds the lock point with vmid off lock by 300 ppm or more;
-# icp: pump code (Icp = (20 + icp) x I_unit / 8); sel: (sel_r, sel_d) skew state.
+# Preset codes at each corner for the default channel LK (2 x 1470.080 MHz = 2940.16 MHz at the oscillator).
+# The oscillator's band table (benches/vco_tune.sp, runs build/work/vco/out_{tt,ss,ff}2 of the release-1
+# design, 50 points a cycle, vctrl at the window's bottom / middle / top) reads about 0.26 % higher than this
+# deck's oscillator at 20 points a cycle (tt, band 14, vmid: 2.9474 GHz against 2.9398 GHz in
+# build/work/ppc20), so the bands below are picked on the table less 0.26 %:
+#   tt      band 14: 2.9265 / 2.9398 / 2.9558 GHz -> lock near vctrl 0.6 V;  start at vlo, about -1500 ppm
+#   ss_hot  band 12: 2.9315 / 2.9424 / 2.9544 GHz -> lock near 0.52 V;       start at vmid, about +700 ppm
+#   ff_cold band 16: 2.9241 / 2.9384 / 2.9553 GHz -> lock near 0.66 V;       start at vmid, about -600 ppm
+# band: oscillator band (higher code, lower frequency); icp: pump code (Icp = (20 + icp) x I_unit / 8);
+# preset: the filter's preset while held (1 vlo, 2 vmid, 3 vhi); sel: (sel_r, sel_d), chosen so that the
+# skew's one-sided pulse swings vcp toward vmid (DR8): (0,1) swings it up, for a lock point below vmid;
 PRESETS = {
-    "tt": dict(band=14, icp=20, sel=(0, 1)),
-    "ss_hot": dict(band=14, icp=20, sel=(0, 1)),
-    "ff_cold": dict(band=14, icp=20, sel=(0, 1)),
+    "tt": dict(band=14, icp=20, preset=1, sel=(0, 1), lock_ns=1.86),
+    "ss_hot": dict(band=12, icp=20, preset=2, sel=(0, 1), lock_ns=2.21),
+    "ff_cold": dict(band=16, icp=20, preset=2, sel=(1, 0), lock_ns=-1.61),
 }
 
 TT_HEADER = """* tt (stand-alone run)
@@ -56,13 +66,14 @@ def bits(value, n):
     return [(value >> k) & 1 for k in reversed(range(n))]
 
 
-def ref_pwl(vdd, t_stop, rise=20e-12):
-    """144 MHz reference, 50 % duty, with a phase step of STEP_S at the first rising edge after T_STEP."""
+def ref_pwl(vdd, t_stop, first=0.5e-9, rise=20e-12):
+    """144 MHz reference, 50 % duty, first rising edge at `first`, with a phase step of STEP_S at the first
+    rising edge after T_STEP."""
     period = 1.0 / F_REF
     pts = [(0.0, 0.0)]
     k = 0
     while True:
-        t0 = 0.5e-9 + k * period
+        t0 = first + k * period
         if t0 >= T_STEP:
             t0 += STEP_S
         if t0 + period > t_stop:
@@ -116,7 +127,7 @@ def drop_subckts(text, names):
     return text
 
 
-def build_deck(args, run_dir, corner, vdd):
+def build_deck(args, run_dir, corner, vdd, ref_first=0.5e-9, stop=None, raw="loop.raw"):
     chan = channel(args.channel)
     preset = PRESETS[corner]
     header = os.environ.get("SIGNOFF_HEADER")
@@ -154,36 +165,42 @@ def build_deck(args, run_dir, corner, vdd):
 .include {ROOT / 'benches/inc/mash_cosim.sp'}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vref ref 0 pwl({ref_pwl(vdd, T_STOP)})
+vref ref 0 pwl({ref_pwl(vdd, T_STOP, ref_first)})
 {''.join(f'vb{4-k} band{4-k} 0 {lv(v)}' + chr(10) for k, v in enumerate(b))}
 {''.join(f'vi{6-k} icp{6-k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
 vselr sel_r 0 {lv(sel_r)}
 vseld sel_d 0 {lv(sel_d)}
 ven en 0 {{vdd}}
-* preset to vmid (10) with the pump held until T_PRESET, then released (00)
+* the filter preset (01 vlo, 10 vmid, 11 vhi) with the pump held until T_PRESET, then released (00)
 vhold hold 0 pwl(0 {{vdd}} {T_PRESET:.4e} {{vdd}} {T_PRESET + 50e-12:.4e} 0)
-vpr1 preset1 0 pwl(0 {{vdd}} {T_PRESET:.4e} {{vdd}} {T_PRESET + 50e-12:.4e} 0)
-vpr0 preset0 0 0
-vrstn rst_n 0 pwl(0 0 20n 0 20.05n {{vdd}})
+vpr1 preset1 0 pwl(0 {lv(preset["preset"] >> 1)} {T_PRESET:.4e} {lv(preset["preset"] >> 1)} {T_PRESET + 50e-12:.4e} 0)
+vpr0 preset0 0 pwl(0 {lv(preset["preset"] & 1)} {T_PRESET:.4e} {lv(preset["preset"] & 1)} {T_PRESET + 50e-12:.4e} 0)
+* the MASH held in reset (word = 10) while preset, as the sequencer does; released with the pump
+vrstn rst_n 0 pwl(0 0 {T_PRESET:.4e} 0 {T_PRESET + 50e-12:.4e} {{vdd}})
 xmash mclk rst_n w3 w2 w1 w0 vdd vss mash_cosim
 xsyn ref band4 band3 band2 band1 band0 icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold sel_r sel_d
 + preset1 preset0 en w3 w2 w1 w0 vdd vss tank_p tank_n lo_p lo_n mclk fdiv vcp vctrl lo_synth
 xcoil tank_p tank_n vdd coil
 xmix lo_p lo_n mixer_load
 ikick tank_p tank_n pulse(0 1m {T_KICK:.3e} 10p 10p 0.2n 1)
-.options method=trap xtrtol=20
-.tran {tmax:.4e} {args.stop:.4e} 0 {tmax:.4e}
+.options method=trap xtrtol=50
+.tran {tmax:.4e} {stop or args.stop:.4e} 0 {tmax:.4e}
 .save v(lo_p) v(lo_n) v(ref) v(fdiv) v(mclk) v(vcp) v(vctrl) v(w3) v(w2) v(w1) v(w0) v(xsyn.rck)
 + v(xsyn.up) v(xsyn.dn) v(tank_p) v(tank_n) i(vdd)
 .control
 set num_threads=1
 set filetype=binary
-run
-write {run_dir / 'loop.raw'}
+{{control_run}}
+write {run_dir / raw}
 .endc
 .end
 """
-    path = run_dir / "loop.sp"
+    path = run_dir / raw.replace(".raw", ".sp")
+    if (stop or args.stop) > T_STEP:  # a first look at the lock before the step, while the run goes on
+        control_run = f"stop when time > {T_STEP:.4e}\nrun\nwrite {run_dir / raw.replace('.raw', '_part.raw')}\nresume"
+    else:
+        control_run = "run"
+    deck = deck.replace("{control_run}", control_run)
     path.write_text(deck)
     return path, chan, cells
 
@@ -247,6 +264,23 @@ def measure(raw, chan, vdd, cells_text):
     return fig
 
 
+def run_ngspice(deck, run_dir):
+    """Run one deck in the run folder; False (with the reason on stderr) if ngspice failed or complained."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
+        res = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env, stdout=log, stderr=subprocess.STDOUT)
+    log = log_path.read_text(errors="replace")
+    bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|failed to load|cannot open|has already run", line)]
+    raw = deck.with_suffix(".raw")
+    if bad or res.returncode != 0 or not raw.exists():
+        print(f"loop bench: ngspice failed on {deck.name} (exit {res.returncode}); see {log_path}", file=sys.stderr)
+        for line in bad[:10]:
+            print("  " + line, file=sys.stderr)
+        return False
+    return True
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--channel", default=os.environ.get("LO_CHANNEL", "LK"))
@@ -261,24 +295,29 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     run_dir = Path(args.dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    deck, chan, cells = build_deck(args, run_dir, corner, vdd)
-    t0 = time.process_time()
-    env = dict(os.environ, PDK="ihp-sg13g2")
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (run_dir / ".spiceinit").write_text(spiceinit.read_text())
-    res = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env,
-                         stdout=open(run_dir / "loop.log", "w"), stderr=subprocess.STDOUT)
-    cpu = time.process_time() - t0 + sum(os.times()[2:4])
-    log = (run_dir / "loop.log").read_text(errors="replace")
-    bad = [l for l in log.splitlines() if re.search(r"(?i)\berror\b|failed to load|cannot open|has already run", l)]
-    if bad:
-        print("loop bench: ngspice reported errors:\n  " + "\n  ".join(bad[:10]), file=sys.stderr)
+    # pass 1: the preset alone, for the divider's edges
+    deck, chan, cells = build_deck(args, run_dir, corner, vdd, stop=T_PRESET + 2e-9, raw="preset.raw")
+    if not run_ngspice(deck, run_dir):
         return 1
-    if res.returncode != 0 or not (run_dir / "loop.raw").exists():
-        print(f"loop bench: ngspice failed (exit {res.returncode}); see {run_dir / 'loop.log'}", file=sys.stderr)
+    pre = read_raw(run_dir / "preset.raw")
+    edges = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
+    edges = edges[edges > T_PRESET - 60e-9]
+    if edges.size < 4:
+        print(f"loop bench: the divider gave {edges.size} edges in the preset's last 60 ns", file=sys.stderr)
+        return 1
+    period = float(np.mean(np.diff(edges)))
+    first_after = edges[-1] + period * max(1, int(np.ceil((T_PRESET + 1e-9 - edges[-1]) / period)))
+    ref_first = (first_after - PRESETS[corner]["lock_ns"] * 1e-9) % (1.0 / F_REF)
+    ref_first += 0.0 if ref_first > 0.2e-9 else 1.0 / F_REF
+    # pass 2: the whole run
+    deck, chan, cells = build_deck(args, run_dir, corner, vdd, ref_first=ref_first)
+    if not run_ngspice(deck, run_dir):
         return 1
     fig = measure(read_raw(run_dir / "loop.raw"), chan, vdd, cells)
-    fig["cpu_s"] = cpu
+    fig["ref_first_ns"] = ref_first * 1e9
+    fig["cpu_s"] = sum(os.times()[2:4])
     print(f"loop: corner {corner}, channel {chan.name}, behavioural: {args.behav or 'none'}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")

@@ -16,7 +16,7 @@ def main():
     src, run, png = sys.argv[1], sys.argv[2], sys.argv[3]
     fig_vals = {}
     for line in open(src):
-        m = re.match(r"\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        m = re.search(r"\b([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if m:
             fig_vals[m.group(1)] = float(m.group(2))
     v = [fig_vals["vctrl_lo_v"], fig_vals["vctrl_mid_v"], fig_vals["vctrl_hi_v"]]

@@ -10,6 +10,10 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 * run measures the divider edges' mean offset, and each state's runs delay the reference so that the mean
 * sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp
 * at tt). Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
+* Each run is centred on the lock point: if the middle of its judged e span misses 0 by more than 0.15 ns
+* (the start-up phase or the pattern's rotation differs from the calibration run), the reference moves by
+* the miss and the run is repeated, at most three runs for each state and tcw (retime_runs counts the judged
+* runs only).
 * Figures:
 *   retime_wrong_words  judged divider cycles whose length is not the pattern's ratio (a word repeated,
 *                       skipped or sampled while changing), plus samples where q after rck differs from
@@ -119,6 +123,9 @@ let emin = 100
 let emax = -100
 let pwr_worst = 0
 let nruns = 0
+let miss = 1
+let ncen = 0
+let rdc = 0
 let s = 0
 let rd = 0
 let cc = 0
@@ -173,14 +180,56 @@ foreach st 00 01 10
   let const.cc = cc
   * reference phase for this state: the middle of the divider edges' span put on the lock point (s); the
   * pattern's running sums (-2 2 -1 0 -1 2 -1 0) average 1/8 ck period below the middle of their span
-  let const.rd = const.rd0 + const.m0 + 0.125*tck*1e9 - s
+  * (plus the centring correction found so far, rdc: the start-up phase is the same in each state)
+  let const.rd = const.rd0 + const.m0 + 0.125*tck*1e9 - s + const.rdc
   let rdv = const.rd
   alter vrd dc=$&rdv
   echo "phase $st rd $&rdv"
   * ---- the two runs: tcw 1.2 ns, then 0.3 ns ----
   foreach w 1 0
     alter vnw dc=$w
-    tran 5p 95n 0 10p uic
+    * centring: the divider's start-up phase and the pattern's rotation at ten (how many mclk edges come
+    * before it) depend on the cells, on rd and on tcw, so the calibration may miss; a run whose judged
+    * edges (e from up and dn, taken from the lock point) miss 0 by more than 0.15 ns in the middle of
+    * their span moves the reference by the miss and runs again: at most three runs, the last one judged
+    let const.miss = 1
+    let const.ncen = 0
+    while const.miss gt 0.15
+      let rdv = const.rd
+      alter vrd dc=$&rdv
+      tran 5p 95n 0 10p uic
+      let vd = v(vdd)[0]
+      let emn = 100
+      let emx = -100
+      let j = 5
+      while j lt 13
+        let ta = t0 + const.rd*1e-9 + j*tp + const.cc - tp/2
+        let tb = ta + tp
+        meas tran aup integ v(up) from=$&ta to=$&tb
+        meas tran adn integ v(dn) from=$&ta to=$&tb
+        let ea = (aup - adn)/vd*1e9
+        if ea lt emn
+          let emn = ea
+        end
+        if ea gt emx
+          let emx = ea
+        end
+        let j = j + 1
+      end
+      let mid = (emn + emx)/2
+      let const.miss = abs(mid)
+      let const.ncen = const.ncen + 1
+      let ncv = const.ncen
+      let rdw = const.rd
+      echo "centring $st tcw$w run $&ncv rd $&rdw e $&emn .. $&emx miss $&mid"
+      if const.ncen ge 3
+        let const.miss = 0
+      end
+      if const.miss gt 0.15
+        let const.rd = const.rd + mid
+        let const.rdc = const.rdc + mid
+      end
+    end
     let vd = v(vdd)[0]
     let vh = vd/2
     * divider periods in ck periods, cycles 5..12 (one pattern period), against the pattern at its best

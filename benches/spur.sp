@@ -1,24 +1,51 @@
 spur: reference spur of the detector, pump and filter at 144 MHz, in lock with the skew on
-* Transistors: pfd_sr (skew (sel_r, sel_d) = (0,1): divider lags by tau2), cp (code 20, Icp = 100 uA),
-* lpf (ref = vdd), bias_beta. Behavioural: the oscillator and the divider, one phase integrator
+* Transistors: pfd_sr (skew (sel_r, sel_d) = (0,1): divider lags by tau2), cp, lpf (ref = vdd), bias_beta.
+* Behavioural: the oscillator and the divider, one phase integrator
 *   d(phi)/dt = (N fref + Kvco (vctrl - vmid)) / N      [phi in reference cycles]
-* (written phi = 0.587 + fref t + pdev: signoff drops .ic lines, so the operating point must hold)
-* Kvco = 55 MHz/V at the oscillator, N = 20.42 (oscillator / reference); it locks at vctrl = vmid.
-* div rises when phi crosses an integer (tanh edge, about 20 ps). The run starts in lock: filter preset to
-* vmid (hold high) until 30 ns, phi placed so the first divider edge lags the reference by 1.87 ns (the
-* lock point seen in a first run: tau2 of pfd_sr at tt is 1.89 ns).
-* After 1.0 us, the 144 MHz component of vctrl over the last 72 reference cycles (0.5 us):
+* written phi = ph0 + fref t + pdev (signoff drops .ic lines, so the operating point must hold); N = 20.42
+* (oscillator / reference); it locks at vctrl = vmid. div rises when phi crosses an integer (tanh edge,
+* about 40 ps, as sharp as the reference's and no sharper).
+*
+* After trim, worst band: Kvco is the highest of the 32 bands at the run's corner, as measured by
+* benches/vco_tune.sp (build/work/vco/out_{tt,ss,ff}2, the vco's working runs of 09:00): 77.4 MHz/V at tt,
+* 66.6 at ss_hot, 81.8 at ff_cold (chosen by vdd: 1.14, 1.20, 1.26 V). The pump code is the one the trim
+* (DR3) picks for 1 MHz: (20 + code) (vhi - vlo) Kvco = 40 x 0.36 V x 55 MHz/V, i.e. the design point
+* (code 20, I_unit R_ladder = 0.36 V, 55 MHz/V) carried to the corner's own I_unit, rppd and Kvco;
+* vhi - vlo is read from bias_beta's ladder at the operating point. It is printed (spur_icp_code).
+*
+* Finding lock by itself, at every corner (by counts of reference cycles, not by time):
+*  1. a short run, the oscillator at N fref: the code from vhi - vlo at t = 0;
+*  2. in the same run, in the 3rd reference cycle, the widths of up and dn. In lock
+*     their charges cancel; the up width grows one for one with the divider's lag while dn's does not,
+*     so the lag moves by (w_dn - w_up). This is each corner's own tau2 (plus the flops' skew), measured
+*     in the deck.
+*  3. the run: the pump runs from the operating point with the filter preset to vmid (C1 held there,
+*     vcp through R1) for NSRV = 40 cycles while a phase servo, the bench's and not the loop's, moves the
+*     divider edge by the pump's low-passed net charge until the cycle's charge is zero: the lock point
+*     of this pump at this corner, its offsets and charge injection included, with its replica loop
+*     settled (0.15 of the error a cycle). Then the preset is released, the servo stops and the
+*     oscillator's phase integrates its frequency from there: the loop starts at its own lock point with
+*     C1 at vmid, so no slow tail of the filter's zero is left. It runs NSET = 30 cycles, then the window
+*     of NWIN = 36. Unlike the sequencer (docs/interfaces.md), the bench does not hold the pump during
+*     this preset: the servo reads the pump's charge into the filter.
+* Lock check over the window: the divider's frequency error from the slope of its phase,
+*   spur_lock_ppm = (pdev(end) - pdev(start)) / NWIN x 1e6,
+* within 50 ppm (the lock rows' bound), and the phase's spread over the window under 0.05 cycle. An
+* unlocked run prints no spur figure and exits with an error.
+* Spur: the 144 MHz component of vctrl over the window,
 *   V144 = (2 / Tw) |integral of vctrl exp(-j 2 pi fref t) dt|
 *   spur_dbc = 20 log10(Kvco V144 / (2 fref))   (narrow-band FM, at the oscillator's output)
-* Mismatch: signoff --samples 16 (or the row ref_spur_mismatch) runs this deck once a sample at tt with the
+* Mismatch: signoff --samples 16 (the row ref_spur_mismatch) runs this deck once a sample at tt with the
 * kit's mismatch libraries; nothing in the deck changes.
 .include cells/bias_beta.sp
 .include cells/pfd_sr.sp
 .include cells/cp.sp
 .include cells/lpf.sp
 
-.param fref=144e6 nrat=20.42 kvco=55e6 tper={1/fref}
+.param fref=144e6 nrat=20.42 tper={1/fref}
+.param kvco={vdd < 1.17 ? 66.6e6 : (vdd > 1.23 ? 81.8e6 : 77.4e6)}
 vdd vdd 0 {vdd}
+vkv kv 0 {kvco}
 xbias vdd 0 vdd nbias pbias ncas pcas vlo vmid vhi bias_beta
 
 * reference: 144 MHz, 50 % duty, 30 ps edges, first rising edge at 1 ns
@@ -29,53 +56,147 @@ vselr sel_r 0 0
 vseld sel_d 0 {vdd}
 xpfd ref div sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
 
-* pump at code 20 (0010100), hold during the preset
-vhold hold 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
-xcp up upb dn dnb 0 0 vc4 0 vc2 0 0 hold nbias pbias ncas pcas vdd 0 vcp cp
-vc4 vc4 0 {vdd}
-vc2 vc2 0 {vdd}
+* pump: code set in .control, never on hold; preset 10 (vmid) and the phase servo for 40 cycles, to tsrv
+* in the middle of a reference cycle; vmeas reads the pump's current into the filter
+.param tsrv={1n + 40.5 * tper}
+vhold hold 0 0
+vsrv srv 0 pwl(0 1 {tsrv} 1 {tsrv+0.1n} 0)
+vb6 b6 0 0
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+xcp up upb dn dnb b6 b5 b4 b3 b2 b1 b0 hold nbias pbias ncas pcas vdd 0 vcpo cp
+vmeas vcpo vcp 0
 
-* filter: preset 10 (vmid) until 30 ns, then released
-vp1 p1 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+vp1 p1 0 pwl(0 {vdd} {tsrv} {vdd} {tsrv+0.1n} 0)
 vp0 p0 0 0
 xlpf vcp p1 p0 vlo vmid vhi vdd 0 vctrl lpf
 * the oscillator's varactors on vctrl: about 1.0 pF at 1 to 10 MHz (cells/vco.sp, small-signal), to the
 * tank's common mode (vdd)
 cvar vctrl vdd 1p
 
-* behavioural oscillator and divider: phi = 0.587 + fref t + pdev, pdev the integral of the frequency
-* deviation (reference cycles on a 1 F integrator), held at 0 while hold is high (operating point in lock)
-bpd 0 pdev i = (1 - v(hold) / {vdd}) * kvco * (v(vctrl) - v(vmid)) / nrat - v(hold) / {vdd} * 1e10 * v(pdev)
+* behavioural oscillator and divider: phi = ph0 + fref t + pdev, pdev on a 1 F integrator (reference
+* cycles). ph0 (a source, so .control can move it) places the divider's first edge 1.87 ns after the
+* reference's, then step 2's lag. pdev: clamped to 0 by fz for the operating point (an integrator has
+* none; rpd, 1e9 s on 1 F, keeps it defined while the operating point's source stepping scales fz), then
+* while srv is high, the servo:
+*   d(pdev)/dt = ks x (pump current low-passed over 20 ns: 10 kOhm, 2 pF),  ks = 0.15 fref / (72 uA)
+* (a net charge Icp dt per cycle moves the edge by 0.15 dt; the up-dn doublet leaves about 2 ps of
+* ripple); then the oscillator's frequency deviation
+*   d(pdev)/dt = Kvco (vctrl - vmid) / N.
+vph ph0 0 0.587
+fip 0 ipf vmeas 1
+rip ipf 0 10k
+cip ipf 0 2p
+vfz fz 0 pwl(0 1 0.5n 1 0.6n 0)
+bpd 0 pdev i = (1 - v(fz)) * ((1 - v(srv)) * kvco * (v(vctrl) - v(vmid)) / nrat + v(srv) * 3e7 * v(ipf)) - v(fz) * 1e10 * v(pdev)
 cpd pdev 0 1
-bdiv div 0 v = {vdd} * 0.5 * (1 + tanh(sin(2 * pi * (0.587 + fref * time + v(pdev))) / 0.02))
+rpd pdev 0 1e9
+bdiv div 0 v = {vdd} * 0.5 * (1 + tanh(sin(2 * pi * (v(ph0) + fref * time + v(pdev))) / 0.04))
 cw_div div 0 2f
 
 .options method=trap reltol=1e-4 abstol=1e-12
 .control
 set num_threads=1
-tran 10p 1.0u 0.4u
-meas tran vct_avg avg v(vctrl) from=0.5u to=1.0u
-meas tran vcp_min min v(vcp) from=0.5u to=1.0u
-meas tran vcp_max max v(vcp) from=0.5u to=1.0u
-* last 72 reference cycles
-let tw = 72 / 144e6
-let ta = 1.0e-6 - tw
+* ---- 1. and 2.: one short run, the oscillator at N fref; the pump's code does not change the
+* detector's pulses. The code from the ladder at t = 0, the lock lag from the widths of up and dn in
+* the 3rd cycle ----
+let tp = 1 / 144e6
+let tm0 = 1e-9 + 2 * tp - 0.5e-9
+let tm1 = 1e-9 + 3 * tp - 0.5e-9
+tran 20p $&tm1
+let kv = kv[0]
+let vdd_v = vdd[0]
+let dlad = vhi[0] - vlo[0]
+let code = floor(40 * 0.36 * 55e6 / (dlad * kv) - 20 + 0.5)
+if code < 0
+  let code = 0
+end
+if code > 127
+  let code = 127
+end
+let kv_mhz = kv / 1e6
+echo "spur: Kvco $&kv_mhz MHz/V, vhi - vlo $&dlad V, pump code $&code"
+let vh = vdd_v / 2
+meas tran tur when v(up)=$&vh rise=1 td=$&const.tm0
+meas tran tuf when v(up)=$&vh fall=1 td=$&const.tm0
+meas tran tdr when v(dn)=$&vh rise=1 td=$&const.tm0
+meas tran tdf when v(dn)=$&vh fall=1 td=$&const.tm0
+let wu = tuf - tur
+let wd = tdf - tdr
+let lag0 = tdr - tur
+let lag = lag0 + wd - wu
+let ph0 = 0.587 - (wd - wu) * 144e6
+alter vph dc=$&ph0
+let wu_ns = wu * 1e9
+let wd_ns = wd * 1e9
+let lag_ns = lag * 1e9
+echo "spur: up $&wu_ns ns, dn $&wd_ns ns wide at the first lag; lock lag $&lag_ns ns"
+setplot const
+let vdd_v = tran1.vdd_v
+let code = tran1.code
+let kv = tran1.kv
+let kv_mhz = tran1.kv_mhz
+let lag_ns = tran1.lag_ns
+let rest = code
+let bw = 64
+foreach bit 6 5 4 3 2 1 0
+  let bv = 0
+  if rest >= bw
+    let bv = vdd_v
+    let rest = rest - bw
+  end
+  alter vb$bit dc=$&bv
+  let bw = bw / 2
+end
+destroy tran1
+
+* ---- 3. the run ----
+let tw0 = 1e-9 + (40.5 + 30) * tp
+let tw1 = tw0 + 36 * tp
+let tsv = tw0 - 2e-9
+tran 100p $&tw1 $&tsv
+meas tran vct_avg avg v(vctrl) from=$&const.tw0 to=$&const.tw1
+meas tran vcp_min min v(vcp) from=$&const.tw0 to=$&const.tw1
+meas tran vcp_max max v(vcp) from=$&const.tw0 to=$&const.tw1
+meas tran ph_min min v(pdev) from=$&const.tw0 to=$&const.tw1
+meas tran ph_max max v(pdev) from=$&const.tw0 to=$&const.tw1
+meas tran ph_a find v(pdev) at=$&const.tw0
+meas tran ph_b find v(pdev) at=$&const.tw1
 let wc = v(vctrl) * cos(2 * pi * 144e6 * time)
 let ws = v(vctrl) * sin(2 * pi * 144e6 * time)
-meas tran qc integ wc from=$&ta to=1.0u
-meas tran qs integ ws from=$&ta to=1.0u
+meas tran qc integ wc from=$&const.tw0 to=$&const.tw1
+meas tran qs integ ws from=$&const.tw0 to=$&const.tw1
+let tw = const.tw1 - const.tw0
 let v144 = 2 / tw * sqrt(qc * qc + qs * qs)
-let spur_dbc = 20 * log10(55e6 * v144 / (2 * 144e6))
+let spur_dbc = 20 * log10(const.kv * v144 / (2 * 144e6))
 let v144_uv = v144 * 1e6
-* lock check: frequency offset of the divider from its slope over the window
-meas tran ph_a find v(pdev) at=$&ta
-meas tran ph_b find v(pdev) at=1.0u
-let fdiv_err_ppm = (ph_b - ph_a) / tw / 144e6 * 1e6
+let lock_ppm = (ph_b - ph_a) / 36 * 1e6
+let ph_spread = ph_max - ph_min
+let npts = length(time)
+echo "spur: $&npts time points saved in the window"
+echo "spur_kvco_mhz_v = $&const.kv_mhz"
+echo "spur_icp_code = $&const.code"
+echo "spur_lag_ns = $&const.lag_ns"
 echo "vctrl_avg_v = $&vct_avg"
 echo "vcp_min_v = $&vcp_min"
 echo "vcp_max_v = $&vcp_max"
-echo "v144_uv = $&v144_uv"
-echo "fdiv_err_ppm = $&fdiv_err_ppm"
-echo "spur_dbc = $&spur_dbc"
+echo "spur_phase_spread_cyc = $&ph_spread"
+echo "spur_lock_ppm = $&lock_ppm"
+if abs(lock_ppm) < 50
+  if ph_spread < 0.05
+    echo "v144_uv = $&v144_uv"
+    echo "spur_dbc = $&spur_dbc"
+  else
+    echo "spur: not locked in the window (phase spread), no spur figure"
+    print not_locked_no_spur_figure
+  end
+else
+  echo "spur: not locked in the window (frequency), no spur figure"
+  print not_locked_no_spur_figure
+end
 .endc
 .end

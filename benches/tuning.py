@@ -17,8 +17,9 @@ Chain (benches/tuning_chain.sp): bias_beta -> vco + coil -> div2_cml -> (I) lo_b
    that holds every ordered transition (an Eulerian circuit of the complete digraph with self-loops, its
    edge order from SEED). The word put on P after fdiv edge k sets the period from edge k + 1 to k + 2
    (benches/gen_mmd_seq.py, the MMD's convention); each period is judged by counting its ck rising edges.
-   lo_count counts ck from TSEQ on.
-3. bottom (benches/tuning_seq.sp): band 31 at 0.30 V, P = 7, lo_count counting ck (the lowest ck).
+   The run stops by count (the counter past the sequence).
+3. lo_count (benches/tuning_seq.sp with lo_count on ck): band 0 at vdd - 0.29 V and band 31 at 0.30 V
+   (the highest and lowest ck), P = 7, lo_count enabled after start-up; each run stops by count of fdiv.
 
 lo_count is judged by sampling its Gray outputs 3/4 of a ck period after each ck rising edge (one sample a
 cycle, N_LC cycles): each sample must be one count (modulo 16) above the one before; each one that is not
@@ -241,9 +242,18 @@ def main():
     flo, fmid, fhi, kv, vlev = [], [], [], [], None
     miscounts, periods = 0, 0
     ladder = None
-    for code in codes:
+    failed = []          # bands whose divider gave no reading: every period they owed counts as a miscount
+    for code in list(codes):
         raw = read_raw(run_dir / f"band_{code:02d}.raw")
-        (f0, f1, f2), (v0, v1, v2), mc, n, lad = band_measure(raw, code, vdd)
+        try:
+            (f0, f1, f2), (v0, v1, v2), mc, n, lad = band_measure(raw, code, vdd)
+        except RuntimeError as err:
+            print(f"tuning: {err}: no frequency read at the divider's output; {EDGES - 2} miscounts",
+                  file=sys.stderr)
+            failed.append(code)
+            miscounts += EDGES - 2
+            periods += EDGES - 2
+            continue
         flo.append(f0)
         fmid.append(f1)
         fhi.append(f2)
@@ -253,6 +263,9 @@ def main():
         vlev = (v0, v1, v2)
         if ladder is None:
             ladder = lad
+    codes = [c for c in codes if c not in failed]
+    if not codes:
+        raise RuntimeError("no band gave a frequency at the divider's output")
     flo, fmid, fhi = np.array(flo), np.array(fmid), np.array(fhi)
     ovl = []
     for c in range(len(codes) - 1):
@@ -269,39 +282,52 @@ def main():
             print(f"{k} = {v:.4g}")
         return
 
-    # ---- 2. ratio sequence at band 0, window top; 3. band 31 at the window bottom ----
+    # ---- 2. ratio sequence at band 0, window top (the word follows the simulated fdiv) ----
     seq = ratio_sequence()
+    sv_seq = "v(fdiv) v(ck) v(ratio) v(cnt)"
+    sv_lc = "v(fdiv) v(ck) v(cnt) " + " ".join(f"v(g{k})" for k in range(7, -1, -1))
+    lc_pin = "clc ck 0 4f                            ; lo_count's ck pin (NAND 0.6u + 0.8u) and its wire"
+    lc_on = "xlc ck len vdd 0 g7 g6 g5 g4 g3 g2 g1 g0 lo_count"
     t_seq = T_START + N_SET / f_top_est(0, corner)
     f_ck_slow = 0.5 * F_LOW_SHARE * f_top_est(0, corner)
-    t_stop = t_seq + (sum(seq) + 3 * 14) / f_ck_slow
     tmax0 = band_run(0, corner)[0]
     deck = run_dir / "tuning_seq.sp"
     deck.write_text(fill("tuning_seq.sp", CODE=0, VCTRL=f"{vdd - 0.29:.4f}", TSEQ=f"{t_seq:.6e}",
-                         TSTOP=f"{t_stop:.6e}", TMAX=f"{tmax0:.4e}", RAW="seq.raw",
+                         TSTOP=f"{1.3 * (t_seq + (sum(seq) + 3 * 14) / f_ck_slow):.6e}", TMAX=f"{tmax0:.4e}",
+                         CNTSTOP=f"{len(seq) + 1.5}", RAW="seq.raw", SAVE=sv_seq, LOCOUNT=lc_pin,
                          LOOKUP=lookup_sources(seq, vdd), **keys))
     w0 = time.time()
     run_ngspice(deck, run_dir / "tuning_seq.log")
     w_seq = time.time() - w0
     raw = read_raw(run_dir / "seq.raw")
     seq_miss, n_trans, n_seq, fck_seq = seq_measure(raw, seq, t_seq, vdd)
-    lc_err_top, _ = lo_count_errors(raw, t_seq, vdd)
 
-    t_seq_b = T_START + N_SET / f_top_est(31, corner)
-    f_ck_b = 0.5 * F_LOW_SHARE * f_top_est(31, corner)
-    t_stop_b = t_seq_b + (LC_SKIP + N_LC + 4) / f_ck_b
-    deck = run_dir / "tuning_bottom.sp"
-    deck.write_text(fill("tuning_seq.sp", CODE=31, VCTRL="0.30", TSEQ=f"{t_seq_b:.6e}",
-                         TSTOP=f"{t_stop_b:.6e}", TMAX=f"{band_run(31, corner)[0]:.4e}", RAW="bottom.raw",
-                         LOOKUP=lookup_sources([P_FIX], vdd), **keys))
-    w0 = time.time()
-    run_ngspice(deck, run_dir / "tuning_bottom.log")
-    w_bot = time.time() - w0
-    raw = read_raw(run_dir / "bottom.raw")
-    lc_err_bot, _ = lo_count_errors(raw, t_seq_b, vdd)
-    t = raw["time"]
-    ckb = rising(t, raw["v(ck)"], vdd / 2)
-    ckb = ckb[ckb > t_seq_b]
-    fck_bot = (ckb.size - 1) / (ckb[-1] - ckb[0])
+    # ---- 3. lo_count at band 0 (window top) and band 31 (window bottom), P = 7 ----
+    lc = {}
+    w_lc = 0.0
+    for name, code, vc in (("top", 0, vdd - 0.29), ("bottom", 31, 0.30)):
+        t_en = T_START + N_SET / f_top_est(code, corner)
+        f_ck = 0.5 * F_LOW_SHARE * f_top_est(code, corner)
+        n_fd = int(np.ceil((LC_SKIP + N_LC + 4) / P_FIX)) + 1        # fdiv edges after en that cover the window
+        deck = run_dir / f"tuning_lc_{name}.sp"
+        deck.write_text(fill("tuning_seq.sp", CODE=code, VCTRL=f"{vc:.4f}", TSEQ=f"{t_en:.6e}",
+                             TSTOP=f"{1.3 * (t_en + (LC_SKIP + N_LC + 4 + 2 * P_FIX) / f_ck):.6e}",
+                             TMAX=f"{band_run(code, corner)[0]:.4e}", CNTSTOP=f"{n_fd + 0.5}",
+                             RAW=f"lc_{name}.raw", SAVE=sv_lc, LOCOUNT=lc_on,
+                             LOOKUP=lookup_sources([P_FIX], vdd), **keys))
+        w0 = time.time()
+        run_ngspice(deck, run_dir / f"tuning_lc_{name}.log")
+        w_lc += time.time() - w0
+        raw = read_raw(run_dir / f"lc_{name}.raw")
+        t = raw["time"]
+        ckr = rising(t, raw["v(ck)"], vdd / 2)
+        ckr = ckr[ckr > t_en]
+        try:
+            err, _ = lo_count_errors(raw, t_en, vdd)
+        except RuntimeError as why:   # no ck to count: every count of the window is an error
+            print(f"tuning: lo_count at the {name} band: {why}; {N_LC} errors", file=sys.stderr)
+            err = N_LC
+        lc[name] = (err, (ckr.size - 1) / (ckr[-1] - ckr[0]) if ckr.size > 1 else 0.0)
 
     # ---- figures ----
     out = {}
@@ -322,18 +348,19 @@ def main():
         "kvco_max_mhz_v": max(kv) / 1e6,
         "band_periods_judged": periods,
         "band_miscounts": miscounts,
+        "bands_not_dividing": len(failed),
         "seq_periods_judged": n_seq,
         "seq_miscounts": seq_miss,
         "ratio_transitions": n_trans,
         "seq_f_ck_ghz": fck_seq / 1e9,
         "div_miscounts": miscounts + seq_miss,
-        "lo_count_f_ck_top_ghz": fck_seq / 1e9,
-        "lo_count_f_ck_bottom_ghz": fck_bot / 1e9,
+        "lo_count_f_ck_top_ghz": lc["top"][1] / 1e9,
+        "lo_count_f_ck_bottom_ghz": lc["bottom"][1] / 1e9,
         "lo_count_cycles_judged": 2 * N_LC,
-        "lo_count_errors": lc_err_top + lc_err_bot,
+        "lo_count_errors": lc["top"][0] + lc["bottom"][0],
         "sim_minutes_bands": w_band / 60,
         "sim_minutes_seq": w_seq / 60,
-        "sim_minutes_bottom": w_bot / 60,
+        "sim_minutes_lo_count": w_lc / 60,
     })
     if codes != list(range(32)):
         for k in ("cover_low_ghz", "cover_high_ghz", "cover_low_margin_mhz", "cover_high_margin_mhz",

@@ -43,14 +43,17 @@ as7 s6   fdivd NULL NULL s7 s7b dff_b
 .model dff_b d_dff(clk_delay=0.2n set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 adac [s3 s5 s7] [a3 a5 a7] dac_b
 .model dac_b dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.1n t_fall=0.1n)
-bvc vctrl 0 v = {vlo_w} + {vmid_w - vlo_w} * v(a3) + {vhi_w - vmid_w} * v(a5)
+evc vctrl 0 poly(2) a3 0 a5 0 {vlo_w} {vmid_w-vlo_w} {vhi_w-vmid_w}   ; vlo_w + (vmid_w - vlo_w) a3 + (vhi_w - vmid_w) a5
 vp3 p3 0 0                             ; P = 7
 vp2 p2 0 {vdd}
 vp1 p1 0 {vdd}
 vp0 p0 0 {vdd}
 clc ck 0 4f                            ; lo_count's ck pin (NAND 0.6u + 0.8u) and its wire
 
-.options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6
+* xtrtol=7: XSPICE devices otherwise cut trtol to 1 and double the time points; the flops' few events need no
+* finer steps. reltol=1e-3 with at most 50 points an oscillator cycle: frequencies 0.05 % (1.7 MHz) below a
+* reltol=1e-4 run of band 0 (0.4 % of the band's range), at half its cost.
+.options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 xtrtol=7
 .control
 set num_threads=1
 save v(fdiv) v(ck) v(vctrl) v(vlo) v(vmid) v(vhi) v(a7)

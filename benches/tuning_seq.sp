@@ -1,6 +1,7 @@
 tuning_seq: the chain at one band and vctrl, the MMD on a word that follows the simulated fdiv, lo_count on ck
 * Filled in by benches/tuning.py: <HEADER>, <NETLIST>, <ROOT>, <CODE>, <VCTRL>, <TSEQ> (counter released and
-* lo_count enabled), <TSTOP>, <TMAX>,
+* lo_count enabled), <TSTOP> (a bound only: the run stops when the count passes <CNTSTOP>), <TMAX>, <LOCOUNT>
+* (lo_count on ck, or its pin's load), <SAVE>,
 * <LOOKUP> (the ratio sequence as a table of the counter's value) and <RAW>.
 * Word: an XSPICE ripple counter counts fdiv rising edges after <TSEQ> (held at 0 before); P = seq[count], so the
 * word changes 0.4 to 0.6 ns after each simulated fdiv edge, as the retime flops would, and follows the chain's
@@ -27,9 +28,9 @@ vb1 band1 0 {vdd*b1}
 vb0 band0 0 {vdd*b0}
 vctl vctrl 0 {vc}
 
-* ---- lo_count on ck, enabled at tseq ----
+* ---- lo_count on ck, enabled at tseq (in the lo_count runs; the sequence run has its pin's load instead) ----
 vlen len 0 pwl(0 0 {tseq} 0 {tseq+40p} {vdd})
-xlc ck len vdd 0 g7 g6 g5 g4 g3 g2 g1 g0 lo_count
+@LOCOUNT@
 
 * ---- word source: 7-bit ripple counter of fdiv rising edges, reset until tseq ----
 vrst rsta 0 pwl(0 1 {tseq} 1 {tseq+10p} 0)
@@ -50,11 +51,13 @@ bcnt cnt 0 v = v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(
 * ratio and word bits: piecewise-linear tables of the count (flat within 0.3 of each integer, so smooth)
 @LOOKUP@
 
-.options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6
+* xtrtol=7: XSPICE devices otherwise cut trtol to 1 and double the time points (the run counts edges only)
+.options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 xtrtol=7
 .control
 set num_threads=1
-save v(fdiv) v(ck) v(ratio) v(cnt) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
+save @SAVE@
+stop when v(cnt) > @CNTSTOP@
 tran @TMAX@ @TSTOP@ 0 @TMAX@
-write @RAW@ v(fdiv) v(ck) v(ratio) v(cnt) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
+write @RAW@ @SAVE@
 .endc
 .end

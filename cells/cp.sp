@@ -5,8 +5,8 @@
 * Down side: a binary NMOS DAC of nbias mirrors (l=1u; I_unit per w=2u as the interface defines it; the
 * three low bits narrower), each bit behind a drain switch gated by its icp bit (its drop eats headroom,
 * not VGS, so the weights hold); one cascode (ncas) above the DAC; a steering pair sends the current to
-* vcp (dn) or to vdum.
-* Up side: one PMOS source whose gate vpg the amplifier sets, a cascode (pcas), a steering pair to vcp
+* the output vo (dn), which the hold gate joins to vcp, or to vdum.
+* Up side: one PMOS source whose gate vpg the amplifier sets, a cascode (pcas), a steering pair to vo
 * (up) or vdum.
 *
 * Replica: both sources always run; whenever a side is not pumping, its current goes to vdum, a node
@@ -15,28 +15,44 @@
 * in steady state that charge is zero: I_up (T - t_up) = I_dn (T - t_dn). In lock the loop makes the
 * output charge zero too, I_up t_up = I_dn t_dn; together I_up = I_dn and t_up = t_dn, whatever the
 * drivers' skew. The amplifier's offset moves vdum from vcp by millivolts, which the cascodes turn into a
-* small current error.
+* small current error: its gain need not be high, only its sign and range right.
 * In the loop vcp jumps about 0.2 V with each one-sided pulse (Icp tau2 on C2); read directly, the
 * amplifier's fast path (gm_a RZ, about 1.2) would swing vpg by as much and unbalance the pump, so the
 * amplifier compares vdum with vcpf, vcp through an RC of 100 ns (outside the replica loop: no pole in it).
-* Amplifier: complementary input (an NMOS pair for vcp above about 0.5 V, a PMOS pair below, outputs tied)
-* so it works over 0.30 to 0.85 V at ss_hot; tails I_unit / 4 each (gm about 75 uS a pair).
+* Amplifier: complementary input (an NMOS pair for vcp above about 0.5 V, a PMOS pair below, outputs
+* tied) so it works over 0.30 to 0.85 V at ss_hot. Each pair's tail is an rppd, not a current source: the
+* NMOS pair's tail current rises with the input's common mode while the PMOS pair's falls, so their sum
+* (about 10 uA) stays nearly flat over the window, and the two tail transistors are saved. The mirror
+* loads are wide (VGS near threshold): with the first cut's narrow, long loads the input pair sat in
+* triode at the window's ends, and with vdum at a rail the amplifier latched with its output reversed.
 * Loop: vdum integrates on CD, the amplifier's output sees RZ + CC (a PI zero):
 *   crossover wu = gm_a RZ gm_p / CD: 150 uS x 7.8 kOhm x 1 mS / 20 pF = 6e7 rad/s (9 MHz) at code 20,
 *   zero 1 / (RZ CC) = 2.6e7 rad/s, below the crossover; the 144 MHz doublet is averaged.
 *   CD = 20 pF keeps vdum's dip (I x tau2 / CD, 10 mV at 100 uA) small: the dip's offset of the dummy
 *   path from vcp is what the finite output resistance turns into mismatch.
-* hold: NOR(upb, hold) and NOR(dnb, hold) make the switch drives, so hold steers both currents to vdum:
-* both output switches open with vdum = vcp across them, so their leakage is tiny (DR9).
-*
-* Devices: 45 MOSFETs (DAC 16, cascode and steering 7, logic 12, amplifier 10), 2 rppd, 3 cap_cmim.
-* Power at tt, code 20: 100 uA pump + 10 uA amplifier, about 0.13 mW (budget 0.6 mW).
+*   CD sits between vdum and vcpf, not vdd: with CD to vdd, vdum could follow a move of vcp only by a
+*   dummy charge CD dv, which the amplifier got by raising the up current, and the output path took
+*   t_up / (T - t_up) of that too: a negative capacitance of about 10 pF on vcp (through RF CF) that made
+*   the loop ring without lock. Across the inputs, CD carries vcpf's moves to vdum by itself. The dummy
+*   path's per-cycle charge then lands on CF (0.1 V at 100 uA, averaged to nothing by RF into vcp).
+* Switch drives: the steering switches take the detector's outputs directly (up, upb, dn, dnb: one
+* switch gate each, about 15 fF, on the kit flops' Q and QN), no gates of the pump's own.
+* hold: the two output switches meet at vo, which a transmission gate (xtn, xtp) joins to vcp; hold opens
+* it and joins vo to vdum instead (xhd), so both currents run on into vdum whatever up and dn do, the
+* replica stays balanced, and the open gate sees vo = vdum = vcp (its leakage is picoamps) (DR9). The gate
+* is static while the loop runs (no charge injected) and adds 10 to 20 mV of drop at 367 uA.
+* Devices: 34 MOSFETs (DAC 15, cascodes, source and steering 7, hold 4, amplifier 8), 5 rppd, 3 cap_cmim.
+* Merged against the first cut (45): the DAC's 2 I_unit and I_unit / 2 base devices, in parallel between
+* nd and vss with one gate, are one instance (w=2.5u m=2); the 12 gates of the drive logic became the
+* transmission gate, the hold switch and one inverter device with an rppd load; the amplifier's two tail
+* sources became rppd.
+* Power at tt, code 20: 100 uA pump + about 10 uA amplifier, about 0.13 mW (budget 0.6 mW).
 
 .subckt cp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp
 
 * ---- down current DAC: nbias mirrors, l=1u, drain switches ----
-xmb  nd nbias vss vss sg13_lv_nmos w=2u l=1u m=2        $ base 20 LSB = 2.5 I_unit, always on: 2 x I_unit (the
-xmbh nd nbias vss vss sg13_lv_nmos w=1u l=1u            $ interface's w=2u device) + I_unit / 2
+xmb  nd nbias vss vss sg13_lv_nmos w=2.5u l=1u m=2      $ base 20 LSB = 2.5 I_unit, always on: the first cut's
+*                                                         2 x (w=2u) + (w=1u) in parallel, merged as 2 x 2.5u
 xm0  d0 nbias vss vss sg13_lv_nmos w=0.25u l=1u         $ 1 LSB = I_unit / 8 = 2.5 uA (narrow: a few % low, steps stay under 5 %)
 xs0  nd icp0 d0 vss sg13_lv_nmos w=0.3u l=0.13u         $ drain switch: its drop eats headroom, not VGS
 xm1  d1 nbias vss vss sg13_lv_nmos w=0.5u l=1u          $ 2 LSB
@@ -54,54 +70,52 @@ xs6  nd icp6 d6 vss sg13_lv_nmos w=2u l=0.13u m=8
 
 * ---- down cascode and steering ----
 xnc  nu ncas nd vss sg13_lv_nmos w=2u l=0.5u m=16       $ ncas cascode sized for up to 18 I_unit
-xsn1 vcp dn_e nu vss sg13_lv_nmos w=8u l=0.13u          $ down switch to the filter
-xsn2 vdum dn_eb nu vss sg13_lv_nmos w=8u l=0.13u        $ its complement to the replica node
+xsn1 vo dn nu vss sg13_lv_nmos w=8u l=0.13u             $ down switch to the output (gate: the detector's dn)
+xsn2 vdum dnb nu vss sg13_lv_nmos w=8u l=0.13u          $ its complement to the replica node
 
 * ---- up source, cascode and steering ----
-xps  pd vpg vdd vdd sg13_lv_pmos w=4u l=0.5u m=24       $ wide: 0.2 V of headroom at 367 uA; gate set by the amplifier
-xpc  pu pcas pd vdd sg13_lv_pmos w=4u l=0.5u m=16       $ pcas cascode, same width
-xsp1 vcp up_eb pu vdd sg13_lv_pmos w=16u l=0.13u         $ up switch to the filter
-xsp2 vdum up_e pu vdd sg13_lv_pmos w=16u l=0.13u         $ its complement to the replica node
+xps  pd vpg vdd vdd sg13_lv_pmos w=4u l=0.5u m=40       $ wide: at ss_hot, vcp = 0.85 V leaves 0.29 V for the whole up
+*                                                         path; m=24 with m=16 below gave 11 % low at 367 uA (see notes)
+xpc  pu pcas pd vdd sg13_lv_pmos w=4u l=0.5u m=32       $ pcas cascode, nearly as wide
+xsp1 vo upb pu vdd sg13_lv_pmos w=16u l=0.13u           $ up switch to the output (gate: the detector's upb)
+xsp2 vdum up pu vdd sg13_lv_pmos w=16u l=0.13u          $ its complement to the replica node
 
-* ---- switch drives: up_e = up and not hold, dn_e = dn and not hold ----
-xl1  l1 upb vdd vdd sg13_lv_pmos w=1u l=0.13u           $ NOR(upb, hold): 2-stack PMOS at 2x
-xl2  up_e hold l1 vdd sg13_lv_pmos w=1u l=0.13u
-xl3  up_e upb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl4  up_e hold vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl5  up_eb up_e vdd vdd sg13_lv_pmos w=1u l=0.13u       $ drives the 8u up switch
-xl6  up_eb up_e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl7  l7 dnb vdd vdd sg13_lv_pmos w=1u l=0.13u           $ NOR(dnb, hold)
-xl8  dn_e hold l7 vdd sg13_lv_pmos w=1u l=0.13u
-xl9  dn_e dnb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl10 dn_e hold vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl11 dn_eb dn_e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl12 dn_eb dn_e vss vss sg13_lv_nmos w=0.5u l=0.13u
+* ---- hold: vo to vcp through a transmission gate, or to vdum ----
+xtn  vcp holdb vo vss sg13_lv_nmos w=8u l=0.13u m=4     $ NMOS half, carries the down current near vcp = 0.30 V:
+*                                                         32u for about 10 mV at 367 uA
+xtp  vcp hold vo vdd sg13_lv_pmos w=16u l=0.13u m=2     $ PMOS half, carries the up current near vcp = 0.85 V
+xhd  vdum hold vo vss sg13_lv_nmos w=8u l=0.13u         $ in hold, vo joins vdum: both currents run on into the
+*                                                         replica node, which stays balanced
+xhi  holdb hold vss vss sg13_lv_nmos w=1u l=0.13u       $ holdb: NMOS against an rppd pull-up (a static control;
+xrh  vdd holdb vss rppd w=0.5u l=230u                   $ 120 kOhm, 10 uA only while hold is high)
 
-* ---- replica amplifier: vpg follows (vdum - vcp); complementary inputs ----
-xa0  ta nbias vss vss sg13_lv_nmos w=0.5u l=1u          $ tail I_unit / 4 = 5 uA
+* ---- replica amplifier: vpg follows (vdum - vcp); complementary inputs, rppd tails ----
 xa1  a1 vdum ta vss sg13_lv_nmos w=2u l=0.5u            $ NMOS pair, weak inversion: works for vcp above about 0.5 V
 xa2  vpg vcpf ta vss sg13_lv_nmos w=2u l=0.5u
-xa3  a1 a1 vdd vdd sg13_lv_pmos w=1u l=2u               $ mirror load, long for gain
-xa4  vpg a1 vdd vdd sg13_lv_pmos w=1u l=2u
-xa5  tb pbias vdd vdd sg13_lv_pmos w=1u l=1u            $ tail I_unit / 4 = 5 uA
+xrta ta vss vss rppd w=0.5u l=96u                       $ tail about 50 kOhm: 0 at vcp 0.30 V, about 10 uA at 0.85 V
+xa3  a1 a1 vdd vdd sg13_lv_pmos w=8u l=1u               $ mirror load, wide: a1 stays within |VGS| (about 0.45 V) of vdd,
+xa4  vpg a1 vdd vdd sg13_lv_pmos w=8u l=1u              $ so the pair's drains stay above its source up to vcp = 0.85 V
 xa6  a6 vdum tb vdd sg13_lv_pmos w=4u l=0.5u            $ PMOS pair: works for vcp below about 0.6 V
 xa7  vpg vcpf tb vdd sg13_lv_pmos w=4u l=0.5u
-xa8  a6 a6 vss vss sg13_lv_nmos w=0.5u l=2u             $ mirror load
-xa9  vpg a6 vss vss sg13_lv_nmos w=0.5u l=2u
+xrtb vdd tb vss rppd w=0.5u l=96u                       $ tail about 50 kOhm: about 10 uA at vcp 0.30 V, 0 at 0.85 V
+xa8  a6 a6 vss vss sg13_lv_nmos w=4u l=1u               $ mirror load, wide for the same reason at vcp = 0.30 V
+xa9  vpg a6 vss vss sg13_lv_nmos w=4u l=1u
 
 * ---- loop components ----
 xrf  vcp vcpf vss rppd w=0.5u l=100u                    $ RF about 51 kOhm: the amplifier reads vcp's average
 xcf  vcpf vdd cap_cmim w=36u l=36u                      $ CF 2 pF: 1.6 MHz; vcp's per-cycle doublet (0.2 V on C2) is cut 90x
 xrz  vpg vz vss rppd w=0.5u l=15u                       $ RZ about 8 kOhm: the PI zero's resistor
 xcc  vz vdd cap_cmim w=58u l=58u                        $ CC 5 pF to vdd (vpg is referred to the PMOS source)
-xcd  vdum vdd cap_cmim w=115u l=115u                    $ CD 20 pF to vdd like the filter: vdum dips 10 mV per 100 uA x 2 ns
+xcd  vdum vcpf cap_cmim w=115u l=115u                   $ CD 20 pF across the amplifier's inputs: vdum - vcpf is the dummy
+*                                                         path's integrated charge alone (10 mV per 100 uA x 2 ns), and vdum
+*                                                         follows vcpf with no dummy current (see the loop notes)
 
 * wire loads: 2 fF per gate input on the digital nets
 cw_up up vss 2f
-cw_upb upb vss 4f
+cw_upb upb vss 2f
 cw_dn dn vss 2f
-cw_dnb dnb vss 4f
-cw_hold hold vss 8f
+cw_dnb dnb vss 2f
+cw_hold hold vss 6f
 cw_i6 icp6 vss 2f
 cw_i5 icp5 vss 2f
 cw_i4 icp4 vss 2f

@@ -25,17 +25,25 @@
 * Reference spur (estimate): the skew's doublet +-Icp tau2 each cycle sees C2 + C3 + Cvar (about 530 Ohm
 * at 144 MHz), R3 (C3 + Cvar) takes it down 14.4x more: about -60 dBc at 100 uA, tau2 2 ns.
 *
-* Presets (preset1 preset0): 00 released, 01 vlo, 10 vmid, 11 vhi. A two-level selector makes vp:
-*   a  = preset1 ? vhi : vlo  (a PMOS passes vhi, an NMOS passes vlo: each has over 0.7 V of drive)
-*   vp = preset0 ? a : vmid   (transmission gates)
-* and three transmission gates tie vcp, c1 and vctrl to vp whenever preset1 or preset0 is high, so
-* every capacitor of the filter sits at the target and nothing jumps at release. The pump is on hold
-* during a preset (docs/interfaces.md).
+* Presets (preset1 preset0): 00 released, 01 vlo, 10 vmid, 11 vhi. The selector ties C1's node c1 to the
+* target; vcp follows through R1 and vctrl through R1 + R3 (no current flows in them while the pump holds:
+* 10 nA of pump leakage is 0.3 mV on R1), so every capacitor of the filter sits at the target and nothing
+* jumps at release. c1 settles through the ladder (about 19 kOhm) and two switches (a few kOhm): tau about
+* 0.9 us, under 1 mV after 5 us; vcp and vctrl lag it by R1 (C2 + C3 + Cvar), about 60 ns.
+* The pump is on hold during a preset (docs/interfaces.md). Each source reaches c1 only through devices
+* with over 0.5 V of drive at ss_hot: vhi (about 0.77 V) through PMOS, vlo (about 0.4 V) through NMOS,
+* vmid through an NMOS and a PMOS branch in parallel:
+*   a  = preset1 ? vhi : vlo   (PMOS for vhi, NMOS for vlo, both gated by p1b)
+*   c1 = a when preset0        (transmission gate)
+*   c1 = vmid when preset1 and not preset0   (two 2-stacks in parallel)
+* In 00 every path holds at least one device off.
 *
 * Ports: the interface's list plus vss (before the output): the switches and their decode need a ground
 * and a bulk for the NMOS devices. ref doubles as the switches' supply; the parent ties it to vdd (DR4).
 *
-* Devices: 22 MOSFETs, 2 rppd, 3 cap_cmim.
+* Devices: 12 MOSFETs, 2 rppd, 3 cap_cmim. Against the first cut (22): the transmission gates that tied
+* vcp and vctrl (4) went, since R1 and R3 carry no current in a preset; the decode's NOR and enable driver
+* (6) went, since each source's path now decodes its own code.
 
 .subckt lpf vcp preset1 preset0 vlo vmid vhi ref vss vctrl
 
@@ -46,36 +54,25 @@ xc2 vcp ref cap_cmim w=24.35u l=24.35u                  $ C2 0.893 pF: pole at 7
 xr3 vcp vctrl vss rppd w=0.5u l=25.9u                   $ R3 13.3 kOhm
 xc3 vctrl ref cap_cmim w=11.5u l=11.5u                  $ C3 0.2 pF; with the varactors' 1.0 pF, pole at 10 MHz
 
-* ---- preset decode: p1b, p0b, enb = nor(preset1, preset0), en ----
-xi1  p1b preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u    $ static controls: minimum size
-xi2  p1b preset1 ref ref sg13_lv_pmos w=0.3u l=0.13u
+* ---- preset decode: p1b, p0b (static controls: minimum size) ----
+xi1  p1b preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2  p1b preset1 ref ref sg13_lv_pmos w=0.6u l=0.13u
 xi3  p0b preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi4  p0b preset0 ref ref sg13_lv_pmos w=0.3u l=0.13u
-xi5  enb preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u    $ NOR(preset1, preset0)
-xi6  enb preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi7  ni7 preset1 ref ref sg13_lv_pmos w=0.6u l=0.13u
-xi8  enb preset0 ni7 ref sg13_lv_pmos w=0.6u l=0.13u
-xi9  en enb vss vss sg13_lv_nmos w=0.5u l=0.13u         $ drives three switch gates (static)
-xi10 en enb ref ref sg13_lv_pmos w=1u l=0.13u
+xi4  p0b preset0 ref ref sg13_lv_pmos w=0.6u l=0.13u
 
-* ---- selector: a = preset1 ? vhi : vlo;  vp = preset0 ? a : vmid ----
-xs1 a p1b vhi ref sg13_lv_pmos w=2u l=0.13u             $ on when preset1 = 1: vhi (0.77 V) gives 0.77 V of drive
+* ---- vhi / vlo: a = preset1 ? vhi : vlo, then a transmission gate to c1 when preset0 ----
+xs1 a p1b vhi ref sg13_lv_pmos w=4u l=0.13u             $ on when preset1 = 1: vhi gives 0.77 V of drive
 xs2 a p1b vlo vss sg13_lv_nmos w=2u l=0.13u             $ on when preset1 = 0: vlo (0.38 to 0.47 V) gives 0.7 V
-xs3 vp preset0 a vss sg13_lv_nmos w=2u l=0.13u          $ transmission gate, on when preset0 = 1
-xs4 vp p0b a ref sg13_lv_pmos w=2u l=0.13u
-xs5 vp p0b vmid vss sg13_lv_nmos w=2u l=0.13u           $ transmission gate, on when preset0 = 0
-xs6 vp preset0 vmid ref sg13_lv_pmos w=2u l=0.13u
+xs3 c1 preset0 a vss sg13_lv_nmos w=2u l=0.13u          $ transmission gate, on when preset0 = 1: NMOS for vlo,
+xs4 c1 p0b a ref sg13_lv_pmos w=4u l=0.13u              $ PMOS for vhi
 
-* ---- the filter's nodes to vp: C1 settles through the ladder (19 kOhm) and three switches (about 4 kOhm
-* each at 2u), tau about 0.9 us: 5 us for 0.2 V to within 1 mV ----
-xt1 vcp en vp vss sg13_lv_nmos w=2u l=0.13u
-xt2 vcp enb vp ref sg13_lv_pmos w=2u l=0.13u
-xt3 c1 en vp vss sg13_lv_nmos w=2u l=0.13u
-xt4 c1 enb vp ref sg13_lv_pmos w=2u l=0.13u
-xt5 vctrl en vp vss sg13_lv_nmos w=2u l=0.13u
-xt6 vctrl enb vp ref sg13_lv_pmos w=2u l=0.13u
+* ---- vmid: c1 = vmid when preset1 and not preset0 ----
+xs5 c1 preset1 m1 vss sg13_lv_nmos w=4u l=0.13u         $ NMOS 2-stack (preset1, p0b): vmid 0.57 to 0.63 V,
+xs6 m1 p0b vmid vss sg13_lv_nmos w=4u l=0.13u           $ about 0.55 V of drive
+xs7 c1 preset0 m2 ref sg13_lv_pmos w=4u l=0.13u         $ PMOS 2-stack (p1b, preset0) in parallel: the
+xs8 m2 p1b vmid ref sg13_lv_pmos w=4u l=0.13u           $ two together hold a few kOhm over the corners
 
 * wire loads: 2 fF per gate input on the digital nets
-cw_p1 preset1 vss 8f
-cw_p0 preset0 vss 10f
+cw_p1 preset1 vss 6f
+cw_p0 preset0 vss 6f
 .ends lpf

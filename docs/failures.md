@@ -29,3 +29,21 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   tightens trtol from 7 to 1, so the truncation-error control cut the step to about 3 ps. Fix: `.options
   xtrtol=7` in the loop deck (929 time points for the same 5 ns, half the time); transistor count and
   points a cycle are the other levers (see the loop bench's figures).
+- **First transistor loop run would not lock by 1.2 us.** Run `build/work/loop_tr1` (band 14, vmid preset,
+  hold released at 0.1 us at a random phase): the divider edge was 3.3 ns from its lock point at release, the
+  proportional kick (Icp R1 = 2.5 V per full cycle of pump) drove the oscillator -8000 ppm and vcp to 0.17 V,
+  below the pump's window, and the loop rang between -9500 and +6500 ppm to 1.2 us. Cause: the loop was
+  released at whatever phase the divider had. Fix: the MASH is held in reset while preset (the divider
+  divides by 10), and the reference's phase is set so that the divider edge meets it at the lock point
+  when the hold is released (the sequencer is to start the loop on a reference edge); the loop bench finds
+  that phase with a short first run of the preset alone.
+- **Loop deck still 100 minutes at 2.7 us.** With xtrtol=20 the deck advanced 28 ns a minute on a loaded
+  machine (about 6 ps a time point, 3.4 Newton iterations a point). Fix: xtrtol=50, with the time step
+  still capped at 1/30 of a 3.2 GHz cycle, and the trimmed blocks (381 transistors); the oscillator's
+  frequency error from the capped step is corrected by the loop and does not enter the lock figure.
+- **Tuning bench: no divider output in bands 21 to 31 at tt.** `signoff sim signoff/lo_synth.toml tuning
+  --corner tt` stopped at band 21 ("2 fdiv edges, 7 needed"); a debug run of band 22 showed the tank at
+  1.2 V peak-to-peak and 2.8 GHz but the divide-by-two's Q output flat. Cause: the CML divide-by-two's
+  balanced state is a solution of the symmetric netlist, and the tank's differential kick does not leave it
+  (the divider started by numerical chance in the upper bands). Fix: the tuning chain adds a 10 uA, 0.1 ns
+  kick into one latch output, standing in for the noise and mismatch that start it on silicon.
