@@ -196,11 +196,9 @@ write {run_dir / raw}
 .end
 """
     path = run_dir / raw.replace(".raw", ".sp")
-    if (stop or args.stop) > T_STEP:  # a first look at the lock before the step, while the run goes on
-        control_run = f"stop when time > {T_STEP:.4e}\nrun\nwrite {run_dir / raw.replace('.raw', '_part.raw')}\nresume"
-    else:
-        control_run = "run"
-    deck = deck.replace("{control_run}", control_run)
+    # one run to the end: a `stop when` set for a first look before the step stays set after `resume` and
+    # stopped the whole run at the step (docs/failures.md)
+    deck = deck.replace("{control_run}", "run")
     path.write_text(deck)
     return path, chan, cells
 

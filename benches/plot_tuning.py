@@ -21,7 +21,10 @@ def main():
             fig_vals[m.group(1)] = float(m.group(2))
     v = [fig_vals["vctrl_lo_v"], fig_vals["vctrl_mid_v"], fig_vals["vctrl_hi_v"]]
     fig, ax = plt.subplots(figsize=(5.0, 4.2), dpi=80)
+    missing = [c for c in range(32) if f"f_lo_b{c:02d}_ghz" not in fig_vals]
     for c in range(32):
+        if c in missing:     # no reading at the divider's output in that band
+            continue
         f = [fig_vals[f"f_{k}_b{c:02d}_ghz"] for k in ("lo", "mid", "hi")]
         ax.plot(v, f, "-o", ms=2, lw=0.8, color="C0" if c % 2 else "C1")
         if c % 4 == 0 or c == 31:
@@ -29,7 +32,11 @@ def main():
     ax.axhspan(2.88, 3.00, color="0.85", zorder=0, label="2.88 to 3.00 GHz (channels)")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f_osc from fdiv (GHz)")
-    ax.set_title(f"Tuning, 32 bands: {run}", fontsize=8)
+    title = f"Tuning, 32 bands: {run}"
+    if missing:
+        title += f"\nno divider output in bands {missing[0]} to {missing[-1]}" if missing == list(range(missing[0], missing[-1] + 1)) \
+            else f"\nno divider output in bands {missing}"
+    ax.set_title(title, fontsize=7)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(lw=0.3)
     fig.tight_layout()

@@ -161,6 +161,8 @@ def band_measure(raw, code, vdd):
     # every fdiv period from the first measured one on (E2 -> E7, steps included): P ck rising edges each
     counts = [count_between(ck, e[k], e[k + 1]) for k in range(2, EDGES)]
     miscounts = sum(1 for c in counts if c != P_FIX)
+    if miscounts:   # a frequency read over a miscounted period is no reading (tt band 21 read 2.63 GHz so)
+        raise RuntimeError(f"band {code}: {miscounts} of {len(counts)} fdiv periods miscounted")
     ladder = [float(np.interp(e[2], t, raw[n])) for n in ("v(vlo)", "v(vmid)", "v(vhi)")]
     return freqs, vcs, miscounts, len(counts), ladder
 

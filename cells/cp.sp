@@ -25,6 +25,10 @@
 * (about 10 uA) stays nearly flat over the window, and the two tail transistors are saved. The mirror
 * loads are wide (VGS near threshold): with the first cut's narrow, long loads the input pair sat in
 * triode at the window's ends, and with vdum at a rail the amplifier latched with its output reversed.
+* vpg's range: at low vcp only the PMOS pair drives vpg, which cannot rise above its tail node
+* tb = vcp + VSG(pair); at ff_cold the wide up source needs vpg near vdd - 0.4 V. The PMOS pair is
+* narrow (w=1u) so that its VSG, and tb, sit higher: with w=4u the amplifier ran out of range at
+* ff_cold, vcp = 0.30 V (vdum 0.1 V above vcp, 7.7 % mismatch at code 20; 2.3 % with w=1u).
 * Loop: vdum integrates on CD, the amplifier's output sees RZ + CC (a PI zero):
 *   crossover wu = gm_a RZ gm_p / CD: 150 uS x 7.8 kOhm x 1 mS / 20 pF = 6e7 rad/s (9 MHz) at code 20,
 *   zero 1 / (RZ CC) = 2.6e7 rad/s, below the crossover; the 144 MHz doublet is averaged.
@@ -95,8 +99,8 @@ xa2  vpg vcpf ta vss sg13_lv_nmos w=2u l=0.5u
 xrta ta vss vss rppd w=0.5u l=96u                       $ tail about 50 kOhm: 0 at vcp 0.30 V, about 10 uA at 0.85 V
 xa3  a1 a1 vdd vdd sg13_lv_pmos w=8u l=1u               $ mirror load, wide: a1 stays within |VGS| (about 0.45 V) of vdd,
 xa4  vpg a1 vdd vdd sg13_lv_pmos w=8u l=1u              $ so the pair's drains stay above its source up to vcp = 0.85 V
-xa6  a6 vdum tb vdd sg13_lv_pmos w=4u l=0.5u            $ PMOS pair: works for vcp below about 0.6 V
-xa7  vpg vcpf tb vdd sg13_lv_pmos w=4u l=0.5u
+xa6  a6 vdum tb vdd sg13_lv_pmos w=1u l=0.5u            $ PMOS pair: works for vcp below about 0.6 V; narrow, so its
+xa7  vpg vcpf tb vdd sg13_lv_pmos w=1u l=0.5u           $ VSG lifts tb, the top of vpg's range (see notes)
 xrtb vdd tb vss rppd w=0.5u l=96u                       $ tail about 50 kOhm: about 10 uA at vcp 0.30 V, 0 at 0.85 V
 xa8  a6 a6 vss vss sg13_lv_nmos w=4u l=1u               $ mirror load, wide for the same reason at vcp = 0.30 V
 xa9  vpg a6 vss vss sg13_lv_nmos w=4u l=1u

@@ -47,3 +47,23 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   balanced state is a solution of the symmetric netlist, and the tank's differential kick does not leave it
   (the divider started by numerical chance in the upper bands). Fix: the tuning chain adds a 10 uA, 0.1 ns
   kick into one latch output, standing in for the noise and mismatch that start it on silicon.
+- **Loop run stopped at the phase step.** Clean-clone CI run of commit 1e28b56: the loop bench at tt wrote
+  data to 1.2 us only and failed ("LO did not run to the end"). Cause: the deck's `stop when time > 1.2 us`,
+  meant for a first look before the step, stays set after `resume`, so the run stopped again at once. Fix:
+  one `run` to the end.
+- **Loop deck's operating point fails at ss_hot and ff_cold.** Same CI run: "Transient op failed, timestep
+  too small" after gmin and source stepping (at tt source stepping succeeds). A trial start without the
+  operating point (uic) left the filter's C1 and the bias unsettled at the release (vctrl 0.98 V, the
+  divider's edges irregular). Not fixed: lock_corners stays pending.
+- **Tuning bench timed out at tt and ss_hot.** Same CI run: 40 minutes were not enough on a loaded machine,
+  because bands whose divider gives no output run to the stop bound. Fix: 110 minutes; a band that
+  miscounts now gives no reading (tt band 21 read 2.63 GHz over a miscounted period).
+- **The divide-by-two stops in the lower bands.** Same CI run, tuning band stage: no divider output in bands
+  22 to 31 at tt and 10 to 31 at ss_hot (every band divides at ff_cold); the oscillator swings about
+  1.2 V peak-to-peak differential there, less than the 1.6 V the divider's own bench drove it with. Not
+  fixed in this release: cover_low (ss_hot) and divider_counts stay pending; the divider's input
+  sensitivity is the next fix.
+- **Acquisition at tt settles slowly.** Same CI run, loop bench to 1.2 us: from -5700 ppm the loop reached
+  +900 ppm at 0.7 us and +380 ppm at 1.1 us, still settling on a slow, lightly damped mode; the filter was
+  designed for 55 MHz/V and band 14 runs at about 40 MHz/V near its lock point. lock_typical stays pending
+  until a whole run shows it.
