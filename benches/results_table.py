@@ -22,7 +22,8 @@ def table(run, name):
     values = {}
     with open(run / "spec/values.csv") as f:
         for row in csv.DictReader(f):
-            values.setdefault(row["row"], {}).setdefault(row["where"].split("/")[0], []).append(float(row["value"]))
+            corner = re.split(r"[ /]", row["where"])[0]          # "tt", or "tt sample 3"
+            values.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
     pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff/pending").read_text().splitlines()
                if line.startswith("lo_synth:spec:")}
     lines = [f"Figures from {name}. A row with no figure has no bench yet (see `signoff/pending`).", "",
@@ -41,7 +42,10 @@ def table(run, name):
             else:
                 worst = max(got) if "max" in spec else min(got)
                 cells.append(f"{worst:.4g}" + (f" ({len(got)} samples)" if len(got) > 1 else ""))
-        status = "pending" if row in pending else ("stretch" if spec.get("stretch") else "met")
+        got = [v for vals in values.get(row, {}).values() for v in vals]
+        inside = all(("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"]) for v in got)
+        status = ("pending" if row in pending else "no figure in this run" if not got
+                  else ("stretch, " if spec.get("stretch") else "") + ("met" if inside else "not met"))
         lines.append(f"| {row} | {limit} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
 
