@@ -14,7 +14,7 @@ DR12): each with the test or run that shows its fix, and its status. Status word
 | DR5 | the loop bench costs hours | loop deck at most 400 transistors (`transistors`), its CPU seconds (`cpu_s`), its rows first in the limits file; CI prints each bench's time | measured: 384 transistors in the loop deck (tests/test_loop_bench.py holds it at 400 or fewer); 25 to 48 ns of loop a minute as the machine's load went from 14 to 8 in the clean-clone CI run of commit 1e28b56, so 2.7 us takes about 60 to 100 minutes against the plan's 60; the bench allows 110 (docs/failures.md) |
 | DR6 | band array covers no more than the cap_cmim spread | `tuning` at every corner: `cover_low_ghz`, `cover_high_ghz`, margins beyond 2.88 and 3.00 GHz | met at tt (2.835 to 3.216 GHz) and ff_cold (2.736 to 3.225 GHz), not at ss_hot (2.995 to 3.204 GHz: only bands 0 to 9 divide), read at the divider's output in the clean-clone CI run of commit 1e28b56; see DR11 |
 | DR7 | in-band row pushed tau1 beyond the re-arm time | tau1 short, (1,1) setting (cells/pfd_sr.sp, `pfd` bench: `tau1_ns`, `tau2_ns`); the loop bench prints `rearm_margin_ns`; the in-band comparison comes with the model | met on the pfd bench: tau1 0.30 to 0.58 ns, tau2 1.62 to 2.24 ns, no slip at the lock point +- 1.38 ns, re-arm margin 1.09 / 0.10 / 1.82 ns (build/work/pfdtrim/vF_pfd_*); the in-band comparison is the model's (pending) |
-| DR8 | the skew's one-sided charge drives vcp out of compliance | skew direction an input (sel_r, sel_d); the loop bench prints `vcp_min_v`, `vcp_max_v`; the per-channel check comes with the model | measured: the loop bench picks the skew direction toward vmid and prints vcp's range (0.36 to 0.76 V at tt to 1.2 us in the clean-clone CI run of commit 1e28b56, inside the window); the per-channel check is the model's (pending) |
+| DR8 | the skew's one-sided charge drives vcp out of compliance | skew direction an input (sel_r, sel_d); the loop bench prints `vcp_min_v`, `vcp_max_v`; the per-channel check comes with the model | measured: the loop bench picks the skew direction toward vmid and prints vcp's range (0.35 to 0.83 V at tt from the release to 1.2 us in the clean-clone CI run of commit 1e28b56, inside the window of 0.30 to 0.91 V at tt); the per-channel check is the model's (pending) |
 | DR9 | a lost reference goes unnoticed | `hold` on the pump (cells/cp.sp, `cp` bench: `hold_leak_na`); `refmon` and its cocotb test come with the logic | measured: hold leakage 0.011 nA at tt (benches/cp.sp); refmon is release 2 logic (pending) |
 | DR10 | divider ratio changes never tested | `tuning`: pseudo-random ratio sequence 7..14 with every transition at the top frequency (`div_miscounts`, `ratio_transitions`) | met at tt: 64 transitions, 0 miscounts at 1.61 GHz (tuning's sequence run, and benches/mmd_counts.sp at every corner) |
 | DR11 | cml2cmos and divider budgeted only for 1.44 to 1.50 GHz | `tuning` drives them over every band's range; `cml_chain` bench: duty over 1.35 to 1.61 GHz | not met: cml2cmos keeps its duty over 1.35 to 1.61 GHz (cml_chain bench), but the divide-by-two does not toggle on the oscillator's own swing in bands 22 to 31 at tt and 10 to 31 at ss_hot (tuning bench, clean-clone CI run of commit 1e28b56); pending with divider_counts and cover_low |
