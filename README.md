@@ -2,8 +2,8 @@
 
 lo_synth is the local-oscillator synthesizer IP of an L-band mobile TV tuner on IHP SG13G2 1.2 V CMOS. An
 NMOS cross-coupled LC oscillator runs at 2.88 to 3.00 GHz; a CML divide-by-two gives the mixer 1.44 to
-1.50 GHz. The loop locks to a 144 MHz reference through a multi-modulus divider (three TSPC 2/3 cells with
-range extension) driven by a 24-bit MASH 1-1-1, with a skewed-reset phase-frequency detector that locks on
+1.50 GHz. The loop locks to a 144 MHz reference through a multi-modulus divider (TSPC 2/3 cells, the third with the
+range extension, 4 to 15) driven by a 24-bit MASH 1-1-1, with a skewed-reset phase-frequency detector that locks on
 the linear part of the detector and pump curve so that the modulator's noise does not fold into the band, a
 cascoded charge pump, a third-order passive filter and a 1 MHz loop. Circuits are hand-written SPICE on the
 kit's sg13_lv devices, rppd and cap_cmim; the logic is SystemVerilog; the model and benches are Python.
