@@ -30,7 +30,7 @@ Figures from the clean-clone CI run of commit 1e28b56 (.ci/run on 2026-12-20). A
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| power | at most 50 mW | none | - | - | no figure in this run |
+| power | at most 50 mW | none | - | - | pending |
 | lock_typical | at most 50 ppm | none | - | - | pending |
 | lock_corners | at most 50 ppm | none | none | none | pending |
 | model_agreement | at most 20 % | none | none | none | pending |
@@ -42,7 +42,7 @@ Figures from the clean-clone CI run of commit 1e28b56 (.ci/run on 2026-12-20). A
 | inband_folding | at most 3 dB | none | none | none | pending |
 | channels_locked | at least 23 channels | none | none | none | pending |
 | cover_low | at most 2.88 GHz | none | none | none | pending |
-| cover_high | at least 3 GHz | none | none | none | no figure in this run |
+| cover_high | at least 3 GHz | none | none | none | pending |
 | band_overlap | at least 25 % | none | none | none | pending |
 | divider_counts | at most 0 edges | none | none | none | pending |
 | supply_pushing | at most 2 ps | 1.129 | 2.342 | 1.302 | pending |
