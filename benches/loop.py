@@ -3,7 +3,8 @@
 
 From preset codes (band, pump code, skew) with vctrl preset off lock by 300 ppm or more, the loop locks in
 fractional mode on one channel of the L-band table; at T_STEP the reference takes a 0.5 ns phase step, and the
-run goes on to T_STOP. Prints freq_error_ppm (LO over the last 0.5 us), power_mw, the worst retime setup and
+run goes on to T_STOP. A first, short run of the preset alone gives the divider's edges, so that the whole run
+starts the reference with the divider edge at the lock point when the hold is released (see PRESETS). Prints freq_error_ppm (LO over the last 0.5 us), power_mw, the worst retime setup and
 hold margins, vcp's minimum and maximum, the detector's re-arm margin, the transistor count and the CPU
 seconds. Run by signoff as bench `loop` (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER) or by
 hand with --behav to put behavioural stand-ins (benches/behav/NAME.sp) in place of some blocks.
