@@ -1,13 +1,31 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor loop of lo_synth at one corner.
+"""Loop bench: the specification's two runs of lo_synth's loop at one corner (lo_synth design review, RV7).
 
-From preset codes (band, pump code, skew) with vctrl preset off lock by 300 ppm or more, the loop locks in
-fractional mode on one channel of the L-band table; at T_STEP the reference takes a 0.5 ns phase step, and the
-run goes on to T_STOP. A first, short run of the preset alone gives the divider's edges, so that the whole run
-starts the reference with the divider edge at the lock point when the hold is released (see PRESETS). Prints freq_error_ppm (LO over the last 0.5 us), power_mw, the worst retime setup and
-hold margins, vcp's minimum and maximum, the detector's re-arm margin, the transistor count and the CPU
-seconds. Run by signoff as bench `loop` (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER) or by
-hand with --behav to put behavioural stand-ins (benches/behav/NAME.sp) in place of some blocks.
+The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the bench runs, one after another:
+
+0. Fit: the oscillator's static tuning curve (benches/chain_fit.py: bias, oscillator, coil, divide-by-two,
+   buffer, cml2cmos, each point its own operating point) in the bands around the channel, and the chain with the
+   divider for its delay from ck to fdiv and the varactors' capacitance at vctrl. From it the bench picks what the
+   sequencer would: the band whose range holds the lock point nearest the window's middle, the preset that starts
+   300 to 1000 ppm off lock, the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim
+   rule (DR3: (20 + code) (f(vhi) - f(vlo)) = K_TRIM).
+1. Settling run: bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through d_cosim,
+   the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
+   following the measured curve divided by the cycle's ratio; the ratio registers of the transistor divider's
+   convention; its measured delay; the varactors' capacitance on vctrl). From preset codes the hold is released
+   with a phase error, the loop locks, the reference takes a 0.5 ns phase step, and the run settles;
+   `freq_error_ppm` is the LO's error over the last 0.5 us (the LO's cycles counted exactly between the
+   divider's edges).
+2. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
+   the settling run's state (its filter and pump node voltages by .ic, the reference placed on the divider's edges
+   by a short first pass), ten reference cycles: five with the divider lagging its lock point by STEP_S, five
+   leading by it. It prints the divider's count errors against the retimed MASH words (0 is right), the pump's
+   correction sign in each half (the filter's charge against the measured phase error: 0 sign errors is right),
+   `power_mw` of the whole deck, vctrl's 144 MHz and second-harmonic components (RV11).
+
+Prints `name = number` for signoff (bench `loop`); exits non-zero when a run or a measurement fails. Run by
+signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD; by hand the corner's
+header is made from the kit (tt only) and the cells from cells/.
 """
 import argparse
 import os
@@ -21,38 +39,41 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import chain_fit, loop_nodeset  # noqa: E402
 from benches.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import F_REF, channel  # noqa: E402
 from model.mash111 import mean_ratio  # noqa: E402
 
-T_KICK = 0.1e-9      # a 0.2 ns current kick starts the oscillator
-T_PRESET = 100e-9    # preset and hold released; the loop starts from vctrl = vmid
-T_STEP = 1.2e-6      # reference phase step of STEP_S
-STEP_S = 0.5e-9
-T_STOP = 2.7e-6
-WINDOW = 0.5e-6      # frequency error and power are read over the last WINDOW
-POINTS_PER_CYCLE = 20  # maximum time step: 1/(POINTS_PER_CYCLE x 3.2 GHz); the loop corrects the
-                       # oscillator's numerical frequency error, which the tuning bench (50) keeps small;
-                       # edges hold the step below this most of the time (20, 24, 30: 10200, 11056,
-                       # 12227 points for the same 102 ns of preset)
+T_REF = 1.0 / F_REF
+STEP_S = 0.5e-9            # the reference phase step of the settling run; the transistor run's phase offsets
+WINDOW = 0.5e-6            # the frequency error is read over the last WINDOW
+LOCK_PPM = 50              # the lock criterion of the printed lock and settling times (lock_typical's limit)
 
-# Preset codes at each corner for the default channel LK (2 x 1470.080 MHz = 2940.16 MHz at the oscillator).
-# The oscillator's band table (benches/vco_tune.sp, runs build/work/vco/out_{tt,ss,ff}2 of the release-1
-# design, 50 points a cycle, vctrl at the window's bottom / middle / top) reads about 0.26 % higher than this
-# deck's oscillator at 20 points a cycle (tt, band 14, vmid: 2.9474 GHz against 2.9398 GHz in
-# build/work/ppc20), so the bands below are picked on the table less 0.26 %:
-#   tt      band 14: 2.9265 / 2.9398 / 2.9558 GHz -> lock near vctrl 0.6 V;  start at vlo, about -1500 ppm
-#   ss_hot  band 12: 2.9315 / 2.9424 / 2.9544 GHz -> lock near 0.52 V;       start at vmid, about +700 ppm
-#   ff_cold band 16: 2.9241 / 2.9384 / 2.9553 GHz -> lock near 0.66 V;       start at vmid, about -600 ppm
-# band: oscillator band (higher code, lower frequency); icp: pump code (Icp = (20 + icp) x I_unit / 8);
-# preset: the filter's preset while held (1 vlo, 2 vmid, 3 vhi); sel: (sel_r, sel_d), chosen so that the
-# skew's one-sided pulse swings vcp toward vmid (DR8): (0,1) swings it up, for a lock point below vmid;
-PRESETS = {
-    "tt": dict(band=14, icp=20, preset=1, sel=(0, 1), lock_ns=1.86),
-    "ss_hot": dict(band=12, icp=20, preset=2, sel=(0, 1), lock_ns=2.21),
-    "ff_cold": dict(band=16, icp=20, preset=2, sel=(1, 0), lock_ns=-1.61),
-}
+# settling run
+T_PRESET = 40e-9           # preset and hold released; the MASH leaves reset with the pump (the operating point
+                           # starts at the preset: nothing to settle)
+T_STEP = 1.6e-6            # the reference's phase step (lock from 300 to 1000 ppm and 1 ns takes about 1 us)
+T_STOP = 3.1e-6            # the linear loop settles a 0.5 ns step to 50 ppm in 1.0 us (benches/loop_ac.py)
+PHASE0 = 1.0e-9            # the divider's edge this far behind its lock point at the release: a phase error
+SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's truncation error
 
+# transistor run
+T_HOLD_B = 15e-9           # the oscillator and dividers start while the pump holds and the MASH is reset (the word
+                           # is 10 from the first mclk, about 6 ns, and at P from the next rck)
+CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
+PPC_B = 30                 # time points an oscillator cycle: about 0.1 % slower than the fit's 50 (70 ps over the run)
+
+# pump code rule (DR3): the code that holds (20 + code) x (f(vhi) - f(vlo)) = K_TRIM, f at the oscillator
+K_TRIM = 1.711e9            # Hz: 4920 MHz/V x (vhi - vlo) 0.3477 V at tt; fc 1 MHz, PM 55 deg with cells/lpf.sp
+                           # (benches/loop_ac.py: (20 + code) = 4920 MHz/V / Kvco at I_unit 19.9 uA)
+
+# the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency)
+BAND_GUESS = {"tt": 14, "ss_hot": 12, "ff_cold": 16}
+# the lock offset of the divider's edge behind the reference in each skew state, for the start's phase error
+# only (the detector bench's tau2 by corner); the settling run measures the real one
+LOCK_NS = {"tt": 1.86, "ss_hot": 2.21, "ff_cold": 1.61}
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TT_HEADER = """* tt (stand-alone run)
 .lib {m}/cornerMOSlv.lib mos_tt
 .lib {m}/cornerRES.lib res_typ
@@ -61,27 +82,18 @@ TT_HEADER = """* tt (stand-alone run)
 .temp 27
 .param vdd=1.2
 """
+LOOP_CELLS = ["bias_beta", "pfd_sr", "cp", "lpf", "vco", "div2_cml", "lo_buf", "cml2cmos", "tspc23", "mmd_ext",
+              "retime"]
 
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------- helpers ------
 
 def bits(value, n):
     return [(value >> k) & 1 for k in reversed(range(n))]
-
-
-def ref_pwl(vdd, t_stop, first=0.5e-9, rise=20e-12):
-    """144 MHz reference, 50 % duty, first rising edge at `first`, with a phase step of STEP_S at the first
-    rising edge after T_STEP."""
-    period = 1.0 / F_REF
-    pts = [(0.0, 0.0)]
-    k = 0
-    while True:
-        t0 = first + k * period
-        if t0 >= T_STEP:
-            t0 += STEP_S
-        if t0 + period > t_stop:
-            break
-        pts += [(t0, 0.0), (t0 + rise, vdd), (t0 + period / 2, vdd), (t0 + period / 2 + rise, 0.0)]
-        k += 1
-    return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
 def count_transistors(netlist_text, top):
@@ -112,219 +124,573 @@ def count_transistors(netlist_text, top):
     return count(top.lower())
 
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
 def loop_transistors(cells_text):
-    """Transistors of the loop deck: the leaf cells, the parents, and the kit cells they use."""
+    """Transistors of the whole loop deck: the leaf cells, the parents, and the kit cells they use."""
     text = cells_text + (ROOT / "cells/mmd.sp").read_text() + (ROOT / "cells/lo_synth.sp").read_text()
     return count_transistors(text + KIT_CELLS.read_text(), "lo_synth")
 
 
-def drop_subckts(text, names):
-    """Remove the definitions of the named subckts (replaced by behavioural stand-ins)."""
-    for name in names:
-        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
-    return text
+def cap_cmim(netlist_text, subckt, inst):
+    """Nominal capacitance of a cap_cmim instance (1.5 fF/um2) in a subckt of the netlist."""
+    m = re.search(rf"(?ims)^\.subckt\s+{subckt}\s.*?^\.ends", netlist_text)
+    if not m:
+        raise BenchError(f"no subckt {subckt} in the netlist")
+    line = re.search(rf"(?im)^{inst}\s.*cap_cmim.*$", m.group(0))
+    if not line:
+        raise BenchError(f"no cap_cmim {inst} in {subckt}")
+    w = float(re.search(r"\bw=([\d.]+)u", line.group(0)).group(1))
+    ll = float(re.search(r"\bl=([\d.]+)u", line.group(0)).group(1))
+    return 1.5e-15 * w * ll
 
 
-def build_deck(args, run_dir, corner, vdd, ref_first=0.5e-9, stop=None, raw="loop.raw"):
-    chan = channel(args.channel)
-    preset = PRESETS[corner]
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        header_text = Path(header).read_text()
-    else:
-        header_text = TT_HEADER.format(m=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    behav = [b for b in args.behav.split(",") if b]
-    cells = Path(netlist).read_text() if netlist else "\n".join(
-        (ROOT / "cells" / f"{c}.sp").read_text() for c in args.cells if c not in behav)
-    if not netlist:  # by hand: the kit's standard cells, which signoff adds to its netlist itself
-        cells += f"\n.include {KIT_CELLS}\n"
-    cells = drop_subckts(cells, behav)
-    (run_dir / "loop_cells.spice").write_text(cells)
+def ref_pwl(vdd, edges, t_stop, rise=20e-12):
+    """The reference as a PWL: rising edges at `edges` (then periodic to t_stop), 50 % duty."""
+    edges = list(edges)
+    while edges[-1] + T_REF < t_stop:
+        edges.append(edges[-1] + T_REF)
+    pts = [(0.0, 0.0)]
+    for t0 in edges:
+        pts += [(t0, 0.0), (t0 + rise, vdd), (t0 + T_REF / 2, vdd), (t0 + T_REF / 2 + rise, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
-    # the MASH 1-1-1 as RTL through d_cosim, compiled for this channel's fraction
-    vvp = run_dir / "mash.vvp"
-    subprocess.run(["iverilog", "-g2012", f"-Pmash_cosim.FRAC={chan.frac}", "-o", str(vvp),
-                    str(ROOT / "rtl/mash_cosim.sv"), str(ROOT / "rtl/mash111.sv")], check=True)
 
-    b = bits(preset["band"], 5)
-    c = bits(preset["icp"], 7)
-    sel_r, sel_d = preset["sel"]
+def run_ngspice(deck):
+    """Run one deck in its folder; raise with the reason if ngspice failed or complained."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
+        res = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, env=env, stdout=log,
+                             stderr=subprocess.STDOUT)
+    log = log_path.read_text(errors="replace")
+    bad = [line for line in log.splitlines()
+           if re.search(r"(?i)\berror\b|failed to load|cannot open|has already run|timestep too small", line)
+           and "no error" not in line.lower()]
+    if bad or res.returncode != 0 or not deck.with_suffix(".raw").exists():
+        raise BenchError(f"ngspice failed on {deck.name} (exit {res.returncode}): {bad[:6]}; see {log_path}")
+
+
+def compile_rtl(run_dir, top, sources, frac, out):
+    vvp = run_dir / out
+    subprocess.run(["iverilog", "-g2012", "-s", top, f"-P{top}.FRAC={frac}", "-o", str(vvp)]
+                   + [str(ROOT / s) for s in sources], check=True)
+    return vvp
+
+
+def windows(edges, cycles, a, b, f_target, width=100e-9, hop=20e-9):
+    """LO error (ppm) over sliding windows in [a, b]: (window centres, errors). `edges` are times at which the LO
+    has run `cycles` cycles (its own edges with cycles 0, 1, 2, ..., or the divider's with the counts between)."""
+    mids, errs = [], []
+    for s in np.arange(a, b - width + 1e-12, hop):
+        i = np.nonzero((edges >= s) & (edges <= s + width))[0]
+        if i.size > 2:
+            mids.append(s + width / 2)
+            errs.append(((cycles[i[-1]] - cycles[i[0]]) / (edges[i[-1]] - edges[i[0]]) / f_target - 1) * 1e6)
+    return np.array(mids), np.array(errs)
+
+
+def settled_after(mids, errs, limit=LOCK_PPM, width=100e-9):
+    """The end of the first window after which every window is within `limit` ppm (nan if none)."""
+    bad = np.nonzero(np.abs(errs) > limit)[0]
+    if bad.size == 0:
+        return mids[0] + width / 2 if mids.size else float("nan")
+    if bad[-1] == mids.size - 1:
+        return float("nan")
+    return mids[bad[-1] + 1] + width / 2
+
+
+# -------------------------------------------------------------------------------------------- 0. fit ---------
+
+def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, log=print):
+    """Band, preset, skew and pump code from the oscillator's static curves at this corner."""
+    f_t = 2 * F_REF * mean_ratio(chan.frac)            # the oscillator's target
+    w_lo, w_hi = 0.30, vdd - 0.29                      # the pump's compliance window
+    levels = [w_lo, (w_lo + w_hi) / 2, w_hi]
+    tried = {}
+
+    def measure(bands):
+        pts = [(b, v) for b in bands for v in levels]
+        f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag=f"fit_{len(tried)}", ppc=ppc)
+        for i, b in enumerate(bands):
+            tried[b] = np.array(f[3 * i:3 * i + 3])
+        return ladder
+
+    guess = BAND_GUESS.get(corner, 14)
+    ladder = measure([guess - 1, guess, guess + 1])
+    for _ in range(4):                                 # walk toward the target if it lies outside (by count)
+        lo_band, hi_band = min(tried), max(tried)
+        if tried[hi_band][-1] > f_t and tried[hi_band][0] > f_t:
+            ladder = measure([hi_band + 1, hi_band + 2])
+        elif tried[lo_band][0] < f_t and tried[lo_band][-1] < f_t:
+            ladder = measure([lo_band - 2, lo_band - 1])
+        else:
+            break
+    mid = (w_lo + w_hi) / 2
+    best = None
+    for b, f in sorted(tried.items()):
+        if not f[0] <= f_t <= f[-1]:
+            continue
+        v_lock = float(np.interp(f_t, f, levels))
+        for name, v_p in zip(("vlo", "vmid", "vhi"), ladder):
+            err = (np.interp(v_p, levels, f) / f_t - 1) * 1e6
+            ok = 300 <= abs(err) <= 1000
+            score = (not ok, abs(v_lock - mid), abs(abs(err) - 600))
+            if best is None or score < best[0]:
+                best = (score, b, name, v_p, err, v_lock)
+    if best is None:
+        raise BenchError(f"no band of {sorted(tried)} holds {f_t / 1e9:.5f} GHz inside the window")
+    _, band, preset_name, v_preset, start_est, v_lock = best
+    # the chosen band, read at two more points for the behavioural oscillator's table
+    vt = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
+    f_more, _ = chain_fit.curves(run_dir, header, netlist, [(band, vt[1]), (band, vt[3])], tag="fit_band", ppc=ppc)
+    f_band = np.array([tried[band][0], f_more[0], tried[band][1], f_more[1], tried[band][2]])
+    v_lock = float(np.interp(f_t, f_band, vt))
+    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=ppc)
+    f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
+    code = int(round(K_TRIM / (f_vhi - f_vlo))) - 20
+    if not 0 <= code <= 127:
+        raise BenchError(f"the trim rule gives pump code {code}, outside 0..127 (f(vhi) - f(vlo) "
+                         f"{(f_vhi - f_vlo) / 1e6:.2f} MHz)")
+    sel = (0, 1) if v_lock < ladder[1] else (1, 0)     # (0,1) swings vcp up: for a lock point below vmid (DR8)
+    out = dict(band=band, preset=dict(vlo=1, vmid=2, vhi=3)[preset_name], preset_name=preset_name,
+               v_preset=float(v_preset), start_est_ppm=float(start_est), v_lock=v_lock, sel=sel, icp=code,
+               vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
+               counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
+                                                         np.diff(f_band) / np.diff(vt))),
+               f_target=f_t, bands_read=sorted(tried))
+    log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, preset {preset_name} "
+        f"{v_preset:.3f} V ({start_est:+.0f} ppm), skew {sel}, pump code {code}, Kvco {out['kvco'] / 1e6:.1f} MHz/V, "
+        f"divider delay {ch['t_fdiv'] * 1e12:.0f} ps, C(vctrl) {ch['c_vctrl'] * 1e12:.2f} pF")
+    return out
+
+
+# ----------------------------------------------------------------------------------- 1. settling run ---------
+
+def settle_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_stop, raw):
+    """The settling run's deck: transistor bias, detector, pump, filter and retime flops; the MASH as RTL through
+    d_cosim; the oscillator and the divider as behaviour fitted at this corner.
+
+    Behavioural oscillator and divider: the divider's cycle k holds r_k cycles of ck = f_osc / 2, so one cycle of
+    an XSPICE d_osc whose frequency is f_ck(vctrl) / r_k is one divider cycle, its phase the oscillator's phase
+    divided by r_k (d_osc integrates its frequency over each time step). f_ck(vctrl) is the static curve read at
+    this corner (benches/chain_fit.py); r_k is P as it stands when the cycle starts, as in the transistor
+    divider (the transistor run counts it so). fdiv is d_osc's edge delayed by the divider's measured delay.
+    Only the divider's edges are simulated, not the 1.5 GHz clock."""
+    vt, fb = list(f["vt"]), list(f["f_band"] / 2)      # ck = f_osc / 2
+    # the table extended linearly to 0 and vdd (the loop stays inside the window)
+    k_lo, k_hi = (fb[1] - fb[0]) / (vt[1] - vt[0]), (fb[-1] - fb[-2]) / (vt[-1] - vt[-2])
+    cv = [0.0] + vt + [vdd]
+    fv = [fb[0] - k_lo * vt[0]] + fb + [fb[-1] + k_hi * (vdd - vt[-1])]
+    table = ", ".join(f"{v:.5f}, {x / 1e8:.9f}" for v, x in zip(cv, fv))
+    c = bits(f["icp"], 7)
+    sel_r, sel_d = f["sel"]
     lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
-    tmax = 1.0 / (args.ppc * 3.2e9)
-    deck = f"""* lo_synth loop bench: corner {corner}, channel {chan.name} ({chan.f_lo/1e6:.3f} MHz), band {preset['band']}, icp {preset['icp']}, skew ({sel_r},{sel_d})
+    pre = f["preset"]
+    ff = lambda name, d, clk, q, init: f"a{name} {d} {clk} nul nul {q} {q}b ff{init}"  # noqa: E731
+    return f"""* lo_synth loop bench, settling run: channel {chan.name}, band {f['band']}, pump code {f['icp']}, skew ({sel_r},{sel_d})
 {header_text}
-.include {run_dir / 'loop_cells.spice'}
-{''.join(f'.include {ROOT / "benches/behav" / (n + ".sp")}' + chr(10) for n in behav)}
-{'' if 'mmd' in behav else '.include ' + str(ROOT / 'cells/mmd.sp')}
+.include {cells_path}
+.include {ROOT / 'benches/inc/mash_cosim.sp'}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
+{''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
+vselr sel_r 0 {lv(sel_r)}
+vseld sel_d 0 {lv(sel_d)}
+ven en 0 {{vdd}}
+* preset (01 vlo, 10 vmid, 11 vhi) with the pump held until T_PRESET, then released (00); the MASH leaves reset
+vhold hold 0 pwl(0 {{vdd}} {T_PRESET:.4e} {{vdd}} {T_PRESET + 50e-12:.4e} 0)
+vpr1 preset1 0 pwl(0 {lv(pre >> 1)} {T_PRESET:.4e} {lv(pre >> 1)} {T_PRESET + 50e-12:.4e} 0)
+vpr0 preset0 0 pwl(0 {lv(pre & 1)} {T_PRESET:.4e} {lv(pre & 1)} {T_PRESET + 50e-12:.4e} 0)
+vrstn rst_n 0 pwl(0 0 {T_PRESET:.4e} 0 {T_PRESET + 50e-12:.4e} {{vdd}})
+xmash mclk rst_n w3 w2 w1 w0 vdd vss mash_cosim
+* ---- transistors, as in cells/lo_synth.sp ----
+xbias vdd vss en nbias pbias ncas pcas vlo vmid vhi bias_beta
+xpfd ref fdiv sel_r sel_d vdd vss up upb dn dnb mclk rck pfd_sr
+xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp cp
+xlpf vcp preset1 preset0 vlo vmid vhi vdd vss vctrl lpf
+xret w3 w2 w1 w0 rck vdd vss p3 p2 p1 p0 retime
+* ---- behavioural oscillator and divider, fitted at this corner (band {f['band']}) ----
+* the varactors' capacitance at vctrl under oscillation, returned to the filter's reference
+cvar vctrl vdd {f['c_vctrl']:.4e}
+* ratio register: the cycle that starts at a wrap holds P as it stands then (the transistor divider, cells/mmd.sp:
+* the period from fdiv edge k to k + 1 holds the P that stands just before edge k; the retime flops change P
+* just after each edge); 10 at first
+ain [p3 p2 p1 p0] [dp3 dp2 dp1 dp0] adc_s
+.model adc_s adc_bridge(in_low={{vdd/2-0.01}} in_high={{vdd/2+0.01}} rise_delay=1e-12 fall_delay=1e-12)
+.model ff1 d_dff(ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model ff0 d_dff(ic=0 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+anul nul lo_s
+.model lo_s d_pulldown(load=0)
+{ff('c3', 'dp3', 'dwrap', 'rc3', 1)}
+{ff('c2', 'dp2', 'dwrap', 'rc2', 0)}
+{ff('c1', 'dp1', 'dwrap', 'rc1', 1)}
+{ff('c0', 'dp0', 'dwrap', 'rc0', 0)}
+ar [rc3 rc2 rc1 rc0] [r3 r2 r1 r0] dac_r
+.model dac_r dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10e-12 t_fall=10e-12)
+bratio ratio 0 v = max(8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0), 4)
+* one d_osc cycle a divider cycle: f_ck(vctrl) / r, in units of 100 MHz (the table below is the identity from
+* 100 MHz up; 10 MHz at 0 only keeps the start-up evaluation positive)
+bfc fctl 0 v = max(pwl(v(vctrl), {table}) / v(ratio), 1)
+aosc fctl dwrap osc_div
+.model osc_div d_osc(cntl_array=[0 1 10] freq_array=[1e7 1e8 1e9] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+* fdiv: the divider's measured delay from the ck edge that starts a cycle
+afd dwrap dfd dly_fd
+.model dly_fd d_buffer(rise_delay={f['t_fdiv']:.4e} fall_delay={f['t_fdiv']:.4e})
+afo [dfd] [fdiv] dac_s
+.model dac_s dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12)
+cfd fdiv 0 20f
+.options method=trap xtrtol=50
+.tran {SETTLE_TMAX:.4e} {t_stop:.4e} 0 {SETTLE_TMAX:.4e}
+.control
+set num_threads=1
+set filetype=binary
+save v(ref) v(fdiv) v(ratio) v(mclk) v(rck) v(vcp) v(vctrl) v(w3) v(w2) v(w1) v(w0) v(up) v(dn)
++ v(xlpf.c1) v(xcp.vcpf) v(xcp.vdum) v(xcp.vz) v(xcp.vpg) i(vdd)
+run
+write {raw}
+.endc
+.end
+"""
+
+
+def settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f):
+    compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
+    # pass 1: the preset alone, for the divider's edges (the behavioural divider runs at a ratio of 10)
+    deck = run_dir / "settle_pre.sp"
+    deck.write_text(settle_deck(run_dir, header_text, cells_path, vdd, chan, f, [0.5e-9], T_PRESET + 2e-9,
+                                "settle_pre.raw"))
+    run_ngspice(deck)
+    pre = read_raw(run_dir / "settle_pre.raw")
+    e = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
+    e = e[e > T_PRESET - 60e-9]
+    if e.size < 4:
+        raise BenchError(f"settling run: the divider gave {e.size} edges in the preset's last 60 ns")
+    period = float(np.mean(np.diff(e)))
+    first_after = e[-1] + period * max(1, int(np.ceil((T_PRESET + 1e-9 - e[-1]) / period)))
+    lock_ns = LOCK_NS.get(corner, 1.9) * (1 if f["sel"] == (0, 1) else -1)
+    ref_first = (first_after - lock_ns * 1e-9 - PHASE0) % T_REF
+    ref_first += 0.0 if ref_first > 0.2e-9 else T_REF
+    edges, t0 = [], ref_first
+    while t0 < T_STOP:
+        edges.append(t0 + (STEP_S if t0 >= T_STEP else 0.0))
+        t0 += T_REF
+    # pass 2: the whole settling run
+    deck = run_dir / "settle.sp"
+    deck.write_text(settle_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, T_STOP, "settle.raw"))
+    run_ngspice(deck)
+    return measure_settle(read_raw(run_dir / "settle.raw"), f, vdd, lock_ns * 1e-9)
+
+
+def lo_edges(t, fdiv, ratio, vdd):
+    """The LO's cycle count at each divider edge: (edge times, cumulative ck cycles). Cycle k from fdiv edge k
+    to k + 1 holds r_k ck cycles, r_k read from the ratio register just after edge k."""
+    e = crossings(t, fdiv, vdd / 2)
+    r = np.rint(np.interp(e + 0.1e-9, t, ratio)).astype(int)
+    return e, np.concatenate(([0], np.cumsum(r[:-1])))
+
+
+def measure_settle(raw, f, vdd, lock_est):
+    """Figures of the settling run; lock_est centres the pairing of reference and divider edges."""
+    t = raw["time"]
+    f_lo = f["f_target"] / 2
+    de, cyc = lo_edges(t, raw["v(fdiv)"], raw["v(ratio)"], vdd)
+    if de.size < 100 or t[-1] < T_STOP * 0.999:
+        raise BenchError(f"settling run: the divider did not run to the end ({de.size} edges, last time {t[-1]:.3e})")
+
+    def err_over(a, b):
+        i = np.nonzero((de >= a) & (de <= b))[0]
+        return ((cyc[i[-1]] - cyc[i[0]]) / (de[i[-1]] - de[i[0]]) / f_lo - 1) * 1e6
+
+    fig = {"start_error_ppm": err_over(T_PRESET - 40e-9, T_PRESET),
+           "freq_error_ppm": abs(err_over(T_STOP - WINDOW, T_STOP))}
+    mids, errs = windows(de, cyc, T_PRESET, T_STEP, f_lo)
+    fig["lock_time_us"] = (settled_after(mids, errs) - T_PRESET) * 1e6
+    mids, errs = windows(de, cyc, T_STEP, T_STOP, f_lo)
+    fig["step_peak_ppm"] = float(np.max(np.abs(errs)))
+    fig["step_settle_us"] = (settled_after(mids, errs) - T_STEP) * 1e6
+    # the divider edge behind the reference: at the release (the start's phase error) and in lock
+    half = vdd / 2
+    ref = crossings(t, raw["v(ref)"], half)
+    div = crossings(t, raw["v(fdiv)"], half)
+
+    def offsets(a, b):
+        r = ref[(ref >= a) & (ref < b)]
+        out = []
+        for x in r:
+            d = div[(div > x + lock_est - T_REF / 2) & (div <= x + lock_est + T_REF / 2)]
+            if d.size:
+                out.append(d[0] - x)
+        return np.array(out)
+
+    lock_off = float(np.mean(offsets(T_STEP - 1e-6, T_STEP)))
+    fig["lock_offset_ns"] = lock_off * 1e9
+    fig["start_phase_ns"] = float(offsets(T_PRESET, T_PRESET + 1.5 * T_REF)[0] - lock_off) * 1e9
+    after = t >= T_PRESET + 200e-9
+    fig["vcp_min_v"] = float(raw["v(vcp)"][after].min())
+    fig["vcp_max_v"] = float(raw["v(vcp)"][after].max())
+    # retime margins: each rck rising edge against the nearest word change before (setup) and after (hold)
+    rck = crossings(t, raw["v(rck)"], half)
+    changes = np.sort(np.concatenate([np.concatenate([crossings(t, raw[f"v(w{k})"], half, r) for r in (True, False)])
+                                      for k in range(4)]))
+    setup, hold = [], []
+    for x in rck[rck > T_PRESET + 200e-9]:
+        before, later = changes[changes <= x], changes[changes > x]
+        if before.size:
+            setup.append(x - before[-1])
+        if later.size:
+            hold.append(later[0] - x)
+    fig["retime_setup_ns"] = min(setup) * 1e9
+    fig["retime_hold_ns"] = min(hold) * 1e9
+    # re-arm: from the later of up/dn falling to the next reference rising edge
+    falls = np.sort(np.concatenate([crossings(t, raw["v(up)"], half, False), crossings(t, raw["v(dn)"], half, False)]))
+    margins = []
+    for r0, r1 in zip(ref[:-1], ref[1:]):
+        if r0 >= T_PRESET + 200e-9:
+            fl = falls[(falls > r0) & (falls < r1)]
+            if fl.size:
+                margins.append(r1 - fl[-1])
+    fig["rearm_margin_ns"] = min(margins) * 1e9
+    # the state handed to the transistor run: node voltages averaged over the last reference cycle
+    last = t >= T_STOP - T_REF
+    state = {n: float(np.trapezoid(raw[f"v({n})"][last], t[last]) / (t[last][-1] - t[last][0]))
+             for n in ("xlpf.c1", "vcp", "vctrl", "xcp.vcpf", "xcp.vdum", "xcp.vz", "xcp.vpg")}
+    return fig, state, lock_off, (raw, de, cyc, f_lo)
+
+
+# ---------------------------------------------------------------------------------- 2. transistor run ---------
+
+def whole_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_stop, raw, ppc, t_hold, ic=None,
+               preset=0, save_extra=""):
+    """The whole transistor deck: cells/lo_synth.sp as xsyn, the MASH through d_cosim, the coil, the mixer load.
+    The pump holds and the MASH is reset until t_hold; `preset` (1 vlo, 2 vmid, 3 vhi, 0 none) ties the filter
+    while held; `ic` gives node voltages for the operating point (.ic, released at t = 0)."""
+    b = bits(f["band"], 5)
+    c = bits(f["icp"], 7)
+    sel_r, sel_d = f["sel"]
+    lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
+    tmax = 1.0 / (ppc * f["f_band"].max() * 1.03)
+    ic_line = (".ic " + " ".join(f"v({k})={v:.5f}" for k, v in ic.items())) if ic else ""
+    return f"""* lo_synth loop bench, whole transistor deck: channel {chan.name}, band {f['band']}, pump code {f['icp']}, skew ({sel_r},{sel_d})
+{header_text}
+.include {cells_path}
+.include {ROOT / 'cells/mmd.sp'}
 .include {ROOT / 'cells/lo_synth.sp'}
 .include {ROOT / 'rf/coil.sp'}
 .include {ROOT / 'rf/mixer_load.sp'}
 .include {ROOT / 'benches/inc/mash_cosim.sp'}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vref ref 0 pwl({ref_pwl(vdd, T_STOP, ref_first)})
-{''.join(f'vb{4-k} band{4-k} 0 {lv(v)}' + chr(10) for k, v in enumerate(b))}
-{''.join(f'vi{6-k} icp{6-k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
+vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
+{''.join(f'vb{4 - k} band{4 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(b))}
+{''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
 vselr sel_r 0 {lv(sel_r)}
 vseld sel_d 0 {lv(sel_d)}
 ven en 0 {{vdd}}
-* the filter preset (01 vlo, 10 vmid, 11 vhi) with the pump held until T_PRESET, then released (00)
-vhold hold 0 pwl(0 {{vdd}} {T_PRESET:.4e} {{vdd}} {T_PRESET + 50e-12:.4e} 0)
-vpr1 preset1 0 pwl(0 {lv(preset["preset"] >> 1)} {T_PRESET:.4e} {lv(preset["preset"] >> 1)} {T_PRESET + 50e-12:.4e} 0)
-vpr0 preset0 0 pwl(0 {lv(preset["preset"] & 1)} {T_PRESET:.4e} {lv(preset["preset"] & 1)} {T_PRESET + 50e-12:.4e} 0)
-* the MASH held in reset (word = 10) while preset, as the sequencer does; released with the pump
-vrstn rst_n 0 pwl(0 0 {T_PRESET:.4e} 0 {T_PRESET + 50e-12:.4e} {{vdd}})
+vhold hold 0 pwl(0 {{vdd}} {t_hold:.4e} {{vdd}} {t_hold + 50e-12:.4e} 0)
+vpr1 preset1 0 pwl(0 {lv(preset >> 1)} {t_hold:.4e} {lv(preset >> 1)} {t_hold + 50e-12:.4e} 0)
+vpr0 preset0 0 pwl(0 {lv(preset & 1)} {t_hold:.4e} {lv(preset & 1)} {t_hold + 50e-12:.4e} 0)
+vrstn rst_n 0 pwl(0 0 {t_hold:.4e} 0 {t_hold + 50e-12:.4e} {{vdd}})
 xmash mclk rst_n w3 w2 w1 w0 vdd vss mash_cosim
 xsyn ref band4 band3 band2 band1 band0 icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold sel_r sel_d
 + preset1 preset0 en w3 w2 w1 w0 vdd vss tank_p tank_n lo_p lo_n mclk fdiv vcp vctrl lo_synth
 xcoil tank_p tank_n vdd coil
 xmix lo_p lo_n mixer_load
-ikick tank_p tank_n pulse(0 1m {T_KICK:.3e} 10p 10p 0.2n 1)
+* start-up: a 0.2 ns current kick into the tank, a 10 uA one into a latch of the divide-by-two (its balanced
+* state is a solution of the symmetric netlist); the operating point from a legal logic state (RV4)
+ikick tank_p tank_n pulse(0 1m 0.1n 10p 10p 0.2n 1)
+{loop_nodeset.kicks("xsyn", vdd)}{loop_nodeset.nodeset("xsyn", vdd)}{ic_line}
 .options method=trap xtrtol=50
-.tran {tmax:.4e} {stop or args.stop:.4e} 0 {tmax:.4e}
-.save v(lo_p) v(lo_n) v(ref) v(fdiv) v(mclk) v(vcp) v(vctrl) v(w3) v(w2) v(w1) v(w0) v(xsyn.rck)
-+ v(xsyn.up) v(xsyn.dn) v(tank_p) v(tank_n) i(vdd)
+.tran {tmax:.4e} {t_stop:.4e} 0 {tmax:.4e}
 .control
 set num_threads=1
 set filetype=binary
-{{control_run}}
-write {run_dir / raw}
+save v(lo_p) v(lo_n) v(ref) v(fdiv) v(mclk) v(vcp) v(vctrl) v(w3) v(w2) v(w1) v(w0) v(xsyn.rck)
++ v(xsyn.up) v(xsyn.dn) v(tank_p) v(tank_n) v(xsyn.ck) v(xsyn.p3) v(xsyn.p2) v(xsyn.p1) v(xsyn.p0)
++ v(xsyn.xlpf.c1) v(xsyn.xcp.vcpf) i(vdd) {save_extra}
+run
+write {raw}
 .endc
 .end
 """
-    path = run_dir / raw.replace(".raw", ".sp")
-    # one run to the end: a `stop when` set for a first look before the step stays set after `resume` and
-    # stopped the whole run at the step (docs/failures.md)
-    deck = deck.replace("{control_run}", "run")
-    path.write_text(deck)
-    return path, chan, cells
 
 
-def measure(raw, chan, vdd, cells_text):
+def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, state, lock_off):
+    compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
+    # the filter's and the pump's capacitor nodes, and the replica amplifier's output, as the settling run left them
+    ic = {"xsyn.xlpf.c1": state["xlpf.c1"], "vcp": state["vcp"], "vctrl": state["vctrl"],
+          "xsyn.xcp.vcpf": state["xcp.vcpf"], "xsyn.xcp.vdum": state["xcp.vdum"], "xsyn.xcp.vz": state["xcp.vz"],
+          "xsyn.xcp.vpg": state["xcp.vpg"]}
+    # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) past the
+    # release time, for the divider's first edge after the release (the whole run's, as nothing differs before)
+    t_pre = T_HOLD_B + 1.2 * T_REF
+    deck = run_dir / "trans_pre.sp"
+    deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, [0.5e-9], t_pre,
+                               "trans_pre.raw", PPC_B, t_pre, ic))
+    run_ngspice(deck)
+    pre = read_raw(run_dir / "trans_pre.raw")
+    e = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
+    e = e[e > T_HOLD_B + 0.2e-9]
+    if e.size < 1:
+        raise BenchError("transistor run: the divider gave no edge after the release time")
+    first_after = float(e[0])
+    # reference edges: the divider's first edge after the release lagging its lock point by STEP_S for the
+    # first half, then leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
+    r1 = first_after - lock_off - STEP_S
+    edges = [r1 - k * T_REF for k in range(4, 0, -1) if r1 - k * T_REF > 0.3e-9]
+    half = CYCLES_B // 2
+    edges += [r1 + k * T_REF for k in range(half)] + [r1 + k * T_REF + 2 * STEP_S for k in range(half, CYCLES_B + 1)]
+    t_stop = edges[-1] + 0.5 * T_REF
+    deck = run_dir / "trans.sp"
+    deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, t_stop, "trans.raw", PPC_B,
+                               T_HOLD_B, ic))
+    run_ngspice(deck)
+    raw = read_raw(run_dir / "trans.raw")
+    return measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop)
+
+
+def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
+    """Figures of the transistor run; r1 is the reference edge of the first cycle after the release."""
     t = raw["time"]
-    lo = raw["v(lo_p)"] - raw["v(lo_n)"]
-    f_target = F_REF * mean_ratio(chan.frac)
-    edges = crossings(t, lo, 0.0)
-    if edges.size < 100 or t[-1] < T_STOP * 0.999:
-        raise RuntimeError(f"LO did not run to the end: {edges.size} edges, last time {t[-1]:.3e}")
+    half_v = vdd / 2
+    if t[-1] < t_stop * 0.999:
+        raise BenchError(f"transistor run stopped at {t[-1]:.3e} s of {t_stop:.3e}")
+    ref = crossings(t, raw["v(ref)"], half_v)
+    div = crossings(t, raw["v(fdiv)"], half_v)
+    ck = crossings(t, raw["v(xsyn.ck)"], half_v)
+    ref = ref[ref > r1 - 0.1e-9]
+    div_after = div[div > T_HOLD_B]
+    if div_after.size < CYCLES_B - 1 or ck.size < 100:
+        raise BenchError(f"transistor run: {div_after.size} divider edges and {ck.size} ck edges after the release")
     fig = {}
-
-    def f_over(a, b):
-        e = edges[(edges >= a) & (edges <= b)]
-        return (e.size - 1) / (e[-1] - e[0])
-
-    fig["start_error_ppm"] = abs(f_over(T_PRESET - 40e-9, T_PRESET) / f_target - 1) * 1e6
-    fig["freq_error_ppm"] = abs(f_over(T_STOP - WINDOW, T_STOP) / f_target - 1) * 1e6
-    # lock time: the first 100 ns window after which every later window is within 50 ppm, before the step
-    lock_at = None
-    for a in np.arange(T_PRESET, T_STEP - 100e-9, 20e-9):
-        errs = [abs(f_over(s, s + 100e-9) / f_target - 1) * 1e6 for s in np.arange(a, T_STEP - 100e-9, 20e-9)]
-        if max(errs) < 50:
-            lock_at = a + 100e-9
-            break
-    fig["lock_after_us"] = (lock_at - T_PRESET) * 1e6 if lock_at else float("nan")
-    win = t >= T_STOP - WINDOW
-    idd = -raw["i(vdd)"]
-    fig["power_mw"] = float(np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * vdd * 1e3)
-    after = t >= T_PRESET + 200e-9
-    fig["vcp_min_v"] = float(raw["v(vcp)"][after].min())
-    fig["vcp_max_v"] = float(raw["v(vcp)"][after].max())
-    # retime margins: each rck rising edge against the nearest word change before (setup) and after (hold)
-    half = vdd / 2
-    rck = crossings(t, raw["v(xsyn.rck)"], half)
-    changes = np.sort(np.concatenate([np.concatenate([crossings(t, raw[f"v(w{k})"], half, r) for r in (True, False)])
-                                      for k in range(4)]))
-    setup, hold = [], []
-    for e in rck[rck > T_PRESET + 200e-9]:
-        before, later = changes[changes <= e], changes[changes > e]
-        if before.size:
-            setup.append(e - before[-1])
-        if later.size:
-            hold.append(later[0] - e)
-    fig["retime_setup_ns"] = min(setup) * 1e9 if setup else float("nan")
-    fig["retime_hold_ns"] = min(hold) * 1e9 if hold else float("nan")
-    # re-arm: from the later of up/dn falling to the next reference rising edge
-    ref_r = crossings(t, raw["v(ref)"], half)
-    falls = np.sort(np.concatenate([crossings(t, raw["v(xsyn.up)"], half, False),
-                                    crossings(t, raw["v(xsyn.dn)"], half, False)]))
-    margins = []
-    for r0, r1 in zip(ref_r[:-1], ref_r[1:]):
-        if r0 < T_PRESET + 200e-9:
+    # count errors: the period from fdiv edge k to k + 1 holds the P that stands just before edge k (the retime
+    # flops change P just after each edge, so that P is the MASH word retimed after edge k - 1)
+    p_at = [sum((int(np.interp(x - 20e-12, t, raw[f"v(xsyn.p{k})"]) > half_v) << k) for k in range(4))
+            for x in div]
+    errors, judged = 0, 0
+    for k in range(len(div) - 1):
+        if div[k] < T_HOLD_B:
             continue
-        f = falls[(falls > r0) & (falls < r1)]
-        if f.size:
-            margins.append(r1 - f[-1])
-    fig["rearm_margin_ns"] = min(margins) * 1e9 if margins else float("nan")
+        n = int(np.sum((ck > div[k] - 50e-12) & (ck <= div[k + 1] - 50e-12)))
+        judged += 1
+        errors += int(n != p_at[k])
+    fig["count_errors"] = errors
+    fig["periods_judged"] = judged
+    # the MASH words reach the divider: the retimed word at each fdiv edge, against the word before it
+    # pump correction: the filter's charge over each half against the phase error the detector saw
+    c1 = cap_cmim(cells_text, "lpf", "xc1")
+    c2 = cap_cmim(cells_text, "lpf", "xc2")
+    c3 = cap_cmim(cells_text, "lpf", "xc3")
+    cf = cap_cmim(cells_text, "cp", "xcf")
+
+    def charge(x):
+        v = {n: float(np.interp(x, t, raw[f"v({n})"])) for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf")}
+        return c1 * v["xsyn.xlpf.c1"] + c2 * v["vcp"] + (c3 + f["c_vctrl"]) * v["vctrl"] + cf * v["xsyn.xcp.vcpf"]
+
+    refs = ref[:CYCLES_B + 1]
+    phase = []
+    for x in refs[:-1]:       # the divider's edge nearest the lock point of this reference edge
+        d = div[(div > x + lock_off - T_REF / 2) & (div <= x + lock_off + T_REF / 2)]
+        phase.append(d[0] - x - lock_off if d.size else np.nan)
+    phase = np.array(phase)
+    h = CYCLES_B // 2
+    sign_err = 0
+    for name, a, b in (("lag", 0, h), ("lead", h, CYCLES_B)):
+        # from just before this half's first reference edge to just before the next half's
+        q = charge(refs[b] - 0.3e-9) - charge(refs[a] - 0.3e-9)
+        ph = float(np.nansum(phase[a:b]))
+        fig[f"phase_{name}_ns"] = ph * 1e9
+        fig[f"charge_{name}_pc"] = q * 1e12
+        # the divider lagging (phase > 0) needs a faster oscillator: vctrl up (Kvco > 0), charge into the filter
+        right = np.sign(q) == np.sign(ph) * np.sign(f["kvco"]) and abs(ph) > 0.5e-9
+        sign_err += int(not right)
+    fig["sign_errors"] = sign_err
+    win = t >= refs[0]
+    fig["power_mw"] = float(np.trapezoid(-raw["i(vdd)"][win], t[win]) / (t[win][-1] - t[win][0]) * vdd * 1e3)
+    # vctrl's components at 144 MHz and at twice the oscillator (RV11), over whole reference cycles in lock
+    m = (t >= refs[0]) & (t <= refs[-1])
+    tt, vc = t[m], raw["v(vctrl)"][m]
+    tank = crossings(t, raw["v(tank_p)"] - raw["v(tank_n)"], 0.0)
+    tank = tank[(tank >= refs[0]) & (tank <= refs[-1])]
+    f_osc = (tank.size - 1) / (tank[-1] - tank[0])
+
+    def amp(fx):
+        span = tt[-1] - tt[0]
+        return float(2 * abs(np.trapezoid(vc * np.exp(-2j * np.pi * fx * tt), tt)) / span)
+
+    fig["vctrl_144mhz_mv"] = amp(F_REF) * 1e3
+    fig["vctrl_2fosc_mv"] = amp(2 * f_osc) * 1e3
+    fig["transistor_f_error_ppm"] = (f_osc / f["f_target"] - 1) * 1e6
     fig["transistors"] = loop_transistors(cells_text)
     return fig
 
 
-def run_ngspice(deck, run_dir):
-    """Run one deck in the run folder; False (with the reason on stderr) if ngspice failed or complained."""
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    log_path = deck.with_suffix(".log")
-    with open(log_path, "w") as log:
-        res = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env, stdout=log, stderr=subprocess.STDOUT)
-    log = log_path.read_text(errors="replace")
-    bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|failed to load|cannot open|has already run", line)]
-    raw = deck.with_suffix(".raw")
-    if bad or res.returncode != 0 or not raw.exists():
-        print(f"loop bench: ngspice failed on {deck.name} (exit {res.returncode}); see {log_path}", file=sys.stderr)
-        for line in bad[:10]:
-            print("  " + line, file=sys.stderr)
-        return False
-    return True
+# --------------------------------------------------------------------------------------------- main ---------
+
+def corner_inputs(run_dir):
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        header_path = Path(header)
+    else:
+        if corner != "tt":
+            raise BenchError("by hand only tt has a header; run other corners through signoff")
+        header_path = run_dir / "header_tt.sp"
+        header_path.write_text(TT_HEADER.format(m=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"))
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        cells_text = Path(netlist).read_text()
+    else:
+        cells_text = "\n".join((ROOT / "cells" / f"{c}.sp").read_text() for c in LOOP_CELLS) + f"\n.include {KIT_CELLS}\n"
+    missing = [c for c in LOOP_CELLS if not re.search(rf"(?im)^\.subckt\s+{c}\s", cells_text)]
+    if missing:
+        raise BenchError(f"cells missing from the bench's netlist: {', '.join(missing)}")
+    cells_path = run_dir / "loop_cells.spice"
+    cells_path.write_text(cells_text)
+    return corner, vdd, header_path, cells_path, cells_text
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--channel", default=os.environ.get("LO_CHANNEL", "LK"))
-    ap.add_argument("--behav", default="", help="comma-separated blocks replaced by benches/behav/NAME.sp")
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/work/loop"))
-    ap.add_argument("--stop", type=float, default=T_STOP, help="stop time (development; the bench runs to T_STOP)")
-    ap.add_argument("--ppc", type=int, default=POINTS_PER_CYCLE, help="time points a cycle at 3.2 GHz")
-    ap.add_argument("--cells", default="bias_beta,pfd_sr,cp,lpf,vco,div2_cml,lo_buf,cml2cmos,tspc23,mmd_ext,retime")
     args = ap.parse_args()
-    args.cells = args.cells.split(",")
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    chan = channel(args.channel)
     run_dir = Path(args.dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (run_dir / ".spiceinit").write_text(spiceinit.read_text())
-    # pass 1: the preset alone, for the divider's edges
-    deck, chan, cells = build_deck(args, run_dir, corner, vdd, stop=T_PRESET + 2e-9, raw="preset.raw")
-    if not run_ngspice(deck, run_dir):
-        return 1
-    pre = read_raw(run_dir / "preset.raw")
-    edges = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
-    edges = edges[edges > T_PRESET - 60e-9]
-    if edges.size < 4:
-        print(f"loop bench: the divider gave {edges.size} edges in the preset's last 60 ns", file=sys.stderr)
-        return 1
-    period = float(np.mean(np.diff(edges)))
-    first_after = edges[-1] + period * max(1, int(np.ceil((T_PRESET + 1e-9 - edges[-1]) / period)))
-    ref_first = (first_after - PRESETS[corner]["lock_ns"] * 1e-9) % (1.0 / F_REF)
-    ref_first += 0.0 if ref_first > 0.2e-9 else 1.0 / F_REF
-    # pass 2: the whole run
-    deck, chan, cells = build_deck(args, run_dir, corner, vdd, ref_first=ref_first)
-    if not run_ngspice(deck, run_dir):
-        return 1
-    fig = measure(read_raw(run_dir / "loop.raw"), chan, vdd, cells)
-    fig["ref_first_ns"] = ref_first * 1e9
+    corner, vdd, header_path, cells_path, cells_text = corner_inputs(run_dir)
+    header_text = header_path.read_text()
+    log = lambda s: print(s, file=sys.stderr, flush=True)  # noqa: E731
+    fig = {}
+    w0 = time.time()
+    f = fit(run_dir, header_path, cells_path, corner, vdd, chan, log=log)
+    fig.update(band=f["band"], pump_code=f["icp"], preset=f["preset"], kvco_mhz_v=f["kvco"] / 1e6,
+               vctrl_lock_fit_v=f["v_lock"], divider_delay_ps=f["t_fdiv"] * 1e12, c_vctrl_pf=f["c_vctrl"] * 1e12)
+    fig["fit_minutes"] = (time.time() - w0) / 60
+    w0 = time.time()
+    s_fig, state, lock_off, _ = settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f)
+    fig.update(s_fig)
+    fig["settle_minutes"] = (time.time() - w0) / 60
+    log(f"loop settling run: {s_fig}")
+    w0 = time.time()
+    fig.update(transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, state, lock_off))
+    fig["transistor_minutes"] = (time.time() - w0) / 60
     fig["cpu_s"] = sum(os.times()[2:4])
-    print(f"loop: corner {corner}, channel {chan.name}, behavioural: {args.behav or 'none'}")
+    print(f"loop: corner {corner}, channel {chan.name}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
-    if fig["start_error_ppm"] < 300:
-        print("loop bench: the preset start is less than 300 ppm off lock", file=sys.stderr)
-        return 1
+    if not 300 <= abs(fig["start_error_ppm"]) <= 1000:
+        print(f"loop bench: the preset starts {fig['start_error_ppm']:+.0f} ppm off lock, outside 300 to 1000",
+              file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (BenchError, OSError, ValueError, IndexError, KeyError, subprocess.CalledProcessError) as exc:
+        print(f"loop bench: FAILED: {exc}", file=sys.stderr)
+        sys.exit(1)

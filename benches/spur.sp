@@ -9,8 +9,9 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 * After trim, worst band: Kvco is the highest of the 32 bands at the run's corner, as measured by
 * benches/vco_tune.sp (build/work/vco/out_{tt,ss,ff}2, the vco's working runs of 09:00): 77.4 MHz/V at tt,
 * 66.6 at ss_hot, 81.8 at ff_cold (chosen by vdd: 1.14, 1.20, 1.26 V). The pump code is the one the trim
-* (DR3) picks for 1 MHz: (20 + code) (vhi - vlo) Kvco = 40 x 0.36 V x 55 MHz/V, i.e. the design point
-* (code 20, I_unit R_ladder = 0.36 V, 55 MHz/V) carried to the corner's own I_unit, rppd and Kvco;
+* (DR3) picks for 1 MHz: (20 + code) (vhi - vlo) Kvco = 4920 MHz/V x 0.3477 V, i.e. the design point
+* ((20 + code) Kvco = K = 4920 MHz/V with I_unit R_ladder = 0.3477 V at tt, benches/loop_ac.py with the
+* filter as built and the varactors at 1.94 pF) carried to the corner's own I_unit, rppd and Kvco;
 * vhi - vlo is read from bias_beta's ladder at the operating point. It is printed (spur_icp_code).
 *
 * Finding lock by itself, at every corner (by counts of reference cycles, not by time):
@@ -74,9 +75,10 @@ vmeas vcpo vcp 0
 vp1 p1 0 pwl(0 {vdd} {tsrv} {vdd} {tsrv+0.1n} 0)
 vp0 p0 0 0
 xlpf vcp p1 p0 vlo vmid vhi vdd 0 vctrl lpf
-* the oscillator's varactors on vctrl: about 1.0 pF at 1 to 10 MHz (cells/vco.sp, small-signal), to the
-* tank's common mode (vdd)
-cvar vctrl vdd 1p
+* the oscillator's varactors on vctrl, to the tank's common mode (vdd): 1.94 pF while oscillating (band 14,
+* tt, vctrl 0.6 V, a 10 mV 20 MHz tone on vctrl, 100 ns read after 50 ns; 1.22 pF small-signal at the DC
+* operating point)
+cvar vctrl vdd 1.94p
 
 * behavioural oscillator and divider: phi = ph0 + fref t + pdev, pdev on a 1 F integrator (reference
 * cycles). ph0 (a source, so .control can move it) places the divider's first edge 1.87 ns after the
@@ -111,7 +113,7 @@ tran 20p $&tm1
 let kv = kv[0]
 let vdd_v = vdd[0]
 let dlad = vhi[0] - vlo[0]
-let code = floor(40 * 0.36 * 55e6 / (dlad * kv) - 20 + 0.5)
+let code = floor(4920e6 * 0.3477 / (dlad * kv) - 20 + 0.5)
 if code < 0
   let code = 0
 end

@@ -4,32 +4,45 @@
 * Every capacitor returns to ref, which the parent ties to vdd (DR4): vctrl then follows vdd ripple
 * together with the tank's common mode.
 *
-* Loop (docs/interfaces.md): Icp = 100 uA, Kvco = 55 MHz/V at the oscillator, N = 20.42 (oscillator /
-* reference), fc = 1 MHz. Open loop T(s) = Icp Kvco Z(s) H3(s) / (N s), with Z the impedance at vcp and
-* H3 = 1 / (1 + s R3 (C3 + Cvar)); the 144 MHz sampling adds exp(-s Tref / 2).
-*   R1 ~ 2 pi N fc / (Icp Kvco) = 23.3 kOhm (asymptote); exact, with the poles, for fc = 1 MHz:
-*   zero  fz = 1 / (2 pi R1 C1)                      = fc / 6  = 167 kHz
-*   pole  fp = (C1 + C2) / (2 pi R1 C1 C2)           = 7 fc    = 7 MHz
-*   pole  f3 = 1 / (2 pi R3 (C3 + Cvar))             = 10 fc   = 10 MHz
-* Cvar: the oscillator's varactors hang about 1.0 pF on vctrl (cells/vco.sp, small-signal AC at 1 to
-* 10 MHz: 0.93 pF at 0.8 V to 1.3 pF at 0.4 V), so C3 + Cvar = 1.2 pF is designed for, with C3 = 0.2 pF
-* of the filter's own.
-* Solved numerically from these equations: R1 = 26.1 kOhm, C1 = 36.6 pF, C2 = 0.893 pF,
-* R3 = 13.3 kOhm, C3 + Cvar = 1.2 pF: fc = 1.00 MHz, PM = 57.4 deg, 56.2 deg with the sampling delay;
-* 59.4 deg at Cvar 0.7 pF, 54.2 deg at Cvar 1.2 pF.
-* The zero and the pole sit at BW/6 and 7 BW rather than BW/4 and 4 BW: the third pole shares vcp with C2
-* (C3 + Cvar is larger than C2), and at 4 and 4 only 48 deg would be left.
-* BW goes as Icp R1 Kvco: the trim sets Icp per band (DR3). At code 20 +- the trim's range the margin
-* holds; at Icp = 367.5 uA with the same Kvco the bandwidth would be 2.8 MHz (the trim never goes there
-* at Kvco = 55 MHz/V).
-* Reference spur (estimate): the skew's doublet +-Icp tau2 each cycle sees C2 + C3 + Cvar (about 530 Ohm
-* at 144 MHz), R3 (C3 + Cvar) takes it down 14.4x more: about -60 dBc at 100 uA, tau2 2 ns.
+* Loop, as built (benches/loop_ac.py: ngspice .ac of the pump in its locked state, this filter and the
+* varactors, tt): Icp = (20 + code) I_unit / 8, N = 20.42 (oscillator / reference), fc = 1 MHz.
+* Open loop T(s) = Icp Kvco Z(s) H3(s) / (N s) exp(-s Tref / 2), Z the impedance at vcp, H3 = vctrl / vcp.
+* Z counts what hangs on vcp besides this cell: the pump's replica network (RF 51 kOhm to vcpf, CF 2 pF,
+* CD 20 pF; about 3 deg of margin) and, through R3, the varactors: 1.94 pF while the tank oscillates
+* (band 14, vctrl 0.6 V; 1.22 pF small-signal at the DC operating point, 1.15 to 1.68 pF over 0.85 to 0.3 V).
+* T goes as the product Icp Kvco only: the trim is (20 + code) = K / Kvco with K = 4920 MHz/V at
+* I_unit 19.9 uA (1.22e4 A Hz/V); K / 35 MHz/V is code 121, K / 60 MHz/V code 62.
+*   zero  fz = 1 / (2 pi R1 C1)                      = 147 kHz (fc / 6.8)
+*   pole  fp = (C1 + C2) / (2 pi R1 C1 C2)           = 5.7 MHz
+*   pole  f3 = 1 / (2 pi R3 (C3 + Cvar))             = 23 MHz (C3 + Cvar = 2.34 pF)
+* PM 55.0 deg at 1.00 MHz with the sampling delay (57.9 deg with the varactors at 1.22 pF); the linear
+* loop takes a 0.5 ns reference step (peak 2450 ppm) to within 50 ppm in 1.0 us, and a 1000 ppm
+* offset in 1.1 us.
+* The first cut (R1 26.1 kOhm, C1 36.6 pF, C2 0.89 pF, R3 13.3 kOhm, C3 0.2 pF, for 100 uA, 55 MHz/V and
+* 1.0 pF of varactor) gave, as built and trimmed, 42 deg: the replica network and the oscillating
+* varactors (1.94 pF behind 13.3 kOhm) were outside its design.
+* Sizes, against three limits that pull apart:
+*   C1 at its 80 pF limit: the zero sits at fc / 6.8 with R1 small enough for the trim's range (K under
+*   about 4950 MHz/V keeps code 127 above 35 MHz/V).
+*   C2: the skew's one-sided charge Icp tau2 lands on C2 (and, through R3, part on C3 + Cvar): vcp moves
+*   0.23 V a cycle at 40 MHz/V (306 uA), 0.26 V at 35 MHz/V, 0.15 V at 60, tau2 = 2 ns. Under 0.15 V
+*   (DR8) at 40 MHz/V needs C2 about 5 pF, which leaves 50 deg: C1 / C2 = fp / fz is bounded by the
+*   excursion whatever R1.
+*   R3 (C3 + Cvar): lower R3 buys margin (the third pole leaves vcp) and costs reference spur; 3 kOhm
+*   with 0.4 pF: the spur bench reads -52.3 dBc at tt (77.4 MHz/V, code 44), -59.2 on the first cut at
+*   its old trim (code 9). A larger C3 for the tank's second harmonic on vctrl (RV11: 0.2 pF is 135 Ohm
+*   at 5.88 GHz) costs margin: 1.0 pF leaves 53.8 deg; 0.4 pF halves that impedance.
+* Reference spur: the skew's doublet +-Icp tau2 each cycle sees C2 + C3 + Cvar (about 250 Ohm at 144 MHz)
+* and R3 (C3 + Cvar) takes it down 6.5x more.
 *
 * Presets (preset1 preset0): 00 released, 01 vlo, 10 vmid, 11 vhi. The selector ties C1's node c1 to the
 * target; vcp follows through R1 and vctrl through R1 + R3 (no current flows in them while the pump holds:
-* 10 nA of pump leakage is 0.3 mV on R1), so every capacitor of the filter sits at the target and nothing
+* 10 nA of pump leakage is 0.14 mV on R1), so every capacitor of the filter sits at the target and nothing
 * jumps at release. c1 settles through the ladder (about 19 kOhm) and two switches (a few kOhm): tau about
-* 0.9 us, under 1 mV after 5 us; vcp and vctrl lag it by R1 (C2 + C3 + Cvar), about 60 ns.
+* 1.7 us with C1 at 80 pF (0.8 us with the first cut's 36.6 pF), so a 0.17 V preset step needs about 9 us to
+* come within 1 mV; vcp and vctrl lag it by R1 (C2 + C3 + Cvar), about 60 ns. The cp bench at tt, 5 us a
+* preset: vctrl within 2.0 mV of the ladder's node, which C1's charging current still pulls (vlo 0.433 V
+* against 0.426 V at rest, vhi 0.764 against 0.773): about 10 mV from the resting target.
 * The pump is on hold during a preset (docs/interfaces.md). Each source reaches c1 only through devices
 * with over 0.5 V of drive at ss_hot: vhi (about 0.77 V) through PMOS, vlo (about 0.4 V) through NMOS,
 * vmid through an NMOS and a PMOS branch in parallel:
@@ -48,11 +61,11 @@
 .subckt lpf vcp preset1 preset0 vlo vmid vhi ref vss vctrl
 
 * ---- filter ----
-xr1 vcp c1 vss rppd w=1u l=101.3u                       $ R1 26.1 kOhm, w=1u like the bias ladder's R_ladder (DR3)
-xc1 c1 ref cap_cmim w=156u l=156u                       $ C1 36.6 pF (at most 80 pF)
-xc2 vcp ref cap_cmim w=24.35u l=24.35u                  $ C2 0.893 pF: pole at 7 MHz
-xr3 vcp vctrl vss rppd w=0.5u l=25.9u                   $ R3 13.3 kOhm
-xc3 vctrl ref cap_cmim w=11.5u l=11.5u                  $ C3 0.2 pF; with the varactors' 1.0 pF, pole at 10 MHz
+xr1 vcp c1 vss rppd w=1u l=52.3u                        $ R1 13.5 kOhm, w=1u like R_ladder (DR3); K 4920 MHz/V
+xc1 c1 ref cap_cmim w=230.9u l=230.9u                   $ C1 80 pF, the limit: zero at 147 kHz (fc / 6.8)
+xc2 vcp ref cap_cmim w=37.35u l=37.35u                  $ C2 2.1 pF: pole at 5.7 MHz; Icp tau2 / C2: vcp's jump
+xr3 vcp vctrl vss rppd w=0.5u l=5.63u                   $ R3 3.0 kOhm
+xc3 vctrl ref cap_cmim w=16.3u l=16.3u                  $ C3 0.4 pF; with the varactors' 1.94 pF: 23 MHz
 
 * ---- preset decode: p1b, p0b (static controls: minimum size) ----
 xi1  p1b preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u
