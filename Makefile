@@ -1,11 +1,14 @@
 # lo_synth: the two commands of the README, and what they need.
-#   make loop [CHANNEL=LK]   the main job: the typical-corner transistor loop on one L-band channel
+#   make loop [CHANNEL=LK]   the main job: the loop bench at the typical corner on one L-band channel (the
+#                            specification's two runs: settling run, then ten cycles of the whole transistors)
 #   make test                what CI runs: the project's tests, then the whole sign-off
+#   make loop-transistors    the whole transistor loop at tt, preset to lock and step (60 to 100 minutes; its
+#                            result is recorded in the README, not judged by CI)
 PYTHON  ?= python3
 CHANNEL ?= LK
 CONFIG  := signoff/lo_synth.toml
 
-.PHONY: deps loop test pytest signoff clean
+.PHONY: deps loop loop-transistors test pytest signoff tuning-ramp clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib" 2>/dev/null || \
@@ -15,6 +18,10 @@ loop: deps
 	@$(PYTHON) -m model.channels $(CHANNEL)
 	LO_CHANNEL=$(CHANNEL) signoff sim $(CONFIG) loop --corner tt
 
+loop-transistors: deps
+	@$(PYTHON) -m model.channels $(CHANNEL)
+	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/loop_transistors.py
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
@@ -22,6 +29,10 @@ signoff:
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# RV10's check: band 16's static tuning curve against a slow vctrl ramp at tt (about 20 minutes, one thread)
+tuning-ramp: deps
+	$(PYTHON) benches/tuning_ramp.py
 
 clean:
 	rm -rf build

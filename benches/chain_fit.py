@@ -25,14 +25,25 @@ ROOT = Path(__file__).resolve().parents[1]
 PTS_CYCLE = 50        # time points an oscillator cycle at the band's top (trap): 20 reads about 0.26 % low
 T_SETTLE = 12e-9      # start-up of the oscillator before the frequency is read (settled to 0.03 % by 10 ns at tt)
 T_READ = 12e-9        # the frequency is averaged over this long, whole cycles
-T_RAMP = 10e-9        # chain(): vctrl ramps by V_RAMP over this long after the frequency's window
+T_RAMP = 30e-9        # chain(): vctrl ramps by V_RAMP and back, each over this long, after the frequency's window: slow against the
+                      # varactors' gate bias (21 kOhm on about 1.8 pF), as the loop moves vctrl (a 10 ns ramp reads 1.0 pF,
+                      # 30 ns 1.85 pF at band 14, 0.45 V, tt; a 20 MHz tone 1.94 pF at 0.6 V: benches/loop_ac.py)
 V_RAMP = 0.02
 F_TOP_TT = 3.25e9     # band 0's top at tt, for the time step only (one band is about 0.56 % lower)
 
+# vctrl as the loop drives it: a DC source on the filter's input (cells/lpf.sp, released), so the varactors see
+# the filter's network at vctrl (R3 and C3: the tank's second harmonic on vctrl moves the frequency by about
+# 600 ppm at band 14 against an ideal source, RV11); or, for the capacitance ramp, the source on vctrl itself
+FILTER = """\
+vvc  vset 0 {vctrl}
+xlpf vset 0 0 vlo vmid vhi vdd 0 vctrl lpf
+"""
+DIRECT = """\
+vvc  vctrl 0 {vctrl}
+"""
 CHAIN = """\
 vsup vdd 0 {{vdd}}
 ven  en  0 {{vdd}}
-vvc  vctrl 0 {vctrl}
 vb4 band4 0 {{vdd*b4}}
 vb3 band3 0 {{vdd*b3}}
 vb2 band2 0 {{vdd*b2}}
@@ -115,7 +126,7 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
     run_dir.mkdir(parents=True, exist_ok=True)
     body = ".param code=0 vc=0.6\n" + "\n".join(
         f".param b{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}" for k in range(5)) + "\n"
-    body += CHAIN.format(vctrl="{vc}") + "cck ck 0 10f       ; the divider's clock pin (tspc23 first stage) and its wire\n"
+    body += CHAIN.format() + FILTER.format(vctrl="{vc}") + "cck ck 0 10f       ; the divider's clock pin (tspc23 first stage) and its wire\n"
     ctl = []
     for i, (code, vc) in enumerate(points):
         tmax = _tmax(code) * PTS_CYCLE / ppc
@@ -140,22 +151,23 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
 def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc=PTS_CYCLE,
           t_settle=T_SETTLE, t_read=T_READ, t_ramp=T_RAMP):
     """One run of the whole chain with the divider at a fixed ratio: f_osc, the divider's delay from the ck edge
-    that starts a cycle to fdiv's rising edge, the count of ck edges in each fdiv period, fdiv's frequency over
-    its whole periods after t_settle (f_fdiv; the periods in `counts`, the edges in `fdiv_edges`), and the
-    varactors' capacitance at vctrl
-    (C = I / (dV/dt) over the ramp). Returns a dict. t_ramp = 0 leaves the ramp out (c_vctrl is then nan);
-    the divider giving fewer than 3 fdiv edges after t_settle raises NoDivision."""
+    that starts a cycle to fdiv's rising edge, the count of ck edges in each fdiv period after t_settle, fdiv's
+    frequency over those periods (f_fdiv), and the varactors' capacitance at vctrl (C = I / (dV/dt) over the
+    ramp). Returns a dict. t_ramp = 0 leaves the ramp out (c_vctrl is then nan); a divider that gives fewer
+    than 3 fdiv edges after t_settle raises NoDivision."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = t_settle + t_read
-    vsrc = (f"pwl(0 {vctrl:.5f} {t0:.4e} {vctrl:.5f} {t0 + t_ramp:.4e} {vctrl + V_RAMP:.5f})" if t_ramp > 0
-            else f"{vctrl:.5f}")
-    body = _bits(band) + "\n" + CHAIN.format(vctrl=vsrc)
+    # the ramp: up by V_RAMP over t_ramp, back down over t_ramp (the down half cancels the drift of the current
+    # while the varactors' gate bias still settles from the start-up)
+    vsrc = (f"pwl(0 {vctrl:.5f} {t0:.4e} {vctrl:.5f} {t0 + t_ramp:.4e} {vctrl + V_RAMP:.5f} "
+            f"{t0 + 2 * t_ramp:.4e} {vctrl:.5f})" if t_ramp > 0 else f"{vctrl:.5f}")
+    body = _bits(band) + "\n" + CHAIN.format() + (DIRECT if t_ramp > 0 else FILTER).format(vctrl=vsrc)
     pbits = [(ratio >> k) & 1 for k in (3, 2, 1, 0)]
     body += "xmmd ck p3 p2 p1 p0 vdd 0 fdiv mmd\ncfd fdiv 0 20f       ; detector, retime clock and watchdog pins\n"
     body += "".join(f"vp{3 - k} p{3 - k} 0 {{vdd*{b}}}\n" for k, b in enumerate(pbits))
     tmax = _tmax(band) * PTS_CYCLE / ppc
-    ctl = [f"tran {tmax:.4e} {t0 + t_ramp:.4e} 0 {tmax:.4e}",
+    ctl = [f"tran {tmax:.4e} {t0 + 2 * t_ramp:.4e} 0 {tmax:.4e}",
            f"write {tag}.raw v(tank_p) v(tank_n) v(ck) v(fdiv) i(vvc)"]
     deck = run_dir / f"{tag}.sp"
     deck.write_text(_deck(header, netlist, body, "\n".join(ctl),
@@ -181,8 +193,8 @@ def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc
         m = (t >= ee[0]) & (t <= ee[-1])
         return np.trapezoid(i[m], t[m]) / (ee[-1] - ee[0])
 
-    c_vctrl = ((avg(t0 + 0.3 * t_ramp, t0 + t_ramp) - avg(t_settle, t0)) / (V_RAMP / t_ramp) if t_ramp > 0
-               else float("nan"))
+    c_vctrl = ((avg(t0 + 0.3 * t_ramp, t0 + t_ramp) - avg(t0 + 1.3 * t_ramp, t0 + 2 * t_ramp)) / (2 * V_RAMP / t_ramp)
+               if t_ramp > 0 else float("nan"))
     return dict(f_osc=f_osc, t_fdiv=float(np.median(delays)), t_fdiv_spread=float(np.ptp(delays)),
-                counts=counts, f_fdiv=float((fd.size - 1) / (fd[-1] - fd[0])), fdiv_edges=fd.tolist(),
+                counts=counts, f_fdiv=float((fd.size - 1) / (fd[-1] - fd[0])),
                 c_vctrl=float(c_vctrl))

@@ -52,20 +52,26 @@ LOCK_PPM = 50              # the lock criterion of the printed lock and settling
 # settling run
 T_PRESET = 40e-9           # preset and hold released; the MASH leaves reset with the pump (the operating point
                            # starts at the preset: nothing to settle)
-T_STEP = 1.6e-6            # the reference's phase step (lock from 300 to 1000 ppm and 1 ns takes about 1 us)
-T_STOP = 3.1e-6            # the linear loop settles a 0.5 ns step to 50 ppm in 1.0 us (benches/loop_ac.py)
-PHASE0 = 1.0e-9            # the divider's edge this far behind its lock point at the release: a phase error
+T_STEP = 1.4e-6            # the reference's phase step (lock from 300 to 1000 ppm and 0.5 ns takes about 1 us)
+T_STOP = 3.3e-6            # the step's tail (the zero at fc / 6.8) has settled well before the window: 1.4 us on
+PHASE0 = 0.5e-9            # the divider's edge this far behind its lock point at the release: a phase error
 SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's truncation error
 
 # transistor run
 T_HOLD_B = 15e-9           # the oscillator and dividers start while the pump holds and the MASH is reset (the word
                            # is 10 from the first mclk, about 6 ns, and at P from the next rck)
 CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
-PPC_B = 30                 # time points an oscillator cycle: about 0.1 % slower than the fit's 50 (70 ps over the run)
+PPC_B = 30                 # time points an oscillator cycle: reads the oscillator about 0.12 % slow against the fit's 50;
+                           # the run's start vctrl makes that up (fit_ppcb), so it starts at the lock frequency
 
 # pump code rule (DR3): the code that holds (20 + code) x (f(vhi) - f(vlo)) = K_TRIM, f at the oscillator
 K_TRIM = 1.711e9            # Hz: 4920 MHz/V x (vhi - vlo) 0.3477 V at tt; fc 1 MHz, PM 55 deg with cells/lpf.sp
                            # (benches/loop_ac.py: (20 + code) = 4920 MHz/V / Kvco at I_unit 19.9 uA)
+
+# the oscillator's points of the fit: start-up, then the frequency averaged over whole cycles (6 + 6 ns reads
+# within about 0.02 % of a 12 + 12 ns reading: the tuning bench's measurement, benches/tuning.py)
+FIT_SETTLE = 6e-9
+FIT_READ = 6e-9
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency)
 BAND_GUESS = {"tt": 14, "ss_hot": 12, "ff_cold": 16}
@@ -143,6 +149,19 @@ def cap_cmim(netlist_text, subckt, inst):
     return 1.5e-15 * w * ll
 
 
+def skew_lines(vdd, sel, t_release):
+    """The detector's skew select: (0,0) while the pump holds, the chosen state from the release, as the
+    sequencer sets it. In (1,0) rck is fdiv delayed by the tau2 replica, which fires only while fdiv stays high
+    longer than tau2; the retime flops start at P = 0 (their held nodes at DC), at which the divider divides by
+    4 and fdiv is high for 3 ck periods (about 2 ns): a deck started in (1,0) never retimes a word and stays at
+    4. In (0,0) rck is fdiv itself, and the MASH's reset word (10) reaches the divider within two cycles."""
+    lines = []
+    for name, on in (("sel_r", sel[0]), ("sel_d", sel[1])):
+        lines.append(f"v{name.replace('_', '')} {name} 0 pwl(0 0 {t_release:.4e} 0 {t_release + 50e-12:.4e} "
+                     f"{vdd * on:g})")
+    return "\n".join(lines)
+
+
 def ref_pwl(vdd, edges, t_stop, rise=20e-12):
     """The reference as a PWL: rising edges at `edges` (then periodic to t_stop), 50 % duty."""
     edges = list(edges)
@@ -209,7 +228,8 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
 
     def measure(bands):
         pts = [(b, v) for b in bands for v in levels]
-        f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag=f"fit_{len(tried)}", ppc=ppc)
+        f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag=f"fit_{len(tried)}", ppc=ppc,
+                                     t_settle=FIT_SETTLE, t_read=FIT_READ)
         for i, b in enumerate(bands):
             tried[b] = np.array(f[3 * i:3 * i + 3])
         return ladder
@@ -241,10 +261,15 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
     _, band, preset_name, v_preset, start_est, v_lock = best
     # the chosen band, read at two more points for the behavioural oscillator's table
     vt = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
-    f_more, _ = chain_fit.curves(run_dir, header, netlist, [(band, vt[1]), (band, vt[3])], tag="fit_band", ppc=ppc)
+    f_more, _ = chain_fit.curves(run_dir, header, netlist, [(band, vt[1]), (band, vt[3])], tag="fit_band", ppc=ppc,
+                                 t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_band = np.array([tried[band][0], f_more[0], tried[band][1], f_more[1], tried[band][2]])
     v_lock = float(np.interp(f_t, f_band, vt))
-    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=ppc)
+    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=ppc,
+                         t_settle=FIT_SETTLE, t_read=FIT_READ)
+    # the lock point read at the transistor run's coarser time step: its numerical frequency offset
+    f_b, _ = chain_fit.curves(run_dir, header, netlist, [(band, v_lock)], tag="fit_ppcb", ppc=PPC_B,
+                              t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
     code = int(round(K_TRIM / (f_vhi - f_vlo))) - 20
     if not 0 <= code <= 127:
@@ -256,7 +281,7 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
                vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
                counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
                                                          np.diff(f_band) / np.diff(vt))),
-               f_target=f_t, bands_read=sorted(tried))
+               f_target=f_t, bands_read=sorted(tried), ppc_b_ratio=float(f_b[0] / f_t))
     log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, preset {preset_name} "
         f"{v_preset:.3f} V ({start_est:+.0f} ppm), skew {sel}, pump code {code}, Kvco {out['kvco'] / 1e6:.1f} MHz/V, "
         f"divider delay {ch['t_fdiv'] * 1e12:.0f} ps, C(vctrl) {ch['c_vctrl'] * 1e12:.2f} pF")
@@ -294,8 +319,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
 {''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
-vselr sel_r 0 {lv(sel_r)}
-vseld sel_d 0 {lv(sel_d)}
+{skew_lines(vdd, f["sel"], T_PRESET)}
 ven en 0 {{vdd}}
 * preset (01 vlo, 10 vmid, 11 vhi) with the pump held until T_PRESET, then released (00); the MASH leaves reset
 vhold hold 0 pwl(0 {{vdd}} {T_PRESET:.4e} {{vdd}} {T_PRESET + 50e-12:.4e} 0)
@@ -332,7 +356,10 @@ bratio ratio 0 v = max(8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0), 4)
 * 100 MHz up; 10 MHz at 0 only keeps the start-up evaluation positive)
 bfc fctl 0 v = max(pwl(v(vctrl), {table}) / v(ratio), 1)
 aosc fctl dwrap osc_div
-.model osc_div d_osc(cntl_array=[0 1 10] freq_array=[1e7 1e8 1e9] duty_cycle=0.5 init_phase=0
+* duty 0.9: fdiv is high for all but the last tenth of a cycle, as the transistor divider's is high for all but
+* its last ck period; the detector's rck in state (1,0) needs fdiv high longer than tau2 (also at the ratio of 4
+* that P = 0 gives before the first word is retimed)
+.model osc_div d_osc(cntl_array=[0 1 10] freq_array=[1e7 1e8 1e9] duty_cycle=0.9 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 * fdiv: the divider's measured delay from the ck edge that starts a cycle
 afd dwrap dfd dly_fd
@@ -367,7 +394,9 @@ def settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f):
     if e.size < 4:
         raise BenchError(f"settling run: the divider gave {e.size} edges in the preset's last 60 ns")
     period = float(np.mean(np.diff(e)))
-    first_after = e[-1] + period * max(1, int(np.ceil((T_PRESET + 1e-9 - e[-1]) / period)))
+    # the divider's first edge after the release: from the first pass if it got there, else one period on
+    later = e[e > T_PRESET + 0.2e-9]
+    first_after = later[0] if later.size else e[-1] + period * np.ceil((T_PRESET + 0.2e-9 - e[-1]) / period)
     lock_ns = LOCK_NS.get(corner, 1.9) * (1 if f["sel"] == (0, 1) else -1)
     ref_first = (first_after - lock_ns * 1e-9 - PHASE0) % T_REF
     ref_first += 0.0 if ref_first > 0.2e-9 else T_REF
@@ -404,11 +433,14 @@ def measure_settle(raw, f, vdd, lock_est):
 
     fig = {"start_error_ppm": err_over(T_PRESET - 40e-9, T_PRESET),
            "freq_error_ppm": abs(err_over(T_STOP - WINDOW, T_STOP))}
-    mids, errs = windows(de, cyc, T_PRESET, T_STEP, f_lo)
-    fig["lock_time_us"] = (settled_after(mids, errs) - T_PRESET) * 1e6
+    # lock and settling times over 200 ns windows (100 ns windows carry about 20 ppm of the MASH's filtered
+    # phase noise at their ends); the step's peak over 100 ns windows
+    mids, errs = windows(de, cyc, T_PRESET, T_STEP, f_lo, width=200e-9)
+    fig["lock_time_us"] = (settled_after(mids, errs, width=200e-9) - T_PRESET) * 1e6
+    mids, errs = windows(de, cyc, T_STEP, T_STOP, f_lo, width=200e-9)
+    fig["step_settle_us"] = (settled_after(mids, errs, width=200e-9) - T_STEP) * 1e6
     mids, errs = windows(de, cyc, T_STEP, T_STOP, f_lo)
     fig["step_peak_ppm"] = float(np.max(np.abs(errs)))
-    fig["step_settle_us"] = (settled_after(mids, errs) - T_STEP) * 1e6
     # the divider edge behind the reference: at the release (the start's phase error) and in lock
     half = vdd / 2
     ref = crossings(t, raw["v(ref)"], half)
@@ -440,6 +472,8 @@ def measure_settle(raw, f, vdd, lock_est):
             setup.append(x - before[-1])
         if later.size:
             hold.append(later[0] - x)
+    if not setup or not hold:
+        raise BenchError(f"settling run: {rck.size} rck edges, {changes.size} word changes: the retime flops never clocked")
     fig["retime_setup_ns"] = min(setup) * 1e9
     fig["retime_hold_ns"] = min(hold) * 1e9
     # re-arm: from the later of up/dn falling to the next reference rising edge
@@ -450,6 +484,8 @@ def measure_settle(raw, f, vdd, lock_est):
             fl = falls[(falls > r0) & (falls < r1)]
             if fl.size:
                 margins.append(r1 - fl[-1])
+    if not margins:
+        raise BenchError("settling run: no detector reset fell between two reference edges")
     fig["rearm_margin_ns"] = min(margins) * 1e9
     # the state handed to the transistor run: node voltages averaged over the last reference cycle
     last = t >= T_STOP - T_REF
@@ -484,8 +520,7 @@ vss vss 0 0
 vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
 {''.join(f'vb{4 - k} band{4 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(b))}
 {''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
-vselr sel_r 0 {lv(sel_r)}
-vseld sel_d 0 {lv(sel_d)}
+{skew_lines(vdd, f["sel"], t_hold)}
 ven en 0 {{vdd}}
 vhold hold 0 pwl(0 {{vdd}} {t_hold:.4e} {{vdd}} {t_hold + 50e-12:.4e} 0)
 vpr1 preset1 0 pwl(0 {lv(preset >> 1)} {t_hold:.4e} {lv(preset >> 1)} {t_hold + 50e-12:.4e} 0)
@@ -517,10 +552,13 @@ write {raw}
 
 def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, state, lock_off):
     compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
-    # the filter's and the pump's capacitor nodes, and the replica amplifier's output, as the settling run left them
-    ic = {"xsyn.xlpf.c1": state["xlpf.c1"], "vcp": state["vcp"], "vctrl": state["vctrl"],
-          "xsyn.xcp.vcpf": state["xcp.vcpf"], "xsyn.xcp.vdum": state["xcp.vdum"], "xsyn.xcp.vz": state["xcp.vz"],
-          "xsyn.xcp.vpg": state["xcp.vpg"]}
+    # the filter's and the pump's capacitor nodes, and the replica amplifier's output, as the settling run left
+    # them; the filter's nodes moved together by the vctrl that makes up the oscillator's numerical offset at
+    # this run's time step (read by the fit at PPC_B), so that the run starts at the lock frequency
+    dv = (1.0 / f["ppc_b_ratio"] - 1.0) * f["f_target"] / f["kvco"]
+    ic = {"xsyn.xlpf.c1": state["xlpf.c1"] + dv, "vcp": state["vcp"] + dv, "vctrl": state["vctrl"] + dv,
+          "xsyn.xcp.vcpf": state["xcp.vcpf"] + dv, "xsyn.xcp.vdum": state["xcp.vdum"] + dv,
+          "xsyn.xcp.vz": state["xcp.vz"], "xsyn.xcp.vpg": state["xcp.vpg"]}
     # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) past the
     # release time, for the divider's first edge after the release (the whole run's, as nothing differs before)
     t_pre = T_HOLD_B + 1.2 * T_REF
@@ -546,7 +584,9 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
                                T_HOLD_B, ic))
     run_ngspice(deck)
     raw = read_raw(run_dir / "trans.raw")
-    return measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop)
+    fig = measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop)
+    fig["transistor_ic_shift_mv"] = dv * 1e3
+    return fig
 
 
 def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
@@ -593,18 +633,28 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
         d = div[(div > x + lock_off - T_REF / 2) & (div <= x + lock_off + T_REF / 2)]
         phase.append(d[0] - x - lock_off if d.size else np.nan)
     phase = np.array(phase)
+    if np.isnan(phase).any():
+        raise BenchError(f"transistor run: no divider edge near the lock point of {int(np.isnan(phase).sum())} "
+                         "reference edges")
     h = CYCLES_B // 2
-    sign_err = 0
+    # the divider lagging (phase > 0) needs a faster oscillator: vctrl up (Kvco > 0), charge into the filter.
+    # Judged in each half whose phase error sums to 0.5 ns or more, and between the halves (a step of -2 STEP_S
+    # in each cycle's phase, which holds whatever the whole deck's own lock point is)
+    sense = np.sign(f["kvco"])
+    sign_err, checks, q, ph = 0, 0, {}, {}
     for name, a, b in (("lag", 0, h), ("lead", h, CYCLES_B)):
         # from just before this half's first reference edge to just before the next half's
-        q = charge(refs[b] - 0.3e-9) - charge(refs[a] - 0.3e-9)
-        ph = float(np.nansum(phase[a:b]))
-        fig[f"phase_{name}_ns"] = ph * 1e9
-        fig[f"charge_{name}_pc"] = q * 1e12
-        # the divider lagging (phase > 0) needs a faster oscillator: vctrl up (Kvco > 0), charge into the filter
-        right = np.sign(q) == np.sign(ph) * np.sign(f["kvco"]) and abs(ph) > 0.5e-9
-        sign_err += int(not right)
+        q[name] = charge(refs[b] - 0.3e-9) - charge(refs[a] - 0.3e-9)
+        ph[name] = float(np.nansum(phase[a:b]))
+        fig[f"phase_{name}_ns"] = ph[name] * 1e9
+        fig[f"charge_{name}_pc"] = q[name] * 1e12
+        if abs(ph[name]) >= 0.5e-9:
+            checks += 1
+            sign_err += int(np.sign(q[name]) != np.sign(ph[name]) * sense)
+    checks += 1
+    sign_err += int(np.sign(q["lead"] - q["lag"]) != np.sign(ph["lead"] - ph["lag"]) * sense)
     fig["sign_errors"] = sign_err
+    fig["sign_checks"] = checks
     win = t >= refs[0]
     fig["power_mw"] = float(np.trapezoid(-raw["i(vdd)"][win], t[win]) / (t[win][-1] - t[win][0]) * vdd * 1e3)
     # vctrl's components at 144 MHz and at twice the oscillator (RV11), over whole reference cycles in lock
@@ -620,7 +670,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
 
     fig["vctrl_144mhz_mv"] = amp(F_REF) * 1e3
     fig["vctrl_2fosc_mv"] = amp(2 * f_osc) * 1e3
-    fig["transistor_f_error_ppm"] = (f_osc / f["f_target"] - 1) * 1e6
+    fig["transistor_f_error_ppm"] = (f_osc / f["f_target"] - 1) * 1e6      # over the ten cycles
     fig["transistors"] = loop_transistors(cells_text)
     return fig
 
@@ -691,6 +741,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, OSError, ValueError, IndexError, KeyError, subprocess.CalledProcessError) as exc:
+    except (BenchError, chain_fit.NoDivision, OSError, ValueError, IndexError, KeyError,
+            subprocess.CalledProcessError) as exc:
         print(f"loop bench: FAILED: {exc}", file=sys.stderr)
         sys.exit(1)

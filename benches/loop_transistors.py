@@ -57,7 +57,9 @@ def main():
     if e.size < 4:
         raise loop.BenchError(f"the divider gave {e.size} edges in the preset's last 60 ns")
     period = float(np.mean(np.diff(e)))
-    first_after = e[-1] + period * max(1, int(np.ceil((T_PRESET + 1e-9 - e[-1]) / period)))
+    # the divider's first edge after the release: from the first pass if it got there, else one period on
+    later = e[e > T_PRESET + 0.2e-9]
+    first_after = later[0] if later.size else e[-1] + period * np.ceil((T_PRESET + 0.2e-9 - e[-1]) / period)
     lock_ns = loop.LOCK_NS.get(corner, 1.9) * (1 if f["sel"] == (0, 1) else -1)
     ref_first = (first_after - lock_ns * 1e-9) % loop.T_REF
     ref_first += 0.0 if ref_first > 0.2e-9 else loop.T_REF

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Plot a loop bench run's lock transient: LO frequency error (100 ns windows), vctrl and vcp.
+"""Plot a lock transient: the LO's frequency error over sliding 100 ns windows, vctrl and vcp.
 
-    python3 benches/plot_loop.py RUN_FOLDER/loop.raw "name of the run" docs/lock_tt.png
+    python3 benches/plot_loop.py settle RUN_FOLDER/settle.raw "name of the run" docs/lock_tt.png
+    python3 benches/plot_loop.py whole RUN_FOLDER/loop.raw "name of the run" docs/lock_transistors_tt.png
+
+`settle` reads the loop bench's settling run (the LO's cycles counted between the divider's edges, benches/loop.py);
+`whole` reads the whole transistor run of `make loop-transistors` (the LO's own edges).
 """
 import sys
 from pathlib import Path
@@ -13,42 +17,40 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.loop import T_PRESET, T_STEP  # noqa: E402
+from benches import loop, loop_transistors  # noqa: E402
 from benches.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import F_REF, channel  # noqa: E402
 from model.mash111 import mean_ratio  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4 or argv[0] not in ("settle", "whole"):
         sys.exit(__doc__)
-    raw, name, out = read_raw(argv[0]), argv[1], argv[2]
+    kind, raw, name, out = argv[0], read_raw(argv[1]), argv[2], argv[3]
     t = raw["time"]
-    f_target = F_REF * mean_ratio(channel("LK").frac)
-    edges = crossings(t, raw["v(lo_p)"] - raw["v(lo_n)"], 0.0)
-    mids, errs = [], []
-    for a in np.arange(T_PRESET - 60e-9, t[-1] - 100e-9, 20e-9):
-        e = edges[(edges >= a) & (edges < a + 100e-9)]
-        if e.size > 10:
-            mids.append((a + 50e-9) * 1e6)
-            errs.append(((e.size - 1) / (e[-1] - e[0]) / f_target - 1) * 1e6)
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    ax1.plot(mids, errs, lw=1)
-    ax1.axhspan(-50, 50, color="g", alpha=0.15, label="+-50 ppm")
-    ax1.set_ylabel("LO error, ppm (100 ns)")
-    ax1.set_ylim(-3000, 3000)
-    ax1.legend(loc="upper right", fontsize=8)
-    keep = slice(None, None, max(1, t.size // 20000))
-    ax2.plot(t[keep] * 1e6, raw["v(vcp)"][keep], lw=0.5, label="vcp")
-    ax2.plot(t[keep] * 1e6, raw["v(vctrl)"][keep], lw=1, label="vctrl")
-    ax2.set_ylabel("V")
-    ax2.set_xlabel("time, us")
-    ax2.legend(loc="upper right", fontsize=8)
-    for ax in (ax1, ax2):
-        ax.axvline(T_PRESET * 1e6, color="k", lw=0.5, ls=":")
-        ax.axvline(T_STEP * 1e6, color="r", lw=0.5, ls=":")
-    fig.suptitle(f"lo_synth lock transient, channel LK, hold released at {T_PRESET*1e6:.1f} us, "
-                 f"0.5 ns reference step at {T_STEP*1e6:.1f} us\n{name}", fontsize=8)
+    f_lo = F_REF * mean_ratio(channel("LK").frac)
+    if kind == "settle":
+        edges, cycles = loop.lo_edges(t, raw["v(fdiv)"], raw["v(ratio)"], 1.2)
+        t_preset, t_step = loop.T_PRESET, loop.T_STEP
+    else:
+        edges = crossings(t, raw["v(lo_p)"] - raw["v(lo_n)"], 0.0)
+        cycles = np.arange(edges.size)
+        t_preset, t_step = loop_transistors.T_PRESET, loop_transistors.T_STEP
+    mids, errs = loop.windows(edges, cycles, max(t_preset - 30e-9, edges[0]), t[-1], f_lo)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    a1.plot(mids * 1e6, errs, lw=1)
+    a1.axhline(50, color="grey", ls=":", lw=0.8)
+    a1.axhline(-50, color="grey", ls=":", lw=0.8)
+    a1.set_ylabel("LO error, 100 ns windows (ppm)")
+    a1.set_ylim(max(min(errs.min() * 1.1, -100), -4000), min(max(errs.max() * 1.1, 100), 4000))
+    a1.axvline(t_preset * 1e6, color="k", lw=0.6)
+    a1.axvline(t_step * 1e6, color="k", lw=0.6)
+    a1.set_title(name, fontsize=9)
+    a2.plot(t * 1e6, raw["v(vcp)"], lw=0.4, label="vcp")
+    a2.plot(t * 1e6, raw["v(vctrl)"], lw=0.8, label="vctrl")
+    a2.set_ylabel("V")
+    a2.set_xlabel("time (us): release of the preset, 0.5 ns reference step")
+    a2.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     return 0

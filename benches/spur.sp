@@ -26,7 +26,8 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 *     of this pump at this corner, its offsets and charge injection included, with its replica loop
 *     settled (0.15 of the error a cycle). Then the preset is released, the servo stops and the
 *     oscillator's phase integrates its frequency from there: the loop starts at its own lock point with
-*     C1 at vmid, so no slow tail of the filter's zero is left. It runs NSET = 30 cycles, then the window
+*     C1 at vmid, so no slow tail of the filter's zero is left. It runs NSET = 100 cycles (30 left ss_hot
+*     at -60 ppm over the window with the re-sized filter of RV2: its zero is at 147 kHz), then the window
 *     of NWIN = 36. Unlike the sequencer (docs/interfaces.md), the bench does not hold the pump during
 *     this preset: the servo reads the pump's charge into the filter.
 * Lock check over the window: the divider's frequency error from the slope of its phase,
@@ -157,7 +158,7 @@ end
 destroy tran1
 
 * ---- 3. the run ----
-let tw0 = 1e-9 + (40.5 + 30) * tp
+let tw0 = 1e-9 + (40.5 + 100) * tp
 let tw1 = tw0 + 36 * tp
 let tsv = tw0 - 2e-9
 tran 100p $&tw1 $&tsv

@@ -1,36 +1,75 @@
 #!/usr/bin/env python3
 """tuning: sign-off bench of the band array, the divider chain and lo_count at one corner (rows cover_low,
-cover_high, band_overlap, divider_counts; DR2, DR6, DR10, DR11).
+cover_high, band_overlap, divider_counts; DR2, DR6, DR10, DR11, RV1, RV8, RV10).
 
-Chain (benches/tuning_chain.sp): bias_beta -> vco + coil -> div2_cml -> (I) lo_buf -> mixer_load,
-(Q) cml2cmos -> ck -> mmd -> fdiv. Three ngspice runs, one after another, one thread each:
+Four stages, their ngspice runs one after another, one thread:
 
-1. bands (benches/tuning_band.sp): the 32 bands, one transient each, P = 7, vctrl at 0.30 V, the window's
-   middle and vdd - 0.29 V (the pump's compliance at this corner's vdd), stepped by count of fdiv edges
-   (after E3 and E5; the run stops at E7). Each level holds one fdiv period of settling (14 oscillator
-   cycles less the step; at least N_SET, counted on ck = f_osc / 2, else the bench fails) and one measured
-   period: f_osc = 2 P / (E_b - E_a), crossings interpolated at vdd / 2. Every fdiv period from E2 to E7
-   (the three levels and the steps between them) must hold P ck rising edges; each one that does not is a
-   miscount.
-2. sequence (benches/tuning_seq.sp): band 0 at vdd - 0.29 V (the top band's highest frequency); the word
-   follows a counter of the simulated fdiv edges (XSPICE) through a fixed pseudo-random sequence of 7..14
-   that holds every ordered transition (an Eulerian circuit of the complete digraph with self-loops, its
-   edge order from SEED). The word put on P after fdiv edge k sets the period from edge k + 1 to k + 2
-   (benches/gen_mmd_seq.py, the MMD's convention); each period is judged by counting its ck rising edges.
-   The run stops by count (the counter past the sequence).
-3. lo_count (benches/tuning_seq.sp with lo_count on ck): band 0 at vdd - 0.29 V and band 31 at 0.30 V
-   (the highest and lowest ck), P = 7, lo_count enabled after start-up; each run stops by count of fdiv.
+1. bands (benches/chain_fit.py, curves(): bias_beta, vco + coil, div2_cml, lo_buf + mixer load, cml2cmos, ck's
+   pin): the 32 bands at the pump's compliance window ends, vctrl = 0.30 V and vdd - 0.29 V at this corner's
+   vdd; each point its own operating point with vctrl a DC source through the loop filter (lpf, as the loop
+   drives it; no step of vctrl, RV10), a kick, T_SETTLE
+   of start-up and f_osc from the tank's zero crossings over T_READ. Figures: each band's f_lo, f_hi and
+   its gain over the window (the secant), the least overlap of adjacent bands,
+   (f_hi[b+1] - f_lo[b]) / min(range[b], range[b+1]), and bias_beta's ladder. The oscillator alone gives the
+   band array (RV8); the divider is judged at the range's ends and over the ratio sequence.
+2. ends (benches/tuning_seq.sp, the whole chain with lo_count on ck, P = 7): band 0 at vdd - 0.29 V (the
+   highest ck) and band 31 at 0.30 V (the lowest), lo_count enabled after start-up. Coverage at the divider's
+   output, the check's reading: f_osc = 2 P f_fdiv over every fdiv period after en, each of which must hold P ck
+   rising edges (cover_high from band 0, cover_low from band 31). DR2: lo_count's Gray outputs sampled 3/4 of a
+   ck period after each ck rising edge (N_LC cycles) must step by one count (modulo 16); each one that does not
+   is a count error, and a run without ck counts them all. Each run stops by count: fdiv edges after en, or, for
+   a band whose divider gives no fdiv (or no ck), ck cycles after en read at the oscillator (two tank cycles a
+   ck cycle), a few more than a dividing band needs; so a band that does not divide costs no more than one that
+   does. The top run also keeps q_p/q_n, the divide-by-two's Q outputs, for the sequence.
+3. bisection (chain_fit.chain(), P = 7): if band 31 does not divide (RV1), its periods count as miscounts and
+   the lowest band that divides at 0.30 V is found in at most BISECT runs; cover_low is read there
+   (lowest_dividing_band).
+4. sequence (benches/tuning_seq_mmd.sp): cml2cmos and the MMD alone, driven at the top of the range: q_p/q_n
+   are ideal sources repeating one ck cycle of the top end run's own Q outputs (averaged over N_QAVG cycles,
+   N_QPWL points) at f_ck = cover_high / 2 of this run (seq_q_swing_v, seq_q_cm_v print its levels). The
+   word follows a counter of the simulated fdiv edges (XSPICE) through a fixed pseudo-random sequence of 7..14
+   that holds every ordered transition (an Eulerian circuit of the complete digraph with self-loops, its edge
+   order from SEED; DR10). The word put on P after fdiv edge k sets the period from edge k + 1 to k + 2
+   (benches/gen_mmd_seq.py, the MMD's convention); each period is judged by counting its ck rising edges. The
+   run stops by count (the counter past the sequence). PTS_CK time points a ck cycle.
 
-lo_count is judged by sampling its Gray outputs 3/4 of a ck period after each ck rising edge (one sample a
-cycle, N_LC cycles): each sample must be one count (modulo 16) above the one before; each one that is not
-is a count error.
+Not run here: the tank and divide-by-two under the ratio sequence (the ideal Q sources do not answer
+cml2cmos's input, a differential pair whose load does not change with P; the divide-by-two at the highest
+frequency is judged by the top end run), lo_count under the sequence (its pin's load stands in), any band but
+0 and 31 (or the bisection's) at the divider's output, and vctrl through the filter in the end runs (an ideal
+source there; the bands stage reads the tank with the filter: at tt band 0's top reads 4000 ppm higher at the
+divider's output than on the filtered tank, cover_high_vs_tank_ppm).
 
-Prints `name = number` (only measured values) and exits non-zero if a run or a measurement failed.
+div_miscounts = the end runs' miscounts + the sequence's.
+
+Reading and costs. Chain_fit at tt and ss_hot, against the tank read 20 to 40 ns after the kick (bands 0, 16
+and 31 at both window ends): 4 ns of start-up and 4 ns read agree within 0.03 %, as does the 12 + 12 ns default;
+3 ns of start-up reads band 0 up to 0.11 % high, and a 3 ns read holds fewer than the 10 cycles chain_fit
+reads. Neither is the settled curve: the oscillation's own swing moves the varactors' AC-coupled gates, which
+come back through 21 kOhm on about 1.8 pF for about 150 ns; band 0 at 0.30 V still rises 0.06 % (tt) to 0.08 %
+(ss_hot) from 12 ns to 150 ns. Against a slow ramp (benches/tuning_ramp.py, `make tuning-ramp`, band 16 at tt) a
+4 + 4 ns reading is 0.6 % of the band's range low at 0.30 V and 3.6 % at the top: ranges read about 3 % low
+(the stepped reading it replaces read 13 % low).
+The sequence on cml2cmos and the MMD against the whole chain (tt, 50 points an oscillator cycle there, 50 a ck
+cycle here): both 0 miscounts of 66 periods and 64 transitions, f_ck 1.6098 and 1.6094 GHz; the Q cycle at tt is
+0.355 V a side about 0.998 V. At 25 points a ck cycle it took 5.2 minutes against 5.8 at 50 (the step is mostly
+the truncation error's, about 120 points a ck cycle): it stays at 50.
+Wall minutes on one thread of the shared 8-core machine, tt (`signoff sim signoff/lo_synth.toml tuning
+--corner tt`, other workers beside it): bands 6.7 (64 points, about 6 s each), ends 6.5 (band 0 3.5, band 31
+3.0: it gives no fdiv at tt and stops on its ck count at 102 ns, against the 140 ns bound it ran to before),
+bisection 3.8 (5 runs), sequence 4.9 (0.7 s a simulated ns): 21.9 in all, 22.0 from start to end.
+Before this cut the sequence ran on the whole chain, 14.7 (2.3 s a simulated ns), and band 31 ran to its time
+bound, 5.3: about 35 in all (a first cut with two coverage runs of its own took 40, the stepped bench up to
+110). The whole-chain sequence at 25 points an oscillator cycle counted one period wrong at ss_hot (13 for 12,
+its 65th).
+sim_minutes_* print each stage's own.
+
+Prints `name = number` (only measured values) and exits non-zero if a run or a measurement failed; a band
+whose divider gives no output is a figure (miscounts, lowest_dividing_band), not a failed run.
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD.
 """
 import os
 import random
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -38,19 +77,27 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-from spice_raw import read_raw, crossings  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from benches import chain_fit  # noqa: E402
+from benches.spice_raw import read_raw, crossings  # noqa: E402
 
 SEED = 20261220                 # order of the transitions in the ratio sequence
-P_FIX = 7                       # fixed ratio of the band runs: the shortest fdiv period, the cheapest run
-N_SET = 12                      # oscillator cycles of settling (at least) before each measured fdiv period
-EDGES = 7                       # fdiv rising edges a band run holds (the deck steps vctrl after E3 and E5)
-LEVELS = ((2, 3), (4, 5), (6, 7))   # measured fdiv periods E2->E3 (0.30 V), E4->E5 (middle), E6->E7 (top)
-T_STEP_DELAY = 0.3e-9           # vctrl's step ends this long after its fdiv edge (flop delay and ramp)
-T_START = 5e-9                  # start-up of bias, oscillator and dividers before the first fdiv edge
-PTS_CYCLE = 50                  # time points an oscillator cycle (trap): the maximum step
-N_LC = 96                       # ck cycles of lo_count judged in each of the sequence and bottom runs
+V_LO = 0.30                     # the pump's compliance window: 0.30 V to vdd - 0.29 V at the corner's vdd
+V_HI_BELOW_VDD = 0.29
+T_SETTLE = 4e-9                 # start-up before the tank's frequency is read (3 ns reads band 0 0.11 % high)
+T_READ = 4e-9                   # 11 to 13 cycles (chain_fit reads 10 at least); 4 + 4 ns is within 0.03 % of 12 + 12
+P_FIX = 7                       # ratio of the end runs and the bisection: the shortest fdiv period, the cheapest
+N_FDIV = 3                      # fdiv periods (at least) counted and averaged in each bisection run
+T_CHAIN_SETTLE = 6e-9           # start-up of oscillator, divide-by-two and MMD before fdiv is counted
+BISECT = 5                      # chain runs to find the lowest dividing band between 0 and 31 (2^5 = 32)
+N_SET = 12                      # oscillator cycles of start-up before the sequence and lo_count start
+T_START = 5e-9                  # start-up of bias, oscillator and dividers
+PTS_CYCLE = chain_fit.PTS_CYCLE  # time points an oscillator cycle (trap): the maximum step
+N_LC = 96                       # ck cycles of lo_count judged in each of the top and bottom runs
 LC_SKIP = 4                     # ck cycles after en before lo_count is judged (the gate and ring start)
+PTS_CK = 50                     # time points a ck cycle in the sequence run (cml2cmos and the MMD alone)
+N_QAVG = 16                     # ck cycles of the top end run's q_p/q_n averaged into the sequence's source
+N_QPWL = 24                     # points of that one cycle (piecewise linear; a sine's error would be under 1 %)
 F_TOP_TT = 3.25e9               # expected top of band 0 at tt; one band is about 0.56 % lower
 BAND_STEP = 0.9944
 CORNER_F = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.06}   # cap_cmim wcs / bcs shift the whole array
@@ -62,12 +109,9 @@ def f_top_est(code, corner):
     return F_TOP_TT * CORNER_F.get(corner, 1.0) * BAND_STEP ** code
 
 
-def band_run(code, corner):
-    """Maximum step (PTS_CYCLE points a cycle at the band's highest expected frequency) and a stop time that
-    only bounds a broken run: the run ends by count, at the seventh fdiv edge (stop when)."""
-    f_hi = f_top_est(code, corner) * 1.03
-    t_edges = T_START + EDGES * 2 * P_FIX / (F_LOW_SHARE * f_top_est(code, corner))
-    return 1.0 / (PTS_CYCLE * f_hi), 1.5 * t_edges
+def tmax_of(code, corner):
+    """Maximum step: PTS_CYCLE points a cycle at the band's highest expected frequency, 3 % to spare."""
+    return 1.0 / (PTS_CYCLE * 1.03 * f_top_est(code, corner))
 
 
 def ratio_sequence(seed=SEED):
@@ -123,16 +167,6 @@ def fill(template, **keys):
     return text
 
 
-def run_ngspice(deck, log):
-    res = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=open(log, "w"),
-                         stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [l for l in text.splitlines() if "error" in l.lower() and "no error" not in l.lower()
-           or "timestep too small" in l.lower()]
-    if res.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice {deck.name}: exit {res.returncode}; {bad[:5]}; see {log}")
-
-
 def rising(t, v, level):
     return crossings(t, v, level, rising=True)
 
@@ -140,31 +174,6 @@ def rising(t, v, level):
 def count_between(edges, a, b):
     """Number of edges in (a, b]."""
     return int(np.searchsorted(edges, b, side="right") - np.searchsorted(edges, a, side="right"))
-
-
-def band_measure(raw, code, vdd):
-    t = raw["time"]
-    ck = rising(t, raw["v(ck)"], vdd / 2)
-    fd = rising(t, raw["v(fdiv)"], vdd / 2)
-    if fd.size < EDGES:
-        raise RuntimeError(f"band {code}: {fd.size} fdiv edges, {EDGES} needed")
-    e = np.concatenate(([np.nan], fd[:EDGES]))        # e[k] = E_k
-    if ck.size <= N_SET // 2:
-        raise RuntimeError(f"band {code}: no ck")
-    freqs, vcs = [], []
-    for lev, (a, b) in enumerate(LEVELS):
-        begin = ck[0] if lev == 0 else e[a - 1] + T_STEP_DELAY     # start-up, or the end of the vctrl step
-        if count_between(ck, begin, e[a]) < N_SET // 2:
-            raise RuntimeError(f"band {code}: fewer than {N_SET} oscillator cycles of settling before E{a}")
-        freqs.append(2 * P_FIX / (e[b] - e[a]))
-        vcs.append(float(np.interp(0.5 * (e[a] + e[b]), t, raw["v(vctrl)"])))
-    # every fdiv period from the first measured one on (E2 -> E7, steps included): P ck rising edges each
-    counts = [count_between(ck, e[k], e[k + 1]) for k in range(2, EDGES)]
-    miscounts = sum(1 for c in counts if c != P_FIX)
-    if miscounts:   # a frequency read over a miscounted period is no reading (tt band 21 read 2.63 GHz so)
-        raise RuntimeError(f"band {code}: {miscounts} of {len(counts)} fdiv periods miscounted")
-    ladder = [float(np.interp(e[2], t, raw[n])) for n in ("v(vlo)", "v(vmid)", "v(vhi)")]
-    return freqs, vcs, miscounts, len(counts), ladder
 
 
 def lo_count_errors(raw, t_en, vdd):
@@ -198,11 +207,61 @@ def seq_measure(raw, seq, t_seq, vdd):
     counts = [count_between(ck, edges[i], edges[i + 1]) for i in range(len(edges) - 1)]
     expect = expect[:len(counts)]
     miss = sum(1 for c, x in zip(counts, expect) if c != x)
-    judged = [x for x in expect]
-    trans = {(judged[i], judged[i + 1]) for i in range(len(judged) - 1)}
-    fck = (ck[ck > edges[0]][:-1].size) / (edges[-1] - edges[0]) if False else \
-        (np.searchsorted(ck, edges[-1]) - np.searchsorted(ck, edges[0])) / (edges[-1] - edges[0])
+    trans = {(expect[i], expect[i + 1]) for i in range(len(expect) - 1)}
+    fck = (np.searchsorted(ck, edges[-1]) - np.searchsorted(ck, edges[0])) / (edges[-1] - edges[0])
     return miss, len(trans), len(counts), fck
+
+
+def q_cycle(raw, t_from, f_ck):
+    """One ck cycle of the divide-by-two's Q outputs for the sequence's ideal sources: q_p and q_n of the top end
+    run on a phase grid of N_QPWL points from the rising zero crossing of q_p - q_n, averaged over the run's last
+    N_QAVG whole cycles after t_from, the period stretched to 1 / f_ck. Returns the two PWL point lists (one
+    period, repeated by the deck), the swing a side (peak to peak of q_p) and the common mode."""
+    t = raw["time"]
+    qp, qn = raw["v(q_p)"], raw["v(q_n)"]
+    c = rising(t, qp - qn, 0.0)
+    c = c[c > t_from][-(N_QAVG + 1):]
+    if c.size < 3:
+        raise RuntimeError(f"the top end run gave {c.size} Q cycles after en: no source for the sequence")
+    ph = np.arange(N_QPWL) / N_QPWL
+    wave = {n: np.mean([np.interp(a + ph * (b - a), t, v) for a, b in zip(c[:-1], c[1:])], axis=0)
+            for n, v in (("p", qp), ("n", qn))}
+    per = 1.0 / f_ck
+
+    def pwl(v):
+        pts = [f"{k * per / N_QPWL:.5e} {v[k]:.5f}" for k in range(N_QPWL)] + [f"{per:.5e} {v[0]:.5f}"]
+        return "\n+ ".join(" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6))
+
+    return pwl(wave["p"]), pwl(wave["n"]), float(np.ptp(wave["p"])), float(np.mean(wave["p"] + wave["n"]) / 2)
+
+
+def fdiv_reading(ck, fd, p):
+    """f_osc = 2 p f_fdiv over the fdiv periods fd[0] -> fd[-1], and how many of them do not hold p ck rising
+    edges."""
+    counts = [count_between(ck, a, b) for a, b in zip(fd[:-1], fd[1:])]
+    miss = sum(1 for c in counts if c != p)
+    return (2 * p * (fd.size - 1) / (fd[-1] - fd[0]) if fd.size > 1 else None), miss, counts
+
+
+def bisect_run(run_dir, header, netlist, vdd, corner, band, vctrl):
+    """One bisection probe, the chain with the MMD at P_FIX (chain_fit.chain()): f_osc from fdiv, or None if
+    the band does not divide. After T_CHAIN_SETTLE the transient holds N_FDIV + 2 fdiv periods at the band's
+    lowest expected frequency (a divide-by-two on a small swing can start a period late: tt band 20 gave a
+    9.7 ns period that began before the start-up's end, then counted right); every period after the start-up
+    must hold P_FIX ck rising edges, and at least N_FDIV of them must be there."""
+    t_read = (N_FDIV + 2) * 2 * P_FIX / (F_LOW_SHARE * f_top_est(band, corner))
+    try:
+        ch = chain_fit.chain(run_dir, header, netlist, vdd, band, vctrl, ratio=P_FIX, tag=f"bisect_b{band:02d}",
+                             t_settle=T_CHAIN_SETTLE, t_read=t_read, t_ramp=0.0)
+    except chain_fit.NoDivision as why:
+        print(f"tuning: bisection, band {band} at {vctrl:.3f} V: {why}", file=sys.stderr)
+        return None
+    counts = ch["counts"]
+    if len(counts) < N_FDIV or any(c != P_FIX for c in counts):
+        print(f"tuning: bisection, band {band} at {vctrl:.3f} V: ck edges per fdiv period {counts} against "
+              f"{P_FIX}: does not divide", file=sys.stderr)
+        return None
+    return 2 * P_FIX * ch["f_fdiv"]
 
 
 def main():
@@ -215,159 +274,160 @@ def main():
     if not header or not netlist:
         sys.exit("tuning: SIGNOFF_HEADER and SIGNOFF_NETLIST are needed (run through signoff)")
     ntext = Path(netlist).read_text().lower()
-    missing = [c for c in ("bias_beta", "vco", "div2_cml", "lo_buf", "cml2cmos", "tspc23", "mmd_ext",
+    missing = [c for c in ("bias_beta", "lpf", "vco", "div2_cml", "lo_buf", "cml2cmos", "tspc23", "mmd_ext",
                            "lo_count") if f".subckt {c} " not in ntext]
     if missing:
         sys.exit(f"tuning: cells missing from the bench's netlist: {', '.join(missing)} "
                  "(add them to the bench's cell list)")
     keys = dict(HEADER=header, NETLIST=netlist, ROOT=ROOT)
-    t_begin = time.process_time()
-    cpu = 0.0
+    v_lo, v_hi = V_LO, vdd - V_HI_BELOW_VDD
+    out = {}
 
-    # ---- 1. bands (TUNING_BANDS="0,31" runs a few while working: then no coverage figures) ----
-    codes = [int(c) for c in os.environ.get("TUNING_BANDS", ",".join(map(str, range(32)))).split(",")]
-    ctl = []
-    for code in codes:
-        tmax, tstop = band_run(code, corner)
-        ctl += [f"alterparam code={code}", "reset", "stop when v(a7) > 0.5",
-                f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}",
-                f"write band_{code:02d}.raw v(fdiv) v(ck) v(vctrl) v(vlo) v(vmid) v(vhi)",
-                "destroy all", "delete all"]
-    deck = run_dir / "tuning_band.sp"
-    deck.write_text(fill("tuning_band.sp", CONTROL="\n".join(ctl), **keys))
-    for f in run_dir.glob("band_*.raw"):
-        f.unlink()
+    # ---- 1. bands: static points of the oscillator chain, the window's two ends ----
     w0 = time.time()
-    run_ngspice(deck, run_dir / "tuning_band.log")
+    pts = [(c, v) for c in range(32) for v in (v_lo, v_hi)]
+    f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag="band", t_settle=T_SETTLE, t_read=T_READ)
     w_band = time.time() - w0
-
-    flo, fmid, fhi, kv, vlev = [], [], [], [], None
-    miscounts, periods = 0, 0
-    ladder = None
-    failed = []          # bands whose divider gave no reading: every period they owed counts as a miscount
-    for code in list(codes):
-        raw = read_raw(run_dir / f"band_{code:02d}.raw")
-        try:
-            (f0, f1, f2), (v0, v1, v2), mc, n, lad = band_measure(raw, code, vdd)
-        except RuntimeError as err:
-            print(f"tuning: {err}: no frequency read at the divider's output; {EDGES - 2} miscounts",
-                  file=sys.stderr)
-            failed.append(code)
-            miscounts += EDGES - 2
-            periods += EDGES - 2
-            continue
-        flo.append(f0)
-        fmid.append(f1)
-        fhi.append(f2)
-        kv.append(min((f1 - f0) / (v1 - v0), (f2 - f1) / (v2 - v1)))
-        miscounts += mc
-        periods += n
-        vlev = (v0, v1, v2)
-        if ladder is None:
-            ladder = lad
-    codes = [c for c in codes if c not in failed]
-    if not codes:
-        raise RuntimeError("no band gave a frequency at the divider's output")
-    flo, fmid, fhi = np.array(flo), np.array(fmid), np.array(fhi)
-    ovl = []
-    for c in range(len(codes) - 1):
-        rng = min(fhi[c] - flo[c], fhi[c + 1] - flo[c + 1])
-        ovl.append(100 * (fhi[c + 1] - flo[c]) / rng)
-    ovl = ovl or [float('nan')]
-
-    if os.environ.get("TUNING_ONLY") == "bands":      # while working: no sequence, no lo_count
-        for i, c in enumerate(codes):
-            print(f"f_lo_b{c:02d}_ghz = {flo[i] / 1e9:.6g}\nf_mid_b{c:02d}_ghz = {fmid[i] / 1e9:.6g}\n"
-                  f"f_hi_b{c:02d}_ghz = {fhi[i] / 1e9:.6g}\nkvco_b{c:02d}_mhz_v = {kv[i] / 1e6:.6g}")
-        print(f"band_miscounts = {miscounts}\nband_periods_judged = {periods}\nsim_minutes_bands = {w_band / 60:.3g}")
-        for k, v in zip(("bias_vlo_v", "bias_vmid_v", "bias_vhi_v"), ladder):
-            print(f"{k} = {v:.4g}")
+    flo, fhi = f[0::2], f[1::2]
+    rng = fhi - flo
+    if np.any(rng <= 0):
+        raise RuntimeError(f"bands {list(np.nonzero(rng <= 0)[0])} do not rise with vctrl")
+    kv = rng / (v_hi - v_lo)
+    ovl = [100 * (fhi[c + 1] - flo[c]) / min(rng[c], rng[c + 1]) for c in range(31)]
+    for c in range(32):
+        out[f"f_lo_b{c:02d}_ghz"] = flo[c] / 1e9
+        out[f"f_hi_b{c:02d}_ghz"] = fhi[c] / 1e9
+        out[f"kvco_b{c:02d}_mhz_v"] = kv[c] / 1e6
+    out.update({"vctrl_lo_v": v_lo, "vctrl_hi_v": v_hi,
+                "bias_vlo_v": ladder[0], "bias_vmid_v": ladder[1], "bias_vhi_v": ladder[2],
+                "overlap_min_pct": min(ovl), "overlap_min_band": int(np.argmin(ovl)),
+                "kvco_min_mhz_v": kv.min() / 1e6, "kvco_max_mhz_v": kv.max() / 1e6,
+                "osc_low_ghz": flo.min() / 1e9, "osc_high_ghz": fhi.max() / 1e9,
+                "sim_minutes_bands": w_band / 60})
+    if os.environ.get("TUNING_ONLY") == "bands":      # while working: the band stage alone
+        for k, v in out.items():
+            print(f"{k} = {v:.6g}")
         return
 
-    # ---- 2. ratio sequence at band 0, window top (the word follows the simulated fdiv) ----
-    seq = ratio_sequence()
-    sv_seq = "v(fdiv) v(ck) v(ratio) v(cnt)"
-    sv_lc = "v(fdiv) v(ck) v(cnt) " + " ".join(f"v(g{k})" for k in range(7, -1, -1))
-    lc_pin = "clc ck 0 4f                            ; lo_count's ck pin (NAND 0.6u + 0.8u) and its wire"
+    # ---- 2. ends: band 0 at the window's top, band 31 at its bottom, P = 7, lo_count on ck ----
+    # each run reads the coverage at the divider's output (every fdiv period after en counted) and lo_count
+    sv_lc = "v(fdiv) v(ck) v(cnt) v(stp) " + " ".join(f"v(g{k})" for k in range(7, -1, -1))
     lc_on = "xlc ck len vdd 0 g7 g6 g5 g4 g3 g2 g1 g0 lo_count"
-    t_seq = T_START + N_SET / f_top_est(0, corner)
-    f_ck_slow = 0.5 * F_LOW_SHARE * f_top_est(0, corner)
-    tmax0 = band_run(0, corner)[0]
-    deck = run_dir / "tuning_seq.sp"
-    deck.write_text(fill("tuning_seq.sp", CODE=0, VCTRL=f"{vdd - 0.29:.4f}", TSEQ=f"{t_seq:.6e}",
-                         TSTOP=f"{1.3 * (t_seq + (sum(seq) + 3 * 14) / f_ck_slow):.6e}", TMAX=f"{tmax0:.4e}",
-                         CNTSTOP=f"{len(seq) + 1.5}", RAW="seq.raw", SAVE=sv_seq, LOCOUNT=lc_pin,
-                         LOOKUP=lookup_sources(seq, vdd), **keys))
-    w0 = time.time()
-    run_ngspice(deck, run_dir / "tuning_seq.log")
-    w_seq = time.time() - w0
-    raw = read_raw(run_dir / "seq.raw")
-    seq_miss, n_trans, n_seq, fck_seq = seq_measure(raw, seq, t_seq, vdd)
-
-    # ---- 3. lo_count at band 0 (window top) and band 31 (window bottom), P = 7 ----
-    lc = {}
-    w_lc = 0.0
-    for name, code, vc in (("top", 0, vdd - 0.29), ("bottom", 31, 0.30)):
+    n_fd = int(np.ceil((LC_SKIP + N_LC + 4) / P_FIX)) + 1        # fdiv edges after en that cover the window
+    # a dividing band stops on its fdiv count within (n_fd + 1) P_FIX + 1 ck cycles after en; one that does not
+    # stops on the oscillator's count a little later (ck cycles read in steps of 4), lo_count's window inside
+    n_ck = (n_fd + 1) * P_FIX + 4
+    ends, w_ends = {}, 0.0
+    for name, code, vc in (("top", 0, v_hi), ("bottom", 31, v_lo)):
         t_en = T_START + N_SET / f_top_est(code, corner)
         f_ck = 0.5 * F_LOW_SHARE * f_top_est(code, corner)
-        n_fd = int(np.ceil((LC_SKIP + N_LC + 4) / P_FIX)) + 1        # fdiv edges after en that cover the window
         deck = run_dir / f"tuning_lc_{name}.sp"
         deck.write_text(fill("tuning_seq.sp", CODE=code, VCTRL=f"{vc:.4f}", TSEQ=f"{t_en:.6e}",
                              TSTOP=f"{1.3 * (t_en + (LC_SKIP + N_LC + 4 + 2 * P_FIX) / f_ck):.6e}",
-                             TMAX=f"{band_run(code, corner)[0]:.4e}", CNTSTOP=f"{n_fd + 0.5}",
-                             RAW=f"lc_{name}.raw", SAVE=sv_lc, LOCOUNT=lc_on,
+                             TMAX=f"{tmax_of(code, corner):.4e}", CNTSTOP=f"{n_fd + 0.5}",
+                             CKSTOP=n_ck, RAW=f"lc_{name}.raw", LOCOUNT=lc_on,
+                             SAVE=sv_lc + (" v(q_p) v(q_n)" if name == "top" else ""),
                              LOOKUP=lookup_sources([P_FIX], vdd), **keys))
         w0 = time.time()
-        run_ngspice(deck, run_dir / f"tuning_lc_{name}.log")
-        w_lc += time.time() - w0
+        chain_fit.run_ngspice(deck, run_dir / f"tuning_lc_{name}.log")
+        w_run = time.time() - w0
+        w_ends += w_run
         raw = read_raw(run_dir / f"lc_{name}.raw")
         t = raw["time"]
         ckr = rising(t, raw["v(ck)"], vdd / 2)
-        ckr = ckr[ckr > t_en]
+        fd = rising(t, raw["v(fdiv)"], vdd / 2)
+        fd = fd[fd > t_en]
+        f_osc, miss, counts = fdiv_reading(ckr, fd, P_FIX)
+        owed = n_fd - 1                      # the periods a dividing band gives before the run stops
+        if len(counts) < owed:               # a band that does not divide owes the periods it did not give
+            miss += owed - len(counts)
+        if miss:
+            f_osc = None
+            print(f"tuning: band {code} at {vc:.3f} V: {len(counts)} fdiv periods after en, ck edges per period "
+                  f"{counts[:12]}{' ...' if len(counts) > 12 else ''} against {P_FIX}: {miss} miscounts of "
+                  f"{max(owed, len(counts))}, no frequency read at the divider's output", file=sys.stderr)
         try:
             err, _ = lo_count_errors(raw, t_en, vdd)
         except RuntimeError as why:   # no ck to count: every count of the window is an error
             print(f"tuning: lo_count at the {name} band: {why}; {N_LC} errors", file=sys.stderr)
             err = N_LC
-        lc[name] = (err, (ckr.size - 1) / (ckr[-1] - ckr[0]) if ckr.size > 1 else 0.0)
+        ckr = ckr[ckr > t_en]
+        ends[name] = dict(f=f_osc, miss=miss, periods=max(owed, len(counts)), lc_err=err,
+                          f_ck=(ckr.size - 1) / (ckr[-1] - ckr[0]) if ckr.size > 1 else 0.0,
+                          t_en=t_en, minutes=w_run / 60)
+        if name == "top":
+            raw_top = raw
+    if ends["top"]["f"] is None:
+        raise RuntimeError("band 0 at the window's top does not divide right: no coverage reading at all")
 
-    # ---- figures ----
-    out = {}
-    for i, c in enumerate(codes):
-        out[f"f_lo_b{c:02d}_ghz"] = flo[i] / 1e9
-        out[f"f_mid_b{c:02d}_ghz"] = fmid[i] / 1e9
-        out[f"f_hi_b{c:02d}_ghz"] = fhi[i] / 1e9
-        out[f"kvco_b{c:02d}_mhz_v"] = kv[i] / 1e6
+    # ---- 3. bisection for the lowest band that divides, if band 31 does not (RV1) ----
+    w0 = time.time()
+    f_low, lowest, probes = ends["bottom"]["f"], 31, {}
+    if f_low is None:
+        # band 0 divides at the window's top (above) and is taken to divide at its bottom too (the same band's
+        # swing); each probe halves the bands between the highest that failed and the lowest that divided
+        good, bad = 0, 31
+        for _ in range(BISECT):
+            if bad - good <= 1:
+                break
+            mid = (good + bad) // 2
+            probes[mid] = bisect_run(run_dir, header, netlist, vdd, corner, mid, v_lo)
+            good, bad = (mid, bad) if probes[mid] is not None else (good, mid)
+        if probes.get(good) is None:
+            raise RuntimeError(f"no band below band 0 divides at {v_lo:.2f} V in {BISECT} bisection runs: no "
+                               "cover_low reading")
+        lowest, f_low = good, probes[good]
+        print(f"tuning: band 31 does not divide at {v_lo:.2f} V (RV1); the lowest band that does is {lowest} "
+              f"(bisection: {', '.join(f'{b} ' + ('divides' if f else 'no') for b, f in probes.items())}): "
+              f"cover_low is read there; band 31's {ends['bottom']['periods']} periods count as miscounts",
+              file=sys.stderr)
+    w_bisect = time.time() - w0
+    f_high = ends["top"]["f"]
+    chain_miss = ends["top"]["miss"] + ends["bottom"]["miss"]
+    out.update({"cover_high_ghz": f_high / 1e9, "cover_low_ghz": f_low / 1e9,
+                "cover_high_margin_mhz": f_high / 1e6 - 3000, "cover_low_margin_mhz": 2880 - f_low / 1e6,
+                "lowest_dividing_band": lowest,
+                # the divider's reading against the tank's static one of the same point (the two stages agree)
+                "cover_high_vs_tank_ppm": 1e6 * (f_high / fhi[0] - 1),
+                "cover_low_vs_tank_ppm": 1e6 * (f_low / flo[lowest] - 1),
+                "chain_periods_judged": ends["top"]["periods"] + ends["bottom"]["periods"],
+                "chain_miscounts": chain_miss,
+                "lo_count_f_ck_top_ghz": ends["top"]["f_ck"] / 1e9,
+                "lo_count_f_ck_bottom_ghz": ends["bottom"]["f_ck"] / 1e9,
+                "lo_count_cycles_judged": 2 * N_LC,
+                "lo_count_errors": ends["top"]["lc_err"] + ends["bottom"]["lc_err"]})
+
+    # ---- 4. ratio sequence on cml2cmos and the MMD, driven at the top of the range (the word follows the
+    # simulated fdiv); q_p/q_n: one cycle of the top end run's own, at f_ck = cover_high / 2 ----
+    seq = ratio_sequence()
+    f_ck = f_high / 2
+    qp, qn, q_swing, q_cm = q_cycle(raw_top, ends["top"]["t_en"], f_ck)
+    t_seq = T_START + N_SET / f_top_est(0, corner)
+    deck = run_dir / "tuning_seq_mmd.sp"
+    deck.write_text(fill("tuning_seq_mmd.sp", TSEQ=f"{t_seq:.6e}",
+                         TSTOP=f"{1.3 * (t_seq + (sum(seq) + 3 * 14) / f_ck):.6e}",
+                         TMAX=f"{1 / (PTS_CK * f_ck):.4e}", CNTSTOP=f"{len(seq) + 1.5}", RAW="seq.raw",
+                         QP=qp, QN=qn, LOOKUP=lookup_sources(seq, vdd), **keys))
+    w0 = time.time()
+    chain_fit.run_ngspice(deck, run_dir / "tuning_seq_mmd.log")
+    w_seq = time.time() - w0
+    seq_miss, n_trans, n_seq, fck_seq = seq_measure(read_raw(run_dir / "seq.raw"), seq, t_seq, vdd)
+
     out.update({
-        "vctrl_lo_v": vlev[0], "vctrl_mid_v": vlev[1], "vctrl_hi_v": vlev[2],
-        "bias_vlo_v": ladder[0], "bias_vmid_v": ladder[1], "bias_vhi_v": ladder[2],
-        "cover_low_ghz": flo.min() / 1e9,
-        "cover_high_ghz": fhi.max() / 1e9,
-        "cover_low_margin_mhz": 2880 - flo.min() / 1e6,
-        "cover_high_margin_mhz": fhi.max() / 1e6 - 3000,
-        "overlap_min_pct": min(ovl),
-        "kvco_min_mhz_v": min(kv) / 1e6,
-        "kvco_max_mhz_v": max(kv) / 1e6,
-        "band_periods_judged": periods,
-        "band_miscounts": miscounts,
-        "bands_not_dividing": len(failed),
         "seq_periods_judged": n_seq,
         "seq_miscounts": seq_miss,
         "ratio_transitions": n_trans,
         "seq_f_ck_ghz": fck_seq / 1e9,
-        "div_miscounts": miscounts + seq_miss,
-        "lo_count_f_ck_top_ghz": lc["top"][1] / 1e9,
-        "lo_count_f_ck_bottom_ghz": lc["bottom"][1] / 1e9,
-        "lo_count_cycles_judged": 2 * N_LC,
-        "lo_count_errors": lc["top"][0] + lc["bottom"][0],
-        "sim_minutes_bands": w_band / 60,
+        "seq_q_swing_v": q_swing,
+        "seq_q_cm_v": q_cm,
+        "div_miscounts": chain_miss + seq_miss,
+        "sim_minutes_ends": w_ends / 60,
+        "sim_minutes_ends_top": ends["top"]["minutes"],
+        "sim_minutes_ends_bottom": ends["bottom"]["minutes"],
+        "sim_minutes_bisect": w_bisect / 60,
         "sim_minutes_seq": w_seq / 60,
-        "sim_minutes_lo_count": w_lc / 60,
+        "sim_minutes_total": (w_band + w_ends + w_bisect + w_seq) / 60,
     })
-    if codes != list(range(32)):
-        for k in ("cover_low_ghz", "cover_high_ghz", "cover_low_margin_mhz", "cover_high_margin_mhz",
-                  "overlap_min_pct", "div_miscounts"):
-            del out[k]
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
 

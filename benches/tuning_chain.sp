@@ -1,5 +1,5 @@
-* tuning_chain: the LO chain as built, shared by benches/tuning_band.sp and benches/tuning_seq.sp.
-* bias_beta makes nbias (and its ladder, whose vlo/vmid/vhi the bench prints beside the window it steps);
+* tuning_chain: the LO chain as built, included by benches/tuning_seq.sp (the end runs: coverage and lo_count).
+* bias_beta makes nbias (and its ladder vlo/vmid/vhi);
 * vco + coil; div2_cml; I into lo_buf and the mixer's LO port; Q into cml2cmos; ck into the MMD.
 * Nodes set by the including deck: vctrl, band4..band0, p3..p0, and (tuning_seq) lo_count's en.
 vsup vdd 0 {vdd}                      ; one supply for the chain

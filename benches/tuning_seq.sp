@@ -1,8 +1,10 @@
 tuning_seq: the chain at one band and vctrl, the MMD on a word that follows the simulated fdiv, lo_count on ck
 * Filled in by benches/tuning.py: <HEADER>, <NETLIST>, <ROOT>, <CODE>, <VCTRL>, <TSEQ> (counter released and
-* lo_count enabled), <TSTOP> (a bound only: the run stops when the count passes <CNTSTOP>), <TMAX>, <LOCOUNT>
-* (lo_count on ck, or its pin's load), <SAVE>,
+* lo_count enabled), <TSTOP> (a bound only: the run stops when the fdiv count passes <CNTSTOP> or the ck cycles
+* after <TSEQ> pass <CKSTOP>), <TMAX>, <LOCOUNT> (lo_count on ck, or its pin's load), <SAVE>,
 * <LOOKUP> (the ratio sequence as a table of the counter's value) and <RAW>.
+* The end runs of benches/tuning.py (coverage and lo_count at band 0 and band 31); the ratio sequence runs on
+* cml2cmos and the MMD alone (benches/tuning_seq_mmd.sp).
 * Word: an XSPICE ripple counter counts fdiv rising edges after <TSEQ> (held at 0 before); P = seq[count], so the
 * word changes 0.4 to 0.6 ns after each simulated fdiv edge, as the retime flops would, and follows the chain's
 * own ck whatever its frequency. The ripple passes through intermediate counts for at most 0.2 ns, inside the
@@ -26,7 +28,10 @@ vb3 band3 0 {vdd*b3}
 vb2 band2 0 {vdd*b2}
 vb1 band1 0 {vdd*b1}
 vb0 band0 0 {vdd*b0}
-vctl vctrl 0 {vc}
+* vctrl as the loop drives it: a DC source on the filter's input (released), so the varactors see the filter's
+* network at vctrl, as benches/chain_fit.py reads the bands (the tank's second harmonic on vctrl moves the frequency)
+vctl vset 0 {vc}
+xlpf vset 0 0 vlo vmid vhi vdd 0 vctrl lpf
 
 * ---- lo_count on ck, enabled at tseq (in the lo_count runs; the sequence run has its pin's load instead) ----
 vlen len 0 pwl(0 0 {tseq} 0 {tseq+40p} {vdd})
@@ -51,12 +56,32 @@ bcnt cnt 0 v = v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(
 * ratio and word bits: piecewise-linear tables of the count (flat within 0.3 of each integer, so smooth)
 @LOOKUP@
 
+* ---- run length by count of ck cycles, read at the oscillator (two tank cycles a ck cycle): a band whose
+* divider gives no fdiv, or no ck at all, stops after about as many cycles as one that divides (the fdiv count
+* stops that one first) instead of running to the bound. 9-bit ripple counter of the tank's rising zero
+* crossings after tseq; only bits 3..8 reach the analog side (a step every 4 ck cycles: few breakpoints) ----
+btk tk 0 v = v(tank_p) - v(tank_n)
+aatk [tk] [tkd] adc_tk
+.model adc_tk adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p)
+akt0 kt0b tkd  NULL rstd kt0 kt0b dff_ripple
+akt1 kt1b kt0b NULL rstd kt1 kt1b dff_ripple
+akt2 kt2b kt1b NULL rstd kt2 kt2b dff_ripple
+akt3 kt3b kt2b NULL rstd kt3 kt3b dff_ripple
+akt4 kt4b kt3b NULL rstd kt4 kt4b dff_ripple
+akt5 kt5b kt4b NULL rstd kt5 kt5b dff_ripple
+akt6 kt6b kt5b NULL rstd kt6 kt6b dff_ripple
+akt7 kt7b kt6b NULL rstd kt7 kt7b dff_ripple
+akt8 kt8b kt7b NULL rstd kt8 kt8b dff_ripple
+adtk [kt3 kt4 kt5 kt6 kt7 kt8] [nk3 nk4 nk5 nk6 nk7 nk8] dac_w
+bckc ckc 0 v = 4*v(nk3) + 8*v(nk4) + 16*v(nk5) + 32*v(nk6) + 64*v(nk7) + 128*v(nk8)
+bstp stp 0 v = max(v(cnt) - @CNTSTOP@, v(ckc) - @CKSTOP@)
+
 * xtrtol=7: XSPICE devices otherwise cut trtol to 1 and double the time points (the run counts edges only)
 .options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 xtrtol=7
 .control
 set num_threads=1
 save @SAVE@
-stop when v(cnt) > @CNTSTOP@
+stop when v(stp) > 0
 tran @TMAX@ @TSTOP@ 0 @TMAX@
 write @RAW@ @SAVE@
 .endc

@@ -54,7 +54,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
 - **Loop deck's operating point fails at ss_hot and ff_cold.** Same CI run: "Transient op failed, timestep
   too small" after gmin and source stepping (at tt source stepping succeeds). A trial start without the
   operating point (uic) left the filter's C1 and the bias unsettled at the release (vctrl 0.98 V, the
-  divider's edges irregular). Not fixed: lock_corners stays pending.
+  divider's edges irregular). Fixed in release 2's first step (RV4, below).
 - **Tuning bench timed out at tt and ss_hot.** Same CI run: 40 minutes were not enough on a loaded machine,
   because bands whose divider gives no output run to the stop bound. Fix: 110 minutes; a band that
   miscounts now gives no reading (tt band 21 read 2.63 GHz over a miscounted period).
@@ -67,3 +67,44 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   +900 ppm at 0.7 us and +380 ppm at 1.1 us, still settling on a slow, lightly damped mode; the filter was
   designed for 55 MHz/V and band 14 runs at about 40 MHz/V near its lock point. lock_typical stays pending
   until a whole run shows it.
+- **The loop filter left 42 deg of margin as built (RV2).** `benches/loop_ac.py` (ngspice .ac of the pump in
+  its locked state, the filter and the varactors, tt) on the first-cut filter: trimmed to fc = 1 MHz the
+  loop had PM 47.7 deg with the varactors at their DC small-signal 1.22 pF and 42 deg at 1.94 pF, which
+  they present while the tank oscillates (a 20 MHz tone on vctrl in an oscillating vco run). Cause: the
+  filter was designed for 1.0 pF of varactor behind R3 = 13.3 kOhm, 100 uA and 55 MHz/V, with the pump's
+  replica network (RF 51 kOhm, CF 2 pF) left out (it costs about 3 deg). Fix: the filter re-sized from the
+  measured admittances (R1 13.5 kOhm, C1 80 pF, C2 2.1 pF, R3 3.0 kOhm, C3 0.4 pF): PM 55.0 deg at 1.00 MHz
+  with the trim (20 + code) = 4920 MHz/V / Kvco.
+
+## Release 1, second landing: the loop bench as the specification's two runs (RV2, RV4, RV7)
+
+- **The whole deck's operating point (RV4).** Cause: at DC the self-biased inverters of cml2cmos hold ck at
+  their trip point (about vdd/2), so the divider's TSPC flops sit half on, each flop B a loop of three
+  inverting stages; from an all-zero start Newton must also find the detector flops' state, the pump's replica
+  loop and the tank at vdd. `.ic` on the filter's and pump's capacitors alone failed the same way. Fix:
+  `benches/loop_nodeset.py`, a legal logic state by `.nodeset` (bias, tank at vdd, cml2cmos, the divider's
+  flops, the end-of-cycle state of the mod chain, retime, the detector flops reset, the pump's nodes) and the
+  divide-by-two's kick: the operating point converges directly at tt, ss_hot and ff_cold, also with the
+  transistor run's `.ic` (helper runs of 3 ns and 15 ns at each corner, with and without `.ic`).
+- **The settling run's first behavioural oscillator cost 10 minutes a microsecond.** An XSPICE d_osc at
+  f_osc / 2 (the divider counting its edges) and a bridge of it to an analog node for the LO: ngspice took a
+  breakpoint at every edge and cut its step after each, 43,000 time points a microsecond at 25 ps of maximum
+  step. Fix: one d_osc cycle a divider cycle, at f_ck(vctrl) / r_k (d_osc integrates the frequency, so its
+  phase is the oscillator's divided by the cycle's ratio), the LO's cycles counted exactly between the
+  divider's edges; 3.5 minutes a microsecond at tt, where the detector's kit flops and its tau2 cells now
+  take most of the Newton iterations (`rusage` on 100 ns: 4.6 iterations a time point, 3 ms a matrix load).
+- **The transistor run's count check read the divider's convention one cycle off.** First ten-cycle run at
+  tt: 4 of 9 periods "miscounted". The whole deck counts the period from fdiv edge k to k + 1 with the P that
+  stands just before edge k (the retime flops change P just after each edge); the check had paired it with
+  the P before edge k - 1. Fix: the check and the settling run's behavioural divider both use the P that
+  stands when a cycle starts; 0 errors in 10 periods after the release.
+- **The transistor run's reference was placed on the wrong divider period.** Same run: the first pass ended
+  before the hold's release, while the MASH word was still 0 (the divider at 4) and then 10; its period was
+  extrapolated from the ratio-4 edges, and the reference landed 6 ns from the lock point. Fix: the first pass
+  holds the pump and the MASH past the release time, and the divider's first edge after it is read, not
+  extrapolated. The settling run had the same fault when the first pass's last edge already lay past the
+  release (start phase -2.2 ns instead of +1 ns, vcp down to 0.11 V): both read the edge now.
+- **Varactor capacitance at vctrl read low.** The chain's 10 ns vctrl ramp gave 0.77 to 1.0 pF at band 14,
+  0.45 V, where a 30 ns ramp gives 1.85 pF and a 20 MHz tone 1.94 pF (`benches/loop_ac.py`): the varactors'
+  AC-coupled gate bias (21 kOhm on about 1.8 pF) follows a slow ramp, as it follows the loop. Fix: a 30 ns
+  ramp.

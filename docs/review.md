@@ -3,7 +3,8 @@
 The project's own table of the findings of the design review of the plan (lo_synth design review, DR1 to
 DR12): each with the test or run that shows its fix, and its status. Status words: **met** (the run shows it),
 **measured** (the run prints it, no limit judged yet), **pending** (with the reason; the part stands on
-`signoff/pending`). A second review's cases are in `doc/design_review.rst`.
+`signoff/pending`). A second review's cases are in `docs/second_review.rst`; the review of release 1's first
+landing (RV1 to RV11) follows the first table.
 
 | id | finding | test or run | status |
 |---|---|---|---|
@@ -19,3 +20,23 @@ DR12): each with the test or run that shows its fix, and its status. Status word
 | DR10 | divider ratio changes never tested | `tuning`: pseudo-random ratio sequence 7..14 with every transition at the top frequency (`div_miscounts`, `ratio_transitions`) | met at tt: 64 transitions, 0 miscounts at 1.61 GHz (tuning's sequence run, and benches/mmd_counts.sp at every corner) |
 | DR11 | cml2cmos and divider budgeted only for 1.44 to 1.50 GHz | `tuning` drives them over every band's range; `cml_chain` bench: duty over 1.35 to 1.61 GHz | not met: cml2cmos keeps its duty over 1.35 to 1.61 GHz (cml_chain bench), but the divide-by-two does not toggle on the oscillator's own swing in bands 22 to 31 at tt and 10 to 31 at ss_hot (tuning bench, clean-clone CI run of commit 1e28b56); pending with divider_counts and cover_low |
 | DR12 | nothing re-selects the band when temperature drifts | comes with the logic and the model (cocotb with a drift injected) | pending: the logic and the model are release 2 |
+
+## Review of release 1 (RV1 to RV11)
+
+The findings of the review held on release 1's first landing (lo_synth design review, "Review of release 1").
+Their repairs are release 2's work; those that the loop bench's two runs needed came with release 1's second
+landing. Figures name their run in the README's results (the clean-clone CI run of this commit) unless said.
+
+| id | finding | test or run | status |
+|---|---|---|---|
+| RV1 | the tank's swing does not drive the divide-by-two in the lower bands | `tuning`: coverage at the divider's output at the range's ends, the lowest dividing band by bisection (`lowest_dividing_band`); a sensitivity bench is release 2's | not met: @RV1@ |
+| RV2 | the loop designed for 55 MHz/V and 100 uA, run at 40 MHz/V with the replica network outside the design | `benches/loop_ac.py` (ngspice .ac of the pump in its locked state, the filter, the oscillating varactors): fc and PM against Kvco with the trim rule; the loop bench's trim code from its own fit, its start error, lock time, the step's settling | met in design: the filter re-sized (R1 13.5 kOhm, C1 80 pF, C2 2.1 pF, R3 3.0 kOhm, C3 0.4 pF): PM 55.0 deg at 1.00 MHz for 35 to 60 MHz/V with `(20 + code) = 4920 MHz/V / Kvco` (`python3 benches/loop_ac.py`, tt); the loop bench prints `start_error_ppm`, `lock_time_us`, `step_peak_ppm`, `step_settle_us`: @RV2@ |
+| RV3 | a third of a supply ripple reaches vctrl through the varactors' parasitics | `pushing`: `vctrl_ripple_pct`, `dj_pp_ps` | not met (release 2): @RV3@ |
+| RV4 | the loop deck's operating point is ill-posed | the loop bench's transistor run at every corner; `benches/loop_nodeset.py` | met: a legal logic state by `.nodeset` and the divide-by-two's kick; the operating point converges directly at tt, ss_hot and ff_cold (helper runs of the whole deck, 3 and 15 ns, with and without the transistor run's `.ic`), and the transistor run ran at tt and ff_cold (at ss_hot the bench stops before it, RV1) |
+| RV5 | the varactors' coupling capacitors throw away 31 % of their tuning | `tuning`: `overlap_min_pct` | not met (release 2): @RV5@ |
+| RV6 | the spur bench reads the oscillator's gain from a constant | `spur` | not built: the spur bench's pump code now follows the trim rule at tt's gain (K of RV2), still a constant; release 2 (`rv6_spur_gain` on the pending list) |
+| RV7 | the whole transistor loop costs 60 to 100 minutes a corner | the loop bench as the specification's two runs (`benches/loop.py`), 30 minutes a corner; `make loop-transistors` recorded in the README | met: @RV7@ |
+| RV8 | the tuning bench runs 110 minutes a corner | `tuning`: bands on the oscillator alone, coverage at the range's ends, the sequence on cml2cmos and the divider | @RV8@ |
+| RV9 | figures in the docs cite local run folders | read at review | partly: the README and this table cite the command and commit; one `docs/` folder (the second review moved there); the split of `benches/` by role is release 2's (`rv9_benches`) |
+| RV10 | the tuning bench read each vctrl level before the varactors' gate bias had settled | `tuning` and the loop bench's fit read each point from its own operating point (`benches/chain_fit.py`); `make tuning-ramp` compares with a slow ramp | partly: no step of vctrl any more; the static reading at 4 + 4 ns is 0.6 to 3.6 % of band 16's range from a 1 us ramp at tt, against 1 % (the gate bias settles for about 150 ns after start-up; `make tuning-ramp`, run by a helper on the bench's first rework) |
+| RV11 | vctrl carries the tank's second harmonic | the loop bench prints `vctrl_2fosc_mv` and `vctrl_144mhz_mv` in its transistor run; the fit reads the oscillator through the filter's network | not met (release 2): @RV11@ |
