@@ -58,8 +58,9 @@ PHASE0 = 0.5e-9            # the divider's edge this far behind its lock point a
 SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's truncation error
 
 # transistor run
-T_HOLD_B = 15e-9           # the oscillator and dividers start while the pump holds and the MASH is reset (the word
-                           # is 10 from the first mclk, about 6 ns, and at P from the next rck)
+T_HOLD_B = 25e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
+                           # retime flops start at P = 0 (the divider at 4); the word is 10 from the first mclk,
+                           # about 6 ns, at P from the next rck, and the divider runs two cycles at 10 before it
 CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
 PPC_B = 30                 # time points an oscillator cycle: reads the oscillator about 0.12 % slow against the fit's 50;
                            # the run's start vctrl makes that up (fit_ppcb), so it starts at the lock frequency
@@ -452,7 +453,7 @@ def measure_settle(raw, f, vdd, lock_est):
         for x in r:
             d = div[(div > x + lock_est - T_REF / 2) & (div <= x + lock_est + T_REF / 2)]
             if d.size:
-                out.append(d[0] - x)
+                out.append(d[np.argmin(np.abs(d - x - lock_est))] - x)
         return np.array(out)
 
     lock_off = float(np.mean(offsets(T_STEP - 1e-6, T_STEP)))
@@ -631,7 +632,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     phase = []
     for x in refs[:-1]:       # the divider's edge nearest the lock point of this reference edge
         d = div[(div > x + lock_off - T_REF / 2) & (div <= x + lock_off + T_REF / 2)]
-        phase.append(d[0] - x - lock_off if d.size else np.nan)
+        phase.append(d[np.argmin(np.abs(d - x - lock_off))] - x - lock_off if d.size else np.nan)
     phase = np.array(phase)
     if np.isnan(phase).any():
         raise BenchError(f"transistor run: no divider edge near the lock point of {int(np.isnan(phase).sum())} "
