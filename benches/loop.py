@@ -76,9 +76,10 @@ FIT_READ = 6e-9
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency)
 BAND_GUESS = {"tt": 14, "ss_hot": 12, "ff_cold": 16}
-# the lock offset of the divider's edge behind the reference in each skew state, for the start's phase error
-# only (the detector bench's tau2 by corner); the settling run measures the real one
-LOCK_NS = {"tt": 1.86, "ss_hot": 2.21, "ff_cold": 1.61}
+# the lock offset of the divider's edge from the reference in the skewed states (behind in (0,1), ahead in
+# (1,0)), for the start's phase error only (the settling runs read 2.15 to 2.45 ns at tt, 1.89 ns at ff_cold);
+# the settling run measures the real one
+LOCK_NS = {"tt": 2.3, "ss_hot": 2.6, "ff_cold": 1.9}
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TT_HEADER = """* tt (stand-alone run)
@@ -384,9 +385,12 @@ write {raw}
 
 def settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f):
     compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
-    # pass 1: the preset alone, for the divider's edges (the behavioural divider runs at a ratio of 10)
+    # pass 1: the preset alone, for the divider's edges. Both passes run the same reference until the preset's
+    # last cycle (its falling edges clock the MASH, whose first clock sets the reset word 10 that the retime
+    # flops pass to the divider; before it the divider runs at 4), so nothing differs before the release
+    early = [0.5e-9 + k * T_REF for k in range(int((T_PRESET - 0.6 * T_REF - 0.5e-9) / T_REF) + 1)]
     deck = run_dir / "settle_pre.sp"
-    deck.write_text(settle_deck(run_dir, header_text, cells_path, vdd, chan, f, [0.5e-9], T_PRESET + 2e-9,
+    deck.write_text(settle_deck(run_dir, header_text, cells_path, vdd, chan, f, early, T_PRESET + 1.2 * T_REF,
                                 "settle_pre.raw"))
     run_ngspice(deck)
     pre = read_raw(run_dir / "settle_pre.raw")
@@ -401,9 +405,10 @@ def settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f):
     lock_ns = LOCK_NS.get(corner, 1.9) * (1 if f["sel"] == (0, 1) else -1)
     ref_first = (first_after - lock_ns * 1e-9 - PHASE0) % T_REF
     ref_first += 0.0 if ref_first > 0.2e-9 else T_REF
-    edges, t0 = [], ref_first
+    edges, t0 = list(early), ref_first
     while t0 < T_STOP:
-        edges.append(t0 + (STEP_S if t0 >= T_STEP else 0.0))
+        if t0 > early[-1] + 0.55 * T_REF:
+            edges.append(t0 + (STEP_S if t0 >= T_STEP else 0.0))
         t0 += T_REF
     # pass 2: the whole settling run
     deck = run_dir / "settle.sp"
@@ -543,7 +548,7 @@ set num_threads=1
 set filetype=binary
 save v(lo_p) v(lo_n) v(ref) v(fdiv) v(mclk) v(vcp) v(vctrl) v(w3) v(w2) v(w1) v(w0) v(xsyn.rck)
 + v(xsyn.up) v(xsyn.dn) v(tank_p) v(tank_n) v(xsyn.ck) v(xsyn.p3) v(xsyn.p2) v(xsyn.p1) v(xsyn.p0)
-+ v(xsyn.xlpf.c1) v(xsyn.xcp.vcpf) i(vdd) {save_extra}
++ v(xsyn.xlpf.c1) v(xsyn.xcp.vcpf) v(xsyn.xcp.vdum) i(vdd) {save_extra}
 run
 write {raw}
 .endc
@@ -561,10 +566,13 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
           "xsyn.xcp.vcpf": state["xcp.vcpf"] + dv, "xsyn.xcp.vdum": state["xcp.vdum"] + dv,
           "xsyn.xcp.vz": state["xcp.vz"], "xsyn.xcp.vpg": state["xcp.vpg"]}
     # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) past the
-    # release time, for the divider's first edge after the release (the whole run's, as nothing differs before)
+    # release time, for the divider's first edge after the release. Both passes run the same reference until
+    # the hold's last cycle (its falling edges clock the MASH, whose first clock sets the reset word that the
+    # retime flops pass to the divider), so nothing differs before the release
     t_pre = T_HOLD_B + 1.2 * T_REF
+    early = [0.5e-9 + k * T_REF for k in range(int((T_HOLD_B - 0.6 * T_REF - 0.5e-9) / T_REF) + 1)]
     deck = run_dir / "trans_pre.sp"
-    deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, [0.5e-9], t_pre,
+    deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, early, t_pre,
                                "trans_pre.raw", PPC_B, t_pre, ic))
     run_ngspice(deck)
     pre = read_raw(run_dir / "trans_pre.raw")
@@ -576,7 +584,8 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     # reference edges: the divider's first edge after the release lagging its lock point by STEP_S for the
     # first half, then leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
     r1 = first_after - lock_off - STEP_S
-    edges = [r1 - k * T_REF for k in range(4, 0, -1) if r1 - k * T_REF > 0.3e-9]
+    # the early reference, then the placed one (the step between them falls inside the hold)
+    edges = early + [r1 - k * T_REF for k in range(4, 0, -1) if r1 - k * T_REF > early[-1] + 0.55 * T_REF]
     half = CYCLES_B // 2
     edges += [r1 + k * T_REF for k in range(half)] + [r1 + k * T_REF + 2 * STEP_S for k in range(half, CYCLES_B + 1)]
     t_stop = edges[-1] + 0.5 * T_REF
@@ -619,14 +628,20 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     fig["periods_judged"] = judged
     # the MASH words reach the divider: the retimed word at each fdiv edge, against the word before it
     # pump correction: the filter's charge over each half against the phase error the detector saw
+    # the charge the pump's output put on the network at vcp: the filter's capacitors, the varactors (their
+    # fitted capacitance), and the replica's CF and CD through RF (CD's plate on vcpf: the dummy path charges
+    # its other plate, vdum)
     c1 = cap_cmim(cells_text, "lpf", "xc1")
     c2 = cap_cmim(cells_text, "lpf", "xc2")
     c3 = cap_cmim(cells_text, "lpf", "xc3")
     cf = cap_cmim(cells_text, "cp", "xcf")
+    cd = cap_cmim(cells_text, "cp", "xcd")
 
     def charge(x):
-        v = {n: float(np.interp(x, t, raw[f"v({n})"])) for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf")}
-        return c1 * v["xsyn.xlpf.c1"] + c2 * v["vcp"] + (c3 + f["c_vctrl"]) * v["vctrl"] + cf * v["xsyn.xcp.vcpf"]
+        v = {n: float(np.interp(x, t, raw[f"v({n})"]))
+             for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf", "xsyn.xcp.vdum")}
+        return (c1 * v["xsyn.xlpf.c1"] + c2 * v["vcp"] + (c3 + f["c_vctrl"]) * v["vctrl"]
+                + cf * v["xsyn.xcp.vcpf"] + cd * (v["xsyn.xcp.vcpf"] - v["xsyn.xcp.vdum"]))
 
     refs = ref[:CYCLES_B + 1]
     phase = []

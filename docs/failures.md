@@ -108,3 +108,30 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   0.45 V, where a 30 ns ramp gives 1.85 pF and a 20 MHz tone 1.94 pF (`benches/loop_ac.py`): the varactors'
   AC-coupled gate bias (21 kOhm on about 1.8 pF) follows a slow ramp, as it follows the loop. Fix: a 30 ns
   ramp.
+- **The loop bench's fit read the oscillator faster than the loop runs it.** Transistor run at ff_cold started
+  from the settling run's vctrl: the tank ran about 0.3 % below the fitted curve. Cause: the fit drove vctrl
+  from an ideal source, while in the loop vctrl has the filter's impedance at twice the oscillation (C3 and the
+  varactors' common-mode current, RV11): band 14 at 0.451 V, tt, reads 2939.7 MHz from an ideal source and
+  2938.0 MHz through the filter; and the transistor run's coarser step (30 points a cycle) reads about 0.12 %
+  lower than 50. Fix: `benches/chain_fit.py` drives vctrl through the filter cell (released, its input from the
+  DC source), for the loop's fit and the tuning bench alike; the transistor run reads the lock point at its own
+  step and moves the filter's start voltages by the vctrl that makes up the difference.
+- **In skew state (1,0) the divider stayed at 4 and never took a word.** Loop bench at tt, whole deck: rck
+  never rose, P stayed 0 and the divider divided by 4 (27 periods of 4 ck). Cause: the retime flops start at
+  P = 0 (their held node is set by leakage at DC); the divider at 4 holds fdiv high for 3 ck periods (about
+  2 ns), shorter than the tau2 replica that delays rck in (1,0), so rck never fires and no word reaches the
+  divider. An `.ic` of P = 10 moved the operating point to fdiv high instead. Fix: the decks hold the detector
+  at (0,0) while the pump holds (rck is fdiv itself, and the MASH's reset word 10 reaches the divider in two
+  cycles) and set the chosen skew at the release, as the sequencer sets it after the band search; release 2's
+  sequencer keeps that order (a divider at 4 in state (1,0) would stall the same way on silicon).
+- **The transistor run's phase halves did not show each sign.** First runs at tt and ff_cold: the divider
+  led its lock point in both halves (the reference placed for +0.5 ns gave -0.9 ns a cycle). Causes: the hold
+  ended while the retimed word was still changing from 0 to 10, so the first cycles after the release were
+  not at 10, and the pairing of a reference edge with a divider edge took the first edge in its window, not
+  the nearest to the lock point. Fix: a 25 ns hold (two cycles at 10 before the release) and the nearest edge;
+  the correction's sign is also judged between the halves (a 1 ns step of phase), which holds whatever the
+  whole deck's own lock point is.
+- **The spur bench did not lock at ss_hot with the re-sized filter.** `signoff sim ... spur --corner ss_hot`:
+  -60 ppm over its 36-cycle window, so no spur figure (the bench's own lock check). Cause: 30 cycles of
+  settling after the preset's release were too few for the new zero (147 kHz, C1 80 pF). Fix: 100 cycles:
+  -52.9 dBc at ss_hot, -52.0 at ff_cold, -52.3 at tt.

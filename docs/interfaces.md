@@ -67,7 +67,13 @@ In a block's own bench, before bias_beta exists, nbias is made by an ideal 20 uA
 | (1,0) | tau1 + tau2 | tau1 | leads by tau2 | ref falling | div + tau2 replica |
 
 The MASH word changes on mclk rising; `retime` samples it on rck rising; the MMD samples P near the end of its
-cycle, so P changes just after the divider edge, far from that window (DR1).
+cycle, so P changes just after the divider edge, far from that window (DR1). The period from fdiv edge k to
+k + 1 holds the P that stands just before edge k (measured in the loop bench's whole transistor run).
+
+The skew select is set at the release of the hold, not before: while the pump holds, the detector sits at
+(0,0), where rck is fdiv itself. The retime flops start at P = 0, the divider then divides by 4, and its fdiv
+is high for 3 ck periods (about 2 ns), shorter than the tau2 replica that delays rck in (1,0): started in
+(1,0), rck never fires and no word reaches the divider (docs/failures.md).
 
 ## The MMD word
 

@@ -8,17 +8,17 @@ landing (RV1 to RV11) follows the first table.
 
 | id | finding | test or run | status |
 |---|---|---|---|
-| DR1 | MASH word changes inside the divider's sampling window | `retime` bench (mmd + retime + pfd_sr, divider edge swept over s + e in each skew state: `retime_wrong_words`, margins); the loop bench prints `retime_setup_ns` and `retime_hold_ns` | met at tt, ss_hot, ff_cold on the retime bench (0 wrong words; setup 0.91 / 0.71 / 0.95 ns, hold 2.01 / 1.88 / 2.16 ns: `signoff sim` of benches/retime.sp with the real mmd, build/work/pfdtrim/vF_ret_*); CI's retime bench and the loop bench print them again |
-| DR2 | band search cannot resolve bands by counting fdiv | `lo_count` (transistor LO counter, Gray outputs); `tuning` checks it over 1.35 to 1.61 GHz (`lo_count_errors`); the search itself with the logic and the model | measured: lo_count counts right at 1.35 and 1.61 GHz at every corner (benches/lo_count.sp, build/work/mmd); in `tuning` at the top band; the band search itself is release 2 logic (pending) |
+| DR1 | MASH word changes inside the divider's sampling window | `retime` bench (mmd + retime + pfd_sr, divider edge swept over s + e in each skew state: `retime_wrong_words`, margins); the loop bench prints `retime_setup_ns` and `retime_hold_ns` | met on the retime bench at every corner (0 wrong words; margins printed: @DR1@); the loop bench prints `retime_setup_ns` and `retime_hold_ns` of its settling run (@DR1L@) |
+| DR2 | band search cannot resolve bands by counting fdiv | `lo_count` (transistor LO counter, Gray outputs); `tuning` checks it over 1.35 to 1.61 GHz (`lo_count_errors`); the search itself with the logic and the model | measured: `tuning` judges lo_count at the top band (window top) and band 31 (window bottom): @DR2@; the band search itself is release 2 logic (pending) |
 | DR3 | pump trim cannot hold 1 MHz +- 25 % | pump `Icp = (20 + icp) x I_unit / 8`, 7-bit code (cells/cp.sp); ladder `vhi - vlo = I_unit x R_ladder` in the rppd of R1 (cells/bias_beta.sp); bandwidth rows after the table come with the model | pending: pump code and ladder are built (Icp 94.6 uA at code 20, tt, benches/cp.sp; ladder span 0.35 V, benches/bias.sp); the table and the bandwidth rows come with the model |
 | DR4 | supply ripple reaches the varactor through its coupling | filter capacitors and varactor gate bias referenced to vdd (cells/lpf.sp, cells/vco.sp); `pushing` bench: `dj_pp_ps`, `vctrl_ripple_pct` | not met: pushing 1.13 / 2.34 / 1.30 ps at tt / ss_hot / ff_cold (pushing bench, clean-clone CI run of commit 1e28b56); the ripple at vctrl is 25 to 30 %, not 6 %: the varactors' body at vss couples it; pending with the supply_pushing row |
-| DR5 | the loop bench costs hours | loop deck at most 400 transistors (`transistors`), its CPU seconds (`cpu_s`), its rows first in the limits file; CI prints each bench's time | measured: 384 transistors in the loop deck (tests/test_loop_bench.py holds it at 400 or fewer); 25 to 48 ns of loop a minute as the machine's load went from 14 to 8 in the clean-clone CI run of commit 1e28b56, so 2.7 us takes about 60 to 100 minutes against the plan's 60; the bench allows 110 (docs/failures.md) |
-| DR6 | band array covers no more than the cap_cmim spread | `tuning` at every corner: `cover_low_ghz`, `cover_high_ghz`, margins beyond 2.88 and 3.00 GHz | met at tt (2.835 to 3.216 GHz) and ff_cold (2.736 to 3.225 GHz), not at ss_hot (2.995 to 3.204 GHz: only bands 0 to 9 divide), read at the divider's output in the clean-clone CI run of commit 1e28b56; see DR11 |
-| DR7 | in-band row pushed tau1 beyond the re-arm time | tau1 short, (1,1) setting (cells/pfd_sr.sp, `pfd` bench: `tau1_ns`, `tau2_ns`); the loop bench prints `rearm_margin_ns`; the in-band comparison comes with the model | met on the pfd bench: tau1 0.30 to 0.58 ns, tau2 1.62 to 2.24 ns, no slip at the lock point +- 1.38 ns, re-arm margin 1.09 / 0.10 / 1.82 ns (build/work/pfdtrim/vF_pfd_*); the in-band comparison is the model's (pending) |
-| DR8 | the skew's one-sided charge drives vcp out of compliance | skew direction an input (sel_r, sel_d); the loop bench prints `vcp_min_v`, `vcp_max_v`; the per-channel check comes with the model | measured: the loop bench picks the skew direction toward vmid and prints vcp's range (0.35 to 0.83 V at tt from the release to 1.2 us in the clean-clone CI run of commit 1e28b56, inside the window of 0.30 to 0.91 V at tt); the per-channel check is the model's (pending) |
+| DR5 | the loop bench costs hours | loop deck at most 400 transistors (`transistors`), its CPU seconds (`cpu_s`), its rows first in the limits file; CI prints each bench's time | met by the specification's two runs (RV7): the whole deck holds 384 transistors (tests/test_loop_bench.py holds it at 400 or fewer) and runs ten reference cycles in the loop bench (@DR5@); the whole transistor loop to 2.7 us took 104 minutes on one thread (`make loop-transistors`, commit 224cbb3) and stays out of CI |
+| DR6 | band array covers no more than the cap_cmim spread | `tuning` at every corner: `cover_low_ghz`, `cover_high_ghz`, margins beyond 2.88 and 3.00 GHz | @DR6@ |
+| DR7 | in-band row pushed tau1 beyond the re-arm time | tau1 short, (1,1) setting (cells/pfd_sr.sp, `pfd` bench: `tau1_ns`, `tau2_ns`); the loop bench prints `rearm_margin_ns`; the in-band comparison comes with the model | met on the pfd bench: tau1, tau2, no slip at the lock point +- 1.38 ns, re-arm margin (@DR7@); the loop bench prints `rearm_margin_ns`; the in-band comparison is the model's (pending) |
+| DR8 | the skew's one-sided charge drives vcp out of compliance | skew direction an input (sel_r, sel_d); the loop bench prints `vcp_min_v`, `vcp_max_v`; the per-channel check comes with the model | measured: the loop bench picks the skew direction toward vmid and prints vcp's range in its settling run (@DR8@; the window is 0.30 to vdd - 0.29 V); with the re-sized filter the one-sided charge moves vcp about 0.23 V a cycle at 40 MHz/V (benches/loop_ac.py), over DR8's 0.15 V (`loop_pump_jump` on the pending list); the per-channel check is the model's (pending) |
 | DR9 | a lost reference goes unnoticed | `hold` on the pump (cells/cp.sp, `cp` bench: `hold_leak_na`); `refmon` and its cocotb test come with the logic | measured: hold leakage 0.011 nA at tt (benches/cp.sp); refmon is release 2 logic (pending) |
-| DR10 | divider ratio changes never tested | `tuning`: pseudo-random ratio sequence 7..14 with every transition at the top frequency (`div_miscounts`, `ratio_transitions`) | met at tt: 64 transitions, 0 miscounts at 1.61 GHz (tuning's sequence run, and benches/mmd_counts.sp at every corner) |
-| DR11 | cml2cmos and divider budgeted only for 1.44 to 1.50 GHz | `tuning` drives them over every band's range; `cml_chain` bench: duty over 1.35 to 1.61 GHz | not met: cml2cmos keeps its duty over 1.35 to 1.61 GHz (cml_chain bench), but the divide-by-two does not toggle on the oscillator's own swing in bands 22 to 31 at tt and 10 to 31 at ss_hot (tuning bench, clean-clone CI run of commit 1e28b56); pending with divider_counts and cover_low |
+| DR10 | divider ratio changes never tested | `tuning`: pseudo-random ratio sequence 7..14 with every transition at the top frequency (`div_miscounts`, `ratio_transitions`) | met: @DR10@ |
+| DR11 | cml2cmos and divider budgeted only for 1.44 to 1.50 GHz | `tuning` drives them over every band's range; `cml_chain` bench: duty over 1.35 to 1.61 GHz | @DR11@ |
 | DR12 | nothing re-selects the band when temperature drifts | comes with the logic and the model (cocotb with a drift injected) | pending: the logic and the model are release 2 |
 
 ## Review of release 1 (RV1 to RV11)
