@@ -26,12 +26,12 @@ def main():
     fig, ax = plt.subplots(figsize=(5.0, 4.2), dpi=80)
     missing = [c for c in range(32) if f"f_lo_b{c:02d}_ghz" not in fig_vals]
     for c in range(32):
-        if c in missing:     # no reading at the divider's output in that band
+        if c in missing:     # no reading in that band
             continue
         f = [fig_vals[f"f_{k}_b{c:02d}_ghz"] for k in levels]
         ax.plot(v, f, "-o", ms=2, lw=0.8, color="C0" if c % 2 else "C1")
         if c % 4 == 0 or c == 31:
-            ax.text(v[2] + 0.01, f[2], str(c), fontsize=6, va="center")
+            ax.text(v[-1] + 0.01, f[-1], str(c), fontsize=6, va="center")
     ax.axhspan(2.88, 3.00, color="0.85", zorder=0, label="2.88 to 3.00 GHz (channels)")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f_osc (GHz)")

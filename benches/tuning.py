@@ -57,7 +57,9 @@ the truncation error's, about 120 points a ck cycle): it stays at 50.
 Wall minutes on one thread of the shared 8-core machine, tt (`signoff sim signoff/lo_synth.toml tuning
 --corner tt`, other workers beside it): bands 6.7 (64 points, about 6 s each), ends 6.5 (band 0 3.5, band 31
 3.0: it gives no fdiv at tt and stops on its ck count at 102 ns, against the 140 ns bound it ran to before),
-bisection 3.8 (5 runs), sequence 4.9 (0.7 s a simulated ns): 21.9 in all, 22.0 from start to end.
+bisection 3.8 (5 runs), sequence 4.9 (0.7 s a simulated ns): 21.9 in all, 22.0 from start to end. In the
+clean-clone CI run of commit 3d85149 (every core busy) the same bench took 29.8 minutes at tt (bands 8.6, ends
+8.9, bisection 5.3, sequence 6.9): the ends runs now judge lo_count over 48 ck cycles, not 96, which halves them.
 Before this cut the sequence ran on the whole chain, 14.7 (2.3 s a simulated ns), and band 31 ran to its time
 bound, 5.3: about 35 in all (a first cut with two coverage runs of its own took 40, the stepped bench up to
 110). The whole-chain sequence at 25 points an oscillator cycle counted one period wrong at ss_hot (13 for 12,
@@ -93,7 +95,8 @@ BISECT = 5                      # chain runs to find the lowest dividing band be
 N_SET = 12                      # oscillator cycles of start-up before the sequence and lo_count start
 T_START = 5e-9                  # start-up of bias, oscillator and dividers
 PTS_CYCLE = chain_fit.PTS_CYCLE  # time points an oscillator cycle (trap): the maximum step
-N_LC = 96                       # ck cycles of lo_count judged in each of the top and bottom runs
+N_LC = 48                       # ck cycles of lo_count judged in each of the top and bottom runs (three wraps of its
+                                # 4-bit Gray count; 96 took the bench to 29.8 minutes at tt in a clean-clone CI run)
 LC_SKIP = 4                     # ck cycles after en before lo_count is judged (the gate and ring start)
 PTS_CK = 50                     # time points a ck cycle in the sequence run (cml2cmos and the MMD alone)
 N_QAVG = 16                     # ck cycles of the top end run's q_p/q_n averaged into the sequence's source

@@ -60,13 +60,13 @@ signoff's last line is its verdict: **only SIGNOFF PASS is signed off**; SIGNOFF
 that failed stands on the pending list `signoff/pending`, which CI prints.
 
 Longer runs, not in CI: `make loop-transistors` (the whole transistor loop at tt from preset codes to lock and a
-phase step, 60 to 100 minutes, release 1's proof, recorded above) and `make tuning-ramp` (the static tuning
+phase step, about 100 minutes, release 1's proof, recorded above) and `make tuning-ramp` (the static tuning
 curve against a slow vctrl ramp, RV10).
 
 ## The loop bench: the specification's two runs
 
 The whole transistor loop costs 60 to 100 minutes a corner, so the sign-off's loop bench (`benches/loop.py`)
-runs the specification's two runs at each corner, one after another on one thread:
+runs the specification's two runs at each corner, one after another on one thread (18 to 24 minutes a corner):
 
 1. **Fit.** The oscillator's static tuning curve (`benches/chain_fit.py`: bias, oscillator, coil, divide-by-two,
    buffer and cml2cmos, vctrl driven through the filter's network, each point its own operating point) in the
@@ -82,8 +82,9 @@ runs the specification's two runs at each corner, one after another on one threa
    cycles counted exactly between the divider's edges).
 3. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 384 transistors, the MASH through
    d_cosim, the coil and the mixer's load) started in lock from the settling run's filter and pump voltages,
-   its reference placed on the divider's edges by a short first pass: ten reference cycles, five with the
-   divider 0.5 ns behind its lock point and five 0.5 ns ahead. It prints the divider's count errors against
+   its reference placed on the divider's edges by a short first pass (the detector at (0,0) while the pump
+   holds, the chosen skew from the release, as the sequencer sets it): ten reference cycles, five with the
+   divider placed 0.5 ns behind the settling run's lock point and five 0.5 ns ahead. It prints the divider's count errors against
    the retimed MASH words, the sign of the pump's charge in each half against the phase error the detector
    saw, and `power_mw`.
 

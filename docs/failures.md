@@ -29,7 +29,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   tightens trtol from 7 to 1, so the truncation-error control cut the step to about 3 ps. Fix: `.options
   xtrtol=7` in the loop deck (929 time points for the same 5 ns, half the time); transistor count and
   points a cycle are the other levers (see the loop bench's figures).
-- **First transistor loop run would not lock by 1.2 us.** Run `build/work/loop_tr1` (band 14, vmid preset,
+- **First transistor loop run would not lock by 1.2 us.** A by-hand run of the first transistor loop deck at tt (band 14, vmid preset,
   hold released at 0.1 us at a random phase): the divider edge was 3.3 ns from its lock point at release, the
   proportional kick (Icp R1 = 2.5 V per full cycle of pump) drove the oscillator -8000 ppm and vcp to 0.17 V,
   below the pump's window, and the loop rang between -9500 and +6500 ppm to 1.2 us. Cause: the loop was
