@@ -164,6 +164,18 @@ def skew_lines(vdd, sel, t_release):
     return "\n".join(lines)
 
 
+def release_lines(vdd, sel, preset, t):
+    """The sources of a deck's start: the skew (skew_lines), the oscillator's enable, the pump's hold and the
+    filter's preset (01 vlo, 10 vmid, 11 vhi; 0 none) until t, then released (00), and the MASH's reset until t."""
+    lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
+    step = lambda a, b: f"pwl(0 {a} {t:.4e} {a} {t + 50e-12:.4e} {b})"  # noqa: E731
+    return "\n".join([skew_lines(vdd, sel, t), "ven en 0 {vdd}",
+                      f"vhold hold 0 {step('{vdd}', 0)}",
+                      f"vpr1 preset1 0 {step(lv(preset >> 1), 0)}",
+                      f"vpr0 preset0 0 {step(lv(preset & 1), 0)}",
+                      f"vrstn rst_n 0 {step(0, '{vdd}')}"])
+
+
 def ref_pwl(vdd, edges, t_stop, rise=20e-12):
     """The reference as a PWL: rising edges at `edges` (then periodic to t_stop), 50 % duty."""
     edges = list(edges)
@@ -321,13 +333,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
 {''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
-{skew_lines(vdd, f["sel"], T_PRESET)}
-ven en 0 {{vdd}}
-* preset (01 vlo, 10 vmid, 11 vhi) with the pump held until T_PRESET, then released (00); the MASH leaves reset
-vhold hold 0 pwl(0 {{vdd}} {T_PRESET:.4e} {{vdd}} {T_PRESET + 50e-12:.4e} 0)
-vpr1 preset1 0 pwl(0 {lv(pre >> 1)} {T_PRESET:.4e} {lv(pre >> 1)} {T_PRESET + 50e-12:.4e} 0)
-vpr0 preset0 0 pwl(0 {lv(pre & 1)} {T_PRESET:.4e} {lv(pre & 1)} {T_PRESET + 50e-12:.4e} 0)
-vrstn rst_n 0 pwl(0 0 {T_PRESET:.4e} 0 {T_PRESET + 50e-12:.4e} {{vdd}})
+{release_lines(vdd, f["sel"], pre, T_PRESET)}
 xmash mclk rst_n w3 w2 w1 w0 vdd vss mash_cosim
 * ---- transistors, as in cells/lo_synth.sp ----
 xbias vdd vss en nbias pbias ncas pcas vlo vmid vhi bias_beta
@@ -526,12 +532,7 @@ vss vss 0 0
 vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
 {''.join(f'vb{4 - k} band{4 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(b))}
 {''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
-{skew_lines(vdd, f["sel"], t_hold)}
-ven en 0 {{vdd}}
-vhold hold 0 pwl(0 {{vdd}} {t_hold:.4e} {{vdd}} {t_hold + 50e-12:.4e} 0)
-vpr1 preset1 0 pwl(0 {lv(preset >> 1)} {t_hold:.4e} {lv(preset >> 1)} {t_hold + 50e-12:.4e} 0)
-vpr0 preset0 0 pwl(0 {lv(preset & 1)} {t_hold:.4e} {lv(preset & 1)} {t_hold + 50e-12:.4e} 0)
-vrstn rst_n 0 pwl(0 0 {t_hold:.4e} 0 {t_hold + 50e-12:.4e} {{vdd}})
+{release_lines(vdd, f["sel"], preset, t_hold)}
 xmash mclk rst_n w3 w2 w1 w0 vdd vss mash_cosim
 xsyn ref band4 band3 band2 band1 band0 icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold sel_r sel_d
 + preset1 preset0 en w3 w2 w1 w0 vdd vss tank_p tank_n lo_p lo_n mclk fdiv vcp vctrl lo_synth
