@@ -20,7 +20,7 @@ loop: deps
 
 loop-transistors: deps
 	@$(PYTHON) -m model.channels $(CHANNEL)
-	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/loop_transistors.py
+	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/design/loop_transistors.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -32,7 +32,7 @@ test: pytest signoff
 
 # RV10's check: band 16's static tuning curve against a slow vctrl ramp at tt (about 20 minutes, one thread)
 tuning-ramp: deps
-	$(PYTHON) benches/tuning_ramp.py
+	$(PYTHON) benches/design/tuning_ramp.py
 
 clean:
 	rm -rf build

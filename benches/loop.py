@@ -3,7 +3,7 @@
 
 The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the bench runs, one after another:
 
-0. Fit: the oscillator's static tuning curve (benches/chain_fit.py: bias, oscillator, coil, divide-by-two,
+0. Fit: the oscillator's static tuning curve (benches/lib/chain_fit.py: bias, oscillator, coil, divide-by-two,
    buffer, cml2cmos, each point its own operating point) in the bands around the channel, and the chain with the
    divider for its delay from ck to fdiv and the varactors' capacitance at vctrl. From it the bench picks what the
    sequencer would: the band whose range holds the lock point nearest the window's middle, the preset that starts
@@ -39,8 +39,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import chain_fit, loop_nodeset  # noqa: E402
-from benches.spice_raw import crossings, read_raw  # noqa: E402
+from benches.lib import chain_fit, loop_nodeset  # noqa: E402
+from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import F_REF, channel  # noqa: E402
 from model.mash111 import mean_ratio  # noqa: E402
 
@@ -67,7 +67,7 @@ PPC_B = 30                 # time points an oscillator cycle: reads the oscillat
 
 # pump code rule (DR3): the code that holds (20 + code) x (f(vhi) - f(vlo)) = K_TRIM, f at the oscillator
 K_TRIM = 1.711e9            # Hz: 4920 MHz/V x (vhi - vlo) 0.3477 V at tt; fc 1 MHz, PM 55 deg with cells/lpf.sp
-                           # (benches/loop_ac.py: (20 + code) = 4920 MHz/V / Kvco at I_unit 19.9 uA)
+                           # (benches/design/loop_ac.py: (20 + code) = 4920 MHz/V / Kvco at I_unit 19.9 uA)
 
 # the oscillator's points of the fit: start-up, then the frequency averaged over whole cycles (6 + 6 ns reads
 # within about 0.02 % of a 12 + 12 ns reading: the tuning bench's measurement, benches/tuning.py)
@@ -311,7 +311,7 @@ def settle_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_sto
     Behavioural oscillator and divider: the divider's cycle k holds r_k cycles of ck = f_osc / 2, so one cycle of
     an XSPICE d_osc whose frequency is f_ck(vctrl) / r_k is one divider cycle, its phase the oscillator's phase
     divided by r_k (d_osc integrates its frequency over each time step). f_ck(vctrl) is the static curve read at
-    this corner (benches/chain_fit.py); r_k is P as it stands when the cycle starts, as in the transistor
+    this corner (benches/lib/chain_fit.py); r_k is P as it stands when the cycle starts, as in the transistor
     divider (the transistor run counts it so). fdiv is d_osc's edge delayed by the divider's measured delay.
     Only the divider's edges are simulated, not the 1.5 GHz clock."""
     vt, fb = list(f["vt"]), list(f["f_band"] / 2)      # ck = f_osc / 2
@@ -328,7 +328,7 @@ def settle_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_sto
     return f"""* lo_synth loop bench, settling run: channel {chan.name}, band {f['band']}, pump code {f['icp']}, skew ({sel_r},{sel_d})
 {header_text}
 .include {cells_path}
-.include {ROOT / 'benches/inc/mash_cosim.sp'}
+.include {ROOT / 'benches/lib/mash_cosim.sp'}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
@@ -526,7 +526,7 @@ def whole_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_stop
 .include {ROOT / 'cells/lo_synth.sp'}
 .include {ROOT / 'rf/coil.sp'}
 .include {ROOT / 'rf/mixer_load.sp'}
-.include {ROOT / 'benches/inc/mash_cosim.sp'}
+.include {ROOT / 'benches/lib/mash_cosim.sp'}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})

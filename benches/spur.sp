@@ -7,10 +7,10 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 * about 40 ps, as sharp as the reference's and no sharper).
 *
 * After trim, worst band: Kvco is the highest of the 32 bands at the run's corner, as measured by
-* benches/vco_tune.sp (by-hand runs of the first cut at each corner, release 1): 77.4 MHz/V at tt,
+* benches/design/vco_tune.sp (by-hand runs of the first cut at each corner, release 1): 77.4 MHz/V at tt,
 * 66.6 at ss_hot, 81.8 at ff_cold (chosen by vdd: 1.14, 1.20, 1.26 V). The pump code is the one the trim
 * (DR3) picks for 1 MHz: (20 + code) (vhi - vlo) Kvco = 4920 MHz/V x 0.3477 V, i.e. the design point
-* ((20 + code) Kvco = K = 4920 MHz/V with I_unit R_ladder = 0.3477 V at tt, benches/loop_ac.py with the
+* ((20 + code) Kvco = K = 4920 MHz/V with I_unit R_ladder = 0.3477 V at tt, benches/design/loop_ac.py with the
 * filter as built and the varactors at 1.94 pF) carried to the corner's own I_unit, rppd and Kvco;
 * vhi - vlo is read from bias_beta's ladder at the operating point. It is printed (spur_icp_code).
 *

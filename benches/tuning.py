@@ -4,7 +4,7 @@ cover_high, band_overlap, divider_counts; DR2, DR6, DR10, DR11, RV1, RV8, RV10).
 
 Four stages, their ngspice runs one after another, one thread:
 
-1. bands (benches/chain_fit.py, curves(): bias_beta, vco + coil, div2_cml, lo_buf + mixer load, cml2cmos, ck's
+1. bands (benches/lib/chain_fit.py, curves(): bias_beta, vco + coil, div2_cml, lo_buf + mixer load, cml2cmos, ck's
    pin): the 32 bands at the pump's compliance window ends, vctrl = 0.30 V and vdd - 0.29 V at this corner's
    vdd; each point its own operating point with vctrl a DC source through the loop filter (lpf, as the loop
    drives it; no step of vctrl, RV10), a kick, T_SETTLE
@@ -12,7 +12,7 @@ Four stages, their ngspice runs one after another, one thread:
    its gain over the window (the secant), the least overlap of adjacent bands,
    (f_hi[b+1] - f_lo[b]) / min(range[b], range[b+1]), and bias_beta's ladder. The oscillator alone gives the
    band array (RV8); the divider is judged at the range's ends and over the ratio sequence.
-2. ends (benches/tuning_seq.sp, the whole chain with lo_count on ck, P = 7): band 0 at vdd - 0.29 V (the
+2. ends (benches/lib/tuning_seq.sp, the whole chain with lo_count on ck, P = 7): band 0 at vdd - 0.29 V (the
    highest ck) and band 31 at 0.30 V (the lowest), lo_count enabled after start-up. Coverage at the divider's
    output, the check's reading: f_osc = 2 P f_fdiv over every fdiv period after en, each of which must hold P ck
    rising edges (cover_high from band 0, cover_low from band 31). DR2: lo_count's Gray outputs sampled 3/4 of a
@@ -24,13 +24,13 @@ Four stages, their ngspice runs one after another, one thread:
 3. bisection (chain_fit.chain(), P = 7): if band 31 does not divide (RV1), its periods count as miscounts and
    the lowest band that divides at 0.30 V is found in at most BISECT runs; cover_low is read there
    (lowest_dividing_band).
-4. sequence (benches/tuning_seq_mmd.sp): cml2cmos and the MMD alone, driven at the top of the range: q_p/q_n
+4. sequence (benches/lib/tuning_seq_mmd.sp): cml2cmos and the MMD alone, driven at the top of the range: q_p/q_n
    are ideal sources repeating one ck cycle of the top end run's own Q outputs (averaged over N_QAVG cycles,
    N_QPWL points) at f_ck = cover_high / 2 of this run (seq_q_swing_v, seq_q_cm_v print its levels). The
    word follows a counter of the simulated fdiv edges (XSPICE) through a fixed pseudo-random sequence of 7..14
    that holds every ordered transition (an Eulerian circuit of the complete digraph with self-loops, its edge
    order from SEED; DR10). The word put on P after fdiv edge k sets the period from edge k + 1 to k + 2
-   (benches/gen_mmd_seq.py, the MMD's convention); each period is judged by counting its ck rising edges. The
+   (benches/design/gen_mmd_seq.py, the MMD's convention); each period is judged by counting its ck rising edges. The
    run stops by count (the counter past the sequence). PTS_CK time points a ck cycle.
 
 Not run here: the tank and divide-by-two under the ratio sequence (the ideal Q sources do not answer
@@ -47,7 +47,7 @@ and 31 at both window ends): 4 ns of start-up and 4 ns read agree within 0.03 %,
 3 ns of start-up reads band 0 up to 0.11 % high, and a 3 ns read holds fewer than the 10 cycles chain_fit
 reads. Neither is the settled curve: the oscillation's own swing moves the varactors' AC-coupled gates, which
 come back through 21 kOhm on about 1.8 pF for about 150 ns; band 0 at 0.30 V still rises 0.06 % (tt) to 0.08 %
-(ss_hot) from 12 ns to 150 ns. Against a slow ramp (benches/tuning_ramp.py, `make tuning-ramp`, band 16 at tt) a
+(ss_hot) from 12 ns to 150 ns. Against a slow ramp (benches/design/tuning_ramp.py, `make tuning-ramp`, band 16 at tt) a
 4 + 4 ns reading is 0.6 % of the band's range low at 0.30 V and 3.6 % at the top: ranges read about 3 % low
 (the stepped reading it replaces read 13 % low).
 The sequence on cml2cmos and the MMD against the whole chain (tt, 50 points an oscillator cycle there, 50 a ck
@@ -80,8 +80,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import chain_fit  # noqa: E402
-from benches.spice_raw import read_raw, crossings  # noqa: E402
+from benches.lib import chain_fit  # noqa: E402
+from benches.lib.spice_raw import read_raw, crossings  # noqa: E402
 
 SEED = 20261220                 # order of the transitions in the ratio sequence
 V_LO = 0.30                     # the pump's compliance window: 0.30 V to vdd - 0.29 V at the corner's vdd
@@ -164,7 +164,7 @@ def lookup_sources(seq, vdd):
 
 
 def fill(template, **keys):
-    text = (ROOT / "benches" / template).read_text()
+    text = (ROOT / "benches" / "lib" / template).read_text()
     for k, v in keys.items():
         text = text.replace(f"@{k}@", str(v))
     return text

@@ -4,7 +4,7 @@
 * Every capacitor returns to ref, which the parent ties to vdd (DR4): vctrl then follows vdd ripple
 * together with the tank's common mode.
 *
-* Loop, as built (benches/loop_ac.py: ngspice .ac of the pump in its locked state, this filter and the
+* Loop, as built (benches/design/loop_ac.py: ngspice .ac of the pump in its locked state, this filter and the
 * varactors, tt): Icp = (20 + code) I_unit / 8, N = 20.42 (oscillator / reference), fc = 1 MHz.
 * Open loop T(s) = Icp Kvco Z(s) H3(s) / (N s) exp(-s Tref / 2), Z the impedance at vcp, H3 = vctrl / vcp.
 * Z counts what hangs on vcp besides this cell: the pump's replica network (RF 51 kOhm to vcpf, CF 2 pF,

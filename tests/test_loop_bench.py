@@ -40,7 +40,7 @@ def test_whole_deck_is_transistors_throughout(tmp_path):
     """The transistor run's deck: cells/lo_synth.sp, the MASH as its only d_cosim, nothing behavioural."""
     text = loop.whole_deck(tmp_path, "* header", tmp_path / "cells.spice", 1.2, channel("LK"), _fit_example(),
                            [0.5e-9], 20e-9, "x.raw", 30, 15e-9, ic={"vcp": 0.5})
-    assert "cells/lo_synth.sp" in text and "benches/inc/mash_cosim.sp" in text
+    assert "cells/lo_synth.sp" in text and "benches/lib/mash_cosim.sp" in text
     assert "benches/behav" not in text and "d_osc" not in text and "d_cosim" not in text
     assert ".nodeset" in text and ".ic v(vcp)=0.50000" in text
 

@@ -90,12 +90,12 @@ def test_mash111_rtl(tmp_path):
 @pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("iverilog") is None,
                     reason="needs ngspice (with d_cosim, ivlng) and Icarus Verilog")
 def test_mash_cosim_deck(tmp_path):
-    """benches/mash_cosim.sp as signoff runs it ($ROOT replaced, vdd given): the mean of the 2000 words
+    """benches/design/mash_cosim.sp as signoff runs it ($ROOT replaced, vdd given): the mean of the 2000 words
     that ngspice saw equals the twin's 2000-word mean, so the deck ran the RTL cycle for cycle."""
     import re
     import subprocess
 
-    deck = (ROOT / "benches" / "mash_cosim.sp").read_text().replace("$ROOT", str(ROOT))
+    deck = (ROOT / "benches" / "design" / "mash_cosim.sp").read_text().replace("$ROOT", str(ROOT))
     title, rest = deck.split("\n", 1)
     (tmp_path / "run.sp").write_text(f"{title}\n.param vdd=1.2\n{rest}")
     out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)

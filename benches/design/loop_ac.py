@@ -23,7 +23,7 @@ Settling: the last time |error| exceeds 50 ppm.
 The skew's per-cycle excursion (DR8): a transient of one 2 ns, 100 uA pulse into vcp on the same network
 (pump at its operating point), scaled to each Icp.
 
-Usage: python3 benches/loop_ac.py [--vcp 0.6] [--code 100] [--cvar 1.94e-12 | --cvar vco] [--work DIR]
+Usage: python3 benches/design/loop_ac.py [--vcp 0.6] [--code 100] [--cvar 1.94e-12 | --cvar vco] [--work DIR]
 Corner from SIGNOFF_HEADER (default build/hdr/tt.sp) and SIGNOFF_VDD (default 1.2).
 """
 import argparse
@@ -34,7 +34,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 F_REF = 144e6
 T_REF = 1 / F_REF
 N_RAT = 20.42

@@ -4,7 +4,7 @@ tuning_seq: the chain at one band and vctrl, the MMD on a word that follows the 
 * after <TSEQ> pass <CKSTOP>), <TMAX>, <LOCOUNT> (lo_count on ck, or its pin's load), <SAVE>,
 * <LOOKUP> (the ratio sequence as a table of the counter's value) and <RAW>.
 * The end runs of benches/tuning.py (coverage and lo_count at band 0 and band 31); the ratio sequence runs on
-* cml2cmos and the MMD alone (benches/tuning_seq_mmd.sp).
+* cml2cmos and the MMD alone (benches/lib/tuning_seq_mmd.sp).
 * Word: an XSPICE ripple counter counts fdiv rising edges after <TSEQ> (held at 0 before); P = seq[count], so the
 * word changes 0.4 to 0.6 ns after each simulated fdiv edge, as the retime flops would, and follows the chain's
 * own ck whatever its frequency. The ripple passes through intermediate counts for at most 0.2 ns, inside the
@@ -22,14 +22,14 @@ tuning_seq: the chain at one band and vctrl, the MMD on a word that follows the 
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
 
-.include @ROOT@/benches/tuning_chain.sp
+.include @ROOT@/benches/lib/tuning_chain.sp
 vb4 band4 0 {vdd*b4}
 vb3 band3 0 {vdd*b3}
 vb2 band2 0 {vdd*b2}
 vb1 band1 0 {vdd*b1}
 vb0 band0 0 {vdd*b0}
 * vctrl as the loop drives it: a DC source on the filter's input (released), so the varactors see the filter's
-* network at vctrl, as benches/chain_fit.py reads the bands (the tank's second harmonic on vctrl moves the frequency)
+* network at vctrl, as benches/lib/chain_fit.py reads the bands (the tank's second harmonic on vctrl moves the frequency)
 vctl vset 0 {vc}
 xlpf vset 0 0 vlo vmid vhi vdd 0 vctrl lpf
 

@@ -87,7 +87,7 @@ def nodeset(inst: str = "xsyn", vdd: float = 1.2) -> str:
 
 def kicks(inst: str = "xsyn", vdd: float = 1.2) -> str:
     """The divide-by-two's balanced state is a solution of the symmetric netlist; a differential clock does
-    not leave it. A 10 uA, 0.1 ns kick into one latch output (as ikd2 of benches/tuning_chain.sp) stands in
+    not leave it. A 10 uA, 0.1 ns kick into one latch output (as ikd2 of benches/lib/tuning_chain.sp) stands in
     for the noise and mismatch that start it on silicon; it comes after the tank's kick (0.1 ns in loop.py).
     ck first crosses vdd/2 at 1.1 ns (ff_cold), 1.5 ns (tt), 3.1 ns (ss_hot). A deck that already carries an
     ikd2 leaves this out (one instance name)."""

@@ -31,10 +31,10 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches import chain_fit  # noqa: E402
-from benches.spice_raw import read_raw, crossings  # noqa: E402
+from benches.lib import chain_fit  # noqa: E402
+from benches.lib.spice_raw import read_raw, crossings  # noqa: E402
 from benches.tuning import T_READ, T_SETTLE, V_HI_BELOW_VDD, V_LO  # noqa: E402
 
 BAND = 16                 # the array's middle

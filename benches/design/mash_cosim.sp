@@ -8,7 +8,7 @@ mash_cosim check: the MASH 1-1-1 RTL through d_cosim at channel LK, 2000 cycles 
 *                     2^-25 + 2 / M = 1.0e-3 at M = 2000; the twin gives the exact value (1.1111e-4 at LK)
 *   mash_word_min, mash_word_max   extreme words: 7..14 (y = -3..+4)
 
-.include $ROOT/benches/inc/mash_cosim.sp
+.include $ROOT/benches/lib/mash_cosim.sp
 
 .param tper=6.944444n tstep={tper/100} t0={10*tstep} tr=20p
 .param ncyc=2000

@@ -2,7 +2,7 @@
 """Tuning curves of every band (f_osc against vctrl) from the figures benches/tuning.py printed (its static
 points at the pump's window ends).
 
-usage: python3 benches/plot_tuning.py FIGURES.txt "RUN NAME" docs/tuning_tt.png
+usage: python3 benches/plot/plot_tuning.py FIGURES.txt "RUN NAME" docs/tuning_tt.png
 FIGURES.txt holds the bench's `name = number` lines (its stdout, or signoff's output of the run).
 """
 import re

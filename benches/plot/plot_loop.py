@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Plot a lock transient: the LO's frequency error over sliding 100 ns windows, vctrl and vcp.
 
-    python3 benches/plot_loop.py settle RUN_FOLDER/settle.raw "name of the run" docs/lock_tt.png
-    python3 benches/plot_loop.py whole RUN_FOLDER/loop.raw "name of the run" docs/lock_transistors_tt.png
+    python3 benches/plot/plot_loop.py settle RUN_FOLDER/settle.raw "name of the run" docs/lock_tt.png
+    python3 benches/plot/plot_loop.py whole RUN_FOLDER/loop.raw "name of the run" docs/lock_transistors_tt.png
 
 `settle` reads the loop bench's settling run (the LO's cycles counted between the divider's edges, benches/loop.py);
 `whole` reads the whole transistor run of `make loop-transistors` (the LO's own edges).
@@ -16,9 +16,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches import loop, loop_transistors  # noqa: E402
-from benches.spice_raw import crossings, read_raw  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches import loop  # noqa: E402
+from benches.design import loop_transistors  # noqa: E402
+from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import F_REF, channel  # noqa: E402
 from model.mash111 import mean_ratio  # noqa: E402
 

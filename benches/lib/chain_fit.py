@@ -19,15 +19,15 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.spice_raw import crossings, read_raw
+from benches.lib.spice_raw import crossings, read_raw
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 PTS_CYCLE = 50        # time points an oscillator cycle at the band's top (trap): 20 reads about 0.26 % low
 T_SETTLE = 12e-9      # start-up of the oscillator before the frequency is read (settled to 0.03 % by 10 ns at tt)
 T_READ = 12e-9        # the frequency is averaged over this long, whole cycles
 T_RAMP = 30e-9        # chain(): vctrl ramps by V_RAMP and back, each over this long, after the frequency's window: slow against the
                       # varactors' gate bias (21 kOhm on about 1.8 pF), as the loop moves vctrl (a 10 ns ramp reads 1.0 pF,
-                      # 30 ns 1.85 pF at band 14, 0.45 V, tt; a 20 MHz tone 1.94 pF at 0.6 V: benches/loop_ac.py)
+                      # 30 ns 1.85 pF at band 14, 0.45 V, tt; a 20 MHz tone 1.94 pF at 0.6 V: benches/design/loop_ac.py)
 V_RAMP = 0.02
 F_TOP_TT = 3.25e9     # band 0's top at tt, for the time step only (one band is about 0.56 % lower)
 
@@ -57,7 +57,7 @@ xbuf i_p i_n nbias vdd 0 lo_p lo_n lo_buf
 xmix lo_p lo_n mixer_load
 xc2c q_p q_n nbias vdd 0 ck cml2cmos
 * start-up: a 0.1 ns, 1 mA kick across the tank; the divide-by-two's balanced state is a solution of its
-* symmetric netlist, so a 10 uA kick into one latch output starts it (as benches/tuning_chain.sp)
+* symmetric netlist, so a 10 uA kick into one latch output starts it (as benches/lib/tuning_chain.sp)
 ikick tank_n tank_p pulse(0 1m 0.2n 20p 20p 100p)
 ikd2 0 i_p pulse(0 10u 0.3n 20p 20p 100p)
 """

@@ -1,6 +1,6 @@
 mmd_counts: the MMD through every ratio transition of 7..14 (DR10), word 0.5 / 2.3 ns after fdiv (DR1), 2.4 GHz toggle
 * ck: an ideal rail-to-rail pulse source (40 ps edges, 50 % duty), 1.61 GHz (top of the range, DR11) and 1.35 GHz.
-* P: the PWLs of benches/mmd_seq.inc (made by benches/gen_mmd_seq.py), a seeded random chain of tours that each
+* P: the PWLs of benches/design/mmd_seq.inc (made by benches/design/gen_mmd_seq.py), a seeded random chain of tours that each
 * hold all 64 transitions; the word changes a fixed time after each expected fdiv rising edge, as the retime
 * flops would. Each output period is compared with ratio x ck period.
 * Runs (one tran each, selected by the weights w1..w5): r1 1.61 GHz 0.5 ns (3 tours), r2 1.61 GHz 2.3 ns, r3 1.35 GHz 0.5 ns,
@@ -10,7 +10,7 @@ mmd_counts: the MMD through every ratio transition of 7..14 (DR10), word 0.5 / 2
 .include cells/tspc23.sp
 .include cells/mmd_ext.sp
 .include cells/mmd.sp
-.include $ROOT/benches/mmd_seq.inc
+.include $ROOT/benches/design/mmd_seq.inc
 
 .options method=trap minbreak=1e-13   ; breakpoints of the idle runs' PWLs closer than 0.1 ps are merged
 

@@ -14,7 +14,7 @@ tuning_seq_mmd: cml2cmos and the MMD at the top of the range, on a word that fol
 * keeps that shape, which is what cml2cmos's input stage sees; tuning.py prints the swing and common mode it
 * used (seq_q_swing_v, seq_q_cm_v).
 * Word: an XSPICE ripple counter counts fdiv rising edges after <TSEQ> (held at 0 before); P = seq[count], so the
-* word changes 0.4 to 0.6 ns after each simulated fdiv edge, as the retime flops would (as benches/tuning_seq.sp).
+* word changes 0.4 to 0.6 ns after each simulated fdiv edge, as the retime flops would (as benches/lib/tuning_seq.sp).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/mmd.sp

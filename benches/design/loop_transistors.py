@@ -21,10 +21,10 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from benches import loop  # noqa: E402
-from benches.spice_raw import crossings, read_raw  # noqa: E402
+from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import channel  # noqa: E402
 
 T_PRESET = 100e-9          # the hold and preset released, the MASH out of reset

@@ -1,4 +1,4 @@
-* tuning_chain: the LO chain as built, included by benches/tuning_seq.sp (the end runs: coverage and lo_count).
+* tuning_chain: the LO chain as built, included by benches/lib/tuning_seq.sp (the end runs: coverage and lo_count).
 * bias_beta makes nbias (and its ladder vlo/vmid/vhi);
 * vco + coil; div2_cml; I into lo_buf and the mixer's LO port; Q into cml2cmos; ck into the MMD.
 * Nodes set by the including deck: vctrl, band4..band0, p3..p0, and (tuning_seq) lo_count's en.

@@ -67,7 +67,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   +900 ppm at 0.7 us and +380 ppm at 1.1 us, still settling on a slow, lightly damped mode; the filter was
   designed for 55 MHz/V and band 14 runs at about 40 MHz/V near its lock point. lock_typical stays pending
   until a whole run shows it.
-- **The loop filter left 42 deg of margin as built (RV2).** `benches/loop_ac.py` (ngspice .ac of the pump in
+- **The loop filter left 42 deg of margin as built (RV2).** `benches/design/loop_ac.py` (ngspice .ac of the pump in
   its locked state, the filter and the varactors, tt) on the first-cut filter: trimmed to fc = 1 MHz the
   loop had PM 47.7 deg with the varactors at their DC small-signal 1.22 pF and 42 deg at 1.94 pF, which
   they present while the tank oscillates (a 20 MHz tone on vctrl in an oscillating vco run). Cause: the
@@ -82,7 +82,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   their trip point (about vdd/2), so the divider's TSPC flops sit half on, each flop B a loop of three
   inverting stages; from an all-zero start Newton must also find the detector flops' state, the pump's replica
   loop and the tank at vdd. `.ic` on the filter's and pump's capacitors alone failed the same way. Fix:
-  `benches/loop_nodeset.py`, a legal logic state by `.nodeset` (bias, tank at vdd, cml2cmos, the divider's
+  `benches/lib/loop_nodeset.py`, a legal logic state by `.nodeset` (bias, tank at vdd, cml2cmos, the divider's
   flops, the end-of-cycle state of the mod chain, retime, the detector flops reset, the pump's nodes) and the
   divide-by-two's kick: the operating point converges directly at tt, ss_hot and ff_cold, also with the
   transistor run's `.ic` (helper runs of 3 ns and 15 ns at each corner, with and without `.ic`).
@@ -105,7 +105,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   extrapolated. The settling run had the same fault when the first pass's last edge already lay past the
   release (start phase -2.2 ns instead of +1 ns, vcp down to 0.11 V): both read the edge now.
 - **Varactor capacitance at vctrl read low.** The chain's 10 ns vctrl ramp gave 0.77 to 1.0 pF at band 14,
-  0.45 V, where a 30 ns ramp gives 1.85 pF and a 20 MHz tone 1.94 pF (`benches/loop_ac.py`): the varactors'
+  0.45 V, where a 30 ns ramp gives 1.85 pF and a 20 MHz tone 1.94 pF (`benches/design/loop_ac.py`): the varactors'
   AC-coupled gate bias (21 kOhm on about 1.8 pF) follows a slow ramp, as it follows the loop. Fix: a 30 ns
   ramp.
 - **The loop bench's fit read the oscillator faster than the loop runs it.** Transistor run at ff_cold started
@@ -113,7 +113,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   from an ideal source, while in the loop vctrl has the filter's impedance at twice the oscillation (C3 and the
   varactors' common-mode current, RV11): band 14 at 0.451 V, tt, reads 2939.7 MHz from an ideal source and
   2938.0 MHz through the filter; and the transistor run's coarser step (30 points a cycle) reads about 0.12 %
-  lower than 50. Fix: `benches/chain_fit.py` drives vctrl through the filter cell (released, its input from the
+  lower than 50. Fix: `benches/lib/chain_fit.py` drives vctrl through the filter cell (released, its input from the
   DC source), for the loop's fit and the tuning bench alike; the transistor run reads the lock point at its own
   step and moves the filter's start voltages by the vctrl that makes up the difference.
 - **In skew state (1,0) the divider stayed at 4 and never took a word.** Loop bench at tt, whole deck: rck
