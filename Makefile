@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CHANNEL ?= LK
 CONFIG  := signoff/lo_synth.toml
 
-.PHONY: deps loop loop-transistors test pytest signoff tuning-ramp clean
+.PHONY: deps loop loop-transistors test pytest signoff tuning-ramp synth logic clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib" 2>/dev/null || \
@@ -33,6 +33,14 @@ test: pytest signoff
 # RV10's check: band 16's static tuning curve against a slow vctrl ramp at tt (about 20 minutes, one thread)
 tuning-ramp: deps
 	$(PYTHON) benches/design/tuning_ramp.py
+
+# lo_ctrl through Yosys (read_slang): no latch, no logic loop
+synth:
+	yosys -q -s rtl/synth.ys
+
+# the logic bench alone: synthesis, reset test, cocotb cases around the model's plant; prints failures = N
+logic: deps
+	$(PYTHON) benches/logic.py
 
 clean:
 	rm -rf build
