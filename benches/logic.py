@@ -20,6 +20,8 @@ exits non-zero when a stage could not run (a tool missing, a build error, a case
     python3 benches/logic.py [--out DIR]                 # as signoff runs it (DIR: $SIGNOFF_DIR, or build/logic)
     python3 benches/logic.py --lock-rows BLOCKS.json     # channels_lock alone on those blocks: prints
                                                          # lock_time_us and channels_locked (the model bench)
+    python3 benches/logic.py --case NAME                 # one cocotb case alone: exits 1 when it misses
+                                                         # (the faults' own test)
 
 Blocks: tests/cases/blocks_{tt,ff_cold,ss_hot}.json when they exist, else the STAND-IN of
 tests/cocotb/lo_harness.py (each case's line says which).
@@ -165,9 +167,19 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     ap.add_argument("--lock-rows", metavar="BLOCKS_JSON", help="channels_lock alone on these blocks")
+    ap.add_argument("--case", choices=CASES, help="one cocotb case alone; exit 1 when it misses")
     a = ap.parse_args()
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+
+    if a.case:
+        got, status = cocotb_run(out, testcase=a.case)
+        d = got.get(a.case)
+        if d is None:
+            print(f"error: {a.case} gave no result", file=sys.stderr)
+            return 1
+        print(f"case {a.case}: {'pass' if d['pass'] else 'MISS'}, {describe(d)}")
+        return 0 if d["pass"] else 1
 
     if a.lock_rows:
         got, status = cocotb_run(out, testcase="channels_lock",
