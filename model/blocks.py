@@ -66,6 +66,8 @@ class Pump:
     # {state: [[e, Q], ...]}: charge per reference period against phase error, e over at least -3..+3 ns
     curve: dict
     leak_hold: float = 0.0        # A, into vcp with hold asserted (sign as Q)
+    dac: list = field(default_factory=list)  # [[code, Icp], ...] measured at a few codes (A; optional: the model
+                                             # then scales with it instead of (20 + code) / (20 + code of curve))
 
 
 @dataclass
@@ -80,6 +82,8 @@ class Filter:
     c_var: float                  # F, varactors at the lock point (also in Oscillator.c_var)
     replica: dict = field(default_factory=dict)  # the pump's replica low-pass seen at vcp: {"r": , "c_a": , "c_b": }
     c_vctrl_extra: float = 0.0    # F, a local return at vctrl beside the varactors (RV11), to the filter's reference
+    r_preset: float = 0.0         # Ohm, the preset's source resistance from the level into C1's node (the ladder and
+                                  # the selector's switches); 0: an ideal tie (the model then uses 1 Ohm)
 
 
 @dataclass
