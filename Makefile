@@ -1,7 +1,7 @@
 # lo_synth: the two commands of the README, and what they need.
 #   make loop [CHANNEL=LK]   the main job: the loop bench at the typical corner on one L-band channel (the
 #                            specification's two runs: settling run, then ten cycles of the whole transistors)
-#   make test                what CI runs: the project's tests, then the whole sign-off
+#   make test                what CI runs: the project's tests and the whole sign-off, side by side
 #   make loop-transistors    the whole transistor loop at tt, preset to lock and step (60 to 100 minutes; its
 #                            result is recorded in the README, not judged by CI)
 PYTHON  ?= python3
@@ -25,10 +25,13 @@ loop-transistors: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
-test: pytest signoff
+# the tests and the whole sign-off side by side (the tests take one core for a few minutes while the sign-off's
+# first benches run); each one's output is printed whole when it ends
+test:
+	$(MAKE) -j2 --output-sync=target pytest signoff
 
 # RV10's check: band 16's static tuning curve against a slow vctrl ramp at tt (about 20 minutes, one thread)
 tuning-ramp: deps

@@ -82,7 +82,7 @@ findings (DR1 to DR12, RV1 to RV11) with their tests, `docs/failures.md` the des
 ## Two commands
 
     make loop            # the main job: the loop bench at the typical corner on channel LK (CHANNEL=LA..LW)
-    make test            # what CI runs: pytest, then the whole sign-off `signoff run signoff/lo_synth.toml`
+    make test            # what CI runs: pytest and the whole sign-off `signoff run signoff/lo_synth.toml`, side by side
 
 Both install the Python packages the project imports (`requirements.txt`) on first use. `make loop` runs the
 loop bench through signoff at tt (`signoff sim signoff/lo_synth.toml loop --corner tt`) and prints its figures;
