@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CHANNEL ?= LK
 CONFIG  := signoff/lo_synth.toml
 
-.PHONY: deps loop loop-transistors test pytest signoff tuning-ramp synth logic clean
+.PHONY: deps loop loop-transistors test pytest signoff tuning-ramp synth logic blocks clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib" 2>/dev/null || \
@@ -44,6 +44,13 @@ synth:
 # the logic bench alone: synthesis, reset test, cocotb cases around the model's plant; prints failures = N
 logic: deps
 	$(PYTHON) benches/logic.py
+
+# the measured blocks the logic bench and the tests read (tests/cases/blocks_{corner}.json), made by the model
+# bench's measurement at each corner (generated files: rerun after a change of the cells)
+blocks: deps
+	@for c in tt ss_hot ff_cold; do \
+	  MODEL_MEASURE_ONLY=1 signoff sim $(CONFIG) model --corner $$c --out build/blocks_$$c && \
+	  cp build/blocks_$$c/spec/model/$$c/blocks.json tests/cases/blocks_$$c.json || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,53 @@
+* model_pump: detector and pump at the corner, charge per reference period against the phase offset (benches/model.py)
+* Transistors: bias_beta, pfd_sr, cp (code @CODE@); vcp held at vmid by a voltage-controlled source (evcp), so
+* the pump's charge is read as the current through vmeas, positive into vcp (raising the frequency).
+* The reference: rising edges every T_ref, 20 ps edges, 50 % duty. The divider: its rising edge at
+* t_ref + e_k for cycle k, e_k from -3.5 ns to +3.5 ns in 0.25 ns steps (the divider's period changes by 0.25 ns,
+* less than the MASH moves it), high for half a period. One transient a skew state (00, 11, 01, 10); then the
+* pump's leakage with hold.
+* The replica loop is held at its lock point: the amplifier's output vpg at the value the locked steady state
+* gives it (both sources steered to the replica node, first operating point), and the replica node vdum on vcp
+* (vmid), which the loop keeps it at on average. The curve is then the pump's charge with its replica at the
+* lock point, free of the sweep's history (left free, the replica follows the sweep within a few cycles and the
+* curve depends on its order; with vpg alone held, vdum integrates the dummy path's imbalance and drifts).
+* Tokens @...@ are filled by benches/model.py.
+.include @HEADER@
+.include @NETLIST@
+vdd vdd 0 {vdd}
+xbias vdd 0 vdd nbias pbias ncas pcas vlo vmid vhi bias_beta
+vref ref 0 pwl(@REF@)
+vdiv div 0 pwl(0 0 1 0)
+vsr sel_r 0 0
+vsd sel_d 0 0
+vhold hold 0 0
+@BITS@
+xpfd ref div sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
+cmclk mclk 0 10f       $ the MASH's clock pin and wire
+crck rck 0 30f         $ the four retime flops
+xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd 0 vcpx cp
+vmeas vcpx vcp 0
+evcp vcp 0 vmid 0 1    $ vcp held at the ladder's vmid (the window's centre)
+vpgfix xcp.vpg vpgs 0
+rpgfix vpgs 0 1e15     $ open for the first operating point, then a short
+edum dums 0 vmid 0 1
+rdumfix xcp.vdum dums 1e15   $ likewise
+.options method=trap
+.control
+set num_threads=1
+set filetype=binary
+op
+setplot const
+let vpg0 = op1.v(xcp.vpg)
+echo "vpg_lock = $&vpg0"
+destroy op1
+alter rpgfix r=1e-3
+alter rdumfix r=1e-3
+alter vpgfix dc=$&vpg0
+@RUNS@
+* the pump's leakage into vcp with hold asserted, detector idle (operating point)
+alter vhold dc=@VDD@
+op
+let leak = i(vmeas)
+echo "leak_hold_a = $&leak"
+.endc
+.end
