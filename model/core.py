@@ -108,6 +108,10 @@ class Core:
         PR[K.P_V0] = V_GRID[0]
         PR[K.P_DV] = V_GRID[1] - V_GRID[0]
         PR[K.P_REF_ON] = float(ref_on)
+        # the pump's compliance (model/loop.py): each side's headroom to its rail where its stack leaves saturation
+        PR[K.P_VDD] = b.bias.vdd
+        PR[K.P_VSAT_DN] = b.osc.vctrl_min
+        PR[K.P_VSAT_UP] = b.bias.vdd - b.osc.vctrl_max
         return PR, st
 
     def advance(self, S, X, n, *, band, icp, sel_r, sel_d, hold=0, preset=0, count_en=0, fscale=1.0, ref_on=1,

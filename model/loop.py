@@ -24,6 +24,20 @@ difference Q(e) - Icp (e + r_ref - r_div) flows as a constant current from the s
 reset (the curve continued beyond its measured e along the line of its outer 1 ns, model/core.py). With hold, both switches are open: the pump's leakage
 only, while the flops run on. A preset ties C1's node to the level through R_preset.
 
+The pump's compliance (cells/cp.sp: the down current from an NMOS mirror under a cascode, the up current from
+a PMOS source under a cascode, each through its steering switch and the hold gate): a stack keeps its current
+while vcp leaves it the window's headroom, vcp >= vsat_dn = Oscillator.vctrl_min above vss for the down side
+and vdd - vcp >= vsat_up = vdd - Oscillator.vctrl_max for the up side; below that the stack is in triode and
+its current falls as a square-law device's does,
+
+    I_dn(vcp) = Icp a(vcp, vsat_dn),   I_up(vcp) = Icp a(vdd - vcp, vsat_up),   a(v, vs) = x (2 - x), x = v / vs <= 1,
+
+to zero at the rail, so vcp and the nodes behind it stop at vss or vdd as the transistors' do. The curve's
+residual current (measured at vmid, both sides on) is scaled by the mean of the two shares. The replica
+amplifier, which would also pull the other side's current toward the weakened one within its own range, is not
+modelled: at a rail the loop has lost its pull either way. Outside the window the current is looked at again
+each DV_STEP of vcp (the filter's exact move assumes a constant current between two looks).
+
 State between calls lives in two arrays (S: float, X: the filter's node voltages) so that the plant
 (model/plant.py, one reference period a call) and the rows' long runs share this one kernel.
 """
@@ -39,7 +53,9 @@ TH, PCYC, T_FDIV, T_RCK, T_UPOFF, T_DNOFF, UPQ, DNQ, UPR, DNR, UP_T, DN_T, I_COR
     COUNT, PHERR, RATIO_PEND, NS = range(20)
 # PR (float64 parameters of a call)
 (P_TREF, P_ICP, P_QSCALE, P_RREF, P_RDIV, P_TMCLK, P_TRCK, P_DCK, P_LEAK, P_LEVEL, P_FSCALE, P_HOLD,
- P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, NP) = range(18)
+ P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, NP) = range(21)
+
+DV_STEP = 0.02     # V: outside the pump's window, vcp moves at most this much between two looks at its current
 
 
 def new_state(theta0=0.0, word=10, preg=0):
@@ -87,6 +103,18 @@ def _advance(X, lam, V, Vinv, bm, u0, u1, h, out_x, z, iz):
     if h > 0:
         return vint / h
     return X[2]
+
+
+@njit(cache=False)
+def _sat(vds, vdsat):
+    """The share of its saturated current that a source keeps with vds across it (square law): 1 in saturation,
+    x (2 - x) in triode with x = vds / vdsat, 0 at vds <= 0."""
+    if vds >= vdsat:
+        return 1.0
+    if vds <= 0.0:
+        return 0.0
+    x = vds / vdsat
+    return x * (2.0 - x)
 
 
 @njit(cache=False)
@@ -188,11 +216,19 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                 ev = 6
             if tn < t:
                 tn = t
-            # the current over [t, tn]
+            # the current over [t, tn]: each source at its share of saturation at vcp (the pump's compliance)
             if hold:
                 u0 = PR[P_LEAK]
             else:
-                u0 = icp * (S[UPQ] - S[DNQ]) + S[I_CORR]
+                a_dn = _sat(X[0], PR[P_VSAT_DN])
+                a_up = _sat(PR[P_VDD] - X[0], PR[P_VSAT_UP])
+                u0 = icp * (a_up * S[UPQ] - a_dn * S[DNQ]) + 0.5 * (a_up + a_dn) * S[I_CORR]
+                if (a_dn < 1.0 or a_up < 1.0) and u0 != 0.0:
+                    # outside the window the current follows vcp: short steps (DV_STEP of vcp each)
+                    h_max = DV_STEP * PR[P_C0] / abs(u0)
+                    if tn - t > h_max:
+                        tn = t + h_max
+                        ev = 7
             h = tn - t
             vbar = _advance(X, lam, V, Vinv, bm, u0, level, h, xn, wz, wi)
             dth_h = 0.5 * fs * _fosc(ftab, v0, dv, vbar) * h
@@ -287,6 +323,7 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
             elif ev == 6:
                 S[I_CORR] = 0.0
                 S[T_CORR] = INF
+            # ev == 7: a step of vcp outside the pump's window, no edge
         # the period's end: times move to the next period's origin
         for j in (T_FDIV, T_RCK, T_UPOFF, T_DNOFF, T_CORR):
             if S[j] < INF:

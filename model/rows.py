@@ -25,6 +25,9 @@ import numpy as np
 from . import linear, noise
 from .blocks import Blocks
 from .channels import CHANNELS, channel
+from .core import Core
+from .linear import F_REF
+from .mash111 import mean_ratio
 from .osc import Oscillator
 
 
@@ -32,6 +35,9 @@ def rows(blocks, channels=CHANNELS, seed=1, **kw):
     """Every figure of the model's rows as a dict (name: number)."""
     t0 = time.process_time()
     out = {}
+    core = Core(blocks)
+    for ch in channels:             # a channel no band holds fails here, before the bands' linear loops
+        noise.choose_band(core, 2 * F_REF * mean_ratio(ch.frac))
     lin, tab = linear.rows(blocks)
     out.update(lin)
     nz, per, (i11, i00) = noise.rows(blocks, channels, seed=seed, **kw)

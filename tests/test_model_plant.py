@@ -180,3 +180,41 @@ def test_reference_stopped(blocks):
     for _ in range(30):
         o2 = p2.period(dict(ctl, hold=1))
     assert abs(o2["vcp"] - out2[-1]["vcp"]) < 0.05
+
+
+def released(blocks, periods=50):
+    p = Plant(blocks, seed=1)
+    for _ in range(periods):
+        p.period(HOLD_VMID)
+    return p
+
+
+def test_pump_compliance_stops_vcp_at_the_rails(blocks):
+    """The pump's sources leave saturation outside the window (model/loop.py): with the reference stopped the
+    down current pulls vcp to vss and no further; with the oscillator dead the up current pulls it to vdd."""
+    vdd = blocks.bias.vdd
+    ctl = dict(HOLD_VMID, hold=0, preset=0, sel_r=0, sel_d=1)
+    p = released(blocks)
+    lows = [p.period(dict(ctl, ref=0)) for _ in range(300)]          # 2 us
+    assert min(o["vcp_min"] for o in lows) >= 0.0
+    assert lows[-1]["vcp"] < 0.05 and lows[-1]["vctrl"] < 0.06
+    p = released(blocks)
+    p.faults["osc_dead"] = True
+    highs = [p.period(ctl) for _ in range(300)]
+    assert max(o["vcp_max"] for o in highs) <= vdd
+    assert highs[-1]["vcp"] > vdd - 0.05 and highs[-1]["vctrl"] > vdd - 0.06
+
+
+def test_pump_compliance_loses_lock_past_the_window(blocks):
+    """An oscillator offset whose lock point would need vctrl at -0.05 V: the loop runs vcp into the down side's
+    triode, where the down current fades; vctrl stops above vss and the oscillator runs fast of the target
+    (cycles slip)."""
+    f_low = float(Oscillator(blocks.osc).f(16, -0.05))
+    p = released(blocks)
+    p.faults["f_shift_ppm"] = 1e6 * (F_LK / f_low - 1)
+    w = mash_words(LK.frac, 1500)
+    outs = [p.period(dict(HOLD_VMID, icp=40, hold=0, preset=0, sel_r=0, sel_d=1, word=int(w[n])))
+            for n in range(1500)]
+    assert 0.0 <= outs[-1]["vctrl"] < 0.05 and min(o["vcp_min"] for o in outs) >= 0.0
+    f_mean = np.mean([o["osc_cycles"] for o in outs[-500:]]) * F_REF
+    assert f_mean > F_LK * (1 + 300e-6)                    # at least 0.05 V x Kvco fast: slipping

@@ -303,17 +303,24 @@ async def lock_timeout(dut):
 
 # ---- drift after lock (DR12) ------------------------------------------------------------------------------------
 
+DRIFT_MAX = 32000             # periods of drift at most (2 ppm each)
+
+
 @cocotb.test()
 async def drift(dut):
-    """Locked on LK, the oscillator drifts up by 2 ppm a period (288 ppm/us, slow against the 1 MHz loop)
-    until the loop's vctrl leaves the band's measured range: slips, LOST_LOCK, a new search, LOCKED again in
-    another band within 50 ppm. The drift stops at the first LOST_LOCK and stays."""
+    """Locked on LK, the oscillator drifts up by 2 ppm a period (288 ppm/us, slow against the 1 MHz loop): the
+    loop pulls vctrl down, past the pump's window into the down source's triode (model/loop.py, the pump's
+    compliance), until near vss the down current no longer holds the lock point: slips, LOST_LOCK, a new
+    search, LOCKED again in another band within 50 ppm. The drift stops at the first LOST_LOCK and stays.
+    DRIFT_MAX periods (64000 ppm) bound it: below the window the loop follows the oscillator's curve continued
+    along its end tangent (model/osc.py); with the tt blocks and an ideal preset the lock went at +25852 ppm,
+    vctrl 0.076 V."""
     h = await power_up(dut, fast_fill=True)
     ok, _ = await tune(h, channel("LK").frac)
     ts1 = await h.tune_status()
     await h.periods(256)
     shift, lost_at = 0.0, None
-    for i in range(8000):
+    for i in range(DRIFT_MAX):
         if h.state() != S["LOCKED"]:
             lost_at = h.n
             break

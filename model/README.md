@@ -55,5 +55,10 @@ its MASH at a known reference edge shares the word sequence (and the MASH's phas
   registers at this period's mclk (the reference's falling edge + t_mclk of the skew state); the retime
   register takes it at rck (fdiv + t_rck); the divider's cycle from fdiv edge k to k + 1 runs the P that
   stands just before edge k (at least 4).
+- The pump's compliance: each source keeps its current while vcp leaves it the window's headroom
+  (Oscillator.vctrl_min above vss for the down side, vdd - vctrl_max for the up side) and falls off below it as
+  a square-law device in triode, I = Icp x (2 - x), x = headroom / (window's headroom), to zero at the rail
+  (model/loop.py): vcp and vctrl stop at vss or vdd, and a lock point pushed past the window is lost near the
+  rail (the logic's drift case). The window is the interface's (0.30 V, vdd - 0.29 V), not a measured I(vcp).
 - lo_count counts ck = f_osc / 2 rising edges while count_en is 1 (0 and code 0xAA while it is 0).
 - Jitter is kept as time error (s^2/Hz), which the divide-by-two keeps; dBc/Hz are quoted at the LO.
