@@ -15,6 +15,13 @@ cp: up and down currents, mismatch over the compliance window, hold leakage, fil
 * then 00: preset_err_mv is the worst |vctrl - target|, |vcp - target| and |c1 - target| (C1's node) at
 * each segment's end;
 * release_jump_mv is vctrl's move in the 0.5 us after the release (hold still high).
+* Time step (the runs' length counted in cycles is the first cut's): the switching runs step at most 50 ps
+* (trap; ngspice's truncation-error control cuts the step at the pattern's 15 ps edges), the first cut at 10 ps:
+* the point code 20, vcp 0.30 V at tt read up 91.51 / 91.54 uA, dn 90.58 / 90.50 uA, mismatch 1.03 / 1.15 %,
+* qnet -0.10 / -0.14 % (10 / 50 ps, by hand on this deck as signoff wrote it in the CI run of commit 3d85149;
+* 20 ps read 1.12 % and -0.01 %: the servo's residue, not the step) in 95 s against 41 s. The preset run,
+* where nothing switches but the preset's four steps (breakpoints of its PWL sources), steps at most 10 ns
+* against the filter's 1.7 us settling (the first cut's 1 ns).
 .include cells/bias_beta.sp
 .include cells/cp.sp
 .include cells/lpf.sp
@@ -99,7 +106,7 @@ foreach code 0 20 127
   end
   foreach vc 0.30 0.575 0.85
     alter vforce dc=$vc
-    tran 10p 500n 475n
+    tran 10p 500n 475n 50p
     meas tran xs find v(srvf) at=$&const.t0
     let tu1 = const.t0 + 1.3e-9 + xs * 1e-9
     let tu2 = const.t0 + 1.9e-9 + xs * 1e-9
@@ -162,7 +169,7 @@ alter vkup dc=0
 alter vkdn dc=0
 alter @vp1[pwl] = [ 0 $&const.vdd_v 0.1u $&const.vdd_v 0.101u 0 5.1u 0 5.101u $&const.vdd_v 15.1u $&const.vdd_v 15.101u 0 ]
 alter @vp0[pwl] = [ 0 0 0.1u 0 0.101u $&const.vdd_v 5.1u $&const.vdd_v 5.101u 0 10.1u 0 10.101u $&const.vdd_v 15.1u $&const.vdd_v 15.101u 0 ]
-tran 1n 15.6u
+tran 1n 15.6u 0 10n
 meas tran e_lo1 find v(vctrl) at=5.09u
 meas tran e_lo2 find v(vlo) at=5.09u
 meas tran e_lo3 find v(vcp) at=5.09u

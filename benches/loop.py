@@ -6,22 +6,28 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
 0. Fit: the oscillator's static tuning curve (benches/lib/chain_fit.py: bias, oscillator, coil, divide-by-two,
    buffer, cml2cmos, each point its own operating point) in the bands around the channel, and the chain with the
    divider for its delay from ck to fdiv and the varactors' capacitance at vctrl. From it the bench picks what the
-   sequencer would: the band whose range holds the lock point nearest the window's middle, the preset that starts
-   300 to 1000 ppm off lock, the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim
-   rule (DR3: (20 + code) (f(vhi) - f(vlo)) = K_TRIM).
+   sequencer would: the band whose range holds the lock point nearest the window's middle, the skew direction that
+   swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3: (20 + code) (f(vhi) - f(vlo)) = K_TRIM);
+   and the start, the vctrl START_PPM (600 ppm) off lock on the side of the vmid preset (RV2: 300 to 1000 ppm; the
+   ladder's presets lie 2000 to 3000 ppm apart, so no preset lies in that window in every case).
 1. Settling run: bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through d_cosim,
    the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
    following the measured curve divided by the cycle's ratio; the ratio registers of the transistor divider's
-   convention; its measured delay; the varactors' capacitance on vctrl). From preset codes the hold is released
-   with a phase error, the loop locks, the reference takes a 0.5 ns phase step, and the run settles;
-   `freq_error_ppm` is the LO's error over the last 0.5 us (the LO's cycles counted exactly between the
-   divider's edges).
+   convention; its measured delay; the varactors' capacitance on vctrl). From preset codes (band, pump code, skew)
+   and the filter charged to the start's vctrl (.ic, the pump holding), the hold is released with a phase error,
+   the loop locks, the reference takes a 0.5 ns phase step, and the run settles; it prints the start error, the
+   lock time and the step's settling time (RV2); `freq_error_ppm` is the LO's error over the last 0.5 us (the
+   LO's cycles counted exactly between the divider's edges). The phase error's response to the step
+   (phase_step_response, settling_step_response for a finished run's folder) is written to step_response.csv in
+   the run folder for the model's comparison (model_agreement).
 2. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
    the settling run's state (its filter and pump node voltages by .ic, the reference placed on the divider's edges
-   by a short first pass), ten reference cycles: five with the divider lagging its lock point by STEP_S, five
-   leading by it. It prints the divider's count errors against the retimed MASH words (0 is right), the pump's
-   correction sign in each half (the filter's charge against the measured phase error: 0 sign errors is right),
-   `power_mw` of the whole deck, vctrl's 144 MHz and second-harmonic components (RV11).
+   by a short first pass, the detector cleared before the release: pfd_clear), ten reference cycles: five with the
+   divider lagging its lock point by STEP_S, five leading by it. It prints the divider's count errors against the
+   retimed MASH words (0 is right), the pump's correction sign in each half (the filter's charge against the
+   measured phase error: 0 sign errors is right), `power_mw` of the whole deck, vctrl's 144 MHz and
+   second-harmonic components (RV11), and the whole deck's own frequency while the pump holds against the fit
+   (transistor_hold_f_error_ppm).
 
 Prints `name = number` for signoff (bench `loop`); exits non-zero when a run or a measurement fails. Run by
 signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD; by hand the corner's
@@ -50,11 +56,14 @@ WINDOW = 0.5e-6            # the frequency error is read over the last WINDOW
 LOCK_PPM = 50              # the lock criterion of the printed lock and settling times (lock_typical's limit)
 
 # settling run
-T_PRESET = 40e-9           # preset and hold released; the MASH leaves reset with the pump (the operating point
-                           # starts at the preset: nothing to settle)
+T_PRESET = 40e-9           # hold released; the MASH leaves reset with the pump (the operating point starts at the
+                           # start's charge: nothing to settle)
 T_STEP = 1.4e-6            # the reference's phase step (lock from 300 to 1000 ppm and 0.5 ns takes about 1 us)
 T_STOP = 3.3e-6            # the step's tail (the zero at fc / 6.8) has settled well before the window: 1.4 us on
 PHASE0 = 0.5e-9            # the divider's edge this far behind its lock point at the release: a phase error
+RESET_S = 0.6e-9           # the detector's reset after its later edge, with margin (tau1 0.3 to 0.6 ns): pfd_clear
+START_PPM = 600            # the start: the filter's nodes charged (.ic, the pump holding) to the vctrl this far off
+                           # lock, on the side of the vmid preset (RV2: 300 to 1000 ppm)
 SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's truncation error
 
 # transistor run
@@ -75,11 +84,11 @@ FIT_SETTLE = 6e-9
 FIT_READ = 6e-9
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency)
-BAND_GUESS = {"tt": 14, "ss_hot": 12, "ff_cold": 16}
+BAND_GUESS = {"tt": 16, "ss_hot": 15, "ff_cold": 17}   # the bands this release's runs chose for LK
 # the lock offset of the divider's edge from the reference in the skewed states (behind in (0,1), ahead in
-# (1,0)), for the start's phase error only (the settling runs read 2.15 to 2.45 ns at tt, 1.89 ns at ff_cold);
-# the settling run measures the real one
-LOCK_NS = {"tt": 2.3, "ss_hot": 2.6, "ff_cold": 1.9}
+# (1,0)), for the start's phase error only (the settling runs of this release's bench read 1.83 ns at tt in (1,0),
+# 2.19 ns at ss_hot and 1.59 ns at ff_cold in (0,1)); the settling run measures the real one
+LOCK_NS = {"tt": 1.85, "ss_hot": 2.2, "ff_cold": 1.6}
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TT_HEADER = """* tt (stand-alone run)
@@ -177,14 +186,72 @@ def release_lines(vdd, sel, preset, t):
 
 
 def ref_pwl(vdd, edges, t_stop, rise=20e-12):
-    """The reference as a PWL: rising edges at `edges` (then periodic to t_stop), 50 % duty."""
-    edges = list(edges)
+    """The reference as a PWL: rising edges at `edges` (then periodic to t_stop), high for half a period, or
+    up to 0.3 ns before the next edge where an edge was added during the hold (pfd_clear)."""
+    edges = sorted(edges)
     while edges[-1] + T_REF < t_stop:
         edges.append(edges[-1] + T_REF)
     pts = [(0.0, 0.0)]
-    for t0 in edges:
-        pts += [(t0, 0.0), (t0 + rise, vdd), (t0 + T_REF / 2, vdd), (t0 + T_REF / 2 + rise, 0.0)]
+    for k, t0 in enumerate(edges):
+        high = T_REF / 2 if k + 1 == len(edges) else min(T_REF / 2, edges[k + 1] - t0 - 0.3e-9)
+        if high < 0.2e-9:
+            raise BenchError(f"reference edges {t0:.4e} and {edges[k + 1]:.4e} s lie too close")
+        pts += [(t0, 0.0), (t0 + rise, vdd), (t0 + high, vdd), (t0 + high + rise, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+
+
+def pfd_state(refs, divs, t_a):
+    """The tri-state detector's state just before t_a from its input edges: ("clear", None), ("up", t) or ("dn", t),
+    with t the edge that set the flop still waiting (a reset as soon as both flops are set)."""
+    up = dn = None
+    for t, kind in sorted([(r, "r") for r in refs if r < t_a] + [(d, "d") for d in divs if d < t_a]):
+        if kind == "r":
+            up = t if up is None else up
+        else:
+            dn = t if dn is None else dn
+        if up is not None and dn is not None:
+            up = dn = None
+    if up is not None:
+        return "up", up
+    if dn is not None:
+        return "dn", dn
+    return "clear", None
+
+
+def pfd_clear(refs, divs, t_a, t_keep, t_release):
+    """Reference edges that leave the detector clear (both flops reset) just before t_a, the earlier edge of the
+    pair that the loop starts from, so that the release pairs each reference edge with its own divider edge.
+    A placed reference moves its phase during the hold; where that leaves a divider edge unanswered, the detector
+    would pair every later divider edge with the next reference edge (a phase error one period off, which the
+    ff_cold transistor run of commit 3d85149 met: dn for 4.8 ns a cycle). An unanswered divider edge gets a
+    reference edge of its own, 1 ns after it, or 1.2 ns before it where the reset would not end before the
+    release (once the skew is set, a reset under way lasts tau2 longer and eats the next reference edge, as the
+    first ss_hot settling run of this bench met); an unanswered reference edge (not before t_keep, the MASH's
+    first clock) is dropped. The pair's reset (tau1 after its later edge) must end RESET_S before the release
+    and before t_a. Returns the new list of edges."""
+    refs = sorted(refs)
+    limit = min(t_release, t_a) - RESET_S
+    for _ in range(6):
+        state, t_set = pfd_state(refs, divs, t_a)
+        if state == "clear":
+            return refs
+        if state == "dn":
+            earlier = [x for x in list(refs) + list(divs) if x < t_set]
+            t_prev = max(earlier) if earlier else 0.0
+            after = t_set + min(1e-9, 0.45 * (t_a - t_set))
+            before = t_set - 1.2e-9
+            if after <= limit:
+                refs = sorted(refs + [after])
+            elif t_set <= limit and before >= t_prev + 1e-9:
+                refs = sorted(refs + [before])
+            else:
+                raise BenchError(f"the detector holds a divider edge at {t_set:.4e} s with no room to answer it "
+                                 f"before {limit:.4e} s")
+        else:
+            if t_set <= t_keep:
+                raise BenchError(f"the detector holds the reference edge at {t_set:.4e} s")
+            refs = [r for r in refs if r != t_set]
+    raise BenchError("the detector's pairing at the release could not be cleared")
 
 
 def run_ngspice(deck):
@@ -234,7 +301,7 @@ def settled_after(mids, errs, limit=LOCK_PPM, width=100e-9):
 # -------------------------------------------------------------------------------------------- 0. fit ---------
 
 def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, log=print):
-    """Band, preset, skew and pump code from the oscillator's static curves at this corner."""
+    """Band, start, skew and pump code from the oscillator's static curves at this corner."""
     f_t = 2 * F_REF * mean_ratio(chan.frac)            # the oscillator's target
     w_lo, w_hi = 0.30, vdd - 0.29                      # the pump's compliance window
     levels = [w_lo, (w_lo + w_hi) / 2, w_hi]
@@ -260,19 +327,15 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
             break
     mid = (w_lo + w_hi) / 2
     best = None
-    for b, f in sorted(tried.items()):
+    for b, f in sorted(tried.items()):                 # the sequencer's band: the lock point nearest vmid (DR12)
         if not f[0] <= f_t <= f[-1]:
             continue
         v_lock = float(np.interp(f_t, f, levels))
-        for name, v_p in zip(("vlo", "vmid", "vhi"), ladder):
-            err = (np.interp(v_p, levels, f) / f_t - 1) * 1e6
-            ok = 300 <= abs(err) <= 1000
-            score = (not ok, abs(v_lock - mid), abs(abs(err) - 600))
-            if best is None or score < best[0]:
-                best = (score, b, name, v_p, err, v_lock)
+        if best is None or abs(v_lock - mid) < abs(best[1] - mid):
+            best = (b, v_lock)
     if best is None:
         raise BenchError(f"no band of {sorted(tried)} holds {f_t / 1e9:.5f} GHz inside the window")
-    _, band, preset_name, v_preset, start_est, v_lock = best
+    band, v_lock = best
     # the chosen band, read at two more points for the behavioural oscillator's table
     vt = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
     f_more, _ = chain_fit.curves(run_dir, header, netlist, [(band, vt[1]), (band, vt[3])], tag="fit_band", ppc=ppc,
@@ -290,14 +353,20 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
         raise BenchError(f"the trim rule gives pump code {code}, outside 0..127 (f(vhi) - f(vlo) "
                          f"{(f_vhi - f_vlo) / 1e6:.2f} MHz)")
     sel = (0, 1) if v_lock < ladder[1] else (1, 0)     # (0,1) swings vcp up: for a lock point below vmid (DR8)
-    out = dict(band=band, preset=dict(vlo=1, vmid=2, vhi=3)[preset_name], preset_name=preset_name,
-               v_preset=float(v_preset), start_est_ppm=float(start_est), v_lock=v_lock, sel=sel, icp=code,
+    # the start: the filter charged to the vctrl START_PPM off lock, on the side of the sequencer's vmid preset
+    # (the ladder's presets lie 2000 to 3000 ppm apart, so none lies 300 to 1000 ppm off lock in every case)
+    vmid_err = (np.interp(ladder[1], vt, f_band) / f_t - 1) * 1e6
+    side = 1.0 if vmid_err >= 0 else -1.0
+    v_start = float(np.interp(f_t * (1 + side * START_PPM * 1e-6), f_band, vt))
+    out = dict(band=band, v_start=v_start, start_est_ppm=side * START_PPM, vmid_err_ppm=float(vmid_err),
+               v_lock=v_lock, sel=sel, icp=code,
                vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
                counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
                                                          np.diff(f_band) / np.diff(vt))),
                f_target=f_t, bands_read=sorted(tried), ppc_b_ratio=float(f_b[0] / f_t))
-    log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, preset {preset_name} "
-        f"{v_preset:.3f} V ({start_est:+.0f} ppm), skew {sel}, pump code {code}, Kvco {out['kvco'] / 1e6:.1f} MHz/V, "
+    log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, start {v_start:.4f} V "
+        f"({side * START_PPM:+.0f} ppm; vmid {vmid_err:+.0f} ppm), skew {sel}, pump code {code}, "
+        f"Kvco {out['kvco'] / 1e6:.1f} MHz/V, "
         f"divider delay {ch['t_fdiv'] * 1e12:.0f} ps, C(vctrl) {ch['c_vctrl'] * 1e12:.2f} pF")
     return out
 
@@ -323,7 +392,7 @@ def settle_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_sto
     c = bits(f["icp"], 7)
     sel_r, sel_d = f["sel"]
     lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
-    pre = f["preset"]
+    v0 = f["v_start"]
     ff = lambda name, d, clk, q, init: f"a{name} {d} {clk} nul nul {q} {q}b ff{init}"  # noqa: E731
     return f"""* lo_synth loop bench, settling run: channel {chan.name}, band {f['band']}, pump code {f['icp']}, skew ({sel_r},{sel_d})
 {header_text}
@@ -333,8 +402,13 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
 {''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
-{release_lines(vdd, f["sel"], pre, T_PRESET)}
+{release_lines(vdd, f["sel"], 0, T_PRESET)}
 xmash mclk rst_n w3 w2 w1 w0 vdd vss mash_cosim
+* the start: the pump holds, the preset is released (00) and the filter's capacitor nodes (C1's node, vcp, vctrl)
+* sit at the vctrl {f['start_est_ppm']:+.0f} ppm off lock, held through the operating point; the replica's nodes
+* keep their own operating point (vcpf = vcp through RF; an .ic on vdum as well left the replica amplifier at
+* its rail, and vcpf went to 1.05 V in 5 ns)
+.ic v(xlpf.c1)={v0:.5f} v(vcp)={v0:.5f} v(vctrl)={v0:.5f}
 * ---- transistors, as in cells/lo_synth.sp ----
 xbias vdd vss en nbias pbias ncas pcas vlo vmid vhi bias_beta
 xpfd ref fdiv sel_r sel_d vdd vss up upb dn dnb mclk rck pfd_sr
@@ -416,6 +490,11 @@ def settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f):
         if t0 > early[-1] + 0.55 * T_REF:
             edges.append(t0 + (STEP_S if t0 >= T_STEP else 0.0))
         t0 += T_REF
+    # the detector clear before the release's pair (the reference edge PHASE0 ahead of its lock point with the
+    # divider's first edge after the release): the divider's edges of the first pass hold until then
+    r_rel = first_after - lock_ns * 1e-9 - PHASE0
+    e_all = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
+    edges = pfd_clear(edges, e_all, min(r_rel, first_after) - 0.05e-9, early[0], T_PRESET)
     # pass 2: the whole settling run
     deck = run_dir / "settle.sp"
     deck.write_text(settle_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, T_STOP, "settle.raw"))
@@ -429,6 +508,36 @@ def lo_edges(t, fdiv, ratio, vdd):
     e = crossings(t, fdiv, vdd / 2)
     r = np.rint(np.interp(e + 0.1e-9, t, ratio)).astype(int)
     return e, np.concatenate(([0], np.cumsum(r[:-1])))
+
+
+def phase_step_response(raw, vdd, t_step=T_STEP, before=0.5e-6):
+    """The settling run's phase error against time around the reference's phase step (the model's comparison,
+    model_agreement). At each reference rising edge t_k the LO's phase there against the reference's:
+        eps_k = phi_LO(t_k) / f_LO - k T_ref      (s),
+    phi_LO in LO cycles, counted exactly at the divider's edges (lo_edges) and interpolated between them, f_LO the
+    LO's mean frequency over `before` ahead of the step, k the reference cycle's index; less its mean over that
+    window. A step of +STEP_S at the reference (its edges come later) reads +STEP_S at once (the LO has not moved
+    yet) and returns to 0 as the loop follows; the MASH's quantisation, which moves the divider's edges by up to
+    1.38 ns, does not enter (the LO's own phase only carries it through the loop's filter).
+    Returns (t_k - t_step, eps_k) in s for the reference edges from `before` ahead of the step to the run's end."""
+    t = raw["time"]
+    de, cyc = lo_edges(t, raw["v(fdiv)"], raw["v(ratio)"], vdd)
+    ref = crossings(t, raw["v(ref)"], vdd / 2)
+    ref = ref[(ref >= t_step - before) & (ref <= de[-1])]
+    pre = (de >= t_step - before) & (de <= t_step)
+    if ref.size < 20 or np.count_nonzero(pre) < 10:
+        raise BenchError("settling run: too few edges around the phase step")
+    i = np.nonzero(pre)[0]
+    f_lo = (cyc[i[-1]] - cyc[i[0]]) / (de[i[-1]] - de[i[0]])
+    k = np.rint((ref - ref[0]) / T_REF)
+    eps = np.interp(ref, de, cyc) / f_lo - k * T_REF
+    eps -= np.mean(eps[ref < t_step])
+    return ref - t_step, eps
+
+
+def settling_step_response(run_dir, vdd):
+    """phase_step_response of the settling run that a loop bench run left in run_dir (settle.raw)."""
+    return phase_step_response(read_raw(Path(run_dir) / "settle.raw"), vdd)
 
 
 def measure_settle(raw, f, vdd, lock_est):
@@ -453,6 +562,11 @@ def measure_settle(raw, f, vdd, lock_est):
     fig["step_settle_us"] = (settled_after(mids, errs, width=200e-9) - T_STEP) * 1e6
     mids, errs = windows(de, cyc, T_STEP, T_STOP, f_lo)
     fig["step_peak_ppm"] = float(np.max(np.abs(errs)))
+    # the phase error's response to the step (phase_step_response): its first value and its largest swing past 0
+    ts, eps = phase_step_response(raw, vdd)
+    after = ts > 0
+    fig["step_phase_first_ns"] = float(eps[after][0]) * 1e9
+    fig["step_phase_overshoot_ns"] = float(-np.min(eps[after])) * 1e9
     # the divider edge behind the reference: at the release (the start's phase error) and in lock
     half = vdd / 2
     ref = crossings(t, raw["v(ref)"], half)
@@ -590,6 +704,15 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     half = CYCLES_B // 2
     edges += [r1 + k * T_REF for k in range(half)] + [r1 + k * T_REF + 2 * STEP_S for k in range(half, CYCLES_B + 1)]
     t_stop = edges[-1] + 0.5 * T_REF
+    # the detector clear before the release's pair (r1 and the divider's first edge after the release): the first
+    # pass's divider edges hold until then
+    planned = len(edges)
+    edges = pfd_clear(edges, crossings(pre["time"], pre["v(fdiv)"], vdd / 2), min(r1, first_after) - 0.05e-9,
+                      early[0], T_HOLD_B)
+    # the whole deck's own frequency while the pump holds (10 ns after start-up to the release), against the fit
+    tank = crossings(pre["time"], pre["v(tank_p)"] - pre["v(tank_n)"], 0.0)
+    tank = tank[(tank >= 10e-9) & (tank <= T_HOLD_B)]
+    hold_ppm = ((tank.size - 1) / (tank[-1] - tank[0]) / f["f_target"] - 1) * 1e6 if tank.size > 10 else float("nan")
     deck = run_dir / "trans.sp"
     deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, t_stop, "trans.raw", PPC_B,
                                T_HOLD_B, ic))
@@ -597,6 +720,8 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     raw = read_raw(run_dir / "trans.raw")
     fig = measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop)
     fig["transistor_ic_shift_mv"] = dv * 1e3
+    fig["transistor_hold_f_error_ppm"] = hold_ppm
+    fig["transistor_ref_edges_added"] = len(edges) - planned
     return fig
 
 
@@ -734,12 +859,16 @@ def main():
     fig = {}
     w0 = time.time()
     f = fit(run_dir, header_path, cells_path, corner, vdd, chan, log=log)
-    fig.update(band=f["band"], pump_code=f["icp"], preset=f["preset"], kvco_mhz_v=f["kvco"] / 1e6,
+    fig.update(band=f["band"], pump_code=f["icp"], start_vctrl_v=f["v_start"], vmid_error_ppm=f["vmid_err_ppm"],
+               kvco_mhz_v=f["kvco"] / 1e6,
                vctrl_lock_fit_v=f["v_lock"], divider_delay_ps=f["t_fdiv"] * 1e12, c_vctrl_pf=f["c_vctrl"] * 1e12)
     fig["fit_minutes"] = (time.time() - w0) / 60
     w0 = time.time()
-    s_fig, state, lock_off, _ = settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f)
+    s_fig, state, lock_off, (s_raw, _, _, _) = settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f)
     fig.update(s_fig)
+    ts, eps = phase_step_response(s_raw, vdd)
+    np.savetxt(run_dir / "step_response.csv", np.column_stack([ts * 1e6, eps * 1e9]), fmt="%.6g", delimiter=",",
+               header="t_after_step_us,phase_error_ns (the LO against the reference: phase_step_response)")
     fig["settle_minutes"] = (time.time() - w0) / 60
     log(f"loop settling run: {s_fig}")
     w0 = time.time()
@@ -750,7 +879,7 @@ def main():
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     if not 300 <= abs(fig["start_error_ppm"]) <= 1000:
-        print(f"loop bench: the preset starts {fig['start_error_ppm']:+.0f} ppm off lock, outside 300 to 1000",
+        print(f"loop bench: the run starts {fig['start_error_ppm']:+.0f} ppm off lock, outside 300 to 1000",
               file=sys.stderr)
     return 0
 

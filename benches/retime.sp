@@ -6,14 +6,22 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 * never the same word twice in a row): a 3-bit counter on mclk rising, its output delay tcw = 1.2 ns (worst
 * for setup) and 0.3 ns (worst for hold), one run each. With the ratio's mean exactly 10 the divider edge
 * walks over e = Tck x (running sum of y), a span of 4 Tck = 2.78 ns: every cycle sits at a different e.
-* The word is held at 10 for the first 25 ns, so the divider's phase is the same in every run; one first
-* run measures the divider edges' mean offset, and each state's runs delay the reference so that the mean
-* sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp
-* at tt). Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
-* Each run is centred on the lock point: if the middle of its judged e span misses 0 by more than 0.15 ns
-* (the start-up phase or the pattern's rotation differs from the calibration run), the reference moves by
-* the miss and the run is repeated, at most three runs for each state and tcw (retime_runs counts the judged
-* runs only).
+* The word is held at 10 for the first 25 ns, so the divider's phase is the same in every run; each state's
+* runs delay the reference so that the divider edges' mean offset m0 from the undelayed reference sits on the
+* lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp at tt).
+* Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
+* Each run is centred on the lock point: if the middle of its judged e span misses 0 by more than 0.15 ns,
+* the reference moves by the miss and the run is repeated, at most three runs for each state and tcw
+* (retime_runs counts the judged runs only). The start: m0 = 0.54 ns (the calibration run's 0.539 at tt in
+* the clean-clone CI run of commit 3d85149; 0.616 at ss_hot, 0.485 at ff_cold, all inside the 0.15 ns
+* tolerance), so no calibration run; a miss in state 00 is the start-up phase, common to every state (rdc);
+* a further miss in state 01 is the skew's tau2 against 1.87 ns, which state 10 takes with the opposite
+* sign (dts). That CI run ran 9 runs at ss_hot and ff_cold (a calibration run, and 01 and 10 each run twice:
+* the tau2 correction of 01 went to 10 with the wrong sign), 7 at tt; this deck runs 6 at tt, 7 at ff_cold and
+* 8 at ss_hot (there the two skew states' lock points differ by 0.2 ns and 10 still runs twice).
+* Time step: trap, 20 ps at most: against 10 ps the divider's edges of release 1's calibration run at tt (its
+* deck as signoff wrote it, run by hand) moved by at most 1.3 ps, against setup and hold margins of 0.9 and
+* 2.0 ns, and the run took 7486 time points against 11610.
 * Figures:
 *   retime_wrong_words  judged divider cycles whose length is not the pattern's ratio (a word repeated,
 *                       skipped or sampled while changing), plus samples where q after rck differs from
@@ -97,7 +105,7 @@ bd0 d0 0 v = {vdd}*((time < ten) ? 0 : w0(v(c2),v(c1),v(c0)))
 btg dtg 0 v = {vdd}*v(c0)
 
 .options method=trap
-.tran 5p 95n 0 10p
+.tran 5p 95n 0 20p
 
 .control
 set num_threads=1
@@ -129,34 +137,10 @@ let rdc = 0
 let s = 0
 let rd = 0
 let cc = 0
-* ---- calibration, once: the divider's phase does not depend on the state or on the reference ----
-* mean offset m0 of the divider edges (cycles 5..12) from the undelayed reference edges
+* ---- the start: the divider edges' mean offset from the undelayed reference (see the header) ----
 let rd0 = 0
-let m0 = 0
-alter vrd dc=0
-alter vnw dc=1
-tran 5p 95n 0 10p uic
-let vd = v(vdd)[0]
-let vh = vd/2
-let sacc = 0
-let o1 = 0
-let j = 5
-while j lt 13
-  let tr0 = t0 + j*tp
-  let tsa = tr0 - tp/2
-  meas tran f1 when v(fdiv)=$&vh rise=1 td=$&tsa
-  let of = (f1 - tr0)*1e9
-  if j = 5
-    let o1 = of
-  end
-  let dof = of - o1
-  let dof = dof - 6.944444*floor(dof/6.944444 + 0.5)
-  let sacc = sacc + o1 + dof
-  let j = j + 1
-end
-let const.m0 = sacc/8
-let m0v = const.m0
-echo "calib m0 $&m0v"
+let m0 = 0.54
+let dts = 0
 foreach st 00 01 10
   if $st = 00
     alter vsr dc=0
@@ -173,6 +157,10 @@ foreach st 00 01 10
     alter vsd dc=0
     let const.s = -const.snom
   end
+  * the run's start: the start-up phase learned so far (rdc), and in state 10 the skew's correction learned in
+  * state 01 with its sign turned (dts)
+  let const.rdc = const.rdc + const.dts
+  let const.dts = 0
   * window for cycle j: its pulses lie in [min(0, s-1.5), max(0, s+1.5) + 2.9] ns from the ref edge
   let ce = (s-1.5 lt 0) ? s-1.5 : 0
   let cl = ((s+1.5 gt 0) ? s+1.5 : 0) + 2.9
@@ -197,7 +185,7 @@ foreach st 00 01 10
     while const.miss gt 0.15
       let rdv = const.rd
       alter vrd dc=$&rdv
-      tran 5p 95n 0 10p uic
+      tran 5p 95n 0 20p uic
       let vd = v(vdd)[0]
       let emn = 100
       let emx = -100
@@ -227,6 +215,9 @@ foreach st 00 01 10
       end
       if const.miss gt 0.15
         let const.rd = const.rd + mid
+        if $st = 01
+          let const.dts = const.dts - 2 * mid
+        end
         let const.rdc = const.rdc + mid
       end
     end

@@ -1,25 +1,28 @@
 spur: reference spur of the detector, pump and filter at 144 MHz, in lock with the skew on
-* Transistors: pfd_sr (skew (sel_r, sel_d) = (0,1): divider lags by tau2), cp, lpf (ref = vdd), bias_beta.
-* Behavioural: the oscillator and the divider, one phase integrator
-*   d(phi)/dt = (N fref + Kvco (vctrl - vmid)) / N      [phi in reference cycles]
-* written phi = ph0 + fref t + pdev (signoff drops .ic lines, so the operating point must hold); N = 20.42
-* (oscillator / reference); it locks at vctrl = vmid. div rises when phi crosses an integer (tanh edge,
-* about 40 ps, as sharp as the reference's and no sharper).
-*
-* After trim, worst band: Kvco is the highest of the 32 bands at the run's corner, as measured by
-* benches/design/vco_tune.sp (by-hand runs of the first cut at each corner, release 1): 77.4 MHz/V at tt,
-* 66.6 at ss_hot, 81.8 at ff_cold (chosen by vdd: 1.14, 1.20, 1.26 V). The pump code is the one the trim
-* (DR3) picks for 1 MHz: (20 + code) (vhi - vlo) Kvco = 4920 MHz/V x 0.3477 V, i.e. the design point
-* ((20 + code) Kvco = K = 4920 MHz/V with I_unit R_ladder = 0.3477 V at tt, benches/design/loop_ac.py with the
-* filter as built and the varactors at 1.94 pF) carried to the corner's own I_unit, rppd and Kvco;
-* vhi - vlo is read from bias_beta's ladder at the operating point. It is printed (spur_icp_code).
+* Two circuits of one deck, chosen by the parameter osc (alterparam and reset between them):
+*  osc = 1, the oscillator's gain (RV6): bias_beta, vco in band 0 (the band of highest Kvco: its fixed
+*    capacitance is least, so the varactor's share of the tank is largest), the coil, div2_cml as the
+*    tank's load; vctrl through the filter as built (lpf released, its input a DC source). Two runs, each
+*    from its own operating point (the varactors' AC-coupled gate bias is at its DC value at t = 0),
+*    vctrl at the ladder's vlo and then vhi, the trim table's two counts (DR3); the tank's frequency from
+*    its zero crossings over 18 cycles after 6 ns of start-up (the loop bench's reading through
+*    benches/lib/chain_fit.py), at 50 time points a cycle of 3.5 GHz. About 30 s of the run at tt. Kvco = (f(vhi) - f(vlo)) / (vhi - vlo), the chord that
+*    the loop's lock point at vmid (the middle of vlo and vhi) sees; the pump code is the trim table's,
+*    (20 + code) (f(vhi) - f(vlo)) = K_TRIM = 1.711 GHz (benches/loop.py, DR3).
+*  osc = 0, the spur: transistors pfd_sr (skew (sel_r, sel_d) = (0,1): divider lags by tau2), cp, lpf
+*    (ref = vdd), bias_beta. Behavioural: the oscillator and the divider, one phase integrator
+*      d(phi)/dt = (N fref + Kvco (vctrl - vmid)) / N      [phi in reference cycles]
+*    with the Kvco measured above, written phi = ph0 + fref t + pdev (signoff drops .ic lines, so the
+*    operating point must hold); N = 20.42 (oscillator / reference); it locks at vctrl = vmid. div rises
+*    when phi crosses an integer (tanh edge, about 40 ps, as sharp as the reference's and no sharper).
+* The gain and the code it used are printed with the two frequencies they came from (spur_kvco_mhz_v,
+* spur_f_vlo_ghz, spur_f_vhi_ghz, spur_icp_code): every figure of a run comes from that run.
 *
 * Finding lock by itself, at every corner (by counts of reference cycles, not by time):
-*  1. a short run, the oscillator at N fref: the code from vhi - vlo at t = 0;
-*  2. in the same run, in the 3rd reference cycle, the widths of up and dn. In lock
-*     their charges cancel; the up width grows one for one with the divider's lag while dn's does not,
-*     so the lag moves by (w_dn - w_up). This is each corner's own tau2 (plus the flops' skew), measured
-*     in the deck.
+*  1. and 2. a short run, the oscillator at N fref: in its 3rd reference cycle, the widths of up and dn.
+*     In lock their charges cancel; the up width grows one for one with the divider's lag while dn's does
+*     not, so the lag moves by (w_dn - w_up). This is each corner's own tau2 (plus the flops' skew),
+*     measured in the deck.
 *  3. the run: the pump runs from the operating point with the filter preset to vmid (C1 held there,
 *     vcp through R1) for NSRV = 40 cycles while a phase servo, the bench's and not the loop's, moves the
 *     divider edge by the pump's low-passed net charge until the cycle's charge is zero: the lock point
@@ -38,17 +41,35 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 *   V144 = (2 / Tw) |integral of vctrl exp(-j 2 pi fref t) dt|
 *   spur_dbc = 20 log10(Kvco V144 / (2 fref))   (narrow-band FM, at the oscillator's output)
 * Mismatch: signoff --samples 16 (the row ref_spur_mismatch) runs this deck once a sample at tt with the
-* kit's mismatch libraries; nothing in the deck changes.
+* kit's mismatch libraries; nothing in the deck changes (a sample keeps its mismatch across alterparam and
+* reset, so the gain and the spur come from the same sample).
 .include cells/bias_beta.sp
 .include cells/pfd_sr.sp
 .include cells/cp.sp
 .include cells/lpf.sp
+.include cells/vco.sp
+.include cells/div2_cml.sp
+.include rf/coil.sp
 
+* osc: which circuit (1 the oscillator's gain, 0 the spur); kvco: replaced by the measured gain before the
+* spur's circuit is built (its value here is never used for a figure)
+.param osc=1 kvco=1
 .param fref=144e6 nrat=20.42 tper={1/fref}
-.param kvco={vdd < 1.17 ? 66.6e6 : (vdd > 1.23 ? 81.8e6 : 77.4e6)}
 vdd vdd 0 {vdd}
-vkv kv 0 {kvco}
 xbias vdd 0 vdd nbias pbias ncas pcas vlo vmid vhi bias_beta
+
+.if (osc == 1)
+* ---- the oscillator's gain: band 0, vctrl through the filter (released), tank loaded by the divide-by-two ----
+vvc vset 0 0.6
+xlpfo vset 0 0 vlo vmid vhi vdd 0 vctrlo lpf
+xvco tank_p tank_n vctrlo 0 0 0 0 0 vdd nbias vdd 0 vco
+xl tank_p tank_n vdd coil
+xd2 tank_p tank_n nbias vdd 0 i_p i_n q_p q_n div2_cml
+* start-up: a 0.1 ns, 1 mA kick across the tank; a 10 uA kick into one latch output of the divide-by-two
+* (its balanced state is a solution of the symmetric netlist)
+ikick tank_n tank_p pulse(0 1m 0.1n 10p 10p 0.1n 1)
+ikd2 0 i_p pulse(0 10u 0.3n 20p 20p 100p 1)
+.else
 
 * reference: 144 MHz, 50 % duty, 30 ps edges, first rising edge at 1 ns
 vref ref 0 pulse(0 {vdd} 1n 30p 30p {tper/2-30p} {tper})
@@ -100,30 +121,74 @@ cpd pdev 0 1
 rpd pdev 0 1e9
 bdiv div 0 v = {vdd} * 0.5 * (1 + tanh(sin(2 * pi * (v(ph0) + fref * time + v(pdev))) / 0.04))
 cw_div div 0 2f
+.endif
 
-.options method=trap reltol=1e-4 abstol=1e-12
+* Accuracy: trap, reltol 1e-3 (ngspice's default, as benches/lib/chain_fit.py reads the oscillator), at most
+* 100 ps a step in the spur's run (300 ps stopped on "timestep too small"). The first cut ran reltol 1e-4:
+* release 1's deck as signoff wrote it at tt, run by hand twice (`ngspice -b run.sp` with `rusage`), took 200 s
+* with 34 % of its time points rejected at 1e-4 and 92 s at 1e-3, reading spur_dbc -52.27 and -52.12 dBc,
+* spur_lock_ppm -15.7 and -0.6, vcp 0.548 to 0.685 V and 0.548 to 0.686 V.
+.options method=trap abstol=1e-12
 .control
 set num_threads=1
-* ---- 1. and 2.: one short run, the oscillator at N fref; the pump's code does not change the
-* detector's pulses. The code from the ladder at t = 0, the lock lag from the widths of up and dn in
-* the 3rd cycle ----
-let tp = 1 / 144e6
-let tm0 = 1e-9 + 2 * tp - 0.5e-9
-let tm1 = 1e-9 + 3 * tp - 0.5e-9
-tran 20p $&tm1
-let kv = kv[0]
-let vdd_v = vdd[0]
-let dlad = vhi[0] - vlo[0]
-let code = floor(4920e6 * 0.3477 / (dlad * kv) - 20 + 0.5)
+* figures kept across the runs live in the const plot, declared before the first run
+let vdd_v = 0
+let vlo_v = 0
+let vhi_v = 0
+let f_vlo = 0
+let f_vhi = 0
+let lag_ns = 0
+* ---- 0. the oscillator's gain (osc = 1): band 0 at vlo, then at vhi, each from its own operating point ----
+op
+let const.vdd_v = v(vdd)
+let const.vlo_v = v(vlo)
+let const.vhi_v = v(vhi)
+destroy all
+setplot const
+let dlad = vhi_v - vlo_v
+* 50 time points a cycle at 3.5 GHz, above band 0's top at every corner
+let tstep = 1 / (50 * 3.5e9)
+foreach lvl 0 1
+  if $lvl = 0
+    alter vvc dc=$&const.vlo_v
+  else
+    alter vvc dc=$&const.vhi_v
+  end
+  tran $&const.tstep 14n 5n $&const.tstep
+  let dif = v(tank_p) - v(tank_n)
+  meas tran ta when dif=0 rise=1 td=6n
+  meas tran tb when dif=0 rise=19 td=6n
+  if $lvl = 0
+    let const.f_vlo = 18 / (tb - ta)
+  else
+    let const.f_vhi = 18 / (tb - ta)
+  end
+  destroy all
+end
+setplot const
+let kv = (f_vhi - f_vlo) / dlad
+let kv_mhz = kv / 1e6
+let code = floor(1.711e9 / (f_vhi - f_vlo) - 20 + 0.5)
 if code < 0
   let code = 0
 end
 if code > 127
   let code = 127
 end
-let kv_mhz = kv / 1e6
-echo "spur: Kvco $&kv_mhz MHz/V, vhi - vlo $&dlad V, pump code $&code"
-let vh = vdd_v / 2
+let f_vlo_ghz = f_vlo / 1e9
+let f_vhi_ghz = f_vhi / 1e9
+echo "spur: band 0, f(vlo $&vlo_v V) = $&f_vlo_ghz GHz, f(vhi $&vhi_v V) = $&f_vhi_ghz GHz: Kvco $&kv_mhz MHz/V, pump code $&code (two transients of this run, each from its own operating point)"
+* ---- the spur's circuit (osc = 0) with the measured gain ----
+alterparam kvco = $&kv
+alterparam osc = 0
+reset
+* ---- 1. and 2.: one short run, the oscillator at N fref; the pump's code does not change the
+* detector's pulses. The lock lag from the widths of up and dn in the 3rd cycle ----
+let tp = 1 / 144e6
+let tm0 = 1e-9 + 2 * tp - 0.5e-9
+let tm1 = 1e-9 + 3 * tp - 0.5e-9
+tran 20p $&const.tm1
+let vh = const.vdd_v / 2
 meas tran tur when v(up)=$&vh rise=1 td=$&const.tm0
 meas tran tuf when v(up)=$&vh fall=1 td=$&const.tm0
 meas tran tdr when v(dn)=$&vh rise=1 td=$&const.tm0
@@ -131,19 +196,14 @@ meas tran tdf when v(dn)=$&vh fall=1 td=$&const.tm0
 let wu = tuf - tur
 let wd = tdf - tdr
 let lag0 = tdr - tur
-let lag = lag0 + wd - wu
+let const.lag_ns = (lag0 + wd - wu) * 1e9
 let ph0 = 0.587 - (wd - wu) * 144e6
 alter vph dc=$&ph0
 let wu_ns = wu * 1e9
 let wd_ns = wd * 1e9
-let lag_ns = lag * 1e9
-echo "spur: up $&wu_ns ns, dn $&wd_ns ns wide at the first lag; lock lag $&lag_ns ns"
+echo "spur: up $&wu_ns ns, dn $&wd_ns ns wide at the first lag; lock lag $&const.lag_ns ns"
+destroy all
 setplot const
-let vdd_v = tran1.vdd_v
-let code = tran1.code
-let kv = tran1.kv
-let kv_mhz = tran1.kv_mhz
-let lag_ns = tran1.lag_ns
 let rest = code
 let bw = 64
 foreach bit 6 5 4 3 2 1 0
@@ -155,7 +215,6 @@ foreach bit 6 5 4 3 2 1 0
   alter vb$bit dc=$&bv
   let bw = bw / 2
 end
-destroy tran1
 
 * ---- 3. the run ----
 let tw0 = 1e-9 + (40.5 + 100) * tp
@@ -182,6 +241,9 @@ let ph_spread = ph_max - ph_min
 let npts = length(time)
 echo "spur: $&npts time points saved in the window"
 echo "spur_kvco_mhz_v = $&const.kv_mhz"
+echo "spur_f_vlo_ghz = $&const.f_vlo_ghz"
+echo "spur_f_vhi_ghz = $&const.f_vhi_ghz"
+echo "spur_ladder_v = $&const.dlad"
 echo "spur_icp_code = $&const.code"
 echo "spur_lag_ns = $&const.lag_ns"
 echo "vctrl_avg_v = $&vct_avg"

@@ -42,7 +42,9 @@
 * 1.7 us with C1 at 80 pF (0.8 us with the first cut's 36.6 pF), so a 0.17 V preset step needs about 9 us to
 * come within 1 mV; vcp and vctrl lag it by R1 (C2 + C3 + Cvar), about 60 ns. The cp bench at tt, 5 us a
 * preset: vctrl within 2.0 mV of the ladder's node, which C1's charging current still pulls (vlo 0.433 V
-* against 0.426 V at rest, vhi 0.764 against 0.773): about 10 mV from the resting target.
+* against 0.426 V at rest, vhi 0.764 against 0.773): about 10 mV from the resting target. At ss_hot the
+* switches' share of that current's drop left 4.90 mV against the limit of 5; with the vlo/vhi switches twice
+* as wide, 2.41 mV (tt 1.04, ff_cold 0.36: `signoff sim signoff/lo_synth.toml cp --corner ss_hot`).
 * The pump is on hold during a preset (docs/interfaces.md). Each source reaches c1 only through devices
 * with over 0.5 V of drive at ss_hot: vhi (about 0.77 V) through PMOS, vlo (about 0.4 V) through NMOS,
 * vmid through an NMOS and a PMOS branch in parallel:
@@ -74,10 +76,12 @@ xi3  p0b preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi4  p0b preset0 ref ref sg13_lv_pmos w=0.6u l=0.13u
 
 * ---- vhi / vlo: a = preset1 ? vhi : vlo, then a transmission gate to c1 when preset0 ----
-xs1 a p1b vhi ref sg13_lv_pmos w=4u l=0.13u             $ on when preset1 = 1: vhi gives 0.77 V of drive
-xs2 a p1b vlo vss sg13_lv_nmos w=2u l=0.13u             $ on when preset1 = 0: vlo (0.38 to 0.47 V) gives 0.7 V
-xs3 c1 preset0 a vss sg13_lv_nmos w=2u l=0.13u          $ transmission gate, on when preset0 = 1: NMOS for vlo,
-xs4 c1 p0b a ref sg13_lv_pmos w=4u l=0.13u              $ PMOS for vhi
+xs1 a p1b vhi ref sg13_lv_pmos w=8u l=0.13u             $ on when preset1 = 1: vhi gives 0.77 V of drive
+xs2 a p1b vlo vss sg13_lv_nmos w=4u l=0.13u             $ on when preset1 = 0: vlo (0.38 to 0.47 V) gives 0.7 V
+xs3 c1 preset0 a vss sg13_lv_nmos w=4u l=0.13u          $ transmission gate, on when preset0 = 1: NMOS for vlo,
+xs4 c1 p0b a ref sg13_lv_pmos w=8u l=0.13u              $ PMOS for vhi
+*   (twice the first cut's widths: C1's charging current through the two switches in series left c1 3.9 mV
+*   under vhi and vlo 5 us into a preset at ss_hot, preset_err_mv 4.90 against the limit of 5)
 
 * ---- vmid: c1 = vmid when preset1 and not preset0 ----
 xs5 c1 preset1 m1 vss sg13_lv_nmos w=4u l=0.13u         $ NMOS 2-stack (preset1, p0b): vmid 0.57 to 0.63 V,

@@ -31,7 +31,7 @@ def test_make_loop_refuses_unknown_channel(tmp_path):
 def _fit_example():
     """A fit of the shape benches/loop.py's fit() returns (tt, band 14, as read by the oscillator's curve)."""
     vt = [0.30, 0.4525, 0.605, 0.7575, 0.91]
-    return dict(band=14, preset=1, sel=(0, 1), icp=40, vt=vt,
+    return dict(band=14, v_start=0.598, start_est_ppm=600, sel=(0, 1), icp=40, vt=vt,
                 f_band=np.array([2.9316e9, 2.9396e9, 2.9476e9, 2.9555e9, 2.9633e9]), ladder=(0.425, 0.599, 0.773),
                 t_fdiv=235e-12, c_vctrl=1.41e-12, kvco=52e6, f_target=2 * loop.F_REF * 10.2089)
 
@@ -53,6 +53,67 @@ def test_settle_deck_keeps_the_loop_blocks_in_transistors(tmp_path):
                        ("xret", "retime")):
         assert any(line.startswith(inst + " ") and line.split()[-1] == cell for line in text.splitlines())
     assert "d_osc" in text and "vco" not in [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    # the start: the filter's nodes charged by .ic, no ladder preset (RV2: 300 to 1000 ppm off lock)
+    assert ".ic v(xlpf.c1)=0.59800 v(vcp)=0.59800 v(vctrl)=0.59800" in text
+    assert "vpr1 preset1 0 pwl(0 {vdd*0} " in text and "vpr0 preset0 0 pwl(0 {vdd*0} " in text
+
+
+def test_pfd_clear_answers_a_waiting_divider_edge():
+    """The ff_cold transistor run of commit 3d85149: the reference's move during the hold left the divider's edge
+    at 19.55 ns unanswered, and the detector then read every later cycle one period off (dn 4.8 ns a cycle)."""
+    divs = np.array([1.602, 3.193, 5.937, 8.658, 12.741, 19.547, 26.352, 33.158]) * 1e-9
+    refs = list(np.array([0.5, 7.444, 14.389, 24.213, 31.157, 38.102]) * 1e-9)
+    t_a = 24.213e-9 - 0.05e-9
+    assert loop.pfd_state(refs, divs, t_a) == ("dn", divs[5])
+    new = loop.pfd_clear(refs, divs, t_a, refs[0], 25e-9)
+    assert loop.pfd_state(new, divs, t_a)[0] == "clear"
+    assert len(new) == len(refs) + 1 and abs(new[3] - 20.547e-9) < 1e-12
+    # and the reference keeps its edges' pulses apart
+    assert "2.054700e-08 0 2.056700e-08 1.26" in loop.ref_pwl(1.26, new[:6], 40e-9)
+
+
+def test_pfd_clear_answers_before_the_release():
+    """The first ss_hot settling run of the charged start: the divider's edge at 39.10 ns waited, 0.9 ns before the
+    release at 40 ns; an answer 1 ns after it reset under the skew (0,1), tau2 longer, and ate the placed reference
+    edge at 42.81 ns. The answer comes 1.2 ns before it instead, so the reset ends before the release."""
+    divs = np.array([1.025, 3.744, 6.464, 9.183, 11.902, 18.701, 25.499, 32.297, 39.095, 45.896]) * 1e-9
+    refs = list(np.array([0.51, 7.454, 14.399, 21.343, 28.288, 35.232, 42.806, 49.75]) * 1e-9)
+    t_a = 42.806e-9 - 0.05e-9
+    assert loop.pfd_state(refs, divs, t_a) == ("dn", divs[8])
+    new = loop.pfd_clear(refs, divs, t_a, refs[0], 40e-9)
+    assert loop.pfd_state(new, divs, t_a)[0] == "clear"
+    assert len(new) == len(refs) + 1 and abs(new[6] - 37.895e-9) < 1e-12
+
+
+def test_pfd_clear_drops_a_waiting_reference_edge():
+    divs = np.array([5.0, 12.0, 19.0]) * 1e-9
+    refs = [1e-9, 4e-9, 10e-9, 16e-9, 19.5e-9, 21e-9]
+    t_a = 20.5e-9
+    assert loop.pfd_state(refs, divs, t_a) == ("up", 19.5e-9)
+    assert loop.pfd_state(loop.pfd_clear(refs, divs, t_a, refs[0], 30e-9), divs, t_a)[0] == "clear"
+
+
+def test_phase_step_response_reads_the_los_phase_against_the_reference():
+    """A locked LO (no loop): a reference step of +0.5 ns reads +0.5 ns at once and stays there."""
+    f_ck = 1.47e9
+    r = 10
+    t_ref = 1 / 144e6
+    n = f_ck * t_ref                                   # ck cycles a reference period (not an integer)
+    t = np.linspace(0, 3.2e-6, 800001)
+    div_edges = np.arange(0.2e-9, 3.2e-6, r / f_ck)
+    fdiv = np.zeros_like(t)
+    for e in div_edges:
+        fdiv[(t >= e) & (t < e + 2e-9)] = 1.2
+    refs = 1e-9 + np.arange(0, int(3.1e-6 / t_ref)) * t_ref
+    refs = np.where(refs >= loop.T_STEP, refs + 0.5e-9, refs)
+    ref = np.zeros_like(t)
+    for e in refs:
+        ref[(t >= e) & (t < e + t_ref / 2)] = 1.2
+    raw = {"time": t, "v(fdiv)": fdiv, "v(ratio)": np.full_like(t, r), "v(ref)": ref}
+    ts, eps = loop.phase_step_response(raw, 1.2)
+    assert abs(np.mean(eps[ts < 0])) < 1e-12
+    assert np.allclose(eps[ts > 0], 0.5e-9, atol=5e-12)
+    assert n > 10
 
 
 def test_loop_transistor_count():
@@ -90,3 +151,13 @@ xa2 q p a
 .ends
 """
     assert loop.count_transistors(net, "top") == 4
+
+
+def test_spur_deck_measures_its_own_gain():
+    """RV6: the spur bench reads the oscillator's gain in its own run (band 0 at vlo and vhi), not a constant."""
+    text = (ROOT / "benches/spur.sp").read_text()
+    code = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    assert ".if (osc == 1)" in code and "alterparam kvco = $&kv" in code and "alterparam osc = 0" in code
+    assert "xvco tank_p tank_n vctrlo 0 0 0 0 0 vdd nbias vdd 0 vco" in code
+    assert "echo \"spur_kvco_mhz_v = " in code and "echo \"spur_f_vlo_ghz = " in code
+    assert not any(k in code for k in ("66.6e6", "77.4e6", "81.8e6"))

@@ -6,9 +6,10 @@ two runs stand for it in CI): `make loop-transistors` runs it through `signoff s
 its result with its commit, a failure too.
 
 The deck is the loop bench's whole transistor deck (benches/loop.py, whole_deck): cells/lo_synth.sp, the MASH
-through d_cosim, the coil and the mixer load. Band, preset, skew and pump code come from the loop bench's fit
+through d_cosim, the coil and the mixer load. Band, start, skew and pump code come from the loop bench's fit
 (benches/loop.py, fit) read at this deck's own time step (POINTS_PER_CYCLE), so that the start error it
-predicts is the deck's. A short first run of the preset alone gives the divider's edges; the whole run starts the
+predicts is the deck's; the start is the filter charged to the vctrl the fit puts START_PPM off lock (held by the
+pump's hold, as in the loop bench's settling run). A short first run of the start alone gives the divider's edges; the whole run starts the
 reference so that the divider's first edge after the release sits at the lock point, releases the hold at
 T_PRESET, steps the reference by 0.5 ns at T_STEP and stops at T_STOP. Prints the start error, the LO's error
 over the last 0.5 us (freq_error_ppm), the lock time, the step's peak and settling, power_mw over the last 0.5 us,
@@ -27,7 +28,7 @@ from benches import loop  # noqa: E402
 from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import channel  # noqa: E402
 
-T_PRESET = 100e-9          # the hold and preset released, the MASH out of reset
+T_PRESET = 100e-9          # the hold released, the MASH out of reset
 T_STEP = 1.2e-6            # the reference's 0.5 ns phase step
 T_STOP = 2.7e-6
 POINTS_PER_CYCLE = 20      # the deck's time step (20 points an oscillator cycle reads about 0.26 % low: the fit
@@ -46,16 +47,20 @@ def main():
     w0 = time.time()
     f = loop.fit(run_dir, header_path, cells_path, corner, vdd, chan, ppc=POINTS_PER_CYCLE, log=log)
     loop.compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
-    # pass 1: the preset alone, for the divider's edges
+    # the start: the filter's capacitor nodes charged to the vctrl the fit puts START_PPM off lock (held through
+    # the operating point, then by the pump's hold until the release); the replica keeps its own operating point
+    v0 = f["v_start"]
+    start_ic = {"xsyn.xlpf.c1": v0, "vcp": v0, "vctrl": v0}
+    # pass 1: the start alone, for the divider's edges
     deck = run_dir / "preset.sp"
     deck.write_text(loop.whole_deck(run_dir, header, cells_path, vdd, chan, f, [0.5e-9], T_PRESET + 2e-9,
-                                    "preset.raw", POINTS_PER_CYCLE, T_PRESET, preset=f["preset"]))
+                                    "preset.raw", POINTS_PER_CYCLE, T_PRESET, ic=start_ic))
     loop.run_ngspice(deck)
     pre = read_raw(run_dir / "preset.raw")
     e = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
     e = e[e > T_PRESET - 60e-9]
     if e.size < 4:
-        raise loop.BenchError(f"the divider gave {e.size} edges in the preset's last 60 ns")
+        raise loop.BenchError(f"the divider gave {e.size} edges in the hold's last 60 ns")
     period = float(np.mean(np.diff(e)))
     # the divider's first edge after the release: from the first pass if it got there, else one period on
     later = e[e > T_PRESET + 0.2e-9]
@@ -70,7 +75,7 @@ def main():
     # pass 2: the whole run
     deck = run_dir / "loop.sp"
     deck.write_text(loop.whole_deck(run_dir, header, cells_path, vdd, chan, f, edges, T_STOP, "loop.raw",
-                                    POINTS_PER_CYCLE, T_PRESET, preset=f["preset"]))
+                                    POINTS_PER_CYCLE, T_PRESET, ic=start_ic))
     loop.run_ngspice(deck)
     raw = read_raw(run_dir / "loop.raw")
     t = raw["time"]
@@ -84,7 +89,7 @@ def main():
         i = np.nonzero((lo >= a) & (lo <= b))[0]
         return ((cyc[i[-1]] - cyc[i[0]]) / (lo[i[-1]] - lo[i[0]]) / f_lo - 1) * 1e6
 
-    fig = dict(band=f["band"], pump_code=f["icp"], preset=f["preset"])
+    fig = dict(band=f["band"], pump_code=f["icp"], start_vctrl_v=f["v_start"])
     fig["start_error_ppm"] = err(T_PRESET - 40e-9, T_PRESET)
     fig["freq_error_ppm"] = abs(err(T_STOP - loop.WINDOW, T_STOP))
     mids, errs = loop.windows(lo, cyc, T_PRESET, T_STEP, f_lo)
