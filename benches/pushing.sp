@@ -7,12 +7,15 @@ pushing: supply pushing of the LO chain under 10 mV peak, 20 MHz ripple on vdd (
 * from TRIP on.
 * Timeline (counts of ns, not CPU time):
 *   0.2 ns kick starts the tank; TREL = 3 ns preset released;
-*   15 .. 65 ns  floor window (no ripple, one ripple period): TIE fit gives the numerical floor;
-*   TRIP = 70 ns ripple on; 80 .. 180 ns ripple window (two ripple periods) for the fit.
+*   0 .. 90 ns   start-up: the oscillation's own swing moves the varactors' AC-coupled gates, whose mean
+*                comes back through their 10.5 kOhm bias (tau about 20 ns; RV3: with the first cut's
+*                21 kOhm and the floor read at 15 .. 65 ns the floor was 1.0 ps, that settling);
+*   90 .. 140 ns floor window (no ripple, one ripple period): TIE fit gives the numerical floor;
+*   TRIP = 145 ns ripple on; 155 .. 255 ns ripple window (two ripple periods) for the fit.
 * Steps: trap, 1.5 ps maximum step: about 200 points a cycle of the oscillator (3.2 GHz in band 0).
-* The deck writes lo (lo_p - lo_n) and vctrl - vdd to pushing.txt in its run folder;
+* The deck writes lo (lo_p - lo_n), vctrl - vdd and the tank (tank_p - tank_n) to pushing.txt in its run folder;
 * benches/pushing_post.py finds the LO's rising zero crossings, fits TIE = line + 20 MHz sinusoid and
-* prints dj_pp_ps, tie_pp_ps, tie_floor_pp_ps, vctrl_ripple_pct.
+* prints dj_pp_ps, tie_pp_ps, tie_floor_pp_ps, vctrl_ripple_pct, and dj_tank_pp_ps (the oscillator's own share).
 .include cells/bias_beta.sp
 .include cells/vco.sp
 .include cells/div2_cml.sp
@@ -23,7 +26,7 @@ pushing: supply pushing of the LO chain under 10 mV peak, 20 MHz ripple on vdd (
 .include rf/coil.sp
 .include rf/mixer_load.sp
 
-.param trel=3n trip=70n tstop=180n
+.param trel=3n trip=145n tstop=255n
 .param vrip=10m frip=20e6
 
 * ---- the one supply: {vdd} + 10 mV peak, 20 MHz from trip on (SIN holds its offset before its delay)
@@ -56,21 +59,22 @@ xcp 0 vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd nbias pbias ncas pcas vdd 0 vcp cp
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vctrl) v(vdd) v(vcp) v(tank_p) v(tank_n)
-tran 1.5p 180n 10n 1.5p
+tran 1.5p 255n 85n 1.5p
 let lo = v(lo_p) - v(lo_n)
 let vcv = v(vctrl) - v(vdd)
+let tankd = v(tank_p) - v(tank_n)
 * a simulation that never reached the LO's output fails here (undefined vectors)
-meas tran t_a when lo=0 rise=1 td=15n
-meas tran t_b when lo=0 rise=101 td=15n
+meas tran t_a when lo=0 rise=1 td=90n
+meas tran t_b when lo=0 rise=101 td=90n
 let f_lo_ghz = 100 / (t_b - t_a) / 1e9
-meas tran vctrl_rel avg v(vctrl) from=15n to=65n
-meas tran vcp_rel avg v(vcp) from=15n to=65n
-meas tran vctrl_end avg v(vctrl) from=170n to=180n
+meas tran vctrl_rel avg v(vctrl) from=90n to=140n
+meas tran vcp_rel avg v(vcp) from=90n to=140n
+meas tran vctrl_end avg v(vctrl) from=245n to=255n
 echo "f_lo_ghz = $&f_lo_ghz"
 echo "vctrl_v = $&vctrl_rel"
 echo "vcp_v = $&vcp_rel"
 let vctrl_drift_mv = (vctrl_end - vctrl_rel) * 1000
 echo "vctrl_drift_mv = $&vctrl_drift_mv"
-wrdata pushing.txt lo vcv
+wrdata pushing.txt lo vcv tankd
 .endc
 .end

@@ -6,12 +6,15 @@ by least squares as
     t_k = c0 + c1 k + a cos(w t_k) + b sin(w t_k),     w = 2 pi 20 MHz,
 the line c0 + c1 k being the ideal clock (its period absorbs the mean frequency) plus the slow drift of the
 floating vctrl. TIE_k = t_k - c0 - c1 k.
-    dj_pp_ps         = 2 sqrt(a^2 + b^2) over the ripple window (80 .. 180 ns, two ripple periods)
+    dj_pp_ps         = 2 sqrt(a^2 + b^2) over the ripple window (155 .. 255 ns, two ripple periods)
     tie_pp_ps        = max - min of TIE_k over the same window (the raw TIE less the fitted line)
-    tie_floor_pp_ps  = max - min of TIE_k over the floor window (15 .. 65 ns, before the ripple starts)
+    tie_floor_pp_ps  = max - min of TIE_k over the floor window (90 .. 140 ns, before the ripple starts at 145 ns)
     dj_floor_pp_ps   = 2 sqrt(a^2 + b^2) of the same fit in the floor window
     vctrl_ripple_pct = 20 MHz amplitude of vctrl - vdd (fit of line + sinusoid, uniform resampling at 1 ps)
                        as a share of the 10 mV ripple (DR4: at most 6 %)
+    dj_tank_pp_ps    = the same fit on every second rising zero crossing of the tank (tank_p - tank_n), over the
+                       ripple window: the oscillator's own share of dj_pp_ps; the rest is the divide-by-two's and
+                       the buffer's delay moving with vdd
 """
 import os
 import sys
@@ -20,8 +23,8 @@ import numpy as np
 
 F_RIP = 20e6
 V_RIP = 10e-3
-FLOOR = (15e-9, 65e-9)
-RIPPLE = (80e-9, 180e-9)
+FLOOR = (90e-9, 140e-9)      # after the varactors' gate bias has settled from start-up (tau about 20 ns)
+RIPPLE = (155e-9, 255e-9)
 
 
 def rising_crossings(t, v):
@@ -48,6 +51,11 @@ def fit_sine(t, v):
     return float(np.hypot(c[2], c[3]))
 
 
+def n_min_tank(win):
+    """Every second tank crossing: at least 1.3 GHz over the window, as for the LO."""
+    return int(0.9 * (win[1] - win[0]) * 1.3e9)
+
+
 def window(t, lo, hi):
     return (t >= lo) & (t <= hi)
 
@@ -56,6 +64,9 @@ def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     d = np.loadtxt(os.path.join(folder, "pushing.txt"))
     t, lo, vcv = d[:, 0], d[:, 1], d[:, 3]
+    if d.shape[1] < 6:
+        sys.exit("pushing_post: pushing.txt holds no tank column (the deck writes lo, vcv and tankd)")
+    tankd = d[:, 5]
     tc = rising_crossings(t, lo)
 
     out = {}
@@ -79,6 +90,12 @@ def main():
     print(f"tie_floor_pp_ps = {1e12 * (tief.max() - tief.min()):.4f}")
     print(f"dj_floor_pp_ps = {2e12 * ampf:.4f}")
     print(f"vctrl_ripple_pct = {100.0 * vamp / V_RIP:.3f}")
+    tk = rising_crossings(t, tankd)
+    tk = tk[window(tk, *RIPPLE)][::2]
+    if tk.size < n_min_tank(RIPPLE):
+        sys.exit(f"pushing_post: {tk.size} tank crossings (every second) in the ripple window")
+    _, amp_t, _ = fit_tie(tk)
+    print(f"dj_tank_pp_ps = {2e12 * amp_t:.4f}")
 
 
 if __name__ == "__main__":

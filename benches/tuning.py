@@ -45,11 +45,13 @@ div_miscounts = the end runs' miscounts + the sequence's.
 Reading and costs. Chain_fit at tt and ss_hot, against the tank read 20 to 40 ns after the kick (bands 0, 16
 and 31 at both window ends): 4 ns of start-up and 4 ns read agree within 0.03 %, as does the 12 + 12 ns default;
 3 ns of start-up reads band 0 up to 0.11 % high, and a 3 ns read holds fewer than the 10 cycles chain_fit
-reads. Neither is the settled curve: the oscillation's own swing moves the varactors' AC-coupled gates, which
-come back through 21 kOhm on about 1.8 pF for about 150 ns; band 0 at 0.30 V still rises 0.06 % (tt) to 0.08 %
-(ss_hot) from 12 ns to 150 ns. Against a slow ramp (benches/design/tuning_ramp.py, `make tuning-ramp`, band 16 at tt) a
-4 + 4 ns reading is 0.6 % of the band's range low at 0.30 V and 3.6 % at the top: ranges read about 3 % low
-(the stepped reading it replaces read 13 % low).
+reads. With the first cut's oscillator neither was the settled curve: the tail cascode's gate (ncas, rectified
+2f through the cascode's Cgs, 8 uA through 31 kOhm) and the varactors' AC-coupled gates (21 kOhm on about
+1.8 pF) came back for 50 to 150 ns after start-up, and a slow ramp (benches/design/tuning_ramp.py, band 16 at
+tt) read 0.6 % (0.30 V) to 3.6 % (top) of the band's range above the 4 + 4 ns points. The oscillator of release
+2 feeds ncas with 60 uA through 3.9 kOhm and halves the gates' bias resistors: band 16 at vdd - 0.29 V, tt,
+stays within 50 kHz (0.1 % of its range) from 10 to 60 ns (cells/vco.sp). RV10's check of this reading
+against a slow ramp is its own short bench, benches/ramp_check.py (up and down ramps, the gates' lag cancelled).
 The sequence on cml2cmos and the MMD against the whole chain (tt, 50 points an oscillator cycle there, 50 a ck
 cycle here): both 0 miscounts of 66 periods and 64 transitions, f_ck 1.6098 and 1.6094 GHz; the Q cycle at tt is
 0.355 V a side about 0.998 V. At 25 points a ck cycle it took 5.2 minutes against 5.8 at 50 (the step is mostly
