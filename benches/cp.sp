@@ -15,13 +15,16 @@ cp: up and down currents, mismatch over the compliance window, hold leakage, fil
 * then 00: preset_err_mv is the worst |vctrl - target|, |vcp - target| and |c1 - target| (C1's node) at
 * each segment's end;
 * release_jump_mv is vctrl's move in the 0.5 us after the release (hold still high).
+* preset_settle_mv: the worst |c1 - target| and |vctrl - target| 128 reference periods (0.889 us, the reset value
+* of the sequencer's PSETTLE) after each preset change, the target read at the segment's end: what a count or a
+* release that follows the logic's wait sees.
 * Time step (the runs' length counted in cycles is the first cut's): the switching runs step at most 50 ps
 * (trap; ngspice's truncation-error control cuts the step at the pattern's 15 ps edges), the first cut at 10 ps:
 * the point code 20, vcp 0.30 V at tt read up 91.51 / 91.54 uA, dn 90.58 / 90.50 uA, mismatch 1.03 / 1.15 %,
 * qnet -0.10 / -0.14 % (10 / 50 ps, by hand on this deck as signoff wrote it in the CI run of commit 3d85149;
 * 20 ps read 1.12 % and -0.01 %: the servo's residue, not the step) in 95 s against 41 s. The preset run,
 * where nothing switches but the preset's four steps (breakpoints of its PWL sources), steps at most 10 ns
-* against the filter's 1.7 us settling (the first cut's 1 ns).
+* against the filter's settling (tau 0.16 us at ss_hot since the ladder was scaled; 1.7 us before).
 .include cells/bias_beta.sp
 .include cells/cp.sp
 .include cells/lpf.sp
@@ -182,6 +185,21 @@ meas tran e_hi1 find v(vctrl) at=15.09u
 meas tran e_hi2 find v(vhi) at=15.09u
 meas tran e_hi3 find v(vcp) at=15.09u
 meas tran e_hi4 find v(xlpf.c1) at=15.09u
+let pse = 0
+foreach tb 0.101 5.101 10.101
+  let tps = ($tb + 0.889) * 1e-6
+  let tes = ($tb + 4.989) * 1e-6
+  meas tran ps_c1 find v(xlpf.c1) at=$&tps
+  meas tran ps_ct find v(vctrl) at=$&tps
+  meas tran ps_c1e find v(xlpf.c1) at=$&tes
+  if abs(ps_c1 - ps_c1e) > pse
+    let pse = abs(ps_c1 - ps_c1e)
+  end
+  if abs(ps_ct - ps_c1e) > pse
+    let pse = abs(ps_ct - ps_c1e)
+  end
+end
+let pse = pse * 1e3
 meas tran v_rel0 find v(vctrl) at=15.099u
 meas tran v_rel1 find v(vctrl) at=15.6u
 let perr = abs(e_lo1 - e_lo2)
@@ -207,5 +225,6 @@ echo "cp_power_mw = $&cp_power_mw"
 echo "hold_leak_na = $&worst_leak"
 echo "preset_err_mv = $&tran1.perr"
 echo "release_jump_mv = $&tran1.rjump"
+echo "preset_settle_mv = $&tran1.pse"
 .endc
 .end

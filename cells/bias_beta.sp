@@ -21,9 +21,19 @@
 *   vhi - vlo = I_unit R_ladder,  vhi - vmid = vmid - vlo = I_unit R_ladder / 2.
 * The source and sink cancel at vmid; their mismatch lands on RD1 || RD2 (10 kOhm): 1 uA moves vmid 10 mV.
 * R_ladder = 18.0 kOhm: vhi - vlo = 0.36 V at tt, inside the window with margin at every corner.
+* Scaled by k = 10 for the filter's preset (C1, 80 pF, ties to these nodes through lpf's switches): k I_unit
+* through R_ladder / k (ten parallel copies of the same w=1u rppd, so vhi - vlo = I_unit R_ladder and the ratio
+* with R1 hold, ends included), the divider ten copies too (RD / 10). Source resistance into C1's node, ladder
+* and switches, 1.1 to 2.0 kOhm over the corners and presets (the three presets' mean 1.46 kOhm at ff_cold,
+* 1.67 at tt, 1.96 at ss_hot) against 14 to 19 kOhm at k = 1: tau 0.16 us at ss_hot, C1
+* within 1 mV of a full vlo-to-vhi step in 1.2 us (the first cut's 9 us); r_preset as benches/lib/model_preset.sp
+* reads it (1 uA into C1's node).
+* Source and sink mismatch now lands k times larger on a k times lower Thevenin: vmid moves as before.
 *
-* Devices: 18 MOSFETs, 7 rppd, 2 cap_cmim. Budget 0.3 mW: core 2 I_unit, cascodes 2 I_unit, ladder I_unit,
-* divider about 30 uA.
+* Devices: 18 MOSFETs, 7 rppd (three with m = 10), 2 cap_cmim. Core 2 I_unit, cascodes 2 I_unit, ladder
+* 10 I_unit, divider about 300 uA: 0.58 mA at tt (benches/bias.sp: bias_power_mw 0.70; 0.61 at ss_hot, 0.79
+* at ff_cold; 0.13 mA at k = 1). The ladder and divider run always: bias_beta has no preset input to switch
+* them off while the filter is released.
 
 .subckt bias_beta vdd vss en nbias pbias ncas pcas vlo vmid vhi
 
@@ -57,12 +67,12 @@ xrcp p4 pcas vss rppd w=0.5u l=22u                      $ RCP about 11.5 kOhm
 xmn4 pcas nbias vss vss sg13_lv_nmos w=2u l=1u          $ I_unit sink
 
 * ---- preset ladder ----
-xrd1 vdd vmid vss rppd w=0.5u l=38u                     $ RD1 = RD2 about 20 kOhm: vmid = vdd/2, 30 uA
-xrd2 vmid vss vss rppd w=0.5u l=38u
-xmp5 vhi pbias vdd vdd sg13_lv_pmos w=4u l=1u           $ I_unit into vhi
-xrl1 vhi vmid vss rppd w=1u l=34.5u                     $ R_ladder / 2 = 9.0 kOhm, the filter's R1 rppd (w=1u)
-xrl2 vmid vlo vss rppd w=1u l=34.5u                     $ R_ladder / 2
-xmn5 vlo nbias vss vss sg13_lv_nmos w=2u l=1u           $ I_unit out of vlo
+xrd1 vdd vmid vss rppd w=0.5u l=38u m=10                $ RD1 = RD2 about 2 kOhm (10 x 20k): vmid = vdd/2, 300 uA
+xrd2 vmid vss vss rppd w=0.5u l=38u m=10                $ Thevenin 1 kOhm at vmid
+xmp5 vhi pbias vdd vdd sg13_lv_pmos w=4u l=1u m=10      $ 10 I_unit into vhi (VDS 0.37 V at ss_hot)
+xrl1 vhi vmid vss rppd w=1u l=34.5u m=10                $ R_ladder / 2k = 0.9 kOhm: ten of the 9.0 kOhm, R1's rppd (w=1u)
+xrl2 vmid vlo vss rppd w=1u l=34.5u m=10                $ R_ladder / 2k
+xmn5 vlo nbias vss vss sg13_lv_nmos w=2u l=1u m=10      $ 10 I_unit out of vlo (VDS 0.38 V at ss_hot)
 
 * wire loads: 2 fF per gate input on the digital net en
 cw_en en vss 4f

@@ -38,13 +38,15 @@
 * Presets (preset1 preset0): 00 released, 01 vlo, 10 vmid, 11 vhi. The selector ties C1's node c1 to the
 * target; vcp follows through R1 and vctrl through R1 + R3 (no current flows in them while the pump holds:
 * 10 nA of pump leakage is 0.14 mV on R1), so every capacitor of the filter sits at the target and nothing
-* jumps at release. c1 settles through the ladder (about 19 kOhm) and two switches (a few kOhm): tau about
-* 1.7 us with C1 at 80 pF (0.8 us with the first cut's 36.6 pF), so a 0.17 V preset step needs about 9 us to
-* come within 1 mV; vcp and vctrl lag it by R1 (C2 + C3 + Cvar), about 60 ns. The cp bench at tt, 5 us a
-* preset: vctrl within 2.0 mV of the ladder's node, which C1's charging current still pulls (vlo 0.433 V
-* against 0.426 V at rest, vhi 0.764 against 0.773): about 10 mV from the resting target. At ss_hot the
-* switches' share of that current's drop left 4.90 mV against the limit of 5; with the vlo/vhi switches twice
-* as wide, 2.41 mV (tt 1.04, ff_cold 0.36: `signoff sim signoff/lo_synth.toml cp --corner ss_hot`).
+* jumps at release. c1 settles through bias_beta's ladder (scaled by 10: 0.9 kOhm to vmid plus vmid's 1 kOhm)
+* and the switches (0.1 to 0.9 kOhm): r_preset 1.1 to 2.0 kOhm over corners and presets, tau 0.16 us at
+* ss_hot, so a full vlo-to-vhi step (0.385 V at ss_hot) comes within 1 mV at c1 in 1.2 us (tt 1.0, ff_cold
+* 0.8 us; the first cut's ladder and switches: 16 to 18 kOhm, 9 us); vcp and vctrl lag it by R1 (C2 + C3 +
+* Cvar), about 0.1 us. The sequencer waits PSETTLE reference periods after each preset change
+* (docs/registers.md). The cp bench (pump held, its replica network on vcp) reads every node within 0.002 mV
+* of the ladder's node 5 us into each preset at every corner (preset_err_mv 0.0018 ss_hot, 0.0004 tt, 0.0011
+* ff_cold), and within preset_settle_mv of it 128 periods after each 0.19 V step (7.6 mV at ss_hot, 3.2 at
+* tt, 1.1 at ff_cold: vcp and vctrl lag c1 through R1 while the replica's RF CF CD charge).
 * The pump is on hold during a preset (docs/interfaces.md). Each source reaches c1 only through devices
 * with over 0.5 V of drive at ss_hot: vhi (about 0.77 V) through PMOS, vlo (about 0.4 V) through NMOS,
 * vmid through an NMOS and a PMOS branch in parallel:
@@ -69,25 +71,30 @@ xc2 vcp ref cap_cmim w=37.35u l=37.35u                  $ C2 2.1 pF: pole at 5.7
 xr3 vcp vctrl vss rppd w=0.5u l=5.63u                   $ R3 3.0 kOhm
 xc3 vctrl ref cap_cmim w=16.3u l=16.3u                  $ C3 0.4 pF; with the varactors' 1.94 pF: 23 MHz
 
-* ---- preset decode: p1b, p0b (static controls: minimum size) ----
+* ---- preset decode: p1b, p0b (static controls: minimum size; 0.1 pF of switch gates each, a few ns at the
+*      release, whose step on vctrl the cp bench reads as release_jump_mv 0.31 at ss_hot) ----
 xi1  p1b preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi2  p1b preset1 ref ref sg13_lv_pmos w=0.6u l=0.13u
 xi3  p0b preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi4  p0b preset0 ref ref sg13_lv_pmos w=0.6u l=0.13u
 
 * ---- vhi / vlo: a = preset1 ? vhi : vlo, then a transmission gate to c1 when preset0 ----
-xs1 a p1b vhi ref sg13_lv_pmos w=8u l=0.13u             $ on when preset1 = 1: vhi gives 0.77 V of drive
-xs2 a p1b vlo vss sg13_lv_nmos w=4u l=0.13u             $ on when preset1 = 0: vlo (0.38 to 0.47 V) gives 0.7 V
-xs3 c1 preset0 a vss sg13_lv_nmos w=4u l=0.13u          $ transmission gate, on when preset0 = 1: NMOS for vlo,
-xs4 c1 p0b a ref sg13_lv_pmos w=8u l=0.13u              $ PMOS for vhi
-*   (twice the first cut's widths: C1's charging current through the two switches in series left c1 3.9 mV
-*   under vhi and vlo 5 us into a preset at ss_hot, preset_err_mv 4.90 against the limit of 5)
+xs1 a p1b vhi ref sg13_lv_pmos w=8u l=0.13u m=12        $ on when preset1 = 1: vhi gives 0.77 V of drive, less
+*                                                          the body effect (n-well at ref): 96u for about 0.1 kOhm
+xs2 a p1b vlo vss sg13_lv_nmos w=4u l=0.13u m=6         $ on when preset1 = 0: vlo (0.38 to 0.47 V) gives 0.7 V
+xs3 c1 preset0 a vss sg13_lv_nmos w=4u l=0.13u m=6      $ transmission gate, on when preset0 = 1: NMOS for vlo,
+xs4 c1 p0b a ref sg13_lv_pmos w=8u l=0.13u m=12         $ PMOS for vhi
+*   (fingers of at most 8u: one w=32u or w=96u device read a higher resistance than w=8u m=4 or m=12, 4.6 kOhm
+*   for the vhi path at ss_hot against 0.15. Twelve and six times the first cut's widths with the ladder at
+*   k = 10: the vlo path 0.13 to 0.22 kOhm, vhi 0.11 to 0.15 kOhm. Off, each path keeps a device with its
+*   gate driven past its source by 0.4 V or more; the drains' junctions leak 0.2 to 0.7 nA into c1 at ss_hot
+*   (vcp 0.85 to 0.30 V; the first cut 22 to 86 pA), under a tenth of the pump's hold leakage limit.)
 
 * ---- vmid: c1 = vmid when preset1 and not preset0 ----
-xs5 c1 preset1 m1 vss sg13_lv_nmos w=4u l=0.13u         $ NMOS 2-stack (preset1, p0b): vmid 0.57 to 0.63 V,
-xs6 m1 p0b vmid vss sg13_lv_nmos w=4u l=0.13u           $ about 0.55 V of drive
-xs7 c1 preset0 m2 ref sg13_lv_pmos w=4u l=0.13u         $ PMOS 2-stack (p1b, preset0) in parallel: the
-xs8 m2 p1b vmid ref sg13_lv_pmos w=4u l=0.13u           $ two together hold a few kOhm over the corners
+xs5 c1 preset1 m1 vss sg13_lv_nmos w=4u l=0.13u m=6     $ NMOS 2-stack (preset1, p0b): vmid 0.57 to 0.63 V,
+xs6 m1 p0b vmid vss sg13_lv_nmos w=4u l=0.13u m=6       $ about 0.55 V of drive
+xs7 c1 preset0 m2 ref sg13_lv_pmos w=4u l=0.13u m=6     $ PMOS 2-stack (p1b, preset0) in parallel: the
+xs8 m2 p1b vmid ref sg13_lv_pmos w=4u l=0.13u m=6       $ two together 0.46 kOhm at tt, 0.94 at ss_hot
 
 * wire loads: 2 fF per gate input on the digital nets
 cw_p1 preset1 vss 6f

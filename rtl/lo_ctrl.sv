@@ -12,6 +12,8 @@
 // sclk runs only inside a frame).
 // What leaves the reference domain is registered there; refmon's no_ref (a flop of fdiv's domain) forces
 // hold and masks lock at once when the reference stops (DR9).
+// settle follows a band change (the search, the lock detector); settle_pre a preset change (the trim's
+// windows at vlo and vhi, the sequencer's release and the search's start).
 // g is lo_count's 8-bit Johnson code (k = 7: cells/lo_count.sp, modulus 16, unit distance).
 
 `timescale 1ns / 1ps
@@ -56,14 +58,15 @@ module lo_ctrl
     logic [4:0]  band_ovr_val, tbl_idx;
     logic [6:0]  trim_ovr_val;
     logic [15:0] trim_k;
-    logic [7:0]  settle, lock_timeout, tbl_entry;
+    logic [7:0]  settle, settle_pre, lock_timeout, tbl_entry;
     logic        tog_tune, tog_stop, tog_fill, tog_clear;
     logic [23:0] st_status, st_status_seq, st_tune;
     logic        no_ref, frac_err;
 
     regs u_regs (.sclk, .sen, .sdi, .rst_n, .sdo, .frac, .nint, .frac_en, .skew_auto, .skew_sel, .band_ovr,
                  .band_ovr_val, .trim_ovr, .trim_ovr_val, .k_search, .k_trim, .k_retrim, .trim_k, .settle,
-                 .lock_timeout, .k_lock, .lock_tol, .tbl_idx, .tog_tune, .tog_stop, .tog_fill, .tog_clear,
+                 .settle_pre, .lock_timeout, .k_lock, .lock_tol, .tbl_idx, .tog_tune, .tog_stop, .tog_fill,
+                 .tog_clear,
                  .st_status, .st_tune, .st_entry(tbl_entry), .no_ref);
 
     // frac_err (mclk's domain) joins the status word; the register block has refused what mash111 would
@@ -93,7 +96,8 @@ module lo_ctrl
                      .band_sel(bs_band_sel), .count_sel(bs_count_sel));
 
     trim u_trim (.clk(ref_clk), .rst_n(rst_ref_n), .fill(tr_fill), .single(tr_single), .abort(tr_abort),
-                 .band_single(tr_band), .settle, .kt(k_trim), .krt(k_retrim), .trim_k, .delta, .rd_band(tr_band),
+                 .band_single(tr_band), .settle(settle_pre), .kt(k_trim), .krt(k_retrim), .trim_k, .delta,
+                 .rd_band(tr_band),
                  .rd_band2(tbl_idx), .rd_entry(tr_entry), .rd_entry2(tbl_entry), .meas_band(tr_meas_band),
                  .meas_preset(tr_meas_preset), .busy(tr_busy), .done(tr_done), .no_osc(tr_no_osc),
                  .c_lo(tr_c_lo), .c_hi(tr_c_hi));
@@ -111,7 +115,8 @@ module lo_ctrl
                .tgt_search, .bs_done, .bs_no_osc, .bs_band_try, .bs_band_sel, .tr_fill,
                .tr_single, .tr_abort, .tr_band, .tr_done, .tr_no_osc, .tr_meas_band, .tr_meas_preset,
                .tr_c_lo, .tr_c_hi, .tr_entry, .ld_run, .ld_watch, .tgt_lock, .ld_locked,
-               .ld_timed_out, .ld_slip, .settle, .ch_frac, .ch_nint, .mash_run, .ch_frac_en, .band, .icp,
+               .ld_timed_out, .ld_slip, .settle, .settle_pre, .ch_frac, .ch_nint, .mash_run, .ch_frac_en, .band,
+               .icp,
                .hold(hold_q), .sel_r, .sel_d, .preset, .vco_en, .count_en, .lock(lock_q), .irq(irq_q),
                .ref_tog, .st_status(st_status_seq), .st_tune);
 

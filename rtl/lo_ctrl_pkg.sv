@@ -37,6 +37,16 @@ package lo_ctrl_pkg;
     localparam logic [1:0] P_VMID = 2'b10;
     localparam logic [1:0] P_VHI = 2'b11;
 
+    // reference periods after a preset change before a count (register PSETTLE's reset value). C1's node
+    // (80 pF) settles through bias_beta's ladder and lpf's switches: r_preset 1.9 to 2.0 kOhm at ss_hot (tau
+    // 0.16 us), 1.4 to 1.8 at tt, 1.1 to 1.7 at ff_cold. 128 periods (0.89 us) are 5.5 tau at ss_hot: a full
+    // vlo-to-vhi step (0.385 V) leaves 5 to 6 mV at c1 there and 9 to 10 mV at vctrl, which lags it by
+    // R1 (C2 + C3 + Cvar) (transistor runs with no pump; tt 1.8 and 3.0 mV). The bound held is the trim's: the
+    // residual decays inside the 256-period window, a mean under 1 mV (0.25 % of the span against the trim's
+    // 3 % budget, DR3). 1 mV at every corner (1.3 us at ss_hot) would put the worst channel's lock time over
+    // 20 us (four preset changes a tune).
+    localparam logic [7:0] PSETTLE_RST = 8'd128;
+
     // counts over windows of up to 2^11 reference periods: at most 11.2 x 2048 = 22938 < 2^16
     localparam int CW = 16;
 

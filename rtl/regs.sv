@@ -41,6 +41,7 @@ module regs
     output logic [3:0]  k_retrim,
     output logic [15:0] trim_k,
     output logic [7:0]  settle,
+    output logic [7:0]  settle_pre,       // after a preset change (C1's node through the ladder)
     output logic [7:0]  lock_timeout,
     output logic [3:0]  k_lock,
     output logic [3:0]  lock_tol,
@@ -60,7 +61,7 @@ module regs
     localparam logic [6:0] A_CTRL = 7'h00, A_FRAC = 7'h01, A_NINT = 7'h02, A_MODE = 7'h03, A_SKEW = 7'h04,
                            A_BAND = 7'h05, A_TRIM = 7'h06, A_WSRCH = 7'h07, A_WTRIM = 7'h08,
                            A_TRIMK = 7'h09, A_SETTLE = 7'h0A, A_LOCKTO = 7'h0B, A_LOCKW = 7'h0C,
-                           A_WRETRIM = 7'h0D,
+                           A_WRETRIM = 7'h0D, A_PSETTLE = 7'h0E,
                            A_STATUS = 7'h10, A_TUNE = 7'h11, A_TBLIDX = 7'h12, A_TBLDAT = 7'h13,
                            A_ID = 7'h7F;
     localparam logic [23:0] ID = 24'h105A02;            // lo_synth, register map 2
@@ -112,6 +113,7 @@ module regs
             A_WRETRIM: return {20'd0, k_retrim};
             A_TRIMK:  return {8'd0, trim_k};
             A_SETTLE: return {16'd0, settle};
+            A_PSETTLE: return {16'd0, settle_pre};
             A_LOCKTO: return {16'd0, lock_timeout};
             A_LOCKW:  return {16'd0, lock_tol, k_lock};
             A_STATUS: return status_word;
@@ -139,6 +141,7 @@ module regs
             A_WRETRIM: return (v >= 24'd6 && v <= 24'd11) ? 3'd0 : 3'd2;
             A_TRIMK:  return (v >= 24'd256 && v <= 24'd65535) ? 3'd0 : 3'd2;
             A_SETTLE: return (v >= 24'd8 && v <= 24'd255) ? 3'd0 : 3'd2;
+            A_PSETTLE: return (v >= 24'd8 && v <= 24'd255) ? 3'd0 : 3'd2;
             A_LOCKTO: return (v >= 24'd2 && v <= 24'd255) ? 3'd0 : 3'd2;
             A_LOCKW:  return (v[23:8] == 0 && v[3:0] >= 4'd5 && v[3:0] <= 4'd10 && v[7:4] != 0) ? 3'd0 : 3'd2;
             A_TBLIDX: return (v <= 24'd31) ? 3'd0 : 3'd2;
@@ -182,7 +185,8 @@ module regs
             k_trim       <= 4'd9;              // 512 periods: the fill's count of f(vhi) - f(vlo), 2 % at code 40 (DR3)
             k_retrim     <= 4'd8;              // 256 periods: a tune's count again, 4 % at code 40, 3.6 us
             trim_k       <= 16'd6084;          // (20 + code)(f(vhi) - f(vlo)) = 1.711 GHz over 1024 periods
-            settle       <= 8'd32;             // 0.22 us after a band or preset change
+            settle       <= 8'd32;             // 0.22 us after a band change (the oscillator's band switch)
+            settle_pre   <= PSETTLE_RST;       // after a preset change: C1's node through the ladder (lo_ctrl_pkg)
             lock_timeout <= 8'd32;             // 2048 periods, 14.2 us
             k_lock       <= 4'd7;              // 128-period lock windows
             lock_tol     <= 4'd3;              // counts
@@ -224,6 +228,7 @@ module regs
                         A_WRETRIM: k_retrim <= wval[3:0];
                         A_TRIMK:  trim_k <= wval[15:0];
                         A_SETTLE: settle <= wval[7:0];
+                        A_PSETTLE: settle_pre <= wval[7:0];
                         A_LOCKTO: lock_timeout <= wval[7:0];
                         A_LOCKW:  {lock_tol, k_lock} <= wval[7:0];
                         A_TBLIDX: tbl_idx <= wval[4:0];

@@ -13,6 +13,14 @@
 // (docs/interfaces.md); the skew select stays (0,0) while the pump holds and is set at the release, not
 // before (docs/interfaces.md, the divider stalled in (1,0) with P = 0).
 //
+// Settling: `settle` follows a band change (the oscillator's band switch and the varactors' bias, briefly);
+// `settle_pre` follows a preset change, C1's node (80 pF) charging through the ladder and lpf's switches
+// (r_preset about 2 kOhm, tau 0.16 us at ss_hot). The trim's windows each follow a preset change (vlo, then
+// vhi) and take settle_pre at lo_ctrl's top; here the release waits settle_pre when its preset differs from
+// the trim's last (vhi), and a search waits settle_pre / 2 in all before its first window (the step to vmid
+// from the last lock point, at most half the ladder's span, to a few mV: the search's 64-period count
+// resolves about 30 mV of vctrl).
+//
 // Skew direction (DR8, automatic mode): the skew's one-sided charge comes first in the cycle, so it swings
 // vcp away from its mean in one direction each cycle: in (0,1) (divider lags by tau2) the reference's flop
 // fires tau2 before the divider's, so the up current flows alone first and vcp swings up; in (1,0) (divider
@@ -85,6 +93,7 @@ module seq
     input  logic          ld_timed_out,
     input  logic          ld_slip,
     input  logic [7:0]    settle,
+    input  logic [7:0]    settle_pre,
     // the channel as copied at the tune's start (to the MASH)
     output logic [23:0]   ch_frac,
     output logic [3:0]    ch_nint,
@@ -110,6 +119,7 @@ module seq
     state_t st;
     logic [7:0]  n;                    // wait counter
     logic        filled, tune_pend, lock_evt, trim_flag, retried, near_edge;
+    logic        bs_wait;              // SEARCH: C1's node still moving to vmid, the search not started
     logic [5:0]  fails;
     logic [1:0]  skew_ch;              // {sel_r, sel_d} chosen for this tune
     logic [1:0]  pre_rel;              // preset to release from
@@ -202,6 +212,7 @@ module seq
             trim_flag       <= 1'b0;
             retried         <= 1'b0;
             near_edge       <= 1'b0;
+            bs_wait         <= 1'b0;
             fails           <= '0;
             skew_ch         <= 2'b00;
             pre_rel         <= P_VMID;
@@ -329,14 +340,17 @@ module seq
                     S_IDLE, S_FAIL: begin
                         if (tune_pend && filled) begin
                             tune_pend <= 1'b0;
-                            st        <= S_SEARCH;
-                            count_en  <= 1'b1;
-                            bs_start  <= 1'b1;
+                            search_start();
                         end
                     end
                     S_SEARCH: begin
                         band <= bs_band_try;
-                        if (bs_done) begin
+                        if (bs_wait) begin
+                            if (n == 0) begin
+                                bs_wait  <= 1'b0;
+                                bs_start <= 1'b1;
+                            end else n <= n - 1'b1;
+                        end else if (bs_done) begin
                             if (bs_no_osc) fail(F_NO_OSC);
                             else begin
                                 band      <= bs_band_sel;
@@ -357,7 +371,8 @@ module seq
                             if (d_lo <= d_mid && d_lo <= d_hi) pre_rel <= P_VLO;
                             else if (d_hi <= d_mid)            pre_rel <= P_VHI;
                             else                               pre_rel <= P_VMID;
-                            n        <= settle;
+                            // the trim ends at vhi: a release from vlo or vmid waits for C1's node
+                            n        <= (d_hi <= d_mid && !(d_lo <= d_mid && d_lo <= d_hi)) ? settle : settle_pre;
                             count_en <= 1'b0;
                             if (tr_no_osc)                          fail(F_NO_OSC);
                             else if (no_band && !retried && !ch_band_ovr &&
@@ -404,9 +419,7 @@ module seq
                         if (ld_slip) begin
                             fails[F_LOST_LOCK] <= 1'b1;
                             go_idle();
-                            st       <= S_SEARCH;
-                            count_en <= 1'b1;
-                            bs_start <= 1'b1;
+                            search_start();
                         end
                     end
                     default: go_idle();
@@ -414,6 +427,15 @@ module seq
             end
         end
     end
+
+    // a search from the held state at vmid: the band search's first window waits `settle` itself; the rest of
+    // settle_pre / 2 is waited here first
+    task automatic search_start();
+        st       <= S_SEARCH;
+        count_en <= 1'b1;
+        bs_wait  <= 1'b1;
+        n        <= ({1'b0, settle_pre[7:1]} > settle) ? {1'b0, settle_pre[7:1]} - settle : 8'd0;
+    endtask
 
     // back to the held state of IDLE: pump held at vmid, skew (0,0), MASH stopped, detectors off
     task automatic go_idle();
@@ -429,6 +451,7 @@ module seq
         ld_watch <= 1'b0;
         bs_abort <= 1'b1;
         tr_abort <= 1'b1;
+        bs_wait  <= 1'b0;
     endtask
 
     assign ref_tog   = rt[1];

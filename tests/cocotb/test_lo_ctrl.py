@@ -14,7 +14,7 @@ import os
 
 import cocotb
 
-from lo_harness import (A_BAND, A_CTRL, A_FRAC, A_ID, A_LOCKTO, A_LOCKW, A_MODE, A_NINT, A_SETTLE, A_SKEW,
+from lo_harness import (A_BAND, A_CTRL, A_FRAC, A_ID, A_LOCKTO, A_LOCKW, A_MODE, A_NINT, A_PSETTLE, A_SETTLE, A_SKEW,
                         A_STATUS, A_TBLIDX, A_TRIM, A_TRIMK, A_WRETRIM, A_WSRCH, A_WTRIM, CMD_CLEAR, CMD_TUNE, S,
                         STATES, T_REF, TRIM_K_GHZ, Harness, load_blocks)
 from model.channels import CHANNELS, F_REF, channel
@@ -400,10 +400,11 @@ REFUSED = [  # (address, value, refusal code)
     (A_NINT, 15, 2), (A_MODE, 2, 2), (A_SKEW, 5, 2), (A_BAND, 64, 2), (A_TRIM, 256, 2), (A_WSRCH, 3, 2),
     (A_WSRCH, 10, 2), (A_WTRIM, 5, 2), (A_WTRIM, 12, 2), (A_TRIMK, 255, 2), (A_SETTLE, 7, 2),
     (A_LOCKTO, 1, 2), (A_LOCKW, 0x34, 2), (A_LOCKW, 0x07, 2), (A_LOCKW, 0x3B, 2), (A_TBLIDX, 32, 2),
-    (A_WRETRIM, 5, 2), (A_WRETRIM, 12, 2), (A_STATUS, 0, 4), (A_ID, 1, 4), (0x20, 0, 1), (A_CTRL, 3, 5), (A_CTRL, 0, 5), (A_CTRL, 16, 5),
+    (A_WRETRIM, 5, 2), (A_WRETRIM, 12, 2), (A_PSETTLE, 7, 2), (A_PSETTLE, 256, 2), (A_STATUS, 0, 4),
+    (A_ID, 1, 4), (0x20, 0, 1), (A_CTRL, 3, 5), (A_CTRL, 0, 5), (A_CTRL, 16, 5),
 ]
 SETTINGS = (A_FRAC, A_NINT, A_MODE, A_SKEW, A_BAND, A_TRIM, A_WSRCH, A_WTRIM, A_TRIMK, A_SETTLE, A_LOCKTO,
-            A_LOCKW, A_WRETRIM, A_TBLIDX)
+            A_LOCKW, A_WRETRIM, A_PSETTLE, A_TBLIDX)
 
 
 @cocotb.test()

@@ -50,10 +50,11 @@ the windows are read as they stand and are changed while the logic is idle. Rese
 | 0x07 | WSEARCH | 3..0 | 4..9 | the search's window, 2^k reference periods | 6 (0.44 us) |
 | 0x08 | WTRIM | 3..0 | 6..11 | the table fill's window, 2^k periods | 9 (3.6 us) |
 | 0x09 | TRIMK | 15..0 | 256..65535 | the trim rule's constant: (20 + code) x d = TRIMK over 1024 periods, d the LO count's change from vlo to vhi | 6084 (1.711 GHz) |
-| 0x0A | SETTLE | 7..0 | 8..255 | reference periods after a preset or band change before a count (half of it between the search's bands) | 32 (0.22 us) |
+| 0x0A | SETTLE | 7..0 | 8..255 | reference periods after a band change before a count (half of it between the search's bands; the lock detector's first window): the oscillator's band switch settles briefly | 32 (0.22 us) |
 | 0x0B | LOCKTO | 7..0 | 2..255 | lock timeout, x 64 reference periods after the release | 32 (14.2 us) |
 | 0x0C | LOCKW | 7..0 | bits 3..0: 5..10; bits 7..4: 1..15 | the lock detector's window 2^k and its tolerance in counts | 0x37 (128, 3) |
 | 0x0D | WRETRIM | 3..0 | 6..11 | a tune's count again of its band, 2^k periods | 8 (1.8 us a level) |
+| 0x0E | PSETTLE | 7..0 | 8..255 | reference periods after a preset change before a count: each trim window (vlo, vhi; in the fill they cover the band's change too), the release when its preset is not the trim's last (vhi); a search waits half of it (at least SETTLE) before its first window. C1's node (80 pF) settles through the ladder and the preset switches, r_preset 1.1 to 2.0 kOhm over the corners (tau 0.16 us at ss_hot): the reset value is 5.5 tau at ss_hot, where a full vlo-to-vhi step leaves 5 to 6 mV at c1 and 9 to 10 mV at vctrl, a mean under 1 mV over the trim's 256-period window (0.25 % of the span against the trim's 3 %) | 128 (0.89 us) |
 | 0x10 | STATUS | 17..0 | read only | below | - |
 | 0x11 | TUNE | 15..0 | read only | 4..0 band, 11..5 pump code, 12 sel_d, 13 sel_r, 14 the code's entry was out of range, 15 the lock point lies within a quarter of the band's range of an edge (DR12; the nearest band could do no better, so not a failure) | - |
 | 0x12 | TBLIDX | 4..0 | 0..31 | the trim table's entry TBLDAT reads | 0 |
