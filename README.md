@@ -104,19 +104,23 @@ runs the specification's two runs at each corner, one after another on one threa
 1. **Fit.** The oscillator's static tuning curve (`benches/lib/chain_fit.py`: bias, oscillator, coil, divide-by-two,
    buffer and cml2cmos, vctrl driven through the filter's network, each point its own operating point) in the
    bands around the channel; the divider's delay and the varactors' capacitance at vctrl from one run of the
-   whole chain. From these the bench picks what the sequencer will: the band whose range holds the lock point
-   nearest its middle, the preset nearest 300 to 1000 ppm off lock, the skew direction that swings vcp toward
-   vmid (DR8), and the pump code of the trim rule (DR3), `(20 + code) (f(vhi) - f(vlo)) = 1.711 GHz`.
+   whole chain. From these the bench picks what the sequencer will: the band whose lock point lies nearest
+   vmid, the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3),
+   `(20 + code) (f(vhi) - f(vlo)) = 1.711 GHz`. The start: the filter's nodes charged, while the pump holds, to
+   the vctrl 600 ppm off lock on vmid's side (RV2's 300 to 1000 ppm; the ladder's presets lie 2000 to 3000 ppm
+   apart, so no preset lands there).
 2. **Settling run.** Bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through
    d_cosim, the oscillator and divider behavioural and fitted to step 1 (one XSPICE d_osc cycle a divider cycle,
    at the measured f_ck(vctrl) over the cycle's ratio; the transistor divider's ratio convention and delay).
-   From the preset the hold is released with the divider 0.5 ns off its lock point, the loop locks, the
+   From that start the hold is released with the divider 0.5 ns off its lock point, the loop locks, the
    reference steps by 0.5 ns at 1.4 us, and `freq_error_ppm` is the LO's error over 2.8 to 3.3 us (the LO's
-   cycles counted exactly between the divider's edges).
+   cycles counted exactly between the divider's edges). It prints the start error, the lock time, the step's
+   settling time and the step's phase response (for the model's comparison, `step_error_pct`, not printed yet).
 3. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 384 transistors, the MASH through
    d_cosim, the coil and the mixer's load) started in lock from the settling run's filter and pump voltages,
    its reference placed on the divider's edges by a short first pass (the detector at (0,0) while the pump
-   holds, the chosen skew from the release, as the sequencer sets it): ten reference cycles, five with the
+   holds, the chosen skew from the release, as the sequencer sets it; a divider edge left waiting in the
+   detector gets its reference edge before the release): ten reference cycles, five with the
    divider placed 0.5 ns behind the settling run's lock point and five 0.5 ns ahead. It prints the divider's count errors against
    the retimed MASH words, the sign of the pump's charge in each half against the phase error the detector
    saw, and `power_mw`.
@@ -130,32 +134,26 @@ runs the specification's two runs at each corner, one after another on one threa
   locked state, the filter and the oscillating varactors): PM 55 deg at 1.00 MHz with the trim rule.
 - The MASH 1-1-1 in SystemVerilog (`rtl/mash111.sv`), its bit-exact Python twin (`model/mash111.py`) and the
   channel table (`model/channels.py`); cocotb compares RTL and twin (`tests/test_mash111.py`).
-- Sign-off benches: `loop` (above), `tuning` (band array on the oscillator, coverage at the divider's output,
-  ratio sequence, lo_count), `retime` (word timing, DR1), `spur` (detector, pump and filter with the oscillator's
-  gain, 16 mismatch samples), `pushing` (supply ripple, DR4), and the block benches `pfd`, `bias`, `cp` with
-  the project's own rows for the design reviews' cases.
-- Not built yet (releases 2 to 4, on the pending list): the logic `lo_ctrl`, the model, the layout of pfd_sr
-  and cp, the logic's flow, the bring-up code and the datasheet; and release 2's repairs of RV1, RV3, RV5,
-  RV6, RV9 and RV11.
-
-## Plots
-
-- `docs/tuning_tt.png`: tuning curves of every band at tt.
-- `docs/lock_tt.png`: the loop bench's settling run at tt (LO error in 100 ns windows, vctrl, vcp).
-- `docs/lock_transistors_tt.png`: the whole transistor loop at tt (`make loop-transistors`).
-
-## Layout of the repository
-
-| folder | what |
-|---|---|
-| `cells/` | one block a file, hand-written subcircuits; `lo_synth.sp` and `mmd.sp` are parents |
-| `rf/` | the coil's pi model and the mixer's input load, outside every cell |
-| `rtl/` | SystemVerilog: `mash111.sv` and its d_cosim wrapper |
-| `model/` | Python: channel table, bit-exact MASH twin |
-| `benches/` | the sign-off benches, each named in `signoff/lo_synth.toml` (decks and command benches at the top level) |
-| `benches/lib/` | what the sign-off benches include or import: the chain's fit, the tuning decks' templates, the MASH's d_cosim wrapper, the raw-file reader, the loop deck's nodesets |
-| `benches/design/` | block benches used while designing and the longer make targets (`loop-transistors`, `tuning-ramp`); not run by CI |
-| `benches/plot/` | plotting and report scripts (the README's results table, the bench times CI prints) |
-| `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | pytest and cocotb tests; `cases/` own inputs, `fixtures/` inputs from elsewhere |
-| `docs/` | interfaces, design review tables, failures, plots |
+- The logic `lo_ctrl` (`rtl/`, one module a file, synthesisable SystemVerilog): the start-up and tune sequencer,
+  the band search counting the LO through `lo_count` (DR2), the trim table filled at power-up and each tune's
+  band counted again (DR3; second review, case 1), lock and loss-of-lock detection (DR12), the reference
+  watchdog `refmon` on fdiv (DR9), the MASH and the serial register block with the skew select
+  (`docs/registers.md`). Yosys reads it with `read_slang` and synthesises it with no latch (`make synth`).
+- The edge-by-edge model (`model/`, `model/README.md`): the oscillator's phase integrating its measured frequency
+  per band, the dividers' measured delays, the measured pump charge against phase error per skew state with the
+  pump's compliance, the filter as its network, the MASH twin; the linear loop per band after trim, noise from
+  `.noise` and the impulse sensitivity function, jitter and in-band folding, the phase-step response; and the
+  plant that the logic's cocotb tests close the RTL around.
+- Sign-off benches: `loop` (above), `model` (every block measured at the corner into the model's blocks, the
+  model's rows, the logic around the model for the lock time and the channels), `logic` (synthesis, the reset
+  test in Icarus, the cocotb cases: every channel, no band, trim out of range, no oscillator, the reference
+  stopped in every sequencer state, lock timeout, drift to LOST_LOCK, the table filled cold and used hot,
+  refused register values; `no_corners`), `tuning` (band array on the oscillator, coverage at the divider's
+  output, ratio sequence, lo_count), `retime` (word timing, DR1), `spur` (detector, pump and filter with the
+  oscillator's gain measured in the same run, 16 mismatch samples), `pushing` (supply ripple, DR4), and the
+  block benches `pfd`, `bias`, `cp` with the project's own rows for the design reviews' cases.
+- A planted fault (`tests/faults/`, `[[fault]]` in `signoff/lo_synth.toml`): the logic's hold without the
+  watchdog, caught by the logic bench's ref_stopped case.
+- Not built yet (releases 2 to 4, on the pending list): the model's comparison with the settling run
+  (`step_error_pct`), two of release 2's three faults, the layout of pfd_sr and cp, the logic's flow, the
+  bring-up code and the datasheet.

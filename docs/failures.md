@@ -135,3 +135,234 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   -60 ppm over its 36-cycle window, so no spur figure (the bench's own lock check). Cause: 30 cycles of
   settling after the preset's release were too few for the new zero (147 kHz, C1 80 pF). Fix: 100 cycles:
   -52.9 dBc at ss_hot, -52.0 at ff_cold, -52.3 at tt.
+
+## Release 2: the edge-by-edge model (model/)
+
+- **Oscillator noise 5 orders too large in the model's jitter.** First `python3 -m model.rows` on the stand-in
+  blocks: jitter_osc_ps 2.7e5. Cause: the oscillator's L(f) table (dBc/Hz, negative) went through the log-log
+  interpolation meant for PSDs, which clips values at or below zero. Fix: dB tables are interpolated in dB
+  against log f (`model/noise.py`, table_db); 0.37 ps on the stand-in.
+- **Seeded oscillator noise read 56 dB high at 10 kHz in the time-domain check.** The run with the devices'
+  noise as seeded sources against the linear sum, one source at a time: reference and pump within 1.3 dB, the
+  oscillator +56 dB at 10 kHz and -23 dB at 5 MHz. Cause: the oscillator's phase steps moved the divider's
+  phase but were not counted in the cycles a period that the spectrum is read from, so the run read the
+  loop's correction without the disturbance. Fix: the kernel counts the injected phase as oscillator cycles
+  (and as lo_count's ck edges); all three sources then agree within 0.7 dB and the jitter within 2 %.
+
+## Release 2: the loop bench, the spur, pump and retime benches
+
+- **The loop bench's transistor run read the pump's correction with the wrong sign at ff_cold.** Clean-clone
+  CI run of commit 3d85149, ff_cold: 2 of 3 sign checks wrong, -1.05 pC with the divider 1.2 ns behind its
+  lock point, vcp pulled from 0.52 to 0.39 V in ten cycles. Its run folder read edge by edge: dn was high for
+  4.8 ns of every cycle and up for 0.3 ns. Cause: the reference moves its phase during the hold (the early
+  edges, then the placed ones); the gap left the divider's edge at 19.55 ns unanswered, so the detector paired
+  each later divider edge with the next reference edge and read the divider 4.8 ns ahead, a phase one period
+  off the one the bench placed. Fix: before the release the bench follows the detector's state on the first
+  pass's divider edges (`pfd_clear` in benches/loop.py) and gives an unanswered divider edge a reference edge of
+  its own, 1 ns after it (a waiting reference edge is dropped); both runs of the bench do this.
+- **No ladder preset starts the loop 300 to 1000 ppm off lock.** Loop bench, tt: +2027 ppm from vhi (lock
+  time nan: the 200 ns windows were not within 50 ppm by the step), ff_cold +261 ppm. Cause: the presets lie
+  2000 to 3000 ppm apart at 40 to 100 MHz/V, and a band's lock point can sit anywhere between them. Fix: the
+  settling run starts from its preset codes with the filter's and the replica's capacitor nodes charged by
+  `.ic` to the vctrl 600 ppm off lock on the side of the vmid preset, the pump holding until the release.
+- **The spur bench's oscillator run, first try: no gain measured.** `signoff sim ... spur --corner tt`:
+  "&const.vhi_v: no such variable". Cause: `let const.x = ...` does nothing when x is not yet a vector of the
+  const plot. Fix: the deck declares the values it keeps across runs before the first analysis.
+- **The spur run with a 300 ps maximum step stopped.** By-hand run of the spur deck at tt: "Timestep too
+  small ... trouble with node pbias" at 172 ns (not studied further). Cause: the larger step itself, the only
+  change against a run that passed. Fix: the step stays at most 100 ps; the time saved comes from reltol 1e-3
+  (ngspice's default; 1e-4 rejected a third of the time points).
+
+## Release 2: the logic (lo_ctrl)
+
+- **The automatic skew picked the wrong direction.** First cocotb tune of LK on the stand-in blocks: band 16,
+  skew (0,1), the loop locked at vctrl 0.68 V, above vmid (0.60 V), where DR8 asks for (1,0). Cause: the
+  direction came from the search's vmid count over 64 periods, which read 653 against a target of 653 (one count
+  is 0.15 %, about 0.09 V of vctrl there). Fix: the sequencer reads the side from the trim's counts of the same
+  band, finer and taken just before the release: the lock point is above vmid when the channel's count is nearer
+  the vhi count than the vlo count (vmid is the ladder's centre).
+- **Tunes took 16 to 21 us.** `benches/logic.py` (channels_lock, stand-in tt): 9 of 23 channels over the 20 us
+  of the lock_time row. Cause: the tune's count again of its band (second review, case 1) used the fill's
+  512-period windows, 7.6 us of the tune, and every search window waited the full 32-period settle. Fix: the
+  count again has its own window (WRETRIM, 256 periods by default, 3.7 us; its count error 4 % at code 40
+  against the fill's 2 %), and the search's windows after the first wait half the settle (only the band moves):
+  23 of 23 within 20 us, worst 17.8 us on the stand-in and 16.6 us on tests/cases/blocks_tt.json.
+- **A channel between two bands was refused with NO_BAND.** channels_lock, LC on the stand-in blocks: the
+  search's nearest band (64-period counts, one count 0.15 %) did not hold the channel at its vlo..vhi counts,
+  though its neighbour did (the stand-in's bands overlap about 5 %, against 45 % designed). Fix: when the
+  channel's count lies outside the chosen band, the neighbour on its side is counted once more; NO_BAND only if
+  that one does not hold it either.
+- **sdo's bit count was unknown after reset.** Icarus reset test: a STATUS read returned 0 with sen low from
+  time 0. Cause: the bit count was cleared only by sen falling, an edge that a pin low from power-up never
+  makes. Fix: the count clears while sen or rst_n is low.
+- **The watchdog let vctrl fall for 17 reference periods.** cocotb ref_stopped with the plant's stopped
+  reference (`ref` = 0): locked on LK, hold came 17 periods after the stop, and the plant's vctrl had fallen
+  from 0.70 V to -1.8 V (the plant has no rail). Cause: refmon waited 16 fdiv edges with no change of the
+  reference's divide-by-four. Fix: 10 edges, the least that a running reference never reaches at the divider's
+  least ratio (rtl/refmon.sv): hold 11 periods after the stop.
+- **The LO's frequency read from the plant's f_osc was 240 ppm low in lock.** cocotb, LK locked (stand-in tt):
+  f_osc averaged -238 ppm while the divider's phase stood still. Cause: the plant gives f_osc at the period's
+  end, after the pump's pulses early in the period; vctrl's mean over the period is higher. Fix: the harness
+  reads the LO's error from the divider's phase (e = t_div - t_ref averaged over 32 periods at each end of a
+  128-period span), within 25 ppm in lock.
+
+## Release 2: the model bench (benches/model.py)
+
+- **The pump's charge curve depended on the sweep's order.** First pump run at tt, vcp held at vmid, e swept
+  down and back up: at e = +3 ns in (0,1) (1 ns behind the lock point) the charge read -9 fC on the way up
+  against +100 fC expected. Cause: the replica loop (about 9 MHz) follows the one-sided pulses of the sweep
+  within a few cycles and moves the up current with them. Fix: the run holds the replica at its lock point (vpg
+  at its locked steady-state value, vdum on vcp); the curve is then the pump's charge with the replica as lock
+  leaves it, free of history, and one monotonic sweep a state suffices.
+- **Holding vpg alone put 80 fC on every cycle.** Same run with vpg held: +80 fC at e = 0 in (0,0) with equal
+  up and down widths. Cause: with the amplifier overridden, vdum integrated the dummy path's imbalance on CD and
+  drifted off vcp, and the steering switches dumped the difference each cycle. Fix: vdum held on vmid too
+  (both through a resistor that is open for the first operating point): -3.9 fC at e = 0, 95 fC/ns.
+- **The pump's up source read 1.05 mA in its noise run.** Up steered to vcp for the .noise operating point:
+  the dummy path then sees the down current alone and the amplifier drives vpg to its rail. Fix: vpg held at
+  the locked steady state's value (94.7 uA up, 94.7 uA down at tt).
+- **A deck's title failed the bench.** The log check (any line with "error") matched the pump deck's title
+  ("... against phase error"). Fix: titles and echoed names avoid the word.
+- **The pump runs took 3.3 minutes a state.** Cause: reltol 1e-4 (copied from benches/cp.sp) and a 5 ps
+  maximum step over 37 cycles. Fix: reltol at ngspice's default, 20 ps maximum step (the edges are found by the
+  truncation error), one lead-in cycle and one monotonic sweep: about 30 s a state.
+- **The ISF's kicks covered two thirds of the cycle.** The kicks are spaced by (6 + 1/24) periods of an
+  estimated frequency; 1 % off, their phases advance 6 % of a cycle too far each and left a 2.1 rad gap, which
+  a periodic interpolation filled with a straight line. Fix: the ISF is fitted as a Fourier series to the third
+  harmonic (residual 1.3 % at tt) and the kicks are spaced from the bench's own measured frequency.
+- **The edge jitter read 0.9 ps from the reference path.** .noise at the flop's second clock inverter with
+  both inverters at their trip point: the first inverter's noise is multiplied by the second's small-signal
+  gain there, which no edge sees for longer than its transition. Fix: the first inverter's output alone, its
+  white noise integrated only within the edge's bandwidth (0.35 / t_r) and folded at the reference rate.
+
+## Release 2: the oscillator and the divide-by-two (vco, div2_cml; RV1, RV3, RV5, RV10, RV11)
+
+- **The divide-by-two needed 1.2 to 1.6 V of tank swing (RV1).** `benches/div2_sense.py` probes, ss_hot, 3.0 GHz:
+  the first cut (1.0 mA tails, 420 Ohm loads) divided at 1.6 V peak-to-peak differential and not at 1.2 V; with
+  its inputs at rest it stayed balanced and drifted off only slowly (its own ring frequency near 3.1 GHz at the
+  output). Cause: the latch ring's own frequency sat at twice the output band, so the clock had to switch the
+  tails outright. Fix: less tail current into a larger load, same swing, so that the ring runs by itself near
+  the output band: 0.5 mA into 980 Ohm (rppd l=7u) ran at 1.46 (ss_hot) to 1.67 GHz (ff_cold) and divided
+  2.6 to 3.4 GHz on at most 0.28 V at ss_hot (0.21 V at tt), but see the next entry: 0.7 mA into 700 Ohm.
+- **The ratio sequence counted one period wrong at ss_hot with the 0.5 mA divide-by-two.** `signoff sim
+  signoff/lo_synth.toml tuning --corner ss_hot`: 1 miscount in 66 periods (14 ck edges for 13, at a 7 to 13
+  transition, 195 ns), divider_counts 1; ck swung only 0.09 to 1.0 V at 1.63 GHz (tt: rail to rail, 0 errors).
+  Cause: the slower Q edges of the 0.5 mA latches (980 Ohm on about 70 fF) left cml2cmos short of swing with the
+  divider's clock pin; a slow falling edge of ck clocked the first TSPC stage twice. A probe of divide-by-two,
+  cml2cmos and the divider at P = 7 (3.27 GHz, 1.3 V): ck 0.04 to 1.07 V at 0.5 mA, 0.00 to 1.13 V at 0.7 mA
+  into 700 Ohm and with the first cut. Fix: 0.7 mA into 700 Ohm (rppd l=5u): the ring runs by itself near
+  2.0 GHz at ss_hot and 2.3 GHz at ff_cold, and still divides on 0.6 V or less.
+- **Hold pairs narrower than the data pairs stopped the divide-by-two.** Same probes, hold pairs 8u against
+  16u: no output at any swing up to 1.2 V at 2.6, 3.0 and 3.4 GHz (the latch outputs stayed balanced to 1 mV).
+  Cause: at half the tail current each hold pair's gain fell below one, so the ring's balanced state became
+  stable and a clock too small to switch the tails could not leave it. Fix: hold pairs equal to the data pairs;
+  the ring's frequency is set by the tail current and the load instead (above).
+- **Start-up gain 2.29 in band 31 at ss_hot (RV1).** `benches/div2_sense.py`, gain part, the first cut's tail
+  (6 mA): (gm/2) / (G + gds/2) = 2.29 (gm 44.9 mS, gds 3.7 mS from the pair's operating point, G 8.0 mS from
+  .ac of the tank with the pair off). Fix: a 2 mA tail segment switched by band4 (cascode gate from ncas through
+  a PMOS pass): 2.55 at ss_hot with the varactors below; the upper bands keep 6 mA, so band 0's swing, the
+  largest against the device rating at ff_cold, does not grow.
+- **vctrl kept 18 % of a supply ripple (RV3).** .ac of bias, vco, coil, divide-by-two and the filter at ss_hot
+  (pump on hold, vmid): 17.9 % of a 20 MHz vdd ripple on vctrl - vdd. Cause: 84 separate 2u x 0.13u varactor
+  devices per group, each with its own source/drain junctions to vss on vctrl. Fix: 28 fingers of 2u x 0.39u
+  sharing their diffusions (same gate area), and 1.3 pF from vctrl to vdd beside the varactors (RV11): 2.6 to
+  4.0 % over the corners and the window; the pushing bench at ss_hot read 3.8 % (before the next fix). The
+  longer channel costs 5 % of the tank's loss in band 31 and widens each band's range by about 40 %.
+- **The tuning bench's reading drifted after it (RV10).** One transient of the tuning chain, band 16 at
+  vdd - 0.29 V, tt, frequency in 4 ns windows: the tank rose 1.4 MHz (3 % of the band's range) from 6 to 94 ns
+  and was still rising. Cause: the tail's 2f swing, rectified on the cascode's gate through its Cgs, pulled
+  ncas down 20 mV with a time constant of about 25 ns (8 uA through 31 kOhm), and the mirror's drain, the tank's
+  swing and its frequency with it; the varactors' gate bias (then 21 kOhm, about 40 ns) added a slower part.
+  Fix: ncas fed with 60 uA through 3.9 kOhm and the gate bias halved to 10.5 kOhm: the frequency stays within
+  50 kHz from 10 to 60 ns (2.4 pF on ncas instead settled slower, 0.33 MHz over 6 to 54 ns).
+- **The settling run's charged start drifted off before the release.** Loop bench at tt, first run of the
+  charged start: start_error_ppm read -137 against -600, and vctrl rose from 0.64 to 0.98 V in the first 60 ns
+  after the release. Cause: the `.ic` held the replica's nodes (vcpf, vdum) at vcp as well; at that operating
+  point the replica amplifier sat at its rail, and from t = 0 vcpf ran to 1.05 V in 5 ns and pulled vcp up
+  through RF. Fix: the `.ic` holds the filter's nodes only (C1's node, vcp, vctrl); the replica takes its own
+  operating point (vcpf = vcp through RF).
+- **Bands 15 and 16 overlapped 27 % with the tail segment.** `signoff sim signoff/lo_synth.toml tuning` at tt and
+  ss_hot: 27.6 and 27.3 % between bands 15 and 16 against 67 to 76 % elsewhere; the 15 to 16 step read 1.46 %
+  (tt) and 1.28 % (ss_hot) against about 0.5 % around it. Cause: band4 switches the tail segment with the bank's
+  MSB, and the larger swing alone lowers the tank's frequency by 1.3 to 1.9 LSB (the varactors' mean
+  capacitance grows with the swing). Fix: bit 4 of 14.4 units instead of 16.
+- **The pump's noise gave 3.8 ps of jitter.** First blocks at tt: each source's noise by .noise with it steered
+  to vcp for good (vpg held), the two summed as independent and weighted by the on-time; the model's rows read
+  jitter_ps 3.78, 3.59 of it from the pump (27 pA/rtHz at 1 MHz in (0,1), the nbias mirror's flicker). Cause:
+  the replica loop makes the up current follow the down current within its bandwidth (about 9 MHz), so their
+  common flicker cancels at vcp; and noise slow against the on-time gives a charge i t_on a period, an average
+  current i d (PSD times d^2, not d). Fix: .noise of the two sources' difference current in the locked steady
+  state, the replica loop closed (the current through CD, vdum against vcpf), white weighted by d and the
+  low-frequency excess by d^2: 3.6 pA/rtHz at 1 MHz in (0,1) at ss_hot, jitter_ps 0.74 there.
+- **The pump's curve stopped at +3 ns, short of the skewed lock points' reach.** Lock at +1.90 ns in (0,1) at
+  tt (2.27 ns at ss_hot) plus the MASH's 1.38 ns reaches 3.3 to 3.7 ns, and the curve's last step (2.5 to 3 ns)
+  is 8 % steeper than the rest in (0,0) and (0,1): the reference's falling edge (3.47 ns) meets the flops'
+  reset there (the up pulse ends 50 ps later). Fix: the sweep runs over -3.5..+3.5 ns; the last window ends
+  before the next reference edge.
+
+## Release 2: the edge-by-edge model, second pass (pump compliance, folding)
+
+- **The plant's vcp followed the loop anywhere, so the drift case could not lose lock.** vctrl 0.169 V at
+  +16000 ppm with the tt blocks, -1.8 V within 11 periods of a stopped reference. Cause: the kernel's pump gave
+  +-Icp whatever vcp. Fix: each source falls off as a square-law device in triode once vcp leaves the pump's
+  window (Oscillator.vctrl_min, vdd - vctrl_max), I = Icp x (2 - x), to zero at the rail (model/loop.py);
+  outside the window the current is looked at every 20 mV of vcp. With the tt blocks and an ideal preset tie
+  (LOGIC_BLOCKS=build/h_model2/blocks_tt_tie.json python3 benches/logic.py --case drift) the lock went at
+  +25852 ppm, vctrl 0.076 V, and the new search locked band 23 within 3.2 ppm; the case's drift bound rose
+  from 8000 to 32000 periods, since below the window the loop still follows the oscillator's continued curve.
+- **Every tune stopped at TRIM_RANGE once the blocks carried the preset's source resistance.** Logic bench on
+  tests/cases/blocks_*.json as regenerated (r_preset 16.9 kOhm at tt, 19.4 at ss_hot): failures = 8, the
+  same with the compliance off. Cause: C1's node settles through the ladder with tau about 1.5 to 1.7 us
+  (cells/lpf.sp's own note), against the logic's settle of 32 periods (0.22 us) and windows of 256 or 512
+  periods; the tune's recount at band 17 (tt) saw vctrl 0.58 -> 0.47 V at vlo (0.425) and 0.50 -> 0.69 V at
+  vhi (0.773), d about a fifth of the rule's, code 164 against the rule's 31.6 (build/h_model2/trim_check.py).
+  With r_preset = 0 the same count gives 33.3 at ss_hot (rule 31.7). Not fixed in the model (the plant reads
+  the preset as built); the preset, or the logic's settle, must change (report of h_model2).
+- **In-band folding 9.9 dB at ss_hot: a kink of the pump sweep's stimulus, the MMD's delay per ratio, and
+  the curve's point scatter; not the pump's smooth curvature.** Runs of one channel with the skew state's Q(e)
+  altered (build/h_model2/fold/*.py, 2^16 periods, blocks of 22:02 with 0.25 ns steps); devices -121.5 dBc/Hz
+  in-band at ss_hot. (1,0), LH: the MASH-and-fold part reads -104.4 dBc/Hz; the one point at e = -2.75 ns
+  (-3.4 fC off the line) moved onto the line gives -119.8. That kink sits at -(T/2 - tau1): the sweep's divider
+  is high half a period, and its falling edge meets the divider flop's reset there; fdiv is low only one ck
+  period before its rise, so the loop has no such edge (an artefact of the stimulus). (0,1), LW: -108.6; the
+  point at +2.75 ns on the line, -113.1: the reference's falling edge meets the reference flop's reset at
+  +(T/2 - tau1), which the 50 % reference also does in the loop (real). The curve as its line: -121.1, of which
+  the MMD's measured delay per ratio (7, 9, 13, 14 at 279.7 ps, 8, 11, 12 at 283.5 ps) is the whole: with that
+  delay flat, -136.9. A degree-2 fit of the points folds to -137.0; the line plus 0.25 fC rms of seeded scatter
+  per point to -116 to -122. Fix: pending in the measurement (the sweep's divider shaped as fdiv, finer and
+  averaged points near T/2 - tau1, the MMD's delay per pair of ratios) and the divider (a retime on ck if the
+  delay spread holds); the model keeps the curve as measured.
+
+## Release 2: the filter's preset (bias_beta's ladder, lpf's switches, the sequencer's settle)
+
+- **No channel locked with the preset as built: C1's node settled through 14 to 19 kOhm (tau 1.5 to 1.7 us)
+  against the logic's 32-period settle (0.22 us).** The ladder's nodes were high-impedance (vmid from a
+  20 kOhm + 20 kOhm divider, vlo and vhi 9 kOhm further) and two switches of a few kOhm stood in series.
+  Fix: the ladder and its divider scaled by 10 (ten parallel copies of each rppd, 10 I_unit; vhi - vlo and
+  the ratio to R1 unchanged), the switches six and twelve times wider: r_preset 1.6 to 2.0 kOhm over the
+  corners (ladder 0.38 to 0.47 V, vhi 0.77 V; build/h_preset preset_settle deck). Cost: bias_beta's supply
+  0.13 -> 0.58 mA at tt (0.70 mW; 0.79 mW at ff_cold), always on: bias_beta has no preset input to gate it.
+- **One wide PMOS switch read more resistance than its fingers: w=96u gave 4.6 kOhm on the vhi path at
+  ss_hot, w=8u m=12 (the same 96u) 0.15 kOhm** (w=32u 1.9 kOhm). Cause: not traced; the kit's devices are
+  used as single fingers of at most 8u elsewhere here. Fix: switches drawn as w=8u (PMOS) or w=4u (NMOS)
+  fingers with m.
+- **With the preset settled, the trim code moved from 36..39 to 31..32 (the rule's value) and the lock time
+  rose 3 us.** The 32-period settle had counted vhi about 12 % short (d too small, code too large). A preset
+  settle of its own (PSETTLE, 160 periods, 6.9 tau at ss_hot) put the worst channel at 20.41 us on
+  the tt blocks (LF, LI over 20 us): each tune has up to four preset steps (to vmid for the search, vlo, vhi,
+  the release). Fix: 128 periods (5.5 tau at ss_hot), the search's start waits half of it, the release none
+  when its preset is the trim's last (vhi): worst channel 18.85 us (benches/logic.py --lock-rows, tt blocks
+  with r_preset 1.83 kOhm).
+- **The supply pushing bench read 2.10 ps at ss_hot with 28 varactor fingers.** `signoff sim signoff/lo_synth.toml
+  pushing --corner ss_hot`: dj_pp_ps 2.10, of which the tank's own 1.79 (dj_tank_pp_ps), with vctrl keeping only
+  3.7 % of the ripple. Cause: the longer varactors raised Kvco to 93 to 97 MHz/V in the upper bands at ss_hot,
+  and their threshold follows vdd through the channel-to-body voltage whatever vctrl does; a stiff ncas fed
+  through 3.9 kOhm from en had doubled the tank's share before (1.6 to 3.0 ps in a 105 ns cut of the bench).
+  Fix: ncas from a current mirrored off nbias, 24 fingers, and 0.78 pF fixed (the array 3.5 % lower, which also
+  keeps ck within cml2cmos's range at ss_hot): 1.21 ps at ss_hot (tank 0.79 ps).
+- **RV10's ramp check misses at tt (open).** `benches/ramp_check.py` at tt, band 16 (46.7 MHz range): the static
+  4 + 4 ns points read 0.8 to 3.2 % of the range above the mean of the up and down ramp readings (limit 1 %);
+  up alone -5.1 %, down alone -1.9 %, so the gates' lag (about +-1.6 %) cancels and a common -3.4 % remains.
+  The start-up settling left after the ncas fix is 0.35 % of the range (40 ns run, vdd - 0.29 V). Cause not
+  found in this session: the next runs are one long static run (150 ns) at the five levels, and the ramp at
+  half the slope.
