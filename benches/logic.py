@@ -90,9 +90,11 @@ def cocotb_run(out, testcase=None, extra_env=None):
     "pass" and what the case recorded; a case whose test failed before recording gets its runner status."""
     from cocotb_tools.runner import get_runner
 
-    for p in (str(ROOT / "tests" / "cocotb"), str(ROOT)):      # the runner hands sys.path to the simulator
-        if p not in sys.path:
-            sys.path.insert(0, p)
+    # the runner hands sys.path to the simulator: the project's root and the harness first, and this script's own
+    # folder out of it, where benches/model.py would stand in for the model package
+    here = os.path.realpath(Path(__file__).parent)
+    first = [str(ROOT), str(ROOT / "tests" / "cocotb")]
+    sys.path[:] = first + [p for p in sys.path if p not in first and os.path.realpath(p or ".") != here]
     build = out / "cocotb"
     build.mkdir(parents=True, exist_ok=True)
     results = build / "results.jsonl"
@@ -111,7 +113,9 @@ def cocotb_run(out, testcase=None, extra_env=None):
     except SystemExit:
         pass        # the runner exits on a failed case (under pytest) or a simulator's error: judged below
     if not xml.exists():
-        raise RuntimeError(f"cocotb left no results (see {build / 'sim.log'})")
+        log = build / "sim.log"
+        tail = log.read_text(errors="replace").splitlines()[-12:] if log.exists() else ["(no sim.log)"]
+        raise RuntimeError(f"cocotb left no results (see {log}):\n" + "\n".join(tail))
     status = junit_status(xml)
     got = {}
     if results.exists():

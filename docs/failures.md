@@ -307,7 +307,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   +-Icp whatever vcp. Fix: each source falls off as a square-law device in triode once vcp leaves the pump's
   window (Oscillator.vctrl_min, vdd - vctrl_max), I = Icp x (2 - x), to zero at the rail (model/loop.py);
   outside the window the current is looked at every 20 mV of vcp. With the tt blocks and an ideal preset tie
-  (LOGIC_BLOCKS=build/h_model2/blocks_tt_tie.json python3 benches/logic.py --case drift) the lock went at
+  (the logic bench's drift case on a copy of the tt blocks with r_preset 0, a run not committed) the lock went at
   +25852 ppm, vctrl 0.076 V, and the new search locked band 23 within 3.2 ppm; the case's drift bound rose
   from 8000 to 32000 periods, since below the window the loop still follows the oscillator's continued curve.
 - **Every tune stopped at TRIM_RANGE once the blocks carried the preset's source resistance.** Logic bench on
@@ -315,12 +315,12 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   same with the compliance off. Cause: C1's node settles through the ladder with tau about 1.5 to 1.7 us
   (cells/lpf.sp's own note), against the logic's settle of 32 periods (0.22 us) and windows of 256 or 512
   periods; the tune's recount at band 17 (tt) saw vctrl 0.58 -> 0.47 V at vlo (0.425) and 0.50 -> 0.69 V at
-  vhi (0.773), d about a fifth of the rule's, code 164 against the rule's 31.6 (build/h_model2/trim_check.py).
+  vhi (0.773), d about a fifth of the rule's, code 164 against the rule's 31.6 (a check script run on the plant, not committed).
   With r_preset = 0 the same count gives 33.3 at ss_hot (rule 31.7). Not fixed in the model (the plant reads
   the preset as built); the preset, or the logic's settle, must change (report of h_model2).
 - **In-band folding 9.9 dB at ss_hot: a kink of the pump sweep's stimulus, the MMD's delay per ratio, and
   the curve's point scatter; not the pump's smooth curvature.** Runs of one channel with the skew state's Q(e)
-  altered (build/h_model2/fold/*.py, 2^16 periods, blocks of 22:02 with 0.25 ns steps); devices -121.5 dBc/Hz
+  altered (check scripts on the model, not committed; 2^16 periods, the ss_hot blocks with 0.25 ns steps); devices -121.5 dBc/Hz
   in-band at ss_hot. (1,0), LH: the MASH-and-fold part reads -104.4 dBc/Hz; the one point at e = -2.75 ns
   (-3.4 fC off the line) moved onto the line gives -119.8. That kink sits at -(T/2 - tau1): the sweep's divider
   is high half a period, and its falling edge meets the divider flop's reset there; fdiv is low only one ck
@@ -340,7 +340,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   20 kOhm + 20 kOhm divider, vlo and vhi 9 kOhm further) and two switches of a few kOhm stood in series.
   Fix: the ladder and its divider scaled by 10 (ten parallel copies of each rppd, 10 I_unit; vhi - vlo and
   the ratio to R1 unchanged), the switches six and twelve times wider: r_preset 1.6 to 2.0 kOhm over the
-  corners (ladder 0.38 to 0.47 V, vhi 0.77 V; build/h_preset preset_settle deck). Cost: bias_beta's supply
+  corners (ladder 0.38 to 0.47 V, vhi 0.77 V; a settling deck run by hand, not committed). Cost: bias_beta's supply
   0.13 -> 0.58 mA at tt (0.70 mW; 0.79 mW at ff_cold), always on: bias_beta has no preset input to gate it.
 - **One wide PMOS switch read more resistance than its fingers: w=96u gave 4.6 kOhm on the vhi path at
   ss_hot, w=8u m=12 (the same 96u) 0.15 kOhm** (w=32u 1.9 kOhm). Cause: not traced; the kit's devices are

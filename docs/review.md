@@ -9,17 +9,17 @@ landing (RV1 to RV11) follows the first table.
 | id | finding | test or run | status |
 |---|---|---|---|
 | DR1 | MASH word changes inside the divider's sampling window | `retime` bench (mmd + retime + pfd_sr, divider edge swept over s + e in each skew state: `retime_wrong_words`, margins); the loop bench prints `retime_setup_ns` and `retime_hold_ns` | met on the retime bench at every corner (0 wrong words; margins printed: setup 0.91 / 0.71 / 0.95 ns, hold 2.01 / 1.88 / 2.16 ns at tt / ss_hot / ff_cold, clean-clone CI run of commit 759cd06); the loop bench prints `retime_setup_ns` and `retime_hold_ns` of its settling run (tt setup 1.82 ns, hold 2.19 ns; ff_cold 2.29 and 1.86 ns: `signoff sim signoff/lo_synth.toml loop` at commit 3d85149) |
-| DR2 | band search cannot resolve bands by counting fdiv | `lo_count` (transistor LO counter, Gray outputs); `tuning` checks it over 1.35 to 1.61 GHz (`lo_count_errors`); the search itself with the logic and the model | measured: `tuning` judges lo_count at the top band (window top) and band 31 (window bottom): 0 errors at ff_cold; at tt band 31 gives no ck run long enough (96 errors, RV1), at ss_hot 54 of 96 wrong at the top band as well (150 in all; not yet explained), clean-clone CI run of commit 759cd06; the band search itself is release 2 logic (pending) |
-| DR3 | pump trim cannot hold 1 MHz +- 25 % | pump `Icp = (20 + icp) x I_unit / 8`, 7-bit code (cells/cp.sp); ladder `vhi - vlo = I_unit x R_ladder` in the rppd of R1 (cells/bias_beta.sp); bandwidth rows after the table come with the model | pending: pump code and ladder are built (Icp 94.6 uA at code 20, tt, benches/cp.sp; ladder span 0.35 V, benches/bias.sp); the table and the bandwidth rows come with the model |
-| DR4 | supply ripple reaches the varactor through its coupling | filter capacitors and varactor gate bias referenced to vdd (cells/lpf.sp, cells/vco.sp); `pushing` bench: `dj_pp_ps`, `vctrl_ripple_pct` | not met: pushing 1.13 / 2.34 / 1.30 ps at tt / ss_hot / ff_cold (pushing bench, clean-clone CI run of commit 1e28b56); the ripple at vctrl is 25 to 30 %, not 6 %: the varactors' body at vss couples it; pending with the supply_pushing row |
+| DR2 | band search cannot resolve bands by counting fdiv | `lo_count` (transistor LO counter, Gray outputs); `tuning` checks it over 1.35 to 1.61 GHz (`lo_count_errors`); the search itself with the logic and the model | met through the logic: the band search counts the LO through `lo_count` (rtl/bandsearch.sv, rtl/locount.sv); every channel locks at every corner through the logic and the model (the model bench's `channels_locked` 23 / 23 / 23, clean-clone CI run of commit bb8285b); `tuning` counts lo_count at the range's ends: 0 errors at tt and ff_cold, 12 at ss_hot at the top of the range (`lo_count_ss_hot` on the pending list) |
+| DR3 | pump trim cannot hold 1 MHz +- 25 % | pump `Icp = (20 + icp) x I_unit / 8`, 7-bit code (cells/cp.sp); ladder `vhi - vlo = I_unit x R_ladder` in the rppd of R1 (cells/bias_beta.sp); bandwidth rows after the table come with the model | met at tt and ss_hot, not at ff_cold: the table filled at power-up and each tune's band counted again (rtl/trim.sv); the model's bandwidth over every band after trim 0.792 to 1.140 / 0.813 to 1.173 / 0.726 to 1.197 MHz, PM at least 52.6 / 50.3 / 55.7 deg, no code at 0 or 127 (model bench, clean-clone CI run of commit bb8285b); ff_cold's band 0 at its window's lower quarter (`bandwidth_low` pending) |
+| DR4 | supply ripple reaches the varactor through its coupling | filter capacitors and varactor gate bias referenced to vdd (cells/lpf.sp, cells/vco.sp); `pushing` bench: `dj_pp_ps`, `vctrl_ripple_pct` | met: supply pushing 0.42 / 1.20 / 0.58 ps, vctrl keeps 3.1 / 3.3 / 3.6 % of the ripple, floor 0.12 / 0.11 / 0.17 ps at tt / ss_hot / ff_cold (`pushing`, clean-clone CI run of commit bb8285b; RV3) |
 | DR5 | the loop bench costs hours | loop deck at most 400 transistors (`transistors`), its CPU seconds (`cpu_s`), its rows first in the limits file; CI prints each bench's time | met by the specification's two runs (RV7): the whole deck holds 384 transistors (tests/test_loop_bench.py holds it at 400 or fewer) and runs ten reference cycles in the loop bench (the loop bench takes 18 to 24 minutes a corner on one thread: fit 3.4 to 5.6 min, settling run 8.6 to 12.3, transistor run 4.8 to 5.9 (`signoff sim` and the clean-clone CI run of commit 3d85149)); the whole transistor loop to 2.7 us took 104 minutes on one thread (`make loop-transistors`, commit 224cbb3) and stays out of CI |
-| DR6 | band array covers no more than the cap_cmim spread | `tuning` at every corner: `cover_low_ghz`, `cover_high_ghz`, margins beyond 2.88 and 3.00 GHz | met at tt (2.803 to 3.207 GHz) and ff_cold (2.750 to 3.219 GHz), not at ss_hot (2.925 to 3.193 GHz: the lowest band that divides there is 12, RV1), read at the divider's output, clean-clone CI run of commit 759cd06; see RV1 |
-| DR7 | in-band row pushed tau1 beyond the re-arm time | tau1 short, (1,1) setting (cells/pfd_sr.sp, `pfd` bench: `tau1_ns`, `tau2_ns`); the loop bench prints `rearm_margin_ns`; the in-band comparison comes with the model | met on the pfd bench: tau1, tau2, no slip at the lock point +- 1.38 ns, re-arm margin (tau1 0.41 / 0.58 / 0.30 ns, tau2 1.88 / 2.24 / 1.62 ns, re-arm margin 1.09 / 0.10 / 1.82 ns at tt / ss_hot / ff_cold, clean-clone CI run of commit 759cd06); the loop bench prints `rearm_margin_ns`; the in-band comparison is the model's (pending) |
-| DR8 | the skew's one-sided charge drives vcp out of compliance | skew direction an input (sel_r, sel_d); the loop bench prints `vcp_min_v`, `vcp_max_v`; the per-channel check comes with the model | measured: the loop bench picks the skew direction toward vmid and prints vcp's range in its settling run (0.45 to 0.76 V at tt and 0.32 to 0.65 V at ff_cold after the release, `signoff sim` at commit 3d85149; the window is 0.30 to vdd - 0.29 V); with the re-sized filter the one-sided charge moves vcp about 0.23 V a cycle at 40 MHz/V (benches/design/loop_ac.py), over DR8's 0.15 V (`loop_pump_jump` on the pending list); the per-channel check is the model's (pending) |
-| DR9 | a lost reference goes unnoticed | `hold` on the pump (cells/cp.sp, `cp` bench: `hold_leak_na`); `refmon` and its cocotb test come with the logic | measured: hold leakage 0.011 nA at tt (benches/cp.sp); refmon is release 2 logic (pending) |
+| DR6 | band array covers no more than the cap_cmim spread | `tuning` at every corner: `cover_low_ghz`, `cover_high_ghz`, margins beyond 2.88 and 3.00 GHz | met: 2.680 to 3.169 / 2.633 to 3.138 / 2.730 to 3.201 GHz at tt / ss_hot / ff_cold, read at the divider's output (clean-clone CI run of commit bb8285b); the design target of 2.70 to 3.21 GHz at tt is missed at both ends by the new oscillator (the rows hold with 200 and 138 MHz of margin at the worst corner) |
+| DR7 | in-band row pushed tau1 beyond the re-arm time | tau1 short, (1,1) setting (cells/pfd_sr.sp, `pfd` bench: `tau1_ns`, `tau2_ns`); the loop bench prints `rearm_margin_ns`; the in-band comparison comes with the model | met on the pfd bench (tau1, tau2, no slip, re-arm margin); the in-band comparison is in the model: fractional with skew on against integer at (1,1) 15.0 / 19.5 / 7.2 dB, not met (`inband_folding` pending: the measured pump curve's kinks and the MMD's delay by ratio fold the MASH's noise; model bench, clean-clone CI run of commit bb8285b); tau1 with the pump as load 0.62 ns at ss_hot (`pfd_tau1_loaded`) |
+| DR8 | the skew's one-sided charge drives vcp out of compliance | skew direction an input (sel_r, sel_d); the loop bench prints `vcp_min_v`, `vcp_max_v`; the per-channel check comes with the model | met: the sequencer picks the skew direction per channel toward vmid (rtl/seq.sv); the loop bench's settling run keeps vcp within 0.50 to 0.77 V at tt and 0.41 to 0.67 V at ss_hot (clean-clone CI run of commit bb8285b; its ff_cold run stopped, see RV7); with the oscillator's gain now 65 to 93 MHz/V the one-sided charge moves vcp by 0.10 to 0.15 V a cycle (4 tau2 (2 pi fc)^2 N / Kvco) |
+| DR9 | a lost reference goes unnoticed | `hold` on the pump (cells/cp.sp, `cp` bench: `hold_leak_na`); `refmon` and its cocotb test come with the logic | met: `refmon` on fdiv forces hold within 11 reference periods of a stopped reference in every sequencer state and reports NO_REF (the logic bench's ref_stopped case, clean-clone CI run of commit bb8285b); hold leakage at most 0.14 nA (`cp`); the planted fault that leaves the watchdog out of hold is caught |
 | DR10 | divider ratio changes never tested | `tuning`: pseudo-random ratio sequence 7..14 with every transition at the top frequency (`div_miscounts`, `ratio_transitions`) | met: 64 transitions, 0 miscounts in the ratio sequence at every corner, on cml2cmos and the divider driven at the measured top ck frequency, clean-clone CI run of commit 759cd06 |
-| DR11 | cml2cmos and divider budgeted only for 1.44 to 1.50 GHz | `tuning` drives them over every band's range; `cml_chain` bench: duty over 1.35 to 1.61 GHz | not met: cml2cmos keeps its duty over 1.35 to 1.61 GHz (cml_chain bench), but the divide-by-two does not divide the tank's swing in band 31 at tt (the lowest dividing band is 23) and below band 12 at ss_hot (clean-clone CI run of commit 759cd06); pending with divider_counts and cover_low (RV1) |
-| DR12 | nothing re-selects the band when temperature drifts | comes with the logic and the model (cocotb with a drift injected) | pending: the logic and the model are release 2 |
+| DR11 | cml2cmos and divider budgeted only for 1.44 to 1.50 GHz | `tuning` drives them over every band's range; `cml_chain` bench: duty over 1.35 to 1.61 GHz | met: every band divides at every corner (`tuning`: divider_counts 0 / 0 / 0, the lowest band 31 at every corner, clean-clone CI run of commit bb8285b); cml2cmos over 1.35 to 1.61 GHz (cml_chain bench) |
+| DR12 | nothing re-selects the band when temperature drifts | comes with the logic and the model (cocotb with a drift injected) | met: the logic bench's drift case loses lock at +28450 ppm (LOST_LOCK), searches again and locks band 18 within 10 ppm (clean-clone CI run of commit bb8285b); 3 of 23 channels at tt lock within a quarter of their band's range of its edge (printed by the channels case, not judged) |
 
 ## Review of release 1 (RV1 to RV11)
 
@@ -29,14 +29,14 @@ landing. Figures name their run in the README's results (the clean-clone CI run 
 
 | id | finding | test or run | status |
 |---|---|---|---|
-| RV1 | the tank's swing does not drive the divide-by-two in the lower bands | `tuning`: coverage at the divider's output at the range's ends, the lowest dividing band by bisection (`lowest_dividing_band`); a sensitivity bench is release 2's | not met: the lowest band that divides at 0.30 V is 23 at tt, 12 at ss_hot, 31 at ff_cold; cover_low 2.925 GHz at ss_hot, divider_counts 15 at tt and ss_hot (clean-clone CI run of commit 759cd06); the loop bench stops at ss_hot (band 13 does not divide); the repair (more swing, a more sensitive divider, its sensitivity bench) is release 2's |
-| RV2 | the loop designed for 55 MHz/V and 100 uA, run at 40 MHz/V with the replica network outside the design | `benches/design/loop_ac.py` (ngspice .ac of the pump in its locked state, the filter, the oscillating varactors): fc and PM against Kvco with the trim rule; the loop bench's trim code from its own fit, its start error, lock time, the step's settling | met in design: the filter re-sized (R1 13.5 kOhm, C1 80 pF, C2 2.1 pF, R3 3.0 kOhm, C3 0.4 pF): PM 55.0 deg at 1.00 MHz for 35 to 60 MHz/V with `(20 + code) = 4920 MHz/V / Kvco` (`python3 benches/design/loop_ac.py`, tt); the loop bench prints `start_error_ppm`, `lock_time_us`, `step_peak_ppm`, `step_settle_us`: tt: pump code 49 at 62.4 MHz/V, start +2027 ppm, lock within 50 ppm (200 ns windows) 1.32 us after the release, the step's peak 2558 ppm and settling 1.18 us, 12.2 ppm over the last 0.5 us; ff_cold: code 44 at 96.2 MHz/V, +261 ppm, 1.08 us, 2489 ppm, 1.18 us, 8.7 ppm (`signoff sim signoff/lo_synth.toml loop` at commit 3d85149); the start window of 300 to 1000 ppm is not reached at tt or ff_cold (`start_window` on the pending list) |
-| RV3 | a third of a supply ripple reaches vctrl through the varactors' parasitics | `pushing`: `vctrl_ripple_pct`, `dj_pp_ps` | not met (release 2): vctrl keeps 18 % of the ripple at ss_hot; supply_pushing 1.00 / 2.18 / 1.06 ps at tt / ss_hot / ff_cold, clean-clone CI run of commit 759cd06 |
+| RV1 | the tank's swing does not drive the divide-by-two in the lower bands | `tuning`: coverage at the divider's output at the range's ends, the lowest dividing band by bisection (`lowest_dividing_band`); a sensitivity bench is release 2's | met: the divide-by-two divides 2.6 to 3.4 GHz on 534 / 600 / 450 mV pp differential against the tank's least 1302 / 1261 / 1259 mV (margin 144 / 110 / 180 % against 30 %), start-up gain 2.79 / 2.61 / 2.96 in the lowest band (`div2_sense`); cover_low 2.680 / 2.633 / 2.730 GHz, divider_counts 0 at every corner (`tuning`; all clean-clone CI run of commit bb8285b) |
+| RV2 | the loop designed for 55 MHz/V and 100 uA, run at 40 MHz/V with the replica network outside the design | `benches/design/loop_ac.py` (ngspice .ac of the pump in its locked state, the filter, the oscillating varactors): fc and PM against Kvco with the trim rule; the loop bench's trim code from its own fit, its start error, lock time, the step's settling | met: the trim code per band from the measured gain (DR3 table, the logic); the replica network counted in the model's filter; the loop bench starts 600 ppm off lock (the filter charged while the pump holds) and prints the start error, the lock time and the step's settling: tt -618 ppm, lock 1.10 us, step settled in 1.18 us, 4.2 ppm; ss_hot -615 ppm, 0.84 us, 1.02 us, 6.9 ppm (clean-clone CI run of commit bb8285b) |
+| RV3 | a third of a supply ripple reaches vctrl through the varactors' parasitics | `pushing`: `vctrl_ripple_pct`, `dj_pp_ps` | met: shared-diffusion varactors and the 1.4 pF local return; vctrl keeps 3.1 to 3.6 % of the ripple, floor 0.11 to 0.17 ps, supply pushing 0.42 to 1.20 ps over the corners (clean-clone CI run of commit bb8285b) |
 | RV4 | the loop deck's operating point is ill-posed | the loop bench's transistor run at every corner; `benches/lib/loop_nodeset.py` | met: a legal logic state by `.nodeset` and the divide-by-two's kick; the operating point converges directly at tt, ss_hot and ff_cold (helper runs of the whole deck, 3 and 15 ns, with and without the transistor run's `.ic`), and the transistor run ran at tt and ff_cold (at ss_hot the bench stops before it, RV1) |
-| RV5 | the varactors' coupling capacitors throw away 31 % of their tuning | `tuning`: `overlap_min_pct` | not met (release 2): met with the static reading: overlap_min 62.0 / 43.6 / 73.3 % at tt / ss_hot / ff_cold, clean-clone CI run of commit 759cd06 (the 19.5 % of the first landing was the stepped reading of RV10); the coupling itself is unchanged |
-| RV6 | the spur bench reads the oscillator's gain from a constant | `spur` | not built: the spur bench's pump code now follows the trim rule at tt's gain (K of RV2), still a constant; release 2 (`rv6_spur_gain` on the pending list) |
-| RV7 | the whole transistor loop costs 60 to 100 minutes a corner | the loop bench as the specification's two runs (`benches/loop.py`), 30 minutes a corner; `make loop-transistors` recorded in the README | met: the loop bench runs the fit, the settling run and ten transistor cycles in 18 to 24 minutes a corner (`signoff sim` at commit 3d85149 and the CI runs); lock_typical 12.2 ppm and power 14.5 mW at tt; the whole transistor loop took 104 minutes (`make loop-transistors`, commit 224cbb3, in the README); the correction-sign row fails at ff_cold (pending) |
+| RV5 | the varactors' coupling capacitors throw away 31 % of their tuning | `tuning`: `overlap_min_pct` | met: overlap_min 68.7 / 59.0 / 69.6 % at tt / ss_hot / ff_cold (clean-clone CI run of commit bb8285b) |
+| RV6 | the spur bench reads the oscillator's gain from a constant | `spur` | met: `spur` measures band 0's gain in the same run (100.1 / 86.6 / 116.5 MHz/V) and prints it; spur -52.2 / -52.9 / -51.9 dBc (clean-clone CI run of commit bb8285b) |
+| RV7 | the whole transistor loop costs 60 to 100 minutes a corner | the loop bench as the specification's two runs (`benches/loop.py`), 30 minutes a corner; `make loop-transistors` recorded in the README | met at tt and ss_hot: the loop bench's two runs in about 20 minutes a corner, 0 count errors and 0 of 3 sign errors at both; at ff_cold the settling run stopped at 2.69 us (ngspice: time step too small at nbias) and the rows stand pending (clean-clone CI run of commit bb8285b); `make loop-transistors` not run on this release's cells |
 | RV8 | the tuning bench runs 110 minutes a corner | `tuning`: bands on the oscillator alone, coverage at the range's ends, the sequence on cml2cmos and the divider | met: 22.8 / 22.5 / 19.3 minutes at tt / ss_hot / ff_cold on one thread, clean-clone CI run of commit 759cd06 |
 | RV9 | figures in the docs cite local run folders | read at review | done: the README and this table cite the command and commit (and the CI run); one `docs/` folder; `benches/` holds the sign-off benches at its top level, apart from `lib/` (what they include), `design/` (block benches and make targets) and `plot/` (plots and reports) |
-| RV10 | the tuning bench read each vctrl level before the varactors' gate bias had settled | `tuning` and the loop bench's fit read each point from its own operating point (`benches/lib/chain_fit.py`); `make tuning-ramp` compares with a slow ramp | partly: no step of vctrl any more; the static reading at 4 + 4 ns is 0.6 to 3.6 % of band 16's range from a 1 us ramp at tt, against 1 % (the gate bias settles for about 150 ns after start-up; `make tuning-ramp`, run by a helper on the bench's first rework) |
-| RV11 | vctrl carries the tank's second harmonic | the loop bench prints `vctrl_2fosc_mv` and `vctrl_144mhz_mv` in its transistor run; the fit reads the oscillator through the filter's network | not met (release 2): vctrl carries 36.6 mV at 2 f_osc and 19.3 mV at 144 MHz at tt in the transistor run (CI run of commit 759cd06); the fit reads the oscillator through the filter's network, which moves its frequency by about 600 ppm at band 14 |
+| RV10 | the tuning bench read each vctrl level before the varactors' gate bias had settled | `tuning` and the loop bench's fit read each point from its own operating point (`benches/lib/chain_fit.py`); `make tuning-ramp` compares with a slow ramp | not met: `ramp_check` (band 16's static curve against a slow ramp up and down) reads 3.16 % of the band's range apart at tt and 4.34 % at ss_hot against 1 % (clean-clone CI run of commit bb8285b); the cause is not found (`ramp_agreement` pending) |
+| RV11 | vctrl carries the tank's second harmonic | the loop bench prints `vctrl_2fosc_mv` and `vctrl_144mhz_mv` in its transistor run; the fit reads the oscillator through the filter's network | built: 1.4 pF from vctrl to vdd beside the varactors (cells/vco.sp), C3 unchanged (PM 55.2 deg at 1 MHz, benches/design/loop_ac.py); vctrl's 2 f_osc component 18.9 mV at tt and 16.4 mV at ss_hot in the loop bench's transistor run, against 36.6 mV before (clean-clone CI run of commit bb8285b) |
