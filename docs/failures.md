@@ -366,3 +366,16 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   The start-up settling left after the ncas fix is 0.35 % of the range (40 ns run, vdd - 0.29 V). Cause not
   found in this session: the next runs are one long static run (150 ns) at the five levels, and the ramp at
   half the slope.
+
+## Release 2: integration (the lead's runs)
+
+- **The planted fault's own test could not run in signoff's copy of the project.** Clean-clone CI run of commit
+  bb8285b: faults check error, "the command fails without the fault": cocotb left no results. Cause: the cocotb
+  runner hands the script's sys.path to the simulator, and `python3 benches/logic.py` puts `benches/` on it, where
+  `benches/model.py` (the model bench) stood in for the `model` package; in the main tree the project's root came
+  first by chance of the path's order. Fix: benches/logic.py puts the project's root and the harness first and
+  leaves its own folder out (`signoff run signoff/lo_synth.toml --only faults` on that clone: PASS).
+- **The loop bench's ff_cold settling run stopped at 2.69 us** (ngspice: time step too small, trouble with node
+  nbias), same CI run, band 16 locking at vctrl 0.779 V. Not understood; the rows stand pending for ff_cold.
+- **A model bench test read the regenerated ff_cold blocks' (1,0) pump curve from -2.0 ns** (the sweep's cycles
+  from -3.5 to -2.25 ns lost): a listed miss in tests/test_model_bench.py, pending as `pump_sweep`.
