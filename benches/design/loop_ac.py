@@ -30,11 +30,15 @@ import argparse
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model.linear import crossover  # noqa: E402  (unity-gain crossover and margin of T(f))
+
 F_REF = 144e6
 T_REF = 1 / F_REF
 N_RAT = 20.42
@@ -142,19 +146,6 @@ def run(deck_text, work, name):
 
 def loop_gain(f, zh, kvco, code):
     return icp(code) * kvco * zh / (N_RAT * 2j * np.pi * f) * np.exp(-1j * np.pi * f * T_REF)
-
-
-def crossover(f, T):
-    mag = np.abs(T)
-    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if k.size == 0:
-        return np.nan, np.nan
-    k = k[0]
-    x = np.log(mag[k]) / (np.log(mag[k]) - np.log(mag[k + 1]))
-    fc = np.exp(np.log(f[k]) + x * (np.log(f[k + 1]) - np.log(f[k])))
-    ph = np.unwrap(np.angle(T))
-    pc = ph[k] + x * (ph[k + 1] - ph[k])
-    return fc, 180 + np.degrees(pc)
 
 
 def product_for_fc(f, zh, fc=F_TARGET):
