@@ -33,7 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.lib import chain_fit  # noqa: E402
 from benches.lib.spice_raw import read_raw, crossings  # noqa: E402
-from benches.tuning import T_READ, T_SETTLE, V_HI_BELOW_VDD, V_LO, tmax_of  # noqa: E402
+from benches.tuning import T_READ, T_SETTLE, V_HI_BELOW_VDD, V_LO  # noqa: E402
 
 RAMP_BAND = 16                            # the array's middle band
 RAMP_LEAD = 60e-9                         # at 0.30 V before the ramp: start-up, three of the gates' time constants
@@ -74,7 +74,8 @@ def main():
         + chain_fit.FILTER.format(vctrl=f"pwl(0 {v_lo:.5f} {RAMP_LEAD:.4e} {v_lo:.5f} {RAMP_LEAD + RAMP_T:.4e} "
                                         f"{v_hi:.5f} {RAMP_LEAD + 2 * RAMP_T:.4e} {v_lo:.5f})")
         + "cck ck 0 10f       ; the divider's clock pin (tspc23 first stage) and its wire\n")
-    tmax = tmax_of(RAMP_BAND, corner)
+    tmax = chain_fit._tmax(RAMP_BAND)     # the static points' step: the integrator's own frequency error (trap,
+                                          # about 0.04 % of f at 50 points a cycle) is then common to both readings
     deck = run_dir / "ramp.sp"
     deck.write_text(chain_fit._deck(header, netlist, body,
                                     f"tran {tmax:.4e} {RAMP_LEAD + 2 * RAMP_T:.4e} 0 {tmax:.4e}\n"

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Tuning curves of every band (f_osc against vctrl) from the figures benches/tuning.py printed (its static
-points at the pump's window ends).
+points at the pump's window ends), one panel a corner.
 
-usage: python3 benches/plot/plot_tuning.py FIGURES.txt "RUN NAME" docs/tuning_tt.png
-FIGURES.txt holds the bench's `name = number` lines (its stdout, or signoff's output of the run).
+usage: python3 benches/plot/plot_tuning.py "RUN NAME" docs/tuning.png CORNER=FIGURES.txt [CORNER=FIGURES.txt ...]
+FIGURES.txt holds the bench's `name = number` lines at that corner (its stdout, or its run.log in a signoff run).
 """
 import re
 import sys
@@ -13,8 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main():
-    src, run, png = sys.argv[1], sys.argv[2], sys.argv[3]
+def panel(ax, src, corner):
     fig_vals = {}
     for line in open(src):
         m = re.search(r"\b([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -23,7 +22,6 @@ def main():
     # the window's ends (benches/tuning.py's static points); a middle point where the figures hold one
     levels = [k for k in ("lo", "mid", "hi") if f"vctrl_{k}_v" in fig_vals]
     v = [fig_vals[f"vctrl_{k}_v"] for k in levels]
-    fig, ax = plt.subplots(figsize=(5.0, 4.2), dpi=80)
     missing = [c for c in range(32) if f"f_lo_b{c:02d}_ghz" not in fig_vals]
     for c in range(32):
         if c in missing:     # no reading in that band
@@ -35,13 +33,23 @@ def main():
     ax.axhspan(2.88, 3.00, color="0.85", zorder=0, label="2.88 to 3.00 GHz (channels)")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f_osc (GHz)")
-    title = f"Tuning, 32 bands: {run}"
+    title = f"{corner}: {fig_vals['cover_low_ghz']:.3f} to {fig_vals['cover_high_ghz']:.3f} GHz"
     if missing:
         title += f"\nno divider output in bands {missing[0]} to {missing[-1]}" if missing == list(range(missing[0], missing[-1] + 1)) \
             else f"\nno divider output in bands {missing}"
-    ax.set_title(title, fontsize=7)
-    ax.legend(fontsize=7, loc="upper left")
+    ax.set_title(title, fontsize=8)
+    ax.legend(fontsize=6, loc="upper left")
     ax.grid(lw=0.3)
+
+
+def main():
+    run, png, pairs = sys.argv[1], sys.argv[2], [a.split("=", 1) for a in sys.argv[3:]]
+    if not pairs or any(len(p) != 2 for p in pairs):
+        sys.exit(__doc__)
+    fig, axs = plt.subplots(1, len(pairs), figsize=(3.6 * len(pairs), 4.0), dpi=80, sharey=True, squeeze=False)
+    for ax, (corner, src) in zip(axs[0], pairs):
+        panel(ax, src, corner)
+    fig.suptitle(f"Tuning, 32 bands: {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 

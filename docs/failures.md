@@ -379,3 +379,53 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   nbias), same CI run, band 16 locking at vctrl 0.779 V. Not understood; the rows stand pending for ff_cold.
 - **A model bench test read the regenerated ff_cold blocks' (1,0) pump curve from -2.0 ns** (the sweep's cycles
   from -3.5 to -2.25 ns lost): a listed miss in tests/test_model_bench.py, pending as `pump_sweep`.
+
+## Release 2: the trim over the window (rtl/trim.sv, rtl/seq.sv, rtl/lowin.sv, model/linear.py)
+
+- **bandwidth_low missed at ff_cold: 0.726 MHz against 0.75** (model bench, clean-clone CI run of commit bb8285b;
+  `python3 -m model.rows tests/cases/blocks_ff_cold.json` on the first rule). Cause: the trim held
+  (20 + code) (f(vhi) - f(vlo)) constant, the gain of the whole ladder, but the MOS varactors' gain is not flat:
+  in ff_cold's band 0 it reads about 85 MHz/V at the window's lower quarter (0.467 V) against 129 near vmid, so
+  the local gain against the ladder's chord spread 0.77 to 1.15 (tt 0.78 to 1.14, ss_hot 0.79 to 1.16, where it
+  falls across the window instead of peaking); beside it the code's step with whole counts over 256 periods
+  (0.96 to 1.04 at ff_cold), while the filter's network (the crossover against Icp R1 Kvco / 2 pi N: 0.70 to
+  0.86, lowest at ss_hot) and R1 / R_ladder (0.762 to 0.788) set each corner's centre. Fix: the chord of the
+  part of the ladder that holds the lock point. The sequencer reads the lock point's place from the search's
+  vmid count and the table's code; a lock point in an outer quarter is counted at vmid and its end and takes
+  twice that half's chord, one in the inner half the whole ladder's as before; the counts are lambda counts
+  (a half ladder is 11 to 15 whole counts over 256 periods); K 1.711 to 1.76 GHz (TRIMK 6258) centred on the
+  three corners. `python3 -m model.rows` (13 lock points a band): 0.852 to 1.168 / 0.873 to 1.160 / 0.783 to
+  1.183 MHz at tt / ss_hot / ff_cold, PM at least 52.2 / 51.4 / 55.5 deg, codes 27 to 58, none saturated.
+- **The search picked band 16 for LJ and LK at ff_cold, locking at 0.739 and 0.779 V** (beyond vhi, 0.774 V)
+  where band 15 holds them at 0.53 and 0.56 V (benches/logic.py --lock-rows tests/cases/blocks_ff_cold.json on
+  the first rule). Cause: the vmid counts of bands 15 and 16 (22.6 MHz apart at the tail segment's switch)
+  stood 2 and 3 whole counts from the target over 64 periods, a tie within a count, which the first window
+  (band 16) kept; the trim's whole counts then read the target inside band 16's vlo..vhi. Fix (with the trim
+  above): the outer quarter's count at vhi in lambda counts reads the target beyond vhi, and the retry takes
+  band 15.
+- **LU at ff_cold missed channels_lock after the trim's change (22 of 23), locked at -9.9 ppm** (benches/logic.py
+  --lock-rows tests/cases/blocks_ff_cold.json). Cause: the harness read the LO's error as the difference of
+  32-period means of the divider's phase 128 periods apart; in a steady lock the MASH's phase pattern left
+  those means wandering +-25 ps, so windows read up to 62 ppm (64.7 ppm for LU on the first rule too): whether
+  the check's last window fell under 50 ppm was chance of the timing, which the trim's new windows moved. Fix
+  (tests/cocotb/lo_harness.py, freq_err_ppm): the slope of the least-squares line through the same 160
+  periods, 37 ppm at most in LU's steady lock. The lock times read lower with it: worst channel 14.48 / 13.97 /
+  14.51 us at tt / ss_hot / ff_cold, against 18.76 / 18.76 us at tt / ss_hot (and ff_cold's miss) with the
+  two means on the same logic.
+- **RV10's ramp check: three attempts, still over 1 % (open).** Runs of `signoff sim signoff/lo_synth.toml
+  ramp_check --corner tt` on copies of commit 4210384 with benches/ramp_check.py changed as named; band 16, range
+  46.8 MHz. (1) Twice the time points a cycle in both the static points and the ramp: 2.58 % (from 3.16 %), so
+  the integrator's own frequency error (trap, 50 points a cycle, about 0.04 % of f, 2.6 % of a band's range)
+  differs between the two readings by about 0.6 % of the range: the ramp ran at tuning.tmax_of's step, the
+  static points at chain_fit's, 7 % finer. (2) The ramp at the static points' step and the static points read
+  after 8 ns of start-up instead of 4: 1.44 %. A 104 ns static run at each level (the same bench, its run cut by
+  the bench's time-out) shows why: the tank's frequency falls by 0.4 to 0.8 MHz (0.9 to 1.7 % of the range) from
+  the 4 to 8 ns window to 20 ns, with a time constant of about 5 ns, and rises again by about 0.1 MHz over the
+  next 80 ns: the tuning bench's 4 + 4 ns reading stands 0.03 % of f above the settled one, which is small for
+  coverage and overlap but not against 1 % of a band's range. (3) As (2) with the ramp twice as slow (240 ns each
+  way): 1.11 %; the difference of the up and the down reading at each level (2.0, 4.0, 3.9, 2.8, 0.8 % of the range
+  at the five levels) did not change with the slope, so it is not the gates' 20 ns lag, which would halve; what
+  holds the oscillator's frequency to the direction vctrl came from is not found. The row stays pending with its
+  figure from the CI run; the ramp now runs at the static points' step (benches/ramp_check.py), and the tuning
+  bench keeps its 4 + 4 ns reading (8 + 4 ns would add about 3.7 minutes at tt to a 17 to 22 minute bench for
+  0.4 MHz).
