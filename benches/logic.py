@@ -10,8 +10,9 @@ Three stages, one after another, one core:
 2. reset_known: Icarus runs tests/cocotb/lo_ctrl_reset_tb.sv: every output of lo_ctrl known (no x or z) in
    reset and for 400 reference periods after it, and sdo through a STATUS read.
 3. cocotb (Icarus): tests/cocotb/test_lo_ctrl.py closes lo_ctrl around the model's plant (model/plant.py),
-   one case a test: channels_lock, no_band, trim_range, no_osc, ref_stopped, lock_timeout, drift,
-   cold_fill_hot_use, refused_writes, overrides.
+   one case a test: channels_lock (every channel locks, each tune's pump code that of the trim rule, DR3),
+   no_band, trim_range, no_osc, ref_stopped, lock_timeout, drift, cold_fill_hot_use, refused_writes,
+   overrides.
 
 It prints one line a case ("case NAME: pass|MISS ...", what the case saw) and `failures = N`, the cases that
 failed. A case that fails stays in and is listed as a miss; the bench still exits 0 once every case ran. It
@@ -155,6 +156,7 @@ def _describe(d):
     if c == "channels_lock":
         s = f"{d['channels_locked']} of {len(d['rows'])} channels locked, worst lock {d['lock_time_us_max']} us"
         s += f", lock point within a quarter of its band's range of an edge (DR12): {len(d.get('near_edge', []))}"
+        s += f", pump code off the trim rule: {d['off_rule'] or 'none'}" if "off_rule" in d else ""
         return s + (f", missed {d['missed']}" if d["missed"] else "") + f" [{d['blocks']}]"
     if c == "ref_stopped":
         return ("states (then, periods to hold) " + ", ".join(f"{k}->{v['after']} {v['to_hold']}"

@@ -2,8 +2,8 @@
 
     python3 -m model.rows BLOCKS.json [--channels LA,LK,LW] [--seed 1] [--json OUT]
 
-- bw_min_mhz, bw_max_mhz, pm_min_deg: the linear loop of every band after the DR3 trim, at the three lock
-  points of the middle half of the pump's window (model/linear.py);
+- bw_min_mhz, bw_max_mhz, pm_min_deg: the linear loop of every band after the DR3 trim, at 13 lock points
+  across the middle half of the pump's window, each with the code the logic sets there (model/linear.py);
 - jitter_ps: 10 kHz to 10 MHz at the LO, fractional, worst channel (model/noise.py);
 - inband_delta_db: in-band at 100 kHz, fractional with the skew of DR8 against integer mode at (1,1), worst
   channel; fold_cut_db: fractional with skew off at (1,1) against skew on, least over the channels; the
@@ -64,9 +64,13 @@ def main(argv=None):
         return 1
     print(f"model rows: corner {blocks.corner}, {len(chans)} channels, blocks {a.blocks}")
     for r in tab:
-        pts = "; ".join(f"v {p['v']:.3f} {p['skew']} fc {p['fc'] / 1e6:.3f} MHz pm {p['pm']:.1f} "
-                        f"Kvco {p['kvco'] / 1e6:.1f} MHz/V" for p in r["points"])
-        print(f"band {r['band']:2d}: code {r['code']:3d}{' SATURATED' if r['saturated'] else ''}: {pts}")
+        pts = "; ".join(f"v {p['v']:.3f} {p['skew']} code {p['code']}{' (half)' if p['outer'] else ''} "
+                        f"fc {p['fc'] / 1e6:.3f} MHz pm {p['pm']:.1f} Kvco {p['kvco'] / 1e6:.1f} MHz/V"
+                        for p in r["points"])
+        fc = [p["fc"] / 1e6 for p in r["sweep"]]
+        print(f"band {r['band']:2d}: table code {r['code']:3d}{' SATURATED' if r['saturated'] else ''}, "
+              f"{len(fc)} lock points fc {min(fc):.3f}..{max(fc):.3f} MHz pm {min(p['pm'] for p in r['sweep']):.1f}: "
+              f"{pts}")
     for ch, on, off in per:
         print(f"channel {ch.name}: band {on['band']} code {on['code']} skew {on['skew']} vctrl {on['v_lock']:.3f} V, "
               f"jitter {on['jitter_ps']:.3f} ps, in-band {on['inband_dbc']:.1f} dBc/Hz (skew off "

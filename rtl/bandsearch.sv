@@ -11,6 +11,8 @@
 // band only at a standing preset and wait half of it.
 // With `fixed` (the band override) only the given band is counted, for its vmid count.
 // no_osc: a window counted fewer LO cycles than reference periods (the LO runs about ten a period): no LO.
+// lam_sel: band_sel's lambda count at vmid (rtl/lowin.sv), for the sequencer's reading of where the lock point
+// lies in the band (the trim's choice of chord, rtl/seq.sv); the search itself decides on whole counts.
 
 `timescale 1ns / 1ps
 
@@ -32,7 +34,8 @@ module bandsearch
     output logic          done,         // one-period pulse
     output logic          no_osc,       // valid with done
     output logic [4:0]    band_sel,     // valid with done
-    output logic [CW-1:0] count_sel     // vmid count of band_sel over 2^k
+    output logic [CW-1:0] count_sel,    // vmid count of band_sel over 2^k
+    output logic [LW-1:0] lam_sel       // its lambda count
 );
 
     typedef enum logic [1:0] {B_IDLE, B_SAR, B_LAST} bst_t;
@@ -41,6 +44,7 @@ module bandsearch
     logic [2:0]    bitn;                // bit under trial, 4..0
     logic          win_start, win_done, win_busy;
     logic [CW-1:0] win_count;
+    logic [LW-1:0] win_lam;
     logic [CW-1:0] best_dist;
     logic          best_valid;
 
@@ -49,7 +53,8 @@ module bandsearch
     assign settle_w = first ? settle : {1'b0, settle[7:1]};
 
     lowin u_win (.clk, .rst_n, .start(win_start), .abort, .settle(settle_w), .k, .delta,
-                 .busy(win_busy), .done(win_done), .count(win_count));
+                 .busy(win_busy), .done(win_done), .count(win_count),
+                 .lam(win_lam));
 
     function automatic logic [CW-1:0] absdiff(input logic [CW-1:0] a, input logic [CW-1:0] b);
         return (a > b) ? a - b : b - a;
@@ -73,6 +78,7 @@ module bandsearch
             no_osc     <= 1'b0;
             band_sel   <= '0;
             count_sel  <= '0;
+            lam_sel    <= '0;
             best_dist  <= '0;
             best_valid <= 1'b0;
             first      <= 1'b1;
@@ -103,6 +109,7 @@ module bandsearch
                     best_dist  <= gap;
                     band_sel   <= band_try;
                     count_sel  <= win_count;
+                    lam_sel    <= win_lam;
                 end
                 if (win_count < (CW'(1) << k)) begin           // under one LO cycle a period: no LO
                     no_osc <= 1'b1;

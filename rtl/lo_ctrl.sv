@@ -12,8 +12,8 @@
 // sclk runs only inside a frame).
 // What leaves the reference domain is registered there; refmon's no_ref (a flop of fdiv's domain) forces
 // hold and masks lock at once when the reference stops (DR9).
-// settle follows a band change (the search, the lock detector); settle_pre a preset change (the trim's
-// windows at vlo and vhi, the sequencer's release and the search's start).
+// settle follows a band change (the search, the lock detector, a tune's vmid window after the search);
+// settle_pre a preset change (the trim's other windows, the sequencer's release and the search's start).
 // g is lo_count's 8-bit Johnson code (k = 7: cells/lo_count.sp, modulus 16, unit distance).
 
 `timescale 1ns / 1ps
@@ -82,25 +82,27 @@ module lo_ctrl
     // ---- band search, trim, lock detection ----
     logic          bs_start, bs_abort, bs_fixed, bs_done, bs_no_osc, bs_busy;
     logic [4:0]    bs_band_fixed, bs_band_try, bs_band_sel;
-    logic [CW-1:0] tgt_search, bs_count_sel, tgt_lock, tr_c_lo, tr_c_hi;
-    logic          tr_fill, tr_single, tr_abort, tr_done, tr_no_osc, tr_busy;
+    logic [CW-1:0] tgt_search, bs_count_sel, tgt_lock;
+    logic [LW-1:0] bs_lam_sel, tr_c1, tr_c2;
+    logic          tr_fill, tr_single, tr_abort, tr_done, tr_no_osc, tr_busy, tr_outer, tr_side_hi;
     logic [4:0]    tr_band, tr_meas_band;
     logic [1:0]    tr_meas_preset;
-    logic [7:0]    tr_entry;
+    logic [7:0]    tr_entry, tr_code;
     logic          ld_run, ld_watch, ld_locked, ld_timed_out, ld_slip;
     logic [2:0]    fdiv_gray;
 
     bandsearch u_bs (.clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .abort(bs_abort), .fixed(bs_fixed),
                      .band_fixed(bs_band_fixed), .settle, .k(k_search), .target(tgt_search), .delta,
                      .band_try(bs_band_try), .busy(bs_busy), .done(bs_done), .no_osc(bs_no_osc),
-                     .band_sel(bs_band_sel), .count_sel(bs_count_sel));
+                     .band_sel(bs_band_sel), .count_sel(bs_count_sel), .lam_sel(bs_lam_sel));
 
     trim u_trim (.clk(ref_clk), .rst_n(rst_ref_n), .fill(tr_fill), .single(tr_single), .abort(tr_abort),
-                 .band_single(tr_band), .settle(settle_pre), .kt(k_trim), .krt(k_retrim), .trim_k, .delta,
+                 .band_single(tr_band), .outer(tr_outer), .side_hi(tr_side_hi), .settle(settle_pre),
+                 .settle_band(settle), .kt(k_trim), .krt(k_retrim), .trim_k, .delta,
                  .rd_band(tr_band),
                  .rd_band2(tbl_idx), .rd_entry(tr_entry), .rd_entry2(tbl_entry), .meas_band(tr_meas_band),
                  .meas_preset(tr_meas_preset), .busy(tr_busy), .done(tr_done), .no_osc(tr_no_osc),
-                 .c_lo(tr_c_lo), .c_hi(tr_c_hi));
+                 .c1(tr_c1), .c2(tr_c2), .code(tr_code));
 
     lockdet u_ld (.clk(ref_clk), .rst_n(rst_ref_n), .run(ld_run), .watch(ld_watch), .settle, .kl(k_lock),
                   .tol(lock_tol), .timeout(lock_timeout), .target(tgt_lock), .delta, .fdiv_gray,
@@ -111,10 +113,10 @@ module lo_ctrl
 
     seq u_seq (.clk(ref_clk), .rst_n(rst_ref_n), .tog_tune, .tog_stop, .tog_fill, .tog_clear, .frac, .nint,
                .frac_en, .skew_auto, .skew_sel, .band_ovr, .band_ovr_val, .trim_ovr, .trim_ovr_val,
-               .k_search, .k_retrim, .k_lock, .no_ref, .bs_start, .bs_abort, .bs_fixed, .bs_band_fixed,
-               .tgt_search, .bs_done, .bs_no_osc, .bs_band_try, .bs_band_sel, .tr_fill,
-               .tr_single, .tr_abort, .tr_band, .tr_done, .tr_no_osc, .tr_meas_band, .tr_meas_preset,
-               .tr_c_lo, .tr_c_hi, .tr_entry, .ld_run, .ld_watch, .tgt_lock, .ld_locked,
+               .k_search, .k_retrim, .k_lock, .trim_k, .no_ref, .bs_start, .bs_abort, .bs_fixed, .bs_band_fixed,
+               .tgt_search, .bs_done, .bs_no_osc, .bs_band_try, .bs_band_sel, .bs_lam_sel, .tr_fill,
+               .tr_single, .tr_abort, .tr_band, .tr_outer, .tr_side_hi, .tr_done, .tr_no_osc, .tr_meas_band,
+               .tr_meas_preset, .tr_c1, .tr_c2, .tr_code, .tr_entry, .ld_run, .ld_watch, .tgt_lock, .ld_locked,
                .ld_timed_out, .ld_slip, .settle, .settle_pre, .ch_frac, .ch_nint, .mash_run, .ch_frac_en, .band,
                .icp,
                .hold(hold_q), .sel_r, .sel_d, .preset, .vco_en, .count_en, .lock(lock_q), .irq(irq_q),

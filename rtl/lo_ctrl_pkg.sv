@@ -4,7 +4,8 @@
 // Failure bits of the status register (the named failures), one sticky bit each.
 // The target count of a channel over a window of 2^k reference periods:
 //     lo_count counts ck = f_osc / 2 = f_LO, and f_LO / f_ref = N = nint + frac / 2^24, so over 2^k
-//     reference periods the LO makes N 2^k cycles: target = nint 2^k + round(frac 2^k / 2^24).
+//     reference periods the LO makes N 2^k cycles: target = nint 2^k + round(frac 2^k / 2^24);
+//     in lambda counts (rtl/lowin.sv, four fractional bits): round(N 2^(k+4)).
 
 `timescale 1ns / 1ps
 
@@ -49,6 +50,8 @@ package lo_ctrl_pkg;
 
     // counts over windows of up to 2^11 reference periods: at most 11.2 x 2048 = 22938 < 2^16
     localparam int CW = 16;
+    // lambda counts (rtl/lowin.sv): the count over the window with four fractional bits, 22938 x 16 < 2^19
+    localparam int LW = 20;
 
     // target = nint 2^k + round(frac 2^k / 2^24), k = 4..11
     function automatic logic [CW-1:0] target_count(input logic [3:0] nint, input logic [23:0] frac,
@@ -56,6 +59,14 @@ package lo_ctrl_pkg;
         logic [35:0] f;
         f = ({12'd0, frac} << k) + 36'h800000;       // + 2^23: round to nearest
         return CW'((36'(nint) << k) + (f >> 24));
+    endfunction
+
+    // target = round(N 2^(k+4)) in lambda counts over 2^k periods, k = 4..11
+    function automatic logic [LW-1:0] target_lam(input logic [3:0] nint, input logic [23:0] frac,
+                                                 input logic [3:0] k);
+        logic [39:0] f;
+        f = ({16'd0, frac} << (k + 4'd4)) + 40'h800000;
+        return LW'((40'(nint) << (k + 4'd4)) + (f >> 24));
     endfunction
 
 endpackage

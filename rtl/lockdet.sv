@@ -44,7 +44,7 @@ module lockdet
     logic [13:0]   t_left;
 
     lowin u_win (.clk, .rst_n, .start(win_start), .abort(!run), .settle, .k(kl), .delta,
-                 .busy(win_busy), .done(win_done), .count(win_count));
+                 .busy(win_busy), .done(win_done), .count(win_count), .lam());
 
     logic [CW-1:0] err;
     assign err = (win_count > target) ? win_count - target : target - win_count;

@@ -184,7 +184,7 @@ module regs
             k_search     <= 4'd6;              // 64 periods, 0.44 us a decision (DR2)
             k_trim       <= 4'd9;              // 512 periods: the fill's count of f(vhi) - f(vlo), 2 % at code 40 (DR3)
             k_retrim     <= 4'd8;              // 256 periods: a tune's count again, 4 % at code 40, 3.6 us
-            trim_k       <= 16'd6084;          // (20 + code)(f(vhi) - f(vlo)) = 1.711 GHz over 1024 periods
+            trim_k       <= 16'd6258;          // (20 + code) d = 1.76 GHz over 1024 periods (rtl/trim.sv)
             settle       <= 8'd32;             // 0.22 us after a band change (the oscillator's band switch)
             settle_pre   <= PSETTLE_RST;       // after a preset change: C1's node through the ladder (lo_ctrl_pkg)
             lock_timeout <= 8'd32;             // 2048 periods, 14.2 us

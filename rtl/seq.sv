@@ -3,10 +3,12 @@
 //
 // Power-up: BIAS (1 us for bias_beta's start-up; oscillator off), OSC (oscillator on, 1 us to start), FILL
 // (trim table, every band counted at vlo and vhi), IDLE. Tune (TUNE command): SEARCH (band search at vmid),
-// TRIM (the chosen band counted again at vlo and vhi and its entry rewritten, so a table filled cold serves
-// hot; if the channel's count lies outside that band's vlo..vhi counts, the neighbour on its side is counted
-// once more, and NO_BAND if that one does not hold it either (or there is none); TRIM_RANGE if its code is
-// out of range; then the preset nearest the lock point is set for the release, RV2: start near lock),
+// TRIM (the chosen band counted again, so a table filled cold serves hot: at vlo and vhi, its entry
+// rewritten, when the lock point lies in the ladder's inner half; at vmid and the end on its side when it
+// lies in an outer quarter, below; if the channel's count lies beyond the band's counts, the neighbour on its
+// side is counted once more at vlo and vhi, and NO_BAND if that one does not hold it either (or there is
+// none); TRIM_RANGE if the code is out of range; then the preset nearest the lock point is set for the
+// release, RV2: start near lock),
 // RELEASE (settle at that preset, then on one reference edge: skew select set, preset released, hold
 // released, the MASH started), LOCKWAIT (LOCK_TIMEOUT), LOCKED (a slip is LOST_LOCK: SEARCH again, DR12).
 // hold is asserted whenever a preset is active and in every state but LOCKWAIT and LOCKED
@@ -27,8 +29,19 @@
 // leads) the down current flows alone first and vcp swings down. Frequency rises with vcp (the pump's charge
 // sign of model/blocks.py). A lock point above vmid (the target's count nearer the vhi count than the vlo
 // count: with the LO rising with vctrl, the vmid count below the target) sits toward the window's top, so it
-// gets (1,0), whose swing lowers vcp; a lock point at or below vmid gets (0,1). The vmid count is read as the
-// mean of the vlo and vhi counts of the trim's window (2^k_retrim periods, finer than the search's).
+// gets (1,0), whose swing lowers vcp; a lock point at or below vmid gets (0,1). The vmid count is the trim's
+// own when it counted vmid (an outer quarter), else the mean of its vlo and vhi counts (the trim's window,
+// 2^k_retrim periods, finer than the search's).
+//
+// The trim's chord (DR3; rtl/trim.sv, model/linear.py trim_setting): the varactors' gain is not flat across the
+// window, so a lock point in an outer quarter of the ladder takes the gain of its half. Where it lies is read
+// as the search ends, from the chosen band's lambda count at vmid (C(vmid), 2^k_search periods) and its table
+// entry, whose code stands for the ladder's range in the same counts, K16 / (20 + code):
+//     outer quarter  <=>  4 |C_t - C(vmid)| (20 + code) > K16 = trim_k 2^(k_search - 6),
+// on the vhi side when C_t > C(vmid) (the LO rises with vctrl: the loop's own polarity). The boundary is read
+// to within the search count's few tenths of a count (about a sixth of the quarter's width); a lock point
+// near it takes either chord, both near its gain there. The counted half also sets the release's preset:
+// the end, when nearer than vmid, is the trim's last preset and waits `settle` only.
 //
 // Reference lost (no_ref, refmon in fdiv's domain, two flops here): hold is forced at lo_ctrl's top at once;
 // this domain stands still while the reference is away and sees no_ref as it returns: it records NO_REF and
@@ -63,6 +76,7 @@ module seq
     input  logic [3:0]    k_search,
     input  logic [3:0]    k_retrim,
     input  logic [3:0]    k_lock,
+    input  logic [15:0]   trim_k,
     // reference lost (fdiv's domain)
     input  logic          no_ref,
     // sub-blocks
@@ -75,16 +89,20 @@ module seq
     input  logic          bs_no_osc,
     input  logic [4:0]    bs_band_try,
     input  logic [4:0]    bs_band_sel,
+    input  logic [LW-1:0] bs_lam_sel,    // the chosen band's lambda count at vmid over 2^k_search
     output logic          tr_fill,
     output logic          tr_single,
     output logic          tr_abort,
     output logic [4:0]    tr_band,
+    output logic          tr_outer,      // with tr_single: count vmid and one end
+    output logic          tr_side_hi,    //   that end vhi
     input  logic          tr_done,
     input  logic          tr_no_osc,
     input  logic [4:0]    tr_meas_band,
     input  logic [1:0]    tr_meas_preset,
-    input  logic [CW-1:0] tr_c_lo,
-    input  logic [CW-1:0] tr_c_hi,
+    input  logic [LW-1:0] tr_c1,         // the trim's lambda counts over 2^k_retrim: inner C(vlo), C(vhi);
+    input  logic [LW-1:0] tr_c2,         //   outer C(vmid), C(end)
+    input  logic [7:0]    tr_code,       // the single's {range flag, code}
     input  logic [7:0]    tr_entry,      // table[tr_band]
     output logic          ld_run,
     output logic          ld_watch,
@@ -153,41 +171,58 @@ module seq
     // ---- targets of the channel copied at the tune's start ----
     // registered: their inputs stand through a tune, and the shift and add stay off the counters' paths (the
     // flow's 144 MHz, release 4); a window starts at least `settle` periods after the copy
-    logic [CW-1:0] tgt_trim, c_mid_t, d_lo, d_mid, d_hi;
+    logic [LW-1:0] tgt_trim, tgt_zone;       // lambda counts over 2^k_retrim and 2^k_search
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tgt_search <= '0;
             tgt_lock   <= '0;
             tgt_trim   <= '0;
+            tgt_zone   <= '0;
         end else begin
             tgt_search <= target_count(ch_nint, ch_frac, k_search);
             tgt_lock   <= target_count(ch_nint, ch_frac, k_lock);
-            tgt_trim   <= target_count(ch_nint, ch_frac, k_retrim);
+            tgt_trim   <= target_lam(ch_nint, ch_frac, k_retrim);
+            tgt_zone   <= target_lam(ch_nint, ch_frac, k_search);
         end
     end
-    // vmid is the ladder's centre (docs/interfaces.md: vlo and vhi symmetric about it), so its count over the
-    // trim window is read as the mean of the vlo and vhi counts, finer than the search's shorter window
-    assign c_mid_t  = CW'(({1'b0, tr_c_lo} + {1'b0, tr_c_hi}) >> 1);
-    function automatic logic [CW-1:0] absdiff(input logic [CW-1:0] a, input logic [CW-1:0] b);
+    function automatic logic [LW-1:0] absdiff(input logic [LW-1:0] a, input logic [LW-1:0] b);
         return (a > b) ? a - b : b - a;
     endfunction
-    assign d_lo  = absdiff(tr_c_lo, tgt_trim);
-    assign d_mid = absdiff(c_mid_t, tgt_trim);
-    assign d_hi  = absdiff(tr_c_hi, tgt_trim);
+
+    // ---- where the lock point lies (the trim's chord), as the search ends ----
+    logic [LW-1:0] dz;
+    logic [LW+9:0] zprod, k16s;
+    logic          zone_outer, zone_hi;
+    assign dz         = absdiff(bs_lam_sel, tgt_zone);
+    assign zprod      = (LW+10)'({dz, 2'b00}) * (LW+10)'(8'd20 + {1'b0, tr_entry[6:0]});
+    assign k16s       = (k_search >= 4'd6) ? ((LW+10)'(trim_k) << (k_search - 4'd6))
+                                           : ((LW+10)'(trim_k) >> (4'd6 - k_search));
+    assign zone_outer = zprod > k16s;
+    assign zone_hi    = tgt_zone > bs_lam_sel;
+
+    // ---- the trim's counts: inner c1 = C(vlo), c2 = C(vhi); outer c1 = C(vmid), c2 = C(end) ----
+    // vmid is the ladder's centre (docs/interfaces.md: vlo and vhi symmetric about it), so after an inner count
+    // its count is read as the mean of the vlo and vhi counts
+    logic [LW-1:0] c_mid_t, d_1, d_2, d_mid, r_band;
+    assign c_mid_t = tr_outer ? tr_c1 : LW'(({1'b0, tr_c1} + {1'b0, tr_c2}) >> 1);
+    assign d_1     = absdiff(tr_c1, tgt_trim);
+    assign d_2     = absdiff(tr_c2, tgt_trim);
+    assign d_mid   = absdiff(c_mid_t, tgt_trim);
+    assign r_band  = absdiff(tr_c2, tr_c1);         // inner: the ladder's range; outer: its half
 
     // DR12: a lock point keeps a quarter of its band's range from each edge when the channel's count lies
     // within a quarter of the range from the vmid count (reported in TUNE, bit 15; the search cannot do better
     // than the nearest band, so it is not a failure)
-    logic [CW-1:0] r_band;
-    assign r_band = absdiff(tr_c_hi, tr_c_lo);
-
-    logic no_band, above, over, under;
-    assign over    = (tgt_trim > tr_c_lo) && (tgt_trim > tr_c_hi);    // above the band's top: a lower code
-    assign under   = (tgt_trim < tr_c_lo) && (tgt_trim < tr_c_hi);    // below its bottom: a higher code
+    logic no_band, above, over, under, near;
+    // beyond the band's top (a lower code) or bottom (a higher code); outer: beyond the counted end only (a
+    // target a little on the other side of vmid lies inside the band)
+    assign over    = tr_outer ? (tr_side_hi && tgt_trim > tr_c2) : ((tgt_trim > tr_c1) && (tgt_trim > tr_c2));
+    assign under   = tr_outer ? (!tr_side_hi && tgt_trim < tr_c2) : ((tgt_trim < tr_c1) && (tgt_trim < tr_c2));
     assign no_band = over || under;
-    // the lock point lies above vmid (in vctrl) when the target is nearer the vhi count than the vlo count;
-    // this holds whatever the sign of the LO's change with vctrl
-    assign above   = (d_hi < d_lo);
+    // the lock point lies above vmid (in vctrl): inner, the target nearer the vhi count than the vlo count
+    // (whatever the sign of the LO's change with vctrl); outer, above the vmid count
+    assign above   = tr_outer ? (tgt_trim > tr_c1) : (d_2 < d_1);
+    assign near    = tr_outer ? ({d_mid, 1'b0} > {1'b0, r_band}) : ({d_mid, 2'b00} > {2'b00, r_band});
 
     assign tr_band       = (st == S_TRIM) ? band : bs_band_sel;
     assign bs_fixed      = ch_band_ovr;
@@ -230,6 +265,8 @@ module seq
             tr_fill         <= 1'b0;
             tr_single       <= 1'b0;
             tr_abort        <= 1'b0;
+            tr_outer        <= 1'b0;
+            tr_side_hi      <= 1'b0;
             ld_run          <= 1'b0;
             ld_watch        <= 1'b0;
             band            <= 5'd16;
@@ -353,39 +390,49 @@ module seq
                         end else if (bs_done) begin
                             if (bs_no_osc) fail(F_NO_OSC);
                             else begin
-                                band      <= bs_band_sel;
-                                st        <= S_TRIM;
-                                tr_single <= 1'b1;
-                                retried   <= 1'b0;
+                                band       <= bs_band_sel;
+                                st         <= S_TRIM;
+                                tr_single  <= 1'b1;
+                                tr_outer   <= zone_outer;
+                                tr_side_hi <= zone_hi;
+                                retried    <= 1'b0;
                             end
                         end
                     end
                     S_TRIM: begin
-                        preset <= tr_meas_preset;
+                        // the trim's presets while it counts (vmid at its rest); at its end the last one stands
+                        // until the release's
+                        if (!tr_done) preset <= tr_meas_preset;
                         if (tr_done) begin
-                            trim_flag <= tr_entry[7];
-                            near_edge <= ({d_mid, 2'b00} > {2'b00, r_band});
-                            icp       <= ch_trim_ovr ? ch_trim_ovr_val : tr_entry[6:0];
+                            trim_flag <= tr_code[7];
+                            near_edge <= near;
+                            icp       <= ch_trim_ovr ? ch_trim_ovr_val : tr_code[6:0];
                             if (ch_skew_auto) skew_ch <= above ? 2'b10 : 2'b01;
-                            // the preset nearest the lock point
-                            if (d_lo <= d_mid && d_lo <= d_hi) pre_rel <= P_VLO;
-                            else if (d_hi <= d_mid)            pre_rel <= P_VHI;
-                            else                               pre_rel <= P_VMID;
-                            // the trim ends at vhi: a release from vlo or vmid waits for C1's node
-                            n        <= (d_hi <= d_mid && !(d_lo <= d_mid && d_lo <= d_hi)) ? settle : settle_pre;
+                            // the preset nearest the lock point; the trim's last preset (inner vhi, outer the
+                            // end) waits `settle` only, another waits for C1's node
+                            if (tr_outer) begin
+                                pre_rel <= (d_2 <= d_mid) ? (tr_side_hi ? P_VHI : P_VLO) : P_VMID;
+                                n       <= (d_2 <= d_mid) ? settle : settle_pre;
+                            end else begin
+                                if (d_1 <= d_mid && d_1 <= d_2) pre_rel <= P_VLO;
+                                else if (d_2 <= d_mid)          pre_rel <= P_VHI;
+                                else                            pre_rel <= P_VMID;
+                                n <= (d_2 <= d_mid && !(d_1 <= d_mid && d_1 <= d_2)) ? settle : settle_pre;
+                            end
                             count_en <= 1'b0;
                             if (tr_no_osc)                          fail(F_NO_OSC);
                             else if (no_band && !retried && !ch_band_ovr &&
                                      !(over && band == 5'd0) && !(under && band == 5'd31)) begin
                                 // the search's count (2^k_search periods) picked the wrong one of two
-                                // neighbours: the one on the target's side, counted again, once
+                                // neighbours: the one on the target's side, counted again at vlo and vhi, once
                                 retried   <= 1'b1;
                                 band      <= over ? band - 1'b1 : band + 1'b1;
                                 tr_single <= 1'b1;
+                                tr_outer  <= 1'b0;
                                 count_en  <= 1'b1;
                             end
                             else if (no_band)                       fail(F_NO_BAND);
-                            else if (tr_entry[7] && !ch_trim_ovr)   fail(F_TRIM_RANGE);
+                            else if (tr_code[7] && !ch_trim_ovr)    fail(F_TRIM_RANGE);
                             else                                    st <= S_RELEASE;
                         end
                     end

@@ -72,12 +72,14 @@ def test_network_impedance(blocks):
 
 
 def test_trim_and_pump_gain(blocks, core):
-    # (20 + code) (f(vhi) - f(vlo)) = K_TRIM: 50 MHz/V over 0.348 V gives 98 - 20
-    assert linear.trim_code(core, 16, periods=None) == (78, False)
-    # as rtl/trim.sv: whole ck cycles over 256 periods at vlo and vhi, trim_k 6084 over 1024 periods
-    w = 256 / 144e6
-    d = np.floor(core.osc.f(16, blocks.bias.vhi) / 2 * w) - np.floor(core.osc.f(16, blocks.bias.vlo) / 2 * w)
-    assert linear.trim_code(core, 16) == (round(6084 * 256 / 1024 / d) - 20, False)
+    # (20 + code) (f(vhi) - f(vlo)) = K_TRIM: 50 MHz/V over 0.348 V, 1.76 GHz / 17.4 MHz gives 101 - 20
+    assert linear.trim_code(core, 16) == (81, False)
+    # as rtl/trim.sv: lambda counts over 512 periods at vlo and vhi, trim_k 6258 over 1024 periods
+    lo, hi = (linear.lam_reading(core.osc.f(16, v), 9)[0] for v in (blocks.bias.vlo, blocks.bias.vhi))
+    assert linear.trim_code(core, 16) == linear.rule_code(hi - lo, 9, 6258)
+    # a straight tuning curve: every lock point, inner or outer, the same code
+    for v in linear.lock_points(blocks):
+        assert linear.trim_code(core, 16, v_lock=v)[0] in (80, 81, 82)
     code = 78
     icp = pump_icp(blocks.pump.i_unit, code)
     assert linear.pump_gain(core, "01", code) == pytest.approx(1.02 * icp, rel=1e-3)   # up alone varies

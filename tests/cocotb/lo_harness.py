@@ -40,7 +40,7 @@ STATES = {1: "BIAS", 2: "OSC", 3: "FILL", 4: "IDLE", 5: "SEARCH", 6: "TRIM", 7: 
           9: "LOCKED", 10: "FAIL"}
 S = {v: k for k, v in STATES.items()}
 FAILS = ("NO_REF", "NO_OSC", "NO_BAND", "TRIM_RANGE", "LOCK_TIMEOUT", "LOST_LOCK")
-TRIM_K_GHZ = 1.711e9          # (20 + code)(f(vhi) - f(vlo)), the trim rule (registers' default 6084)
+TRIM_K_GHZ = 1.76e9           # (20 + code) d, the trim rule's constant (registers' default 6258, rtl/trim.sv)
 
 
 # ---- blocks -------------------------------------------------------------------------------------------
@@ -231,24 +231,33 @@ class Harness:
 
     # ---- what the log says ----
     # The LO's mean frequency is read from the divider's phase: e = t_div - t_ref of each period's pair (the
-    # plant's phase_err); over `span` periods the LO's error is -(de/dt), e averaged over `block` periods at
-    # each end (the MASH's phase excursion, up to 1.4 ns, averages out). The plant's f_osc at a period's end
-    # is not the mean: the pump's pulses early in the period leave vctrl at its end below its mean (about
-    # -240 ppm at the stand-in's tt lock).
+    # plant's phase_err); over a window of span + block periods the LO's error is -(de/dt), the slope of the
+    # least-squares line through the window's e (periods without a pair left out). The MASH's phase excursion
+    # (up to 1.4 ns) is the estimate's noise: a line through all 160 samples reads it about 1.6 x lower than
+    # the difference of 32-period means at the window's two ends did (a steady lock at ff_cold, LU: those
+    # means wandered +-25 ps, up to 62 ppm over 128 periods, against 37 ppm for the line; docs/failures.md).
+    # The plant's f_osc at a period's end is not the mean: the pump's pulses early in the period leave vctrl at
+    # its end below its mean (about -240 ppm at the stand-in's tt lock).
     def freq_err_ppm(self, n_start, span=128, block=32):
-        """[(n at the window's end, LO error ppm)] for every period from n_start + span + block on."""
+        """[(n at the window's end, LO error ppm)] for every window of span + block periods from n_start on."""
         e = np.array([np.nan if o["phase_err"] is None else o["phase_err"]
                       for n, _, o, _ in self.log if n >= n_start])
-        if e.size < span + block:
+        w = span + block
+        if e.size < w:
             return []
         ok = np.isfinite(e)
-        cs = np.concatenate([[0.0], np.cumsum(np.where(ok, e, 0.0))])
-        cn = np.concatenate([[0], np.cumsum(ok)])
-        k = np.arange(span + block, e.size + 1)
+        t = np.arange(e.size, dtype=float)
+        ez = np.where(ok, e, 0.0)
+
+        def csum(x):
+            return np.concatenate([[0.0], np.cumsum(x)])
+
+        c1, ct, ctt, ce, cte = (csum(x) for x in (ok.astype(float), t * ok, t * t * ok, ez, t * ez))
+        k = np.arange(w, e.size + 1)
+        n, st, stt, se, ste = ((c[k] - c[k - w]) for c in (c1, ct, ctt, ce, cte))
         with np.errstate(invalid="ignore", divide="ignore"):
-            first = (cs[k - span] - cs[k - span - block]) / (cn[k - span] - cn[k - span - block])
-            last = (cs[k] - cs[k - block]) / (cn[k] - cn[k - block])
-        err = -(last - first) / (span * T_REF) * 1e6
+            slope = (n * ste - st * se) / (n * stt - st * st)          # s per period
+        err = -slope / T_REF * 1e6
         return list(zip((n_start + k - 1).tolist(), err.tolist()))
 
     def lock_time_periods(self, n_start, tol_ppm=50.0, span=128, block=32):

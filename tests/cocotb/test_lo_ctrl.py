@@ -20,7 +20,7 @@ from lo_harness import (A_BAND, A_CTRL, A_FRAC, A_ID, A_LOCKTO, A_LOCKW, A_MODE,
 from model.channels import CHANNELS, F_REF, channel
 
 FRAC_MAX = 7046430
-POWERUP_MAX = 60000            # periods: bias 144, oscillator 144, fill 32 x 2 x (32 + 512 + 3) + divisions
+POWERUP_MAX = 60000            # periods: bias 144, oscillator 144, fill 32 x (2 x (128 + 512 + 3) + 23): 41.7k
 TUNE_MAX = 6000                # periods from TUNE to LOCKED or FAIL
 LOCK_LIMIT = 2880              # periods: 20 us, the lock_time row (band search and trim included)
 
@@ -80,9 +80,11 @@ async def clear(h):
 @cocotb.test()
 async def channels_lock(dut):
     """Every channel LA..LW from the one before: LOCKED, no failure, lock (the LO within 50 ppm, read from
-    the divider's phase) within 2880 periods (20 us) of TUNE, the error over 256 periods after lock."""
+    the divider's phase) within 2880 periods (20 us) of TUNE, the error over 256 periods after lock; and each
+    tune's pump code that of the trim rule (DR3, rtl/trim.sv) from the oscillator as its TRIM windows ran it
+    (rule_code: the whole ladder's chord, or its half's for a lock point in an outer quarter)."""
     h = await power_up(dut)
-    rows, bad = [], []
+    rows, bad, off_rule = [], [], []
     for ch in CHANNELS:
         ok, n0 = await tune(h, ch.frac)
         await h.periods(384)
@@ -90,23 +92,27 @@ async def channels_lock(dut):
         ts = await h.tune_status()
         lt = h.lock_time_periods(n0)
         err = h.last_err_ppm()
+        want, tol = rule_code(h, ts["band"], n0) or (None, None)
         vc = [o["vctrl"] for n, _, o, _ in h.log[-256:]]
         good = (ok and st["state"] == "LOCKED" and h.ctl()["lock"] == 1 and not st["fails"]
                 and lt is not None and lt <= LOCK_LIMIT and abs(err) <= 50)
         rows.append({"ch": ch.name, "band": ts["band"], "icp": ts["icp"], "skew": f"{ts['sel_r']}{ts['sel_d']}",
-                     "near_edge": ts["near_edge"],
+                     "near_edge": ts["near_edge"], "rule": None if want is None else round(want, 1),
                      "lock_us": None if lt is None else round(lt * T_REF * 1e6, 2), "err_ppm": round(err, 1),
                      "vctrl": round(sum(vc) / len(vc), 3), "state": st["state"], "fails": st["fails"]})
         dut._log.info("%s", rows[-1])
         if not good:
             bad.append(ch.name)
+        if want is None or abs((20 + ts["icp"]) / (20 + want) - 1) > tol:
+            off_rule.append(ch.name)
         await clear(h)
     h.stop("channels_lock")
     lock_us = [r["lock_us"] for r in rows if r["lock_us"] is not None]
-    record("channels_lock", h=h, ok=not bad, blocks=h.blocks_src, channels_locked=len(rows) - len(bad),
-           near_edge=[r["ch"] for r in rows if r["near_edge"]],
-           lock_time_us_max=max(lock_us) if lock_us else None, missed=bad, rows=rows)
+    record("channels_lock", h=h, ok=not bad and not off_rule, blocks=h.blocks_src,
+           channels_locked=len(rows) - len(bad), near_edge=[r["ch"] for r in rows if r["near_edge"]],
+           lock_time_us_max=max(lock_us) if lock_us else None, missed=bad, off_rule=off_rule, rows=rows)
     assert not bad, f"channels not locked within 20 us and 50 ppm: {bad}"
+    assert not off_rule, f"pump codes off the trim rule: {off_rule}"
 
 
 # ---- calibration that cannot succeed ----------------------------------------------------------------------
@@ -346,26 +352,34 @@ async def drift(dut):
 # ---- the table filled at -40 C, used at 85 C (second review, case 1) ------------------------------------------
 
 def rule_code(h, band, n_from, k_retrim=8):
-    """(code, tolerance): the trim rule's code from the oscillator as the plant ran it in this tune's TRIM
-    windows (preset vlo and vhi at `band`, hold: vctrl tied, so f_osc is the static curve's), and the share of
-    20 + code that two counts of d = (f(vhi) - f(vlo)) / 2 x 2^k_retrim / f_ref make (the windows' count
-    resolution) plus 1 %."""
+    """(code, tolerance): the trim rule's code (rtl/trim.sv) from the oscillator as the plant ran it in this
+    tune's TRIM windows (hold: vctrl tied, so f_osc is the static curve's): counted at vlo and vhi, d = f(vhi) -
+    f(vlo); counted at vmid and one end (a lock point in an outer quarter), d = 2 |f(end) - f(vmid)|; code =
+    K / d - 20. The tolerance: the share of 20 + code that two counts of the counted chord over 2^k_retrim
+    periods make (the windows' count resolution) plus 1 %."""
     def f_at(preset):   # the TRIM windows only (count_en 1), not the release's settling at that preset
         return [o["f_osc"] for n, c, o, _ in h.log
                 if n >= n_from and c["band"] == band and c["preset"] == preset and c["count_en"] == 1]
-    fl, fh = f_at(1), f_at(3)
-    if len(fl) < 64 or len(fh) < 64:
+    f = {p: f_at(p) for p in (1, 2, 3)}
+    med = {p: sorted(v[-64:])[32] for p, v in f.items() if len(v) >= 64}
+    if 1 in med and 3 in med:
+        df, chord = med[3] - med[1], med[3] - med[1]
+    elif 2 in med and (1 in med or 3 in med):
+        end = 3 if 3 in med else 1
+        chord = abs(med[end] - med[2])
+        df = 2 * chord
+    else:
         return None
-    df = sorted(fh[-64:])[32] - sorted(fl[-64:])[32]
-    d = df / 2 * 2**k_retrim / F_REF
+    d = chord / 2 * 2**k_retrim / F_REF
     return TRIM_K_GHZ / df - 20, 2 / d + 0.01
 
 
 @cocotb.test()
 async def cold_fill_hot_use(dut):
     """The table filled at ff_cold (-40 C); the plant swapped to ss_hot (85 C) before the tunes. Each tune
-    counts its band again: LA, LK and LW lock, each with the code of the rule at 85 C (20 + code within the
-    count's resolution), not the stale -40 C entry."""
+    counts its band again (the whole ladder or, for a lock point in an outer quarter, its half): LA, LK and LW
+    lock, each with the code of the rule at 85 C (20 + code within the count's resolution), not the stale
+    -40 C entry."""
     h = await power_up(dut, corner="ff_cold")
     cold = await h.table()
     hot, src = load_blocks("ss_hot")

@@ -10,7 +10,7 @@ landing (RV1 to RV11) follows the first table.
 |---|---|---|---|
 | DR1 | MASH word changes inside the divider's sampling window | `retime` bench (mmd + retime + pfd_sr, divider edge swept over s + e in each skew state: `retime_wrong_words`, margins); the loop bench prints `retime_setup_ns` and `retime_hold_ns` | met on the retime bench at every corner (0 wrong words; margins printed: setup 0.91 / 0.71 / 0.95 ns, hold 2.01 / 1.88 / 2.16 ns at tt / ss_hot / ff_cold, clean-clone CI run of commit 759cd06); the loop bench prints `retime_setup_ns` and `retime_hold_ns` of its settling run (tt setup 1.82 ns, hold 2.19 ns; ff_cold 2.29 and 1.86 ns: `signoff sim signoff/lo_synth.toml loop` at commit 3d85149) |
 | DR2 | band search cannot resolve bands by counting fdiv | `lo_count` (transistor LO counter, Gray outputs); `tuning` checks it over 1.35 to 1.61 GHz (`lo_count_errors`); the search itself with the logic and the model | met through the logic: the band search counts the LO through `lo_count` (rtl/bandsearch.sv, rtl/locount.sv); every channel locks at every corner through the logic and the model (the model bench's `channels_locked` 23 / 23 / 23, clean-clone CI run of commit bb8285b); `tuning` counts lo_count at the range's ends: 0 errors at tt and ff_cold, 12 at ss_hot at the top of the range (`lo_count_ss_hot` on the pending list) |
-| DR3 | pump trim cannot hold 1 MHz +- 25 % | pump `Icp = (20 + icp) x I_unit / 8`, 7-bit code (cells/cp.sp); ladder `vhi - vlo = I_unit x R_ladder` in the rppd of R1 (cells/bias_beta.sp); bandwidth rows after the table come with the model | met at tt and ss_hot, not at ff_cold: the table filled at power-up and each tune's band counted again (rtl/trim.sv); the model's bandwidth over every band after trim 0.792 to 1.140 / 0.813 to 1.173 / 0.726 to 1.197 MHz, PM at least 52.6 / 50.3 / 55.7 deg, no code at 0 or 127 (model bench, clean-clone CI run of commit bb8285b); ff_cold's band 0 at its window's lower quarter (`bandwidth_low` pending) |
+| DR3 | pump trim cannot hold 1 MHz +- 25 % | pump `Icp = (20 + icp) x I_unit / 8`, 7-bit code (cells/cp.sp); ladder `vhi - vlo = I_unit x R_ladder` in the rppd of R1 (cells/bias_beta.sp); the trim table and each tune's count again (rtl/trim.sv, rtl/seq.sv, rtl/lowin.sv; docs/registers.md, "The trim"); the model's bandwidth and phase margin rows over every band after trim at 13 lock points across the middle half of the window, each with the code the logic sets there (model/linear.py, trim_setting); tests/test_trim_rule.py (the RTL's counts and division against the model's rule, the rows on the three corners' blocks); the logic bench's channels_lock checks each tune's code against the rule | met in the model at every corner: a lock point in the ladder's inner half takes the whole ladder's chord, one in an outer quarter the chord of the half that holds it (the varactors' gain peaks near vmid at tt and ff_cold and falls across the window at ss_hot), in lambda counts, K 1.76 GHz (TRIMK 6258); bandwidth 0.852 to 1.168 / 0.873 to 1.160 / 0.783 to 1.183 MHz, PM at least 52.2 / 51.4 / 55.5 deg at tt / ss_hot / ff_cold, codes 27 to 58, none at 0 or 127 (`python3 -m model.rows tests/cases/blocks_{tt,ss_hot,ff_cold}.json`, helper run on the working tree after commit 4210384, not yet a CI run; the clean-clone CI run of commit bb8285b read 0.726 MHz at ff_cold on the first rule, docs/failures.md) |
 | DR4 | supply ripple reaches the varactor through its coupling | filter capacitors and varactor gate bias referenced to vdd (cells/lpf.sp, cells/vco.sp); `pushing` bench: `dj_pp_ps`, `vctrl_ripple_pct` | met: supply pushing 0.42 / 1.20 / 0.58 ps, vctrl keeps 3.1 / 3.3 / 3.6 % of the ripple, floor 0.12 / 0.11 / 0.17 ps at tt / ss_hot / ff_cold (`pushing`, clean-clone CI run of commit bb8285b; RV3) |
 | DR5 | the loop bench costs hours | loop deck at most 400 transistors (`transistors`), its CPU seconds (`cpu_s`), its rows first in the limits file; CI prints each bench's time | met by the specification's two runs (RV7): the whole deck holds 384 transistors (tests/test_loop_bench.py holds it at 400 or fewer) and runs ten reference cycles in the loop bench (the loop bench takes 18 to 24 minutes a corner on one thread: fit 3.4 to 5.6 min, settling run 8.6 to 12.3, transistor run 4.8 to 5.9 (`signoff sim` and the clean-clone CI run of commit 3d85149)); the whole transistor loop to 2.7 us took 104 minutes on one thread (`make loop-transistors`, commit 224cbb3) and stays out of CI |
 | DR6 | band array covers no more than the cap_cmim spread | `tuning` at every corner: `cover_low_ghz`, `cover_high_ghz`, margins beyond 2.88 and 3.00 GHz | met: 2.680 to 3.169 / 2.633 to 3.138 / 2.730 to 3.201 GHz at tt / ss_hot / ff_cold, read at the divider's output (clean-clone CI run of commit bb8285b); the design target of 2.70 to 3.21 GHz at tt is missed at both ends by the new oscillator (the rows hold with 200 and 138 MHz of margin at the worst corner) |
