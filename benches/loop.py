@@ -6,10 +6,13 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
 0. Fit: the oscillator's static tuning curve (benches/lib/chain_fit.py: bias, oscillator, coil, divide-by-two,
    buffer, cml2cmos, each point its own operating point) in the bands around the channel, and the chain with the
    divider for its delay from ck to fdiv and the varactors' capacitance at vctrl. From it the bench picks what the
-   sequencer would: the band whose range holds the lock point nearest the window's middle, the skew direction that
-   swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3: (20 + code) (f(vhi) - f(vlo)) = K_TRIM);
-   and the start, the vctrl START_PPM (600 ppm) off lock on the side of the vmid preset (RV2: 300 to 1000 ppm; the
-   ladder's presets lie 2000 to 3000 ppm apart, so no preset lies in that window in every case).
+   sequencer would: of the bands whose range holds the lock point, the one whose vmid frequency lies nearest the
+   target (rtl/bandsearch.sv; both neighbours of the pick are read, whatever band is tried first), the skew
+   direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3: (20 + code) d
+   = K_TRIM, d the ladder's chord f(vhi) - f(vlo), or twice its half on the lock point's side when the lock point
+   lies in an outer quarter); and the start, the vctrl START_PPM (600 ppm) off lock on the side of the vmid preset
+   (RV2: 300 to 1000 ppm; the ladder's presets lie 2000 to 3000 ppm apart, so no preset lies in that window in
+   every case).
 1. Settling run: bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through d_cosim,
    the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
    following the measured curve divided by the cycle's ratio; the ratio registers of the transistor divider's
@@ -18,8 +21,16 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
    the loop locks, the reference takes a 0.5 ns phase step, and the run settles; it prints the start error, the
    lock time and the step's settling time (RV2); `freq_error_ppm` is the LO's error over the last 0.5 us (the
    LO's cycles counted exactly between the divider's edges). The phase error's response to the step
-   (phase_step_response, settling_step_response for a finished run's folder) is written to step_response.csv in
-   the run folder for the model's comparison (model_agreement).
+   (phase_step_response, settling_step_response for a finished run's folder) goes to the model's comparison.
+1b. The model's comparison (model_agreement): the settling run's blocks measured at this corner in this run (bias_beta's
+   operating point and the filter's network by benches/model.py's measure_bias and measure_filter; the pump's
+   charge curve in the run's skew state at its pump code, vcp held at its lock level, over the lock point's MASH
+   span, with the detector's tau1, tau2, mclk and rck delays in that state: pump_sweep), the fit's oscillator,
+   divider delay and varactors (model.step.with_fit); the edge-by-edge model (model/step.py) then takes the same
+   step on the same MASH words (words_before_step checks them against the model's twin), and `step_error_pct` is
+   the largest difference of the two phase responses over 2 us after the step edge, as a share of the settling
+   run's peak. Both responses go to step_response.csv in the run folder, the blocks to blocks/loop_blocks.json
+   (measured beside the settling run, in that folder).
 2. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
    the settling run's state (its filter and pump node voltages by .ic, the reference placed on the divider's edges
    by a short first pass, the detector cleared before the release: pfd_clear), ten reference cycles: five with the
@@ -29,7 +40,8 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
    second-harmonic components (RV11), and the whole deck's own frequency while the pump holds against the fit
    (transistor_hold_f_error_ppm).
 
-Prints `name = number` for signoff (bench `loop`); exits non-zero when a run or a measurement fails. Run by
+Prints `name = number` for signoff (bench `loop`) and the minutes of each step (`*_minutes`); exits non-zero when a
+run or a measurement fails (a failed comparison after the transistor run, with every other figure printed). Run by
 signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD; by hand the corner's
 header is made from the kit (tt only) and the cells from cells/.
 """
@@ -39,6 +51,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -64,18 +77,26 @@ PHASE0 = 0.5e-9            # the divider's edge this far behind its lock point a
 RESET_S = 0.6e-9           # the detector's reset after its later edge, with margin (tau1 0.3 to 0.6 ns): pfd_clear
 START_PPM = 600            # the start: the filter's nodes charged (.ic, the pump holding) to the vctrl this far off
                            # lock, on the side of the vmid preset (RV2: 300 to 1000 ppm)
-SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's truncation error
+SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's
+                           # truncation error (the flops' resets are internal edges, no source breakpoint marks them)
+SETTLE_TRTOL = 7           # ngspice's own trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol); at 50 the
+                           # step ran at its cap into the up pulse's falling edge and the ff_cold run of band 16
+                           # stopped at 2.69 us (time step too small, trouble with node nbias; docs/failures.md)
 
 # transistor run
 T_HOLD_B = 25e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
                            # retime flops start at P = 0 (the divider at 4); the word is 10 from the first mclk,
                            # about 6 ns, at P from the next rck, and the divider runs two cycles at 10 before it
 CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
+OP_ITL1 = 400              # the whole deck's operating point: Newton iterations before gmin and source stepping
 PPC_B = 30                 # time points an oscillator cycle: reads the oscillator about 0.12 % slow against the fit's 50;
                            # the run's start vctrl makes that up (fit_ppcb), so it starts at the lock frequency
 
-# pump code rule (DR3): the code that holds (20 + code) x (f(vhi) - f(vlo)) = K_TRIM, f at the oscillator
-K_TRIM = 1.711e9            # Hz: 4920 MHz/V x (vhi - vlo) 0.3477 V at tt; fc 1 MHz, PM 55 deg with cells/lpf.sp
+# pump code rule (DR3, as rtl/trim.sv and rtl/seq.sv apply it; model/linear.py trim_setting): the code that holds
+# (20 + code) x d = K_TRIM, f at the oscillator, d = f(vhi) - f(vlo), or twice the change over the half window
+# from vmid to the end on the lock point's side when the lock point lies in an outer quarter of the ladder
+# (4 |f_t - f(vmid)| > f(vhi) - f(vlo)), where the whole ladder's chord misreads the local gain
+K_TRIM = 1.76e9             # Hz (register TRIMK 6258): fc 1 MHz in the middle of the model's band spread
                            # (benches/design/loop_ac.py: (20 + code) = 4920 MHz/V / Kvco at I_unit 19.9 uA)
 
 # the oscillator's points of the fit: start-up, then the frequency averaged over whole cycles (6 + 6 ns reads
@@ -83,8 +104,9 @@ K_TRIM = 1.711e9            # Hz: 4920 MHz/V x (vhi - vlo) 0.3477 V at tt; fc 1 
 FIT_SETTLE = 6e-9
 FIT_READ = 6e-9
 
-# the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency)
-BAND_GUESS = {"tt": 16, "ss_hot": 15, "ff_cold": 17}   # the bands this release's runs chose for LK
+# the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
+# fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: docs/failures.md)
+BAND_GUESS = {"tt": 13, "ss_hot": 10, "ff_cold": 15}   # the bands the sequencer's rule picks for LK
 # the lock offset of the divider's edge from the reference in the skewed states (behind in (0,1), ahead in
 # (1,0)), for the start's phase error only (the settling runs of this release's bench read 1.83 ns at tt in (1,0),
 # 2.19 ns at ss_hot and 1.59 ns at ff_cold in (0,1)); the settling run measures the real one
@@ -300,6 +322,14 @@ def settled_after(mids, errs, limit=LOCK_PPM, width=100e-9):
 
 # -------------------------------------------------------------------------------------------- 0. fit ---------
 
+def sequencer_band(tried, levels, vmid, f_t):
+    """The sequencer's band (rtl/bandsearch.sv): of the bands whose static curve (f_osc at `levels`, the pump's
+    window and its middle) holds the target f_t inside the window, the one whose frequency at the vmid preset lies
+    nearest the target (DR12: its lock point keeps the most of its range to each edge). None if no band holds it."""
+    held = [b for b, f in tried.items() if f[0] <= f_t <= f[-1]]
+    return min(held, key=lambda b: abs(float(np.interp(vmid, levels, tried[b])) - f_t)) if held else None
+
+
 def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, log=print):
     """Band, start, skew and pump code from the oscillator's static curves at this corner."""
     f_t = 2 * F_REF * mean_ratio(chan.frac)            # the oscillator's target
@@ -325,17 +355,17 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
             ladder = measure([lo_band - 2, lo_band - 1])
         else:
             break
-    mid = (w_lo + w_hi) / 2
-    best = None
-    for b, f in sorted(tried.items()):                 # the sequencer's band: the lock point nearest vmid (DR12)
-        if not f[0] <= f_t <= f[-1]:
-            continue
-        v_lock = float(np.interp(f_t, f, levels))
-        if best is None or abs(v_lock - mid) < abs(best[1] - mid):
-            best = (b, v_lock)
-    if best is None:
+    for _ in range(4):                                 # both neighbours of the pick read, as the search counts them
+        b = sequencer_band(tried, levels, ladder[1], f_t)
+        new = [x for x in (b - 1, b + 1) if b is not None and 0 <= x <= 31 and x not in tried]
+        if not new:
+            break
+        ladder = measure(new)
+    band = sequencer_band(tried, levels, ladder[1], f_t)
+    if band is None:
         raise BenchError(f"no band of {sorted(tried)} holds {f_t / 1e9:.5f} GHz inside the window")
-    band, v_lock = best
+    mid = (w_lo + w_hi) / 2
+    v_lock = float(np.interp(f_t, tried[band], levels))
     # the chosen band, read at two more points for the behavioural oscillator's table
     vt = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
     f_more, _ = chain_fit.curves(run_dir, header, netlist, [(band, vt[1]), (band, vt[3])], tag="fit_band", ppc=ppc,
@@ -348,10 +378,13 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
     f_b, _ = chain_fit.curves(run_dir, header, netlist, [(band, v_lock)], tag="fit_ppcb", ppc=PPC_B,
                               t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
-    code = int(round(K_TRIM / (f_vhi - f_vlo))) - 20
+    f_vmid = np.interp(ladder[1], vt, f_band)
+    outer = 4 * abs(f_t - f_vmid) > f_vhi - f_vlo
+    d = 2 * abs((f_vhi if f_t > f_vmid else f_vlo) - f_vmid) if outer else f_vhi - f_vlo
+    code = int(round(K_TRIM / d)) - 20
     if not 0 <= code <= 127:
-        raise BenchError(f"the trim rule gives pump code {code}, outside 0..127 (f(vhi) - f(vlo) "
-                         f"{(f_vhi - f_vlo) / 1e6:.2f} MHz)")
+        raise BenchError(f"the trim rule gives pump code {code}, outside 0..127 (chord {d / 1e6:.2f} MHz, "
+                         f"{'outer quarter' if outer else 'whole ladder'})")
     sel = (0, 1) if v_lock < ladder[1] else (1, 0)     # (0,1) swings vcp up: for a lock point below vmid (DR8)
     # the start: the filter charged to the vctrl START_PPM off lock, on the side of the sequencer's vmid preset
     # (the ladder's presets lie 2000 to 3000 ppm apart, so none lies 300 to 1000 ppm off lock in every case)
@@ -363,7 +396,8 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
                vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
                counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
                                                          np.diff(f_band) / np.diff(vt))),
-               f_target=f_t, bands_read=sorted(tried), ppc_b_ratio=float(f_b[0] / f_t))
+               f_target=f_t, bands_read=sorted(tried), ppc_b_ratio=float(f_b[0] / f_t),
+               tried={b: [float(x) for x in v] for b, v in tried.items()}, levels=levels, window=(w_lo, w_hi))
     log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, start {v_start:.4f} V "
         f"({side * START_PPM:+.0f} ppm; vmid {vmid_err:+.0f} ppm), skew {sel}, pump code {code}, "
         f"Kvco {out['kvco'] / 1e6:.1f} MHz/V, "
@@ -383,12 +417,8 @@ def settle_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_sto
     this corner (benches/lib/chain_fit.py); r_k is P as it stands when the cycle starts, as in the transistor
     divider (the transistor run counts it so). fdiv is d_osc's edge delayed by the divider's measured delay.
     Only the divider's edges are simulated, not the 1.5 GHz clock."""
-    vt, fb = list(f["vt"]), list(f["f_band"] / 2)      # ck = f_osc / 2
-    # the table extended linearly to 0 and vdd (the loop stays inside the window)
-    k_lo, k_hi = (fb[1] - fb[0]) / (vt[1] - vt[0]), (fb[-1] - fb[-2]) / (vt[-1] - vt[-2])
-    cv = [0.0] + vt + [vdd]
-    fv = [fb[0] - k_lo * vt[0]] + fb + [fb[-1] + k_hi * (vdd - vt[-1])]
-    table = ", ".join(f"{v:.5f}, {x / 1e8:.9f}" for v, x in zip(cv, fv))
+    cv, fv = behavioural_curve(f, vdd)                 # the fit's curve, linear between its levels
+    table = ", ".join(f"{v:.5f}, {x / 2e8:.9f}" for v, x in zip(cv, fv))     # ck = f_osc / 2, in 100 MHz
     c = bits(f["icp"], 7)
     sel_r, sel_d = f["sel"]
     lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
@@ -449,7 +479,7 @@ afd dwrap dfd dly_fd
 afo [dfd] [fdiv] dac_s
 .model dac_s dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12)
 cfd fdiv 0 20f
-.options method=trap xtrtol=50
+.options method=trap xtrtol={SETTLE_TRTOL}
 .tran {SETTLE_TMAX:.4e} {t_stop:.4e} 0 {SETTLE_TMAX:.4e}
 .control
 set num_threads=1
@@ -515,10 +545,10 @@ def phase_step_response(raw, vdd, t_step=T_STEP, before=0.5e-6):
     model_agreement). At each reference rising edge t_k the LO's phase there against the reference's:
         eps_k = phi_LO(t_k) / f_LO - k T_ref      (s),
     phi_LO in LO cycles, counted exactly at the divider's edges (lo_edges) and interpolated between them, f_LO the
-    LO's mean frequency over `before` ahead of the step, k the reference cycle's index; less its mean over that
-    window. A step of +STEP_S at the reference (its edges come later) reads +STEP_S at once (the LO has not moved
-    yet) and returns to 0 as the loop follows; the MASH's quantisation, which moves the divider's edges by up to
-    1.38 ns, does not enter (the LO's own phase only carries it through the loop's filter).
+    LO's frequency over `before` ahead of the step (least squares), k the reference cycle's index; less its mean
+    over that window. A step of +STEP_S at the reference (its edges come later) reads +STEP_S at once (the LO has
+    not moved yet) and returns to 0 as the loop follows; the MASH's quantisation, which moves the divider's edges
+    by up to 1.38 ns, does not enter (the LO's own phase only carries it through the loop's filter).
     Returns (t_k - t_step, eps_k) in s for the reference edges from `before` ahead of the step to the run's end."""
     t = raw["time"]
     de, cyc = lo_edges(t, raw["v(fdiv)"], raw["v(ratio)"], vdd)
@@ -527,11 +557,12 @@ def phase_step_response(raw, vdd, t_step=T_STEP, before=0.5e-6):
     pre = (de >= t_step - before) & (de <= t_step)
     if ref.size < 20 or np.count_nonzero(pre) < 10:
         raise BenchError("settling run: too few edges around the phase step")
-    i = np.nonzero(pre)[0]
-    f_lo = (cyc[i[-1]] - cyc[i[0]]) / (de[i[-1]] - de[i[0]])
     k = np.rint((ref - ref[0]) / T_REF)
-    eps = np.interp(ref, de, cyc) / f_lo - k * T_REF
-    eps -= np.mean(eps[ref < t_step])
+    phi = np.interp(ref, de, cyc)
+    before_step = ref < t_step
+    f_lo = np.polyfit(k[before_step] * T_REF, phi[before_step], 1)[0]   # least squares, as model/step.py
+    eps = phi / f_lo - k * T_REF
+    eps -= np.mean(eps[before_step])
     return ref - t_step, eps
 
 
@@ -620,6 +651,282 @@ def measure_settle(raw, f, vdd, lock_est):
     return fig, state, lock_off, (raw, de, cyc, f_lo)
 
 
+# ------------------------------------------------------------------------- 1b. the model's comparison ---------
+# model_agreement: the edge-by-edge model (model/step.py) on blocks measured in this bench run, at this corner,
+# against the settling run's response to the same 0.5 ns reference step. The settling run's own blocks are the
+# corner's bias, detector, pump, filter and retime transistors and the behavioural oscillator and divider of the
+# fit; the model gets the same: the fit's curves, divider delay and varactor capacitance (model.step.with_fit, the
+# oscillator as the settling deck's own table), bias_beta's operating point and the filter's network by
+# benches/model.py's measurements (measure_bias, measure_filter), and the pump's charge curve in the run's own skew
+# state, at its own pump code, with vcp held at the lock level, over the phase errors the MASH moves the lock point
+# through (pump_sweep).
+#
+# The pump's curve is read as the model bench reads it, with the replica amplifier held at its lock point
+# (benches/lib/model_pump.sp's method), so that the comparison judges the model as the model bench feeds it. In the
+# loop the replica is free: it keeps the dummy path's charge at zero, I_up (T - t_up) = I_dn (T - t_dn), so a phase
+# error held longer than its loop's time constant (about 20 ns) moves I_up as well as t_up, and near a skewed lock
+# point (t_on = tau1 + tau2 on both sides) the settled charge grows as I (e - e_lock) T / (T - t_on); the model has no
+# such state. Check runs on the bench's run folders (not committed): at ff_cold (band 15) the curve read with the
+# replica free and each error held 8 cycles was 1.4 times steeper at the lock point than the held one and read
+# step_error_pct 10.2 % against the held curve's 11.9 % (the held curve scaled by 1.2: 6.0 %); at tt (band 13) the
+# held curve read 10.3 %, scaled by 1.2 10.5 %, by 1.4 19.1 %.
+
+SWEEP_STEP = 0.25e-9       # the pump sweep's phase errors (benches/model.py's E_STEP): 0 (tau1 and tau2) to
+SWEEP_MAX = 3.5e-9         # SWEEP_MAX in the skew's direction: the lock point (1.6 to 2.3 ns over the corners) and
+                           # most of the MASH's 1.38 ns beyond it; further, a cycle's pulses reach the next
+                           # reference edge (the model continues the curve along its outer 1 ns)
+SWEEP_LEAD = 1             # cycles at the first e, not read (the first after the operating point)
+SWEEP_PULSE_END = 3.3e-9   # a cycle's pulses end within this of its later edge (benches/model.py's PULSE_END)
+
+
+def sweep_errors(sel):
+    """The pump sweep's phase errors in skew state `sel`, in its direction (the divider lags in (0,1), leads in
+    (1,0)): 0 to SWEEP_MAX, SWEEP_STEP apart; and the cycles' errors, SWEEP_LEAD lead-in cycles first."""
+    s = 1.0 if tuple(sel) == (0, 1) else -1.0
+    pts = [round(s * k * SWEEP_STEP / 1e-12) * 1e-12 for k in range(int(round(SWEEP_MAX / SWEEP_STEP)) + 1)]
+    return pts, [pts[0]] * SWEEP_LEAD + pts
+
+
+def pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, raw):
+    """Bias, detector and pump (cells as in the settling run, its pump code and skew state held throughout), vcp held
+    at v_hold by a source through vmeas (the pump's charge, positive into vcp). The reference as the settling run's
+    (50 % duty, 20 ps edges); the divider's edge at t_ref + e_k in cycle k, shaped as the settling run's fdiv (d_osc at
+    duty 0.9: low for the last tenth of a cycle before its rising edge, 20 ps edges). The replica held at its lock
+    point (benches/lib/model_pump.sp's method): vpg at the value the first operating point gives it with both
+    sources steered to the replica node, vdum on vcp."""
+    sel_r, sel_d = f["sel"]
+    c = bits(f["icp"], 7)
+    n = len(seq)
+    refs = [t0 + k * T_REF for k in range(n + 1)]
+    ref = ref_pwl(vdd, refs, refs[-1] + 0.1e-9)
+    rises = [t0 + k * T_REF + e for k, e in enumerate(seq)]
+    pts = [(0.0, 0.0)]
+    for k, x in enumerate(rises):
+        fall = (rises[k + 1] if k + 1 < n else x + T_REF) - 0.1 * T_REF
+        pts += [(x, 0.0), (x + 20e-12, vdd), (fall, vdd), (fall + 20e-12, 0.0)]
+    div = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+    t_stop = t0 + n * T_REF + 1e-9
+    lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
+    return f"""* lo_synth loop bench, pump sweep: skew ({sel_r},{sel_d}), code {f['icp']}, vcp held at {v_hold:.4f} V
+{header_text}
+.include {cells_path}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vref ref 0 pwl({ref})
+vdiv fdiv 0 pwl({div})
+vselr sel_r 0 {lv(sel_r)}
+vseld sel_d 0 {lv(sel_d)}
+vhold hold 0 0
+{''.join(f'vi{6 - k} icp{6 - k} 0 {lv(v)}' + chr(10) for k, v in enumerate(c))}
+xbias vdd vss en nbias pbias ncas pcas vlo vmid vhi bias_beta
+xpfd ref fdiv sel_r sel_d vdd vss up upb dn dnb mclk rck pfd_sr
+cmclk mclk 0 10f       $ the MASH's clock pin and wire
+crck rck 0 30f         $ the four retime flops
+xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcpx cp
+vmeas vcpx vcp 0
+vvcp vcp 0 {v_hold:.5f}
+vpgfix xcp.vpg vpgs 0
+rpgfix vpgs 0 1e15     $ open for the first operating point, then a short
+vdums dums 0 {v_hold:.5f}
+rdumfix xcp.vdum dums 1e15
+* the replica amplifier's loop has a second, railed operating point (vpg at vdd, the up source off: the ss_hot
+* sweep's first run found it); start it balanced, as the whole deck does (benches/lib/loop_nodeset.py)
+.nodeset v(nbias)=0.5 v(pbias)={vdd - 0.7:.3f} v(xbias.x)=0 v(xcp.vdum)={v_hold:.4f} v(xcp.vo)={v_hold:.4f}
++ v(xcp.vcpf)={v_hold:.4f} v(xcp.vpg)={vdd - 0.45:.3f} v(xcp.vz)={vdd - 0.45:.3f}
+.options method=trap
+.control
+set num_threads=1
+set filetype=binary
+op
+let vpg0 = v(xcp.vpg)
+echo "vpg_lock = $&vpg0"
+alter rpgfix r=1e-3
+alter rdumfix r=1e-3
+alter vpgfix dc=$&vpg0
+tran 20p {t_stop:.4e} 0 20p
+write {raw} v(ref) v(fdiv) v(up) v(dn) v(mclk) v(rck) i(vmeas)
+.endc
+.end
+"""
+
+
+def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold):
+    """The pump's charge per reference period against the phase error e = t_div - t_ref in the run's skew state
+    (sweep_errors, one cycle each), and the detector's figures in that state: tau1 (the width of the pulse whose flop
+    resets after tau1) and tau2 (the other's width less tau1) at e = 0, reference falling edge to mclk, fdiv to rck.
+    A cycle counts when each flop fired once in it within 0.6 ns of its input's edge, neither carried over."""
+    pts, seq = sweep_errors(f["sel"])
+    t0 = 4e-9
+    deck = run_dir / "loop_pump.sp"
+    deck.write_text(pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, "loop_pump.raw"))
+    run_ngspice(deck)
+    m = re.findall(r"(?m)^vpg_lock = (\S+)", (run_dir / "loop_pump.log").read_text(errors="replace"))
+    if not m or not 0.1 < float(m[-1]) < vdd - 0.1:
+        raise BenchError(f"pump sweep: the replica's operating point put vpg at {m[-1] if m else 'nothing'} V "
+                         "(railed: the up source off)")
+    raw = read_raw(run_dir / "loop_pump.raw")
+    t, i = raw["time"], raw["i(vmeas)"]
+    half = vdd / 2
+    starts = [t0 + k * T_REF + min(0.0, e) for k, e in enumerate(seq)]
+    ends = [t0 + k * T_REF + max(0.0, e) + SWEEP_PULSE_END for k, e in enumerate(seq)]
+    bounds = ([starts[0] - 0.5e-9] + [(ends[k] + starts[k + 1]) / 2 for k in range(len(seq) - 1)]
+              + [min(ends[-1] + 0.3e-9, t0 + len(seq) * T_REF - 0.05e-9, t[-1])])
+
+    def integral(y):
+        return np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+
+    cq, cu, cd = integral(i), integral(raw["v(up)"]) / vdd, integral(raw["v(dn)"]) / vdd
+    ur, dr = crossings(t, raw["v(up)"], half), crossings(t, raw["v(dn)"], half)
+    at = lambda c, x: float(np.interp(x, t, c))  # noqa: E731
+    curve, width = [], {}
+    for k in range(SWEEP_LEAD, len(seq)):
+        e, a, b = seq[k], bounds[k], bounds[k + 1]
+        tr = t0 + k * T_REF
+        fired = (np.sum((ur > tr) & (ur <= tr + 0.6e-9)) == 1 and np.sum((dr > tr + e) & (dr <= tr + e + 0.6e-9)) == 1
+                 and np.sum((ur > a) & (ur <= b)) == 1 and np.sum((dr > a) & (dr <= b)) == 1)
+        idle = max(np.interp(a, t, raw["v(up)"]), np.interp(a, t, raw["v(dn)"])) < half
+        if fired and idle:
+            curve.append([e, at(cq, b) - at(cq, a)])
+            width[e] = (at(cu, b) - at(cu, a), at(cd, b) - at(cd, a))
+    if len(curve) < 6 or 0.0 not in width:
+        raise BenchError(f"pump sweep: {len(curve)} of {len(pts)} phase errors read"
+                         + ("" if 0.0 in width else ", none at e = 0"))
+    q = np.array([c[1] for c in curve])
+    if np.all(q > 0) or np.all(q < 0):
+        raise BenchError(f"pump sweep: the charge keeps its sign over the sweep ({q.min() * 1e15:+.0f} to "
+                         f"{q.max() * 1e15:+.0f} fC): no lock point")
+    w_up, w_dn = width[0.0]
+    # at e = 0 the flop whose select is 0 resets after tau1, the other after tau1 + tau2
+    tau1, tau_long = (w_up, w_dn) if tuple(f["sel"]) == (0, 1) else (w_dn, w_up)
+    rf = crossings(t, raw["v(ref)"], half, rising=False)
+    mc = crossings(t, raw["v(mclk)"], half)
+    dv = crossings(t, raw["v(fdiv)"], half)
+    rk = crossings(t, raw["v(rck)"], half)
+    lim = t[-1] - 1e-9
+    d_m = [mc[mc > x][0] - x for x in rf if t0 + T_REF < x < lim and (mc > x).any()]
+    d_r = [rk[rk > x][0] - x for x in dv if t0 + T_REF < x < lim and (rk > x).any()]
+    if not d_m or not d_r:
+        raise BenchError("pump sweep: no mclk or rck edge after the reference's and divider's edges")
+    return dict(curve=curve, tau1=tau1, tau2=tau_long - tau1, t_mclk=float(np.median(d_m)),
+                t_rck=float(np.median(d_r)), lost=len(pts) - len(curve))
+
+
+def behavioural_curve(f, vdd):
+    """The settling run's behavioural oscillator: f_osc at the fit's levels, linear between them and continued
+    linearly to 0 and vdd (the loop stays inside the window). Returns (vctrl levels, f_osc in Hz)."""
+    vt, fb = list(f["vt"]), [float(x) for x in f["f_band"]]
+    k_lo, k_hi = (fb[1] - fb[0]) / (vt[1] - vt[0]), (fb[-1] - fb[-2]) / (vt[-1] - vt[-2])
+    return [0.0] + vt + [vdd], [fb[0] - k_lo * vt[0]] + fb + [fb[-1] + k_hi * (vdd - vt[-1])]
+
+
+def corner_temp(header_text):
+    """The corner's temperature: SIGNOFF_TEMP, else the header's .temp."""
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        m = re.search(r"(?im)^\.temp\s+(\S+)", header_text)
+        temp = m.group(1) if m else "nan"
+    return float(temp)
+
+
+def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=print):
+    """The model's blocks of this run (model/blocks.py's schema): the settling run's transistor blocks measured at
+    this corner and its behavioural ones as fitted. Returns (blocks, figures, minutes a step)."""
+    from benches import model as mb
+    from model.blocks import Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump
+    from model.step import with_fit
+    mins = {}
+
+    def step(name, fn, *a):
+        w0 = time.time()
+        r = fn(*a)
+        mins[name] = (time.time() - w0) / 60
+        log(f"loop model blocks: {name} in {mins[name]:.2f} min")
+        return r
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (run_dir / ".spiceinit").write_text(spiceinit.read_text())
+    header_path = Path(header_path).resolve()          # the decks run in the run folder
+    header_text = header_path.read_text()
+    bias = step("bias", mb.measure_bias, run_dir, header_path, cells_path, vdd)
+    sw = step("pump_sweep", pump_sweep, run_dir, header_text, cells_path, vdd, f, v_hold)
+    filt = step("filter", mb.measure_filter, run_dir, header_path, cells_path, vdd, f["c_vctrl"])
+    st = f"{f['sel'][0]}{f['sel'][1]}"
+    w_lo, w_hi = f["window"]
+    points = [[b, v, float(x)] for b, fs in sorted(f["tried"].items()) if b != f["band"]
+              for v, x in zip(f["levels"], fs)]
+    blocks = Blocks(
+        corner=corner,
+        bias=Bias(i_unit=bias["i_unit"], vlo=bias["vlo"], vmid=bias["vmid"], vhi=bias["vhi"], vdd=vdd,
+                  temp=corner_temp(header_text)),
+        osc=Oscillator(points=points, c_var=[], vctrl_min=w_lo, vctrl_max=w_hi),
+        div=Dividers(t_div2=0.0, t_cml2cmos=0.0, t_mmd={}),
+        pfd=Detector(tau1=sw["tau1"], tau2=sw["tau2"], t_mclk={st: sw["t_mclk"]}, t_rck={st: sw["t_rck"]}),
+        pump=Pump(code=f["icp"], i_unit=bias["i_unit"], vcp=v_hold, curve={st: sw["curve"]}),
+        filt=Filter(r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], r3=filt["r3"], c3=filt["c3"], c_var=filt["c_var"],
+                    replica=filt["replica"]),
+        noise=Noise(osc_phase=[], pump_current={}, ref_jitter=[], div_jitter=[]),
+        runs={"generator": f"benches/loop.py at corner {corner}: the settling run's blocks for model_agreement",
+              "bias": "benches/model.py measure_bias (benches/lib/model_bias.sp)",
+              "osc.points, div, filt.c_var": "the loop bench's fit (benches/lib/chain_fit.py), model.step.with_fit",
+              "pfd, pump": f"benches/loop.py pump_sweep (loop_pump.sp): state {st}, code {f['icp']}, vcp held at "
+                           f"{v_hold:.4f} V, the replica held at its lock point, e "
+                           f"{sw['curve'][0][0] * 1e9:+.2f}..{sw['curve'][-1][0] * 1e9:+.2f} ns",
+              "filt": "benches/model.py measure_filter (benches/lib/model_filter.sp)"})
+    # the oscillator as the settling deck's table (linear in f between the fit's levels), sampled every 5 mV
+    cv, fv = behavioural_curve(f, vdd)
+    vv = np.linspace(0.0, vdd, int(round(vdd / 0.005)) + 1)
+    blocks = with_fit(blocks, f["band"], vv, np.interp(vv, cv, fv), t_fdiv=f["t_fdiv"], c_vctrl=f["c_vctrl"])
+    blocks.save(run_dir / "loop_blocks.json")
+    fig = dict(model_tau1_ns=sw["tau1"] * 1e9, model_tau2_ns=sw["tau2"] * 1e9, model_i_unit_ua=bias["i_unit"] * 1e6,
+               model_r1_kohm=filt["r1"] / 1e3, model_c1_pf=filt["c1"] * 1e12, model_c2_pf=filt["c2"] * 1e12,
+               model_filter_fit_pct=filt["fit_err"] * 100, model_sweep_lost=sw["lost"],
+               model_pump_gain_ua=float(np.polyfit([c[0] for c in sw["curve"]], [c[1] for c in sw["curve"]], 1)[0])
+               * 1e6)
+    return blocks, fig, mins
+
+
+def words_before_step(raw, chan, vdd):
+    """(words, t_edge): the MASH words the settling run presented before its step edge (mclk rising edges after
+    the MASH left reset at T_PRESET, before the reference's first edge from T_STEP on, which comes STEP_S late),
+    checked word by word against the model's MASH twin (model/mash111.py); and that step edge's time."""
+    from model.mash111 import mash_words
+    t = raw["time"]
+    half = vdd / 2
+    mclk = crossings(t, raw["v(mclk)"], half)
+    mclk = mclk[mclk > T_PRESET + 50e-12]
+    ref = crossings(t, raw["v(ref)"], half)
+    t_edge = float(ref[ref >= T_STEP][0])
+    mclk = mclk[mclk < t_edge]
+    got = np.array([sum(int(np.interp(x + 1e-9, t, raw[f"v(w{k})"]) > half) << k for k in range(4)) for x in mclk])
+    bad = np.nonzero(got != mash_words(chan.frac, mclk.size))[0]
+    if mclk.size < 100 or bad.size:
+        raise BenchError(f"settling run: {mclk.size} MASH words before the step, {bad.size} of them not the model's "
+                         f"sequence (first at word {bad[0] if bad.size else '-'})")
+    return int(mclk.size), t_edge
+
+
+def model_comparison(run_dir, raw, chan, vdd, f, blocks, log=print):
+    """step_error_pct: the model's response (model/step.py model_agreement) on the same band, pump code, skew and
+    MASH words as the settling run, against the settling run's (phase_step_response), both timed from the step
+    edge. Writes step_response.csv (both responses) in the run folder."""
+    from model.step import model_agreement
+    n_b, t_edge = words_before_step(raw, chan, vdd)
+    ts, eps = phase_step_response(raw, vdd)
+    tx = ts - (t_edge - T_STEP)
+    pct, r = model_agreement(blocks, chan, f["band"], f["icp"], f["sel"], tx, eps, n_b, step=STEP_S)
+    em = np.interp(tx, r["t"], r["eps"])
+    np.savetxt(run_dir / "step_response.csv", np.column_stack([tx * 1e6, eps * 1e9, em * 1e9]), fmt="%.6g",
+               delimiter=",", header="t_after_step_edge_us,phase_error_ns (the settling run: phase_step_response),"
+               "model_ns (model/step.py step_response on the bench's blocks)")
+    after = tx > 0
+    return dict(step_error_pct=pct, step_words_before=n_b, model_step_first_ns=float(r["eps"][r["t"] >= 0][0]) * 1e9,
+                model_step_overshoot_ns=float(-np.min(r["eps"][r["t"] > 0])) * 1e9,
+                step_peak_ns=float(np.max(np.abs(eps[after]))) * 1e9)
+
+
 # ---------------------------------------------------------------------------------- 2. transistor run ---------
 
 def whole_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_stop, raw, ppc, t_hold, ic=None,
@@ -656,7 +963,9 @@ xmix lo_p lo_n mixer_load
 * state is a solution of the symmetric netlist); the operating point from a legal logic state (RV4)
 ikick tank_p tank_n pulse(0 1m 0.1n 10p 10p 0.2n 1)
 {loop_nodeset.kicks("xsyn", vdd)}{loop_nodeset.nodeset("xsyn", vdd)}{ic_line}
-.options method=trap xtrtol=50
+* itl1: the operating point's Newton iterations (ngspice's 100 by default); at ff_cold with pump code 32 the deck's
+* high-gain loops took more, and gmin and source stepping then failed (docs/failures.md)
+.options method=trap xtrtol=50 itl1={OP_ITL1}
 .tran {tmax:.4e} {t_stop:.4e} 0 {tmax:.4e}
 .control
 set num_threads=1
@@ -857,23 +1166,39 @@ def main():
     header_text = header_path.read_text()
     log = lambda s: print(s, file=sys.stderr, flush=True)  # noqa: E731
     fig = {}
-    w0 = time.time()
+    t_start = w0 = time.time()
     f = fit(run_dir, header_path, cells_path, corner, vdd, chan, log=log)
     fig.update(band=f["band"], pump_code=f["icp"], start_vctrl_v=f["v_start"], vmid_error_ppm=f["vmid_err_ppm"],
                kvco_mhz_v=f["kvco"] / 1e6,
                vctrl_lock_fit_v=f["v_lock"], divider_delay_ps=f["t_fdiv"] * 1e12, c_vctrl_pf=f["c_vctrl"] * 1e12)
     fig["fit_minutes"] = (time.time() - w0) / 60
+    # the model's blocks (model_agreement) measured in a folder of their own beside the settling run: a second
+    # ngspice process for about a minute, at the fit's lock level (vcp's mean in lock is vctrl's)
+    pool = ThreadPoolExecutor(max_workers=1)
     w0 = time.time()
+    blocks_job = pool.submit(loop_blocks, run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
+                             log)
     s_fig, state, lock_off, (s_raw, _, _, _) = settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f)
     fig.update(s_fig)
-    ts, eps = phase_step_response(s_raw, vdd)
-    np.savetxt(run_dir / "step_response.csv", np.column_stack([ts * 1e6, eps * 1e9]), fmt="%.6g", delimiter=",",
-               header="t_after_step_us,phase_error_ns (the LO against the reference: phase_step_response)")
     fig["settle_minutes"] = (time.time() - w0) / 60
     log(f"loop settling run: {s_fig}")
+    # the model's comparison: a failure is reported, the transistor run still runs, and the bench then exits
+    # non-zero with every other figure printed
+    w0 = time.time()
+    failed = None
+    try:
+        blocks, b_fig, b_min = blocks_job.result()
+        fig.update(b_fig)
+        fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
+        fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
+    except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
+        failed = f"the model's comparison failed: {exc}"
+        log(f"loop bench: {failed}")
+    fig["model_minutes"] = (time.time() - w0) / 60
     w0 = time.time()
     fig.update(transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, state, lock_off))
     fig["transistor_minutes"] = (time.time() - w0) / 60
+    fig["total_minutes"] = (time.time() - t_start) / 60
     fig["cpu_s"] = sum(os.times()[2:4])
     print(f"loop: corner {corner}, channel {chan.name}")
     for k, v in fig.items():
@@ -881,6 +1206,9 @@ def main():
     if not 300 <= abs(fig["start_error_ppm"]) <= 1000:
         print(f"loop bench: the run starts {fig['start_error_ppm']:+.0f} ppm off lock, outside 300 to 1000",
               file=sys.stderr)
+    if failed:
+        print(f"loop bench: FAILED: {failed}", file=sys.stderr)
+        return 1
     return 0
 
 

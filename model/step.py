@@ -29,18 +29,19 @@ def step_response(blocks, chan, band, icp, sel, step=0.5e-9, words_before=432, t
     step on). Returns a dict of arrays, one entry a reference edge:
       t    (s) the edge's time from the step;
       eps  (s) the LO's phase at the edge against the reference's: eps_k = phi(t_k) / f - k T_ref, phi in
-           oscillator cycles since the run's start, f their mean rate over `before` ahead of the step, less its
-           mean there; +step at once, back to 0 as the loop follows (benches/loop.py's phase_step_response reads
-           the settling run so); the MASH's quantisation enters only through the loop's filter;
+           oscillator cycles since the run's start, f their rate over `before` ahead of the step (least squares),
+           less its mean there; +step at once, back to 0 as the loop follows (benches/loop.py's
+           phase_step_response reads the settling run so); the MASH's quantisation enters only through the loop's
+           filter;
       e    (s) the detector's phase error t_div - t_ref of the period's pair (the MASH's quantisation in it);
       ppm  the LO's frequency error over the period.
 
-    The run starts in lock (the filter at the lock point's vctrl, the divider's first edge near the skew's
-    lock offset) on the MASH's first word; the step's late reference edge starts the period that presents the
-    MASH's word `words_before` (432: 3 us). To compare with a transistor run, give the count of MASH words its
-    logic presented before its step edge: both then run the same word sequence. clean=True returns the
-    difference of this run and the same run with no step (the step's response alone, nonlinear pump
-    included, free of the MASH)."""
+    The run starts in lock (the filter at the lock point's vctrl, the divider's first edge near the lock offset
+    of the measured pump curve, lock_point) on the MASH's first word; the step's late reference edge starts the
+    period that presents the MASH's word `words_before` (432: 3 us). To compare with a transistor run, give the
+    count of MASH words its logic presented before its step edge: both then run the same word sequence.
+    clean=True returns the difference of this run and the same run with no step (the step's response alone,
+    nonlinear pump included, free of the MASH)."""
     core = core or Core(blocks)
     n_b, n_a = int(words_before), int(round(t_after / T_NOM))
     n_ratio = mean_ratio(chan.frac) if frac_en else NINT
@@ -49,7 +50,7 @@ def step_response(blocks, chan, band, icp, sel, step=0.5e-9, words_before=432, t
     if v is None:
         raise ValueError(f"band {band} does not reach {f_t / 1e9:.5f} GHz")
     words = mash_words(chan.frac, n_b + n_a) if frac_en else np.full(n_b + n_a, NINT)
-    lock_e = {(0, 1): blocks.pfd.tau2, (1, 0): -blocks.pfd.tau2}.get(tuple(sel), 0.0)
+    lock_e = lock_point(blocks, sel)
     d = core.d_ck + core.t_mmd[NINT]
     th0 = NINT - 0.5 * f_t * (((lock_e - d) % T_NOM) + 1e-12)
     th0 += np.random.default_rng(seed).uniform(-0.05, 0.05)
@@ -66,8 +67,7 @@ def step_response(blocks, chan, band, icp, sel, step=0.5e-9, words_before=432, t
         t = t - t[n_b]
         phi = np.concatenate(([0.0], np.cumsum(r["cyc"][:-1])))         # at each period's reference edge
         pre = (t >= -before) & (t < 0)
-        i = np.nonzero(pre)[0]
-        f = (phi[i[-1]] - phi[i[0]]) / (t[i[-1]] - t[i[0]])
+        f = np.polyfit(t[pre], phi[pre], 1)[0]        # least squares: the MASH's phase at two edges would tilt it
         eps = phi / f - np.arange(t.size) * T_NOM
         eps -= eps[pre].mean()
         ppm = (r["cyc"] / (2 * n_ratio * t_per / T_NOM) - 1) * 1e6
@@ -79,6 +79,23 @@ def step_response(blocks, chan, band, icp, sel, step=0.5e-9, words_before=432, t
         for k in ("eps", "e", "ppm"):
             out[k] = out[k] - ref[k]
     return out
+
+
+def lock_point(blocks, sel):
+    """The divider edge's lock offset e (s) in skew state `sel`: where the measured pump curve's charge crosses zero
+    (the crossing nearest the skew's nominal +tau2, 0 or -tau2), or that nominal offset without a curve. The run
+    starts there, so no phase error of its own decays through the loop's slow zero into the step's response."""
+    nominal = {(0, 1): blocks.pfd.tau2, (1, 0): -blocks.pfd.tau2}.get(tuple(sel), 0.0)
+    c = blocks.pump.curve.get(f"{sel[0]}{sel[1]}")
+    if not c:
+        return nominal
+    c = np.asarray(sorted(c), float)
+    e, q = c[:, 0], c[:, 1]
+    k = np.nonzero(np.diff(np.sign(q)) != 0)[0]
+    if k.size == 0:
+        return nominal
+    z = e[k] - q[k] * (e[k + 1] - e[k]) / (q[k + 1] - q[k])
+    return float(z[np.argmin(np.abs(z - nominal))])
 
 
 def with_fit(blocks, band, vctrl, f_osc, t_fdiv=None, c_vctrl=None):
@@ -130,12 +147,17 @@ def step_error_pct(t_model, e_model, t_ref, e_ref, smooth=50e-9, span=2e-6, befo
 
 
 def model_agreement(blocks, chan, band, icp, sel, t_x, eps_x, words_before, step=0.5e-9, smooth=50e-9,
-                    span=2e-6, core=None):
+                    span=2e-6, core=None, clean=True):
     """model_agreement's figure for a transistor run's step response (t_x from its step, eps_x its LO phase
     against the reference as benches/loop.py's phase_step_response reads it): the model's eps on the same
     band, code, skew and MASH words (`words_before` of them ahead of the step edge), then step_error_pct.
-    Returns (pct, the model's response dict)."""
+    clean=True (the loop bench's reading) takes the model's response as its run with the step less the same run
+    without it: the model starts in lock on the MASH's first word, and the loop's first periods from there (the
+    MASH's start from reset, in (1,0) a first divider edge paired with the reference edge before it) leave a
+    transient that the slow zero has not cleared 1.4 us later (about 0.05 ns of drift over the next 2 us, 10 % of
+    the peak, in the ff_cold and tt runs of the bench); the transistor run's own start is an acquisition from
+    600 ppm off lock, which the model does not repeat. Returns (pct, the model's response dict)."""
     t_after = float(np.max(t_x)) + 4 * smooth
     r = step_response(blocks, chan, band, icp, sel, step=step, words_before=words_before, t_after=t_after,
-                      core=core)
+                      core=core, clean=clean)
     return step_error_pct(r["t"], r["eps"], t_x, eps_x, smooth=smooth, span=span), r

@@ -429,3 +429,82 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   figure from the CI run; the ramp now runs at the static points' step (benches/ramp_check.py), and the tuning
   bench keeps its 4 + 4 ns reading (8 + 4 ns would add about 3.7 minutes at tt to a 17 to 22 minute bench for
   0.4 MHz).
+
+## Release 2: the planted circuit faults (tests/faults/, [[fault]] in signoff/lo_synth.toml)
+
+- **channels_locked cannot be the row that catches a circuit fault in the model bench.** A slip that stops
+  any channel from locking leaves the logic's lock rows without lock_time_us (printed only when every channel
+  locks); benches/model.py owes that figure and then exits non-zero, signoff voids the run, and a run that
+  failed is no catch (the faults check counts only an item that went from pass to fail). The preset switches
+  at minimum width, the project's own failure (r_preset 14 to 19 kOhm, every tune stopped at TRIM_RANGE),
+  would have ended so. Fix: the model fault is a slip that keeps every channel locking and moves a row that
+  the clean design meets at every corner: R1 drawn at w=0.5u (tests/faults/lpf_r1_half_width.patch), caught
+  by bandwidth_high (bw_max_mhz 1.485 / 1.478 / 1.625 at tt / ss_hot / ff_cold, 23 channels locked; `signoff
+  run signoff/lo_synth.toml --only =spec --items=bandwidth_high -j 2` on a patched copy of commit 4210384).
+- **`make loop-transistors` on commit 4210384 did not lock within its 2.7 us (open).** Channel LK at tt, band 13,
+  pump code 29 (the trim rule before commit feab73b), skew (1,0), 396 transistors, 71 minutes on one thread. The
+  fit (the oscillator's static curve at the deck's own step, 20 points a cycle) put the lock at vctrl 0.720 V and
+  the start at 0.700 V (-600 ppm); the whole deck read -6455 ppm at the release, dived to -11345 ppm at 0.23 us,
+  crossed zero at 0.65 us and 2.0 us, and held +1100 to +1300 ppm from 0.9 to 1.8 us with vctrl at 1.05 to
+  1.09 V, above the pump's window (vhi 0.91 V), where the varactors' gain falls and the pump's up source has
+  about 0.1 V of headroom; after the 0.5 ns step at 1.2 us it fell to -2175 ppm at 2.2 us and read -79 ppm at
+  2.7 us (freq_error_ppm 916 over the last 0.5 us; power 14.43 mW). The whole deck's own lock point lies near
+  vctrl 0.95 V, 0.23 V (about 6500 ppm) above the fit's at the same step, while the loop bench's transistor run
+  (30 points a cycle, started in lock) reads the whole deck's held frequency 800 to 1200 ppm below its fit. Cause
+  of the difference not found.
+
+## Release 2: the loop bench at ff_cold and the model's comparison (benches/loop.py, model/step.py)
+
+- **The ff_cold settling run stopped at 2.69 us (time step too small, trouble with node nbias).** Reproduced with
+  `signoff sim signoff/lo_synth.toml loop --corner ff_cold` on commit 4210384: band 16, lock at vctrl 0.779 V,
+  skew (1,0), pump code 41, the stop at 2.69281 us; the same deck with `itl4=100` stopped at the same time. Two
+  causes. (1) The band: the fit read bands 16 to 18 (its first guess, 17, and its neighbours) and stopped
+  walking once one of them held the target inside the window, so band 15, whose vmid frequency lay 2660 ppm above
+  the target against band 16's 5100 ppm below, was never read, though it is the sequencer's pick
+  (rtl/bandsearch.sv: the band whose vmid count lies nearest the target); at tt and ss_hot the same rule picks
+  bands 13 and 10. (2) The solver: the settling deck ran with `xtrtol=50` (ngspice's trtol is 7, cut to 1 with
+  XSPICE devices), so the truncation-error control let the step run at its 100 ps cap into the reference flop's
+  reset edge (up's fall, an edge inside the detector that no source breakpoint marks): the last accepted point
+  lay on that edge (up at 0.20 V after a full 100 ps step), and no smaller step converged. With `xtrtol=7` the
+  same band-16 deck ran through 2.75 us (the LO 26.6 ppm off over 2.25 to 2.75 us); with `xtrtol=7` and a 200 ps
+  cap it stopped the same way at 0.86 us, again a full step into up's fall (up at 0.61 V). Fix: the fit reads
+  both neighbours of its pick and picks by the sequencer's rule (first guesses 13, 10, 15 at tt, ss_hot,
+  ff_cold), and the settling deck runs at `xtrtol=7` (about a quarter more time points; 11.1 to 13.4 minutes a
+  settling run on the loaded machine). `signoff sim signoff/lo_synth.toml loop --corner ff_cold` then ran band 15
+  (lock at vctrl 0.554 V, skew (0,1), code 32) to freq_error_ppm 0.12, count_errors 0, sign_errors 0 (21.7
+  minutes for the whole bench, three corners side by side).
+- **The model's step response drifted from its own start.** First comparisons on the tt and ff_cold runs (check
+  script on the runs' folders, not committed): the model's response drifted 0.05 to 0.09 ns from 0 over the 2 us
+  after the step (10 to 18 % of the peak) while the settling run's returned. Cause: the model's run starts in lock
+  on the MASH's first word; in (1,0) its first divider edge paired with the reference edge before it (e = +5.16 ns
+  at tt, a kick to +3700 ppm), and the loop's slow zero had not cleared that 1.4 us later; each response's
+  frequency before the step was also read from two edges only. Fix (model/step.py): model_agreement takes the run
+  with the step less the same run without it, the run starts at the measured curve's lock point, and both
+  responses' frequencies are least-squares fits over the 0.5 us before the step.
+- **The loop bench's pump sweep at ss_hot found the replica amplifier railed.** First ss_hot run of the sweep
+  (vcp held at 0.572 V, (1,0), code 31): the operating point put vpg at 1.140 V (the up source off), the charge
+  read -77 fC at e = 0 where +259 fC was due, and step_error_pct read 905 %. Cause: the replica's loop has a second
+  operating point with vpg at the rail (cells/cp.sp notes such a latch); the model bench's sweep
+  (benches/lib/model_pump.sp, vcp at vmid) has the same open start and found vpg 0.70 V at ss_hot. Fix: the
+  sweep starts the replica balanced by `.nodeset`, as the whole deck does (benches/lib/loop_nodeset.py): vpg
+  0.689 V, +259 fC at e = 0, lock at -2.12 ns; it fails when vpg lies within 0.1 V of a rail or the charge keeps
+  one sign.
+- **The ff_cold transistor run's operating point failed at pump code 32.** `signoff sim signoff/lo_synth.toml loop
+  --corner ff_cold` after the trim rule's new constant (K_TRIM 1.76 GHz, code 32 where 30 had run): trans_pre.sp
+  stopped in its operating point (dynamic gmin, true gmin and source stepping failed, then "Transient op failed,
+  timestep too small"); the .ic of the filter and the pump moved by under 3 mV from the run at code 30, which
+  converged. Cause: the whole deck's operating point (RV4) needs more Newton iterations than ngspice's ITL1 of 100
+  allows from the nodeset's start, and the stepping fallbacks do not recover it. Fix: `.options itl1=400` in the
+  whole deck (the manual's DC iteration limit): the same deck, run to 0.2 ns, converged without stepping;
+  `.nodeset` of the pump DAC's switched-off drains (d0 to d6 at 0 V) alone did not.
+- **model_agreement reads 17.6 % at ss_hot against 8.8 % at tt and 8.0 % at ff_cold (open, cause not settled).** The settling run's
+  response was the faster and less damped one at ss_hot (overshoot 0.158 ns against the model's 0.093 ns). A
+  candidate: the model's pump curve is read as the model bench reads it, with the replica amplifier held at its lock
+  point, while in the loop the replica holds I_up (T - t_up) = I_dn (T - t_dn) within its own loop (about 20 ns), so
+  a phase error held longer moves I_up too, and near a skewed lock point the settled charge grows as
+  I (e - e_lock) T / (T - t_on), t_on = tau1 + tau2 on both sides: 1.39 at ff_cold, 1.50 at tt, 1.70 at ss_hot.
+  On the first runs' folders (pump codes 30 and 31; check script, not committed) the held curve scaled by 1.2 read
+  11.3 % at ss_hot (from 17.4) and 6.0 % at ff_cold (from 11.9), but 10.5 % at tt (from 10.3), and the curve read with the replica free
+  and each error held 8 cycles (1.4 times the held slope at ff_cold's lock point) read 10.2 % at ff_cold: the
+  replica is not the whole cause. The model has no state for the replica; its bandwidth and margin rows read the
+  held curve too.
