@@ -67,20 +67,20 @@ In that run the loop bench started 618 / 615 ppm off lock at tt / ss_hot, locked
 vctrl's 2 f_osc component was 18.9 / 16.4 mV (36.6 mV at tt before RV11's local return). The model bench's lock
 time is the worst of the 23 channels through the logic's band search and trim and the model.
 
-### Release 1's proof: the whole transistor loop at tt
+### The whole transistor loop at tt (`make loop-transistors`)
 
-`make loop-transistors` on commit 224cbb3 (the cells of this release, the loop filter re-sized; run by hand on
-2026-12-20, 104 minutes on one thread of a loaded 8-core machine): the whole transistor deck (384 transistors,
-the MASH through d_cosim) on channel LK, band 14, pump code 70, skew (0,1), from the vmid preset
-(-1515 ppm off lock, the divider's edge placed at its lock point). At the release the loop dives to
--10300 ppm (vctrl down to 0.22 V: the whole deck's lock point lies off the one the bench placed the divider
-at), comes back through +940 ppm at 0.8 us, and is still at +400 ppm (100 ns windows) when the 0.5 ns
-reference step comes at 1.2 us; the step swings the LO to -2000 ppm, and its tail passes +325 ppm at 2.1 us
-and -11 ppm over 2.6 to 2.7 us. Over the last 0.5 us (2.2 to 2.7 us) the LO's error averages 108 ppm: this
-run does not show lock within 50 ppm; it ends inside the step's tail, as the review's linear analysis
-predicted (RV2). Supply power over the same window 14.5 mW. Plot: `docs/lock_transistors_tt.png`. The sign-off's
-`lock_typical` row reads the loop bench's settling run (the specification's two runs), which places the step
-where its tail has settled.
+Release 2's cells, commit 4210384 (`make loop-transistors` in a clean clone, run by hand on 2026-12-21, 71 minutes
+on one thread of a loaded 8-core machine): the whole transistor deck (396 transistors, the MASH through d_cosim)
+on channel LK, band 13, pump code 29 (the trim rule before commit feab73b), skew (1,0), started from the fit's
+vctrl 600 ppm off lock. **It does not lock within its 2.7 us.** The deck's own oscillator reads -6455 ppm at
+the release (its lock point lies near vctrl 0.95 V, 0.23 V above the fit's at the same time step), dives to
+-11345 ppm at 0.23 us, rises through zero at 0.65 us and holds +1100 to +1300 ppm from 0.9 to 1.8 us with
+vctrl at 1.05 to 1.09 V, above the pump's window (vhi 0.91 V); after the 0.5 ns reference step at 1.2 us it
+falls to -2175 ppm at 2.2 us and reads -79 ppm at 2.7 us: 916 ppm over the last 0.5 us, power 14.43 mW. Plot:
+`docs/lock_transistors_tt.png`. Release 1's run (commit 224cbb3, 104 minutes) ended at 108 ppm, also inside a
+step's tail. The sign-off's `lock_typical` and `lock_corners` rows read the loop bench's settling run (the
+specification's two runs), whose transistor run reads the whole deck 800 to 1250 ppm below the fit while the
+pump holds; the 0.23 V offset of this longer run is not understood (`docs/failures.md`).
 
 Rows marked pending stand on `signoff/pending` with their reason; `docs/review.md` gives the design reviews'
 findings (DR1 to DR12, RV1 to RV11) with their tests, `docs/failures.md` the design failures met and their fixes.
@@ -99,7 +99,7 @@ signoff's last line is its verdict: **only SIGNOFF PASS is signed off**; SIGNOFF
 that failed stands on the pending list `signoff/pending`, which CI prints.
 
 Longer runs, not in CI: `make loop-transistors` (the whole transistor loop at tt from preset codes to lock and a
-phase step, about 100 minutes, release 1's proof, recorded above) and `make tuning-ramp` (the static tuning
+phase step, 70 to 100 minutes, recorded above) and `make tuning-ramp` (the static tuning
 curve against a slow vctrl ramp, RV10).
 
 ## The loop bench: the specification's two runs
