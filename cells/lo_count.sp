@@ -8,15 +8,20 @@
 * 00000000, 00000001, 00000011, ..., 11111111, 11111110, ..., 10000000 (count = number of ones if j7 = 0,
 * else 16 - number of ones). Off (en low): ck is gated low, so no node toggles; the flops are forced to count 0
 * (even g low, odd g high) and start from there when en rises.
-* Sizes: near minimum (one ck period of 0.62 ns per stage is easy; power budget 0.5 mW); the clock driver is the
-* only wide device (it drives 8 flops x 4 clocked gates).
+* Sizes: near minimum (one ck period of 0.62 ns per stage is easy; power budget 0.5 mW); the clock gate and its
+* driver are the only wide devices (the driver drives 8 flops x 4 clocked gates).
 * Wire loads cw_*: 2 fF per gate input (a flop's clock pin, or a complementary input pair, counts as one input).
 .subckt lo_count ck en vdd vss g7 g6 g5 g4 g3 g2 g1 g0
 * ---- clock gate: ckg = ck AND en ----
-xpg1 ckgb ck   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u  ; NAND(ck, en)
-xpg2 ckgb en   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u
-xng1 ckgb ck   ng1  vss sg13_lv_nmos w=0.8u l=0.13u
-xng2 ng1  en   vss  vss sg13_lv_nmos w=0.8u l=0.13u
+* NAND(ck, en) at 2u: it drives the clock driver's 4.5u of gate within ck's low phase. With 0.6u pMOS and 0.8u
+* nMOS, ck from cml2cmos at ss_hot (1.57 GHz, 250 ps edges) left ckgb short of vdd, ckg fell only to 0.12 to
+* 0.44 V, the flops' precharge (b) stopped part-way and the ring lost 12 of 48 counts (the tuning bench's end run
+* at the top of the range); at 2u ckg swings rail to rail there and the count is right. ck's load grows by about
+* 3 fF.
+xpg1 ckgb ck   vdd  vdd sg13_lv_pmos w=2u l=0.13u
+xpg2 ckgb en   vdd  vdd sg13_lv_pmos w=2u l=0.13u
+xng1 ckgb ck   ng1  vss sg13_lv_nmos w=2u l=0.13u
+xng2 ng1  en   vss  vss sg13_lv_nmos w=2u l=0.13u
 xpg3 ckg  ckgb vdd  vdd sg13_lv_pmos w=3u   l=0.13u  ; clock driver: 32 clocked gates plus wire, sharp edges
 xng3 ckg  ckgb vss  vss sg13_lv_nmos w=1.5u l=0.13u
 xpe  enb  en   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u  ; NOT en for the nMOS clears (static)

@@ -508,3 +508,10 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   and each error held 8 cycles (1.4 times the held slope at ff_cold's lock point) read 10.2 % at ff_cold: the
   replica is not the whole cause. The model has no state for the replica; its bandwidth and margin rows read the
   held curve too.
+- **lo_count lost 12 of 48 counts at ss_hot at the top of the range** (the tuning bench's end run, clean-clone
+  CI run of commit bb8285b; an ngspice run of that run's deck with the cells of commit 2b47ab1 at ss_hot gave
+  the same 12). Cause: the clock gate's NAND (0.6u pMOS, 0.8u nMOS) could not lift ckgb, the clock driver's
+  4.5u of gate, to vdd within ck's low phase when ck comes from cml2cmos at 1.57 GHz with 250 ps edges: ckg fell
+  only to 0.12 to 0.44 V, the flops' precharge node stopped part-way and the ring stood still for a cycle now
+  and then (the ideal 40 ps clock of benches/design/lo_count.sp never showed it). Fix: the NAND at 2u: the same
+  deck counts all 48 right, ckg swings rail to rail; the design bench reads 0 errors at tt and ss_hot.
