@@ -104,32 +104,40 @@ curve against a slow vctrl ramp, RV10).
 
 ## The loop bench: the specification's two runs
 
-The whole transistor loop costs 60 to 100 minutes a corner, so the sign-off's loop bench (`benches/loop.py`)
-runs the specification's two runs at each corner, one after another on one thread (18 to 24 minutes a corner):
+The whole transistor loop costs 70 to 100 minutes a corner, so the sign-off's loop bench (`benches/loop.py`)
+runs the specification's two runs at each corner, one after another on one thread, with one short measurement
+beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff sim` runs of commit bcb0304):
 
 1. **Fit.** The oscillator's static tuning curve (`benches/lib/chain_fit.py`: bias, oscillator, coil, divide-by-two,
    buffer and cml2cmos, vctrl driven through the filter's network, each point its own operating point) in the
-   bands around the channel; the divider's delay and the varactors' capacitance at vctrl from one run of the
-   whole chain. From these the bench picks what the sequencer will: the band whose lock point lies nearest
-   vmid, the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3),
-   `(20 + code) (f(vhi) - f(vlo)) = 1.711 GHz`. The start: the filter's nodes charged, while the pump holds, to
-   the vctrl 600 ppm off lock on vmid's side (RV2's 300 to 1000 ppm; the ladder's presets lie 2000 to 3000 ppm
-   apart, so no preset lands there).
+   bands around the channel, both neighbours of the pick read; the divider's delay and the varactors'
+   capacitance at vctrl from one run of the whole chain. From these the bench picks what the sequencer will: of
+   the bands that hold the lock point, the one whose vmid frequency lies nearest the target (rtl/bandsearch.sv),
+   the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3),
+   `(20 + code) d = 1.76 GHz` with d the ladder's chord f(vhi) - f(vlo), or twice its half on the lock point's
+   side when the lock point lies in an outer quarter of the ladder (rtl/trim.sv, rtl/seq.sv). The start: the
+   filter's nodes charged, while the pump holds, to the vctrl 600 ppm off lock on vmid's side (RV2's 300 to
+   1000 ppm; the ladder's presets lie 2000 to 3000 ppm apart, so no preset lands there).
 2. **Settling run.** Bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through
    d_cosim, the oscillator and divider behavioural and fitted to step 1 (one XSPICE d_osc cycle a divider cycle,
    at the measured f_ck(vctrl) over the cycle's ratio; the transistor divider's ratio convention and delay).
    From that start the hold is released with the divider 0.5 ns off its lock point, the loop locks, the
-   reference steps by 0.5 ns at 1.4 us, and `freq_error_ppm` is the LO's error over 2.8 to 3.3 us (the LO's
-   cycles counted exactly between the divider's edges). It prints the start error, the lock time, the step's
-   settling time and the step's phase response (for the model's comparison, `step_error_pct`, not printed yet).
-3. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 384 transistors, the MASH through
+   reference steps by 0.5 ns, and `freq_error_ppm` is the LO's error over the last 0.5 us (the LO's cycles
+   counted exactly between the divider's edges). It prints the start error, the lock time, the step's settling
+   time and the step's phase response.
+3. **The model's comparison.** Beside the settling run (a second ngspice process, under a minute): the bias, the
+   filter's network (the model bench's own fit) and the pump's charge against phase error in the run's skew
+   state at its pump code with vcp held at the lock level, with the detector's taus. The model (`model/step.py`)
+   runs the same step on these blocks and the fit's oscillator and divider; `step_error_pct` is the largest
+   difference of the two phase responses as a share of the settling run's peak (`docs/step_agreement.png`).
+4. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 396 transistors, the MASH through
    d_cosim, the coil and the mixer's load) started in lock from the settling run's filter and pump voltages,
    its reference placed on the divider's edges by a short first pass (the detector at (0,0) while the pump
    holds, the chosen skew from the release, as the sequencer sets it; a divider edge left waiting in the
    detector gets its reference edge before the release): ten reference cycles, five with the
-   divider placed 0.5 ns behind the settling run's lock point and five 0.5 ns ahead. It prints the divider's count errors against
-   the retimed MASH words, the sign of the pump's charge in each half against the phase error the detector
-   saw, and `power_mw`.
+   divider placed 0.5 ns behind the settling run's lock point and five 0.5 ns ahead. It prints the divider's
+   count errors against the retimed MASH words, the sign of the pump's charge in each half against the phase
+   error the detector saw, and `power_mw`.
 
 ## What is built
 
@@ -137,12 +145,13 @@ runs the specification's two runs at each corner, one after another on one threa
   devices, wire loads `cw_*` on their nets; the coil (`rf/coil.sp`, pi model, Q 10) and the mixer's input
   (`rf/mixer_load.sp`) outside every cell; ports and conventions in `docs/interfaces.md`.
 - The loop filter sized from the blocks as built (RV2: `benches/design/loop_ac.py`, ngspice .ac of the pump in its
-  locked state, the filter and the oscillating varactors): PM 55 deg at 1.00 MHz with the trim rule.
+  locked state, the filter and the oscillating varactors): PM 55 deg at 1.00 MHz with the trim rule of release 1.
 - The MASH 1-1-1 in SystemVerilog (`rtl/mash111.sv`), its bit-exact Python twin (`model/mash111.py`) and the
   channel table (`model/channels.py`); cocotb compares RTL and twin (`tests/test_mash111.py`).
 - The logic `lo_ctrl` (`rtl/`, one module a file, synthesisable SystemVerilog): the start-up and tune sequencer,
   the band search counting the LO through `lo_count` (DR2), the trim table filled at power-up and each tune's
-  band counted again (DR3; second review, case 1), lock and loss-of-lock detection (DR12), the reference
+  band counted again, on the half window that holds the lock point when it lies in an outer quarter (DR3;
+  second review, case 1), lock and loss-of-lock detection (DR12), the reference
   watchdog `refmon` on fdiv (DR9), the MASH and the serial register block with the skew select
   (`docs/registers.md`). Yosys reads it with `read_slang` and synthesises it with no latch (`make synth`).
 - The edge-by-edge model (`model/`, `model/README.md`): the oscillator's phase integrating its measured frequency
@@ -158,8 +167,11 @@ runs the specification's two runs at each corner, one after another on one threa
   output, ratio sequence, lo_count), `retime` (word timing, DR1), `spur` (detector, pump and filter with the
   oscillator's gain measured in the same run, 16 mismatch samples), `pushing` (supply ripple, DR4), and the
   block benches `pfd`, `bias`, `cp` with the project's own rows for the design reviews' cases.
-- A planted fault (`tests/faults/`, `[[fault]]` in `signoff/lo_synth.toml`): the logic's hold without the
-  watchdog, caught by the logic bench's ref_stopped case.
-- Not built yet (releases 2 to 4, on the pending list): the model's comparison with the settling run
-  (`step_error_pct`), two of release 2's three faults, the layout of pfd_sr and cp, the logic's flow, the
+- Planted faults (`tests/faults/`, `[[fault]]` in `signoff/lo_synth.toml`), each a patch to a copy: the logic's
+  hold without the watchdog, caught by the logic bench's ref_stopped case; the divide-by-two's slave tail on the
+  master's node, caught by `div2_divides` (div2_sense bench); the loop filter's R1 drawn at half width, caught
+  in every run by the filter's network test (`tests/test_filter_network.py`, R1 26.7 against 13.5 kOhm) and,
+  with `signoff run --release` only, by `bandwidth_high` through the model bench (1.48 to 1.63 MHz against
+  1.25, a helper's runs on a copy of commit 4210384; 29 minutes, which CI's hour does not hold).
+- Not built yet (releases 3 and 4, on the pending list): the layout of pfd_sr and cp, the logic's flow, the
   bring-up code and the datasheet.
