@@ -14,11 +14,13 @@ one ngspice run after another, one thread each:
 - dividers: the multi-modulus divider alone on an ideal ck at the oscillator's ck frequency, the words 7..14
   once each, P changed just after each fdiv rising edge; delay from ck rising to the fdiv rising edge that ends
   a period of each ratio; the counts are checked against the words (benches/lib/model_mmd.sp).
-- detector and pump: one transient a skew state, the divider's edge moved each cycle by e (PWL), vcp held at
-  vmid, pump code PUMP_CODE, the replica held at its lock point: the charge per reference period against e over
-  -3.5..+3.5 ns, tau1 and tau2 from
-  the up pulse's width at e = 0 in (0,0) and (1,1), the mclk and rck delays; the leakage with hold
-  (benches/lib/model_pump.sp).
+- detector and pump: one transient a skew state, the divider's edge moved each cycle by e (PWL) and shaped as
+  fdiv (low one ck period before each rising edge, as the MMD makes it), vcp held at vmid, pump code PUMP_CODE,
+  the replica held at its lock point: the charge per reference period against e, in the skewed states in
+  E_FINE steps over the MASH's span around the lock point ((0,1) out and back, each point averaged over two
+  cycles; then again around e = T/2 - tau1 in KINK_STEP steps, a second deck),
+  tau1 and tau2 from the up pulse's width at e = 0 in (0,0) and (1,1), the mclk and rck delays; the leakage
+  with hold (benches/lib/model_pump.sp).
 - filter: .ac of the pump in its locked steady state, cells/lpf.sp and the varactors' measured capacitance on
   vctrl; the elements R1, C1, C2, R3, C3 and the replica's RC fitted to the impedance at vcp and the transfer
   to vctrl (benches/lib/model_filter.sp).
@@ -31,9 +33,10 @@ one ngspice run after another, one thread each:
   and the divider's clock (cml2cmos's first inverter) as edge jitter: .noise at the switching point over the
   edge's slope (benches/lib/model_jitter.sp).
 
-The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` with another bench beside it on
-a loaded machine, the measurements took 11.2 minutes of ngspice on one thread (the pump's four runs 4.4 of them),
-the model 1.8 and the logic's lock case 1.0.
+The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` with the ss_hot bench beside it,
+the measurements took 14.6 minutes of ngspice on one thread (the pump's two decks, 114 + 14 reference periods,
+6.4 of them), the model 1.5 and the logic's lock case 0.8: 16.8 in all (ss_hot 16.7). On a loaded machine the
+pump's decks took up to a fifth longer.
 
 It writes blocks.json in $SIGNOFF_DIR, prints each measured figure as `name = number`, then runs the model
 (model.rows) and the logic's harness on that file for the loop's rows. A missing model or harness is a failure:
@@ -72,16 +75,31 @@ N_LEVELS = 4
 OSC_SETTLE, OSC_READ = 6e-9, 6e-9        # the loop bench's fit: within about 0.02 % of a 12 + 12 ns reading
 C_LEVELS = 3                             # varactor capacitance read at the window's ends and middle
 PUMP_CODE = 20                           # Icp = 40 I_unit / 8, the nominal 100 uA
-E_MAX = 3.5e-9                           # phase error swept over -E_MAX..+E_MAX: the skewed states' lock point
+E_MAX = 3.5e-9                           # phase error swept up to +-E_MAX in the skewed states: their lock point
                                          # (about +-2.3 ns at ss_hot) plus the MASH's 1.38 ns
 PULSE_END = 3.3e-9                       # a cycle's pulses end within this of its later edge (clock to Q, tau1 + tau2
                                          # up to 2.9 ns, the pump's settling)
-E_STEP = 0.25e-9                         # fine enough for the detector's narrow features (the reference's falling edge
-                                         # meeting the reset near +-3 ns, the edges' coincidence near 0)
+E_STEP = 0.25e-9                         # the coarse step: (0,0), (1,1) and the skewed states' inner side
+E_FINE = 0.15e-9                         # the skewed states over the MASH's span around their lock point (tau2 -+
+                                         # 1.38 ns over the corners: 0.24 to 3.62 ns from 0), swept out (and
+                                         # back in BACK: each point read twice, from either side, averaged)
+E_FINE_FROM = 0.2e-9                     # the fine part starts this far from e = 0 (the edges' coincidence)
+E_INNER = 1.0e-9                         # skewed states: coarse from this far on the other side of 0 (acquisition
+                                         # only; the model continues the curve along its outer 1 ns)
+BACK = ("01",)                           # states swept back over the fine part too: the two reads of a point
+                                         # differed by 0.19 fC rms (0.44 at most) in (0,1) at ss_hot after the
+                                         # kink at T/2 - tau1, by 0.023 / 0.060 / 0.024 fC rms in (1,0) at tt /
+                                         # ss_hot / ff_cold (reltol 1e-4), so (1,0) is read once
+KINK_STEP = 20e-12                       # (0,1) again around T/2 - tau1 (a second deck): the bump where the
+KINK_HALF = 0.12e-9                      # reference's falling edge meets its flop's reset is 100 ps wide at tt,
+                                         # 140 ps at ss_hot, centred 30 to 40 ps before T/2 - tau1
+E_UNSKEWED = {"00": 0.5e-9, "11": 1.5e-9}    # (0,0): e = 0 for tau1 and integer mode; (1,1): the MASH's span
+                                             # around 0 (skew off, integer and fractional) with margin
 CLK_Q_MAX = 0.6e-9                       # a flop's clock to Q (0.27 ns at tt), with margin
 LEAD_CYCLES = 1                          # the first cycle after the operating point is not read
 LOCK_EST = {"00": 0.0, "11": 0.0, "01": 2.0e-9, "10": -2.0e-9}   # tau2 is 1.6 to 2.3 ns at every corner
 MMD_WORDS = [7, 12, 9, 14, 8, 11, 13, 10]   # each ratio once (at tt the same ratio's edges agreed within 3 ps)
+LOCK_SPAN = 1.38e-9                      # the MASH's phase error, under 2 ck periods (model/linear.py)
 ISF_KICKS = 24                           # charge kicks spread over the cycle, one every ISF_GAP cycles
 ISF_GAP = 6
 ISF_Q = 20e-15                           # C a kick (about 1 % of the tank's swing): small signal, well above
@@ -163,43 +181,62 @@ def measure_bias(run_dir, header, netlist, vdd):
 
 # ----------------------------------------------------------------------------------- detector and pump -------
 
-def e_sequence():
-    """Phase errors of the pump run's cycles: one lead-in cycle, then -E_MAX to +E_MAX, E_STEP a cycle (the
-    divider's period changes by E_STEP at most, less than the MASH moves it)."""
-    n = int(round(2 * E_MAX / E_STEP))
-    seq = [-E_MAX] * LEAD_CYCLES + [-E_MAX + k * E_STEP for k in range(n + 1)]
-    return [round(v / 1e-12) * 1e-12 for v in seq]
+def e_sequence(state="01"):
+    """Phase errors of the pump run's cycles in skew state `state`: one lead-in cycle, then
+    - (0,0) and (1,1): -E_UNSKEWED..+E_UNSKEWED, E_STEP a cycle;
+    - (0,1) (lock at +tau2): -E_INNER..0 at E_STEP, then E_FINE_FROM..E_MAX at E_FINE and, for the states in
+      BACK, back down to E_FINE_FROM (each fine point twice, once from either side, averaged by measure_pump);
+      (1,0) the mirror.
+    The divider's period changes by E_STEP at most from one cycle to the next (less than the MASH moves it)."""
+    if state in E_UNSKEWED:
+        n = int(round(E_UNSKEWED[state] / E_STEP))
+        seq = [k * E_STEP for k in range(-n, n + 1)]
+    else:
+        coarse = [-E_INNER + k * E_STEP for k in range(int(round(E_INNER / E_STEP)) + 1)]
+        n = int(round((E_MAX - E_FINE_FROM) / E_FINE))
+        out = [E_FINE_FROM + k * E_FINE for k in range(n + 1)]
+        seq = coarse + out + (out[-2::-1] if state in BACK else [])
+        if state == "10":
+            seq = [-x for x in seq]
+    seq = seq[:1] * LEAD_CYCLES + seq
+    return [round(v / 1e-12) * 1e-12 + 0.0 for v in seq]
 
 
-def measure_pump(run_dir, header, netlist, vdd, bias):
+def fdiv_pwl(vdd, rises, t_low, edge):
+    """The divider's output as the MMD makes it: high from each rising edge until t_low before the next, low for
+    t_low (one ck period, cells/mmd.sp); the last cycle as if the next edge came a reference period later."""
+    pts = [(0.0, 0.0)]
+    for k, t0 in enumerate(rises):
+        nxt = rises[k + 1] if k + 1 < len(rises) else t0 + T_REF
+        pts += [(t0, 0.0), (t0 + edge, vdd), (nxt - t_low, vdd), (nxt - t_low + edge, 0.0)]
+    return pts
+
+
+def pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, tag):
+    """One model_pump.sp deck with one transient a state of `seqs` ({state: e sequence}); per state the raw file,
+    the read cycles' (charge, up's on-time, dn's on-time) by e, and the e of the cycles left out. Returns (the
+    deck's log, {state: (raw, pts, dropped)})."""
     t0 = 4e-9
-    runs, seqs = [], {}
-    n_max = 0
-    for st in SKEW_STATES:
-        seq = e_sequence()
-        seqs[st] = seq
-        n_max = max(n_max, len(seq))
+    runs = []
+    n_max = max(len(v) for v in seqs.values())
     ref_rises = [t0 + k * T_REF for k in range(n_max + 1)]
     ref = pwl_text(edge_pwl(vdd, ref_rises, T_REF / 2, 20e-12))
-    for st in SKEW_STATES:
-        seq = seqs[st]
-        div = edge_pwl(vdd, [t0 + k * T_REF + e for k, e in enumerate(seq)], T_REF / 2, 30e-12)
+    for st, seq in seqs.items():
+        div = fdiv_pwl(vdd, [t0 + k * T_REF + e for k, e in enumerate(seq)], t_low, 30e-12)
         t_stop = t0 + len(seq) * T_REF + 1e-9
         runs += [f"alter vsr dc={vdd * int(st[0])}", f"alter vsd dc={vdd * int(st[1])}",
                  f"alter @vdiv[pwl] = [ {pwl_text(div)} ]",
                  f"tran 20p {t_stop:.4e} 0 20p",
-                 f"write pump_{st}.raw v(ref) v(div) v(up) v(dn) v(mclk) v(rck) i(vmeas) v(xpfd.xfr.clkneg)",
+                 f"write {tag}_{st}.raw v(ref) v(div) v(up) v(dn) v(mclk) v(rck) i(vmeas) v(xpfd.xfr.clkneg)",
                  "destroy all"]
     text = fill("model_pump.sp", HEADER=header, NETLIST=netlist, CODE=PUMP_CODE, REF=ref,
                 BITS=bits_lines("icp", PUMP_CODE, 7, vdd), RUNS="\n".join(runs), VDD=vdd)
-    log = run_deck(run_dir, "pump", text)
-    leak = echoed(log, "leak_hold_a")
-    curve, ont, t_mclk, t_rck, slope_ref, lost = {}, {}, {}, {}, [], {}
+    log = run_deck(run_dir, tag, text)
     half = vdd / 2
-    for st in SKEW_STATES:
-        raw = read_raw(run_dir / f"pump_{st}.raw")
+    out = {}
+    for st, seq in seqs.items():
+        raw = read_raw(run_dir / f"{tag}_{st}.raw")
         t = raw["time"]
-        seq = seqs[st]
         i = raw["i(vmeas)"]
         # window boundaries between cycles, midway between one cycle's pulses and the next (pulses of cycle k
         # span t_ref + min(0, e) to t_ref + max(0, e) + PULSE_END); the last ends before the next reference edge
@@ -231,10 +268,43 @@ def measure_pump(run_dir, header, netlist, vdd, bias):
                 dropped.append(seq[k])
                 continue
             pts.setdefault(seq[k], []).append((q[k], tu[k], td[k]))
-        lost[st] = dropped
+        out[st] = (raw, pts, dropped)
+    return log, out
+
+
+def kink_sequence(tau1):
+    """The (0,1) zoom's phase errors: e = T/2 - tau1 (where the reference's falling edge meets the reference
+    flop's reset) -+ KINK_HALF in KINK_STEP steps, on the KINK_STEP grid, one lead-in cycle."""
+    c = round((T_REF / 2 - tau1) / KINK_STEP) * KINK_STEP
+    n = int(round(KINK_HALF / KINK_STEP))
+    seq = [c + k * KINK_STEP for k in range(-n, n + 1)]
+    return [round(v / 1e-12) * 1e-12 + 0.0 for v in seq[:1] * LEAD_CYCLES + seq]
+
+
+def measure_pump(run_dir, header, netlist, vdd, bias, t_low=None):
+    """The detector's and pump's charge per reference period against e in each skew state (model_pump.sp), the
+    divider's stimulus shaped as fdiv: low for t_low (one ck period at the corner; default 0.69 ns, ck at
+    1.45 GHz) before each rising edge; then (0,1) again around e = T/2 - tau1 in KINK_STEP steps (a second
+    deck, once tau1 is known): the reference's falling edge meeting the reference flop's reset there gives a
+    bump 100 to 140 ps wide (+3.8 fC at tt, +5.7 fC at ss_hot) that the E_FINE grid samples by chance."""
+    t0 = 4e-9
+    t_low = 0.69e-9 if t_low is None else t_low
+    seqs = {st: e_sequence(st) for st in SKEW_STATES}
+    log, cyc = pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, "pump")
+    leak = echoed(log, "leak_hold_a")
+    curve, ont, t_mclk, t_rck, slope_ref, lost = {}, {}, {}, {}, [], {}
+    half = vdd / 2
+
+    def average(st, pts):
         es = sorted(pts)
         curve[st] = [[e, float(np.mean([p[0] for p in pts[e]]))] for e in es]
         ont[st] = {e: (float(np.mean([p[1] for p in pts[e]])), float(np.mean([p[2] for p in pts[e]]))) for e in es}
+
+    for st in SKEW_STATES:
+        raw, pts, dropped = cyc[st]
+        t = raw["time"]
+        lost[st] = dropped
+        average(st, pts)
         # mclk: reference falling edge to mclk rising; rck: divider rising edge to rck rising (neither depends
         # on e: each after its own input edge)
         rf = crossings(t, raw["v(ref)"], half, rising=False)
@@ -247,16 +317,30 @@ def measure_pump(run_dir, header, netlist, vdd, bias):
         if not d_m or not d_r:
             raise BenchError(f"pump run {st}: no mclk or rck edge after the reference's and divider's edges")
         t_mclk[st], t_rck[st] = float(np.median(d_m)), float(np.median(d_r))
-        # the reference path's edge slope at the flop's first clock inverter (clkneg falls as ref rises)
+        # the reference path's edge slope at the flop's first clock inverter (clkneg falls as ref rises): over
+        # vdd/2 -+ 0.1 vdd, between the interpolated crossings (the slope between two adjacent time points moved
+        # 16 % with the deck's reltol at ss_hot)
         ck = -raw["v(xpfd.xfr.clkneg)"]
+        lo_x, hi_x = crossings(t, ck, -half - 0.1 * vdd), crossings(t, ck, -half + 0.1 * vdd)
         for x in crossings(t, ck, -half)[1:4]:
-            k = np.searchsorted(t, x)
-            slope_ref.append((ck[k] - ck[k - 1]) / (t[k] - t[k - 1]))
+            a, b = lo_x[lo_x <= x], hi_x[hi_x >= x]
+            if a.size and b.size and b[0] - a[-1] < 0.2e-9:
+                slope_ref.append(0.2 * vdd / (b[0] - a[-1]))
+    if not slope_ref:
+        raise BenchError("pump runs: no reference edge through the clock inverter's vdd/2 -+ 0.1 vdd")
     # tau1: up's width at e = 0 in (0,0); tau2: up's width at e = 0 in (1,1) less tau1 (benches/pfd.sp's figures)
     if 0.0 not in ont["00"] or 0.0 not in ont["11"]:
         raise BenchError("pump runs: no cycle at e = 0 in (0,0) or (1,1)")
     tau1 = ont["00"][0.0][0]
     tau2 = ont["11"][0.0][0] - tau1
+    # (0,1) around T/2 - tau1 in KINK_STEP steps, merged into its curve (points of both decks at one e averaged)
+    if "01" in seqs:
+        _, zoom = pump_cycles(run_dir, header, netlist, vdd, {"01": kink_sequence(tau1)}, t_low, "pump_kink")
+        pts = dict(cyc["01"][1])
+        for e, v in zoom["01"][1].items():
+            pts[e] = pts.get(e, []) + v
+        lost["01"] = sorted(lost["01"] + zoom["01"][2])
+        average("01", pts)
     # each state's lock point (Q = 0 by linear interpolation) and the sources' on-times there
     lock = {}
     for st in SKEW_STATES:
@@ -674,7 +758,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     f_mid = float(np.interp(v_mid, [p[0] for p in pts_b], [p[1] for p in pts_b]))
     cv = step("cvar_delays", measure_cvar, run_dir, header, netlist, vdd, band)
     t_mmd = step("mmd", measure_mmd, run_dir, header, netlist, vdd, cv["f_ck"])
-    pump = step("pump", measure_pump, run_dir, header, netlist, vdd, bias)
+    pump = step("pump", lambda *a: measure_pump(*a, t_low=1.0 / cv["f_ck"]), run_dir, header, netlist, vdd, bias)
     c_lock = float(np.interp(v_mid, [c[0] for c in cv["c_var"]], [c[1] for c in cv["c_var"]]))
     filt = step("filter", measure_filter, run_dir, header, netlist, vdd, c_lock)
     cpn = step("pump_noise", measure_pump_noise, run_dir, header, netlist, vdd, bias)
@@ -709,9 +793,17 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                                           "to ck rising",
             "div.t_mmd": "benches/lib/model_mmd.sp: ideal ck at the oscillator's ck frequency, words "
                          + ",".join(map(str, MMD_WORDS)) + "; the fdiv edge that ends a period of each ratio",
-            "pfd, pump": "benches/lib/model_pump.sp: one transient a state, e -3.5..+3.5 ns in 0.25 ns steps, vcp at "
-                         "vmid, replica held at its lock point; tau1, tau2 from up's width at e = 0 in (0,0), (1,1); "
-                         "cycles where a "
+            "pfd, pump": "benches/lib/model_pump.sp: one transient a state, vcp at vmid, replica held at its lock "
+                         "point, the divider's stimulus shaped as fdiv (low one ck period, "
+                         f"{1e9 / cv['f_ck']:.3f} ns, before each rising edge); e over (0,0) "
+                         f"{-E_UNSKEWED['00'] * 1e9:+.2f}..{E_UNSKEWED['00'] * 1e9:+.2f} ns and (1,1) "
+                         f"{-E_UNSKEWED['11'] * 1e9:+.2f}..{E_UNSKEWED['11'] * 1e9:+.2f} ns in {E_STEP * 1e9:.3f} ns "
+                         f"steps; (0,1) {-E_INNER * 1e9:+.2f}..0 ns in {E_STEP * 1e9:.3f} ns steps, then "
+                         f"{E_FINE_FROM * 1e9:+.2f}..{E_MAX * 1e9:+.2f} ns in {E_FINE * 1e9:.3f} ns steps out and back "
+                         "(each point twice, averaged), then T/2 - tau1 -+ "
+                         f"{KINK_HALF * 1e9:.2f} ns in {KINK_STEP * 1e12:.0f} ps steps (a second deck); (1,0) its "
+                         "mirror, out only; tau1, tau2 from up's width at e = 0 in "
+                         "(0,0), (1,1); cycles where a "
                          "flop did not fire once (the detector's re-arm exceeded) left out: "
                          + (", ".join(f"{st} at {', '.join(f'{x * 1e9:+.2f}' for x in v)} ns"
                                       for st, v in pump["lost"].items() if v) or "none"),
@@ -755,6 +847,23 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         fig[f"curve_{st}_to_ns"] = float(e.max()) * 1e9
         fig[f"t_mclk_{st}_ns"] = pump["t_mclk"][st] * 1e9
         fig[f"t_rck_{st}_ns"] = pump["t_rck"][st] * 1e9
+    # the folding's diagnostics: where the reference's falling edge meets the reference flop's reset in (0,1)
+    # (e = T/2 - tau1) against the reach of the MASH's span from that state's lock point (negative: inside); the
+    # largest departure of each skewed curve from its straight line over the span; the MMD's delay against the
+    # LSB of the word standing at its pins during the edge (the next cycle's word in MMD_WORDS' order)
+    t_half = T_REF / 2
+    fig["kink_01_ns"] = (t_half - pump["tau1"]) * 1e9
+    fig["kink_01_margin_ns"] = (t_half - pump["tau1"] - pump["lock"]["01"]["e"] - LOCK_SPAN) * 1e9
+    for st in ("01", "10"):
+        c = np.asarray(pump["curve"][st])
+        el = pump["lock"][st]["e"]
+        m = np.abs(c[:, 0] - el) <= LOCK_SPAN + 1e-15
+        k = np.polyfit(c[m, 0], c[m, 1], 1)
+        fig[f"curve_{st}_span_dev_fc"] = float(np.max(np.abs(c[m, 1] - np.polyval(k, c[m, 0])))) * 1e15
+    nxt = {r: MMD_WORDS[i + 1] for i, r in enumerate(MMD_WORDS[:-1]) if r != 10}
+    by_p0 = [[t_mmd[str(r)] for r, w in nxt.items() if w % 2 == b] for b in (0, 1)]
+    if all(by_p0):
+        fig["t_mmd_p0_step_ps"] = (np.mean(by_p0[1]) - np.mean(by_p0[0])) * 1e12
     fig["leak_hold_na"] = pump["leak"] * 1e9
     fig.update(r1_kohm=filt["r1"] / 1e3, c1_pf=filt["c1"] * 1e12, c2_pf=filt["c2"] * 1e12, r3_kohm=filt["r3"] / 1e3,
                c3_pf=filt["c3"] * 1e12, c_var_lock_pf=filt["c_var"] * 1e12, replica_r_kohm=filt["replica"]["r"] / 1e3,

@@ -116,7 +116,7 @@ def case(core, f_target, words, state_sel, code=None, band=None, seed=1, **kw):
     else:
         v = core.osc.vctrl_for(band, f_target)
     if code is None:
-        code, _ = trim_code(core, band)
+        code, _ = trim_code(core, band, v_lock=v)     # the tune's code for this lock point (DR3)
     sel = skew_for(core, v) if state_sel == "auto" else state_sel
     st = f"{sel[0]}{sel[1]}"
     f, s_run, figs = run_psd(core, f_target, words, band, code, sel, v, seed=seed, **kw)

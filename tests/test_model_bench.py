@@ -20,14 +20,51 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def test_phase_error_sweep_is_gradual_and_covers_the_range():
-    """The pump run's divider edge: -3..+3 ns, every 0.5 ns point once after the lead-in, never more than one step
-    from one cycle to the next (a larger jump would move a divider edge into the detector's reset)."""
-    seq = np.array(mb.e_sequence())
-    assert seq.min() == pytest.approx(-mb.E_MAX) and seq.max() == pytest.approx(mb.E_MAX)
-    assert np.max(np.abs(np.diff(seq))) <= mb.E_STEP + 1e-15
+    """The pump run's divider edge per skew state: (0,0) and (1,1) around e = 0 (e = 0 itself for tau1 and tau2),
+    the skewed states from the inner side of 0 out to E_MAX on their lock point's side, in E_FINE steps over the
+    MASH's span (and back in the states of BACK, each fine point twice), never more than E_STEP from one cycle to the next (a larger jump
+    would move a divider edge into the detector's reset)."""
+    for st in SKEW_STATES:
+        seq = np.array(mb.e_sequence(st))
+        assert np.max(np.abs(np.diff(seq))) <= mb.E_STEP + 1e-15, st
+        read = np.round(seq[mb.LEAD_CYCLES:] * 1e12)
+        if st in ("00", "11"):
+            assert 0.0 in read and read.min() == -read.max() == round(-mb.E_UNSKEWED[st] * 1e12)
+            assert len(set(read)) == len(read)
+            continue
+        s = 1 if st == "01" else -1
+        assert (s * read).max() == round(mb.E_MAX * 1e12) and (s * read).min() == round(-mb.E_INNER * 1e12)
+        fine = np.unique(read[s * read >= round(mb.E_FINE_FROM * 1e12)])      # ascending
+        assert np.all(np.abs(np.diff(fine) - mb.E_FINE * 1e12) < 0.6)
+        counts = {x: int(np.sum(read == x)) for x in fine}
+        twice = 2 if st in mb.BACK else 1
+        assert all(c == twice for x, c in counts.items() if abs(x) != round(mb.E_MAX * 1e12)), counts
+        # every corner's lock point -+ the MASH's span lies within the fine part (tau2 1.62 to 2.24 ns), to
+        # a few tens of ps
+        assert mb.E_FINE_FROM <= 1.62e-9 - mb.LOCK_SPAN + 0.02e-9 and 2.24e-9 + mb.LOCK_SPAN <= mb.E_MAX + 0.2e-9
+
+
+def test_kink_zoom_is_centred_on_the_reference_edge_meeting_the_reset():
+    """The (0,1) zoom: e = T/2 - tau1 -+ KINK_HALF on the KINK_STEP grid, one step a cycle."""
+    seq = np.array(mb.kink_sequence(0.445e-9))
     read = seq[mb.LEAD_CYCLES:]
-    assert 0.0 in read
-    assert len(set(np.round(read * 1e12))) == len(read) == int(round(2 * mb.E_MAX / mb.E_STEP)) + 1
+    assert np.all(np.abs(np.diff(read) - mb.KINK_STEP) < 1e-15)
+    assert abs((read[0] + read[-1]) / 2 - (mb.T_REF / 2 - 0.445e-9)) <= mb.KINK_STEP / 2 + 1e-15
+    assert read[-1] - read[0] == pytest.approx(2 * mb.KINK_HALF, abs=1e-15)
+
+
+def test_divider_stimulus_is_shaped_as_fdiv():
+    """The pump run's divider: high from each rising edge until one ck period before the next, low for that
+    period (the MMD's fdiv), never a half-period square wave whose falling edge could meet the flop's reset."""
+    rises = [4e-9 + k * mb.T_REF + e for k, e in enumerate([0.0, 0.25e-9, 0.5e-9, 0.25e-9])]
+    pts = mb.fdiv_pwl(1.2, rises, 0.7e-9, 30e-12)
+    t = np.array([p[0] for p in pts])
+    v = np.array([p[1] for p in pts])
+    assert np.all(np.diff(t) >= 0)
+    for k, r in enumerate(rises):
+        nxt = rises[k + 1] if k + 1 < len(rises) else r + mb.T_REF
+        assert np.interp(r - 1e-12, t, v) == 0.0 and np.interp(r + 0.1e-9, t, v) == 1.2
+        assert np.interp(nxt - 0.7e-9 - 1e-12, t, v) == 1.2 and np.interp(nxt - 0.6e-9, t, v) == 0.0
 
 
 def test_templates_fill_completely_and_refuse_leftovers(tmp_path):
@@ -109,13 +146,9 @@ def test_missing_model_or_logic_fails_the_bench(tmp_path):
         mb.run_rows(tmp_path / "nothing.json", lambda s: None)
 
 
-# A listed miss (xfail, not strict): at ff_cold the (1,0) sweep loses its cycles from -3.5 to -2.25 ns (the
-# detector's flops did not both fire), so the curve starts at -2.0 ns, inside the MASH's span around that state's
-# lock point (-tau2 - 1.38 ns = -3.0 ns), and the model continues it along its outer slope there. The sweep's
-# divider stimulus is a 50 % square wave whose falling edge meets the divider flop's reset near -(T/2 - tau1),
-# which the real fdiv (low one ck period before it rises) never does: the sweep is to change (signoff/pending,
-# pump_sweep).
-MISSES = {"ff_cold": "the (1,0) pump sweep starts at -2.0 ns at ff_cold (cycles beyond the re-arm left out)"}
+# No listed miss: the ff_cold (1,0) sweep that lost its cycles from -3.5 to -2.25 ns (a 50 % square-wave divider
+# whose falling edge met the divider flop's reset) runs on an fdiv-shaped divider now (signoff/pending, pump_sweep).
+MISSES = {}
 
 
 @pytest.mark.parametrize("corner", [pytest.param(c, marks=pytest.mark.xfail(reason=MISSES[c], strict=False))
@@ -134,12 +167,19 @@ def test_blocks_file_is_the_benchs_output(corner):
     assert sorted(int(r) for r in b.div.t_mmd) == list(range(7, 15))
     assert 0.1e-9 < b.pfd.tau1 < 1e-9 and 1e-9 < b.pfd.tau2 < 3e-9      # measured, not judged here (benches/pfd.sp)
     for st in SKEW_STATES:
-        e = [p[0] for p in b.pump.curve[st]]
+        e = np.array([p[0] for p in b.pump.curve[st]])
         q = [p[1] for p in b.pump.curve[st]]
-        # -3.5..+3.5 ns swept; the leading end's cycles beyond the detector's re-arm are left out (at ss_hot
-        # from -3 ns in (1,1) and (0,1)), and the run's record names them
-        assert min(e) <= -2.5e-9 + 1e-15 and max(e) >= 3.5e-9 - 1e-15
-        assert len(e) == round((max(e) - min(e)) / mb.E_STEP) + 1
+        # (0,0) and (1,1) around 0; each skewed state over its lock point -+ the MASH's span in fine steps (cycles
+        # beyond the detector's re-arm, if any, are left out and the run's record names them)
+        if st in ("00", "11"):
+            assert e.min() <= -mb.E_UNSKEWED[st] + 1e-15 and e.max() >= mb.E_UNSKEWED[st] - 1e-15
+        else:
+            lock = (1 if st == "01" else -1) * b.pfd.tau2
+            span = e[np.abs(e - lock) <= mb.LOCK_SPAN]
+            assert span.min() <= lock - mb.LOCK_SPAN + mb.E_FINE and span.max() >= min(lock + mb.LOCK_SPAN,
+                                                                                      mb.E_MAX) - mb.E_FINE
+            assert np.max(np.diff(span)) <= mb.E_FINE + 1e-15
+        assert np.max(np.diff(e)) <= mb.E_STEP + 1e-15
         assert np.all(np.diff(q) > 0), f"{st}: the charge rises with the divider's lag"
         assert len(b.noise.pump_current[st]) == len(b.noise.osc_phase)
     for table in (b.noise.osc_phase, b.noise.ref_jitter, b.noise.div_jitter):

@@ -2,9 +2,10 @@
 * Transistors: bias_beta, pfd_sr, cp (code @CODE@); vcp held at vmid by a voltage-controlled source (evcp), so
 * the pump's charge is read as the current through vmeas, positive into vcp (raising the frequency).
 * The reference: rising edges every T_ref, 20 ps edges, 50 % duty. The divider: its rising edge at
-* t_ref + e_k for cycle k, e_k from -3.5 ns to +3.5 ns in 0.25 ns steps (the divider's period changes by 0.25 ns,
-* less than the MASH moves it), high for half a period. One transient a skew state (00, 11, 01, 10); then the
-* pump's leakage with hold.
+* t_ref + e_k for cycle k (the sequence of benches/model.py's e_sequence: the divider's period changes by 0.25 ns
+* at most, less than the MASH moves it), shaped as the MMD's fdiv: low one ck period before each rising edge, high
+* otherwise (a 50 % square wave's falling edge met the divider flop's reset near e = -(T/2 - tau1), which fdiv
+* never does). One transient a skew state (00, 11, 01, 10); then the pump's leakage with hold.
 * The replica loop is held at its lock point: the amplifier's output vpg at the value the locked steady state
 * gives it (both sources steered to the replica node, first operating point), and the replica node vdum on vcp
 * (vmid), which the loop keeps it at on average. The curve is then the pump's charge with its replica at the
@@ -31,7 +32,9 @@ vpgfix xcp.vpg vpgs 0
 rpgfix vpgs 0 1e15     $ open for the first operating point, then a short
 edum dums 0 vmid 0 1
 rdumfix xcp.vdum dums 1e15   $ likewise
-.options method=trap
+.options method=trap reltol=1e-4
+* reltol 1e-4 (the default 1e-3 left 0.15 fC rms of point-to-point scatter, the curve's second difference, at tt
+* against 0.035 fC, and the scatter folded the MASH's noise by itself: 3.0 against 1.6 dB in a model check)
 .control
 set num_threads=1
 set filetype=binary

@@ -515,3 +515,54 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   only to 0.12 to 0.44 V, the flops' precharge node stopped part-way and the ring stood still for a cycle now
   and then (the ideal 40 ps clock of benches/design/lo_count.sp never showed it). Fix: the NAND at 2u: the same
   deck counts all 48 right, ckg swings rail to rail; the design bench reads 0 errors at tt and ss_hot.
+
+## Release 2: in-band folding and the pump sweep (benches/model.py, benches/lib/model_pump.sp; inband_folding)
+
+- **The pump sweep's (1,0) kink came from its own divider stimulus.** The sweep drove the divider with a 50 % square
+  wave whose falling edge met the divider flop's reset at e = -(T/2 - tau1) (a point 3.4 fC off the line at ss_hot;
+  at ff_cold the (1,0) cycles from -3.5 to -2.25 ns were lost). fdiv is low one ck period before it rises and has no
+  such edge. Fix: the sweep's divider shaped as fdiv (low 1/f_ck, 0.69 to 0.71 ns, before each rising edge): the
+  (1,0) curve lies within 0.20 / 0.29 / 0.21 fC of its line over the lock point -+ 1.38 ns at tt / ss_hot / ff_cold
+  (curve_10_span_dev_fc) and ff_cold loses no cycle. Attempt 1, with 0.125 ns steps in the skewed states, out and
+  back: inband_delta_db 12.28 / 14.13 / 7.11 dB (`signoff sim signoff/lo_synth.toml model --corner C --out
+  build/h_fold/model_C`; the clean-clone CI run of bb8285b read 14.96 / 19.50 / 7.21).
+- **The reference's falling edge meeting the reference flop's reset is a real kink in (0,1), inside the MASH's span
+  at tt and ss_hot.** The kit flop (sg13g2_dfrbp_1) clears Q through its master and the open slave gate while CLK is
+  high, through the slave's keeper while CLK is low; in (0,1) the reset that ends the up pulse comes at e + tau1 and
+  the reference falls at T/2. In 20 ps steps: a bump of +3.8 fC about 100 ps wide at 3.00 ns (tt), +5.7 fC about 140
+  ps wide at 2.81 ns (ss_hot), then about -1.2 fC recovering over 0.3 ns; T/2 - tau1 is 3.03 / 2.85 / 3.15 ns and
+  the span from the (0,1) lock point reaches 0.25 / 0.80 ns past it at tt / ss_hot and stops 0.15 ns short at
+  ff_cold (kink_01_margin_ns). The same edge meets the (1,1) reset at T/2 - tau1 - tau2 (0.6 ns at ss_hot; skew off
+  only). The (1,0) state has none: its reference flop resets at tau1 + tau2, 0.6 to 1.5 ns before T/2 whatever e,
+  and fdiv falls one ck period before it rises. A 0.15 ns grid sampled the bump by chance (0.81 fC at tt, row 5.47
+  dB: `--out build/h_fold/model3_tt`), so the bench now reads (0,1) again at T/2 - tau1 -+ 0.12 ns in 20 ps steps (a
+  second deck): the row reads 11.27 / 20.17 / 7.03 dB (attempt 2, the bench as left here, `signoff sim
+  signoff/lo_synth.toml model --corner C --out build/h_fold/model5_C`; jitter at ss_hot 1.93 ps, from 0.89 without
+  the bump). Not fixed in the circuit: the sequencer picking (1,0) at every lock point keeps the span off it
+  (attempt 3 below); pulsed flop clocks in the detector (clock high for three slow inverters after each rising edge,
+  so that it is always low at the reset) removed the bump in the pump deck at ss_hot (check run, cells/pfd_sr.sp
+  unchanged, the pfd bench not run).
+- **Numerical scatter of the pump sweep folded the MASH's noise by itself.** At reltol 1e-3 the (1,0) curve's second
+  difference read 0.146 fC rms at tt, at reltol 1e-4 0.035, with abstol 1e-13 and chgtol 1e-16 as well 0.019 (the
+  pump deck alone, check runs), at about 1.25 and 2.6 times the time a period. With the sequencer on (1,0) and the
+  MMD's delay flat (model check, below) the tt row read 3.04 dB on the 1e-3 curve, 1.57 on the 1e-4 curve. Fix:
+  reltol 1e-4 in model_pump.sp. The two reads of a fine point (out and back) then differ by 0.02 to 0.03 fC rms
+  except in (0,1) at ss_hot (0.19 fC rms, 0.44 at most, after the kink): only (0,1) is swept back. The reference
+  path's edge slope (its edge jitter) was the difference of two adjacent time points and moved 16 % with reltol at
+  ss_hot (integer mode's in-band 0.8 dB): now the slope between the vdd/2 -+ 0.1 vdd crossings.
+- **The MMD's delay follows the LSB of the word at its pins, not the ratio of the cycle it ends.** The bench's MMD
+  deck with 33 words, each ratio followed by an even and an odd word, at ss_hot (check script
+  build/h_fold/mmd_parity.py): 279.74 ps (sd 0.11 ps, 18 edges) with p0 = 0 at the pins during the edge, 283.62 ps
+  (sd 0.06, 16) with p0 = 1, whatever the ratio; t_mmd_p0_step_ps 2.90 / 3.88 / 2.39 at tt / ss_hot / ff_cold. p0
+  reaches the first 2/3 cell directly (cells/mmd.sp); p1..p3 are latched. The kernel keys the delay to the ending
+  cycle's ratio (model/loop.py), the same spread on another sequence; keyed to the word at the pins (a patched copy
+  of the kernel) the row reads 2.2 to 3.0 dB higher. Not fixed (cells/mmd.sp, model/loop.py).
+- **Attempts on the row, as model checks of design changes on the bench's blocks** (build/h_fold/rows_variant.py
+  build/h_fold/model5_C/spec/model/C/blocks.json VARIANT; all 23 channels as model.rows; tt / ss_hot / ff_cold):
+  attempt 3, the sequencer picks (1,0) at every lock point (DR8 changed): 5.56 / 4.80 / 8.10 dB, vcp 0.432..0.731 /
+  0.384..0.748 / 0.431..0.786 V (inside the window); attempt 4, that and an MMD whose edge does not see p0 (its
+  delay flat): 1.93 / 1.08 / 4.58 dB; the MMD flat with DR8 as built: 10.72 / 20.47 / 4.38 dB; (1,0) with the delay
+  keyed to the word at the pins: 8.53 / 7.57 / 10.28 dB. With both changes the row is met at tt and ss_hot; at
+  ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
+  (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
+  The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
