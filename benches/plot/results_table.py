@@ -37,6 +37,8 @@ def table(run, name):
             got = values.get(row, {}).get(corner)
             if spec.get("corners") and corner not in spec["corners"]:
                 cells.append("-")
+            elif spec.get("samples") and corner != CORNERS[0] and not got:     # mismatch samples run at typical
+                cells.append("-")
             elif not got:
                 cells.append("none")
             else:
