@@ -29,14 +29,14 @@ landing. Figures name their run in the README's results (the clean-clone CI run 
 
 | id | finding | test or run | status |
 |---|---|---|---|
-| RV1 | the tank's swing does not drive the divide-by-two in the lower bands | `tuning`: coverage at the divider's output at the range's ends, the lowest dividing band by bisection (`lowest_dividing_band`); a sensitivity bench is release 2's | met: the divide-by-two divides 2.6 to 3.4 GHz on 534 / 600 / 450 mV pp differential against the tank's least 1302 / 1261 / 1259 mV (margin 144 / 110 / 180 % against 30 %), start-up gain 2.79 / 2.61 / 2.96 in the lowest band (`div2_sense`); cover_low 2.680 / 2.633 / 2.730 GHz, divider_counts 0 at every corner (`tuning`; all clean-clone CI run of commit bb8285b) |
+| RV1 | the tank's swing does not drive the divide-by-two in the lower bands | `tuning`: coverage at the divider's output at the range's ends, the lowest dividing band by bisection (`lowest_dividing_band`); a sensitivity bench is release 2's | met: the divide-by-two divides 2.6 to 3.4 GHz on 534 / 600 / 450 mV pp differential against the tank's least 1302 / 1261 / 1259 mV (margin 144 / 110 / 180 % against 30 %), start-up gain 2.79 / 2.61 / 2.96 in the lowest band (`div2_sense`); cover_low 2.680 / 2.633 / 2.730 GHz, divider_counts 0 at every corner (`tuning`; all clean-clone CI run of commit bb8285b, the same in that of commit 328f6df) |
 | RV2 | the loop designed for 55 MHz/V and 100 uA, run at 40 MHz/V with the replica network outside the design | `benches/design/loop_ac.py` (ngspice .ac of the pump in its locked state, the filter, the oscillating varactors): fc and PM against Kvco with the trim rule; the loop bench's trim code from its own fit, its start error, lock time, the step's settling | met: the trim code per band from the measured gain (DR3 table, the logic); the replica network counted in the model's filter; the loop bench starts 600 ppm off lock (the filter charged while the pump holds) and prints the start error, the lock time and the step's settling: tt -618 ppm, lock 1.10 us, step settled in 1.18 us, 4.2 ppm; ss_hot -615 ppm, 0.84 us, 1.02 us, 6.9 ppm (clean-clone CI run of commit bb8285b) |
-| RV3 | a third of a supply ripple reaches vctrl through the varactors' parasitics | `pushing`: `vctrl_ripple_pct`, `dj_pp_ps` | met: shared-diffusion varactors and the 1.4 pF local return; vctrl keeps 3.1 to 3.6 % of the ripple, floor 0.11 to 0.17 ps, supply pushing 0.42 to 1.20 ps over the corners (clean-clone CI run of commit bb8285b) |
+| RV3 | a third of a supply ripple reaches vctrl through the varactors' parasitics | `pushing`: `vctrl_ripple_pct`, `dj_pp_ps` | met: shared-diffusion varactors and the 1.4 pF local return; vctrl keeps 3.1 to 3.6 % of the ripple, floor 0.11 to 0.17 ps, supply pushing 0.42 to 1.20 ps over the corners (clean-clone CI runs of commits bb8285b and 328f6df) |
 | RV4 | the loop deck's operating point is ill-posed | the loop bench's transistor run at every corner; `benches/lib/loop_nodeset.py` | met: a legal logic state by `.nodeset` and the divide-by-two's kick; the operating point converges directly at tt, ss_hot and ff_cold (helper runs of the whole deck, 3 and 15 ns, with and without the transistor run's `.ic`), and the transistor run ran at tt and ff_cold (at ss_hot the bench stops before it, RV1) |
-| RV5 | the varactors' coupling capacitors throw away 31 % of their tuning | `tuning`: `overlap_min_pct` | met: overlap_min 68.7 / 59.0 / 69.6 % at tt / ss_hot / ff_cold (clean-clone CI run of commit bb8285b) |
-| RV6 | the spur bench reads the oscillator's gain from a constant | `spur` | met: `spur` measures band 0's gain in the same run (100.1 / 86.6 / 116.5 MHz/V) and prints it; spur -52.2 / -52.9 / -51.9 dBc (clean-clone CI run of commit bb8285b) |
+| RV5 | the varactors' coupling capacitors throw away 31 % of their tuning | `tuning`: `overlap_min_pct` | met: overlap_min 68.7 / 59.0 / 69.6 % at tt / ss_hot / ff_cold (clean-clone CI runs of commits bb8285b and 328f6df) |
+| RV6 | the spur bench reads the oscillator's gain from a constant | `spur` | met: `spur` measures band 0's gain in the same run (100.1 / 86.6 / 116.5 MHz/V) and prints it; spur -52.2 / -52.9 / -51.9 dBc (clean-clone CI runs of commits bb8285b and 328f6df) |
 | RV7 | the whole transistor loop costs 60 to 100 minutes a corner | the loop bench as the specification's two runs (`benches/loop.py`), 30 minutes a corner; `make loop-transistors` recorded in the README | met at every corner: the loop bench's two runs (and the model's comparison beside them) in 19.7 / 18.1 / 22.0 minutes at tt / ss_hot / ff_cold, freq_error_ppm 6.5 / 10.8 / 0.12, 0 count errors and 0 of 3 sign errors at each (clean-clone CI run of commit 328f6df, 2853 s in all); ff_cold's stop was the bench's band choice and ngspice's xtrtol (docs/failures.md); `make loop-transistors` on commit 4210384 did not lock within its 2.7 us (916 ppm, recorded in the README) |
 | RV8 | the tuning bench runs 110 minutes a corner | `tuning`: bands on the oscillator alone, coverage at the range's ends, the sequence on cml2cmos and the divider | met: 22.8 / 22.5 / 19.3 minutes at tt / ss_hot / ff_cold on one thread, clean-clone CI run of commit 759cd06 |
 | RV9 | figures in the docs cite local run folders | read at review | done: the README and this table cite the command and commit (and the CI run); one `docs/` folder; `benches/` holds the sign-off benches at its top level, apart from `lib/` (what they include), `design/` (block benches and make targets) and `plot/` (plots and reports) |
 | RV10 | the tuning bench read each vctrl level before the varactors' gate bias had settled | `tuning` and the loop bench's fit read each point from its own operating point (`benches/lib/chain_fit.py`); `make tuning-ramp` compares with a slow ramp | not met: `ramp_check` reads 2.20 / 2.09 / 2.13 % of band 16's range at tt / ss_hot / ff_cold against 1 % (clean-clone CI run of commit 328f6df), from 3.16 / 4.34 / 2.42 % once the ramp ran at the static points' step; the tuning bench's 4 + 4 ns reading stands 0.03 % of f (about 1.7 % of a band's range) above the settled frequency, and the up and down readings differ by 2 to 4 % of the range whatever the ramp's slope (three attempts in docs/failures.md; `ramp_agreement` pending) |
-| RV11 | vctrl carries the tank's second harmonic | the loop bench prints `vctrl_2fosc_mv` and `vctrl_144mhz_mv` in its transistor run; the fit reads the oscillator through the filter's network | built: 1.4 pF from vctrl to vdd beside the varactors (cells/vco.sp), C3 unchanged (PM 55.2 deg at 1 MHz, benches/design/loop_ac.py); vctrl's 2 f_osc component 18.9 mV at tt and 16.4 mV at ss_hot in the loop bench's transistor run, against 36.6 mV before (clean-clone CI run of commit bb8285b) |
+| RV11 | vctrl carries the tank's second harmonic | the loop bench prints `vctrl_2fosc_mv` and `vctrl_144mhz_mv` in its transistor run; the fit reads the oscillator through the filter's network | built: 1.4 pF from vctrl to vdd beside the varactors (cells/vco.sp), C3 unchanged (PM 55.2 deg at 1 MHz, benches/design/loop_ac.py); vctrl's 2 f_osc component 18.5 / 16.3 / 24.2 mV at tt / ss_hot / ff_cold in the loop bench's transistor run (clean-clone CI run of commit 328f6df), against 36.6 mV at tt before |
