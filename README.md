@@ -92,7 +92,8 @@ falls to -2175 ppm at 2.2 us and reads -79 ppm at 2.7 us: 916 ppm over the last 
 `docs/lock_transistors_tt.png`. Release 1's run (commit 224cbb3, 104 minutes) ended at 108 ppm, also inside a
 step's tail. The sign-off's `lock_typical` and `lock_corners` rows read the loop bench's settling run (the
 specification's two runs), whose transistor run reads the whole deck 800 to 1250 ppm below the fit while the
-pump holds; the 0.23 V offset of this longer run is not understood (`docs/failures.md`).
+pump holds; the 0.23 V offset of this longer run is not understood (`docs/failures.md`). Since commit 4210384 the trim rule (pump
+code 32 for this channel) and lo_count's clock gate changed; the run has not been repeated on them.
 
 Rows marked pending stand on `signoff/pending` with their reason; `docs/review.md` gives the design reviews'
 findings (DR1 to DR12, RV1 to RV11) with their tests, `docs/failures.md` the design failures met and their fixes.
