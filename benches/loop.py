@@ -821,11 +821,13 @@ def behavioural_curve(f, vdd):
 
 
 def corner_temp(header_text):
-    """The corner's temperature: SIGNOFF_TEMP, else the header's .temp."""
+    """The corner's temperature: SIGNOFF_TEMP, else the header's .temp (by hand); neither stops the bench."""
     temp = os.environ.get("SIGNOFF_TEMP")
     if temp is None:
         m = re.search(r"(?im)^\.temp\s+(\S+)", header_text)
-        temp = m.group(1) if m else "nan"
+        if not m:
+            raise BenchError("no temperature: SIGNOFF_TEMP unset and the header has no .temp")
+        temp = m.group(1)
     return float(temp)
 
 

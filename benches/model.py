@@ -729,11 +729,11 @@ def corner_inputs(run_dir):
     from benches import loop
     corner, vdd, header_path, cells_path, _ = loop.corner_inputs(run_dir)
     header_path = Path(header_path).resolve()          # the decks run in the run folder
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if temp is None:                                   # by hand: the header's .temp
-        m = re.search(r"(?im)^\.temp\s+(\S+)", Path(header_path).read_text())
-        temp = m.group(1) if m else 27
-    return corner, vdd, float(temp), header_path, cells_path
+    try:
+        temp = loop.corner_temp(header_path.read_text())
+    except loop.BenchError as exc:
+        raise BenchError(str(exc)) from exc
+    return corner, vdd, temp, header_path, cells_path
 
 
 def measure(run_dir, corner, vdd, temp, header, netlist, log=print):

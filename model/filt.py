@@ -78,13 +78,11 @@ class Network:
     def transfer(self, f):
         """Z(f) = v(vcp) / I and Zc(f) = v(vctrl) / I for a current into vcp (released)."""
         C, G, B = self.matrices(False)
-        out_p, out_c = [], []
-        for fx in np.atleast_1d(f):
-            M = G + 2j * np.pi * fx * np.diag(C)
-            x = np.linalg.solve(M, B[:, 0])
-            out_p.append(x[VCP])
-            out_c.append(x[VCTRL])
-        return np.array(out_p), np.array(out_c)
+        f = np.atleast_1d(f)
+        M = G[None, :, :] + 2j * np.pi * f[:, None, None] * np.diag(C)[None, :, :]     # one system a frequency
+        rhs = np.broadcast_to(B[:, 0].astype(complex), (f.size, C.size))[..., None]
+        x = np.linalg.solve(M, rhs)[..., 0]
+        return x[:, VCP], x[:, VCTRL]
 
     def describe(self):
         return (f"R1 {self.r1 / 1e3:.2f} kOhm, C1 {self.c1 * 1e12:.1f} pF, C2 {self.c2 * 1e12:.2f} pF, "

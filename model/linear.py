@@ -180,22 +180,12 @@ def pump_gain(core, state, code, e0=None, span=0.5e-9):
     return float(np.polyfit(e[m], q[m], 1)[0])
 
 
-def zc_batch(net, f):
-    """Zc(f) = v(vctrl) / I for a current into vcp, released: model/filt.py's Network.transfer, solved for all
-    frequencies at once."""
-    C, G, B = net.matrices(False)
-    f = np.atleast_1d(f)
-    M = G[None, :, :] + 2j * np.pi * f[:, None, None] * np.diag(C)[None, :, :]
-    rhs = np.broadcast_to(B[:, 0].astype(complex), (f.size, C.size))[..., None]
-    return np.linalg.solve(M, rhs)[:, 2, 0]                 # node 2: vctrl (model/filt.py)
-
-
 def open_loop(core, band, code, v_lock, state, f):
     osc = core.osc
     kvco = float(osc.kvco(band, v_lock))
     n = float(osc.f(band, v_lock)) / F_REF
     net = Network(core.blocks.filt, cvar=osc.cvar_at(v_lock, core.blocks.filt.c_var))
-    zc = zc_batch(net, f)
+    _, zc = net.transfer(f)
     kpd = pump_gain(core, state, code)
     T = kpd * kvco * zc / (n * 2j * np.pi * f) * np.exp(-1j * np.pi * f * T_REF)
     return T, dict(kvco=kvco, n=n, kpd=kpd, cvar=net.cvar)
