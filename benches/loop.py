@@ -81,7 +81,7 @@ SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector
                            # truncation error (the flops' resets are internal edges, no source breakpoint marks them)
 SETTLE_TRTOL = 7           # ngspice's own trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol); at 50 the
                            # step ran at its cap into the up pulse's falling edge and the ff_cold run of band 16
-                           # stopped at 2.69 us (time step too small, trouble with node nbias; docs/failures.md)
+                           # stopped at 2.69 us (time step too small, trouble with node nbias; doc/failures.md)
 
 # transistor run
 T_HOLD_B = 25e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
@@ -105,7 +105,7 @@ FIT_SETTLE = 6e-9
 FIT_READ = 6e-9
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
-# fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: docs/failures.md)
+# fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: doc/failures.md)
 BAND_GUESS = {"tt": 13, "ss_hot": 10, "ff_cold": 15}   # the bands the sequencer's rule picks for LK
 # the lock offset of the divider's edge from the reference in the skewed states (behind in (0,1), ahead in
 # (1,0)), for the start's phase error only (the settling runs of this release's bench read 1.83 ns at tt in (1,0),
@@ -966,7 +966,7 @@ xmix lo_p lo_n mixer_load
 ikick tank_p tank_n pulse(0 1m 0.1n 10p 10p 0.2n 1)
 {loop_nodeset.kicks("xsyn", vdd)}{loop_nodeset.nodeset("xsyn", vdd)}{ic_line}
 * itl1: the operating point's Newton iterations (ngspice's 100 by default); at ff_cold with pump code 32 the deck's
-* high-gain loops took more, and gmin and source stepping then failed (docs/failures.md)
+* high-gain loops took more, and gmin and source stepping then failed (doc/failures.md)
 .options method=trap xtrtol=50 itl1={OP_ITL1}
 .tran {tmax:.4e} {t_stop:.4e} 0 {tmax:.4e}
 .control

@@ -446,7 +446,7 @@ def pump_noise_in_lock(f, s_i, t_on):
 # ------------------------------------------------------------------------------------------ oscillator -------
 
 def window(vdd):
-    """The pump's compliance window (docs/interfaces.md, Presets and the pump window)."""
+    """The pump's compliance window (doc/interfaces.md, Presets and the pump window)."""
     return 0.30, vdd - 0.29
 
 

@@ -31,7 +31,7 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 *     oscillator's phase integrates its frequency from there: the loop starts at its own lock point with
 *     C1 at vmid, so no slow tail of the filter's zero is left. It runs NSET = 100 cycles (30 left ss_hot
 *     at -60 ppm over the window with the re-sized filter of RV2: its zero is at 147 kHz), then the window
-*     of NWIN = 36. Unlike the sequencer (docs/interfaces.md), the bench does not hold the pump during
+*     of NWIN = 36. Unlike the sequencer (doc/interfaces.md), the bench does not hold the pump during
 *     this preset: the servo reads the pump's charge into the filter.
 * Lock check over the window: the divider's frequency error from the slope of its phase,
 *   spur_lock_ppm = (pdev(end) - pdev(start)) / NWIN x 1e6,

@@ -1,6 +1,6 @@
 * bias_beta: beta-multiplier bias with start-up, cascode biases and the preset ladder (lo_synth, IHP SG13G2)
 *
-* Core: MN1 (w=2u l=1u, diode, the nbias reference of docs/interfaces.md) and MN2 (K = 4 of the same, rppd
+* Core: MN1 (w=2u l=1u, diode, the nbias reference of doc/interfaces.md) and MN2 (K = 4 of the same, rppd
 * RS in its source) share a gate; MP1 and MP2 (w=4u l=1u, MP2 the pbias diode) force equal currents.
 *   I_unit = 2 / (un Cox (W/L)1 RS^2) (1 - 1/sqrt(K))^2   (strong inversion)
 * with K = 4 this is 1 / (2 un Cox (W/L)1 RS^2); RS set by simulation for 20 uA at tt. un falls with

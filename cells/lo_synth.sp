@@ -1,7 +1,7 @@
 * lo_synth: parent netlist of the synthesizer's analog part (not a leaf: the decks include it).
 * The coil (rf/coil.sp) and the mixer load (rf/mixer_load.sp) stay outside: the deck ties them to tank_p/tank_n
 * and lo_p/lo_n. The MASH 1-1-1 (rtl/mash111.sv) sits in lo_ctrl; its word w3..w0 comes in here and is
-* retimed into the divider's domain (DR1). Ports and conventions: docs/interfaces.md.
+* retimed into the divider's domain (DR1). Ports and conventions: doc/interfaces.md.
 .subckt lo_synth ref band4 band3 band2 band1 band0 icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold sel_r sel_d
 + preset1 preset0 en w3 w2 w1 w0 vdd vss tank_p tank_n lo_p lo_n mclk fdiv vcp vctrl
 * bias: unit current and the preset ladder

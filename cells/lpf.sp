@@ -43,11 +43,11 @@
 * ss_hot, so a full vlo-to-vhi step (0.385 V at ss_hot) comes within 1 mV at c1 in 1.2 us (tt 1.0, ff_cold
 * 0.8 us; the first cut's ladder and switches: 16 to 18 kOhm, 9 us); vcp and vctrl lag it by R1 (C2 + C3 +
 * Cvar), about 0.1 us. The sequencer waits PSETTLE reference periods after each preset change
-* (docs/registers.md). The cp bench (pump held, its replica network on vcp) reads every node within 0.002 mV
+* (doc/registers.md). The cp bench (pump held, its replica network on vcp) reads every node within 0.002 mV
 * of the ladder's node 5 us into each preset at every corner (preset_err_mv 0.0018 ss_hot, 0.0004 tt, 0.0011
 * ff_cold), and within preset_settle_mv of it 128 periods after each 0.19 V step (7.6 mV at ss_hot, 3.2 at
 * tt, 1.1 at ff_cold: vcp and vctrl lag c1 through R1 while the replica's RF CF CD charge).
-* The pump is on hold during a preset (docs/interfaces.md). Each source reaches c1 only through devices
+* The pump is on hold during a preset (doc/interfaces.md). Each source reaches c1 only through devices
 * with over 0.5 V of drive at ss_hot: vhi (about 0.77 V) through PMOS, vlo (about 0.4 V) through NMOS,
 * vmid through an NMOS and a PMOS branch in parallel:
 *   a  = preset1 ? vhi : vlo   (PMOS for vhi, NMOS for vlo, both gated by p1b)

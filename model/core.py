@@ -17,7 +17,7 @@ T_NOM = 1 / 144e6
 
 
 def pump_icp(i_unit, code):
-    """Icp (A) at pump code `code`: (20 + code) I_unit / 8 (docs/interfaces.md, Loop numbers)."""
+    """Icp (A) at pump code `code`: (20 + code) I_unit / 8 (doc/interfaces.md, Loop numbers)."""
     return (20 + code) * i_unit / 8
 
 

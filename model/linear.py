@@ -20,7 +20,7 @@ Trim (DR3), as rtl/trim.sv and rtl/seq.sv compute it (trim_setting): the code th
 f at the oscillator. The tuning gain of the MOS varactors is not flat across the window: it peaks near vmid
 at tt and ff_cold and falls across the window at ss_hot, by up to 1.5 x from the middle to a quarter point, so
 a lock point in an outer quarter takes the gain of the half of the ladder that holds it, not the whole
-ladder's (docs/failures.md, bandwidth at ff_cold). The sequencer reads the lock point's place as the band
+ladder's (doc/failures.md, bandwidth at ff_cold). The sequencer reads the lock point's place as the band
 search ends, from the band's count at vmid and its table entry; the tune then counts vlo and vhi (inner) or
 vmid and that end (outer), 2^8 reference periods each, as the whole ladder was counted before. The power-up
 table holds the whole ladder's code (vlo and vhi, 2^9 periods). K_TRIM (register TRIMK) is centred on the

@@ -9,7 +9,7 @@ theta_ck in cycles of ck = f_osc / 2 (the divide-by-two's output that clocks the
 fault's frequency scale (1 + f_shift_ppm 1e-6; 0 with the oscillator off or dead). The error of taking f at
 the mean vctrl is (1/2) f'' var(vctrl) within an interval: under 1 ppm for the ripple of this loop.
 
-Divider (docs/interfaces.md, the MMD's ratio convention): the counter wraps when theta_ck has run P_k ck
+Divider (doc/interfaces.md, the MMD's ratio convention): the counter wraps when theta_ck has run P_k ck
 cycles; its fdiv edge follows the wrap by t_div2 + t_cml2cmos + t_mmd(P_k) (the measured delays, the ratio
 of the cycle that the edge ends); the cycle from fdiv edge k to k + 1 runs max(P, 4) with P the retime
 register's value just before edge k; the retime register takes the logic's word at rck = fdiv + t_rck(skew);

@@ -7,7 +7,7 @@ ctl (what lo_ctrl drives in this period):
     band 0..31, icp 0..127, hold, sel_r, sel_d (0/1), preset 0..3 (00 released, 01 vlo, 10 vmid, 11 vhi; a
     preset ties the filter, vcp and vctrl, to that level), vco_en, count_en (0/1), word 4..15 (the MMD ratio
     the logic presents in this period: it reaches the logic's word register at mclk, the retime register at
-    rck, and the divider's cycle after the next fdiv edge, docs/interfaces.md);
+    rck, and the divider's cycle after the next fdiv edge, doc/interfaces.md);
     optional: ref (default 1; 0: the reference is stopped, so the period starts with no reference edge and
     has no mclk: the detector's divider flop then stays set and the pump pulls vcp down unless hold, DR9)
 obs:

@@ -1,6 +1,6 @@
 """A STAND-IN Blocks of round numbers, for tests only: nothing here was measured.
 
-The figures are round values near the design targets (lo_synth architecture, Blocks and ports; docs/
+The figures are round values near the design targets (lo_synth architecture, Blocks and ports; doc/
 interfaces.md, Loop numbers; cells/lpf.sp as sized): the oscillator f_osc = 3.21 GHz x 0.9944^band +
 50 MHz/V (vctrl - 0.57) (the law h_logic's tests use until measured files exist), I_unit 20 uA, tau1
 0.45 ns, tau2 2.0 ns, the pump's curve ideal with up 2 % strong and down 2 % weak, the filter of cells/lpf.sp

@@ -32,7 +32,7 @@ package lo_ctrl_pkg;
     localparam int F_LOCK_TIMEOUT = 4;
     localparam int F_LOST_LOCK    = 5;
 
-    // preset codes (docs/interfaces.md)
+    // preset codes (doc/interfaces.md)
     localparam logic [1:0] P_REL = 2'b00;
     localparam logic [1:0] P_VLO = 2'b01;
     localparam logic [1:0] P_VMID = 2'b10;

@@ -41,7 +41,7 @@ module mash_cosim #(
     end
 
     // ngspice hands d_cosim an input edge again when it rejects a time step just after the edge (seen in
-    // the loop deck: two mclk rising edges 5 ps apart, which stepped the MASH twice; docs/failures.md).
+    // the loop deck: two mclk rising edges 5 ps apart, which stepped the MASH twice; doc/failures.md).
     // The MASH takes an mclk rising edge only 1 ns or more after the last one it took; the reference
     // period is 6.94 ns, so no real edge is lost.
     logic mclk_taken = 1'b0;

@@ -12,7 +12,7 @@
 // Settings cross to the reference domain as they stand (quasi-static: the sequencer copies the channel's
 // settings when a tune starts, two reference periods after the command's toggle); commands cross as toggles.
 // Status comes from the reference domain through two sclk flops (quasi-static fields, read while they stand).
-// The register map is docs/registers.md.
+// The register map is doc/registers.md.
 
 `timescale 1ns / 1ps
 

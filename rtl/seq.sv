@@ -12,8 +12,8 @@
 // RELEASE (settle at that preset, then on one reference edge: skew select set, preset released, hold
 // released, the MASH started), LOCKWAIT (LOCK_TIMEOUT), LOCKED (a slip is LOST_LOCK: SEARCH again, DR12).
 // hold is asserted whenever a preset is active and in every state but LOCKWAIT and LOCKED
-// (docs/interfaces.md); the skew select stays (0,0) while the pump holds and is set at the release, not
-// before (docs/interfaces.md, the divider stalled in (1,0) with P = 0).
+// (doc/interfaces.md); the skew select stays (0,0) while the pump holds and is set at the release, not
+// before (doc/interfaces.md, the divider stalled in (1,0) with P = 0).
 //
 // Settling: `settle` follows a band change (the oscillator's band switch and the varactors' bias, briefly);
 // `settle_pre` follows a preset change, C1's node (80 pF) charging through the ladder and lpf's switches
@@ -201,7 +201,7 @@ module seq
     assign zone_hi    = tgt_zone > bs_lam_sel;
 
     // ---- the trim's counts: inner c1 = C(vlo), c2 = C(vhi); outer c1 = C(vmid), c2 = C(end) ----
-    // vmid is the ladder's centre (docs/interfaces.md: vlo and vhi symmetric about it), so after an inner count
+    // vmid is the ladder's centre (doc/interfaces.md: vlo and vhi symmetric about it), so after an inner count
     // its count is read as the mean of the vlo and vhi counts
     logic [LW-1:0] c_mid_t, d_1, d_2, d_mid, r_band;
     assign c_mid_t = tr_outer ? tr_c1 : LW'(({1'b0, tr_c1} + {1'b0, tr_c2}) >> 1);

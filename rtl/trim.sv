@@ -6,7 +6,7 @@
 // makes the bandwidth go as R1 / R_ladder, free of Kvco, I_unit and rppd spread. The MOS varactors' gain is
 // not flat over the window (it peaks near vmid at tt and ff_cold and falls across the window at ss_hot), so a
 // lock point in an outer quarter of the ladder (within a quarter of its range of vlo or vhi) takes the chord
-// of the half that holds it instead, d = 2 |f(end) - f(vmid)| (docs/failures.md, bandwidth at ff_cold;
+// of the half that holds it instead, d = 2 |f(end) - f(vmid)| (doc/failures.md, bandwidth at ff_cold;
 // model/linear.py, trim_setting). In lambda counts over 2^k reference periods (rtl/lowin.sv: the count with
 // four fractional bits), d = |C2 - C1| or 2 |C2 - C1| and
 //     code = round(K16 / d) - 20,   K16 = trim_k x 2^(k-6),

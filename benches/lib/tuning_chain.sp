@@ -16,5 +16,5 @@ cfd  fdiv 0 20f                       ; detector, retime clock and watchdog pins
 ikick tank_n tank_p pulse(0 1m 0.2n 20p 20p 100p)   ; start-up kick: 0.1 ns, 1 mA across the tank
 * the divide-by-two's balanced state is a solution of the symmetric netlist, and a differential clock does not
 * leave it: a 10 uA, 0.1 ns kick into one latch output stands in for the noise and mismatch that start it on
-* silicon (bands 21 to 31 at tt stayed balanced without it: docs/failures.md)
+* silicon (bands 21 to 31 at tt stayed balanced without it: doc/failures.md)
 ikd2 0 i_p pulse(0 10u 0.3n 20p 20p 100p)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Plot a lock transient: the LO's frequency error over sliding 100 ns windows, vctrl and vcp.
 
-    python3 benches/plot/plot_loop.py settle RUN_FOLDER/settle.raw "name of the run" docs/lock_tt.png
-    python3 benches/plot/plot_loop.py whole RUN_FOLDER/loop.raw "name of the run" docs/lock_transistors_tt.png
+    python3 benches/plot/plot_loop.py settle RUN_FOLDER/settle.raw "name of the run" doc/lock_tt.png
+    python3 benches/plot/plot_loop.py whole RUN_FOLDER/loop.raw "name of the run" doc/lock_transistors_tt.png
 
 `settle` reads the loop bench's settling run (the LO's cycles counted between the divider's edges, benches/loop.py);
 `whole` reads the whole transistor run of `make loop-transistors` (the LO's own edges).

@@ -2,7 +2,7 @@
 """The 0.5 ns reference phase step at each corner: the loop bench's settling run against the model on the blocks
 the same bench measured (model_agreement), from the step_response.csv each loop bench run writes.
 
-    python3 benches/plot/plot_step.py "name of the run" docs/step_agreement.png CORNER=RUN_FOLDER/step_response.csv ...
+    python3 benches/plot/plot_step.py "name of the run" doc/step_agreement.png CORNER=RUN_FOLDER/step_response.csv ...
 """
 import sys
 

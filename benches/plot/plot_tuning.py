@@ -2,7 +2,7 @@
 """Tuning curves of every band (f_osc against vctrl) from the figures benches/tuning.py printed (its static
 points at the pump's window ends), one panel a corner.
 
-usage: python3 benches/plot/plot_tuning.py "RUN NAME" docs/tuning.png CORNER=FIGURES.txt [CORNER=FIGURES.txt ...]
+usage: python3 benches/plot/plot_tuning.py "RUN NAME" doc/tuning.png CORNER=FIGURES.txt [CORNER=FIGURES.txt ...]
 FIGURES.txt holds the bench's `name = number` lines at that corner (its stdout, or its run.log in a signoff run).
 """
 import re

@@ -31,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[2]
 T_REF = 1 / F_REF
 NONE = 0xFFFFFFFF
 
-# register map (docs/registers.md)
+# register map (doc/registers.md)
 A_CTRL, A_FRAC, A_NINT, A_MODE, A_SKEW, A_BAND, A_TRIM, A_WSRCH, A_WTRIM, A_TRIMK, A_SETTLE, A_LOCKTO, \
     A_LOCKW, A_WRETRIM, A_PSETTLE = range(15)
 A_STATUS, A_TUNE, A_TBLIDX, A_TBLDAT, A_ID = 0x10, 0x11, 0x12, 0x13, 0x7F
@@ -102,7 +102,7 @@ class Harness:
         self._go = 0
         self._task = None
         self.ref_on = True
-        self.violations = []               # (n, what): the output rules of docs/interfaces.md broken
+        self.violations = []               # (n, what): the output rules of doc/interfaces.md broken
         self._since_ref_off = 1 << 30
 
     async def start(self, reset_periods=8):
@@ -151,7 +151,7 @@ class Harness:
             self.n += 1
 
     def _check(self, c):
-        """docs/interfaces.md: hold is asserted whenever a preset is active; the skew select is (0,0) while the
+        """doc/interfaces.md: hold is asserted whenever a preset is active; the skew select is (0,0) while the
         pump holds and is set at the release (not checked while the reference is away, or for 64 periods after
         it returns: refmon forces hold over a skew that stands)."""
         self._since_ref_off = 0 if not self.ref_on else self._since_ref_off + 1
@@ -235,7 +235,7 @@ class Harness:
     # least-squares line through the window's e (periods without a pair left out). The MASH's phase excursion
     # (up to 1.4 ns) is the estimate's noise: a line through all 160 samples reads it about 1.6 x lower than
     # the difference of 32-period means at the window's two ends did (a steady lock at ff_cold, LU: those
-    # means wandered +-25 ps, up to 62 ppm over 128 periods, against 37 ppm for the line; docs/failures.md).
+    # means wandered +-25 ps, up to 62 ppm over 128 periods, against 37 ppm for the line; doc/failures.md).
     # The plant's f_osc at a period's end is not the mean: the pump's pulses early in the period leave vctrl at
     # its end below its mean (about -240 ppm at the stand-in's tt lock).
     def freq_err_ppm(self, n_start, span=128, block=32):

@@ -5,7 +5,7 @@ A second reading of the plan and the specification (nothing simulated by the rev
 Each entry says, in the project's own words, what the case was, what was run or read to check it, and its
 status: fixed, already handled, not built yet (its rule written into the part's description and the case on
 ``signoff/pending``), or still open (and listed). The first review's findings DR1 to DR12 and their tests are
-in ``docs/review.md``.
+in ``doc/review.md``.
 
 1. The pump trim table goes stale with temperature
 --------------------------------------------------
@@ -28,7 +28,7 @@ fills the table at -40 C and tunes at 85 C. Listed as ``review2_trim_drift`` on 
 and a false reset slips a cycle in lock.
 
 *Checked.* The design keeps 2 tau2 + tau1 + 1.38 ns + reset recovery under 6.94 ns: tau2 is 1.6 to 2.3 ns
-(docs/interfaces.md). ``benches/pfd.sp`` measures tau1 and tau2 at tt, ss_hot and ff_cold, and drives the
+(doc/interfaces.md). ``benches/pfd.sp`` measures tau1 and tau2 at tt, ss_hot and ff_cold, and drives the
 divider edge at the lock point +- 1.38 ns in every skew state: no cycle slip at any corner; the re-arm margin
 is printed (``rearm_margin_ns``; thinnest at ss_hot).
 
@@ -41,7 +41,7 @@ is printed (``rearm_margin_ns``; thinnest at ss_hot).
 vctrl to an unbuffered ladder, so vctrl sits far from its preset.
 
 *Checked.* The preset ties vcp, the C1 node and vctrl together (cells/lpf.sp), and ``hold`` is asserted
-whenever a preset is active (docs/interfaces.md; the loop bench does so). ``benches/cp.sp`` runs ladder, filter
+whenever a preset is active (doc/interfaces.md; the loop bench does so). ``benches/cp.sp`` runs ladder, filter
 and pump with hold asserted at each preset: ``preset_err_mv`` 0.32 mV at tt.
 
 *Status.* Fixed in the analog part; the sequencer that asserts hold with every preset is release 2 logic and

@@ -75,9 +75,9 @@ In that run the loop bench started 598 / 596 / 602 ppm off lock (bands 13 / 10 /
 and read the whole deck 1183 / 1044 / 813 ppm below the fit while the pump held; vctrl's 2 f_osc component was
 18.5 / 16.3 / 24.2 mV. The model bench's lock time is the worst of the 23 channels through the logic's band
 search and trim and the model; lo_count counted right at every corner (0 errors in the tuning bench). Plots from
-the same run: `docs/tuning.png` (the 32 bands at the three corners), `docs/lock_tt.png` (the settling run at tt),
-`docs/step_agreement.png` (the step against the model, model_agreement), `docs/model_noise_tt.png` and
-`docs/model_noise_ss_hot.png` (the LO's phase noise by source, channel LK, from that run's blocks).
+the same run: `doc/tuning.png` (the 32 bands at the three corners), `doc/lock_tt.png` (the settling run at tt),
+`doc/step_agreement.png` (the step against the model, model_agreement), `doc/model_noise_tt.png` and
+`doc/model_noise_ss_hot.png` (the LO's phase noise by source, channel LK, from that run's blocks).
 
 ### The whole transistor loop at tt (`make loop-transistors`)
 
@@ -89,14 +89,14 @@ the release (its lock point lies near vctrl 0.95 V, 0.23 V above the fit's at th
 -11345 ppm at 0.23 us, rises through zero at 0.65 us and holds +1100 to +1300 ppm from 0.9 to 1.8 us with
 vctrl at 1.05 to 1.09 V, above the pump's window (vhi 0.91 V); after the 0.5 ns reference step at 1.2 us it
 falls to -2175 ppm at 2.2 us and reads -79 ppm at 2.7 us: 916 ppm over the last 0.5 us, power 14.43 mW. Plot:
-`docs/lock_transistors_tt.png`. Release 1's run (commit 224cbb3, 104 minutes) ended at 108 ppm, also inside a
+`doc/lock_transistors_tt.png`. Release 1's run (commit 224cbb3, 104 minutes) ended at 108 ppm, also inside a
 step's tail. The sign-off's `lock_typical` and `lock_corners` rows read the loop bench's settling run (the
 specification's two runs), whose transistor run reads the whole deck 800 to 1250 ppm below the fit while the
-pump holds; the 0.23 V offset of this longer run is not understood (`docs/failures.md`). Since commit 4210384 the trim rule (pump
+pump holds; the 0.23 V offset of this longer run is not understood (`doc/failures.md`). Since commit 4210384 the trim rule (pump
 code 32 for this channel) and lo_count's clock gate changed; the run has not been repeated on them.
 
-Rows marked pending stand on `signoff/pending` with their reason; `docs/review.md` gives the design reviews'
-findings (DR1 to DR12, RV1 to RV11) with their tests, `docs/failures.md` the design failures met and their fixes.
+Rows marked pending stand on `signoff/pending` with their reason; `doc/review.md` gives the design reviews'
+findings (DR1 to DR12, RV1 to RV11) with their tests, `doc/failures.md` the design failures met and their fixes.
 
 ## Two commands
 
@@ -142,7 +142,7 @@ beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff 
    filter's network (the model bench's own fit) and the pump's charge against phase error in the run's skew
    state at its pump code with vcp held at the lock level, with the detector's taus. The model (`model/step.py`)
    runs the same step on these blocks and the fit's oscillator and divider; `step_error_pct` is the largest
-   difference of the two phase responses as a share of the settling run's peak (`docs/step_agreement.png`).
+   difference of the two phase responses as a share of the settling run's peak (`doc/step_agreement.png`).
 4. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 396 transistors, the MASH through
    d_cosim, the coil and the mixer's load) started in lock from the settling run's filter and pump voltages,
    its reference placed on the divider's edges by a short first pass (the detector at (0,0) while the pump
@@ -156,7 +156,7 @@ beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff 
 
 - Every analog block as first-cut transistors, one block a file under `cells/`, sizes reasoned beside the
   devices, wire loads `cw_*` on their nets; the coil (`rf/coil.sp`, pi model, Q 10) and the mixer's input
-  (`rf/mixer_load.sp`) outside every cell; ports and conventions in `docs/interfaces.md`.
+  (`rf/mixer_load.sp`) outside every cell; ports and conventions in `doc/interfaces.md`.
 - The loop filter sized from the blocks as built (RV2: `benches/design/loop_ac.py`, ngspice .ac of the pump in its
   locked state, the filter and the oscillating varactors): PM 55 deg at 1.00 MHz with the trim rule of release 1.
 - The MASH 1-1-1 in SystemVerilog (`rtl/mash111.sv`), its bit-exact Python twin (`model/mash111.py`) and the
@@ -166,7 +166,7 @@ beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff 
   band counted again, on the half window that holds the lock point when it lies in an outer quarter (DR3;
   second review, case 1), lock and loss-of-lock detection (DR12), the reference
   watchdog `refmon` on fdiv (DR9), the MASH and the serial register block with the skew select
-  (`docs/registers.md`). Yosys reads it with `read_slang` and synthesises it with no latch (`make synth`).
+  (`doc/registers.md`). Yosys reads it with `read_slang` and synthesises it with no latch (`make synth`).
 - The edge-by-edge model (`model/`, `model/README.md`): the oscillator's phase integrating its measured frequency
   per band, the dividers' measured delays, the measured pump charge against phase error per skew state with the
   pump's compliance, the filter as its network, the MASH twin; the linear loop per band after trim, noise from

@@ -124,4 +124,4 @@ reference.
 The skew's one-sided charge comes first in the cycle and swings vcp one way: up in (0,1) (the divider lags, the
 up current flows alone first), down in (1,0). A lock point above vmid (the channel's count nearer the band's vhi
 count than its vlo count) gets (1,0), one at or below vmid gets (0,1). The skew stays (0,0) while the pump holds
-and is set on the release's reference edge (docs/interfaces.md).
+and is set on the release's reference edge (doc/interfaces.md).

@@ -73,7 +73,7 @@ k + 1 holds the P that stands just before edge k (measured in the loop bench's w
 The skew select is set at the release of the hold, not before: while the pump holds, the detector sits at
 (0,0), where rck is fdiv itself. The retime flops start at P = 0, the divider then divides by 4, and its fdiv
 is high for 3 ck periods (about 2 ns), shorter than the tau2 replica that delays rck in (1,0): started in
-(1,0), rck never fires and no word reaches the divider (docs/failures.md).
+(1,0), rck never fires and no word reaches the divider (doc/failures.md).
 
 ## The MMD word
 
