@@ -1,0 +1,76 @@
+"""benches/lib/trap_error.py: the trapezoidal rule's error on a linear LC tank of known frequency."""
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.lib.spice_raw import crossings, read_raw
+from benches.lib.trap_error import correct, error_ppm, fit_c, step_term
+
+F0 = 1 / (2 * np.pi * np.sqrt(1e-9 * 2.9e-12))      # 1 nH, 2.9 pF: 2.955 GHz
+
+
+def test_step_term_uniform():
+    n = 50
+    t = np.arange(0, 2e-9, 1 / (n * F0))
+    assert step_term(t, 0, 2e-9, F0) == pytest.approx((2 * np.pi / n) ** 2 / 12, rel=1e-9)
+
+
+def test_step_term_garbled():
+    with pytest.raises(ValueError):
+        step_term(np.array([0.0, 1e-12, 2e-12]), 0, 1e-9, F0)
+    with pytest.raises(ValueError):
+        step_term(np.array([0.0, 2e-12, 1e-12] * 10), 0, 1e-9, F0)
+
+
+def test_fit_recovers_c_both_orders():
+    f0, c = 2.944e9, 1.22
+    e1, e2 = (2 * np.pi / 50) ** 2 / 12, (2 * np.pi / 200) ** 2 / 12
+    got = fit_c(f0 * (1 - c * e1), e1, f0 * (1 - c * e2), e2)
+    assert got == pytest.approx((c, f0), rel=1e-9)
+    with pytest.raises(ValueError):               # fine and coarse swapped
+        fit_c(f0 * (1 - c * e2), e2, f0 * (1 - c * e1), e1)
+    assert correct(f0 * (1 - c * e1), e1, c) == pytest.approx(f0, rel=1e-12)
+    assert error_ppm(e1, c) == pytest.approx(-1e6 * c * e1 / (1 - c * e1))
+
+
+def test_fit_rejects_nonsense():
+    e1, e2 = 1.3e-3, 0.08e-3
+    with pytest.raises(ValueError):               # the fine step reads lower: no step error
+        fit_c(2.95e9, e1, 2.94e9, e2)
+
+
+def _lc(tmp, ppc):
+    deck = tmp / f"lc{ppc}.sp"
+    h = 1 / (ppc * F0)
+    deck.write_text(f"""* LC tank, trap at {ppc} points a cycle
+l1 a 0 1n
+c1 a 0 2.9p ic=0.5
+.options method=trap maxord=2 reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=1e6
+.tran {h:.6e} 10n 0 {h:.6e} uic
+.control
+set num_threads=1
+run
+write lc{ppc}.raw v(a)
+.endc
+.end
+""")
+    res = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp, capture_output=True, text=True)
+    assert res.returncode == 0, res.stdout[-2000:]
+    raw = read_raw(tmp / f"lc{ppc}.raw")
+    e = crossings(raw["time"], raw["v(a)"], 0.0)
+    e = e[(e > 1e-9) & (e < 9.5e-9)]
+    f = (e.size - 1) / (e[-1] - e[0])
+    return f, step_term(raw["time"], e[0], e[-1], f)
+
+
+def test_linear_tank_in_ngspice(tmp_path: Path):
+    """The known answer: c = 1 for a linear tank, and the corrected frequency is the tank's own."""
+    fc, ec = _lc(tmp_path, 30)
+    ff, ef = _lc(tmp_path, 120)
+    assert fc < ff < F0
+    c, f0 = fit_c(fc, ec, ff, ef)
+    assert c == pytest.approx(1.0, abs=0.05)
+    assert f0 == pytest.approx(F0, rel=30e-6)
+    assert correct(fc, ec, c) == pytest.approx(F0, rel=30e-6)
