@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """div2_sense: sign-off bench of the divide-by-two's input sensitivity against the tank's swing at one corner
-(lo_synth design review, RV1).
+(design review, RV1).
 
 Three parts, their ngspice runs one after another, one thread:
 

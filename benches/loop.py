@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: the specification's two runs of lo_synth's loop at one corner (lo_synth design review, RV7).
+"""Loop bench: the specification's two runs of lo_synth's loop at one corner (design review, RV7).
 
 The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the bench runs, one after another:
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """ramp_check: sign-off bench of the tuning bench's static reading against a slow vctrl ramp, one band at one
-corner (lo_synth design review, RV10).
+corner (design review, RV10).
 
 benches/tuning.py reads every band from its own operating points: vctrl a DC source through the loop filter
 (chain_fit.curves(): bias_beta, vco + coil, div2_cml, lo_buf + mixer load, cml2cmos, ck's pin), a kick,

@@ -1,5 +1,5 @@
 // seq: the start-up and tune sequencer of lo_ctrl, in the reference domain (lo_synth architecture, "Modes
-// and sequence"; design review DR2, DR3, DR8, DR9, DR12; second review case 1).
+// and sequence"; design review DR2, DR3, DR8, DR9, DR12, SR1).
 //
 // Power-up: BIAS (1 us for bias_beta's start-up; oscillator off), OSC (oscillator on, 1 us to start), FILL
 // (trim table, every band counted at vlo and vhi), IDLE. Tune (TUNE command): SEARCH (band search at vmid),

@@ -17,7 +17,7 @@
 // fill:   every band 0..31 counted at vlo and vhi over 2^kt periods, its entry written with the whole ladder's
 //         code (power-up; at most 1 ms: 32 x 2 x (settle + 2^kt) periods, 0.28 ms at kt = 9). The sequencer
 //         reads an entry as the band's ladder range, K16 / (20 + code), to place a lock point (rtl/seq.sv).
-// single: one band counted again over 2^krt periods (each tune: second review case 1, a table filled cold and
+// single: one band counted again over 2^krt periods (each tune: design review SR1, a table filled cold and
 //         used hot), in the half the sequencer names:
 //           inner (outer = 0): vlo, then vhi (each after settle_pre); the whole ladder's code, the entry
 //                              rewritten with it;

@@ -48,7 +48,7 @@ TRIM_K_GHZ = 1.76e9           # (20 + code) d, the trim rule's constant (registe
 def standin_corner(corner):
     """STAND-IN blocks (nothing measured): model/standin.py's round numbers at "tt"; for "ff_cold" and
     "ss_hot" the same with the oscillator moved (cold: +1.2 % and 0.8 x the gain; hot: -1.2 % and 1.3 x the
-    gain) and the ladder and temperature of the second review's bias figures, so that a table filled cold
+    gain) and the ladder and temperature of the bias figures of design review SR4, so that a table filled cold
     is stale hot."""
     from model.standin import f_standin, standin_blocks
     b = standin_blocks()

@@ -3,7 +3,7 @@
 The cases of the logic bench (lo_synth's issue for release 2, item 4): every channel tunes and locks; the
 calibration cases that cannot succeed (NO_BAND, TRIM_RANGE, NO_OSC); the reference stopped in every sequencer
 state (DR9); a lock timeout; a slow drift after lock that ends in LOST_LOCK and a new search (DR12); the trim
-table filled at -40 C and used at 85 C (second review, case 1); refused register values; the band and trim
+table filled at -40 C and used at 85 C (design review, SR1); refused register values; the band and trim
 overrides with the skew held (integer mode at (1,1)). Each test writes one line of what it saw to
 $LOGIC_RESULTS (a JSON-lines file) for benches/logic.py.
 Limits are counts of reference periods (one period 6.944 ns), never times.
@@ -349,7 +349,7 @@ async def drift(dut):
     assert good, f"drift: lost {lost_at}, {st}, band {ts1['band']} -> {ts2['band']}, {err:.1f} ppm"
 
 
-# ---- the table filled at -40 C, used at 85 C (second review, case 1) ------------------------------------------
+# ---- the table filled at -40 C, used at 85 C (design review, SR1) ---------------------------------------------
 
 def rule_code(h, band, n_from, k_retrim=8):
     """(code, tolerance): the trim rule's code (rtl/trim.sv) from the oscillator as the plant ran it in this

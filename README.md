@@ -95,8 +95,9 @@ specification's two runs), whose transistor run reads the whole deck 800 to 1250
 pump holds; the 0.23 V offset of this longer run is not understood (`doc/failures.md`). Since commit 4210384 the trim rule (pump
 code 32 for this channel) and lo_count's clock gate changed; the run has not been repeated on them.
 
-Rows marked pending stand on `signoff/pending` with their reason; `doc/review.md` gives the design reviews'
-findings (DR1 to DR12, RV1 to RV11) with their tests, `doc/failures.md` the design failures met and their fixes.
+Rows marked pending stand on `signoff/pending` with their reason. The design review table
+(`doc/design_review.rst`) gives every finding of the design reviews (DR1 to DR12, SR1 to SR5, RV1 to RV17, RP1 to
+RP4) with its severity, fix, test and status, and `doc/failures.md` the design failures met and their fixes.
 
 ## Two commands
 
@@ -164,7 +165,7 @@ beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff 
 - The logic `lo_ctrl` (`rtl/`, one module a file, synthesisable SystemVerilog): the start-up and tune sequencer,
   the band search counting the LO through `lo_count` (DR2), the trim table filled at power-up and each tune's
   band counted again, on the half window that holds the lock point when it lies in an outer quarter (DR3;
-  second review, case 1), lock and loss-of-lock detection (DR12), the reference
+  design review, SR1), lock and loss-of-lock detection (DR12), the reference
   watchdog `refmon` on fdiv (DR9), the MASH and the serial register block with the skew select
   (`doc/registers.md`). Yosys reads it with `read_slang` and synthesises it with no latch (`make synth`).
 - The edge-by-edge model (`model/`, `model/README.md`): the oscillator's phase integrating its measured frequency

@@ -182,7 +182,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   band, finer and taken just before the release: the lock point is above vmid when the channel's count is nearer
   the vhi count than the vlo count (vmid is the ladder's centre).
 - **Tunes took 16 to 21 us.** `benches/logic.py` (channels_lock, stand-in tt): 9 of 23 channels over the 20 us
-  of the lock_time row. Cause: the tune's count again of its band (second review, case 1) used the fill's
+  of the lock_time row. Cause: the tune's count again of its band (design review, SR1) used the fill's
   512-period windows, 7.6 us of the tune, and every search window waited the full 32-period settle. Fix: the
   count again has its own window (WRETRIM, 256 periods by default, 3.7 us; its count error 4 % at code 40
   against the fill's 2 %), and the search's windows after the first wait half the settle (only the band moves):

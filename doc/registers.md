@@ -1,7 +1,7 @@
 # lo_ctrl: the serial register map
 
 The register block of lo_ctrl (`rtl/regs.sv`) runs on `sclk` alone, so status reads work with no reference
-(lo_synth design review, DR9). The sequence the registers drive is in "Modes and sequence" of the lo_synth
+(design review, DR9). The sequence the registers drive is in "Modes and sequence" of the lo_synth
 architecture and in `rtl/seq.sv`.
 
 ## Frame
