@@ -43,8 +43,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - A transistor LO counter (``lo_count``, a TSPC Johnson ring with unit-distance outputs) gives LO-cycle
        resolution, 0.5 us a bit and 3 us a search. The band search counts the LO through it
        (``rtl/bandsearch.sv``, ``rtl/locount.sv``).
-     - Logic bench around the model (``channels_locked``, ``lock_time``). ``tuning`` counts ``lo_count`` at
-       the ends of 1.35 to 1.61 GHz (``lo_count_errors``).
+     - Model bench with the logic around the model (``channels_locked``, ``lock_time``). ``tuning`` counts
+       ``lo_count`` at the ends of 1.35 to 1.61 GHz (``lo_count_errors``).
      - met. 23 / 23 / 23 channels, lock time 14.48 / 13.97 / 14.51 us, 0 counter errors. The 12 errors at
        ss_hot of earlier runs came from the clock gate's NAND, widened in commit 715c1d2.
 
