@@ -61,7 +61,7 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit  # noqa: E402
+from benches.lib import chain_fit, trap_error  # noqa: E402
 from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.blocks import SKEW_STATES, Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump  # noqa: E402
 from model.channels import F_REF  # noqa: E402
@@ -73,6 +73,7 @@ LIB = ROOT / "benches/lib"
 BANDS = (0, 8, 16, 24, 31)
 N_LEVELS = 4
 OSC_SETTLE, OSC_READ = 6e-9, 6e-9        # the loop bench's fit: within about 0.02 % of a 12 + 12 ns reading
+FIT_BAND = 16                            # the run's c: this band at the window's top, read again at the fine step
 C_LEVELS = 3                             # varactor capacitance read at the window's ends and middle
 PUMP_CODE = 20                           # Icp = 40 I_unit / 8, the nominal 100 uA
 E_MAX = 3.5e-9                           # phase error swept up to +-E_MAX in the skewed states: their lock point
@@ -458,17 +459,24 @@ def osc_body(band, vctrl_src, extra=""):
 
 
 def measure_curves(run_dir, header, netlist, vdd):
+    """The oscillator's points (band, vctrl, f) with the step's error taken out, the run's c and the largest
+    error taken out (ppm)."""
     lo, hi = window(vdd)
     levels = list(np.linspace(lo, hi, N_LEVELS))
     pts = [(b, float(v)) for b in BANDS for v in levels]
-    f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag="osc", t_settle=OSC_SETTLE, t_read=OSC_READ)
-    return [[b, v, float(x)] for (b, v), x in zip(pts, f)]
+    f, e, _ = trap_error.read_curves(run_dir, header, netlist, pts, "osc", OSC_SETTLE, OSC_READ)
+    i_fit = pts.index((FIT_BAND, float(levels[-1])))
+    c, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], OSC_SETTLE, OSC_READ)
+    points = [[b, v, trap_error.correct(x, y, c)] for (b, v), x, y in zip(pts, f, e)]
+    return points, c, max((trap_error.error_ppm(y, c) for y in e), key=abs)
 
 
-def measure_cvar(run_dir, header, netlist, vdd, band):
+def measure_cvar(run_dir, header, netlist, vdd, band, c_trap):
     """The varactors' capacitance at vctrl under oscillation at C_LEVELS points of the window (chain_fit's ramp:
     up by V_RAMP over T_RAMP, back over T_RAMP, after T0 of start-up; the down half cancels the drift of the
-    varactors' gate bias), and the divide-by-two's and cml2cmos's delays from the first point's run."""
+    varactors' gate bias), and the divide-by-two's and cml2cmos's delays from the first point's run. ck's
+    frequency is corrected for the step with the run's c; the capacitance is a charge over whole cycles and
+    carries no such error."""
     lo, hi = window(vdd)
     levels = [float(v) for v in np.linspace(lo, hi, C_LEVELS)]
     t0, tr, dv = OSC_SETTLE + OSC_READ, chain_fit.T_RAMP, chain_fit.V_RAMP
@@ -523,7 +531,9 @@ def measure_cvar(run_dir, header, netlist, vdd, band):
             slope_ck = float(np.median(sl))
             qcm = (raw["v(q_p)"] + raw["v(q_n)"]) / 2            # cml2cmos's input common mode
             vcm = float(np.trapezoid(qcm[w], t[w]) / (t[w][-1] - t[w][0]))
-            f_ck = (ck[(ck > a) & (ck < b)].size - 1) / np.ptp(ck[(ck > a) & (ck < b)])
+            ck_read = ck[(ck > a) & (ck < b)]
+            f_ck = (ck_read.size - 1) / np.ptp(ck_read)
+            f_ck = trap_error.correct(f_ck, trap_error.step_term(t, ck_read[0], ck_read[-1], 2 * f_ck), c_trap)
     return dict(c_var=c_var, t_div2=t_div2, t_cml2cmos=t_c2c, slope_ck=slope_ck, f_ck=float(f_ck), vcm=vcm)
 
 
@@ -748,7 +758,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         return r
 
     bias = step("bias", measure_bias, run_dir, header, netlist, vdd)
-    points = step("osc_curves", measure_curves, run_dir, header, netlist, vdd)
+    points, c_trap, osc_step_ppm = step("osc_curves", measure_curves, run_dir, header, netlist, vdd)
     # the varactors, the delays, the ISF and the oscillator's noise in the band of BANDS nearest the channel
     # table's middle at tt (16) and the window's middle
     band = BANDS[len(BANDS) // 2]
@@ -756,7 +766,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     v_mid = (lo + hi) / 2
     pts_b = sorted((v, f) for b, v, f in points if b == band)
     f_mid = float(np.interp(v_mid, [p[0] for p in pts_b], [p[1] for p in pts_b]))
-    cv = step("cvar_delays", measure_cvar, run_dir, header, netlist, vdd, band)
+    cv = step("cvar_delays", measure_cvar, run_dir, header, netlist, vdd, band, c_trap)
     t_mmd = step("mmd", measure_mmd, run_dir, header, netlist, vdd, cv["f_ck"])
     pump = step("pump", lambda *a: measure_pump(*a, t_low=1.0 / cv["f_ck"]), run_dir, header, netlist, vdd, bias)
     c_lock = float(np.interp(v_mid, [c[0] for c in cv["c_var"]], [c[1] for c in cv["c_var"]]))
@@ -786,7 +796,9 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
             "generator": f"benches/model.py, corner {corner}",
             "bias": "benches/lib/model_bias.sp: operating point",
             "osc.points": f"benches/lib/chain_fit.py curves(): bands {list(BANDS)}, {N_LEVELS} vctrl levels, "
-                          f"{OSC_SETTLE * 1e9:.0f} + {OSC_READ * 1e9:.0f} ns, vctrl through the filter's network",
+                          f"{OSC_SETTLE * 1e9:.0f} + {OSC_READ * 1e9:.0f} ns, vctrl through the filter's network; "
+                          f"the step's error taken out (benches/lib/trap_error.py, c = {c_trap:.3f} from band "
+                          f"{FIT_BAND} at {hi:.3f} V read again at {trap_error.FINE_PPC} points a cycle)",
             "osc.c_var": f"cvar.sp (chain_fit's deck and ramp, band {band}): 20 mV over 30 ns up and back, "
                          "source on vctrl",
             "div.t_div2, div.t_cml2cmos": "cvar.sp first point: tank crossing (either sense) to Q rising; Q crossing "
@@ -823,6 +835,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                                                   "the kit flop's first clock inverter and of cml2cmos's first "
                                                   "inverter, over their edge slopes",
         })
+    fig.update(trap_c=c_trap, osc_step_err_max_ppm=osc_step_ppm)
     fig.update(i_unit_ua=bias["i_unit"] * 1e6, vlo_v=bias["vlo"], vmid_v=bias["vmid"], vhi_v=bias["vhi"])
     for b in BANDS:
         pb = sorted((v, f) for bb, v, f in points if bb == b)

@@ -31,7 +31,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit  # noqa: E402
+from benches.lib import chain_fit, trap_error  # noqa: E402
 from benches.lib.spice_raw import read_raw, crossings  # noqa: E402
 from benches.tuning import T_READ, T_SETTLE, V_HI_BELOW_VDD, V_LO  # noqa: E402
 
@@ -60,9 +60,14 @@ def main():
     v_lo, v_hi = V_LO, vdd - V_HI_BELOW_VDD
     levels = [v_lo + a * (v_hi - v_lo) for a in RAMP_LEVELS]
 
-    # static points, as the tuning bench reads them (the window's ends give the band's range)
-    f, _ = chain_fit.curves(run_dir, header, netlist, [(RAMP_BAND, v) for v in [v_lo] + levels + [v_hi]],
-                            tag="static", t_settle=T_SETTLE, t_read=T_READ)
+    # static points, as the tuning bench reads them (the window's ends give the band's range), and the run's c
+    # from the middle level read again at the fine step
+    pts = [(RAMP_BAND, v) for v in [v_lo] + levels + [v_hi]]
+    f, e_static, _ = trap_error.read_curves(run_dir, header, netlist, pts, "static", T_SETTLE, T_READ)
+    i_fit = 1 + len(levels) // 2
+    c_trap, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e_static[i_fit], T_SETTLE,
+                                      T_READ)
+    f = np.array([trap_error.correct(x, y, c_trap) for x, y in zip(f, e_static)])
     fs, rng = f[1:-1], f[-1] - f[0]
     if rng <= 0:
         raise RuntimeError(f"band {RAMP_BAND} does not rise with vctrl: range {rng / 1e6:.2f} MHz")
@@ -74,8 +79,7 @@ def main():
         + chain_fit.FILTER.format(vctrl=f"pwl(0 {v_lo:.5f} {RAMP_LEAD:.4e} {v_lo:.5f} {RAMP_LEAD + RAMP_T:.4e} "
                                         f"{v_hi:.5f} {RAMP_LEAD + 2 * RAMP_T:.4e} {v_lo:.5f})")
         + "cck ck 0 10f       ; the divider's clock pin (tspc23 first stage) and its wire\n")
-    tmax = chain_fit._tmax(RAMP_BAND)     # the static points' step: the integrator's own frequency error (trap,
-                                          # about 0.04 % of f at 50 points a cycle) is then common to both readings
+    tmax = chain_fit._tmax(RAMP_BAND)
     deck = run_dir / "ramp.sp"
     deck.write_text(chain_fit._deck(header, netlist, body,
                                     f"tran {tmax:.4e} {RAMP_LEAD + 2 * RAMP_T:.4e} 0 {tmax:.4e}\n"
@@ -92,9 +96,11 @@ def main():
         if ee.size < 8:
             raise RuntimeError(f"ramp: {ee.size} tank cycles in the window at {tc * 1e9:.1f} ns")
         m = (t >= ee[0]) & (t <= ee[-1])
-        return (ee.size - 1) / (ee[-1] - ee[0]), float(np.trapezoid(vc[m], t[m]) / (ee[-1] - ee[0]))
+        fr = (ee.size - 1) / (ee[-1] - ee[0])
+        term = trap_error.step_term(t, ee[0], ee[-1], fr)
+        return trap_error.correct(fr, term, c_trap), float(np.trapezoid(vc[m], t[m]) / (ee[-1] - ee[0])), term
 
-    out, errs, ups, dns = {}, [], [], []
+    out, errs, ups, dns, step_diff = {}, [], [], [], []
     for k, lv in enumerate(levels):
         up = crossings(t, vc, lv, rising=True)
         dn = crossings(t, vc, lv, rising=False)
@@ -104,15 +110,19 @@ def main():
             raise RuntimeError(f"ramp: vctrl does not pass {lv:.3f} V both ways")
         dev = []
         for tc in (up[0], dn[0]):
-            fr, vbar = reading(tc)
+            fr, vbar, term = reading(tc)
             dev.append(100 * (fr - (fs[k] + slope[k] * (vbar - lv))) / rng)
+            step_diff.append(trap_error.error_ppm(term, c_trap) - trap_error.error_ppm(e_static[1 + k], c_trap))
         ups.append(dev[0])
         dns.append(dev[1])
         errs.append(0.5 * (dev[0] + dev[1]))
         out[f"ramp_err_pct_{k}"] = errs[-1]
     out.update({"ramp_check_band": RAMP_BAND, "ramp_check_range_mhz": rng / 1e6,
                 "ramp_up_max_pct": float(np.max(np.abs(ups))), "ramp_down_max_pct": float(np.max(np.abs(dns))),
-                "ramp_check_max_pct": float(np.max(np.abs(errs))), "sim_minutes": (time.time() - w0) / 60})
+                "ramp_check_max_pct": float(np.max(np.abs(errs))), "trap_c": c_trap,
+                "ramp_step_diff_max_ppm": max(step_diff, key=abs),
+                "step_err_max_ppm": max((trap_error.error_ppm(x, c_trap) for x in e_static), key=abs),
+                "sim_minutes": (time.time() - w0) / 60})
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
 

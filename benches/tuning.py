@@ -82,7 +82,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit  # noqa: E402
+from benches.lib import chain_fit, trap_error  # noqa: E402
 from benches.lib.spice_raw import read_raw, crossings  # noqa: E402
 
 SEED = 20261220                 # order of the transitions in the ratio sequence
@@ -97,6 +97,7 @@ BISECT = 5                      # chain runs to find the lowest dividing band be
 N_SET = 12                      # oscillator cycles of start-up before the sequence and lo_count start
 T_START = 5e-9                  # start-up of bias, oscillator and dividers
 PTS_CYCLE = chain_fit.PTS_CYCLE  # time points an oscillator cycle (trap): the maximum step
+FIT_POINT = (16, "hi")          # the run's c is fitted on band 16 at the window's top (the array's middle)
 N_LC = 48                       # ck cycles of lo_count judged in each of the top and bottom runs (three wraps of its
                                 # 4-bit Gray count; 96 took the bench to 29.8 minutes at tt in a clean-clone CI run)
 LC_SKIP = 4                     # ck cycles after en before lo_count is judged (the gate and ring start)
@@ -249,8 +250,8 @@ def fdiv_reading(ck, fd, p):
 
 
 def bisect_run(run_dir, header, netlist, vdd, corner, band, vctrl):
-    """One bisection probe, the chain with the MMD at P_FIX (chain_fit.chain()): f_osc from fdiv, or None if
-    the band does not divide. After T_CHAIN_SETTLE the transient holds N_FDIV + 2 fdiv periods at the band's
+    """One bisection probe, the chain with the MMD at P_FIX (chain_fit.chain()): f_osc from fdiv and the step
+    term of its time points over those fdiv periods, or None if the band does not divide. After T_CHAIN_SETTLE the transient holds N_FDIV + 2 fdiv periods at the band's
     lowest expected frequency (a divide-by-two on a small swing can start a period late: tt band 20 gave a
     9.7 ns period that began before the start-up's end, then counted right); every period after the start-up
     must hold P_FIX ck rising edges, and at least N_FDIV of them must be there."""
@@ -266,7 +267,11 @@ def bisect_run(run_dir, header, netlist, vdd, corner, band, vctrl):
         print(f"tuning: bisection, band {band} at {vctrl:.3f} V: ck edges per fdiv period {counts} against "
               f"{P_FIX}: does not divide", file=sys.stderr)
         return None
-    return 2 * P_FIX * ch["f_fdiv"]
+    raw = read_raw(Path(run_dir) / f"bisect_b{band:02d}.raw")
+    fd = crossings(raw["time"], raw["v(fdiv)"], vdd / 2)
+    fd = fd[fd > T_CHAIN_SETTLE]
+    f_osc = 2 * P_FIX * ch["f_fdiv"]
+    return f_osc, trap_error.step_term(raw["time"], fd[0], fd[-1], f_osc)
 
 
 def main():
@@ -291,8 +296,16 @@ def main():
     # ---- 1. bands: static points of the oscillator chain, the window's two ends ----
     w0 = time.time()
     pts = [(c, v) for c in range(32) for v in (v_lo, v_hi)]
-    f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag="band", t_settle=T_SETTLE, t_read=T_READ)
+    f, e, ladder = trap_error.read_curves(run_dir, header, netlist, pts, "band", T_SETTLE, T_READ)
     w_band = time.time() - w0
+
+    # the run's c: one band point read again at the fine step
+    w0 = time.time()
+    i_fit = 2 * FIT_POINT[0] + (FIT_POINT[1] == "hi")
+    c_trap, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], T_SETTLE, T_READ)
+    w_fit = time.time() - w0
+    step_ppm = [trap_error.error_ppm(x, c_trap) for x in e]
+    f = np.array([trap_error.correct(x, y, c_trap) for x, y in zip(f, e)])
     flo, fhi = f[0::2], f[1::2]
     rng = fhi - flo
     if np.any(rng <= 0):
@@ -308,7 +321,8 @@ def main():
                 "overlap_min_pct": min(ovl), "overlap_min_band": int(np.argmin(ovl)),
                 "kvco_min_mhz_v": kv.min() / 1e6, "kvco_max_mhz_v": kv.max() / 1e6,
                 "osc_low_ghz": flo.min() / 1e9, "osc_high_ghz": fhi.max() / 1e9,
-                "sim_minutes_bands": w_band / 60})
+                "trap_c": c_trap, "bands_step_err_max_ppm": max(step_ppm, key=abs),
+                "sim_minutes_bands": w_band / 60, "sim_minutes_trap_fit": w_fit / 60})
     if os.environ.get("TUNING_ONLY") == "bands":      # while working: the band stage alone
         for k, v in out.items():
             print(f"{k} = {v:.6g}")
@@ -319,9 +333,9 @@ def main():
     sv_lc = "v(fdiv) v(ck) v(cnt) v(stp) " + " ".join(f"v(g{k})" for k in range(7, -1, -1))
     lc_on = "xlc ck len vdd 0 g7 g6 g5 g4 g3 g2 g1 g0 lo_count"
     n_fd = int(np.ceil((LC_SKIP + N_LC + 4) / P_FIX)) + 1        # fdiv edges after en that cover the window
-    # a dividing band stops on its fdiv count within (n_fd + 1) P_FIX + 1 ck cycles after en; one that does not
+    # a dividing band stops on its n_fd-th fdiv edge, within n_fd P_FIX ck cycles after en; one that does not
     # stops on the oscillator's count a little later (ck cycles read in steps of 4), lo_count's window inside
-    n_ck = (n_fd + 1) * P_FIX + 4
+    n_ck = n_fd * P_FIX + 4
     ends, w_ends = {}, 0.0
     for name, code, vc in (("top", 0, v_hi), ("bottom", 31, v_lo)):
         t_en = T_START + N_SET / f_top_est(code, corner)
@@ -329,7 +343,7 @@ def main():
         deck = run_dir / f"tuning_lc_{name}.sp"
         deck.write_text(fill("tuning_seq.sp", CODE=code, VCTRL=f"{vc:.4f}", TSEQ=f"{t_en:.6e}",
                              TSTOP=f"{1.3 * (t_en + (LC_SKIP + N_LC + 4 + 2 * P_FIX) / f_ck):.6e}",
-                             TMAX=f"{tmax_of(code, corner):.4e}", CNTSTOP=f"{n_fd + 0.5}",
+                             TMAX=f"{tmax_of(code, corner):.4e}", CNTSTOP=f"{n_fd - 0.5}",
                              CKSTOP=n_ck, RAW=f"lc_{name}.raw", LOCOUNT=lc_on,
                              SAVE=sv_lc + (" v(q_p) v(q_n)" if name == "top" else ""),
                              LOOKUP=lookup_sources([P_FIX], vdd), **keys))
@@ -343,6 +357,10 @@ def main():
         fd = rising(t, raw["v(fdiv)"], vdd / 2)
         fd = fd[fd > t_en]
         f_osc, miss, counts = fdiv_reading(ckr, fd, P_FIX)
+        if f_osc is not None:
+            e_end = trap_error.step_term(t, fd[0], fd[-1], f_osc)
+            step_ppm.append(trap_error.error_ppm(e_end, c_trap))
+            f_osc = trap_error.correct(f_osc, e_end, c_trap)
         owed = n_fd - 1                      # the periods a dividing band gives before the run stops
         if len(counts) < owed:               # a band that does not divide owes the periods it did not give
             miss += owed - len(counts)
@@ -357,7 +375,7 @@ def main():
             print(f"tuning: lo_count at the {name} band: {why}; {N_LC} errors", file=sys.stderr)
             err = N_LC
         ckr = ckr[ckr > t_en]
-        ends[name] = dict(f=f_osc, miss=miss, periods=max(owed, len(counts)), lc_err=err,
+        ends[name] = dict(f=f_osc, step_ppm=step_ppm[-1] if f_osc is not None else None, miss=miss, periods=max(owed, len(counts)), lc_err=err,
                           f_ck=(ckr.size - 1) / (ckr[-1] - ckr[0]) if ckr.size > 1 else 0.0,
                           t_en=t_en, minutes=w_run / 60)
         if name == "top":
@@ -381,7 +399,11 @@ def main():
         if probes.get(good) is None:
             raise RuntimeError(f"no band below band 0 divides at {v_lo:.2f} V in {BISECT} bisection runs: no "
                                "cover_low reading")
-        lowest, f_low = good, probes[good]
+        lowest = good
+        f_low, e_low = probes[good]
+        step_ppm.append(trap_error.error_ppm(e_low, c_trap))
+        ends["bottom"]["step_ppm"] = step_ppm[-1]
+        f_low = trap_error.correct(f_low, e_low, c_trap)
         print(f"tuning: band 31 does not divide at {v_lo:.2f} V (RV1); the lowest band that does is {lowest} "
               f"(bisection: {', '.join(f'{b} ' + ('divides' if f else 'no') for b, f in probes.items())}): "
               f"cover_low is read there; band 31's {ends['bottom']['periods']} periods count as miscounts",
@@ -392,6 +414,8 @@ def main():
     out.update({"cover_high_ghz": f_high / 1e9, "cover_low_ghz": f_low / 1e9,
                 "cover_high_margin_mhz": f_high / 1e6 - 3000, "cover_low_margin_mhz": 2880 - f_low / 1e6,
                 "lowest_dividing_band": lowest,
+                "cover_high_step_ppm": ends["top"]["step_ppm"], "cover_low_step_ppm": ends["bottom"]["step_ppm"],
+                "step_err_max_ppm": max(step_ppm, key=abs),
                 # the divider's reading against the tank's static one of the same point (the two stages agree)
                 "cover_high_vs_tank_ppm": 1e6 * (f_high / fhi[0] - 1),
                 "cover_low_vs_tank_ppm": 1e6 * (f_low / flo[lowest] - 1),
@@ -431,7 +455,7 @@ def main():
         "sim_minutes_ends_bottom": ends["bottom"]["minutes"],
         "sim_minutes_bisect": w_bisect / 60,
         "sim_minutes_seq": w_seq / 60,
-        "sim_minutes_total": (w_band + w_ends + w_bisect + w_seq) / 60,
+        "sim_minutes_total": (w_band + w_fit + w_ends + w_bisect + w_seq) / 60,
     })
     for k, v in out.items():
         print(f"{k} = {v:.6g}")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches.lib.spice_raw import crossings, read_raw
-from benches.lib.trap_error import correct, error_ppm, fit_c, step_term
+from benches.lib.trap_error import correct, error_ppm, fit_c, step_term, tank_reading
 
 F0 = 1 / (2 * np.pi * np.sqrt(1e-9 * 2.9e-12))      # 1 nH, 2.9 pF: 2.955 GHz
 
@@ -22,6 +22,30 @@ def test_step_term_garbled():
         step_term(np.array([0.0, 1e-12, 2e-12]), 0, 1e-9, F0)
     with pytest.raises(ValueError):
         step_term(np.array([0.0, 2e-12, 1e-12] * 10), 0, 1e-9, F0)
+
+
+def test_tank_reading_sine():
+    """A sine sampled at 40 points a cycle for 4 ns, then 80: the frequency over whole cycles in the window and
+    the step term of the time points inside those cycles only."""
+    f = 2.9e9
+    t = np.concatenate([np.arange(0, 4e-9, 1 / (40 * f)), np.arange(4e-9, 8e-9, 1 / (80 * f))])
+    vd = 0.6 * np.sin(2 * np.pi * f * t + 0.3)
+    got, e = tank_reading(t, vd, 0.2e-9, 3.9e-9)
+    assert got == pytest.approx(f, rel=1e-5)
+    assert e == pytest.approx((2 * np.pi / 40) ** 2 / 12, rel=0.02)
+    got, e = tank_reading(t, vd, 4.2e-9, 7.9e-9)
+    assert e == pytest.approx((2 * np.pi / 80) ** 2 / 12, rel=0.02)
+    got2, _ = tank_reading(t, 0.6 * np.sin(2 * np.pi * 2 * f * t), 4.2e-9, 7.9e-9)
+    assert got2 == pytest.approx(2 * f, rel=1e-5)
+
+
+def test_tank_reading_too_few_cycles():
+    f = 2.9e9
+    t = np.arange(0, 8e-9, 1 / (50 * f))
+    with pytest.raises(ValueError):
+        tank_reading(t, np.sin(2 * np.pi * f * t), 0, 2e-9)
+    with pytest.raises(ValueError):
+        tank_reading(t, np.zeros_like(t), 0, 8e-9)
 
 
 def test_fit_recovers_c_both_orders():

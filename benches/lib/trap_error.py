@@ -9,9 +9,15 @@ and c near 1 for a linear tank (about 1.2 for the LC chain, whose harmonics see 
 fitted once a run from one point read at two steps (50 and 200 points a cycle); every other reading of that
 run is then corrected as f / (1 - c e) with its own e.
 """
+from pathlib import Path
+
 import numpy as np
 
+from benches.lib import chain_fit
+from benches.lib.spice_raw import crossings, read_raw
+
 C_RANGE = (0.5, 3.0)      # a fitted c outside this is a broken reading, not a step error
+FINE_PPC = 200            # the fit's fine step, points a cycle at the band's top
 
 
 def step_term(t, a, b, f):
@@ -44,3 +50,37 @@ def correct(f, e, c):
 def error_ppm(e, c):
     """The step's error of a reading in ppm (negative: the run reads low)."""
     return float(-1e6 * c * e / (1 - c * e))
+
+
+def tank_reading(t, vd, a, b):
+    """f_osc from the tank's rising zero crossings in [a, b] (whole cycles, as chain_fit reads it) and the step
+    term of the time points over those cycles."""
+    x = crossings(t, vd, 0.0)
+    x = x[(x >= a) & (x <= b)]
+    if x.size < 10:
+        raise ValueError(f"tank_reading: {x.size} cycles in {a * 1e9:.2f}..{b * 1e9:.2f} ns")
+    f = (x.size - 1) / (x[-1] - x[0])
+    return float(f), step_term(t, x[0], x[-1], f)
+
+
+def read_curves(run_dir, header, netlist, points, tag, t_settle, t_read, ppc=chain_fit.PTS_CYCLE):
+    """chain_fit.curves() with each point's step term, read from the raw file it wrote for that point.
+    Returns (f, e, ladder); f is curves' own reading, checked against the raw file's."""
+    f, ladder = chain_fit.curves(run_dir, header, netlist, points, tag=tag, ppc=ppc, t_settle=t_settle,
+                                 t_read=t_read)
+    e = []
+    for i, f_curve in enumerate(f):
+        raw = read_raw(Path(run_dir).resolve() / f"{tag}_{i:03d}.raw")
+        f_raw, term = tank_reading(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], t_settle, t_settle + t_read)
+        if abs(f_raw / f_curve - 1) > 1e-9:
+            raise ValueError(f"read_curves: {tag}_{i:03d}.raw reads {f_raw:.6e} Hz against curves' {f_curve:.6e}")
+        e.append(term)
+    return np.asarray(f), np.asarray(e), ladder
+
+
+def fit_run(run_dir, header, netlist, point, f_coarse, e_coarse, t_settle, t_read, tag="trap_fit"):
+    """The run's c: `point` (band, vctrl), already read at the run's own step (f_coarse, e_coarse), read again
+    at FINE_PPC points a cycle with the same start-up and window. Returns (c, f0, e_fine)."""
+    f, e, _ = read_curves(run_dir, header, netlist, [point], tag, t_settle, t_read, ppc=FINE_PPC)
+    c, f0 = fit_c(f_coarse, e_coarse, f[0], e[0])
+    return c, f0, float(e[0])
