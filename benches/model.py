@@ -7,10 +7,11 @@ one ngspice run after another, one thread each:
 - bias (benches/lib/model_bias.sp): bias_beta's operating point: I_unit (a mirror of the nbias diode at the
   diode's own drain voltage), vlo, vmid, vhi.
 - oscillator: f_osc at bands BANDS and N_LEVELS vctrl across the pump's window, each point its own operating
-  point with vctrl a DC source through the filter's network (benches/lib/chain_fit.py, curves()); the varactors'
-  capacitance seen from vctrl under oscillation at C_LEVELS points (a 20 mV ramp up and back over 30 ns each,
-  the source on vctrl: chain_fit's deck, ramp and method, band 16), the divide-by-two's and cml2cmos's delays
-  from the first of those runs.
+  point with vctrl a DC source through the filter's network (benches/lib/chain_fit.py, curves()), each frequency
+  corrected for the trapezoidal step from its own time points with c fitted once a run on band FIT_BAND at the
+  window's top (benches/lib/trap_error.py); the varactors' capacitance seen from vctrl under oscillation at
+  C_LEVELS points (a 20 mV ramp up and back over 30 ns each, the source on vctrl: chain_fit's deck, ramp and
+  method, band 16), the divide-by-two's and cml2cmos's delays from the first of those runs.
 - dividers: the multi-modulus divider alone on an ideal ck at the oscillator's ck frequency, the words 7..14
   once each, P changed just after each fdiv rising edge; delay from ck rising to the fdiv rising edge that ends
   a period of each ratio; the counts are checked against the words (benches/lib/model_mmd.sp).
@@ -73,6 +74,8 @@ LIB = ROOT / "benches/lib"
 BANDS = (0, 8, 16, 24, 31)
 N_LEVELS = 4
 OSC_SETTLE, OSC_READ = 6e-9, 6e-9        # the loop bench's fit: within about 0.02 % of a 12 + 12 ns reading
+CURVE_READ = 4e-9                        # the curves read 10 cycles at least; the 2 ns saved pay for the fit's
+                                         # fine run (band 0 at tt drifts under 70 ppm after 7 ns)
 FIT_BAND = 16                            # the run's c: this band at the window's top, read again at the fine step
 C_LEVELS = 3                             # varactor capacitance read at the window's ends and middle
 PUMP_CODE = 20                           # Icp = 40 I_unit / 8, the nominal 100 uA
@@ -464,9 +467,9 @@ def measure_curves(run_dir, header, netlist, vdd):
     lo, hi = window(vdd)
     levels = list(np.linspace(lo, hi, N_LEVELS))
     pts = [(b, float(v)) for b in BANDS for v in levels]
-    f, e, _ = trap_error.read_curves(run_dir, header, netlist, pts, "osc", OSC_SETTLE, OSC_READ)
+    f, e, _ = trap_error.read_curves(run_dir, header, netlist, pts, "osc", OSC_SETTLE, CURVE_READ)
     i_fit = pts.index((FIT_BAND, float(levels[-1])))
-    c, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], OSC_SETTLE, OSC_READ)
+    c, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], OSC_SETTLE, CURVE_READ)
     points = [[b, v, trap_error.correct(x, y, c)] for (b, v), x, y in zip(pts, f, e)]
     return points, c, max((trap_error.error_ppm(y, c) for y in e), key=abs)
 
@@ -796,7 +799,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
             "generator": f"benches/model.py, corner {corner}",
             "bias": "benches/lib/model_bias.sp: operating point",
             "osc.points": f"benches/lib/chain_fit.py curves(): bands {list(BANDS)}, {N_LEVELS} vctrl levels, "
-                          f"{OSC_SETTLE * 1e9:.0f} + {OSC_READ * 1e9:.0f} ns, vctrl through the filter's network; "
+                          f"{OSC_SETTLE * 1e9:.0f} + {CURVE_READ * 1e9:.0f} ns, vctrl through the filter's network; "
                           f"the step's error taken out (benches/lib/trap_error.py, c = {c_trap:.3f} from band "
                           f"{FIT_BAND} at {hi:.3f} V read again at {trap_error.FINE_PPC} points a cycle)",
             "osc.c_var": f"cvar.sp (chain_fit's deck and ramp, band {band}): 20 mV over 30 ns up and back, "

@@ -147,6 +147,9 @@ destroy all
 setplot const
 let dlad = vhi_v - vlo_v
 * 50 time points a cycle at 3.5 GHz, above band 0's top at every corner
+* The step's error is left in the gain. Both readings run at this one step, about 55 points a cycle, where the
+* trapezoidal rule reads band 0 low by about 1040 to 1160 ppm at tt (c 0.99 at 0.30 V, 1.12 at 0.91 V), so the chord
+* reads under 1 % low. That is under 0.1 dB of spur_dbc, and a fit of c would cost a fine run longer than both.
 let tstep = 1 / (50 * 3.5e9)
 foreach lvl 0 1
   if $lvl = 0

@@ -375,7 +375,8 @@ def main():
             print(f"tuning: lo_count at the {name} band: {why}; {N_LC} errors", file=sys.stderr)
             err = N_LC
         ckr = ckr[ckr > t_en]
-        ends[name] = dict(f=f_osc, step_ppm=step_ppm[-1] if f_osc is not None else None, miss=miss, periods=max(owed, len(counts)), lc_err=err,
+        ends[name] = dict(f=f_osc, step_ppm=step_ppm[-1] if f_osc is not None else None, miss=miss,
+                          periods=max(owed, len(counts)), lc_err=err,
                           f_ck=(ckr.size - 1) / (ckr[-1] - ckr[0]) if ckr.size > 1 else 0.0,
                           t_en=t_en, minutes=w_run / 60)
         if name == "top":

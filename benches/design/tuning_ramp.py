@@ -33,7 +33,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit  # noqa: E402
+from benches.lib import chain_fit, trap_error  # noqa: E402
 from benches.lib.spice_raw import read_raw, crossings  # noqa: E402
 from benches.tuning import T_READ, T_SETTLE, V_HI_BELOW_VDD, V_LO  # noqa: E402
 
@@ -76,9 +76,13 @@ def main():
     v_lo, v_hi = V_LO, vdd - V_HI_BELOW_VDD
     levels = np.linspace(v_lo, v_hi, N_STATIC)
 
-    # static points, as the tuning bench reads them
-    f_static, _ = chain_fit.curves(run_dir, header, netlist, [(BAND, v) for v in levels], tag="static",
-                                   t_settle=T_SETTLE, t_read=T_READ)
+    # static points, as the tuning bench reads them, with the step's error out (c from the middle level)
+    pts = [(BAND, float(v)) for v in levels]
+    f_static, e_static, _ = trap_error.read_curves(run_dir, header, netlist, pts, "static", T_SETTLE, T_READ)
+    mid = N_STATIC // 2
+    c_trap, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[mid], f_static[mid], e_static[mid], T_SETTLE,
+                                      T_READ)
+    f_static = np.array([trap_error.correct(x, y, c_trap) for x, y in zip(f_static, e_static)])
 
     # the ramp: chain_fit's oscillator chain, vctrl a PWL source, the same time step
     t_end = T_LEAD + T_RAMP + T_WIN
@@ -98,12 +102,15 @@ def main():
     vc = raw["v(vctrl)"]
 
     def read_at(tc):
-        """The ramp's frequency over whole cycles in T_WIN around tc, and vctrl's average over those cycles."""
+        """The ramp's frequency over whole cycles in T_WIN around tc (the step's error out), and vctrl's average
+        over those cycles."""
         x = e[(e >= tc - T_WIN / 2) & (e <= tc + T_WIN / 2)]
         if x.size < 10:
             raise RuntimeError(f"ramp: {x.size} tank cycles around {tc * 1e9:.1f} ns")
         m = (t >= x[0]) & (t <= x[-1])
-        return (x.size - 1) / (x[-1] - x[0]), np.trapezoid(vc[m], t[m]) / (x[-1] - x[0])
+        f = (x.size - 1) / (x[-1] - x[0])
+        f = trap_error.correct(f, trap_error.step_term(t, x[0], x[-1], f), c_trap)
+        return f, np.trapezoid(vc[m], t[m]) / (x[-1] - x[0])
 
     # where the ramp passes each level; the static curve (straight between its points, the end segments
     # carried on) is taken at each window's own average vctrl, which is within about 1 mV of the level
@@ -114,6 +121,7 @@ def main():
     f_ref = f_static[seg] + slope * (v_ramp - levels[seg])
     span = f_static[-1] - f_static[0]
     dev = 100 * (f_ramp - f_ref) / span
+    print(f"trap_c = {c_trap:.4g}")
     print(f"band = {BAND}\nrange_static_mhz = {span / 1e6:.6g}\nrange_ramp_mhz = {(f_ramp[-1] - f_ramp[0]) / 1e6:.6g}")
     for v, fs, vr, fr, d in zip(levels, f_static, v_ramp, f_ramp, dev):
         print(f"# vctrl {v:.3f} V: static {fs / 1e9:.6f} GHz; ramp at {vr:.4f} V {fr / 1e9:.6f} GHz, "

@@ -34,6 +34,8 @@ def panel(ax, src, corner):
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f_osc (GHz)")
     title = f"{corner}: {fig_vals['cover_low_ghz']:.3f} to {fig_vals['cover_high_ghz']:.3f} GHz"
+    if "trap_c" in fig_vals:      # the bench's readings with the trapezoidal step's error taken out
+        title += f", step error out (c {fig_vals['trap_c']:.2f})"
     if missing:
         title += f"\nno divider output in bands {missing[0]} to {missing[-1]}" if missing == list(range(missing[0], missing[-1] + 1)) \
             else f"\nno divider output in bands {missing}"
