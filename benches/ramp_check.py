@@ -17,9 +17,16 @@ lags the filter's input by R3 C, about 7 ns), and is compared with the static cu
 (the static point plus the local slope times the offset, a few mV). RV10 asks them to agree within 1 % of the
 band's static range.
 
+Every reading, static or ramp, is corrected for the trapezoidal step from its own time points, with c fitted
+once a run on the middle level (benches/lib/trap_error.py). Both run under the same maximum step, so the
+correction hardly moves the comparison. At tt the error taken out of a ramp reading and out of its static point
+differ by 3.3 ppm at most (0.02 % of the range) and the figure stays at 2.20 %, so the step is not what
+separates the two.
+
 Figures: ramp_err_pct_<k> (the mean of up and down less the static point, as a share of the band's range, at
 level k), ramp_check_max_pct (their largest magnitude), ramp_up_max_pct and ramp_down_max_pct (each direction
-alone: the gates' lag), ramp_check_range_mhz, ramp_check_band, sim_minutes. Exits non-zero if a run or a
+alone: the gates' lag), ramp_check_range_mhz, ramp_check_band, trap_c, ramp_step_diff_max_ppm (the largest
+difference of the step's error in a ramp reading and in its static point), step_err_max_ppm, sim_minutes. Exits non-zero if a run or a
 reading failed. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD.
 """
 import os

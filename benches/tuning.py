@@ -36,11 +36,23 @@ Four stages, their ngspice runs one after another, one thread:
 Not run here: the tank and divide-by-two under the ratio sequence (the ideal Q sources do not answer
 cml2cmos's input, a differential pair whose load does not change with P; the divide-by-two at the highest
 frequency is judged by the top end run), lo_count under the sequence (its pin's load stands in), any band but
-0 and 31 (or the bisection's) at the divider's output, and vctrl through the filter in the end runs (an ideal
-source there; the bands stage reads the tank with the filter: at tt band 0's top reads 4000 ppm higher at the
-divider's output than on the filtered tank, cover_high_vs_tank_ppm).
+0 and 31 (or the bisection's) at the divider's output. The end runs read the same points as the bands stage,
+later and on the whole chain: at tt cover_high and cover_low read 110 and 169 ppm below the bands' readings
+(cover_high_vs_tank_ppm, cover_low_vs_tank_ppm, both corrected), which is about the drift of a 4 + 4 ns reading.
 
 div_miscounts = the end runs' miscounts + the sequence's.
+
+The step's error. The trapezoidal rule runs the oscillator slow by c e, where e comes from each reading's own
+time points (benches/lib/trap_error.py). Every frequency the bench prints is corrected so: the bands, the end
+runs' coverage and the bisection's probes. c is fitted once a run, on band 16 at the window's top (FIT_POINT),
+from its bands reading and a second read at 200 points a cycle; trap_c is printed, with the error taken out of
+each coverage reading and the largest anywhere (step_err_max_ppm, -1411 ppm at tt). One c does not hold over
+the whole array. Fitted point by point at tt, c runs from 0.99 at band 0's bottom to 1.22
+(benches/design/trap_spread.py), so at 50 points a cycle the run's c leaves 209 ppm at band 0's bottom, 81 at
+its top (cover_high) and within 50 ppm from band 8 down. That residual grows with the step squared, so the
+bands and the end runs stay at 50 points a cycle. A step set by the truncation control is no better: its steps
+shorten where the waveform bends, and readings at 25 points a cycle or coarser missed by up to 320 ppm after
+the correction.
 
 Reading and costs. Chain_fit at tt and ss_hot, against the tank read 20 to 40 ns after the kick (bands 0, 16
 and 31 at both window ends): 4 ns of start-up and 4 ns read agree within 0.03 %, as does the 12 + 12 ns default;
@@ -57,9 +69,10 @@ cycle here): both 0 miscounts of 66 periods and 64 transitions, f_ck 1.6098 and 
 0.355 V a side about 0.998 V. At 25 points a ck cycle it took 5.2 minutes against 5.8 at 50 (the step is mostly
 the truncation error's, about 120 points a ck cycle): it stays at 50.
 Wall minutes on one thread of the shared 8-core machine, tt (`signoff sim signoff/lo_synth.toml tuning
---corner tt`, other workers beside it): bands 6.7 (64 points, about 6 s each), ends 6.5 (band 0 3.5, band 31
-3.0: it gives no fdiv at tt and stops on its ck count at 102 ns, against the 140 ns bound it ran to before),
-bisection 3.8 (5 runs), sequence 4.9 (0.7 s a simulated ns): 21.9 in all, 22.0 from start to end. In the
+--corner tt`, seven other workers beside it): bands 8.6 (64 points, about 8 s each), the fit of c 0.4, ends
+4.1 (band 0 1.9 to 48 ns, band 31 2.2 to 56 ns: each stops on its last owed fdiv edge, one period earlier
+than before), no bisection (band 31 divides), sequence 6.3: 19.4 in all. An earlier cut, while band 31 gave
+no fdiv at tt, took bands 6.7, ends 6.5, bisection 3.8 (5 runs) and sequence 4.9 on a lighter load. In the
 clean-clone CI run of commit 3d85149 (every core busy) the same bench took 29.8 minutes at tt (bands 8.6, ends
 8.9, bisection 5.3, sequence 6.9): the ends runs now judge lo_count over 48 ck cycles, not 96, which halves them.
 Before this cut the sequence ran on the whole chain, 14.7 (2.3 s a simulated ns), and band 31 ran to its time

@@ -566,3 +566,24 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 2 closed: frequencies without the step's error
+
+- **One c a run does not hold over the band array.** benches/design/trap_spread.py at tt, each point fitted
+  alone from 40 and 200 points a cycle: c is 0.99 at band 0's bottom (0.30 V), 1.12 at its top and 1.15 to 1.22
+  over bands 8 to 31. Cause not found. With band 16's top as the run's c, a reading at 50 points a cycle keeps
+  209 ppm at band 0's bottom (the tuning bench read 195 ppm there against the point's own fit), 81 ppm at
+  cover_high's point and within 50 ppm from band 8 down. Fix: the run's c is fitted on band 16's top, among the
+  channels' bands, and the benches stay at 50 points a cycle, because the residual grows with the step squared.
+- **A step set by the truncation control is not corrected by c e.** Bands 0, 16 and 31 at tt with the maximum
+  step at 25 and 15 points a cycle, where the truncation control sets 28 to 39 points and shortens the steps
+  where the waveform bends: corrected with each point's own c they still missed the step-free frequency by -186
+  to +320 ppm, against -52 to +10 ppm at 37 points a cycle under tmax. Fix: every corrected reading keeps tmax
+  in control of the step.
+- **The tuning bench stays over 15 minutes.** `signoff sim signoff/lo_synth.toml tuning --corner tt` took 19.4
+  minutes beside seven other workers (bands 8.6, the fit 0.4, ends 4.1, sequence 6.3). The end runs now stop
+  on their last owed fdiv edge (48 ns against 52.5 at band 0), and the fit reuses the bands' own reading of its
+  point. A coarser step is ruled out by the residual above. Not fixed: on signoff/pending as tuning_time.
+- **The ramp check is not a step effect.** ramp_check at tt with every reading corrected: 2.20 %, as before; the
+  error taken out of a ramp reading and out of its static point differ by 3.3 ppm at most. ramp_agreement stays
+  pending with its cause open.
