@@ -98,3 +98,65 @@ def test_linear_tank_in_ngspice(tmp_path: Path):
     assert c == pytest.approx(1.0, abs=0.05)
     assert f0 == pytest.approx(F0, rel=30e-6)
     assert correct(fc, ec, c) == pytest.approx(F0, rel=30e-6)
+
+
+def _write_raw(path, vectors):
+    names = list(vectors)
+    n = len(vectors[names[0]])
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {n}", "Variables:"] + [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    body = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body)
+
+
+def _tank(f, ppc, t_end=8e-9):
+    t = np.arange(0, t_end, 1 / (ppc * f))
+    return t, 0.3 * np.sin(2 * np.pi * f * t), -0.3 * np.sin(2 * np.pi * f * t)
+
+
+def test_read_curves_takes_each_points_own_step(tmp_path, monkeypatch):
+    """read_curves gives curves' frequencies with the step term of each point's own raw file, and refuses a raw
+    file that does not hold the reading curves returned."""
+    from benches.lib import chain_fit, trap_error
+
+    f_pts, ppc_pts = [2.9e9, 3.1e9], [40, 80]
+
+    def fake_curves(run_dir, header, netlist, points, tag, ppc, t_settle, t_read):
+        for i, (f, n) in enumerate(zip(f_pts, ppc_pts)):
+            t, vp, vn = _tank(f, n)
+            _write_raw(run_dir / f"{tag}_{i:03d}.raw", {"time": t, "v(tank_p)": vp, "v(tank_n)": vn})
+        return np.array(f_pts), (0.4, 0.6, 0.8)
+
+    monkeypatch.setattr(chain_fit, "curves", fake_curves)
+    f, e, ladder = trap_error.read_curves(tmp_path, "h", "n", [(0, 0.3), (0, 0.9)], "x", 4e-9, 4e-9)
+    assert list(f) == f_pts and ladder == (0.4, 0.6, 0.8)
+    assert e == pytest.approx([(2 * np.pi / n) ** 2 / 12 for n in ppc_pts], rel=0.02)
+
+    # curves says one thing, the raw file another
+    monkeypatch.setattr(chain_fit, "curves", lambda *a, **k: (np.array([2.9e9, 3.1e9 * 1.001]), None))
+    with pytest.raises(ValueError):
+        trap_error.read_curves(tmp_path, "h", "n", [(0, 0.3), (0, 0.9)], "x", 4e-9, 4e-9)
+
+
+def test_tuning_bisection_probe_returns_its_own_step_term(tmp_path, monkeypatch):
+    """A bisection probe hands back f_osc from fdiv and the step term over its fdiv periods, so cover_low read
+    there is corrected like the end runs."""
+    from benches import tuning
+    from benches.lib import chain_fit
+
+    f_osc, ppc = 2.7e9, 50
+    t_end = tuning.T_CHAIN_SETTLE + 30e-9
+    t = np.arange(0, t_end, 1 / (ppc * f_osc))
+    fdiv = 1.2 * (np.sin(2 * np.pi * f_osc / (2 * tuning.P_FIX) * t) > 0)
+
+    def fake_chain(run_dir, header, netlist, vdd, band, vctrl, ratio, tag, t_settle, t_read, t_ramp):
+        _write_raw(run_dir / f"{tag}.raw", {"time": t, "v(fdiv)": fdiv})
+        return dict(counts=[ratio] * 4, f_fdiv=f_osc / (2 * ratio))
+
+    monkeypatch.setattr(chain_fit, "chain", fake_chain)
+    f, e = tuning.bisect_run(tmp_path, "h", "n", 1.2, "tt", 20, 0.3)
+    assert f == pytest.approx(f_osc)
+    assert e == pytest.approx((2 * np.pi / ppc) ** 2 / 12, rel=0.02)
+
+    monkeypatch.setattr(chain_fit, "chain", lambda *a, **k: dict(counts=[7, 8, 7], f_fdiv=1e8))
+    assert tuning.bisect_run(tmp_path, "h", "n", 1.2, "tt", 20, 0.3) is None
