@@ -26,8 +26,9 @@ separates the two.
 Figures: ramp_err_pct_<k> (the mean of up and down less the static point, as a share of the band's range, at
 level k), ramp_check_max_pct (their largest magnitude), ramp_up_max_pct and ramp_down_max_pct (each direction
 alone: the gates' lag), ramp_check_range_mhz, ramp_check_band, trap_c, ramp_step_diff_max_ppm (the largest
-difference of the step's error in a ramp reading and in its static point), step_err_max_ppm, sim_minutes. Exits non-zero if a run or a
-reading failed. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD.
+difference of the step's error in a ramp reading and in its static point), step_err_max_ppm, sim_minutes.
+Exits non-zero if a run or a reading failed. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_CORNER and SIGNOFF_VDD.
 """
 import os
 import sys

@@ -264,10 +264,11 @@ def fdiv_reading(ck, fd, p):
 
 def bisect_run(run_dir, header, netlist, vdd, corner, band, vctrl):
     """One bisection probe, the chain with the MMD at P_FIX (chain_fit.chain()): f_osc from fdiv and the step
-    term of its time points over those fdiv periods, or None if the band does not divide. After T_CHAIN_SETTLE the transient holds N_FDIV + 2 fdiv periods at the band's
-    lowest expected frequency (a divide-by-two on a small swing can start a period late: tt band 20 gave a
-    9.7 ns period that began before the start-up's end, then counted right); every period after the start-up
-    must hold P_FIX ck rising edges, and at least N_FDIV of them must be there."""
+    term of its time points over those fdiv periods, or None if the band does not divide. After T_CHAIN_SETTLE
+    the transient holds N_FDIV + 2 fdiv periods at the band's lowest expected frequency (a divide-by-two on a
+    small swing can start a period late: tt band 20 gave a 9.7 ns period that began before the start-up's end,
+    then counted right); every period after the start-up must hold P_FIX ck rising edges, and at least N_FDIV of
+    them must be there."""
     t_read = (N_FDIV + 2) * 2 * P_FIX / (F_LOW_SHARE * f_top_est(band, corner))
     try:
         ch = chain_fit.chain(run_dir, header, netlist, vdd, band, vctrl, ratio=P_FIX, tag=f"bisect_b{band:02d}",
