@@ -5,9 +5,11 @@ step h. Over a window of varying steps the frequency reads low by c e, with
 
     e = omega^2 sum(h^3) / (12 sum(h))
 
-and c near 1 for a linear tank (about 1.2 for the LC chain, whose harmonics see larger phase steps). c is
-fitted once a run from one point read at two steps (50 and 200 points a cycle); every other reading of that
-run is then corrected as f / (1 - c e) with its own e.
+and c near 1 for a linear tank. c is fitted once a run from one point read at two steps (the run's own, near 50
+points a cycle, and 200); every other reading of that run is then corrected as f / (1 - c e) with its own e.
+Over the LC chain's band array c runs from 0.99 to 1.22 at tt (benches/design/trap_spread.py), so the run's c
+leaves (c - c_run) e at each point. The model holds only while tmax sets the step: steps cut by the
+truncation control follow the waveform and leave more.
 """
 from pathlib import Path
 
