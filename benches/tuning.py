@@ -48,7 +48,7 @@ runs' coverage and the bisection's probes. c is fitted once a run, on band 16 at
 from its bands reading and a second read at 200 points a cycle; trap_c is printed, with the error taken out of
 each coverage reading and the largest anywhere (step_err_max_ppm, -1411 ppm at tt). One c does not hold over
 the whole array. Fitted point by point at tt, c runs from 0.99 at band 0's bottom to 1.22
-(benches/design/trap_spread.py), so at 50 points a cycle the run's c leaves 209 ppm at band 0's bottom, 81 at
+(benches/design/trap_spread.py), so at 50 points a cycle the run's c leaves 208 ppm at band 0's bottom, 80 at
 its top (cover_high) and within 50 ppm from band 8 down. That residual grows with the step squared, so the
 bands and the end runs stay at 50 points a cycle. A step set by the truncation control is no better: its steps
 shorten where the waveform bends, and readings at 25 points a cycle or coarser missed by up to 320 ppm after

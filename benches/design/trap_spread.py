@@ -7,8 +7,8 @@ window's top. This script fits c at both window ends of BANDS from a coarse and 
 when the bench's own step (PTS_RUN points a cycle at the band's top) is corrected with the c of FIT_POINT.
 
 At tt, coarse 40 and fine 200: c 0.988 at band 0, 0.30 V, and 1.123 at its top; 1.15 to 1.22 over bands 8 to 31.
-With band 16's top as the run's c, the residual at 50 points a cycle is 209 ppm at band 0's bottom, at its
-top (81 ppm) and within 50 ppm from band 8 down. About 5.5 minutes at tt on one thread.
+With band 16's top as the run's c, the residual at 50 points a cycle is 208 ppm at band 0's bottom, 80 ppm at its
+top and within 48 ppm from band 8 down. About 6.5 minutes at tt on one thread.
 
 Reads SIGNOFF_HEADER / SIGNOFF_NETLIST / SIGNOFF_CORNER / SIGNOFF_VDD if set, else writes tt's header from the
 kit and the cells' netlist itself. Prints `name = number`.

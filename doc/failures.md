@@ -572,7 +572,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
 - **One c a run does not hold over the band array.** benches/design/trap_spread.py at tt, each point fitted
   alone from 40 and 200 points a cycle: c is 0.99 at band 0's bottom (0.30 V), 1.12 at its top and 1.15 to 1.22
   over bands 8 to 31. Cause not found. With band 16's top as the run's c, a reading at 50 points a cycle keeps
-  209 ppm at band 0's bottom (the tuning bench read 195 ppm there against the point's own fit), 81 ppm at
+  208 ppm at band 0's bottom (the tuning bench read 195 ppm there against the point's own fit), 80 ppm at
   cover_high's point and within 50 ppm from band 8 down. Fix: the run's c is fitted on band 16's top, among the
   channels' bands, and the benches stay at 50 points a cycle, because the residual grows with the step squared.
 - **A step set by the truncation control is not corrected by c e.** Bands 0, 16 and 31 at tt with the maximum
