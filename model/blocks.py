@@ -19,6 +19,11 @@ from pathlib import Path
 
 SKEW_STATES = ("00", "11", "01", "10")
 
+# which retime word sets which divider cycle, as the model bench's MMD deck confirms by counting ck edges; the
+# second is the first one word later
+RATIO_CONVENTIONS = ("P before edge k sets the period from edge k to k+1",
+                     "P before edge k sets the period from edge k+1 to k+2")
+
 
 @dataclass
 class Bias:
@@ -46,8 +51,11 @@ class Oscillator:
 class Dividers:
     t_div2: float                 # s, tank zero crossing to the divide-by-two's Q edge
     t_cml2cmos: float             # s, Q edge to ck rising
-    t_mmd: dict                   # {"7": s, ..., "14": s}: ck rising edge to fdiv rising edge, per ratio
-    ratio_convention: str = "P before edge k sets the period from edge k to k+1"
+    t_mmd: dict                   # {"7": s, ..., "14": s}: ck rising edge to fdiv rising edge, per ratio of the cycle
+                                  # the edge ends (all equal when no word bit moves the edge)
+    ratio_convention: str = RATIO_CONVENTIONS[0]
+    latency_ck: int = 0           # ck periods from the edge that completes a cycle's count to the ck edge fdiv
+                                  # follows (1 with fdiv retimed on ck)
 
 
 @dataclass

@@ -9,7 +9,7 @@ model/loop.py's kernel for any number of reference periods with one setting of t
 import numpy as np
 
 from . import loop as K
-from .blocks import SKEW_STATES
+from .blocks import RATIO_CONVENTIONS, SKEW_STATES
 from .filt import Network
 from .osc import V_GRID, Oscillator
 
@@ -73,6 +73,10 @@ class Core:
         keys = sorted(tm)
         self.t_mmd = np.array([tm[min(keys, key=lambda x: abs(x - r))] for r in range(16)])
         self.d_ck = b.div.t_div2 + b.div.t_cml2cmos
+        self.latency_ck = int(getattr(b.div, "latency_ck", 0))
+        if b.div.ratio_convention not in RATIO_CONVENTIONS:
+            raise ValueError(f"unknown divider ratio convention {b.div.ratio_convention!r}")
+        self.word_lag = RATIO_CONVENTIONS.index(b.div.ratio_convention)
 
     def scale(self, code):
         """The pump's current at `code` against its current at the curve's code: the measured DAC (Pump.dac)
@@ -99,6 +103,8 @@ class Core:
         PR[K.P_TMCLK] = b.pfd.t_mclk.get(st, 0.0)
         PR[K.P_TRCK] = b.pfd.t_rck.get(st, 0.0)
         PR[K.P_DCK] = self.d_ck
+        PR[K.P_LAT_CK] = self.latency_ck
+        PR[K.P_WORD_LAG] = self.word_lag
         PR[K.P_LEAK] = b.pump.leak_hold
         PR[K.P_LEVEL] = {0: 0.0, 1: b.bias.vlo, 2: b.bias.vmid, 3: b.bias.vhi}[preset]
         PR[K.P_FSCALE] = fscale

@@ -10,10 +10,12 @@ fault's frequency scale (1 + f_shift_ppm 1e-6; 0 with the oscillator off or dead
 the mean vctrl is (1/2) f'' var(vctrl) within an interval: under 1 ppm for the ripple of this loop.
 
 Divider (doc/interfaces.md, the MMD's ratio convention): the counter wraps when theta_ck has run P_k ck
-cycles; its fdiv edge follows the wrap by t_div2 + t_cml2cmos + t_mmd(P_k) (the measured delays, the ratio
-of the cycle that the edge ends); the cycle from fdiv edge k to k + 1 runs max(P, 4) with P the retime
-register's value just before edge k; the retime register takes the logic's word at rck = fdiv + t_rck(skew);
-the logic's word changes at mclk = the reference's falling edge + t_mclk(skew).
+cycles; its fdiv edge follows the wrap by t_div2 + t_cml2cmos + L / f_ck + t_mmd(P_k) (the measured delays as
+Blocks.div gives them, keyed to the ratio of the cycle that the edge ends; L = Dividers.latency_ck, 1 with fdiv
+retimed on ck, f_ck at the wrap); the cycle from fdiv edge k to k + 1 runs max(P, 4) with P the retime
+register's value just before edge k, or just before edge k - 1 under the second of blocks.RATIO_CONVENTIONS;
+the retime register takes the logic's word at rck = fdiv + t_rck(skew); the logic's word changes at
+mclk = the reference's falling edge + t_mclk(skew).
 
 Detector and pump: two flops, the reference's set by the reference's rising edge, the divider's by fdiv's;
 when both are set, the reference's resets after r_ref and the divider's after r_div (tau1, or tau1 + tau2
@@ -50,10 +52,10 @@ MAX_EDGES = 8
 
 # S (float64 state)
 TH, PCYC, T_FDIV, T_RCK, T_UPOFF, T_DNOFF, UPQ, DNQ, UPR, DNR, UP_T, DN_T, I_CORR, T_CORR, WORD, PREG, \
-    COUNT, PHERR, RATIO_PEND, NS = range(20)
+    COUNT, PHERR, RATIO_PEND, PNEXT, NS = range(21)
 # PR (float64 parameters of a call)
 (P_TREF, P_ICP, P_QSCALE, P_RREF, P_RDIV, P_TMCLK, P_TRCK, P_DCK, P_LEAK, P_LEVEL, P_FSCALE, P_HOLD,
- P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, NP) = range(21)
+ P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, P_LAT_CK, P_WORD_LAG, NP) = range(23)
 
 DV_STEP = 0.02     # V: outside the pump's window, vcp moves at most this much between two looks at its current
 
@@ -66,6 +68,7 @@ def new_state(theta0=0.0, word=10, preg=0):
         S[k] = INF
     S[WORD] = word
     S[PREG] = preg
+    S[PNEXT] = preg
     S[PHERR] = np.nan
     return S
 
@@ -261,7 +264,8 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                 S[COUNT] += np.floor(th_at) - np.floor(S[TH])
                 cyc[k] += 2.0 * rem
                 p = int(S[PCYC])
-                S[T_FDIV] = t + hc + PR[P_DCK] + t_mmd[p]
+                t_lat = PR[P_LAT_CK] / max(0.5 * fs * _fosc(ftab, v0, dv, X[2]), 1.0)
+                S[T_FDIV] = t + hc + PR[P_DCK] + t_lat + t_mmd[p]
                 S[RATIO_PEND] = p
                 S[TH] = th_at - S[PCYC]
                 S[PCYC] = INF
@@ -292,7 +296,11 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                     fd[k, nfd[k]] = t
                 nfd[k] += 1
                 S[T_FDIV] = INF
-                S[PCYC] = max(S[PREG], 4.0)
+                if PR[P_WORD_LAG] > 0.5:
+                    S[PCYC] = max(S[PNEXT], 4.0)
+                    S[PNEXT] = S[PREG]
+                else:
+                    S[PCYC] = max(S[PREG], 4.0)
                 S[T_RCK] = t + PR[P_TRCK]
                 if S[DNQ] < 0.5 and S[DNR] < 0.5:
                     S[DNQ] = 1.0

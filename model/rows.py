@@ -8,6 +8,8 @@
 - inband_delta_db: in-band at 100 kHz, fractional with the skew of DR8 against integer mode at (1,1), worst
   channel; fold_cut_db: fractional with skew off at (1,1) against skew on, least over the channels; the
   in-band levels of the four cases (integer (0,0) among them) printed beside;
+- vcp_margin_v: the least distance of vcp's locked excursion from the pump's window over the channels, each
+  in the skew DR8 gives it (negative: a channel leaves the window);
 - the figures beside them: trim codes and saturated bands (DR3), vcp's extremes over the channels' locked
   runs against the pump's window (DR8), the oscillator law's fit, the jitter's parts.
 The lock time and channels_locked come from the logic's harness (the logic closed around model/plant.py),
@@ -42,6 +44,8 @@ def rows(blocks, channels=CHANNELS, seed=1, **kw):
     out.update(lin)
     nz, per, (i11, i00) = noise.rows(blocks, channels, seed=seed, **kw)
     out.update(nz)
+    w_lo, w_hi = blocks.osc.vctrl_min, blocks.osc.vctrl_max
+    out["vcp_margin_v"] = min(min(on["vcp_min"] - w_lo, w_hi - on["vcp_max"]) for _, on, _ in per)
     out["law_fit_ppm"] = Oscillator(blocks.osc).law_fit() * 1e6
     out["channels_run"] = len(per)
     out["model_cpu_s"] = time.process_time() - t0

@@ -51,7 +51,7 @@ def step_response(blocks, chan, band, icp, sel, step=0.5e-9, words_before=432, t
         raise ValueError(f"band {band} does not reach {f_t / 1e9:.5f} GHz")
     words = mash_words(chan.frac, n_b + n_a) if frac_en else np.full(n_b + n_a, NINT)
     lock_e = lock_point(blocks, sel)
-    d = core.d_ck + core.t_mmd[NINT]
+    d = core.d_ck + core.t_mmd[NINT] + core.latency_ck / (0.5 * f_t)
     th0 = NINT - 0.5 * f_t * (((lock_e - d) % T_NOM) + 1e-12)
     th0 += np.random.default_rng(seed).uniform(-0.05, 0.05)
 
@@ -109,6 +109,7 @@ def with_fit(blocks, band, vctrl, f_osc, t_fdiv=None, c_vctrl=None):
     if t_fdiv is not None:
         b.div.t_div2, b.div.t_cml2cmos = 0.0, 0.0
         b.div.t_mmd = {str(r): float(t_fdiv) for r in range(4, 16)}
+        b.div.latency_ck = 0
     if c_vctrl is not None:
         b.filt.c_var = float(c_vctrl)
         b.osc.c_var = []

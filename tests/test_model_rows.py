@@ -26,6 +26,8 @@ def test_rows_figures():
     for k in ROW_NAMES + ("inband_int00_dbc", "inband_frac_skewoff_dbc", "jitter_td_ps", "vcp_min_v"):
         assert np.isfinite(out[k]), k
     assert out["jitter_td_ps"] == pytest.approx(out["jitter_ps"], rel=0.1)
+    edges = [min(on["vcp_min"] - 0.30, 0.91 - on["vcp_max"]) for _, on, _ in per]
+    assert out["vcp_margin_v"] == pytest.approx(min(edges)) and 0 < out["vcp_margin_v"] < 0.305
     assert len(tab) == 32 and len(per) == 2
 
 

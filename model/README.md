@@ -6,7 +6,7 @@ bench `benches/model.py`). Every part below is tested on a stand-in of round num
 
 | file | what it is |
 |---|---|
-| `blocks.py` | the schema of the measured blocks (fixed; `Filter.r_preset` added, optional, default 0 = ideal tie) |
+| `blocks.py` | the schema of the measured blocks (fixed; added since, each optional with a default that keeps older files: `Filter.r_preset`, 0 = ideal tie; `Dividers.latency_ck`, 0 = fdiv not retimed) |
 | `osc.py` | f_osc(band, vctrl): 1/f^2 = (2 pi)^2 L (C0 + C_bank(band) + C_var(vctrl)), PCHIP in vctrl through each measured band, linear in band between them; Kvco; the lock vctrl of a frequency |
 | `filt.py` | the filter as its network (lpf + the pump's replica low-pass + varactors + local return at vctrl, preset source resistance), its exact modes and impedances |
 | `loop.py` | the numba kernel: one step a reference, fdiv, mclk, rck, reset or correction edge; the PFD's two flops with their reset delays, the pump's current and the measured Q(e) per skew state, the MMD's ratio convention and delays, lo_count's ck count, seeded noise inputs |
@@ -54,7 +54,11 @@ its MASH at a known reference edge shares the word sequence (and the MASH's phas
 - A period of the plant runs from one reference rising edge to the next; the word of ctl is the one the logic
   registers at this period's mclk (the reference's falling edge + t_mclk of the skew state); the retime
   register takes it at rck (fdiv + t_rck); the divider's cycle from fdiv edge k to k + 1 runs the P that
-  stands just before edge k (at least 4).
+  stands just before edge k (at least 4), or just before edge k - 1 under the second of
+  `blocks.RATIO_CONVENTIONS`. The model refuses a convention it does not know.
+- fdiv follows the ck edge that completes a cycle's count by t_div2 + t_cml2cmos + latency_ck / f_ck + t_mmd, with
+  t_mmd keyed to the ratio of the cycle the edge ends. A divider retimed on ck is measured with latency_ck = 1,
+  and t_mmd then runs from the retiming ck edge (equal values for every ratio when no word bit moves the edge).
 - The pump's compliance: each source keeps its current while vcp leaves it the window's headroom
   (Oscillator.vctrl_min above vss for the down side, vdd - vctrl_max for the up side) and falls off below it as
   a square-law device in triode, I = Icp x (2 - x), x = headroom / (window's headroom), to zero at the rail
