@@ -566,3 +566,32 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 2 closed: the skew choice and the in-band budget
+
+Model checks on `tests/cases/blocks_{tt,ss_hot,ff_cold}.json` with the divider's delay flat and the (0,1) curve
+replaced by the (1,0) curve mirrored; the figures and their bounds are in `doc/inband_budget.md`.
+
+- **A straight detector and a flat divider still leave 1.7 dB at ff_cold.** With both skewed curves exactly
+  straight the row reads 0.58 / 0.54 / 1.73 dB at tt / ss_hot / ff_cold, 2.00 dB at ff_cold with tau2 at 2.1 ns.
+  Integer mode is quietest at ff_cold (-128.0 dBc/Hz), so the skewed pump's own noise and the oscillator's and
+  the MASH's residues count most there. Fix: none in the sequencer; the detector's and the divider's bounds
+  are set at ff_cold, where about 1 dB is left for them.
+- **tau2 of 1.8 ns misses the row at ss_hot and ff_cold with today's knee.** The (1,0) curve leaves its line 0.5
+  to 0.8 ns before e = 0, inside the span once tau2 is under about 1.9 ns: 3.29 / 3.30 dB at ss_hot / ff_cold
+  with tau2 1.8 ns, 1.47 / 2.01 dB with 2.1 ns. Fix: tau2 of 2.0 ns (ss_hot) to 2.1 ns (ff_cold), or a knee
+  sharper than today's, since RP4's re-arm bound caps tau2 near 1.95 ns at ss_hot.
+- **A curve's largest departure from its line does not predict the row.** A parabola departing 0.1 fC reads
+  3.21 dB at ff_cold, while the measured (1,0) curve departing 0.10 fC (mostly scatter) reads 2.01 dB against the
+  straight line's 2.00. Fix: the bounds are given per shape (smooth bend 0.06 fC, kink 0.08 fC, word-dependent
+  divider delay 0.4 ps allocated), and every redesigned curve is judged by the row itself.
+- **The sequencer always at (1,0) (attempt 3) gives up the pump's margin at the window's lower quarter.** At a
+  lock point a quarter of the window above its bottom, (1,0) leaves vcp 0.033 / 0.029 / 0.033 V inside the
+  window at tt / ss_hot / ff_cold against 0.070 / 0.052 / 0.081 V in (0,1); at the upper quarter, (0,1) leaves
+  0.003 V at ss_hot. Fix: DR8 kept in `rtl/seq.sv` now that both skewed states are linear; the model prints
+  `vcp_margin_v` over the 23 channels.
+- **The model would have put a retimed divider's edge one ck period early.** `model/loop.py` scheduled fdiv
+  t_mmd after the ck edge that completes the count, and a retimed MMD's deck reads t_mmd from the retiming edge,
+  one ck later. Fix: `Dividers.latency_ck` (default 0, so today's blocks files load as they are) adds that
+  many ck periods, and the second of `blocks.RATIO_CONVENTIONS` covers a divider that takes its word one cycle
+  later.
