@@ -40,8 +40,9 @@ the bend stays at e = 0 and the lock point moves. Flat divider, (0,1) mirrored:
 | ff_cold | 6.19 dB | 4.06 dB | 3.30 dB | 2.73 dB | 2.51 dB | 2.01 dB | 2.05 dB |
 
 With today's knee the row needs tau2 of at least 1.85 ns at every corner to stay under 3 dB, and about 2.0 ns
-(ss_hot) and 2.1 ns (ff_cold) to keep 1 dB to spare, which puts the bend about 0.6 ns beyond the span's end. Note that the re-arm bound of RP4 caps tau2 near 1.95 ns at ss_hot, so a tau2
-window of 1.8 to 2.1 ns meets the row only if the new detector's knee is sharper than today's (1,0) knee. A
+(ss_hot) and 2.1 ns (ff_cold) to keep 1 dB to spare, which puts the bend about 0.6 ns beyond the span's end. Note that the re-arm bound of RP4 caps tau2 near 1.95 ns at ss_hot (2.05 dB
+there with today's knee), so a tau2 window of 1.8 to 2.1 ns meets the row only if the new detector's knee is
+sharper than today's (1,0) knee. A
 straight line at tau2 1.8 and 2.1 ns reads 0.56 / 0.63 dB at tt, 0.46 / 0.52 dB at ss_hot and 1.83 / 2.00 dB
 at ff_cold.
 
