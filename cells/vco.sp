@@ -111,11 +111,36 @@ xrba1 vga1 vga vss rppd w=0.5u l=20u
 xrba2 vga2 vga vss rppd w=0.5u l=20u
 xrbb1 vgb1 vgb vss rppd w=0.5u l=20u
 xrbb2 vgb2 vgb vss rppd w=0.5u l=20u
-xrga vdd vga vss rppd w=0.5u l=10u                ; about 5.5 kOhm x 20 uA: vga = vdd - 0.11 V
-xrgb vga vgb vss rppd w=0.5u l=34u                ; about 17.7 kOhm x 20 uA: vgb = vdd - 0.47 V
-xmg vgb nbias vss vss sg13_lv_nmos w=2u l=1u      ; I_unit sink (vss-referred, high impedance)
-xcga vga vdd cap_cmim w=15u l=15u                 ; 0.34 pF: holds vga to vdd at 20 MHz and above
+xrga vdd vga vss rppd w=2u l=10.2u                ; about 1.4 kOhm x 80 uA: vga = vdd - 0.11 V
+xrgb vga vgb vss rppd w=2u l=34.5u                ; about 4.5 kOhm x 80 uA: vgb = vdd - 0.47 V
+xcga vga vdd cap_cmim w=15u l=15u                  ; 0.34 pF: holds vga to vdd at 20 MHz and above
 xcgb vgb vdd cap_cmim w=15u l=15u
+* sink: 4 x I_unit, so the resistors are a quarter and their noise and the sink's reach the gates halved.
+* Its gate comes from a local diode of the same stacks, not from nbias: the filter's capacitor on nbias
+* slowed bias_beta's start-up from 1.0 to 2.5 us at ss_hot. The diode's 80 uA is a leg of the cascode
+* feed's PMOS mirror (xmcp, 60 uA from nbias). Stacks of four nbias units (w=2u l=1u), 32 times the
+* diode's gate area, for flicker.
+xmgp ngd ncp en en sg13_lv_pmos w=4u l=1u m=4      ; 80 uA
+xmd1 ngd ngd nd1 vss sg13_lv_nmos w=2u l=1u m=16
+xmd2 nd1 ngd nd2 vss sg13_lv_nmos w=2u l=1u m=16
+xmd3 nd2 ngd nd3 vss sg13_lv_nmos w=2u l=1u m=16
+xmd4 nd3 ngd vss vss sg13_lv_nmos w=2u l=1u m=16
+xmg1 vgb ngf ng1 vss sg13_lv_nmos w=2u l=1u m=16
+xmg2 ng1 ngf ng2 vss sg13_lv_nmos w=2u l=1u m=16
+xmg3 ng2 ngf ng3 vss sg13_lv_nmos w=2u l=1u m=16
+xmg4 ng3 ngf vss vss sg13_lv_nmos w=2u l=1u m=16
+* sink gate filter (RV14): bias_beta's noise on nbias, times gm R of about 4.6 at vgb, made 95 % of the
+* gates' noise. 1 MOhm and 10 pF put its pole at 16 kHz, far below the loop, and the gates' own return
+* through xrba/xrbb stays as fast as before (RP2).
+xrf ngd ngf vss rppd w=0.5u l=160u b=11            ; about 1 MOhm
+xcf ngf vss cap_cmim w=81.6u l=81.6u               ; 10 pF
+* The filter's 10 us would still be settling through the trim table's fill, so xsf shorts it for about
+* 2 us after en rises; en reaches its gate through a 3 us RC and an inverter.
+xrd en end vss rppd w=0.5u l=160u b=11             ; about 1 MOhm
+xcd end vss cap_cmim w=44.7u l=44.7u               ; 3 pF
+xdin nsf end vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdip nsf end vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xsf ngd nsf ngf vss sg13_lv_nmos w=1u l=0.13u
 * Geometry (RV3): 24 fingers of 2u x 0.39u sharing their source/drain diffusions (ng), 6/7 of the gate area
 * of the first cut's 84 separate 2u x 0.13u devices. vctrl sees the varactors' junctions and the inverted
 * channel's depletion to the body (vss) against the gate capacitance to the tank's common mode (vdd): the
@@ -199,4 +224,6 @@ cw_p tank_p vss 60f   ; tank node wiring
 cw_n tank_n vss 60f
 cw_b4 band4 vss 6f    ; band4 also drives the segment's inverter
 cw_en en vss 4f       ; en drives an inverter (and the PMOS mirror's sources)
+cw_end end vss 4f
+cw_nsf nsf vss 2f
 .ends vco
