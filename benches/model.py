@@ -31,7 +31,9 @@ one ngspice run after another, one thread each:
   state with the replica loop closed (.noise of vdum against vcpf across CD, benches/lib/model_cpnoise.sp),
   weighted by the on-time at each state's lock point; the reference path (the kit flop's first clock inverter)
   and the divider's clock (cml2cmos's first inverter) as edge jitter: .noise at the switching point over the
-  edge's slope (benches/lib/model_jitter.sp).
+  edge's slope (benches/lib/model_jitter.sp); the varactors' gate bias (RV14): each group's gain from DC
+  currents into vga and vgb in the chain at the ends of the lock points' range, and .noise of each group's mean gate voltage
+  with their cross spectrum (benches/lib/model_gatenoise.sp).
 
 The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` with the ss_hot bench beside it,
 the measurements took 14.6 minutes of ngspice on one thread (the pump's two decks, 114 + 14 reference periods,
@@ -723,6 +725,102 @@ def measure_jitter(run_dir, header, netlist, vdd, slope_ref, slope_ck, vcm):
                 ck_at_balance=echoed(log, "ck_at_balance"))
 
 
+# ------------------------------------------------------------------------------ gate bias and vctrl noise ---
+
+GATE_LEVELS = 2                          # vctrl levels of the gate gains: the lock points' range's ends (a third
+                                         # level in the middle cost 0.5 minutes and moved the gains there by
+                                         # about 10 % from the line between the ends, ss_hot)
+GATE_DV = 0.02                           # V: each group's gate step, small against its C-V step (0.35 V)
+
+
+def measure_gate_gain(run_dir, header, netlist, vdd, band, levels):
+    """Each varactor group's gain (Hz/V of its mean gate voltage) at each vctrl of `levels`: the chain run three
+    times a level, as it stands and with a DC current into vga or into vgb. A current into vga moves both groups
+    alike; one into vgb moves group B by (Rga + Rgb) / Rga times group A, so the two steps solve for both gains.
+    Frequencies and gate voltages are read over the same window of each run, so the time step's error cancels
+    in the differences. Returns [[vctrl, K_A, K_B], ...]."""
+    i_a, i_b = GATE_DV / 1.4e3, GATE_DV / 5.9e3
+    steps = ((0.0, 0.0), (i_a, 0.0), (0.0, i_b))
+    body = (".param ia=0 ib=0 vc=0.6\n"
+            + osc_body(band, chain_fit.FILTER.format(vctrl="{vc}"), "iga 0 xosc.vga dc {ia}\nigb 0 xosc.vgb dc {ib}\n"))
+    tmax = chain_fit._tmax(band)
+    t_stop = OSC_SETTLE + OSC_READ
+    ctl = []
+    for k, v in enumerate(levels):
+        for j, (ia, ib) in enumerate(steps):
+            ctl += [f"alterparam vc={v:.5f}", f"alterparam ia={ia:.4e}", f"alterparam ib={ib:.4e}", "reset",
+                    f"tran {tmax:.4e} {t_stop:.4e} 0 {tmax:.4e}",
+                    f"write gate_{k}_{j}.raw v(tank_p) v(tank_n) v(xosc.vga1) v(xosc.vga2) v(xosc.vgb1) v(xosc.vgb2)",
+                    "destroy all"]
+    title = f"* model_gategain: varactor groups' gains, band {band}"
+    deck = chain_fit._deck(header, netlist, body, "\n".join(ctl), title)
+    run_deck(run_dir, "gategain", deck.replace(".include " + str(ROOT / "cells/mmd.sp") + "\n", ""))
+    out = []
+    for k, v in enumerate(levels):
+        rows = []
+        for j in range(len(steps)):
+            raw = read_raw(run_dir / f"gate_{k}_{j}.raw")
+            t = raw["time"]
+            f, e = chain_fit._freq(t, raw["v(tank_p)"] - raw["v(tank_n)"], OSC_SETTLE, t_stop)
+            m = (t >= e[0]) & (t <= e[-1])
+
+            def mean(a, b):
+                x = (raw[a] + raw[b]) / 2
+                return np.trapezoid(x[m], t[m]) / (e[-1] - e[0])
+
+            rows.append((f, mean("v(xosc.vga1)", "v(xosc.vga2)"), mean("v(xosc.vgb1)", "v(xosc.vgb2)")))
+        k_a, k_b = solve_gate_gains(rows, f"gate gain at {v:.3f} V")
+        out.append([float(v), k_a, k_b])
+    return out
+
+
+def solve_gate_gains(rows, what="gate gain"):
+    """(K_A, K_B) from three readings (f, v_A, v_B): as it stands, then two steps that move the groups in
+    different proportions."""
+    r = np.asarray(rows, dtype=float)
+    if r.shape != (3, 3) or not np.all(np.isfinite(r)):
+        raise BenchError(f"{what}: readings {rows!r}")
+    d = r[1:] - r[0]
+    if np.min(np.abs(d[:, 1:]).max(axis=1)) < 0.2 * GATE_DV or abs(np.linalg.det(d[:, 1:])) < 0.05 * GATE_DV ** 2:
+        raise BenchError(f"{what}: the steps moved the gates by {d[:, 1:].tolist()} V, too little or alike")
+    k_a, k_b = np.linalg.solve(d[:, 1:], d[:, 0])
+    return float(k_a), float(k_b)
+
+
+def gate_figures(gate_gain, gate_psd, v_mid):
+    """The printed figures: each group's gain at the window's middle (MHz/V) and its gate noise at 100 kHz."""
+    g = np.array(gate_gain)
+    out = {"kvga_mhz_per_v": float(np.interp(v_mid, g[:, 0], g[:, 1])) / 1e6,
+           "kvgb_mhz_per_v": float(np.interp(v_mid, g[:, 0], g[:, 2])) / 1e6}
+    for v, k_a, k_b in gate_gain:
+        out[f"kvga_{v:.3f}v_mhz_per_v"] = k_a / 1e6
+        out[f"kvgb_{v:.3f}v_mhz_per_v"] = k_b / 1e6
+    for name in ("a", "b"):
+        t = np.array(gate_psd[name])
+        s_100k = np.exp(np.interp(np.log(1e5), np.log(t[:, 0]), np.log(t[:, 1])))
+        out[f"vg{name}_noise_nv"] = float(np.sqrt(s_100k)) * 1e9
+    return out
+
+
+def measure_gate_noise(run_dir, header, netlist, vdd, band, vctrl):
+    """The groups' mean gate voltages' noise (V^2/Hz) and their cross spectrum's real part, at the operating
+    point: {"a": [[f, S]], "b": ..., "ab": ...} on LOG_F, and the gates' DC levels."""
+    bb = "\n".join(f"vb{k} band{k} 0 {vdd * ((band >> k) & 1)}" for k in range(4, -1, -1))
+    log = run_deck(run_dir, "gatenoise", fill("model_gatenoise.sp", HEADER=header, NETLIST=netlist,
+                                              COIL=ROOT / "rf/coil.sp", BAND=band, VCTRL=f"{vctrl:.5f}",
+                                              BANDBITS=bb, FLO=f"{LOG_F[0]:.3e}", FHI=f"{LOG_F[-1]:.3e}"))
+    spectra = {}
+    for name in "abd":
+        f, s = read_noise(run_dir / f"gate_{name}.txt")
+        spectra[name] = np.exp(np.interp(np.log(LOG_F), np.log(f), np.log(s)))
+    cross = (spectra["a"] + spectra["b"] - spectra["d"]) / 2
+    if np.any(np.abs(cross) > 1.001 * np.sqrt(spectra["a"] * spectra["b"])):
+        raise BenchError("gate noise: the cross spectrum exceeds the groups' own (noise plots out of order?)")
+    tab = {k: [[float(x), float(y)] for x, y in zip(LOG_F, v)]
+           for k, v in (("a", spectra["a"]), ("b", spectra["b"]), ("ab", cross))}
+    return tab, echoed(log, "vga_v"), echoed(log, "vgb_v")
+
+
 # ------------------------------------------------------------------------------------------------ main -------
 
 def corner_inputs(run_dir):
@@ -766,6 +864,10 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     theta, h, bias_pts = step("isf", measure_isf, run_dir, header, netlist, vdd, band, v_mid, f_mid)
     f_n, s_n = step("osc_noise", measure_osc_noise, run_dir, header, netlist, vdd, band, v_mid, bias_pts)
     l_osc, isf_rms, isf_c0, isf_resid = phase_noise(theta, h, bias_pts, f_n, s_n, f_mid)
+    q = (hi - lo) / 4
+    g_levels = [float(v) for v in np.linspace(lo + q, hi - q, GATE_LEVELS)]
+    gate_gain = step("gate_gain", measure_gate_gain, run_dir, header, netlist, vdd, band, g_levels)
+    gate_psd, v_ga, v_gb = step("gate_noise", measure_gate_noise, run_dir, header, netlist, vdd, band, v_mid)
     jit = step("jitter", measure_jitter, run_dir, header, netlist, vdd, pump["slope_ref"], cv["slope_ck"], cv["vcm"])
     # the pump's output noise in lock, by the on-time at each state's lock point (both sources on equally long)
     pump_noise = {st: pump_noise_in_lock(cpn["f"], cpn["s_i"],
@@ -781,7 +883,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         filt=Filter(r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], r3=filt["r3"], c3=filt["c3"], c_var=filt["c_var"],
                     replica=filt["replica"], r_preset=float(np.mean(list(r_pre.values())))),
         noise=Noise(osc_phase=l_osc, pump_current=pump_noise, ref_jitter=jit["ref"], div_jitter=jit["div"],
-                    isf_rms=isf_rms),
+                    isf_rms=isf_rms, gate_psd=gate_psd, gate_gain=gate_gain, gate_band=band),
         runs={
             "generator": f"benches/model.py, corner {corner}",
             "bias": "benches/lib/model_bias.sp: operating point",
@@ -816,6 +918,12 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
             "noise.osc_phase": f"benches/lib/model_oscnoise.sp (.noise at {OSC_BIAS_POINTS} points of the cycle) "
                                f"and the ISF from {ISF_KICKS} kicks of {ISF_Q:.0e} C (isf.sp), band {band}, "
                                f"vctrl {v_mid:.3f} V",
+            "noise.gate_gain": f"gategain.sp (chain_fit's chain, band {band}): at vctrl "
+                               + ", ".join(f"{v:.3f}" for v in g_levels) + " V, the run as it stands and with "
+                               f"DC currents into vga and vgb (about {GATE_DV * 1e3:.0f} mV), {OSC_SETTLE * 1e9:.0f}"
+                               f" + {OSC_READ * 1e9:.0f} ns; frequency and gate means over the same window",
+            "noise.gate_psd": f"benches/lib/model_gatenoise.sp: .noise of each group's mean gate voltage and of their "
+                              f"difference at the operating point, band {band}, vctrl {v_mid:.3f} V",
             "noise.pump_current": "benches/lib/model_cpnoise.sp: .noise of the sources' difference current in the "
                                   "locked steady state (replica loop closed, through CD), weighted by the on-time "
                                   "at each state's lock point: white by d, the low-frequency excess by d^2",
@@ -873,6 +981,8 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     lf = dict((round(f), v) for f, v in l_osc)
     fig.update(osc_l_100khz_dbc=lf[100000], osc_l_1mhz_dbc=lf[1000000], osc_l_10mhz_dbc=lf[10000000],
                isf_rms=isf_rms, isf_dc_rel=isf_c0, isf_fit_resid=isf_resid)
+    fig.update(gate_figures(gate_gain, gate_psd, v_mid))
+    fig.update(vga_v=v_ga, vgb_v=v_gb)
     pn = dict((round(f), v) for f, v in pump_noise["01"])
     fig["pump_noise_01_1mhz_pa_rthz"] = float(np.sqrt(pn[1000000])) * 1e12
     rj = dict((round(f), v) for f, v in jit["ref"])

@@ -95,6 +95,13 @@ class Noise:
     ref_jitter: list              # [[f, s^2/Hz]]: the detector's reference path, referred to the reference edge
     div_jitter: list              # [[f, s^2/Hz]]: the dividers' edge jitter, referred to fdiv
     isf_rms: float = 0.0          # the oscillator's ISF rms (for the record)
+    # the varactors' gate bias (RV14): each group's mean gate voltage noise and the real part of their cross
+    # spectrum, {"a": [[f, V^2/Hz]], "b": ..., "ab": ...}, and each group's gain in band gate_band,
+    # [[vctrl, K_A, K_B], ...] in Hz/V (negative: a higher gate adds capacitance). Empty: not measured, and the
+    # model's frequency-noise term then holds the filter's resistors alone.
+    gate_psd: dict = field(default_factory=dict)
+    gate_gain: list = field(default_factory=list)
+    gate_band: int = 16
 
 
 @dataclass

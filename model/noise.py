@@ -13,6 +13,15 @@ adds units in parallel, each with its own noise), turned into a time error by th
 S_osc = 2 10^(L(f)/10) / (2 pi f_osc)^2 from the free-running oscillator's L(f) (Blocks.noise.osc_phase,
 from .noise at the cycle's bias points and the ISF). Tables are interpolated in log-log, held at their ends.
 
+The oscillator also takes frequency noise from the voltages that tune it (RV14). The varactors' two gate
+groups (Blocks.noise.gate_psd, gate_gain) and vctrl's own noise from the filter's resistors (R1, R3 and the
+pump's replica resistor, thermal, with the pump's output open) give
+
+    S_f = K_A^2 S_A + K_B^2 S_B + 2 K_A K_B Re S_AB + Kvco^2 S_vctrl      (Hz^2/Hz)
+
+and S_fm = S_f / f^2 / (2 pi f_osc)^2 free-running, which the loop shapes by |1 - H|^2 like S_osc. The gate
+gains are measured in one band and scaled to others by the band's Kvco, since the same varactors set both.
+
 The MASH's residue and its folding by the measured pump curve come from the edge-by-edge loop (model/loop.py)
 run with the channel's MASH words and no device noise: the oscillator's phase at each reference edge, less
 its mean rate, is a time-error series sampled at f_ref, whose Welch PSD (Hann, 2^15 points, linear detrend)
@@ -26,6 +35,7 @@ import numpy as np
 from scipy.signal import welch
 
 from .core import Core
+from .filt import C1, VCP, VCTRL, VR, Network
 from .linear import F_REF, T_REF, lock_point_e, open_loop, skew_for, trim_code
 from .loop import new_state
 from .mash111 import NINT, mash_words, mean_ratio
@@ -36,6 +46,7 @@ N_SETTLE = 20000                  # 139 us: the loop's slowest pole (the zero ne
 N_RUN = 2 ** 17                   # 0.91 ms: seven Welch segments, 4.4 kHz bins
 F_LO_INT, F_HI_INT = 1e4, 1e7
 F_INBAND = 1e5
+K_BOLTZMANN = 1.380649e-23
 
 
 def table(tab, f):
@@ -70,6 +81,61 @@ def choose_band(core, f_target):
     return best[0], best[1]
 
 
+def vctrl_noise(filt, c_var, temp_c, f):
+    """vctrl's thermal noise (V^2/Hz) from R1, R3 and the replica's resistor with the pump's output open: each
+    resistor's noise current 4kT/R between its nodes, through the network's impedance to vctrl."""
+    net = Network(filt, cvar=c_var)
+    C, G, _ = net.matrices(False)
+    kt4 = 4 * K_BOLTZMANN * (temp_c + 273.15)
+    links = [(VCP, C1, net.r1), (VCP, VCTRL, net.r3)] + ([(VCP, VR, net.rr)] if net.has_rep else [])
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    M = G[None, :, :] + 2j * np.pi * f[:, None, None] * np.diag(C)[None, :, :]
+    out = np.zeros(f.size)
+    for a, b, r in links:
+        rhs = np.zeros(C.size, dtype=complex)
+        rhs[a], rhs[b] = 1.0, -1.0
+        x = np.linalg.solve(M, np.broadcast_to(rhs, (f.size, C.size))[..., None])[..., 0]
+        out += kt4 / r * np.abs(x[:, VCTRL]) ** 2
+    return out
+
+
+def gate_gains(core, band, v):
+    """(K_A, K_B) in Hz/V at vctrl v in `band`: the measured gains (in Blocks.noise.gate_band) interpolated in
+    vctrl, held at their ends, and scaled by the band's Kvco against the measured band's."""
+    nz = core.blocks.noise
+    g = np.asarray(nz.gate_gain, dtype=float)
+    if g.ndim != 2 or g.shape[1] != 3 or g.shape[0] < 1:
+        raise ValueError(f"Blocks.noise.gate_gain must be rows of [vctrl, K_A, K_B], not {nz.gate_gain!r}")
+    g = g[np.argsort(g[:, 0])]
+    scale = float(core.osc.kvco(band, v) / core.osc.kvco(nz.gate_band, v))
+    return float(np.interp(v, g[:, 0], g[:, 1])) * scale, float(np.interp(v, g[:, 0], g[:, 2])) * scale
+
+
+def freq_psd(core, band, v_lock, f):
+    """The free-running oscillator's frequency noise S_f (Hz^2/Hz) from its gates and vctrl, and its parts."""
+    b = core.blocks
+    kvco = float(core.osc.kvco(band, v_lock))
+    parts = {"vctrl": kvco ** 2 * vctrl_noise(b.filt, core.osc.cvar_at(v_lock, b.filt.c_var), b.bias.temp, f)}
+    gp = b.noise.gate_psd
+    if gp:
+        missing = {"a", "b", "ab"} - set(gp)
+        if missing:
+            raise ValueError(f"Blocks.noise.gate_psd lacks {sorted(missing)}")
+        k_a, k_b = gate_gains(core, band, v_lock)
+        # the cross spectrum may be negative, so it is interpolated linearly in log f
+        ab = np.asarray(gp["ab"], dtype=float)
+        ab = ab[np.argsort(ab[:, 0])]
+        s_ab = np.interp(np.log(f), np.log(ab[:, 0]), ab[:, 1])
+        parts["gate"] = k_a ** 2 * table(gp["a"], f) + k_b ** 2 * table(gp["b"], f) + 2 * k_a * k_b * s_ab
+    return sum(parts.values()), parts
+
+
+def fm_jitter_psd(core, band, v_lock, f, f_osc):
+    """The free-running oscillator's time-jitter PSD (s^2/Hz) from freq_psd: S_f / f^2 / (2 pi f_osc)^2."""
+    s_f, _ = freq_psd(core, band, v_lock, f)
+    return s_f / f ** 2 / (2 * np.pi * f_osc) ** 2
+
+
 def device_psd(core, band, code, state, v_lock, f):
     """Output time-jitter PSDs (s^2/Hz) of each device source at frequencies f."""
     nz = core.blocks.noise
@@ -80,7 +146,8 @@ def device_psd(core, band, code, state, v_lock, f):
     out = {"ref": np.abs(H) ** 2 * table(nz.ref_jitter, f),
            "div": np.abs(H) ** 2 * table(nz.div_jitter, f),
            "pump": np.abs(H) ** 2 * s_i * (T_REF / info["kpd"]) ** 2,
-           "osc": np.abs(1 - H) ** 2 * 2 * 10 ** (table_db(nz.osc_phase, f) / 10) / (2 * np.pi * f_osc) ** 2}
+           "osc": np.abs(1 - H) ** 2 * 2 * 10 ** (table_db(nz.osc_phase, f) / 10) / (2 * np.pi * f_osc) ** 2,
+           "fm": np.abs(1 - H) ** 2 * fm_jitter_psd(core, band, v_lock, f, f_osc)}
     return out, info
 
 
@@ -212,7 +279,8 @@ def td_case(core, f_target, words, sel, band, code, seed=1, n_settle=N_SETTLE, n
     """The edge-by-edge loop with the devices' noise as seeded sources: the reference's and the dividers'
     jitter as the reference edges' time error (both pass the loop alike), the pump's current noise as a
     charge each period (the current averaged over the period, times T_ref), the oscillator's free-running
-    phase as ck-phase steps each period. Returns (f, S_t, jitter_ps, inband_dbc) of the whole."""
+    phase (its frequency noise included) as ck-phase steps each period. Returns (f, S_t, jitter_ps,
+    inband_dbc) of the whole."""
     nz = core.blocks.noise
     rng = np.random.default_rng(seed)
     n = n_settle + n_run
@@ -222,7 +290,8 @@ def td_case(core, f_target, words, sel, band, code, seed=1, n_settle=N_SETTLE, n
     s_ref = synth(lambda f: table(nz.ref_jitter, f) + table(nz.div_jitter, f), n + 1, F_REF, rng)
     t_per = T_REF + np.diff(s_ref)
     i_n = synth(lambda f: table(nz.pump_current[st], f) * core.scale(code), n, F_REF, rng)
-    x_osc = synth(lambda f: 2 * 10 ** (table_db(nz.osc_phase, f) / 10) / (2 * np.pi * f_osc) ** 2, n + 1, F_REF, rng)
+    x_osc = synth(lambda f: 2 * 10 ** (table_db(nz.osc_phase, f) / 10) / (2 * np.pi * f_osc) ** 2
+                  + fm_jitter_psd(core, band, v, f, f_osc), n + 1, F_REF, rng)
     dth = np.diff(x_osc) * f_osc / 2
     S = new_state(theta0=float(rng.uniform(0, 1)))
     X = np.full(core.net.n, v)

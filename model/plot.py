@@ -4,8 +4,9 @@
 
 Writes OUT_DIR/model_bands_{corner}.png (crossover and margin of every band at the three lock points),
 model_noise_{corner}.png (the LO's time-jitter PSD of the channel, fractional with the skew of DR8, by source,
-and fractional with skew off at (1,1)), model_step_{corner}.png (the 0.5 ns reference step: the edge-by-edge
-loop, less the same run with no step, and the linear loop). The title names the blocks file.
+the oscillator's frequency noise among them, and fractional with skew off at (1,1)), model_step_{corner}.png
+(the 0.5 ns reference step: the edge-by-edge loop, less the same run with no step, and the linear loop). The
+title names the blocks file.
 """
 
 import argparse
@@ -22,6 +23,9 @@ from .blocks import Blocks  # noqa: E402
 from .channels import F_REF, channel  # noqa: E402
 from .core import Core  # noqa: E402
 from .mash111 import mash_words, mean_ratio  # noqa: E402
+
+
+LABELS = {"osc": "oscillator", "fm": "oscillator FM: gate bias, filter resistors"}
 
 
 def main(argv=None):
@@ -63,7 +67,7 @@ def main(argv=None):
     to_dbc = lambda s: noise.lo_dbc(s, f_t / 2)  # noqa: E731
     ax.semilogx(f, to_dbc(on["s_total"]), "k", lw=1.2, label=f"total, skew {on['skew']}: {on['jitter_ps']:.2f} ps")
     for k, s in list(dev.items()) + [("MASH, folding (run)", s_run)]:
-        ax.semilogx(f, to_dbc(s), lw=0.8, label=k)
+        ax.semilogx(f, to_dbc(s), lw=0.8, label=LABELS.get(k, k))
     ax.semilogx(off["f"], to_dbc(off["s_total"]), "r--", lw=0.8,
                 label=f"total, skew off (1,1): {off['jitter_ps']:.2f} ps")
     ax.set_xlim(1e4, 3e7)

@@ -13,7 +13,7 @@ bench `benches/model.py`). Every part below is tested on a stand-in of round num
 | `core.py` | `Core(blocks)`: what the kernel needs from the blocks, and `advance(S, X, n, ...)` |
 | `plant.py` | `Plant(blocks, seed)`: one reference period a call for the logic's cocotb tests |
 | `linear.py` | the trim rule (DR3), the pump gain at the lock point, the open loop T(f), crossover and margin per band; the linear step response |
-| `noise.py` | device PSDs through the loop, the MASH and folding from the edge-by-edge run, jitter and in-band; the same noise as seeded sources in the run (check) |
+| `noise.py` | device PSDs through the loop (the oscillator's frequency noise from its gate bias and the filter's resistors among them), the MASH and folding from the edge-by-edge run, jitter and in-band; the same noise as seeded sources in the run (check) |
 | `step.py` | the 0.5 ns reference phase step in lock, and `step_error_pct` (model_agreement's reading) |
 | `rows.py`, `__main__.py` | `python3 -m model BLOCKS.json [--channels ...] [--json OUT]`: `name = number` lines |
 | `mash111.py`, `channels.py` | the MASH's bit-exact twin, the L-band channel table |
