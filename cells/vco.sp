@@ -113,7 +113,7 @@ xrbb1 vgb1 vgb vss rppd w=0.5u l=20u
 xrbb2 vgb2 vgb vss rppd w=0.5u l=20u
 xrga vdd vga vss rppd w=2u l=10.2u                ; about 1.4 kOhm x 80 uA: vga = vdd - 0.11 V
 xrgb vga vgb vss rppd w=2u l=34.5u                ; about 4.5 kOhm x 80 uA: vgb = vdd - 0.47 V
-xcga vga vdd cap_cmim w=15u l=15u                  ; 0.34 pF: holds vga to vdd at 20 MHz and above
+xcga vga vdd cap_cmim w=15u l=15u                 ; 0.34 pF: holds vga to vdd at 20 MHz and above
 xcgb vgb vdd cap_cmim w=15u l=15u
 * sink: 4 x I_unit, so the resistors are a quarter and their noise and the sink's reach the gates halved.
 * Its gate comes from a local diode of the same stacks, not from nbias: the filter's capacitor on nbias
@@ -129,13 +129,13 @@ xmg1 vgb ngf ng1 vss sg13_lv_nmos w=2u l=1u m=16
 xmg2 ng1 ngf ng2 vss sg13_lv_nmos w=2u l=1u m=16
 xmg3 ng2 ngf ng3 vss sg13_lv_nmos w=2u l=1u m=16
 xmg4 ng3 ngf vss vss sg13_lv_nmos w=2u l=1u m=16
-* sink gate filter (RV14): bias_beta's noise on nbias, times gm R of about 4.6 at vgb, made 95 % of the
-* gates' noise. 1 MOhm and 10 pF put its pole at 16 kHz, far below the loop, and the gates' own return
+* sink gate filter (RV14): bias_beta's noise on nbias, times gm R of about 4.6 at vgb, was 95 % of the
+* gates' noise at 100 kHz. 1 MOhm and 10 pF put its pole at 16 kHz, far below the loop, and the gates' own return
 * through xrba/xrbb stays as fast as before (RP2).
 xrf ngd ngf vss rppd w=0.5u l=160u b=11            ; about 1 MOhm
 xcf ngf vss cap_cmim w=81.6u l=81.6u               ; 10 pF
-* The filter's 10 us would still be settling through the trim table's fill, so xsf shorts it for about
-* 2 us after en rises; en reaches its gate through a 3 us RC and an inverter.
+* The filter's 10 us would still be settling through the trim table's fill, so xsf shorts it for 2 to
+* 3 us after en rises; en reaches its gate through a 3 us RC and an inverter.
 xrd en end vss rppd w=0.5u l=160u b=11             ; about 1 MOhm
 xcd end vss cap_cmim w=44.7u l=44.7u               ; 3 pF
 xdin nsf end vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -566,3 +566,38 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 2 closed: the oscillator's whole noise
+
+- **The varactors' gate bias was the loudest source on the tank's tuning (RV14).** A .noise of `xosc.vgb1` on
+  bias_beta, vco (band 0) and the coil at ss_hot, vctrl 0.573 V, read 530 nV/rtHz at 100 kHz and 135 at 1 MHz.
+  Of that, 95 % at 100 kHz was bias_beta's own devices (xmp1, xmp2, xmn1) on nbias, which the I_unit sink
+  carried onto vgb with a gain gm (Rga + Rgb) of about 4.6. The sink's flicker gave 127 nV and the resistors 10
+  to 18 nV. Fix in cells/vco.sp: the sink's gate now comes through 1 MOhm and 10 pF (16 kHz), and the sink is
+  4 x I_unit with the resistors at a quarter, so the resistors' and the sink's own noise reach the gates halved.
+  Its devices are stacks of four nbias units, with 32 times the diode's gate area for flicker. The same .noise
+  reads 87 nV at 100 kHz and 25 at 1 MHz at vgb1 (vga1: 123 to 25 nV at 100 kHz). What is left at 1 MHz is
+  mostly each gate's own 10.4 kOhm return (15 nV), which sets how fast the gates recover and stays.
+- **One long sink device did not track the nbias diode.** A w=32u l=4u sink (W/L of four units) carried 6.7,
+  7.4 and 8.1 I_unit at ss_hot, tt and ff_cold instead of 4, so vgb would have moved by up to 0.4 V. Cause: the
+  1 um unit's short-channel current is not that of a 4 um device at the same W/L. Fix: 16 strings of four
+  w=2u l=1u units in series. The gate levels then sit within 11 mV of release 2's at ss_hot and ff_cold and
+  within 1 mV at tt (rppd lengths trimmed at tt: vdd - 0.110 and vdd - 0.476 V).
+- **The filter's capacitor on nbias slowed bias_beta's start-up.** With the filter fed from nbias and a bypass
+  switch to it, nbias had 10 pF more to charge, and vgb stood 258 mV from its final level 1 us after en rose at
+  ss_hot (7.7 mV before). Fix: the filter is fed from a local diode of the same stacks, carrying 80 uA from a new
+  leg of the cascode feed's PMOS mirror (xmcp), so nbias sees one more gate only. vgb is now 23.5 mV off 1 us
+  after en and 2.5 mV off after 1.5 us (0.4 mV before), before the fill's first count at about 1.9 us.
+- **The 10 us filter would still be settling through the trim table's fill.** Fix: xsf shorts the filter
+  resistor until en, delayed through 1 MOhm and 3 pF, trips an inverter, 1.9 / 2.3 / 2.8 us after en rises at
+  ff_cold / tt / ss_hot (transient of bias_beta and vco with the tank held).
+- **The gates' share of a vctrl change (RP2).** `signoff sim signoff/lo_synth.toml gate_share --corner ss_hot`
+  (benches/gate_share.sp, new row gate_share): the share at 1 MHz less the share over a tune's window, the
+  larger group, reads 0.31 % (0.29 at tt, 0.25 at ff_cold) against the row's 1 %. Release 2's bias read 1.47 %
+  at ss_hot, from group B through Rga + Rgb and the 0.34 pF. The windows' share is 0.001 % or less in both. The
+  deck runs the oscillator stopped. Under oscillation the step's share is larger (about 12 % against 9 % here),
+  but the return is the same RC.
+- **The gate gains depend on when the chain is read.** The model bench's gains at ss_hot with the chain read at
+  6 + 6 ns against 4 + 4 ns moved by up to 24 % at the upper level (group A, -43.6 against -54.0 MHz/V), because
+  the gates' mean still returns from the start-up's swing (tau about 20 ns). They are read at 6 + 6 ns, the
+  window of the tuning curves they are scaled with.
