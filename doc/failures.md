@@ -601,3 +601,26 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   6 + 6 ns against 4 + 4 ns moved by up to 24 % at the upper level (group A, -43.6 against -54.0 MHz/V), because
   the gates' mean still returns from the start-up's swing (tau about 20 ns). They are read at 6 + 6 ns, the
   window of the tuning curves they are scaled with.
+- **The model's jitter had no frequency-noise term (RV14).** model/noise.py now adds the gates' noise through
+  each group's measured gain and vctrl's thermal noise from R1, R3 and the replica's resistor, shaped by
+  |1 - H|^2 like the oscillator's own (doc/model_noise_fm_ss_hot.png, channel LK). `signoff sim
+  signoff/lo_synth.toml model --corner ss_hot --out build/model_ss` (commit 66e7686): jitter_ps 1.929
+  (channel 9) with jitter_fm_ps 0.158 beside jitter_osc_ps 0.089 and jitter_mash_fold_ps 1.873; the seeded
+  check jitter_td_ps 1.934. Gains at vctrl 0.437 / 0.712 V: group A -26.1 / -46.7 MHz/V, group B -54.2 /
+  -13.0 MHz/V; gate noise at 100 kHz 23.0 nV (A) and 86.5 nV (B). The two new steps took 1.15 and 0.02
+  minutes of the bench's 18.0 (measurement 14.6, model 2.2, logic 1.3).
+- **The static gains hold for the running oscillator.** `SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=
+  ss_hot SIGNOFF_VDD=1.14 python3 benches/design/gate_fm.py --dir build/gate_fm_ss` (the model bench's header
+  and netlist of the run above): the chain at vctrl 0.575 V with seeded trrandom currents into vga and vgb,
+  sized from the gates' .noise at 1 MHz times 2000, read in 40 blocks of 10 ns. The gates moved 47.5 and
+  73.4 mV rms (correlation 0.63), and the frequency 4.03 MHz rms against 4.39 MHz from the static gains
+  (-36.2 and -42.3 MHz/V): the model's term reads 9 % high in rms. A regression of the blocks gives -37.3 and
+  -35.7 MHz/V. The sources were larger than meant (the gates swing a fifth of the varactors' C-V step), so the
+  check includes some of the C-V curve's bend.
+- **The gate bias still sets the in-band floor at 100 kHz.** The same blocks with the frequency-noise term
+  switched off in the model (tt / ss_hot): jitter_ps 0.732 / 1.922 against 0.749 / 1.929 with it; integer mode's
+  in-band (inband_int11_dbc) -124.7 / -121.0 against -119.7 / -118.5 dBc/Hz. Because the row compares
+  fractional with integer mode, inband_delta_db falls from 11.45 / 19.95 to 7.28 / 17.53 dB with the term:
+  a higher common floor, not less folding. At 100 kHz the filter's 16 kHz pole leaves xrf's own thermal noise
+  (55 nV at vgb1 at ss_hot) and the rest of bias_beta's, which is above the oscillator's own noise inside the
+  loop. A lower pole (a larger xrf or xcf) is the next step; it was not made in this pass.
