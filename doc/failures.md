@@ -608,7 +608,11 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   (channel 9) with jitter_fm_ps 0.158 beside jitter_osc_ps 0.089 and jitter_mash_fold_ps 1.873; the seeded
   check jitter_td_ps 1.934. Gains at vctrl 0.437 / 0.712 V: group A -26.1 / -46.7 MHz/V, group B -54.2 /
   -13.0 MHz/V; gate noise at 100 kHz 23.0 nV (A) and 86.5 nV (B). The two new steps took 1.15 and 0.02
-  minutes of the bench's 18.0 (measurement 14.6, model 2.2, logic 1.3).
+  minutes of the bench's 18.0 (measurement 14.6, model 2.2, logic 1.3). The same at tt / ff_cold (same
+  commit, `--out build/model_tt`, `build/model_ff`): jitter_ps 0.749 / 0.678, jitter_fm_ps 0.159 / 0.125,
+  jitter_osc_ps 0.076 / 0.061, kvga_mhz_per_v -35.2 / -31.6 and kvgb_mhz_per_v -35.7 / -44.2 at the window's
+  middle, vga_noise_nv 24.6 / 26.2, vgb_noise_nv 97.5 / 107.3; the new steps 1.24 / 1.21 minutes of 17.8 /
+  20.8 (ff_cold's measurement took 17.7 minutes on the loaded machine, its curves 4.4 and cvar 3.5).
 - **The static gains hold for the running oscillator.** `SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=
   ss_hot SIGNOFF_VDD=1.14 python3 benches/design/gate_fm.py --dir build/gate_fm_ss` (the model bench's header
   and netlist of the run above): the chain at vctrl 0.575 V with seeded trrandom currents into vga and vgb,
