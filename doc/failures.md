@@ -616,3 +616,65 @@ replaced by the (1,0) curve mirrored; the figures and their bounds are in `doc/i
   one ck later. Fix: `Dividers.latency_ck` (default 0, so today's blocks files load as they are) adds that
   many ck periods, and the second of `blocks.RATIO_CONVENTIONS` covers a divider that takes its word one cycle
   later.
+
+## Release 2 closed: the oscillator's whole noise
+
+- **The varactors' gate bias was the loudest source on the tank's tuning (RV14).** A .noise of `xosc.vgb1` on
+  bias_beta, vco (band 0) and the coil at ss_hot, vctrl 0.573 V, read 530 nV/rtHz at 100 kHz and 135 at 1 MHz.
+  Of that, 95 % at 100 kHz was bias_beta's own devices (xmp1, xmp2, xmn1) on nbias, which the I_unit sink
+  carried onto vgb with a gain gm (Rga + Rgb) of about 4.6. The sink's flicker gave 127 nV and the resistors 10
+  to 18 nV. Fix in cells/vco.sp: the sink's gate now comes through 1 MOhm and 10 pF (16 kHz), and the sink is
+  4 x I_unit with the resistors at a quarter, so the resistors' and the sink's own noise reach the gates halved.
+  Its devices are stacks of four nbias units, with 32 times the diode's gate area for flicker. The same .noise
+  reads 87 nV at 100 kHz and 25 at 1 MHz at vgb1 (vga1: 123 to 25 nV at 100 kHz). What is left at 1 MHz is
+  mostly each gate's own 10.4 kOhm return (15 nV), which sets how fast the gates recover and stays.
+- **One long sink device did not track the nbias diode.** A w=32u l=4u sink (W/L of four units) carried 6.7,
+  7.4 and 8.1 I_unit at ss_hot, tt and ff_cold instead of 4, so vgb would have moved by up to 0.4 V. Cause: the
+  1 um unit's short-channel current is not that of a 4 um device at the same W/L. Fix: 16 strings of four
+  w=2u l=1u units in series. The gate levels then sit within 11 mV of release 2's at ss_hot and ff_cold and
+  within 1 mV at tt (rppd lengths trimmed at tt: vdd - 0.110 and vdd - 0.476 V).
+- **The filter's capacitor on nbias slowed bias_beta's start-up.** With the filter fed from nbias and a bypass
+  switch to it, nbias had 10 pF more to charge, and vgb stood 258 mV from its final level 1 us after en rose at
+  ss_hot (7.7 mV before). Fix: the filter is fed from a local diode of the same stacks, carrying 80 uA from a new
+  leg of the cascode feed's PMOS mirror (xmcp), so nbias sees one more gate only. vgb is now 23.5 mV off 1 us
+  after en and 2.5 mV off after 1.5 us (0.4 mV before), before the fill's first count at about 1.9 us.
+- **The 10 us filter would still be settling through the trim table's fill.** Fix: xsf shorts the filter
+  resistor until en, delayed through 1 MOhm and 3 pF, trips an inverter, 1.9 / 2.3 / 2.8 us after en rises at
+  ff_cold / tt / ss_hot (transient of bias_beta and vco with the tank held).
+- **The gates' share of a vctrl change (RP2).** `signoff sim signoff/lo_synth.toml gate_share --corner ss_hot`
+  (benches/gate_share.sp, new row gate_share): the share at 1 MHz less the share over a tune's window, the
+  larger group, reads 0.31 % (0.29 at tt, 0.25 at ff_cold) against the row's 1 %. Release 2's bias read 1.47 %
+  at ss_hot, from group B through Rga + Rgb and the 0.34 pF. The windows' share is 0.001 % or less in both. The
+  deck runs the oscillator stopped. Under oscillation the step's share is larger (about 12 % against 9 % here),
+  but the return is the same RC.
+- **The gate gains depend on when the chain is read.** The model bench's gains at ss_hot with the chain read at
+  6 + 6 ns against 4 + 4 ns moved by up to 24 % at the upper level (group A, -43.6 against -54.0 MHz/V), because
+  the gates' mean still returns from the start-up's swing (tau about 20 ns). They are read at 6 + 6 ns, the
+  window of the tuning curves they are scaled with.
+- **The model's jitter had no frequency-noise term (RV14).** model/noise.py now adds the gates' noise through
+  each group's measured gain and vctrl's thermal noise from R1, R3 and the replica's resistor, shaped by
+  |1 - H|^2 like the oscillator's own (doc/model_noise_fm_ss_hot.png, channel LK). `signoff sim
+  signoff/lo_synth.toml model --corner ss_hot --out build/model_ss` (commit 66e7686): jitter_ps 1.929
+  (channel 9) with jitter_fm_ps 0.158 beside jitter_osc_ps 0.089 and jitter_mash_fold_ps 1.873; the seeded
+  check jitter_td_ps 1.934. Gains at vctrl 0.437 / 0.712 V: group A -26.1 / -46.7 MHz/V, group B -54.2 /
+  -13.0 MHz/V; gate noise at 100 kHz 23.0 nV (A) and 86.5 nV (B). The two new steps took 1.15 and 0.02
+  minutes of the bench's 18.0 (measurement 14.6, model 2.2, logic 1.3). The same at tt / ff_cold (same
+  commit, `--out build/model_tt`, `build/model_ff`): jitter_ps 0.749 / 0.678, jitter_fm_ps 0.159 / 0.125,
+  jitter_osc_ps 0.076 / 0.061, kvga_mhz_per_v -35.2 / -31.6 and kvgb_mhz_per_v -35.7 / -44.2 at the window's
+  middle, vga_noise_nv 24.6 / 26.2, vgb_noise_nv 97.5 / 107.3; the new steps 1.24 / 1.21 minutes of 17.8 /
+  20.8 (ff_cold's measurement took 17.7 minutes on the loaded machine, its curves 4.4 and cvar 3.5).
+- **The static gains hold for the running oscillator.** `SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=
+  ss_hot SIGNOFF_VDD=1.14 python3 benches/design/gate_fm.py --dir build/gate_fm_ss` (the model bench's header
+  and netlist of the run above): the chain at vctrl 0.575 V with seeded trrandom currents into vga and vgb,
+  sized from the gates' .noise at 1 MHz times 2000, read in 40 blocks of 10 ns. The gates moved 47.5 and
+  73.4 mV rms (correlation 0.63), and the frequency 4.03 MHz rms against 4.39 MHz from the static gains
+  (-36.2 and -42.3 MHz/V): the model's term reads 9 % high in rms. A regression of the blocks gives -37.3 and
+  -35.7 MHz/V. The sources were larger than meant (the gates swing a fifth of the varactors' C-V step), so the
+  check includes some of the C-V curve's bend.
+- **The gate bias still sets the in-band floor at 100 kHz.** The same blocks with the frequency-noise term
+  switched off in the model (tt / ss_hot): jitter_ps 0.732 / 1.922 against 0.749 / 1.929 with it; integer mode's
+  in-band (inband_int11_dbc) -124.7 / -121.0 against -119.7 / -118.5 dBc/Hz. Because the row compares
+  fractional with integer mode, inband_delta_db falls from 11.45 / 19.95 to 7.28 / 17.53 dB with the term:
+  a higher common floor, not less folding. At 100 kHz the filter's 16 kHz pole leaves xrf's own thermal noise
+  (55 nV at vgb1 at ss_hot) and the rest of bias_beta's, which is above the oscillator's own noise inside the
+  loop. A lower pole (a larger xrf or xcf) is the next step; it was not made in this pass.
