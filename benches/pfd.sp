@@ -1,236 +1,127 @@
-pfd_sr bench: tau1, tau2, transfer curve and lock point in each skew state, re-arm margin, power
-* Ideal 144 MHz reference; ideal divider pulse (50 % duty, 50 ps edges) whose edge sits at
-* t_ref + s + e, e set per cycle, s = 0 in (0,0) and (1,1), +tau2 in (0,1), -tau2 in (1,0) (tau2 as measured
-* in the first two states):
-*   sweep run: two cycles at e = 0, then e = -1.38 .. +1.38 ns in 0.46 ns steps, one cycle each
-*   check run: two cycles at the measured lock point, then e = +1.38, -1.38, +1.38 ... ns, which is
-*              the worst sequence for re-arm (a late edge, then an early one: edges 4.18 ns apart).
-* Figures (ns): up and dn on-time from the integral of v(up) and v(dn) over each cycle's window.
-*   tau1_ns   up on-time at zero offset in (0,0): the pulse width the pump sees
-*   tau2_ns   on-time at zero offset in (1,1) less tau1
-*   lock_STATE_ns   offset (t_div - t_ref) where up and dn on-times are equal (line fit)
-*   slope_STATE     slope of (up - dn) on-time against offset (line through the five inner points);
-*                   lin_STATE_ps worst departure from that line within 1.38 ns of the lock point
-*   rearm_margin_ns least time from the reset's release (both flops are released together) to the next
-*                   edge of either input, over the check runs; slips = check cycles whose net on-time is
-*                   off the fitted line by more than 0.3 ns or whose re-arm margin is negative
-*   pfd_power_mw    worst average supply power over the check runs (lock with +-1.38 ns error)
-* Loads: 10 fF on up, upb, dn, dnb (four switch gates of the pump each), 10 fF on mclk, 20 fF on rck.
+pfd_sr bench: the detector on the pump's switches, charge against phase error in each skew state, re-arm
+* Transistors: pfd_sr, and the pump (cells/cp.sp, code 20, 100 uA) with its bias (bias_beta) as the detector's
+* load: up, upb, dn and dnb drive the pump's four steering switches as in the loop. vcp is held at vmid
+* (evcp), the pump's replica loop at its lock point (vpg and vdum fixed after an operating point, as
+* benches/lib/model_pump.sp), so the charge a cycle is read as the current through vmeas.
+* Ideal 144 MHz reference (50 % duty, 30 ps edges). The divider is shaped as the MMD's fdiv: its rising edge at
+* t_ref + s + e, low for one ck period (0.69 ns) before each rising edge, high otherwise. s = +0.1 ns in (0,0)
+* (the later flop's pulse is tau1; the dead-zone point), 0 in (1,1), +tau2 in (0,1), -tau2 in (1,0) (tau2 read
+* in the (1,1) run). Cycles of a run: 0 and 1 at e = 0; 2 to 5 at e = +1.38, -1.38, +1.38, -1.38 ns (a late
+* edge, then an early one: the worst sequence for re-arm); 6 at -0.8 ns; in the skewed states 7 to 19 the sweep
+* e = -1.60 .. +1.60 ns in 0.267 ns steps. The select lines change from (0,0) at 1 ns (the operating point is
+* taken at (0,0), where the flops start cleared). 7 cycles in (0,0) and (1,1), 20 in the skewed states.
+* Each run's waveforms go to pfd_STATE.raw; benches/pfd_post.py reads them and prints the figures (its header
+* defines them). The deck itself prints tau1 and tau2 as it reads them to place the skewed runs.
 
-.include cells/pfd_sr.sp
-
-.param tper=6.944444n t0=1n tr=50p wd={tper/2}
+.param tper=6.944444n t0=5n tr=30p tlow=0.69n
+.param ea=1.60n es=0.26667n nsw=13 ec=1.38n
 .func clamp01(x) = min(max(x,0),1)
-.func pl(x) = clamp01((x+tr/2)/tr)*clamp01((wd+tr/2-x)/tr)
-.func off(j) = v(nlk)*1n + ((j<2) ? 0 : ((v(nmd) > 0.5) ? (1.38n - 2.76n*(j-2*floor(j/2))) : min(-1.38n+0.46n*(j-2), 1.38n)))
-.func kk(t) = floor((t-t0)/tper)
+.func wnd(x,w) = clamp01((x+tr/2)/tr)*clamp01((w+tr/2-x)/tr)
+.func sq(j) = (j<2) ? 0 : ((j<6) ? ((j-2*floor(j/2)) < 0.5 ? ec : -ec) : ((j<7) ? -ea/2 : -ea+es*(j-7)))
+.func off(j) = v(nlk)*1n + sq(j)
+.func kk(x) = floor((x-t0)/tper)
+.func pk(x,k) = (k >= 0)*wnd(x-t0-k*tper-off(k), tper+off(k+1)-off(k)-tlow)
 
 vsup vdd 0 {vdd}
+vsupa vdda 0 {vdd}
 vref ref 0 pulse(0 {vdd} {t0-tr/2} {tr} {tr} {tper/2-tr} {tper})
-bdiv div 0 v = {vdd}*max(max(pl(time-t0-(kk(time)-1)*tper-off(kk(time)-1)), pl(time-t0-kk(time)*tper-off(kk(time)))), pl(time-t0-(kk(time)+1)*tper-off(kk(time)+1)))
-* control nodes: nlk = s or lock point in ns, nmd = 0 sweep, 1 check
+bdiv div 0 v = {vdd}*max(max(pk(time,kk(time)-1), pk(time,kk(time))), pk(time,kk(time)+1))
+* control node: nlk = s in ns
 vlk nlk 0 dc 0
-vmd nmd 0 dc 0
 vsr nsr 0 dc 0
 vsd nsd 0 dc 0
-bsr sel_r 0 v = v(vdd)*v(nsr)
-bsd sel_d 0 v = v(vdd)*v(nsd)
+bsr sel_r 0 v = v(vdd)*v(nsr)*(time > 1n)
+bsd sel_d 0 v = v(vdd)*v(nsd)*(time > 1n)
 
 xdut ref div sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
-cup up 0 10f
-cupb upb 0 10f
-cdn dn 0 10f
-cdnb dnb 0 10f
-cmclk mclk 0 10f
-crck rck 0 20f
+cmclk mclk 0 10f       $ the MASH's clock pin and wire
+crck rck 0 30f         $ the four retime flops
 
-.options method=trap
-.tran 5p 76n 0 10p
+* the pump and its bias on their own supply (the detector's power is read on vsup alone)
+xbias vdda 0 vdda nbias pbias ncas pcas vlo vmid vhi bias_beta
+vi6 icp6 0 0
+vi5 icp5 0 0
+vi4 icp4 0 {vdd}
+vi3 icp3 0 0
+vi2 icp2 0 {vdd}
+vi1 icp1 0 0
+vi0 icp0 0 0
+vhold hold 0 0
+xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdda 0 vcpx cp
+vmeas vcpx vcp 0
+evcp vcp 0 vmid 0 1
+vpgfix xcp.vpg vpgs 0
+rpgfix vpgs 0 1e15
+edum dums 0 vmid 0 1
+rdumfix xcp.vdum dums 1e15
+* both flops start cleared (q low)
+.nodeset v(xdut.xfr.net1)=1.1 v(xdut.xfd.net1)=1.1 v(xdut.qr)=0 v(xdut.qd)=0 v(xdut.rbr)=1.1 v(xdut.rbd)=1.1
++ v(xdut.r0b)=1.1 v(xdut.r0)=0 v(xdut.xa)=1.1 v(up)=0 v(dn)=0
+
+.options method=trap reltol=1e-4
+.tran 5p 49n 0 10p
 
 .control
 set num_threads=1
-* accumulators live in the const plot (defined before the first run), so every run's plot sees them
+set filetype=binary
+op
+setplot const
+let vpg0 = op1.v(xcp.vpg)
+destroy op1
+alter rpgfix r=1e-3
+alter rdumfix r=1e-3
+alter vpgfix dc=$&vpg0
 let tp = 6.944444e-9
-let t0 = 1e-9
-let snom = 1.95
-let pwr_worst = 0
-let rearm_worst = 100
-let slips = 0
-let nst = 0
-let tau1 = -1
-let ton11 = -1
-let s = 0
-let lock = 0
-let slope = 0
-let icpt = 0
-* states in order: (0,0) (1,1) (0,1) (1,0)
+let t0 = 5e-9
+let tau1 = 0
+let tau2 = 0
+let nsweep = 13
 foreach st 00 11 01 10
+  let tstop = t0 + 6*tp + 2e-9
   if $st = 00
     alter vsr dc=0
     alter vsd dc=0
-    let const.s = 0
+    alter vlk dc=0.1
   end
   if $st = 11
     alter vsr dc=1
     alter vsd dc=1
-    let const.s = 0
+    alter vlk dc=0
   end
   if $st = 01
     alter vsr dc=0
     alter vsd dc=1
-    let const.s = const.ton11 - const.tau1
+    let sv = const.tau2
+    alter vlk dc=$&sv
+    let tstop = t0 + (7 + nsweep)*tp + 2e-9
   end
   if $st = 10
     alter vsr dc=1
     alter vsd dc=0
-    let const.s = -(const.ton11 - const.tau1)
+    let sv = -const.tau2
+    alter vlk dc=$&sv
+    let tstop = t0 + (7 + nsweep)*tp + 2e-9
   end
-  let sv = const.s
-  alter vlk dc=$&sv
-  alter vmd dc=0
-  tran 5p 63n 0 10p
+  tran 5p $&tstop 0 10p
   let vd = v(vdd)[0]
-  let vh = vd/2
-  * window centre for this state: pulses of cycle j lie in [min(0,s-1.5), max(0,s+1.5)+2.9] ns (|e| <= 1.38)
-  let ce = (s-1.5 lt 0) ? s-1.5 : 0
-  let cl = ((s+1.5 gt 0) ? s+1.5 : 0) + 2.9
-  let cc = (ce + cl)/2*1e-9
-  let sx = 0
-  let sy = 0
-  let sxx = 0
-  let sxy = 0
-  let np = 0
-  let xs = vector(7)
-  let ys = vector(7)
-  let j = 2
-  while j lt 9
-    let ta = t0 + j*tp + cc - tp/2
-    let tb = ta + tp
-    meas tran aup integ v(up) from=$&ta to=$&tb
-    meas tran adn integ v(dn) from=$&ta to=$&tb
-    let tup = aup/vd*1e9
-    let tdn = adn/vd*1e9
-    let ee = -1.38 + 0.46*(j-2)
-    let x = s + ee
-    let y = tup - tdn
-    let xs[j-2] = x
-    let ys[j-2] = y
-    * line fit on the five inner points (e = -0.92 .. +0.92 from s, which may differ from the lock point)
-    if j gt 2
-      if j lt 8
-        let sx = sx + x
-        let sy = sy + y
-        let sxx = sxx + x*x
-        let sxy = sxy + x*y
-        let np = np + 1
-      end
-    end
-    echo "curve $st $&x $&tup $&tdn"
-    if $st = 00
-      if j = 5
-        let const.tau1 = tup
-      end
-    end
-    if $st = 11
-      if j = 5
-        let const.ton11 = tup
-      end
-    end
-    let j = j + 1
+  * cycle 1: dn's on-time in (0,0) (e = +0.1 ns, the later flop's pulse): tau1; up's in (1,1) (e = 0): tau1 + tau2
+  let ta = t0 + tp - tp/2
+  let tb = ta + tp
+  meas tran aup integ v(up) from=$&ta to=$&tb
+  meas tran adn integ v(dn) from=$&ta to=$&tb
+  let ton = aup/vd*1e9
+  if $st = 00
+    let const.tau1 = adn/vd*1e9
   end
-  let const.slope = (np*sxy - sx*sy)/(np*sxx - sx*sx)
-  let const.icpt = (sy - const.slope*sx)/np
-  let const.lock = -const.icpt/const.slope
-  let lin = 0
-  let j = 0
-  while j lt 7
-    * departure from the line, over the points within 1.38 ns of the lock point
-    if abs(xs[j] - const.lock) le 1.39
-      let dv = abs(ys[j] - (const.slope*xs[j] + const.icpt))
-      if dv gt lin
-        let lin = dv
-      end
-    end
-    let j = j + 1
+  if $st = 11
+    let const.tau2 = ton - const.tau1
   end
-  let lin_ps = lin*1000
-  let slv = const.slope
-  let lkv = const.lock
-  echo "slope_{$st} = $&slv"
-  echo "lock_{$st}_ns = $&lkv"
-  echo "lin_{$st}_ps = $&lin_ps"
-
-  * ---- check run: lock point, then +-1.38 ns alternating ----
-  alter vlk dc=$&lkv
-  alter vmd dc=1
-  tran 5p 76n 0 10p
-  let vd = v(vdd)[0]
-  let vh = vd/2
-  let lk = const.lock
-  let ce = (lk-1.5 lt 0) ? lk-1.5 : 0
-  let cl = ((lk+1.5 gt 0) ? lk+1.5 : 0) + 2.9
-  let cc = (ce + cl)/2*1e-9
-  let j = 2
-  while j lt 10
-    let ta = t0 + j*tp + cc - tp/2
-    let tb = ta + tp
-    meas tran aup integ v(up) from=$&ta to=$&tb
-    meas tran adn integ v(dn) from=$&ta to=$&tb
-    let ee = 1.38*(1 - 2*(j - 2*floor(j/2)))
-    let ee1 = -ee
-    let y = (aup - adn)/vd*1e9
-    let yfit = const.slope*(lk + ee) + const.icpt
-    * release of the later reset after this cycle's first edge
-    let tfirst = t0 + j*tp + ((lk + ee lt 0) ? (lk + ee)*1e-9 : 0)
-    meas tran trr when v(xdut.rbr)=$&vh rise=1 td=$&tfirst
-    meas tran trd when v(xdut.rbd)=$&vh rise=1 td=$&tfirst
-    let trel = (trr gt trd) ? trr : trd
-    let tnref = t0 + (j+1)*tp
-    let tndiv = t0 + (j+1)*tp + (lk + ee1)*1e-9
-    let tnext = (tnref lt tndiv) ? tnref : tndiv
-    let mrg = (tnext - trel)*1e9
-    echo "check $st $&ee $&y $&yfit $&mrg"
-    if mrg lt const.rearm_worst
-      let const.rearm_worst = mrg
-    end
-    if abs(y - yfit) gt 0.3
-      let const.slips = const.slips + 1
-    end
-    if mrg lt 0
-      let const.slips = const.slips + 1
-    end
-    let j = j + 1
-  end
-  let ta = t0 + 2*tp
-  let tb = t0 + 10*tp
-  meas tran isup avg i(vsup) from=$&ta to=$&tb
-  let pw = -isup*vd*1000
-  echo "pfd_power_{$st}_mw = $&pw"
-  if pw gt const.pwr_worst
-    let const.pwr_worst = pw
-  end
-  * mclk and rck at the lock point (cycle 1, e = 0): delay from ref falling and from div rising
-  let tf = t0 + tp + tp/2
-  meas tran tmc when v(mclk)=$&vh rise=1 td=$&tf
-  let mclk_dly = (tmc - tf)*1e9
-  let td1 = t0 + tp + lk*1e-9
-  meas tran trc when v(rck)=$&vh rise=1 td=$&td1
-  let rck_dly = (trc - td1)*1e9
-  echo "mclk_delay_{$st}_ns = $&mclk_dly"
-  echo "rck_delay_{$st}_ns = $&rck_dly"
-  let const.nst = const.nst + 1
+  write pfd_{$st}.raw v(ref) v(div) v(up) v(dn) v(upb) v(dnb) v(mclk) v(rck) i(vmeas) i(vsup) v(xdut.rbr) v(xdut.rbd) v(xdut.xfr.clkpos) v(xdut.xfd.clkpos) v(xdut.qr) v(xdut.qd)
+  destroy all
 end
 let tau1v = const.tau1
-let tau2v = const.ton11 - const.tau1
-let rmv = const.rearm_worst
-let slv = const.slips
-let pwv = const.pwr_worst
-let nsv = const.nst
-echo "tau1_ns = $&tau1v"
-echo "tau2_ns = $&tau2v"
-echo "rearm_margin_ns = $&rmv"
-echo "pfd_slips = $&slv"
-echo "pfd_power_mw = $&pwv"
-echo "pfd_states_run = $&nsv"
+let tau2v = const.tau2
+echo "deck_tau1_ns = $&tau1v"
+echo "deck_tau2_ns = $&tau2v"
 .endc
 .end

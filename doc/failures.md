@@ -566,3 +566,80 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 3: the detector (cells/pfd_sr.sp, benches/pfd.sp, benches/pfd_post.py)
+
+After "An 180 nm CMOS 1.84-to-3.62 GHz fractional-N frequency synthesizer with skewed-reset PFD for removing
+noise-folding effect", section 2.A (the skewed reset); the task: both skewed curves linear over the lock point
+-+ 1.58 ns (the MASH's 1.38 ns and 0.2 ns) at every corner and crossing, tau2 inside its window there, the
+detector loaded with the pump. Runs: `signoff sim signoff/lo_synth.toml pfd --corner C --out build/f2_C` (tt,
+ss_hot, ff_cold) and `signoff sim signoff/crossings.toml pfd --corner C --out build/f2_C` (ss_cold,
+ff_hot_low, ss_hot_bcs, ff_cold_wcs); design checks in build/q (the bench's deck at fewer cycles, headers of
+the seven corners).
+
+- **The bench's loads were 10 fF; the pump's switches are about 40 fF on up and upb.** The bench now
+  instantiates cells/cp.sp at code 20 with bias_beta, vcp held at vmid and the replica loop at its lock point
+  (as benches/lib/model_pump.sp), and reads the pump's charge a cycle. The divider is shaped as fdiv (low one ck
+  period before each rising edge). With the kit flops and these loads tau1 read 0.29 / 0.40 / 0.56 ns at ff_cold
+  / tt / ss_hot; outputs buffered (two inverters from each flop) and the reset logic on the flops' own q.
+- **Pulsed or stretched clocks in front of the kit flop cost re-arm.** A stretched reference clock (ref OR ref
+  delayed by 1.4 to 2.3 ns, so the clock is always high at a reset inside the span; a matched NAND on div) keeps
+  the kit flop's clear on one path, but its two gates and the kit flop's five-stage set and clear left 1.08 ns
+  at ss_hot from the later edge to the later reset's release beyond tau2 (0.98 ns in release 2): the re-arm
+  bound put tau2 under 2.17 ns at ss_hot, while rppd alone spreads tau2 by 1.25 between ss_hot and ff_cold.
+  No RC delay fits such a window at all seven corners.
+- **A flop of our own (pfd_ff): set and clear in two gates, the clear one PMOS on the latch node whatever the
+  clock's level.** Set: a 3-stack (ck, ck through five inverters, rb) pulls the latch node low in a window of
+  five inverter delays after each rising edge; clear: one PMOS; a weak keeper. tau1 0.18 to 0.35 ns on the
+  pump's switches (0.30 to 0.62 ns before); the later edge to the later reset's release beyond tau2 0.38 to
+  0.53 ns. The operating point found the flops' q at 0.55 V (a solution of the loop q -> rb -> latch) unless
+  nodesets start them cleared: the bench sets them, and the loop bench's nodesets (benches/lib/loop_nodeset.py)
+  set the latch node net1 high already.
+- **With ck on top of the stack, ck's falling edge coupled into the latch node through the gate-drain
+  capacitance:** in (0,1) the reference falls while the reference flop clears at e = T/2 - tau1, the old kink's
+  place; lin_01 read 4.5 ps at tt, ss_cold and ff_cold (0.4 fC). With rb on top and ck at the bottom (the
+  window widened from three to five inverters: three lost the set at tt) lin_01 reads 1.1 / 2.1 / 2.1 ps at tt
+  / ss_cold / ff_cold (check runs build/q/w3_C).
+- **The reset gates' stacks remembered how long ago the early input rose.** rbr = NOT(qr.qd) with qr on top: the
+  early qr charged the stack's inner nodes for e, so the later qd's reset came sooner for small e, and both
+  skewed curves bent within about 0.5 ns of the edges' coincidence (0.36 to 0.46 fC at 0.4 ns, tt). The later
+  input now sits on top (qd for rbr in (0,1), qr for rbd in (1,0); the tau2 branch xab.r0.q its own 3-stack):
+  the early input empties the nodes below it.
+- **tau2's spread came from its logic, not from rppd.** With release 2's cell (xn3 a source follower onto rppd,
+  an NMOS gate, an NMOS-strong NOR) tau2 read 1.62 (ff_cold) to 2.46 ns (ss_cold); at ss_cold the NOR fired 0.5
+  ns after xa crossed vdd/2 and an inverter detector still 0.44 ns. Now rppd sits above the switch (an RC
+  discharge), the gate is a PMOS (depleted near vdd, inverted once vdd - xa passes |Vtp|: less charge where
+  |Vtp| is high, which offsets the slow corners' logic), and the detector is an inverter whose output forms
+  xab.r0 in the reset gates: 1.82 to 2.35 ns over the seven corners in the check runs (ratio 1.29, of which
+  rppd's -+10 % is 1.25).
+- **The bench as left here** (commit of this section; `build/f2_C`, post re-read with the committed
+  benches/pfd_post.py): 7 corners, 4 to 8 minutes a corner on a loaded machine.
+
+  | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+  |---|---|---|---|---|---|---|---|
+  | tau1_ns | 0.242 | 0.334 | 0.182 | 0.329 | 0.226 | 0.334 | 0.182 |
+  | tau2_ns | 2.01 | 2.30 | 1.82 | 2.35 | 1.91 | 1.99 | 2.15 |
+  | lock_01_ns | 2.00 | 2.21 | 1.86 | 2.33 | 1.84 | 1.90 | 2.16 |
+  | lock_10_ns | -1.87 | -2.23 | -1.67 | -2.15 | -1.85 | -1.92 | -2.02 |
+  | lin_01_ps | 1.14 | 3.56 * | 2.14 | 2.08 | 2.99 * | 1.35 * | 1.62 |
+  | lin_10_ps | 1.98 | 1.50 * | 52.9 | 1.47 | 2.86 * | 1.72 * | 0.65 |
+  | kink_margin_ns | 0.64 | 1.01 | 0.39 | 1.05 | 0.53 | 0.70 | 0.72 |
+  | rearm_margin_ns | 0.92 | 0.18 | 1.41 | 0.10 | 1.15 | 0.80 | 0.76 |
+  | dz_ps | 21.2 | 17.1 | 22.2 | 30.9 | 10.7 | 16.8 | 10.8 |
+  | lost_edges, pfd_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+  | mclk_delay_01_ns / rck_delay_10_ns | 1.86 / 2.14 | 2.10 / 2.43 | 1.69 / 1.96 | 2.12 / 2.45 | 1.76 / 2.04 | 1.80 / 2.07 | 2.02 / 2.33 |
+
+  \* the pump's charge did not follow e at the three hot corners at 1.14 V (a constant -247 fC a cycle at ss_hot
+  in (0,1): the held replica loop, vpg from an operating point at (0,0), leaves the up source off); those
+  figures are the on-times at the pump's switches, up's less dn's. Open, with their causes:
+  - lin_10 at ff_cold: the (1,0) lock point sits 0.15 ns nearer 0 than -tau2 (lock_10 -1.67 against tau2 1.82),
+    so the span's inner end comes 0.09 ns from the edges' coincidence, into the bend. The detector's own offset:
+    (lock_01 + lock_10) / 2 is +0.06 to +0.10 ns (up's and dn's buffers and switches differ); tau2 at ff_cold
+    would need about 0.15 ns more, which ss_cold's re-arm (0.10 ns, against 0.15) cannot give: the offset must
+    go (matched up and dn paths), and tau2's spread (1.29) leaves no room otherwise.
+  - lin_01 2.1 ps at ff_cold and ss_cold, 3.0 / 3.6 ps (on-times) at ff_hot_low / ss_hot: the remaining coupling
+    of the reference's falling edge at the span's far end.
+  - dz_ps: the (0,0) curve bends near e = 0 (the charge at e = +0.1 ns lies 11 to 31 ps off the line through
+    0.1 -+ 1.38 ns); integer mode sits at (1,1) e = 0, whose curve near 0 the bench does not sweep.
+  - the retime bench at tt with this cell's mclk and rck (before the last stack change, which does not touch
+    them): 0 wrong words, setup 0.91 ns, hold 2.08 ns (`build/rt_tt`); the other corners not run.

@@ -55,7 +55,7 @@ In a block's own bench, before bias_beta exists, nbias is made by an ideal 20 uA
 | Kvco | at least 40 MHz/V in every band; about 55 MHz/V expected in the middle band |
 | Icp | (20 + icp) x I_unit / 8: 50 uA at code 0, 100 uA at code 20 (nominal), 367.5 uA at code 127 |
 | loop | 1 MHz, phase margin 55 to 60 deg; R1 tens of kOhm, C1 at most 80 pF, C2 for a pole near 4 MHz, R3-C3 near 10 MHz |
-| skew | tau1 0.3 to 0.6 ns, tau2 1.6 to 2.3 ns at every corner (2 tau2 + tau1 + 1.38 ns + reset recovery < 6.94 ns) |
+| skew | tau1 0.15 to 0.6 ns on the pump's switches, tau2 1.78 to 2.4 ns at every corner and crossing (at least 1.38 + 0.2 ns + the pump's 0.2 ns turn-on; re-arm: 2 tau2 + tau1 + 1.38 ns + the reset's release + 0.15 ns < 6.94 ns, read as pfd.rearm_margin_ns) |
 
 ## Skew states (pfd_sr)
 
