@@ -54,6 +54,11 @@ vpgfix xcp.vpg vpgs 0
 rpgfix vpgs 0 1e15
 edum dums 0 vmid 0 1
 rdumfix xcp.vdum dums 1e15
+* the operating point that fixes vpg is taken with both flops held cleared (their latch nodes tied to vdd
+* through rclr, rcld): left free, at the hot 1.14 V corners it found the flops at a mid-level solution of
+* q -> rb -> latch (q 0.55 V, up and dn high) and put vpg at vdd, the up source off
+rclr xdut.xfr.net1 vdd 1e15
+rcld xdut.xfd.net1 vdd 1e15
 * both flops start cleared (q low)
 .nodeset v(xdut.xfr.net1)=1.1 v(xdut.xfd.net1)=1.1 v(xdut.qr)=0 v(xdut.qd)=0 v(xdut.rbr)=1.1 v(xdut.rbd)=1.1
 + v(xdut.r0b)=1.1 v(xdut.r0)=0 v(xdut.xa)=1.1 v(up)=0 v(dn)=0
@@ -64,10 +69,14 @@ rdumfix xcp.vdum dums 1e15
 .control
 set num_threads=1
 set filetype=binary
+alter rclr r=1
+alter rcld r=1
 op
 setplot const
 let vpg0 = op1.v(xcp.vpg)
 destroy op1
+alter rclr r=1e15
+alter rcld r=1e15
 alter rpgfix r=1e-3
 alter rdumfix r=1e-3
 alter vpgfix dc=$&vpg0

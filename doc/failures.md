@@ -621,24 +621,28 @@ the seven corners).
   | tau2_ns | 2.01 | 2.30 | 1.82 | 2.35 | 1.91 | 1.99 | 2.15 |
   | lock_01_ns | 2.00 | 2.21 | 1.86 | 2.33 | 1.84 | 1.90 | 2.16 |
   | lock_10_ns | -1.87 | -2.23 | -1.67 | -2.15 | -1.85 | -1.92 | -2.02 |
-  | lin_01_ps | 1.14 | 3.56 * | 2.14 | 2.08 | 2.99 * | 1.35 * | 1.62 |
-  | lin_10_ps | 1.98 | 1.50 * | 52.9 | 1.47 | 2.86 * | 1.72 * | 0.65 |
+  | lin_01_ps | 1.00 | 2.60 | 2.14 | 2.08 | 0.71 | 1.35 * | 1.62 |
+  | lin_10_ps | 2.03 | 1.87 | 52.9 | 1.47 | 3.83 | 1.72 * | 0.65 |
   | kink_margin_ns | 0.64 | 1.01 | 0.39 | 1.05 | 0.53 | 0.70 | 0.72 |
   | rearm_margin_ns | 0.92 | 0.18 | 1.41 | 0.10 | 1.15 | 0.80 | 0.76 |
-  | dz_ps | 21.2 | 17.1 | 22.2 | 30.9 | 10.7 | 16.8 | 10.8 |
+  | dz_ps | 21.2 | 29.5 | 22.2 | 30.9 | 17.3 | 16.8 * | 10.8 |
   | lost_edges, pfd_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
   | mclk_delay_01_ns / rck_delay_10_ns | 1.86 / 2.14 | 2.10 / 2.43 | 1.69 / 1.96 | 2.12 / 2.45 | 1.76 / 2.04 | 1.80 / 2.07 | 2.02 / 2.33 |
 
-  \* the pump's charge did not follow e at the three hot corners at 1.14 V (a constant -247 fC a cycle at ss_hot
-  in (0,1): the held replica loop, vpg from an operating point at (0,0), leaves the up source off); those
-  figures are the on-times at the pump's switches, up's less dn's. Open, with their causes:
+  tt, ss_hot and ff_hot_low re-read with the bench's last change (build/q/w5_C, the same deck): the operating
+  point that fixes the pump's vpg had found both flops at a mid-level solution of q -> rb -> latch (q 0.55 V,
+  up and dn high) at the hot 1.14 V corners and put vpg at vdd, the up source off (a constant -247 fC a cycle
+  at ss_hot); it is now taken with the latch nodes tied to vdd (rclr, rcld, then opened). \* ss_hot_bcs not
+  re-read: its figures are the on-times at the pump's switches, up's less dn's. Open, with their causes:
   - lin_10 at ff_cold: the (1,0) lock point sits 0.15 ns nearer 0 than -tau2 (lock_10 -1.67 against tau2 1.82),
     so the span's inner end comes 0.09 ns from the edges' coincidence, into the bend. The detector's own offset:
     (lock_01 + lock_10) / 2 is +0.06 to +0.10 ns (up's and dn's buffers and switches differ); tau2 at ff_cold
     would need about 0.15 ns more, which ss_cold's re-arm (0.10 ns, against 0.15) cannot give: the offset must
     go (matched up and dn paths), and tau2's spread (1.29) leaves no room otherwise.
-  - lin_01 2.1 ps at ff_cold and ss_cold, 3.0 / 3.6 ps (on-times) at ff_hot_low / ss_hot: the remaining coupling
-    of the reference's falling edge at the span's far end.
+  - lin_01 2.1 / 2.1 / 2.6 ps at ff_cold / ss_cold / ss_hot, lin_10 3.8 ps at ff_hot_low: the remaining coupling
+    of the reference's falling edge at the (0,1) span's far end; (1,0) near its inner end.
+  - the flops' mid-level DC solution is a property of the cell: any deck's operating point may find it (the
+    loop bench's nodesets set the latch nodes high; whether they hold at ss_hot is not checked).
   - dz_ps: the (0,0) curve bends near e = 0 (the charge at e = +0.1 ns lies 11 to 31 ps off the line through
     0.1 -+ 1.38 ns); integer mode sits at (1,1) e = 0, whose curve near 0 the bench does not sweep.
   - the retime bench at tt with this cell's mclk and rck (before the last stack change, which does not touch
