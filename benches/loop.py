@@ -5,43 +5,48 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
 
 0. Fit: the oscillator's static tuning curve (benches/lib/chain_fit.py: bias, oscillator, coil, divide-by-two,
    buffer, cml2cmos, each point its own operating point) in the bands around the channel, and the chain with the
-   divider for its delay from ck to fdiv and the varactors' capacitance at vctrl. From it the bench picks what the
-   sequencer would: of the bands whose range holds the lock point, the one whose vmid frequency lies nearest the
-   target (rtl/bandsearch.sv; both neighbours of the pick are read, whatever band is tried first), the skew
-   direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3: (20 + code) d
-   = K_TRIM, d the ladder's chord f(vhi) - f(vlo), or twice its half on the lock point's side when the lock point
-   lies in an outer quarter); and the start, the vctrl START_PPM (600 ppm) off lock on the side of the vmid preset
-   (RV2: 300 to 1000 ppm; the ladder's presets lie 2000 to 3000 ppm apart, so no preset lies in that window in
-   every case).
-1. Settling run: bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through d_cosim,
+   divider for its delay from ck to fdiv and the varactors' capacitance at vctrl. Every frequency is step-free:
+   the trapezoidal rule runs the oscillator slow by c e, e from each reading's own time points and c fitted once
+   from the lock point read at 50 and 200 points a cycle (benches/lib/trap_error.py; fit_step_ppm, trap_c). From
+   it the bench picks what the sequencer would: of the bands whose range holds the lock point, the one whose vmid
+   frequency lies nearest the target (rtl/bandsearch.sv; both neighbours of the pick are read, whatever band is
+   tried first), the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3:
+   (20 + code) d = K_TRIM, d the ladder's chord f(vhi) - f(vlo), or twice its half on the lock point's side when
+   the lock point lies in an outer quarter); and the start, the vctrl START_PPM off lock on the side of the vmid
+   preset (RV2: 300 to 1000 ppm; the ladder's presets lie 2000 to 3000 ppm apart, so no preset lies in that
+   window in every case).
+1. The model's blocks, measured at this corner in this run (bias_beta's operating point and the filter's network
+   by benches/model.py's measure_bias and measure_filter; the pump's charge curve in the run's skew state at its
+   pump code, vcp held at its lock level, over the lock point's MASH span, with the detector's tau1, tau2, mclk
+   and rck delays in that state: pump_sweep), into blocks/loop_blocks.json. The curve's zero is the lock offset
+   that places the settling run's release.
+2. Settling run: bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through d_cosim,
    the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
-   following the measured curve divided by the cycle's ratio; the ratio registers of the transistor divider's
-   convention; its measured delay; the varactors' capacitance on vctrl). From preset codes (band, pump code, skew)
-   and the filter charged to the start's vctrl (.ic, the pump holding), the hold is released with a phase error,
-   the loop locks, the reference takes a 0.5 ns phase step, and the run settles; it prints the start error, the
-   lock time and the step's settling time (RV2); `freq_error_ppm` is the LO's error over the last 0.5 us (the
-   LO's cycles counted exactly between the divider's edges). The phase error's response to the step
-   (phase_step_response, settling_step_response for a finished run's folder) goes to the model's comparison.
-1b. The model's comparison (model_agreement): the settling run's blocks measured at this corner in this run (bias_beta's
-   operating point and the filter's network by benches/model.py's measure_bias and measure_filter; the pump's
-   charge curve in the run's skew state at its pump code, vcp held at its lock level, over the lock point's MASH
-   span, with the detector's tau1, tau2, mclk and rck delays in that state: pump_sweep), the fit's oscillator,
-   divider delay and varactors (model.step.with_fit); the edge-by-edge model (model/step.py) then takes the same
-   step on the same MASH words (words_before_step checks them against the model's twin), and `step_error_pct` is
-   the largest difference of the two phase responses over 2 us after the step edge, as a share of the settling
-   run's peak. Both responses go to step_response.csv in the run folder, the blocks to blocks/loop_blocks.json
-   (measured beside the settling run, in that folder).
-2. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
-   the settling run's state (its filter and pump node voltages by .ic, the reference placed on the divider's edges
-   by a short first pass, the detector cleared before the release: pfd_clear), ten reference cycles: five with the
-   divider lagging its lock point by STEP_S, five leading by it. It prints the divider's count errors against the
-   retimed MASH words (0 is right), the pump's correction sign in each half (the filter's charge against the
-   measured phase error: 0 sign errors is right), `power_mw` of the whole deck, vctrl's 144 MHz and
-   second-harmonic components (RV11), and the whole deck's own frequency while the pump holds against the fit
-   (transistor_hold_f_error_ppm).
+   following the step-free curve divided by the cycle's ratio, exact in time; the ratio registers of the
+   transistor divider's convention; its measured delay; the varactors' capacitance on vctrl). From preset codes
+   (band, pump code, skew) and the filter charged to the start's vctrl (.ic, the pump holding), the hold is
+   released with the divider PHASE0 from its lock offset, the loop locks, the reference takes a STEP_S phase step,
+   and the run settles. Both offsets lie on the skew state's long side (long_side), away from the re-arm bound. It
+   prints the start error, the lock time and the step's settling time (RV2), the detector's re-arm against the
+   next edge of either input and its lost edges (detector_margins); `freq_error_ppm` is the LO's error over the
+   last 0.5 us (the LO's cycles counted exactly between the divider's edges).
+3. The model's comparison (model_agreement): the edge-by-edge model (model/step.py) on the blocks of step 1 and the
+   fit's oscillator, divider delay and varactors (model.step.with_fit) takes the same step on the same MASH words
+   (words_before_step checks them against the model's twin), and `step_error_pct` is the largest difference of
+   the two phase responses over 2 us after the step edge, as a share of the settling run's peak. Both responses
+   go to step_response.csv in the run folder.
+4. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
+   the settling run's state (its filter and pump node voltages by .ic, moved by the step's predicted error at the
+   deck's cap, held_shift; the reference placed on the divider's edges by a short first pass, the detector cleared
+   before the release: pfd_clear), ten reference cycles: five with the divider lagging its lock point by STEP_S,
+   five leading by it. It prints the divider's count errors against the retimed MASH words (0 is right), the
+   pump's correction sign in each half (the filter's charge against the measured phase error: 0 sign errors is
+   right), `power_mw` of the whole deck, vctrl's 144 MHz and second-harmonic components (RV11), and the first
+   pass's held deck against the fit, both step-free (held_fit_ppm, held_step_ppm).
 
 Prints `name = number` for signoff (bench `loop`) and the minutes of each step (`*_minutes`); exits non-zero when a
-run or a measurement fails (a failed comparison after the transistor run, with every other figure printed). Run by
+run or a measurement fails (a failed model measurement or comparison after the transistor run, with every other
+figure printed). Run by
 signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD; by hand the corner's
 header is made from the kit (tt only) and the cells from cells/.
 """
@@ -51,14 +56,13 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit, loop_nodeset  # noqa: E402
+from benches.lib import chain_fit, loop_nodeset, trap_error  # noqa: E402
 from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import F_REF, channel  # noqa: E402
 from model.mash111 import mean_ratio  # noqa: E402
@@ -71,14 +75,15 @@ LOCK_PPM = 50              # the lock criterion of the printed lock and settling
 # settling run
 T_PRESET = 40e-9           # hold released; the MASH leaves reset with the pump (the operating point starts at the
                            # start's charge: nothing to settle)
-T_STEP = 1.4e-6            # the reference's phase step (lock from 300 to 1000 ppm and 0.5 ns takes about 1 us)
-T_STOP = 3.3e-6            # the step's tail (the zero at fc / 6.8) has settled well before the window: 1.4 us on
-PHASE0 = 0.5e-9            # the divider's edge this far behind its lock point at the release: a phase error
+T_STEP = 1.2e-6            # the reference's phase step (lock from 400 ppm and 0.5 ns takes about 0.9 us)
+T_STOP = 2.8e-6            # the step settles to 50 ppm in 1.0 to 1.14 us, before the last 0.5 us
+PHASE0 = 0.5e-9            # the divider's edge this far from its lock point at the release, on the long side
 RESET_S = 0.6e-9           # the detector's reset after its later edge, with margin (tau1 0.3 to 0.6 ns): pfd_clear
-START_PPM = 600            # the start: the filter's nodes charged (.ic, the pump holding) to the vctrl this far off
+START_PPM = 400            # the start: the filter's nodes charged (.ic, the pump holding) to the vctrl this far off
                            # lock, on the side of the vmid preset (RV2: 300 to 1000 ppm)
-SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's
-                           # truncation error (the flops' resets are internal edges, no source breakpoint marks them)
+SETTLE_TMAX = 200e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's
+                           # truncation error (the flops' resets are internal edges, no source breakpoint marks them).
+                           # 0.4 us at tt: 7579 points at 100 ps, 6426 at 200 ps and 22 % less time
 SETTLE_TRTOL = 7           # ngspice's own trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol); at 50 the
                            # step ran at its cap into the up pulse's falling edge and the ff_cold run of band 16
                            # stopped at 2.69 us (time step too small, trouble with node nbias; doc/failures.md)
@@ -89,8 +94,9 @@ T_HOLD_B = 25e-9           # the oscillator and dividers start while the pump ho
                            # about 6 ns, at P from the next rck, and the divider runs two cycles at 10 before it
 CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
 OP_ITL1 = 400              # the whole deck's operating point: Newton iterations before gmin and source stepping
-PPC_B = 30                 # time points an oscillator cycle: reads the oscillator about 0.12 % slow against the fit's 50;
-                           # the run's start vctrl makes that up (fit_ppcb), so it starts at the lock frequency
+PPC_B = 30                 # time points an oscillator cycle (xtrtol 50: the deck runs at its cap); the start's vctrl
+                           # makes up the step's predicted error (about -2200 ppm), so the run starts at lock
+HELD_FIT_PPM = 100         # the held whole deck against its fit, both step-free (RV13)
 
 # pump code rule (DR3, as rtl/trim.sv and rtl/seq.sv apply it; model/linear.py trim_setting): the code that holds
 # (20 + code) x d = K_TRIM, f at the oscillator, d = f(vhi) - f(vlo), or twice the change over the half window
@@ -103,6 +109,10 @@ K_TRIM = 1.76e9             # Hz (register TRIMK 6258): fc 1 MHz in the middle o
 # within about 0.02 % of a 12 + 12 ns reading: the tuning bench's measurement, benches/tuning.py)
 FIT_SETTLE = 6e-9
 FIT_READ = 6e-9
+# the trapezoidal rule's c: the lock point read with the step capped at 50 (the truncation control then sets
+# about 37) and at 200 points a cycle
+TRAP_COARSE = 50
+TRAP_FINE = 200
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
 # fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: doc/failures.md)
@@ -330,31 +340,55 @@ def sequencer_band(tried, levels, vmid, f_t):
     return min(held, key=lambda b: abs(float(np.interp(vmid, levels, tried[b])) - f_t)) if held else None
 
 
-def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, log=print):
-    """Band, start, skew and pump code from the oscillator's static curves at this corner."""
+def fit(run_dir, header, netlist, corner, vdd, chan, log=print):
+    """Band, start, skew and pump code from the oscillator's static curves at this corner, every frequency with
+    the trapezoidal rule's error taken out (benches/lib/trap_error.py): each reading's own step term e, and c
+    fitted once from the provisional lock point read at TRAP_COARSE and TRAP_FINE points a cycle."""
     f_t = 2 * F_REF * mean_ratio(chan.frac)            # the oscillator's target
     w_lo, w_hi = 0.30, vdd - 0.29                      # the pump's compliance window
     levels = [w_lo, (w_lo + w_hi) / 2, w_hi]
-    tried = {}
+    read, tried = {}, {}
+    trap = {}
+
+    def points(pts, tag, ppc=chain_fit.PTS_CYCLE):
+        f, ladder, e = chain_fit.curves(run_dir, header, netlist, pts, tag=tag, ppc=ppc, t_settle=FIT_SETTLE,
+                                        t_read=FIT_READ, step_terms=True)
+        return f, e, ladder
 
     def measure(bands):
-        pts = [(b, v) for b in bands for v in levels]
-        f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag=f"fit_{len(tried)}", ppc=ppc,
-                                     t_settle=FIT_SETTLE, t_read=FIT_READ)
+        f, e, ladder = points([(b, v) for b in bands for v in levels], f"fit_{len(read)}")
         for i, b in enumerate(bands):
-            tried[b] = np.array(f[3 * i:3 * i + 3])
+            read[b] = (f[3 * i:3 * i + 3], e[3 * i:3 * i + 3])
+            if "c" in trap:
+                tried[b] = np.array([trap_error.correct(x, y, trap["c"]) for x, y in zip(*read[b])])
         return ladder
 
     guess = BAND_GUESS.get(corner, 14)
     ladder = measure([guess - 1, guess, guess + 1])
     for _ in range(4):                                 # walk toward the target if it lies outside (by count)
-        lo_band, hi_band = min(tried), max(tried)
-        if tried[hi_band][-1] > f_t and tried[hi_band][0] > f_t:
+        raw = {b: v[0] for b, v in read.items()}
+        lo_band, hi_band = min(raw), max(raw)
+        if raw[hi_band][-1] > f_t and raw[hi_band][0] > f_t:
             ladder = measure([hi_band + 1, hi_band + 2])
-        elif tried[lo_band][0] < f_t and tried[lo_band][-1] < f_t:
+        elif raw[lo_band][0] < f_t and raw[lo_band][-1] < f_t:
             ladder = measure([lo_band - 2, lo_band - 1])
         else:
             break
+    # c from one point read at two steps: the lock point of the band the uncorrected curves pick
+    raw = {b: v[0] for b, v in read.items()}
+    band_p = sequencer_band(raw, levels, ladder[1], f_t)
+    if band_p is None:
+        raise BenchError(f"no band of {sorted(raw)} holds {f_t / 1e9:.5f} GHz inside the window")
+    v_p = float(np.interp(f_t, raw[band_p], levels))
+    fc, ec, _ = points([(band_p, v_p)], "fit_trap_coarse", TRAP_COARSE)
+    ff, ef, _ = points([(band_p, v_p)], "fit_trap_fine", TRAP_FINE)
+    c, f0 = trap_error.fit_c(fc[0], ec[0], ff[0], ef[0])
+    trap.update(c=c, band=band_p, v=v_p, f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]))
+    for b, (fx, ex) in read.items():
+        tried[b] = np.array([trap_error.correct(x, y, c) for x, y in zip(fx, ex)])
+    log(f"loop fit: trapezoidal c {c:.3f} at band {band_p}, vctrl {v_p:.4f} V: {fc[0] / 1e9:.6f} GHz at "
+        f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free")
+
     for _ in range(4):                                 # both neighbours of the pick read, as the search counts them
         b = sequencer_band(tried, levels, ladder[1], f_t)
         new = [x for x in (b - 1, b + 1) if b is not None and 0 <= x <= 31 and x not in tried]
@@ -368,15 +402,13 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
     v_lock = float(np.interp(f_t, tried[band], levels))
     # the chosen band, read at two more points for the behavioural oscillator's table
     vt = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
-    f_more, _ = chain_fit.curves(run_dir, header, netlist, [(band, vt[1]), (band, vt[3])], tag="fit_band", ppc=ppc,
-                                 t_settle=FIT_SETTLE, t_read=FIT_READ)
+    f_more, e_more, _ = points([(band, vt[1]), (band, vt[3])], "fit_band")
+    f_more = [trap_error.correct(x, y, c) for x, y in zip(f_more, e_more)]
     f_band = np.array([tried[band][0], f_more[0], tried[band][1], f_more[1], tried[band][2]])
+    e_band = np.array([read[band][1][0], e_more[0], read[band][1][1], e_more[1], read[band][1][2]])
     v_lock = float(np.interp(f_t, f_band, vt))
-    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=ppc,
+    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain",
                          t_settle=FIT_SETTLE, t_read=FIT_READ)
-    # the lock point read at the transistor run's coarser time step: its numerical frequency offset
-    f_b, _ = chain_fit.curves(run_dir, header, netlist, [(band, v_lock)], tag="fit_ppcb", ppc=PPC_B,
-                              t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
     f_vmid = np.interp(ladder[1], vt, f_band)
     outer = 4 * abs(f_t - f_vmid) > f_vhi - f_vlo
@@ -396,13 +428,32 @@ def fit(run_dir, header, netlist, corner, vdd, chan, ppc=chain_fit.PTS_CYCLE, lo
                vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
                counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
                                                          np.diff(f_band) / np.diff(vt))),
-               f_target=f_t, bands_read=sorted(tried), ppc_b_ratio=float(f_b[0] / f_t),
+               f_target=f_t, bands_read=sorted(tried), trap_c=c, trap=trap,
+               fit_step_ppm=float(np.mean([trap_error.error_ppm(x, c) for x in e_band])),
                tried={b: [float(x) for x in v] for b, v in tried.items()}, levels=levels, window=(w_lo, w_hi))
     log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, start {v_start:.4f} V "
         f"({side * START_PPM:+.0f} ppm; vmid {vmid_err:+.0f} ppm), skew {sel}, pump code {code}, "
-        f"Kvco {out['kvco'] / 1e6:.1f} MHz/V, "
-        f"divider delay {ch['t_fdiv'] * 1e12:.0f} ps, C(vctrl) {ch['c_vctrl'] * 1e12:.2f} pF")
+        f"Kvco {out['kvco'] / 1e6:.1f} MHz/V, divider delay {ch['t_fdiv'] * 1e12:.0f} ps, "
+        f"C(vctrl) {ch['c_vctrl'] * 1e12:.2f} pF, the static points' step error {out['fit_step_ppm']:+.0f} ppm")
     return out
+
+
+def _ppc(e):
+    """Points a cycle of a uniform step with step term e."""
+    return 2 * np.pi / np.sqrt(12 * e)
+
+
+def fit_curve(f, v):
+    """The fit's step-free frequency at vctrl v in its band: the table, with the point where c was read."""
+    vt, fb = list(f["vt"]), list(f["f_band"])
+    if not vt[0] <= v <= vt[-1]:
+        raise BenchError(f"vctrl {v:.4f} V lies outside the fit's table ({vt[0]:.3f} to {vt[-1]:.3f} V)")
+    tr = f["trap"]
+    if tr["band"] == f["band"] and vt[0] < tr["v"] < vt[-1]:
+        k = int(np.searchsorted(vt, tr["v"]))
+        vt.insert(k, tr["v"])
+        fb.insert(k, tr["f0"])
+    return float(np.interp(v, vt, fb))
 
 
 # ----------------------------------------------------------------------------------- 1. settling run ---------
@@ -493,7 +544,32 @@ write {raw}
 """
 
 
-def settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f):
+def long_side(sel):
+    """The sign of the skew state's lock offset e = t_div - t_ref (+1 in (0,1), the divider behind; -1 in (1,0)).
+    The bench's 0.5 ns offsets move e by -sign PHASE0 and -sign STEP_S, toward e = 0: the re-arm bound lies
+    past the lock point on the other side (the later reset releases closer to the next edge there)."""
+    return 1.0 if tuple(sel) == (0, 1) else -1.0
+
+
+def placed_edges(early, first_after, lock_off, sel, t_stop=T_STOP):
+    """The settling run's reference: the preset's edges `early`, then edges placed so that the divider's first
+    edge after the release (first_after) stands PHASE0 from its lock offset on the long side, stepped by STEP_S
+    toward the long side from T_STEP on. Returns (edges, the release's reference edge)."""
+    s = long_side(sel)
+    r_rel = first_after - lock_off + s * PHASE0
+    t0 = r_rel % T_REF
+    t0 += 0.0 if t0 > 0.2e-9 else T_REF
+    edges = list(early)
+    while t0 < t_stop:
+        if t0 > early[-1] + 0.55 * T_REF:
+            edges.append(t0 + (s * STEP_S if t0 >= T_STEP else 0.0))
+        t0 += T_REF
+    return edges, r_rel
+
+
+def settling_run(run_dir, header_text, cells_path, vdd, chan, f, lock_off):
+    """The settling run from the start, released with the divider PHASE0 from lock_off (the lock offset read
+    from the pump sweep's curve) on the skew state's long side."""
     compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
     # pass 1: the preset alone, for the divider's edges. Both passes run the same reference until the preset's
     # last cycle (its falling edges clock the MASH, whose first clock sets the reset word 10 that the retime
@@ -512,24 +588,15 @@ def settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f):
     # the divider's first edge after the release: from the first pass if it got there, else one period on
     later = e[e > T_PRESET + 0.2e-9]
     first_after = later[0] if later.size else e[-1] + period * np.ceil((T_PRESET + 0.2e-9 - e[-1]) / period)
-    lock_ns = LOCK_NS.get(corner, 1.9) * (1 if f["sel"] == (0, 1) else -1)
-    ref_first = (first_after - lock_ns * 1e-9 - PHASE0) % T_REF
-    ref_first += 0.0 if ref_first > 0.2e-9 else T_REF
-    edges, t0 = list(early), ref_first
-    while t0 < T_STOP:
-        if t0 > early[-1] + 0.55 * T_REF:
-            edges.append(t0 + (STEP_S if t0 >= T_STEP else 0.0))
-        t0 += T_REF
-    # the detector clear before the release's pair (the reference edge PHASE0 ahead of its lock point with the
-    # divider's first edge after the release): the divider's edges of the first pass hold until then
-    r_rel = first_after - lock_ns * 1e-9 - PHASE0
+    edges, r_rel = placed_edges(early, first_after, lock_off, f["sel"])
+    # the detector clear before the release's pair: the divider's edges of the first pass hold until then
     e_all = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
     edges = pfd_clear(edges, e_all, min(r_rel, first_after) - 0.05e-9, early[0], T_PRESET)
     # pass 2: the whole settling run
     deck = run_dir / "settle.sp"
     deck.write_text(settle_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, T_STOP, "settle.raw"))
     run_ngspice(deck)
-    return measure_settle(read_raw(run_dir / "settle.raw"), f, vdd, lock_ns * 1e-9)
+    return measure_settle(read_raw(run_dir / "settle.raw"), f, vdd, lock_off)
 
 
 def lo_edges(t, fdiv, ratio, vdd):
@@ -540,7 +607,17 @@ def lo_edges(t, fdiv, ratio, vdd):
     return e, np.concatenate(([0], np.cumsum(r[:-1])))
 
 
-def phase_step_response(raw, vdd, t_step=T_STEP, before=0.5e-6):
+def step_edge(refs, t_from=T_PRESET + T_REF):
+    """The reference's step edge: the first edge after t_from whose period differs from T_REF by more than half
+    of STEP_S (the step's sign is the skew state's, long_side)."""
+    refs = np.asarray(refs)
+    k = np.nonzero((refs[1:] > t_from) & (np.abs(np.diff(refs) - T_REF) > STEP_S / 2))[0]
+    if k.size == 0:
+        raise BenchError("settling run: no step in the reference's edges")
+    return float(refs[k[0] + 1])
+
+
+def phase_step_response(raw, vdd, before=0.5e-6):
     """The settling run's phase error against time around the reference's phase step (the model's comparison,
     model_agreement). At each reference rising edge t_k the LO's phase there against the reference's:
         eps_k = phi_LO(t_k) / f_LO - k T_ref      (s),
@@ -549,10 +626,12 @@ def phase_step_response(raw, vdd, t_step=T_STEP, before=0.5e-6):
     over that window. A step of +STEP_S at the reference (its edges come later) reads +STEP_S at once (the LO has
     not moved yet) and returns to 0 as the loop follows; the MASH's quantisation, which moves the divider's edges
     by up to 1.38 ns, does not enter (the LO's own phase only carries it through the loop's filter).
-    Returns (t_k - t_step, eps_k) in s for the reference edges from `before` ahead of the step to the run's end."""
+    Returns (t_k - t_step, eps_k) in s for the reference edges from `before` ahead of the step edge t_step
+    (step_edge) to the run's end."""
     t = raw["time"]
     de, cyc = lo_edges(t, raw["v(fdiv)"], raw["v(ratio)"], vdd)
     ref = crossings(t, raw["v(ref)"], vdd / 2)
+    t_step = step_edge(ref)
     ref = ref[(ref >= t_step - before) & (ref <= de[-1])]
     pre = (de >= t_step - before) & (de <= t_step)
     if ref.size < 20 or np.count_nonzero(pre) < 10:
@@ -596,8 +675,9 @@ def measure_settle(raw, f, vdd, lock_est):
     # the phase error's response to the step (phase_step_response): its first value and its largest swing past 0
     ts, eps = phase_step_response(raw, vdd)
     after = ts > 0
+    s = long_side(f["sel"])
     fig["step_phase_first_ns"] = float(eps[after][0]) * 1e9
-    fig["step_phase_overshoot_ns"] = float(-np.min(eps[after])) * 1e9
+    fig["step_phase_overshoot_ns"] = float(-s * np.min(s * eps[after])) * 1e9
     # the divider edge behind the reference: at the release (the start's phase error) and in lock
     half = vdd / 2
     ref = crossings(t, raw["v(ref)"], half)
@@ -633,22 +713,41 @@ def measure_settle(raw, f, vdd, lock_est):
         raise BenchError(f"settling run: {rck.size} rck edges, {changes.size} word changes: the retime flops never clocked")
     fig["retime_setup_ns"] = min(setup) * 1e9
     fig["retime_hold_ns"] = min(hold) * 1e9
-    # re-arm: from the later of up/dn falling to the next reference rising edge
-    falls = np.sort(np.concatenate([crossings(t, raw["v(up)"], half, False), crossings(t, raw["v(dn)"], half, False)]))
-    margins = []
-    for r0, r1 in zip(ref[:-1], ref[1:]):
-        if r0 >= T_PRESET + 200e-9:
-            fl = falls[(falls > r0) & (falls < r1)]
-            if fl.size:
-                margins.append(r1 - fl[-1])
-    if not margins:
-        raise BenchError("settling run: no detector reset fell between two reference edges")
-    fig["rearm_margin_ns"] = min(margins) * 1e9
+    fig.update(detector_margins(t, raw["v(ref)"], raw["v(fdiv)"], raw["v(up)"], raw["v(dn)"], vdd, lock_est,
+                                T_PRESET + 2 * T_REF, t[-1] - T_REF))
     # the state handed to the transistor run: node voltages averaged over the last reference cycle
     last = t >= T_STOP - T_REF
     state = {n: float(np.trapezoid(raw[f"v({n})"][last], t[last]) / (t[last][-1] - t[last][0]))
              for n in ("xlpf.c1", "vcp", "vctrl", "xcp.vcpf", "xcp.vdum", "xcp.vz", "xcp.vpg")}
     return fig, state, lock_off, (raw, de, cyc, f_lo)
+
+
+def detector_margins(t, ref, fdiv, up, dn, vdd, lock_est, a, b, fired=0.6e-9):
+    """Re-arm and lost edges of the detector in a run, from its ports. Every input edge in [a, b] must set its
+    flop (up rises within `fired` after a reference edge, dn after a divider edge): an edge that does not is
+    lost. Re-arm: for each reference edge and its divider edge (the one nearest lock_est after it), from the
+    moment both up and dn have fallen after the later of the two to the next edge of either input, least over
+    the run (negative: the next edge came while the detector was still resetting)."""
+    half = vdd / 2
+    refs, divs = crossings(t, ref, half), crossings(t, fdiv, half)
+    ups, dns = crossings(t, up, half), crossings(t, dn, half)
+    clear = crossings(t, np.maximum(up, dn), half, False)
+    lost = sum(int(not np.any((q > x) & (q <= x + fired)))
+               for edges, q in ((refs, ups), (divs, dns)) for x in edges[(edges >= a) & (edges <= b)])
+    margins = []
+    for x in refs[(refs >= a) & (refs <= b)]:
+        d = divs[(divs > x + lock_est - T_REF / 2) & (divs <= x + lock_est + T_REF / 2)]
+        if not d.size:
+            continue
+        d = d[np.argmin(np.abs(d - x - lock_est))]
+        later = max(x, d)
+        c = clear[clear > later]
+        nxt = np.concatenate([refs[refs > x], divs[divs > d]])
+        if c.size and nxt.size:
+            margins.append(nxt.min() - c[0])
+    if not margins:
+        raise BenchError("no detector cycle with both inputs' edges to read re-arm from")
+    return {"rearm_margin_ns": min(margins) * 1e9, "lost_edges": lost}
 
 
 # ------------------------------------------------------------------------- 1b. the model's comparison ---------
@@ -892,7 +991,7 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
 
 def words_before_step(raw, chan, vdd):
     """(words, t_edge): the MASH words the settling run presented before its step edge (mclk rising edges after
-    the MASH left reset at T_PRESET, before the reference's first edge from T_STEP on, which comes STEP_S late),
+    the MASH left reset at T_PRESET, before the reference's stepped edge, step_edge),
     checked word by word against the model's MASH twin (model/mash111.py); and that step edge's time."""
     from model.mash111 import mash_words
     t = raw["time"]
@@ -900,7 +999,7 @@ def words_before_step(raw, chan, vdd):
     mclk = crossings(t, raw["v(mclk)"], half)
     mclk = mclk[mclk > T_PRESET + 50e-12]
     ref = crossings(t, raw["v(ref)"], half)
-    t_edge = float(ref[ref >= T_STEP][0])
+    t_edge = step_edge(ref)
     mclk = mclk[mclk < t_edge]
     got = np.array([sum(int(np.interp(x + 1e-9, t, raw[f"v(w{k})"]) > half) << k for k in range(4)) for x in mclk])
     bad = np.nonzero(got != mash_words(chan.frac, mclk.size))[0]
@@ -915,17 +1014,17 @@ def model_comparison(run_dir, raw, chan, vdd, f, blocks, log=print):
     MASH words as the settling run, against the settling run's (phase_step_response), both timed from the step
     edge. Writes step_response.csv (both responses) in the run folder."""
     from model.step import model_agreement
-    n_b, t_edge = words_before_step(raw, chan, vdd)
-    ts, eps = phase_step_response(raw, vdd)
-    tx = ts - (t_edge - T_STEP)
-    pct, r = model_agreement(blocks, chan, f["band"], f["icp"], f["sel"], tx, eps, n_b, step=STEP_S)
+    n_b, _ = words_before_step(raw, chan, vdd)
+    tx, eps = phase_step_response(raw, vdd)
+    s = long_side(f["sel"])
+    pct, r = model_agreement(blocks, chan, f["band"], f["icp"], f["sel"], tx, eps, n_b, step=s * STEP_S)
     em = np.interp(tx, r["t"], r["eps"])
     np.savetxt(run_dir / "step_response.csv", np.column_stack([tx * 1e6, eps * 1e9, em * 1e9]), fmt="%.6g",
                delimiter=",", header="t_after_step_edge_us,phase_error_ns (the settling run: phase_step_response),"
                "model_ns (model/step.py step_response on the bench's blocks)")
     after = tx > 0
     return dict(step_error_pct=pct, step_words_before=n_b, model_step_first_ns=float(r["eps"][r["t"] >= 0][0]) * 1e9,
-                model_step_overshoot_ns=float(-np.min(r["eps"][r["t"] > 0])) * 1e9,
+                model_step_overshoot_ns=float(-s * np.min(s * r["eps"][r["t"] > 0])) * 1e9,
                 step_peak_ns=float(np.max(np.abs(eps[after]))) * 1e9)
 
 
@@ -940,7 +1039,7 @@ def whole_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_stop
     c = bits(f["icp"], 7)
     sel_r, sel_d = f["sel"]
     lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
-    tmax = 1.0 / (ppc * f["f_band"].max() * 1.03)
+    tmax = whole_tmax(f, ppc)
     ic_line = (".ic " + " ".join(f"v({k})={v:.5f}" for k, v in ic.items())) if ic else ""
     return f"""* lo_synth loop bench, whole transistor deck: channel {chan.name}, band {f['band']}, pump code {f['icp']}, skew ({sel_r},{sel_d})
 {header_text}
@@ -982,12 +1081,43 @@ write {raw}
 """
 
 
+def whole_tmax(f, ppc):
+    """The whole deck's time step cap: ppc points a cycle at the band's top, 3 % to spare."""
+    return 1.0 / (ppc * f["f_band"].max() * 1.03)
+
+
+def held_shift(f, ppc):
+    """The vctrl step that makes up the whole deck's predicted step error at its cap (xtrtol 50: the deck runs at
+    its cap), so that a deck started at the fit's lock point runs at the lock frequency."""
+    e = (2 * np.pi * f["f_target"] * whole_tmax(f, ppc)) ** 2 / 12
+    return (1.0 / (1.0 - f["trap_c"] * e) - 1.0) * f["f_target"] / f["kvco"]
+
+
+def held_against_fit(raw, f, a, b):
+    """The whole deck's frequency over [a, b] while the pump holds, step-free from its own time points and the
+    fit's c, against the fit's step-free curve at the deck's mean vctrl over the same cycles."""
+    t = raw["time"]
+    x = crossings(t, raw["v(tank_p)"] - raw["v(tank_n)"], 0.0)
+    x = x[(x >= a) & (x <= b)]
+    if x.size < 10:
+        raise BenchError(f"held deck: {x.size} tank cycles in {a * 1e9:.1f}..{b * 1e9:.1f} ns")
+    f_raw = (x.size - 1) / (x[-1] - x[0])
+    e = trap_error.step_term(t, x[0], x[-1], f_raw)
+    f_held = trap_error.correct(f_raw, e, f["trap_c"])
+    m = (t >= x[0]) & (t <= x[-1])
+    v = float(np.trapezoid(raw["v(vctrl)"][m], t[m]) / (t[m][-1] - t[m][0]))
+    offset = (f_held / fit_curve(f, v) - 1) * 1e6
+    return dict(held_fit_ppm=abs(offset), held_fit_offset_ppm=offset,
+                held_step_ppm=trap_error.error_ppm(e, f["trap_c"]), held_vctrl_v=v,
+                held_f_error_ppm=(f_held / f["f_target"] - 1) * 1e6, held_own_ppm=(f_raw / f["f_target"] - 1) * 1e6)
+
+
 def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, state, lock_off):
     compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
     # the filter's and the pump's capacitor nodes, and the replica amplifier's output, as the settling run left
-    # them; the filter's nodes moved together by the vctrl that makes up the oscillator's numerical offset at
-    # this run's time step (read by the fit at PPC_B), so that the run starts at the lock frequency
-    dv = (1.0 / f["ppc_b_ratio"] - 1.0) * f["f_target"] / f["kvco"]
+    # them; the filter's nodes moved together by the vctrl that makes up the step's predicted error at this
+    # deck's cap, so that the run starts at the lock frequency
+    dv = held_shift(f, PPC_B)
     ic = {"xsyn.xlpf.c1": state["xlpf.c1"] + dv, "vcp": state["vcp"] + dv, "vctrl": state["vctrl"] + dv,
           "xsyn.xcp.vcpf": state["xcp.vcpf"] + dv, "xsyn.xcp.vdum": state["xcp.vdum"] + dv,
           "xsyn.xcp.vz": state["xcp.vz"], "xsyn.xcp.vpg": state["xcp.vpg"]}
@@ -1020,10 +1150,13 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     planned = len(edges)
     edges = pfd_clear(edges, crossings(pre["time"], pre["v(fdiv)"], vdd / 2), min(r1, first_after) - 0.05e-9,
                       early[0], T_HOLD_B)
-    # the whole deck's own frequency while the pump holds (10 ns after start-up to the release), against the fit
-    tank = crossings(pre["time"], pre["v(tank_p)"] - pre["v(tank_n)"], 0.0)
-    tank = tank[(tank >= 10e-9) & (tank <= T_HOLD_B)]
-    hold_ppm = ((tank.size - 1) / (tank[-1] - tank[0]) / f["f_target"] - 1) * 1e6 if tank.size > 10 else float("nan")
+    # the whole deck's own frequency while the pump holds, in the fit's window after start-up, against the fit
+    held = held_against_fit(pre, f, FIT_SETTLE, FIT_SETTLE + FIT_READ)
+    late = held_against_fit(pre, f, 10e-9, T_HOLD_B)
+    print(f"loop transistor run: held deck {held['held_fit_offset_ppm']:+.0f} ppm from its fit at "
+          f"{held['held_vctrl_v']:.4f} V ({late['held_fit_offset_ppm']:+.0f} ppm over 10 ns to the release), "
+          f"step errors {held['held_step_ppm']:+.0f} (deck) and {f['fit_step_ppm']:+.0f} ppm (fit)",
+          file=sys.stderr, flush=True)
     deck = run_dir / "trans.sp"
     deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, t_stop, "trans.raw", PPC_B,
                                T_HOLD_B, ic))
@@ -1031,7 +1164,9 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     raw = read_raw(run_dir / "trans.raw")
     fig = measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop)
     fig["transistor_ic_shift_mv"] = dv * 1e3
-    fig["transistor_hold_f_error_ppm"] = hold_ppm
+    fig["transistor_hold_f_error_ppm"] = held.pop("held_own_ppm")      # its own cycles: the start against lock
+    del held["held_f_error_ppm"]
+    fig.update(held)
     fig["transistor_ref_edges_added"] = len(edges) - planned
     return fig
 
@@ -1108,6 +1243,11 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     sign_err += int(np.sign(q["lead"] - q["lag"]) != np.sign(ph["lead"] - ph["lag"]) * sense)
     fig["sign_errors"] = sign_err
     fig["sign_checks"] = checks
+    # one half sits 0.5 ns on the skew state's short side (the sign check needs both signs): printed, no row
+    dm = detector_margins(t, raw["v(ref)"], raw["v(fdiv)"], raw["v(xsyn.up)"], raw["v(xsyn.dn)"], vdd, lock_off,
+                          refs[0] - 0.1e-9, refs[-1])
+    fig["transistor_rearm_margin_ns"] = dm["rearm_margin_ns"]
+    fig["transistor_lost_edges"] = dm["lost_edges"]
     win = t >= refs[0]
     fig["power_mw"] = float(np.trapezoid(-raw["i(vdd)"][win], t[win]) / (t[win][-1] - t[win][0]) * vdd * 1e3)
     # vctrl's components at 144 MHz and at twice the oscillator (RV11), over whole reference cycles in lock
@@ -1123,6 +1263,8 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
 
     fig["vctrl_144mhz_mv"] = amp(F_REF) * 1e3
     fig["vctrl_2fosc_mv"] = amp(2 * f_osc) * 1e3
+    # the deck's own cycles, as its loop counts them: started at the fit's lock point plus held_shift, it runs at the
+    # target with the step's error in it, so no correction here
     fig["transistor_f_error_ppm"] = (f_osc / f["f_target"] - 1) * 1e6      # over the ten cycles
     fig["transistors"] = loop_transistors(cells_text)
     return fig
@@ -1172,31 +1314,38 @@ def main():
     f = fit(run_dir, header_path, cells_path, corner, vdd, chan, log=log)
     fig.update(band=f["band"], pump_code=f["icp"], start_vctrl_v=f["v_start"], vmid_error_ppm=f["vmid_err_ppm"],
                kvco_mhz_v=f["kvco"] / 1e6,
-               vctrl_lock_fit_v=f["v_lock"], divider_delay_ps=f["t_fdiv"] * 1e12, c_vctrl_pf=f["c_vctrl"] * 1e12)
+               vctrl_lock_fit_v=f["v_lock"], divider_delay_ps=f["t_fdiv"] * 1e12, c_vctrl_pf=f["c_vctrl"] * 1e12,
+               trap_c=f["trap_c"], fit_step_ppm=f["fit_step_ppm"])
     fig["fit_minutes"] = (time.time() - w0) / 60
-    # the model's blocks (model_agreement) measured in a folder of their own beside the settling run: a second
-    # ngspice process for about a minute, at the fit's lock level (vcp's mean in lock is vctrl's)
-    pool = ThreadPoolExecutor(max_workers=1)
+    # the model's blocks first, one simulation at a time: the pump sweep's curve gives the lock offset that
+    # places the release. A failed measurement is reported, the runs go on from LOCK_NS, and the bench then
+    # exits non-zero with every other figure printed
     w0 = time.time()
-    blocks_job = pool.submit(loop_blocks, run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
-                             log)
-    s_fig, state, lock_off, (s_raw, _, _, _) = settling_run(run_dir, header_text, cells_path, vdd, chan, corner, f)
+    failed, blocks = None, None
+    try:
+        blocks, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
+                                           log)
+        fig.update(b_fig)
+        fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
+        from model.step import lock_point
+        lock_off = lock_point(blocks, f["sel"])
+    except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
+        failed = f"the model's blocks failed: {exc}"
+        log(f"loop bench: {failed}")
+        lock_off = LOCK_NS.get(corner, 1.9) * 1e-9 * long_side(f["sel"])
+    fig["sweep_lock_ns"] = lock_off * 1e9
+    fig["model_minutes"] = (time.time() - w0) / 60
+    w0 = time.time()
+    s_fig, state, lock_off, (s_raw, _, _, _) = settling_run(run_dir, header_text, cells_path, vdd, chan, f, lock_off)
     fig.update(s_fig)
     fig["settle_minutes"] = (time.time() - w0) / 60
     log(f"loop settling run: {s_fig}")
-    # the model's comparison: a failure is reported, the transistor run still runs, and the bench then exits
-    # non-zero with every other figure printed
-    w0 = time.time()
-    failed = None
-    try:
-        blocks, b_fig, b_min = blocks_job.result()
-        fig.update(b_fig)
-        fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
-        fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
-    except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
-        failed = f"the model's comparison failed: {exc}"
-        log(f"loop bench: {failed}")
-    fig["model_minutes"] = (time.time() - w0) / 60
+    if blocks is not None:
+        try:
+            fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
+        except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
+            failed = f"the model's comparison failed: {exc}"
+            log(f"loop bench: {failed}")
     w0 = time.time()
     fig.update(transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, state, lock_off))
     fig["transistor_minutes"] = (time.time() - w0) / 60
@@ -1205,6 +1354,9 @@ def main():
     print(f"loop: corner {corner}, channel {chan.name}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
+    if fig["held_fit_ppm"] > HELD_FIT_PPM:
+        print(f"loop bench: the held whole deck reads {fig['held_fit_offset_ppm']:+.0f} ppm from its fit, both "
+              f"step-free (at most {HELD_FIT_PPM})", file=sys.stderr)
     if not 300 <= abs(fig["start_error_ppm"]) <= 1000:
         print(f"loop bench: the run starts {fig['start_error_ppm']:+.0f} ppm off lock, outside 300 to 1000",
               file=sys.stderr)

@@ -93,8 +93,9 @@ def test_pfd_clear_drops_a_waiting_reference_edge():
     assert loop.pfd_state(loop.pfd_clear(refs, divs, t_a, refs[0], 30e-9), divs, t_a)[0] == "clear"
 
 
-def test_phase_step_response_reads_the_los_phase_against_the_reference():
-    """A locked LO (no loop): a reference step of +0.5 ns reads +0.5 ns at once and stays there."""
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_step_response_reads_the_los_phase_against_the_reference(sign):
+    """A locked LO (no loop): a reference step of +-0.5 ns reads +-0.5 ns at once and stays there."""
     f_ck = 1.47e9
     r = 10
     t_ref = 1 / 144e6
@@ -105,14 +106,14 @@ def test_phase_step_response_reads_the_los_phase_against_the_reference():
     for e in div_edges:
         fdiv[(t >= e) & (t < e + 2e-9)] = 1.2
     refs = 1e-9 + np.arange(0, int(3.1e-6 / t_ref)) * t_ref
-    refs = np.where(refs >= loop.T_STEP, refs + 0.5e-9, refs)
+    refs = np.where(refs >= loop.T_STEP, refs + sign * 0.5e-9, refs)
     ref = np.zeros_like(t)
     for e in refs:
         ref[(t >= e) & (t < e + t_ref / 2)] = 1.2
     raw = {"time": t, "v(fdiv)": fdiv, "v(ratio)": np.full_like(t, r), "v(ref)": ref}
     ts, eps = loop.phase_step_response(raw, 1.2)
     assert abs(np.mean(eps[ts < 0])) < 1e-12
-    assert np.allclose(eps[ts > 0], 0.5e-9, atol=5e-12)
+    assert np.allclose(eps[ts > 0], sign * 0.5e-9, atol=5e-12)
     assert n > 10
 
 
@@ -161,3 +162,106 @@ def test_spur_deck_measures_its_own_gain():
     assert "xvco tank_p tank_n vctrlo 0 0 0 0 0 vdd nbias vdd 0 vco" in code
     assert "echo \"spur_kvco_mhz_v = " in code and "echo \"spur_f_vlo_ghz = " in code
     assert not any(k in code for k in ("66.6e6", "77.4e6", "81.8e6"))
+
+
+def _pulses(t, spans, vdd=1.2):
+    v = np.zeros_like(t)
+    for a, b in spans:
+        v[(t >= a) & (t < b)] = vdd
+    return v
+
+
+def _detector(lose=None):
+    """Ten cycles in (1,0): the divider 1.85 ns ahead, dn cleared tau1 (0.4 ns) after the later flop fires, up
+    tau2 (1.9 ns) after that. `lose` leaves one divider edge without its dn pulse."""
+    t = np.arange(0, 75e-9, 1e-12)
+    refs = 5e-9 + np.arange(10) * loop.T_REF
+    divs = refs - 1.85e-9
+    ups = [(r + 0.1e-9, r + 2.4e-9) for r in refs]
+    dns = [(d + 0.1e-9, r + 0.5e-9) for k, (d, r) in enumerate(zip(divs, refs)) if k != lose]
+    ref = _pulses(t, [(r, r + loop.T_REF / 2) for r in refs])
+    div = _pulses(t, [(d, d + 3e-9) for d in divs])
+    return t, ref, div, _pulses(t, ups), _pulses(t, dns)
+
+
+def test_rearm_is_read_against_either_input():
+    """RP4: in (1,0) the next divider edge comes 2.69 ns after the detector clears, the next reference edge 4.54 ns."""
+    t, ref, div, up, dn = _detector()
+    got = loop.detector_margins(t, ref, div, up, dn, 1.2, -1.85e-9, 0, 60e-9)
+    assert got["rearm_margin_ns"] == pytest.approx(5.09 - 2.4, abs=0.01)
+    assert got["lost_edges"] == 0
+
+
+def test_lost_edges_are_counted():
+    t, ref, div, up, dn = _detector(lose=4)
+    assert loop.detector_margins(t, ref, div, up, dn, 1.2, -1.85e-9, 0, 60e-9)["lost_edges"] == 1
+    with pytest.raises(loop.BenchError):
+        loop.detector_margins(t, ref, np.zeros_like(t), up, dn, 1.2, -1.85e-9, 0, 60e-9)
+
+
+@pytest.mark.parametrize("sel, lock", [((0, 1), 1.85e-9), ((1, 0), -1.85e-9)])
+def test_offsets_sit_on_the_long_side(sel, lock):
+    """The release's phase error and the reference step both move e = t_div - t_ref from the lock point toward 0,
+    away from the re-arm bound."""
+    early = [0.5e-9 + k * loop.T_REF for k in range(5)]
+    first_after = loop.T_PRESET + 1.3e-9
+    edges, r_rel = loop.placed_edges(early, first_after, lock, sel)
+    e_release = first_after - r_rel
+    assert abs(e_release) == pytest.approx(abs(lock) - loop.PHASE0, abs=1e-15)
+    assert np.sign(e_release) == np.sign(lock)
+    edges = np.array(edges)
+    t_edge = loop.step_edge(edges)
+    k = int(np.argmin(np.abs(edges - t_edge)))
+    jump = edges[k] - edges[k - 1] - loop.T_REF           # the reference's step; e moves by -jump
+    assert abs(jump) == pytest.approx(loop.STEP_S, abs=1e-15)
+    assert abs(lock - jump) < abs(lock)
+    assert loop.T_STEP - loop.STEP_S <= t_edge < loop.T_STEP + loop.T_REF
+
+
+def _fit_with_trap(c=1.22):
+    f = _fit_example()
+    f.update(trap_c=c, trap=dict(band=99, v=0.6, f0=0.0), kvco=52e6)
+    return f
+
+
+def test_held_deck_against_its_fit_with_the_step_taken_out():
+    """A held deck's tank at a uniform step: the trapezoidal rule's error (c e) is taken out before the comparison;
+    the fit puts the deck's vctrl 50 ppm above the deck's true frequency."""
+    f = _fit_with_trap()
+    v = 0.6
+    f_true = np.interp(v, f["vt"], f["f_band"]) * (1 - 50e-6)
+    h = 1 / (30 * f_true)
+    f_run = f_true
+    for _ in range(20):                                  # the run's own frequency: f_true (1 - c e(f_run))
+        f_run = f_true * (1 - f["trap_c"] * (2 * np.pi * f_run * h) ** 2 / 12)
+    t = np.arange(0, 30e-9, h)
+    raw = {"time": t, "v(tank_p)": 1.2 + 0.4 * np.sin(2 * np.pi * f_run * t), "v(tank_n)": np.full_like(t, 1.2),
+           "v(vctrl)": np.full_like(t, v)}
+    got = loop.held_against_fit(raw, f, 6e-9, 25e-9)
+    assert got["held_fit_offset_ppm"] == pytest.approx(-50, abs=3)
+    assert got["held_fit_ppm"] == pytest.approx(50, abs=3)
+    assert got["held_step_ppm"] == pytest.approx((1 - f_true / f_run) * 1e6, abs=3)     # trap_error.error_ppm
+    assert got["held_step_ppm"] < -3000
+    with pytest.raises(loop.BenchError):                 # too few cycles
+        loop.held_against_fit(raw, f, 6e-9, 7e-9)
+    with pytest.raises(loop.BenchError):                 # vctrl outside the fit's table
+        loop.held_against_fit(dict(raw, **{"v(vctrl)": np.full_like(t, 1.1)}), f, 6e-9, 25e-9)
+
+
+def test_held_shift_starts_the_deck_at_the_target_in_its_own_cycles():
+    f = _fit_with_trap()
+    v_lock = float(np.interp(f["f_target"], f["f_band"], f["vt"]))
+    shift = loop.held_shift(f, 30)
+    e = (2 * np.pi * f["f_target"] * loop.whole_tmax(f, 30)) ** 2 / 12
+    f_own = (f["f_target"] + f["kvco"] * shift) * (1 - f["trap_c"] * e)
+    assert f_own == pytest.approx(f["f_target"], rel=1e-9)
+    assert 0.05 < shift < 0.5
+
+
+def test_fit_curve_holds_the_point_c_was_read_at():
+    f = _fit_with_trap()
+    f["trap"] = dict(band=14, v=0.55, f0=2.9380e9)
+    assert loop.fit_curve(f, 0.55) == pytest.approx(2.9380e9)
+    assert loop.fit_curve(f, 0.605) == pytest.approx(2.9476e9)
+    with pytest.raises(loop.BenchError):
+        loop.fit_curve(f, 0.2)

@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.lib.spice_raw import crossings, read_raw
+from benches.lib.trap_error import step_term
 
 ROOT = Path(__file__).resolve().parents[2]
 PTS_CYCLE = 50        # time points an oscillator cycle at the band's top (trap): 20 reads about 0.26 % low
@@ -117,11 +118,13 @@ def _freq(t, vd, a, b):
     return (e.size - 1) / (e[-1] - e[0]), e
 
 
-def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=T_SETTLE, t_read=T_READ):
+def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=T_SETTLE, t_read=T_READ,
+           step_terms=False):
     """f_osc (Hz) at each (band, vctrl) of `points`: one deck, one operating point and transient a point.
-    Returns (frequencies, ladder) with ladder = (vlo, vmid, vhi) of bias_beta at this corner. `ppc` sets the
-    time step (points a cycle): a bench whose own deck runs coarser reads its oscillator at its own step.
-    `t_settle` and `t_read` shorten the transient for a bench that has measured its own (benches/tuning.py)."""
+    Returns (frequencies, ladder) with ladder = (vlo, vmid, vhi) of bias_beta at this corner. `ppc` caps the
+    time step (points a cycle); the truncation control may take fewer. `t_settle` and `t_read` shorten the
+    transient for a bench that has measured its own (benches/tuning.py). With step_terms, also the trapezoidal
+    rule's term e of each reading from its own time points (benches/lib/trap_error.py)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     body = ".param code=0 vc=0.6\n" + "\n".join(
@@ -138,13 +141,16 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
     for f in run_dir.glob(f"{tag}_*.raw"):
         f.unlink()
     run_ngspice(deck, run_dir / f"{tag}.log")
-    out, ladder = [], None
+    out, terms, ladder = [], [], None
     for i, (code, vc) in enumerate(points):
         raw = read_raw(run_dir / f"{tag}_{i:03d}.raw")
-        f, _ = _freq(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], t_settle, t_settle + t_read)
+        f, e = _freq(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], t_settle, t_settle + t_read)
         out.append(f)
+        terms.append(step_term(raw["time"], e[0], e[-1], f))
         if ladder is None:
             ladder = tuple(float(raw[n][-1]) for n in ("v(vlo)", "v(vmid)", "v(vhi)"))
+    if step_terms:
+        return np.array(out), ladder, np.array(terms)
     return np.array(out), ladder
 
 
@@ -152,9 +158,9 @@ def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc
           t_settle=T_SETTLE, t_read=T_READ, t_ramp=T_RAMP):
     """One run of the whole chain with the divider at a fixed ratio: f_osc, the divider's delay from the ck edge
     that starts a cycle to fdiv's rising edge, the count of ck edges in each fdiv period after t_settle, fdiv's
-    frequency over those periods (f_fdiv), and the varactors' capacitance at vctrl (C = I / (dV/dt) over the
-    ramp). Returns a dict. t_ramp = 0 leaves the ramp out (c_vctrl is then nan); a divider that gives fewer
-    than 3 fdiv edges after t_settle raises NoDivision."""
+    frequency over those periods (f_fdiv), f_osc's step term e_osc, and the varactors' capacitance at vctrl
+    (C = I / (dV/dt) over the ramp). Returns a dict. t_ramp = 0 leaves the ramp out (c_vctrl is then nan); a
+    divider that gives fewer than 3 fdiv edges after t_settle raises NoDivision."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = t_settle + t_read
@@ -195,6 +201,7 @@ def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc
 
     c_vctrl = ((avg(t0 + 0.3 * t_ramp, t0 + t_ramp) - avg(t0 + 1.3 * t_ramp, t0 + 2 * t_ramp)) / (2 * V_RAMP / t_ramp)
                if t_ramp > 0 else float("nan"))
-    return dict(f_osc=f_osc, t_fdiv=float(np.median(delays)), t_fdiv_spread=float(np.ptp(delays)),
+    return dict(f_osc=f_osc, e_osc=step_term(t, e[0], e[-1], f_osc), t_fdiv=float(np.median(delays)),
+                t_fdiv_spread=float(np.ptp(delays)),
                 counts=counts, f_fdiv=float((fd.size - 1) / (fd[-1] - fd[0])),
                 c_vctrl=float(c_vctrl))
