@@ -75,8 +75,10 @@ LOCK_PPM = 50              # the lock criterion of the printed lock and settling
 # settling run
 T_PRESET = 40e-9           # hold released; the MASH leaves reset with the pump (the operating point starts at the
                            # start's charge: nothing to settle)
-T_STEP = 1.2e-6            # the reference's phase step (lock from 400 ppm and 0.5 ns takes about 0.9 us)
-T_STOP = 2.8e-6            # the step settles to 50 ppm in 1.0 to 1.14 us, before the last 0.5 us
+T_STEP = 1.4e-6            # the reference's phase step: the lock's tail must be over in the 0.5 us before it, whose
+                           # frequency the step's response is read against (at 1.2 us, tt read 70 ppm of tail there
+                           # and step_error_pct 30 %)
+T_STOP = 3.0e-6            # the step settles to 50 ppm in 1.0 to 1.2 us, before the last 0.5 us
 PHASE0 = 0.5e-9            # the divider's edge this far from its lock point at the release, on the long side
 RESET_S = 0.6e-9           # the detector's reset after its later edge, with margin (tau1 0.3 to 0.6 ns): pfd_clear
 START_PPM = 400            # the start: the filter's nodes charged (.ic, the pump holding) to the vctrl this far off
@@ -340,19 +342,20 @@ def sequencer_band(tried, levels, vmid, f_t):
     return min(held, key=lambda b: abs(float(np.interp(vmid, levels, tried[b])) - f_t)) if held else None
 
 
-def fit(run_dir, header, netlist, corner, vdd, chan, log=print):
+def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     """Band, start, skew and pump code from the oscillator's static curves at this corner, every frequency with
     the trapezoidal rule's error taken out (benches/lib/trap_error.py): each reading's own step term e, and c
-    fitted once from the provisional lock point read at TRAP_COARSE and TRAP_FINE points a cycle."""
+    fitted once from the provisional lock point read at TRAP_COARSE and TRAP_FINE points a cycle. The same point
+    read at the whole deck's cap and truncation control (deck_ppc, xtrtol 50) gives the whole deck's own c."""
     f_t = 2 * F_REF * mean_ratio(chan.frac)            # the oscillator's target
     w_lo, w_hi = 0.30, vdd - 0.29                      # the pump's compliance window
     levels = [w_lo, (w_lo + w_hi) / 2, w_hi]
     read, tried = {}, {}
     trap = {}
 
-    def points(pts, tag, ppc=chain_fit.PTS_CYCLE):
+    def points(pts, tag, ppc=chain_fit.PTS_CYCLE, **deck):
         f, ladder, e = chain_fit.curves(run_dir, header, netlist, pts, tag=tag, ppc=ppc, t_settle=FIT_SETTLE,
-                                        t_read=FIT_READ, step_terms=True)
+                                        t_read=FIT_READ, step_terms=True, **deck)
         return f, e, ladder
 
     def measure(bands):
@@ -383,11 +386,17 @@ def fit(run_dir, header, netlist, corner, vdd, chan, log=print):
     fc, ec, _ = points([(band_p, v_p)], "fit_trap_coarse", TRAP_COARSE)
     ff, ef, _ = points([(band_p, v_p)], "fit_trap_fine", TRAP_FINE)
     c, f0 = trap_error.fit_c(fc[0], ec[0], ff[0], ef[0])
-    trap.update(c=c, band=band_p, v=v_p, f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]))
+    # the error's next term (e squared) is not negligible at the whole deck's 31 points a cycle (c 1.21 at 56
+    # points, about 1.27 at 31 at tt), so the whole deck gets a c of its own step
+    fd, ed, _ = points([(band_p, v_p)], "fit_trap_deck", tmax=1 / (deck_ppc * raw[band_p].max() * 1.03), trtol=50)
+    c_deck, _ = trap_error.fit_c(fd[0], ed[0], ff[0], ef[0])
+    trap.update(c=c, band=band_p, v=v_p, f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]), c_deck=c_deck,
+                e_deck=float(ed[0]))
     for b, (fx, ex) in read.items():
         tried[b] = np.array([trap_error.correct(x, y, c) for x, y in zip(fx, ex)])
     log(f"loop fit: trapezoidal c {c:.3f} at band {band_p}, vctrl {v_p:.4f} V: {fc[0] / 1e9:.6f} GHz at "
-        f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free")
+        f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free; "
+        f"c {c_deck:.3f} at the whole deck's {_ppc(ed[0]):.0f} points a cycle ({fd[0] / 1e9:.6f} GHz)")
 
     for _ in range(4):                                 # both neighbours of the pick read, as the search counts them
         b = sequencer_band(tried, levels, ladder[1], f_t)
@@ -428,7 +437,7 @@ def fit(run_dir, header, netlist, corner, vdd, chan, log=print):
                vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
                counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
                                                          np.diff(f_band) / np.diff(vt))),
-               f_target=f_t, bands_read=sorted(tried), trap_c=c, trap=trap,
+               f_target=f_t, bands_read=sorted(tried), trap_c=c, trap_c_deck=c_deck, trap=trap,
                fit_step_ppm=float(np.mean([trap_error.error_ppm(x, c) for x in e_band])),
                tried={b: [float(x) for x in v] for b, v in tried.items()}, levels=levels, window=(w_lo, w_hi))
     log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, start {v_start:.4f} V "
@@ -677,7 +686,7 @@ def measure_settle(raw, f, vdd, lock_est):
     after = ts > 0
     s = long_side(f["sel"])
     fig["step_phase_first_ns"] = float(eps[after][0]) * 1e9
-    fig["step_phase_overshoot_ns"] = float(-s * np.min(s * eps[after])) * 1e9
+    fig["step_phase_overshoot_ns"] = float(-np.min(s * eps[after])) * 1e9
     # the divider edge behind the reference: at the release (the start's phase error) and in lock
     half = vdd / 2
     ref = crossings(t, raw["v(ref)"], half)
@@ -1024,7 +1033,7 @@ def model_comparison(run_dir, raw, chan, vdd, f, blocks, log=print):
                "model_ns (model/step.py step_response on the bench's blocks)")
     after = tx > 0
     return dict(step_error_pct=pct, step_words_before=n_b, model_step_first_ns=float(r["eps"][r["t"] >= 0][0]) * 1e9,
-                model_step_overshoot_ns=float(-s * np.min(s * r["eps"][r["t"] > 0])) * 1e9,
+                model_step_overshoot_ns=float(-np.min(s * r["eps"][r["t"] > 0])) * 1e9,
                 step_peak_ns=float(np.max(np.abs(eps[after]))) * 1e9)
 
 
@@ -1090,12 +1099,12 @@ def held_shift(f, ppc):
     """The vctrl step that makes up the whole deck's predicted step error at its cap (xtrtol 50: the deck runs at
     its cap), so that a deck started at the fit's lock point runs at the lock frequency."""
     e = (2 * np.pi * f["f_target"] * whole_tmax(f, ppc)) ** 2 / 12
-    return (1.0 / (1.0 - f["trap_c"] * e) - 1.0) * f["f_target"] / f["kvco"]
+    return (1.0 / (1.0 - f["trap_c_deck"] * e) - 1.0) * f["f_target"] / f["kvco"]
 
 
 def held_against_fit(raw, f, a, b):
     """The whole deck's frequency over [a, b] while the pump holds, step-free from its own time points and the
-    fit's c, against the fit's step-free curve at the deck's mean vctrl over the same cycles."""
+    fit's c at the deck's step, against the fit's step-free curve at the deck's mean vctrl over the same cycles."""
     t = raw["time"]
     x = crossings(t, raw["v(tank_p)"] - raw["v(tank_n)"], 0.0)
     x = x[(x >= a) & (x <= b)]
@@ -1103,12 +1112,12 @@ def held_against_fit(raw, f, a, b):
         raise BenchError(f"held deck: {x.size} tank cycles in {a * 1e9:.1f}..{b * 1e9:.1f} ns")
     f_raw = (x.size - 1) / (x[-1] - x[0])
     e = trap_error.step_term(t, x[0], x[-1], f_raw)
-    f_held = trap_error.correct(f_raw, e, f["trap_c"])
+    f_held = trap_error.correct(f_raw, e, f["trap_c_deck"])
     m = (t >= x[0]) & (t <= x[-1])
     v = float(np.trapezoid(raw["v(vctrl)"][m], t[m]) / (t[m][-1] - t[m][0]))
     offset = (f_held / fit_curve(f, v) - 1) * 1e6
     return dict(held_fit_ppm=abs(offset), held_fit_offset_ppm=offset,
-                held_step_ppm=trap_error.error_ppm(e, f["trap_c"]), held_vctrl_v=v,
+                held_step_ppm=trap_error.error_ppm(e, f["trap_c_deck"]), held_vctrl_v=v,
                 held_f_error_ppm=(f_held / f["f_target"] - 1) * 1e6, held_own_ppm=(f_raw / f["f_target"] - 1) * 1e6)
 
 
@@ -1315,7 +1324,7 @@ def main():
     fig.update(band=f["band"], pump_code=f["icp"], start_vctrl_v=f["v_start"], vmid_error_ppm=f["vmid_err_ppm"],
                kvco_mhz_v=f["kvco"] / 1e6,
                vctrl_lock_fit_v=f["v_lock"], divider_delay_ps=f["t_fdiv"] * 1e12, c_vctrl_pf=f["c_vctrl"] * 1e12,
-               trap_c=f["trap_c"], fit_step_ppm=f["fit_step_ppm"])
+               trap_c=f["trap_c"], trap_c_deck=f["trap_c_deck"], fit_step_ppm=f["fit_step_ppm"])
     fig["fit_minutes"] = (time.time() - w0) / 60
     # the model's blocks first, one simulation at a time: the pump sweep's curve gives the lock offset that
     # places the release. A failed measurement is reported, the runs go on from LOCK_NS, and the bench then

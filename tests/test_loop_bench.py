@@ -215,12 +215,12 @@ def test_offsets_sit_on_the_long_side(sel, lock):
     jump = edges[k] - edges[k - 1] - loop.T_REF           # the reference's step; e moves by -jump
     assert abs(jump) == pytest.approx(loop.STEP_S, abs=1e-15)
     assert abs(lock - jump) < abs(lock)
-    assert loop.T_STEP - loop.STEP_S <= t_edge < loop.T_STEP + loop.T_REF
+    assert loop.T_STEP - loop.STEP_S <= t_edge < loop.T_STEP + loop.T_REF + loop.STEP_S
 
 
 def _fit_with_trap(c=1.22):
     f = _fit_example()
-    f.update(trap_c=c, trap=dict(band=99, v=0.6, f0=0.0), kvco=52e6)
+    f.update(trap_c=1.21, trap_c_deck=c, trap=dict(band=99, v=0.6, f0=0.0), kvco=52e6)
     return f
 
 
@@ -233,7 +233,7 @@ def test_held_deck_against_its_fit_with_the_step_taken_out():
     h = 1 / (30 * f_true)
     f_run = f_true
     for _ in range(20):                                  # the run's own frequency: f_true (1 - c e(f_run))
-        f_run = f_true * (1 - f["trap_c"] * (2 * np.pi * f_run * h) ** 2 / 12)
+        f_run = f_true * (1 - f["trap_c_deck"] * (2 * np.pi * f_run * h) ** 2 / 12)
     t = np.arange(0, 30e-9, h)
     raw = {"time": t, "v(tank_p)": 1.2 + 0.4 * np.sin(2 * np.pi * f_run * t), "v(tank_n)": np.full_like(t, 1.2),
            "v(vctrl)": np.full_like(t, v)}
@@ -253,7 +253,7 @@ def test_held_shift_starts_the_deck_at_the_target_in_its_own_cycles():
     v_lock = float(np.interp(f["f_target"], f["f_band"], f["vt"]))
     shift = loop.held_shift(f, 30)
     e = (2 * np.pi * f["f_target"] * loop.whole_tmax(f, 30)) ** 2 / 12
-    f_own = (f["f_target"] + f["kvco"] * shift) * (1 - f["trap_c"] * e)
+    f_own = (f["f_target"] + f["kvco"] * shift) * (1 - f["trap_c_deck"] * e)
     assert f_own == pytest.approx(f["f_target"], rel=1e-9)
     assert 0.05 < shift < 0.5
 

@@ -86,12 +86,13 @@ def test_model_oscillator_is_the_settling_decks_table():
     assert osc.kvco(15, 0.55) == pytest.approx(k_table, rel=0.01)
 
 
-def _settle_raw(n_words, vdd=1.2):
+def _settle_raw(n_words, vdd=1.2, sign=1):
     """A settling run's reference, mclk and MASH word nodes: the MASH leaves reset at T_PRESET, one word each mclk
-    (the reference's falling edge plus 0.1 ns); the reference's edges from T_STEP on come STEP_S late."""
+    (the reference's falling edge plus 0.1 ns); the reference's edges from T_STEP on come STEP_S late (sign 1) or
+    early (sign -1, the step of the skew state (1,0))."""
     t = np.arange(0, loop.T_STEP + 100e-9, 20e-12)
     refs = 0.5e-9 + np.arange(int((t[-1] - 1e-9) / loop.T_REF)) * loop.T_REF
-    refs = np.where(refs >= loop.T_STEP, refs + loop.STEP_S, refs)
+    refs = np.where(refs >= loop.T_STEP, refs + sign * loop.STEP_S, refs)
     ref = np.zeros_like(t)
     mclk = np.zeros_like(t)
     for r in refs:
@@ -112,10 +113,11 @@ def _settle_raw(n_words, vdd=1.2):
     return raw, refs
 
 
-def test_words_before_step_counts_and_checks_the_mash():
-    raw, refs = _settle_raw(400)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_words_before_step_counts_and_checks_the_mash(sign):
+    raw, refs = _settle_raw(400, sign=sign)
     n, t_edge = loop.words_before_step(raw, LK, 1.2)
-    first = refs[refs >= loop.T_STEP][0]
+    first = refs[refs >= loop.T_STEP - loop.STEP_S][0]
     assert t_edge == pytest.approx(first, abs=25e-12)
     falls = refs + loop.T_REF / 2 + 0.1e-9
     assert n == int(np.sum((falls > loop.T_PRESET) & (falls < first)))

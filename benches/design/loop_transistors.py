@@ -49,7 +49,7 @@ def main():
     header = header_path.read_text()
     log = lambda s: print(s, file=sys.stderr, flush=True)  # noqa: E731
     w0 = time.time()
-    f = loop.fit(run_dir, header_path, cells_path, corner, vdd, chan, log=log)
+    f = loop.fit(run_dir, header_path, cells_path, corner, vdd, chan, deck_ppc=POINTS_PER_CYCLE, log=log)
     loop.compile_rtl(run_dir, "mash_cosim", ["rtl/mash_cosim.sv", "rtl/mash111.sv"], chan.frac, "mash.vvp")
 
     # the start: the filter's capacitor nodes charged to the fit's start plus the step's shift at this cap (held
@@ -70,7 +70,7 @@ def main():
     held = loop.held_against_fit(pre, f, loop.FIT_SETTLE, loop.FIT_SETTLE + loop.FIT_READ)
     late = loop.held_against_fit(pre, f, T_PRESET - 50e-9, T_PRESET)
     first = dict(band=f["band"], pump_code=f["icp"], start_vctrl_v=v0, ic_shift_mv=shift * 1e3,
-                 trap_c=f["trap_c"], fit_step_ppm=f["fit_step_ppm"], held_step_ppm=held["held_step_ppm"],
+                 trap_c=f["trap_c"], trap_c_deck=f["trap_c_deck"], fit_step_ppm=f["fit_step_ppm"], held_step_ppm=held["held_step_ppm"],
                  held_fit_ppm=held["held_fit_offset_ppm"], held_late_fit_ppm=late["held_fit_offset_ppm"],
                  held_own_error_ppm=late["held_own_ppm"],
                  first_pass_minutes=(time.time() - w0) / 60)

@@ -72,7 +72,7 @@ def _bits(code):
     return "\n".join(f".param b{k}={(code >> k) & 1}" for k in range(5))
 
 
-def _deck(header, netlist, body, control, title):
+def _deck(header, netlist, body, control, title, options=""):
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -80,7 +80,7 @@ def _deck(header, netlist, body, control, title):
 .include {ROOT / 'rf/coil.sp'}
 .include {ROOT / 'rf/mixer_load.sp'}
 {body}
-.options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 xtrtol=7
+.options method=trap maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 xtrtol=7 {options}
 .control
 set num_threads=1
 {control}
@@ -119,12 +119,13 @@ def _freq(t, vd, a, b):
 
 
 def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=T_SETTLE, t_read=T_READ,
-           step_terms=False):
+           step_terms=False, tmax=None, trtol=None):
     """f_osc (Hz) at each (band, vctrl) of `points`: one deck, one operating point and transient a point.
     Returns (frequencies, ladder) with ladder = (vlo, vmid, vhi) of bias_beta at this corner. `ppc` caps the
     time step (points a cycle); the truncation control may take fewer. `t_settle` and `t_read` shorten the
     transient for a bench that has measured its own (benches/tuning.py). With step_terms, also the trapezoidal
-    rule's term e of each reading from its own time points (benches/lib/trap_error.py)."""
+    rule's term e of each reading from its own time points (benches/lib/trap_error.py). `tmax` and `trtol` set
+    the cap and the truncation control of another deck, to read a point at that deck's own step."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     body = ".param code=0 vc=0.6\n" + "\n".join(
@@ -132,12 +133,13 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
     body += CHAIN.format() + FILTER.format(vctrl="{vc}") + "cck ck 0 10f       ; the divider's clock pin (tspc23 first stage) and its wire\n"
     ctl = []
     for i, (code, vc) in enumerate(points):
-        tmax = _tmax(code) * PTS_CYCLE / ppc
+        cap = tmax or _tmax(code) * PTS_CYCLE / ppc
         ctl += [f"alterparam code={code}", f"alterparam vc={vc:.5f}", "reset",
-                f"tran {tmax:.4e} {t_settle + t_read:.4e} 0 {tmax:.4e}",
+                f"tran {cap:.4e} {t_settle + t_read:.4e} 0 {cap:.4e}",
                 f"write {tag}_{i:03d}.raw v(tank_p) v(tank_n) v(vlo) v(vmid) v(vhi)", "destroy all"]
     deck = run_dir / f"{tag}.sp"
-    deck.write_text(_deck(header, netlist, body, "\n".join(ctl), f"* {tag}: oscillator static tuning points"))
+    deck.write_text(_deck(header, netlist, body, "\n".join(ctl), f"* {tag}: oscillator static tuning points",
+                          f"trtol={trtol}" if trtol else ""))
     for f in run_dir.glob(f"{tag}_*.raw"):
         f.unlink()
     run_ngspice(deck, run_dir / f"{tag}.log")
