@@ -83,9 +83,9 @@ PHASE0 = 0.5e-9            # the divider's edge this far from its lock point at 
 RESET_S = 0.6e-9           # the detector's reset after its later edge, with margin (tau1 0.3 to 0.6 ns): pfd_clear
 START_PPM = 400            # the start: the filter's nodes charged (.ic, the pump holding) to the vctrl this far off
                            # lock, on the side of the vmid preset (RV2: 300 to 1000 ppm)
-SETTLE_TMAX = 200e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's
+SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's
                            # truncation error (the flops' resets are internal edges, no source breakpoint marks them).
-                           # 0.4 us at tt: 7579 points at 100 ps, 6426 at 200 ps and 22 % less time
+                           # At 200 ps (22 % less time) the tt run stopped at 1.42 us on such an edge
 SETTLE_TRTOL = 7           # ngspice's own trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol); at 50 the
                            # step ran at its cap into the up pulse's falling edge and the ff_cold run of band 16
                            # stopped at 2.69 us (time step too small, trouble with node nbias; doc/failures.md)
