@@ -386,8 +386,8 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     fc, ec, _ = points([(band_p, v_p)], "fit_trap_coarse", TRAP_COARSE)
     ff, ef, _ = points([(band_p, v_p)], "fit_trap_fine", TRAP_FINE)
     c, f0 = trap_error.fit_c(fc[0], ec[0], ff[0], ef[0])
-    # the error's next term (e squared) is not negligible at the whole deck's 31 points a cycle (c 1.21 at 56
-    # points, about 1.27 at 31 at tt), so the whole deck gets a c of its own step
+    # the error's next term (e squared) is not negligible at the whole deck's 31 points a cycle (c 1.213 at 56
+    # points, 1.227 at 31 at tt: 47 ppm there), so the whole deck gets a c of its own step
     fd, ed, _ = points([(band_p, v_p)], "fit_trap_deck", tmax=1 / (deck_ppc * raw[band_p].max() * 1.03), trtol=50)
     c_deck, _ = trap_error.fit_c(fd[0], ed[0], ff[0], ef[0])
     trap.update(c=c, band=band_p, v=v_p, f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]), c_deck=c_deck,

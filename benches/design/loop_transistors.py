@@ -70,9 +70,9 @@ def main():
     held = loop.held_against_fit(pre, f, loop.FIT_SETTLE, loop.FIT_SETTLE + loop.FIT_READ)
     late = loop.held_against_fit(pre, f, T_PRESET - 50e-9, T_PRESET)
     first = dict(band=f["band"], pump_code=f["icp"], start_vctrl_v=v0, ic_shift_mv=shift * 1e3,
-                 trap_c=f["trap_c"], trap_c_deck=f["trap_c_deck"], fit_step_ppm=f["fit_step_ppm"], held_step_ppm=held["held_step_ppm"],
-                 held_fit_ppm=held["held_fit_offset_ppm"], held_late_fit_ppm=late["held_fit_offset_ppm"],
-                 held_own_error_ppm=late["held_own_ppm"],
+                 trap_c=f["trap_c"], trap_c_deck=f["trap_c_deck"], fit_step_ppm=f["fit_step_ppm"],
+                 held_step_ppm=held["held_step_ppm"], held_fit_offset_ppm=held["held_fit_offset_ppm"],
+                 held_late_fit_offset_ppm=late["held_fit_offset_ppm"], held_own_error_ppm=late["held_own_ppm"],
                  first_pass_minutes=(time.time() - w0) / 60)
     print(f"loop-transistors: corner {corner}, channel {chan.name}, first pass (the start, held)")
     for k, v in first.items():

@@ -566,3 +566,50 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 2 closed: the loop bench's time step
+
+- **The held whole deck read 813 to 1183 ppm below its fit.** The transistor run's start was moved by the fit's
+  lock point read with a 30-point cap, where the chain (no XSPICE device, trtol 7) ran at the truncation control's
+  36.9 points a cycle and read -2949 ppm of step error, while the whole deck (xtrtol 50) ran at its own cap, 31.3
+  points a cycle, -4100 ppm (tt, from the runs' own time points). The 1150 ppm between them is the offset. Fix:
+  every frequency of the fit is step-free (c e from each reading's own time points, c fitted once from the lock
+  point read at 50 and 200 points a cycle), the deck's start is moved by its predicted error at its cap
+  (held_shift), and the held deck is compared with the fit after both are corrected (the row `loop_held_fit`).
+- **One c does not correct both steps.** The error's next term is not negligible at the whole deck's step: at tt,
+  band 13, c read 1.213 between 56 and 226 points a cycle and 1.227 between 31 and 226. With the first c the held
+  deck read -154 ppm from its fit. Fix: the fit reads the same point at the whole deck's cap and truncation control
+  (trtol 50) and corrects the deck with that c (`trap_c_deck`). The held deck then read -113 ppm from its fit
+  (-124 ppm over 10 ns to the release, so not the start-up), against 100: open, on the pending list.
+- **make loop-transistors' lock point lay above the pump's window.** At its 20-point cap the deck ran at about 23
+  points a cycle, about -8000 ppm (the review's reading), so its loop had to hold vctrl higher than the step-free
+  lock point by c e f / Kvco, about 0.24 V at 98 MHz/V, at the window's top (release 2's run: no lock, its lock
+  point 0.23 V above the fit's, which had read its own points at about 37 points a cycle). Fix: the deck at 50 points a cycle (about
+  -1500 ppm, 0.05 V), started at the fit's start plus held_shift, and a first pass that prints the held deck
+  against its fit before the 2.7 us run (`--first-pass` stops there).
+- **A shorter settling run broke the model's comparison.** With the start at 400 ppm, the step at 1.2 us and the
+  stop at 2.8 us, step_error_pct read 30.4 % at tt (10.3 % before). The 0.5 ns release offset, not the start's
+  frequency error, drives the lock (+1667 ppm at 0.19 us from a -398 ppm start, within 50 ppm at 1.06 us), and
+  its tail (about -70 ppm over 0.7 to 1.2 us) was read as the LO's frequency before the step, so the response
+  drifted after it. Fix: the step back at 1.4 us, the stop at 3.0 us.
+- **The settling run stopped at 1.42 us with a 200 ps step cap at tt** (timestep too small, the same fault as the
+  ff_cold record above). A 0.4 us check deck had run 22 % faster at 200 ps. Fix: the cap back at 100 ps.
+- **RP4: the bench's offsets lay on the re-arm side.** The release offset in (0,1) and the reference step in (1,0)
+  moved the divider's edge toward the next edge, and re-arm was read against the next reference edge only. Fix:
+  both offsets move e = t_div - t_ref toward 0 in each skew state (long_side), re-arm is read against the next
+  edge of either input, and every input edge that does not set its flop is counted (`loop_lost_edges`). At tt,
+  (1,0): re-arm 1.29 ns against the next divider edge, 0 lost edges.
+- **The release used fixed lock offsets of an earlier detector** (LOCK_NS). Fix: the model's blocks are measured
+  before the settling run, one simulation at a time, and the pump sweep's zero places the release (tt: -1.79 ns
+  from the sweep, -1.88 ns read in the run).
+- **The transistor run's lag half read no charge at tt.** With the start now at the deck's own lock frequency
+  (its own cycles -46 ppm off while held, where release 2's read 800 to 1200 ppm slow), the half placed 0.5 ns
+  behind the settling run's lock point in (1,0) summed +2.40 ns of phase error and -9 fC of charge, the half
+  0.5 ns ahead -3.42 ns and -276 fC: the whole deck's own zero lies near e = -1.4 ns, about 0.5 ns nearer 0 than
+  the settling run's -1.89 ns. The deck runs with vcp and vctrl 125 mV above the settling run's (held_shift, the
+  step's error at 31 points a cycle), where the pump's balance differs; that is a candidate, not a finding.
+  loop_correction_sign reads 1 of 3; open, on the pending list.
+- **The bench's time is not within 15 minutes.** At tt on the loaded machine (load 11 to 12 on 8 cores): 26.2
+  minutes (fit 4.2, the model's blocks 0.7, settling run 16.4, transistor run 4.9). The settling run cannot be
+  shortened much: the lock's tail sets the step's time, the step's settling and the 0.5 us window set the stop,
+  and the 100 ps cap is the largest that ran through.
