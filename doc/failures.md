@@ -586,7 +586,9 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   lock point by c e f / Kvco, about 0.24 V at 98 MHz/V, at the window's top (release 2's run: no lock, its lock
   point 0.23 V above the fit's, which had read its own points at about 37 points a cycle). Fix: the deck at 50 points a cycle (about
   -1500 ppm, 0.05 V), started at the fit's start plus held_shift, and a first pass that prints the held deck
-  against its fit before the 2.7 us run (`--first-pass` stops there).
+  against its fit before the 2.7 us run (`--first-pass` stops there). At tt the first pass (8.7 minutes) started
+  the deck -417 ppm off in its own cycles (-400 planned, vctrl moved by 45 mV) and read it -136 ppm from its fit;
+  the whole run has not been made on this basis.
 - **A shorter settling run broke the model's comparison.** With the start at 400 ppm, the step at 1.2 us and the
   stop at 2.8 us, step_error_pct read 30.4 % at tt (10.3 % before). The 0.5 ns release offset, not the start's
   frequency error, drives the lock (+1667 ppm at 0.19 us from a -398 ppm start, within 50 ppm at 1.06 us), and
