@@ -580,7 +580,8 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   band 13, c read 1.213 between 56 and 226 points a cycle and 1.227 between 31 and 226. With the first c the held
   deck read -154 ppm from its fit. Fix: the fit reads the same point at the whole deck's cap and truncation control
   (trtol 50) and corrects the deck with that c (`trap_c_deck`). The held deck then read -113 ppm from its fit
-  (-124 ppm over 10 ns to the release, so not the start-up), against 100: open, on the pending list.
+  (-124 ppm over 10 ns to the release, so not the start-up), against 100: open, on the pending list. At ff_cold
+  (c 1.179 and 1.189) it read +78 ppm.
 - **make loop-transistors' lock point lay above the pump's window.** At its 20-point cap the deck ran at about 23
   points a cycle, about -8000 ppm (the review's reading), so its loop had to hold vctrl higher than the step-free
   lock point by c e f / Kvco, about 0.24 V at 98 MHz/V, at the window's top (release 2's run: no lock, its lock
@@ -615,3 +616,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   minutes (fit 4.2, the model's blocks 0.7, settling run 16.4, transistor run 4.9). The settling run cannot be
   shortened much: the lock's tail sets the step's time, the step's settling and the 0.5 us window set the stop,
   and the 100 ps cap is the largest that ran through.
+- **The step-free curves change ff_cold's band.** The uncorrected curves put band 15 nearest the target at vmid;
+  corrected, the sequencer's rule picks band 16 (vmid -3869 ppm, lock at vctrl 0.741 V, (1,0), code 41), since the
+  step error moves every static point up by about 1245 ppm. The ff_cold run locked it to 11.2 ppm with
+  step_error_pct 9.2 %, 0 sign errors and 0 lost edges in 27.8 minutes.
