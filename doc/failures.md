@@ -581,7 +581,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   deck read -154 ppm from its fit. Fix: the fit reads the same point at the whole deck's cap and truncation control
   (trtol 50) and corrects the deck with that c (`trap_c_deck`). The held deck then read -113 ppm from its fit
   (-124 ppm over 10 ns to the release, so not the start-up), against 100: open, on the pending list. At ff_cold
-  (c 1.179 and 1.189) it read +78 ppm.
+  (c 1.179 and 1.189) it read +78 ppm, at ss_hot (c 1.235 and 1.230) -68 ppm.
 - **make loop-transistors' lock point lay above the pump's window.** At its 20-point cap the deck ran at about 23
   points a cycle, about -8000 ppm (the review's reading), so its loop had to hold vctrl higher than the step-free
   lock point by c e f / Kvco, about 0.24 V at 98 MHz/V, at the window's top (release 2's run: no lock, its lock
