@@ -28,6 +28,9 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 *                       the word before rck
 *   retime_setup_ns     least time from the last word change to rck rising (50 % points)
 *   retime_hold_ns      least time from rck rising to the next word change
+*   retime_p_setup_ns   least time from the last change of q (the MMD's P) to the next ck edge at which the
+*                       MMD reads P (one ck period before the fdiv edge that the reading launches)
+*   retime_p_hold_ns    least time from the ck edge at which the MMD read P to the first change of q after it
 *   retime_e_min_ns, retime_e_max_ns   range of e covered by the judged cycles
 *   retime_power_mw     average supply power of retime alone (own supply source), worst run
 
@@ -127,6 +130,8 @@ let wrong = 0
 let judged = 0
 let setup_worst = 100
 let hold_worst = 100
+let psetup_worst = 100
+let phold_worst = 100
 let emin = 100
 let emax = -100
 let pwr_worst = 0
@@ -292,7 +297,51 @@ foreach st 00 01 10
       meas tran twn when v(dtg)=$&vh cross=1 td=$&trk
       let su = (trk - twp)*1e9
       let ho = (twn - trk)*1e9
-      echo "sample $st tcw$w $&eact $&wdv $&wqv $&bad $&su $&ho"
+      * P at the MMD: q's changes after this rck against the ck edges where the MMD reads P, one ck
+      * period before the fdiv edge that each reading launches (the one before rck and the next one)
+      let tsa = trk - 3e-9
+      meas tran tfc when v(fdiv)=$&vh rise=1 td=$&tsa
+      meas tran tfn when v(fdiv)=$&vh rise=1 td=$&trk
+      let tsa = tfc - 1.5*tck
+      meas tran trp when v(ck)=$&vh rise=1 td=$&tsa
+      let tsa = tfn - 1.5*tck
+      meas tran trn when v(ck)=$&vh rise=1 td=$&tsa
+      let tqb = trk - 0.05e-9
+      meas tran z3 find v(q3) at=$&tqb
+      meas tran z2 find v(q2) at=$&tqb
+      meas tran z1 find v(q1) at=$&tqb
+      meas tran z0 find v(q0) at=$&tqb
+      let tql = trk
+      let tqf = tqa
+      if (z3 gt vh) ne (y3 gt vh)
+        meas tran tq3 when v(q3)=$&vh cross=1 td=$&trk
+        let tql = (tq3 gt tql) ? tq3 : tql
+        let tqf = (tq3 lt tqf) ? tq3 : tqf
+      end
+      if (z2 gt vh) ne (y2 gt vh)
+        meas tran tq2 when v(q2)=$&vh cross=1 td=$&trk
+        let tql = (tq2 gt tql) ? tq2 : tql
+        let tqf = (tq2 lt tqf) ? tq2 : tqf
+      end
+      if (z1 gt vh) ne (y1 gt vh)
+        meas tran tq1 when v(q1)=$&vh cross=1 td=$&trk
+        let tql = (tq1 gt tql) ? tq1 : tql
+        let tqf = (tq1 lt tqf) ? tq1 : tqf
+      end
+      if (z0 gt vh) ne (y0 gt vh)
+        meas tran tq0 when v(q0)=$&vh cross=1 td=$&trk
+        let tql = (tq0 gt tql) ? tq0 : tql
+        let tqf = (tq0 lt tqf) ? tq0 : tqf
+      end
+      let psu = (trn - tql)*1e9
+      let pho = (tqf - trp)*1e9
+      echo "sample $st tcw$w $&eact $&wdv $&wqv $&bad $&su $&ho $&psu $&pho"
+      if psu lt const.psetup_worst
+        let const.psetup_worst = psu
+      end
+      if pho lt const.phold_worst
+        let const.phold_worst = pho
+      end
       let const.judged = const.judged + 1
       let const.wrong = const.wrong + bad
       if su lt const.setup_worst
@@ -323,6 +372,8 @@ let wv = const.wrong
 let jv = const.judged
 let suv = const.setup_worst
 let hov = const.hold_worst
+let psv = const.psetup_worst
+let phv = const.phold_worst
 let e1v = const.emin
 let e2v = const.emax
 let pwv = const.pwr_worst
@@ -331,6 +382,8 @@ echo "retime_wrong_words = $&wv"
 echo "retime_judged_samples = $&jv"
 echo "retime_setup_ns = $&suv"
 echo "retime_hold_ns = $&hov"
+echo "retime_p_setup_ns = $&psv"
+echo "retime_p_hold_ns = $&phv"
 echo "retime_e_min_ns = $&e1v"
 echo "retime_e_max_ns = $&e2v"
 echo "retime_power_mw = $&pwv"

@@ -1,5 +1,5 @@
 * mmd_ext: range extension of the multi-modulus divider (4..15 from three 2/3 stages), its word latches and
-* the output fdiv; 38 transistors.
+* the retimed output fdiv; 49 transistors.
 * 1) The third 2/3 stage, with the extension merged into its flops (TSPC as in tspc23, q = g(inputs) at the
 *    rising edge of ck_in, which is the second cell's ck_out):
 *      B3'  = NOR(B3, mo3 AND p2)                  (as tspc23, mod_in tied high)
@@ -9,13 +9,13 @@
 *    that state, through its normal cycle, only when p3 returns high. So 7 -> 8 starts the three-stage cycle
 *    in step (DR10). p2 and p3 are read only at the edge that leaves the end-of-cycle state.
 * 2) Word latches for p1, p2, p3: transmission gates open while mo1 (the first cell's mod_out) is high, the last
-*    ck period of each divider cycle. They close as fdiv rises, so every P bit is taken just before fdiv's rising
-*    edge (p0 needs no latch: cell 1 reads it at the ck edge that ends mo1; measured at tt: 70 to 290 ps before
-*    fdiv rising) and P may change anywhere from fdiv rising to 0.3 ns before the next (DR1). The stored nodes are dynamic (held one divider cycle, < 11 ns).
-* 3) fdiv = NOT mo1: rises after the ck edge that ends mo1 (one TSPC flop and two inverters: 208 ps at tt),
-*    low for one ck period (0.62 to 0.74 ns at 1.61 to 1.35 GHz) once a cycle, high otherwise.
+*    ck period of each divider cycle, and closed as fdiv_early = NOT mo1 rises. p0 needs no latch: cell 1 reads it
+*    at the ck edge that ends mo1. The stored nodes are dynamic (held one divider cycle, < 11 ns).
+* 3) fdiv is fdiv_early retimed by a TSPC flop on ck, one ck period later. fdiv_early's edge moves with the load
+*    that p0 puts on mo1 (cell 1's flop B: 2.4 to 3.9 ps over the corners); the flop samples it more than a
+*    third of a ck period after it has settled, so its rising edge is launched by ck alone.
 * Wire loads cw_*: 2 fF per gate input (see tspc23).
-.subckt mmd_ext ck_in mo1 p3 p2 p1 vdd vss mod_out p1l fdiv
+.subckt mmd_ext ck ck_in mo1 p3 p2 p1 vdd vss mod_out p1l ck1 fdiv
 * ---- flop B3: a1 = NOR(B3, mo3 AND p2l) while ck_in low (ck_in at f_ck / 4 or less: minimum-ish sizes) ----
 xp1b  n1b  b3    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
 xp1m  n1c  mod_out n1b vdd sg13_lv_pmos w=1u   l=0.13u
@@ -50,18 +50,42 @@ xn7   mod_out mob3 vss vss sg13_lv_nmos w=0.4u l=0.13u
 * ---- NOT p3 for the mo3 flop (static after the latch) ----
 xp8   p3b  p3l   vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  ; minimum: p3l moves once a cycle at most
 xn8   p3b  p3l   vss   vss sg13_lv_nmos w=0.3u l=0.13u
-* ---- word latches: open while mo1 high (nMOS on mo1, pMOS on fdiv = NOT mo1) ----
+* ---- ck1: the first cell's own clock, two inverters from ck ----
+* The first cell's clocked devices switch one way or the other at the edge that launches fdiv, as p0 had it
+* swallow or not. Behind the buffer their kick lands on ck1, not on ck, so the retiming flop's clock does
+* not carry it.
+xpc1  ckn  ck    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+xnc1  ckn  ck    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+xpc2  ck1  ckn   vdd   vdd sg13_lv_pmos w=3u   l=0.13u  ; 10 um of clock gates in the first cell, 30 ps edges
+xnc2  ck1  ckn   vss   vss sg13_lv_nmos w=1.5u l=0.13u
+* ---- word latches: open while mo1 high (nMOS on mo1, pMOS on fdiv_early = NOT mo1) ----
 xnl1  p1   mo1   p1l   vss sg13_lv_nmos w=0.3u l=0.13u  ; a few fF in a 0.4 ns open time: minimum devices
-xpl1  p1   fdiv  p1l   vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl1  p1   fdiv_early p1l vdd sg13_lv_pmos w=0.3u l=0.13u
 xnl2  p2   mo1   p2l   vss sg13_lv_nmos w=0.3u l=0.13u
-xpl2  p2   fdiv  p2l   vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl2  p2   fdiv_early p2l vdd sg13_lv_pmos w=0.3u l=0.13u
 xnl3  p3   mo1   p3l   vss sg13_lv_nmos w=0.3u l=0.13u
-xpl3  p3   fdiv  p3l   vdd sg13_lv_pmos w=0.3u l=0.13u
-* ---- fdiv = NOT mo1: drives the detector, the retime clock path and the watchdog ----
-xp9   fdiv mo1   vdd   vdd sg13_lv_pmos w=2u   l=0.13u  ; a sharp edge into some 20 fF outside
-xn9   fdiv mo1   vss   vss sg13_lv_nmos w=1u   l=0.13u
+xpl3  p3   fdiv_early p3l vdd sg13_lv_pmos w=0.3u l=0.13u
+* ---- fdiv_early = NOT mo1: latch gates and the retiming flop only ----
+xp9   fdiv_early mo1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn9   fdiv_early mo1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* ---- retiming flop on ck: a4 = NOT fdiv_early while ck low ----
+xp10d n10  fdiv_early vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp10c a4   ck    n10   vdd sg13_lv_pmos w=1u   l=0.13u  ; clocked device next to a4 (as tspc23)
+xn10  a4   fdiv_early vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp11  b4   ck    vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  ; precharge: b4 falls at most once a divider cycle
+xn11a b4   a4    n11   vss sg13_lv_nmos w=1u   l=0.13u  ; b4 must fall before fdiv_early rises (hold, about 100 ps at ff_cold)
+xn11c n11  ck    vss   vss sg13_lv_nmos w=1u   l=0.13u
+xp12  fdiv_b b4  vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+xn12c fdiv_b ck  n12   vss sg13_lv_nmos w=1.5u l=0.13u  ; ck next to the output: n12 sits at vss, so ck rising alone
+xn12b n12  b4    vss   vss sg13_lv_nmos w=1.5u l=0.13u  ; pulls fdiv_b down (the fdiv edge the detector uses)
+* fdiv_b never holds high across a rising ck edge (fdiv_early is low at one edge a cycle), so it has no dip
+* ---- fdiv = NOT fdiv_b: drives the detector, the retime clock path and the watchdog ----
+xp13  fdiv fdiv_b vdd  vdd sg13_lv_pmos w=2u   l=0.13u  ; a sharp edge into some 20 fF outside
+xn13  fdiv fdiv_b vss  vss sg13_lv_nmos w=1u   l=0.13u
 * ---- wire loads: 2 fF per gate input ----
 ccw_ck   ck_in   vss 4f   ; clock pins of the two flops
+ccw_ckr  ck      vss 4f   ; retiming flop's clock pin and the buffer
+ccw_ckn  ckn     vss 2f
 ccw_b3   b3      vss 4f   ; both flops
 ccw_mo   mod_out vss 4f   ; both flops
 ccw_mob  mob3    vss 2f   ; inverter
@@ -69,8 +93,11 @@ ccw_p1l  p1l     vss 2f   ; cell 2's flop B (its p pin load stands beside it)
 ccw_p2l  p2l     vss 2f   ; flop B3
 ccw_p3l  p3l     vss 2f   ; inverter
 ccw_p3b  p3b     vss 2f   ; flop mo3
-ccw_m1   mo1     vss 8f   ; three latch gates and the fdiv inverter
-ccw_fd   fdiv    vss 6f   ; three latch gates
+ccw_m1   mo1     vss 8f   ; three latch gates and the fdiv_early inverter
+ccw_fde  fdiv_early vss 8f ; three latch gates and the retiming flop
+ccw_a4   a4      vss 2f
+ccw_b4   b4      vss 4f
+ccw_fdb  fdiv_b  vss 2f   ; output inverter
 ccw_p    p1      vss 2f   ; latch inputs
 ccw_p2   p2      vss 2f
 ccw_p3   p3      vss 2f
