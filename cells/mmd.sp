@@ -1,6 +1,7 @@
-* mmd: multi-modulus divider, P = 4..15 from p3..p0 (binary), 7..14 in use; 101 transistors (not a leaf cell).
+* mmd: multi-modulus divider, P = 4..15 from p3..p0 (binary), 7..14 in use; 105 transistors (not a leaf cell).
 * Vaucher chain: two tspc23 cells, then mmd_ext (the third 2/3 stage with the range extension, the word
-* latches for p1..p3 and the retiming flop). ck: rail-to-rail CMOS from cml2cmos, 1.35 to 1.61 GHz.
+* latches for p1..p3, the retiming flop and the first cell's clock buffer). ck: rail-to-rail CMOS from
+* cml2cmos, 1.35 to 1.61 GHz.
 * fdiv is NOT mo1 (mod_out of the first cell) retimed on ck: it rises at the ck edge one period after the edge
 * that ends mo1, and is low one ck period a cycle.
 * The period from fdiv rising edge k to k + 1 runs the P that stands one ck period before edge k, where the

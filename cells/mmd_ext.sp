@@ -1,5 +1,5 @@
 * mmd_ext: range extension of the multi-modulus divider (4..15 from three 2/3 stages), its word latches and
-* the retimed output fdiv; 49 transistors.
+* the retimed output fdiv with the first cell's clock buffer; 53 transistors.
 * 1) The third 2/3 stage, with the extension merged into its flops (TSPC as in tspc23, q = g(inputs) at the
 *    rising edge of ck_in, which is the second cell's ck_out):
 *      B3'  = NOR(B3, mo3 AND p2)                  (as tspc23, mod_in tied high)
@@ -12,8 +12,11 @@
 *    ck period of each divider cycle, and closed as fdiv_early = NOT mo1 rises. p0 needs no latch: cell 1 reads it
 *    at the ck edge that ends mo1. The stored nodes are dynamic (held one divider cycle, < 11 ns).
 * 3) fdiv is fdiv_early retimed by a TSPC flop on ck, one ck period later. fdiv_early's edge moves with the load
-*    that p0 puts on mo1 (cell 1's flop B: 2.4 to 3.9 ps over the corners); the flop samples it more than a
-*    third of a ck period after it has settled, so its rising edge is launched by ck alone.
+*    that p0 puts on mo1 (cell 1's flop B: 2.4 to 3.9 ps over the corners); the flop samples it about half a ck
+*    period after it has settled, so its rising edge is launched by ck alone.
+* 4) The first cell runs on ck1, ck through two inverters. At the edge that launches fdiv its flop B rises or
+*    falls as p0 made it swallow or not; on ck itself that kick moved fdiv by 2.3 ps with p0 (tt, 1.61 GHz,
+*    ck from an inverter of cml2cmos's size). Behind the buffer it lands on ck1.
 * Wire loads cw_*: 2 fF per gate input (see tspc23).
 .subckt mmd_ext ck ck_in mo1 p3 p2 p1 vdd vss mod_out p1l ck1 fdiv
 * ---- flop B3: a1 = NOR(B3, mo3 AND p2l) while ck_in low (ck_in at f_ck / 4 or less: minimum-ish sizes) ----
@@ -51,9 +54,6 @@ xn7   mod_out mob3 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xp8   p3b  p3l   vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  ; minimum: p3l moves once a cycle at most
 xn8   p3b  p3l   vss   vss sg13_lv_nmos w=0.3u l=0.13u
 * ---- ck1: the first cell's own clock, two inverters from ck ----
-* The first cell's clocked devices switch one way or the other at the edge that launches fdiv, as p0 had it
-* swallow or not. Behind the buffer their kick lands on ck1, not on ck, so the retiming flop's clock does
-* not carry it.
 xpc1  ckn  ck    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
 xnc1  ckn  ck    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 xpc2  ck1  ckn   vdd   vdd sg13_lv_pmos w=3u   l=0.13u  ; 10 um of clock gates in the first cell, 30 ps edges

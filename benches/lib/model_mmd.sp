@@ -2,7 +2,8 @@
 * cells/mmd.sp (two tspc23, mmd_ext) on an ideal ck at the oscillator's ck frequency (@FCK@ Hz, 30 ps edges, as
 * cml2cmos drives it), fdiv loaded by the detector, retime clock and watchdog pins (20 fF). The word P (p3..p0)
 * from PWL sources: 10 until the anchor edge, then the sequence, each word set 0.3 ns after an fdiv rising
-* edge (P may change from just after fdiv rising to 0.3 ns before the next: doc/interfaces.md, The MMD word).
+* edge (P may change from just after fdiv rising to one ck period plus 0.3 ns before the next: doc/interfaces.md,
+* The MMD word).
 .include @HEADER@
 .include @NETLIST@
 .include @MMD@

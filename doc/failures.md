@@ -566,3 +566,18 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 2 closed: the divider's edge
+
+- **fdiv retimed on ck still moved 2.3 ps with p0.** With fdiv taken from a TSPC flop on ck (one ck period after
+  the chain's own edge) and ck driven by an inverter of cml2cmos's output size, the edge read 2.32 ps later with
+  p0 = 1 at the pins than with p0 = 0 (tt, 1.61 GHz, ck pin to fdiv, `signoff sim signoff/lo_synth.toml mmd_delay
+  --corner tt`, the bench's first form with runs at 1.61 and 1.35 GHz: 2.32 and 2.32 ps). p3 read -1.33 ps only
+  because p3 = 0 comes with p0 = 1 (ratio 7). Cause: at the edge that launches fdiv, the first cell's flop B rises
+  or falls as p0 made it swallow or not, and its clocked devices kick ck through the driver's impedance. The
+  model bench's deck drives ck from an ideal source and could not see it. Fix: the first cell on its own clock ck1,
+  two inverters from ck in mmd_ext, so that ck carries only the buffer's input and the retiming flop, whose
+  activity is the same every cycle: 0.002 ps at tt from the driver's input (the bench's single 1.61 GHz run).
+- **The bench's operating point did not converge with a resistor choosing ck's source.** The divider's TSPC loops
+  needed source stepping even in the plain deck, and the variant failed ("timestep too small"). Fix: the bench
+  starts its transient from 0 V on every node (uic) and judges edges from the fourth on.

@@ -66,9 +66,10 @@ In a block's own bench, before bias_beta exists, nbias is made by an ideal 20 uA
 | (0,1) | tau1 | tau1 + tau2 | lags by tau2 | ref falling + tau2 replica | div |
 | (1,0) | tau1 + tau2 | tau1 | leads by tau2 | ref falling | div + tau2 replica |
 
-The MASH word changes on mclk rising; `retime` samples it on rck rising; the MMD samples P near the end of its
-cycle, so P changes just after the divider edge, far from that window (DR1). The period from fdiv edge k to
-k + 1 holds the P that stands just before edge k (measured in the loop bench's whole transistor run).
+The MASH word changes on mclk rising; `retime` samples it on rck rising; the MMD reads P one ck period before
+the end of its cycle, so P changes just after the divider edge, far from that window (DR1). The period from
+fdiv edge k to k + 1 holds the P that stands just before edge k (measured in the loop bench's whole transistor
+run). The MMD word below gives the exact rule.
 
 The skew select is set at the release of the hold, not before: while the pump holds, the detector sits at
 (0,0), where rck is fdiv itself. The retime flops start at P = 0, the divider then divides by 4, and its fdiv
@@ -79,3 +80,29 @@ is high for 3 ck periods (about 2 ns), shorter than the tau2 replica that delays
 
 `word[3:0]` and `P[3:0]` are the MMD ratio in binary, 7 to 14 in use (4 to 15 possible): 10 + y, with y the
 MASH 1-1-1 output in -3..+4. The overall oscillator / reference ratio is 2 x P averaged.
+
+The Vaucher chain reads P at the ck edge that ends its cycle (p0 directly in the first cell, p1 to p3 through
+latches that close just after that edge). fdiv is not taken from the chain itself. A TSPC flop on ck retimes
+it, so fdiv rises at the next ck edge, one ck period after the read, and is low for one ck period a cycle. We
+did this because the chain's own edge moved with p0, by 2.4 to 3.9 ps over the corners, which put the MASH's
+sequence on the divider's timing (RV12). The first cell also runs on its own clock, ck through two inverters
+in mmd_ext, because its flop B switches one way or the other at the edge that launches fdiv, depending on
+whether p0 made it swallow. On a shared ck that kick alone moved fdiv by 2.3 ps with p0.
+
+The ratio convention is unchanged. The period from fdiv rising edge k to k + 1 runs the P read one ck period
+before edge k. The retime flops change P after edge k - 1, so that P is the word retimed after edge k - 1, as
+before. What changed is the deadline. P may change from just after an fdiv rising edge to one ck period plus
+0.3 ns before the next one (it was 0.3 ns before the next one). For example, with ratio 7 at 1.61 GHz the word
+retimed after an edge must settle within 6 x 0.621 - 0.3 = 3.4 ns, and in skew state (1,0) rck comes up to
+2.3 ns after fdiv.
+
+| quantity | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ck to fdiv, 50 % to 50 %, 1.61 GHz (`mmd_delay.t_ck_fdiv_ps`) | 104.2 ps | | |
+| fdiv edge against p0, p1, p2, p3 (`mmd_delay.t_mmd_pN_step_ps`) | 0.002, -0.011, 0.011, -0.002 ps | | |
+| retiming flop's setup and hold at 1.61 GHz (`mmd_delay.mmd_flop_setup_ps`, `_hold_ps`) | 287, 334 ps | | |
+| P settled before the read, 1.44 GHz, every skew state (`retime.retime_p_setup_ns`) | | | |
+| P held after the read (`retime.retime_p_hold_ns`) | | | |
+
+The benches are `benches/mmd_delay.sp` (every ordered transition of 7..14 at 1.61 GHz, ck from an inverter of
+cml2cmos's size, the word through the retime flops) and `benches/retime.sp`.
