@@ -6,7 +6,8 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 * never the same word twice in a row): a 3-bit counter on mclk rising, its output delay tcw = 1.2 ns (worst
 * for setup) and 0.3 ns (worst for hold), one run each. With the ratio's mean exactly 10 the divider edge
 * walks over e = Tck x (running sum of y), a span of 4 Tck = 2.78 ns: every cycle sits at a different e.
-* The word is held at 10 for the first 25 ns, so the divider's phase is the same in every run; each state's
+* The word is held at 10 for the first 25 ns and the skew state is set at 10 ns, so the divider's phase is the
+* same in every run; each state's
 * runs delay the reference so that the divider edges' mean offset m0 from the undelayed reference sits on the
 * lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp at tt).
 * Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
@@ -52,8 +53,11 @@ vrd nrd 0 dc 0
 vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tck/2-tr} {tck})
 vsr nsr 0 dc 0
 vsd nsd 0 dc 0
-bsr sel_r 0 v = v(vdd)*v(nsr)
-bsd sel_d 0 v = v(vdd)*v(nsd)
+* each run starts in (0,0) and takes its skew state at tsel, as the sequencer sets it at the release (the
+* retime flops start at P = 0; at the ratio of 4 the divider reads P 2 ns after its edge, before rck in (1,0))
+.param tsel=10n
+bsr sel_r 0 v = v(vdd)*v(nsr)*min(max((time-tsel)/50p, 0), 1)
+bsd sel_d 0 v = v(vdd)*v(nsd)*min(max((time-tsel)/50p, 0), 1)
 
 xmmd ck q3 q2 q1 q0 vdd 0 fdiv mmd
 xpfd ref fdiv sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
