@@ -6,20 +6,17 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 * never the same word twice in a row): a 3-bit counter on mclk rising, its output delay tcw = 1.2 ns (worst
 * for setup) and 0.3 ns (worst for hold), one run each. With the ratio's mean exactly 10 the divider edge
 * walks over e = Tck x (running sum of y), a span of 4 Tck = 2.78 ns: every cycle sits at a different e.
-* The word is held at 10 for the first 25 ns and the skew state is set at 10 ns, so the divider's phase is the
-* same in every run; each state's
-* runs delay the reference so that the divider edges' mean offset m0 from the undelayed reference sits on the
-* lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp at tt).
+* The word is held at 10 for the first 25 ns, and the retime flops start at P = 10, so the divider's phase is
+* the same in every run; each state's runs delay the reference so that the divider edges' mean offset m0 from
+* the undelayed reference sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp at tt).
 * Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
 * Each run is centred on the lock point: if the middle of its judged e span misses 0 by more than 0.15 ns,
 * the reference moves by the miss and the run is repeated, at most three runs for each state and tcw
-* (retime_runs counts the judged runs only). The start: m0 = 0.54 ns (the calibration run's 0.539 at tt in
-* the clean-clone CI run of commit 3d85149; 0.616 at ss_hot, 0.485 at ff_cold, all inside the 0.15 ns
-* tolerance), so no calibration run; a miss in state 00 is the start-up phase, common to every state (rdc);
-* a further miss in state 01 is the skew's tau2 against 1.87 ns, which state 10 takes with the opposite
-* sign (dts). That CI run ran 9 runs at ss_hot and ff_cold (a calibration run, and 01 and 10 each run twice:
-* the tau2 correction of 01 went to 10 with the wrong sign), 7 at tt; this deck runs 6 at tt, 7 at ff_cold and
-* 8 at ss_hot (there the two skew states' lock points differ by 0.2 ns and 10 still runs twice).
+* (retime_runs counts the judged runs only). The start: m0 = 1.12 ns, read at tt with the retimed divider
+* (a state 00 run of this deck by hand: the divider's first edges after the start at P = 10 lie 0.69 ns later
+* than with the flops starting at P = 0, where the runs of commit b092010 read m0 = 0.434 ns). A miss in
+* state 00 is the start-up phase, common to every state (rdc); a further miss in state 01 is the skew's tau2
+* against 1.87 ns, which state 10 takes with the opposite sign (dts).
 * Time step: trap, 20 ps at most: against 10 ps the divider's edges of release 1's calibration run at tt (its
 * deck as signoff wrote it, run by hand) moved by at most 1.3 ps, against setup and hold margins of 0.9 and
 * 2.0 ns, and the run took 7486 time points against 11610.
@@ -53,11 +50,8 @@ vrd nrd 0 dc 0
 vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tck/2-tr} {tck})
 vsr nsr 0 dc 0
 vsd nsd 0 dc 0
-* each run starts in (0,0) and takes its skew state at tsel, as the sequencer sets it at the release (the
-* retime flops start at P = 0; at the ratio of 4 the divider reads P 2 ns after its edge, before rck in (1,0))
-.param tsel=10n
-bsr sel_r 0 v = v(vdd)*v(nsr)*min(max((time-tsel)/50p, 0), 1)
-bsd sel_d 0 v = v(vdd)*v(nsd)*min(max((time-tsel)/50p, 0), 1)
+bsr sel_r 0 v = v(vdd)*v(nsr)
+bsd sel_d 0 v = v(vdd)*v(nsd)
 
 xmmd ck q3 q2 q1 q0 vdd 0 fdiv mmd
 xpfd ref fdiv sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
@@ -67,6 +61,13 @@ cdn dn 0 10f
 cdnb dnb 0 10f
 cmclk mclk 0 10f
 xret d3 d2 d1 d0 rck vddr 0 q3 q2 q1 q0 retime
+* The retime flops hold P = 10 from the start (their nodes set with uic, 1.1 V for a high node at every corner).
+* From 0 V they held P = 0 until the first rck, and the divider's start from every node at 0 V then raced that
+* rck and came out 4 to 6 ck periods apart in runs whose reference was placed differently.
+.ic v(xret.xb3.q)=1.1 v(xret.xb3.qb)=0 v(xret.xb3.n2)=1.1 v(xret.xb3.n1)=0
+.ic v(xret.xb2.q)=0 v(xret.xb2.qb)=1.1 v(xret.xb2.n2)=1.1 v(xret.xb2.n1)=1.1
+.ic v(xret.xb1.q)=1.1 v(xret.xb1.qb)=0 v(xret.xb1.n2)=1.1 v(xret.xb1.n1)=0
+.ic v(xret.xb0.q)=0 v(xret.xb0.qb)=1.1 v(xret.xb0.n2)=1.1 v(xret.xb0.n1)=1.1
 
 * ---- ideal MASH word: two identical 3-bit counters on mclk, word delay 1.2 ns (s) and 0.3 ns (f) ----
 * clk_delay + half the 50 ps DAC edge = tcw at the 50 % point. Counter bit 0 toggles at each word change.
@@ -148,7 +149,7 @@ let rd = 0
 let cc = 0
 * ---- the start: the divider edges' mean offset from the undelayed reference (see the header) ----
 let rd0 = 0
-let m0 = 0.54
+let m0 = 1.12
 let dts = 0
 foreach st 00 01 10
   if $st = 00

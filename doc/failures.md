@@ -583,12 +583,14 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   starts its transient from 0 V on every node (uic) and judges edges from the fourth on.
 - **The retime bench lost its centring in state (1,0).** With the retimed divider the (1,0) runs at tt read e from
   0.58 to 5.04 ns, and three centring runs moved the reference by 5.2 ns without settling (`signoff sim
-  signoff/lo_synth.toml retime --corner tt`, commit b092010). Cause: every run started in its skew state with the
-  retime flops at P = 0, where the divider divides by 4 and now reads P 3 ck periods minus the flop's delay after
-  its edge, about 2.0 ns at 1.44 GHz. In (1,0) rck comes 1.9 ns after fdiv, so the first word missed one read and
-  the start-up phase moved by 4 ck periods (2.8 ns) in that state alone. In the ratios in use (7 to 14) the read
-  comes at least 6 ck periods after the edge. Fix: every run starts in (0,0) and takes its state at 10 ns, as the
-  sequencer sets the skew at the release (doc/interfaces.md, Skew states).
+  signoff/lo_synth.toml retime --corner tt`, commits b092010 and 8580f9f). The divider's ratios followed the
+  pattern, but the pattern started one word off: the divider's edges lay 4 ns later against the reference than the
+  deck meant. Cause: every run started from 0 V with the retime flops at P = 0, and the divider's first edges raced
+  the first rck. How the race came out depended on where the reference was placed (the detector's load on fdiv),
+  so the start-up phase that the deck assumes common to all states was not (runs by hand at tt: the second fdiv
+  edge at 5.67 ns in (1,0) against 3.58 ns in (0,0)). Starting each run in (0,0) and setting the state at 10 ns
+  (attempt, commit 8580f9f) left it unchanged. Fix: the retime flops start at P = 10 (.ic with uic); both states
+  then put every fdiv edge at the same time, and m0 moves to 1.12 ns.
 - **The loop deck holds 411 transistors against the budget of 400 (tests/test_loop_bench.py).** The retiming flop
   with fdiv's inverter (11) and the first cell's clock buffer (4) come on top of 396. Not met: no stage of the
   divider can go without bringing back a word-dependent edge or a dynamic node on fdiv, and the budget is the
