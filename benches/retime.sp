@@ -71,25 +71,32 @@ xret d3 d2 d1 d0 rck vddr 0 q3 q2 q1 q0 retime
 
 * ---- ideal MASH word: two identical 3-bit counters on mclk, word delay 1.2 ns (s) and 0.3 ns (f) ----
 * clk_delay + half the 50 ps DAC edge = tcw at the 50 % point. Counter bit 0 toggles at each word change.
-aadc [mclk] [dmclk] adcm
+* Both counters are held reset until the first rck after 20 ns. Counting from 0 V, they took mclk's two edges
+* of the first ns differently (the slow counter, still busy with the first one, missed the second), and the
+* pattern's first word then hung on where the reference sat. From an rck edge, the next mclk edge comes half a
+* reference period later in every state (DR1), so the first word retimed is the same in every run.
+aadc [mclk rck ngo] [dmclk drck dgo] adcm
+vgo ngo 0 pwl(0 0 20n 0 20.05n {vdd})
+agate dgo drck nul nul go crst gatem
+.model gatem d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model adcm adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model xorm d_xor(rise_delay=1e-12 fall_delay=1e-12)
 .model andm d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model ffs d_dff(clk_delay=1.175n set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model fff d_dff(clk_delay=0.275n set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model dacm dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
-as0 sc0b dmclk nul nul sc0 sc0b ffs
+as0 sc0b dmclk nul crst sc0 sc0b ffs
 axs1 [sc1 sc0] sd1 xorm
-as1 sd1 dmclk nul nul sc1 sc1b ffs
+as1 sd1 dmclk nul crst sc1 sc1b ffs
 aas [sc1 sc0] sa01 andm
 axs2 [sc2 sa01] sd2 xorm
-as2 sd2 dmclk nul nul sc2 sc2b ffs
-af0 fc0b dmclk nul nul fc0 fc0b fff
+as2 sd2 dmclk nul crst sc2 sc2b ffs
+af0 fc0b dmclk nul crst fc0 fc0b fff
 axf1 [fc1 fc0] fd1 xorm
-af1 fd1 dmclk nul nul fc1 fc1b fff
+af1 fd1 dmclk nul crst fc1 fc1b fff
 aaf [fc1 fc0] fa01 andm
 axf2 [fc2 fa01] fd2 xorm
-af2 fd2 dmclk nul nul fc2 fc2b fff
+af2 fd2 dmclk nul crst fc2 fc2b fff
 adacs [sc2 sc1 sc0] [cs2 cs1 cs0] dacm
 adacf [fc2 fc1 fc0] [cf2 cf1 cf0] dacm
 * nw = 1 selects the slow counter (tcw 1.2 ns), 0 the fast one (0.3 ns); c = count 0..7 (edges kept)
