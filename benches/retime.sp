@@ -8,15 +8,16 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 * walks over e = Tck x (running sum of y), a span of 4 Tck = 2.78 ns: every cycle sits at a different e.
 * The word is held at 10 for the first 25 ns, and the retime flops start at P = 10, so the divider's phase is
 * the same in every run; each state's runs delay the reference so that the divider edges' mean offset m0 from
-* the undelayed reference sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp at tt).
+* the undelayed reference sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock
+* points of benches/pfd.sp at tt).
 * Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
 * Each run is centred on the lock point: if the middle of its judged e span misses 0 by more than 0.15 ns,
 * the reference moves by the miss and the run is repeated, at most three runs for each state and tcw
-* (retime_runs counts the judged runs only). The start: m0 = 1.12 ns, read at tt with the retimed divider
-* (a state 00 run of this deck by hand: the divider's first edges after the start at P = 10 lie 0.69 ns later
-* than with the flops starting at P = 0, where the runs of commit b092010 read m0 = 0.434 ns). A miss in
-* state 00 is the start-up phase, common to every state (rdc); a further miss in state 01 is the skew's tau2
-* against 1.87 ns, which state 10 takes with the opposite sign (dts).
+* (retime_runs counts the judged runs only). The start: m0 = 1.82 ns, read at tt with the retimed divider, the
+* flops starting at P = 10 and the counters at the first rck after 20 ns (the state 00 runs of commit 89ce5c1
+* centred at 1.824 ns after one miss of 0.704 ns from 1.12 ns). A miss in state 00 is the start-up phase,
+* common to every state (rdc); a further miss in state 01 is the skew's tau2 against 1.87 ns, which state 10
+* takes with the opposite sign (dts).
 * Time step: trap, 20 ps at most: against 10 ps the divider's edges of release 1's calibration run at tt (its
 * deck as signoff wrote it, run by hand) moved by at most 1.3 ps, against setup and hold margins of 0.9 and
 * 2.0 ns, and the run took 7486 time points against 11610.
@@ -156,7 +157,7 @@ let rd = 0
 let cc = 0
 * ---- the start: the divider edges' mean offset from the undelayed reference (see the header) ----
 let rd0 = 0
-let m0 = 1.12
+let m0 = 1.82
 let dts = 0
 foreach st 00 01 10
   if $st = 00

@@ -591,6 +591,14 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   edge at 5.67 ns in (1,0) against 3.58 ns in (0,0)). Starting each run in (0,0) and setting the state at 10 ns
   (attempt, commit 8580f9f) left it unchanged. Fix: the retime flops start at P = 10 (.ic with uic); both states
   then put every fdiv edge at the same time, and m0 moves to 1.12 ns.
+- **In (1,0) the retime bench's fast-word runs (tcw 0.3 ns) took a word twice.** With the start fixed, tt's (1,0)
+  run with tcw 1.2 ns was centred and clean while the one with 0.3 ns, at the same reference, read e up to 4.5 ns
+  and 3 wrong words (commit bb6837f). Cause: the pattern started one word apart for the two word delays. mclk gives
+  two edges within the first ns after the start from 0 V, and the slow counter, still busy with the first, missed
+  the second. The walk then left the centre, rck came 0.3 ns before a word change, and the word was taken twice.
+  Holding the counters reset until 20 ns (a run by hand) made both start on the same word but on one that the
+  reference's place still decided. Fix: the counters start at the first rck after 20 ns. The next mclk edge then
+  comes half a reference period later in every state, so every run starts the pattern on the same word.
 - **The loop deck holds 411 transistors against the budget of 400 (tests/test_loop_bench.py).** The retiming flop
   with fdiv's inverter (11) and the first cell's clock buffer (4) come on top of 396. Not met: no stage of the
   divider can go without bringing back a word-dependent edge or a dynamic node on fdiv, and the budget is the
