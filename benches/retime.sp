@@ -65,10 +65,10 @@ xret d3 d2 d1 d0 rck vddr 0 q3 q2 q1 q0 retime
 * The retime flops hold P = 10 from the start (their nodes set with uic, 1.1 V for a high node at every corner).
 * From 0 V they held P = 0 until the first rck, and the divider's start from every node at 0 V then raced that
 * rck and came out 3 ck periods apart in runs whose reference was placed differently.
-.ic v(xret.xb3.q)=1.1 v(xret.xb3.qb)=0 v(xret.xb3.n2)=1.1 v(xret.xb3.n1)=0
-.ic v(xret.xb2.q)=0 v(xret.xb2.qb)=1.1 v(xret.xb2.n2)=1.1 v(xret.xb2.n1)=1.1
-.ic v(xret.xb1.q)=1.1 v(xret.xb1.qb)=0 v(xret.xb1.n2)=1.1 v(xret.xb1.n1)=0
-.ic v(xret.xb0.q)=0 v(xret.xb0.qb)=1.1 v(xret.xb0.n2)=1.1 v(xret.xb0.n1)=1.1
+.ic v(q3)=1.1 v(xret.xb3.qb)=0 v(xret.xb3.n2)=1.1 v(xret.xb3.n1)=0
+.ic v(q2)=0 v(xret.xb2.qb)=1.1 v(xret.xb2.n2)=1.1 v(xret.xb2.n1)=1.1
+.ic v(q1)=1.1 v(xret.xb1.qb)=0 v(xret.xb1.n2)=1.1 v(xret.xb1.n1)=0
+.ic v(q0)=0 v(xret.xb0.qb)=1.1 v(xret.xb0.n2)=1.1 v(xret.xb0.n1)=1.1
 
 * ---- ideal MASH word: two identical 3-bit counters on mclk, word delay 1.2 ns (s) and 0.3 ns (f) ----
 * clk_delay + half the 50 ps DAC edge = tcw at the 50 % point. Counter bit 0 toggles at each word change.

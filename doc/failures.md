@@ -577,7 +577,8 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   or falls as p0 made it swallow or not, and its clocked devices kick ck through the driver's impedance. The
   model bench's deck drives ck from an ideal source and could not see it. Fix: the first cell on its own clock ck1,
   two inverters from ck in mmd_ext, so that ck carries only the buffer's input and the retiming flop, whose
-  activity is the same every cycle: 0.002 ps at tt from the driver's input (the bench's single 1.61 GHz run).
+  activity is the same every cycle: 0.002 ps at tt from the driver's input (commit b092010's cells and bench with
+  its 1.35 GHz run left out, run by signoff sim from a copy of the deck).
 - **The bench's operating point did not converge with a resistor choosing ck's source.** The divider's TSPC loops
   needed source stepping even in the plain deck, and the variant failed ("timestep too small"). Fix: the bench
   starts its transient from 0 V on every node (uic) and judges edges from the fourth on.
@@ -590,7 +591,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   so the start-up phase that the deck assumes common to all states was not (runs by hand at tt: the second fdiv
   edge at 5.67 ns in (1,0) against 3.58 ns in (0,0)). Starting each run in (0,0) and setting the state at 10 ns
   (attempt, commit 8580f9f) left it unchanged. Fix: the retime flops start at P = 10 (.ic with uic); both states
-  then put every fdiv edge at the same time, and m0 moves to 1.12 ns.
+  then put every fdiv edge at the same time (m0 1.12 ns, then 1.82 ns with the fix below).
 - **In (1,0) the retime bench's fast-word runs (tcw 0.3 ns) took a word twice.** With the start fixed, tt's (1,0)
   run with tcw 1.2 ns was centred and clean while the one with 0.3 ns, at the same reference, read e up to 4.5 ns
   and 3 wrong words (commit bb6837f). Cause: the pattern started one word apart for the two word delays. mclk gives
