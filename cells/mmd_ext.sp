@@ -12,8 +12,8 @@
 *    ck period of each divider cycle, and closed as fdiv_early = NOT mo1 rises. p0 needs no latch: cell 1 reads it
 *    at the ck edge that ends mo1. The stored nodes are dynamic (held one divider cycle, < 11 ns).
 * 3) fdiv is fdiv_early retimed by a TSPC flop on ck, one ck period later. fdiv_early's edge moves with the load
-*    that p0 puts on mo1 (cell 1's flop B: 2.4 to 3.9 ps over the corners); the flop samples it about half a ck
-*    period after it has settled, so its rising edge is launched by ck alone.
+*    that p0 puts on mo1 (cell 1's flop B: 2.4 to 3.9 ps over the corners); the flop samples it a quarter of a ck
+*    period or more after it has settled (160 ps at ss_hot, 1.61 GHz), so its rising edge is launched by ck alone.
 * 4) The first cell runs on ck1, ck through two inverters. At the edge that launches fdiv its flop B rises or
 *    falls as p0 made it swallow or not; on ck itself that kick moved fdiv by 2.3 ps with p0 (tt, 1.61 GHz,
 *    ck from an inverter of cml2cmos's size). Behind the buffer it lands on ck1.
