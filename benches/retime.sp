@@ -6,19 +6,18 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 * never the same word twice in a row): a 3-bit counter on mclk rising, its output delay tcw = 1.2 ns (worst
 * for setup) and 0.3 ns (worst for hold), one run each. With the ratio's mean exactly 10 the divider edge
 * walks over e = Tck x (running sum of y), a span of 4 Tck = 2.78 ns: every cycle sits at a different e.
-* The word is held at 10 for the first 25 ns, so the divider's phase is the same in every run; each state's
-* runs delay the reference so that the divider edges' mean offset m0 from the undelayed reference sits on the
-* lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock points of benches/pfd.sp at tt).
+* The word is held at 10 for the first 25 ns, and the retime flops start at P = 10, so the divider's phase is
+* the same in every run; each state's runs delay the reference so that the divider edges' mean offset m0 from
+* the undelayed reference sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock
+* points of benches/pfd.sp at tt).
 * Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
 * Each run is centred on the lock point: if the middle of its judged e span misses 0 by more than 0.15 ns,
 * the reference moves by the miss and the run is repeated, at most three runs for each state and tcw
-* (retime_runs counts the judged runs only). The start: m0 = 0.54 ns (the calibration run's 0.539 at tt in
-* the clean-clone CI run of commit 3d85149; 0.616 at ss_hot, 0.485 at ff_cold, all inside the 0.15 ns
-* tolerance), so no calibration run; a miss in state 00 is the start-up phase, common to every state (rdc);
-* a further miss in state 01 is the skew's tau2 against 1.87 ns, which state 10 takes with the opposite
-* sign (dts). That CI run ran 9 runs at ss_hot and ff_cold (a calibration run, and 01 and 10 each run twice:
-* the tau2 correction of 01 went to 10 with the wrong sign), 7 at tt; this deck runs 6 at tt, 7 at ff_cold and
-* 8 at ss_hot (there the two skew states' lock points differ by 0.2 ns and 10 still runs twice).
+* (retime_runs counts the judged runs only). The start: m0 = 1.82 ns, read at tt with the retimed divider, the
+* flops starting at P = 10 and the counters at the first rck after 20 ns (the state 00 runs of commit 89ce5c1
+* centred at 1.824 ns after one miss of 0.704 ns from 1.12 ns). A miss in state 00 is the start-up phase,
+* common to every state (rdc); a further miss in state 01 is the skew's tau2 against 1.87 ns, which state 10
+* takes with the opposite sign (dts).
 * Time step: trap, 20 ps at most: against 10 ps the divider's edges of release 1's calibration run at tt (its
 * deck as signoff wrote it, run by hand) moved by at most 1.3 ps, against setup and hold margins of 0.9 and
 * 2.0 ns, and the run took 7486 time points against 11610.
@@ -28,6 +27,9 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 *                       the word before rck
 *   retime_setup_ns     least time from the last word change to rck rising (50 % points)
 *   retime_hold_ns      least time from rck rising to the next word change
+*   retime_p_setup_ns   least time from the last change of q (the MMD's P) to the next ck edge at which the
+*                       MMD reads P (one ck period before the fdiv edge that the reading launches)
+*   retime_p_hold_ns    least time from the ck edge at which the MMD read P to the first change of q after it
 *   retime_e_min_ns, retime_e_max_ns   range of e covered by the judged cycles
 *   retime_power_mw     average supply power of retime alone (own supply source), worst run
 
@@ -60,28 +62,42 @@ cdn dn 0 10f
 cdnb dnb 0 10f
 cmclk mclk 0 10f
 xret d3 d2 d1 d0 rck vddr 0 q3 q2 q1 q0 retime
+* The retime flops hold P = 10 from the start (their nodes set with uic, 1.1 V for a high node at every corner).
+* From 0 V they held P = 0 until the first rck, and the divider's start from every node at 0 V then raced that
+* rck and came out 3 ck periods apart in runs whose reference was placed differently.
+.ic v(q3)=1.1 v(xret.xb3.qb)=0 v(xret.xb3.n2)=1.1 v(xret.xb3.n1)=0
+.ic v(q2)=0 v(xret.xb2.qb)=1.1 v(xret.xb2.n2)=1.1 v(xret.xb2.n1)=1.1
+.ic v(q1)=1.1 v(xret.xb1.qb)=0 v(xret.xb1.n2)=1.1 v(xret.xb1.n1)=0
+.ic v(q0)=0 v(xret.xb0.qb)=1.1 v(xret.xb0.n2)=1.1 v(xret.xb0.n1)=1.1
 
 * ---- ideal MASH word: two identical 3-bit counters on mclk, word delay 1.2 ns (s) and 0.3 ns (f) ----
 * clk_delay + half the 50 ps DAC edge = tcw at the 50 % point. Counter bit 0 toggles at each word change.
-aadc [mclk] [dmclk] adcm
+* Both counters are held reset until the first rck after 20 ns. Counting from 0 V, they took mclk's two edges
+* of the first ns differently (the slow counter, still busy with the first one, missed the second), and the
+* pattern's first word then hung on where the reference sat. From an rck edge, the next mclk edge comes half a
+* reference period later in every state (DR1), so the first word retimed is the same in every run.
+aadc [mclk rck ngo] [dmclk drck dgo] adcm
+vgo ngo 0 pwl(0 0 20n 0 20.05n {vdd})
+agate dgo drck nul nul go crst gatem
+.model gatem d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model adcm adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model xorm d_xor(rise_delay=1e-12 fall_delay=1e-12)
 .model andm d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model ffs d_dff(clk_delay=1.175n set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model fff d_dff(clk_delay=0.275n set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model dacm dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
-as0 sc0b dmclk nul nul sc0 sc0b ffs
+as0 sc0b dmclk nul crst sc0 sc0b ffs
 axs1 [sc1 sc0] sd1 xorm
-as1 sd1 dmclk nul nul sc1 sc1b ffs
+as1 sd1 dmclk nul crst sc1 sc1b ffs
 aas [sc1 sc0] sa01 andm
 axs2 [sc2 sa01] sd2 xorm
-as2 sd2 dmclk nul nul sc2 sc2b ffs
-af0 fc0b dmclk nul nul fc0 fc0b fff
+as2 sd2 dmclk nul crst sc2 sc2b ffs
+af0 fc0b dmclk nul crst fc0 fc0b fff
 axf1 [fc1 fc0] fd1 xorm
-af1 fd1 dmclk nul nul fc1 fc1b fff
+af1 fd1 dmclk nul crst fc1 fc1b fff
 aaf [fc1 fc0] fa01 andm
 axf2 [fc2 fa01] fd2 xorm
-af2 fd2 dmclk nul nul fc2 fc2b fff
+af2 fd2 dmclk nul crst fc2 fc2b fff
 adacs [sc2 sc1 sc0] [cs2 cs1 cs0] dacm
 adacf [fc2 fc1 fc0] [cf2 cf1 cf0] dacm
 * nw = 1 selects the slow counter (tcw 1.2 ns), 0 the fast one (0.3 ns); c = count 0..7 (edges kept)
@@ -127,6 +143,8 @@ let wrong = 0
 let judged = 0
 let setup_worst = 100
 let hold_worst = 100
+let psetup_worst = 100
+let phold_worst = 100
 let emin = 100
 let emax = -100
 let pwr_worst = 0
@@ -139,7 +157,7 @@ let rd = 0
 let cc = 0
 * ---- the start: the divider edges' mean offset from the undelayed reference (see the header) ----
 let rd0 = 0
-let m0 = 0.54
+let m0 = 1.82
 let dts = 0
 foreach st 00 01 10
   if $st = 00
@@ -292,7 +310,51 @@ foreach st 00 01 10
       meas tran twn when v(dtg)=$&vh cross=1 td=$&trk
       let su = (trk - twp)*1e9
       let ho = (twn - trk)*1e9
-      echo "sample $st tcw$w $&eact $&wdv $&wqv $&bad $&su $&ho"
+      * P at the MMD: q's changes after this rck against the ck edges where the MMD reads P, one ck
+      * period before the fdiv edge that each reading launches (the one before rck and the next one)
+      let tsa = trk - 3e-9
+      meas tran tfc when v(fdiv)=$&vh rise=1 td=$&tsa
+      meas tran tfn when v(fdiv)=$&vh rise=1 td=$&trk
+      let tsa = tfc - 1.5*tck
+      meas tran trp when v(ck)=$&vh rise=1 td=$&tsa
+      let tsa = tfn - 1.5*tck
+      meas tran trn when v(ck)=$&vh rise=1 td=$&tsa
+      let tqb = trk - 0.05e-9
+      meas tran z3 find v(q3) at=$&tqb
+      meas tran z2 find v(q2) at=$&tqb
+      meas tran z1 find v(q1) at=$&tqb
+      meas tran z0 find v(q0) at=$&tqb
+      let tql = trk
+      let tqf = tqa
+      if (z3 gt vh) ne (y3 gt vh)
+        meas tran tq3 when v(q3)=$&vh cross=1 td=$&trk
+        let tql = (tq3 gt tql) ? tq3 : tql
+        let tqf = (tq3 lt tqf) ? tq3 : tqf
+      end
+      if (z2 gt vh) ne (y2 gt vh)
+        meas tran tq2 when v(q2)=$&vh cross=1 td=$&trk
+        let tql = (tq2 gt tql) ? tq2 : tql
+        let tqf = (tq2 lt tqf) ? tq2 : tqf
+      end
+      if (z1 gt vh) ne (y1 gt vh)
+        meas tran tq1 when v(q1)=$&vh cross=1 td=$&trk
+        let tql = (tq1 gt tql) ? tq1 : tql
+        let tqf = (tq1 lt tqf) ? tq1 : tqf
+      end
+      if (z0 gt vh) ne (y0 gt vh)
+        meas tran tq0 when v(q0)=$&vh cross=1 td=$&trk
+        let tql = (tq0 gt tql) ? tq0 : tql
+        let tqf = (tq0 lt tqf) ? tq0 : tqf
+      end
+      let psu = (trn - tql)*1e9
+      let pho = (tqf - trp)*1e9
+      echo "sample $st tcw$w $&eact $&wdv $&wqv $&bad $&su $&ho $&psu $&pho"
+      if psu lt const.psetup_worst
+        let const.psetup_worst = psu
+      end
+      if pho lt const.phold_worst
+        let const.phold_worst = pho
+      end
       let const.judged = const.judged + 1
       let const.wrong = const.wrong + bad
       if su lt const.setup_worst
@@ -323,6 +385,8 @@ let wv = const.wrong
 let jv = const.judged
 let suv = const.setup_worst
 let hov = const.hold_worst
+let psv = const.psetup_worst
+let phv = const.phold_worst
 let e1v = const.emin
 let e2v = const.emax
 let pwv = const.pwr_worst
@@ -331,6 +395,8 @@ echo "retime_wrong_words = $&wv"
 echo "retime_judged_samples = $&jv"
 echo "retime_setup_ns = $&suv"
 echo "retime_hold_ns = $&hov"
+echo "retime_p_setup_ns = $&psv"
+echo "retime_p_hold_ns = $&phv"
 echo "retime_e_min_ns = $&e1v"
 echo "retime_e_max_ns = $&e2v"
 echo "retime_power_mw = $&pwv"

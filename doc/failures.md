@@ -813,3 +813,41 @@ the seven corners).
   corrected, the sequencer's rule picks band 16 (vmid -3869 ppm, lock at vctrl 0.741 V, (1,0), code 41), since the
   step error moves every static point up by about 1245 ppm. The ff_cold run locked it to 11.2 ppm with
   step_error_pct 9.2 %, 0 sign errors and 0 lost edges in 27.8 minutes.
+
+## Release 2 closed: the divider's edge
+
+- **fdiv retimed on ck still moved 2.3 ps with p0.** With fdiv taken from a TSPC flop on ck (one ck period after
+  the chain's own edge) and ck driven by an inverter of cml2cmos's output size, the edge read 2.32 ps later with
+  p0 = 1 at the pins than with p0 = 0 (tt, 1.61 GHz, ck pin to fdiv, `signoff sim signoff/lo_synth.toml mmd_delay
+  --corner tt`, the bench's first form with runs at 1.61 and 1.35 GHz: 2.32 and 2.32 ps). p3 read -1.33 ps only
+  because p3 = 0 comes with p0 = 1 (ratio 7). Cause: at the edge that launches fdiv, the first cell's flop B rises
+  or falls as p0 made it swallow or not, and its clocked devices kick ck through the driver's impedance. The
+  model bench's deck drives ck from an ideal source and could not see it. Fix: the first cell on its own clock ck1,
+  two inverters from ck in mmd_ext, so that ck carries only the buffer's input and the retiming flop, whose
+  activity is the same every cycle: 0.002 ps at tt from the driver's input (commit b092010's cells and bench with
+  its 1.35 GHz run left out, run by signoff sim from a copy of the deck).
+- **The bench's operating point did not converge with a resistor choosing ck's source.** The divider's TSPC loops
+  needed source stepping even in the plain deck, and the variant failed ("timestep too small"). Fix: the bench
+  starts its transient from 0 V on every node (uic) and judges edges from the fourth on.
+- **The retime bench lost its centring in state (1,0).** With the retimed divider the (1,0) runs at tt read e from
+  0.58 to 5.04 ns, and three centring runs moved the reference by 5.2 ns without settling (`signoff sim
+  signoff/lo_synth.toml retime --corner tt`, commits b092010 and 8580f9f). The divider's ratios followed the
+  pattern, but the pattern started one word off: the divider's edges lay 4 ns later against the reference than the
+  deck meant. Cause: every run started from 0 V with the retime flops at P = 0, and the divider's first edges raced
+  the first rck. How the race came out depended on where the reference was placed (the detector's load on fdiv),
+  so the start-up phase that the deck assumes common to all states was not (runs by hand at tt: the second fdiv
+  edge at 5.67 ns in (1,0) against 3.58 ns in (0,0)). Starting each run in (0,0) and setting the state at 10 ns
+  (attempt, commit 8580f9f) left it unchanged. Fix: the retime flops start at P = 10 (.ic with uic); both states
+  then put every fdiv edge at the same time (m0 1.12 ns, then 1.82 ns with the fix below).
+- **In (1,0) the retime bench's fast-word runs (tcw 0.3 ns) took a word twice.** With the start fixed, tt's (1,0)
+  run with tcw 1.2 ns was centred and clean while the one with 0.3 ns, at the same reference, read e up to 4.5 ns
+  and 3 wrong words (commit bb6837f). Cause: the pattern started one word apart for the two word delays. mclk gives
+  two edges within the first ns after the start from 0 V, and the slow counter, still busy with the first, missed
+  the second. The walk then left the centre, rck came 0.3 ns before a word change, and the word was taken twice.
+  Holding the counters reset until 20 ns (a run by hand) made both start on the same word but on one that the
+  reference's place still decided. Fix: the counters start at the first rck after 20 ns. The next mclk edge then
+  comes half a reference period later in every state, so every run starts the pattern on the same word.
+- **The loop deck holds 411 transistors against the budget of 400 (tests/test_loop_bench.py).** The retiming flop
+  with fdiv's inverter (11) and the first cell's clock buffer (4) come on top of 396. Not met: no stage of the
+  divider can go without bringing back a word-dependent edge or a dynamic node on fdiv, and the budget is the
+  plan's. Recorded in signoff/pending.
