@@ -890,7 +890,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         corner=corner,
         bias=Bias(i_unit=bias["i_unit"], vlo=bias["vlo"], vmid=bias["vmid"], vhi=bias["vhi"], vdd=vdd, temp=temp),
         osc=Oscillator(points=points, c_var=cv["c_var"], vctrl_min=lo, vctrl_max=hi),
-        div=Dividers(t_div2=cv["t_div2"], t_cml2cmos=cv["t_cml2cmos"], t_mmd=t_mmd),
+        div=Dividers(t_div2=cv["t_div2"], t_cml2cmos=cv["t_cml2cmos"], t_mmd=t_mmd, latency_ck=1),  # fdiv retimed on ck (cells/mmd_ext.sp)
         pfd=Detector(tau1=pump["tau1"], tau2=pump["tau2"], t_mclk=pump["t_mclk"], t_rck=pump["t_rck"]),
         pump=Pump(code=PUMP_CODE, i_unit=bias["i_unit"], vcp=bias["vmid"], curve=pump["curve"], leak_hold=pump["leak"]),
         filt=Filter(r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], r3=filt["r3"], c3=filt["c3"], c_var=filt["c_var"],

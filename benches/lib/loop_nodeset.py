@@ -3,7 +3,7 @@ divide-by-two's start kick.
 
 At DC the self-biased inverters of cml2cmos hold ck at their own trip point (about vdd/2), so the TSPC
 stages of the divider (tspc23, mmd_ext) are half on, and each flop B is a loop of three inverting stages;
-the detector's kit flops, the retime flops and the pump's replica amplifier are high-gain loops of their own.
+the detector's flops, the retime flops and the pump's replica amplifier are high-gain loops of their own.
 From the default start (all nodes 0) gmin and source stepping find that point at tt only. The nodesets
 below are a starting guess in one legal state: ngspice holds them until a first solution has converged,
 then releases them and converges again, so the bias, the pump and the filter keep their own DC solution
@@ -16,10 +16,8 @@ instantiates cells/lo_synth.sp as `inst` with top-level nets named as in benches
 The detector, retime and divider state at DC: ref low, fdiv low (mo1 high), rck low, the MASH word 0.
 """
 
-# The kit flop sg13g2_dfrbp_1 (D tied high, RESET_B high, CLK low): master transparent, slave holding.
-# Reset state Q = 0: the slave's storage net5 = 0, its NAND output net2 = 1, Q's inverter input net1 = 1;
-# the master holds Db = NOT D = 0 on net6, net4 = NOT net6 = 1; CLK low: clkneg = 1, clkpos = 0.
-DFRBP_Q0 = {"clkneg": 1, "clkpos": 0, "net6": 0, "net4": 1, "net5": 0, "net2": 1, "net1": 1}
+# The detector's flop pfd_ff in reset with its clock low: latch node high, its clock chain settled.
+PFD_FF_RESET = {"net1": 1, "clkneg": 1, "clkpos": 0, "c3": 1, "c4": 0, "ckdb": 1}
 
 
 def _lines(pairs):
@@ -54,11 +52,14 @@ def nodeset(inst: str = "xsyn", vdd: float = 1.2) -> str:
     s += [(f"{x}.xmmd.xe.a1", mid), (f"{x}.xmmd.xe.b1", mid), (f"{x}.xmmd.xe.b3", mid)]
     # mod chain in its end-of-cycle state mo = 1, which holds with the clocks at mid (mob = 0, the precharged
     # b2 = 1, a2 = NAND(mod_in, B) low; cell 2's b2 and a2 settle part way, 0.87 and 0.51 V at ff_cold);
-    # mo1 high makes fdiv = NOT mo1 low and opens the word latches
+    # mo1 high opens the word latches
     for c in ("xc1", "xc2"):
         s += [(f"{x}.xmmd.{c}.mob", lo), (f"{x}.xmmd.{c}.b2", hi), (f"{x}.xmmd.{c}.a2", lo)]
     s += [(f"{x}.xmmd.xe.mob3", lo), (f"{x}.xmmd.xe.b2", hi), (f"{x}.xmmd.xe.a2", lo)]
-    s += [(f"{x}.xmmd.mo1", hi), (f"{x}.xmmd.mo2", hi), (f"{x}.xmmd.mo3", hi), ("fdiv", lo)]
+    s += [(f"{x}.xmmd.mo1", hi), (f"{x}.xmmd.mo2", hi), (f"{x}.xmmd.mo3", hi)]
+    # the retiming flop holding fdiv low after an edge: fdiv_early = NOT mo1 low, a4 high, b4 evaluated low
+    s += [(f"{x}.xmmd.xe.fdiv_early", lo), (f"{x}.xmmd.xe.a4", hi), (f"{x}.xmmd.xe.b4", lo),
+          (f"{x}.xmmd.xe.fdiv_b", hi), ("fdiv", lo)]
     # word latches open onto the retimed word (0 at DC); p3b = NOT p3l
     s += [(f"{x}.xmmd.p1l", lo), (f"{x}.xmmd.xe.p2l", lo), (f"{x}.xmmd.xe.p3l", lo), (f"{x}.xmmd.xe.p3b", hi)]
     # retime: fdiv low -> the replica node xk high -> rck low: stage 1 transparent (n1 = NOT d = 1 for d = 0),
@@ -68,15 +69,16 @@ def nodeset(inst: str = "xsyn", vdd: float = 1.2) -> str:
         f = f"{x}.xret.xb{b}"
         s += [(f"{f}.n1", hi), (f"{f}.n2", hi), (f"{f}.qb", hi), (f"{x}.p{b}", lo)]
     s += [(f"{x}.xpfd.xk", hi), (f"{x}.rck", lo)]
-    # detector: ref and fdiv low, both flops reset (up = dn = 0): the C-element's r0 low (r0b high on its
-    # keeper), xa charged to vdd, r0d = NOR(xa, r0b) low, both resets released (rbr = rbd = 1);
-    # refb = NOT ref high, its replica xm low, mclk = NOT xm high
+    # detector: ref and fdiv low, both flops reset (latch node net1 high, q and qo low, up = dn = 0), their
+    # clock chains at a low clock; the C-element's r0 low (r0b high on its keeper), xa charged to vdd and
+    # xab low, both resets released (rbr = rbd = 1); refb = NOT ref high, its replica xm low, mclk high
     s += [(f"{x}.up", lo), (f"{x}.upb", hi), (f"{x}.dn", lo), (f"{x}.dnb", hi)]
-    s += [(f"{x}.xpfd.r0b", hi), (f"{x}.xpfd.r0", lo), (f"{x}.xpfd.xa", hi), (f"{x}.xpfd.r0d", lo)]
+    s += [(f"{x}.xpfd.qr", lo), (f"{x}.xpfd.qd", lo), (f"{x}.xpfd.ur", lo), (f"{x}.xpfd.dr", lo)]
+    s += [(f"{x}.xpfd.r0b", hi), (f"{x}.xpfd.r0", lo), (f"{x}.xpfd.xa", hi), (f"{x}.xpfd.xab", lo)]
     s += [(f"{x}.xpfd.rbr", hi), (f"{x}.xpfd.rbd", hi)]
     s += [(f"{x}.xpfd.refb", hi), (f"{x}.xpfd.xm", lo), ("mclk", hi)]
     for fl in ("xfr", "xfd"):
-        s += [(f"{x}.xpfd.{fl}.{n}", v * vdd) for n, v in DFRBP_Q0.items()]
+        s += [(f"{x}.xpfd.{fl}.{n}", v * vdd) for n, v in PFD_FF_RESET.items()]
     # pump: its replica amplifier (vpg drives the up source, which must match the down source into vdum,
     # itself held at vcpf) is a high-gain loop; start it balanced: vdum, vo and vcpf at vcp's preset level
     # (about mid), vpg one PMOS VSG (about 0.45 V) below vdd

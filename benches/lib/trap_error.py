@@ -15,7 +15,6 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lib import chain_fit
 from benches.lib.spice_raw import crossings, read_raw
 
 C_RANGE = (0.5, 3.0)      # a fitted c outside this is a broken reading, not a step error
@@ -65,9 +64,12 @@ def tank_reading(t, vd, a, b):
     return float(f), step_term(t, x[0], x[-1], f)
 
 
-def read_curves(run_dir, header, netlist, points, tag, t_settle, t_read, ppc=chain_fit.PTS_CYCLE):
+def read_curves(run_dir, header, netlist, points, tag, t_settle, t_read, ppc=None):
     """chain_fit.curves() with each point's step term, read from the raw file it wrote for that point.
     Returns (f, e, ladder); f is curves' own reading, checked against the raw file's."""
+    from benches.lib import chain_fit     # chain_fit imports this module
+
+    ppc = chain_fit.PTS_CYCLE if ppc is None else ppc
     f, ladder = chain_fit.curves(run_dir, header, netlist, points, tag=tag, ppc=ppc, t_settle=t_settle,
                                  t_read=t_read)
     e = []
