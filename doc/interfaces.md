@@ -101,8 +101,8 @@ retimed after an edge must settle within 6 x 0.621 - 0.3 = 3.4 ns, and in skew s
 | ck to fdiv, 50 % to 50 %, 1.61 GHz (`mmd_delay.t_ck_fdiv_ps`) | 104.2 ps | 149.8 ps | 74.8 ps |
 | fdiv edge against p0, p1, p2, p3 (`mmd_delay.t_mmd_pN_step_ps`) | 0.002, -0.011, 0.011, -0.002 ps | 0.053, 0.011, 0.029, -0.046 ps | -0.008, 0.016, 0.005, 0.002 ps |
 | retiming flop's setup and hold at 1.61 GHz (`mmd_delay.mmd_flop_setup_ps`, `_hold_ps`) | 287, 334 ps | 160, 460 ps | 380, 241 ps |
-| P settled before the read, 1.44 GHz, every skew state (`retime.retime_p_setup_ns`) | 1.73 ns | 1.48 ns | |
-| P held after the read (`retime.retime_p_hold_ns`) | 1.24 ns | 1.43 ns | |
+| P settled before the read, 1.44 GHz, every skew state (`retime.retime_p_setup_ns`) | 1.73 ns | 1.48 ns | 2.05 ns |
+| P held after the read (`retime.retime_p_hold_ns`) | 1.24 ns | 1.43 ns | 1.10 ns |
 
 The benches are `benches/mmd_delay.sp` (every ordered transition of 7..14 at 1.61 GHz, ck from an inverter of
 cml2cmos's size, the word through the retime flops) and `benches/retime.sp`.
