@@ -172,7 +172,10 @@ def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc
             f"{t0 + 2 * t_ramp:.4e} {vctrl:.5f})" if t_ramp > 0 else f"{vctrl:.5f}")
     body = _bits(band) + "\n" + CHAIN.format() + (DIRECT if t_ramp > 0 else FILTER).format(vctrl=vsrc)
     pbits = [(ratio >> k) & 1 for k in (3, 2, 1, 0)]
-    body += "xmmd ck p3 p2 p1 p0 vdd 0 fdiv mmd\ncfd fdiv 0 20f       ; detector, retime clock and watchdog pins\n"
+    # the retimed MMD has no operating point with ck at mid (the balanced divide-by-two's DC) at ff_cold, so its
+    # supply comes up in the first ns of the transient, well before t_settle
+    body += ("xmmd ck p3 p2 p1 p0 vmmd 0 fdiv mmd\nvmmd vmmd 0 pwl(0 0 0.5n 0 1.5n {vdd})\n"
+             "cfd fdiv 0 20f       ; detector, retime clock and watchdog pins\n")
     body += "".join(f"vp{3 - k} p{3 - k} 0 {{vdd*{b}}}\n" for k, b in enumerate(pbits))
     tmax = _tmax(band) * PTS_CYCLE / ppc
     ctl = [f"tran {tmax:.4e} {t0 + 2 * t_ramp:.4e} 0 {tmax:.4e}",

@@ -11,7 +11,10 @@ xd2  tank_p tank_n nbias vdd 0 i_p i_n q_p q_n div2_cml
 xbuf i_p i_n nbias vdd 0 lo_p lo_n lo_buf
 xmix lo_p lo_n mixer_load
 xc2c q_p q_n nbias vdd 0 ck cml2cmos
-xmmd ck p3 p2 p1 p0 vdd 0 fdiv mmd
+* the retimed MMD has no operating point with ck at mid (the balanced divide-by-two's DC) at ff_cold: its
+* supply comes up in the first ns of the transient
+xmmd ck p3 p2 p1 p0 vmmd 0 fdiv mmd
+vmmd vmmd 0 pwl(0 0 0.5n 0 1.5n {vdd})
 cfd  fdiv 0 20f                       ; detector, retime clock and watchdog pins with their wires (as mmd_counts)
 ikick tank_n tank_p pulse(0 1m 0.2n 20p 20p 100p)   ; start-up kick: 0.1 ns, 1 mA across the tank
 * the divide-by-two's balanced state is a solution of the symmetric netlist, and a differential clock does not
