@@ -78,6 +78,10 @@ vref ref 0 pulse(0 {vdd} 1n 30p 30p {tper/2-30p} {tper})
 vselr sel_r 0 0
 vseld sel_d 0 {vdd}
 xpfd ref div sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
+* both detector flops start cleared: at 1.14 V the operating point can otherwise find them at a mid-level
+* solution (q 0.55 V, up and dn high)
+.nodeset v(xpfd.xfr.net1)=1.1 v(xpfd.xfd.net1)=1.1 v(xpfd.qr)=0 v(xpfd.qd)=0 v(xpfd.rbr)=1.1 v(xpfd.rbd)=1.1
++ v(xpfd.r0b)=1.1 v(xpfd.r0)=0 v(xpfd.xa)=1.1 v(up)=0 v(dn)=0
 
 * pump: code set in .control, never on hold; preset 10 (vmid) and the phase servo for 40 cycles, to tsrv
 * in the middle of a reference cycle; vmeas reads the pump's current into the filter
