@@ -1,7 +1,7 @@
 """pfd_post: the detector's figures from the pfd bench's waveforms (benches/pfd.sp, pfd_STATE.raw).
 
 Every cycle k is read from the waveforms themselves: r_k the reference's rising edge, d_k the divider's, e_k =
-d_k - r_k; its window runs from 0.15 ns after its first edge to 0.15 ns after the next cycle's first edge.
+d_k - r_k; its window runs from its first edge to the next cycle's first edge.
     tau1_ns           dn's on-time (integral of v(dn) / vdd) in (0,0) at e = +0.1 ns: the later flop's pulse,
                       the shortest the pump sees
     tau2_ns           up's on-time in (1,1) at e = 0 less tau1
@@ -65,9 +65,10 @@ def state(run_dir, st):  # noqa: C901
     r, d = r[:n], d[:n]
     e = d - r
     first = np.minimum(r, d)
-    # a cycle's charge runs to 0.15 ns after the next cycle's first edge: the next pulses reach the pump 0.2 ns or
-    # more after their edge, and the pump's tail after a late pulse is counted with its own cycle
-    bounds = list(first + 0.15e-9) + [min((nxt if nxt is not None else first[-1] + T) + 0.15e-9, t[-1])]
+    # A cycle's charge ends at the next cycle's first input edge. The pump's switch gates move 0.12 ns after
+    # that edge at ff_cold (dnb, upb), so a later end counts their feedthrough in the wrong cycle: -6 fC when
+    # ref leads, +1 fC when div leads, which bent the (1,0) sweep's last cycle and the (0,0) check cycles.
+    bounds = list(first) + [min(nxt if nxt is not None else first[-1] + T, t[-1])]
     cq = cum(t, raw["i(vmeas)"])
     cu = cum(t, raw["v(up)"]) / vdd
     cd = cum(t, raw["v(dn)"]) / vdd
