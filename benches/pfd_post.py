@@ -52,6 +52,23 @@ def cum(t, y):
     return np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
 
 
+def cycle_bounds(r, d, n, t_end):
+    """Window edges of cycles 0 .. n-1: each cycle's first input edge, then the next cycle's (or one period on)."""
+    m = min(r.size, d.size)
+    if m < n:
+        raise ValueError(f"{m} cycles in the run, {n} expected")
+    first = np.minimum(r[:n], d[:n])
+    nxt = min(r[n], d[n]) if m > n else first[-1] + T
+    return list(first) + [min(nxt, t_end)]
+
+
+def window_sums(t, y, bounds):
+    """Integral of y over each window between consecutive bounds."""
+    c = cum(t, y)
+    edges = np.interp(bounds, t, c)
+    return np.diff(edges)
+
+
 def state(run_dir, st):  # noqa: C901
     raw = read_raw(run_dir / f"pfd_{st}.raw")
     t = raw["time"]
@@ -59,24 +76,18 @@ def state(run_dir, st):  # noqa: C901
     h = vdd / 2
     r = crossings(t, raw["v(ref)"], h)
     d = crossings(t, raw["v(div)"], h)
-    m = min(r.size, d.size)
-    n = min(m, N_CYC[st])
-    nxt = min(r[n], d[n]) if m > n else None     # the first edge of the cycle after the last one read
-    r, d = r[:n], d[:n]
-    e = d - r
-    first = np.minimum(r, d)
+    n = N_CYC[st]
     # A cycle's charge ends at the next cycle's first input edge. The pump's switch gates move 0.12 ns after
     # that edge at ff_cold (dnb, upb), so a later end counts their feedthrough in the wrong cycle: -6 fC when
     # ref leads, +1 fC when div leads, which bent the (1,0) sweep's last cycle and the (0,0) check cycles.
-    bounds = list(first) + [min(nxt if nxt is not None else first[-1] + T, t[-1])]
-    cq = cum(t, raw["i(vmeas)"])
-    cu = cum(t, raw["v(up)"]) / vdd
-    cd = cum(t, raw["v(dn)"]) / vdd
+    bounds = cycle_bounds(r, d, n, t[-1])
+    r, d = r[:n], d[:n]
+    e = d - r
+    q = window_sums(t, raw["i(vmeas)"], bounds)
+    tu = window_sums(t, raw["v(up)"], bounds) / vdd
+    td = window_sums(t, raw["v(dn)"], bounds) / vdd
     cp = cum(t, -raw["i(vsup)"] * vdd)
     at = lambda c, x: float(np.interp(x, t, c))  # noqa: E731
-    q = np.array([at(cq, b) - at(cq, a) for a, b in zip(bounds[:-1], bounds[1:])])
-    tu = np.array([at(cu, b) - at(cu, a) for a, b in zip(bounds[:-1], bounds[1:])])
-    td = np.array([at(cd, b) - at(cd, a) for a, b in zip(bounds[:-1], bounds[1:])])
     ck = list(CHECK)
     pw = (at(cp, bounds[ck[-1] + 1]) - at(cp, bounds[ck[0]])) / (bounds[ck[-1] + 1] - bounds[ck[0]])
     # edges of the outputs, resets and clocks
