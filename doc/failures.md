@@ -759,3 +759,40 @@ the seven corners).
     0.1 -+ 1.38 ns); integer mode sits at (1,1) e = 0, whose curve near 0 the bench does not sweep.
   - the retime bench at tt with this cell's mclk and rck (before the last stack change, which does not touch
     them): 0 wrong words, setup 0.91 ns, hold 2.08 ns (`build/rt_tt`); the other corners not run.
+
+## Release 2 closed: the detector
+
+- **lin_10 at ff_cold (52.9 ps) was the post's window, not the detector.** A cycle's charge ran to 0.15 ns
+  after the next cycle's first input edge, but at ff_cold the pump's switch gates move 0.12 ns after that edge
+  (dnb, upb). Each window therefore took in the start of the next cycle's gate feedthrough, +1 fC when div
+  leads and -6 fC when ref leads. In the (1,0) sweep only the last cycle is followed by a cycle where ref leads
+  (e = -tau2 + 1.87 ns = +0.05 ns), so that point dropped 7 fC. The (0,0) and (1,1) check cycles alternate
+  too (cycles 3 and 5, both at e = -1.28 ns, read 7 fC apart at ff_cold). Fix: each window ends at the next
+  cycle's first edge, and the pump's tail has died out (0.01 fC) long before it (benches/pfd_post.py,
+  tests/test_pfd_post.py). On the same waveforms of the committed deck at ff_cold, lin_10 reads 53.2 ps with
+  the old windows and 3.08 ps with the new ones, and dz_ps 1.5 and 18.3 ps. The old dead-zone figure there
+  was a cancellation of the split feedthrough.
+- **At the 2 ps level the figures depend on where a cycle's window ends.** Ending halfway to the next
+  cycle's first switch-gate edge read lin_10 3.59 ps at ff_cold (3.08 at the input edge) because the next
+  cycle's feedthrough starts before the gate's mid-level. It read 1.86 ps at ss_cold (2.17 at the input edge)
+  because the pump's tail of the sweep's first cycle (e = -3.95 ns, outside the span, its pulse ending 0.33 ns
+  before the next edge) spills 0.03 fC into the first cycle of the span. We keep the end at the next input
+  edge. Nothing of the next cycle can start before it, and only a tail past it is misplaced.
+- **The up and dn paths are already matched in on-time. The offset is the pump's charge.** At the pump's
+  switch gates, up's and dn's on-times in (1,1) at e = 0 agree within 2 ps at tt and 1 ps at ff_cold. The
+  (0,0) and (1,1) lock points in on-time lie within 0.004 ns of 0, and (lock_01 + lock_10) / 2 in on-time is
+  -0.005 to -0.006 ns at tt and ff_cold. The charge's lock points sit +0.06 ns (tt) and +0.02 ns (ff_cold)
+  away because the pump gives a fixed charge of -6.6 fC (tt) and -2.3 fC (ff_cold) a cycle with equal up and
+  dn slopes (94.7 and 90.0 uA). That belongs to cells/cp.sp and its held vpg, not to the detector. The +0.10
+  ns at ff_cold in the first pass came from a deck before the operating-point fix of vpg, where the pump's up
+  slope was 86 uA against 90.
+- **What is left of lin_10 is the knee at the shortest dn pulse.** At ff_cold the (1,0) span's inner end
+  reaches e = -0.22 ns, where dn is 0.41 ns long. That point lies 0.29 fC off the line. dn's on-time step
+  into it is 268.6 ps against 266.8 ps for the steps before, so the detector accounts for 0.16 fC and the
+  pump's turn-on at so short a pulse for the rest. No change to the cell was tried, because a change could
+  not be checked at the seven corners in the time left.
+- **dz_ps has a share of the detector and a share of the pump.** In (0,0) at e = +0.1 ns, up's on-time less
+  dn's is 13.5 ps (tt) and 8.9 ps (ff_cold) above the line through the check cycles, because the early flop's
+  reset stack has not yet emptied 0.1 ns after its input rose. The rest is the pump's fixed charge, which at
+  tt is -5.5 fC where up is the long pulse and -7.2 fC where dn is. A shared reset node for both flops in
+  (0,0) would end both pulses together and remove the detector's share. Not tried here.
