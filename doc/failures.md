@@ -796,3 +796,31 @@ the seven corners).
   reset stack has not yet emptied 0.1 ns after its input rose. The rest is the pump's fixed charge, which at
   tt is -5.5 fC where up is the long pulse and -7.2 fC where dn is. A shared reset node for both flops in
   (0,0) would end both pulses together and remove the detector's share. Not tried here.
+- **The bench as left here.** The cell and the deck are as committed in the first pass, and the post is that of
+  this section. The runs are `signoff sim signoff/lo_synth.toml pfd --corner C --out build/g/C` (tt, ss_hot,
+  ff_cold) and `signoff sim signoff/crossings.toml pfd --corner C --out build/g/C` (the crossings). The offset
+  is (lock_01 + lock_10) / 2, read from the charge and from up's on-time less dn's at the switch gates.
+
+  | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+  |---|---|---|---|---|---|---|---|
+  | tau1_ns | 0.242 | 0.333 | 0.182 | 0.329 | 0.225 | 0.333 | 0.182 |
+  | tau2_ns | 2.01 | 2.30 | 1.82 | 2.35 | 1.91 | 1.99 | 2.15 |
+  | lock_01_ns | 2.00 | 2.33 | 1.79 | 2.33 | 1.91 | 2.02 | 2.09 |
+  | lock_10_ns | -1.87 | -2.08 | -1.74 | -2.15 | -1.77 | -1.77 | -2.09 |
+  | offset in charge / in on-time (ns) | +0.063 / -0.006 | +0.126 / -0.008 | +0.020 / -0.005 | +0.091 / -0.011 | +0.069 / -0.006 | +0.129 / -0.008 | +0.003 / -0.005 |
+  | (0,0) / (1,1) lock in on-time (ns) | -0.001 / +0.004 | -0.004 / +0.008 | -0.000 / +0.003 | -0.007 / +0.005 | +0.000 / +0.005 | -0.004 / +0.005 | -0.000 / +0.004 |
+  | lin_01_ps | 1.25 | 2.63 | 1.74 | 1.23 | 0.80 | 3.62 | 1.53 |
+  | lin_10_ps | 2.04 | 1.88 | 3.08 | 2.17 | 2.96 | 2.12 | 0.57 |
+  | kink_margin_ns | 0.64 | 1.01 | 0.39 | 1.05 | 0.53 | 0.70 | 0.72 |
+  | rearm_margin_ns | 0.92 | 0.18 | 1.41 | 0.10 | 1.15 | 0.79 | 0.75 |
+  | dz_ps | 23.0 | 29.1 | 18.3 | 30.4 | 20.3 | 26.6 | 20.0 |
+  | lost_edges, pfd_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+  | mclk_delay_01_ns / rck_delay_10_ns | 1.86 / 2.14 | 2.10 / 2.43 | 1.69 / 1.96 | 2.12 / 2.45 | 1.76 / 2.04 | 1.80 / 2.07 | 2.02 / 2.33 |
+
+  The old windows on the same waveforms, in the table's order:
+
+  | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+  |---|---|---|---|---|---|---|---|
+  | lin_01_ps | 1.00 | 2.60 | 1.90 | 1.62 | 0.71 | 3.62 | 1.97 |
+  | lin_10_ps | 2.03 | 1.87 | 53.2 | 1.82 | 3.83 | 2.12 | 0.82 |
+  | dz_ps | 21.2 | 29.5 | 1.5 | 30.9 | 17.3 | 26.9 | 6.1 |
