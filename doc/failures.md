@@ -851,3 +851,68 @@ the seven corners).
   with fdiv's inverter (11) and the first cell's clock buffer (4) come on top of 396. Not met: no stage of the
   divider can go without bringing back a word-dependent edge or a dynamic node on fdiv, and the budget is the
   plan's. Recorded in signoff/pending.
+
+## Release 2 closed: the detector
+
+- **lin_10 at ff_cold (52.9 ps) was the post's window, not the detector.** A cycle's charge ran to 0.15 ns
+  after the next cycle's first input edge, but at ff_cold the pump's switch gates move 0.12 ns after that edge
+  (dnb, upb). Each window therefore took in the start of the next cycle's gate feedthrough, +1 fC when div
+  leads and -6 fC when ref leads. In the (1,0) sweep only the last cycle is followed by a cycle where ref leads
+  (e = -tau2 + 1.87 ns = +0.05 ns), so that point dropped 7 fC. The (0,0) and (1,1) check cycles alternate
+  too (cycles 3 and 5, both at e = -1.28 ns, read 7 fC apart at ff_cold). Fix: each window ends at the next
+  cycle's first edge, and the pump's tail has died out (0.01 fC) long before it (benches/pfd_post.py,
+  tests/test_pfd_post.py). On the same waveforms of the committed deck at ff_cold, lin_10 reads 53.2 ps with
+  the old windows and 3.08 ps with the new ones, and dz_ps 1.5 and 18.3 ps. The old dead-zone figure there
+  was a cancellation of the split feedthrough.
+- **At the 2 ps level the figures depend on where a cycle's window ends.** Ending halfway to the next
+  cycle's first switch-gate edge read lin_10 3.59 ps at ff_cold (3.08 at the input edge) because the next
+  cycle's feedthrough starts before the gate's mid-level. It read 1.86 ps at ss_cold (2.17 at the input edge)
+  because the pump's tail of the sweep's first cycle (e = -3.95 ns, outside the span, its pulse ending 0.33 ns
+  before the next edge) spills 0.03 fC into the first cycle of the span. We keep the end at the next input
+  edge. Nothing of the next cycle can start before it, and only a tail past it is misplaced.
+- **The up and dn paths are already matched in on-time. The offset is the pump's charge.** At the pump's
+  switch gates, up's and dn's on-times in (1,1) at e = 0 agree within 2 ps at tt and 1 ps at ff_cold. The
+  (0,0) and (1,1) lock points in on-time lie within 0.004 ns of 0, and (lock_01 + lock_10) / 2 in on-time is
+  -0.005 to -0.006 ns at tt and ff_cold. The charge's lock points sit +0.06 ns (tt) and +0.02 ns (ff_cold)
+  away because the pump gives a fixed charge of -6.6 fC (tt) and -2.3 fC (ff_cold) a cycle with equal up and
+  dn slopes (94.7 and 90.0 uA). That belongs to cells/cp.sp and its held vpg, not to the detector. The +0.10
+  ns at ff_cold in the first pass came from a deck before the operating-point fix of vpg, where the pump's up
+  slope was 86 uA against 90.
+- **What is left of lin_10 is the knee at the shortest dn pulse.** At ff_cold the (1,0) span's inner end
+  reaches e = -0.22 ns, where dn is 0.41 ns long. That point lies 0.29 fC off the line. dn's on-time step
+  into it is 268.6 ps against 266.8 ps for the steps before, so the detector accounts for 0.16 fC and the
+  pump's turn-on at so short a pulse for the rest. No change to the cell was tried, because a change could
+  not be checked at the seven corners in the time left.
+- **dz_ps has a share of the detector and a share of the pump.** In (0,0) at e = +0.1 ns, up's on-time less
+  dn's is 13.5 ps (tt) and 8.9 ps (ff_cold) above the line through the check cycles, because the early flop's
+  reset stack has not yet emptied 0.1 ns after its input rose. The rest is the pump's fixed charge, which at
+  tt is -5.5 fC where up is the long pulse and -7.2 fC where dn is. A shared reset node for both flops in
+  (0,0) would end both pulses together and remove the detector's share. Not tried here.
+- **The bench as left here.** The cell and the deck are as committed in the first pass, and the post is that of
+  this section. The runs are `signoff sim signoff/lo_synth.toml pfd --corner C --out build/g/C` (tt, ss_hot,
+  ff_cold) and `signoff sim signoff/crossings.toml pfd --corner C --out build/g/C` (the crossings). The offset
+  is (lock_01 + lock_10) / 2, read from the charge and from up's on-time less dn's at the switch gates.
+
+  | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+  |---|---|---|---|---|---|---|---|
+  | tau1_ns | 0.242 | 0.333 | 0.182 | 0.329 | 0.225 | 0.333 | 0.182 |
+  | tau2_ns | 2.01 | 2.30 | 1.82 | 2.35 | 1.91 | 1.99 | 2.15 |
+  | lock_01_ns | 2.00 | 2.33 | 1.79 | 2.33 | 1.91 | 2.02 | 2.09 |
+  | lock_10_ns | -1.87 | -2.08 | -1.74 | -2.15 | -1.77 | -1.77 | -2.09 |
+  | offset in charge / in on-time (ns) | +0.063 / -0.006 | +0.126 / -0.008 | +0.020 / -0.005 | +0.091 / -0.011 | +0.069 / -0.006 | +0.129 / -0.008 | +0.003 / -0.005 |
+  | (0,0) / (1,1) lock in on-time (ns) | -0.001 / +0.004 | -0.004 / +0.008 | -0.000 / +0.003 | -0.007 / +0.005 | +0.000 / +0.005 | -0.004 / +0.005 | -0.000 / +0.004 |
+  | lin_01_ps | 1.25 | 2.63 | 1.74 | 1.23 | 0.80 | 3.62 | 1.53 |
+  | lin_10_ps | 2.04 | 1.88 | 3.08 | 2.17 | 2.96 | 2.12 | 0.57 |
+  | kink_margin_ns | 0.64 | 1.01 | 0.39 | 1.05 | 0.53 | 0.70 | 0.72 |
+  | rearm_margin_ns | 0.92 | 0.18 | 1.41 | 0.10 | 1.15 | 0.79 | 0.75 |
+  | dz_ps | 23.0 | 29.1 | 18.3 | 30.4 | 20.3 | 26.6 | 20.0 |
+  | lost_edges, pfd_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+  | mclk_delay_01_ns / rck_delay_10_ns | 1.86 / 2.14 | 2.10 / 2.43 | 1.69 / 1.96 | 2.12 / 2.45 | 1.76 / 2.04 | 1.80 / 2.07 | 2.02 / 2.33 |
+
+  The old windows on the same waveforms, in the table's order:
+
+  | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+  |---|---|---|---|---|---|---|---|
+  | lin_01_ps | 1.00 | 2.60 | 1.90 | 1.62 | 0.71 | 3.62 | 1.97 |
+  | lin_10_ps | 2.03 | 1.87 | 53.2 | 1.82 | 3.83 | 2.12 | 0.82 |
+  | dz_ps | 21.2 | 29.5 | 1.5 | 30.9 | 17.3 | 26.9 | 6.1 |
