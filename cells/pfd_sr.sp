@@ -5,7 +5,7 @@
 * tau1 (its select 0) or tau1 + tau2 (select 1) once both have fired:
 *   (0,0) both tau1, lock at 0; (1,1) both tau1 + tau2, lock at 0; (0,1) the divider's flop later by tau2,
 *   divider lags by tau2 in lock; (1,0) the reference's flop later by tau2, divider leads by tau2.
-* Release 3 (doc/failures.md, "the detector"):
+* Flops and tau2 (doc/failures.md, "the detector"):
 * - The flops are pfd_ff, not the kit's sg13g2_dfrbp_1, which clears Q through its master while CLK is high and
 *   through the slave's keeper while CLK is low: in (0,1) the reference's falling edge met that reset inside the
 *   MASH's span (a 3.4 to 5.7 fC bump). pfd_ff's clear is one PMOS on its latch node whatever the clock's level,
@@ -26,7 +26,7 @@
 * replica delays only while its input stays high (div must stay high longer than tau2 for rck in (1,0); fdiv is
 * low one ck period a cycle). Outside its delaying state two NMOS switches short the replica's rppd.
 *
-* Devices: 36 MOSFETs in the two flops, 64 around them (three are gate capacitors), 3 rppd (103; 141 in release 2).
+* Devices: 36 MOSFETs in the two flops, 64 around them (three are gate capacitors), 3 rppd (103; 141 with the kit flops).
 * Wire loads cw_*: 2 fF per gate input on each digital net.
 
 * pfd_ff: the detector's flop (D high): set by the clock's rising edge, cleared while rb is low.

@@ -679,7 +679,7 @@ replaced by the (1,0) curve mirrored; the figures and their bounds are in `doc/i
   (55 nV at vgb1 at ss_hot) and the rest of bias_beta's, which is above the oscillator's own noise inside the
   loop. A lower pole (a larger xrf or xcf) is the next step; it was not made in this pass.
 
-## Release 3: the detector (cells/pfd_sr.sp, benches/pfd.sp, benches/pfd_post.py)
+## Release 2 closed: the detector, first pass (cells/pfd_sr.sp, benches/pfd.sp, benches/pfd_post.py)
 
 After "An 180 nm CMOS 1.84-to-3.62 GHz fractional-N frequency synthesizer with skewed-reset PFD for removing
 noise-folding effect", section 2.A (the skewed reset); the task: both skewed curves linear over the lock point
@@ -852,7 +852,7 @@ the seven corners).
   divider can go without bringing back a word-dependent edge or a dynamic node on fdiv, and the budget is the
   plan's. Recorded in signoff/pending.
 
-## Release 2 closed: the detector
+## Release 2 closed: the detector, second pass (the pfd bench's windows)
 
 - **lin_10 at ff_cold (52.9 ps) was the post's window, not the detector.** A cycle's charge ran to 0.15 ns
   after the next cycle's first input edge, but at ff_cold the pump's switch gates move 0.12 ns after that edge
