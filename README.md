@@ -81,19 +81,24 @@ the same run: `doc/tuning.png` (the 32 bands at the three corners), `doc/lock_tt
 
 ### The whole transistor loop at tt (`make loop-transistors`)
 
-Release 2's cells, commit 4210384 (`make loop-transistors` in a clean clone, run by hand on 2026-12-21, 71 minutes
-on one thread of a loaded 8-core machine): the whole transistor deck (396 transistors, the MASH through d_cosim)
-on channel LK, band 13, pump code 29 (the trim rule before commit feab73b), skew (1,0), started from the fit's
-vctrl 600 ppm off lock. **It does not lock within its 2.7 us.** The deck's own oscillator reads -6455 ppm at
-the release (its lock point lies near vctrl 0.95 V, 0.23 V above the fit's at the same time step), dives to
--11345 ppm at 0.23 us, rises through zero at 0.65 us and holds +1100 to +1300 ppm from 0.9 to 1.8 us with
-vctrl at 1.05 to 1.09 V, above the pump's window (vhi 0.91 V); after the 0.5 ns reference step at 1.2 us it
-falls to -2175 ppm at 2.2 us and reads -79 ppm at 2.7 us: 916 ppm over the last 0.5 us, power 14.43 mW. Plot:
-`doc/lock_transistors_tt.png`. Release 1's run (commit 224cbb3, 104 minutes) ended at 108 ppm, also inside a
-step's tail. The sign-off's `lock_typical` and `lock_corners` rows read the loop bench's settling run (the
-specification's two runs), whose transistor run reads the whole deck 800 to 1250 ppm below the fit while the
-pump holds; the 0.23 V offset of this longer run is not understood (`doc/failures.md`). Since commit 4210384 the trim rule (pump
-code 32 for this channel) and lo_count's clock gate changed; the run has not been repeated on them.
+Release 2's cells, commit 4210384 (`make loop-transistors` in a clean clone, 71 minutes on one thread of a loaded
+8-core machine): the whole transistor deck on channel LK, band 13, skew (1,0), started from the fit's vctrl 600
+ppm off lock, **did not lock within its 2.7 us** (916 ppm over the last 0.5 us; plot `doc/lock_transistors_tt.png`).
+The cause is the trapezoidal rule's time step (design review, RV13). The oscillator runs slow by about
+c (2 pi / N)^2 / 12 at N points a cycle, with c near 1.2 for the LC chain. That run's deck ran near 23 points a
+cycle and its fit near 37, so the deck's own lock point lay about 0.23 V above the fit's and left the pump's
+window. The held whole deck in the loop bench read 813 to 1183 ppm below its fit for the same reason.
+
+Since then every frequency that a row or a band choice reads is corrected from its run's own time points
+(`benches/lib/trap_error.py`: the step term e = omega^2 sum(h^3) / (12 sum(h)) of each reading, c fitted once a
+run from one point read at 50 and 200 points a cycle; checked on a linear LC tank in ngspice, c = 1.00), and a
+deck is compared with its fit only after both are corrected. `make loop-transistors` now runs its deck at 50
+points a cycle, starts it shifted by the deck's own predicted step error, and prints the held deck against its
+fit in a first pass (`--first-pass`). That first pass at tt (commit 3f78f24, 8.7 minutes) started the deck
+-417 ppm off in its own cycles against the planned -400 ppm, and read the held deck -136 ppm from its fit. **The
+whole 2.7 us run has not been repeated on this release's cells.** At 50 points a cycle it is estimated at twice
+the 71 minutes of the last run, which did not fit this release's session beside CI; it stays on the pending list
+(`loop_transistors`).
 
 Rows marked pending stand on `signoff/pending` with their reason. The design review table
 (`doc/design_review.rst`) gives every finding of the design reviews (DR1 to DR12, SR1 to SR5, RV1 to RV17, RP1 to
