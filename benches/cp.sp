@@ -10,7 +10,7 @@ cp: up and down currents, mismatch over the compliance window, hold leakage, fil
 *   mismatch = (I_up - I_dn) / ((I_up + I_dn) / 2); cp_mismatch_pct is the worst magnitude.
 * qnet_pct: the cycle's net charge over Icp x 2 ns (the servo's residue), same points.
 * Hold: hold high with dn stuck high, then up stuck high, code 127, vcp 0.30 and 0.85 V: hold_leak_na is the
-* largest |current| into vcp (operating point).
+* largest |current| into vcp (operating point, checked against the forcing resistor's current).
 * Presets: rforce opened, hold high, the filter starts at vmid (preset 10), then 01, 10, 11 for 5 us each,
 * then 00: preset_err_mv is the worst |vctrl - target|, |vcp - target| and |c1 - target| (C1's node) at
 * each segment's end;
@@ -83,6 +83,7 @@ let npts = 0
 let icode20 = 0
 let cp_power_mw = 0
 let worst_leak = 0
+let hold_ok = 0
 * last full cycle of the run starts at 0.5 ns + 70 periods
 let t0 = 0.5e-9 + 70 * 6.944e-9
 let tq1 = t0 - 0.3e-9
@@ -143,8 +144,13 @@ foreach code 0 20 127
 end
 
 * ---- hold leakage, code 127: dn stuck high, then up stuck high ----
+* These operating points end in dynamic gmin stepping, and with vcp forced through 1 mOhm a residue well
+* inside vntol read 119 nA through vmeas at ss_cold (0.002 nA at tighter reltol). So vcp is forced through
+* 100 kOhm here (1 mV at 10 nA), and a point counts only once vmeas and rforce's own current agree within
+* 0.5 nA, reltol tightened until they do.
 alter vhold dc=$&const.vdd_v
 alter vkrun dc=0
+alter rforce r=100k
 foreach stuck 1 2
   if $stuck = 1
     alter vkdn dc=1
@@ -155,16 +161,29 @@ foreach stuck 1 2
   end
   foreach vc 0.30 0.85
     alter vforce dc=$vc
-    op
-    let lk = abs(i(vmeas)) * 1e9
-    echo "hold, stuck case $stuck (1: dn high, 2: up high), vcp $vc: leak_na $&lk"
-    if lk > const.worst_leak
-      let const.worst_leak = lk
+    let const.hold_ok = 0
+    foreach tol 1e-4 1e-6 1e-8
+      if const.hold_ok = 0
+        option reltol=$tol
+        op
+        let lk = abs(i(vmeas)) * 1e9
+        let lkr = abs(v(vcp) - v(vf)) * 1e4
+        if abs(i(vmeas) * 1e9 - (v(vcp) - v(vf)) * 1e4) < 0.5
+          let const.hold_ok = 1
+          echo "hold, stuck case $stuck (1: dn high, 2: up high), vcp $vc: leak_na $&lk (reltol $tol)"
+          if lk > const.worst_leak
+            let const.worst_leak = lk
+          end
+          let const.npts = const.npts + 1
+        else
+          echo "hold, stuck case $stuck, vcp $vc, reltol $tol: vmeas $&lk nA against rforce $&lkr nA, not taken"
+        end
+        destroy all
+      end
     end
-    let const.npts = const.npts + 1
-    destroy all
   end
 end
+option reltol=1e-4
 
 * ---- presets: rforce open, hold high; preset 10 at the start (operating point at vmid), then 01, 10, 11 ----
 alter rforce r=1e12
