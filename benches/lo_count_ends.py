@@ -4,9 +4,12 @@ alone (benches/tuning.py, stage 2), for corners where the whole tuning bench is 
 
 Band 0 at vdd - 0.29 V gives the highest ck and band 31 at 0.30 V the lowest. lo_count is enabled after the
 chain has started and its outputs are read 3/4 of a ck period after each ck rising edge; every read that does not
-step the count by one (modulo 16) is an error, and a run without ck counts its whole window as errors. The MMD at
-P = 7 only loads ck and stops the run by count. Prints lo_count_errors, the ck frequency of each run, the chain's
-fdiv miscounts (a figure only) and the minutes of each run.
+step the count by one (modulo 16) is an error, and a run without ck counts its whole window as errors. Each run
+stops on its count of tank cycles. Prints lo_count_errors, the ck frequency of each run and the minutes of each.
+
+The MMD is replaced by its clock pin's load (10 fF, as benches/div2_sense.py). With the MMD on ck the chain's
+operating point does not converge at ss_cold: cml2cmos is self-biased, so ck rests at its trip point (0.58 V)
+and the MMD's TSPC stages sit half switched.
 """
 import os
 import sys
@@ -20,10 +23,10 @@ sys.path.insert(0, str(ROOT))
 from benches.lib import chain_fit  # noqa: E402
 from benches.lib.spice_raw import read_raw  # noqa: E402
 from benches.tuning import (F_TOP_TT, BAND_STEP, LC_SKIP, N_LC, N_SET, P_FIX, PTS_CYCLE, T_START,  # noqa: E402
-                            F_LOW_SHARE, V_HI_BELOW_VDD, V_LO, fdiv_reading, fill, lo_count_errors,
-                            lookup_sources, rising)
+                            F_LOW_SHARE, V_HI_BELOW_VDD, V_LO, fill, lo_count_errors, lookup_sources, rising)
 
-CELLS = ("bias_beta", "lpf", "vco", "div2_cml", "lo_buf", "cml2cmos", "tspc23", "mmd_ext", "lo_count")
+CELLS = ("bias_beta", "lpf", "vco", "div2_cml", "lo_buf", "cml2cmos", "lo_count")
+MMD_PIN = "cmmd ck 0 10f\nrfdiv fdiv 0 1meg"
 
 # The band array moves with cap_cmim (wcs lower, bcs higher): the tuning bench's corner factors by capacitance.
 CAP_F = {"wcs": 0.95, "bcs": 1.06}
@@ -50,8 +53,15 @@ def main():
         sys.exit(f"lo_count_ends: cells missing from the bench's netlist: {', '.join(missing)}")
     keys = dict(HEADER=header, NETLIST=netlist, ROOT=ROOT)
 
+    # the chain with the MMD's pin load in place of the MMD
+    chain = (ROOT / "benches/lib/tuning_chain.sp").read_text()
+    mmd_line = "xmmd ck p3 p2 p1 p0 vdd 0 fdiv mmd"
+    if mmd_line not in chain:
+        raise RuntimeError(f"benches/lib/tuning_chain.sp has no line '{mmd_line}' to replace")
+    (run_dir / "chain.sp").write_text(chain.replace(mmd_line, MMD_PIN))
+
     # run length as the tuning bench's end runs
-    save = "v(fdiv) v(ck) v(cnt) v(stp) " + " ".join(f"v(g{k})" for k in range(7, -1, -1))
+    save = "v(ck) v(stp) " + " ".join(f"v(g{k})" for k in range(7, -1, -1))
     lc_on = "xlc ck len vdd 0 g7 g6 g5 g4 g3 g2 g1 g0 lo_count"
     n_fd = int(np.ceil((LC_SKIP + N_LC + 4) / P_FIX)) + 1
     n_ck = (n_fd + 1) * P_FIX + 4
@@ -67,7 +77,9 @@ def main():
                              TSTOP=f"{1.3 * (t_en + (LC_SKIP + N_LC + 4 + 2 * P_FIX) / f_ck):.6e}",
                              TMAX=f"{tmax:.4e}", CNTSTOP=f"{n_fd + 0.5}", CKSTOP=n_ck,
                              RAW=f"lc_{name}.raw", LOCOUNT=lc_on, SAVE=save,
-                             LOOKUP=lookup_sources([P_FIX], vdd), **keys))
+                             LOOKUP=lookup_sources([P_FIX], vdd), **keys)
+                     .replace(f".include {ROOT}/cells/mmd.sp\n", "")
+                     .replace(f"{ROOT}/benches/lib/tuning_chain.sp", str(run_dir / "chain.sp")))
         start = time.time()
         chain_fit.run_ngspice(deck, run_dir / f"lo_count_{name}.log")
         minutes = (time.time() - start) / 60
@@ -75,8 +87,6 @@ def main():
         raw = read_raw(run_dir / f"lc_{name}.raw")
         t = raw["time"]
         ck = rising(t, raw["v(ck)"], vdd / 2)
-        fd = rising(t, raw["v(fdiv)"], vdd / 2)
-        _, miss, counts = fdiv_reading(ck, fd[fd > t_en], P_FIX)
         try:
             err, _ = lo_count_errors(raw, t_en, vdd)
         except RuntimeError as why:
@@ -86,7 +96,6 @@ def main():
         errors += err
         out[f"lo_count_errors_{name}"] = err
         out[f"lo_count_f_ck_{name}_ghz"] = (ck.size - 1) / (ck[-1] - ck[0]) / 1e9 if ck.size > 1 else 0.0
-        out[f"chain_miscounts_{name}"] = miss
         out[f"sim_minutes_{name}"] = minutes
 
     out["lo_count_cycles_judged"] = 2 * N_LC
