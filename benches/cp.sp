@@ -69,7 +69,8 @@ rforce vf vcp 1m
 
 vp1 p1 0 pwl(0 0 1 0)
 vp0 p0 0 pwl(0 0 1 0)
-xlpf vcp p1 p0 vlo vmid vhi vdd 0 vctrl lpf
+vlpf vcp vcpl 0
+xlpf vcpl p1 p0 vlo vmid vhi vdd 0 vctrl lpf
 
 .options method=trap reltol=1e-4
 .control
@@ -146,8 +147,9 @@ end
 * ---- hold leakage, code 127: dn stuck high, then up stuck high ----
 * These operating points end in dynamic gmin stepping, and with vcp forced through 1 mOhm a residue well
 * inside vntol read 119 nA through vmeas at ss_cold (0.002 nA at tighter reltol). So vcp is forced through
-* 100 kOhm here (1 mV at 10 nA), and a point counts only once vmeas and rforce's own current agree within
-* 0.5 nA, reltol tightened until they do.
+* 100 kOhm here (1 mV at 10 nA), and a point counts only once the currents at vcp sum to zero within 0.5 nA
+* (vmeas, rforce's, and the filter's through vlpf, about 1 nA of junction leakage at 85 C), reltol tightened
+* until they do.
 alter vhold dc=$&const.vdd_v
 alter vkrun dc=0
 alter rforce r=100k
@@ -167,8 +169,8 @@ foreach stuck 1 2
         option reltol=$tol
         op
         let lk = abs(i(vmeas)) * 1e9
-        let lkr = abs(v(vcp) - v(vf)) * 1e4
-        if abs(i(vmeas) * 1e9 - (v(vcp) - v(vf)) * 1e4) < 0.5
+        let kcl = (i(vmeas) - i(vlpf)) * 1e9 - (v(vcp) - v(vf)) * 1e4
+        if abs(kcl) < 0.5
           let const.hold_ok = 1
           echo "hold, stuck case $stuck (1: dn high, 2: up high), vcp $vc: leak_na $&lk (reltol $tol)"
           if lk > const.worst_leak
@@ -176,7 +178,7 @@ foreach stuck 1 2
           end
           let const.npts = const.npts + 1
         else
-          echo "hold, stuck case $stuck, vcp $vc, reltol $tol: vmeas $&lk nA against rforce $&lkr nA, not taken"
+          echo "hold, stuck case $stuck, vcp $vc, reltol $tol: vmeas $&lk nA, currents at vcp sum to $&kcl nA, not taken"
         end
         destroy all
       end

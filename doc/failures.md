@@ -566,3 +566,27 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 2 closed: the crossings
+
+- **lo_count counted nothing at ss_cold: ck swung 0.42 to 0.69 V.** `signoff sim signoff/crossings.toml
+  lo_count_ends --corner ss_cold` read 47 errors of 48 reads at both ends of the range. At ss_cold the
+  self-biased inverters of cml2cmos rest at a 0.58 V trip point with both devices near threshold, so each
+  gains about 1 at 1.6 GHz, and I_unit (12.6 uA) left the input stage 0.31 V peak-to-peak to give them. The
+  clock gate of lo_count never switched. div2_sense passed there because it counts ck's crossings of vdd/2 and
+  does not ask for a rail-to-rail swing. Fix: input-stage loads 1.1 kOhm (rppd l=4.05u, from 730 Ohm) and
+  all four inverters twice as wide (2u/4u). ck then swings rail to rail at ss_cold, both ends, and at
+  ff_hot_low, ss_hot_bcs, ss_hot and tt (chain decks by hand), with a duty of 49 to 50 %. The inverters' static
+  current at tt rises from 88 to 189 uA.
+- **The pump bench read 119 nA of hold leakage at ss_cold, from the simulator.** The hold operating points end
+  in dynamic gmin stepping, and with vcp forced through 1 mOhm a node residue far inside vntol reads as
+  hundreds of nA through vmeas. The same point read 0.002 nA at reltol 1e-5 and, at other vcp, 138 or 267 nA
+  at 1e-4 and 1e-6. Fix (benches/cp.sp): vcp forced through 100 kOhm for the hold points, and a point is taken
+  only when vmeas and the forcing resistor's current agree within 0.5 nA, with reltol tightened up to 1e-8
+  until they do; otherwise the bench fails.
+- **The whole chain's operating point does not converge at ss_cold with the MMD on ck.** Gmin and source
+  stepping fail and the transient's operating point ends in NaN. cml2cmos is self-biased, so ck rests at its
+  trip point and the MMD's TSPC stages sit half switched. The crossing bench for lo_count
+  (benches/lo_count_ends.py) puts the MMD's pin load (10 fF) on ck instead, as div2_sense does. The deck that
+  stopped was the tuning bench's own end run (benches/lib/tuning_seq.sp with the MMD), so the tuning bench can
+  be expected to stop the same way at ss_cold. It was not run there.
