@@ -1,0 +1,135 @@
+# The crossings
+
+The project's three corners pair slow devices with heat and high-value passives (ss_hot) and fast devices
+with cold and low-value passives (ff_cold). Several spreads cancel in those pairings. bias_beta's unit current,
+for example, rises with temperature and falls with the rppd value, and it reads 19.9 / 20.1 / 19.1 uA at tt /
+ss_hot / ff_cold. The specification's ranges (1.2 V plus or minus 5 %, -40 to 85 C, passives against the
+transistors) also allow the pairings where the spreads add. We ran each block's shortest bench once at four of
+them, outside CI. They are the corners of `signoff/crossings.toml`:
+
+| crossing | devices | vdd | temperature | rppd, cap_cmim |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 C | wcs |
+| ff_hot_low | ff | 1.14 V | 85 C | bcs |
+| ss_hot_bcs | ss | 1.14 V | 85 C | bcs |
+| ff_cold_wcs | ff | 1.26 V | -40 C | wcs |
+
+The rows are the project's block rows of `signoff/lo_synth.toml` with the same limits, plus one row for lo_count
+(lo_count_counts). Every run was one bench at one crossing, one thread, one run at a time:
+
+    signoff sim signoff/crossings.toml BENCH --corner C --out build/x_BENCH_C
+
+The commit of each table is given with it. Minutes are wall-clock on the shared 8-core machine.
+
+## Results at the crossings
+
+### bias
+
+`benches/bias.sp`, commit 65862c2 (bias_beta and its bench are unchanged since). The ladder rows are met
+everywhere. I_unit and the cascode devices' drain voltages are shown for the section on open points.
+
+| corner | ladder_low, V (at least 0.30) | ladder_high, V (at most 0.85) | I_unit, uA | cascode VDS n / p, V | rows | minutes |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.450 | 0.691 | 12.6 | 0.166 / 0.175 | met | under 0.1 |
+| ff_hot_low | 0.348 | 0.786 | 28.3 | 0.318 / 0.286 | met | under 0.1 |
+| ss_hot_bcs | 0.371 | 0.777 | 26.2 | 0.282 / 0.247 | met | under 0.1 |
+| ff_cold_wcs | 0.479 | 0.761 | 14.5 | 0.195 / 0.217 | met | under 0.1 |
+
+### cp
+
+`benches/cp.sp` with the pump, bias_beta and the filter, commit d22cd0a. Both rows are met. The mismatch column
+is the bench's worst over codes 0, 20 and 127 and vcp 0.30, 0.575 and 0.85 V. It is not a row here. At
+ff_hot_low it reaches 5.2 % (code 20 at vcp 0.85 V, where the bench's lock servo also leaves 4 % of net
+charge), and at ss_hot_bcs 4.4 % (code 127 at vcp 0.85 V), against the 3 % at corners that the plan gives
+the pump.
+
+| corner | preset_error, mV (at most 5) | hold_leakage, nA (at most 10) | Icp at code 20, uA | mismatch, % | rows | minutes |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.0002 | 0.0080 | 55.6 | 2.03 | met | 6.4 |
+| ff_hot_low | 0.0029 | 0.8609 | 138.4 | 5.22 | met | 6.4 |
+| ss_hot_bcs | 0.0016 | 0.1415 | 122.8 | 4.35 | met | 6.1 |
+| ff_cold_wcs | 0.0155 | 0.0394 | 67.7 | 2.96 | met | 5.8 |
+
+### div2_sense
+
+`benches/div2_sense.py` (bias, oscillator and coil, divide-by-two, buffer and cml2cmos), commit 2e01916. The
+divider divides at every frequency with margin, and the oscillator's start-up gain misses at both cold
+crossings.
+
+| corner | div2_swing_margin, % (at least 30) | div2_divides, frequencies (at most 0) | vco_startup (at least 2.5) | tank / divider least swing, mV | rows | minutes |
+|---|---|---|---|---|---|---|
+| ss_cold | 80.9 | 0 | 2.228 | 695 / 384 | missed: vco_startup | 4.8 |
+| ff_hot_low | 73.7 | 0 | 3.179 | 1596 / 919 | met | 6.3 |
+| ss_hot_bcs | 67.2 | 0 | 3.243 | 1614 / 966 | met | 5.8 |
+| ff_cold_wcs | 256.2 | 0 | 2.330 | 868 / 244 | missed: vco_startup | 5.3 |
+
+### lo_count_ends
+
+`benches/lo_count_ends.py`, commit 2e01916. This is the tuning bench's two end runs alone (band 0 at vdd -
+0.29 V and band 31 at 0.30 V, the whole chain from bias to lo_count), with 48 reads of lo_count in each. It
+was added for the crossings with its row lo_count_counts. The ck frequencies are read from the run's edges,
+not corrected for the time step, and show that the range covers 2.88 to 3.00 GHz at every crossing.
+
+| corner | lo_count_counts, reads (at most 0) | ck top / bottom, GHz | rows | minutes |
+|---|---|---|---|---|
+| ss_cold | 0 | 1.583 / 1.311 | met | 2.4 |
+| ff_hot_low | 0 | 1.564 / 1.340 | met | 3.0 |
+| ss_hot_bcs | 0 | 1.605 / 1.371 | met | 3.0 |
+| ff_cold_wcs | 0 | 1.570 / 1.302 | met | 2.6 |
+
+### pfd and retime
+
+The detector and the divider are being reworked. Their benches will be run at the crossings once the new
+cells are merged.
+
+## What failed and what was done
+
+Three things failed at the crossings, all first seen at ss_cold.
+
+**ck from cml2cmos did not reach the rails at ss_cold, so lo_count did not count.** The first run of
+lo_count_ends there read 47 errors in each end run. ck swung only 0.42 to 0.69 V, and lo_count's clock gate
+never switched. The self-biased inverters in cml2cmos rest at their trip point (0.58 V at ss_cold), where
+both devices sit near threshold and an inverter gains about 1 at 1.6 GHz. The input stage gave them only
+0.31 V peak-to-peak, because its current is 38 x I_unit and I_unit is 12.6 uA there. div2_sense did not catch
+this, because it counts ck's crossings of vdd/2 and does not ask for a full swing. We raised the input stage's
+loads from 730 Ohm to 1.1 kOhm and made all four inverters twice as wide. ck is now rail to rail with a 49 to
+50 % duty at every crossing, and lo_count_counts is met at all four. The case stays as the row lo_count_counts.
+
+**The pump bench read 119 nA of hold leakage at ss_cold.** The circuit was not at fault. The hold operating
+points end in dynamic gmin stepping, and vcp was forced through 1 mOhm, so a node residue far inside vntol
+showed up as hundreds of nA through the current probe. The same point read 0.002 nA with a tighter reltol.
+The bench now forces vcp through 100 kOhm for these points, and a point counts only once the currents at vcp
+(the pump's probe, the forcing resistor's and the filter's) sum to zero within 0.5 nA. It tightens reltol
+until they do, or fails. The filter's own junction leakage, about 1 nA at 85 C, must be in that sum: a first
+version that compared the probe with the forcing resistor alone refused every hot point.
+
+**The whole chain's operating point did not converge at ss_cold with the MMD on ck.** cml2cmos is
+self-biased, so ck rests at its trip point and the MMD's TSPC stages sit half switched. The deck that stopped
+was the tuning bench's own end run, so the tuning bench can be expected to stop the same way at ss_cold.
+lo_count_ends loads ck with the MMD's pin (10 fF) instead of the MMD, as div2_sense does.
+
+The notes in `doc/failures.md` (Release 2 closed: the crossings) give the same three with their numbers.
+
+## Open
+
+**vco_startup at the cold crossings (pending).** The start-up gain in band 31 at vctrl 0.30 V reads 2.23 at
+ss_cold and 2.33 at ff_cold_wcs against 2.5. The oscillator's tail is 400 x I_unit in that band, and I_unit
+is 12.6 and 14.5 uA there, so the pair's gm falls to 43.3 and 48.1 mS against a tank loss of 8.5 mS. We ran
+the bench's start-up part by hand on a netlist with the tail scaled up. At ss_cold 1.2 times the tail read 2.47
+and 1.3 times read 2.58, and at ff_cold_wcs 1.2 times read 2.58. The oscillator therefore needs about 25 % more
+tail current at ss_cold, or a tail that does not follow I_unit down at cold. cells/vco.sp was not changed
+here, because its gate bias is being reworked. The case stands on `signoff/pending` as crossings:spec:vco_startup.
+
+**I_unit and the cascode headroom.** These are not rows, but the interface promises them. I_unit reads 12.6 to
+28.3 uA at the crossings (-37 % to +41 %) against 20 uA within 30 %. The beta multiplier's current rises with
+temperature (mobility and the rppd's tc1), and at the main corners only the passives' pairing cancels it. The
+cascode bias gives its lower device 0.166 V (NMOS) and 0.175 V (PMOS) at ss_cold, and 0.195 V (NMOS) at
+ff_cold_wcs, against the 0.2 V of `doc/interfaces.md`. The pump still meets its rows there (mismatch 2.0 % at
+ss_cold). A bias with a flatter temperature coefficient would move every block at the main corners, so
+bias_beta was not changed. Every block that scales with I_unit should be judged with these spreads in mind.
+Of those benched here, only the oscillator's start-up misses a row.
+
+**Not run at the crossings.** The tuning, loop, model, spur and pushing benches are not block benches and
+were not run here. The tank swings 1.60 to 1.86 V peak-to-peak at ff_hot_low and ss_hot_bcs (div2_sense's tank
+part), above the 1.66 V at which `cells/vco.sp` records its device-rating check (ff_cold, band 16). The
+rating was not checked again at those swings.
