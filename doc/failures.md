@@ -582,8 +582,10 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   in dynamic gmin stepping, and with vcp forced through 1 mOhm a node residue far inside vntol reads as
   hundreds of nA through vmeas. The same point read 0.002 nA at reltol 1e-5 and, at other vcp, 138 or 267 nA
   at 1e-4 and 1e-6. Fix (benches/cp.sp): vcp forced through 100 kOhm for the hold points, and a point is taken
-  only when vmeas and the forcing resistor's current agree within 0.5 nA, with reltol tightened up to 1e-8
-  until they do; otherwise the bench fails.
+  only when the currents at vcp (vmeas, the forcing resistor's, the filter's through a probe) sum to zero within
+  0.5 nA, with reltol tightened up to 1e-8 until they do; otherwise the bench fails. A first version left the
+  filter out of the sum and refused every point at vcp 0.30 V at ff_hot_low and ss_hot_bcs, where the filter's
+  junctions leak about 1 nA.
 - **The whole chain's operating point does not converge at ss_cold with the MMD on ck.** Gmin and source
   stepping fail and the transient's operating point ends in NaN. cml2cmos is self-biased, so ck rests at its
   trip point and the MMD's TSPC stages sit half switched. The crossing bench for lo_count
