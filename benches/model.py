@@ -7,10 +7,11 @@ one ngspice run after another, one thread each:
 - bias (benches/lib/model_bias.sp): bias_beta's operating point: I_unit (a mirror of the nbias diode at the
   diode's own drain voltage), vlo, vmid, vhi.
 - oscillator: f_osc at bands BANDS and N_LEVELS vctrl across the pump's window, each point its own operating
-  point with vctrl a DC source through the filter's network (benches/lib/chain_fit.py, curves()); the varactors'
-  capacitance seen from vctrl under oscillation at C_LEVELS points (a 20 mV ramp up and back over 30 ns each,
-  the source on vctrl: chain_fit's deck, ramp and method, band 16), the divide-by-two's and cml2cmos's delays
-  from the first of those runs.
+  point with vctrl a DC source through the filter's network (benches/lib/chain_fit.py, curves()), each frequency
+  corrected for the trapezoidal step from its own time points with c fitted once a run on band FIT_BAND at the
+  window's top (benches/lib/trap_error.py); the varactors' capacitance seen from vctrl under oscillation at
+  C_LEVELS points (a 20 mV ramp up and back over 30 ns each, the source on vctrl: chain_fit's deck, ramp and
+  method, band 16), the divide-by-two's and cml2cmos's delays from the first of those runs.
 - dividers: the multi-modulus divider alone on an ideal ck at the oscillator's ck frequency, the words 7..14
   once each, P changed just after each fdiv rising edge; delay from ck rising to the fdiv rising edge that ends
   a period of each ratio; the counts are checked against the words (benches/lib/model_mmd.sp).
@@ -31,7 +32,9 @@ one ngspice run after another, one thread each:
   state with the replica loop closed (.noise of vdum against vcpf across CD, benches/lib/model_cpnoise.sp),
   weighted by the on-time at each state's lock point; the reference path (the kit flop's first clock inverter)
   and the divider's clock (cml2cmos's first inverter) as edge jitter: .noise at the switching point over the
-  edge's slope (benches/lib/model_jitter.sp).
+  edge's slope (benches/lib/model_jitter.sp); the varactors' gate bias (RV14): each group's gain from DC
+  currents into vga and vgb in the chain at the ends of the lock points' range, and .noise of each group's mean gate voltage
+  with their cross spectrum (benches/lib/model_gatenoise.sp).
 
 The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` with the ss_hot bench beside it,
 the measurements took 14.6 minutes of ngspice on one thread (the pump's two decks, 114 + 14 reference periods,
@@ -61,7 +64,7 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit  # noqa: E402
+from benches.lib import chain_fit, trap_error  # noqa: E402
 from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.blocks import SKEW_STATES, Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump  # noqa: E402
 from model.channels import F_REF  # noqa: E402
@@ -73,6 +76,9 @@ LIB = ROOT / "benches/lib"
 BANDS = (0, 8, 16, 24, 31)
 N_LEVELS = 4
 OSC_SETTLE, OSC_READ = 6e-9, 6e-9        # the loop bench's fit: within about 0.02 % of a 12 + 12 ns reading
+CURVE_READ = 4e-9                        # the curves read 10 cycles at least; the 2 ns saved pay for the fit's
+                                         # fine run (band 0 at tt drifts under 70 ppm after 7 ns)
+FIT_BAND = 16                            # the run's c: this band at the window's top, read again at the fine step
 C_LEVELS = 3                             # varactor capacitance read at the window's ends and middle
 PUMP_CODE = 20                           # Icp = 40 I_unit / 8, the nominal 100 uA
 E_MAX = 3.5e-9                           # phase error swept up to +-E_MAX in the skewed states: their lock point
@@ -458,17 +464,24 @@ def osc_body(band, vctrl_src, extra=""):
 
 
 def measure_curves(run_dir, header, netlist, vdd):
+    """The oscillator's points (band, vctrl, f) with the step's error taken out, the run's c and the largest
+    error taken out (ppm)."""
     lo, hi = window(vdd)
     levels = list(np.linspace(lo, hi, N_LEVELS))
     pts = [(b, float(v)) for b in BANDS for v in levels]
-    f, ladder = chain_fit.curves(run_dir, header, netlist, pts, tag="osc", t_settle=OSC_SETTLE, t_read=OSC_READ)
-    return [[b, v, float(x)] for (b, v), x in zip(pts, f)]
+    f, e, _ = trap_error.read_curves(run_dir, header, netlist, pts, "osc", OSC_SETTLE, CURVE_READ)
+    i_fit = pts.index((FIT_BAND, float(levels[-1])))
+    c, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], OSC_SETTLE, CURVE_READ)
+    points = [[b, v, trap_error.correct(x, y, c)] for (b, v), x, y in zip(pts, f, e)]
+    return points, c, max((trap_error.error_ppm(y, c) for y in e), key=abs)
 
 
-def measure_cvar(run_dir, header, netlist, vdd, band):
+def measure_cvar(run_dir, header, netlist, vdd, band, c_trap):
     """The varactors' capacitance at vctrl under oscillation at C_LEVELS points of the window (chain_fit's ramp:
     up by V_RAMP over T_RAMP, back over T_RAMP, after T0 of start-up; the down half cancels the drift of the
-    varactors' gate bias), and the divide-by-two's and cml2cmos's delays from the first point's run."""
+    varactors' gate bias), and the divide-by-two's and cml2cmos's delays from the first point's run. ck's
+    frequency is corrected for the step with the run's c; the capacitance is a charge over whole cycles and
+    carries no such error."""
     lo, hi = window(vdd)
     levels = [float(v) for v in np.linspace(lo, hi, C_LEVELS)]
     t0, tr, dv = OSC_SETTLE + OSC_READ, chain_fit.T_RAMP, chain_fit.V_RAMP
@@ -523,7 +536,9 @@ def measure_cvar(run_dir, header, netlist, vdd, band):
             slope_ck = float(np.median(sl))
             qcm = (raw["v(q_p)"] + raw["v(q_n)"]) / 2            # cml2cmos's input common mode
             vcm = float(np.trapezoid(qcm[w], t[w]) / (t[w][-1] - t[w][0]))
-            f_ck = (ck[(ck > a) & (ck < b)].size - 1) / np.ptp(ck[(ck > a) & (ck < b)])
+            ck_read = ck[(ck > a) & (ck < b)]
+            f_ck = (ck_read.size - 1) / np.ptp(ck_read)
+            f_ck = trap_error.correct(f_ck, trap_error.step_term(t, ck_read[0], ck_read[-1], 2 * f_ck), c_trap)
     return dict(c_var=c_var, t_div2=t_div2, t_cml2cmos=t_c2c, slope_ck=slope_ck, f_ck=float(f_ck), vcm=vcm)
 
 
@@ -723,6 +738,102 @@ def measure_jitter(run_dir, header, netlist, vdd, slope_ref, slope_ck, vcm):
                 ck_at_balance=echoed(log, "ck_at_balance"))
 
 
+# ------------------------------------------------------------------------------ gate bias and vctrl noise ---
+
+GATE_LEVELS = 2                          # vctrl levels of the gate gains: the lock points' range's ends (a third
+                                         # level in the middle cost 0.5 minutes and moved the gains there by
+                                         # about 10 % from the line between the ends, ss_hot)
+GATE_DV = 0.02                           # V: each group's gate step, small against its C-V step (0.35 V)
+
+
+def measure_gate_gain(run_dir, header, netlist, vdd, band, levels):
+    """Each varactor group's gain (Hz/V of its mean gate voltage) at each vctrl of `levels`: the chain run three
+    times a level, as it stands and with a DC current into vga or into vgb. A current into vga moves both groups
+    alike; one into vgb moves group B by (Rga + Rgb) / Rga times group A, so the two steps solve for both gains.
+    Frequencies and gate voltages are read over the same window of each run, so the time step's error cancels
+    in the differences. Returns [[vctrl, K_A, K_B], ...]."""
+    i_a, i_b = GATE_DV / 1.4e3, GATE_DV / 5.9e3
+    steps = ((0.0, 0.0), (i_a, 0.0), (0.0, i_b))
+    body = (".param ia=0 ib=0 vc=0.6\n"
+            + osc_body(band, chain_fit.FILTER.format(vctrl="{vc}"), "iga 0 xosc.vga dc {ia}\nigb 0 xosc.vgb dc {ib}\n"))
+    tmax = chain_fit._tmax(band)
+    t_stop = OSC_SETTLE + OSC_READ
+    ctl = []
+    for k, v in enumerate(levels):
+        for j, (ia, ib) in enumerate(steps):
+            ctl += [f"alterparam vc={v:.5f}", f"alterparam ia={ia:.4e}", f"alterparam ib={ib:.4e}", "reset",
+                    f"tran {tmax:.4e} {t_stop:.4e} 0 {tmax:.4e}",
+                    f"write gate_{k}_{j}.raw v(tank_p) v(tank_n) v(xosc.vga1) v(xosc.vga2) v(xosc.vgb1) v(xosc.vgb2)",
+                    "destroy all"]
+    title = f"* model_gategain: varactor groups' gains, band {band}"
+    deck = chain_fit._deck(header, netlist, body, "\n".join(ctl), title)
+    run_deck(run_dir, "gategain", deck.replace(".include " + str(ROOT / "cells/mmd.sp") + "\n", ""))
+    out = []
+    for k, v in enumerate(levels):
+        rows = []
+        for j in range(len(steps)):
+            raw = read_raw(run_dir / f"gate_{k}_{j}.raw")
+            t = raw["time"]
+            f, e = chain_fit._freq(t, raw["v(tank_p)"] - raw["v(tank_n)"], OSC_SETTLE, t_stop)
+            m = (t >= e[0]) & (t <= e[-1])
+
+            def mean(a, b):
+                x = (raw[a] + raw[b]) / 2
+                return np.trapezoid(x[m], t[m]) / (e[-1] - e[0])
+
+            rows.append((f, mean("v(xosc.vga1)", "v(xosc.vga2)"), mean("v(xosc.vgb1)", "v(xosc.vgb2)")))
+        k_a, k_b = solve_gate_gains(rows, f"gate gain at {v:.3f} V")
+        out.append([float(v), k_a, k_b])
+    return out
+
+
+def solve_gate_gains(rows, what="gate gain"):
+    """(K_A, K_B) from three readings (f, v_A, v_B): as it stands, then two steps that move the groups in
+    different proportions."""
+    r = np.asarray(rows, dtype=float)
+    if r.shape != (3, 3) or not np.all(np.isfinite(r)):
+        raise BenchError(f"{what}: readings {rows!r}")
+    d = r[1:] - r[0]
+    if np.min(np.abs(d[:, 1:]).max(axis=1)) < 0.2 * GATE_DV or abs(np.linalg.det(d[:, 1:])) < 0.05 * GATE_DV ** 2:
+        raise BenchError(f"{what}: the steps moved the gates by {d[:, 1:].tolist()} V, too little or alike")
+    k_a, k_b = np.linalg.solve(d[:, 1:], d[:, 0])
+    return float(k_a), float(k_b)
+
+
+def gate_figures(gate_gain, gate_psd, v_mid):
+    """The printed figures: each group's gain at the window's middle (MHz/V) and its gate noise at 100 kHz."""
+    g = np.array(gate_gain)
+    out = {"kvga_mhz_per_v": float(np.interp(v_mid, g[:, 0], g[:, 1])) / 1e6,
+           "kvgb_mhz_per_v": float(np.interp(v_mid, g[:, 0], g[:, 2])) / 1e6}
+    for v, k_a, k_b in gate_gain:
+        out[f"kvga_{v:.3f}v_mhz_per_v"] = k_a / 1e6
+        out[f"kvgb_{v:.3f}v_mhz_per_v"] = k_b / 1e6
+    for name in ("a", "b"):
+        t = np.array(gate_psd[name])
+        s_100k = np.exp(np.interp(np.log(1e5), np.log(t[:, 0]), np.log(t[:, 1])))
+        out[f"vg{name}_noise_nv"] = float(np.sqrt(s_100k)) * 1e9
+    return out
+
+
+def measure_gate_noise(run_dir, header, netlist, vdd, band, vctrl):
+    """The groups' mean gate voltages' noise (V^2/Hz) and their cross spectrum's real part, at the operating
+    point: {"a": [[f, S]], "b": ..., "ab": ...} on LOG_F, and the gates' DC levels."""
+    bb = "\n".join(f"vb{k} band{k} 0 {vdd * ((band >> k) & 1)}" for k in range(4, -1, -1))
+    log = run_deck(run_dir, "gatenoise", fill("model_gatenoise.sp", HEADER=header, NETLIST=netlist,
+                                              COIL=ROOT / "rf/coil.sp", BAND=band, VCTRL=f"{vctrl:.5f}",
+                                              BANDBITS=bb, FLO=f"{LOG_F[0]:.3e}", FHI=f"{LOG_F[-1]:.3e}"))
+    spectra = {}
+    for name in "abd":
+        f, s = read_noise(run_dir / f"gate_{name}.txt")
+        spectra[name] = np.exp(np.interp(np.log(LOG_F), np.log(f), np.log(s)))
+    cross = (spectra["a"] + spectra["b"] - spectra["d"]) / 2
+    if np.any(np.abs(cross) > 1.001 * np.sqrt(spectra["a"] * spectra["b"])):
+        raise BenchError("gate noise: the cross spectrum exceeds the groups' own (noise plots out of order?)")
+    tab = {k: [[float(x), float(y)] for x, y in zip(LOG_F, v)]
+           for k, v in (("a", spectra["a"]), ("b", spectra["b"]), ("ab", cross))}
+    return tab, echoed(log, "vga_v"), echoed(log, "vgb_v")
+
+
 # ------------------------------------------------------------------------------------------------ main -------
 
 def corner_inputs(run_dir):
@@ -748,7 +859,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         return r
 
     bias = step("bias", measure_bias, run_dir, header, netlist, vdd)
-    points = step("osc_curves", measure_curves, run_dir, header, netlist, vdd)
+    points, c_trap, osc_step_ppm = step("osc_curves", measure_curves, run_dir, header, netlist, vdd)
     # the varactors, the delays, the ISF and the oscillator's noise in the band of BANDS nearest the channel
     # table's middle at tt (16) and the window's middle
     band = BANDS[len(BANDS) // 2]
@@ -756,7 +867,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     v_mid = (lo + hi) / 2
     pts_b = sorted((v, f) for b, v, f in points if b == band)
     f_mid = float(np.interp(v_mid, [p[0] for p in pts_b], [p[1] for p in pts_b]))
-    cv = step("cvar_delays", measure_cvar, run_dir, header, netlist, vdd, band)
+    cv = step("cvar_delays", measure_cvar, run_dir, header, netlist, vdd, band, c_trap)
     t_mmd = step("mmd", measure_mmd, run_dir, header, netlist, vdd, cv["f_ck"])
     pump = step("pump", lambda *a: measure_pump(*a, t_low=1.0 / cv["f_ck"]), run_dir, header, netlist, vdd, bias)
     c_lock = float(np.interp(v_mid, [c[0] for c in cv["c_var"]], [c[1] for c in cv["c_var"]]))
@@ -766,6 +877,10 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     theta, h, bias_pts = step("isf", measure_isf, run_dir, header, netlist, vdd, band, v_mid, f_mid)
     f_n, s_n = step("osc_noise", measure_osc_noise, run_dir, header, netlist, vdd, band, v_mid, bias_pts)
     l_osc, isf_rms, isf_c0, isf_resid = phase_noise(theta, h, bias_pts, f_n, s_n, f_mid)
+    q = (hi - lo) / 4
+    g_levels = [float(v) for v in np.linspace(lo + q, hi - q, GATE_LEVELS)]
+    gate_gain = step("gate_gain", measure_gate_gain, run_dir, header, netlist, vdd, band, g_levels)
+    gate_psd, v_ga, v_gb = step("gate_noise", measure_gate_noise, run_dir, header, netlist, vdd, band, v_mid)
     jit = step("jitter", measure_jitter, run_dir, header, netlist, vdd, pump["slope_ref"], cv["slope_ck"], cv["vcm"])
     # the pump's output noise in lock, by the on-time at each state's lock point (both sources on equally long)
     pump_noise = {st: pump_noise_in_lock(cpn["f"], cpn["s_i"],
@@ -781,12 +896,14 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         filt=Filter(r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], r3=filt["r3"], c3=filt["c3"], c_var=filt["c_var"],
                     replica=filt["replica"], r_preset=float(np.mean(list(r_pre.values())))),
         noise=Noise(osc_phase=l_osc, pump_current=pump_noise, ref_jitter=jit["ref"], div_jitter=jit["div"],
-                    isf_rms=isf_rms),
+                    isf_rms=isf_rms, gate_psd=gate_psd, gate_gain=gate_gain, gate_band=band),
         runs={
             "generator": f"benches/model.py, corner {corner}",
             "bias": "benches/lib/model_bias.sp: operating point",
             "osc.points": f"benches/lib/chain_fit.py curves(): bands {list(BANDS)}, {N_LEVELS} vctrl levels, "
-                          f"{OSC_SETTLE * 1e9:.0f} + {OSC_READ * 1e9:.0f} ns, vctrl through the filter's network",
+                          f"{OSC_SETTLE * 1e9:.0f} + {CURVE_READ * 1e9:.0f} ns, vctrl through the filter's network; "
+                          f"the step's error taken out (benches/lib/trap_error.py, c = {c_trap:.3f} from band "
+                          f"{FIT_BAND} at {hi:.3f} V read again at {trap_error.FINE_PPC} points a cycle)",
             "osc.c_var": f"cvar.sp (chain_fit's deck and ramp, band {band}): 20 mV over 30 ns up and back, "
                          "source on vctrl",
             "div.t_div2, div.t_cml2cmos": "cvar.sp first point: tank crossing (either sense) to Q rising; Q crossing "
@@ -816,6 +933,12 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
             "noise.osc_phase": f"benches/lib/model_oscnoise.sp (.noise at {OSC_BIAS_POINTS} points of the cycle) "
                                f"and the ISF from {ISF_KICKS} kicks of {ISF_Q:.0e} C (isf.sp), band {band}, "
                                f"vctrl {v_mid:.3f} V",
+            "noise.gate_gain": f"gategain.sp (chain_fit's chain, band {band}): at vctrl "
+                               + ", ".join(f"{v:.3f}" for v in g_levels) + " V, the run as it stands and with "
+                               f"DC currents into vga and vgb (about {GATE_DV * 1e3:.0f} mV), {OSC_SETTLE * 1e9:.0f}"
+                               f" + {OSC_READ * 1e9:.0f} ns; frequency and gate means over the same window",
+            "noise.gate_psd": f"benches/lib/model_gatenoise.sp: .noise of each group's mean gate voltage and of their "
+                              f"difference at the operating point, band {band}, vctrl {v_mid:.3f} V",
             "noise.pump_current": "benches/lib/model_cpnoise.sp: .noise of the sources' difference current in the "
                                   "locked steady state (replica loop closed, through CD), weighted by the on-time "
                                   "at each state's lock point: white by d, the low-frequency excess by d^2",
@@ -823,6 +946,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                                                   "the kit flop's first clock inverter and of cml2cmos's first "
                                                   "inverter, over their edge slopes",
         })
+    fig.update(trap_c=c_trap, osc_step_err_max_ppm=osc_step_ppm)
     fig.update(i_unit_ua=bias["i_unit"] * 1e6, vlo_v=bias["vlo"], vmid_v=bias["vmid"], vhi_v=bias["vhi"])
     for b in BANDS:
         pb = sorted((v, f) for bb, v, f in points if bb == b)
@@ -873,6 +997,8 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     lf = dict((round(f), v) for f, v in l_osc)
     fig.update(osc_l_100khz_dbc=lf[100000], osc_l_1mhz_dbc=lf[1000000], osc_l_10mhz_dbc=lf[10000000],
                isf_rms=isf_rms, isf_dc_rel=isf_c0, isf_fit_resid=isf_resid)
+    fig.update(gate_figures(gate_gain, gate_psd, v_mid))
+    fig.update(vga_v=v_ga, vgb_v=v_gb)
     pn = dict((round(f), v) for f, v in pump_noise["01"])
     fig["pump_noise_01_1mhz_pa_rthz"] = float(np.sqrt(pn[1000000])) * 1e12
     rj = dict((round(f), v) for f, v in jit["ref"])

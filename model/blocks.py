@@ -19,6 +19,11 @@ from pathlib import Path
 
 SKEW_STATES = ("00", "11", "01", "10")
 
+# which retime word sets which divider cycle, as the model bench's MMD deck confirms by counting ck edges; the
+# second is the first one word later
+RATIO_CONVENTIONS = ("P before edge k sets the period from edge k to k+1",
+                     "P before edge k sets the period from edge k+1 to k+2")
+
 
 @dataclass
 class Bias:
@@ -46,8 +51,11 @@ class Oscillator:
 class Dividers:
     t_div2: float                 # s, tank zero crossing to the divide-by-two's Q edge
     t_cml2cmos: float             # s, Q edge to ck rising
-    t_mmd: dict                   # {"7": s, ..., "14": s}: ck rising edge to fdiv rising edge, per ratio
-    ratio_convention: str = "P before edge k sets the period from edge k to k+1"
+    t_mmd: dict                   # {"7": s, ..., "14": s}: ck rising edge to fdiv rising edge, per ratio of the cycle
+                                  # the edge ends (all equal when no word bit moves the edge)
+    ratio_convention: str = RATIO_CONVENTIONS[0]
+    latency_ck: int = 0           # ck periods from the edge that completes a cycle's count to the ck edge fdiv
+                                  # follows (1 with fdiv retimed on ck)
 
 
 @dataclass
@@ -95,6 +103,13 @@ class Noise:
     ref_jitter: list              # [[f, s^2/Hz]]: the detector's reference path, referred to the reference edge
     div_jitter: list              # [[f, s^2/Hz]]: the dividers' edge jitter, referred to fdiv
     isf_rms: float = 0.0          # the oscillator's ISF rms (for the record)
+    # the varactors' gate bias (RV14): each group's mean gate voltage noise and the real part of their cross
+    # spectrum, {"a": [[f, V^2/Hz]], "b": ..., "ab": ...}, and each group's gain in band gate_band,
+    # [[vctrl, K_A, K_B], ...] in Hz/V (negative: a higher gate adds capacitance). Empty: not measured, and the
+    # model's frequency-noise term then holds the filter's resistors alone.
+    gate_psd: dict = field(default_factory=dict)
+    gate_gain: list = field(default_factory=list)
+    gate_band: int = 16
 
 
 @dataclass

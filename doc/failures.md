@@ -182,7 +182,7 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   band, finer and taken just before the release: the lock point is above vmid when the channel's count is nearer
   the vhi count than the vlo count (vmid is the ladder's centre).
 - **Tunes took 16 to 21 us.** `benches/logic.py` (channels_lock, stand-in tt): 9 of 23 channels over the 20 us
-  of the lock_time row. Cause: the tune's count again of its band (second review, case 1) used the fill's
+  of the lock_time row. Cause: the tune's count again of its band (design review, SR1) used the fill's
   512-period windows, 7.6 us of the tune, and every search window waited the full 32-period settle. Fix: the
   count again has its own window (WRETRIM, 256 periods by default, 3.7 us; its count error 4 % at code 40
   against the fill's 2 %), and the search's windows after the first wait half the settle (only the band moves):
@@ -566,6 +566,199 @@ Each line: what failed, in which run, its cause and the fix. Newest last.
   ff_cold tau2 (1.62 ns) leaves the span 0.24 ns from e = 0, where the skewed curves bend (0.21 fC from the line in
   (1,0)), and the row stays over 3 dB: a longer tau2 at ff_cold is the next step (pfd_tau2 allows 1.6 to 2.3 ns).
   The bench took 16.8 / 16.7 / 12.4 minutes (measure, model, logic; model5 runs).
+
+## Release 2 closed: frequencies without the step's error
+
+- **One c a run does not hold over the band array.** benches/design/trap_spread.py at tt, each point fitted
+  alone from 40 and 200 points a cycle: c is 0.99 at band 0's bottom (0.30 V), 1.12 at its top and 1.15 to 1.22
+  over bands 8 to 31. Cause not found. With band 16's top as the run's c, a reading at 50 points a cycle keeps
+  208 ppm at band 0's bottom (the tuning bench read 195 ppm there against the point's own fit), 80 ppm at
+  cover_high's point and within 50 ppm from band 8 down. Fix: the run's c is fitted on band 16's top, among the
+  channels' bands, and the benches stay at 50 points a cycle, because the residual grows with the step squared.
+- **A step set by the truncation control is not corrected by c e.** Bands 0, 16 and 31 at tt with the maximum
+  step at 25 and 15 points a cycle, where the truncation control sets 28 to 39 points and shortens the steps
+  where the waveform bends: corrected with each point's own c they still missed the step-free frequency by -186
+  to +320 ppm, against -52 to +10 ppm at 37 points a cycle under tmax. Fix: every corrected reading keeps tmax
+  in control of the step.
+- **The tuning bench stays over 15 minutes.** `signoff sim signoff/lo_synth.toml tuning --corner tt` took 19.4
+  minutes beside seven other workers (bands 8.6, the fit 0.4, ends 4.1, sequence 6.3). The end runs now stop
+  on their last owed fdiv edge (48 ns against 52.5 at band 0), and the fit reuses the bands' own reading of its
+  point. A coarser step is ruled out by the residual above. Not fixed: on signoff/pending as tuning_time.
+- **The ramp check is not a step effect.** ramp_check at tt with every reading corrected: 2.20 %, as before; the
+  error taken out of a ramp reading and out of its static point differ by 3.3 ppm at most. ramp_agreement stays
+  pending with its cause open.
+
+## Release 2 closed: the skew choice and the in-band budget
+
+Model checks on `tests/cases/blocks_{tt,ss_hot,ff_cold}.json` with the divider's delay flat and the (0,1) curve
+replaced by the (1,0) curve mirrored; the figures and their bounds are in `doc/inband_budget.md`.
+
+- **A straight detector and a flat divider still leave 1.7 dB at ff_cold.** With both skewed curves exactly
+  straight the row reads 0.58 / 0.54 / 1.73 dB at tt / ss_hot / ff_cold, 2.00 dB at ff_cold with tau2 at 2.1 ns.
+  Integer mode is quietest at ff_cold (-128.0 dBc/Hz), so the skewed pump's own noise and the oscillator's and
+  the MASH's residues count most there. Fix: none in the sequencer; the detector's and the divider's bounds
+  are set at ff_cold, where about 1 dB is left for them.
+- **tau2 of 1.8 ns misses the row at ss_hot and ff_cold with today's knee.** The (1,0) curve leaves its line 0.5
+  to 0.8 ns before e = 0, inside the span once tau2 is under about 1.9 ns: 3.29 / 3.30 dB at ss_hot / ff_cold
+  with tau2 1.8 ns, 1.47 / 2.01 dB with 2.1 ns. Fix: tau2 of 2.0 ns (ss_hot) to 2.1 ns (ff_cold), or a knee
+  sharper than today's, since RP4's re-arm bound caps tau2 near 1.95 ns at ss_hot.
+- **A curve's largest departure from its line does not predict the row.** A parabola departing 0.1 fC reads
+  3.21 dB at ff_cold, while the measured (1,0) curve departing 0.10 fC (mostly scatter) reads 2.01 dB against the
+  straight line's 2.00. Fix: the bounds are given per shape (smooth bend 0.06 fC, kink 0.08 fC, word-dependent
+  divider delay 0.4 ps allocated), and every redesigned curve is judged by the row itself.
+- **The sequencer always at (1,0) (attempt 3) gives up the pump's margin at the window's lower quarter.** At a
+  lock point a quarter of the window above its bottom, (1,0) leaves vcp 0.033 / 0.029 / 0.033 V inside the
+  window at tt / ss_hot / ff_cold against 0.070 / 0.052 / 0.081 V in (0,1); at the upper quarter, (0,1) leaves
+  0.003 V at ss_hot. Fix: DR8 kept in `rtl/seq.sv` now that both skewed states are linear; the model prints
+  `vcp_margin_v` over the 23 channels.
+- **The model would have put a retimed divider's edge one ck period early.** `model/loop.py` scheduled fdiv
+  t_mmd after the ck edge that completes the count, and a retimed MMD's deck reads t_mmd from the retiming edge,
+  one ck later. Fix: `Dividers.latency_ck` (default 0, so today's blocks files load as they are) adds that
+  many ck periods, and the second of `blocks.RATIO_CONVENTIONS` covers a divider that takes its word one cycle
+  later.
+
+## Release 2 closed: the oscillator's whole noise
+
+- **The varactors' gate bias was the loudest source on the tank's tuning (RV14).** A .noise of `xosc.vgb1` on
+  bias_beta, vco (band 0) and the coil at ss_hot, vctrl 0.573 V, read 530 nV/rtHz at 100 kHz and 135 at 1 MHz.
+  Of that, 95 % at 100 kHz was bias_beta's own devices (xmp1, xmp2, xmn1) on nbias, which the I_unit sink
+  carried onto vgb with a gain gm (Rga + Rgb) of about 4.6. The sink's flicker gave 127 nV and the resistors 10
+  to 18 nV. Fix in cells/vco.sp: the sink's gate now comes through 1 MOhm and 10 pF (16 kHz), and the sink is
+  4 x I_unit with the resistors at a quarter, so the resistors' and the sink's own noise reach the gates halved.
+  Its devices are stacks of four nbias units, with 32 times the diode's gate area for flicker. The same .noise
+  reads 87 nV at 100 kHz and 25 at 1 MHz at vgb1 (vga1: 123 to 25 nV at 100 kHz). What is left at 1 MHz is
+  mostly each gate's own 10.4 kOhm return (15 nV), which sets how fast the gates recover and stays.
+- **One long sink device did not track the nbias diode.** A w=32u l=4u sink (W/L of four units) carried 6.7,
+  7.4 and 8.1 I_unit at ss_hot, tt and ff_cold instead of 4, so vgb would have moved by up to 0.4 V. Cause: the
+  1 um unit's short-channel current is not that of a 4 um device at the same W/L. Fix: 16 strings of four
+  w=2u l=1u units in series. The gate levels then sit within 11 mV of release 2's at ss_hot and ff_cold and
+  within 1 mV at tt (rppd lengths trimmed at tt: vdd - 0.110 and vdd - 0.476 V).
+- **The filter's capacitor on nbias slowed bias_beta's start-up.** With the filter fed from nbias and a bypass
+  switch to it, nbias had 10 pF more to charge, and vgb stood 258 mV from its final level 1 us after en rose at
+  ss_hot (7.7 mV before). Fix: the filter is fed from a local diode of the same stacks, carrying 80 uA from a new
+  leg of the cascode feed's PMOS mirror (xmcp), so nbias sees one more gate only. vgb is now 23.5 mV off 1 us
+  after en and 2.5 mV off after 1.5 us (0.4 mV before), before the fill's first count at about 1.9 us.
+- **The 10 us filter would still be settling through the trim table's fill.** Fix: xsf shorts the filter
+  resistor until en, delayed through 1 MOhm and 3 pF, trips an inverter, 1.9 / 2.3 / 2.8 us after en rises at
+  ff_cold / tt / ss_hot (transient of bias_beta and vco with the tank held).
+- **The gates' share of a vctrl change (RP2).** `signoff sim signoff/lo_synth.toml gate_share --corner ss_hot`
+  (benches/gate_share.sp, new row gate_share): the share at 1 MHz less the share over a tune's window, the
+  larger group, reads 0.31 % (0.29 at tt, 0.25 at ff_cold) against the row's 1 %. Release 2's bias read 1.47 %
+  at ss_hot, from group B through Rga + Rgb and the 0.34 pF. The windows' share is 0.001 % or less in both. The
+  deck runs the oscillator stopped. Under oscillation the step's share is larger (about 12 % against 9 % here),
+  but the return is the same RC.
+- **The gate gains depend on when the chain is read.** The model bench's gains at ss_hot with the chain read at
+  6 + 6 ns against 4 + 4 ns moved by up to 24 % at the upper level (group A, -43.6 against -54.0 MHz/V), because
+  the gates' mean still returns from the start-up's swing (tau about 20 ns). They are read at 6 + 6 ns, the
+  window of the tuning curves they are scaled with.
+- **The model's jitter had no frequency-noise term (RV14).** model/noise.py now adds the gates' noise through
+  each group's measured gain and vctrl's thermal noise from R1, R3 and the replica's resistor, shaped by
+  |1 - H|^2 like the oscillator's own (doc/model_noise_fm_ss_hot.png, channel LK). `signoff sim
+  signoff/lo_synth.toml model --corner ss_hot --out build/model_ss` (commit 66e7686): jitter_ps 1.929
+  (channel 9) with jitter_fm_ps 0.158 beside jitter_osc_ps 0.089 and jitter_mash_fold_ps 1.873; the seeded
+  check jitter_td_ps 1.934. Gains at vctrl 0.437 / 0.712 V: group A -26.1 / -46.7 MHz/V, group B -54.2 /
+  -13.0 MHz/V; gate noise at 100 kHz 23.0 nV (A) and 86.5 nV (B). The two new steps took 1.15 and 0.02
+  minutes of the bench's 18.0 (measurement 14.6, model 2.2, logic 1.3). The same at tt / ff_cold (same
+  commit, `--out build/model_tt`, `build/model_ff`): jitter_ps 0.749 / 0.678, jitter_fm_ps 0.159 / 0.125,
+  jitter_osc_ps 0.076 / 0.061, kvga_mhz_per_v -35.2 / -31.6 and kvgb_mhz_per_v -35.7 / -44.2 at the window's
+  middle, vga_noise_nv 24.6 / 26.2, vgb_noise_nv 97.5 / 107.3; the new steps 1.24 / 1.21 minutes of 17.8 /
+  20.8 (ff_cold's measurement took 17.7 minutes on the loaded machine, its curves 4.4 and cvar 3.5).
+- **The static gains hold for the running oscillator.** `SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=
+  ss_hot SIGNOFF_VDD=1.14 python3 benches/design/gate_fm.py --dir build/gate_fm_ss` (the model bench's header
+  and netlist of the run above): the chain at vctrl 0.575 V with seeded trrandom currents into vga and vgb,
+  sized from the gates' .noise at 1 MHz times 2000, read in 40 blocks of 10 ns. The gates moved 47.5 and
+  73.4 mV rms (correlation 0.63), and the frequency 4.03 MHz rms against 4.39 MHz from the static gains
+  (-36.2 and -42.3 MHz/V): the model's term reads 9 % high in rms. A regression of the blocks gives -37.3 and
+  -35.7 MHz/V. The sources were larger than meant (the gates swing a fifth of the varactors' C-V step), so the
+  check includes some of the C-V curve's bend.
+- **The gate bias still sets the in-band floor at 100 kHz.** The same blocks with the frequency-noise term
+  switched off in the model (tt / ss_hot): jitter_ps 0.732 / 1.922 against 0.749 / 1.929 with it; integer mode's
+  in-band (inband_int11_dbc) -124.7 / -121.0 against -119.7 / -118.5 dBc/Hz. Because the row compares
+  fractional with integer mode, inband_delta_db falls from 11.45 / 19.95 to 7.28 / 17.53 dB with the term:
+  a higher common floor, not less folding. At 100 kHz the filter's 16 kHz pole leaves xrf's own thermal noise
+  (55 nV at vgb1 at ss_hot) and the rest of bias_beta's, which is above the oscillator's own noise inside the
+  loop. A lower pole (a larger xrf or xcf) is the next step; it was not made in this pass.
+
+## Release 3: the detector (cells/pfd_sr.sp, benches/pfd.sp, benches/pfd_post.py)
+
+After "An 180 nm CMOS 1.84-to-3.62 GHz fractional-N frequency synthesizer with skewed-reset PFD for removing
+noise-folding effect", section 2.A (the skewed reset); the task: both skewed curves linear over the lock point
+-+ 1.58 ns (the MASH's 1.38 ns and 0.2 ns) at every corner and crossing, tau2 inside its window there, the
+detector loaded with the pump. Runs: `signoff sim signoff/lo_synth.toml pfd --corner C --out build/f2_C` (tt,
+ss_hot, ff_cold) and `signoff sim signoff/crossings.toml pfd --corner C --out build/f2_C` (ss_cold,
+ff_hot_low, ss_hot_bcs, ff_cold_wcs); design checks in build/q (the bench's deck at fewer cycles, headers of
+the seven corners).
+
+- **The bench's loads were 10 fF; the pump's switches are about 40 fF on up and upb.** The bench now
+  instantiates cells/cp.sp at code 20 with bias_beta, vcp held at vmid and the replica loop at its lock point
+  (as benches/lib/model_pump.sp), and reads the pump's charge a cycle. The divider is shaped as fdiv (low one ck
+  period before each rising edge). With the kit flops and these loads tau1 read 0.29 / 0.40 / 0.56 ns at ff_cold
+  / tt / ss_hot; outputs buffered (two inverters from each flop) and the reset logic on the flops' own q.
+- **Pulsed or stretched clocks in front of the kit flop cost re-arm.** A stretched reference clock (ref OR ref
+  delayed by 1.4 to 2.3 ns, so the clock is always high at a reset inside the span; a matched NAND on div) keeps
+  the kit flop's clear on one path, but its two gates and the kit flop's five-stage set and clear left 1.08 ns
+  at ss_hot from the later edge to the later reset's release beyond tau2 (0.98 ns in release 2): the re-arm
+  bound put tau2 under 2.17 ns at ss_hot, while rppd alone spreads tau2 by 1.25 between ss_hot and ff_cold.
+  No RC delay fits such a window at all seven corners.
+- **A flop of our own (pfd_ff): set and clear in two gates, the clear one PMOS on the latch node whatever the
+  clock's level.** Set: a 3-stack (ck, ck through five inverters, rb) pulls the latch node low in a window of
+  five inverter delays after each rising edge; clear: one PMOS; a weak keeper. tau1 0.18 to 0.35 ns on the
+  pump's switches (0.30 to 0.62 ns before); the later edge to the later reset's release beyond tau2 0.38 to
+  0.53 ns. The operating point found the flops' q at 0.55 V (a solution of the loop q -> rb -> latch) unless
+  nodesets start them cleared: the bench sets them, and the loop bench's nodesets (benches/lib/loop_nodeset.py)
+  set the latch node net1 high already.
+- **With ck on top of the stack, ck's falling edge coupled into the latch node through the gate-drain
+  capacitance:** in (0,1) the reference falls while the reference flop clears at e = T/2 - tau1, the old kink's
+  place; lin_01 read 4.5 ps at tt, ss_cold and ff_cold (0.4 fC). With rb on top and ck at the bottom (the
+  window widened from three to five inverters: three lost the set at tt) lin_01 reads 1.1 / 2.1 / 2.1 ps at tt
+  / ss_cold / ff_cold (check runs build/q/w3_C).
+- **The reset gates' stacks remembered how long ago the early input rose.** rbr = NOT(qr.qd) with qr on top: the
+  early qr charged the stack's inner nodes for e, so the later qd's reset came sooner for small e, and both
+  skewed curves bent within about 0.5 ns of the edges' coincidence (0.36 to 0.46 fC at 0.4 ns, tt). The later
+  input now sits on top (qd for rbr in (0,1), qr for rbd in (1,0); the tau2 branch xab.r0.q its own 3-stack):
+  the early input empties the nodes below it.
+- **tau2's spread came from its logic, not from rppd.** With release 2's cell (xn3 a source follower onto rppd,
+  an NMOS gate, an NMOS-strong NOR) tau2 read 1.62 (ff_cold) to 2.46 ns (ss_cold); at ss_cold the NOR fired 0.5
+  ns after xa crossed vdd/2 and an inverter detector still 0.44 ns. Now rppd sits above the switch (an RC
+  discharge), the gate is a PMOS (depleted near vdd, inverted once vdd - xa passes |Vtp|: less charge where
+  |Vtp| is high, which offsets the slow corners' logic), and the detector is an inverter whose output forms
+  xab.r0 in the reset gates: 1.82 to 2.35 ns over the seven corners in the check runs (ratio 1.29, of which
+  rppd's -+10 % is 1.25).
+- **The bench as left here** (commit of this section; `build/f2_C`, post re-read with the committed
+  benches/pfd_post.py): 7 corners, 4 to 8 minutes a corner on a loaded machine.
+
+  | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+  |---|---|---|---|---|---|---|---|
+  | tau1_ns | 0.242 | 0.334 | 0.182 | 0.329 | 0.226 | 0.334 | 0.182 |
+  | tau2_ns | 2.01 | 2.30 | 1.82 | 2.35 | 1.91 | 1.99 | 2.15 |
+  | lock_01_ns | 2.00 | 2.21 | 1.86 | 2.33 | 1.84 | 1.90 | 2.16 |
+  | lock_10_ns | -1.87 | -2.23 | -1.67 | -2.15 | -1.85 | -1.92 | -2.02 |
+  | lin_01_ps | 1.00 | 2.60 | 2.14 | 2.08 | 0.71 | 1.35 * | 1.62 |
+  | lin_10_ps | 2.03 | 1.87 | 52.9 | 1.47 | 3.83 | 1.72 * | 0.65 |
+  | kink_margin_ns | 0.64 | 1.01 | 0.39 | 1.05 | 0.53 | 0.70 | 0.72 |
+  | rearm_margin_ns | 0.92 | 0.18 | 1.41 | 0.10 | 1.15 | 0.80 | 0.76 |
+  | dz_ps | 21.2 | 29.5 | 22.2 | 30.9 | 17.3 | 16.8 * | 10.8 |
+  | lost_edges, pfd_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+  | mclk_delay_01_ns / rck_delay_10_ns | 1.86 / 2.14 | 2.10 / 2.43 | 1.69 / 1.96 | 2.12 / 2.45 | 1.76 / 2.04 | 1.80 / 2.07 | 2.02 / 2.33 |
+
+  tt, ss_hot and ff_hot_low re-read with the bench's last change (build/q/w5_C, the same deck): the operating
+  point that fixes the pump's vpg had found both flops at a mid-level solution of q -> rb -> latch (q 0.55 V,
+  up and dn high) at the hot 1.14 V corners and put vpg at vdd, the up source off (a constant -247 fC a cycle
+  at ss_hot); it is now taken with the latch nodes tied to vdd (rclr, rcld, then opened). \* ss_hot_bcs not
+  re-read: its figures are the on-times at the pump's switches, up's less dn's. Open, with their causes:
+  - lin_10 at ff_cold: the (1,0) lock point sits 0.15 ns nearer 0 than -tau2 (lock_10 -1.67 against tau2 1.82),
+    so the span's inner end comes 0.09 ns from the edges' coincidence, into the bend. The detector's own offset:
+    (lock_01 + lock_10) / 2 is +0.06 to +0.10 ns (up's and dn's buffers and switches differ); tau2 at ff_cold
+    would need about 0.15 ns more, which ss_cold's re-arm (0.10 ns, against 0.15) cannot give: the offset must
+    go (matched up and dn paths), and tau2's spread (1.29) leaves no room otherwise.
+  - lin_01 2.1 / 2.1 / 2.6 ps at ff_cold / ss_cold / ss_hot, lin_10 3.8 ps at ff_hot_low: the remaining coupling
+    of the reference's falling edge at the (0,1) span's far end; (1,0) near its inner end.
+  - the flops' mid-level DC solution is a property of the cell: any deck's operating point may find it (the
+    loop bench's nodesets set the latch nodes high; whether they hold at ss_hot is not checked).
+  - dz_ps: the (0,0) curve bends near e = 0 (the charge at e = +0.1 ns lies 11 to 31 ps off the line through
+    0.1 -+ 1.38 ns); integer mode sits at (1,1) e = 0, whose curve near 0 the bench does not sweep.
+  - the retime bench at tt with this cell's mclk and rck (before the last stack change, which does not touch
+    them): 0 wrong words, setup 0.91 ns, hold 2.08 ns (`build/rt_tt`); the other corners not run.
 
 ## Release 2 closed: the crossings
 
