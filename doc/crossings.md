@@ -14,8 +14,8 @@ them, outside CI. They are the corners of `signoff/crossings.toml`:
 | ss_hot_bcs | ss | 1.14 V | 85 C | bcs |
 | ff_cold_wcs | ff | 1.26 V | -40 C | wcs |
 
-The rows are the project's block rows of `signoff/lo_synth.toml` with the same limits, plus one row for lo_count
-(lo_count_counts). Every run was one bench at one crossing, one thread, one run at a time:
+The rows are the project's block rows of `signoff/lo_synth.toml` with the same limits. We added one for
+lo_count (lo_count_counts). Every run was one bench at one crossing, one thread, one run at a time:
 
     signoff sim signoff/crossings.toml BENCH --corner C --out build/x_BENCH_C
 
@@ -52,13 +52,15 @@ the pump.
 
 ### div2_sense
 
-`benches/div2_sense.py` (bias, oscillator and coil, divide-by-two, buffer and cml2cmos), commit 2e01916. The
-divider divides at every frequency with margin, and the oscillator's start-up gain misses at both cold
-crossings.
+`benches/div2_sense.py` (bias, oscillator and coil, divide-by-two, buffer and cml2cmos). ff_hot_low,
+ss_hot_bcs and ff_cold_wcs ran on commit 2e01916. ss_cold ran again on commit c176be9, which carries the
+oscillator's new gate bias (2.23 on 2e01916). A second run at ff_cold_wcs on c176be9 was stopped from outside
+after 47 s and not repeated in the time. The divider divides at every frequency with margin, and the
+oscillator's start-up gain misses at both cold crossings.
 
 | corner | div2_swing_margin, % (at least 30) | div2_divides, frequencies (at most 0) | vco_startup (at least 2.5) | tank / divider least swing, mV | rows | minutes |
 |---|---|---|---|---|---|---|
-| ss_cold | 80.9 | 0 | 2.228 | 695 / 384 | missed: vco_startup | 4.8 |
+| ss_cold | 80.5 | 0 | 2.216 | 694 / 384 | missed: vco_startup | 5.6 |
 | ff_hot_low | 73.7 | 0 | 3.179 | 1596 / 919 | met | 6.3 |
 | ss_hot_bcs | 67.2 | 0 | 3.243 | 1614 / 966 | met | 5.8 |
 | ff_cold_wcs | 256.2 | 0 | 2.330 | 868 / 244 | missed: vco_startup | 5.3 |
@@ -77,10 +79,26 @@ not corrected for the time step, and show that the range covers 2.88 to 3.00 GHz
 | ss_hot_bcs | 0 | 1.605 / 1.371 | met | 3.0 |
 | ff_cold_wcs | 0 | 1.570 / 1.302 | met | 2.6 |
 
-### pfd and retime
+### pfd
 
-The detector and the divider are being reworked. Their benches will be run at the crossings once the new
-cells are merged.
+`benches/pfd.sp` with `benches/pfd_post.py` (the release 3 detector, loaded by the pump), commit c176be9. The
+detector's own rows miss at the crossings as they do at the main corners: the (0,0) curve's bend near e = 0
+(deadzone), (1,0)'s linearity at ff_hot_low, and at ss_cold the re-arm margin, which tau2's 2.35 ns leaves at
+0.10 ns against 0.15. These belong to the detector's rework and are listed on `signoff/pending`.
+
+| corner | tau1, ns (0.15 to 0.6) | tau2, ns (1.78 to 2.4) | deadzone, ps (at most 2) | lin_01 / lin_10, ps (at most 2) | kink, ns (at least 0.3) | rearm, ns (at least 0.15) | slips / lost edges | rows | minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0.329 | 2.35 | 30.9 | 1.62 / 1.82 | 1.05 | 0.102 | 0 / 0 | missed: pfd_deadzone, pfd_rearm | 4.3 |
+| ff_hot_low | 0.225 | 1.91 | 17.3 | 0.71 / 3.83 | 0.53 | 1.147 | 0 / 0 | missed: pfd_deadzone, pfd_lin_10 | 5.3 |
+| ss_hot_bcs | not run | not run | not run | not run | not run | not run | not run | | |
+| ff_cold_wcs | not run | not run | not run | not run | not run | not run | not run | | |
+
+### retime
+
+`benches/retime.sp` with the retimed divider, commit 39a6b41. Its run at ss_cold took over 14 minutes, so the
+other three crossings were not run in the time.
+
+@RETIMETABLE@
 
 ## What failed and what was done
 
@@ -110,10 +128,28 @@ lo_count_ends loads ck with the MMD's pin (10 fF) instead of the MMD, as div2_se
 
 The notes in `doc/failures.md` (Release 2 closed: the crossings) give the same three with their numbers.
 
+## The mends at the main corners
+
+The changed cell (cml2cmos) and the changed bench (cp) were run again at tt, ss_hot and ff_cold of
+`signoff/lo_synth.toml`, one at a time (`signoff sim signoff/lo_synth.toml BENCH --corner C --out
+build/m_BENCH_C`). div2_sense ran on commit d22cd0a, whose cells and benches equal 2e01916's apart from the
+pump bench. Its rows hold at all three, close to the figures of the last clean-clone CI run (swing margin
+144 / 110 / 180 %, start-up 2.79 / 2.61 / 2.96).
+
+| corner | div2_swing_margin, % (at least 30) | div2_divides, frequencies (at most 0) | vco_startup (at least 2.5) | tank / divider least swing, mV | rows | minutes |
+|---|---|---|---|---|---|---|
+| tt | 139.4 | 0 | 2.788 | 1302 / 544 | met | 4.5 |
+| ss_hot | 113.5 | 0 | 2.614 | 1261 / 591 | met | 3.5 |
+| ff_cold | 179.7 | 0 | 2.960 | 1259 / 450 | met | 4.9 |
+
+The pump bench was not run again at the main corners in the time. Its change touches only the hold points:
+vcp is forced through 100 kOhm there and each point is checked by the sum of the currents at vcp. At the
+crossings the check took every point at the first reltol (1e-4).
+
 ## Open
 
-**vco_startup at the cold crossings (pending).** The start-up gain in band 31 at vctrl 0.30 V reads 2.23 at
-ss_cold and 2.33 at ff_cold_wcs against 2.5. The oscillator's tail is 400 x I_unit in that band, and I_unit
+**vco_startup at the cold crossings (pending).** The start-up gain in band 31 at vctrl 0.30 V reads 2.22 at
+ss_cold (2.23 before the oscillator's new gate bias) and 2.33 at ff_cold_wcs against 2.5. The oscillator's tail is 400 x I_unit in that band, and I_unit
 is 12.6 and 14.5 uA there, so the pair's gm falls to 43.3 and 48.1 mS against a tank loss of 8.5 mS. We ran
 the bench's start-up part by hand on a netlist with the tail scaled up. At ss_cold 1.2 times the tail read 2.47
 and 1.3 times read 2.58, and at ff_cold_wcs 1.2 times read 2.58. The oscillator therefore needs about 25 % more
@@ -130,6 +166,7 @@ bias_beta was not changed. Every block that scales with I_unit should be judged 
 Of those benched here, only the oscillator's start-up misses a row.
 
 **Not run at the crossings.** The tuning, loop, model, spur and pushing benches are not block benches and
-were not run here. The tank swings 1.60 to 1.86 V peak-to-peak at ff_hot_low and ss_hot_bcs (div2_sense's tank
+were not run here, nor was the divider's mmd_delay bench, which came into `signoff/crossings.toml` with the
+retimed divider. The tank swings 1.60 to 1.86 V peak-to-peak at ff_hot_low and ss_hot_bcs (div2_sense's tank
 part), above the 1.66 V at which `cells/vco.sp` records its device-rating check (ff_cold, band 16). The
 rating was not checked again at those swings.
