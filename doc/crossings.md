@@ -95,10 +95,15 @@ detector's own rows miss at the crossings as they do at the main corners: the (0
 
 ### retime
 
-`benches/retime.sp` with the retimed divider, commit 39a6b41. Its run at ss_cold took over 14 minutes, so the
-other three crossings were not run in the time.
+`benches/retime.sp` with the retimed divider, commit 39a6b41. The row is met at ss_cold. The run took 14
+minutes, so the other three crossings were not run in the time.
 
-@RETIMETABLE@
+| corner | retime_words, words (at most 0) | samples judged | setup / hold, ns | e swept, ns | rows | minutes |
+|---|---|---|---|---|---|---|
+| ss_cold | 0 | 48 | 0.88 / 2.00 | -1.39 to 1.49 | met | 14.0 |
+| ff_hot_low | not run | | | | | |
+| ss_hot_bcs | not run | | | | | |
+| ff_cold_wcs | not run | | | | | |
 
 ## What failed and what was done
 
