@@ -842,13 +842,22 @@ rdumfix xcp.vdum dums 1e15
 * sweep's first run found it); start it balanced, as the whole deck does (benches/lib/loop_nodeset.py)
 .nodeset v(nbias)=0.5 v(pbias)={vdd - 0.7:.3f} v(xbias.x)=0 v(xcp.vdum)={v_hold:.4f} v(xcp.vo)={v_hold:.4f}
 + v(xcp.vcpf)={v_hold:.4f} v(xcp.vpg)={vdd - 0.45:.3f} v(xcp.vz)={vdd - 0.45:.3f}
+* the operating point is taken with both detector flops held cleared (latch nodes tied to vdd through rclr,
+* rcld): left free it can find them at a mid-level solution (q 0.55 V, up and dn high), which rails vpg
+rclr xpfd.xfr.net1 vdd 1e15
+rcld xpfd.xfd.net1 vdd 1e15
+.nodeset v(xpfd.xfr.net1)={vdd:.3f} v(xpfd.xfd.net1)={vdd:.3f} v(xpfd.qr)=0 v(xpfd.qd)=0 v(up)=0 v(dn)=0
 .options method=trap
 .control
 set num_threads=1
 set filetype=binary
+alter rclr r=1
+alter rcld r=1
 op
 let vpg0 = v(xcp.vpg)
 echo "vpg_lock = $&vpg0"
+alter rclr r=1e15
+alter rcld r=1e15
 alter rpgfix r=1e-3
 alter rdumfix r=1e-3
 alter vpgfix dc=$&vpg0
