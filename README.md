@@ -123,9 +123,12 @@ curve against a slow vctrl ramp, RV10).
 
 ## The loop bench: the specification's two runs
 
-The whole transistor loop costs 70 to 100 minutes a corner, so the sign-off's loop bench (`benches/loop.py`)
-runs the specification's two runs at each corner, one after another on one thread, with one short measurement
-beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff sim` runs of commit bcb0304):
+The whole transistor loop costs well over an hour a corner, so the sign-off's loop bench (`benches/loop.py`)
+runs the specification's two runs at each corner, one simulation at a time on one thread (19 to 28 minutes a
+corner in `signoff sim` runs on a loaded machine; the 15 minutes aimed at are on the pending list as
+`loop_bench_time`). Every oscillator frequency it reads is step-free: each reading carries its own step term
+from its time points, and c is fitted once a run at the lock point read at 50 and 200 points a cycle, and once
+more at the whole deck's own step (`trap_c`, `trap_c_deck`, `fit_step_ppm`).
 
 1. **Fit.** The oscillator's static tuning curve (`benches/lib/chain_fit.py`: bias, oscillator, coil, divide-by-two,
    buffer and cml2cmos, vctrl driven through the filter's network, each point its own operating point) in the
@@ -135,34 +138,51 @@ beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff 
    the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3),
    `(20 + code) d = 1.76 GHz` with d the ladder's chord f(vhi) - f(vlo), or twice its half on the lock point's
    side when the lock point lies in an outer quarter of the ladder (rtl/trim.sv, rtl/seq.sv). The start: the
-   filter's nodes charged, while the pump holds, to the vctrl 600 ppm off lock on vmid's side (RV2's 300 to
-   1000 ppm; the ladder's presets lie 2000 to 3000 ppm apart, so no preset lands there).
-2. **Settling run.** Bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through
+   filter's nodes charged, while the pump holds, to the vctrl 400 ppm off lock on vmid's side.
+2. **The model's blocks.** The bias, the filter's network and the pump's charge against phase error in the run's
+   skew state at its pump code with vcp held at the lock level, with the detector's taus. The pump curve's zero
+   places the release.
+3. **Settling run.** Bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through
    d_cosim, the oscillator and divider behavioural and fitted to step 1 (one XSPICE d_osc cycle a divider cycle,
    at the measured f_ck(vctrl) over the cycle's ratio; the transistor divider's ratio convention and delay).
    From that start the hold is released with the divider 0.5 ns off its lock point, the loop locks, the
-   reference steps by 0.5 ns, and `freq_error_ppm` is the LO's error over the last 0.5 us (the LO's cycles
-   counted exactly between the divider's edges). It prints the start error, the lock time, the step's settling
-   time and the step's phase response.
-3. **The model's comparison.** Beside the settling run (a second ngspice process, under a minute): the bias, the
-   filter's network (the model bench's own fit) and the pump's charge against phase error in the run's skew
-   state at its pump code with vcp held at the lock level, with the detector's taus. The model (`model/step.py`)
-   runs the same step on these blocks and the fit's oscillator and divider; `step_error_pct` is the largest
-   difference of the two phase responses as a share of the settling run's peak (`doc/step_agreement.png`).
-4. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 396 transistors, the MASH through
+   reference steps by 0.5 ns at 1.4 us, and `freq_error_ppm` is the LO's error over the last 0.5 us of the 3.0
+   us (the LO's cycles counted exactly between the divider's edges). Both 0.5 ns offsets lie on the skew
+   state's long side, away from the re-arm bound (in (1,0) the reference steps early). It prints the start
+   error, the lock time, the step's settling time and phase response, the detector's re-arm against the next
+   edge of either input and its lost edges (`loop_lost_edges`). The model (`model/step.py`) runs the same step
+   on step 2's blocks; `step_error_pct` is the largest difference of the two phase responses as a share of the
+   settling run's peak (`doc/step_agreement.png`).
+4. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 406 transistors, the MASH through
    d_cosim, the coil and the mixer's load) started in lock from the settling run's filter and pump voltages,
-   its reference placed on the divider's edges by a short first pass (the detector at (0,0) while the pump
-   holds, the chosen skew from the release, as the sequencer sets it; a divider edge left waiting in the
-   detector gets its reference edge before the release): ten reference cycles, five with the
-   divider placed 0.5 ns behind the settling run's lock point and five 0.5 ns ahead. It prints the divider's
-   count errors against the retimed MASH words, the sign of the pump's charge in each half against the phase
-   error the detector saw, and `power_mw`.
+   moved by the deck's own predicted step error, its reference placed on the divider's edges by a short first
+   pass: ten reference cycles, five with the divider placed 0.5 ns behind the settling run's lock point and
+   five 0.5 ns ahead. It prints the held deck against its fit, both step-free (`loop_held_fit`, at most
+   100 ppm), the divider's count errors against the retimed MASH words, the sign of the pump's charge in each
+   half against the phase error the detector saw, and `power_mw`.
 
 ## What is built
 
 - Every analog block as first-cut transistors, one block a file under `cells/`, sizes reasoned beside the
   devices, wire loads `cw_*` on their nets; the coil (`rf/coil.sp`, pi model, Q 10) and the mixer's input
   (`rf/mixer_load.sp`) outside every cell; ports and conventions in `doc/interfaces.md`.
+- The detector (`cells/pfd_sr.sp`) on flops of its own (`pfd_ff`): its clear is one PMOS on the latch node
+  whatever the clock's level, so no reset meets a clock edge inside the MASH's span (the kit flop's (0,1) bump
+  is gone), buffered outputs for the pump's switches, and one tau2 cell (rppd onto a PMOS gate, an inverter
+  detector) for both skewed states, tracked by the mclk and rck replicas: tau2 1.82 to 2.35 ns over the three
+  corners and the four crossings. The pfd bench loads it with the pump and reads the pump's charge per cycle:
+  each skewed curve's departure from its line over the lock point plus and minus 1.58 ns, the kink's margin,
+  re-arm against either input, lost edges and the dead zone.
+- The divider's edge retimed on ck (`cells/mmd_ext.sp`: a TSPC flop and the first cell's own clock buffer), so
+  no word bit moves fdiv: `mmd_delay` reads the step with each bit under 0.06 ps at every corner (it was 2.4 to
+  3.9 ps with p0) over all 64 ordered ratio transitions, with the ratio convention unchanged.
+- The varactors' gate bias made quiet where its noise is made (a 16 kHz RC on the sink's gate, with a start-up
+  bypass): vgb's noise at 100 kHz 530 to 87 nV/rtHz at ss_hot, and the gates' share of a vctrl step the same
+  in the trim's counts and at 1 MHz within 0.3 % (`gate_share`). The model adds the oscillator's frequency
+  noise from both varactor groups' gate bias (each group's gain measured at the corner) and the filter's
+  resistors (`jitter_fm_ps`).
+- The in-band budget of the detector and divider from the model (`doc/inband_budget.md`), and the crossings of
+  the specification's ranges (`signoff/crossings.toml`, `doc/crossings.md`).
 - The loop filter sized from the blocks as built (RV2: `benches/design/loop_ac.py`, ngspice .ac of the pump in its
   locked state, the filter and the oscillating varactors): PM 55 deg at 1.00 MHz with the trim rule of release 1.
 - The MASH 1-1-1 in SystemVerilog (`rtl/mash111.sv`), its bit-exact Python twin (`model/mash111.py`) and the
@@ -185,7 +205,8 @@ beside the settling run (about 20 to 22 minutes a corner in a helper's `signoff 
   refused register values; `no_corners`), `tuning` (band array on the oscillator, coverage at the divider's
   output, ratio sequence, lo_count), `retime` (word timing, DR1), `spur` (detector, pump and filter with the
   oscillator's gain measured in the same run, 16 mismatch samples), `pushing` (supply ripple, DR4), and the
-  block benches `pfd`, `bias`, `cp` with the project's own rows for the design reviews' cases.
+  block benches `pfd`, `mmd_delay`, `bias`, `cp`, `div2_sense`, `ramp_check`, `gate_share` with the project's own
+  rows for the design reviews' cases.
 - Planted faults (`tests/faults/`, `[[fault]]` in `signoff/lo_synth.toml`), each a patch to a copy: the logic's
   hold without the watchdog, caught by the logic bench's ref_stopped case; the divide-by-two's slave tail on the
   master's node, caught by `div2_divides` (div2_sense bench); the loop filter's R1 drawn at half width, caught
