@@ -258,7 +258,7 @@ def pfd_clear(refs, divs, t_a, t_keep, t_release):
     A placed reference moves its phase during the hold; where that leaves a divider edge unanswered, the detector
     would pair every later divider edge with the next reference edge (a phase error one period off, which the
     ff_cold transistor run of commit 3d85149 met: dn for 4.8 ns a cycle). An unanswered divider edge gets a
-    reference edge of its own, 1 ns after it, or 1.2 ns before it where the reset would not end before the
+    reference edge of its own, 1 ns after it, or 1.2 ns before it (or at the latest time allowed) where the reset would not end before the
     release (once the skew is set, a reset under way lasts tau2 longer and eats the next reference edge, as the
     first ss_hot settling run of this bench met); an unanswered reference edge (not before t_keep, the MASH's
     first clock) is dropped. The pair's reset (tau1 after its later edge) must end RESET_S before the release
@@ -278,6 +278,10 @@ def pfd_clear(refs, divs, t_a, t_keep, t_release):
                 refs = sorted(refs + [after])
             elif t_set <= limit and before >= t_prev + 1e-9:
                 refs = sorted(refs + [before])
+            elif t_set + 0.1e-9 <= limit:
+                # a divider edge just before the release (the divider runs at 4 through the preset): answered at
+                # the limit itself, whose reset (tau1, under RESET_S) still ends before the release
+                refs = sorted(refs + [limit])
             else:
                 raise BenchError(f"the detector holds a divider edge at {t_set:.4e} s with no room to answer it "
                                  f"before {limit:.4e} s")
