@@ -532,10 +532,11 @@ bratio ratio 0 v = max(8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0), 4)
 * 100 MHz up; 10 MHz at 0 only keeps the start-up evaluation positive)
 bfc fctl 0 v = max(pwl(v(vctrl), {table}) / v(ratio), 1)
 aosc fctl dwrap osc_div
-* duty 0.9: fdiv is high for all but the last tenth of a cycle, as the transistor divider's is high for all but
-* its last ck period; the detector's rck in state (1,0) needs fdiv high longer than tau2 (also at the ratio of 4
-* that P = 0 gives before the first word is retimed)
-.model osc_div d_osc(cntl_array=[0 1 10] freq_array=[1e7 1e8 1e9] duty_cycle=0.9 init_phase=0
+* duty 0.75: fdiv low for a quarter of a cycle, one ck period at the ratio of 4 that P = 0 gives before the first
+* word is retimed (the transistor divider's is low one ck period a cycle). The detector's rck replica recharges
+* while fdiv is low: at 0.9 (0.27 ns low at 4) it never recharged at ss_hot and the retime flops never clocked.
+* In state (1,0) rck needs fdiv high longer than tau2: 3.6 ns at the least ratio in use, 7
+.model osc_div d_osc(cntl_array=[0 1 10] freq_array=[1e7 1e8 1e9] duty_cycle=0.75 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 * fdiv: the divider's measured delay from the ck edge that starts a cycle
 afd dwrap dfd dly_fd
@@ -1085,7 +1086,7 @@ xmix lo_p lo_n mixer_load
 * start-up: a 0.2 ns current kick into the tank, a 10 uA one into a latch of the divide-by-two (its balanced
 * state is a solution of the symmetric netlist); the operating point from a legal logic state (RV4)
 ikick tank_p tank_n pulse(0 1m 0.1n 10p 10p 0.2n 1)
-{loop_nodeset.kicks("xsyn", vdd)}{loop_nodeset.nodeset("xsyn", vdd)}{ic_line}
+{loop_nodeset.kicks("xsyn", vdd)}{loop_nodeset.nodeset("xsyn", vdd)}{loop_nodeset.mmd_ic("xsyn", vdd)}{ic_line}
 * itl1: the operating point's Newton iterations (ngspice's 100 by default); at ff_cold with pump code 32 the deck's
 * high-gain loops took more, and gmin and source stepping then failed (doc/failures.md)
 .options method=trap xtrtol=50 itl1={OP_ITL1}

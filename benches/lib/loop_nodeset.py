@@ -50,16 +50,7 @@ def nodeset(inst: str = "xsyn", vdd: float = 1.2) -> str:
         s += [(f"{x}.xmmd.{c}.a1", mid), (f"{x}.xmmd.{c}.b1", mid)]
     s += [(f"{x}.xmmd.c2", mid), (f"{x}.xmmd.c3", mid)]
     s += [(f"{x}.xmmd.xe.a1", mid), (f"{x}.xmmd.xe.b1", mid), (f"{x}.xmmd.xe.b3", mid)]
-    # mod chain in its end-of-cycle state mo = 1, which holds with the clocks at mid (mob = 0, the precharged
-    # b2 = 1, a2 = NAND(mod_in, B) low; cell 2's b2 and a2 settle part way, 0.87 and 0.51 V at ff_cold);
-    # mo1 high opens the word latches
-    for c in ("xc1", "xc2"):
-        s += [(f"{x}.xmmd.{c}.mob", lo), (f"{x}.xmmd.{c}.b2", hi), (f"{x}.xmmd.{c}.a2", lo)]
-    s += [(f"{x}.xmmd.xe.mob3", lo), (f"{x}.xmmd.xe.b2", hi), (f"{x}.xmmd.xe.a2", lo)]
-    s += [(f"{x}.xmmd.mo1", hi), (f"{x}.xmmd.mo2", hi), (f"{x}.xmmd.mo3", hi)]
-    # the retiming flop holding fdiv low after an edge: fdiv_early = NOT mo1 low, a4 high, b4 evaluated low
-    s += [(f"{x}.xmmd.xe.fdiv_early", lo), (f"{x}.xmmd.xe.a4", hi), (f"{x}.xmmd.xe.b4", lo),
-          (f"{x}.xmmd.xe.fdiv_b", hi), ("fdiv", lo)]
+    # the mod chain's end-of-cycle state and the retiming flop: mmd_ic
     # word latches open onto the retimed word (0 at DC); p3b = NOT p3l
     s += [(f"{x}.xmmd.p1l", lo), (f"{x}.xmmd.xe.p2l", lo), (f"{x}.xmmd.xe.p3l", lo), (f"{x}.xmmd.xe.p3b", hi)]
     # retime: fdiv low -> the replica node xk high -> rck low: stage 1 transparent (n1 = NOT d = 1 for d = 0),
@@ -85,6 +76,23 @@ def nodeset(inst: str = "xsyn", vdd: float = 1.2) -> str:
     s += [(f"{x}.xcp.vdum", mid), (f"{x}.xcp.vo", mid), (f"{x}.xcp.vcpf", mid), ("vcp", mid)]
     s += [(f"{x}.xcp.vpg", vdd - 0.45), (f"{x}.xcp.vz", vdd - 0.45)]
     return _lines(s)
+
+
+def mmd_ic(inst: str = "xsyn", vdd: float = 1.2) -> str:
+    """The mod chain in its end-of-cycle state mo = 1, which holds with the clocks at mid (mob = 0, the precharged
+    b2 = 1, a2 = NAND(mod_in, B) low; mo1 high opens the word latches), and the retiming flop holding fdiv low
+    after an edge (fdiv_early = NOT mo1 low, a4 high, b4 evaluated low), as .ic (forced through the
+    operating point, free from t = 0). With fdiv retimed on ck, .nodeset alone left ff_cold's operating point
+    without a solution (gmin and source stepping failed); the bias and the filter keep their own DC solution."""
+    x, hi, lo = inst, vdd, 0.0
+    s = []
+    for c in ("xc1", "xc2"):
+        s += [(f"{x}.xmmd.{c}.mob", lo), (f"{x}.xmmd.{c}.b2", hi), (f"{x}.xmmd.{c}.a2", lo)]
+    s += [(f"{x}.xmmd.xe.mob3", lo), (f"{x}.xmmd.xe.b2", hi), (f"{x}.xmmd.xe.a2", lo)]
+    s += [(f"{x}.xmmd.mo1", hi), (f"{x}.xmmd.mo2", hi), (f"{x}.xmmd.mo3", hi)]
+    s += [(f"{x}.xmmd.xe.fdiv_early", lo), (f"{x}.xmmd.xe.a4", hi), (f"{x}.xmmd.xe.b4", lo),
+          (f"{x}.xmmd.xe.fdiv_b", hi), ("fdiv", lo)]
+    return _lines(s).replace(".nodeset", ".ic", 1)
 
 
 def kicks(inst: str = "xsyn", vdd: float = 1.2) -> str:
