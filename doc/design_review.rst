@@ -346,7 +346,11 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - ``inband_folding`` met at every corner, ``folding_cut`` printed. Project rows for each skewed curve's
        deviation from its line over the span, the kink's margin, the divider's word-dependent delay, tau1
        with its real load, and re-arm.
-     - open
+     - pending. The kit flop's (0,1) bump is gone (own flop ``pfd_ff``), fdiv is retimed on ck
+       (``mmd_p0_step`` under 0.06 ps at every corner), tau2 reads 1.82 to 2.35 ns over the seven corners with no
+       lost edge. ``inband_folding`` reads 7.66 / 1.86 / 3.66 dB (the CI run of commit 67ec01f): met at ss_hot only. At tt
+       the model bench's re-read of (0,1) near T/2 - tau1 finds a 5.4 fC departure that the pfd bench's sweep
+       does not resolve. ``pfd_lin_01``, ``pfd_lin_10`` and ``pfd_deadzone`` are pending.
 
    * - RV13
      - The oscillator's transient frequency depends on the time step. Band 13 at tt reads -3045 / -1602 /
@@ -360,7 +364,9 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        transistor run is repeated on that basis.
      - The loop bench prints the held deck against its fit (a project row, at most 100 ppm). ``make
        loop-transistors`` locks within 50 ppm at tt, recorded with its commit.
-     - open
+     - pending. Every frequency a row or band choice reads is step-free (``benches/lib/trap_error.py``).
+       ``loop_held_fit`` reads 111.5 ppm at tt (the CI run of commit 67ec01f) against 100. ``make loop-transistors``
+       ran its first pass only (-136 ppm from its fit at tt, commit 3f78f24); the whole run is pending.
 
    * - RV14
      - The jitter estimate leaves out the noise of the varactors' gate bias and the filter's resistors. The
@@ -374,7 +380,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        measured and the gate noise from .noise, and the filter resistors' thermal noise.
      - The model bench prints each group's gain, the gate nodes' noise, the frequency-noise term's jitter,
        and the jitter with it at every corner.
-     - open
+     - met. Gate noise at 100 kHz 87 nV/rtHz at vgb (530 before), ``jitter`` with the frequency-noise
+       term 0.729 / 0.649 / 0.623 ps and ``jitter_fm_ps`` 0.155 / 0.168 / 0.129 ps (the CI run of commit 67ec01f).
 
    * - RV15
      - The model has no state for the pump's replica loop. ``model_agreement`` reads 8.8 / 17.6 / 8.0 %, and
@@ -385,7 +392,7 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The replica as a state of the model (vdum, CD, the amplifier's gain and zero), or the cause found and
        modelled.
      - ``model_agreement`` under 10 % at every corner. The specification's limit stays 20 %.
-     - open
+     - open (release 3).
 
    * - RV16
      - The fault that must move a model row (R1 at half width) runs only in a release run, because its rerun
@@ -395,7 +402,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The model bench within 8 minutes a corner (its pump sweep, 6.8 minutes, and its curves, 3.7 and 3.5,
        are most of its 17), and every bench within 20 minutes a corner on a loaded machine.
      - The model-row fault in every CI run. CI within 45 minutes.
-     - open
+     - open. The model bench took 21.6 / 20.5 / 23.0 CPU-minutes a corner in the CI run of commit 67ec01f, and the
+       loop bench 32.8 minutes at tt (its time-out raised to 40, ``loop_bench_time`` pending).
 
    * - RV17
      - The crossings had not been run, and the project cited documents outside it. No block bench had run
@@ -407,7 +415,9 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        which the files cite.
      - The crossing runs in the documents with their commands. No citation of a document outside the
        project.
-     - open
+     - partly met. The crossings are run and recorded (``doc/crossings.md``, ``signoff/crossings.toml``);
+       cml2cmos was mended for ss_cold, and ``vco_startup`` at the cold crossings and the detector's rows at
+       ss_cold and ff_hot_low are pending. The citations of the plan stay for release 4.
 
    * - RP1
      - A tau2 made by counting ck fails in (1,0). The late reset follows the reference's edge, which is not on
@@ -417,7 +427,7 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - One analog delay for both skewed states, tracking or trimmed by a code that the logic sets at power-up
        by counting a replica against the reference. Counting ck is struck from RV12's fix.
      - RV12's rows.
-     - open
+     - met in the design: one tracking delay, no trim, tau2 1.82 to 2.35 ns at the seven corners.
 
    * - RP2
      - A slow pole on the varactors' AC-coupled gates makes the trim and the loop see different gains. A
@@ -430,7 +440,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        return fast.
      - The gate's share of a vctrl step over the trim's windows and at 1 MHz. ``bandwidth_low``,
        ``ramp_agreement``.
-     - open
+     - met. ``gate_share`` 0.29 / 0.31 / 0.25 % at tt / ss_hot / ff_cold (signoff sim runs of commit
+       66e7686).
 
    * - RP3
      - Reading every frequency at 200 points a cycle does not fit the benches' time, and a common cap is not
@@ -441,7 +452,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - Correct each reading from the run's own time points, with the coefficient fitted once a run at 50 and
        200 points a cycle, and compare a deck with its fit after both are corrected.
      - RV13's tests.
-     - open
+     - met. c is fitted once a run (1.18 to 1.24); tuning, the model's curves, ramp_check and the loop bench
+       read step-free frequencies.
 
    * - RP4
      - The re-arm bound leaves no room for the loop bench's 0.5 ns offsets. At ss_hot the short side past
@@ -454,4 +466,6 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        on each state's long side. Re-arm is read against the next edge of either input, with a count of lost
        edges.
      - ``pfd_rearm`` and the loop bench's re-arm against either input, with the count of lost edges.
-     - open
+     - met at the three corners. The loop bench's offsets lie on the long side and it reads re-arm against
+       either input (``loop_lost_edges`` 0); ``pfd_rearm`` 0.18 ns at ss_hot, 0.10 ns at the ss_cold crossing
+       (pending there).
