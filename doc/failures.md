@@ -942,3 +942,28 @@ the seven corners).
   (benches/lo_count_ends.py) puts the MMD's pin load (10 fF) on ck instead, as div2_sense does. The deck that
   stopped was the tuning bench's own end run (benches/lib/tuning_seq.sp with the MMD), so the tuning bench can
   be expected to stop the same way at ss_cold. It was not run there.
+
+## Release 2 closed: integration (the new detector and the retimed divider in the loop and model benches)
+
+- **The chain's operating point at ff_cold.** With fdiv retimed on ck, the fit chain (bias to the MMD, ck at
+  mid from the balanced divide-by-two) had no operating point at ff_cold (gmin and source stepping failed at
+  the first cell's flop B). Fix: the MMD's supply comes up in the transient's first ns in `chain_fit.chain()`
+  and `benches/lib/tuning_chain.sp`; the chain then divides by 10 from 2 ns on.
+- **The pump sweep's vpg railed.** The new flop has a mid-level solution (q 0.55 V, up and dn high) that the
+  operating point found at tt and ff_cold too, railing the replica's vpg. Fix: both flops held cleared through
+  the operating point that fixes vpg (their latch nodes tied to vdd through 1 Ohm, then opened), in the model
+  bench's `model_pump.sp`, the loop bench's own pump deck and, as nodesets, the spur bench.
+- **A divider edge just before the release.** The behavioural divider runs at 4 through the preset, and with
+  one more ck of latency an edge fell 0.5 ns before the release with no room to answer it (tt and ss_hot).
+  Answered at the latest allowed time; the added reference edges then delay the MASH's first word by one
+  divider cycle, the first cycle after the release runs at 4 and vctrl swings to 0.96 V at tt before the loop
+  locks. The step's response then starts inside the lock's tail: step_error_pct 21.2 % at tt (clean-clone CI
+  run of commit 67ec01f). Not fixed: the release needs a placement that leaves the MASH's clock alone.
+- **rck never clocked at ss_hot.** The behavioural fdiv was low 10 % of a cycle (0.27 ns at the preset's ratio of
+  4), too short for the new rck replica to recharge at ss_hot, so the retime flops never clocked. Fix: fdiv low
+  a quarter of a cycle (one ck period at 4, as the transistor divider).
+- **The whole deck at ss_hot and ff_cold.** At ff_cold the whole transistor deck's operating point has no
+  solution with the retimed MMD, even with the mod chain and the retiming flop given as .ic (a check deck with
+  the detector's flops as .ic as well was still in source stepping when this was written). At ss_hot the
+  transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
+  (lock_corners); the settling runs lock at every corner.
