@@ -963,7 +963,8 @@ the seven corners).
   4), too short for the new rck replica to recharge at ss_hot, so the retime flops never clocked. Fix: fdiv low
   a quarter of a cycle (one ck period at 4, as the transistor divider).
 - **The whole deck at ss_hot and ff_cold.** At ff_cold the whole transistor deck's operating point has no
-  solution with the retimed MMD, even with the mod chain and the retiming flop given as .ic (a check deck with
-  the detector's flops as .ic as well was still in source stepping when this was written). At ss_hot the
+  solution with the retimed MMD, even with the mod chain and the retiming flop given as .ic. With the detector's
+  flops and resets given as .ic as well, the first pass's deck converged (a check of that deck alone); the
+  whole bench at ff_cold was not rerun on that fix. At ss_hot the
   transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
   (lock_corners); the settling runs lock at every corner.
