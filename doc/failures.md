@@ -964,7 +964,7 @@ the seven corners).
   a quarter of a cycle (one ck period at 4, as the transistor divider).
 - **The whole deck at ss_hot and ff_cold.** At ff_cold the whole transistor deck's operating point has no
   solution with the retimed MMD, even with the mod chain and the retiming flop given as .ic. With the detector's
-  flops and resets given as .ic as well, the first pass's deck converged (a check of that deck alone); the
-  whole bench at ff_cold was not rerun on that fix. At ss_hot the
+  flops and resets given as .ic as well, the first pass's deck converged (a check of that deck alone). That
+  change is not in the bench: the whole bench at ff_cold could not be rerun on it in this release. At ss_hot the
   transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
   (lock_corners); the settling runs lock at every corner.
