@@ -64,7 +64,7 @@ Figures from the clean-clone CI run of commit 67ec01f. A row with no figure has 
 
 A check with an error has no figure in that run's table at any corner. From the same run's bench logs: the
 tuning bench read cover_low 2.684 / 2.636 GHz, cover_high 3.173 / 3.143 GHz, band_overlap 68.8 / 59.6 % and 0
-divider miscounts at tt / ss_hot, and passed its 30-minute time-out at ff_cold (now 40); the spur bench read
+divider miscounts at tt / ss_hot, and passed its 30-minute time-out at ff_cold; the spur bench read
 -53.2 dBc at ss_hot and did not lock its own phase servo at tt and ff_cold; the loop bench at tt locked to 2.45
 ppm with power 14.71 mW, 0 count errors, 0 lost edges, 1 sign error of 3, the held deck 111.5 ppm from its fit
 and step_error_pct 21.2 %, in 32.8 minutes, and stopped at ss_hot and ff_cold (pending, `lock_corners`).
@@ -127,8 +127,8 @@ curve against a slow vctrl ramp, RV10).
 ## The loop bench: the specification's two runs
 
 The whole transistor loop costs well over an hour a corner, so the sign-off's loop bench (`benches/loop.py`)
-runs the specification's two runs at each corner, one simulation at a time on one thread (19 to 28 minutes a
-corner in `signoff sim` runs on a loaded machine; the 15 minutes aimed at are on the pending list as
+runs the specification's two runs at each corner, one simulation at a time on one thread (19 to 38 minutes a
+corner in `signoff sim` runs on a loaded machine, over its 30-minute time-out at the top; the 15 minutes aimed at are on the pending list as
 `loop_bench_time`). Every oscillator frequency it reads is step-free: each reading carries its own step term
 from its time points, and c is fitted once a run at the lock point read at 50 and 200 points a cycle, and once
 more at the whole deck's own step (`trap_c`, `trap_c_deck`, `fit_step_ppm`).
