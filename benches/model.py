@@ -18,8 +18,8 @@ one ngspice run after another, one thread each:
 - detector and pump: one transient a skew state, the divider's edge moved each cycle by e (PWL) and shaped as
   fdiv (low one ck period before each rising edge, as the MMD makes it), vcp held at vmid, pump code PUMP_CODE,
   the replica held at its lock point: the charge per reference period against e, in the skewed states in
-  E_FINE steps over the MASH's span around the lock point ((0,1) out and back, each point averaged over two
-  cycles; then again around e = T/2 - tau1 in KINK_STEP steps, a second deck),
+  E_FINE steps over the MASH's span around the lock point ((0,1) out, then back down to BACK_TO, each point
+  there averaged over two cycles; then again around e = T/2 - tau1 in KINK_STEP steps, a second deck),
   tau1 and tau2 from the up pulse's width at e = 0 in (0,0) and (1,1), the mclk and rck delays; the leakage
   with hold (benches/lib/model_pump.sp).
 - filter: .ac of the pump in its locked steady state, cells/lpf.sp and the varactors' measured capacitance on
@@ -79,6 +79,8 @@ OSC_SETTLE, OSC_READ = 6e-9, 6e-9        # the loop bench's fit: within about 0.
 CURVE_READ = 4e-9                        # the curves read 10 cycles at least; the 2 ns saved pay for the fit's
                                          # fine run (band 0 at tt drifts under 70 ppm after 7 ns)
 FIT_BAND = 16                            # the run's c: this band at the window's top, read again at the fine step
+FIT_PPC = 100                            # the fine step, points a cycle: c moves by d e (e 1.3e-3 at 50 points, d
+                                         # about c^2) from its value at 200 points, under 1 ppm of any corrected f
 C_LEVELS = 3                             # varactor capacitance read at the window's ends and middle
 PUMP_CODE = 20                           # Icp = 40 I_unit / 8, the nominal 100 uA
 E_MAX = 3.5e-9                           # phase error swept up to +-E_MAX in the skewed states: their lock point
@@ -96,6 +98,10 @@ BACK = ("01",)                           # states swept back over the fine part 
                                          # differed by 0.19 fC rms (0.44 at most) in (0,1) at ss_hot after the
                                          # kink at T/2 - tau1, by 0.023 / 0.060 / 0.024 fC rms in (1,0) at tt /
                                          # ss_hot / ff_cold (reltol 1e-4), so (1,0) is read once
+BACK_TO = 2.6e-9                         # the back sweep stops here: the kink (3.14 to 3.29 ns over the corners)
+                                         # and the span's outer end with 0.5 ns to spare; below it the two reads
+                                         # agreed within 0.02 fC rms at tt, and a model run on the out reads alone
+                                         # moved inband_delta_db by 0.005 dB
 KINK_STEP = 20e-12                       # (0,1) again around T/2 - tau1 (a second deck): the bump where the
 KINK_HALF = 0.12e-9                      # reference's falling edge meets its flop's reset is 100 ps wide at tt,
                                          # 140 ps at ss_hot, centred 30 to 40 ps before T/2 - tau1
@@ -110,7 +116,8 @@ ISF_KICKS = 24                           # charge kicks spread over the cycle, o
 ISF_GAP = 6
 ISF_Q = 20e-15                           # C a kick (about 1 % of the tank's swing): small signal, well above
                                          # the time step's noise
-ISF_PPC = 100                            # time points a cycle for the kicked run
+ISF_PPC = 50                             # time points a cycle for the kicked run: each kick's shift is a jump
+                                         # between two fits over the same step, so the step's error cancels
 OSC_BIAS_POINTS = 8
 PUMP_WHITE_F = 300e6                     # the pump's noise is white here (above its flicker and the replica loop)
 ISF_HARMONICS = 3                        # the ISF's Fourier series, fitted to the kicks
@@ -191,7 +198,8 @@ def e_sequence(state="01"):
     """Phase errors of the pump run's cycles in skew state `state`: one lead-in cycle, then
     - (0,0) and (1,1): -E_UNSKEWED..+E_UNSKEWED, E_STEP a cycle;
     - (0,1) (lock at +tau2): -E_INNER..0 at E_STEP, then E_FINE_FROM..E_MAX at E_FINE and, for the states in
-      BACK, back down to E_FINE_FROM (each fine point twice, once from either side, averaged by measure_pump);
+      BACK, back down to BACK_TO (each of those fine points twice, once from either side, averaged by
+      measure_pump);
       (1,0) the mirror.
     The divider's period changes by E_STEP at most from one cycle to the next (less than the MASH moves it)."""
     if state in E_UNSKEWED:
@@ -201,7 +209,7 @@ def e_sequence(state="01"):
         coarse = [-E_INNER + k * E_STEP for k in range(int(round(E_INNER / E_STEP)) + 1)]
         n = int(round((E_MAX - E_FINE_FROM) / E_FINE))
         out = [E_FINE_FROM + k * E_FINE for k in range(n + 1)]
-        seq = coarse + out + (out[-2::-1] if state in BACK else [])
+        seq = coarse + out + ([x for x in out[-2::-1] if x >= BACK_TO - 1e-15] if state in BACK else [])
         if state == "10":
             seq = [-x for x in seq]
     seq = seq[:1] * LEAD_CYCLES + seq
@@ -471,7 +479,9 @@ def measure_curves(run_dir, header, netlist, vdd):
     pts = [(b, float(v)) for b in BANDS for v in levels]
     f, e, _ = trap_error.read_curves(run_dir, header, netlist, pts, "osc", OSC_SETTLE, CURVE_READ)
     i_fit = pts.index((FIT_BAND, float(levels[-1])))
-    c, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], OSC_SETTLE, CURVE_READ)
+    f_fine, e_fine, _ = trap_error.read_curves(run_dir, header, netlist, [pts[i_fit]], "trap_fit", OSC_SETTLE,
+                                               CURVE_READ, ppc=FIT_PPC)
+    c, _ = trap_error.fit_c(f[i_fit], e[i_fit], f_fine[0], e_fine[0])
     points = [[b, v, trap_error.correct(x, y, c)] for (b, v), x, y in zip(pts, f, e)]
     return points, c, max((trap_error.error_ppm(y, c) for y in e), key=abs)
 
@@ -903,7 +913,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
             "osc.points": f"benches/lib/chain_fit.py curves(): bands {list(BANDS)}, {N_LEVELS} vctrl levels, "
                           f"{OSC_SETTLE * 1e9:.0f} + {CURVE_READ * 1e9:.0f} ns, vctrl through the filter's network; "
                           f"the step's error taken out (benches/lib/trap_error.py, c = {c_trap:.3f} from band "
-                          f"{FIT_BAND} at {hi:.3f} V read again at {trap_error.FINE_PPC} points a cycle)",
+                          f"{FIT_BAND} at {hi:.3f} V read again at {FIT_PPC} points a cycle)",
             "osc.c_var": f"cvar.sp (chain_fit's deck and ramp, band {band}): 20 mV over 30 ns up and back, "
                          "source on vctrl",
             "div.t_div2, div.t_cml2cmos": "cvar.sp first point: tank crossing (either sense) to Q rising; Q crossing "
@@ -916,8 +926,8 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                          f"{-E_UNSKEWED['00'] * 1e9:+.2f}..{E_UNSKEWED['00'] * 1e9:+.2f} ns and (1,1) "
                          f"{-E_UNSKEWED['11'] * 1e9:+.2f}..{E_UNSKEWED['11'] * 1e9:+.2f} ns in {E_STEP * 1e9:.3f} ns "
                          f"steps; (0,1) {-E_INNER * 1e9:+.2f}..0 ns in {E_STEP * 1e9:.3f} ns steps, then "
-                         f"{E_FINE_FROM * 1e9:+.2f}..{E_MAX * 1e9:+.2f} ns in {E_FINE * 1e9:.3f} ns steps out and back "
-                         "(each point twice, averaged), then T/2 - tau1 -+ "
+                         f"{E_FINE_FROM * 1e9:+.2f}..{E_MAX * 1e9:+.2f} ns in {E_FINE * 1e9:.3f} ns steps out and back to "
+                         f"{BACK_TO * 1e9:+.2f} ns (each point there twice, averaged), then T/2 - tau1 -+ "
                          f"{KINK_HALF * 1e9:.2f} ns in {KINK_STEP * 1e12:.0f} ps steps (a second deck); (1,0) its "
                          "mirror, out only; tau1, tau2 from up's width at e = 0 in "
                          "(0,0), (1,1); cycles where a "

@@ -22,8 +22,9 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 def test_phase_error_sweep_is_gradual_and_covers_the_range():
     """The pump run's divider edge per skew state: (0,0) and (1,1) around e = 0 (e = 0 itself for tau1 and tau2),
     the skewed states from the inner side of 0 out to E_MAX on their lock point's side, in E_FINE steps over the
-    MASH's span (and back in the states of BACK, each fine point twice), never more than E_STEP from one cycle to the next (a larger jump
-    would move a divider edge into the detector's reset)."""
+    MASH's span (and back in the states of BACK down to BACK_TO, each of those fine points twice, the kink at
+    T/2 - tau1 among them), never more than E_STEP from one cycle to the next (a larger jump would move a
+    divider edge into the detector's reset)."""
     for st in SKEW_STATES:
         seq = np.array(mb.e_sequence(st))
         assert np.max(np.abs(np.diff(seq))) <= mb.E_STEP + 1e-15, st
@@ -37,8 +38,11 @@ def test_phase_error_sweep_is_gradual_and_covers_the_range():
         fine = np.unique(read[s * read >= round(mb.E_FINE_FROM * 1e12)])      # ascending
         assert np.all(np.abs(np.diff(fine) - mb.E_FINE * 1e12) < 0.6)
         counts = {x: int(np.sum(read == x)) for x in fine}
-        twice = 2 if st in mb.BACK else 1
-        assert all(c == twice for x, c in counts.items() if abs(x) != round(mb.E_MAX * 1e12)), counts
+        back = round(mb.BACK_TO * 1e12) if st in mb.BACK else None
+        want = {x: 2 if back is not None and back <= abs(x) < round(mb.E_MAX * 1e12) else 1 for x in fine}
+        assert counts == want, counts
+        # the back sweep reaches 0.5 ns below the kink at every corner (tau1 0.18 to 0.34 ns)
+        assert st not in mb.BACK or mb.BACK_TO <= mb.T_REF / 2 - 0.34e-9 - 0.5e-9
         # every corner's lock point -+ the MASH's span lies within the fine part (tau2 1.62 to 2.24 ns), to
         # a few tens of ps
         assert mb.E_FINE_FROM <= 1.62e-9 - mb.LOCK_SPAN + 0.02e-9 and 2.24e-9 + mb.LOCK_SPAN <= mb.E_MAX + 0.2e-9
