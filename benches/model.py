@@ -79,8 +79,8 @@ OSC_SETTLE, OSC_READ = 6e-9, 6e-9        # the loop bench's fit: within about 0.
 CURVE_READ = 4e-9                        # the curves read 10 cycles at least; the 2 ns saved pay for the fit's
                                          # fine run (band 0 at tt drifts under 70 ppm after 7 ns)
 FIT_BAND = 16                            # the run's c: this band at the window's top, read again at the fine step
-FIT_PPC = 100                            # the fine step, points a cycle: c moves by d e (e 1.3e-3 at 50 points, d
-                                         # about c^2) from its value at 200 points, under 1 ppm of any corrected f
+FIT_PPC = 100                            # the fine step, points a cycle: c read 0.2 % higher than at 200 points
+                                         # at tt, which moves a corrected frequency by 3 ppm
 C_LEVELS = 3                             # varactor capacitance read at the window's ends and middle
 PUMP_CODE = 20                           # Icp = 40 I_unit / 8, the nominal 100 uA
 E_MAX = 3.5e-9                           # phase error swept up to +-E_MAX in the skewed states: their lock point
@@ -116,8 +116,8 @@ ISF_KICKS = 24                           # charge kicks spread over the cycle, o
 ISF_GAP = 6
 ISF_Q = 20e-15                           # C a kick (about 1 % of the tank's swing): small signal, well above
                                          # the time step's noise
-ISF_PPC = 50                             # time points a cycle for the kicked run: each kick's shift is a jump
-                                         # between two fits over the same step, so the step's error cancels
+ISF_PPC = 100                            # time points a cycle for the kicked run (at 50 the ISF's average, which
+                                         # sets the flicker's share, read 3.4 times its value)
 OSC_BIAS_POINTS = 8
 PUMP_WHITE_F = 300e6                     # the pump's noise is white here (above its flicker and the replica loop)
 ISF_HARMONICS = 3                        # the ISF's Fourier series, fitted to the kicks
