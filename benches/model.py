@@ -36,10 +36,10 @@ one ngspice run after another, one thread each:
   currents into vga and vgb in the chain at the ends of the lock points' range, and .noise of each group's mean gate voltage
   with their cross spectrum (benches/lib/model_gatenoise.sp).
 
-The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` with the ss_hot bench beside it,
-the measurements took 14.6 minutes of ngspice on one thread (the pump's two decks, 114 + 14 reference periods,
-6.4 of them), the model 1.5 and the logic's lock case 0.8: 16.8 in all (ss_hot 16.7). On a loaded machine the
-pump's decks took up to a fifth longer.
+The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` beside six other benches, the
+measurements took 16.3 minutes of ngspice on one thread (curves 4.1, cvar 3.3, the pump's two decks of 98 + 14
+reference periods 5.0, ISF 1.4, gate gains 1.4, the divider 1.0), the model 2.1 and the logic's lock case 1.2:
+19.7 in all.
 
 It writes blocks.json in $SIGNOFF_DIR, prints each measured figure as `name = number`, then runs the model
 (model.rows) and the logic's harness on that file for the loop's rows. A missing model or harness is a failure:

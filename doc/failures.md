@@ -968,3 +968,17 @@ the seven corners).
   change is not in the bench: the whole bench at ff_cold could not be rerun on it in this release. At ss_hot the
   transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
   (lock_corners); the settling runs lock at every corner.
+
+### The model bench's time
+
+- **The ISF read at 50 points a cycle.** `signoff sim signoff/lo_synth.toml model --corner tt` with ISF_PPC 50
+  (commit 53626d9): isf_dc_rel read 0.0396 against 0.0115 at 100 points, osc_l_100khz_dbc rose from -93.8 to
+  -82.7 dBc/Hz, and inband_delta_db fell from 7.66 to 3.33 dB through integer mode's higher floor. Cause: the
+  ISF's average is about 1 % of its peak, and the step's error in the kicked run is of that order. Fix: the
+  ISF run stays at 100 points a cycle.
+- **A coarser step in the pump sweep adds folding.** The (0,1) state at a 40 ps maximum step against 20 ps
+  (tt): 1.53 times faster, points 0.06 fC rms apart (0.12 at most), and the model on that curve read
+  inband_delta_db 7.71 against 7.66 and jitter_ps 0.736 against 0.729, where the out and back reads of the
+  20 ps run alone give 7.658 to 7.661 and 0.728 to 0.730. Not taken. KLU in place of Sparse gave no gain on
+  the pump deck (49.8 against 50.9 s for (1,1)): loading the devices took 8.2 of an oscillator point's
+  9.8 s of analysis (ngspice rusage).
