@@ -79,8 +79,8 @@ OSC_SETTLE, OSC_READ = 6e-9, 6e-9        # the loop bench's fit: within about 0.
 CURVE_READ = 4e-9                        # the curves read 10 cycles at least; the 2 ns saved pay for the fit's
                                          # fine run (band 0 at tt drifts under 70 ppm after 7 ns)
 FIT_BAND = 16                            # the run's c: this band at the window's top, read again at the fine step
-FIT_PPC = 100                            # the fine step, points a cycle: c read 0.2 % higher than at 200 points
-                                         # at tt, which moves a corrected frequency by 3 ppm
+FIT_PPC = 200                            # the fine step, points a cycle (RP3: c from 50 and 200; at 100, c read
+                                         # 0.2 % higher at tt, 3 ppm in a corrected frequency, 0.3 minutes less)
 C_LEVELS = 3                             # varactor capacitance read at the window's ends and middle
 PUMP_CODE = 20                           # Icp = 40 I_unit / 8, the nominal 100 uA
 E_MAX = 3.5e-9                           # phase error swept up to +-E_MAX in the skewed states: their lock point
