@@ -69,6 +69,15 @@ xret d3 d2 d1 d0 rck vddr 0 q3 q2 q1 q0 retime
 .ic v(q2)=0 v(xret.xb2.qb)=1.1 v(xret.xb2.n2)=1.1 v(xret.xb2.n1)=1.1
 .ic v(q1)=1.1 v(xret.xb1.qb)=0 v(xret.xb1.n2)=1.1 v(xret.xb1.n1)=0
 .ic v(q0)=0 v(xret.xb0.qb)=1.1 v(xret.xb0.n2)=1.1 v(xret.xb0.n1)=1.1
+* The divider starts in a legal state of its count at P = 10 (ck low, fdiv high, cells 2 and 3 at the end of
+* their cycle), the state its own start from 0 V reached at tt after 20 ck periods. From 0 V its first cycle
+* came out 6 ck periods long at tt and 9 at ss_hot, so its edges stood 2 ck later at ss_hot, the centring moved
+* the reference by a whole period and the judged cycles took in the held word. From this state the edges fall
+* at 1.50 ns + k tper at tt (as from 0 V), 1.53 ns at ss_hot and 1.48 ns at ff_cold.
+.ic v(fdiv)={vdd} v(xmmd.xe.fdiv_early)={vdd} v(xmmd.xe.b4)={vdd} v(xmmd.mo2)={vdd} v(xmmd.mo3)={vdd}
+.ic v(xmmd.c2)={vdd} v(xmmd.p1l)={vdd} v(xmmd.xe.p3l)={vdd} v(xmmd.xe.ckn)={vdd}
+.ic v(xmmd.xc1.b1)={vdd} v(xmmd.xc1.b2)={vdd} v(xmmd.xc1.mob)={vdd} v(xmmd.xc2.b1)={vdd} v(xmmd.xc2.b2)={vdd}
+.ic v(xmmd.xe.a1)={vdd} v(xmmd.xe.a2)={vdd} v(xmmd.xe.b1)={vdd} v(xmmd.xe.b2)={vdd}
 
 * ---- ideal MASH word: two identical 3-bit counters on mclk, word delay 1.2 ns (s) and 0.3 ns (f) ----
 * clk_delay + half the 50 ps DAC edge = tcw at the 50 % point. Counter bit 0 toggles at each word change.
