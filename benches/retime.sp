@@ -4,18 +4,22 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 * changes on pfd_sr's mclk. The reference is ideal, 144 MHz.
 * The word is an ideal pattern of the MASH's range, P = 10 + y, y = -2 +4 -3 +1 -1 +3 -3 +1 (period 8, sum 0,
 * never the same word twice in a row): a 3-bit counter on mclk rising, its output delay tcw = 1.2 ns (worst
-* for setup) and 0.3 ns (worst for hold), one run each. With the ratio's mean exactly 10 the divider edge
-* walks over e = Tck x (running sum of y), a span of 4 Tck = 2.78 ns: every cycle sits at a different e.
+* for setup) for cycles 5 to 12 and 0.3 ns (worst for hold) for cycles 13 to 20 of one run. Two counters count
+* the same edges, and the word switches from the slow one to the fast one 4 ns after mclk 12, when both hold
+* the same count. With the ratio's mean exactly 10 the divider edge walks over e = Tck x (running sum of y),
+* a span of 4 Tck = 2.78 ns: every cycle of a pattern period sits at a different e.
 * The word is held at 10 for the first 25 ns, and the retime flops start at P = 10, so the divider's phase is
 * the same in every run; each state's runs delay the reference so that the divider edges' mean offset m0 from
 * the undelayed reference sits on the lock point (s = +1.87 ns (0,1), 0 (0,0), -1.87 ns (1,0): tau2 and lock
 * points of benches/pfd.sp at tt).
 * Each cycle's e is the pfd's up-minus-dn on-time (transfer slope 1).
-* Each run is centred on the lock point: if the middle of its judged e span misses 0 by more than 0.15 ns,
-* the reference moves by the miss and the run is repeated, at most three runs for each state and tcw
-* (retime_runs counts the judged runs only). The start: m0 = 1.82 ns, read at tt with the retimed divider, the
-* flops starting at P = 10 and the counters at the first rck after 20 ns (the state 00 runs of commit 89ce5c1
-* centred at 1.824 ns after one miss of 0.704 ns from 1.12 ns). A miss in state 00 is the start-up phase,
+* Each run is centred on the lock point: if the middle of the e span of cycles 5 to 12 misses 0 by more than
+* 0.15 ns, the reference moves by the miss and the run is repeated, at most three runs for each state
+* (retime_runs counts the judged runs only). The run pauses after cycle 12 for that check and resumes only
+* when it is judged, so a miss costs 13 reference cycles, not the whole run. The start: m0 = 1.82 ns, read
+* at tt with the retimed divider, the flops starting at P = 10 and the counters at the first rck after 20 ns
+* (the state 00 runs of commit 89ce5c1 centred at 1.824 ns after one miss of 0.704 ns from 1.12 ns); the
+* divider's legal start (below) keeps it at every corner. A miss in state 00 is the start-up phase,
 * common to every state (rdc); a further miss in state 01 is the skew's tau2 against 1.87 ns, which state 10
 * takes with the opposite sign (dts).
 * Time step: trap, 20 ps at most: against 10 ps the divider's edges of release 1's calibration run at tt (its
@@ -31,7 +35,7 @@ retime bench: mmd + retime + pfd_sr, the divider edge swept over s + e in each s
 *                       MMD reads P (one ck period before the fdiv edge that the reading launches)
 *   retime_p_hold_ns    least time from the ck edge at which the MMD read P to the first change of q after it
 *   retime_e_min_ns, retime_e_max_ns   range of e covered by the judged cycles
-*   retime_power_mw     average supply power of retime alone (own supply source), worst run
+*   retime_power_mw     average supply power of retime alone (own supply source), worst pattern period
 
 .include cells/pfd_sr.sp
 .include cells/retime.sp
@@ -109,8 +113,9 @@ axf2 [fc2 fa01] fd2 xorm
 af2 fd2 dmclk nul crst fc2 fc2b fff
 adacs [sc2 sc1 sc0] [cs2 cs1 cs0] dacm
 adacf [fc2 fc1 fc0] [cf2 cf1 cf0] dacm
-* nw = 1 selects the slow counter (tcw 1.2 ns), 0 the fast one (0.3 ns); c = count 0..7 (edges kept)
-vnw nw 0 dc 1
+* nw = 1 selects the slow counter (tcw 1.2 ns), 0 the fast one (0.3 ns) from v(nsw) ns on; c = count 0..7
+vsw nsw 0 dc 1000
+bnw nw 0 v = clamp01((v(nsw)*1n - time)/50p + 0.5)
 bc2 c2 0 v = v(nw)*v(cs2) + (1-v(nw))*v(cf2)
 bc1 c1 0 v = v(nw)*v(cs1) + (1-v(nw))*v(cf1)
 bc0 c0 0 v = v(nw)*v(cs0) + (1-v(nw))*v(cf0)
@@ -130,7 +135,7 @@ bd0 d0 0 v = {vdd}*((time < ten) ? 0 : w0(v(c2),v(c1),v(c0)))
 btg dtg 0 v = {vdd}*v(c0)
 
 .options method=trap
-.tran 5p 95n 0 20p
+.tran 5p 152n 0 20p
 
 .control
 set num_threads=1
@@ -164,6 +169,7 @@ let rdc = 0
 let s = 0
 let rd = 0
 let cc = 0
+let dm = 0
 * ---- the start: the divider edges' mean offset from the undelayed reference (see the header) ----
 let rd0 = 0
 let m0 = 1.82
@@ -200,67 +206,80 @@ foreach st 00 01 10
   let rdv = const.rd
   alter vrd dc=$&rdv
   echo "phase $st rd $&rdv"
-  * ---- the two runs: tcw 1.2 ns, then 0.3 ns ----
-  foreach w 1 0
-    alter vnw dc=$w
-    * centring: the divider's start-up phase and the pattern's rotation at ten (how many mclk edges come
-    * before it) depend on the cells, on rd and on tcw, so the calibration may miss; a run whose judged
-    * edges (e from up and dn, taken from the lock point) miss 0 by more than 0.15 ns in the middle of
-    * their span moves the reference by the miss and runs again: at most three runs, the last one judged
-    let const.miss = 1
-    let const.ncen = 0
-    while const.miss gt 0.15
-      let rdv = const.rd
-      alter vrd dc=$&rdv
-      tran 5p 95n 0 20p uic
-      let vd = v(vdd)[0]
-      let emn = 100
-      let emx = -100
-      let j = 5
-      while j lt 13
-        let ta = t0 + const.rd*1e-9 + j*tp + const.cc - tp/2
-        let tb = ta + tp
-        meas tran aup integ v(up) from=$&ta to=$&tb
-        meas tran adn integ v(dn) from=$&ta to=$&tb
-        let ea = (aup - adn)/vd*1e9
-        if ea lt emn
-          let emn = ea
-        end
-        if ea gt emx
-          let emx = ea
-        end
-        let j = j + 1
-      end
-      let mid = (emn + emx)/2
-      let const.miss = abs(mid)
-      let const.ncen = const.ncen + 1
-      let ncv = const.ncen
-      let rdw = const.rd
-      echo "centring $st tcw$w run $&ncv rd $&rdw e $&emn .. $&emx miss $&mid"
-      if const.ncen ge 3
-        let const.miss = 0
-      end
-      if const.miss gt 0.15
-        let const.rd = const.rd + mid
-        if $st = 01
-          let const.dts = const.dts - 2 * mid
-        end
-        let const.rdc = const.rdc + mid
-      end
-    end
+  * ---- one run: tcw 1.2 ns for cycles 5 to 12, then 0.3 ns for cycles 13 to 20 ----
+  * centring: the divider's start-up phase and the pattern's rotation at ten (how many mclk edges come
+  * before it) depend on the cells, on rd and on tcw, so the calibration may miss; a run whose judged
+  * edges (e from up and dn, taken from the lock point) miss 0 by more than 0.15 ns in the middle of
+  * their span moves the reference by the miss and runs again: at most three runs, the last one judged
+  let const.dm = (const.s gt 0) ? const.snom : 0
+  let const.miss = 1
+  let const.ncen = 0
+  while const.miss gt 0.15
+    let rdv = const.rd
+    alter vrd dc=$&rdv
+    let tswv = (t0 + const.rd*1e-9 + 12.5*tp + const.dm*1e-9 + 4e-9)*1e9
+    alter vsw dc=$&tswv
+    let tcen = t0 + const.rd*1e-9 + 12.5*tp + const.cc + 0.1e-9
+    let tend = t0 + const.rd*1e-9 + 21*tp + const.s*1e-9 + 2.5e-9
+    delete all
+    stop when time > $&tcen
+    tran 5p $&tend 0 20p uic
     let vd = v(vdd)[0]
-    let vh = vd/2
-    * divider periods in ck periods, cycles 5..12 (one pattern period), against the pattern at its best
-    * rotation (the first period after the word is released still runs the held word)
-    let np = vector(8)
+    let emn = 100
+    let emx = -100
     let j = 5
     while j lt 13
+      let ta = t0 + const.rd*1e-9 + j*tp + const.cc - tp/2
+      let tb = ta + tp
+      meas tran aup integ v(up) from=$&ta to=$&tb
+      meas tran adn integ v(dn) from=$&ta to=$&tb
+      let ea = (aup - adn)/vd*1e9
+      if ea lt emn
+        let emn = ea
+      end
+      if ea gt emx
+        let emx = ea
+      end
+      let j = j + 1
+    end
+    let mid = (emn + emx)/2
+    let const.miss = abs(mid)
+    let const.ncen = const.ncen + 1
+    let ncv = const.ncen
+    let rdw = const.rd
+    echo "centring $st run $&ncv rd $&rdw e $&emn .. $&emx miss $&mid"
+    if const.ncen ge 3
+      let const.miss = 0
+    end
+    if const.miss gt 0.15
+      let const.rd = const.rd + mid
+      if $st = 01
+        let const.dts = const.dts - 2 * mid
+      end
+      let const.rdc = const.rdc + mid
+    end
+  end
+  delete all
+  resume
+  let vd = v(vdd)[0]
+  let vh = vd/2
+  foreach w 1 0
+    if $w = 1
+      let j0 = 5
+    else
+      let j0 = 13
+    end
+    let j1 = j0 + 8
+    * divider periods in ck periods, one pattern period, against the pattern at its best rotation
+    let np = vector(8)
+    let j = j0
+    while j lt j1
       let tr0 = t0 + const.rd*1e-9 + j*tp
       let tsa = tr0 + const.s*1e-9 - 2.5e-9
       let tsb = tsa + tp
       meas tran f1 when v(fdiv)=$&vh rise=1 td=$&tsa
       meas tran f2 when v(fdiv)=$&vh rise=1 td=$&tsb
-      let np[j-5] = floor((f2 - f1)/tck + 0.5)
+      let np[j-j0] = floor((f2 - f1)/tck + 0.5)
       let j = j + 1
     end
     let bestm = 100
@@ -291,8 +310,8 @@ foreach st 00 01 10
     let npv7 = np[7]
     echo "ratios $st tcw$w $&npv0 $&npv1 $&npv2 $&npv3 $&npv4 $&npv5 $&npv6 $&npv7 mismatches $&bestm"
     * each sample: q after rck against the word before it; setup, hold and e
-    let j = 5
-    while j lt 13
+    let j = j0
+    while j lt j1
       let tr0 = t0 + const.rd*1e-9 + j*tp
       let tsearch = tr0 + const.s*1e-9 - 2.5e-9
       meas tran trk when v(rck)=$&vh rise=1 td=$&tsearch
@@ -380,15 +399,15 @@ foreach st 00 01 10
       end
       let j = j + 1
     end
-    let ta = t0 + 5*tp
-    let tb = t0 + 13*tp
+    let ta = t0 + j0*tp
+    let tb = t0 + j1*tp
     meas tran isup avg i(vsupr) from=$&ta to=$&tb
     let pw = -isup*vd*1000
     if pw gt const.pwr_worst
       let const.pwr_worst = pw
     end
-    let const.nruns = const.nruns + 1
   end
+  let const.nruns = const.nruns + 1
 end
 let wv = const.wrong
 let jv = const.judged
