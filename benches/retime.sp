@@ -259,6 +259,11 @@ foreach st 00 01 10
       let const.rdc = const.rdc + mid
     end
   end
+  * the judged run's own miss moves the next states' start too (it is left in this state's run)
+  if $st = 01
+    let const.dts = const.dts - 2 * mid
+  end
+  let const.rdc = const.rdc + mid
   delete all
   resume
   let vd = v(vdd)[0]
