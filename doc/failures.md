@@ -968,3 +968,23 @@ the seven corners).
   change is not in the bench: the whole bench at ff_cold could not be rerun on it in this release. At ss_hot the
   transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
   (lock_corners); the settling runs lock at every corner.
+
+### The retime bench's 6 wrong words at ss_hot
+
+- **Each ss_hot run judged the held word once.** The clean-clone CI run of commit 67ec01f read 6 wrong words at
+  ss_hot. In a rerun (`signoff sim signoff/lo_synth.toml retime --corner ss_hot`, commit 5de03c0) every sample
+  took the right word with 0.85 ns of setup and 2.03 ns of hold, and each of the six runs read the ratios
+  10 14 7 11 9 13 7 11, so the first judged period ran the held 10 where the pattern's 8 was due. Cause: the
+  divider started from 0 V. Its first cycle came out 6 ck periods long at tt and 9 at ss_hot, so at ss_hot its
+  edges stood 2 ck later than the start m0 (read at tt) assumed. State 00's centring then missed by 3.6 ns, moved
+  the reference by a whole period in three runs, and the judged cycles began before the pattern did. The
+  detector's replicas and the retime flops were not at fault. Fix: the divider starts from a legal state of its
+  count at P = 10 (the state its start from 0 V reaches at tt after 20 ck periods). Its edges then stand at
+  1.50 / 1.53 / 1.48 ns + k x 6.94 ns at tt / ss_hot / ff_cold, and state 00 centres in its first run at every
+  corner.
+- **The bench took 14 to 19 minutes.** Each state ran the two word delays as two runs of 95 ns, and a centring
+  miss cost a whole run. Now one run a state carries both: the slow counter's word through cycle 12, then the
+  fast counter's, switched 4 ns after mclk 12 when both hold the same count. The run pauses after cycle 12 for
+  the centring check (ngspice `stop when`, then `resume`), and each state's judged miss moves the later states'
+  start. The judged cycles and samples are the same 48. State 10 now centres within 0.01 ns at every corner,
+  where it had missed by up to 0.12 ns.
