@@ -968,3 +968,23 @@ the seven corners).
   change is not in the bench: the whole bench at ff_cold could not be rerun on it in this release. At ss_hot the
   transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
   (lock_corners); the settling runs lock at every corner.
+
+### The pushing bench's floor at ff_cold and its run time
+
+- **The floor read the start-up's drift, not the chain.** `signoff sim signoff/lo_synth.toml pushing --corner
+  ff_cold` read tie_floor_pp_ps 0.238 against 0.2 and took 28 to 29 minutes a corner in CI. A run with the inner
+  nodes saved showed the LO still drifting by about 1 kHz/ns in the floor window (90 to 140 ns) and in the
+  ripple window. vctrl was still coming back from the oscillator's first swing through the filter (about 8 mV
+  at start-up, 0.7 mV over the floor window, tau about 30 ns). nbias, ncas and the sink's diode also moved
+  together, with a time constant near 160 ns. The sink's filtered gate (ngf) moved by 0.01 mV, and the
+  varactors' gate mean had settled, so the new gate bias is not the cause. The same drift made a line-only fit
+  of one ripple period read 0.44 to 0.81 ps depending on where the window sat, and the two-period window read
+  0.46 to 0.67 ps. Fix in benches/pushing.sp and benches/pushing_post.py: until 20 ns the bench ties the
+  filter's nodes to vmid and the gate pairs' common mode to their bias through conductances that fade out over
+  1 ns. The TIE fit gets a parabola for the drift that is left, so one ripple period is enough (0.60 to 0.62 ps
+  at any position). The floor then reads 0.103 ps at ff_cold (0.280 without the drift term), and a corner
+  takes under 10 minutes on this machine. bias_beta's slow settling after the oscillator starts is left in
+  the deck. Starting it at its oscillating state would need a much longer run.
+- **vctrl's ripple share reads higher on one period.** pushing_vctrl_ripple read 3.4 % at ff_cold on two periods
+  and reads 4.25 % on the new single period. vctrl's own drift after the ripple's onset is about half the
+  ripple's amplitude on vctrl, so a line does not fully take it out. The row still holds at 6 %.
