@@ -1239,14 +1239,14 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
                 + cf * v["xsyn.xcp.vcpf"] + cd * (v["xsyn.xcp.vcpf"] - v["xsyn.xcp.vdum"]))
 
     refs = ref[:CYCLES_B + 1]
-    phase = []
-    for x in refs[:-1]:       # the divider's edge nearest the lock point of this reference edge
-        d = div[(div > x + lock_off - T_REF / 2) & (div <= x + lock_off + T_REF / 2)]
-        phase.append(d[np.argmin(np.abs(d - x - lock_off))] - x - lock_off if d.size else np.nan)
-    phase = np.array(phase)
-    if np.isnan(phase).any():
-        raise BenchError(f"transistor run: no divider edge near the lock point of {int(np.isnan(phase).sum())} "
-                         "reference edges")
+    # the phase error the detector saw: the release leaves it clear (pfd_clear), so it pairs the k-th reference
+    # edge from r1 with the k-th divider edge from the release. The MASH's first words after its reset (8, 8,
+    # 11 at ss_hot) and the step move the divider's edge by up to 3.6 ns from the lock point, past half a
+    # period, where the divider edge nearest the lock point is the wrong one
+    paired = div[div > T_HOLD_B + 0.2e-9][:CYCLES_B]
+    if paired.size < CYCLES_B or refs.size < CYCLES_B + 1:
+        raise BenchError(f"transistor run: {paired.size} divider and {refs.size} reference edges after the release")
+    phase = paired - refs[:-1] - lock_off
     h = CYCLES_B // 2
     # the divider lagging (phase > 0) needs a faster oscillator: vctrl up (Kvco > 0), charge into the filter.
     # Judged in each half whose phase error sums to 0.5 ns or more, and between the halves (a step of -2 STEP_S

@@ -60,16 +60,8 @@ def nodeset(inst: str = "xsyn", vdd: float = 1.2) -> str:
         f = f"{x}.xret.xb{b}"
         s += [(f"{f}.n1", hi), (f"{f}.n2", hi), (f"{f}.qb", hi), (f"{x}.p{b}", lo)]
     s += [(f"{x}.xpfd.xk", hi), (f"{x}.rck", lo)]
-    # detector: ref and fdiv low, both flops reset (latch node net1 high, q and qo low, up = dn = 0), their
-    # clock chains at a low clock; the C-element's r0 low (r0b high on its keeper), xa charged to vdd and
-    # xab low, both resets released (rbr = rbd = 1); refb = NOT ref high, its replica xm low, mclk high
-    s += [(f"{x}.up", lo), (f"{x}.upb", hi), (f"{x}.dn", lo), (f"{x}.dnb", hi)]
-    s += [(f"{x}.xpfd.qr", lo), (f"{x}.xpfd.qd", lo), (f"{x}.xpfd.ur", lo), (f"{x}.xpfd.dr", lo)]
-    s += [(f"{x}.xpfd.r0b", hi), (f"{x}.xpfd.r0", lo), (f"{x}.xpfd.xa", hi), (f"{x}.xpfd.xab", lo)]
-    s += [(f"{x}.xpfd.rbr", hi), (f"{x}.xpfd.rbd", hi)]
+    # detector: refb = NOT ref high, its replica xm low, mclk high (the flops and their resets: mmd_ic)
     s += [(f"{x}.xpfd.refb", hi), (f"{x}.xpfd.xm", lo), ("mclk", hi)]
-    for fl in ("xfr", "xfd"):
-        s += [(f"{x}.xpfd.{fl}.{n}", v * vdd) for n, v in PFD_FF_RESET.items()]
     # pump: its replica amplifier (vpg drives the up source, which must match the down source into vdum,
     # itself held at vcpf) is a high-gain loop; start it balanced: vdum, vo and vcpf at vcp's preset level
     # (about mid), vpg one PMOS VSG (about 0.45 V) below vdd
@@ -92,6 +84,14 @@ def mmd_ic(inst: str = "xsyn", vdd: float = 1.2) -> str:
     s += [(f"{x}.xmmd.mo1", hi), (f"{x}.xmmd.mo2", hi), (f"{x}.xmmd.mo3", hi)]
     s += [(f"{x}.xmmd.xe.fdiv_early", lo), (f"{x}.xmmd.xe.a4", hi), (f"{x}.xmmd.xe.b4", lo),
           (f"{x}.xmmd.xe.fdiv_b", hi), ("fdiv", lo)]
+    # the detector's flops reset with their clocks low (net1 high, q and qo low, up = dn = 0), the C-element's
+    # r0 low, xa charged to vdd, both resets released: at ff_cold the divider flop's clock chain stopped the
+    # operating point with these as nodesets
+    s += [(f"{x}.xpfd.{fl}.{n}", v * vdd) for fl in ("xfr", "xfd") for n, v in PFD_FF_RESET.items()]
+    s += [(f"{x}.xpfd.qr", lo), (f"{x}.xpfd.qd", lo), (f"{x}.xpfd.ur", lo), (f"{x}.xpfd.dr", lo)]
+    s += [(f"{x}.up", lo), (f"{x}.dn", lo), (f"{x}.upb", hi), (f"{x}.dnb", hi)]
+    s += [(f"{x}.xpfd.rbr", hi), (f"{x}.xpfd.rbd", hi), (f"{x}.xpfd.r0b", hi), (f"{x}.xpfd.r0", lo),
+          (f"{x}.xpfd.xa", hi), (f"{x}.xpfd.xab", lo)]
     return _lines(s).replace(".nodeset", ".ic", 1)
 
 
