@@ -20,8 +20,8 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
    pump code, vcp held at its lock level, over the lock point's MASH span, with the detector's tau1, tau2, mclk
    and rck delays in that state: pump_sweep), into blocks/loop_blocks.json. The curve's zero is the lock offset
    that places the settling run's release.
-2. Settling run: bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through d_cosim,
-   the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
+2. Settling run: bias, detector, pump and filter as transistors, the MASH as RTL through d_cosim, the retime
+   flops, the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
    following the step-free curve divided by the cycle's ratio, exact in time; the ratio registers of the
    transistor divider's convention; its measured delay; the varactors' capacitance on vctrl). From preset codes
    (band, pump code, skew) and the filter charged to the start's vctrl (.ic, the pump holding), the hold is
@@ -472,8 +472,8 @@ def fit_curve(f, v):
 # ----------------------------------------------------------------------------------- 1. settling run ---------
 
 def settle_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_stop, raw):
-    """The settling run's deck: transistor bias, detector, pump, filter and retime flops; the MASH as RTL through
-    d_cosim; the oscillator and the divider as behaviour fitted at this corner.
+    """The settling run's deck: transistor bias, detector, pump and filter; the MASH as RTL through d_cosim; the
+    retime flops, the oscillator and the divider as behaviour fitted at this corner.
 
     Behavioural oscillator and divider: the divider's cycle k holds r_k cycles of ck = f_osc / 2, so one cycle of
     an XSPICE d_osc whose frequency is f_ck(vctrl) / r_k is one divider cycle, its phase the oscillator's phase
@@ -508,14 +508,22 @@ xbias vdd vss en nbias pbias ncas pcas vlo vmid vhi bias_beta
 xpfd ref fdiv sel_r sel_d vdd vss up upb dn dnb mclk rck pfd_sr
 xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp cp
 xlpf vcp preset1 preset0 vlo vmid vhi vdd vss vctrl lpf
-xret w3 w2 w1 w0 rck vdd vss p3 p2 p1 p0 retime
+* ---- retime flops as behaviour: rck from the detector's replica, loaded as the four flops load it ----
+* In transistors they took a third of this run's time (their dynamic nodes); the retime bench and the transistor
+* run hold the flops themselves
+arin [w3 w2 w1 w0 rck] [dw3 dw2 dw1 dw0 drck] adc_s
+{ff('r3', 'dw3', 'drck', 'dp3', 0).replace(' ff0', ' ffr')}
+{ff('r2', 'dw2', 'drck', 'dp2', 0).replace(' ff0', ' ffr')}
+{ff('r1', 'dw1', 'drck', 'dp1', 0).replace(' ff0', ' ffr')}
+{ff('r0', 'dw0', 'drck', 'dp0', 0).replace(' ff0', ' ffr')}
+.model ffr d_dff(ic=0 clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+crck rck 0 55f
 * ---- behavioural oscillator and divider, fitted at this corner (band {f['band']}) ----
 * the varactors' capacitance at vctrl under oscillation, returned to the filter's reference
 cvar vctrl vdd {f['c_vctrl']:.4e}
 * ratio register: the cycle that starts at a wrap holds P as it stands then (the transistor divider, cells/mmd.sp:
 * the period from fdiv edge k to k + 1 holds the P that stands just before edge k; the retime flops change P
 * just after each edge); 10 at first
-ain [p3 p2 p1 p0] [dp3 dp2 dp1 dp0] adc_s
 .model adc_s adc_bridge(in_low={{vdd/2-0.01}} in_high={{vdd/2+0.01}} rise_delay=1e-12 fall_delay=1e-12)
 .model ff1 d_dff(ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model ff0 d_dff(ic=0 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
