@@ -46,12 +46,14 @@ def test_whole_deck_is_transistors_throughout(tmp_path):
 
 
 def test_settle_deck_keeps_the_loop_blocks_in_transistors(tmp_path):
-    """The settling run: detector, pump, filter, retime and bias as cells; oscillator and divider behavioural."""
+    """The settling run: detector, pump, filter and bias as cells; retime flops, oscillator and divider
+    behavioural (the retime flops clocked by the detector's own rck)."""
     text = loop.settle_deck(tmp_path, "* header", tmp_path / "cells.spice", 1.2, channel("LK"), _fit_example(),
                             [0.5e-9], 1e-6, "x.raw")
-    for inst, cell in (("xbias", "bias_beta"), ("xpfd", "pfd_sr"), ("xcp", "cp"), ("xlpf", "lpf"),
-                       ("xret", "retime")):
+    for inst, cell in (("xbias", "bias_beta"), ("xpfd", "pfd_sr"), ("xcp", "cp"), ("xlpf", "lpf")):
         assert any(line.startswith(inst + " ") and line.split()[-1] == cell for line in text.splitlines())
+    assert "arin [w3 w2 w1 w0 rck] [dw3 dw2 dw1 dw0 drck] adc_s" in text
+    assert not any(line.split()[-1] == "retime" for line in text.splitlines() if line.startswith("x"))
     assert "d_osc" in text and "vco" not in [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
     # the start: the filter's nodes charged by .ic, no ladder preset (RV2: 300 to 1000 ppm off lock)
     assert ".ic v(xlpf.c1)=0.59800 v(vcp)=0.59800 v(vctrl)=0.59800" in text
