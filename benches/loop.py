@@ -1240,8 +1240,13 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     cf = cap_cmim(cells_text, "cp", "xcf")
     cd = cap_cmim(cells_text, "cp", "xcd")
 
+    # each node averaged over the two tank cycles before x: the varactors carry the tank's second harmonic onto
+    # vctrl (18 mV, about 90 fC on C3 and the varactors), which a sample at one instant reads as charge
+    t_avg = 2.0 / f["f_target"]
+
     def charge(x):
-        v = {n: float(np.interp(x, t, raw[f"v({n})"]))
+        m = (t >= x - t_avg) & (t <= x)
+        v = {n: float(np.trapezoid(raw[f"v({n})"][m], t[m]) / (t[m][-1] - t[m][0]))
              for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf", "xsyn.xcp.vdum")}
         return (c1 * v["xsyn.xlpf.c1"] + c2 * v["vcp"] + (c3 + f["c_vctrl"]) * v["vctrl"]
                 + cf * v["xsyn.xcp.vcpf"] + cd * (v["xsyn.xcp.vcpf"] - v["xsyn.xcp.vdum"]))
@@ -1251,10 +1256,15 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     # edge from r1 with the k-th divider edge from the release. The MASH's first words after its reset (8, 8,
     # 11 at ss_hot) and the step move the divider's edge by up to 3.6 ns from the lock point, past half a
     # period, where the divider edge nearest the lock point is the wrong one
-    paired = div[div > T_HOLD_B + 0.2e-9][:CYCLES_B]
+    paired = div[div > T_HOLD_B + 0.2e-9][:CYCLES_B + 1]
     if paired.size < CYCLES_B or refs.size < CYCLES_B + 1:
         raise BenchError(f"transistor run: {paired.size} divider and {refs.size} reference edges after the release")
-    phase = paired - refs[:-1] - lock_off
+    phase = paired[:CYCLES_B] - refs[:-1] - lock_off
+    # a cycle's charge is read from just before its earlier edge: in (1,0) the divider's edge and dn come up to
+    # 3.6 ns before the reference's, and a bound at the reference's edge split dn's pulse between two cycles
+    bounds = np.minimum(refs[:paired.size], paired) - 0.3e-9
+    if bounds.size == CYCLES_B:
+        bounds = np.append(bounds, refs[CYCLES_B] - 0.3e-9)
     h = CYCLES_B // 2
     # the divider lagging (phase > 0) needs a faster oscillator: vctrl up (Kvco > 0), charge into the filter.
     # Judged in each half whose phase error sums to 0.5 ns or more, and between the halves (a step of -2 STEP_S
@@ -1262,8 +1272,8 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     sense = np.sign(f["kvco"])
     sign_err, checks, q, ph = 0, 0, {}, {}
     for name, a, b in (("lag", 0, h), ("lead", h, CYCLES_B)):
-        # from just before this half's first reference edge to just before the next half's
-        q[name] = charge(refs[b] - 0.3e-9) - charge(refs[a] - 0.3e-9)
+        # from just before this half's first cycle to just before the next half's
+        q[name] = charge(bounds[b]) - charge(bounds[a])
         ph[name] = float(np.nansum(phase[a:b]))
         fig[f"phase_{name}_ns"] = ph[name] * 1e9
         fig[f"charge_{name}_pc"] = q[name] * 1e12
