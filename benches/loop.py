@@ -86,14 +86,17 @@ START_PPM = 400            # the start: the filter's nodes charged (.ic, the pum
 SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's
                            # truncation error (the flops' resets are internal edges, no source breakpoint marks them).
                            # At 200 ps (22 % less time) the tt run stopped at 1.42 us on such an edge
-SETTLE_TRTOL = 7           # ngspice's own trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol); at 50 the
-                           # step ran at its cap into the up pulse's falling edge and the ff_cold run of band 16
-                           # stopped at 2.69 us (time step too small, trouble with node nbias; doc/failures.md)
+SETTLE_TRTOL = 15          # trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol): 13 % less time than
+                           # ngspice's own 7 over the first 0.5 us at tt, vctrl within 2 mV of it; at 50 the step ran
+                           # at its cap into the up pulse's falling edge and the ff_cold run of band 16 stopped at
+                           # 2.69 us (time step too small, trouble with node nbias; doc/failures.md)
 
 # transistor run
-T_HOLD_B = 25e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
+T_HOLD_B = 21e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
                            # retime flops start at P = 0 (the divider at 4); the word is 10 from the first mclk,
-                           # about 6 ns, at P from the next rck, and the divider runs two cycles at 10 before it
+                           # about 6 ns, at P from the next rck, and the first period at 10 ends by 18.4 ns (ff_cold)
+PRE_END = 0.3e-9           # the first pass stops this long after the release time; the divider's first edge after
+                           # the release follows from its last period at 10 (P holds 10 until the release)
 CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
 OP_ITL1 = 400              # the whole deck's operating point: Newton iterations before gmin and source stepping
 PPC_B = 30                 # time points an oscillator cycle (xtrtol 50: the deck runs at its cap); the start's vctrl
@@ -115,6 +118,8 @@ FIT_READ = 6e-9
 # about 37) and at 200 points a cycle
 TRAP_COARSE = 50
 TRAP_FINE = 200
+CHAIN_PPC = 25             # the divider's delay, counts and C(vctrl) read from the chain run: none reads its
+                           # frequency, so it runs at half the points (its 72 ns were 40 % of the fit)
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
 # fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: doc/failures.md)
@@ -420,7 +425,7 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     f_band = np.array([tried[band][0], f_more[0], tried[band][1], f_more[1], tried[band][2]])
     e_band = np.array([read[band][1][0], e_more[0], read[band][1][1], e_more[1], read[band][1][2]])
     v_lock = float(np.interp(f_t, f_band, vt))
-    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain",
+    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=CHAIN_PPC,
                          t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
     f_vmid = np.interp(ladder[1], vt, f_band)
@@ -1152,22 +1157,27 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     ic = {"xsyn.xlpf.c1": state["xlpf.c1"] + dv, "vcp": state["vcp"] + dv, "vctrl": state["vctrl"] + dv,
           "xsyn.xcp.vcpf": state["xcp.vcpf"] + dv, "xsyn.xcp.vdum": state["xcp.vdum"] + dv,
           "xsyn.xcp.vz": state["xcp.vz"], "xsyn.xcp.vpg": state["xcp.vpg"]}
-    # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) past the
+    # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) to just past the
     # release time, for the divider's first edge after the release. Both passes run the same reference until
     # the hold's last cycle (its falling edges clock the MASH, whose first clock sets the reset word that the
     # retime flops pass to the divider), so nothing differs before the release
-    t_pre = T_HOLD_B + 1.2 * T_REF
+    t_pre = T_HOLD_B + PRE_END
     early = [0.5e-9 + k * T_REF for k in range(int((T_HOLD_B - 0.6 * T_REF - 0.5e-9) / T_REF) + 1)]
     deck = run_dir / "trans_pre.sp"
     deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, early, t_pre,
                                "trans_pre.raw", PPC_B, t_pre, ic))
     run_ngspice(deck)
     pre = read_raw(run_dir / "trans_pre.raw")
-    e = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
-    e = e[e > T_HOLD_B + 0.2e-9]
-    if e.size < 1:
-        raise BenchError("transistor run: the divider gave no edge after the release time")
-    first_after = float(e[0])
+    e_all = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
+    e = e_all[e_all > T_HOLD_B + 0.2e-9]
+    if e.size:
+        first_after = float(e[0])
+    else:
+        period = float(np.diff(e_all)[-1]) if e_all.size > 1 else 0.0
+        if abs(period * f["f_target"] / 20 - 1) > 0.01:
+            raise BenchError(f"transistor run: the divider's last period before the release is {period * 1e9:.3f} ns, "
+                             f"not 10 ck ({20e9 / f['f_target']:.3f} ns)")
+        first_after = float(e_all[-1] + period * np.ceil((T_HOLD_B + 0.2e-9 - e_all[-1]) / period))
     # reference edges: the divider's first edge after the release lagging its lock point by STEP_S for the
     # first half, then leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
     r1 = first_after - lock_off - STEP_S
@@ -1179,7 +1189,7 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     # the detector clear before the release's pair (r1 and the divider's first edge after the release): the first
     # pass's divider edges hold until then
     planned = len(edges)
-    edges = pfd_clear(edges, crossings(pre["time"], pre["v(fdiv)"], vdd / 2), min(r1, first_after) - 0.05e-9,
+    edges = pfd_clear(edges, np.unique(np.append(e_all, first_after)), min(r1, first_after) - 0.05e-9,
                       early[0], T_HOLD_B)
     # the whole deck's own frequency while the pump holds, in the fit's window after start-up, against the fit
     held = held_against_fit(pre, f, FIT_SETTLE, FIT_SETTLE + FIT_READ)

@@ -151,12 +151,12 @@ def test_lock_point_is_the_curves_zero():
 
 
 def test_decks_carry_the_solver_settings_of_the_ff_cold_fixes():
-    """The settling deck at ngspice's own trtol (xtrtol=7: at 50 the ff_cold band-16 run stopped at 2.69 us), the
+    """The settling deck at trtol 15 (xtrtol=15: at 50 the ff_cold band-16 run stopped at 2.69 us), the
     whole deck's operating point with room for its Newton iterations (itl1: at ff_cold, pump code 32, it failed)."""
     f = dict(vt=[0.30, 0.4675, 0.635, 0.8025, 0.97], f_band=np.array([2.9174e9, 2.9285e9, 2.9492e9, 2.965e9, 2.9803e9]),
              band=15, icp=32, sel=(0, 1), v_start=0.57, start_est_ppm=600, t_fdiv=168e-12, c_vctrl=2.4e-12)
     settle = loop.settle_deck(Path("."), "* header", Path("cells.spice"), 1.26, LK, f, [0.5e-9], 1e-6, "x.raw")
-    assert ".options method=trap xtrtol=7\n" in settle
+    assert f".options method=trap xtrtol={loop.SETTLE_TRTOL}\n" in settle and loop.SETTLE_TRTOL <= 15
     whole = loop.whole_deck(Path("."), "* header", Path("cells.spice"), 1.26, LK, f, [0.5e-9], 20e-9, "x.raw", 30,
                             15e-9, ic={"vcp": 0.55})
     assert f".options method=trap xtrtol=50 itl1={loop.OP_ITL1}\n" in whole and loop.OP_ITL1 >= 400
