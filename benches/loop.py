@@ -362,17 +362,21 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     read, tried = {}, {}
     trap = {}
 
+    vread = {}                                         # vctrl's own mean at each point (chain_fit.curves)
+
     def points(pts, tag, ppc=chain_fit.PTS_CYCLE, **deck):
-        f, ladder, e = chain_fit.curves(run_dir, header, netlist, pts, tag=tag, ppc=ppc, t_settle=FIT_SETTLE,
-                                        t_read=FIT_READ, step_terms=True, **deck)
+        f, ladder, e, vm = chain_fit.curves(run_dir, header, netlist, pts, tag=tag, ppc=ppc, t_settle=FIT_SETTLE,
+                                            t_read=FIT_READ, step_terms=True, read_vctrl=True, **deck)
+        vread[tag] = vm
         return f, e, ladder
 
     def measure(bands):
-        f, e, ladder = points([(b, v) for b in bands for v in levels], f"fit_{len(read)}")
+        tag = f"fit_{len(read)}"
+        f, e, ladder = points([(b, v) for b in bands for v in levels], tag)
         for i, b in enumerate(bands):
-            read[b] = (f[3 * i:3 * i + 3], e[3 * i:3 * i + 3])
+            read[b] = (f[3 * i:3 * i + 3], e[3 * i:3 * i + 3], vread[tag][3 * i:3 * i + 3])
             if "c" in trap:
-                tried[b] = np.array([trap_error.correct(x, y, trap["c"]) for x, y in zip(*read[b])])
+                tried[b] = np.array([trap_error.correct(x, y, trap["c"]) for x, y in zip(*read[b][:2])])
         return ladder
 
     guess = BAND_GUESS.get(corner, 14)
@@ -399,9 +403,9 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     # points, 1.227 at 31 at tt: 47 ppm there), so the whole deck gets a c of its own step
     fd, ed, _ = points([(band_p, v_p)], "fit_trap_deck", tmax=1 / (deck_ppc * raw[band_p].max() * 1.03), trtol=50)
     c_deck, _ = trap_error.fit_c(fd[0], ed[0], ff[0], ef[0])
-    trap.update(c=c, band=band_p, v=v_p, f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]), c_deck=c_deck,
+    trap.update(c=c, band=band_p, v=float(vread["fit_trap_fine"][0]), f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]), c_deck=c_deck,
                 e_deck=float(ed[0]))
-    for b, (fx, ex) in read.items():
+    for b, (fx, ex, _) in read.items():
         tried[b] = np.array([trap_error.correct(x, y, c) for x, y in zip(fx, ex)])
     log(f"loop fit: trapezoidal c {c:.3f} at band {band_p}, vctrl {v_p:.4f} V: {fc[0] / 1e9:.6f} GHz at "
         f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free; "
@@ -417,13 +421,18 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     if band is None:
         raise BenchError(f"no band of {sorted(tried)} holds {f_t / 1e9:.5f} GHz inside the window")
     mid = (w_lo + w_hi) / 2
-    v_lock = float(np.interp(f_t, tried[band], levels))
-    # the chosen band, read at two more points for the behavioural oscillator's table
-    vt = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
-    f_more, e_more, _ = points([(band, vt[1]), (band, vt[3])], "fit_band")
+    # the chosen band, read at two more points for the behavioural oscillator's table. The table's voltages are
+    # vctrl's own means over each reading, not the source's: the oscillator's start-up leaves vctrl 4 mV above
+    # its source at tt while the frequency is read, which read the held whole deck 106 to 142 ppm off its fit
+    vs = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
+    f_more, e_more, _ = points([(band, vs[1]), (band, vs[3])], "fit_band")
     f_more = [trap_error.correct(x, y, c) for x, y in zip(f_more, e_more)]
     f_band = np.array([tried[band][0], f_more[0], tried[band][1], f_more[1], tried[band][2]])
     e_band = np.array([read[band][1][0], e_more[0], read[band][1][1], e_more[1], read[band][1][2]])
+    vm = read[band][2]
+    vt = [float(vm[0]), float(vread["fit_band"][0]), float(vm[1]), float(vread["fit_band"][1]), float(vm[2])]
+    if np.any(np.diff(vt) <= 0):
+        raise BenchError(f"the fit's vctrl readings {np.round(vt, 4)} V are not in order")
     v_lock = float(np.interp(f_t, f_band, vt))
     ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=CHAIN_PPC,
                          t_settle=FIT_SETTLE, t_read=FIT_READ)

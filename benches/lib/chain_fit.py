@@ -119,13 +119,15 @@ def _freq(t, vd, a, b):
 
 
 def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=T_SETTLE, t_read=T_READ,
-           step_terms=False, tmax=None, trtol=None):
+           step_terms=False, tmax=None, trtol=None, read_vctrl=False):
     """f_osc (Hz) at each (band, vctrl) of `points`: one deck, one operating point and transient a point.
     Returns (frequencies, ladder) with ladder = (vlo, vmid, vhi) of bias_beta at this corner. `ppc` caps the
     time step (points a cycle); the truncation control may take fewer. `t_settle` and `t_read` shorten the
     transient for a bench that has measured its own (benches/tuning.py). With step_terms, also the trapezoidal
     rule's term e of each reading from its own time points (benches/lib/trap_error.py). `tmax` and `trtol` set
-    the cap and the truncation control of another deck, to read a point at that deck's own step."""
+    the cap and the truncation control of another deck, to read a point at that deck's own step. With read_vctrl,
+    also vctrl's mean over the same cycles: the oscillator's start-up pumps charge onto C3 through the varactors,
+    and vctrl stands about 4 mV above its source while the frequency is read (tt, 6 + 6 ns)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     body = ".param code=0 vc=0.6\n" + "\n".join(
@@ -136,24 +138,26 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
         cap = tmax or _tmax(code) * PTS_CYCLE / ppc
         ctl += [f"alterparam code={code}", f"alterparam vc={vc:.5f}", "reset",
                 f"tran {cap:.4e} {t_settle + t_read:.4e} 0 {cap:.4e}",
-                f"write {tag}_{i:03d}.raw v(tank_p) v(tank_n) v(vlo) v(vmid) v(vhi)", "destroy all"]
+                f"write {tag}_{i:03d}.raw v(tank_p) v(tank_n) v(vlo) v(vmid) v(vhi) v(vctrl)", "destroy all"]
     deck = run_dir / f"{tag}.sp"
     deck.write_text(_deck(header, netlist, body, "\n".join(ctl), f"* {tag}: oscillator static tuning points",
                           f"trtol={trtol}" if trtol else ""))
     for f in run_dir.glob(f"{tag}_*.raw"):
         f.unlink()
     run_ngspice(deck, run_dir / f"{tag}.log")
-    out, terms, ladder = [], [], None
+    out, terms, vmean, ladder = [], [], [], None
     for i, (code, vc) in enumerate(points):
         raw = read_raw(run_dir / f"{tag}_{i:03d}.raw")
-        f, e = _freq(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], t_settle, t_settle + t_read)
+        t = raw["time"]
+        f, e = _freq(t, raw["v(tank_p)"] - raw["v(tank_n)"], t_settle, t_settle + t_read)
         out.append(f)
-        terms.append(step_term(raw["time"], e[0], e[-1], f))
+        terms.append(step_term(t, e[0], e[-1], f))
+        m = (t >= e[0]) & (t <= e[-1])
+        vmean.append(float(np.trapezoid(raw["v(vctrl)"][m], t[m]) / (t[m][-1] - t[m][0])))
         if ladder is None:
             ladder = tuple(float(raw[n][-1]) for n in ("v(vlo)", "v(vmid)", "v(vhi)"))
-    if step_terms:
-        return np.array(out), ladder, np.array(terms)
-    return np.array(out), ladder
+    res = (np.array(out), ladder) + ((np.array(terms),) if step_terms else ())
+    return res + (np.array(vmean),) if read_vctrl else res
 
 
 def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc=PTS_CYCLE,
