@@ -95,8 +95,10 @@ SETTLE_TRTOL = 15          # trtol, which XSPICE devices otherwise cut to 1 (.op
 T_HOLD_B = 21e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
                            # retime flops start at P = 0 (the divider at 4); the word is 10 from the first mclk,
                            # about 6 ns, at P from the next rck, and the first period at 10 ends by 18.4 ns (ff_cold)
-PRE_END = 0.3e-9           # the first pass stops this long after the release time; the divider's first edge after
-                           # the release follows from its last period at 10 (P holds 10 until the release)
+PRE_END = 0.3e-9           # the first pass stops this long after T_HOLD_B; the divider's later edges follow from its
+                           # last period at 10 (P holds 10 until the release)
+RELEASE_LEAD = 1e-9        # the release comes this long before the first counted cycle's earlier edge, T_HOLD_B at
+                           # the soonest
 CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
 OP_ITL1 = 400              # the whole deck's operating point: Newton iterations before gmin and source stepping
 PPC_B = 30                 # time points an oscillator cycle (xtrtol 50: the deck runs at its cap); the start's vctrl
@@ -119,7 +121,8 @@ FIT_READ = 6e-9
 TRAP_COARSE = 50
 TRAP_FINE = 200
 CHAIN_PPC = 25             # the divider's delay, counts and C(vctrl) read from the chain run: none reads its
-                           # frequency, so it runs at half the points (its 72 ns were 40 % of the fit)
+                           # frequency, so it runs at its cap of 25 points a cycle (trtol 50; the truncation control
+                           # held it near 37 whatever the cap), its 72 ns a third of the fit
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
 # fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: doc/failures.md)
@@ -396,20 +399,25 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     if band_p is None:
         raise BenchError(f"no band of {sorted(raw)} holds {f_t / 1e9:.5f} GHz inside the window")
     v_p = float(np.interp(f_t, raw[band_p], levels))
-    fc, ec, _ = points([(band_p, v_p)], "fit_trap_coarse", TRAP_COARSE)
-    ff, ef, _ = points([(band_p, v_p)], "fit_trap_fine", TRAP_FINE)
-    c, f0 = trap_error.fit_c(fc[0], ec[0], ff[0], ef[0])
-    # the error's next term (e squared) is not negligible at the whole deck's 31 points a cycle (c 1.213 at 56
-    # points, 1.227 at 31 at tt: 47 ppm there), so the whole deck gets a c of its own step
-    fd, ed, _ = points([(band_p, v_p)], "fit_trap_deck", tmax=1 / (deck_ppc * raw[band_p].max() * 1.03), trtol=50)
-    c_deck, _ = trap_error.fit_c(fd[0], ed[0], ff[0], ef[0])
-    trap.update(c=c, band=band_p, v=float(vread["fit_trap_fine"][0]), f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]), c_deck=c_deck,
-                e_deck=float(ed[0]))
-    for b, (fx, ex, _) in read.items():
-        tried[b] = np.array([trap_error.correct(x, y, c) for x, y in zip(fx, ex)])
-    log(f"loop fit: trapezoidal c {c:.3f} at band {band_p}, vctrl {v_p:.4f} V: {fc[0] / 1e9:.6f} GHz at "
-        f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free; "
-        f"c {c_deck:.3f} at the whole deck's {_ppc(ed[0]):.0f} points a cycle ({fd[0] / 1e9:.6f} GHz)")
+
+    def trap_fit(band_x, v_x, tag):
+        fc, ec, _ = points([(band_x, v_x)], f"{tag}_coarse", TRAP_COARSE)
+        ff, ef, _ = points([(band_x, v_x)], f"{tag}_fine", TRAP_FINE)
+        c, f0 = trap_error.fit_c(fc[0], ec[0], ff[0], ef[0])
+        # the error's next term (e squared) is not negligible at the whole deck's 31 points a cycle (c 1.213 at 56
+        # points, 1.227 at 31 at tt: 47 ppm there), so the whole deck gets a c of its own step
+        fd, ed, _ = points([(band_x, v_x)], f"{tag}_deck", tmax=1 / (deck_ppc * read[band_x][0].max() * 1.03),
+                           trtol=50)
+        c_deck, _ = trap_error.fit_c(fd[0], ed[0], ff[0], ef[0])
+        trap.update(c=c, band=band_x, v=float(vread[f"{tag}_fine"][0]), f0=f0, e_coarse=float(ec[0]),
+                    e_fine=float(ef[0]), c_deck=c_deck, e_deck=float(ed[0]))
+        for b, (fx, ex, _) in read.items():
+            tried[b] = np.array([trap_error.correct(x, y, c) for x, y in zip(fx, ex)])
+        log(f"loop fit: trapezoidal c {c:.3f} at band {band_x}, vctrl {v_x:.4f} V: {fc[0] / 1e9:.6f} GHz at "
+            f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free; "
+            f"c {c_deck:.3f} at the whole deck's {_ppc(ed[0]):.0f} points a cycle ({fd[0] / 1e9:.6f} GHz)")
+
+    trap_fit(band_p, v_p, "fit_trap")
 
     for _ in range(4):                                 # both neighbours of the pick read, as the search counts them
         b = sequencer_band(tried, levels, ladder[1], f_t)
@@ -420,6 +428,10 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     band = sequencer_band(tried, levels, ladder[1], f_t)
     if band is None:
         raise BenchError(f"no band of {sorted(tried)} holds {f_t / 1e9:.5f} GHz inside the window")
+    if band != trap["band"]:
+        # c read again on the band picked: at ff_cold c read on band 15 left the held deck on band 16 at +136 ppm
+        trap_fit(band, float(np.interp(f_t, tried[band], levels)), "fit_trap_band")
+    c = trap["c"]
     mid = (w_lo + w_hi) / 2
     # the chosen band, read at two more points for the behavioural oscillator's table. The table's voltages are
     # vctrl's own means over each reading, not the source's: the oscillator's start-up leaves vctrl 4 mV above
@@ -434,7 +446,7 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     if np.any(np.diff(vt) <= 0):
         raise BenchError(f"the fit's vctrl readings {np.round(vt, 4)} V are not in order")
     v_lock = float(np.interp(f_t, f_band, vt))
-    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=CHAIN_PPC,
+    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=CHAIN_PPC, trtol=50,
                          t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
     f_vmid = np.interp(ladder[1], vt, f_band)
@@ -455,7 +467,7 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
                vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
                counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
                                                          np.diff(f_band) / np.diff(vt))),
-               f_target=f_t, bands_read=sorted(tried), trap_c=c, trap_c_deck=c_deck, trap=trap,
+               f_target=f_t, bands_read=sorted(tried), trap_c=c, trap_c_deck=trap["c_deck"], trap=trap,
                fit_step_ppm=float(np.mean([trap_error.error_ppm(x, c) for x in e_band])),
                tried={b: [float(x) for x in v] for b, v in tried.items()}, levels=levels, window=(w_lo, w_hi))
     log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, start {v_start:.4f} V "
@@ -1178,28 +1190,28 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     run_ngspice(deck)
     pre = read_raw(run_dir / "trans_pre.raw")
     e_all = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
-    e = e_all[e_all > T_HOLD_B + 0.2e-9]
-    if e.size:
-        first_after = float(e[0])
-    else:
-        period = float(np.diff(e_all)[-1]) if e_all.size > 1 else 0.0
-        if abs(period * f["f_target"] / 20 - 1) > 0.01:
-            raise BenchError(f"transistor run: the divider's last period before the release is {period * 1e9:.3f} ns, "
-                             f"not 10 ck ({20e9 / f['f_target']:.3f} ns)")
-        first_after = float(e_all[-1] + period * np.ceil((T_HOLD_B + 0.2e-9 - e_all[-1]) / period))
-    # reference edges: the divider's first edge after the release lagging its lock point by STEP_S for the
-    # first half, then leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
+    period = float(np.diff(e_all)[-1]) if e_all.size > 1 else 0.0
+    if abs(period * f["f_target"] / 20 - 1) > 0.01:
+        raise BenchError(f"transistor run: the divider's last period in the first pass is {period * 1e9:.3f} ns, "
+                         f"not 10 ck ({20e9 / f['f_target']:.3f} ns)")
+    # the divider's edges past the first pass follow from that period (P holds 10 while the MASH is reset). The
+    # counted pair (r1 and the divider's edge first_after) comes RELEASE_LEAD after the release, which follows
+    # the pair: with a fixed release, (0,1)'s r1 (2.9 ns before its divider edge) fell inside the hold at ss_hot
+    divs = np.concatenate([e_all, e_all[-1] + period * np.arange(1, 4)])
+    ok = divs[(divs > T_HOLD_B + 0.2e-9) & (np.minimum(divs, divs - lock_off - STEP_S) >= T_HOLD_B + RELEASE_LEAD)]
+    first_after = float(ok[0])
+    # reference edges: the divider's edge first_after lagging its lock point by STEP_S for the first half, then
+    # leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
     r1 = first_after - lock_off - STEP_S
+    t_rel = min(r1, first_after) - RELEASE_LEAD
     # the early reference, then the placed one (the step between them falls inside the hold)
     edges = early + [r1 - k * T_REF for k in range(4, 0, -1) if r1 - k * T_REF > early[-1] + 0.55 * T_REF]
     half = CYCLES_B // 2
     edges += [r1 + k * T_REF for k in range(half)] + [r1 + k * T_REF + 2 * STEP_S for k in range(half, CYCLES_B + 1)]
     t_stop = edges[-1] + 0.5 * T_REF
-    # the detector clear before the release's pair (r1 and the divider's first edge after the release): the first
-    # pass's divider edges hold until then
+    # the detector clear before the counted pair: the hold's divider edges stand until then
     planned = len(edges)
-    edges = pfd_clear(edges, np.unique(np.append(e_all, first_after)), min(r1, first_after) - 0.05e-9,
-                      early[0], T_HOLD_B)
+    edges = pfd_clear(edges, divs[divs <= first_after + 1e-12], min(r1, first_after) - 0.05e-9, early[0], t_rel)
     # the whole deck's own frequency while the pump holds, in the fit's window after start-up, against the fit
     held = held_against_fit(pre, f, FIT_SETTLE, FIT_SETTLE + FIT_READ)
     late = held_against_fit(pre, f, 10e-9, T_HOLD_B)
@@ -1209,10 +1221,11 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
           file=sys.stderr, flush=True)
     deck = run_dir / "trans.sp"
     deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, t_stop, "trans.raw", PPC_B,
-                               T_HOLD_B, ic))
+                               t_rel, ic))
     run_ngspice(deck)
     raw = read_raw(run_dir / "trans.raw")
-    fig = measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop)
+    fig = measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_after, t_rel)
+    fig["transistor_release_ns"] = t_rel * 1e9
     fig["transistor_ic_shift_mv"] = dv * 1e3
     fig["transistor_hold_f_error_ppm"] = held.pop("held_own_ppm")      # its own cycles: the start against lock
     del held["held_f_error_ppm"]
@@ -1221,8 +1234,8 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     return fig
 
 
-def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
-    """Figures of the transistor run; r1 is the reference edge of the first cycle after the release."""
+def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_after, t_rel):
+    """Figures of the transistor run; r1 and first_after are the first counted cycle's edges, t_rel the release."""
     t = raw["time"]
     half_v = vdd / 2
     if t[-1] < t_stop * 0.999:
@@ -1231,7 +1244,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     div = crossings(t, raw["v(fdiv)"], half_v)
     ck = crossings(t, raw["v(xsyn.ck)"], half_v)
     ref = ref[ref > r1 - 0.1e-9]
-    div_after = div[div > T_HOLD_B]
+    div_after = div[div > t_rel]
     if div_after.size < CYCLES_B - 1 or ck.size < 100:
         raise BenchError(f"transistor run: {div_after.size} divider edges and {ck.size} ck edges after the release")
     fig = {}
@@ -1241,7 +1254,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
             for x in div]
     errors, judged = 0, 0
     for k in range(len(div) - 1):
-        if div[k] < T_HOLD_B:
+        if div[k] < t_rel:
             continue
         n = int(np.sum((ck > div[k] - 50e-12) & (ck <= div[k + 1] - 50e-12)))
         judged += 1
@@ -1275,7 +1288,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     # edge from r1 with the k-th divider edge from the release. The MASH's first words after its reset (8, 8,
     # 11 at ss_hot) and the step move the divider's edge by up to 3.6 ns from the lock point, past half a
     # period, where the divider edge nearest the lock point is the wrong one
-    paired = div[div > T_HOLD_B + 0.2e-9][:CYCLES_B + 1]
+    paired = div[div > first_after - 0.2e-9][:CYCLES_B + 1]
     if paired.size < CYCLES_B or refs.size < CYCLES_B + 1:
         raise BenchError(f"transistor run: {paired.size} divider and {refs.size} reference edges after the release")
     phase = paired[:CYCLES_B] - refs[:-1] - lock_off

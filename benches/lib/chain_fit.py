@@ -161,12 +161,12 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
 
 
 def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc=PTS_CYCLE,
-          t_settle=T_SETTLE, t_read=T_READ, t_ramp=T_RAMP):
+          t_settle=T_SETTLE, t_read=T_READ, t_ramp=T_RAMP, trtol=None):
     """One run of the whole chain with the divider at a fixed ratio: f_osc, the divider's delay from the ck edge
     that starts a cycle to fdiv's rising edge, the count of ck edges in each fdiv period after t_settle, fdiv's
     frequency over those periods (f_fdiv), f_osc's step term e_osc, and the varactors' capacitance at vctrl
     (C = I / (dV/dt) over the ramp). Returns a dict. t_ramp = 0 leaves the ramp out (c_vctrl is then nan); a
-    divider that gives fewer than 3 fdiv edges after t_settle raises NoDivision."""
+    divider that gives fewer than 3 fdiv edges after t_settle raises NoDivision. `trtol` as in curves()."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = t_settle + t_read
@@ -186,7 +186,8 @@ def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc
            f"write {tag}.raw v(tank_p) v(tank_n) v(ck) v(fdiv) i(vvc)"]
     deck = run_dir / f"{tag}.sp"
     deck.write_text(_deck(header, netlist, body, "\n".join(ctl),
-                          f"* {tag}: oscillator and divider chain, band {band}, vctrl {vctrl:.3f} V, ratio {ratio}"))
+                          f"* {tag}: oscillator and divider chain, band {band}, vctrl {vctrl:.3f} V, ratio {ratio}",
+                          f"trtol={trtol}" if trtol else ""))
     run_ngspice(deck, run_dir / f"{tag}.log")
     raw = read_raw(run_dir / f"{tag}.raw")
     t = raw["time"]
