@@ -968,3 +968,42 @@ the seven corners).
   change is not in the bench: the whole bench at ff_cold could not be rerun on it in this release. At ss_hot the
   transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
   (lock_corners); the settling runs lock at every corner.
+
+## Release 2 closed, second pass: the loop bench at every corner and its time
+
+- **The settling run's start at tt.** The behavioural divider's duty of 0.9 left fdiv low 0.27 ns at the preset's
+  ratio of 4, too short for the rck replica, so P stayed 0 and the divider ran at 4 through the preset; at the
+  release vctrl swung to 0.98 V before the loop locked (clean-clone CI run of commit 67ec01f). With the duty of
+  0.75 (commit 0bfe30e) the divider runs at 10 through the preset, the lock's tail is over by 1.1 us and
+  step_error_pct reads 11.7 % at tt (21.2 % before).
+- **No divider edge near the lock point at ss_hot.** The transistor run paired each reference edge with the
+  divider edge nearest its lock point. The MASH's first words after its reset (10 five times, then 8, 8, 11)
+  moved ss_hot's divider edge up to 4.1 ns from the lock point, past half a period, and one reference edge had
+  no partner. Fix: the k-th reference edge of the counted cycles pairs with the k-th divider edge, as the
+  detector pairs them once pfd_clear has cleared it.
+- **The correction's sign at tt and ff_cold.** The charge of a cycle was read between points 0.3 ns before
+  successive reference edges. In (1,0) the divider's edge and dn come 1.5 to 3.6 ns before the reference's, so
+  the bound split dn's pulse between two cycles and the lag half read about zero charge (the whole deck's own
+  zero seemed to lie 0.5 ns off the settling run's). Fix: a cycle is read from 0.3 ns before its earlier edge.
+  Per cycle the charge then follows the phase error at about the pump's current (for example +53 fC at
+  +0.49 ns, -139 fC at -1.21 ns at tt), and no check has the wrong sign at any corner.
+- **The whole deck's operating point at ff_cold.** Fix: the detector's flops and resets are given as .ic with
+  the mod chain (loop_nodeset.mmd_ic), as the check of the first pass's deck found.
+- **The held deck 106 to 142 ppm below its fit at tt.** The fit read each static point against its vctrl
+  source, but the oscillator's start-up pumps charge onto C3 through the varactors, and vctrl stood 4.0 mV
+  above the source over the reading's 6 to 12 ns (0.7615 against 0.7575 V at band 13, tt); the MMD's load on ck
+  moved the frequency by 0.4 ppm only. Fix: the fit's table is laid on vctrl's own mean over each reading
+  (chain_fit.curves, read_vctrl). The held deck then read -1 ppm at tt and +43 ppm at ss_hot. At ff_cold it read
+  +136 ppm: c had been read on the provisional band 15 while the deck ran on band 16. Fix: c is read again on
+  the band picked when the two differ.
+- **The first counted reference edge inside the hold.** With the hold cut to 21 ns, ss_hot's first reference
+  edge (2.9 ns before its divider edge in (0,1)) fell before the release, the first cycle's up pulse started
+  under the hold and its charge had the wrong sign. Fix: the release follows the first counted pair, 1 ns
+  before its earlier edge; the first pass stops just after 21 ns and the divider's later edges in the hold
+  follow from its last period at 10.
+- **The bench's time.** The loop bench took 26.8 minutes at tt beside seven workers (fit 6.0, settling run 13.7,
+  transistor run 6.2). A 200 ps cap on the settling run's step saved nothing (ngspice's truncation control set
+  the step); its transistor retime flops took a third of its time, so they are behaviour there (clocked by
+  the detector's rck, loaded as the flops load it); trtol 15 took 13 % more off it with vctrl within 2 mV over
+  the first 0.5 us; the transistor run's hold is 21 ns and its first pass stops there; the fit's chain run,
+  whose frequency nothing reads, runs at 25 points a cycle.
