@@ -125,8 +125,8 @@ CHAIN_PPC = 25             # the divider's delay, counts and C(vctrl) read from 
                            # held it near 37 whatever the cap), its 72 ns a third of the fit
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
-# fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: doc/failures.md)
-BAND_GUESS = {"tt": 13, "ss_hot": 10, "ff_cold": 15}   # the bands the sequencer's rule picks for LK
+# fit reads both neighbours of the band it picks whatever the guess (band 16 at ff_cold since the step-free fit)
+BAND_GUESS = {"tt": 13, "ss_hot": 10, "ff_cold": 16}   # the bands the sequencer's rule picks for LK
 # the lock offset of the divider's edge from the reference in the skewed states (behind in (0,1), ahead in
 # (1,0)), for the start's phase error only (the settling runs of this release's bench read 1.83 ns at tt in (1,0),
 # 2.19 ns at ss_hot and 1.59 ns at ff_cold in (0,1)); the settling run measures the real one
@@ -470,6 +470,16 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
                f_target=f_t, bands_read=sorted(tried), trap_c=c, trap_c_deck=trap["c_deck"], trap=trap,
                fit_step_ppm=float(np.mean([trap_error.error_ppm(x, c) for x in e_band])),
                tried={b: [float(x) for x in v] for b, v in tried.items()}, levels=levels, window=(w_lo, w_hi))
+    # one more point where the whole deck is held (its lock point plus the step's shift at its cap): the table
+    # is linear between points 0.15 to 0.22 V apart, and at ff_cold the held deck read +215 ppm from it midway
+    v_h = v_lock + held_shift(out, deck_ppc)
+    if w_lo < v_h < w_hi:
+        fh, eh, _ = points([(band, v_h)], "fit_held")
+        vh = float(vread["fit_held"][0])
+        k = int(np.searchsorted(vt, vh))
+        if 0 < k < len(vt) and min(vh - vt[k - 1], vt[k] - vh) > 5e-3:
+            out["vt"] = vt[:k] + [vh] + vt[k:]
+            out["f_band"] = np.insert(f_band, k, trap_error.correct(fh[0], eh[0], c))
     log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, start {v_start:.4f} V "
         f"({side * START_PPM:+.0f} ppm; vmid {vmid_err:+.0f} ppm), skew {sel}, pump code {code}, "
         f"Kvco {out['kvco'] / 1e6:.1f} MHz/V, divider delay {ch['t_fdiv'] * 1e12:.0f} ps, "
