@@ -20,8 +20,8 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
    pump code, vcp held at its lock level, over the lock point's MASH span, with the detector's tau1, tau2, mclk
    and rck delays in that state: pump_sweep), into blocks/loop_blocks.json. The curve's zero is the lock offset
    that places the settling run's release.
-2. Settling run: bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through d_cosim,
-   the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
+2. Settling run: bias, detector, pump and filter as transistors, the MASH as RTL through d_cosim, the retime
+   flops, the oscillator and the dividers behavioural and fitted to step 0 (one XSPICE d_osc cycle a divider cycle,
    following the step-free curve divided by the cycle's ratio, exact in time; the ratio registers of the
    transistor divider's convention; its measured delay; the varactors' capacitance on vctrl). From preset codes
    (band, pump code, skew) and the filter charged to the start's vctrl (.ic, the pump holding), the hold is
@@ -86,14 +86,19 @@ START_PPM = 400            # the start: the filter's nodes charged (.ic, the pum
 SETTLE_TMAX = 100e-12      # maximum time step of the settling run; the detector's edges are found by ngspice's
                            # truncation error (the flops' resets are internal edges, no source breakpoint marks them).
                            # At 200 ps (22 % less time) the tt run stopped at 1.42 us on such an edge
-SETTLE_TRTOL = 7           # ngspice's own trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol); at 50 the
-                           # step ran at its cap into the up pulse's falling edge and the ff_cold run of band 16
-                           # stopped at 2.69 us (time step too small, trouble with node nbias; doc/failures.md)
+SETTLE_TRTOL = 15          # trtol, which XSPICE devices otherwise cut to 1 (.options xtrtol): 13 % less time than
+                           # ngspice's own 7 over the first 0.5 us at tt, vctrl within 2 mV of it; at 50 the step ran
+                           # at its cap into the up pulse's falling edge and the ff_cold run of band 16 stopped at
+                           # 2.69 us (time step too small, trouble with node nbias; doc/failures.md)
 
 # transistor run
-T_HOLD_B = 25e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
+T_HOLD_B = 21e-9           # the oscillator and dividers start while the pump holds and the MASH is reset: the
                            # retime flops start at P = 0 (the divider at 4); the word is 10 from the first mclk,
-                           # about 6 ns, at P from the next rck, and the divider runs two cycles at 10 before it
+                           # about 6 ns, at P from the next rck, and the first period at 10 ends by 18.4 ns (ff_cold)
+PRE_END = 0.3e-9           # the first pass stops this long after T_HOLD_B; the divider's later edges follow from its
+                           # last period at 10 (P holds 10 until the release)
+RELEASE_LEAD = 1e-9        # the release comes this long before the first counted cycle's earlier edge, T_HOLD_B at
+                           # the soonest
 CYCLES_B = 10              # reference cycles after the release: the first half lagging, the second leading
 OP_ITL1 = 400              # the whole deck's operating point: Newton iterations before gmin and source stepping
 PPC_B = 30                 # time points an oscillator cycle (xtrtol 50: the deck runs at its cap); the start's vctrl
@@ -115,10 +120,13 @@ FIT_READ = 6e-9
 # about 37) and at 200 points a cycle
 TRAP_COARSE = 50
 TRAP_FINE = 200
+CHAIN_PPC = 25             # the divider's delay, counts and C(vctrl) read from the chain run: none reads its
+                           # frequency, so it runs at its cap of 25 points a cycle (trtol 50; the truncation control
+                           # held it near 37 whatever the cap), its 72 ns a third of the fit
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
-# fit reads both neighbours of the band it picks whatever the guess (band 15 at ff_cold: doc/failures.md)
-BAND_GUESS = {"tt": 13, "ss_hot": 10, "ff_cold": 15}   # the bands the sequencer's rule picks for LK
+# fit reads both neighbours of the band it picks whatever the guess (band 16 at ff_cold since the step-free fit)
+BAND_GUESS = {"tt": 13, "ss_hot": 10, "ff_cold": 16}   # the bands the sequencer's rule picks for LK
 # the lock offset of the divider's edge from the reference in the skewed states (behind in (0,1), ahead in
 # (1,0)), for the start's phase error only (the settling runs of this release's bench read 1.83 ns at tt in (1,0),
 # 2.19 ns at ss_hot and 1.59 ns at ff_cold in (0,1)); the settling run measures the real one
@@ -357,17 +365,21 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     read, tried = {}, {}
     trap = {}
 
+    vread = {}                                         # vctrl's own mean at each point (chain_fit.curves)
+
     def points(pts, tag, ppc=chain_fit.PTS_CYCLE, **deck):
-        f, ladder, e = chain_fit.curves(run_dir, header, netlist, pts, tag=tag, ppc=ppc, t_settle=FIT_SETTLE,
-                                        t_read=FIT_READ, step_terms=True, **deck)
+        f, ladder, e, vm = chain_fit.curves(run_dir, header, netlist, pts, tag=tag, ppc=ppc, t_settle=FIT_SETTLE,
+                                            t_read=FIT_READ, step_terms=True, read_vctrl=True, **deck)
+        vread[tag] = vm
         return f, e, ladder
 
     def measure(bands):
-        f, e, ladder = points([(b, v) for b in bands for v in levels], f"fit_{len(read)}")
+        tag = f"fit_{len(read)}"
+        f, e, ladder = points([(b, v) for b in bands for v in levels], tag)
         for i, b in enumerate(bands):
-            read[b] = (f[3 * i:3 * i + 3], e[3 * i:3 * i + 3])
+            read[b] = (f[3 * i:3 * i + 3], e[3 * i:3 * i + 3], vread[tag][3 * i:3 * i + 3])
             if "c" in trap:
-                tried[b] = np.array([trap_error.correct(x, y, trap["c"]) for x, y in zip(*read[b])])
+                tried[b] = np.array([trap_error.correct(x, y, trap["c"]) for x, y in zip(*read[b][:2])])
         return ladder
 
     guess = BAND_GUESS.get(corner, 14)
@@ -387,20 +399,25 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     if band_p is None:
         raise BenchError(f"no band of {sorted(raw)} holds {f_t / 1e9:.5f} GHz inside the window")
     v_p = float(np.interp(f_t, raw[band_p], levels))
-    fc, ec, _ = points([(band_p, v_p)], "fit_trap_coarse", TRAP_COARSE)
-    ff, ef, _ = points([(band_p, v_p)], "fit_trap_fine", TRAP_FINE)
-    c, f0 = trap_error.fit_c(fc[0], ec[0], ff[0], ef[0])
-    # the error's next term (e squared) is not negligible at the whole deck's 31 points a cycle (c 1.213 at 56
-    # points, 1.227 at 31 at tt: 47 ppm there), so the whole deck gets a c of its own step
-    fd, ed, _ = points([(band_p, v_p)], "fit_trap_deck", tmax=1 / (deck_ppc * raw[band_p].max() * 1.03), trtol=50)
-    c_deck, _ = trap_error.fit_c(fd[0], ed[0], ff[0], ef[0])
-    trap.update(c=c, band=band_p, v=v_p, f0=f0, e_coarse=float(ec[0]), e_fine=float(ef[0]), c_deck=c_deck,
-                e_deck=float(ed[0]))
-    for b, (fx, ex) in read.items():
-        tried[b] = np.array([trap_error.correct(x, y, c) for x, y in zip(fx, ex)])
-    log(f"loop fit: trapezoidal c {c:.3f} at band {band_p}, vctrl {v_p:.4f} V: {fc[0] / 1e9:.6f} GHz at "
-        f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free; "
-        f"c {c_deck:.3f} at the whole deck's {_ppc(ed[0]):.0f} points a cycle ({fd[0] / 1e9:.6f} GHz)")
+
+    def trap_fit(band_x, v_x, tag):
+        fc, ec, _ = points([(band_x, v_x)], f"{tag}_coarse", TRAP_COARSE)
+        ff, ef, _ = points([(band_x, v_x)], f"{tag}_fine", TRAP_FINE)
+        c, f0 = trap_error.fit_c(fc[0], ec[0], ff[0], ef[0])
+        # the error's next term (e squared) is not negligible at the whole deck's 31 points a cycle (c 1.213 at 56
+        # points, 1.227 at 31 at tt: 47 ppm there), so the whole deck gets a c of its own step
+        fd, ed, _ = points([(band_x, v_x)], f"{tag}_deck", tmax=1 / (deck_ppc * read[band_x][0].max() * 1.03),
+                           trtol=50)
+        c_deck, _ = trap_error.fit_c(fd[0], ed[0], ff[0], ef[0])
+        trap.update(c=c, band=band_x, v=float(vread[f"{tag}_fine"][0]), f0=f0, e_coarse=float(ec[0]),
+                    e_fine=float(ef[0]), c_deck=c_deck, e_deck=float(ed[0]))
+        for b, (fx, ex, _) in read.items():
+            tried[b] = np.array([trap_error.correct(x, y, c) for x, y in zip(fx, ex)])
+        log(f"loop fit: trapezoidal c {c:.3f} at band {band_x}, vctrl {v_x:.4f} V: {fc[0] / 1e9:.6f} GHz at "
+            f"{_ppc(ec[0]):.0f} points a cycle, {ff[0] / 1e9:.6f} at {_ppc(ef[0]):.0f}, {f0 / 1e9:.6f} step-free; "
+            f"c {c_deck:.3f} at the whole deck's {_ppc(ed[0]):.0f} points a cycle ({fd[0] / 1e9:.6f} GHz)")
+
+    trap_fit(band_p, v_p, "fit_trap")
 
     for _ in range(4):                                 # both neighbours of the pick read, as the search counts them
         b = sequencer_band(tried, levels, ladder[1], f_t)
@@ -411,16 +428,25 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     band = sequencer_band(tried, levels, ladder[1], f_t)
     if band is None:
         raise BenchError(f"no band of {sorted(tried)} holds {f_t / 1e9:.5f} GHz inside the window")
+    if band != trap["band"]:
+        # c read again on the band picked: at ff_cold c read on band 15 left the held deck on band 16 at +136 ppm
+        trap_fit(band, float(np.interp(f_t, tried[band], levels)), "fit_trap_band")
+    c = trap["c"]
     mid = (w_lo + w_hi) / 2
-    v_lock = float(np.interp(f_t, tried[band], levels))
-    # the chosen band, read at two more points for the behavioural oscillator's table
-    vt = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
-    f_more, e_more, _ = points([(band, vt[1]), (band, vt[3])], "fit_band")
+    # the chosen band, read at two more points for the behavioural oscillator's table. The table's voltages are
+    # vctrl's own means over each reading, not the source's: the oscillator's start-up leaves vctrl 4 mV above
+    # its source at tt while the frequency is read, which read the held whole deck 106 to 142 ppm off its fit
+    vs = [w_lo, w_lo + (w_hi - w_lo) / 4, mid, w_hi - (w_hi - w_lo) / 4, w_hi]
+    f_more, e_more, _ = points([(band, vs[1]), (band, vs[3])], "fit_band")
     f_more = [trap_error.correct(x, y, c) for x, y in zip(f_more, e_more)]
     f_band = np.array([tried[band][0], f_more[0], tried[band][1], f_more[1], tried[band][2]])
     e_band = np.array([read[band][1][0], e_more[0], read[band][1][1], e_more[1], read[band][1][2]])
+    vm = read[band][2]
+    vt = [float(vm[0]), float(vread["fit_band"][0]), float(vm[1]), float(vread["fit_band"][1]), float(vm[2])]
+    if np.any(np.diff(vt) <= 0):
+        raise BenchError(f"the fit's vctrl readings {np.round(vt, 4)} V are not in order")
     v_lock = float(np.interp(f_t, f_band, vt))
-    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain",
+    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=CHAIN_PPC, trtol=50,
                          t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
     f_vmid = np.interp(ladder[1], vt, f_band)
@@ -441,9 +467,19 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
                vt=vt, f_band=f_band, ladder=ladder, t_fdiv=ch["t_fdiv"], c_vctrl=ch["c_vctrl"],
                counts=ch["counts"], kvco=float(np.interp(v_lock, (np.array(vt[:-1]) + vt[1:]) / 2,
                                                          np.diff(f_band) / np.diff(vt))),
-               f_target=f_t, bands_read=sorted(tried), trap_c=c, trap_c_deck=c_deck, trap=trap,
+               f_target=f_t, bands_read=sorted(tried), trap_c=c, trap_c_deck=trap["c_deck"], trap=trap,
                fit_step_ppm=float(np.mean([trap_error.error_ppm(x, c) for x in e_band])),
                tried={b: [float(x) for x in v] for b, v in tried.items()}, levels=levels, window=(w_lo, w_hi))
+    # one more point where the whole deck is held (its lock point plus the step's shift at its cap): the table
+    # is linear between points 0.15 to 0.22 V apart, and at ff_cold the held deck read +215 ppm from it midway
+    v_h = v_lock + held_shift(out, deck_ppc)
+    if w_lo < v_h < w_hi:
+        fh, eh, _ = points([(band, v_h)], "fit_held")
+        vh = float(vread["fit_held"][0])
+        k = int(np.searchsorted(vt, vh))
+        if 0 < k < len(vt) and min(vh - vt[k - 1], vt[k] - vh) > 5e-3:
+            out["vt"] = vt[:k] + [vh] + vt[k:]
+            out["f_band"] = np.insert(f_band, k, trap_error.correct(fh[0], eh[0], c))
     log(f"loop fit: band {band} (read {out['bands_read']}), lock at vctrl {v_lock:.3f} V, start {v_start:.4f} V "
         f"({side * START_PPM:+.0f} ppm; vmid {vmid_err:+.0f} ppm), skew {sel}, pump code {code}, "
         f"Kvco {out['kvco'] / 1e6:.1f} MHz/V, divider delay {ch['t_fdiv'] * 1e12:.0f} ps, "
@@ -472,8 +508,8 @@ def fit_curve(f, v):
 # ----------------------------------------------------------------------------------- 1. settling run ---------
 
 def settle_deck(run_dir, header_text, cells_path, vdd, chan, f, ref_edges, t_stop, raw):
-    """The settling run's deck: transistor bias, detector, pump, filter and retime flops; the MASH as RTL through
-    d_cosim; the oscillator and the divider as behaviour fitted at this corner.
+    """The settling run's deck: transistor bias, detector, pump and filter; the MASH as RTL through d_cosim; the
+    retime flops, the oscillator and the divider as behaviour fitted at this corner.
 
     Behavioural oscillator and divider: the divider's cycle k holds r_k cycles of ck = f_osc / 2, so one cycle of
     an XSPICE d_osc whose frequency is f_ck(vctrl) / r_k is one divider cycle, its phase the oscillator's phase
@@ -508,14 +544,22 @@ xbias vdd vss en nbias pbias ncas pcas vlo vmid vhi bias_beta
 xpfd ref fdiv sel_r sel_d vdd vss up upb dn dnb mclk rck pfd_sr
 xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp cp
 xlpf vcp preset1 preset0 vlo vmid vhi vdd vss vctrl lpf
-xret w3 w2 w1 w0 rck vdd vss p3 p2 p1 p0 retime
+* ---- retime flops as behaviour: rck from the detector's replica, loaded as the four flops load it ----
+* In transistors they took a third of this run's time (their dynamic nodes); the retime bench and the transistor
+* run hold the flops themselves
+arin [w3 w2 w1 w0 rck] [dw3 dw2 dw1 dw0 drck] adc_s
+{ff('r3', 'dw3', 'drck', 'dp3', 0).replace(' ff0', ' ffr')}
+{ff('r2', 'dw2', 'drck', 'dp2', 0).replace(' ff0', ' ffr')}
+{ff('r1', 'dw1', 'drck', 'dp1', 0).replace(' ff0', ' ffr')}
+{ff('r0', 'dw0', 'drck', 'dp0', 0).replace(' ff0', ' ffr')}
+.model ffr d_dff(ic=0 clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+crck rck 0 55f
 * ---- behavioural oscillator and divider, fitted at this corner (band {f['band']}) ----
 * the varactors' capacitance at vctrl under oscillation, returned to the filter's reference
 cvar vctrl vdd {f['c_vctrl']:.4e}
 * ratio register: the cycle that starts at a wrap holds P as it stands then (the transistor divider, cells/mmd.sp:
 * the period from fdiv edge k to k + 1 holds the P that stands just before edge k; the retime flops change P
 * just after each edge); 10 at first
-ain [p3 p2 p1 p0] [dp3 dp2 dp1 dp0] adc_s
 .model adc_s adc_bridge(in_low={{vdd/2-0.01}} in_high={{vdd/2+0.01}} rise_delay=1e-12 fall_delay=1e-12)
 .model ff1 d_dff(ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model ff0 d_dff(ic=0 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
@@ -1144,35 +1188,40 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     ic = {"xsyn.xlpf.c1": state["xlpf.c1"] + dv, "vcp": state["vcp"] + dv, "vctrl": state["vctrl"] + dv,
           "xsyn.xcp.vcpf": state["xcp.vcpf"] + dv, "xsyn.xcp.vdum": state["xcp.vdum"] + dv,
           "xsyn.xcp.vz": state["xcp.vz"], "xsyn.xcp.vpg": state["xcp.vpg"]}
-    # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) past the
+    # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) to just past the
     # release time, for the divider's first edge after the release. Both passes run the same reference until
     # the hold's last cycle (its falling edges clock the MASH, whose first clock sets the reset word that the
     # retime flops pass to the divider), so nothing differs before the release
-    t_pre = T_HOLD_B + 1.2 * T_REF
+    t_pre = T_HOLD_B + PRE_END
     early = [0.5e-9 + k * T_REF for k in range(int((T_HOLD_B - 0.6 * T_REF - 0.5e-9) / T_REF) + 1)]
     deck = run_dir / "trans_pre.sp"
     deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, early, t_pre,
                                "trans_pre.raw", PPC_B, t_pre, ic))
     run_ngspice(deck)
     pre = read_raw(run_dir / "trans_pre.raw")
-    e = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
-    e = e[e > T_HOLD_B + 0.2e-9]
-    if e.size < 1:
-        raise BenchError("transistor run: the divider gave no edge after the release time")
-    first_after = float(e[0])
-    # reference edges: the divider's first edge after the release lagging its lock point by STEP_S for the
-    # first half, then leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
+    e_all = crossings(pre["time"], pre["v(fdiv)"], vdd / 2)
+    period = float(np.diff(e_all)[-1]) if e_all.size > 1 else 0.0
+    if abs(period * f["f_target"] / 20 - 1) > 0.01:
+        raise BenchError(f"transistor run: the divider's last period in the first pass is {period * 1e9:.3f} ns, "
+                         f"not 10 ck ({20e9 / f['f_target']:.3f} ns)")
+    # the divider's edges past the first pass follow from that period (P holds 10 while the MASH is reset). The
+    # counted pair (r1 and the divider's edge first_after) comes RELEASE_LEAD after the release, which follows
+    # the pair: with a fixed release, (0,1)'s r1 (2.9 ns before its divider edge) fell inside the hold at ss_hot
+    divs = np.concatenate([e_all, e_all[-1] + period * np.arange(1, 4)])
+    ok = divs[(divs > T_HOLD_B + 0.2e-9) & (np.minimum(divs, divs - lock_off - STEP_S) >= T_HOLD_B + RELEASE_LEAD)]
+    first_after = float(ok[0])
+    # reference edges: the divider's edge first_after lagging its lock point by STEP_S for the first half, then
+    # leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
     r1 = first_after - lock_off - STEP_S
+    t_rel = min(r1, first_after) - RELEASE_LEAD
     # the early reference, then the placed one (the step between them falls inside the hold)
     edges = early + [r1 - k * T_REF for k in range(4, 0, -1) if r1 - k * T_REF > early[-1] + 0.55 * T_REF]
     half = CYCLES_B // 2
     edges += [r1 + k * T_REF for k in range(half)] + [r1 + k * T_REF + 2 * STEP_S for k in range(half, CYCLES_B + 1)]
     t_stop = edges[-1] + 0.5 * T_REF
-    # the detector clear before the release's pair (r1 and the divider's first edge after the release): the first
-    # pass's divider edges hold until then
+    # the detector clear before the counted pair: the hold's divider edges stand until then
     planned = len(edges)
-    edges = pfd_clear(edges, crossings(pre["time"], pre["v(fdiv)"], vdd / 2), min(r1, first_after) - 0.05e-9,
-                      early[0], T_HOLD_B)
+    edges = pfd_clear(edges, divs[divs <= first_after + 1e-12], min(r1, first_after) - 0.05e-9, early[0], t_rel)
     # the whole deck's own frequency while the pump holds, in the fit's window after start-up, against the fit
     held = held_against_fit(pre, f, FIT_SETTLE, FIT_SETTLE + FIT_READ)
     late = held_against_fit(pre, f, 10e-9, T_HOLD_B)
@@ -1182,10 +1231,11 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
           file=sys.stderr, flush=True)
     deck = run_dir / "trans.sp"
     deck.write_text(whole_deck(run_dir, header_text, cells_path, vdd, chan, f, edges, t_stop, "trans.raw", PPC_B,
-                               T_HOLD_B, ic))
+                               t_rel, ic))
     run_ngspice(deck)
     raw = read_raw(run_dir / "trans.raw")
-    fig = measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop)
+    fig = measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_after, t_rel)
+    fig["transistor_release_ns"] = t_rel * 1e9
     fig["transistor_ic_shift_mv"] = dv * 1e3
     fig["transistor_hold_f_error_ppm"] = held.pop("held_own_ppm")      # its own cycles: the start against lock
     del held["held_f_error_ppm"]
@@ -1194,8 +1244,8 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     return fig
 
 
-def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
-    """Figures of the transistor run; r1 is the reference edge of the first cycle after the release."""
+def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_after, t_rel):
+    """Figures of the transistor run; r1 and first_after are the first counted cycle's edges, t_rel the release."""
     t = raw["time"]
     half_v = vdd / 2
     if t[-1] < t_stop * 0.999:
@@ -1204,7 +1254,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     div = crossings(t, raw["v(fdiv)"], half_v)
     ck = crossings(t, raw["v(xsyn.ck)"], half_v)
     ref = ref[ref > r1 - 0.1e-9]
-    div_after = div[div > T_HOLD_B]
+    div_after = div[div > t_rel]
     if div_after.size < CYCLES_B - 1 or ck.size < 100:
         raise BenchError(f"transistor run: {div_after.size} divider edges and {ck.size} ck edges after the release")
     fig = {}
@@ -1214,7 +1264,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
             for x in div]
     errors, judged = 0, 0
     for k in range(len(div) - 1):
-        if div[k] < T_HOLD_B:
+        if div[k] < t_rel:
             continue
         n = int(np.sum((ck > div[k] - 50e-12) & (ck <= div[k + 1] - 50e-12)))
         judged += 1
@@ -1232,21 +1282,31 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     cf = cap_cmim(cells_text, "cp", "xcf")
     cd = cap_cmim(cells_text, "cp", "xcd")
 
+    # each node averaged over the two tank cycles before x: the varactors carry the tank's second harmonic onto
+    # vctrl (18 mV, about 90 fC on C3 and the varactors), which a sample at one instant reads as charge
+    t_avg = 2.0 / f["f_target"]
+
     def charge(x):
-        v = {n: float(np.interp(x, t, raw[f"v({n})"]))
+        m = (t >= x - t_avg) & (t <= x)
+        v = {n: float(np.trapezoid(raw[f"v({n})"][m], t[m]) / (t[m][-1] - t[m][0]))
              for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf", "xsyn.xcp.vdum")}
         return (c1 * v["xsyn.xlpf.c1"] + c2 * v["vcp"] + (c3 + f["c_vctrl"]) * v["vctrl"]
                 + cf * v["xsyn.xcp.vcpf"] + cd * (v["xsyn.xcp.vcpf"] - v["xsyn.xcp.vdum"]))
 
     refs = ref[:CYCLES_B + 1]
-    phase = []
-    for x in refs[:-1]:       # the divider's edge nearest the lock point of this reference edge
-        d = div[(div > x + lock_off - T_REF / 2) & (div <= x + lock_off + T_REF / 2)]
-        phase.append(d[np.argmin(np.abs(d - x - lock_off))] - x - lock_off if d.size else np.nan)
-    phase = np.array(phase)
-    if np.isnan(phase).any():
-        raise BenchError(f"transistor run: no divider edge near the lock point of {int(np.isnan(phase).sum())} "
-                         "reference edges")
+    # the phase error the detector saw: the release leaves it clear (pfd_clear), so it pairs the k-th reference
+    # edge from r1 with the k-th divider edge from the release. The MASH's first words after its reset (8, 8,
+    # 11 at ss_hot) and the step move the divider's edge by up to 3.6 ns from the lock point, past half a
+    # period, where the divider edge nearest the lock point is the wrong one
+    paired = div[div > first_after - 0.2e-9][:CYCLES_B + 1]
+    if paired.size < CYCLES_B or refs.size < CYCLES_B + 1:
+        raise BenchError(f"transistor run: {paired.size} divider and {refs.size} reference edges after the release")
+    phase = paired[:CYCLES_B] - refs[:-1] - lock_off
+    # a cycle's charge is read from just before its earlier edge: in (1,0) the divider's edge and dn come up to
+    # 3.6 ns before the reference's, and a bound at the reference's edge split dn's pulse between two cycles
+    bounds = np.minimum(refs[:paired.size], paired) - 0.3e-9
+    if bounds.size == CYCLES_B:
+        bounds = np.append(bounds, refs[CYCLES_B] - 0.3e-9)
     h = CYCLES_B // 2
     # the divider lagging (phase > 0) needs a faster oscillator: vctrl up (Kvco > 0), charge into the filter.
     # Judged in each half whose phase error sums to 0.5 ns or more, and between the halves (a step of -2 STEP_S
@@ -1254,8 +1314,8 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop):
     sense = np.sign(f["kvco"])
     sign_err, checks, q, ph = 0, 0, {}, {}
     for name, a, b in (("lag", 0, h), ("lead", h, CYCLES_B)):
-        # from just before this half's first reference edge to just before the next half's
-        q[name] = charge(refs[b] - 0.3e-9) - charge(refs[a] - 0.3e-9)
+        # from just before this half's first cycle to just before the next half's
+        q[name] = charge(bounds[b]) - charge(bounds[a])
         ph[name] = float(np.nansum(phase[a:b]))
         fig[f"phase_{name}_ns"] = ph[name] * 1e9
         fig[f"charge_{name}_pc"] = q[name] * 1e12
