@@ -26,7 +26,7 @@ Four stages, their ngspice runs one after another, one thread:
    (lowest_dividing_band).
 4. sequence (benches/lib/tuning_seq_mmd.sp): cml2cmos and the MMD alone, driven at the top of the range: q_p/q_n
    are ideal sources repeating one ck cycle of the top end run's own Q outputs (averaged over N_QAVG cycles,
-   N_QPWL points) at f_ck = cover_high / 2 of this run (seq_q_swing_v, seq_q_cm_v print its levels). The
+   Fourier series to N_QHARM) at f_ck = cover_high / 2 of this run (seq_q_swing_v, seq_q_cm_v print its levels). The
    word follows a counter of the simulated fdiv edges (XSPICE) through a fixed pseudo-random sequence of 7..14
    that holds every ordered transition (an Eulerian circuit of the complete digraph with self-loops, its edge
    order from SEED; DR10). The word put on P after fdiv edge k sets the period from edge k + 1 to k + 2
@@ -102,7 +102,7 @@ SEED = 20261220                 # order of the transitions in the ratio sequence
 V_LO = 0.30                     # the pump's compliance window: 0.30 V to vdd - 0.29 V at the corner's vdd
 V_HI_BELOW_VDD = 0.29
 T_SETTLE = 4e-9                 # start-up before the tank's frequency is read (3 ns reads band 0 0.11 % high)
-T_READ = 4e-9                   # 11 to 13 cycles (chain_fit reads 10 at least); 4 + 4 ns is within 0.03 % of 12 + 12
+T_READ = 3e-9                   # 8 to 10 cycles; reads 29 to 36 ppm above 4 + 4 ns, overlap within 0.15 %
 P_FIX = 7                       # ratio of the end runs and the bisection: the shortest fdiv period, the cheapest
 N_FDIV = 3                      # fdiv periods (at least) counted and averaged in each bisection run
 T_CHAIN_SETTLE = 6e-9           # start-up of oscillator, divide-by-two and MMD before fdiv is counted
@@ -116,7 +116,8 @@ N_LC = 48                       # ck cycles of lo_count judged in each of the to
 LC_SKIP = 4                     # ck cycles after en before lo_count is judged (the gate and ring start)
 PTS_CK = 50                     # time points a ck cycle in the sequence run (cml2cmos and the MMD alone)
 N_QAVG = 16                     # ck cycles of the top end run's q_p/q_n averaged into the sequence's source
-N_QPWL = 24                     # points of that one cycle (piecewise linear; a sine's error would be under 1 %)
+N_QPHASE = 64                   # phase points of that one cycle
+N_QHARM = 8                     # harmonics of its Fourier series (1.5 mV from the averaged cycle at tt)
 F_TOP_TT = 3.25e9               # expected top of band 0 at tt; one band is about 0.56 % lower
 BAND_STEP = 0.9944
 CORNER_F = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.06}   # cap_cmim wcs / bcs shift the whole array
@@ -233,25 +234,34 @@ def seq_measure(raw, seq, t_seq, vdd):
 
 def q_cycle(raw, t_from, f_ck):
     """One ck cycle of the divide-by-two's Q outputs for the sequence's ideal sources: q_p and q_n of the top end
-    run on a phase grid of N_QPWL points from the rising zero crossing of q_p - q_n, averaged over the run's last
-    N_QAVG whole cycles after t_from, the period stretched to 1 / f_ck. Returns the two PWL point lists (one
-    period, repeated by the deck), the swing a side (peak to peak of q_p) and the common mode."""
+    run on a phase grid of N_QPHASE points from the rising zero crossing of q_p - q_n, averaged over the run's
+    last N_QAVG whole cycles after t_from, as Fourier series to N_QHARM at f_ck. Returns the two B-source
+    expressions of time, the swing a side (peak to peak of q_p), the common mode and the series' largest
+    departure from the averaged cycle."""
     t = raw["time"]
     qp, qn = raw["v(q_p)"], raw["v(q_n)"]
     c = rising(t, qp - qn, 0.0)
     c = c[c > t_from][-(N_QAVG + 1):]
     if c.size < 3:
         raise RuntimeError(f"the top end run gave {c.size} Q cycles after en: no source for the sequence")
-    ph = np.arange(N_QPWL) / N_QPWL
+    ph = np.arange(N_QPHASE) / N_QPHASE
     wave = {n: np.mean([np.interp(a + ph * (b - a), t, v) for a, b in zip(c[:-1], c[1:])], axis=0)
             for n, v in (("p", qp), ("n", qn))}
-    per = 1.0 / f_ck
+    w = 2 * np.pi * f_ck
+    harm = np.arange(1, N_QHARM + 1)
 
-    def pwl(v):
-        pts = [f"{k * per / N_QPWL:.5e} {v[k]:.5f}" for k in range(N_QPWL)] + [f"{per:.5e} {v[0]:.5f}"]
-        return "\n+ ".join(" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6))
+    # A PWL source would put a breakpoint at each corner, and ngspice cuts the step after every
+    # breakpoint: 24 corners a cycle cost 120 time points a ck cycle. A sum of sines has none.
+    def series(v):
+        x = np.fft.rfft(v) / N_QPHASE
+        a, b = 2 * x.real[harm], -2 * x.imag[harm]
+        fit = x.real[0] + (a @ np.cos(2 * np.pi * np.outer(harm, ph)) + b @ np.sin(2 * np.pi * np.outer(harm, ph)))
+        terms = [f"{x.real[0]:.6f}"] + [f"{a[k - 1]:+.6f}*cos({k * w:.8e}*time){b[k - 1]:+.6f}*sin({k * w:.8e}*time)"
+                                        for k in harm]
+        return "\n+ ".join(terms), float(np.abs(fit - v).max())
 
-    return pwl(wave["p"]), pwl(wave["n"]), float(np.ptp(wave["p"])), float(np.mean(wave["p"] + wave["n"]) / 2)
+    (sp, dev_p), (sn, dev_n) = series(wave["p"]), series(wave["n"])
+    return (sp, sn, float(np.ptp(wave["p"])), float(np.mean(wave["p"] + wave["n"]) / 2), max(dev_p, dev_n))
 
 
 def fdiv_reading(ck, fd, p):
@@ -310,13 +320,14 @@ def main():
     # ---- 1. bands: static points of the oscillator chain, the window's two ends ----
     w0 = time.time()
     pts = [(c, v) for c in range(32) for v in (v_lo, v_hi)]
-    f, e, ladder = trap_error.read_curves(run_dir, header, netlist, pts, "band", T_SETTLE, T_READ)
+    f, e, ladder = trap_error.read_curves(run_dir, header, netlist, pts, "band", T_SETTLE, T_READ, vdd=vdd)
     w_band = time.time() - w0
 
     # the run's c: one band point read again at the fine step
     w0 = time.time()
     i_fit = 2 * FIT_POINT[0] + (FIT_POINT[1] == "hi")
-    c_trap, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], T_SETTLE, T_READ)
+    c_trap, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], T_SETTLE, T_READ,
+                                      vdd=vdd)
     w_fit = time.time() - w0
     step_ppm = [trap_error.error_ppm(x, c_trap) for x in e]
     f = np.array([trap_error.correct(x, y, c_trap) for x, y in zip(f, e)])
@@ -445,7 +456,7 @@ def main():
     # simulated fdiv); q_p/q_n: one cycle of the top end run's own, at f_ck = cover_high / 2 ----
     seq = ratio_sequence()
     f_ck = f_high / 2
-    qp, qn, q_swing, q_cm = q_cycle(raw_top, ends["top"]["t_en"], f_ck)
+    qp, qn, q_swing, q_cm, q_dev = q_cycle(raw_top, ends["top"]["t_en"], f_ck)
     t_seq = T_START + N_SET / f_top_est(0, corner)
     deck = run_dir / "tuning_seq_mmd.sp"
     deck.write_text(fill("tuning_seq_mmd.sp", TSEQ=f"{t_seq:.6e}",
@@ -464,6 +475,7 @@ def main():
         "seq_f_ck_ghz": fck_seq / 1e9,
         "seq_q_swing_v": q_swing,
         "seq_q_cm_v": q_cm,
+        "seq_q_series_dev_mv": 1e3 * q_dev,
         "div_miscounts": chain_miss + seq_miss,
         "sim_minutes_ends": w_ends / 60,
         "sim_minutes_ends_top": ends["top"]["minutes"],

@@ -31,6 +31,7 @@ T_RAMP = 30e-9        # chain(): vctrl ramps by V_RAMP and back, each over this 
                       # 30 ns 1.85 pF at band 14, 0.45 V, tt; a 20 MHz tone 1.94 pF at 0.6 V: benches/design/loop_ac.py)
 V_RAMP = 0.02
 F_TOP_TT = 3.25e9     # band 0's top at tt, for the time step only (one band is about 0.56 % lower)
+MIN_CROSSINGS = 7     # a reading needs this many rising zero crossings (band 31 at ss_hot gives 7 in 3 ns)
 
 # vctrl as the loop drives it: a DC source on the filter's input (cells/lpf.sp, released), so the varactors see
 # the filter's network at vctrl (R3 and C3: the tank's second harmonic on vctrl moves the frequency by about
@@ -113,19 +114,21 @@ def _freq(t, vd, a, b):
     """Oscillator frequency from the tank's rising zero crossings in [a, b], whole cycles."""
     e = crossings(t, vd, 0.0)
     e = e[(e >= a) & (e <= b)]
-    if e.size < 10:
+    if e.size < MIN_CROSSINGS:
         raise RuntimeError(f"the tank gave {e.size} cycles in {a * 1e9:.1f}..{b * 1e9:.1f} ns: no oscillation")
     return (e.size - 1) / (e[-1] - e[0]), e
 
 
 def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=T_SETTLE, t_read=T_READ,
-           step_terms=False, tmax=None, trtol=None):
+           step_terms=False, tmax=None, trtol=None, vdd=None):
     """f_osc (Hz) at each (band, vctrl) of `points`: one deck, one operating point and transient a point.
     Returns (frequencies, ladder) with ladder = (vlo, vmid, vhi) of bias_beta at this corner. `ppc` caps the
     time step (points a cycle); the truncation control may take fewer. `t_settle` and `t_read` shorten the
     transient for a bench that has measured its own (benches/tuning.py). With step_terms, also the trapezoidal
     rule's term e of each reading from its own time points (benches/lib/trap_error.py). `tmax` and `trtol` set
-    the cap and the truncation control of another deck, to read a point at that deck's own step."""
+    the cap and the truncation control of another deck, to read a point at that deck's own step. With `vdd`
+    given, each point sets the band and vctrl sources by alter instead of reloading the deck: the same
+    operating point and readings (checked to the last digit at tt), about 0.7 s less a point."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     body = ".param code=0 vc=0.6\n" + "\n".join(
@@ -134,8 +137,11 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
     ctl = []
     for i, (code, vc) in enumerate(points):
         cap = tmax or _tmax(code) * PTS_CYCLE / ppc
-        ctl += [f"alterparam code={code}", f"alterparam vc={vc:.5f}", "reset",
-                f"tran {cap:.4e} {t_settle + t_read:.4e} 0 {cap:.4e}",
+        if vdd is None:
+            ctl += [f"alterparam code={code}", f"alterparam vc={vc:.5f}", "reset"]
+        else:
+            ctl += [f"alter vb{k} dc={vdd * ((code >> k) & 1):g}" for k in range(5)] + [f"alter vvc dc={vc:.5f}"]
+        ctl += [f"tran {cap:.4e} {t_settle + t_read:.4e} 0 {cap:.4e}",
                 f"write {tag}_{i:03d}.raw v(tank_p) v(tank_n) v(vlo) v(vmid) v(vhi)", "destroy all"]
     deck = run_dir / f"{tag}.sp"
     deck.write_text(_deck(header, netlist, body, "\n".join(ctl), f"* {tag}: oscillator static tuning points",

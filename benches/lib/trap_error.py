@@ -19,6 +19,7 @@ from benches.lib.spice_raw import crossings, read_raw
 
 C_RANGE = (0.5, 3.0)      # a fitted c outside this is a broken reading, not a step error
 FINE_PPC = 200            # the fit's fine step, points a cycle at the band's top
+MIN_CROSSINGS = 7         # as chain_fit's reading
 
 
 def step_term(t, a, b, f):
@@ -58,20 +59,21 @@ def tank_reading(t, vd, a, b):
     term of the time points over those cycles."""
     x = crossings(t, vd, 0.0)
     x = x[(x >= a) & (x <= b)]
-    if x.size < 10:
+    if x.size < MIN_CROSSINGS:
         raise ValueError(f"tank_reading: {x.size} cycles in {a * 1e9:.2f}..{b * 1e9:.2f} ns")
     f = (x.size - 1) / (x[-1] - x[0])
     return float(f), step_term(t, x[0], x[-1], f)
 
 
-def read_curves(run_dir, header, netlist, points, tag, t_settle, t_read, ppc=None):
+def read_curves(run_dir, header, netlist, points, tag, t_settle, t_read, ppc=None, vdd=None):
     """chain_fit.curves() with each point's step term, read from the raw file it wrote for that point.
     Returns (f, e, ladder); f is curves' own reading, checked against the raw file's."""
     from benches.lib import chain_fit     # chain_fit imports this module
 
     ppc = chain_fit.PTS_CYCLE if ppc is None else ppc
+    warm = {} if vdd is None else {"vdd": vdd}
     f, ladder = chain_fit.curves(run_dir, header, netlist, points, tag=tag, ppc=ppc, t_settle=t_settle,
-                                 t_read=t_read)
+                                 t_read=t_read, **warm)
     e = []
     for i, f_curve in enumerate(f):
         raw = read_raw(Path(run_dir).resolve() / f"{tag}_{i:03d}.raw")
@@ -82,9 +84,9 @@ def read_curves(run_dir, header, netlist, points, tag, t_settle, t_read, ppc=Non
     return np.asarray(f), np.asarray(e), ladder
 
 
-def fit_run(run_dir, header, netlist, point, f_coarse, e_coarse, t_settle, t_read, tag="trap_fit"):
+def fit_run(run_dir, header, netlist, point, f_coarse, e_coarse, t_settle, t_read, tag="trap_fit", vdd=None):
     """The run's c: `point` (band, vctrl), already read at the run's own step (f_coarse, e_coarse), read again
     at FINE_PPC points a cycle with the same start-up and window. Returns (c, f0, e_fine)."""
-    f, e, _ = read_curves(run_dir, header, netlist, [point], tag, t_settle, t_read, ppc=FINE_PPC)
+    f, e, _ = read_curves(run_dir, header, netlist, [point], tag, t_settle, t_read, ppc=FINE_PPC, vdd=vdd)
     c, f0 = fit_c(f_coarse, e_coarse, f[0], e[0])
     return c, f0, float(e[0])

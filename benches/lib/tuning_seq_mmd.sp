@@ -1,18 +1,18 @@
 tuning_seq_mmd: cml2cmos and the MMD at the top of the range, on a word that follows the simulated fdiv (DR10)
 * Filled in by benches/tuning.py: <HEADER>, <NETLIST>, <ROOT>, <TSEQ> (counter released), <TSTOP> (a bound
 * only: the run stops when the count passes <CNTSTOP>), <TMAX>, <QP> and <QN> (one cycle of the divide-by-two's
-* Q outputs, repeated), <LOOKUP> (the ratio sequence as a table of the counter's value) and <RAW>.
+* Q outputs as Fourier series of time), <LOOKUP> (the ratio sequence as a table of the counter's value) and <RAW>.
 * The tank and the divide-by-two are not simulated here: the ends stage runs them at band 0 at the window's top
 * (the highest ck) and judges every fdiv period there. q_p/q_n are ideal sources standing for div2_cml's Q
 * outputs at that point: one ck cycle of the end run's own q_p and q_n (band 0, vdd - 0.29 V, after lo_count's
-* en), averaged over its last whole cycles on a phase grid, its period stretched to 1 / f_ck with
-* f_ck = cover_high / 2 of the same bench run. So the levels are the divider's own: rppd loads (about 420 Ohm)
+* en), averaged over its last whole cycles on a phase grid and written as Fourier series to the 8th harmonic
+* at f_ck = cover_high / 2 of the same bench run. So the levels are the divider's own: rppd loads (about 420 Ohm)
 * from vdd and 1.0 mA a latch give a side high at vdd and low near vdd - 0.42 V, common mode near vdd - 0.21 V
 * by design (cells/div2_cml.sp). At tt the top end run gives q_p from 0.81 to 1.16 V: 0.36 V a side about a
 * common mode of 1.00 V, 20-80 % edges of 68 ps and a little ripple on the top, the high side 40 mV under vdd
 * (so below the design's 0.42 V, common mode above its vdd - 0.21 V). The averaged cycle
 * keeps that shape, which is what cml2cmos's input stage sees; tuning.py prints the swing and common mode it
-* used (seq_q_swing_v, seq_q_cm_v).
+* used and the series' largest departure from the averaged cycle (seq_q_swing_v, seq_q_cm_v, seq_q_series_dev_mv).
 * Word: an XSPICE ripple counter counts fdiv rising edges after <TSEQ> (held at 0 before); P = seq[count], so the
 * word changes 0.4 to 0.6 ns after each simulated fdiv edge, as the retime flops would (as benches/lib/tuning_seq.sp).
 .include @HEADER@
@@ -23,9 +23,9 @@ tuning_seq_mmd: cml2cmos and the MMD at the top of the range, on a word that fol
 vsup vdd 0 {vdd}
 ven  en  0 {vdd}
 xbias vdd 0 en nbias pbias ncas pcas vlo vmid vhi bias_beta   ; nbias for cml2cmos's input-stage tail
-* the divide-by-two's Q outputs: one measured cycle, repeated from t = 0
-vqp q_p 0 pwl(@QP@) r=0
-vqn q_n 0 pwl(@QN@) r=0
+* the divide-by-two's Q outputs: one measured cycle as Fourier series, no breakpoints
+bqp q_p 0 v = @QP@
+bqn q_n 0 v = @QN@
 xc2c q_p q_n nbias vdd 0 ck cml2cmos
 xmmd ck p3 p2 p1 p0 vdd 0 fdiv mmd
 cfd  fdiv 0 20f                       ; detector, retime clock and watchdog pins with their wires (as mmd_counts)
