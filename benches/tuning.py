@@ -37,8 +37,8 @@ Not run here: the tank and divide-by-two under the ratio sequence (the ideal Q s
 cml2cmos's input, a differential pair whose load does not change with P; the divide-by-two at the highest
 frequency is judged by the top end run), lo_count under the sequence (its pin's load stands in), any band but
 0 and 31 (or the bisection's) at the divider's output. The end runs read the same points as the bands stage,
-later and on the whole chain: at tt cover_high and cover_low read 110 and 169 ppm below the bands' readings
-(cover_high_vs_tank_ppm, cover_low_vs_tank_ppm, both corrected), which is about the drift of a 4 + 4 ns reading.
+later and on the whole chain: at tt cover_high and cover_low read 138 and 243 ppm below the bands' readings
+(cover_high_vs_tank_ppm, cover_low_vs_tank_ppm, both corrected), which is about the drift of a 4 + 3 ns reading.
 
 div_miscounts = the end runs' miscounts + the sequence's.
 
@@ -56,29 +56,35 @@ the correction.
 
 Reading and costs. Chain_fit at tt and ss_hot, against the tank read 20 to 40 ns after the kick (bands 0, 16
 and 31 at both window ends): 4 ns of start-up and 4 ns read agree within 0.03 %, as does the 12 + 12 ns default;
-3 ns of start-up reads band 0 up to 0.11 % high, and a 3 ns read holds fewer than the 10 cycles chain_fit
-reads. With the first cut's oscillator neither was the settled curve: the tail cascode's gate (ncas, rectified
-2f through the cascode's Cgs, 8 uA through 31 kOhm) and the varactors' AC-coupled gates (21 kOhm on about
-1.8 pF) came back for 50 to 150 ns after start-up, and a slow ramp (benches/design/tuning_ramp.py, band 16 at
-tt) read 0.6 % (0.30 V) to 3.6 % (top) of the band's range above the 4 + 4 ns points. The oscillator of release
-2 feeds ncas with 60 uA through 3.9 kOhm and halves the gates' bias resistors: band 16 at vdd - 0.29 V, tt,
-stays within 50 kHz (0.1 % of its range) from 10 to 60 ns (cells/vco.sp). RV10's check of this reading
-against a slow ramp is its own short bench, benches/ramp_check.py (up and down ramps, the gates' lag cancelled).
-The sequence on cml2cmos and the MMD against the whole chain (tt, 50 points an oscillator cycle there, 50 a ck
-cycle here): both 0 miscounts of 66 periods and 64 transitions, f_ck 1.6098 and 1.6094 GHz; the Q cycle at tt is
-0.355 V a side about 0.998 V. At 25 points a ck cycle it took 5.2 minutes against 5.8 at 50 (the step is mostly
-the truncation error's, about 120 points a ck cycle): it stays at 50.
-Wall minutes on one thread of the shared 8-core machine, tt (`signoff sim signoff/lo_synth.toml tuning
---corner tt`, seven other workers beside it): bands 8.6 (64 points, about 8 s each), the fit of c 0.4, ends
-4.1 (band 0 1.9 to 48 ns, band 31 2.2 to 56 ns: each stops on its last owed fdiv edge, one period earlier
-than before), no bisection (band 31 divides), sequence 6.3: 19.4 in all. An earlier cut, while band 31 gave
-no fdiv at tt, took bands 6.7, ends 6.5, bisection 3.8 (5 runs) and sequence 4.9 on a lighter load. In the
-clean-clone CI run of commit 3d85149 (every core busy) the same bench took 29.8 minutes at tt (bands 8.6, ends
-8.9, bisection 5.3, sequence 6.9): the ends runs now judge lo_count over 48 ck cycles, not 96, which halves them.
-Before this cut the sequence ran on the whole chain, 14.7 (2.3 s a simulated ns), and band 31 ran to its time
-bound, 5.3: about 35 in all (a first cut with two coverage runs of its own took 40, the stepped bench up to
-110). The whole-chain sequence at 25 points an oscillator cycle counted one period wrong at ss_hot (13 for 12,
-its 65th).
+3 ns of start-up reads band 0 up to 0.11 % high. With the first cut's oscillator neither was the settled curve:
+the tail cascode's gate (ncas, rectified 2f through the cascode's Cgs, 8 uA through 31 kOhm) and the varactors'
+AC-coupled gates (21 kOhm on about 1.8 pF) came back for 50 to 150 ns after start-up, and a slow ramp
+(benches/design/tuning_ramp.py, band 16 at tt) read 0.6 % (0.30 V) to 3.6 % (top) of the band's range above the
+4 + 4 ns points. The oscillator of release 2 feeds ncas with 60 uA through 3.9 kOhm and halves the gates' bias
+resistors: band 16 at vdd - 0.29 V, tt, stays within 50 kHz (0.1 % of its range) from 10 to 60 ns
+(cells/vco.sp). RV10's check of this reading against a slow ramp is its own short bench, benches/ramp_check.py
+(up and down ramps, the gates' lag cancelled).
+The read is now 3 ns. Re-read from the 4 + 4 ns band files of commit 5de03c0 (all 64 points, each corrected with
+its run's c), 4 + 3 ns reads 34 / 36 / 29 ppm above 4 + 4 ns at tt / ss_hot / ff_cold with a spread of 7 to 10 ppm
+between points, and the least overlap moves by -0.15 / -0.06 / -0.13 %. The frequency still falls by about 200
+ppm from 4 to 8 ns, so a read that ends earlier or starts later moves the curves further. Two shortcuts were
+tried and not taken. A larger kick (12 and 24 mA against 1 mA) does not give a settled start, because the kick
+and the fast start-up move the gates' mean, which comes back over 20 ns: bands 0 to 15 read -900 to +3200 ppm
+from the 4 + 4 ns points in the first 3 ns. Frequencies from the small-signal resonance at each operating point,
+scaled by transient points, miss by 30 to 200 ppm even with a quadratic fit over each half of the array.
+The sequence's Q sources are Fourier series: as PWL sources their 24 corners a cycle were breakpoints, after
+each of which ngspice cuts the step, so the run took 122 points a ck cycle whatever xtrtol allowed (85 462 with
+xtrtol 50 against 85 971 at 7). As series it runs at its tmax, 51 points a ck cycle, with the same counts and
+fdiv's edges within 1.1 ps of the PWL run (tt, 6.9 against 3.9 minutes).
+Wall minutes on one thread of the shared 8-core machine (`signoff sim signoff/lo_synth.toml tuning --corner C`,
+the other workers' runs beside it), tt: bands 7.6 (64 points, about 7 s each), the fit of c 0.4, ends 4.1 (band 0
+1.9, band 31 2.2), sequence 3.2: 15.4 in all, against 22.3 at ff_cold before these changes (bands 10.0, ends
+3.3, sequence 8.6). The band points set their sources by alter and keep the deck loaded (0.7 s a point).
+In the clean-clone CI run of commit 67ec01f the bench took 24.8 minutes at tt and passed its 30-minute time-out
+at ff_cold, whose stages ran about 30 % slower per simulated ns than tt's with the same time points: the
+machine's load, not the corner. The end runs judge lo_count over 48 ck cycles (96 took 29.8 minutes in an
+earlier CI run). The whole-chain sequence at 25 points an oscillator cycle counted one period wrong at ss_hot
+(13 for 12, its 65th).
 sim_minutes_* print each stage's own.
 
 Prints `name = number` (only measured values) and exits non-zero if a run or a measurement failed; a band

@@ -1020,3 +1020,22 @@ the seven corners).
 - **vctrl's ripple share reads higher on one period.** pushing_vctrl_ripple read 3.4 % at ff_cold on two periods
   and reads 4.25 % on the new single period. vctrl's own drift after the ripple's onset is about half the
   ripple's amplitude on vctrl, so a line does not fully take it out. The row still holds at 6 %.
+### The tuning bench's time (tuning_time)
+
+- **The sequence run took 122 time points a ck cycle.** Its Q sources were PWL with 24 corners a cycle, and
+  ngspice cuts the step after every breakpoint, so the run ignored its 50-point cap: xtrtol 50 gave 85 462 points
+  against 85 971 at 7 (tt). Fix: the Q cycle as Fourier series to the 8th harmonic (1.5 mV from the averaged
+  cycle), with no breakpoints: 36 442 points, 3.9 against 6.9 minutes, the same counts and fdiv edges within
+  1.1 ps.
+- **A larger start-up kick gives no settled start.** Bands 0, 8, 15, 16 and 31 at tt with 12 and 24 mA kicks
+  against 1 mA: the kick and the fast start-up move the varactor gates' mean, which returns over about 20 ns,
+  so bands 0 to 15 read -900 to +3200 ppm from the 4 + 4 ns points in the first 3 ns. Not taken.
+- **Small-signal resonances do not stand in for transient points.** The ratio of each point's transient
+  frequency to its .ac resonance at the operating point runs from -0.02 to 1.8 % over the array and does not
+  follow the bank's bits. A quadratic in the resonance over each half of the array still leaves 30 to 200 ppm.
+  Not taken.
+- **The band read was shortened only to 3 ns.** The tank's frequency falls about 200 ppm from 4 to 8 ns after
+  the kick. A 4 + 3 ns read moves the curves 29 to 36 ppm and the least overlap by 0.06 to 0.15 %, and reads
+  that end earlier move them further (4 + 2 ns: 83 to 103 ppm). With this and the band points set by alter,
+  the bench takes about 15 minutes a corner beside the other workers' runs, against 13 aimed at (pending
+  tuning_time).
