@@ -66,7 +66,8 @@ resistors: band 16 at vdd - 0.29 V, tt, stays within 50 kHz (0.1 % of its range)
 (up and down ramps, the gates' lag cancelled).
 The read is now 3 ns. Re-read from the 4 + 4 ns band files of commit 5de03c0 (all 64 points, each corrected with
 its run's c), 4 + 3 ns reads 34 / 36 / 29 ppm above 4 + 4 ns at tt / ss_hot / ff_cold with a spread of 7 to 10 ppm
-between points, and the least overlap moves by -0.15 / -0.06 / -0.13 %. The frequency still falls by about 200
+between points, and the least overlap moves by -0.15 / -0.06 / -0.13 %. benches/ramp_check.py reads its static
+points the same way, and at tt it read 2.05 % against 1.76 % with 4 + 4 ns (ramp_agreement, pending). The frequency still falls by about 200
 ppm from 4 to 8 ns, so a read that ends earlier or starts later moves the curves further. Two shortcuts were
 tried and not taken. A larger kick (12 and 24 mA against 1 mA) does not give a settled start, because the kick
 and the fast start-up move the gates' mean, which comes back over 20 ns: bands 0 to 15 read -900 to +3200 ppm
@@ -78,8 +79,9 @@ xtrtol 50 against 85 971 at 7). As series it runs at its tmax, 51 points a ck cy
 fdiv's edges within 1.1 ps of the PWL run (tt, 6.9 against 3.9 minutes).
 Wall minutes on one thread of the shared 8-core machine (`signoff sim signoff/lo_synth.toml tuning --corner C`,
 the other workers' runs beside it), tt: bands 7.6 (64 points, about 7 s each), the fit of c 0.4, ends 4.1 (band 0
-1.9, band 31 2.2), sequence 3.2: 15.4 in all, against 22.3 at ff_cold before these changes (bands 10.0, ends
-3.3, sequence 8.6). The band points set their sources by alter and keep the deck loaded (0.7 s a point).
+1.9, band 31 2.2), sequence 3.2: 15.4 in all; ss_hot 16.6 and ff_cold 14.3, against 22.3 at ff_cold before these
+changes (bands 10.0, ends 3.3, sequence 8.6). The band points set their sources by alter and keep the deck
+loaded (0.7 s a point).
 In the clean-clone CI run of commit 67ec01f the bench took 24.8 minutes at tt and passed its 30-minute time-out
 at ff_cold, whose stages ran about 30 % slower per simulated ns than tt's with the same time points: the
 machine's load, not the corner. The end runs judge lo_count over 48 ck cycles (96 took 29.8 minutes in an

@@ -1037,5 +1037,5 @@ the seven corners).
 - **The band read was shortened only to 3 ns.** The tank's frequency falls about 200 ppm from 4 to 8 ns after
   the kick. A 4 + 3 ns read moves the curves 29 to 36 ppm and the least overlap by 0.06 to 0.15 %, and reads
   that end earlier move them further (4 + 2 ns: 83 to 103 ppm). With this and the band points set by alter,
-  the bench takes about 15 minutes a corner beside the other workers' runs, against 13 aimed at (pending
-  tuning_time).
+  the bench takes 15.4 / 16.6 / 14.3 minutes at tt / ss_hot / ff_cold beside the other workers' runs, against
+  13 aimed at (pending tuning_time).
