@@ -67,8 +67,9 @@ resistors: band 16 at vdd - 0.29 V, tt, stays within 50 kHz (0.1 % of its range)
 The read is now 3 ns. Re-read from the 4 + 4 ns band files of commit 5de03c0 (all 64 points, each corrected with
 its run's c), 4 + 3 ns reads 34 / 36 / 29 ppm above 4 + 4 ns at tt / ss_hot / ff_cold with a spread of 7 to 10 ppm
 between points, and the least overlap moves by -0.15 / -0.06 / -0.13 %. benches/ramp_check.py reads its static
-points the same way, and at tt it read 2.05 % against 1.76 % with 4 + 4 ns (ramp_agreement, pending). The frequency still falls by about 200
-ppm from 4 to 8 ns, so a read that ends earlier or starts later moves the curves further. Two shortcuts were
+points the same way, and at tt it read 2.05 % against 1.76 % with 4 + 4 ns (ramp_agreement, pending). The
+frequency still falls by about 200 ppm from 4 to 8 ns, so a read that ends earlier or starts later moves the
+curves further. Two shortcuts were
 tried and not taken. A larger kick (12 and 24 mA against 1 mA) does not give a settled start, because the kick
 and the fast start-up move the gates' mean, which comes back over 20 ns: bands 0 to 15 read -900 to +3200 ppm
 from the 4 + 4 ns points in the first 3 ns. Frequencies from the small-signal resonance at each operating point,
