@@ -1020,6 +1020,7 @@ the seven corners).
 - **vctrl's ripple share reads higher on one period.** pushing_vctrl_ripple read 3.4 % at ff_cold on two periods
   and reads 4.25 % on the new single period. vctrl's own drift after the ripple's onset is about half the
   ripple's amplitude on vctrl, so a line does not fully take it out. The row still holds at 6 %.
+
 ### The tuning bench's time (tuning_time)
 
 - **The sequence run took 122 time points a ck cycle.** Its Q sources were PWL with 24 corners a cycle, and
