@@ -26,7 +26,7 @@ Four stages, their ngspice runs one after another, one thread:
    (lowest_dividing_band).
 4. sequence (benches/lib/tuning_seq_mmd.sp): cml2cmos and the MMD alone, driven at the top of the range: q_p/q_n
    are ideal sources repeating one ck cycle of the top end run's own Q outputs (averaged over N_QAVG cycles,
-   N_QPWL points) at f_ck = cover_high / 2 of this run (seq_q_swing_v, seq_q_cm_v print its levels). The
+   Fourier series to N_QHARM) at f_ck = cover_high / 2 of this run (seq_q_swing_v, seq_q_cm_v print its levels). The
    word follows a counter of the simulated fdiv edges (XSPICE) through a fixed pseudo-random sequence of 7..14
    that holds every ordered transition (an Eulerian circuit of the complete digraph with self-loops, its edge
    order from SEED; DR10). The word put on P after fdiv edge k sets the period from edge k + 1 to k + 2
@@ -37,8 +37,8 @@ Not run here: the tank and divide-by-two under the ratio sequence (the ideal Q s
 cml2cmos's input, a differential pair whose load does not change with P; the divide-by-two at the highest
 frequency is judged by the top end run), lo_count under the sequence (its pin's load stands in), any band but
 0 and 31 (or the bisection's) at the divider's output. The end runs read the same points as the bands stage,
-later and on the whole chain: at tt cover_high and cover_low read 110 and 169 ppm below the bands' readings
-(cover_high_vs_tank_ppm, cover_low_vs_tank_ppm, both corrected), which is about the drift of a 4 + 4 ns reading.
+later and on the whole chain: at tt cover_high and cover_low read 138 and 243 ppm below the bands' readings
+(cover_high_vs_tank_ppm, cover_low_vs_tank_ppm, both corrected), which is about the drift of a 4 + 3 ns reading.
 
 div_miscounts = the end runs' miscounts + the sequence's.
 
@@ -56,29 +56,38 @@ the correction.
 
 Reading and costs. Chain_fit at tt and ss_hot, against the tank read 20 to 40 ns after the kick (bands 0, 16
 and 31 at both window ends): 4 ns of start-up and 4 ns read agree within 0.03 %, as does the 12 + 12 ns default;
-3 ns of start-up reads band 0 up to 0.11 % high, and a 3 ns read holds fewer than the 10 cycles chain_fit
-reads. With the first cut's oscillator neither was the settled curve: the tail cascode's gate (ncas, rectified
-2f through the cascode's Cgs, 8 uA through 31 kOhm) and the varactors' AC-coupled gates (21 kOhm on about
-1.8 pF) came back for 50 to 150 ns after start-up, and a slow ramp (benches/design/tuning_ramp.py, band 16 at
-tt) read 0.6 % (0.30 V) to 3.6 % (top) of the band's range above the 4 + 4 ns points. The oscillator of release
-2 feeds ncas with 60 uA through 3.9 kOhm and halves the gates' bias resistors: band 16 at vdd - 0.29 V, tt,
-stays within 50 kHz (0.1 % of its range) from 10 to 60 ns (cells/vco.sp). RV10's check of this reading
-against a slow ramp is its own short bench, benches/ramp_check.py (up and down ramps, the gates' lag cancelled).
-The sequence on cml2cmos and the MMD against the whole chain (tt, 50 points an oscillator cycle there, 50 a ck
-cycle here): both 0 miscounts of 66 periods and 64 transitions, f_ck 1.6098 and 1.6094 GHz; the Q cycle at tt is
-0.355 V a side about 0.998 V. At 25 points a ck cycle it took 5.2 minutes against 5.8 at 50 (the step is mostly
-the truncation error's, about 120 points a ck cycle): it stays at 50.
-Wall minutes on one thread of the shared 8-core machine, tt (`signoff sim signoff/lo_synth.toml tuning
---corner tt`, seven other workers beside it): bands 8.6 (64 points, about 8 s each), the fit of c 0.4, ends
-4.1 (band 0 1.9 to 48 ns, band 31 2.2 to 56 ns: each stops on its last owed fdiv edge, one period earlier
-than before), no bisection (band 31 divides), sequence 6.3: 19.4 in all. An earlier cut, while band 31 gave
-no fdiv at tt, took bands 6.7, ends 6.5, bisection 3.8 (5 runs) and sequence 4.9 on a lighter load. In the
-clean-clone CI run of commit 3d85149 (every core busy) the same bench took 29.8 minutes at tt (bands 8.6, ends
-8.9, bisection 5.3, sequence 6.9): the ends runs now judge lo_count over 48 ck cycles, not 96, which halves them.
-Before this cut the sequence ran on the whole chain, 14.7 (2.3 s a simulated ns), and band 31 ran to its time
-bound, 5.3: about 35 in all (a first cut with two coverage runs of its own took 40, the stepped bench up to
-110). The whole-chain sequence at 25 points an oscillator cycle counted one period wrong at ss_hot (13 for 12,
-its 65th).
+3 ns of start-up reads band 0 up to 0.11 % high. With the first cut's oscillator neither was the settled curve:
+the tail cascode's gate (ncas, rectified 2f through the cascode's Cgs, 8 uA through 31 kOhm) and the varactors'
+AC-coupled gates (21 kOhm on about 1.8 pF) came back for 50 to 150 ns after start-up, and a slow ramp
+(benches/design/tuning_ramp.py, band 16 at tt) read 0.6 % (0.30 V) to 3.6 % (top) of the band's range above the
+4 + 4 ns points. The oscillator of release 2 feeds ncas with 60 uA through 3.9 kOhm and halves the gates' bias
+resistors: band 16 at vdd - 0.29 V, tt, stays within 50 kHz (0.1 % of its range) from 10 to 60 ns
+(cells/vco.sp). RV10's check of this reading against a slow ramp is its own short bench, benches/ramp_check.py
+(up and down ramps, the gates' lag cancelled).
+The read is now 3 ns. Re-read from the 4 + 4 ns band files of commit 5de03c0 (all 64 points, each corrected with
+its run's c), 4 + 3 ns reads 34 / 36 / 29 ppm above 4 + 4 ns at tt / ss_hot / ff_cold with a spread of 7 to 10 ppm
+between points, and the least overlap moves by -0.15 / -0.06 / -0.13 %. benches/ramp_check.py reads its static
+points the same way, and at tt it read 2.05 % against 1.76 % with 4 + 4 ns (ramp_agreement, pending). The
+frequency still falls by about 200 ppm from 4 to 8 ns, so a read that ends earlier or starts later moves the
+curves further. Two shortcuts were
+tried and not taken. A larger kick (12 and 24 mA against 1 mA) does not give a settled start, because the kick
+and the fast start-up move the gates' mean, which comes back over 20 ns: bands 0 to 15 read -900 to +3200 ppm
+from the 4 + 4 ns points in the first 3 ns. Frequencies from the small-signal resonance at each operating point,
+scaled by transient points, miss by 30 to 200 ppm even with a quadratic fit over each half of the array.
+The sequence's Q sources are Fourier series: as PWL sources their 24 corners a cycle were breakpoints, after
+each of which ngspice cuts the step, so the run took 122 points a ck cycle whatever xtrtol allowed (85 462 with
+xtrtol 50 against 85 971 at 7). As series it runs at its tmax, 51 points a ck cycle, with the same counts and
+fdiv's edges within 1.1 ps of the PWL run (tt, 6.9 against 3.9 minutes).
+Wall minutes on one thread of the shared 8-core machine (`signoff sim signoff/lo_synth.toml tuning --corner C`,
+the other workers' runs beside it), tt: bands 7.6 (64 points, about 7 s each), the fit of c 0.4, ends 4.1 (band 0
+1.9, band 31 2.2), sequence 3.2: 15.4 in all; ss_hot 16.6 and ff_cold 14.3, against 22.3 at ff_cold before these
+changes (bands 10.0, ends 3.3, sequence 8.6). The band points set their sources by alter and keep the deck
+loaded (0.7 s a point).
+In the clean-clone CI run of commit 67ec01f the bench took 24.8 minutes at tt and passed its 30-minute time-out
+at ff_cold, whose stages ran about 30 % slower per simulated ns than tt's with the same time points: the
+machine's load, not the corner. The end runs judge lo_count over 48 ck cycles (96 took 29.8 minutes in an
+earlier CI run). The whole-chain sequence at 25 points an oscillator cycle counted one period wrong at ss_hot
+(13 for 12, its 65th).
 sim_minutes_* print each stage's own.
 
 Prints `name = number` (only measured values) and exits non-zero if a run or a measurement failed; a band
@@ -102,7 +111,7 @@ SEED = 20261220                 # order of the transitions in the ratio sequence
 V_LO = 0.30                     # the pump's compliance window: 0.30 V to vdd - 0.29 V at the corner's vdd
 V_HI_BELOW_VDD = 0.29
 T_SETTLE = 4e-9                 # start-up before the tank's frequency is read (3 ns reads band 0 0.11 % high)
-T_READ = 4e-9                   # 11 to 13 cycles (chain_fit reads 10 at least); 4 + 4 ns is within 0.03 % of 12 + 12
+T_READ = 3e-9                   # 8 to 10 cycles; reads 29 to 36 ppm above 4 + 4 ns, overlap within 0.15 %
 P_FIX = 7                       # ratio of the end runs and the bisection: the shortest fdiv period, the cheapest
 N_FDIV = 3                      # fdiv periods (at least) counted and averaged in each bisection run
 T_CHAIN_SETTLE = 6e-9           # start-up of oscillator, divide-by-two and MMD before fdiv is counted
@@ -116,7 +125,8 @@ N_LC = 48                       # ck cycles of lo_count judged in each of the to
 LC_SKIP = 4                     # ck cycles after en before lo_count is judged (the gate and ring start)
 PTS_CK = 50                     # time points a ck cycle in the sequence run (cml2cmos and the MMD alone)
 N_QAVG = 16                     # ck cycles of the top end run's q_p/q_n averaged into the sequence's source
-N_QPWL = 24                     # points of that one cycle (piecewise linear; a sine's error would be under 1 %)
+N_QPHASE = 64                   # phase points of that one cycle
+N_QHARM = 8                     # harmonics of its Fourier series (1.5 mV from the averaged cycle at tt)
 F_TOP_TT = 3.25e9               # expected top of band 0 at tt; one band is about 0.56 % lower
 BAND_STEP = 0.9944
 CORNER_F = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.06}   # cap_cmim wcs / bcs shift the whole array
@@ -233,25 +243,34 @@ def seq_measure(raw, seq, t_seq, vdd):
 
 def q_cycle(raw, t_from, f_ck):
     """One ck cycle of the divide-by-two's Q outputs for the sequence's ideal sources: q_p and q_n of the top end
-    run on a phase grid of N_QPWL points from the rising zero crossing of q_p - q_n, averaged over the run's last
-    N_QAVG whole cycles after t_from, the period stretched to 1 / f_ck. Returns the two PWL point lists (one
-    period, repeated by the deck), the swing a side (peak to peak of q_p) and the common mode."""
+    run on a phase grid of N_QPHASE points from the rising zero crossing of q_p - q_n, averaged over the run's
+    last N_QAVG whole cycles after t_from, as Fourier series to N_QHARM at f_ck. Returns the two B-source
+    expressions of time, the swing a side (peak to peak of q_p), the common mode and the series' largest
+    departure from the averaged cycle."""
     t = raw["time"]
     qp, qn = raw["v(q_p)"], raw["v(q_n)"]
     c = rising(t, qp - qn, 0.0)
     c = c[c > t_from][-(N_QAVG + 1):]
     if c.size < 3:
         raise RuntimeError(f"the top end run gave {c.size} Q cycles after en: no source for the sequence")
-    ph = np.arange(N_QPWL) / N_QPWL
+    ph = np.arange(N_QPHASE) / N_QPHASE
     wave = {n: np.mean([np.interp(a + ph * (b - a), t, v) for a, b in zip(c[:-1], c[1:])], axis=0)
             for n, v in (("p", qp), ("n", qn))}
-    per = 1.0 / f_ck
+    w = 2 * np.pi * f_ck
+    harm = np.arange(1, N_QHARM + 1)
 
-    def pwl(v):
-        pts = [f"{k * per / N_QPWL:.5e} {v[k]:.5f}" for k in range(N_QPWL)] + [f"{per:.5e} {v[0]:.5f}"]
-        return "\n+ ".join(" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6))
+    # A PWL source would put a breakpoint at each corner, and ngspice cuts the step after every
+    # breakpoint: 24 corners a cycle cost 120 time points a ck cycle. A sum of sines has none.
+    def series(v):
+        x = np.fft.rfft(v) / N_QPHASE
+        a, b = 2 * x.real[harm], -2 * x.imag[harm]
+        fit = x.real[0] + (a @ np.cos(2 * np.pi * np.outer(harm, ph)) + b @ np.sin(2 * np.pi * np.outer(harm, ph)))
+        terms = [f"{x.real[0]:.6f}"] + [f"{a[k - 1]:+.6f}*cos({k * w:.8e}*time){b[k - 1]:+.6f}*sin({k * w:.8e}*time)"
+                                        for k in harm]
+        return "\n+ ".join(terms), float(np.abs(fit - v).max())
 
-    return pwl(wave["p"]), pwl(wave["n"]), float(np.ptp(wave["p"])), float(np.mean(wave["p"] + wave["n"]) / 2)
+    (sp, dev_p), (sn, dev_n) = series(wave["p"]), series(wave["n"])
+    return (sp, sn, float(np.ptp(wave["p"])), float(np.mean(wave["p"] + wave["n"]) / 2), max(dev_p, dev_n))
 
 
 def fdiv_reading(ck, fd, p):
@@ -310,13 +329,14 @@ def main():
     # ---- 1. bands: static points of the oscillator chain, the window's two ends ----
     w0 = time.time()
     pts = [(c, v) for c in range(32) for v in (v_lo, v_hi)]
-    f, e, ladder = trap_error.read_curves(run_dir, header, netlist, pts, "band", T_SETTLE, T_READ)
+    f, e, ladder = trap_error.read_curves(run_dir, header, netlist, pts, "band", T_SETTLE, T_READ, vdd=vdd)
     w_band = time.time() - w0
 
     # the run's c: one band point read again at the fine step
     w0 = time.time()
     i_fit = 2 * FIT_POINT[0] + (FIT_POINT[1] == "hi")
-    c_trap, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], T_SETTLE, T_READ)
+    c_trap, _, _ = trap_error.fit_run(run_dir, header, netlist, pts[i_fit], f[i_fit], e[i_fit], T_SETTLE, T_READ,
+                                      vdd=vdd)
     w_fit = time.time() - w0
     step_ppm = [trap_error.error_ppm(x, c_trap) for x in e]
     f = np.array([trap_error.correct(x, y, c_trap) for x, y in zip(f, e)])
@@ -445,7 +465,7 @@ def main():
     # simulated fdiv); q_p/q_n: one cycle of the top end run's own, at f_ck = cover_high / 2 ----
     seq = ratio_sequence()
     f_ck = f_high / 2
-    qp, qn, q_swing, q_cm = q_cycle(raw_top, ends["top"]["t_en"], f_ck)
+    qp, qn, q_swing, q_cm, q_dev = q_cycle(raw_top, ends["top"]["t_en"], f_ck)
     t_seq = T_START + N_SET / f_top_est(0, corner)
     deck = run_dir / "tuning_seq_mmd.sp"
     deck.write_text(fill("tuning_seq_mmd.sp", TSEQ=f"{t_seq:.6e}",
@@ -464,6 +484,7 @@ def main():
         "seq_f_ck_ghz": fck_seq / 1e9,
         "seq_q_swing_v": q_swing,
         "seq_q_cm_v": q_cm,
+        "seq_q_series_dev_mv": 1e3 * q_dev,
         "div_miscounts": chain_miss + seq_miss,
         "sim_minutes_ends": w_ends / 60,
         "sim_minutes_ends_top": ends["top"]["minutes"],
