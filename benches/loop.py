@@ -120,9 +120,6 @@ FIT_READ = 6e-9
 # about 37) and at 200 points a cycle
 TRAP_COARSE = 50
 TRAP_FINE = 200
-CHAIN_PPC = 25             # the divider's delay, counts and C(vctrl) read from the chain run: none reads its
-                           # frequency, so it runs at its cap of 25 points a cycle (trtol 50; the truncation control
-                           # held it near 37 whatever the cap), its 72 ns a third of the fit
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
 # fit reads both neighbours of the band it picks whatever the guess (band 16 at ff_cold since the step-free fit)
@@ -446,7 +443,7 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
     if np.any(np.diff(vt) <= 0):
         raise BenchError(f"the fit's vctrl readings {np.round(vt, 4)} V are not in order")
     v_lock = float(np.interp(f_t, f_band, vt))
-    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain", ppc=CHAIN_PPC, trtol=50,
+    ch = chain_fit.chain(run_dir, header, netlist, vdd, band, v_lock, ratio=10, tag="fit_chain",
                          t_settle=FIT_SETTLE, t_read=FIT_READ)
     f_vlo, f_vhi = np.interp(ladder[0], vt, f_band), np.interp(ladder[2], vt, f_band)
     f_vmid = np.interp(ladder[1], vt, f_band)

@@ -1078,3 +1078,6 @@ the seven corners).
   that end earlier move them further (4 + 2 ns: 83 to 103 ppm). With this and the band points set by alter,
   the bench takes 15.4 / 16.6 / 14.3 minutes at tt / ss_hot / ff_cold beside the other workers' runs, against
   13 aimed at (pending tuning_time).
+- **C(vctrl) follows the chain run's step.** Run at its 25-point cap (trtol 50) to save 45 s of the fit, the chain
+  read the varactors' capacitance 2.00 pF at tt against 2.11 at the truncation control's own step (about 37
+  points a cycle), and 1.75 against 2.09 pF at ff_cold. The chain run keeps its own step; the time went back.
