@@ -1056,8 +1056,7 @@ the seven corners).
   transistor run 6.2). A 200 ps cap on the settling run's step saved nothing (ngspice's truncation control set
   the step); its transistor retime flops took a third of its time, so they are behaviour there (clocked by
   the detector's rck, loaded as the flops load it); trtol 15 took 13 % more off it with vctrl within 2 mV over
-  the first 0.5 us; the transistor run's hold is 21 ns and its first pass stops there; the fit's chain run,
-  whose frequency nothing reads, runs at 25 points a cycle.
+  the first 0.5 us; the transistor run's hold is 21 ns and its first pass stops there.
 
 ### The tuning bench's time (tuning_time)
 
