@@ -120,6 +120,7 @@ FIT_READ = 6e-9
 # about 37) and at 200 points a cycle
 TRAP_COARSE = 50
 TRAP_FINE = 200
+C_NOMINAL = 1.2            # c for the provisional band only (1.18 to 1.24 over the corners)
 
 # the bands tried first at each corner (cap_cmim's spread moves the whole array; higher code, lower frequency); the
 # fit reads both neighbours of the band it picks whatever the guess (band 16 at ff_cold since the step-free fit)
@@ -390,8 +391,9 @@ def fit(run_dir, header, netlist, corner, vdd, chan, deck_ppc=PPC_B, log=print):
             ladder = measure([lo_band - 2, lo_band - 1])
         else:
             break
-    # c from one point read at two steps: the lock point of the band the uncorrected curves pick
-    raw = {b: v[0] for b, v in read.items()}
+    # c from one point read at two steps: the lock point of the band that the curves pick with a nominal c (with
+    # none, ff_cold's provisional band was 15 against 16 at the end, and c had to be read again)
+    raw = {b: np.array([trap_error.correct(x, y, C_NOMINAL) for x, y in zip(*v[:2])]) for b, v in read.items()}
     band_p = sequencer_band(raw, levels, ladder[1], f_t)
     if band_p is None:
         raise BenchError(f"no band of {sorted(raw)} holds {f_t / 1e9:.5f} GHz inside the window")
