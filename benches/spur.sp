@@ -1,48 +1,25 @@
 spur: reference spur of the detector, pump and filter at 144 MHz, in lock with the skew on
-* Two circuits of one deck, chosen by the parameter osc (alterparam and reset between them):
-*  osc = 1, the oscillator's gain (RV6): bias_beta, vco in band 0 (the band of highest Kvco: its fixed
-*    capacitance is least, so the varactor's share of the tank is largest), the coil, div2_cml as the
-*    tank's load; vctrl through the filter as built (lpf released, its input a DC source). Two runs, each
-*    from its own operating point (the varactors' AC-coupled gate bias is at its DC value at t = 0),
-*    vctrl at the ladder's vlo and then vhi, the trim table's two counts (DR3); the tank's frequency from
-*    its zero crossings over 18 cycles after 6 ns of start-up (the loop bench's reading through
-*    benches/lib/chain_fit.py), at 50 time points a cycle of 3.5 GHz. About 30 s of the run at tt. Kvco = (f(vhi) - f(vlo)) / (vhi - vlo), the chord that
-*    the loop's lock point at vmid (the middle of vlo and vhi) sees; the pump code is the trim table's,
-*    (20 + code) (f(vhi) - f(vlo)) = K_TRIM = 1.711 GHz (benches/loop.py, DR3).
-*  osc = 0, the spur: transistors pfd_sr (skew (sel_r, sel_d) = (0,1): divider lags by tau2), cp, lpf
-*    (ref = vdd), bias_beta. Behavioural: the oscillator and the divider, one phase integrator
-*      d(phi)/dt = (N fref + Kvco (vctrl - vmid)) / N      [phi in reference cycles]
-*    with the Kvco measured above, written phi = ph0 + fref t + pdev (signoff drops .ic lines, so the
-*    operating point must hold); N = 20.42 (oscillator / reference); it locks at vctrl = vmid. div rises
-*    when phi crosses an integer (tanh edge, about 40 ps, as sharp as the reference's and no sharper).
-* The gain and the code it used are printed with the two frequencies they came from (spur_kvco_mhz_v,
-* spur_f_vlo_ghz, spur_f_vhi_ghz, spur_icp_code): every figure of a run comes from that run.
+* The deck holds two circuits, chosen by the parameter osc (alterparam and reset between them).
 *
-* Finding lock by itself, at every corner (by counts of reference cycles, not by time):
-*  1. and 2. a short run, the oscillator at N fref: in its 3rd reference cycle, the widths of up and dn.
-*     In lock their charges cancel; the up width grows one for one with the divider's lag while dn's does
-*     not, so the lag moves by (w_dn - w_up). This is each corner's own tau2 (plus the flops' skew),
-*     measured in the deck.
-*  3. the run: the pump runs from the operating point with the filter preset to vmid (C1 held there,
-*     vcp through R1) for NSRV = 40 cycles while a phase servo, the bench's and not the loop's, moves the
-*     divider edge by the pump's low-passed net charge until the cycle's charge is zero: the lock point
-*     of this pump at this corner, its offsets and charge injection included, with its replica loop
-*     settled (0.15 of the error a cycle). Then the preset is released, the servo stops and the
-*     oscillator's phase integrates its frequency from there: the loop starts at its own lock point with
-*     C1 at vmid, so no slow tail of the filter's zero is left. It runs NSET = 100 cycles (30 left ss_hot
-*     at -60 ppm over the window with the re-sized filter of RV2: its zero is at 147 kHz), then the window
-*     of NWIN = 36. Unlike the sequencer (doc/interfaces.md), the bench does not hold the pump during
-*     this preset: the servo reads the pump's charge into the filter.
-* Lock check over the window: the divider's frequency error from the slope of its phase,
-*   spur_lock_ppm = (pdev(end) - pdev(start)) / NWIN x 1e6,
-* within 50 ppm (the lock rows' bound), and the phase's spread over the window under 0.05 cycle. An
-* unlocked run prints no spur figure and exits with an error.
-* Spur: the 144 MHz component of vctrl over the window,
-*   V144 = (2 / Tw) |integral of vctrl exp(-j 2 pi fref t) dt|
-*   spur_dbc = 20 log10(Kvco V144 / (2 fref))   (narrow-band FM, at the oscillator's output)
-* Mismatch: signoff --samples 16 (the row ref_spur_mismatch) runs this deck once a sample at tt with the
-* kit's mismatch libraries; nothing in the deck changes (a sample keeps its mismatch across alterparam and
-* reset, so the gain and the spur come from the same sample).
+* osc = 1 measures the oscillator's gain (RV6) on bias_beta, vco in band 0 (the highest Kvco), the coil and
+* div2_cml as the tank's load, with vctrl through the filter as built. Two transients, each from its own
+* operating point, hold vctrl at the ladder's vlo and vhi and read the tank's frequency from its zero
+* crossings over 18 cycles after 6 ns. Kvco = (f(vhi) - f(vlo)) / (vhi - vlo) is the chord that the lock
+* point at vmid sees, and the pump code is the trim table's, (20 + code) (f(vhi) - f(vlo)) = 1.711 GHz (DR3).
+*
+* osc = 0 is the spur's circuit, with pfd_sr in state (0,1), cp, lpf (ref = vdd) and bias_beta as
+* transistors. Oscillator and divider are one phase, phi = ph0 + fref t + psrv + pdev in reference cycles
+* (N = 20.42), and div rises when phi crosses an integer. The run has three parts, counted in cycles.
+* 1. Servo (nsrv). The filter is preset to vmid and the pump runs. Once a cycle the bench's own servo moves
+*    the divider's next edge by 0.35 of the lag change that cancels the cycle's net charge, so it finds the
+*    lock point of this detector and pump at this corner or sample, offsets included.
+* 2. Settle (nset). The preset opens, the servo stops and pdev integrates Kvco (vctrl - vmid) / N. The loop
+*    starts at its own lock point with C1 at vmid, so only the release's kick on c1 has to die out.
+* 3. Window (nwin). The loop is locked when spur_lock_ppm = (pdev(end) - pdev(start)) / nwin x 1e6 lies
+*    within 50 ppm and pdev spreads less than 0.05 cycle. Otherwise no spur figure is printed. The spur is
+*    the 144 MHz component of vctrl as narrow-band FM at the oscillator's output:
+*      V144 = (2 / Tw) |integral of vctrl exp(-j 2 pi fref t) dt|,  spur_dbc = 20 log10(Kvco V144 / (2 fref))
+* A mismatch sample keeps its mismatch across alterparam and reset, so its gain and spur come from one sample.
 .include cells/bias_beta.sp
 .include cells/pfd_sr.sp
 .include cells/cp.sp
@@ -51,9 +28,9 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 .include cells/div2_cml.sp
 .include rf/coil.sp
 
-* osc: which circuit (1 the oscillator's gain, 0 the spur); kvco: replaced by the measured gain before the
-* spur's circuit is built (its value here is never used for a figure)
-.param osc=1 kvco=1
+* osc: which circuit (1 the oscillator's gain, 0 the spur); kvco, vmid0 (the ladder's vmid at the operating
+* point), ksrv and nsrv are set in .control before the spur's circuit is built
+.param osc=1 kvco=1 vmid0=0.6 ksrv=1 nsrv=1
 .param fref=144e6 nrat=20.42 tper={1/fref}
 vdd vdd 0 {vdd}
 xbias vdd 0 vdd nbias pbias ncas pcas vlo vmid vhi bias_beta
@@ -78,16 +55,17 @@ vref ref 0 pulse(0 {vdd} 1n 30p 30p {tper/2-30p} {tper})
 vselr sel_r 0 0
 vseld sel_d 0 {vdd}
 xpfd ref div sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
-* both detector flops start cleared: at 1.14 V the operating point can otherwise find them at a mid-level
-* solution (q 0.55 V, up and dn high)
+
+* Both flops are held cleared through the operating point (latch nodes pulled to vdd while fz is high). With
+* nodesets alone the operating point found them at a mid-level solution at tt (q 0.57 V, up and dn high), which
+* put vcp at 1.14 V and left the servo chasing the filter and the replica for hundreds of cycles.
+bclr vdd xpfd.xfr.net1 i = v(fz) * 0.01 * (v(vdd) - v(xpfd.xfr.net1))
+bcld vdd xpfd.xfd.net1 i = v(fz) * 0.01 * (v(vdd) - v(xpfd.xfd.net1))
 .nodeset v(xpfd.xfr.net1)=1.1 v(xpfd.xfd.net1)=1.1 v(xpfd.qr)=0 v(xpfd.qd)=0 v(xpfd.rbr)=1.1 v(xpfd.rbd)=1.1
 + v(xpfd.r0b)=1.1 v(xpfd.r0)=0 v(xpfd.xa)=1.1 v(up)=0 v(dn)=0
 
-* pump: code set in .control, never on hold; preset 10 (vmid) and the phase servo for 40 cycles, to tsrv
-* in the middle of a reference cycle; vmeas reads the pump's current into the filter
-.param tsrv={1n + 40.5 * tper}
+* pump: code set in .control, never on hold; vmeas reads its current into the filter
 vhold hold 0 0
-vsrv srv 0 pwl(0 1 {tsrv} 1 {tsrv+0.1n} 0)
 vb6 b6 0 0
 vb5 b5 0 0
 vb4 b4 0 0
@@ -98,6 +76,9 @@ vb0 b0 0 0
 xcp up upb dn dnb b6 b5 b4 b3 b2 b1 b0 hold nbias pbias ncas pcas vdd 0 vcpo cp
 vmeas vcpo vcp 0
 
+* filter: preset to vmid while the servo runs, released at tsrv (the middle of a reference cycle)
+.param tsrv={1n + (nsrv + 0.5) * tper}
+vsrv srv 0 pwl(0 1 {tsrv} 1 {tsrv+0.1n} 0)
 vp1 p1 0 pwl(0 {vdd} {tsrv} {vdd} {tsrv+0.1n} 0)
 vp0 p0 0 0
 xlpf vcp p1 p0 vlo vmid vhi vdd 0 vctrl lpf
@@ -106,24 +87,30 @@ xlpf vcp p1 p0 vlo vmid vhi vdd 0 vctrl lpf
 * operating point)
 cvar vctrl vdd 1.94p
 
-* behavioural oscillator and divider: phi = ph0 + fref t + pdev, pdev on a 1 F integrator (reference
-* cycles). ph0 (a source, so .control can move it) places the divider's first edge 1.87 ns after the
-* reference's, then step 2's lag. pdev: clamped to 0 by fz for the operating point (an integrator has
-* none; rpd, 1e9 s on 1 F, keeps it defined while the operating point's source stepping scales fz), then
-* while srv is high, the servo:
-*   d(pdev)/dt = ks x (pump current low-passed over 20 ns: 10 kOhm, 2 pF),  ks = 0.15 fref / (72 uA)
-* (a net charge Icp dt per cycle moves the edge by 0.15 dt; the up-dn doublet leaves about 2 ps of
-* ripple); then the oscillator's frequency deviation
-*   d(pdev)/dt = Kvco (vctrl - vmid) / N.
+* behavioural oscillator and divider, phi = ph0 + fref t + psrv + pdev in reference cycles
+* ph0 puts the divider's first edge 1.87 ns after the reference's.
 vph ph0 0 0.587
-fip 0 ipf vmeas 1
-rip ipf 0 10k
-cip ipf 0 2p
 vfz fz 0 pwl(0 1 0.5n 1 0.6n 0)
-bpd 0 pdev i = (1 - v(fz)) * ((1 - v(srv)) * kvco * (v(vctrl) - v(vmid)) / nrat + v(srv) * 3e7 * v(ipf)) - v(fz) * 1e10 * v(pdev)
+
+* Phase servo, once a cycle. qacc holds the pump's charge since the start (1 fC reads 1 mV). In a 0.4 ns
+* window that ends 0.15 ns before each reference edge, after both pulses, psrv takes ksrv qacc, so a cycle's
+* net charge Q moves the next divider edge by 0.35 Q / Icp. A continuous servo on the low-passed current took
+* 40 cycles and left the filter and the pump's replica still moving at the release.
+bq 0 qacc i = (1 - v(fz)) * i(vmeas) - v(fz) * 1e3 * v(qacc)
+cq qacc 0 1p
+rq qacc 0 1e12
+vwin win 0 pulse(0 1 {1n + tper - 0.6n} 25p 25p 0.4n {tper})
+bsrv 0 psrv i = v(srv) * v(win) * 2e10 * (ksrv * v(qacc) - v(psrv))
+csrv psrv 0 1
+rsrv psrv 0 1e9
+
+* after the release, the oscillator's frequency deviation: d(pdev)/dt = Kvco (vctrl - vmid0) / N
+* The oscillator's centre is a constant. The preset's release kicks the ladder's vmid by up to 60 mV for 7 ns,
+* and read from that node it put a 6 ps step of phase into the loop, which took 100 cycles to pull it back.
+bpd 0 pdev i = (1 - v(srv)) * kvco * (v(vctrl) - vmid0) / nrat
 cpd pdev 0 1
 rpd pdev 0 1e9
-bdiv div 0 v = {vdd} * 0.5 * (1 + tanh(sin(2 * pi * (v(ph0) + fref * time + v(pdev))) / 0.04))
+bdiv div 0 v = {vdd} * 0.5 * (1 + tanh(sin(2 * pi * (v(ph0) + fref * time + v(psrv) + v(pdev))) / 0.04))
 cw_div div 0 2f
 .endif
 
@@ -139,14 +126,15 @@ set num_threads=1
 let vdd_v = 0
 let vlo_v = 0
 let vhi_v = 0
+let vmid_v = 0
 let f_vlo = 0
 let f_vhi = 0
-let lag_ns = 0
 * ---- 0. the oscillator's gain (osc = 1): band 0 at vlo, then at vhi, each from its own operating point ----
 op
 let const.vdd_v = v(vdd)
 let const.vlo_v = v(vlo)
 let const.vhi_v = v(vhi)
+let const.vmid_v = v(vmid)
 destroy all
 setplot const
 let dlad = vhi_v - vlo_v
@@ -186,31 +174,19 @@ let f_vlo_ghz = f_vlo / 1e9
 let f_vhi_ghz = f_vhi / 1e9
 echo "spur: band 0, f(vlo $&vlo_v V) = $&f_vlo_ghz GHz, f(vhi $&vhi_v V) = $&f_vhi_ghz GHz: Kvco $&kv_mhz MHz/V, pump code $&code (two transients of this run, each from its own operating point)"
 * ---- the spur's circuit (osc = 0) with the measured gain ----
+* Cycle counts: the servo's updates, the settle after the release, the window.
+let nsrv = 24
+let nset = 8
+let nwin = 36
+* servo gain: 0.35 of the edge move that cancels a cycle's charge at the pump's nominal Icp (I_unit 19.9 uA)
+let icp = (20 + code) * 19.9e-6 / 8
+let ksrv = 0.35 * 1e-12 / (icp / 144e6)
 alterparam kvco = $&kv
+alterparam vmid0 = $&vmid_v
+alterparam ksrv = $&ksrv
+alterparam nsrv = $&nsrv
 alterparam osc = 0
 reset
-* ---- 1. and 2.: one short run, the oscillator at N fref; the pump's code does not change the
-* detector's pulses. The lock lag from the widths of up and dn in the 3rd cycle ----
-let tp = 1 / 144e6
-let tm0 = 1e-9 + 2 * tp - 0.5e-9
-let tm1 = 1e-9 + 3 * tp - 0.5e-9
-tran 20p $&const.tm1
-let vh = const.vdd_v / 2
-meas tran tur when v(up)=$&vh rise=1 td=$&const.tm0
-meas tran tuf when v(up)=$&vh fall=1 td=$&const.tm0
-meas tran tdr when v(dn)=$&vh rise=1 td=$&const.tm0
-meas tran tdf when v(dn)=$&vh fall=1 td=$&const.tm0
-let wu = tuf - tur
-let wd = tdf - tdr
-let lag0 = tdr - tur
-let const.lag_ns = (lag0 + wd - wu) * 1e9
-let ph0 = 0.587 - (wd - wu) * 144e6
-alter vph dc=$&ph0
-let wu_ns = wu * 1e9
-let wd_ns = wd * 1e9
-echo "spur: up $&wu_ns ns, dn $&wd_ns ns wide at the first lag; lock lag $&const.lag_ns ns"
-destroy all
-setplot const
 let rest = code
 let bw = 64
 foreach bit 6 5 4 3 2 1 0
@@ -223,11 +199,13 @@ foreach bit 6 5 4 3 2 1 0
   let bw = bw / 2
 end
 
-* ---- 3. the run ----
-let tw0 = 1e-9 + (40.5 + 100) * tp
-let tw1 = tw0 + 36 * tp
+* ---- the run: servo, release, settle, window ----
+let tp = 1 / 144e6
+let tw0 = 1e-9 + (nsrv + 0.5 + nset) * tp
+let tw1 = tw0 + nwin * tp
 let tsv = tw0 - 2e-9
 tran 100p $&tw1 $&tsv
+meas tran psrv_end find v(psrv) at=$&const.tw0
 meas tran vct_avg avg v(vctrl) from=$&const.tw0 to=$&const.tw1
 meas tran vcp_min min v(vcp) from=$&const.tw0 to=$&const.tw1
 meas tran vcp_max max v(vcp) from=$&const.tw0 to=$&const.tw1
@@ -243,8 +221,9 @@ let tw = const.tw1 - const.tw0
 let v144 = 2 / tw * sqrt(qc * qc + qs * qs)
 let spur_dbc = 20 * log10(const.kv * v144 / (2 * 144e6))
 let v144_uv = v144 * 1e6
-let lock_ppm = (ph_b - ph_a) / 36 * 1e6
+let lock_ppm = (ph_b - ph_a) / const.nwin * 1e6
 let ph_spread = ph_max - ph_min
+let lag_ns = ((1 - 0.587 - psrv_end) / 144e6 - 1e-9) * 1e9
 let npts = length(time)
 echo "spur: $&npts time points saved in the window"
 echo "spur_kvco_mhz_v = $&const.kv_mhz"
@@ -252,7 +231,7 @@ echo "spur_f_vlo_ghz = $&const.f_vlo_ghz"
 echo "spur_f_vhi_ghz = $&const.f_vhi_ghz"
 echo "spur_ladder_v = $&const.dlad"
 echo "spur_icp_code = $&const.code"
-echo "spur_lag_ns = $&const.lag_ns"
+echo "spur_lag_ns = $&lag_ns"
 echo "vctrl_avg_v = $&vct_avg"
 echo "vcp_min_v = $&vcp_min"
 echo "vcp_max_v = $&vcp_max"
