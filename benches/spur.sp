@@ -56,11 +56,11 @@ vselr sel_r 0 0
 vseld sel_d 0 {vdd}
 xpfd ref div sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
 
-* Both flops are held cleared through the operating point (latch nodes pulled to vdd while fz is high). With
+* Both flops are held cleared through the operating point (latch nodes pulled to vdd until go rises). With
 * nodesets alone the operating point found them at a mid-level solution at tt (q 0.57 V, up and dn high), which
 * put vcp at 1.14 V and left the servo chasing the filter and the replica for hundreds of cycles.
-bclr vdd xpfd.xfr.net1 i = v(fz) * 0.01 * (v(vdd) - v(xpfd.xfr.net1))
-bcld vdd xpfd.xfd.net1 i = v(fz) * 0.01 * (v(vdd) - v(xpfd.xfd.net1))
+bclr vdd xpfd.xfr.net1 i = (1 - v(go)) * 0.01 * (v(vdd) - v(xpfd.xfr.net1))
+bcld vdd xpfd.xfd.net1 i = (1 - v(go)) * 0.01 * (v(vdd) - v(xpfd.xfd.net1))
 .nodeset v(xpfd.xfr.net1)=1.1 v(xpfd.xfd.net1)=1.1 v(xpfd.qr)=0 v(xpfd.qd)=0 v(xpfd.rbr)=1.1 v(xpfd.rbd)=1.1
 + v(xpfd.r0b)=1.1 v(xpfd.r0)=0 v(xpfd.xa)=1.1 v(up)=0 v(dn)=0
 
@@ -78,7 +78,7 @@ vmeas vcpo vcp 0
 
 * filter: preset to vmid while the servo runs, released at tsrv (the middle of a reference cycle)
 .param tsrv={1n + (nsrv + 0.5) * tper}
-vsrv srv 0 pwl(0 1 {tsrv} 1 {tsrv+0.1n} 0)
+vrel rel 0 pwl(0 0 {tsrv} 0 {tsrv+0.1n} 1)
 vp1 p1 0 pwl(0 {vdd} {tsrv} {vdd} {tsrv+0.1n} 0)
 vp0 p0 0 0
 xlpf vcp p1 p0 vlo vmid vhi vdd 0 vctrl lpf
@@ -90,28 +90,42 @@ cvar vctrl vdd 1.94p
 * behavioural oscillator and divider, phi = ph0 + fref t + psrv + pdev in reference cycles
 * ph0 puts the divider's first edge 1.87 ns after the reference's.
 vph ph0 0 0.587
-vfz fz 0 pwl(0 1 0.5n 1 0.6n 0)
+* go and rel are 0 at the operating point, so source stepping leaves the integrators clamped at every step
+vgo go 0 pwl(0 0 0.5n 0 0.6n 1)
 
 * Phase servo, once a cycle. qacc holds the pump's charge since the start (1 fC reads 1 mV). In a 0.4 ns
 * window that ends 0.15 ns before each reference edge, after both pulses, psrv takes ksrv qacc, so a cycle's
 * net charge Q moves the next divider edge by 0.35 Q / Icp. A continuous servo on the low-passed current took
 * 40 cycles and left the filter and the pump's replica still moving at the release.
-bq 0 qacc i = (1 - v(fz)) * i(vmeas) - v(fz) * 1e3 * v(qacc)
+bq 0 qacc i = v(go) * i(vmeas) - (1 - v(go)) * 1e3 * v(qacc)
 cq qacc 0 1p
 rq qacc 0 1e12
 vwin win 0 pulse(0 1 {1n + tper - 0.6n} 25p 25p 0.4n {tper})
-bsrv 0 psrv i = v(srv) * v(win) * 2e10 * (ksrv * v(qacc) - v(psrv))
+bsrv 0 psrv i = (1 - v(rel)) * v(win) * 2e10 * (ksrv * v(qacc) - v(psrv))
 csrv psrv 0 1
 rsrv psrv 0 1e9
 
 * after the release, the oscillator's frequency deviation: d(pdev)/dt = Kvco (vctrl - vmid0) / N
 * The oscillator's centre is a constant. The preset's release kicks the ladder's vmid by up to 60 mV for 7 ns,
 * and read from that node it put a 6 ps step of phase into the loop, which took 100 cycles to pull it back.
-bpd 0 pdev i = (1 - v(srv)) * kvco * (v(vctrl) - vmid0) / nrat
+bpd 0 pdev i = v(rel) * kvco * (v(vctrl) - vmid0) / nrat
 cpd pdev 0 1
 rpd pdev 0 1e9
 bdiv div 0 v = {vdd} * 0.5 * (1 + tanh(sin(2 * pi * (v(ph0) + fref * time + v(psrv) + v(pdev))) / 0.04))
 cw_div div 0 2f
+
+* Breakpoints every 100 ps from 1.4 to 3.0 ns after each reference edge, where the divider's edge lies, so the
+* steps there are 10 to 40 ps. pfd_ff sets in a window of five inverter delays after its clock's edge. When the
+* behavioural edge was taken in one 100 ps step the window was stepped over, and at ff_cold the divider's flop
+* missed edges (600 fC of up in one cycle).
+vbk0 bk0 0 pulse(0 1 2.4n 100p 100p 100p {tper})
+vbk1 bk1 0 pulse(0 1 2.8n 100p 100p 100p {tper})
+vbk2 bk2 0 pulse(0 1 3.2n 100p 100p 100p {tper})
+vbk3 bk3 0 pulse(0 1 3.6n 100p 100p 100p {tper})
+rbk0 bk0 0 1meg
+rbk1 bk1 0 1meg
+rbk2 bk2 0 1meg
+rbk3 bk3 0 1meg
 .endif
 
 * Accuracy: trap, reltol 1e-3 (ngspice's default, as benches/lib/chain_fit.py reads the oscillator), at most
