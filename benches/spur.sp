@@ -114,18 +114,16 @@ rpd pdev 0 1e9
 bdiv div 0 v = {vdd} * 0.5 * (1 + tanh(sin(2 * pi * (v(ph0) + fref * time + v(psrv) + v(pdev))) / 0.04))
 cw_div div 0 2f
 
-* Breakpoints every 100 ps from 1.4 to 3.0 ns after each reference edge, where the divider's edge lies, so the
-* steps there are 10 to 40 ps. pfd_ff sets in a window of five inverter delays after its clock's edge. When the
-* behavioural edge was taken in one 100 ps step the window was stepped over, and at ff_cold the divider's flop
-* missed edges (600 fC of up in one cycle).
-vbk0 bk0 0 pulse(0 1 2.4n 100p 100p 100p {tper})
-vbk1 bk1 0 pulse(0 1 2.8n 100p 100p 100p {tper})
-vbk2 bk2 0 pulse(0 1 3.2n 100p 100p 100p {tper})
-vbk3 bk3 0 pulse(0 1 3.6n 100p 100p 100p {tper})
-rbk0 bk0 0 1meg
-rbk1 bk1 0 1meg
-rbk2 bk2 0 1meg
-rbk3 bk3 0 1meg
+* Step control at the divider's edge. pfd_ff sets in a window of five inverter delays after its clock's edge,
+* and when the behavioural edge was taken in one 100 ps step the window was stepped over (at ff_cold the
+* divider's flop missed edges, 600 fC of up in one cycle). A switch limits each step to 3/4 of the way to its
+* threshold, so a dummy switch on the divider's phase closes in on each edge, and the steps then grow from a few
+* ps. A grid of breakpoints did resolve the edge, but its first-order steps gave a charge error that depended
+* on where the edge fell in the grid, and the loop drifted 35 ps after the release at tt.
+bsw swc 0 v = 20 * sin(2 * pi * (v(ph0) + fref * time + v(psrv) + v(pdev)))
+ssw swx 0 swc 0 swedge
+rsw swx 0 1k
+.model swedge sw vt=0 vh=0.5 ron=1k roff=1meg
 .endif
 
 * Accuracy: trap, reltol 1e-3 (ngspice's default, as benches/lib/chain_fit.py reads the oscillator), at most
