@@ -10,9 +10,9 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 * osc = 0 is the spur's circuit, with pfd_sr in state (0,1), cp, lpf (ref = vdd) and bias_beta as
 * transistors. Oscillator and divider are one phase, phi = ph0 + fref t + psrv + pdev in reference cycles
 * (N = 20.42), and div rises when phi crosses an integer. The run has three parts, counted in cycles.
-* 1. Servo (nsrv). The filter is preset to vmid and the pump runs. Once a cycle the bench's own servo moves
-*    the divider's next edge by 0.35 of the lag change that cancels the cycle's net charge, so it finds the
-*    lock point of this detector and pump at this corner or sample, offsets included.
+* 1. Servo (nsrv). The filter is preset to vmid and the pump runs. The bench's own servo moves the divider's
+*    edge once a cycle, first by the difference of the pulses' widths, then on each cycle's net charge, so it
+*    finds the lock point of this detector and pump at this corner or sample, offsets included.
 * 2. Settle (nset). The preset opens, the servo stops and pdev integrates Kvco (vctrl - vmid) / N. The loop
 *    starts at its own lock point with C1 at vmid, so only the release's kick on c1 has to die out.
 * 3. Window (nwin). The loop is locked when spur_lock_ppm = (pdev(end) - pdev(start)) / nwin x 1e6 lies
@@ -90,18 +90,24 @@ cvar vctrl vdd 1.94p
 * behavioural oscillator and divider, phi = ph0 + fref t + psrv + pdev in reference cycles
 * ph0 puts the divider's first edge 1.87 ns after the reference's.
 vph ph0 0 0.587
-* go and rel are 0 at the operating point, so source stepping leaves the integrators clamped at every step
+* go, rel and the gates below are 0 at the operating point, so source stepping leaves the integrators clamped
 vgo go 0 pwl(0 0 0.5n 0 0.6n 1)
 
-* Phase servo, once a cycle. qacc holds the pump's charge since the start (1 fC reads 1 mV). In a 0.4 ns
-* window that ends 0.15 ns before each reference edge, after both pulses, psrv takes ksrv qacc, so a cycle's
-* net charge Q moves the next divider edge by 0.35 Q / Icp. A continuous servo on the low-passed current took
-* 40 cycles and left the filter and the pump's replica still moving at the release.
-bq 0 qacc i = v(go) * i(vmeas) - (1 - v(go)) * 1e3 * v(qacc)
+* Phase servo, once a cycle, in a 0.4 ns window that ends 0.15 ns before each reference edge (both pulses are
+* over by then). The first update moves the divider's edge by dn's width less up's in the first cycle, since up
+* grows one for one with the lag (qw, in ns). From then on qacc holds the pump's charge (1 fC reads 1 mV), and
+* each cycle's net charge Q moves the next edge by a further 0.35 Q / Icp. Started at one fixed lag and
+* corrected on charge alone, the servo took 25 cycles at ss_hot, whose lock lies 0.5 ns later.
+vwg wg 0 pwl(0 0 0.6n 0 0.7n 1 {1n + tper - 0.7n} 1 {1n + tper - 0.6n} 0)
+bqw 0 qw i = v(wg) * (v(dn) - v(up)) / {vdd}
+cqw qw 0 1n
+rqw qw 0 1e12
+vqg qg 0 pwl(0 0 {1n + tper - 0.1n} 0 {1n + tper} 1)
+bq 0 qacc i = v(qg) * i(vmeas) - (1 - v(go)) * 1e3 * v(qacc)
 cq qacc 0 1p
 rq qacc 0 1e12
 vwin win 0 pulse(0 1 {1n + tper - 0.6n} 25p 25p 0.4n {tper})
-bsrv 0 psrv i = (1 - v(rel)) * v(win) * 2e10 * (ksrv * v(qacc) - v(psrv))
+bsrv 0 psrv i = (1 - v(rel)) * v(win) * 2e10 * (ksrv * v(qacc) - fref * 1e-9 * v(qw) - v(psrv))
 csrv psrv 0 1
 rsrv psrv 0 1e9
 
