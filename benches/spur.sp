@@ -222,7 +222,10 @@ let tp = 1 / 144e6
 let tw0 = 1e-9 + (nsrv + 0.5 + nset) * tp
 let tw1 = tw0 + nwin * tp
 let tsv = tw0 - 2e-9
-tran 100p $&tw1 $&tsv
+* The run goes 0.2 ns past the window: the measures read tw1 as printed, and rounded up it can fall past the run's
+* last point (a find at tw1 failed in a run with a longer settle).
+let tend = tw1 + 0.2e-9
+tran 100p $&tend $&tsv
 meas tran psrv_end find v(psrv) at=$&const.tw0
 meas tran vct_avg avg v(vctrl) from=$&const.tw0 to=$&const.tw1
 meas tran vcp_min min v(vcp) from=$&const.tw0 to=$&const.tw1
