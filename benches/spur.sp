@@ -13,8 +13,9 @@ spur: reference spur of the detector, pump and filter at 144 MHz, in lock with t
 * 1. Servo (nsrv). The filter is preset to vmid and the pump runs. The bench's own servo moves the divider's
 *    edge once a cycle, first by the difference of the pulses' widths, then on each cycle's net charge, so it
 *    finds the lock point of this detector and pump at this corner or sample, offsets included.
-* 2. Settle (nset). The preset opens, the servo stops and pdev integrates Kvco (vctrl - vmid) / N. The loop
-*    starts at its own lock point with C1 at vmid, so only the release's kick on c1 has to die out.
+* 2. Settle (nset). The preset opens, the servo stops and pdev integrates Kvco (vctrl - vmid0) / N, vmid0 being
+*    vmid at the operating point. The loop starts at its own lock point with C1 at vmid, so only the release's
+*    kick has to die out.
 * 3. Window (nwin). The loop is locked when spur_lock_ppm = (pdev(end) - pdev(start)) / nwin x 1e6 lies
 *    within 50 ppm and pdev spreads less than 0.05 cycle. Otherwise no spur figure is printed. The spur is
 *    the 144 MHz component of vctrl as narrow-band FM at the oscillator's output:

@@ -968,3 +968,30 @@ the seven corners).
   change is not in the bench: the whole bench at ff_cold could not be rerun on it in this release. At ss_hot the
   transistor run's first pass finds no divider edge near the lock point. Both are on the pending list
   (lock_corners); the settling runs lock at every corner.
+
+### The spur bench on the new detector
+
+- **The servo did not lock at tt and ff_cold.** At tt the spur circuit's operating point still found both
+  detector flops at the mid-level solution (q 0.57 V, up and dn high) despite the nodesets, so vcp started at
+  1.14 V. The servo then chased the filter and the pump's replica, and 100 settle cycles left the loop at 107 ppm.
+  Fix: the flops' latch nodes are pulled to vdd through the operating point and let go at 0.6 ns. The clamps and
+  the behavioural integrators are gated by sources that are 0 at the operating point, because with gates that
+  source stepping scaled the integrators ran to huge values and ss_hot had no operating point.
+- **pfd_ff lost divider edges at ff_cold.** The behavioural divider edge was taken in one 100 ps step, which
+  stepped over the flop's set window (five inverter delays after its clock's edge), and the divider's flop
+  missed the edge (600 fC of up in one cycle, then the servo ran away). A tighter chgtol did not help and
+  trtol=1 cost 240 points a cycle. A grid of breakpoints around the edge resolved it, but its first-order steps
+  gave a charge error that depended on where the edge fell in the grid, and tt then drifted 35 ps after the
+  release. Fix: a dummy switch whose control is the divider's phase. ngspice limits each step to 3/4 of the way
+  to a switch's threshold, so the steps close in on every divider edge wherever it lies (152 points a cycle
+  against 125).
+- **The preset's release kicked the oscillator.** The behavioural oscillator's centre was the ladder's vmid,
+  which the release kicks by up to 60 mV for 7 ns, a 6 ps phase step that the loop took 100 cycles to pull
+  back. Fix: the centre is vmid's operating-point value, a constant.
+- **The servo was slow to settle.** The continuous servo on the low-passed pump current took about 40 cycles.
+  Started at one fixed lag and corrected on charge alone, a once-a-cycle servo took 25 cycles at ss_hot, whose
+  lock lies 0.5 ns later than tt's. Fix: the first update moves the edge by dn's width less up's in the first
+  cycle, and the following updates by 0.35 of each cycle's net charge over Icp. It settles in about 13 cycles
+  at ss_hot.
+- **A measure at the run's end failed.** With a longer settle, `meas find at=tw1` failed because tw1 as
+  printed had rounded up past the last time point. Fix: the run ends 0.2 ns after the window.
