@@ -84,24 +84,20 @@ jitter_fm_ps 0.155 / 0.168 / 0.129. The model bench's plots of release 2 (`doc/m
 
 ### The whole transistor loop at tt (`make loop-transistors`)
 
-Release 2's cells, commit 4210384 (`make loop-transistors` in a clean clone, 71 minutes on one thread of a loaded
-8-core machine): the whole transistor deck on channel LK, band 13, skew (1,0), started from the fit's vctrl 600
-ppm off lock, **did not lock within its 2.7 us** (916 ppm over the last 0.5 us; plot `doc/lock_transistors_tt.png`).
-The cause is the trapezoidal rule's time step (design review, RV13). The oscillator runs slow by about
-c (2 pi / N)^2 / 12 at N points a cycle, with c near 1.2 for the LC chain. That run's deck ran near 23 points a
-cycle and its fit near 37, so the deck's own lock point lay about 0.23 V above the fit's and left the pump's
-window. The held whole deck in the loop bench read 813 to 1183 ppm below its fit for the same reason.
+`make loop-transistors` on commit 5de03c0 (in a clean clone, 154.5 minutes on one thread beside six other
+workers) ran the whole transistor deck, 406 transistors, on channel LK (band 13, skew (1,0), pump code 31) at
+50 points a cycle, from the fit's vctrl shifted by the deck's own predicted step error. It started 469 ppm off
+in its own cycles, **locked to 50 ppm in 0.88 us**, took the 0.5 ns reference step at 1.2 us with a peak of
+2120 ppm and settled in 1.12 us, and read **0.16 ppm** over its last 0.5 us at 14.63 mW (plot
+`doc/lock_transistors_tt.png`). Its first pass read the held deck 142 ppm below its fit; that was the fit's
+table laid on the vctrl source rather than on vctrl itself, fixed since in the loop bench (below).
 
-Since then every frequency that a row or a band choice reads is corrected from its run's own time points
-(`benches/lib/trap_error.py`: the step term e = omega^2 sum(h^3) / (12 sum(h)) of each reading, c fitted once a
-run from one point read at 50 and 200 points a cycle; checked on a linear LC tank in ngspice, c = 1.00), and a
-deck is compared with its fit only after both are corrected. `make loop-transistors` now runs its deck at 50
-points a cycle, starts it shifted by the deck's own predicted step error, and prints the held deck against its
-fit in a first pass (`--first-pass`). That first pass at tt (commit 3f78f24, 8.7 minutes) started the deck
--417 ppm off in its own cycles against the planned -400 ppm, and read the held deck -136 ppm from its fit. **The
-whole 2.7 us run has not been repeated on this release's cells.** At 50 points a cycle it is estimated at twice
-the 71 minutes of the last run, which did not fit this release's session beside CI; it stays on the pending list
-(`loop_transistors`).
+Release 2's cells had not locked in the same run (commit 4210384, 916 ppm after 2.7 us): the trapezoidal
+rule ran that deck's oscillator at about 23 points a cycle and its fit at 37, so the deck's own lock point
+lay 0.23 V above the fit's. Every frequency that a row or a band choice reads is now corrected from its run's
+own time points (`benches/lib/trap_error.py`: the step term e = omega^2 sum(h^3) / (12 sum(h)) of each
+reading, c fitted once a run from one point read at 50 and 200 points a cycle; checked on a linear LC tank in
+ngspice, c = 1.00), and a deck is compared with its fit only after both are corrected.
 
 Rows marked pending stand on `signoff/pending` with their reason. The design review table
 (`doc/design_review.rst`) gives every finding of the design reviews (DR1 to DR12, SR1 to SR5, RV1 to RV17, RP1 to
