@@ -2,7 +2,7 @@
 #   make loop [CHANNEL=LK]   the main job: the loop bench at the typical corner on one L-band channel (the
 #                            specification's two runs: settling run, then ten cycles of the whole transistors)
 #   make test                what CI runs: the project's tests and the whole sign-off, side by side
-#   make loop-transistors    the whole transistor loop at tt, preset to lock and step (60 to 100 minutes; its
+#   make loop-transistors    the whole transistor loop at tt, preset to lock and step (about 155 minutes; its
 #                            result is recorded in the README, not judged by CI)
 PYTHON  ?= python3
 CHANNEL ?= LK

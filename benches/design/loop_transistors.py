@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The whole transistor loop at one corner, from preset codes to lock and a phase step: release 1's proof.
 
-Not a sign-off bench (it takes 60 to 100 minutes at tt, over CI's budget of 30 minutes a bench; the loop bench's
+Not a sign-off bench (it takes about 155 minutes at tt, over CI's budget of 30 minutes a bench; the loop bench's
 two runs stand for it in CI): `make loop-transistors` runs it through `signoff sim` at tt, and the README records
 its result with its commit, a failure too.
 

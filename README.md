@@ -117,7 +117,7 @@ signoff's last line is its verdict: **only SIGNOFF PASS is signed off**; SIGNOFF
 that failed stands on the pending list `signoff/pending`, which CI prints.
 
 Longer runs, not in CI: `make loop-transistors` (the whole transistor loop at tt from preset codes to lock and a
-phase step, 70 to 100 minutes, recorded above) and `make tuning-ramp` (the static tuning
+phase step, about 155 minutes on one thread, recorded above) and `make tuning-ramp` (the static tuning
 curve against a slow vctrl ramp, RV10).
 
 ## The loop bench: the specification's two runs
