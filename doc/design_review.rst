@@ -287,9 +287,10 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        README.
      - CI within 30 minutes a bench and corner and 45 minutes in all. The recorded whole-transistor lock at
        tt.
-     - pending (``loop_transistors``). The loop bench took 19.7 / 18.1 / 22.0 minutes with 0 count and sign
-       errors, but the whole run took 2853 s (47.6 minutes) against 45, and ``make loop-transistors`` on
-       commit 4210384 ended 916 ppm off after 2.7 us.
+     - partly met. ``make loop-transistors`` on commit 5de03c0 locked the whole transistor loop at tt to
+       0.16 ppm (lock in 0.88 us, 154.5 minutes); the loop bench reads 0 count and sign errors at every corner
+       (``signoff sim`` runs of commit 0dc8fbf). The bench took 20.2 / 19.4 / 22.2 minutes a corner there
+       (``loop_bench_time``), and CI's time is ``ci_time``.
 
    * - RV8
      - The tuning bench runs 110 minutes a corner, because bands whose divider gives no output run to the
@@ -364,9 +365,11 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        transistor run is repeated on that basis.
      - The loop bench prints the held deck against its fit (a project row, at most 100 ppm). ``make
        loop-transistors`` locks within 50 ppm at tt, recorded with its commit.
-     - pending. Every frequency a row or band choice reads is step-free (``benches/lib/trap_error.py``).
-       ``loop_held_fit`` reads 111.5 ppm at tt (the CI run of commit 67ec01f) against 100. ``make loop-transistors``
-       ran its first pass only (-136 ppm from its fit at tt, commit 3f78f24); the whole run is pending.
+     - met. Every frequency a row or band choice reads is step-free (``benches/lib/trap_error.py``), and the
+       fit's table lies on vctrl's own mean over each reading (the start-up left vctrl 4 mV above its source,
+       which had read the held deck 106 to 142 ppm low at tt). ``loop_held_fit`` reads 10 / 24 / 68 ppm at tt /
+       ss_hot / ff_cold (``signoff sim`` runs of commit 0dc8fbf). ``make loop-transistors`` on commit 5de03c0
+       locked to 0.16 ppm at tt.
 
    * - RV14
      - The jitter estimate leaves out the noise of the varactors' gate bias and the filter's resistors. The
@@ -402,8 +405,11 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The model bench within 8 minutes a corner (its pump sweep, 6.8 minutes, and its curves, 3.7 and 3.5,
        are most of its 17), and every bench within 20 minutes a corner on a loaded machine.
      - The model-row fault in every CI run. CI within 45 minutes.
-     - open. The model bench took 21.6 / 20.5 / 23.0 CPU-minutes a corner in the CI run of commit 67ec01f, and the
-       loop bench 32.8 minutes at tt (its time-out raised to 40, ``loop_bench_time`` pending).
+     - open. In ``signoff sim`` runs beside six or seven other runs: the loop bench 20.2 / 19.4 / 22.2 minutes
+       (commit 0dc8fbf; 32.8 at tt in the CI run of commit 67ec01f), the model bench 19.7 at tt (commit 83bd746),
+       tuning 15.4 / 16.6 / 14.3 (commit 8e8b3c7), pushing 11.0 / 10.4 / 9.7 (commit 13ccbb9), retime 9.6 /
+       8.4 / 9.5 (commit d3d5d6d) and the spur bench 2.1 to 2.4 a run (commit 181dda3). Every time-out is 30
+       minutes; ``loop_bench_time``, ``model_bench_time``, ``tuning_time`` and ``ci_time`` are pending.
 
    * - RV17
      - The crossings had not been run, and the project cited documents outside it. No block bench had run
