@@ -123,16 +123,18 @@ curve against a slow vctrl ramp, RV10).
 ## The loop bench: the specification's two runs
 
 The whole transistor loop costs well over an hour a corner, so the sign-off's loop bench (`benches/loop.py`)
-runs the specification's two runs at each corner, one simulation at a time on one thread (19 to 38 minutes a
-corner in `signoff sim` runs on a loaded machine, over its 30-minute time-out at the top; the 15 minutes aimed at are on the pending list as
-`loop_bench_time`). Every oscillator frequency it reads is step-free: each reading carries its own step term
-from its time points, and c is fitted once a run at the lock point read at 50 and 200 points a cycle, and once
-more at the whole deck's own step (`trap_c`, `trap_c_deck`, `fit_step_ppm`).
+runs the specification's two runs at each corner, one simulation at a time on one thread (20.2 / 19.4 / 22.2
+minutes at tt / ss_hot / ff_cold in `signoff sim` runs of commit 0dc8fbf beside four other runs; the 15 minutes
+aimed at are on the pending list as `loop_bench_time`). Every oscillator frequency it reads is step-free: each
+reading carries its own step term from its time points, and c is fitted once a run at the lock point read at 50
+and 200 points a cycle, and once more at the whole deck's own step (`trap_c`, `trap_c_deck`, `fit_step_ppm`).
 
 1. **Fit.** The oscillator's static tuning curve (`benches/lib/chain_fit.py`: bias, oscillator, coil, divide-by-two,
    buffer and cml2cmos, vctrl driven through the filter's network, each point its own operating point) in the
    bands around the channel, both neighbours of the pick read; the divider's delay and the varactors'
-   capacitance at vctrl from one run of the whole chain. From these the bench picks what the sequencer will: of
+   capacitance at vctrl from one run of the whole chain. The table lies on vctrl's own mean over each reading,
+   not on its source (the oscillator's start-up leaves vctrl about 4 mV high while the frequency is read), with
+   a point where the whole deck will be held. From these the bench picks what the sequencer will: of
    the bands that hold the lock point, the one whose vmid frequency lies nearest the target (rtl/bandsearch.sv),
    the skew direction that swings vcp toward vmid (DR8), and the pump code of the trim rule (DR3),
    `(20 + code) d = 1.76 GHz` with d the ladder's chord f(vhi) - f(vlo), or twice its half on the lock point's
@@ -141,8 +143,9 @@ more at the whole deck's own step (`trap_c`, `trap_c_deck`, `fit_step_ppm`).
 2. **The model's blocks.** The bias, the filter's network and the pump's charge against phase error in the run's
    skew state at its pump code with vcp held at the lock level, with the detector's taus. The pump curve's zero
    places the release.
-3. **Settling run.** Bias, detector, pump, filter and retime flops as transistors, the MASH as RTL through
-   d_cosim, the oscillator and divider behavioural and fitted to step 1 (one XSPICE d_osc cycle a divider cycle,
+3. **Settling run.** Bias, detector, pump and filter as transistors, the MASH as RTL through d_cosim, the retime
+   flops (clocked by the detector's own rck; in transistors they took a third of the run), the oscillator and
+   divider behavioural and fitted to step 1 (one XSPICE d_osc cycle a divider cycle,
    at the measured f_ck(vctrl) over the cycle's ratio; the transistor divider's ratio convention and delay).
    From that start the hold is released with the divider 0.5 ns off its lock point, the loop locks, the
    reference steps by 0.5 ns at 1.4 us, and `freq_error_ppm` is the LO's error over the last 0.5 us of the 3.0
@@ -155,10 +158,12 @@ more at the whole deck's own step (`trap_c`, `trap_c_deck`, `fit_step_ppm`).
 4. **Transistor run.** The whole transistor deck (`cells/lo_synth.sp`, 406 transistors, the MASH through
    d_cosim, the coil and the mixer's load) started in lock from the settling run's filter and pump voltages,
    moved by the deck's own predicted step error, its reference placed on the divider's edges by a short first
-   pass: ten reference cycles, five with the divider placed 0.5 ns behind the settling run's lock point and
-   five 0.5 ns ahead. It prints the held deck against its fit, both step-free (`loop_held_fit`, at most
-   100 ppm), the divider's count errors against the retimed MASH words, the sign of the pump's charge in each
-   half against the phase error the detector saw, and `power_mw`.
+   pass to 21 ns (the divider's later edges in the hold follow from its period at 10), the release 1 ns before
+   the first counted pair: ten reference cycles, five with the divider placed 0.5 ns behind the settling run's
+   lock point and five 0.5 ns ahead. It prints the held deck against its fit, both step-free (`loop_held_fit`,
+   at most 100 ppm), the divider's count errors against the retimed MASH words, the sign of the pump's charge
+   in each half against the phase error the detector saw (the k-th reference edge paired with the k-th divider
+   edge, each cycle's charge read from before its earlier edge), and `power_mw`.
 
 ## What is built
 
