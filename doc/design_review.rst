@@ -288,9 +288,9 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - CI within 30 minutes a bench and corner and 45 minutes in all. The recorded whole-transistor lock at
        tt.
      - partly met. ``make loop-transistors`` on commit 5de03c0 locked the whole transistor loop at tt to
-       0.16 ppm (lock in 0.88 us, 154.5 minutes); the loop bench reads 0 count and sign errors at every corner
-       (``signoff sim`` runs of commit 0dc8fbf). The bench took 20.2 / 19.4 / 22.2 minutes a corner there
-       (``loop_bench_time``), and CI's time is ``ci_time``.
+       0.16 ppm (lock in 0.88 us, 154.5 minutes); the loop bench reads 0 count and sign errors at every corner.
+       The clean-clone CI run of commit b2167d5 took 3112 s, its loop bench 18.2 / 17.9 / 20.5 minutes a corner
+       (``loop_bench_time``).
 
    * - RV8
      - The tuning bench runs 110 minutes a corner, because bands whose divider gives no output run to the
@@ -349,7 +349,7 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        with its real load, and re-arm.
      - pending. The kit flop's (0,1) bump is gone (own flop ``pfd_ff``), fdiv is retimed on ck
        (``mmd_p0_step`` under 0.06 ps at every corner), tau2 reads 1.82 to 2.35 ns over the seven corners with no
-       lost edge. ``inband_folding`` reads 7.66 / 1.86 / 3.66 dB (the CI run of commit 67ec01f): met at ss_hot only. At tt
+       lost edge. ``inband_folding`` reads 7.68 / 1.92 / 3.66 dB (the CI run of commit b2167d5): met at ss_hot only. At tt
        the model bench's re-read of (0,1) near T/2 - tau1 finds a 5.4 fC departure that the pfd bench's sweep
        does not resolve. ``pfd_lin_01``, ``pfd_lin_10`` and ``pfd_deadzone`` are pending.
 
@@ -367,8 +367,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        loop-transistors`` locks within 50 ppm at tt, recorded with its commit.
      - met. Every frequency a row or band choice reads is step-free (``benches/lib/trap_error.py``), and the
        fit's table lies on vctrl's own mean over each reading (the start-up left vctrl 4 mV above its source,
-       which had read the held deck 106 to 142 ppm low at tt). ``loop_held_fit`` reads 10 / 24 / 68 ppm at tt /
-       ss_hot / ff_cold (``signoff sim`` runs of commit 0dc8fbf). ``make loop-transistors`` on commit 5de03c0
+       which had read the held deck 106 to 142 ppm low at tt). ``loop_held_fit`` reads 22.5 / 44.4 / 68.6 ppm at tt /
+       ss_hot / ff_cold (the clean-clone CI run of commit b2167d5). ``make loop-transistors`` on commit 5de03c0
        locked to 0.16 ppm at tt.
 
    * - RV14
@@ -395,7 +395,7 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The replica as a state of the model (vdum, CD, the amplifier's gain and zero), or the cause found and
        modelled.
      - ``model_agreement`` under 10 % at every corner. The specification's limit stays 20 %.
-     - open (release 3).
+     - open (release 3). ``model_agreement`` reads 11.2 / 14.5 / 14.2 % (the CI run of commit b2167d5).
 
    * - RV16
      - The fault that must move a model row (R1 at half width) runs only in a release run, because its rerun
@@ -405,11 +405,10 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The model bench within 8 minutes a corner (its pump sweep, 6.8 minutes, and its curves, 3.7 and 3.5,
        are most of its 17), and every bench within 20 minutes a corner on a loaded machine.
      - The model-row fault in every CI run. CI within 45 minutes.
-     - open. In ``signoff sim`` runs beside six or seven other runs: the loop bench 20.2 / 19.4 / 22.2 minutes
-       (commit 0dc8fbf; 32.8 at tt in the CI run of commit 67ec01f), the model bench 19.7 at tt (commit 83bd746),
-       tuning 15.4 / 16.6 / 14.3 (commit 8e8b3c7), pushing 11.0 / 10.4 / 9.7 (commit 13ccbb9), retime 9.6 /
-       8.4 / 9.5 (commit d3d5d6d) and the spur bench 2.1 to 2.4 a run (commit 181dda3). Every time-out is 30
-       minutes; ``loop_bench_time``, ``model_bench_time``, ``tuning_time`` and ``ci_time`` are pending.
+     - partly met. The clean-clone CI run of commit b2167d5 took 3112 s with the model-row fault still at
+       release only. Its benches took at most: loop 18.2 / 17.9 / 20.5 minutes (``loop_bench_time``, pending),
+       model 18.7, tuning 16.1, pushing 10.4, retime 10.2, mmd_delay 7.0, ramp_check 6.6, cp 6.1, div2_sense 6.0,
+       pfd 5.0, the spur bench 2.5 a run. Every time-out is 30 minutes.
 
    * - RV17
      - The crossings had not been run, and the project cited documents outside it. No block bench had run
