@@ -1187,8 +1187,8 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     ic = {"xsyn.xlpf.c1": state["xlpf.c1"] + dv, "vcp": state["vcp"] + dv, "vctrl": state["vctrl"] + dv,
           "xsyn.xcp.vcpf": state["xcp.vcpf"] + dv, "xsyn.xcp.vdum": state["xcp.vdum"] + dv,
           "xsyn.xcp.vz": state["xcp.vz"], "xsyn.xcp.vpg": state["xcp.vpg"]}
-    # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) to just past the
-    # release time, for the divider's first edge after the release. Both passes run the same reference until
+    # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) to just past
+    # T_HOLD_B, the soonest release, for the divider's edges in the hold. Both passes run the same reference until
     # the hold's last cycle (its falling edges clock the MASH, whose first clock sets the reset word that the
     # retime flops pass to the divider), so nothing differs before the release
     t_pre = T_HOLD_B + PRE_END
@@ -1208,6 +1208,8 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     # the pair: with a fixed release, (0,1)'s r1 (2.9 ns before its divider edge) fell inside the hold at ss_hot
     divs = np.concatenate([e_all, e_all[-1] + period * np.arange(1, 4)])
     ok = divs[(divs > T_HOLD_B + 0.2e-9) & (np.minimum(divs, divs - lock_off - STEP_S) >= T_HOLD_B + RELEASE_LEAD)]
+    if ok.size == 0:
+        raise BenchError(f"transistor run: no divider edge of the hold leaves room for the release ({divs * 1e9})")
     first_after = float(ok[0])
     # reference edges: the divider's edge first_after lagging its lock point by STEP_S for the first half, then
     # leading by STEP_S (a step of 2 STEP_S); the edges before the release keep the period
@@ -1281,20 +1283,15 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_afte
     cf = cap_cmim(cells_text, "cp", "xcf")
     cd = cap_cmim(cells_text, "cp", "xcd")
 
-    # each node averaged over the two tank cycles before x: the varactors carry the tank's second harmonic onto
-    # vctrl (18 mV, about 90 fC on C3 and the varactors), which a sample at one instant reads as charge
-    t_avg = 2.0 / f["f_target"]
-
     def charge(x):
-        m = (t >= x - t_avg) & (t <= x)
-        v = {n: float(np.trapezoid(raw[f"v({n})"][m], t[m]) / (t[m][-1] - t[m][0]))
+        v = {n: float(np.interp(x, t, raw[f"v({n})"]))
              for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf", "xsyn.xcp.vdum")}
         return (c1 * v["xsyn.xlpf.c1"] + c2 * v["vcp"] + (c3 + f["c_vctrl"]) * v["vctrl"]
                 + cf * v["xsyn.xcp.vcpf"] + cd * (v["xsyn.xcp.vcpf"] - v["xsyn.xcp.vdum"]))
 
     refs = ref[:CYCLES_B + 1]
     # the phase error the detector saw: the release leaves it clear (pfd_clear), so it pairs the k-th reference
-    # edge from r1 with the k-th divider edge from the release. The MASH's first words after its reset (8, 8,
+    # edge from r1 with the k-th divider edge from first_after. The MASH's first words after its reset (8, 8,
     # 11 at ss_hot) and the step move the divider's edge by up to 3.6 ns from the lock point, past half a
     # period, where the divider edge nearest the lock point is the wrong one
     paired = div[div > first_after - 0.2e-9][:CYCLES_B + 1]

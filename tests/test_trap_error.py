@@ -121,7 +121,7 @@ def test_read_curves_takes_each_points_own_step(tmp_path, monkeypatch):
 
     f_pts, ppc_pts = [2.9e9, 3.1e9], [40, 80]
 
-    def fake_curves(run_dir, header, netlist, points, tag, ppc, t_settle, t_read):
+    def fake_curves(run_dir, header, netlist, points, tag, ppc, t_settle, t_read, vdd=None):
         for i, (f, n) in enumerate(zip(f_pts, ppc_pts)):
             t, vp, vn = _tank(f, n)
             _write_raw(run_dir / f"{tag}_{i:03d}.raw", {"time": t, "v(tank_p)": vp, "v(tank_n)": vn})

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.lib.spice_raw import crossings, read_raw
-from benches.lib.trap_error import step_term
+from benches.lib.trap_error import MIN_CROSSINGS, step_term
 
 ROOT = Path(__file__).resolve().parents[2]
 PTS_CYCLE = 50        # time points an oscillator cycle at the band's top (trap): 20 reads about 0.26 % low
@@ -31,7 +31,6 @@ T_RAMP = 30e-9        # chain(): vctrl ramps by V_RAMP and back, each over this 
                       # 30 ns 1.85 pF at band 14, 0.45 V, tt; a 20 MHz tone 1.94 pF at 0.6 V: benches/design/loop_ac.py)
 V_RAMP = 0.02
 F_TOP_TT = 3.25e9     # band 0's top at tt, for the time step only (one band is about 0.56 % lower)
-MIN_CROSSINGS = 7     # a reading needs this many rising zero crossings (band 31 at ss_hot gives 7 in 3 ns)
 
 # vctrl as the loop drives it: a DC source on the filter's input (cells/lpf.sp, released), so the varactors see
 # the filter's network at vctrl (R3 and C3: the tank's second harmonic on vctrl moves the frequency by about
@@ -167,12 +166,12 @@ def curves(run_dir, header, netlist, points, tag="osc", ppc=PTS_CYCLE, t_settle=
 
 
 def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc=PTS_CYCLE,
-          t_settle=T_SETTLE, t_read=T_READ, t_ramp=T_RAMP, trtol=None):
+          t_settle=T_SETTLE, t_read=T_READ, t_ramp=T_RAMP):
     """One run of the whole chain with the divider at a fixed ratio: f_osc, the divider's delay from the ck edge
     that starts a cycle to fdiv's rising edge, the count of ck edges in each fdiv period after t_settle, fdiv's
     frequency over those periods (f_fdiv), f_osc's step term e_osc, and the varactors' capacitance at vctrl
     (C = I / (dV/dt) over the ramp). Returns a dict. t_ramp = 0 leaves the ramp out (c_vctrl is then nan); a
-    divider that gives fewer than 3 fdiv edges after t_settle raises NoDivision. `trtol` as in curves()."""
+    divider that gives fewer than 3 fdiv edges after t_settle raises NoDivision."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = t_settle + t_read
@@ -192,8 +191,7 @@ def chain(run_dir, header, netlist, vdd, band, vctrl, ratio=10, tag="chain", ppc
            f"write {tag}.raw v(tank_p) v(tank_n) v(ck) v(fdiv) i(vvc)"]
     deck = run_dir / f"{tag}.sp"
     deck.write_text(_deck(header, netlist, body, "\n".join(ctl),
-                          f"* {tag}: oscillator and divider chain, band {band}, vctrl {vctrl:.3f} V, ratio {ratio}",
-                          f"trtol={trtol}" if trtol else ""))
+                          f"* {tag}: oscillator and divider chain, band {band}, vctrl {vctrl:.3f} V, ratio {ratio}"))
     run_ngspice(deck, run_dir / f"{tag}.log")
     raw = read_raw(run_dir / f"{tag}.raw")
     t = raw["time"]

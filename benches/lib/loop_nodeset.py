@@ -74,8 +74,9 @@ def mmd_ic(inst: str = "xsyn", vdd: float = 1.2) -> str:
     """The mod chain in its end-of-cycle state mo = 1, which holds with the clocks at mid (mob = 0, the precharged
     b2 = 1, a2 = NAND(mod_in, B) low; mo1 high opens the word latches), and the retiming flop holding fdiv low
     after an edge (fdiv_early = NOT mo1 low, a4 high, b4 evaluated low), as .ic (forced through the
-    operating point, free from t = 0). With fdiv retimed on ck, .nodeset alone left ff_cold's operating point
-    without a solution (gmin and source stepping failed); the bias and the filter keep their own DC solution."""
+    operating point, free from t = 0), and the detector's flops reset with their clocks low. With fdiv retimed
+    on ck, .nodeset alone left ff_cold's operating point without a solution (gmin and source stepping failed);
+    the bias and the filter keep their own DC solution."""
     x, hi, lo = inst, vdd, 0.0
     s = []
     for c in ("xc1", "xc2"):

@@ -19,7 +19,7 @@ from benches.lib.spice_raw import crossings, read_raw
 
 C_RANGE = (0.5, 3.0)      # a fitted c outside this is a broken reading, not a step error
 FINE_PPC = 200            # the fit's fine step, points a cycle at the band's top
-MIN_CROSSINGS = 7         # as chain_fit's reading
+MIN_CROSSINGS = 7         # a reading needs this many rising zero crossings (band 31 at ss_hot gives 7 in 3 ns)
 
 
 def step_term(t, a, b, f):
@@ -71,9 +71,8 @@ def read_curves(run_dir, header, netlist, points, tag, t_settle, t_read, ppc=Non
     from benches.lib import chain_fit     # chain_fit imports this module
 
     ppc = chain_fit.PTS_CYCLE if ppc is None else ppc
-    warm = {} if vdd is None else {"vdd": vdd}
     f, ladder = chain_fit.curves(run_dir, header, netlist, points, tag=tag, ppc=ppc, t_settle=t_settle,
-                                 t_read=t_read, **warm)
+                                 t_read=t_read, vdd=vdd)
     e = []
     for i, f_curve in enumerate(f):
         raw = read_raw(Path(run_dir).resolve() / f"{tag}_{i:03d}.raw")
