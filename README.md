@@ -73,8 +73,9 @@ pfd_lin_01 1.25 / 2.63 / 1.74 ps and pfd_lin_10 2.04 / 1.88 / 3.08 ps (2 ps, pen
 0 / 0; ladder_low 0.425 / 0.382 / 0.472 V, ladder_high 0.773 / 0.767 / 0.774 V; preset_error 0.0004 / 0.0018 /
 0.0011 mV, hold_leakage 0.017 / 0.142 / 0.039 nA; div2_swing_margin 139 / 113 / 180 %, div2_divides 0,
 vco_startup 2.77 / 2.58 / 2.95; ramp_agreement 2.05 / 2.33 / 1.18 % (1 %, pending); pushing_vctrl_ripple 3.6 /
-2.7 / 4.3 %, pushing_floor 0.092 / 0.069 / 0.103 ps (the floor and ripple windows fitted alike: line, bias_beta's
-start-up drift and the 20 MHz sinusoid); model_vcp_margin 0.163 / 0.108 / 0.158 V; gate_share 0.29 / 0.31 /
+2.7 / 4.3 %, pushing_floor 0.100 / 0.228 / 0.280 ps (0.2, pending: bias_beta's start-up
+drift is still in the floor window; 0.092 / 0.069 / 0.103 with a parabola fitted as well, the fit that
+supply_pushing is read with); model_vcp_margin 0.163 / 0.108 / 0.158 V; gate_share 0.29 / 0.31 /
 0.25 %; jitter_fm_ps 0.155 / 0.168 / 0.129. The model bench's plots of release 2 (`doc/model_noise_tt.png`, `doc/model_noise_ss_hot.png`) and
 `doc/model_noise_fm_ss_hot.png` (a `signoff sim` run of commit 66e7686) are not yet redrawn from this run;
 `doc/tuning.png`, `doc/lock_tt.png` and `doc/step_agreement.png` are release 2's (commit 328f6df).

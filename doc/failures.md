@@ -1020,6 +1020,12 @@ the seven corners).
 - **vctrl's ripple share reads higher on one period.** pushing_vctrl_ripple read 3.4 % at ff_cold on two periods
   and reads 4.25 % on the new single period. vctrl's own drift after the ripple's onset is about half the
   ripple's amplitude on vctrl, so a line does not fully take it out. The row still holds at 6 %.
+- **The floor row keeps the line-only fit.** The lead kept `pushing_floor` on the floor window less a line and
+  the sinusoid (`tie_floor_line_pp_ps`): with the parabola the row would pass only because the fit takes out
+  the bench's own settling, which is what the row is there to show. It reads 0.100 / 0.228 / 0.280 ps in the
+  clean-clone CI run of commit b2167d5 and stands on the pending list; supply_pushing is read with the
+  parabola (0.41 / 1.18 / 0.61 ps; 0.56 / 1.30 / 0.53 without it).
+
 ## Release 2 closed, second pass: the loop bench at every corner and its time
 
 - **The settling run's start at tt.** The behavioural divider's duty of 0.9 left fdiv low 0.27 ns at the preset's
