@@ -892,9 +892,9 @@ rdumfix xcp.vdum dums 1e15
 + v(xcp.vcpf)={v_hold:.4f} v(xcp.vpg)={vdd - 0.45:.3f} v(xcp.vz)={vdd - 0.45:.3f}
 * the operating point is taken with both detector flops held cleared (latch nodes tied to vdd through rclr,
 * rcld): left free it can find them at a mid-level solution (q 0.55 V, up and dn high), which rails vpg
-rclr xpfd.xfr.net1 vdd 1e15
-rcld xpfd.xfd.net1 vdd 1e15
-.nodeset v(xpfd.xfr.net1)={vdd:.3f} v(xpfd.xfd.net1)={vdd:.3f} v(xpfd.qr)=0 v(xpfd.qd)=0 v(up)=0 v(dn)=0
+rclr xpfd.r_net1 vdd 1e15
+rcld xpfd.d_net1 vdd 1e15
+.nodeset v(xpfd.r_net1)={vdd:.3f} v(xpfd.d_net1)={vdd:.3f} v(xpfd.qr)=0 v(xpfd.qd)=0 v(up)=0 v(dn)=0
 .options method=trap
 .control
 set num_threads=1

@@ -241,7 +241,7 @@ def pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, tag):
         runs += [f"alter vsr dc={vdd * int(st[0])}", f"alter vsd dc={vdd * int(st[1])}",
                  f"alter @vdiv[pwl] = [ {pwl_text(div)} ]",
                  f"tran 20p {t_stop:.4e} 0 20p",
-                 f"write {tag}_{st}.raw v(ref) v(div) v(up) v(dn) v(mclk) v(rck) i(vmeas) v(xpfd.xfr.clkneg)",
+                 f"write {tag}_{st}.raw v(ref) v(div) v(up) v(dn) v(mclk) v(rck) i(vmeas) v(xpfd.r_clkneg)",
                  "destroy all"]
     text = fill("model_pump.sp", HEADER=header, NETLIST=netlist, CODE=PUMP_CODE, REF=ref,
                 BITS=bits_lines("icp", PUMP_CODE, 7, vdd), RUNS="\n".join(runs), VDD=vdd)
@@ -334,7 +334,7 @@ def measure_pump(run_dir, header, netlist, vdd, bias, t_low=None):
         # the reference path's edge slope at the flop's first clock inverter (clkneg falls as ref rises): over
         # vdd/2 -+ 0.1 vdd, between the interpolated crossings (the slope between two adjacent time points moved
         # 16 % with the deck's reltol at ss_hot)
-        ck = -raw["v(xpfd.xfr.clkneg)"]
+        ck = -raw["v(xpfd.r_clkneg)"]
         lo_x, hi_x = crossings(t, ck, -half - 0.1 * vdd), crossings(t, ck, -half + 0.1 * vdd)
         for x in crossings(t, ck, -half)[1:4]:
             a, b = lo_x[lo_x <= x], hi_x[hi_x >= x]

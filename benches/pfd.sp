@@ -57,10 +57,10 @@ rdumfix xcp.vdum dums 1e15
 * the operating point that fixes vpg is taken with both flops held cleared (their latch nodes tied to vdd
 * through rclr, rcld): left free, at the hot 1.14 V corners it found the flops at a mid-level solution of
 * q -> rb -> latch (q 0.55 V, up and dn high) and put vpg at vdd, the up source off
-rclr xdut.xfr.net1 vdd 1e15
-rcld xdut.xfd.net1 vdd 1e15
+rclr xdut.r_net1 vdd 1e15
+rcld xdut.d_net1 vdd 1e15
 * both flops start cleared (q low)
-.nodeset v(xdut.xfr.net1)=1.1 v(xdut.xfd.net1)=1.1 v(xdut.qr)=0 v(xdut.qd)=0 v(xdut.rbr)=1.1 v(xdut.rbd)=1.1
+.nodeset v(xdut.r_net1)=1.1 v(xdut.d_net1)=1.1 v(xdut.qr)=0 v(xdut.qd)=0 v(xdut.rbr)=1.1 v(xdut.rbd)=1.1
 + v(xdut.r0b)=1.1 v(xdut.r0)=0 v(xdut.xa)=1.1 v(up)=0 v(dn)=0
 
 .options method=trap reltol=1e-4
@@ -125,7 +125,7 @@ foreach st 00 11 01 10
   if $st = 11
     let const.tau2 = ton - const.tau1
   end
-  write pfd_{$st}.raw v(ref) v(div) v(up) v(dn) v(upb) v(dnb) v(mclk) v(rck) i(vmeas) i(vsup) v(xdut.rbr) v(xdut.rbd) v(xdut.xfr.clkpos) v(xdut.xfd.clkpos) v(xdut.qr) v(xdut.qd)
+  write pfd_{$st}.raw v(ref) v(div) v(up) v(dn) v(upb) v(dnb) v(mclk) v(rck) i(vmeas) i(vsup) v(xdut.rbr) v(xdut.rbd) v(xdut.r_clkpos) v(xdut.d_clkpos) v(xdut.qr) v(xdut.qd)
   destroy all
 end
 let tau1v = const.tau1

@@ -60,9 +60,9 @@ xpfd ref div sel_r sel_d vdd 0 up upb dn dnb mclk rck pfd_sr
 * Both flops are held cleared through the operating point (latch nodes pulled to vdd until go rises). With
 * nodesets alone the operating point found them at a mid-level solution at tt (q 0.57 V, up and dn high), which
 * put vcp at 1.14 V and left the servo chasing the filter and the replica for hundreds of cycles.
-bclr vdd xpfd.xfr.net1 i = (1 - v(go)) * 0.01 * (v(vdd) - v(xpfd.xfr.net1))
-bcld vdd xpfd.xfd.net1 i = (1 - v(go)) * 0.01 * (v(vdd) - v(xpfd.xfd.net1))
-.nodeset v(xpfd.xfr.net1)=1.1 v(xpfd.xfd.net1)=1.1 v(xpfd.qr)=0 v(xpfd.qd)=0 v(xpfd.rbr)=1.1 v(xpfd.rbd)=1.1
+bclr vdd xpfd.r_net1 i = (1 - v(go)) * 0.01 * (v(vdd) - v(xpfd.r_net1))
+bcld vdd xpfd.d_net1 i = (1 - v(go)) * 0.01 * (v(vdd) - v(xpfd.d_net1))
+.nodeset v(xpfd.r_net1)=1.1 v(xpfd.d_net1)=1.1 v(xpfd.qr)=0 v(xpfd.qd)=0 v(xpfd.rbr)=1.1 v(xpfd.rbd)=1.1
 + v(xpfd.r0b)=1.1 v(xpfd.r0)=0 v(xpfd.xa)=1.1 v(up)=0 v(dn)=0
 
 * pump: code set in .control, never on hold; vmeas reads its current into the filter

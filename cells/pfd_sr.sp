@@ -37,9 +37,9 @@
 * falling edge coupled into net1 through the gate-drain capacitance and bent the (0,1) curve where the
 * reference falls during the clear (lin_01 4.5 ps; 1.1 ps at tt with ck at the bottom). Three inverters were
 * too short a window with ck at the bottom (edges lost).
-* Node names clkneg, clkpos and net1 stand where the kit flop (sg13g2_dfrbp_1) had them (the loop bench's
-* nodesets; the model bench reads clkneg).
-.subckt pfd_ff q qo ck rb vdd vss
+* The latch node and the clock chain are ports, so that the benches' nodesets and probes (net1, clkneg) name
+* the same nets in the schematic and in the extracted netlist, which is flat.
+.subckt pfd_ff q qo ck rb net1 clkneg clkpos c3 c4 ckdb vdd vss
 xi1n clkneg ck vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi1p clkneg ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi2n clkpos clkneg vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -67,8 +67,8 @@ cw_ckdb ckdb vss 1f
 .subckt pfd_sr ref div sel_r sel_d vdd vss up upb dn dnb mclk rck
 
 * ---- the two flops (pfd_ff, D high) ----
-xfr qr ur ref rbr vdd vss pfd_ff
-xfd qd dr div rbd vdd vss pfd_ff
+xfr qr ur ref rbr r_net1 r_clkneg r_clkpos r_c3 r_c4 r_ckdb vdd vss pfd_ff
+xfd qd dr div rbd d_net1 d_clkneg d_clkpos d_c3 d_c4 d_ckdb vdd vss pfd_ff
 
 * ---- output buffers: the pump's switch gates off the flops' own outputs ----
 xn31 upb ur vss vss sg13_lv_nmos w=1.5u l=0.13u

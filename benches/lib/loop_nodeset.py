@@ -88,7 +88,7 @@ def mmd_ic(inst: str = "xsyn", vdd: float = 1.2) -> str:
     # the detector's flops reset with their clocks low (net1 high, q and qo low, up = dn = 0), the C-element's
     # r0 low, xa charged to vdd, both resets released: at ff_cold the divider flop's clock chain stopped the
     # operating point with these as nodesets
-    s += [(f"{x}.xpfd.{fl}.{n}", v * vdd) for fl in ("xfr", "xfd") for n, v in PFD_FF_RESET.items()]
+    s += [(f"{x}.xpfd.{fl}_{n}", v * vdd) for fl in ("r", "d") for n, v in PFD_FF_RESET.items()]
     s += [(f"{x}.xpfd.qr", lo), (f"{x}.xpfd.qd", lo), (f"{x}.xpfd.ur", lo), (f"{x}.xpfd.dr", lo)]
     s += [(f"{x}.up", lo), (f"{x}.dn", lo), (f"{x}.upb", hi), (f"{x}.dnb", hi)]
     s += [(f"{x}.xpfd.rbr", hi), (f"{x}.xpfd.rbd", hi), (f"{x}.xpfd.r0b", hi), (f"{x}.xpfd.r0", lo),

@@ -22,17 +22,17 @@ cck ck 0 10f
 .control
 set num_threads=1
 dc vref 0 @VDD@ 1m
-meas dc vsw when v(xpfd.xfr.clkneg)=@VHALF@ cross=1
+meas dc vsw when v(xpfd.r_clkneg)=@VHALF@ cross=1
 let vsw1 = vsw
 echo "ref_switch_v = $&vsw1"
 alter vref dc=$&vsw1
 op
-let vcp1 = v(xpfd.xfr.clkneg)
+let vcp1 = v(xpfd.r_clkneg)
 let vck1 = v(ck)
 echo "clkpos_at_switch = $&vcp1"
 echo "ck_at_balance = $&vck1"
 destroy all
-noise v(xpfd.xfr.clkneg) vref dec 10 1k 100g
+noise v(xpfd.r_clkneg) vref dec 10 1k 100g
 setplot noise1
 wrdata jit_ref.txt onoise_spectrum
 destroy all

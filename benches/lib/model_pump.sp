@@ -35,9 +35,9 @@ rdumfix xcp.vdum dums 1e15   $ likewise
 * the operating point that fixes vpg is taken with both flops held cleared (latch nodes tied to vdd through
 * rclr, rcld): left free, at 1.14 V it can find the flops at a mid-level solution (q 0.55 V, up and dn high),
 * which puts vpg at vdd
-rclr xpfd.xfr.net1 vdd 1e15
-rcld xpfd.xfd.net1 vdd 1e15
-.nodeset v(xpfd.xfr.net1)=@VDD@ v(xpfd.xfd.net1)=@VDD@ v(xpfd.qr)=0 v(xpfd.qd)=0 v(xpfd.rbr)=@VDD@ v(xpfd.rbd)=@VDD@
+rclr xpfd.r_net1 vdd 1e15
+rcld xpfd.d_net1 vdd 1e15
+.nodeset v(xpfd.r_net1)=@VDD@ v(xpfd.d_net1)=@VDD@ v(xpfd.qr)=0 v(xpfd.qd)=0 v(xpfd.rbr)=@VDD@ v(xpfd.rbd)=@VDD@
 + v(xpfd.r0b)=@VDD@ v(xpfd.r0)=0 v(xpfd.xa)=@VDD@ v(up)=0 v(dn)=0
 .options method=trap reltol=1e-4
 * reltol 1e-4 (the default 1e-3 left 0.15 fC rms of point-to-point scatter, the curve's second difference, at tt
