@@ -51,6 +51,7 @@ signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SI
 header is made from the kit (tt only) and the cells from cells/.
 """
 import argparse
+import copy
 import os
 import re
 import subprocess
@@ -826,6 +827,12 @@ def detector_margins(t, ref, fdiv, up, dn, vdd, lock_est, a, b, fired=0.6e-9):
 # replica free and each error held 8 cycles was 1.4 times steeper at the lock point than the held one and read
 # step_error_pct 10.2 % against the held curve's 11.9 % (the held curve scaled by 1.2: 6.0 %); at tt (band 13) the
 # held curve read 10.3 %, scaled by 1.2 10.5 %, by 1.4 19.1 %.
+#
+# The replica as the model's state (model/replica.py, benches/model.py measure_replica at the run's code and lock
+# level) gives the second reading, step_error_replica_pct, on the same blocks. A check with the replica free and a
+# 0.3 ns error held 40 cycles (vcp held, tt, code 31) settled at the model's -7.5 uA and -52 fC a period within
+# 3 %, without overshoot and at the rate of the open loop's crossover. The loop's own response still lags the
+# model's by about 70 ns around its overshoot, so the row keeps the held curve's reading until that is found.
 
 SWEEP_STEP = 0.25e-9       # the pump sweep's phase errors (benches/model.py's E_STEP): 0 (tau1 and tau2) to
 SWEEP_MAX = 3.5e-9         # SWEEP_MAX in the skew's direction: the lock point (1.6 to 2.3 ns over the corners) and
@@ -998,7 +1005,8 @@ def corner_temp(header_text):
 
 def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=print):
     """The model's blocks of this run (model/blocks.py's schema): the settling run's transistor blocks measured at
-    this corner and its behavioural ones as fitted. Returns (blocks, figures, minutes a step)."""
+    this corner and its behavioural ones as fitted, and a copy with the pump's replica loop as a state
+    (model/replica.py). Returns (blocks, blocks with the replica, figures, minutes a step)."""
     from benches import model as mb
     from model.blocks import Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump
     from model.step import with_fit
@@ -1020,6 +1028,7 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     bias = step("bias", mb.measure_bias, run_dir, header_path, cells_path, vdd)
     sw = step("pump_sweep", pump_sweep, run_dir, header_text, cells_path, vdd, f, v_hold)
     filt = step("filter", mb.measure_filter, run_dir, header_path, cells_path, vdd, f["c_vctrl"])
+    rep, rep_fig = step("replica", mb.measure_replica, run_dir, header_path, cells_path, vdd, v_hold, (f["icp"],))
     st = f"{f['sel'][0]}{f['sel'][1]}"
     w_lo, w_hi = f["window"]
     points = [[b, v, float(x)] for b, fs in sorted(f["tried"].items()) if b != f["band"]
@@ -1047,12 +1056,18 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     vv = np.linspace(0.0, vdd, int(round(vdd / 0.005)) + 1)
     blocks = with_fit(blocks, f["band"], vv, np.interp(vv, cv, fv), t_fdiv=f["t_fdiv"], c_vctrl=f["c_vctrl"])
     blocks.save(run_dir / "loop_blocks.json")
+    with_replica = copy.deepcopy(blocks)
+    with_replica.pump.replica = rep
+    with_replica.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
+                                         f"{f['icp']}, vcp held at {v_hold:.4f} V")
+    with_replica.save(run_dir / "loop_blocks_replica.json")
     fig = dict(model_tau1_ns=sw["tau1"] * 1e9, model_tau2_ns=sw["tau2"] * 1e9, model_i_unit_ua=bias["i_unit"] * 1e6,
                model_r1_kohm=filt["r1"] / 1e3, model_c1_pf=filt["c1"] * 1e12, model_c2_pf=filt["c2"] * 1e12,
                model_filter_fit_pct=filt["fit_err"] * 100, model_sweep_lost=sw["lost"],
                model_pump_gain_ua=float(np.polyfit([c[0] for c in sw["curve"]], [c[1] for c in sw["curve"]], 1)[0])
                * 1e6)
-    return blocks, fig, mins
+    fig.update({f"model_{k}": v for k, v in rep_fig.items()})
+    return blocks, with_replica, fig, mins
 
 
 def words_before_step(raw, chan, vdd):
@@ -1075,17 +1090,17 @@ def words_before_step(raw, chan, vdd):
     return int(mclk.size), t_edge
 
 
-def model_comparison(run_dir, raw, chan, vdd, f, blocks, log=print):
+def model_comparison(run_dir, raw, chan, vdd, f, blocks, log=print, name="step_response"):
     """step_error_pct: the model's response (model/step.py model_agreement) on the same band, pump code, skew and
     MASH words as the settling run, against the settling run's (phase_step_response), both timed from the step
-    edge. Writes step_response.csv (both responses) in the run folder."""
+    edge. Writes NAME.csv (both responses) in the run folder."""
     from model.step import model_agreement
     n_b, _ = words_before_step(raw, chan, vdd)
     tx, eps = phase_step_response(raw, vdd)
     s = long_side(f["sel"])
     pct, r = model_agreement(blocks, chan, f["band"], f["icp"], f["sel"], tx, eps, n_b, step=s * STEP_S)
     em = np.interp(tx, r["t"], r["eps"])
-    np.savetxt(run_dir / "step_response.csv", np.column_stack([tx * 1e6, eps * 1e9, em * 1e9]), fmt="%.6g",
+    np.savetxt(run_dir / f"{name}.csv", np.column_stack([tx * 1e6, eps * 1e9, em * 1e9]), fmt="%.6g",
                delimiter=",", header="t_after_step_edge_us,phase_error_ns (the settling run: phase_step_response),"
                "model_ns (model/step.py step_response on the bench's blocks)")
     after = tx > 0
@@ -1402,7 +1417,7 @@ def main():
     w0 = time.time()
     failed, blocks = None, None
     try:
-        blocks, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
+        blocks, blocks_rep, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
                                            log)
         fig.update(b_fig)
         fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
@@ -1422,6 +1437,8 @@ def main():
     if blocks is not None:
         try:
             fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
+            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_rep, log=log, name="step_response_replica")
+            fig.update(step_error_replica_pct=r["step_error_pct"], model_replica_overshoot_ns=r["model_step_overshoot_ns"])
         except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
             failed = f"the model's comparison failed: {exc}"
             log(f"loop bench: {failed}")

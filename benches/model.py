@@ -457,6 +457,56 @@ def pump_noise_in_lock(f, s_i, t_on):
     return out
 
 
+# ------------------------------------------------------------------------------------------- replica -------
+
+REPLICA_CODES = (0, 20, 50, 90, 127)       # the codes the trim rule spans (model/replica.py fit_at interpolates)
+
+
+def replica_fit(f, i_ac, code):
+    """The replica as the model carries it (model/replica.py): dI_up = -g q, g the open loop's crossover (rad/s),
+    where the measured |dI_up / i_d| = |i(vmeas)| falls through 1 (log-interpolated). The small-signal loop is a
+    PI network with about 30 degrees of margin, whose step rings by about 45 %; switched as in lock (benches/
+    loop.py's check, a phase error held with the replica free) it settles without overshoot at the rate of its
+    crossover, so the model keeps that first-order loop. Returns the fit and the open loop's figures."""
+    mag = np.abs(i_ac)
+    j = int(np.nonzero(mag < 1)[0][0])
+    if j == 0:
+        raise BenchError(f"replica at code {code}: the open loop is under 1 from {f[0]:.3g} Hz")
+    x = np.log(mag[j - 1]) / (np.log(mag[j - 1]) - np.log(mag[j]))
+    f_c = float(np.exp(np.log(f[j - 1]) + x * (np.log(f[j]) - np.log(f[j - 1]))))
+    pm = float(180 + np.angle(-i_ac[j - 1] * (1 - x) - i_ac[j] * x, deg=True))
+    g = 2 * np.pi * f_c
+    return dict(code=code, w0=g, num=[-g], den=[1.0]), dict(crossover_mhz=f_c / 1e6, pm_deg=pm)
+
+
+def measure_replica(run_dir, header, netlist, vdd, vcp, codes=REPLICA_CODES, tag="replica"):
+    """The replica loop's G(s) at each pump code, vcp held at `vcp` (model_replica.sp); returns (fits, figures)."""
+    runs = []
+    for c in codes:
+        runs += [f"alter vicp{k} dc={vdd if (c >> k) & 1 else 0}" for k in range(6, -1, -1)]
+        runs += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+                 "alter rtie r=1e15", "op", "let vd0 = v(xcp.vdum)", "let off = v(xcp.vdum) - v(xcp.vcpf)",
+                 "let vpg0 = v(xcp.vpg)", f'echo "vpg_{c} = $&vpg0"', f'echo "offset_{c} = $&off"',
+                 "alter vtie dc=$&vd0", "alter rtie r=1e-3",
+                 f"alter vup dc={vdd}", "alter vupb dc=0", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+                 "op", "let ib = i(vmeas)", f'echo "balance_{c} = $&ib"',
+                 "ac dec 20 10k 1g", f"wrdata {tag}_{c}.txt i(vmeas)"]
+    log = run_deck(run_dir, tag, fill("model_replica.sp", HEADER=header, NETLIST=netlist, VCP=f"{vcp:.5f}", VPG=f"{vdd - 0.45:.3f}",
+                                      BITS=bits_lines("icp", codes[0], 7, vdd), RUNS="\n".join(runs)))
+    fits, fig = [], {}
+    for c in codes:
+        vpg = echoed(log, f"vpg_{c}")
+        if not 0.1 < vpg < vdd - 0.1:
+            raise BenchError(f"replica at code {c}: the locked steady state put vpg at {vpg:.3f} V (railed)")
+        d = np.loadtxt(run_dir / f"{tag}_{c}.txt")
+        fit, ff = replica_fit(d[:, 0], d[:, 1] + 1j * d[:, 2], c)
+        fits.append(fit)
+        fig.update({f"replica_{c}_{k}": v for k, v in ff.items()})
+        fig[f"replica_{c}_offset_mv"] = echoed(log, f"offset_{c}") * 1e3
+        fig[f"replica_{c}_balance_ua"] = echoed(log, f"balance_{c}") * 1e6
+    return fits, fig
+
+
 # ------------------------------------------------------------------------------------------ oscillator -------
 
 def window(vdd):

@@ -76,6 +76,10 @@ class Pump:
     leak_hold: float = 0.0        # A, into vcp with hold asserted (sign as Q)
     dac: list = field(default_factory=list)  # [[code, Icp], ...] measured at a few codes (A; optional: the model
                                              # then scales with it instead of (20 + code) / (20 + code of curve))
+    # the replica loop (model/replica.py): dI_up = G(s) q, q the charge into vdum, at a few codes,
+    # [{"code": , "w0": rad/s, "num": [b0, b1, ...], "den": [1, a1, ...]}, ...], G a ratio of polynomials in
+    # s / w0. Empty: the replica held at its lock point, as the curve was read
+    replica: list = field(default_factory=list)
 
 
 @dataclass
