@@ -818,21 +818,21 @@ def detector_margins(t, ref, fdiv, up, dn, vdd, lock_est, a, b, fired=0.6e-9):
 # state, at its own pump code, with vcp held at the lock level, over the phase errors the MASH moves the lock point
 # through (pump_sweep).
 #
-# The pump's curve is read as the model bench reads it, with the replica amplifier held at its lock point
-# (benches/lib/model_pump.sp's method), so that the comparison judges the model as the model bench feeds it. In the
-# loop the replica is free: it keeps the dummy path's charge at zero, I_up (T - t_up) = I_dn (T - t_dn), so a phase
-# error held longer than its loop's time constant (about 20 ns) moves I_up as well as t_up, and near a skewed lock
-# point (t_on = tau1 + tau2 on both sides) the settled charge grows as I (e - e_lock) T / (T - t_on); the model has no
-# such state. Check runs on the bench's run folders (not committed): at ff_cold (band 15) the curve read with the
-# replica free and each error held 8 cycles was 1.4 times steeper at the lock point than the held one and read
-# step_error_pct 10.2 % against the held curve's 11.9 % (the held curve scaled by 1.2: 6.0 %); at tt (band 13) the
-# held curve read 10.3 %, scaled by 1.2 10.5 %, by 1.4 19.1 %.
-#
-# The replica as the model's state (model/replica.py, benches/model.py measure_replica at the run's code and lock
-# level) gives the second reading, step_error_replica_pct, on the same blocks. A check with the replica free and a
-# 0.3 ns error held 40 cycles (vcp held, tt, code 31) settled at the model's -7.5 uA and -52 fC a period within
-# 3 %, without overshoot and at the rate of the open loop's crossover. The loop's own response still lags the
-# model's by about 70 ns around its overshoot, so the row keeps the held curve's reading until that is found.
+# The pump's curve is read twice with the replica amplifier held at its lock point (benches/lib/model_pump.sp's
+# method): with vcp held at the lock level, whose zero places the settling run's release (as before), and with the
+# pump driving the filter (lpf and the varactors' capacitance), whose curve the model gets. On the filter vcp jumps
+# with each one-sided pulse and the up source's inner nodes recharge to it at every switch, so the curve is 0.72
+# to 0.80 as steep as the held one (tt, ss_hot, ff_cold, check runs of the bench's run folders, not committed); the
+# loop's own vcp does the same. In the loop the replica is free as well: it keeps the dummy path's charge at zero,
+# I_up (T - t_up) = I_dn (T - t_dn), so a phase error held longer than its loop's time constant (about 20 ns) moves
+# I_up as well as t_up. The model carries it as a state (model/replica.py), measured by benches/model.py's
+# measure_replica at the run's code and lock level. A check with the replica free and a 0.3 ns error held 40 cycles
+# (vcp held, tt, code 31) settled at the model's -7.5 uA and -52 fC a period within 3 %, without overshoot, at the
+# rate of the open loop's crossover. On the bench's run folders of commit 4ba217a, step_error_pct read 11.2 / 14.5 /
+# 14.2 % (tt, ss_hot, ff_cold) with the held curve alone, 14.8 / 18.1 / 12.5 with the replica on the held curve, and
+# 6.9 / 13.6 / 9.3 with the replica on the loaded curve. At ss_hot the rest is the settling run's own drift after
+# 0.9 us (0.06 ns at 1.6 us, 31 ppm over the last 0.5 us), which no model run shows. The held curve's reading is
+# printed as step_error_held_pct.
 
 SWEEP_STEP = 0.25e-9       # the pump sweep's phase errors (benches/model.py's E_STEP): 0 (tau1 and tau2) to
 SWEEP_MAX = 3.5e-9         # SWEEP_MAX in the skew's direction: the lock point (1.6 to 2.3 ns over the corners) and
@@ -850,9 +850,10 @@ def sweep_errors(sel):
     return pts, [pts[0]] * SWEEP_LEAD + pts
 
 
-def pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, raw):
+def pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, raw, loaded=False):
     """Bias, detector and pump (cells as in the settling run, its pump code and skew state held throughout), vcp held
-    at v_hold by a source through vmeas (the pump's charge, positive into vcp). The reference as the settling run's
+    at v_hold by a source through vmeas (the pump's charge, positive into vcp), or with `loaded` the filter (lpf and
+    the varactors' capacitance c_vctrl, as the settling run has them) on vcp from v_hold. The reference as the settling run's
     (50 % duty, 20 ps edges); the divider's edge at t_ref + e_k in cycle k, shaped as the settling run's fdiv (d_osc at
     duty 0.9: low for the last tenth of a cycle before its rising edge, 20 ps edges). The replica held at its lock
     point (benches/lib/model_pump.sp's method): vpg at the value the first operating point gives it with both
@@ -870,7 +871,18 @@ def pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, raw):
     div = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
     t_stop = t0 + n * T_REF + 1e-9
     lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
-    return f"""* lo_synth loop bench, pump sweep: skew ({sel_r},{sel_d}), code {f['icp']}, vcp held at {v_hold:.4f} V
+    vcp = f"vvcp vcp 0 {v_hold:.5f}"
+    if loaded:
+        # a 1 GOhm tie only defines the operating point of the filter's floating nodes
+        vcp = f"""xlpf vcp pr1 pr0 vlo vmid vhi vdd vss vctrl lpf
+vpr1 pr1 0 0
+vpr0 pr0 0 0
+cvar vctrl vdd {f['c_vctrl']:.4e}
+vvh vh 0 {v_hold:.5f}
+rvh vh vcp 1e9
+.ic v(vcp)={v_hold:.5f} v(xlpf.c1)={v_hold:.5f} v(vctrl)={v_hold:.5f}
+.nodeset v(vcp)={v_hold:.5f} v(xlpf.c1)={v_hold:.5f} v(vctrl)={v_hold:.5f}"""
+    return f"""* lo_synth loop bench, pump sweep: skew ({sel_r},{sel_d}), code {f['icp']}, vcp {'on the filter from' if loaded else 'held at'} {v_hold:.4f} V
 {header_text}
 .include {cells_path}
 vdd vdd 0 {{vdd}}
@@ -888,7 +900,7 @@ cmclk mclk 0 10f       $ the MASH's clock pin and wire
 crck rck 0 30f         $ the four retime flops
 xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcpx cp
 vmeas vcpx vcp 0
-vvcp vcp 0 {v_hold:.5f}
+{vcp}
 vpgfix xcp.vpg vpgs 0
 rpgfix vpgs 0 1e15     $ open for the first operating point, then a short
 vdums dums 0 {v_hold:.5f}
@@ -923,21 +935,23 @@ write {raw} v(ref) v(fdiv) v(up) v(dn) v(mclk) v(rck) i(vmeas)
 """
 
 
-def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold):
+def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold, loaded=False):
     """The pump's charge per reference period against the phase error e = t_div - t_ref in the run's skew state
     (sweep_errors, one cycle each), and the detector's figures in that state: tau1 (the width of the pulse whose flop
     resets after tau1) and tau2 (the other's width less tau1) at e = 0, reference falling edge to mclk, fdiv to rck.
-    A cycle counts when each flop fired once in it within 0.6 ns of its input's edge, neither carried over."""
+    A cycle counts when each flop fired once in it within 0.6 ns of its input's edge, neither carried over.
+    `loaded`: the pump drives the filter (pump_sweep_deck), in loop_pump_loaded.*."""
     pts, seq = sweep_errors(f["sel"])
     t0 = 4e-9
-    deck = run_dir / "loop_pump.sp"
-    deck.write_text(pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, "loop_pump.raw"))
+    name = "loop_pump_loaded" if loaded else "loop_pump"
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, f"{name}.raw", loaded))
     run_ngspice(deck)
-    m = re.findall(r"(?m)^vpg_lock = (\S+)", (run_dir / "loop_pump.log").read_text(errors="replace"))
+    m = re.findall(r"(?m)^vpg_lock = (\S+)", (run_dir / f"{name}.log").read_text(errors="replace"))
     if not m or not 0.1 < float(m[-1]) < vdd - 0.1:
         raise BenchError(f"pump sweep: the replica's operating point put vpg at {m[-1] if m else 'nothing'} V "
                          "(railed: the up source off)")
-    raw = read_raw(run_dir / "loop_pump.raw")
+    raw = read_raw(run_dir / f"{name}.raw")
     t, i = raw["time"], raw["i(vmeas)"]
     half = vdd / 2
     starts = [t0 + k * T_REF + min(0.0, e) for k, e in enumerate(seq)]
@@ -1005,8 +1019,9 @@ def corner_temp(header_text):
 
 def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=print):
     """The model's blocks of this run (model/blocks.py's schema): the settling run's transistor blocks measured at
-    this corner and its behavioural ones as fitted, and a copy with the pump's replica loop as a state
-    (model/replica.py). Returns (blocks, blocks with the replica, figures, minutes a step)."""
+    this corner and its behavioural ones as fitted: the pump's curve read on the filter, with the replica loop as a
+    state (model/replica.py), and a copy with the curve read on a held vcp and no replica state, as the model bench
+    has read it so far. Returns (blocks, the held copy, figures, minutes a step)."""
     from benches import model as mb
     from model.blocks import Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump
     from model.step import with_fit
@@ -1027,6 +1042,7 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     header_text = header_path.read_text()
     bias = step("bias", mb.measure_bias, run_dir, header_path, cells_path, vdd)
     sw = step("pump_sweep", pump_sweep, run_dir, header_text, cells_path, vdd, f, v_hold)
+    swl = step("pump_sweep_loaded", pump_sweep, run_dir, header_text, cells_path, vdd, f, v_hold, True)
     filt = step("filter", mb.measure_filter, run_dir, header_path, cells_path, vdd, f["c_vctrl"])
     rep, rep_fig = step("replica", mb.measure_replica, run_dir, header_path, cells_path, vdd, v_hold, (f["icp"],))
     st = f"{f['sel'][0]}{f['sel'][1]}"
@@ -1055,19 +1071,26 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     cv, fv = behavioural_curve(f, vdd)
     vv = np.linspace(0.0, vdd, int(round(vdd / 0.005)) + 1)
     blocks = with_fit(blocks, f["band"], vv, np.interp(vv, cv, fv), t_fdiv=f["t_fdiv"], c_vctrl=f["c_vctrl"])
+    held = copy.deepcopy(blocks)
+    held.save(run_dir / "loop_blocks_held.json")
+    blocks.pump.curve = {st: swl["curve"]}
+    blocks.pump.replica = rep
+    blocks.runs["pump.curve"] = (f"benches/loop.py pump_sweep (loop_pump_loaded.sp): as pfd, pump, the pump on the "
+                                 f"filter from {v_hold:.4f} V, e {swl['curve'][0][0] * 1e9:+.2f}.."
+                                 f"{swl['curve'][-1][0] * 1e9:+.2f} ns")
+    blocks.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
+                                   f"{f['icp']}, vcp held at {v_hold:.4f} V")
     blocks.save(run_dir / "loop_blocks.json")
-    with_replica = copy.deepcopy(blocks)
-    with_replica.pump.replica = rep
-    with_replica.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
-                                         f"{f['icp']}, vcp held at {v_hold:.4f} V")
-    with_replica.save(run_dir / "loop_blocks_replica.json")
     fig = dict(model_tau1_ns=sw["tau1"] * 1e9, model_tau2_ns=sw["tau2"] * 1e9, model_i_unit_ua=bias["i_unit"] * 1e6,
                model_r1_kohm=filt["r1"] / 1e3, model_c1_pf=filt["c1"] * 1e12, model_c2_pf=filt["c2"] * 1e12,
                model_filter_fit_pct=filt["fit_err"] * 100, model_sweep_lost=sw["lost"],
                model_pump_gain_ua=float(np.polyfit([c[0] for c in sw["curve"]], [c[1] for c in sw["curve"]], 1)[0])
                * 1e6)
+    fig["model_pump_gain_loaded_ua"] = float(np.polyfit([c[0] for c in swl["curve"]], [c[1] for c in swl["curve"]],
+                                                         1)[0]) * 1e6
+    fig["model_sweep_loaded_lost"] = swl["lost"]
     fig.update({f"model_{k}": v for k, v in rep_fig.items()})
-    return blocks, with_replica, fig, mins
+    return blocks, held, fig, mins
 
 
 def words_before_step(raw, chan, vdd):
@@ -1417,12 +1440,12 @@ def main():
     w0 = time.time()
     failed, blocks = None, None
     try:
-        blocks, blocks_rep, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
+        blocks, blocks_held, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
                                            log)
         fig.update(b_fig)
         fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
         from model.step import lock_point
-        lock_off = lock_point(blocks, f["sel"])
+        lock_off = lock_point(blocks_held, f["sel"])
     except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
         failed = f"the model's blocks failed: {exc}"
         log(f"loop bench: {failed}")
@@ -1437,8 +1460,8 @@ def main():
     if blocks is not None:
         try:
             fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
-            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_rep, log=log, name="step_response_replica")
-            fig.update(step_error_replica_pct=r["step_error_pct"], model_replica_overshoot_ns=r["model_step_overshoot_ns"])
+            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_held, log=log, name="step_response_held")
+            fig.update(step_error_held_pct=r["step_error_pct"], model_held_overshoot_ns=r["model_step_overshoot_ns"])
         except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
             failed = f"the model's comparison failed: {exc}"
             log(f"loop bench: {failed}")
