@@ -1,37 +1,61 @@
 # lo_synth: the two commands of the README, and what they need.
 #   make loop [CHANNEL=LK]   the main job: the loop bench at the typical corner on one L-band channel (the
 #                            specification's two runs: settling run, then ten cycles of the whole transistors)
-#   make test                what CI runs: the project's tests and the whole sign-off, side by side
+#   make test                what CI runs: the layouts, the project's tests and the sign-off of every
+#                            configuration but the crossings, side by side
+#   make layout              the drawn blocks' GDS (build/gds, from layout/*.py); layout-png renders them
+#   make crossings           the block benches at the specification's crossings (signoff/crossings.toml, about
+#                            140 core-minutes: recorded in doc/crossings.md, not run by make test)
 #   make loop-transistors    the whole transistor loop at tt, preset to lock and step (about 155 minutes; its
 #                            result is recorded in the README, not judged by CI)
 PYTHON  ?= python3
 CHANNEL ?= LK
 CONFIG  := signoff/lo_synth.toml
+# the layout scripts need the klayout module (requirements.txt; the kit's $PYTHON_EXE has it too)
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+DRAWN   := pfd_sr cp
+GDS     := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: deps loop loop-transistors test pytest signoff tuning-ramp synth logic blocks clean
+.PHONY: deps layout layout-png loop loop-transistors test pytest signoff signoff-drawn crossings tuning-ramp synth logic blocks clean
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib, klayout.db" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q -r requirements.txt
 
-loop: deps
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/sg13.py
+	$(KLAYOUT_PYTHON) layout/$*.py
+
+# doc/layout.png, a generated file, from the built GDS
+layout-png: deps layout
+	$(PYTHON) doc/layout_png.py
+
+loop: deps layout
 	@$(PYTHON) -m model.channels $(CHANNEL)
 	LO_CHANNEL=$(CHANNEL) signoff sim $(CONFIG) loop --corner tt
 
-loop-transistors: deps
+loop-transistors: deps layout
 	@$(PYTHON) -m model.channels $(CHANNEL)
 	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/design/loop_transistors.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	signoff run $(CONFIG)
+# the synthesizer on seven cores; the drawn blocks' own configurations one after the other on the eighth
+signoff: deps layout
+	signoff run $(CONFIG) -j 7
 
-# the tests and the whole sign-off side by side (the tests take one core for a few minutes while the sign-off's
+signoff-drawn: deps layout
+	status=0; for b in $(DRAWN); do signoff run signoff/$$b.toml -j 1 || status=1; done; exit $$status
+
+crossings: deps
+	signoff run signoff/crossings.toml
+
+# the tests and the sign-offs side by side (the tests take one core for a few minutes while the sign-offs'
 # first benches run); each one's output is printed whole when it ends
-test:
-	$(MAKE) -j2 --output-sync=target pytest signoff
+test: layout
+	$(MAKE) -j3 --output-sync=target pytest signoff signoff-drawn
 
 # RV10's check: band 16's static tuning curve against a slow vctrl ramp at tt (about 20 minutes, one thread)
 tuning-ramp: deps
