@@ -2,9 +2,9 @@
 #   make loop [CHANNEL=LK]   the main job: the loop bench at the typical corner on one L-band channel (the
 #                            specification's two runs: settling run, then ten cycles of the whole transistors)
 #   make test                what CI runs: the layouts, the project's tests and the sign-off of every
-#                            configuration but the crossings, side by side
+#                            configuration in signoff/, side by side
 #   make layout              the drawn blocks' GDS (build/gds, from layout/*.py); layout-png renders them
-#   make crossings           the block benches at the specification's crossings (signoff/crossings.toml, about
+#   make crossings           the block benches at the specification's crossings (benches/crossings.toml, about
 #                            140 core-minutes: recorded in doc/crossings.md, not run by make test)
 #   make loop-transistors    the whole transistor loop at tt, preset to lock and step (about 155 minutes; its
 #                            result is recorded in the README, not judged by CI)
@@ -31,12 +31,14 @@ build/gds/%.gds: layout/%.py layout/sg13.py
 layout-png: deps layout
 	$(PYTHON) doc/layout_png.py
 
-loop: deps layout
+loop: deps
 	@$(PYTHON) -m model.channels $(CHANNEL)
+	@$(MAKE) --no-print-directory layout
 	LO_CHANNEL=$(CHANNEL) signoff sim $(CONFIG) loop --corner tt
 
-loop-transistors: deps layout
+loop-transistors: deps
 	@$(PYTHON) -m model.channels $(CHANNEL)
+	@$(MAKE) --no-print-directory layout
 	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/design/loop_transistors.py
 
 pytest: deps
@@ -50,7 +52,7 @@ signoff-drawn: deps layout
 	status=0; for b in $(DRAWN); do signoff run signoff/$$b.toml -j 1 || status=1; done; exit $$status
 
 crossings: deps
-	signoff run signoff/crossings.toml
+	signoff run benches/crossings.toml
 
 # the tests and the sign-offs side by side (the tests take one core for a few minutes while the sign-offs'
 # first benches run); each one's output is printed whole when it ends

@@ -62,7 +62,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit, loop_nodeset, trap_error  # noqa: E402
+from benches.lib import chain_fit, loop_nodeset, schematic, trap_error  # noqa: E402
 from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.channels import F_REF, channel  # noqa: E402
 from model.mash111 import mean_ratio  # noqa: E402
@@ -181,23 +181,21 @@ def count_transistors(netlist_text, top):
     return count(top.lower())
 
 
-def loop_transistors(cells_text):
-    """Transistors of the whole loop deck: the leaf cells, the parents, and the kit cells they use."""
+def loop_transistors(cells_text=None):
+    """Transistors of the whole loop deck: the leaf cells, the parents, and the kit cells they use. The leaf
+    cells' schematics by default: a drawn block's extracted netlist lists a device once a finger."""
+    if cells_text is None:
+        cells_text = "\n".join((ROOT / "cells" / f"{c}.sp").read_text() for c in LOOP_CELLS)
     text = cells_text + (ROOT / "cells/mmd.sp").read_text() + (ROOT / "cells/lo_synth.sp").read_text()
     return count_transistors(text + KIT_CELLS.read_text(), "lo_synth")
 
 
-def cap_cmim(netlist_text, subckt, inst):
-    """Nominal capacitance of a cap_cmim instance (1.5 fF/um2) in a subckt of the netlist."""
-    m = re.search(rf"(?ims)^\.subckt\s+{subckt}\s.*?^\.ends", netlist_text)
-    if not m:
-        raise BenchError(f"no subckt {subckt} in the netlist")
-    line = re.search(rf"(?im)^{inst}\s.*cap_cmim.*$", m.group(0))
-    if not line:
-        raise BenchError(f"no cap_cmim {inst} in {subckt}")
-    w = float(re.search(r"\bw=([\d.]+)u", line.group(0)).group(1))
-    ll = float(re.search(r"\bl=([\d.]+)u", line.group(0)).group(1))
-    return 1.5e-15 * w * ll
+def cap_cmim(subckt, inst):
+    """Nominal capacitance of a cap_cmim instance of a block's schematic (benches/lib/schematic.py)."""
+    try:
+        return schematic.cap_cmim(subckt, inst)
+    except ValueError as err:
+        raise BenchError(str(err)) from None
 
 
 def skew_lines(vdd, sel, t_release):
@@ -1277,11 +1275,11 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_afte
     # the charge the pump's output put on the network at vcp: the filter's capacitors, the varactors (their
     # fitted capacitance), and the replica's CF and CD through RF (CD's plate on vcpf: the dummy path charges
     # its other plate, vdum)
-    c1 = cap_cmim(cells_text, "lpf", "xc1")
-    c2 = cap_cmim(cells_text, "lpf", "xc2")
-    c3 = cap_cmim(cells_text, "lpf", "xc3")
-    cf = cap_cmim(cells_text, "cp", "xcf")
-    cd = cap_cmim(cells_text, "cp", "xcd")
+    c1 = cap_cmim("lpf", "xc1")
+    c2 = cap_cmim("lpf", "xc2")
+    c3 = cap_cmim("lpf", "xc3")
+    cf = cap_cmim("cp", "xcf")
+    cd = cap_cmim("cp", "xcd")
 
     def charge(x):
         v = {n: float(np.interp(x, t, raw[f"v({n})"]))
@@ -1345,7 +1343,7 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_afte
     # the deck's own cycles, as its loop counts them: started at the fit's lock point plus held_shift, it runs at the
     # target with the step's error in it, so no correction here
     fig["transistor_f_error_ppm"] = (f_osc / f["f_target"] - 1) * 1e6      # over the ten cycles
-    fig["transistors"] = loop_transistors(cells_text)
+    fig["transistors"] = loop_transistors()
     return fig
 
 

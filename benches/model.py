@@ -64,7 +64,7 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.lib import chain_fit, trap_error  # noqa: E402
+from benches.lib import chain_fit, schematic, trap_error  # noqa: E402
 from benches.lib.spice_raw import crossings, read_raw  # noqa: E402
 from model.blocks import SKEW_STATES, Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump  # noqa: E402
 from model.channels import F_REF  # noqa: E402
@@ -381,15 +381,13 @@ def measure_preset(run_dir, header, netlist, vdd):
 
 # ---------------------------------------------------------------------------------------------- filter -------
 
-def cap_nominal(netlist_text, subckt, inst):
-    """A cap_cmim's drawn capacitance (1.5 fF/um2), the fit's starting point."""
-    m = re.search(rf"(?ims)^\.subckt\s+{subckt}\s.*?^\.ends", netlist_text)
-    line = re.search(rf"(?im)^{inst}\s.*cap_cmim.*$", m.group(0)) if m else None
-    if not line:
-        raise BenchError(f"no cap_cmim {inst} in {subckt}")
-    w = float(re.search(r"\bw=([\d.]+)u", line.group(0)).group(1))
-    ll = float(re.search(r"\bl=([\d.]+)u", line.group(0)).group(1))
-    return 1.5e-15 * w * ll
+def cap_nominal(subckt, inst):
+    """A cap_cmim's drawn capacitance, the fit's starting point: from the block's schematic, which LVS holds the
+    drawn block to (the extracted netlist's devices are renumbered)."""
+    try:
+        return schematic.cap_cmim(subckt, inst)
+    except ValueError as err:
+        raise BenchError(str(err)) from None
 
 
 def network(p, s):
@@ -411,10 +409,9 @@ def measure_filter(run_dir, header, netlist, vdd, c_var):
     vc = d[:, 4] + 1j * d[:, 5]
     h = vc / z
     s = 2j * np.pi * f
-    nl = Path(netlist).read_text()
-    p0 = np.array([13.5e3, cap_nominal(nl, "lpf", "xc1"), cap_nominal(nl, "lpf", "xc2"), 3.0e3,
-                   cap_nominal(nl, "lpf", "xc3") + c_var, 51e3,
-                   cap_nominal(nl, "cp", "xcf")])
+    p0 = np.array([13.5e3, cap_nominal("lpf", "xc1"), cap_nominal("lpf", "xc2"), 3.0e3,
+                   cap_nominal("lpf", "xc3") + c_var, 51e3,
+                   cap_nominal("cp", "xcf")])
 
     def resid(lp):
         zz, hh = network(np.exp(lp), s)
@@ -434,7 +431,7 @@ def measure_filter(run_dir, header, netlist, vdd, c_var):
 def measure_pump_noise(run_dir, header, netlist, vdd, bias):
     """The two sources' difference current in the locked steady state, closed by the replica loop:
     S_i(f) = (2 pi f CD)^2 S_v(vdum - vcpf) (A^2/Hz)."""
-    c_d = cap_nominal(Path(netlist).read_text(), "cp", "xcd")
+    c_d = cap_nominal("cp", "xcd")
     text = fill("model_cpnoise.sp", HEADER=header, NETLIST=netlist, CODE=PUMP_CODE, VMID=f"{bias['vmid']:.5f}",
                 BITS=bits_lines("icp", PUMP_CODE, 7, vdd), CD=f"{c_d:.4e}")
     log = run_deck(run_dir, "cpnoise", text)

@@ -420,7 +420,7 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        which the files cite.
      - The crossing runs in the documents with their commands. No citation of a document outside the
        project.
-     - partly met. The crossings are run and recorded (``doc/crossings.md``, ``signoff/crossings.toml``);
+     - partly met. The crossings are run and recorded (``doc/crossings.md``, ``benches/crossings.toml``);
        cml2cmos was mended for ss_cold, and ``vco_startup`` at the cold crossings and the detector's rows at
        ss_cold and ff_hot_low are pending. The citations of the plan stay for release 4.
 

@@ -126,7 +126,7 @@ def main():
     after = t >= T_PRESET + 200e-9
     fig["vcp_min_v"] = float(raw["v(vcp)"][after].min())
     fig["vcp_max_v"] = float(raw["v(vcp)"][after].max())
-    fig["transistors"] = loop.loop_transistors(cells_text)
+    fig["transistors"] = loop.loop_transistors()
     fig["minutes"] = (time.time() - w0) / 60
     fig["cpu_s"] = sum(os.times()[2:4])
     print(f"loop-transistors: corner {corner}, channel {chan.name}, whole transistor deck to {T_STOP * 1e6:.1f} us")

@@ -184,7 +184,7 @@ and 200 points a cycle, and once more at the whole deck's own step (`trap_c`, `t
   noise from both varactor groups' gate bias (each group's gain measured at the corner) and the filter's
   resistors (`jitter_fm_ps`).
 - The in-band budget of the detector and divider from the model (`doc/inband_budget.md`), and the crossings of
-  the specification's ranges (`signoff/crossings.toml`, `doc/crossings.md`).
+  the specification's ranges (`benches/crossings.toml`, `doc/crossings.md`).
 - The loop filter sized from the blocks as built (RV2: `benches/design/loop_ac.py`, ngspice .ac of the pump in its
   locked state, the filter and the oscillating varactors): PM 55 deg at 1.00 MHz with the trim rule of release 1.
 - The MASH 1-1-1 in SystemVerilog (`rtl/mash111.sv`), its bit-exact Python twin (`model/mash111.py`) and the

@@ -5,7 +5,7 @@ with cold and low-value passives (ff_cold). Several spreads cancel in those pair
 for example, rises with temperature and falls with the rppd value, and it reads 19.9 / 20.1 / 19.1 uA at tt /
 ss_hot / ff_cold. The specification's ranges (1.2 V plus or minus 5 %, -40 to 85 C, passives against the
 transistors) also allow the pairings where the spreads add. We ran each block's shortest bench once at four of
-them, outside CI. They are the corners of `signoff/crossings.toml`:
+them, outside CI. They are the corners of `benches/crossings.toml` (`signoff/crossings.toml` until release 3, which keeps `signoff/` to the configurations that CI runs):
 
 | crossing | devices | vdd | temperature | rppd, cap_cmim |
 |---|---|---|---|---|
@@ -17,7 +17,7 @@ them, outside CI. They are the corners of `signoff/crossings.toml`:
 The rows are the project's block rows of `signoff/lo_synth.toml` with the same limits. We added one for
 lo_count (lo_count_counts). Every run was one bench at one crossing, one thread, one run at a time:
 
-    signoff sim signoff/crossings.toml BENCH --corner C --out build/x_BENCH_C
+    signoff sim benches/crossings.toml BENCH --corner C --out build/x_BENCH_C
 
 The commit of each table is given with it. Minutes are wall-clock on the shared 8-core machine.
 
