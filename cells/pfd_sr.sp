@@ -27,7 +27,7 @@
 * low one ck period a cycle). Outside its delaying state two NMOS switches short the replica's rppd.
 *
 * Devices: 36 MOSFETs in the two flops, 64 around them (three are gate capacitors), 3 rppd (103; 141 with the kit flops).
-* Wire loads cw_*: 2 fF per gate input on each digital net.
+* Drawn by layout/pfd_sr.py: the extracted wiring stands for the wire loads of the earlier releases.
 
 * pfd_ff: the detector's flop (D high): set by the clock's rising edge, cleared while rb is low.
 * Set: qb (net1) is pulled low through a 3-stack while ck is high and ckdb (ck through five inverters) is still
@@ -60,8 +60,6 @@ xon qo net1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xop qo net1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xkn net1 q vss vss sg13_lv_nmos w=0.3u l=1u
 xkp net1 q vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-cw_net1 net1 vss 2f
-cw_ckdb ckdb vss 1f
 .ends pfd_ff
 
 .subckt pfd_sr ref div sel_r sel_d vdd vss up upb dn dnb mclk rck
@@ -172,22 +170,4 @@ xc15 vdd xk vdd vdd sg13_lv_pmos w=5u l=3u         $ replica of xc3
 xn16 rck xk vss vss sg13_lv_nmos w=1.2u l=0.13u    $ detector at xn4/xp4's ratio, wider: drives the
 xp16 rck xk vdd vdd sg13_lv_pmos w=3.4u l=0.13u    $ four retime flops (about 30 fF)
 
-* ---- wire loads: 2 fF per gate input ----
-cw_ref ref vss 6f
-cw_div div vss 6f
-cw_qr qr vss 6f
-cw_qd qd vss 6f
-cw_r0b r0b vss 6f
-cw_r0 r0 vss 6f
-cw_xab xab vss 4f
-cw_rbr rbr vss 2f
-cw_rbd rbd vss 2f
-cw_selr sel_r vss 4f
-cw_seld sel_d vss 4f
-cw_selbr selbr vss 6f
-cw_selbd selbd vss 6f
-cw_refb refb vss 4f
-cw_xa xa vss 2f
-cw_xm xm vss 2f
-cw_xk xk vss 2f
 .ends pfd_sr
