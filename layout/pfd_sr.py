@@ -165,8 +165,9 @@ def reset_columns(sel, nand, nor):
 
 
 def reset_tracks(own, other, rb, sel, selb, n, p):
-    return {2: [f"{n}s"], 3: [f"{n}t"], 4: [f"{n}u"], 5: [f"{n}v"], 6: [sel], 7: [own], 8: [other], 9: ["r0"],
-            10: [rb], 11: ["xab"], 12: [p], 13: [selb]}
+    """The static select lines lie between the two flops' q and r0, which switch within a reset of each other."""
+    return {2: [f"{n}s"], 3: [f"{n}t"], 4: [f"{n}u"], 5: [f"{n}v"], 6: [own], 7: [sel], 8: [other], 9: [selb],
+            10: ["r0"], 11: [rb], 12: [p], 13: ["xab"]}
 
 
 def tracks(*parts):
@@ -184,8 +185,7 @@ H_FF = flop.vdd_y
 # the C-element, rbr's gates, the up buffers.
 y2 = H_FF + Strip(sheet, top, tracks()).vdd_y
 ref_side = Strip(sheet, top, tracks({0: ["n12r"], 1: ["xm"], 2: ["refb", "upb"], 3: ["mclk", "r0b", "up"],
-                                     4: ["ref", "ur"], 5: ["n1s"], 7: ["qr"], 8: ["qd"], 9: ["r0"],
-                                     11: ["selbd"], 12: ["p1s"]},
+                                     4: ["ref", "ur"], 5: ["n1s"], 12: ["p1s"], 13: ["selbd"]},
                                     reset_tracks("qr", "qd", "rbr", "sel_r", "selbr", "n7", "p7s")),
                  y0=y2, flip=True)
 ref_side.columns(0.5, [("xn12b", None), ("xn12c", None), ("xn12", "xp12"), ("xn13", "xp13"), ("xn11", "xp11"),
@@ -195,8 +195,8 @@ ref_side.columns(0.5, [("xn12b", None), ("xn12c", None), ("xn12", "xp12"), ("xn1
 # Strip 3 (the divider's side): rck's replica beside xc15, the tau2 cell beside xc3, rbd's gates, dn buffers.
 BAND = 9.0
 y3 = y2 + BAND
-div_side = Strip(sheet, top, tracks({0: ["n15r"], 1: ["n3s"], 2: ["xk", "dnb"], 3: ["div", "dn"], 4: ["rck", "dr"],
-                                     5: ["xa"], 9: ["r0"], 10: ["selbr"], 11: ["xab"]},
+div_side = Strip(sheet, top, tracks({0: ["n15r"], 1: ["n3s"], 2: ["xa", "dnb"], 3: ["div", "dn"], 4: ["rck", "dr"],
+                                     5: ["xk"], 6: ["selbr"]},
                                     reset_tracks("qd", "qr", "rbd", "sel_d", "selbd", "n8", "p8s")),
                  y0=y3)
 div_side.columns(0.5, [("xn15b", None), ("xn15c", None), ("xn15", "xp15"), ("xn16", "xp16"), ("xn3", "xp3"),
@@ -227,7 +227,7 @@ RISERS = [
     ("rbr", FF_X + 13.5, [("ff1", "rb"), (ref_side, "rbr")]),
     ("rbd", FF_X + 13.5, [("ff4", "rb"), (div_side, "rbd")]),
     ("qr", FF_X + 16.0, [("ff1", "q"), (ref_side, "qr"), (div_side, "qr")]),
-    ("qd", FF_X + 16.8, [("ff4", "q"), (div_side, "qd"), (ref_side, "qd")]),
+    ("qd", FF_X + 20.3, [("ff4", "q"), (div_side, "qd"), (ref_side, "qd")]),
     ("ur", FF_X + 19.23, [("ff1", "qo"), (ref_side, "ur")]),
     ("dr", FF_X + 19.23, [("ff4", "qo"), (div_side, "dr")]),
     ("r0", 20.0, [(ref_side, "r0"), (div_side, "r0")]),
