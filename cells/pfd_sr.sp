@@ -54,8 +54,8 @@ xs3 net1 rb s2 vss sg13_lv_nmos w=2u l=0.13u     $ rb on top: while cleared, the
 xs2 s2 ckdb s1 vss sg13_lv_nmos w=2u l=0.13u
 xs1 s1 ck vss vss sg13_lv_nmos w=2u l=0.13u       $ ck at the bottom: its edges couple into s1, not net1
 xr1 net1 rb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xqn q net1 vss vss sg13_lv_nmos w=1u l=0.13u
-xqp q net1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xqn q net1 vss vss sg13_lv_nmos w=2u l=0.13u     $ q runs to both reset paths: about 17 fF drawn
+xqp q net1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xon qo net1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xop qo net1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xkn net1 q vss vss sg13_lv_nmos w=0.3u l=1u
@@ -81,12 +81,12 @@ xp35 dn dnb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * ---- R0: C-element of qr and qd (high when both are high, low when both are low) ----
 * It starts the tau2 cell only. A plain AND would drop when the early flop resets and cancel the late
 * flop's delayed reset; the C-element holds R0 until both flops are reset.
-xn1a r0b qr n1s vss sg13_lv_nmos w=1.5u   l=0.13u $ 2-stack: its delay adds to tau2 and spreads with the
-xn1b n1s qd vss vss sg13_lv_nmos w=1.5u   l=0.13u $ corners, so fast; drives the r0 inverter
+xn1a r0b qr n1s vss sg13_lv_nmos w=3u   l=0.13u $ 2-stack: its delay adds to tau2 and spreads with the
+xn1b n1s qd vss vss sg13_lv_nmos w=3u   l=0.13u $ corners, so fast; drives the r0 inverter
 xp1a r0b qr p1s vdd sg13_lv_pmos w=1.5u   l=0.13u $ 2-stack, ends R0 once both flops are reset
 xp1b p1s qd vdd vdd sg13_lv_pmos w=1.5u   l=0.13u
-xn2 r0 r0b vss vss sg13_lv_nmos w=1.5u l=0.13u     $ drives the tau2 stage (7 um of gate)
-xp2 r0 r0b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xn2 r0 r0b vss vss sg13_lv_nmos w=3u l=0.13u     $ drives the tau2 stage and both reset paths (11 um of
+xp2 r0 r0b vdd vdd sg13_lv_pmos w=6u l=0.13u     $ gate, 17 fF drawn): a slow r0 holds xp3 on against xn3
 xp2k r0b r0 vdd vdd sg13_lv_pmos w=0.3u l=1u       $ weak half keeper: holds r0b high while one flop waits for
 *   the other's edge, which may last any time (a stalled divider or a lost reference). r0b low between the two
 *   resets is dynamic: it lasts at most tau2 + reset (under 3 ns), since both flops have fired. (Trim: its NMOS
@@ -105,8 +105,8 @@ xc3 vdd xa vdd vdd sg13_lv_pmos w=5u l=3u          $ PMOS gate capacitor (gate o
 * detector: xab = NOT xa, an inverter whose threshold sits near vdd/2 at every corner (both thresholds move
 * together); R0d = xab.r0 is formed in the reset gates (a 2-stack), so r0 ends it as soon as the C-element
 * releases (fast re-arm). (Release 2's NMOS-strong NOR fired 0.5 ns after xa crossed vdd/2 at ss_cold.)
-xn4 xab xa vss vss sg13_lv_nmos w=0.7u l=0.13u
-xp4 xab xa vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn4 xab xa vss vss sg13_lv_nmos w=1.05u l=0.13u
+xp4 xab xa vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * ---- select inverters (static: minimum size) ----
 xn5 selbr sel_r vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -122,10 +122,10 @@ xp6 selbd sel_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xn7b rbr qd n7t vss sg13_lv_nmos w=1u   l=0.13u $ tau1: 3-stack into rb, the later input (qd in (0,1)) on top:
 xn7c n7t selbr n7s vss sg13_lv_nmos w=1u   l=0.13u $ the early qr has emptied the nodes below, so the delay does
 xn7a n7s qr vss vss sg13_lv_nmos w=1u   l=0.13u   $ not depend on how long ago it rose
-xn7d rbr xab n7u vss sg13_lv_nmos w=1u l=0.13u    $ tau2 path: xab (the last) on top
-xn7e n7u r0 n7v vss sg13_lv_nmos w=1u l=0.13u
-xn7f n7v qr vss vss sg13_lv_nmos w=1u l=0.13u
-xp7a rbr qr vdd vdd sg13_lv_pmos w=1u   l=0.13u $ release as soon as qr has fallen
+xn7d rbr xab n7u vss sg13_lv_nmos w=2u l=0.13u    $ tau2 path: xab (the last) on top
+xn7e n7u r0 n7v vss sg13_lv_nmos w=2u l=0.13u
+xn7f n7v qr vss vss sg13_lv_nmos w=2u l=0.13u
+xp7a rbr qr vdd vdd sg13_lv_pmos w=2u   l=0.13u $ release as soon as qr has fallen
 xp7d rbr xab p7s vdd sg13_lv_pmos w=0.6u l=0.13u
 xp7e rbr r0 p7s vdd sg13_lv_pmos w=0.6u l=0.13u $ the rest only completes the logic (static)
 xp7c p7s selbr vdd vdd sg13_lv_pmos w=0.3u   l=0.13u $ holds rbr while qr and qd are high and xab.r0 is not yet
@@ -136,10 +136,10 @@ xp7b p7s qd vdd vdd sg13_lv_pmos w=0.6u   l=0.13u
 xn8b rbd qr n8t vss sg13_lv_nmos w=1u   l=0.13u
 xn8c n8t selbd n8s vss sg13_lv_nmos w=1u   l=0.13u
 xn8a n8s qd vss vss sg13_lv_nmos w=1u   l=0.13u
-xn8d rbd xab n8u vss sg13_lv_nmos w=1u l=0.13u
-xn8e n8u r0 n8v vss sg13_lv_nmos w=1u l=0.13u
-xn8f n8v qd vss vss sg13_lv_nmos w=1u l=0.13u
-xp8a rbd qd vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xn8d rbd xab n8u vss sg13_lv_nmos w=2u l=0.13u
+xn8e n8u r0 n8v vss sg13_lv_nmos w=2u l=0.13u
+xn8f n8v qd vss vss sg13_lv_nmos w=2u l=0.13u
+xp8a rbd qd vdd vdd sg13_lv_pmos w=2u   l=0.13u
 xp8d rbd xab p8s vdd sg13_lv_pmos w=0.6u l=0.13u
 xp8e rbd r0 p8s vdd sg13_lv_pmos w=0.6u l=0.13u
 xp8c p8s selbd vdd vdd sg13_lv_pmos w=0.3u   l=0.13u
