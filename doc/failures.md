@@ -1112,3 +1112,27 @@ the seven corners).
   at ss_hot.
 - **A measure at the run's end failed.** With a longer settle, `meas find at=tw1` failed because tw1 as
   printed had rounded up past the last time point. Fix: the run ends 0.2 ns after the window.
+
+### The drawn detector (release 3, layout/pfd_sr.py)
+
+Runs: `signoff sim signoff/pfd_sr.toml pfd --corner tt,ss_hot,ff_cold -j 3 --out /work/runs/pfd-extN` on the
+extracted detector, with the pump and its bias as schematics. Figures are tt / ss_hot / ff_cold; the schematic
+read tau2 2.008 / 2.302 / 1.819 ns and rearm_margin 0.921 / 0.176 / 1.405 ns.
+
+- **The first drawing slipped cycles at ss_hot** (commit e75abfb). Extracted, tau2 read 2.237 / 2.622 / 1.981 ns,
+  and at ss_hot the later reset was released after the next input edge in both skewed states (rearm_margin
+  -4.85 ns, 15 slips, 3 lost edges). The drawn wiring was far above the schematic's wire loads on the reset
+  paths: qr and qd 20 fF against 6, r0 21 against 6, xab 13 against 4, xa 9.1 against 2. Two schematic runs with
+  those loads as grounded capacitors split the cause. xa's 9.1 fF alone gave tau2 2.418 ns and rearm -0.056 ns at
+  ss_hot, and the other nets' loads with xa at 2 fF gave tau2 2.589 ns and tau1 0.491 ns. Most of the growth
+  was the reset chain, not the RC.
+- **qr and qd were coupled by 6.1 fF** (commit a39959f). Their tracks were neighbours in both reset channels and
+  their risers ran 0.8 um apart across the band. Fix: the static select lines now lie between the two flops' q
+  and r0, and qd rises 4.3 um away from qr (1.3 fF between them; qr 16.7, qd 18.2, r0 17.2, xab 10.3 fF). tau2
+  read 2.173 / 2.531 / 1.934 ns, and ss_hot still slipped.
+- **The reset chain's drivers were sized for 2 fF a gate** (commit db569f1). Fix: the drivers of the long nets
+  are doubled (the flop's q inverter 2/4 um, the C-element's NMOS stack 3 um, r0's inverter 3/6 um, the tau2
+  reset stacks 2 um, the release PMOS xp7a and xp8a 2 um), and the xab detector is 1.05/3 um at its old ratio.
+  Extracted: tau2 1.993 / 2.279 / 1.804 ns, rearm_margin 0.907 / 0.169 / 1.402 ns, kink_margin 0.658 / 1.044 /
+  0.405 ns, no slip and no lost edge. rppd was left as drawn, because a shorter tau2 buys re-arm at ss_hot only
+  with tau2's floor at ff_cold.
