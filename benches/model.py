@@ -391,12 +391,14 @@ def cap_nominal(subckt, inst):
 
 
 def network(p, s):
-    """Z at vcp and H = vctrl / vcp of the filter with the replica branch: p = (r1, c1, c2, r3, c3v, rr, cr),
-    c3v = C3 + the varactors; the replica as RF in series with its capacitance to the AC ground."""
+    """Z at vcp, H = vctrl / vcp and Zr, the impedance at the replica's node vcpf, of the filter with the replica
+    branch: p = (r1, c1, c2, r3, c3v, rr, cr), c3v = C3 + the varactors; the replica as RF in series with its
+    capacitance to the AC ground."""
     r1, c1, c2, r3, c3v, rr, cr = p
     y3 = 1 / (r3 + 1 / (s * c3v))
-    y = s * c2 + 1 / (r1 + 1 / (s * c1)) + y3 + 1 / (rr + 1 / (s * cr))
-    return 1 / y, (1 / (s * c3v)) / (r3 + 1 / (s * c3v))
+    y0 = s * c2 + 1 / (r1 + 1 / (s * c1)) + y3
+    y = y0 + 1 / (rr + 1 / (s * cr))
+    return 1 / y, (1 / (s * c3v)) / (r3 + 1 / (s * c3v)), 1 / (s * cr + 1 / (rr + 1 / y0))
 
 
 def measure_filter(run_dir, header, netlist, vdd, c_var):
@@ -408,18 +410,23 @@ def measure_filter(run_dir, header, netlist, vdd, c_var):
     z = d[:, 1] + 1j * d[:, 2]
     vc = d[:, 4] + 1j * d[:, 5]
     h = vc / z
+    zr = np.loadtxt(run_dir / "filter_acr.txt")
+    zr = zr[:, 1] + 1j * zr[:, 2]
     s = 2j * np.pi * f
     p0 = np.array([13.5e3, cap_nominal("lpf", "xc1"), cap_nominal("lpf", "xc2"), 3.0e3,
-                   cap_nominal("lpf", "xc3") + c_var, 51e3,
+                   cap_nominal("lpf", "xc3") + c_var, 100e3,
                    cap_nominal("cp", "xcf")])
 
+    # Zr holds the replica's branch apart from R1 C1: RF CF (1 us) lies within 10 % of R1 C1, and from vcp alone
+    # the fit folds CF into C1 (R1 -12 %, C1 +13 %, CF 5 fF on the extracted pump at tt)
     def resid(lp):
-        zz, hh = network(np.exp(lp), s)
-        return np.concatenate([np.log(zz / z).real, np.log(zz / z).imag, np.log(hh / h).real, np.log(hh / h).imag])
+        zz, hh, rr = network(np.exp(lp), s)
+        return np.concatenate([np.log(zz / z).real, np.log(zz / z).imag, np.log(hh / h).real, np.log(hh / h).imag,
+                               np.log(rr / zr).real, np.log(rr / zr).imag])
 
     fit = least_squares(resid, np.log(p0), method="lm", x_scale=1.0, max_nfev=2000)
     p = np.exp(fit.x)
-    zz, hh = network(p, s)
+    zz, hh, _ = network(p, s)
     err = float(np.max(np.abs(zz / z - 1)))
     if not fit.success or err > 0.05:
         raise BenchError(f"filter fit: the network's impedance is fitted to within {err * 100:.1f} % only")

@@ -85,12 +85,14 @@ def test_templates_fill_completely_and_refuse_leftovers(tmp_path):
 
 
 def test_filter_fit_recovers_a_known_network(tmp_path, monkeypatch):
-    """measure_filter's fit on the impedance of a known network (as model_filter.sp's .ac writes it)."""
-    truth = np.array([13.5e3, 80e-12, 2.2e-12, 3.0e3, 0.4e-12 + 1.3e-12, 51e3, 2.7e-12])
+    """measure_filter's fit on the impedance of a known network (as model_filter.sp's .ac writes it), the replica's
+    RF CF within 10 % of R1 C1 as cells/cp.sp has it."""
+    truth = np.array([13.5e3, 80e-12, 2.2e-12, 3.0e3, 0.4e-12 + 1.3e-12, 104e3, 10.2e-12])
     f = np.logspace(4, np.log10(3e8), 131)
-    z, h = mb.network(truth, 2j * np.pi * f)
+    z, h, zr = mb.network(truth, 2j * np.pi * f)
     vc = z * h
     np.savetxt(tmp_path / "filter_ac.txt", np.column_stack([f, z.real, z.imag, f, vc.real, vc.imag]))
+    np.savetxt(tmp_path / "filter_acr.txt", np.column_stack([f, zr.real, zr.imag]))
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "cells/lpf.sp").read_text() + (ROOT / "cells/cp.sp").read_text())
     monkeypatch.setattr(mb, "run_deck", lambda *a: "")
@@ -98,7 +100,8 @@ def test_filter_fit_recovers_a_known_network(tmp_path, monkeypatch):
     assert got["fit_err"] < 1e-3
     for k, v in (("r1", 13.5e3), ("c1", 80e-12), ("c2", 2.2e-12), ("r3", 3.0e3), ("c3", 0.4e-12)):
         assert got[k] == pytest.approx(v, rel=1e-3), k
-    assert got["replica"]["r"] == pytest.approx(51e3, rel=1e-3)
+    assert got["replica"]["r"] == pytest.approx(104e3, rel=1e-3)
+    assert got["replica"]["c_a"] == pytest.approx(10.2e-12, rel=1e-3)
 
 
 def test_phase_noise_of_a_sinusoidal_isf_and_white_noise():

@@ -3,7 +3,8 @@
 * steer to the replica node, vo joined to vcp; code @CODE@), the filter (cells/lpf.sp, preset 00, ref = vdd)
 * and the varactors as their capacitance measured under oscillation (@CVAR@ F, vctrl to vdd). vcp sits at
 * vmid through a 1 GH inductor (a short at DC, open at the run's frequencies); a 1 A AC current drives vcp:
-* Z(f) = v(vcp), H(f) = v(vctrl) / v(vcp).
+* Z(f) = v(vcp), H(f) = v(vctrl) / v(vcp). A second run drives the replica's node vcpf instead (the dummy
+* path's charge lands there through CD): Zr(f) = v(xcp.vcpf).
 .include @HEADER@
 .include @NETLIST@
 vdd vdd 0 {vdd}
@@ -22,10 +23,15 @@ cvar vctrl vdd @CVAR@
 efix vfx 0 vmid 0 1
 lfix vfx vcp 1e9
 iac 0 vcp dc 0 ac 1
+iacr 0 xcp.vcpf dc 0 ac 0
 .control
 set num_threads=1
 op
 ac dec 20 10k 300meg
 wrdata filter_ac.txt v(vcp) v(vctrl)
+alter iac ac=0
+alter iacr ac=1
+ac dec 20 10k 300meg
+wrdata filter_acr.txt v(xcp.vcpf)
 .endc
 .end
