@@ -816,21 +816,12 @@ def detector_margins(t, ref, fdiv, up, dn, vdd, lock_est, a, b, fired=0.6e-9):
 # state, at its own pump code, with vcp held at the lock level, over the phase errors the MASH moves the lock point
 # through (pump_sweep).
 #
-# The pump's curve is read twice with the replica amplifier held at its lock point (benches/lib/model_pump.sp's
-# method): with vcp held at the lock level, whose zero places the settling run's release (as before), and with the
-# pump driving the filter (lpf and the varactors' capacitance), whose curve the model gets. On the filter vcp jumps
-# with each one-sided pulse and the up source's inner nodes recharge to it at every switch, so the curve is 0.72
-# to 0.80 as steep as the held one (tt, ss_hot, ff_cold, check runs of the bench's run folders, not committed); the
-# loop's own vcp does the same. In the loop the replica is free as well: it keeps the dummy path's charge at zero,
-# I_up (T - t_up) = I_dn (T - t_dn), so a phase error held longer than its loop's time constant (about 20 ns) moves
-# I_up as well as t_up. The model carries it as a state (model/replica.py), measured by benches/model.py's
-# measure_replica at the run's code and lock level. A check with the replica free and a 0.3 ns error held 40 cycles
-# (vcp held, tt, code 31) settled at the model's -7.5 uA and -52 fC a period within 3 %, without overshoot, at the
-# rate of the open loop's crossover. On the bench's run folders of commit 4ba217a, step_error_pct read 11.2 / 14.5 /
-# 14.2 % (tt, ss_hot, ff_cold) with the held curve alone, 14.8 / 18.1 / 12.5 with the replica on the held curve, and
-# 6.9 / 13.6 / 9.3 with the replica on the loaded curve. At ss_hot the rest is the settling run's own drift after
-# 0.9 us (0.06 ns at 1.6 us, 31 ppm over the last 0.5 us), which no model run shows. The held curve's reading is
-# printed as step_error_held_pct.
+# The row reads these blocks. A second reading, step_error_replica_pct, gives the model the pump's replica loop as a
+# state (model/replica.py, the open loop measured by benches/model.py's measure_replica at the run's code and lock
+# level) and the pump's curve read on the filter (lpf and the varactors' capacitance on vcp, the replica held),
+# which is 0.82 to 0.94 as steep as the held one. It over-reads the loop: on the extracted pump it gave about
+# 20 / 18 / 13 % (tt, ss_hot, ff_cold) where the held curve alone gives 8 / 7 / 5 % (doc/failures.md, the model's
+# replica state). We keep it printed until the replica's coupling to vcp is modelled.
 
 SWEEP_STEP = 0.25e-9       # the pump sweep's phase errors (benches/model.py's E_STEP): 0 (tau1 and tau2) to
 SWEEP_MAX = 3.5e-9         # SWEEP_MAX in the skew's direction: the lock point (1.6 to 2.3 ns over the corners) and
@@ -1017,9 +1008,9 @@ def corner_temp(header_text):
 
 def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=print):
     """The model's blocks of this run (model/blocks.py's schema): the settling run's transistor blocks measured at
-    this corner and its behavioural ones as fitted: the pump's curve read on the filter, with the replica loop as a
-    state (model/replica.py), and a copy with the curve read on a held vcp and no replica state, as the model bench
-    has read it so far. Returns (blocks, the held copy, figures, minutes a step)."""
+    this corner and its behavioural ones as fitted, the pump's curve read on a held vcp; and a copy with the curve
+    read on the filter and the replica loop as a state (model/replica.py). Returns (blocks, the replica's copy,
+    figures, minutes a step)."""
     from benches import model as mb
     from model.blocks import Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump
     from model.step import with_fit
@@ -1069,16 +1060,16 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     cv, fv = behavioural_curve(f, vdd)
     vv = np.linspace(0.0, vdd, int(round(vdd / 0.005)) + 1)
     blocks = with_fit(blocks, f["band"], vv, np.interp(vv, cv, fv), t_fdiv=f["t_fdiv"], c_vctrl=f["c_vctrl"])
-    held = copy.deepcopy(blocks)
-    held.save(run_dir / "loop_blocks_held.json")
-    blocks.pump.curve = {st: swl["curve"]}
-    blocks.pump.replica = rep
-    blocks.runs["pump.curve"] = (f"benches/loop.py pump_sweep (loop_pump_loaded.sp): as pfd, pump, the pump on the "
-                                 f"filter from {v_hold:.4f} V, e {swl['curve'][0][0] * 1e9:+.2f}.."
-                                 f"{swl['curve'][-1][0] * 1e9:+.2f} ns")
-    blocks.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
-                                   f"{f['icp']}, vcp held at {v_hold:.4f} V")
     blocks.save(run_dir / "loop_blocks.json")
+    with_replica = copy.deepcopy(blocks)
+    with_replica.pump.curve = {st: swl["curve"]}
+    with_replica.pump.replica = rep
+    with_replica.runs["pump.curve"] = (f"benches/loop.py pump_sweep (loop_pump_loaded.sp): as pfd, pump, the pump on "
+                                       f"the filter from {v_hold:.4f} V, e {swl['curve'][0][0] * 1e9:+.2f}.."
+                                       f"{swl['curve'][-1][0] * 1e9:+.2f} ns")
+    with_replica.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
+                                         f"{f['icp']}, vcp held at {v_hold:.4f} V")
+    with_replica.save(run_dir / "loop_blocks_replica.json")
     fig = dict(model_tau1_ns=sw["tau1"] * 1e9, model_tau2_ns=sw["tau2"] * 1e9, model_i_unit_ua=bias["i_unit"] * 1e6,
                model_r1_kohm=filt["r1"] / 1e3, model_c1_pf=filt["c1"] * 1e12, model_c2_pf=filt["c2"] * 1e12,
                model_filter_fit_pct=filt["fit_err"] * 100, model_sweep_lost=sw["lost"],
@@ -1088,7 +1079,7 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
                                                          1)[0]) * 1e6
     fig["model_sweep_loaded_lost"] = swl["lost"]
     fig.update({f"model_{k}": v for k, v in rep_fig.items()})
-    return blocks, held, fig, mins
+    return blocks, with_replica, fig, mins
 
 
 def words_before_step(raw, chan, vdd):
@@ -1438,12 +1429,12 @@ def main():
     w0 = time.time()
     failed, blocks = None, None
     try:
-        blocks, blocks_held, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"],
-                                           log)
+        blocks, blocks_rep, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f,
+                                                       f["v_lock"], log)
         fig.update(b_fig)
         fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
         from model.step import lock_point
-        lock_off = lock_point(blocks_held, f["sel"])
+        lock_off = lock_point(blocks, f["sel"])
     except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
         failed = f"the model's blocks failed: {exc}"
         log(f"loop bench: {failed}")
@@ -1458,8 +1449,8 @@ def main():
     if blocks is not None:
         try:
             fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
-            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_held, log=log, name="step_response_held")
-            fig.update(step_error_held_pct=r["step_error_pct"], model_held_overshoot_ns=r["model_step_overshoot_ns"])
+            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_rep, log=log, name="step_response_replica")
+            fig.update(step_error_replica_pct=r["step_error_pct"], model_replica_overshoot_ns=r["model_step_overshoot_ns"])
         except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
             failed = f"the model's comparison failed: {exc}"
             log(f"loop bench: {failed}")

@@ -466,12 +466,26 @@ def pump_noise_in_lock(f, s_i, t_on):
 REPLICA_CODES = (0, 20, 50, 90, 127)       # the codes the trim rule spans (model/replica.py fit_at interpolates)
 
 
+REPLICA_W0 = 2 * np.pi * 10e6              # rad/s: the fits' frequency scale, one for every code (fit_at mixes them)
+REPLICA_FIT_SPAN = 4                        # the fit reads the open loop up to this many times its crossover
+
+
+def replica_open_loop(p, s):
+    """dI_up / i_d of the replica loop opened at vdum: the dummy charge q = i_d / s on CD, read across CD by the
+    amplifier, whose output vpg sees its own resistance against CC (the pole wp) and RZ in series with CC (the
+    zero wz), then vpg's and the mirror's capacitance (poles wc and 2 wc); vpg moves the up source:
+    G(s) = -g0 (1 + s / wz) / ((1 + s / wp) (1 + s / wc) (1 + s / (2 wc))), p = (g0, wz, wp, wc).
+    The measured pair is nearly a double pole (39 MHz at tt). It is held an octave apart because the kernel moves
+    the replica mode by mode, and a double pole has no such modes."""
+    g0, wz, wp, wc = p
+    return -g0 * (1 + s / wz) / ((1 + s / wp) * (1 + s / wc) * (1 + s / (2 * wc))) / s
+
+
 def replica_fit(f, i_ac, code):
-    """The replica as the model carries it (model/replica.py): dI_up = -g q, g the open loop's crossover (rad/s),
-    where the measured |dI_up / i_d| = |i(vmeas)| falls through 1 (log-interpolated). The small-signal loop is a
-    PI network with about 30 degrees of margin, whose step rings by about 45 %; switched as in lock (benches/
-    loop.py's check, a phase error held with the replica free) it settles without overshoot at the rate of its
-    crossover, so the model keeps that first-order loop. Returns the fit and the open loop's figures."""
+    """The replica as the model carries it (model/replica.py): G(s) of replica_open_loop fitted to the measured
+    dI_up / i_d = i(vmeas) up to REPLICA_FIT_SPAN times the crossover (higher up the amplifier's mirror adds poles
+    that the 144 MHz switching averages). Returns the fit (num, den in x = s / REPLICA_W0) and the open loop's
+    figures: its crossover, phase margin and the fit's largest error in its span."""
     mag = np.abs(i_ac)
     j = int(np.nonzero(mag < 1)[0][0])
     if j == 0:
@@ -479,8 +493,26 @@ def replica_fit(f, i_ac, code):
     x = np.log(mag[j - 1]) / (np.log(mag[j - 1]) - np.log(mag[j]))
     f_c = float(np.exp(np.log(f[j - 1]) + x * (np.log(f[j]) - np.log(f[j - 1]))))
     pm = float(180 + np.angle(-i_ac[j - 1] * (1 - x) - i_ac[j] * x, deg=True))
-    g = 2 * np.pi * f_c
-    return dict(code=code, w0=g, num=[-g], den=[1.0]), dict(crossover_mhz=f_c / 1e6, pm_deg=pm)
+
+    # start: the low end's integrator on CD, RZ CC and r_out CC of cells/cp.sp's sizes, vpg's pole far above
+    w = f <= REPLICA_FIT_SPAN * f_c
+    s = 2j * np.pi * f[w]
+
+    def resid(lp):
+        r = np.log(replica_open_loop(np.exp(lp), s) / i_ac[w])
+        return np.concatenate([r.real, r.imag])
+
+    p0 = [mag[0] * 2 * np.pi * f[0], 2.6e7, 6e5, 2e8]
+    sol = least_squares(resid, np.log(p0), method="lm", max_nfev=2000)
+    g0, wz, wp, wc = (float(v) for v in np.exp(sol.x))
+    err = float(np.max(np.abs(replica_open_loop((g0, wz, wp, wc), s) / i_ac[w] - 1)))
+    if not sol.success or err > 0.1:
+        raise BenchError(f"replica at code {code}: the open loop is fitted to within {err * 100:.1f} % only")
+    k = REPLICA_W0
+    den = np.polymul(np.polymul([k / wc, 1.0], [k / (2 * wc), 1.0]), [k / wp, 1.0])[::-1]     # ascending in x
+    fit = dict(code=code, w0=k, num=[-g0, -g0 * k / wz], den=[float(v) for v in den])
+    return fit, dict(crossover_mhz=f_c / 1e6, pm_deg=pm, g0=g0, zero_mhz=wz / 2e6 / np.pi, pole_khz=wp / 2e3 / np.pi,
+                     hf_pole_mhz=wc / 2e6 / np.pi, fit_pct=err * 100)
 
 
 def measure_replica(run_dir, header, netlist, vdd, vcp, codes=REPLICA_CODES, tag="replica"):

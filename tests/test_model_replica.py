@@ -82,3 +82,19 @@ def test_loop_with_the_replica_locks_and_follows_sooner():
     first = [r["t"][(r["t"] > 0) & (r["eps"] < 0)][0] for r in (r_h, r_f)]
     assert first[1] < first[0]
     assert Core(free).replica_modes(20)[0] == 1
+
+
+def test_replica_fit_recovers_a_known_open_loop():
+    """benches/model.py replica_fit on the open loop of known gain, pole, zero and high poles (tt's figures), written
+    as model_replica.sp's .ac gives it; the kernel's fit answers the same G(s)."""
+    from benches import model as mb
+    truth = (1.76e9, 2.5e7, 6.3e5, 1.8e8)
+    f = np.logspace(4, 9, 101)
+    i_ac = mb.replica_open_loop(truth, 2j * np.pi * f)
+    fit, fig = mb.replica_fit(f, i_ac, 31)
+    assert fig["g0"] == pytest.approx(truth[0], rel=1e-4)
+    assert fig["zero_mhz"] * 2e6 * np.pi == pytest.approx(truth[1], rel=1e-4)
+    assert fig["fit_pct"] < 0.01
+    g = replica.g_of(fit, f) / (2j * np.pi * f)
+    assert np.allclose(g, i_ac, rtol=1e-4, atol=0)
+    assert np.all(replica.modes(fit)[0][1].real < 0)

@@ -1136,3 +1136,39 @@ read tau2 2.008 / 2.302 / 1.819 ns and rearm_margin 0.921 / 0.176 / 1.405 ns.
   Extracted: tau2 1.993 / 2.279 / 1.804 ns, rearm_margin 0.907 / 0.169 / 1.402 ns, kink_margin 0.658 / 1.044 /
   0.405 ns, no slip and no lost edge. rppd was left as drawn, because a shorter tau2 buys re-arm at ss_hot only
   with tau2's floor at ff_cold.
+
+### The model's replica state (release 3)
+
+Runs: `signoff sim signoff/lo_synth.toml loop --corner C -j 1 --out /work/runs/helper-model-N` on the extracted
+detector and pump. The model's comparison was then repeated on each run folder's settling run and measured blocks
+with the filter and replica fits of this branch (check scripts, not committed). Figures are tt / ss_hot / ff_cold.
+
+- **The filter fit folded the replica's CF into C1** (fixed in commit 684f798). With CF at 10 pF and RF at
+  100 kOhm, RF CF (1 us) lies within 10 % of R1 C1 (1.08 us), and the impedance at vcp cannot tell the two
+  branches apart. On the extracted pump at tt the fit read R1 11.9 kOhm, C1 90.4 pF and a replica branch of
+  10.8 MOhm and 5 fF (run helper-model-1). tests/test_filter_network.py failed on main for the same reason.
+  Fix: model_filter.sp makes a second .ac run that drives vcpf, and the fit also matches that impedance. It now
+  reads R1 13.49 kOhm, C1 80.1 pF, RF 102.5 kOhm and CF 10.3 pF on the schematic at tt. The held curve's
+  step_error_pct moved by less than 0.1 point (8.26 to 8.23 % at tt), so the row barely depends on this fix.
+- **The replica as a state over-reads the loop.** The pump's replica loop is a state of the model
+  (model/replica.py). Its open loop is measured by benches/lib/model_replica.sp and fitted as the amplifier's
+  gain, output pole, zero and high poles: at tt that gives 7.6 MHz crossover, 41 degrees of margin, the pole at
+  101 kHz, the zero at 3.9 MHz, and a fit within 7.4 % up to 30 MHz. With the pump's curve read on the filter,
+  step_error_replica_pct reads 20.0 / 18.5 / 12.6 %. The held curve without the state reads 8.2 / 6.6 / 5.5 %,
+  and the filter's curve without the state reads 6.9 / 12.2 / 5.6 %. With the state, the model's response
+  recovers too early: 0.10 ns ahead of the settling run at 0.25 us at tt.
+- **The replica checks on their own.** A 0.3 ns phase error was held 60 cycles at tt with the replica free and
+  vcp held (loop_pump.sp with the replica's ties opened by switches after 30 cycles). The transistors settled
+  at -52.0 fC a period, 1.45 times the held -35.9 fC, and the model settled at -53.0 fC. The transistors rose in
+  about 12 cycles with a 6 % overshoot. The model with the fitted open loop overshot to -63.7 fC and first fell
+  to -30.8 fC. A first-order loop at the crossover (the earlier fit) took about 40 cycles. On the filter, the
+  same check read a boost of only 1.23 over the held replica's -22.7 fC, not 1.45. Even with the replica held,
+  the charge a period moved by about 0.23 fC for each mV between vcp and vdum. The switch nodes share charge
+  between vcp and vdum at every switch, like a 30 kOhm switched capacitor that the model does not have. Putting
+  it into the network as a plain resistor beside RF made every reading worse (15.0 % on the filter's curve,
+  16.1 % with the state at tt), because in the pump that charge reaches the replica's integrator through vdum.
+- **Where it stands.** The row keeps the held curve without the state, which is under 10 % at every corner on
+  the extracted blocks. The state's reading is printed as step_error_replica_pct until the switch nodes'
+  charge is modelled as a dummy-path current in the kernel. Modelling it needs its own bench deck (vcp and vdum
+  held apart, charge a period against the difference). The two extra decks add 0.63 to 0.68 minutes to the
+  loop bench at each corner.
