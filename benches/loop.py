@@ -34,7 +34,8 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
    fit's oscillator, divider delay and varactors (model.step.with_fit) takes the same step on the same MASH words
    (words_before_step checks them against the model's twin), and `step_error_pct` is the largest difference of
    the two phase responses over 2 us after the step edge, as a share of the settling run's peak. Both responses
-   go to step_response.csv in the run folder.
+   go to step_response.csv in the run folder. `step_error_replica_pct` is the same comparison with the pump's replica
+   loop as a state of the model (step_response_replica.csv; see 1b below).
 4. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
    the settling run's state (its filter and pump node voltages by .ic, moved by the step's predicted error at the
    deck's cap, held_shift; the reference placed on the divider's edges by a short first pass, the detector cleared

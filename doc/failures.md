@@ -1140,8 +1140,10 @@ read tau2 2.008 / 2.302 / 1.819 ns and rearm_margin 0.921 / 0.176 / 1.405 ns.
 ### The model's replica state (release 3)
 
 Runs: `signoff sim signoff/lo_synth.toml loop --corner C -j 1 --out /work/runs/helper-model-N` on the extracted
-detector and pump. The model's comparison was then repeated on each run folder's settling run and measured blocks
-with the filter and replica fits of this branch (check scripts, not committed). Figures are tt / ss_hot / ff_cold.
+detector and pump. Runs 1 to 3 were the first pass, and the model's comparison was repeated on their settling runs
+with this branch's fits (check scripts, not committed). Runs 4 to 6 (commit 084b29c) read the same figures
+directly: step_error_pct 8.23 / 6.60 / 5.45 % and step_error_replica_pct 20.04 / 18.47 / 12.59 %, with the
+bench taking 13.1 / 13.0 / 14.3 minutes. Figures are tt / ss_hot / ff_cold.
 
 - **The filter fit folded the replica's CF into C1** (fixed in commit 684f798). With CF at 10 pF and RF at
   100 kOhm, RF CF (1 us) lies within 10 % of R1 C1 (1.08 us), and the impedance at vcp cannot tell the two
