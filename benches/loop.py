@@ -34,8 +34,8 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
    fit's oscillator, divider delay and varactors (model.step.with_fit) takes the same step on the same MASH words
    (words_before_step checks them against the model's twin), and `step_error_pct` is the largest difference of
    the two phase responses over 2 us after the step edge, as a share of the settling run's peak. Both responses
-   go to step_response.csv in the run folder. `step_error_replica_pct` is the same comparison with the pump's replica
-   loop as a state of the model (step_response_replica.csv; see 1b below).
+   go to step_response.csv in the run folder. `step_error_held_pct` is the same comparison without the pump's replica
+   loop as a state of the model (step_response_held.csv; see 1b below).
 4. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
    the settling run's state (its filter and pump node voltages by .ic, moved by the step's predicted error at the
    deck's cap, held_shift; the reference placed on the divider's edges by a short first pass, the detector cleared
@@ -817,12 +817,14 @@ def detector_margins(t, ref, fdiv, up, dn, vdd, lock_est, a, b, fired=0.6e-9):
 # state, at its own pump code, with vcp held at the lock level, over the phase errors the MASH moves the lock point
 # through (pump_sweep).
 #
-# The row reads these blocks. A second reading, step_error_replica_pct, gives the model the pump's replica loop as a
-# state (model/replica.py, the open loop measured by benches/model.py's measure_replica at the run's code and lock
-# level) and the pump's curve read on the filter (lpf and the varactors' capacitance on vcp, the replica held),
-# which is 0.82 to 0.94 as steep as the held one. It over-reads the loop: on the extracted pump it gave about
-# 20 / 18 / 13 % (tt, ss_hot, ff_cold) where the held curve alone gives 8 / 7 / 5 % (doc/failures.md, the model's
-# replica state). We keep it printed until the replica's coupling to vcp is modelled.
+# In the loop the pump's replica is free: it keeps the dummy path's charge at zero, I_up (T - t_up) = I_dn (T - t_dn),
+# so a phase error held longer than about ten reference periods moves I_up as well as t_up, and the
+# output charge settles 1.45 times the held curve's at tt. The model carries it as a state (model/replica.py): the
+# open loop measured by benches/model.py's measure_replica at the run's code and lock level, and the charge that
+# the switches' inner nodes carry between vcp and vdum at every switching, about 0.23 pF a period (pump_share).
+# In the loop vdum sits on vcpf, so that charge follows vcp - vcpf into the dummy path, and the replica answers it.
+# Without it the state over-reads the loop (20 % at tt), and as a plain resistor beside RF it is worse still
+# (doc/failures.md, the model's replica state). The reading without the state is printed as step_error_held_pct.
 
 SWEEP_STEP = 0.25e-9       # the pump sweep's phase errors (benches/model.py's E_STEP): 0 (tau1 and tau2) to
 SWEEP_MAX = 3.5e-9         # SWEEP_MAX in the skew's direction: the lock point (1.6 to 2.3 ns over the corners) and
@@ -840,10 +842,10 @@ def sweep_errors(sel):
     return pts, [pts[0]] * SWEEP_LEAD + pts
 
 
-def pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, raw, loaded=False):
+def pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, raw, vcp_pwl=None):
     """Bias, detector and pump (cells as in the settling run, its pump code and skew state held throughout), vcp held
-    at v_hold by a source through vmeas (the pump's charge, positive into vcp), or with `loaded` the filter (lpf and
-    the varactors' capacitance c_vctrl, as the settling run has them) on vcp from v_hold. The reference as the settling run's
+    at v_hold by a source through vmeas (the pump's charge, positive into vcp), or following `vcp_pwl` (time-value
+    pairs) with vdum's tie at v_hold. The reference as the settling run's
     (50 % duty, 20 ps edges); the divider's edge at t_ref + e_k in cycle k, shaped as the settling run's fdiv (d_osc at
     duty 0.9: low for the last tenth of a cycle before its rising edge, 20 ps edges). The replica held at its lock
     point (benches/lib/model_pump.sp's method): vpg at the value the first operating point gives it with both
@@ -861,18 +863,8 @@ def pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, raw, loade
     div = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
     t_stop = t0 + n * T_REF + 1e-9
     lv = lambda x: f"{{vdd*{x}}}"  # noqa: E731
-    vcp = f"vvcp vcp 0 {v_hold:.5f}"
-    if loaded:
-        # a 1 GOhm tie only defines the operating point of the filter's floating nodes
-        vcp = f"""xlpf vcp pr1 pr0 vlo vmid vhi vdd vss vctrl lpf
-vpr1 pr1 0 0
-vpr0 pr0 0 0
-cvar vctrl vdd {f['c_vctrl']:.4e}
-vvh vh 0 {v_hold:.5f}
-rvh vh vcp 1e9
-.ic v(vcp)={v_hold:.5f} v(xlpf.c1)={v_hold:.5f} v(vctrl)={v_hold:.5f}
-.nodeset v(vcp)={v_hold:.5f} v(xlpf.c1)={v_hold:.5f} v(vctrl)={v_hold:.5f}"""
-    return f"""* lo_synth loop bench, pump sweep: skew ({sel_r},{sel_d}), code {f['icp']}, vcp {'on the filter from' if loaded else 'held at'} {v_hold:.4f} V
+    vcp = f"vvcp vcp 0 {v_hold:.5f}" if vcp_pwl is None else f"vvcp vcp 0 pwl({vcp_pwl})"
+    return f"""* lo_synth loop bench, pump sweep: skew ({sel_r},{sel_d}), code {f['icp']}, vcp held at {v_hold:.4f} V
 {header_text}
 .include {cells_path}
 vdd vdd 0 {{vdd}}
@@ -925,23 +917,21 @@ write {raw} v(ref) v(fdiv) v(up) v(dn) v(mclk) v(rck) i(vmeas)
 """
 
 
-def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold, loaded=False):
+def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold):
     """The pump's charge per reference period against the phase error e = t_div - t_ref in the run's skew state
     (sweep_errors, one cycle each), and the detector's figures in that state: tau1 (the width of the pulse whose flop
     resets after tau1) and tau2 (the other's width less tau1) at e = 0, reference falling edge to mclk, fdiv to rck.
-    A cycle counts when each flop fired once in it within 0.6 ns of its input's edge, neither carried over.
-    `loaded`: the pump drives the filter (pump_sweep_deck), in loop_pump_loaded.*."""
+    A cycle counts when each flop fired once in it within 0.6 ns of its input's edge, neither carried over."""
     pts, seq = sweep_errors(f["sel"])
     t0 = 4e-9
-    name = "loop_pump_loaded" if loaded else "loop_pump"
-    deck = run_dir / f"{name}.sp"
-    deck.write_text(pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, f"{name}.raw", loaded))
+    deck = run_dir / "loop_pump.sp"
+    deck.write_text(pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, seq, t0, "loop_pump.raw"))
     run_ngspice(deck)
-    m = re.findall(r"(?m)^vpg_lock = (\S+)", (run_dir / f"{name}.log").read_text(errors="replace"))
+    m = re.findall(r"(?m)^vpg_lock = (\S+)", (run_dir / "loop_pump.log").read_text(errors="replace"))
     if not m or not 0.1 < float(m[-1]) < vdd - 0.1:
         raise BenchError(f"pump sweep: the replica's operating point put vpg at {m[-1] if m else 'nothing'} V "
                          "(railed: the up source off)")
-    raw = read_raw(run_dir / f"{name}.raw")
+    raw = read_raw(run_dir / "loop_pump.raw")
     t, i = raw["time"], raw["i(vmeas)"]
     half = vdd / 2
     starts = [t0 + k * T_REF + min(0.0, e) for k, e in enumerate(seq)]
@@ -988,6 +978,37 @@ def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold, loaded=False):
                 t_rck=float(np.median(d_r)), lost=len(pts) - len(curve))
 
 
+SHARE_DV = (-0.04, 0.0, 0.04)   # V: vcp against vdum in pump_share's three segments
+SHARE_LEAD = 4                  # cycles at the first level ahead of them (the start's first cycles move 0.6 pC)
+SHARE_CYCLES = 6                # cycles a segment; the first after each step is not read
+
+
+def pump_share(run_dir, header_text, cells_path, vdd, f, v_hold, e_lock):
+    """The charge the switches' inner nodes carry between vcp and vdum: the detector and pump in the run's skew state
+    at the lock point e_lock, the replica held (vpg and vdum tied at their lock levels), vcp held SHARE_DV from vdum in
+    turn. Every switching moves each inner node between the two, so the charge a period falls as vcp rises above
+    vdum; its slope over the period is g_share (A/V, Pump.g_share). Returns dict(g_share, q_fc by dv)."""
+    n = SHARE_LEAD + SHARE_CYCLES * len(SHARE_DV)
+    t0 = 4e-9
+    edges = [t0 - 2.5e-9 + (SHARE_LEAD + k * SHARE_CYCLES) * T_REF for k in range(len(SHARE_DV))]
+    pwl = [f"0 {v_hold + SHARE_DV[0]:.5f}"]
+    for k in range(1, len(SHARE_DV)):
+        pwl += [f"{edges[k]:.6e} {v_hold + SHARE_DV[k - 1]:.5f}", f"{edges[k] + 0.1e-9:.6e} {v_hold + SHARE_DV[k]:.5f}"]
+    deck = run_dir / "loop_share.sp"
+    deck.write_text(pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, [e_lock] * n, t0, "loop_share.raw",
+                                    vcp_pwl=" ".join(pwl)))
+    run_ngspice(deck)
+    raw = read_raw(run_dir / "loop_share.raw")
+    t, i = raw["time"], raw["i(vmeas)"]
+    cq = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
+    q = []
+    for s in range(len(SHARE_DV)):
+        a = [edges[s] + k * T_REF for k in range(1, SHARE_CYCLES)]
+        q.append(float(np.mean([np.interp(x + T_REF, t, cq) - np.interp(x, t, cq) for x in a])))
+    slope = float(np.polyfit(SHARE_DV, q, 1)[0])
+    return dict(g_share=-slope / T_REF, q_fc={dv: v * 1e15 for dv, v in zip(SHARE_DV, q)})
+
+
 def behavioural_curve(f, vdd):
     """The settling run's behavioural oscillator: f_osc at the fit's levels, linear between them and continued
     linearly to 0 and vdd (the loop stays inside the window). Returns (vctrl levels, f_osc in Hz)."""
@@ -1009,8 +1030,8 @@ def corner_temp(header_text):
 
 def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=print):
     """The model's blocks of this run (model/blocks.py's schema): the settling run's transistor blocks measured at
-    this corner and its behavioural ones as fitted, the pump's curve read on a held vcp; and a copy with the curve
-    read on the filter and the replica loop as a state (model/replica.py). Returns (blocks, the replica's copy,
+    this corner and its behavioural ones as fitted, the pump's replica loop as a state (model/replica.py); and a copy
+    without that state (the replica held at its lock point, as the curve was read). Returns (blocks, the held copy,
     figures, minutes a step)."""
     from benches import model as mb
     from model.blocks import Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump
@@ -1032,7 +1053,6 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     header_text = header_path.read_text()
     bias = step("bias", mb.measure_bias, run_dir, header_path, cells_path, vdd)
     sw = step("pump_sweep", pump_sweep, run_dir, header_text, cells_path, vdd, f, v_hold)
-    swl = step("pump_sweep_loaded", pump_sweep, run_dir, header_text, cells_path, vdd, f, v_hold, True)
     filt = step("filter", mb.measure_filter, run_dir, header_path, cells_path, vdd, f["c_vctrl"])
     rep, rep_fig = step("replica", mb.measure_replica, run_dir, header_path, cells_path, vdd, v_hold, (f["icp"],))
     st = f"{f['sel'][0]}{f['sel'][1]}"
@@ -1061,26 +1081,26 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     cv, fv = behavioural_curve(f, vdd)
     vv = np.linspace(0.0, vdd, int(round(vdd / 0.005)) + 1)
     blocks = with_fit(blocks, f["band"], vv, np.interp(vv, cv, fv), t_fdiv=f["t_fdiv"], c_vctrl=f["c_vctrl"])
+    held = copy.deepcopy(blocks)
+    held.save(run_dir / "loop_blocks_held.json")
+    from model.step import lock_point
+    share = step("pump_share", pump_share, run_dir, header_text, cells_path, vdd, f, v_hold,
+                 lock_point(blocks, f["sel"]))
+    blocks.pump.replica = rep
+    blocks.pump.g_share = share["g_share"]
+    blocks.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
+                                   f"{f['icp']}, vcp held at {v_hold:.4f} V")
+    blocks.runs["pump.g_share"] = (f"benches/loop.py pump_share (loop_share.sp): as pfd, pump, vcp "
+                                   f"{', '.join(f'{dv * 1e3:+.0f}' for dv in SHARE_DV)} mV from vdum")
     blocks.save(run_dir / "loop_blocks.json")
-    with_replica = copy.deepcopy(blocks)
-    with_replica.pump.curve = {st: swl["curve"]}
-    with_replica.pump.replica = rep
-    with_replica.runs["pump.curve"] = (f"benches/loop.py pump_sweep (loop_pump_loaded.sp): as pfd, pump, the pump on "
-                                       f"the filter from {v_hold:.4f} V, e {swl['curve'][0][0] * 1e9:+.2f}.."
-                                       f"{swl['curve'][-1][0] * 1e9:+.2f} ns")
-    with_replica.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
-                                         f"{f['icp']}, vcp held at {v_hold:.4f} V")
-    with_replica.save(run_dir / "loop_blocks_replica.json")
     fig = dict(model_tau1_ns=sw["tau1"] * 1e9, model_tau2_ns=sw["tau2"] * 1e9, model_i_unit_ua=bias["i_unit"] * 1e6,
                model_r1_kohm=filt["r1"] / 1e3, model_c1_pf=filt["c1"] * 1e12, model_c2_pf=filt["c2"] * 1e12,
                model_filter_fit_pct=filt["fit_err"] * 100, model_sweep_lost=sw["lost"],
                model_pump_gain_ua=float(np.polyfit([c[0] for c in sw["curve"]], [c[1] for c in sw["curve"]], 1)[0])
                * 1e6)
-    fig["model_pump_gain_loaded_ua"] = float(np.polyfit([c[0] for c in swl["curve"]], [c[1] for c in swl["curve"]],
-                                                         1)[0]) * 1e6
-    fig["model_sweep_loaded_lost"] = swl["lost"]
+    fig["model_g_share_us"] = share["g_share"] * 1e6
     fig.update({f"model_{k}": v for k, v in rep_fig.items()})
-    return blocks, with_replica, fig, mins
+    return blocks, held, fig, mins
 
 
 def words_before_step(raw, chan, vdd):
@@ -1430,12 +1450,12 @@ def main():
     w0 = time.time()
     failed, blocks = None, None
     try:
-        blocks, blocks_rep, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f,
-                                                       f["v_lock"], log)
+        blocks, blocks_held, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f,
+                                                        f["v_lock"], log)
         fig.update(b_fig)
         fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
         from model.step import lock_point
-        lock_off = lock_point(blocks, f["sel"])
+        lock_off = lock_point(blocks_held, f["sel"])
     except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
         failed = f"the model's blocks failed: {exc}"
         log(f"loop bench: {failed}")
@@ -1450,8 +1470,8 @@ def main():
     if blocks is not None:
         try:
             fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
-            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_rep, log=log, name="step_response_replica")
-            fig.update(step_error_replica_pct=r["step_error_pct"], model_replica_overshoot_ns=r["model_step_overshoot_ns"])
+            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_held, log=log, name="step_response_held")
+            fig.update(step_error_held_pct=r["step_error_pct"], model_held_overshoot_ns=r["model_step_overshoot_ns"])
         except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
             failed = f"the model's comparison failed: {exc}"
             log(f"loop bench: {failed}")

@@ -80,6 +80,10 @@ class Pump:
     # [{"code": , "w0": rad/s, "num": [b0, b1, ...], "den": [1, a1, ...]}, ...], G a ratio of polynomials in
     # s / w0. Empty: the replica held at its lock point, as the curve was read
     replica: list = field(default_factory=list)
+    # A/V: charge the switches' inner nodes carry from vcp to vdum at every switching, per reference period and
+    # per volt of vcp - vdum (benches/loop.py pump_share). It enters the dummy path, so the model takes it only
+    # with the replica as a state (vdum on vcpf); 0: none
+    g_share: float = 0.0
 
 
 @dataclass

@@ -137,6 +137,7 @@ class Core:
         PR[K.P_VSAT_DN] = b.osc.vctrl_min
         PR[K.P_VSAT_UP] = b.bias.vdd - b.osc.vctrl_max
         PR[K.P_NREP] = self.replica_modes(icp)[0]
+        PR[K.P_GSHARE] = float(getattr(b.pump, "g_share", 0.0) or 0.0)
         return PR, st
 
     def advance(self, S, X, n, *, band, icp, sel_r, sel_d, hold=0, preset=0, count_en=0, fscale=1.0, ref_on=1,

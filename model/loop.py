@@ -57,7 +57,8 @@ NR_MAX = 6         # the replica's states (model/replica.py) at S[RY:RY + n]
 NS = RY + NR_MAX
 # PR (float64 parameters of a call)
 (P_TREF, P_ICP, P_QSCALE, P_RREF, P_RDIV, P_TMCLK, P_TRCK, P_DCK, P_LEAK, P_LEVEL, P_FSCALE, P_HOLD,
- P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, P_LAT_CK, P_WORD_LAG, P_NREP, NP) = range(24)
+ P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, P_LAT_CK, P_WORD_LAG, P_NREP, P_GSHARE,
+ NP) = range(25)
 
 DV_STEP = 0.02     # V: outside the pump's window, vcp moves at most this much between two looks at its current
 
@@ -277,6 +278,11 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                 a_up = _sat(PR[P_VDD] - X[0], PR[P_VSAT_UP])
                 u0 = icp * (a_up * S[UPQ] - a_dn * S[DNQ]) + 0.5 * (a_up + a_dn) * S[I_CORR]
                 i_d0 = icp * (a_up * (1.0 - S[UPQ]) - a_dn * (1.0 - S[DNQ])) - 0.5 * (a_up + a_dn) * S[I_CORR]
+                if nrep > 0 and X.shape[0] > 3:
+                    # the switches' inner nodes move charge from vcp to vdum, which sits on vcpf (model/replica.py)
+                    i_share = PR[P_GSHARE] * (X[0] - X[3])
+                    u0 -= i_share
+                    i_d0 += i_share
                 kr = 0 if S[UPQ] > 0.5 else 1
                 if (a_dn < 1.0 or a_up < 1.0) and u0 != 0.0:
                     # outside the window the current follows vcp: short steps (DV_STEP of vcp each)

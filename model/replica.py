@@ -10,7 +10,10 @@ G(s) measured at the corner (benches/model.py measure_replica, benches/lib/model
 ratio of polynomials in x = s / w0 (Pump.replica: num, den, den[0] = 1; negative at DC). The dummy current is
 the sources' base currents as steered plus dI_up while up is not pumping:
 
-    i_d = I_up (1 - up) - I_dn (1 - dn) - (the curve's residual),   I_up = Icp + dI_up,
+    i_d = I_up (1 - up) - I_dn (1 - dn) - (the curve's residual) + g_share (vcp - vcpf),   I_up = Icp + dI_up,
+
+the last term the charge the switches' inner nodes carry from vcp to vdum at every switching (Pump.g_share, taken
+out of the output current), with vdum on vcpf,
 
 so within an interval of fixed switches the replica is the linear system y' = (A + k B C) y + B i_d0,
 dI_up = C y, k = 1 - up (1 with hold: both currents run into vdum). With the replica held (dI_up = 0) the

@@ -98,3 +98,24 @@ def test_replica_fit_recovers_a_known_open_loop():
     g = replica.g_of(fit, f) / (2j * np.pi * f)
     assert np.allclose(g, i_ac, rtol=1e-4, atol=0)
     assert np.all(replica.modes(fit)[0][1].real < 0)
+
+
+def test_share_current_enters_only_with_the_replica():
+    """Pump.g_share moves charge from vcp into the dummy path: it changes the response only where the replica is a
+    state, and a zero share leaves it as it was."""
+    held = standin_blocks()
+    held.filt.replica = dict(r=100e3, c_a=10e-12, c_b=0.0)
+    free = copy.deepcopy(held)
+    free.pump.replica = [FIRST_ORDER]
+    args = (channel("LK"), 16, 20, (0, 1))
+    kw = dict(words_before=300, t_after=1.0e-6, clean=True)
+    base = step.step_response(free, *args, **kw)["eps"]
+    shared = copy.deepcopy(free)
+    shared.pump.g_share = 30e-6
+    assert np.max(np.abs(step.step_response(shared, *args, **kw)["eps"] - base)) > 1e-12
+    held_shared = copy.deepcopy(held)
+    held_shared.pump.g_share = 30e-6
+    assert np.array_equal(step.step_response(held_shared, *args, **kw)["eps"],
+                          step.step_response(held, *args, **kw)["eps"])
+    free.pump.g_share = 0.0
+    assert np.array_equal(step.step_response(free, *args, **kw)["eps"], base)

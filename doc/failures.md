@@ -1140,10 +1140,9 @@ read tau2 2.008 / 2.302 / 1.819 ns and rearm_margin 0.921 / 0.176 / 1.405 ns.
 ### The model's replica state (release 3)
 
 Runs: `signoff sim signoff/lo_synth.toml loop --corner C -j 1 --out /work/runs/helper-model-N` on the extracted
-detector and pump. Runs 1 to 3 were the first pass, and the model's comparison was repeated on their settling runs
-with this branch's fits (check scripts, not committed). Runs 4 to 6 (commit 084b29c) read the same figures
-directly: step_error_pct 8.23 / 6.60 / 5.45 % and step_error_replica_pct 20.04 / 18.47 / 12.59 %, with the
-bench taking 13.1 / 13.0 / 14.3 minutes. Figures are tt / ss_hot / ff_cold.
+detector and pump. Runs 1 to 3 were the first pass, runs 4 to 6 were on commit 084b29c, and the model's comparison
+was repeated on their settling runs with later fits (check scripts, not committed). Figures are tt / ss_hot /
+ff_cold.
 
 - **The filter fit folded the replica's CF into C1** (fixed in commit 684f798). With CF at 10 pF and RF at
   100 kOhm, RF CF (1 us) lies within 10 % of R1 C1 (1.08 us), and the impedance at vcp cannot tell the two
@@ -1151,26 +1150,32 @@ bench taking 13.1 / 13.0 / 14.3 minutes. Figures are tt / ss_hot / ff_cold.
   10.8 MOhm and 5 fF (run helper-model-1). tests/test_filter_network.py failed on main for the same reason.
   Fix: model_filter.sp makes a second .ac run that drives vcpf, and the fit also matches that impedance. It now
   reads R1 13.49 kOhm, C1 80.1 pF, RF 102.5 kOhm and CF 10.3 pF on the schematic at tt. The held curve's
-  step_error_pct moved by less than 0.1 point (8.26 to 8.23 % at tt), so the row barely depends on this fix.
-- **The replica as a state over-reads the loop.** The pump's replica loop is a state of the model
-  (model/replica.py). Its open loop is measured by benches/lib/model_replica.sp and fitted as the amplifier's
-  gain, output pole, zero and high poles: at tt that gives 7.6 MHz crossover, 41 degrees of margin, the pole at
-  101 kHz, the zero at 3.9 MHz, and a fit within 7.4 % up to 30 MHz. With the pump's curve read on the filter,
-  step_error_replica_pct reads 20.0 / 18.5 / 12.6 %. The held curve without the state reads 8.2 / 6.6 / 5.5 %,
-  and the filter's curve without the state reads 6.9 / 12.2 / 5.6 %. With the state, the model's response
-  recovers too early: 0.10 ns ahead of the settling run at 0.25 us at tt.
-- **The replica checks on their own.** A 0.3 ns phase error was held 60 cycles at tt with the replica free and
-  vcp held (loop_pump.sp with the replica's ties opened by switches after 30 cycles). The transistors settled
-  at -52.0 fC a period, 1.45 times the held -35.9 fC, and the model settled at -53.0 fC. The transistors rose in
-  about 12 cycles with a 6 % overshoot. The model with the fitted open loop overshot to -63.7 fC and first fell
-  to -30.8 fC. A first-order loop at the crossover (the earlier fit) took about 40 cycles. On the filter, the
-  same check read a boost of only 1.23 over the held replica's -22.7 fC, not 1.45. Even with the replica held,
-  the charge a period moved by about 0.23 fC for each mV between vcp and vdum. The switch nodes share charge
-  between vcp and vdum at every switch, like a 30 kOhm switched capacitor that the model does not have. Putting
-  it into the network as a plain resistor beside RF made every reading worse (15.0 % on the filter's curve,
-  16.1 % with the state at tt), because in the pump that charge reaches the replica's integrator through vdum.
-- **Where it stands.** The row keeps the held curve without the state, which is under 10 % at every corner on
-  the extracted blocks. The state's reading is printed as step_error_replica_pct until the switch nodes'
-  charge is modelled as a dummy-path current in the kernel. Modelling it needs its own bench deck (vcp and vdum
-  held apart, charge a period against the difference). The two extra decks add 0.63 to 0.68 minutes to the
-  loop bench at each corner.
+  step_error_pct moved by less than 0.1 point (8.26 to 8.23 % at tt).
+- **The replica as a state over-read the loop.** The open loop measured by model_replica.sp was fitted as the
+  amplifier's gain, output pole, zero and high poles. At tt that gives 7.6 MHz crossover, 41 degrees of margin,
+  the pole at 101 kHz, the zero at 3.9 MHz, and a fit within 7.4 % up to 30 MHz. With it, step_error_pct read
+  20.0 / 18.5 / 12.6 % with the pump's curve read on the filter, and 29.2 / 31.6 / 21.6 % with the held curve. The
+  held curve without the state read 8.2 / 6.6 / 5.5 % (runs 4 to 6). The model recovered too early: at 0.25 us
+  it was 0.10 ns ahead of the settling run at tt.
+- **The replica checked on its own.** A 0.3 ns phase error was held 60 cycles at tt with the replica free and
+  vcp held (loop_pump.sp with the replica's ties opened by switches after 30 cycles). The transistors settled at
+  -52.0 fC a period, 1.45 times the held -35.9 fC, and the model settled at -53.0 fC. The transistors rose in
+  about 12 cycles with a 6 % overshoot, while the model overshot to -63.7 fC. On the filter, the same check gave
+  only 1.23 times the held replica's charge. With the replica held, the charge a period moved by 0.23 fC for
+  each mV between vcp and vdum.
+- **Cause: the switches' inner nodes carry charge between vcp and vdum.** At every switching each inner node
+  moves from one level to the other, so the pump moves C (vcp - vdum) from the output into the dummy path each
+  period, with C about 0.23 pF. In the loop vdum sits on vcpf, the 1 us mean of vcp, and the replica answers
+  that charge with the up current. Put into the network as a plain resistor beside RF, it made every reading
+  worse (16.1 % at tt with the state), because the charge reaches the replica's integrator through vdum. Fix:
+  the kernel moves g_share (vcp - vcpf) from the output current into the dummy current (Pump.g_share,
+  model/replica.py). g_share is measured by benches/loop.py's pump_share with the replica held and vcp held
+  -40, 0 and +40 mV from vdum, and reads 33.9 / 33.4 / 34.5 uS. On the settling runs of runs 4 to 6, the
+  state with g_share reads 5.85 / 4.85 / 2.69 %.
+- **The share deck's first cycles.** The first three cycles after the operating point move up to 0.6 pC, and
+  with only two cycles skipped they put q(-40 mV) at +25 fC instead of +5.9 fC at ss_hot, which made g_share
+  68 uS. Fix: four lead cycles that are not read.
+- **What ss_hot's 17.6 % was.** That figure came from the schematics of release 2. The release-3 schematics
+  (drawn detector and pump as schematics, run helper-model-7 with a scratch configuration without their layout
+  keys) read 9.36 % at ss_hot with the held curve. The extracted blocks read 6.60 %. The pump's replica path and
+  RF CF changes of release 3 are the likely cause, but the release-2 pump was not rerun.
