@@ -39,6 +39,7 @@ loop: deps
 loop-transistors: deps
 	@$(PYTHON) -m model.channels $(CHANNEL)
 	@$(MAKE) --no-print-directory layout
+	signoff extract $(CONFIG) pfd_sr cp
 	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/design/loop_transistors.py
 
 pytest: deps

@@ -141,6 +141,7 @@ TT_HEADER = """* tt (stand-alone run)
 """
 LOOP_CELLS = ["bias_beta", "pfd_sr", "cp", "lpf", "vco", "div2_cml", "lo_buf", "cml2cmos", "tspc23", "mmd_ext",
               "retime"]
+DRAWN_CELLS = ["pfd_sr", "cp"]     # by hand, from `signoff extract signoff/lo_synth.toml pfd_sr cp`
 
 
 class BenchError(RuntimeError):
@@ -1364,7 +1365,13 @@ def corner_inputs(run_dir):
     if netlist:
         cells_text = Path(netlist).read_text()
     else:
-        cells_text = "\n".join((ROOT / "cells" / f"{c}.sp").read_text() for c in LOOP_CELLS) + f"\n.include {KIT_CELLS}\n"
+        parts = []
+        for c in LOOP_CELLS:
+            path = ROOT / "build/extracted" / f"{c}.spice" if c in DRAWN_CELLS else ROOT / "cells" / f"{c}.sp"
+            if not path.exists():
+                raise BenchError(f"{path} missing: run `signoff extract signoff/lo_synth.toml {' '.join(DRAWN_CELLS)}`")
+            parts.append(path.read_text())
+        cells_text = "\n".join(parts) + f"\n.include {KIT_CELLS}\n"
     missing = [c for c in LOOP_CELLS if not re.search(rf"(?im)^\.subckt\s+{c}\s", cells_text)]
     if missing:
         raise BenchError(f"cells missing from the bench's netlist: {', '.join(missing)}")
