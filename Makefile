@@ -16,7 +16,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 DRAWN   := pfd_sr cp
 GDS     := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: deps layout layout-png loop loop-transistors test pytest signoff signoff-drawn crossings tuning-ramp synth logic blocks clean
+.PHONY: deps layout layout-png loop loop-transistors test pytest signoff signoff-drawn $(DRAWN:%=signoff-%) crossings tuning-ramp synth logic blocks clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib, klayout.db" 2>/dev/null || \
@@ -45,12 +45,14 @@ loop-transistors: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the synthesizer on seven cores; the drawn blocks' own configurations one after the other on the eighth
+# the synthesizer on seven cores; the drawn blocks' own configurations side by side, one core each
 signoff: deps layout
 	signoff run $(CONFIG) -j 7
 
-signoff-drawn: deps layout
-	status=0; for b in $(DRAWN); do signoff run signoff/$$b.toml -j 1 || status=1; done; exit $$status
+signoff-drawn: $(DRAWN:%=signoff-%)
+
+$(DRAWN:%=signoff-%): signoff-%: deps layout
+	signoff run signoff/$*.toml -j 1
 
 crossings: deps
 	signoff run benches/crossings.toml
@@ -58,7 +60,7 @@ crossings: deps
 # the tests and the sign-offs side by side (the tests take one core for a few minutes while the sign-offs'
 # first benches run); each one's output is printed whole when it ends
 test: layout
-	$(MAKE) -j3 --output-sync=target pytest signoff signoff-drawn
+	$(MAKE) -j4 --output-sync=target pytest signoff $(DRAWN:%=signoff-%)
 
 # RV10's check: band 16's static tuning curve against a slow vctrl ramp at tt (about 20 minutes, one thread)
 tuning-ramp: deps

@@ -1136,3 +1136,26 @@ read tau2 2.008 / 2.302 / 1.819 ns and rearm_margin 0.921 / 0.176 / 1.405 ns.
   Extracted: tau2 1.993 / 2.279 / 1.804 ns, rearm_margin 0.907 / 0.169 / 1.402 ns, kink_margin 0.658 / 1.044 /
   0.405 ns, no slip and no lost edge. rppd was left as drawn, because a shorter tau2 buys re-arm at ss_hot only
   with tau2's floor at ff_cold.
+
+### The pump's matching (release 3, cells/cp.sp and layout/cp.py)
+
+The schematics of commit 74915d2 read cp_mismatch_pct 2.6 / 3.2 / 6.0 % at tt / ss_hot / ff_cold against 3 %.
+Three causes were found and fixed in commit 2a0261e before the pump was drawn; the figures of the causes below are
+those the schematic's comments record from that work.
+
+- **The amplifier's output device sat in triode at code 0.** With the PMOS pair's drain on vpg, vdum stood 47 to
+  84 mV above vcp at vcp = 0.30 V (2.6 / 3.0 % at tt / ss_hot). Fix: the PMOS pair works into its own NMOS diodes
+  and a copy of one adds to the NMOS half, so vpg is driven by the PMOS mirror from vdd in both halves.
+- **The dummy path missed the hold gate's drop.** The pump's currents pass the hold gate into vcp, and the dummy
+  currents went straight into vdum, so at ss_hot the up path's 0.29 V of headroom lost 45 mV on one side only
+  (-7.2 % at code 127). Fix: the replica switches meet at vdo, which an always-on copy of the hold gate joins to
+  vdum.
+- **vdum swung out of the dummy path's range at code 127.** Each one-sided interval puts about 2 ns of current into
+  vdum, and with CF at 2 pF vdum swung 0.48 to 0.13 V (vcp 0.30 V, ff_cold), where the down side's dummy current
+  fell in triode: 289 against 307 uA (-5.9 %). Fix: CF 10 pF and RF 100 kOhm, the same 1 us, so vdum swings about
+  60 mV.
+
+Drawn (the DAC's bits interleaved about one centre, the output and replica switches side by side on each cascode's
+drain, dummies at the ends of each row) and extracted, `signoff run signoff/cp.toml -j 3` on the files of commit d4e9402 read the
+worst mismatch 1.05 / 2.89 / 1.01 % at tt / ss_hot / ff_cold (matching met), the worst at ss_hot being code 0 with vcp
+at 0.30 V.
