@@ -390,6 +390,13 @@ def cap_nominal(subckt, inst):
         raise BenchError(str(err)) from None
 
 
+def rppd_squares(subckt, inst):
+    try:
+        return schematic.rppd_squares(subckt, inst)
+    except ValueError as err:
+        raise BenchError(str(err)) from None
+
+
 def network(p, s):
     """Z at vcp and H = vctrl / vcp of the filter with the replica branch: p = (r1, c1, c2, r3, c3v, rr, cr),
     c3v = C3 + the varactors; the replica as RF in series with its capacitance to the AC ground."""
@@ -410,15 +417,23 @@ def measure_filter(run_dir, header, netlist, vdd, c_var):
     h = vc / z
     s = 2j * np.pi * f
     p0 = np.array([13.5e3, cap_nominal("lpf", "xc1"), cap_nominal("lpf", "xc2"), 3.0e3,
-                   cap_nominal("lpf", "xc3") + c_var, 51e3,
-                   cap_nominal("cp", "xcf")])
+                   cap_nominal("lpf", "xc3") + c_var])
+
+    # RF CF is about R1 C1 (1 us), so a free fit cannot tell the two branches apart: the replica's branch is
+    # held at its drawn ratios to R1 and C1 (the same rppd and cmim)
+    k_r = rppd_squares("cp", "xrf") / rppd_squares("lpf", "xr1")
+    k_c = cap_nominal("cp", "xcf") / cap_nominal("lpf", "xc1")
+
+    def full(lp):
+        r1, c1, c2, r3, c3v = np.exp(lp)
+        return r1, c1, c2, r3, c3v, k_r * r1, k_c * c1
 
     def resid(lp):
-        zz, hh = network(np.exp(lp), s)
+        zz, hh = network(full(lp), s)
         return np.concatenate([np.log(zz / z).real, np.log(zz / z).imag, np.log(hh / h).real, np.log(hh / h).imag])
 
     fit = least_squares(resid, np.log(p0), method="lm", x_scale=1.0, max_nfev=2000)
-    p = np.exp(fit.x)
+    p = full(fit.x)
     zz, hh = network(p, s)
     err = float(np.max(np.abs(zz / z - 1)))
     if not fit.success or err > 0.05:

@@ -85,8 +85,11 @@ def test_templates_fill_completely_and_refuse_leftovers(tmp_path):
 
 
 def test_filter_fit_recovers_a_known_network(tmp_path, monkeypatch):
-    """measure_filter's fit on the impedance of a known network (as model_filter.sp's .ac writes it)."""
-    truth = np.array([13.5e3, 80e-12, 2.2e-12, 3.0e3, 0.4e-12 + 1.3e-12, 51e3, 2.7e-12])
+    """measure_filter's fit on the impedance of a known network (as model_filter.sp's .ac writes it), the
+    replica's branch at its drawn ratios to R1 and C1."""
+    k_r = mb.rppd_squares("cp", "xrf") / mb.rppd_squares("lpf", "xr1")
+    k_c = mb.cap_nominal("cp", "xcf") / mb.cap_nominal("lpf", "xc1")
+    truth = np.array([13.5e3, 80e-12, 2.2e-12, 3.0e3, 0.4e-12 + 1.3e-12, k_r * 13.5e3, k_c * 80e-12])
     f = np.logspace(4, np.log10(3e8), 131)
     z, h = mb.network(truth, 2j * np.pi * f)
     vc = z * h
@@ -98,7 +101,7 @@ def test_filter_fit_recovers_a_known_network(tmp_path, monkeypatch):
     assert got["fit_err"] < 1e-3
     for k, v in (("r1", 13.5e3), ("c1", 80e-12), ("c2", 2.2e-12), ("r3", 3.0e3), ("c3", 0.4e-12)):
         assert got[k] == pytest.approx(v, rel=1e-3), k
-    assert got["replica"]["r"] == pytest.approx(51e3, rel=1e-3)
+    assert got["replica"]["r"] == pytest.approx(k_r * 13.5e3, rel=1e-3)
 
 
 def test_phase_noise_of_a_sinusoidal_isf_and_white_noise():

@@ -45,7 +45,7 @@ def main():
     run_dir.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (run_dir / ".spiceinit").write_text(spiceinit.read_text())
-    corner, vdd, header_path, cells_path, cells_text = loop.corner_inputs(run_dir)
+    corner, vdd, header_path, cells_path, cells_text = loop.corner_inputs(run_dir, drawn=True)
     header = header_path.read_text()
     log = lambda s: print(s, file=sys.stderr, flush=True)  # noqa: E731
     w0 = time.time()
