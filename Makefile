@@ -19,7 +19,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 .PHONY: deps layout layout-png loop loop-transistors test pytest signoff signoff-drawn $(DRAWN:%=signoff-%) crossings tuning-ramp synth logic blocks clean
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib, klayout.db" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib, PIL, klayout.db" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q -r requirements.txt
 
 layout: $(GDS)

@@ -13,6 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 BLOCKS = ["pfd_sr", "cp"]
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
@@ -48,6 +49,7 @@ def main(out="doc/layout.png"):
              fontsize=8, color="0.3")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out, dpi=110)
+    Image.open(out).convert("RGB").quantize(colors=64).save(out, optimize=True)   # a palette keeps it small
     print(f"wrote {out}")
 
 

@@ -1159,3 +1159,14 @@ Drawn (the DAC's bits interleaved about one centre, the output and replica switc
 drain, dummies at the ends of each row) and extracted, `signoff run signoff/cp.toml -j 3` on the files of commit d4e9402 read the
 worst mismatch 1.05 / 2.89 / 1.01 % at tt / ss_hot / ff_cold (matching met), the worst at ss_hot being code 0 with vcp
 at 0.30 V.
+
+### The filter's fit with the pump's new replica branch (release 3)
+
+With the pump's RF 100 kOhm and CF 10 pF (commit 2a0261e), the replica's branch on vcp has RF CF = 1.0 us beside
+R1 C1 = 1.08 us, and two series RC branches of one time constant in parallel look like one. The free seven-value
+fit of benches/model.py read R1 11.9 kOhm and C1 90.5 pF at tt (R1 parallel RF, C1 plus CF), and
+tests/test_filter_network.py failed on a filter drawn as designed. Fix: the fit holds the replica's branch at its
+drawn ratios to R1 and C1 (the same rppd and cmim), which leaves five values. At tt it reads R1 13.48 kOhm, C1
+80.2 pF, RF 103.1 kOhm and CF 10.1 pF, and the planted R1 fault still reads 26.7 kOhm (pytest on commit b9f27e1).
+The loop itself does see the branch: at 1 MHz it takes R1's 13.5 kOhm to about 11.9 kOhm in parallel, against
+about 12.4 kOhm with the first cut's 51 kOhm and 2 pF, so the model's bandwidth reads a few percent lower.
