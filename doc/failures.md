@@ -1168,5 +1168,6 @@ fit of benches/model.py read R1 11.9 kOhm and C1 90.5 pF at tt (R1 parallel RF, 
 tests/test_filter_network.py failed on a filter drawn as designed. Fix: the fit holds the replica's branch at its
 drawn ratios to R1 and C1 (the same rppd and cmim), which leaves five values. At tt it reads R1 13.48 kOhm, C1
 80.2 pF, RF 103.1 kOhm and CF 10.1 pF, and the planted R1 fault still reads 26.7 kOhm (pytest on commit b9f27e1).
-The loop itself does see the branch: at 1 MHz it takes R1's 13.5 kOhm to about 11.9 kOhm in parallel, against
-about 12.4 kOhm with the first cut's 51 kOhm and 2 pF, so the model's bandwidth reads a few percent lower.
+The loop itself does see the branch. From the branches' admittances at 1 MHz, it takes R1's 13.5 kOhm to about
+11.9 kOhm in parallel, against about 12.4 kOhm with the first cut's 51 kOhm and 2 pF. The model bench's bandwidth
+rows read the change.
