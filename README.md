@@ -6,7 +6,10 @@ NMOS cross-coupled LC oscillator runs at 2.88 to 3.00 GHz; a CML divide-by-two g
 range extension, 4 to 15) driven by a 24-bit MASH 1-1-1, with a skewed-reset phase-frequency detector that locks on
 the linear part of the detector and pump curve so that the modulator's noise does not fold into the band, a
 cascoded charge pump, a third-order passive filter and a 1 MHz loop. Circuits are hand-written SPICE on the
-kit's sg13_lv devices, rppd and cap_cmim; the logic is SystemVerilog; the model and benches are Python.
+kit's sg13_lv devices, rppd and cap_cmim; the logic is SystemVerilog; the model and benches are Python. The
+detector and the charge pump are drawn (release 3: `layout/pfd_sr.py`, `layout/cp.py`, klayout.db scripts on
+the kit's PCells), and every bench that holds them simulates their extracted netlists; the other blocks are
+schematics with their wire loads.
 
 ```
  144 MHz ref                                                   coil (pi model, Q 10, outside the cell)
@@ -104,13 +107,17 @@ RP4) with its severity, fix, test and status, and `doc/failures.md` the design f
 ## Two commands
 
     make loop            # the main job: the loop bench at the typical corner on channel LK (CHANNEL=LA..LW)
-    make test            # what CI runs: pytest and the whole sign-off `signoff run signoff/lo_synth.toml`, side by side
+    make test            # what CI runs: the layouts, pytest and the sign-off of every configuration in signoff/
 
-Both install the Python packages the project imports (`requirements.txt`) on first use. `make loop` runs the
+Both install the Python packages the project imports (`requirements.txt`) on first use and build the drawn
+blocks' GDS (`make layout`, into `build/gds`). `make test` runs pytest, `signoff run signoff/lo_synth.toml` (the
+synthesizer) and `signoff run` on `signoff/pfd_sr.toml` and `signoff/cp.toml` (each drawn block's DRC, LVS,
+extraction and bench) side by side. `make loop` runs the
 loop bench through signoff at tt (`signoff sim signoff/lo_synth.toml loop --corner tt`) and prints its figures;
 a channel name outside the table stops it with the valid names before anything runs. The project needs the
 machine's `signoff` command, the project's sign-off, which judges every row of the specification from the
-benches' figures; ngspice 45 with XSPICE and d_cosim; Icarus Verilog; and the IHP SG13G2 kit under `$PDK_ROOT`.
+benches' figures and the drawn blocks' DRC, LVS and extraction; ngspice 45 with XSPICE and d_cosim; Icarus
+Verilog; the klayout Python module (`requirements.txt`); and the IHP SG13G2 kit under `$PDK_ROOT`.
 signoff's last line is its verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything
 that failed stands on the pending list `signoff/pending`, which CI prints.
 
@@ -166,8 +173,9 @@ and 200 points a cycle, and once more at the whole deck's own step (`trap_c`, `t
 ## What is built
 
 - Every analog block as first-cut transistors, one block a file under `cells/`, sizes reasoned beside the
-  devices, wire loads `cw_*` on their nets; the coil (`rf/coil.sp`, pi model, Q 10) and the mixer's input
-  (`rf/mixer_load.sp`) outside every cell; ports and conventions in `doc/interfaces.md`.
+  devices, wire loads `cw_*` on their nets (none on the drawn detector and pump, whose extracted netlists
+  carry their wiring); the coil (`rf/coil.sp`, pi model, Q 10) and the mixer's input (`rf/mixer_load.sp`)
+  outside every cell; ports and conventions in `doc/interfaces.md`.
 - The detector (`cells/pfd_sr.sp`) on flops of its own (`pfd_ff`): its clear is one PMOS on the latch node
   whatever the clock's level, so no reset meets a clock edge inside the MASH's span (the kit flop's (0,1) bump
   is gone), buffered outputs for the pump's switches, and one tau2 cell (rppd onto a PMOS gate, an inverter
@@ -215,5 +223,7 @@ and 200 points a cycle, and once more at the whole deck's own step (`trap_c`, `t
   in every run by the filter's network test (`tests/test_filter_network.py`, R1 26.7 against 13.5 kOhm) and,
   with `signoff run --release` only, by `bandwidth_high` through the model bench (1.48 to 1.63 MHz against
   1.25, a helper's runs on a copy of commit 4210384; 29 minutes, which CI's hour does not hold).
-- Not built yet (releases 3 and 4, on the pending list): the layout of pfd_sr and cp, the logic's flow, the
-  bring-up code and the datasheet.
+- The detector and the pump drawn (release 3, "Drawn blocks" above) with a planted layout fault: the pump's
+  down DAC with one bit-6 column of its common-centroid pattern typed as bit 5, which LVS catches
+  (`[[fault]]` in `signoff/cp.toml`).
+- Not built yet (release 4, on the pending list): the logic's flow, the bring-up code and the datasheet.
