@@ -390,15 +390,20 @@ def cap_nominal(subckt, inst):
         raise BenchError(str(err)) from None
 
 
+def rppd_squares(subckt, inst):
+    try:
+        return schematic.rppd_squares(subckt, inst)
+    except ValueError as err:
+        raise BenchError(str(err)) from None
+
+
 def network(p, s):
-    """Z at vcp, H = vctrl / vcp and Zr, the impedance at the replica's node vcpf, of the filter with the replica
-    branch: p = (r1, c1, c2, r3, c3v, rr, cr), c3v = C3 + the varactors; the replica as RF in series with its
-    capacitance to the AC ground."""
+    """Z at vcp and H = vctrl / vcp of the filter with the replica branch: p = (r1, c1, c2, r3, c3v, rr, cr),
+    c3v = C3 + the varactors; the replica as RF in series with its capacitance to the AC ground."""
     r1, c1, c2, r3, c3v, rr, cr = p
     y3 = 1 / (r3 + 1 / (s * c3v))
-    y0 = s * c2 + 1 / (r1 + 1 / (s * c1)) + y3
-    y = y0 + 1 / (rr + 1 / (s * cr))
-    return 1 / y, (1 / (s * c3v)) / (r3 + 1 / (s * c3v)), 1 / (s * cr + 1 / (rr + 1 / y0))
+    y = s * c2 + 1 / (r1 + 1 / (s * c1)) + y3 + 1 / (rr + 1 / (s * cr))
+    return 1 / y, (1 / (s * c3v)) / (r3 + 1 / (s * c3v))
 
 
 def measure_filter(run_dir, header, netlist, vdd, c_var):
@@ -410,23 +415,26 @@ def measure_filter(run_dir, header, netlist, vdd, c_var):
     z = d[:, 1] + 1j * d[:, 2]
     vc = d[:, 4] + 1j * d[:, 5]
     h = vc / z
-    zr = np.loadtxt(run_dir / "filter_acr.txt")
-    zr = zr[:, 1] + 1j * zr[:, 2]
     s = 2j * np.pi * f
     p0 = np.array([13.5e3, cap_nominal("lpf", "xc1"), cap_nominal("lpf", "xc2"), 3.0e3,
-                   cap_nominal("lpf", "xc3") + c_var, 100e3,
-                   cap_nominal("cp", "xcf")])
+                   cap_nominal("lpf", "xc3") + c_var])
 
-    # Zr holds the replica's branch apart from R1 C1: RF CF (1 us) lies within 10 % of R1 C1, and from vcp alone
-    # the fit folds CF into C1 (R1 -12 %, C1 +13 %, CF 5 fF on the extracted pump at tt)
+    # RF CF is about R1 C1 (1 us), so a free fit cannot tell the two branches apart: the replica's branch is
+    # held at its drawn ratios to R1 and C1 (the same rppd and cmim)
+    k_r = rppd_squares("cp", "xrf") / rppd_squares("lpf", "xr1")
+    k_c = cap_nominal("cp", "xcf") / cap_nominal("lpf", "xc1")
+
+    def full(lp):
+        r1, c1, c2, r3, c3v = np.exp(lp)
+        return r1, c1, c2, r3, c3v, k_r * r1, k_c * c1
+
     def resid(lp):
-        zz, hh, rr = network(np.exp(lp), s)
-        return np.concatenate([np.log(zz / z).real, np.log(zz / z).imag, np.log(hh / h).real, np.log(hh / h).imag,
-                               np.log(rr / zr).real, np.log(rr / zr).imag])
+        zz, hh = network(full(lp), s)
+        return np.concatenate([np.log(zz / z).real, np.log(zz / z).imag, np.log(hh / h).real, np.log(hh / h).imag])
 
     fit = least_squares(resid, np.log(p0), method="lm", x_scale=1.0, max_nfev=2000)
-    p = np.exp(fit.x)
-    zz, hh, _ = network(p, s)
+    p = full(fit.x)
+    zz, hh = network(p, s)
     err = float(np.max(np.abs(zz / z - 1)))
     if not fit.success or err > 0.05:
         raise BenchError(f"filter fit: the network's impedance is fitted to within {err * 100:.1f} % only")
@@ -464,8 +472,6 @@ def pump_noise_in_lock(f, s_i, t_on):
 # ------------------------------------------------------------------------------------------- replica -------
 
 REPLICA_CODES = (0, 20, 50, 90, 127)       # the codes the trim rule spans (model/replica.py fit_at interpolates)
-
-
 REPLICA_W0 = 2 * np.pi * 10e6              # rad/s: the fits' frequency scale, one for every code (fit_at mixes them)
 REPLICA_FIT_SPAN = 4                        # the fit reads the open loop up to this many times its crossover
 

@@ -1137,6 +1137,41 @@ read tau2 2.008 / 2.302 / 1.819 ns and rearm_margin 0.921 / 0.176 / 1.405 ns.
   0.405 ns, no slip and no lost edge. rppd was left as drawn, because a shorter tau2 buys re-arm at ss_hot only
   with tau2's floor at ff_cold.
 
+### The pump's matching (release 3, cells/cp.sp and layout/cp.py)
+
+The schematics of commit 74915d2 read cp_mismatch_pct 2.6 / 3.2 / 6.0 % at tt / ss_hot / ff_cold against 3 %.
+Three causes were found and fixed in commit 2a0261e before the pump was drawn; the figures of the causes below are
+those the schematic's comments record from that work.
+
+- **The amplifier's output device sat in triode at code 0.** With the PMOS pair's drain on vpg, vdum stood 47 to
+  84 mV above vcp at vcp = 0.30 V (2.6 / 3.0 % at tt / ss_hot). Fix: the PMOS pair works into its own NMOS diodes
+  and a copy of one adds to the NMOS half, so vpg is driven by the PMOS mirror from vdd in both halves.
+- **The dummy path missed the hold gate's drop.** The pump's currents pass the hold gate into vcp, and the dummy
+  currents went straight into vdum, so at ss_hot the up path's 0.29 V of headroom lost 45 mV on one side only
+  (-7.2 % at code 127). Fix: the replica switches meet at vdo, which an always-on copy of the hold gate joins to
+  vdum.
+- **vdum swung out of the dummy path's range at code 127.** Each one-sided interval puts about 2 ns of current into
+  vdum, and with CF at 2 pF vdum swung 0.48 to 0.13 V (vcp 0.30 V, ff_cold), where the down side's dummy current
+  fell in triode: 289 against 307 uA (-5.9 %). Fix: CF 10 pF and RF 100 kOhm, the same 1 us, so vdum swings about
+  60 mV.
+
+Drawn (the DAC's bits interleaved about one centre, the output and replica switches side by side on each cascode's
+drain, dummies at the ends of each row) and extracted, `signoff run signoff/cp.toml -j 3` on the files of commit d4e9402 read the
+worst mismatch 1.05 / 2.89 / 1.01 % at tt / ss_hot / ff_cold (matching met), the worst at ss_hot being code 0 with vcp
+at 0.30 V.
+
+### The filter's fit with the pump's new replica branch (release 3)
+
+With the pump's RF 100 kOhm and CF 10 pF (commit 2a0261e), the replica's branch on vcp has RF CF = 1.0 us beside
+R1 C1 = 1.08 us, and two series RC branches of one time constant in parallel look like one. The free seven-value
+fit of benches/model.py read R1 11.9 kOhm and C1 90.5 pF at tt (R1 parallel RF, C1 plus CF), and
+tests/test_filter_network.py failed on a filter drawn as designed. Fix: the fit holds the replica's branch at its
+drawn ratios to R1 and C1 (the same rppd and cmim), which leaves five values. At tt it reads R1 13.48 kOhm, C1
+80.2 pF, RF 103.1 kOhm and CF 10.1 pF, and the planted R1 fault still reads 26.7 kOhm (pytest on commit b9f27e1).
+The loop itself does see the branch. From the branches' admittances at 1 MHz, it takes R1's 13.5 kOhm to about
+11.9 kOhm in parallel, against about 12.4 kOhm with the first cut's 51 kOhm and 2 pF. The model bench's bandwidth
+rows read the change.
+
 ### The model's replica state (release 3)
 
 Runs: `signoff sim signoff/lo_synth.toml loop --corner C -j 1 --out /work/runs/helper-model-N` on the extracted
@@ -1144,13 +1179,11 @@ detector and pump. Runs 1 to 3 were the first pass, runs 4 to 6 were on commit 0
 was repeated on their settling runs with later fits (check scripts, not committed). Figures are tt / ss_hot /
 ff_cold.
 
-- **The filter fit folded the replica's CF into C1** (fixed in commit 684f798). With CF at 10 pF and RF at
-  100 kOhm, RF CF (1 us) lies within 10 % of R1 C1 (1.08 us), and the impedance at vcp cannot tell the two
-  branches apart. On the extracted pump at tt the fit read R1 11.9 kOhm, C1 90.4 pF and a replica branch of
-  10.8 MOhm and 5 fF (run helper-model-1). tests/test_filter_network.py failed on main for the same reason.
-  Fix: model_filter.sp makes a second .ac run that drives vcpf, and the fit also matches that impedance. It now
-  reads R1 13.49 kOhm, C1 80.1 pF, RF 102.5 kOhm and CF 10.3 pF on the schematic at tt. The held curve's
-  step_error_pct moved by less than 0.1 point (8.26 to 8.23 % at tt).
+- **The filter fit folded the replica's CF into C1.** On the extracted pump at tt the fit read R1 11.9 kOhm, C1
+  90.4 pF and a replica branch of 10.8 MOhm and 5 fF (run helper-model-1), the failure that main's commit b9f27e1
+  fixed at the same time ("The filter's fit with the pump's new replica branch" above). This branch had fixed it by
+  a second .ac run that drives vcpf (commit 684f798: R1 13.49 kOhm, C1 80.1 pF, RF 102.5 kOhm, CF 10.3 pF on the
+  schematic at tt), and took main's fit in the merge. Runs 1 to 10 used the .ac fit, and runs 11 to 13 use main's.
 - **The replica as a state over-read the loop.** The open loop measured by model_replica.sp was fitted as the
   amplifier's gain, output pole, zero and high poles. At tt that gives 7.6 MHz crossover, 41 degrees of margin,
   the pole at 101 kHz, the zero at 3.9 MHz, and a fit within 7.4 % up to 30 MHz. With it, step_error_pct read
