@@ -980,8 +980,8 @@ def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold):
 
 
 SHARE_DV = (-0.04, 0.0, 0.04)   # V: vcp against vdum in pump_share's three segments
-SHARE_LEAD = 4                  # cycles at the first level ahead of them (the start's first cycles move 0.6 pC)
-SHARE_CYCLES = 6                # cycles a segment; the first after each step is not read
+SHARE_LEAD = 3                  # cycles at the first level ahead of them (the start's first cycles move 0.6 pC)
+SHARE_CYCLES = 4                # cycles a segment; the first after each step is not read
 
 
 def pump_share(run_dir, header_text, cells_path, vdd, f, v_hold, e_lock):
