@@ -1175,15 +1175,15 @@ rows read the change.
 ### The model's replica state (release 3)
 
 Runs: `signoff sim signoff/lo_synth.toml loop --corner C -j 1 --out /work/runs/helper-model-N` on the extracted
-detector and pump. Runs 1 to 3 were the first pass, runs 4 to 6 were on commit 084b29c, and the model's comparison
-was repeated on their settling runs with later fits (check scripts, not committed). Figures are tt / ss_hot /
-ff_cold.
+detector and pump. Runs 1 to 3 were the first pass and runs 4 to 6 were on commit 084b29c. The model's comparison
+was repeated on their settling runs with later fits (check scripts, not committed). Runs 14 to 16 are on commit
+9174e61. Figures are tt / ss_hot / ff_cold.
 
 - **The filter fit folded the replica's CF into C1.** On the extracted pump at tt the fit read R1 11.9 kOhm, C1
   90.4 pF and a replica branch of 10.8 MOhm and 5 fF (run helper-model-1), the failure that main's commit b9f27e1
   fixed at the same time ("The filter's fit with the pump's new replica branch" above). This branch had fixed it by
   a second .ac run that drives vcpf (commit 684f798: R1 13.49 kOhm, C1 80.1 pF, RF 102.5 kOhm, CF 10.3 pF on the
-  schematic at tt), and took main's fit in the merge. Runs 1 to 10 used the .ac fit, and runs 11 to 13 use main's.
+  schematic at tt), and took main's fit in the merge. Runs 1 to 6 used the .ac fit, and runs 11 and later use main's.
 - **The replica as a state over-read the loop.** The open loop measured by model_replica.sp was fitted as the
   amplifier's gain, output pole, zero and high poles. At tt that gives 7.6 MHz crossover, 41 degrees of margin,
   the pole at 101 kHz, the zero at 3.9 MHz, and a fit within 7.4 % up to 30 MHz. With it, step_error_pct read
@@ -1203,12 +1203,14 @@ ff_cold.
   worse (16.1 % at tt with the state), because the charge reaches the replica's integrator through vdum. Fix:
   the kernel moves g_share (vcp - vcpf) from the output current into the dummy current (Pump.g_share,
   model/replica.py). g_share is measured by benches/loop.py's pump_share with the replica held and vcp held
-  -40, 0 and +40 mV from vdum, and reads 33.9 / 33.4 / 34.5 uS. On the settling runs of runs 4 to 6, the
-  state with g_share reads 5.85 / 4.85 / 2.69 %.
+  -40, 0 and +40 mV from vdum, and reads 34.0 / 33.5 / 34.7 uS. Runs 14 to 16 read step_error_pct 5.84 / 4.85 /
+  2.64 %, and step_error_held_pct (no state) 8.26 / 6.62 / 5.47 %. The bench took 12.6 / 12.3 / 13.8 minutes.
+  pump_share took 0.55 / 0.58 / 0.55 of them, measure_replica 0.01 to 0.02, and the second comparison about 0.04.
 - **The share deck's first cycles.** The first three cycles after the operating point move up to 0.6 pC, and
   with only two cycles skipped they put q(-40 mV) at +25 fC instead of +5.9 fC at ss_hot, which made g_share
-  68 uS. Fix: four lead cycles that are not read.
+  68 uS. Fix: lead cycles that are not read (three since commit 9174e61, with the first cycle of each segment
+  skipped).
 - **What ss_hot's 17.6 % was.** That figure came from the schematics of release 2. The release-3 schematics
-  (drawn detector and pump as schematics, run helper-model-7 with a scratch configuration without their layout
-  keys) read 9.36 % at ss_hot with the held curve. The extracted blocks read 6.60 %. The pump's replica path and
+  (drawn detector and pump as schematics, run helper-model-7 on commit 084b29c with a scratch configuration
+  without their layout keys) read 9.36 % at ss_hot with the held curve. The extracted blocks read 6.60 %. The pump's replica path and
   RF CF changes of release 3 are the likely cause, but the release-2 pump was not rerun.
