@@ -395,7 +395,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The replica as a state of the model (vdum, CD, the amplifier's gain and zero), or the cause found and
        modelled.
      - ``model_agreement`` under 10 % at every corner. The specification's limit stays 20 %.
-     - open (release 3). ``model_agreement`` reads 11.2 / 14.5 / 14.2 % (the CI run of commit b2167d5).
+     - met in release 3 (the table below). ``model_agreement`` reads 5.84 / 4.85 / 2.64 % on the extracted
+       blocks, 11.2 / 14.5 / 14.2 % before (the CI run of commit b2167d5).
 
    * - RV16
      - The fault that must move a model row (R1 at half width) runs only in a release run, because its rerun
@@ -474,3 +475,56 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - met at the three corners. The loop bench's offsets lie on the long side and it reads re-arm against
        either input (``loop_lost_edges`` 0); ``pfd_rearm`` 0.18 ns at ss_hot, 0.10 ns at the ss_cold crossing
        (pending there).
+
+Release 3: the drawn detector and pump
+--------------------------------------
+
+Release 3 draws the detector and the pump and puts their extracted netlists back into every bench that holds
+them. The findings below touch these two blocks; each status is read again on the extracted blocks, from
+the clean-clone CI run of commit @CI@ unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - id
+     - what the drawn blocks change
+     - status on the extracted blocks
+
+   * - DR1
+     - The retime flops and the divider are schematics, but their timing is taken from the detector's
+       replicas (mclk, rck), which are now drawn beside the tau2 cell so that their wiring matches.
+     - met. ``retime_words`` 0 at every corner; the loop bench's settling run reads setup 2.80 / 2.82 / 2.64 ns
+       and hold 1.81 / 1.38 / 1.96 ns at tt / ss_hot / ff_cold.
+
+   * - DR7
+     - tau1 is set by the flop's reset path, whose wiring grew with the drawing. The drivers of the long reset
+       nets were doubled to hold re-arm at ss_hot (``doc/failures.md``, the drawn detector).
+     - pending (``pfd_sr:spec:pfd_tau1``, ``inband_folding``). tau1 0.296 / 0.414 / 0.222 ns against 0.3 to
+       0.6 (0.242 / 0.333 / 0.182 on the schematics), re-arm 0.905 / 0.168 / 1.401 ns (``rearm`` met), no
+       slip and no lost edge. In-band 4.42 / 1.94 / 4.49 dB against 3 dB (7.68 / 1.92 / 3.66 on the schematics).
+
+   * - DR8
+     - vcp's swing with the one-sided pulses depends on C2 and the pump's output capacitance, which the
+       extraction adds to.
+     - met. vcp 0.54 to 0.75 / 0.40 to 0.64 / 0.64 to 0.87 V in the loop bench's settling runs at tt / ss_hot /
+       ff_cold, and ``model_vcp_margin`` 0.163 / 0.106 / 0.161 V over the model's channels.
+
+   * - DR9
+     - The hold gate and its copy in the replica path are drawn side by side; hold still joins vo to vdum.
+     - met. ``hold_leakage`` 0.026 / 0.278 / 0.048 nA against 10 nA on the extracted pump, ``preset_error``
+       at most 1.01 mV, and the logic's fault (hold without the watchdog) caught.
+
+   * - RV12
+     - The skewed curves' linearity is read on the extracted detector and pump.
+     - pending (``inband_folding`` and the detector's rows). ``pfd_lin_01`` 4.26 / 6.50 / 2.07 ps (1.25 /
+       2.63 / 1.74 on the schematics), ``pfd_lin_10`` 2.02 / 1.46 / 1.37 ps, ``pfd_deadzone`` 19.7 / 24.9 /
+       13.1 ps, all against 2 ps. ``pfd_kink`` 0.661 / 1.045 / 0.406 ns and tau2 1.995 / 2.280 / 1.805 ns hold.
+
+   * - RV15
+     - The model carries the pump's replica loop as a state (``model/replica.py``: the amplifier's gain, pole,
+       zero and high poles from ``benches/lib/model_replica.sp``) and the charge that the switches' inner nodes
+       move between vcp and vdum each period (``Pump.g_share``, 34 uS, from the loop bench's ``pump_share``
+       deck). Without the second term the state read 20.0 / 18.5 / 12.6 %.
+     - met. ``model_agreement`` 5.84 / 4.85 / 2.64 % (under 10 % at every corner; the limit stays 20 %),
+       and 8.26 / 6.62 / 5.47 % for the model without the replica state (``step_error_held_pct``).

@@ -83,15 +83,43 @@ supply_pushing is read with); model_vcp_margin 0.163 / 0.108 / 0.158 V; gate_sha
 `doc/model_noise_fm_ss_hot.png` (a `signoff sim` run of commit 66e7686) are not yet redrawn from this run;
 `doc/tuning.png`, `doc/lock_tt.png` and `doc/step_agreement.png` are release 2's (commit 328f6df).
 
+## Drawn blocks (release 3)
+
+The detector and the charge pump are drawn by one klayout.db script each (`layout/pfd_sr.py`, `layout/cp.py`,
+with the kit's PCells placed through `layout/sg13.py`), written to `build/gds` by `make layout` and never
+committed. Each has its own sign-off configuration (`signoff/pfd_sr.toml`, `signoff/cp.toml`): DRC on the kit's
+deck, LVS against the schematic, extraction, and the block's bench on the extracted netlist at the three corners.
+The synthesizer's configuration gives both their layout, so the loop, spur, retime and model benches simulate the
+extracted netlists too.
+
+| block | size (um) | area (um2) | wiring (fF) | DRC | LVS | block row (limit) | tt / ss_hot / ff_cold |
+|---|---|---|---|---|---|---|---|
+| pfd_sr | 60.5 x 59.6 | 3605 | 231 | 0 errors | match | rearm (at least 0.15 ns) | 0.905 / 0.168 / 1.401 ns |
+| cp | 332.2 x 129.5 | 43013 | 971 | 0 errors | match | matching (at most 3 %) | 1.05 / 2.89 / 1.01 % |
+
+Figures of the clean-clone CI run of commit @CI@. On the schematics the re-arm margin read 0.921 / 0.176 / 1.405 ns (the clean-clone CI run
+of commit b2167d5) and the pump's mismatch 2.6 / 3.2 / 6.0 % (that of commit 74915d2). The pump's rework before
+it was drawn and the detector's three drawings are in `doc/failures.md`. The pump's area is mostly its three MIM
+capacitors (CD 20 pF, CF 10 pF and the amplifier's CC 5 pF), placed with their bottom plates on the supply or on
+vcpf, the quiet side. In the detector the flop is drawn once and placed twice mirrored, so both reset paths carry
+the same wiring; in the pump the DAC's bits are interleaved about one centre and the output and replica switches
+sit side by side on each cascode's drain, with dummies at the ends of each row (`doc/layout.png`).
+
 ### The whole transistor loop at tt (`make loop-transistors`)
 
-`make loop-transistors` on commit 5de03c0 (in a clean clone, 154.5 minutes on one thread beside six other
-workers) ran the whole transistor deck, 406 transistors, on channel LK (band 13, skew (1,0), pump code 31) at
-50 points a cycle, from the fit's vctrl shifted by the deck's own predicted step error. It started 469 ppm off
-in its own cycles, **locked to 50 ppm in 0.88 us**, took the 0.5 ns reference step at 1.2 us with a peak of
-2120 ppm and settled in 1.12 us, and read **0.16 ppm** over its last 0.5 us at 14.63 mW (plot
-`doc/lock_transistors_tt.png`). Its first pass read the held deck 142 ppm below its fit; that was the fit's
-table laid on the vctrl source rather than on vctrl itself, fixed since in the loop bench (below).
+`make loop-transistors` on commit 5c66007 (in a clean clone, 85.9 minutes on one thread beside other workers) ran
+the whole transistor deck, 410 transistors with the detector and the pump extracted, on channel LK (band 13, skew
+(1,0), pump code 31) at 50 points a cycle. It started 314 ppm off in its own cycles and locked, with a slow
+tail: its sliding 100 ns windows read 16.8 to 71.6 ppm from 0.6 us to the step, so the run prints no lock time to
+50 ppm. It took the 0.5 ns reference step at 1.2 us with a peak of 2000 ppm and settled within 50 ppm in 1.24 us,
+and it read **38.7 ppm** over its last 0.5 us at 14.66 mW, vcp between 0.56 and 0.78 V (plot
+`doc/lock_transistors_tt.png`). The error keeps one sign for about a microsecond after each move of vcp, because
+the pump's replica reads vcp through its 1 us RF CF (`doc/failures.md`, the whole transistor loop on the drawn
+blocks).
+
+On the schematics of release 2 closed, `make loop-transistors` on commit 5de03c0 (154.5 minutes beside six other
+workers, 406 transistors) locked to 50 ppm in 0.88 us, took the step with a peak of 2120 ppm, settled in 1.12 us,
+and read 0.16 ppm over its last 0.5 us at 14.63 mW.
 
 Release 2's cells had not locked in the same run (commit 4210384, 916 ppm after 2.7 us): the trapezoidal
 rule ran that deck's oscillator at about 23 points a cycle and its fit at 37, so the deck's own lock point

@@ -1214,3 +1214,29 @@ was repeated on their settling runs with later fits (check scripts, not committe
   (drawn detector and pump as schematics, run helper-model-7 on commit 084b29c with a scratch configuration
   without their layout keys) read 9.36 % at ss_hot with the held curve. The extracted blocks read 6.60 %. The pump's replica path and
   RF CF changes of release 3 are the likely cause, but the release-2 pump was not rerun.
+
+### The whole transistor loop on the drawn blocks (release 3)
+
+`make loop-transistors` on commit 5c66007 (a clean clone, 85.9 minutes on one thread) ran the whole transistor
+deck with the extracted detector and pump. It locked, but with a slow tail that the run of commit 5de03c0 did
+not have. Its sliding 100 ns windows read 16.8 to 71.6 ppm from 0.6 us to the 0.5 ns step at 1.2 us, all of one
+sign, so no lock time is printed. After the step they read -56.7 to 16.4 ppm from 1.9 us on, mostly negative, and
+the last 0.5 us read 38.7 ppm against 0.16 ppm in the earlier run. The loop bench's settling runs show the same tail: freq_error_ppm 25.6 / 34.2 / 32.6 at tt / ss_hot /
+ff_cold in the runs of commit 9174e61, against 8.3 / 30.9 / 7.6 in the clean-clone CI run of commit b2167d5.
+
+Cause: the pump's replica compares vdum with vcpf, vcp through RF CF = 1 us since commit 2a0261e (0.1 us
+before). After any move of vcp, vcpf lags for about a microsecond. Over that time the switches' inner nodes move
+g_share (vcp - vcpf) from the output into the dummy path (34 uS, the model's Pump.g_share), and the replica
+answers it with the up current. That is a pole and zero near 160 kHz, beside the loop's zero at 147 kHz, and it
+settles with the 1 us time constant. Not changed in release 3. RF CF was raised so that vdum does not swing out of
+the dummy path's range at code 127 (the pump's matching, above), and a shorter RF CF needs either a smaller RF,
+which loads vcp in parallel with R1, or a smaller CF, which brings the swing back. The lock rows hold with the
+tail (at most 50 ppm).
+
+### CI's verdict of a passing block (release 3)
+
+The clean-clone CI run of commit 82abb3f ended in a failure although every sign-off had ended well: `.ci/run` read
+each configuration's verdict with `SIGNOFF (PASS|OPEN|...) NAME( |$)`, and a passing verdict is written
+`SIGNOFF PASS cp: ...`, with a colon after the name. No configuration had passed before cp. Fix: the name may be
+followed by a colon. In the same run the loop bench took 17.1 / 16.5 / 18.3 minutes at tt / ss_hot / ff_cold (20 in
+CI), and 12.6 / 12.3 / 13.8 on its own in the runs of commit 9174e61 (15), so its pending entry is closed.
