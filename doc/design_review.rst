@@ -287,10 +287,11 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        README.
      - CI within 30 minutes a bench and corner and 45 minutes in all. The recorded whole-transistor lock at
        tt.
-     - partly met. ``make loop-transistors`` on commit 5de03c0 locked the whole transistor loop at tt to
-       0.16 ppm (lock in 0.88 us, 154.5 minutes); the loop bench reads 0 count and sign errors at every corner.
-       The clean-clone CI run of commit b2167d5 took 3112 s, its loop bench 18.2 / 17.9 / 20.5 minutes a corner
-       (``loop_bench_time``).
+     - met. ``make loop-transistors`` on commit 5de03c0 locked the whole transistor loop at tt to 0.16 ppm
+       (lock in 0.88 us, 154.5 minutes), and on commit 5c66007, with the detector and the pump extracted, to
+       38.7 ppm over its last 0.5 us with a slow tail (85.9 minutes; README). The loop bench reads 0 count and
+       sign errors at every corner. The clean-clone CI run of commit 7533227 took 1850 s, its loop bench 16.4 /
+       16.1 / 17.4 minutes a corner.
 
    * - RV8
      - The tuning bench runs 110 minutes a corner, because bands whose divider gives no output run to the
@@ -406,10 +407,10 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The model bench within 8 minutes a corner (its pump sweep, 6.8 minutes, and its curves, 3.7 and 3.5,
        are most of its 17), and every bench within 20 minutes a corner on a loaded machine.
      - The model-row fault in every CI run. CI within 45 minutes.
-     - partly met. The clean-clone CI run of commit b2167d5 took 3112 s with the model-row fault still at
-       release only. Its benches took at most: loop 18.2 / 17.9 / 20.5 minutes (``loop_bench_time``, pending),
-       model 18.7, tuning 16.1, pushing 10.4, retime 10.2, mmd_delay 7.0, ramp_check 6.6, cp 6.1, div2_sense 6.0,
-       pfd 5.0, the spur bench 2.5 a run. Every time-out is 30 minutes.
+     - partly met. The clean-clone CI run of commit 7533227 took 1850 s with the model-row fault still at
+       release only. Its benches took at most: loop 16.4 / 16.1 / 17.4 minutes, model about 11.5, pushing 8.5,
+       tuning 6.2, retime 4.0; in their own configurations, the pump's bench about 9.4 minutes a corner and
+       the detector's about 4.7. Every time-out is 30 minutes.
 
    * - RV17
      - The crossings had not been run, and the project cited documents outside it. No block bench had run
@@ -481,7 +482,7 @@ Release 3: the drawn detector and pump
 
 Release 3 draws the detector and the pump and puts their extracted netlists back into every bench that holds
 them. The findings below touch these two blocks; each status is read again on the extracted blocks, from
-the clean-clone CI run of commit @CI@ unless another run is named.
+the clean-clone CI run of commit 7533227 unless another run is named.
 
 .. list-table::
    :header-rows: 1
