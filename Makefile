@@ -39,7 +39,7 @@ loop: deps
 loop-transistors: deps
 	@$(PYTHON) -m model.channels $(CHANNEL)
 	@$(MAKE) --no-print-directory layout
-	signoff extract $(CONFIG) pfd_sr cp
+	signoff extract $(CONFIG) $(DRAWN)
 	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/design/loop_transistors.py
 
 pytest: deps

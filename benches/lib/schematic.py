@@ -10,28 +10,30 @@ CELLS = Path(__file__).resolve().parents[2] / "cells"
 CMIM_F_PER_UM2 = 1.5e-15
 
 
-def cap_cmim(subckt, inst):
-    """Nominal capacitance (F) of cap_cmim instance `inst` of cells/{subckt}.sp, m units included."""
+def _instance(subckt, inst, device):
+    """The line of `device` instance `inst` in cells/{subckt}.sp's subcircuit, its comment cut."""
     text = (CELLS / f"{subckt}.sp").read_text()
     body = re.search(rf"(?ims)^\.subckt\s+{subckt}\s.*?^\.ends", text)
-    line = re.search(rf"(?im)^{inst}\s.*cap_cmim.*$", body.group(0)) if body else None
+    line = re.search(rf"(?im)^{inst}\s.*{device}.*$", body.group(0)) if body else None
     if not line:
-        raise ValueError(f"no cap_cmim {inst} in cells/{subckt}.sp")
-    s = line.group(0).split("$")[0]
-    w = float(re.search(r"\bw=([\d.]+)u", s).group(1))
-    ll = float(re.search(r"\bl=([\d.]+)u", s).group(1))
+        raise ValueError(f"no {device} {inst} in cells/{subckt}.sp")
+    return line.group(0).split("$")[0]
+
+
+def _um(s, key):
+    return float(re.search(rf"\b{key}=([\d.]+)u", s).group(1))
+
+
+def cap_cmim(subckt, inst):
+    """Nominal capacitance (F) of cap_cmim instance `inst` of cells/{subckt}.sp, m units included."""
+    s = _instance(subckt, inst, "cap_cmim")
     m = re.search(r"\bm=(\d+)", s)
-    return CMIM_F_PER_UM2 * w * ll * (int(m.group(1)) if m else 1)
+    return CMIM_F_PER_UM2 * _um(s, "w") * _um(s, "l") * (int(m.group(1)) if m else 1)
 
 
 def rppd_squares(subckt, inst):
     """Squares (l / w) of rppd instance `inst` of cells/{subckt}.sp."""
-    text = (CELLS / f"{subckt}.sp").read_text()
-    body = re.search(rf"(?ims)^\.subckt\s+{subckt}\s.*?^\.ends", text)
-    line = re.search(rf"(?im)^{inst}\s.*rppd.*$", body.group(0)) if body else None
-    if not line:
-        raise ValueError(f"no rppd {inst} in cells/{subckt}.sp")
-    s = line.group(0).split("$")[0]
+    s = _instance(subckt, inst, "rppd")
     if re.search(r"\bm=", s):
         raise ValueError(f"rppd {inst} of cells/{subckt}.sp has m: squares are not its resistance")
-    return float(re.search(r"\bl=([\d.]+)u", s).group(1)) / float(re.search(r"\bw=([\d.]+)u", s).group(1))
+    return _um(s, "l") / _um(s, "w")
