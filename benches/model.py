@@ -21,7 +21,9 @@ one ngspice run after another, one thread each:
   E_FINE steps over the MASH's span around the lock point ((0,1) out, then back down to BACK_TO, each point
   there averaged over two cycles; then again around e = T/2 - tau1 in KINK_STEP steps, a second deck),
   tau1 and tau2 from the up pulse's width at e = 0 in (0,0) and (1,1), the mclk and rck delays; the leakage
-  with hold (benches/lib/model_pump.sp).
+  with hold (benches/lib/model_pump.sp). Then the same with the replica free in each skewed state, a 0.2 ns step
+  of e from the lock point: the charge's change over the held curve's (pump_free_*), and the replica's loop
+  opened at vdum, .ac at REPLICA_CODES (benches/lib/model_replica.sp), which the model's linear loop closes.
 - filter: .ac of the pump in its locked steady state, cells/lpf.sp and the varactors' measured capacitance on
   vctrl; the elements R1, C1, C2, R3, C3 and the replica's RC fitted to the impedance at vcp and the transfer
   to vctrl (benches/lib/model_filter.sp).
@@ -109,6 +111,11 @@ E_UNSKEWED = {"00": 0.5e-9, "11": 1.5e-9}    # (0,0): e = 0 for tau1 and integer
                                              # around 0 (skew off, integer and fractional) with margin
 CLK_Q_MAX = 0.6e-9                       # a flop's clock to Q (0.27 ns at tt), with margin
 LEAD_CYCLES = 1                          # the first cycle after the operating point is not read
+FREE_STEP = 0.2e-9                       # the free replica's check: a step of the phase error from the lock point,
+FREE_LEAD = 2                            # held cycles (the first after the operating point clears the flops), then
+FREE_PRE, FREE_POST = 5, 20              # free ones before and after the step, the first FREE_SKIP after it not
+FREE_SKIP = 8                            # read (the replica's slow mode is about 6 cycles at tt)
+FREE_RELTOL = 1e-3                       # a 20 fC step read over 13 cycles: the curve's reltol is not needed
 LOCK_EST = {"00": 0.0, "11": 0.0, "01": 2.0e-9, "10": -2.0e-9}   # tau2 is 1.6 to 2.3 ns at every corner
 MMD_WORDS = [7, 12, 9, 14, 8, 11, 13, 10]   # each ratio once (at tt the same ratio's edges agreed within 3 ps)
 LOCK_SPAN = 1.38e-9                      # the MASH's phase error, under 2 ck periods (model/linear.py)
@@ -226,12 +233,13 @@ def fdiv_pwl(vdd, rises, t_low, edge):
     return pts
 
 
-def pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, tag):
+def pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, tag, lead=LEAD_CYCLES, free=False):
     """One model_pump.sp deck with one transient a state of `seqs` ({state: e sequence}); per state the raw file,
-    the read cycles' (charge, up's on-time, dn's on-time) by e, and the e of the cycles left out. Returns (the
-    deck's log, {state: (raw, pts, dropped)})."""
+    the read cycles' (charge, up's on-time, dn's on-time) by e in cycle order, and the e of the cycles left out
+    (the first `lead` cycles are not read). free: the replica's ties opened after the lead cycles, so it follows
+    the cycles as in the loop. Returns (the deck's log, {state: (raw, pts, dropped)})."""
     t0 = 4e-9
-    runs = []
+    runs = [f"option reltol={FREE_RELTOL}"] if free else []
     n_max = max(len(v) for v in seqs.values())
     ref_rises = [t0 + k * T_REF for k in range(n_max + 1)]
     ref = pwl_text(edge_pwl(vdd, ref_rises, T_REF / 2, 20e-12))
@@ -239,7 +247,11 @@ def pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, tag):
         div = fdiv_pwl(vdd, [t0 + k * T_REF + e for k, e in enumerate(seq)], t_low, 30e-12)
         t_stop = t0 + len(seq) * T_REF + 1e-9
         runs += [f"alter vsr dc={vdd * int(st[0])}", f"alter vsd dc={vdd * int(st[1])}",
-                 f"alter @vdiv[pwl] = [ {pwl_text(div)} ]",
+                 f"alter @vdiv[pwl] = [ {pwl_text(div)} ]"]
+        if free:
+            t_free = t0 + lead * T_REF - 1e-9
+            runs.append(f"alter @vfix[pwl] = [ 0 1 {t_free:.4e} 1 {t_free + 20e-12:.4e} 0 ]")
+        runs += [
                  f"tran 20p {t_stop:.4e} 0 20p",
                  f"write {tag}_{st}.raw v(ref) v(div) v(up) v(dn) v(mclk) v(rck) i(vmeas) v(xpfd.r_clkneg)",
                  "destroy all"]
@@ -272,7 +284,7 @@ def pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, tag):
         ur = crossings(t, raw["v(up)"], half)
         dr = crossings(t, raw["v(dn)"], half)
         pts, dropped = {}, []
-        for k in range(LEAD_CYCLES, len(seq)):
+        for k in range(lead, len(seq)):
             a, b = bounds[k], bounds[k + 1]
             tr_k = t0 + k * T_REF
             fired = (np.sum((ur > tr_k) & (ur <= tr_k + CLK_Q_MAX)) == 1
@@ -371,6 +383,29 @@ def measure_pump(run_dir, header, netlist, vdd, bias, t_low=None):
         lock[st] = dict(e=el, t_up=up, t_dn=dn)
     return dict(curve=curve, leak=leak, tau1=tau1, tau2=tau2, t_mclk=t_mclk, t_rck=t_rck, lock=lock,
                 slope_ref=float(np.median(slope_ref)), lost=lost)
+
+
+def measure_pump_free(run_dir, header, netlist, vdd, pump, t_low):
+    """The detector's and pump's gain with the replica free against the held curve's, in each skewed state: the
+    divider at the state's lock point for FREE_LEAD held and FREE_PRE free cycles, then FREE_STEP later for
+    FREE_POST; the charge's change (post-step cycles FREE_SKIP + 1 on, less the last three pre-step cycles) over
+    the held curve's change between the same two errors. Returns {state: ratio}."""
+    seqs = {}
+    for st in ("01", "10"):
+        e0 = round(pump["lock"][st]["e"] / 1e-12) * 1e-12
+        seqs[st] = [e0] * (FREE_LEAD + FREE_PRE) + [round((e0 + FREE_STEP) / 1e-12) * 1e-12] * FREE_POST
+    _, cyc = pump_cycles(run_dir, header, netlist, vdd, seqs, t_low, "pump_free", lead=FREE_LEAD, free=True)
+    out = {}
+    for st, seq in seqs.items():
+        _, pts, dropped = cyc[st]
+        e0, e1 = seq[0], seq[-1]
+        if dropped or len(pts.get(e0, [])) != FREE_PRE or len(pts.get(e1, [])) != FREE_POST:
+            raise BenchError(f"free pump run {st}: cycles left out at {', '.join(f'{x * 1e9:+.3f}' for x in dropped)} ns")
+        dq = np.mean([p[0] for p in pts[e1][FREE_SKIP:]]) - np.mean([p[0] for p in pts[e0][2:]])
+        c = np.asarray(pump["curve"][st])
+        dq_held = float(np.interp(e1, c[:, 0], c[:, 1]) - np.interp(e0, c[:, 0], c[:, 1]))
+        out[st] = float(dq / dq_held)
+    return out
 
 
 def measure_preset(run_dir, header, netlist, vdd):
@@ -972,6 +1007,8 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     cv = step("cvar_delays", measure_cvar, run_dir, header, netlist, vdd, band, c_trap)
     t_mmd = step("mmd", measure_mmd, run_dir, header, netlist, vdd, cv["f_ck"])
     pump = step("pump", lambda *a: measure_pump(*a, t_low=1.0 / cv["f_ck"]), run_dir, header, netlist, vdd, bias)
+    free = step("pump_free", measure_pump_free, run_dir, header, netlist, vdd, pump, 1.0 / cv["f_ck"])
+    rep, rep_fig = step("replica", measure_replica, run_dir, header, netlist, vdd, bias["vmid"])
     c_lock = float(np.interp(v_mid, [c[0] for c in cv["c_var"]], [c[1] for c in cv["c_var"]]))
     filt = step("filter", measure_filter, run_dir, header, netlist, vdd, c_lock)
     cpn = step("pump_noise", measure_pump_noise, run_dir, header, netlist, vdd, bias)
@@ -994,7 +1031,8 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         osc=Oscillator(points=points, c_var=cv["c_var"], vctrl_min=lo, vctrl_max=hi),
         div=Dividers(t_div2=cv["t_div2"], t_cml2cmos=cv["t_cml2cmos"], t_mmd=t_mmd, latency_ck=1),  # fdiv retimed on ck (cells/mmd_ext.sp)
         pfd=Detector(tau1=pump["tau1"], tau2=pump["tau2"], t_mclk=pump["t_mclk"], t_rck=pump["t_rck"]),
-        pump=Pump(code=PUMP_CODE, i_unit=bias["i_unit"], vcp=bias["vmid"], curve=pump["curve"], leak_hold=pump["leak"]),
+        pump=Pump(code=PUMP_CODE, i_unit=bias["i_unit"], vcp=bias["vmid"], curve=pump["curve"], leak_hold=pump["leak"],
+                  replica=rep),
         filt=Filter(r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], r3=filt["r3"], c3=filt["c3"], c_var=filt["c_var"],
                     replica=filt["replica"], r_preset=float(np.mean(list(r_pre.values())))),
         noise=Noise(osc_phase=l_osc, pump_current=pump_noise, ref_jitter=jit["ref"], div_jitter=jit["div"],
@@ -1026,6 +1064,8 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                          "flop did not fire once (the detector's re-arm exceeded) left out: "
                          + (", ".join(f"{st} at {', '.join(f'{x * 1e9:+.2f}' for x in v)} ns"
                                       for st, v in pump["lost"].items() if v) or "none"),
+            "pump.replica": "benches/lib/model_replica.sp: the replica's loop opened at vdum, .ac, codes "
+                            + ", ".join(map(str, REPLICA_CODES)) + f", vcp held at vmid ({bias['vmid']:.4f} V)",
             "filt": "benches/lib/model_filter.sp: .ac at vcp, network fitted to Z and vctrl / vcp (replica: r in "
                     "series with c_a; c_b = 0: CD joins vcpf to vdum, which the replica loop keeps on vcpf, "
                     f"so it carries no current seen from vcp); fit within {filt['fit_err'] * 100:.2f} %",
@@ -1091,6 +1131,10 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     if all(by_p0):
         fig["t_mmd_p0_step_ps"] = (np.mean(by_p0[1]) - np.mean(by_p0[0])) * 1e12
     fig["leak_hold_na"] = pump["leak"] * 1e9
+    for st, r in free.items():
+        fig[f"pump_free_{st}_ratio"] = r
+    fig["pump_free_gain_pct"] = max(abs(r - 1) for r in free.values()) * 100
+    fig.update(rep_fig)
     fig.update(r1_kohm=filt["r1"] / 1e3, c1_pf=filt["c1"] * 1e12, c2_pf=filt["c2"] * 1e12, r3_kohm=filt["r3"] / 1e3,
                c3_pf=filt["c3"] * 1e12, c_var_lock_pf=filt["c_var"] * 1e12, replica_r_kohm=filt["replica"]["r"] / 1e3,
                replica_c_pf=filt["replica"]["c_a"] * 1e12, filter_fit_pct=filt["fit_err"] * 100)

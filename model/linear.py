@@ -3,10 +3,12 @@
 Open loop, time error at the detector to time error of the divider's edge (lo_synth architecture, Loop,
 calibration and budgets; benches/design/loop_ac.py):
 
-    T(f) = Kpd Kvco Zc(f) / (N j 2 pi f) exp(-j pi f T_ref)
+    T(f) = Kpd R(f) Kvco Zc(f) / (N j 2 pi f) exp(-j pi f T_ref)
 
 Kpd = dQ/de at the lock point (the measured pump curve of the skew state in use, scaled to the trimmed code;
-the mean current is Kpd e / T_ref), Kvco = df_osc/dvctrl of the band at the lock point (model/osc.py), N =
+the mean current is Kpd e / T_ref), R(f) the pump's output current against the held curve's with its replica
+loop closed (model/replica.py output_share, the replica's loop measured at the code, up's share of a period
+at the state's lock point), Kvco = df_osc/dvctrl of the band at the lock point (model/osc.py), N =
 f_osc / f_ref, Zc = vctrl / I for a current into vcp (model/filt.py's network, the varactors' capacitance at
 the lock point from Blocks.osc.c_var), the half-period delay of the sampled detector.
 
@@ -38,7 +40,8 @@ one-sided charge raises vcp, below vmid; (1,0) above).
 
 import numpy as np
 
-from .core import Core
+from . import replica
+from .core import Core, reset_delays
 from .filt import Network
 from .osc import N_BANDS
 
@@ -180,6 +183,19 @@ def pump_gain(core, state, code, e0=None, span=0.5e-9):
     return float(np.polyfit(e[m], q[m], 1)[0])
 
 
+def replica_share(core, state, code, f):
+    """The pump's output current against the held curve's for phase errors at f, with the replica loop closed
+    (model/replica.py output_share), up's share of a period taken at the state's lock point. Ones where the blocks
+    carry no replica."""
+    f = np.atleast_1d(f)
+    fit = replica.fit_at(core.replica_fits, code)
+    if fit is None:
+        return np.ones(f.shape, complex)
+    e = lock_point_e(core, state, code)
+    r_ref, _ = reset_delays(core.blocks.pfd, int(state[0]), int(state[1]))
+    return replica.output_share(fit, f, (max(e, 0.0) + r_ref) / T_REF)[0]
+
+
 def open_loop(core, band, code, v_lock, state, f):
     osc = core.osc
     kvco = float(osc.kvco(band, v_lock))
@@ -187,8 +203,9 @@ def open_loop(core, band, code, v_lock, state, f):
     net = Network(core.blocks.filt, cvar=osc.cvar_at(v_lock, core.blocks.filt.c_var))
     _, zc = net.transfer(f)
     kpd = pump_gain(core, state, code)
-    T = kpd * kvco * zc / (n * 2j * np.pi * f) * np.exp(-1j * np.pi * f * T_REF)
-    return T, dict(kvco=kvco, n=n, kpd=kpd, cvar=net.cvar)
+    share = replica_share(core, state, code, f)
+    T = kpd * share * kvco * zc / (n * 2j * np.pi * f) * np.exp(-1j * np.pi * f * T_REF)
+    return T, dict(kvco=kvco, n=n, kpd=kpd, share=share, cvar=net.cvar)
 
 
 def crossover(f, T):

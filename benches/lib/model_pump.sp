@@ -8,7 +8,7 @@
 * never does). One transient a skew state (00, 11, 01, 10); then the pump's leakage with hold.
 * The replica loop is held at its lock point: the amplifier's output vpg at the value the locked steady state
 * gives it (both sources steered to the replica node, first operating point), and the replica node vdum on vcp
-* (vmid), which the loop keeps it at on average. The curve is then the pump's charge with its replica at the
+* (vmid), which the loop keeps it at on average; a free run opens both ties in its lead cycle. The curve is then the pump's charge with its replica at the
 * lock point, free of the sweep's history (left free, the replica follows the sweep within a few cycles and the
 * curve depends on its order; with vpg alone held, vdum integrates the dummy path's imbalance and drifts).
 * Tokens @...@ are filled by benches/model.py.
@@ -29,9 +29,11 @@ xcp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas 
 vmeas vcpx vcp 0
 evcp vcp 0 vmid 0 1    $ vcp held at the ladder's vmid (the window's centre)
 vpgfix xcp.vpg vpgs 0
-rpgfix vpgs 0 1e15     $ open for the first operating point, then a short
-edum dums 0 vmid 0 1
-rdumfix xcp.vdum dums 1e15   $ likewise
+spgfix vpgs 0 fix 0 tie      $ open for the first operating point, then closed (held runs) or opened in the lead
+edum dums 0 vmid 0 1         $ cycle (free runs)
+sdumfix xcp.vdum dums fix 0 tie
+vfix fix 0 pwl(0 0 1 0)
+.model tie sw vt=0.5 vh=0.1 ron=1e-3 roff=1e15
 * the operating point that fixes vpg is taken with both flops held cleared (latch nodes tied to vdd through
 * rclr, rcld): left free, at 1.14 V it can find the flops at a mid-level solution (q 0.55 V, up and dn high),
 * which puts vpg at vdd
@@ -54,8 +56,7 @@ echo "vpg_lock = $&vpg0"
 destroy op1
 alter rclr r=1e15
 alter rcld r=1e15
-alter rpgfix r=1e-3
-alter rdumfix r=1e-3
+alter @vfix[pwl] = [ 0 1 1 1 ]
 alter vpgfix dc=$&vpg0
 @RUNS@
 * the pump's leakage into vcp with hold asserted, detector idle (operating point)
