@@ -22,17 +22,16 @@ one ngspice run after another, one thread each:
   there averaged over two cycles; then again around e = T/2 - tau1 in KINK_STEP steps, a second deck),
   tau1 and tau2 from the up pulse's width at e = 0 in (0,0) and (1,1), the mclk and rck delays; the leakage
   with hold (benches/lib/model_pump.sp). Then the same with the replica free in each skewed state, a 0.2 ns step
-  of e from the lock point: the charge's change over the held curve's (pump_free_*), and the replica's loop
-  opened at vdum, .ac at REPLICA_CODES (benches/lib/model_replica.sp), which the model's linear loop closes.
+  of e from the lock point: the charge's change over the held curve's (pump_free_*, Pump.free_gain).
 - filter: .ac of the pump in its locked steady state, cells/lpf.sp and the varactors' measured capacitance on
   vctrl; the elements R1, C1, C2, R3, C3 and the replica's RC fitted to the impedance at vcp and the transfer
   to vctrl (benches/lib/model_filter.sp).
 - noise: the oscillator's tank current noise by .noise at OSC_BIAS_POINTS points of its cycle (tank nodes held at
   the cycle's voltages, benches/lib/model_oscnoise.sp) and its impulse sensitivity function from ISF_KICKS small
   charge kicks in one transient (the chain through the filter's network, band 16, the window's middle), combined
-  into L(f); the pump's output current noise in lock: the two sources' difference current in the locked steady
-  state with the replica loop closed (.noise of vdum against vcpf across CD, benches/lib/model_cpnoise.sp),
-  weighted by the on-time at each state's lock point; the reference path (the kit flop's first clock inverter)
+  into L(f); the pump's output current noise in lock: the two sources' difference current with both pumping
+  into vcp and the replica amplifier closed (.noise through a current-controlled source, benches/lib/
+  model_cpnoise.sp), weighted by the on-time at each state's lock point; the reference path (the kit flop's first clock inverter)
   and the divider's clock (cml2cmos's first inverter) as edge jitter: .noise at the switching point over the
   edge's slope (benches/lib/model_jitter.sp); the varactors' gate bias (RV14): each group's gain from DC
   currents into vga and vgb in the chain at the ends of the lock points' range, and .noise of each group's mean gate voltage
@@ -113,8 +112,9 @@ CLK_Q_MAX = 0.6e-9                       # a flop's clock to Q (0.27 ns at tt), 
 LEAD_CYCLES = 1                          # the first cycle after the operating point is not read
 FREE_STEP = 0.2e-9                       # the free replica's check: a step of the phase error from the lock point,
 FREE_LEAD = 2                            # held cycles (the first after the operating point clears the flops), then
-FREE_PRE, FREE_POST = 5, 20              # free ones before and after the step, the first FREE_SKIP after it not
-FREE_SKIP = 8                            # read (the replica's slow mode is about 6 cycles at tt)
+FREE_PRE, FREE_POST = 12, 16             # free ones before and after the step; the first 8 before it and FREE_SKIP
+FREE_SKIP = 6                            # after it are not read: the holder's zero (about 20 ns) settles vdum from
+                                         # its tie to its own level, 3 to 9 mV lower at ss_hot
 FREE_RELTOL = 1e-3                       # a 20 fC step read over 13 cycles: the curve's reltol is not needed
 LOCK_EST = {"00": 0.0, "11": 0.0, "01": 2.0e-9, "10": -2.0e-9}   # tau2 is 1.6 to 2.3 ns at every corner
 MMD_WORDS = [7, 12, 9, 14, 8, 11, 13, 10]   # each ratio once (at tt the same ratio's edges agreed within 3 ps)
@@ -388,7 +388,7 @@ def measure_pump(run_dir, header, netlist, vdd, bias, t_low=None):
 def measure_pump_free(run_dir, header, netlist, vdd, pump, t_low):
     """The detector's and pump's gain with the replica free against the held curve's, in each skewed state: the
     divider at the state's lock point for FREE_LEAD held and FREE_PRE free cycles, then FREE_STEP later for
-    FREE_POST; the charge's change (post-step cycles FREE_SKIP + 1 on, less the last three pre-step cycles) over
+    FREE_POST; the charge's change (post-step cycles FREE_SKIP + 1 on, less the last four pre-step cycles) over
     the held curve's change between the same two errors. Returns {state: ratio}."""
     seqs = {}
     for st in ("01", "10"):
@@ -401,7 +401,7 @@ def measure_pump_free(run_dir, header, netlist, vdd, pump, t_low):
         e0, e1 = seq[0], seq[-1]
         if dropped or len(pts.get(e0, [])) != FREE_PRE or len(pts.get(e1, [])) != FREE_POST:
             raise BenchError(f"free pump run {st}: cycles left out at {', '.join(f'{x * 1e9:+.3f}' for x in dropped)} ns")
-        dq = np.mean([p[0] for p in pts[e1][FREE_SKIP:]]) - np.mean([p[0] for p in pts[e0][2:]])
+        dq = np.mean([p[0] for p in pts[e1][FREE_SKIP:]]) - np.mean([p[0] for p in pts[e0][8:]])
         c = np.asarray(pump["curve"][st])
         dq_held = float(np.interp(e1, c[:, 0], c[:, 1]) - np.interp(e0, c[:, 0], c[:, 1]))
         out[st] = float(dq / dq_held)
@@ -479,15 +479,14 @@ def measure_filter(run_dir, header, netlist, vdd, c_var):
 
 
 def measure_pump_noise(run_dir, header, netlist, vdd, bias):
-    """The two sources' difference current in the locked steady state, closed by the replica loop:
-    S_i(f) = (2 pi f CD)^2 S_v(vdum - vcpf) (A^2/Hz)."""
-    c_d = cap_nominal("cp", "xcd")
+    """The two sources' difference current with both pumping into vcp held at vmid, the replica amplifier closed
+    (A^2/Hz, model_cpnoise.sp)."""
     text = fill("model_cpnoise.sp", HEADER=header, NETLIST=netlist, CODE=PUMP_CODE, VMID=f"{bias['vmid']:.5f}",
-                BITS=bits_lines("icp", PUMP_CODE, 7, vdd), CD=f"{c_d:.4e}")
+                BITS=bits_lines("icp", PUMP_CODE, 7, vdd))
     log = run_deck(run_dir, "cpnoise", text)
-    echoed(log, "vdum_offset_v")
+    echoed(log, "diff_current_a")
     f, s_v = read_noise(run_dir / "cpnoise.txt")
-    return dict(f=f, s_i=(2 * np.pi * f * c_d) ** 2 * s_v, c_d=c_d)
+    return dict(f=f, s_i=s_v)
 
 
 def pump_noise_in_lock(f, s_i, t_on):
@@ -502,86 +501,6 @@ def pump_noise_in_lock(f, s_i, t_on):
         s = float(np.exp(np.interp(np.log(x), np.log(f), np.log(s_i))))
         out.append([float(x), min(s, s_w) * d + max(s - s_w, 0.0) * d ** 2])
     return out
-
-
-# ------------------------------------------------------------------------------------------- replica -------
-
-REPLICA_CODES = (0, 20, 50, 90, 127)       # the codes the trim rule spans (model/replica.py fit_at interpolates)
-REPLICA_W0 = 2 * np.pi * 10e6              # rad/s: the fits' frequency scale, one for every code (fit_at mixes them)
-REPLICA_FIT_SPAN = 4                        # the fit reads the open loop up to this many times its crossover
-
-
-def replica_open_loop(p, s):
-    """dI_up / i_d of the replica loop opened at vdum: the dummy charge q = i_d / s on CD, read across CD by the
-    amplifier, whose output vpg sees its own resistance against CC (the pole wp) and RZ in series with CC (the
-    zero wz), then vpg's and the mirror's capacitance (poles wc and 2 wc); vpg moves the up source:
-    G(s) = -g0 (1 + s / wz) / ((1 + s / wp) (1 + s / wc) (1 + s / (2 wc))), p = (g0, wz, wp, wc).
-    The measured pair is nearly a double pole (39 MHz at tt). It is held an octave apart because the kernel moves
-    the replica mode by mode, and a double pole has no such modes."""
-    g0, wz, wp, wc = p
-    return -g0 * (1 + s / wz) / ((1 + s / wp) * (1 + s / wc) * (1 + s / (2 * wc))) / s
-
-
-def replica_fit(f, i_ac, code):
-    """The replica as the model carries it (model/replica.py): G(s) of replica_open_loop fitted to the measured
-    dI_up / i_d = i(vmeas) up to REPLICA_FIT_SPAN times the crossover (higher up the amplifier's mirror adds poles
-    that the 144 MHz switching averages). Returns the fit (num, den in x = s / REPLICA_W0) and the open loop's
-    figures: its crossover, phase margin and the fit's largest error in its span."""
-    mag = np.abs(i_ac)
-    j = int(np.nonzero(mag < 1)[0][0])
-    if j == 0:
-        raise BenchError(f"replica at code {code}: the open loop is under 1 from {f[0]:.3g} Hz")
-    x = np.log(mag[j - 1]) / (np.log(mag[j - 1]) - np.log(mag[j]))
-    f_c = float(np.exp(np.log(f[j - 1]) + x * (np.log(f[j]) - np.log(f[j - 1]))))
-    pm = float(180 + np.angle(-i_ac[j - 1] * (1 - x) - i_ac[j] * x, deg=True))
-
-    # start: the low end's integrator on CD, RZ CC and r_out CC of cells/cp.sp's sizes, vpg's pole far above
-    w = f <= REPLICA_FIT_SPAN * f_c
-    s = 2j * np.pi * f[w]
-
-    def resid(lp):
-        r = np.log(replica_open_loop(np.exp(lp), s) / i_ac[w])
-        return np.concatenate([r.real, r.imag])
-
-    p0 = [mag[0] * 2 * np.pi * f[0], 2.6e7, 6e5, 2e8]
-    sol = least_squares(resid, np.log(p0), method="lm", max_nfev=2000)
-    g0, wz, wp, wc = (float(v) for v in np.exp(sol.x))
-    err = float(np.max(np.abs(replica_open_loop((g0, wz, wp, wc), s) / i_ac[w] - 1)))
-    if not sol.success or err > 0.1:
-        raise BenchError(f"replica at code {code}: the open loop is fitted to within {err * 100:.1f} % only")
-    k = REPLICA_W0
-    den = np.polymul(np.polymul([k / wc, 1.0], [k / (2 * wc), 1.0]), [k / wp, 1.0])[::-1]     # ascending in x
-    fit = dict(code=code, w0=k, num=[-g0, -g0 * k / wz], den=[float(v) for v in den])
-    return fit, dict(crossover_mhz=f_c / 1e6, pm_deg=pm, g0=g0, zero_mhz=wz / 2e6 / np.pi, pole_khz=wp / 2e3 / np.pi,
-                     hf_pole_mhz=wc / 2e6 / np.pi, fit_pct=err * 100)
-
-
-def measure_replica(run_dir, header, netlist, vdd, vcp, codes=REPLICA_CODES, tag="replica"):
-    """The replica loop's G(s) at each pump code, vcp held at `vcp` (model_replica.sp); returns (fits, figures)."""
-    runs = []
-    for c in codes:
-        runs += [f"alter vicp{k} dc={vdd if (c >> k) & 1 else 0}" for k in range(6, -1, -1)]
-        runs += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
-                 "alter rtie r=1e15", "op", "let vd0 = v(xcp.vdum)", "let off = v(xcp.vdum) - v(xcp.vcpf)",
-                 "let vpg0 = v(xcp.vpg)", f'echo "vpg_{c} = $&vpg0"', f'echo "offset_{c} = $&off"',
-                 "alter vtie dc=$&vd0", "alter rtie r=1e-3",
-                 f"alter vup dc={vdd}", "alter vupb dc=0", f"alter vdn dc={vdd}", "alter vdnb dc=0",
-                 "op", "let ib = i(vmeas)", f'echo "balance_{c} = $&ib"',
-                 "ac dec 20 10k 1g", f"wrdata {tag}_{c}.txt i(vmeas)"]
-    log = run_deck(run_dir, tag, fill("model_replica.sp", HEADER=header, NETLIST=netlist, VCP=f"{vcp:.5f}", VPG=f"{vdd - 0.45:.3f}",
-                                      BITS=bits_lines("icp", codes[0], 7, vdd), RUNS="\n".join(runs)))
-    fits, fig = [], {}
-    for c in codes:
-        vpg = echoed(log, f"vpg_{c}")
-        if not 0.1 < vpg < vdd - 0.1:
-            raise BenchError(f"replica at code {c}: the locked steady state put vpg at {vpg:.3f} V (railed)")
-        d = np.loadtxt(run_dir / f"{tag}_{c}.txt")
-        fit, ff = replica_fit(d[:, 0], d[:, 1] + 1j * d[:, 2], c)
-        fits.append(fit)
-        fig.update({f"replica_{c}_{k}": v for k, v in ff.items()})
-        fig[f"replica_{c}_offset_mv"] = echoed(log, f"offset_{c}") * 1e3
-        fig[f"replica_{c}_balance_ua"] = echoed(log, f"balance_{c}") * 1e6
-    return fits, fig
 
 
 # ------------------------------------------------------------------------------------------ oscillator -------
@@ -1008,7 +927,6 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     t_mmd = step("mmd", measure_mmd, run_dir, header, netlist, vdd, cv["f_ck"])
     pump = step("pump", lambda *a: measure_pump(*a, t_low=1.0 / cv["f_ck"]), run_dir, header, netlist, vdd, bias)
     free = step("pump_free", measure_pump_free, run_dir, header, netlist, vdd, pump, 1.0 / cv["f_ck"])
-    rep, rep_fig = step("replica", measure_replica, run_dir, header, netlist, vdd, bias["vmid"])
     c_lock = float(np.interp(v_mid, [c[0] for c in cv["c_var"]], [c[1] for c in cv["c_var"]]))
     filt = step("filter", measure_filter, run_dir, header, netlist, vdd, c_lock)
     cpn = step("pump_noise", measure_pump_noise, run_dir, header, netlist, vdd, bias)
@@ -1032,7 +950,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         div=Dividers(t_div2=cv["t_div2"], t_cml2cmos=cv["t_cml2cmos"], t_mmd=t_mmd, latency_ck=1),  # fdiv retimed on ck (cells/mmd_ext.sp)
         pfd=Detector(tau1=pump["tau1"], tau2=pump["tau2"], t_mclk=pump["t_mclk"], t_rck=pump["t_rck"]),
         pump=Pump(code=PUMP_CODE, i_unit=bias["i_unit"], vcp=bias["vmid"], curve=pump["curve"], leak_hold=pump["leak"],
-                  replica=rep),
+                  free_gain=free),
         filt=Filter(r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], r3=filt["r3"], c3=filt["c3"], c_var=filt["c_var"],
                     replica=filt["replica"], r_preset=float(np.mean(list(r_pre.values())))),
         noise=Noise(osc_phase=l_osc, pump_current=pump_noise, ref_jitter=jit["ref"], div_jitter=jit["div"],
@@ -1064,10 +982,12 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                          "flop did not fire once (the detector's re-arm exceeded) left out: "
                          + (", ".join(f"{st} at {', '.join(f'{x * 1e9:+.2f}' for x in v)} ns"
                                       for st, v in pump["lost"].items() if v) or "none"),
-            "pump.replica": "benches/lib/model_replica.sp: the replica's loop opened at vdum, .ac, codes "
-                            + ", ".join(map(str, REPLICA_CODES)) + f", vcp held at vmid ({bias['vmid']:.4f} V)",
+            "pump.free_gain": f"benches/lib/model_pump.sp with the replica's ties opened after {FREE_LEAD} cycles: "
+                              f"{FREE_PRE} cycles at each skewed state's lock point, then {FREE_POST} cycles "
+                              f"{FREE_STEP * 1e9:.1f} ns later, read from the {FREE_SKIP + 1}th, against the held "
+                              "curve between the same errors",
             "filt": "benches/lib/model_filter.sp: .ac at vcp, network fitted to Z and vctrl / vcp (replica: r in "
-                    "series with c_a; c_b = 0: CD joins vcpf to vdum, which the replica loop keeps on vcpf, "
+                    "series with c_a; c_b = 0: CR joins vcpf to vz, which the replica amplifier keeps on vcpf, "
                     f"so it carries no current seen from vcp); fit within {filt['fit_err'] * 100:.2f} %",
             "filt.r_preset": "benches/lib/model_preset.sp: 1 uA into C1's node in each preset, operating points; "
                              "the mean of the three ("
@@ -1081,8 +1001,8 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                                f" + {OSC_READ * 1e9:.0f} ns; frequency and gate means over the same window",
             "noise.gate_psd": f"benches/lib/model_gatenoise.sp: .noise of each group's mean gate voltage and of their "
                               f"difference at the operating point, band {band}, vctrl {v_mid:.3f} V",
-            "noise.pump_current": "benches/lib/model_cpnoise.sp: .noise of the sources' difference current in the "
-                                  "locked steady state (replica loop closed, through CD), weighted by the on-time "
+            "noise.pump_current": "benches/lib/model_cpnoise.sp: .noise of the sources' difference current with "
+                                  "both pumping into vcp (the replica amplifier closed), weighted by the on-time "
                                   "at each state's lock point: white by d, the low-frequency excess by d^2",
             "noise.ref_jitter, noise.div_jitter": "benches/lib/model_jitter.sp: .noise at the switching point of "
                                                   "the kit flop's first clock inverter and of cml2cmos's first "
@@ -1134,7 +1054,6 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     for st, r in free.items():
         fig[f"pump_free_{st}_ratio"] = r
     fig["pump_free_gain_pct"] = max(abs(r - 1) for r in free.values()) * 100
-    fig.update(rep_fig)
     fig.update(r1_kohm=filt["r1"] / 1e3, c1_pf=filt["c1"] * 1e12, c2_pf=filt["c2"] * 1e12, r3_kohm=filt["r3"] / 1e3,
                c3_pf=filt["c3"] * 1e12, c_var_lock_pf=filt["c_var"] * 1e12, replica_r_kohm=filt["replica"]["r"] / 1e3,
                replica_c_pf=filt["replica"]["c_a"] * 1e12, filter_fit_pct=filt["fit_err"] * 100)

@@ -76,14 +76,9 @@ class Pump:
     leak_hold: float = 0.0        # A, into vcp with hold asserted (sign as Q)
     dac: list = field(default_factory=list)  # [[code, Icp], ...] measured at a few codes (A; optional: the model
                                              # then scales with it instead of (20 + code) / (20 + code of curve))
-    # the replica loop (model/replica.py): dI_up = G(s) q, q the charge into vdum, at a few codes,
-    # [{"code": , "w0": rad/s, "num": [b0, b1, ...], "den": [1, a1, ...]}, ...], G a ratio of polynomials in
-    # s / w0. Empty: the replica held at its lock point, as the curve was read
-    replica: list = field(default_factory=list)
-    # A/V: charge the switches' inner nodes carry from vcp to vdum at every switching, per reference period and
-    # per volt of vcp - vdum (benches/loop.py pump_share). It enters the dummy path, so the model takes it only
-    # with the replica as a state (vdum on vcpf); 0: none
-    g_share: float = 0.0
+    # {state: ratio}: the charge's change for a step of e with the replica free against the held curve's, in the
+    # skewed states (benches/model.py measure_pump_free); the linear loop scales the curve's slope by it. Empty: 1
+    free_gain: dict = field(default_factory=dict)
 
 
 @dataclass

@@ -9,7 +9,6 @@ model/loop.py's kernel for any number of reference periods with one setting of t
 import numpy as np
 
 from . import loop as K
-from . import replica
 from .blocks import RATIO_CONVENTIONS, SKEW_STATES
 from .filt import Network
 from .osc import V_GRID, Oscillator
@@ -78,23 +77,6 @@ class Core:
         if b.div.ratio_convention not in RATIO_CONVENTIONS:
             raise ValueError(f"unknown divider ratio convention {b.div.ratio_convention!r}")
         self.word_lag = RATIO_CONVENTIONS.index(b.div.ratio_convention)
-        self.replica_fits = list(getattr(b.pump, "replica", None) or [])
-        self._rep = {}
-
-    def replica_modes(self, code):
-        """The kernel's replica arrays at pump code `code` (model/replica.py modes) and its order; order 0 and
-        placeholders without a measured replica (the replica held, as the curve was read)."""
-        if code not in self._rep:
-            fit = replica.fit_at(self.replica_fits, code)
-            if fit is None:
-                z1, z2 = np.zeros((2, 1), complex), np.zeros((2, 1, 1), complex)
-                self._rep[code] = (0, z1, z1, z1, z2, z2)
-            else:
-                lam, cv, vb, V, Vi = replica.modes(fit)
-                if lam.shape[1] > K.NR_MAX:
-                    raise ValueError(f"the replica's fit has {lam.shape[1]} states, the kernel {K.NR_MAX}")
-                self._rep[code] = (lam.shape[1], lam, cv, vb, V, Vi)
-        return self._rep[code]
 
     def scale(self, code):
         """The pump's current at `code` against its current at the curve's code: the measured DAC (Pump.dac)
@@ -136,8 +118,6 @@ class Core:
         PR[K.P_VDD] = b.bias.vdd
         PR[K.P_VSAT_DN] = b.osc.vctrl_min
         PR[K.P_VSAT_UP] = b.bias.vdd - b.osc.vctrl_max
-        PR[K.P_NREP] = self.replica_modes(icp)[0]
-        PR[K.P_GSHARE] = float(getattr(b.pump, "g_share", 0.0) or 0.0)
         return PR, st
 
     def advance(self, S, X, n, *, band, icp, sel_r, sel_d, hold=0, preset=0, count_en=0, fscale=1.0, ref_on=1,
@@ -154,5 +134,5 @@ class Core:
               np.full(n, 10.0) if words is None else np.asarray(words, float),
               z if dth is None else np.asarray(dth, float), z if qn is None else np.asarray(qn, float),
               out["fd"], out["nfd"], out["count"], out["pherr"], out["cyc"], out["vcp"], out["vctrl"],
-              out["f_osc"], out["vcp_min"], out["vcp_max"], *self.replica_modes(icp)[1:])
+              out["f_osc"], out["vcp_min"], out["vcp_max"])
         return out

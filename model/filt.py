@@ -8,7 +8,7 @@ Nodes, every capacitor returned to the filter's reference (vdd, a small-signal g
     vcp   --r-- vr --(c_a + c_b)-- ref   node 3, the pump's replica low-pass (Blocks.filt.replica; absent if empty)
     c1    --R_preset-- level             only while a preset ties the filter (lpf's selector; ideal: 1 Ohm)
 
-C dx/dt = -G x + B u, u = [I into vcp, preset level, I into vr (the dummy path's, through CD: model/replica.py)]. The network is a grounded RC ladder, so
+C dx/dt = -G x + B u, u = [I into vcp, preset level]. The network is a grounded RC ladder, so
 A = -C^-1 G is similar to the symmetric -C^-1/2 G C^-1/2: real eigenvalues (one 0 when released: the
 charge on the floating network is kept), and the exact solution between edges for a constant u is, mode by
 mode (z = V^-1 x, bm = V^-1 C^-1 B u):
@@ -57,17 +57,15 @@ class Network:
         link(VCP, VCTRL, self.r3)
         if self.has_rep:
             link(VCP, VR, self.rr)
-        B = np.zeros((n, 3))
+        B = np.zeros((n, 2))
         B[VCP, 0] = 1.0
-        if self.has_rep:
-            B[VR, 2] = 1.0
         if preset:
             G[C1, C1] += 1.0 / self.r_pre
             B[C1, 1] = 1.0 / self.r_pre
         return C, G, B
 
     def modes(self, preset):
-        """(lam, V, Vinv, bm): A = V diag(lam) Vinv, bm = Vinv C^-1 B (n x 3)."""
+        """(lam, V, Vinv, bm): A = V diag(lam) Vinv, bm = Vinv C^-1 B (n x 2)."""
         C, G, B = self.matrices(preset)
         s = 1.0 / np.sqrt(C)
         lam, U = np.linalg.eigh(-(s[:, None] * G * s[None, :]))

@@ -3,12 +3,11 @@
 Open loop, time error at the detector to time error of the divider's edge (lo_synth architecture, Loop,
 calibration and budgets; benches/design/loop_ac.py):
 
-    T(f) = Kpd R(f) Kvco Zc(f) / (N j 2 pi f) exp(-j pi f T_ref)
+    T(f) = Kpd Kvco Zc(f) / (N j 2 pi f) exp(-j pi f T_ref)
 
-Kpd = dQ/de at the lock point (the measured pump curve of the skew state in use, scaled to the trimmed code;
-the mean current is Kpd e / T_ref), R(f) the pump's output current against the held curve's with its replica
-loop closed (model/replica.py output_share, the replica's loop measured at the code, up's share of a period
-at the state's lock point), Kvco = df_osc/dvctrl of the band at the lock point (model/osc.py), N =
+Kpd = dQ/de at the lock point (the measured pump curve of the skew state in use, scaled to the trimmed code,
+times the gain measured with the pump's replica free against the held curve's, Pump.free_gain; the mean
+current is Kpd e / T_ref), Kvco = df_osc/dvctrl of the band at the lock point (model/osc.py), N =
 f_osc / f_ref, Zc = vctrl / I for a current into vcp (model/filt.py's network, the varactors' capacitance at
 the lock point from Blocks.osc.c_var), the half-period delay of the sampled detector.
 
@@ -40,8 +39,7 @@ one-sided charge raises vcp, below vmid; (1,0) above).
 
 import numpy as np
 
-from . import replica
-from .core import Core, reset_delays
+from .core import Core
 from .filt import Network
 from .osc import N_BANDS
 
@@ -173,27 +171,16 @@ def lock_point_e(core, state, code):
 
 
 def pump_gain(core, state, code, e0=None, span=0.5e-9):
-    """Kpd = dQ/de (A s / s = A) at the lock point: a straight line through the curve over e0 +- span."""
+    """Kpd = dQ/de (A s / s = A) at the lock point: a straight line through the curve over e0 +- span, times the
+    state's free gain (Pump.free_gain, 1 where not measured)."""
     if e0 is None:
         e0 = lock_point_e(core, state, code)
     e, q = core.q_curve(state, code)
     m = (e >= e0 - span) & (e <= e0 + span)
+    free = float((core.blocks.pump.free_gain or {}).get(state, 1.0))
     if m.sum() < 2:
-        return float(np.interp(e0, e[:-1], np.diff(q) / np.diff(e)))
-    return float(np.polyfit(e[m], q[m], 1)[0])
-
-
-def replica_share(core, state, code, f):
-    """The pump's output current against the held curve's for phase errors at f, with the replica loop closed
-    (model/replica.py output_share), up's share of a period taken at the state's lock point. Ones where the blocks
-    carry no replica."""
-    f = np.atleast_1d(f)
-    fit = replica.fit_at(core.replica_fits, code)
-    if fit is None:
-        return np.ones(f.shape, complex)
-    e = lock_point_e(core, state, code)
-    r_ref, _ = reset_delays(core.blocks.pfd, int(state[0]), int(state[1]))
-    return replica.output_share(fit, f, (max(e, 0.0) + r_ref) / T_REF)[0]
+        return float(np.interp(e0, e[:-1], np.diff(q) / np.diff(e))) * free
+    return float(np.polyfit(e[m], q[m], 1)[0]) * free
 
 
 def open_loop(core, band, code, v_lock, state, f):
@@ -203,9 +190,8 @@ def open_loop(core, band, code, v_lock, state, f):
     net = Network(core.blocks.filt, cvar=osc.cvar_at(v_lock, core.blocks.filt.c_var))
     _, zc = net.transfer(f)
     kpd = pump_gain(core, state, code)
-    share = replica_share(core, state, code, f)
-    T = kpd * share * kvco * zc / (n * 2j * np.pi * f) * np.exp(-1j * np.pi * f * T_REF)
-    return T, dict(kvco=kvco, n=n, kpd=kpd, share=share, cvar=net.cvar)
+    T = kpd * kvco * zc / (n * 2j * np.pi * f) * np.exp(-1j * np.pi * f * T_REF)
+    return T, dict(kvco=kvco, n=n, kpd=kpd, cvar=net.cvar)
 
 
 def crossover(f, T):

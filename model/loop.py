@@ -52,13 +52,11 @@ MAX_EDGES = 8
 
 # S (float64 state)
 TH, PCYC, T_FDIV, T_RCK, T_UPOFF, T_DNOFF, UPQ, DNQ, UPR, DNR, UP_T, DN_T, I_CORR, T_CORR, WORD, PREG, \
-    COUNT, PHERR, RATIO_PEND, PNEXT, RY = range(21)
-NR_MAX = 6         # the replica's states (model/replica.py) at S[RY:RY + n]
-NS = RY + NR_MAX
+    COUNT, PHERR, RATIO_PEND, PNEXT, NS = range(21)
 # PR (float64 parameters of a call)
 (P_TREF, P_ICP, P_QSCALE, P_RREF, P_RDIV, P_TMCLK, P_TRCK, P_DCK, P_LEAK, P_LEVEL, P_FSCALE, P_HOLD,
- P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, P_LAT_CK, P_WORD_LAG, P_NREP, P_GSHARE,
- NP) = range(25)
+ P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, P_LAT_CK, P_WORD_LAG,
+ NP) = range(23)
 
 DV_STEP = 0.02     # V: outside the pump's window, vcp moves at most this much between two looks at its current
 
@@ -86,58 +84,16 @@ def _phi(x):
 
 
 @njit(cache=False)
-def _phic(x):
-    """_phi for a complex argument (the replica's modes)."""
-    if abs(x) < 1e-5:
-        return 1.0 + x / 2 + x * x / 6, 0.5 + x / 6 + x * x / 24
-    e = np.exp(x) - 1.0
-    return e / x, (e - x) / (x * x)
-
-
-@njit(cache=False)
-def _rep_mean(S, n, k, rlam, rcv, rvb, rVi, u, h):
-    """The mean of dI_up over h, the replica's switches k and base dummy current u constant (model/replica.py)."""
-    acc = 0.0
-    for m in range(n):
-        z = 0j
-        for j in range(n):
-            z += rVi[k, m, j] * S[RY + j]
-        if h > 0:
-            p1, p2 = _phic(rlam[k, m] * h)
-            acc += (rcv[k, m] * (p1 * z + h * p2 * rvb[k, m] * u)).real
-        else:
-            acc += (rcv[k, m] * z).real
-    return acc
-
-
-@njit(cache=False)
-def _rep_step(S, n, k, rlam, rvb, rV, rVi, u, h, zw):
-    """Exact move of the replica's states over h (zw: complex work array)."""
-    for m in range(n):
-        z = 0j
-        for j in range(n):
-            z += rVi[k, m, j] * S[RY + j]
-        p1, _ = _phic(rlam[k, m] * h)
-        zw[m] = np.exp(rlam[k, m] * h) * z + h * p1 * rvb[k, m] * u
-    for j in range(n):
-        y = 0j
-        for m in range(n):
-            y += rV[k, j, m] * zw[m]
-        S[RY + j] = y.real
-
-
-@njit(cache=False)
-def _advance(X, lam, V, Vinv, bm, u0, u1, h, out_x, z, iz, u2=0.0):
-    """Exact move of the filter over h with constant inputs (u0 A into vcp, u1 V preset level, u2 A into the
-    replica node vcpf: the dummy path's current) into out_x (z, iz: work arrays); returns vbar, the mean of
-    vctrl over the interval (node 2)."""
+def _advance(X, lam, V, Vinv, bm, u0, u1, h, out_x, z, iz):
+    """Exact move of the filter over h with constant inputs (u0 A into vcp, u1 V preset level) into out_x
+    (z, iz: work arrays); returns vbar, the mean of vctrl over the interval (node 2)."""
     n = X.shape[0]
     for m in range(n):
         acc = 0.0
         for j in range(n):
             acc += Vinv[m, j] * X[j]
         p1, p2 = _phi(lam[m] * h)
-        b = bm[m, 0] * u0 + bm[m, 1] * u1 + bm[m, 2] * u2
+        b = bm[m, 0] * u0 + bm[m, 1] * u1
         z[m] = np.exp(lam[m] * h) * acc + h * p1 * b
         iz[m] = h * p1 * acc + h * h * p2 * b
     vint = 0.0
@@ -190,7 +146,7 @@ def _interp_clamped(x, xs, ys):
 
 @njit(cache=False)
 def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, qn,
-        fd, nfd, count, pherr, cyc, vcp_end, vctrl_end, f_end, vcp_min, vcp_max, rlam, rcv, rvb, rV, rVi):
+        fd, nfd, count, pherr, cyc, vcp_end, vctrl_end, f_end, vcp_min, vcp_max):
     """Advance len(t_per) reference periods. Period k runs from a reference rising edge to the next, t_per[k]
     long; the logic's word for it is words[k]; dth[k] (ck cycles) and qn[k] (C into vcp) are seeded noise
     added at its start (zeros for none). Outputs per period: fdiv edge times fd[k, :nfd[k]] (s after the
@@ -206,8 +162,6 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
     xn = np.empty_like(X)
     wz = np.empty_like(X)
     wi = np.empty_like(X)
-    nrep = int(PR[P_NREP])
-    zw = np.zeros(max(nrep, 1), np.complex128)
     for k in range(t_per.shape[0]):
         T = t_per[k]
         nfd[k] = 0
@@ -267,23 +221,12 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
             if tn < t:
                 tn = t
             # the current over [t, tn]: each source at its share of saturation at vcp (the pump's compliance)
-            # and the dummy path's (into vdum, on to vcpf through CD): the sources' base currents as steered
             if hold:
                 u0 = PR[P_LEAK]
-                a_up = 1.0
-                i_d0 = 0.0
-                kr = 1
             else:
                 a_dn = _sat(X[0], PR[P_VSAT_DN])
                 a_up = _sat(PR[P_VDD] - X[0], PR[P_VSAT_UP])
                 u0 = icp * (a_up * S[UPQ] - a_dn * S[DNQ]) + 0.5 * (a_up + a_dn) * S[I_CORR]
-                i_d0 = icp * (a_up * (1.0 - S[UPQ]) - a_dn * (1.0 - S[DNQ])) - 0.5 * (a_up + a_dn) * S[I_CORR]
-                if nrep > 0 and X.shape[0] > 3:
-                    # the switches' inner nodes move charge from vcp to vdum, which sits on vcpf (model/replica.py)
-                    i_share = PR[P_GSHARE] * (X[0] - X[3])
-                    u0 -= i_share
-                    i_d0 += i_share
-                kr = 0 if S[UPQ] > 0.5 else 1
                 if (a_dn < 1.0 or a_up < 1.0) and u0 != 0.0:
                     # outside the window the current follows vcp: short steps (DV_STEP of vcp each)
                     h_max = DV_STEP * PR[P_C0] / abs(u0)
@@ -291,16 +234,7 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                         tn = t + h_max
                         ev = 7
             h = tn - t
-            # the replica's change of the up current, its mean over the interval, to vcp while up pumps
-            u2 = 0.0
-            if nrep > 0:
-                di = a_up * _rep_mean(S, nrep, kr, rlam, rcv, rvb, rVi, i_d0, h)
-                if kr == 0:
-                    u0 += di
-                    u2 = i_d0
-                else:
-                    u2 = i_d0 + di
-            vbar = _advance(X, lam, V, Vinv, bm, u0, level, h, xn, wz, wi, u2)
+            vbar = _advance(X, lam, V, Vinv, bm, u0, level, h, xn, wz, wi)
             dth_h = 0.5 * fs * _fosc(ftab, v0, dv, vbar) * h
             if S[TH] + dth_h >= S[PCYC]:
                 # the divider's counter wraps inside: solve for the crossing
@@ -312,7 +246,7 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                     rem = 0.0
                     hc = 0.0
                 for _ in range(8 if hc > 0.0 else 0):
-                    vb = _advance(X, lam, V, Vinv, bm, u0, level, hc, xn, wz, wi, u2)
+                    vb = _advance(X, lam, V, Vinv, bm, u0, level, hc, xn, wz, wi)
                     fr = 0.5 * fs * _fosc(ftab, v0, dv, vb)
                     g = fr * hc - rem
                     hn = hc - g / fr
@@ -324,11 +258,9 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                         hc = hn
                         break
                     hc = hn
-                _advance(X, lam, V, Vinv, bm, u0, level, hc, xn, wz, wi, u2)
+                _advance(X, lam, V, Vinv, bm, u0, level, hc, xn, wz, wi)
                 for j in range(X.shape[0]):
                     X[j] = xn[j]
-                if nrep > 0:
-                    _rep_step(S, nrep, kr, rlam, rvb, rV, rVi, i_d0, hc, zw)
                 th_at = max(S[TH], S[PCYC])
                 S[COUNT] += np.floor(th_at) - np.floor(S[TH])
                 cyc[k] += 2.0 * rem
@@ -346,8 +278,6 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                 continue
             for j in range(X.shape[0]):
                 X[j] = xn[j]
-            if nrep > 0:
-                _rep_step(S, nrep, kr, rlam, rvb, rV, rVi, i_d0, h, zw)
             S[COUNT] += np.floor(S[TH] + dth_h) - np.floor(S[TH])
             S[TH] += dth_h
             cyc[k] += 2.0 * dth_h

@@ -9,8 +9,7 @@ H = T / (1 + T):
 S_ref, S_div: the detector's reference path and the dividers' edge jitter (Blocks.noise, s^2/Hz); S_i: the
 pump's output current noise averaged over a period in lock in the skew state in use (A^2/Hz), scaled with
 the pump's current (Core.scale: the measured DAC, else (20 + code) / (20 + code of the measurement); the DAC
-adds units in parallel, each with its own noise), turned into a time error by the detector's gain with the
-replica closed (mean current Kpd |R| e / T_ref);
+adds units in parallel, each with its own noise), turned into a time error by the detector's gain (mean current Kpd e / T_ref);
 S_osc = 2 10^(L(f)/10) / (2 pi f_osc)^2 from the free-running oscillator's L(f) (Blocks.noise.osc_phase,
 from .noise at the cycle's bias points and the ISF). Tables are interpolated in log-log, held at their ends.
 
@@ -146,7 +145,7 @@ def device_psd(core, band, code, state, v_lock, f):
     s_i = table(nz.pump_current[state], f) * core.scale(code)
     out = {"ref": np.abs(H) ** 2 * table(nz.ref_jitter, f),
            "div": np.abs(H) ** 2 * table(nz.div_jitter, f),
-           "pump": np.abs(H) ** 2 * s_i * (T_REF / (info["kpd"] * np.abs(info["share"]))) ** 2,
+           "pump": np.abs(H) ** 2 * s_i * (T_REF / info["kpd"]) ** 2,
            "osc": np.abs(1 - H) ** 2 * 2 * 10 ** (table_db(nz.osc_phase, f) / 10) / (2 * np.pi * f_osc) ** 2,
            "fm": np.abs(1 - H) ** 2 * fm_jitter_psd(core, band, v_lock, f, f_osc)}
     return out, info

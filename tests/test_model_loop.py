@@ -45,7 +45,7 @@ def test_filter_exact_between_edges(blocks, preset):
     C, G, B = net.matrices(preset)
     n = net.n
     A = -G / C[:, None]
-    Bu = (B / C[:, None]) @ np.array([150e-6, 0.45, -40e-6])
+    Bu = (B / C[:, None]) @ np.array([150e-6, 0.45])
     M = np.zeros((n + 2, n + 2))
     M[:n, :n] = A
     M[:n, n] = Bu
@@ -54,7 +54,7 @@ def test_filter_exact_between_edges(blocks, preset):
     for h in (1e-12, 0.4e-9, 7e-9, 2e-6):
         y = expm(M * h) @ np.concatenate([x0, [1.0, 0.0]])
         out, wz, wi = np.empty(n), np.empty(n), np.empty(n)
-        vbar = _advance(x0.copy(), lam, V, Vinv, bm, 150e-6, 0.45, h, out, wz, wi, -40e-6)
+        vbar = _advance(x0.copy(), lam, V, Vinv, bm, 150e-6, 0.45, h, out, wz, wi)
         assert np.allclose(out, y[:n], atol=1e-9)
         assert vbar == pytest.approx(y[n + 1] / h, abs=1e-9)
 

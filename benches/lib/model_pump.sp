@@ -6,11 +6,9 @@
 * at most, less than the MASH moves it), shaped as the MMD's fdiv: low one ck period before each rising edge, high
 * otherwise (a 50 % square wave's falling edge met the divider flop's reset near e = -(T/2 - tau1), which fdiv
 * never does). One transient a skew state (00, 11, 01, 10); then the pump's leakage with hold.
-* The replica loop is held at its lock point: the amplifier's output vpg at the value the locked steady state
-* gives it (both sources steered to the replica node, first operating point), and the replica node vdum on vcp
-* (vmid), which the loop keeps it at on average; a free run opens both ties in its lead cycle. The curve is then the pump's charge with its replica at the
-* lock point, free of the sweep's history (left free, the replica follows the sweep within a few cycles and the
-* curve depends on its order; with vpg alone held, vdum integrates the dummy path's imbalance and drifts).
+* The replica is held at its lock point: the amplifier's output vpg at the value the first operating point gives
+* it (both sources steered to the dummy node, detector idle), and vdum on vcp (vmid). The curve is then the pump's
+* charge at its lock point whatever the sweep's order; a free run opens both ties in its lead cycle.
 * Tokens @...@ are filled by benches/model.py.
 .include @HEADER@
 .include @NETLIST@
