@@ -1,10 +1,10 @@
 cp: up and down currents, mismatch over the compliance window, hold leakage, filter presets
 * bias_beta feeds the pump. up/dn run the locked skew pattern at 144 MHz (divider lags by tau2):
 *   up high 0 .. tau1 + tau2 (2.45 ns), dn high tau2 .. 2 tau2 + tau1, period 6.944 ns, both moved as the
-*   loop would by a lock servo (below) until the cycle's net charge is zero. The replica loop makes the
-*   dummy path's charge zero too, so in lock the two currents are equal whatever the drivers' skew; without
-*   the servo the bench would read the drivers' width difference as current mismatch.
-* Read in the last cycle of a 500 ns run (the replica's RF CF settle over 100 ns): the up current at the
+*   loop would by a lock servo (below) until the cycle's net charge is zero. The pump's static replica sets
+*   the two currents whatever the pattern, so the servo does not move them; it keeps the pattern at the lock
+*   point, where the switches' charge and vdum's ripple sit as they do in the loop.
+* Read in the last cycle of a 500 ns run: the up current at the
 * end of the up-only interval, the down current at the end of the down-only interval, vcp forced through
 * rforce at 0.30, 0.575 and 0.85 V (the window's ends and centre), codes 0, 20, 127:
 *   mismatch = (I_up - I_dn) / ((I_up + I_dn) / 2); cp_mismatch_pct is the worst magnitude.

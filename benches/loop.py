@@ -34,8 +34,7 @@ The whole transistor loop costs 60 to 100 minutes a corner for 2.7 us, so the be
    fit's oscillator, divider delay and varactors (model.step.with_fit) takes the same step on the same MASH words
    (words_before_step checks them against the model's twin), and `step_error_pct` is the largest difference of
    the two phase responses over 2 us after the step edge, as a share of the settling run's peak. Both responses
-   go to step_response.csv in the run folder. `step_error_held_pct` is the same comparison without the pump's replica
-   loop as a state of the model (step_response_held.csv; see 1b below).
+   go to step_response.csv in the run folder.
 4. Transistor run: the whole transistor deck (cells/lo_synth.sp, the MASH through d_cosim) started in lock from
    the settling run's state (its filter and pump node voltages by .ic, moved by the step's predicted error at the
    deck's cap, held_shift; the reference placed on the divider's edges by a short first pass, the detector cleared
@@ -52,7 +51,6 @@ signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SI
 header is made from the kit (tt only) and the cells from cells/.
 """
 import argparse
-import copy
 import os
 import re
 import subprocess
@@ -535,9 +533,8 @@ vref ref 0 pwl({ref_pwl(vdd, ref_edges, t_stop)})
 {release_lines(vdd, f["sel"], 0, T_PRESET)}
 xmash mclk rst_n w3 w2 w1 w0 vdd vss mash_cosim
 * the start: the pump holds, the preset is released (00) and the filter's capacitor nodes (C1's node, vcp, vctrl)
-* sit at the vctrl {f['start_est_ppm']:+.0f} ppm off lock, held through the operating point; the replica's nodes
-* keep their own operating point (vcpf = vcp through RF; an .ic on vdum as well left the replica amplifier at
-* its rail, and vcpf went to 1.05 V in 5 ns)
+* sit at the vctrl {f['start_est_ppm']:+.0f} ppm off lock, held through the operating point; the pump's nodes
+* keep their own operating point (vcpf = vcp through RF, vrep and vdum on it)
 .ic v(xlpf.c1)={v0:.5f} v(vcp)={v0:.5f} v(vctrl)={v0:.5f}
 * ---- transistors, as in cells/lo_synth.sp ----
 xbias vdd vss en nbias pbias ncas pcas vlo vmid vhi bias_beta
@@ -594,7 +591,7 @@ cfd fdiv 0 20f
 set num_threads=1
 set filetype=binary
 save v(ref) v(fdiv) v(ratio) v(mclk) v(rck) v(vcp) v(vctrl) v(w3) v(w2) v(w1) v(w0) v(up) v(dn)
-+ v(xlpf.c1) v(xcp.vcpf) v(xcp.vdum) v(xcp.vz) v(xcp.vpg) i(vdd)
++ v(xlpf.c1) v(xcp.vcpf) v(xcp.vdum) v(xcp.vrep) v(xcp.vz) v(xcp.vpg) v(xcp.hg) v(xcp.hz) i(vdd)
 run
 write {raw}
 .endc
@@ -776,7 +773,8 @@ def measure_settle(raw, f, vdd, lock_est):
     # the state handed to the transistor run: node voltages averaged over the last reference cycle
     last = t >= T_STOP - T_REF
     state = {n: float(np.trapezoid(raw[f"v({n})"][last], t[last]) / (t[last][-1] - t[last][0]))
-             for n in ("xlpf.c1", "vcp", "vctrl", "xcp.vcpf", "xcp.vdum", "xcp.vz", "xcp.vpg")}
+             for n in ("xlpf.c1", "vcp", "vctrl", "xcp.vcpf", "xcp.vdum", "xcp.vrep", "xcp.vz", "xcp.vpg", "xcp.hg",
+                       "xcp.hz")}
     return fig, state, lock_off, (raw, de, cyc, f_lo)
 
 
@@ -818,15 +816,6 @@ def detector_margins(t, ref, fdiv, up, dn, vdd, lock_est, a, b, fired=0.6e-9):
 # state, at its own pump code, with vcp held at the lock level, over the phase errors the MASH moves the lock point
 # through (pump_sweep).
 #
-# In the loop the pump's replica is free: it keeps the dummy path's charge at zero, I_up (T - t_up) = I_dn (T - t_dn),
-# so a phase error held longer than about ten reference periods moves I_up as well as t_up, and the
-# output charge settles 1.45 times the held curve's at tt. The model carries it as a state (model/replica.py): the
-# open loop measured by benches/model.py's measure_replica at the run's code and lock level, and the charge that
-# the switches' inner nodes carry between vcp and vdum at every switching, about 0.23 pF a period (pump_share).
-# In the loop vdum sits on vcpf, so that charge follows vcp - vcpf into the dummy path, and the replica answers it.
-# Without it the state over-reads the loop (20 % at tt), and as a plain resistor beside RF it is worse still
-# (doc/failures.md, the model's replica state). The reading without the state is printed as step_error_held_pct.
-
 SWEEP_STEP = 0.25e-9       # the pump sweep's phase errors (benches/model.py's E_STEP): 0 (tau1 and tau2) to
 SWEEP_MAX = 3.5e-9         # SWEEP_MAX in the skew's direction: the lock point (1.6 to 2.3 ns over the corners) and
                            # most of the MASH's 1.38 ns beyond it; further, a cycle's pulses reach the next
@@ -891,7 +880,8 @@ rdumfix xcp.vdum dums 1e15
 * the replica amplifier's loop has a second, railed operating point (vpg at vdd, the up source off: the ss_hot
 * sweep's first run found it); start it balanced, as the whole deck does (benches/lib/loop_nodeset.py)
 .nodeset v(nbias)=0.5 v(pbias)={vdd - 0.7:.3f} v(xbias.x)=0 v(xcp.vdum)={v_hold:.4f} v(xcp.vo)={v_hold:.4f}
-+ v(xcp.vcpf)={v_hold:.4f} v(xcp.vpg)={vdd - 0.45:.3f} v(xcp.vz)={vdd - 0.45:.3f}
++ v(xcp.vcpf)={v_hold:.4f} v(xcp.vrep)={v_hold:.4f} v(xcp.vz)={v_hold:.4f} v(xcp.vpg)={vdd - 0.45:.3f}
++ v(xcp.hg)={vdd - 0.45:.3f} v(xcp.hz)={vdd - 0.45:.3f}
 * the operating point is taken with both detector flops held cleared (latch nodes tied to vdd through rclr,
 * rcld): left free it can find them at a mid-level solution (q 0.55 V, up and dn high), which rails vpg
 rclr xpfd.r_net1 vdd 1e15
@@ -979,37 +969,6 @@ def pump_sweep(run_dir, header_text, cells_path, vdd, f, v_hold):
                 t_rck=float(np.median(d_r)), lost=len(pts) - len(curve))
 
 
-SHARE_DV = (-0.04, 0.0, 0.04)   # V: vcp against vdum in pump_share's three segments
-SHARE_LEAD = 3                  # cycles at the first level ahead of them (the start's first cycles move 0.6 pC)
-SHARE_CYCLES = 4                # cycles a segment; the first after each step is not read
-
-
-def pump_share(run_dir, header_text, cells_path, vdd, f, v_hold, e_lock):
-    """The charge the switches' inner nodes carry between vcp and vdum: the detector and pump in the run's skew state
-    at the lock point e_lock, the replica held (vpg and vdum tied at their lock levels), vcp held SHARE_DV from vdum in
-    turn. Every switching moves each inner node between the two, so the charge a period falls as vcp rises above
-    vdum; its slope over the period is g_share (A/V, Pump.g_share). Returns dict(g_share, q_fc by dv)."""
-    n = SHARE_LEAD + SHARE_CYCLES * len(SHARE_DV)
-    t0 = 4e-9
-    edges = [t0 - 2.5e-9 + (SHARE_LEAD + k * SHARE_CYCLES) * T_REF for k in range(len(SHARE_DV))]
-    pwl = [f"0 {v_hold + SHARE_DV[0]:.5f}"]
-    for k in range(1, len(SHARE_DV)):
-        pwl += [f"{edges[k]:.6e} {v_hold + SHARE_DV[k - 1]:.5f}", f"{edges[k] + 0.1e-9:.6e} {v_hold + SHARE_DV[k]:.5f}"]
-    deck = run_dir / "loop_share.sp"
-    deck.write_text(pump_sweep_deck(header_text, cells_path, vdd, f, v_hold, [e_lock] * n, t0, "loop_share.raw",
-                                    vcp_pwl=" ".join(pwl)))
-    run_ngspice(deck)
-    raw = read_raw(run_dir / "loop_share.raw")
-    t, i = raw["time"], raw["i(vmeas)"]
-    cq = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
-    q = []
-    for s in range(len(SHARE_DV)):
-        a = [edges[s] + k * T_REF for k in range(1, SHARE_CYCLES)]
-        q.append(float(np.mean([np.interp(x + T_REF, t, cq) - np.interp(x, t, cq) for x in a])))
-    slope = float(np.polyfit(SHARE_DV, q, 1)[0])
-    return dict(g_share=-slope / T_REF, q_fc={dv: v * 1e15 for dv, v in zip(SHARE_DV, q)})
-
-
 def behavioural_curve(f, vdd):
     """The settling run's behavioural oscillator: f_osc at the fit's levels, linear between them and continued
     linearly to 0 and vdd (the loop stays inside the window). Returns (vctrl levels, f_osc in Hz)."""
@@ -1031,9 +990,7 @@ def corner_temp(header_text):
 
 def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=print):
     """The model's blocks of this run (model/blocks.py's schema): the settling run's transistor blocks measured at
-    this corner and its behavioural ones as fitted, the pump's replica loop as a state (model/replica.py); and a copy
-    without that state (the replica held at its lock point, as the curve was read). Returns (blocks, the held copy,
-    figures, minutes a step)."""
+    this corner and its behavioural ones as fitted. Returns (blocks, figures, minutes a step)."""
     from benches import model as mb
     from model.blocks import Bias, Blocks, Detector, Dividers, Filter, Noise, Oscillator, Pump
     from model.step import with_fit
@@ -1055,7 +1012,6 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     bias = step("bias", mb.measure_bias, run_dir, header_path, cells_path, vdd)
     sw = step("pump_sweep", pump_sweep, run_dir, header_text, cells_path, vdd, f, v_hold)
     filt = step("filter", mb.measure_filter, run_dir, header_path, cells_path, vdd, f["c_vctrl"])
-    rep, rep_fig = step("replica", mb.measure_replica, run_dir, header_path, cells_path, vdd, v_hold, (f["icp"],))
     st = f"{f['sel'][0]}{f['sel'][1]}"
     w_lo, w_hi = f["window"]
     points = [[b, v, float(x)] for b, fs in sorted(f["tried"].items()) if b != f["band"]
@@ -1082,26 +1038,13 @@ def loop_blocks(run_dir, header_path, cells_path, corner, vdd, f, v_hold, log=pr
     cv, fv = behavioural_curve(f, vdd)
     vv = np.linspace(0.0, vdd, int(round(vdd / 0.005)) + 1)
     blocks = with_fit(blocks, f["band"], vv, np.interp(vv, cv, fv), t_fdiv=f["t_fdiv"], c_vctrl=f["c_vctrl"])
-    held = copy.deepcopy(blocks)
-    held.save(run_dir / "loop_blocks_held.json")
-    from model.step import lock_point
-    share = step("pump_share", pump_share, run_dir, header_text, cells_path, vdd, f, v_hold,
-                 lock_point(blocks, f["sel"]))
-    blocks.pump.replica = rep
-    blocks.pump.g_share = share["g_share"]
-    blocks.runs["pump.replica"] = (f"benches/model.py measure_replica (benches/lib/model_replica.sp): code "
-                                   f"{f['icp']}, vcp held at {v_hold:.4f} V")
-    blocks.runs["pump.g_share"] = (f"benches/loop.py pump_share (loop_share.sp): as pfd, pump, vcp "
-                                   f"{', '.join(f'{dv * 1e3:+.0f}' for dv in SHARE_DV)} mV from vdum")
     blocks.save(run_dir / "loop_blocks.json")
     fig = dict(model_tau1_ns=sw["tau1"] * 1e9, model_tau2_ns=sw["tau2"] * 1e9, model_i_unit_ua=bias["i_unit"] * 1e6,
                model_r1_kohm=filt["r1"] / 1e3, model_c1_pf=filt["c1"] * 1e12, model_c2_pf=filt["c2"] * 1e12,
                model_filter_fit_pct=filt["fit_err"] * 100, model_sweep_lost=sw["lost"],
                model_pump_gain_ua=float(np.polyfit([c[0] for c in sw["curve"]], [c[1] for c in sw["curve"]], 1)[0])
                * 1e6)
-    fig["model_g_share_us"] = share["g_share"] * 1e6
-    fig.update({f"model_{k}": v for k, v in rep_fig.items()})
-    return blocks, held, fig, mins
+    return blocks, fig, mins
 
 
 def words_before_step(raw, chan, vdd):
@@ -1188,7 +1131,7 @@ set num_threads=1
 set filetype=binary
 save v(lo_p) v(lo_n) v(ref) v(fdiv) v(mclk) v(vcp) v(vctrl) v(w3) v(w2) v(w1) v(w0) v(xsyn.rck)
 + v(xsyn.up) v(xsyn.dn) v(tank_p) v(tank_n) v(xsyn.ck) v(xsyn.p3) v(xsyn.p2) v(xsyn.p1) v(xsyn.p0)
-+ v(xsyn.xlpf.c1) v(xsyn.xcp.vcpf) v(xsyn.xcp.vdum) i(vdd) {save_extra}
++ v(xsyn.xlpf.c1) v(xsyn.xcp.vcpf) v(xsyn.xcp.vz) v(xsyn.xcp.vdum) i(vdd) {save_extra}
 run
 write {raw}
 .endc
@@ -1235,7 +1178,8 @@ def transistor_run(run_dir, header_text, cells_path, cells_text, vdd, chan, f, s
     dv = held_shift(f, PPC_B)
     ic = {"xsyn.xlpf.c1": state["xlpf.c1"] + dv, "vcp": state["vcp"] + dv, "vctrl": state["vctrl"] + dv,
           "xsyn.xcp.vcpf": state["xcp.vcpf"] + dv, "xsyn.xcp.vdum": state["xcp.vdum"] + dv,
-          "xsyn.xcp.vz": state["xcp.vz"], "xsyn.xcp.vpg": state["xcp.vpg"]}
+          "xsyn.xcp.vrep": state["xcp.vrep"] + dv, "xsyn.xcp.vz": state["xcp.vz"] + dv,
+          "xsyn.xcp.vpg": state["xcp.vpg"], "xsyn.xcp.hg": state["xcp.hg"], "xsyn.xcp.hz": state["xcp.hz"]}
     # pass 1: the oscillator and dividers start with the pump held and the MASH reset (ratio 10) to just past
     # T_HOLD_B, the soonest release, for the divider's edges in the hold. Both passes run the same reference until
     # the hold's last cycle (its falling edges clock the MASH, whose first clock sets the reset word that the
@@ -1324,19 +1268,19 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_afte
     # the MASH words reach the divider: the retimed word at each fdiv edge, against the word before it
     # pump correction: the filter's charge over each half against the phase error the detector saw
     # the charge the pump's output put on the network at vcp: the filter's capacitors, the varactors (their
-    # fitted capacitance), and the replica's CF and CD through RF (CD's plate on vcpf: the dummy path charges
-    # its other plate, vdum)
+    # fitted capacitance), and the pump's CF and CR through RF (CR's other plate is vz, which the replica keeps
+    # on vcpf)
     c1 = cap_cmim("lpf", "xc1")
     c2 = cap_cmim("lpf", "xc2")
     c3 = cap_cmim("lpf", "xc3")
     cf = cap_cmim("cp", "xcf")
-    cd = cap_cmim("cp", "xcd")
+    cr = cap_cmim("cp", "xcr")
 
     def charge(x):
         v = {n: float(np.interp(x, t, raw[f"v({n})"]))
-             for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf", "xsyn.xcp.vdum")}
+             for n in ("xsyn.xlpf.c1", "vcp", "vctrl", "xsyn.xcp.vcpf", "xsyn.xcp.vz")}
         return (c1 * v["xsyn.xlpf.c1"] + c2 * v["vcp"] + (c3 + f["c_vctrl"]) * v["vctrl"]
-                + cf * v["xsyn.xcp.vcpf"] + cd * (v["xsyn.xcp.vcpf"] - v["xsyn.xcp.vdum"]))
+                + cf * v["xsyn.xcp.vcpf"] + cr * (v["xsyn.xcp.vcpf"] - v["xsyn.xcp.vz"]))
 
     refs = ref[:CYCLES_B + 1]
     # the phase error the detector saw: the release leaves it clear (pfd_clear), so it pairs the k-th reference
@@ -1459,12 +1403,11 @@ def main():
     w0 = time.time()
     failed, blocks = None, None
     try:
-        blocks, blocks_held, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f,
-                                                        f["v_lock"], log)
+        blocks, b_fig, b_min = loop_blocks(run_dir / "blocks", header_path, cells_path, corner, vdd, f, f["v_lock"], log)
         fig.update(b_fig)
         fig.update({f"model_{k}_minutes": v for k, v in b_min.items()})
         from model.step import lock_point
-        lock_off = lock_point(blocks_held, f["sel"])
+        lock_off = lock_point(blocks, f["sel"])
     except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
         failed = f"the model's blocks failed: {exc}"
         log(f"loop bench: {failed}")
@@ -1479,8 +1422,6 @@ def main():
     if blocks is not None:
         try:
             fig.update(model_comparison(run_dir, s_raw, chan, vdd, f, blocks, log=log))
-            r = model_comparison(run_dir, s_raw, chan, vdd, f, blocks_held, log=log, name="step_response_held")
-            fig.update(step_error_held_pct=r["step_error_pct"], model_held_overshoot_ns=r["model_step_overshoot_ns"])
         except (BenchError, RuntimeError, ValueError, IndexError, KeyError, OSError) as exc:
             failed = f"the model's comparison failed: {exc}"
             log(f"loop bench: {failed}")

@@ -1,73 +1,51 @@
-* cp: cascoded current-steering charge pump with a replica amplifier (lo_synth, IHP SG13G2, 1.2 V)
+* cp: cascoded current-steering charge pump with a static replica (lo_synth, IHP SG13G2, 1.2 V)
 *
 * Icp = (20 + icp) x I_unit / 8: 50 uA at code 0, 100 uA at code 20, 367.5 uA at code 127 (DR3).
 *
-* Down side: a binary NMOS DAC of nbias mirrors (l=1u; I_unit per w=2u as the interface defines it; the
-* three low bits narrower), each bit behind a drain switch gated by its icp bit (its drop eats headroom,
-* not VGS, so the weights hold); one cascode (ncas) above the DAC; a steering pair sends the current to
-* the output vo (dn), which the hold gate joins to vcp, or to vdum.
-* Up side: one PMOS source whose gate vpg the amplifier sets, a cascode (pcas), a steering pair to vo
-* (up) or vdum.
+* Both sources run all the time. The down source is a binary NMOS DAC of nbias mirrors behind drain switches,
+* under one cascode (ncas). The up source is one wide PMOS (gate vpg) under a cascode (pcas). Each side's steering
+* pair sends its current to vo while that side pumps and to vdo otherwise. The hold gate (xtn, xtp) joins vo to
+* vcp, and an always-on copy of it (xrn, xrp) joins vdo to the dummy node vdum, so the dummy currents see the
+* same drops as the pumped ones (45 mV at 330 uA near vcp = 0.85 V).
 *
-* Replica: both sources always run; whenever a side is not pumping, its current goes to vdum, a node
-* held at vcp's voltage. The dummy path is the replica of the output path (same devices, same voltages):
-* the replica switches meet at vdo, which an always-on copy of the hold gate (xrn, xrp) joins to vdum, so
-* the dummy currents see the same drop as the pump's (45 mV at 330 uA near vcp = 0.85 V with the gate's
-* PMOS half at 32u; at ss_hot the up path has 0.29 V in all, and without the copy that drop alone read
-* -7.2 % at code 127).
-* The amplifier compares vdum with vcp and drives vpg; vdum integrates the dummy path's charge on CD, so
-* in steady state that charge is zero: I_up (T - t_up) = I_dn (T - t_dn). In lock the loop makes the
-* output charge zero too, I_up t_up = I_dn t_dn; together I_up = I_dn and t_up = t_dn, whatever the
-* drivers' skew. The amplifier's offset moves vdum from vcp by millivolts, which the cascodes turn into a
-* small current error: its gain need not be high, only its sign and range right.
-* In the loop vcp jumps about 0.2 V with each one-sided pulse (Icp tau2 on C2); read directly, the
-* amplifier's fast path (gm_a RZ, about 1.2) would swing vpg by as much and unbalance the pump, so the
-* amplifier compares vdum with vcpf, vcp through an RC of 1 us (outside the replica loop: no pole in it).
-* Amplifier: complementary input (an NMOS pair for vcp above about 0.5 V, a PMOS pair below) so it works
-* over 0.30 to 0.85 V at ss_hot. Each pair's tail is an rppd, not a current source: the
-* NMOS pair's tail current rises with the input's common mode while the PMOS pair's falls, so their sum
-* (about 10 uA) stays nearly flat over the window, and the two tail transistors are saved. The mirror
-* loads are wide (VGS near threshold): with the first cut's narrow, long loads the input pair sat in
-* triode at the window's ends, and with vdum at a rail the amplifier latched with its output reversed.
-* vpg's range: at low vcp only the PMOS pair drives, and at code 0 the wide up source needs vpg near
-* vdd - 0.35 V, above the pair's tail node tb. The PMOS pair therefore works into its own NMOS diodes
-* (a6, a7), and a7's copy (xa11) adds to a1, so the output vpg is driven by the PMOS mirror from vdd in
-* both halves. With the pair's drain on vpg (the first cut) its output device sat in triode at code 0 and
-* vdum stood 47 to 84 mV above vcp at vcp = 0.30 V (2.6 / 3.0 % at tt / ss_hot).
-* Loop: vdum integrates on CD, the amplifier's output sees RZ + CC (a PI zero):
-*   crossover wu = gm_a RZ gm_p / CD: 150 uS x 7.8 kOhm x 1 mS / 20 pF = 6e7 rad/s (9 MHz) at code 20,
-*   zero 1 / (RZ CC) = 2.6e7 rad/s, below the crossover; the 144 MHz doublet is averaged.
-*   Each one-sided interval puts about 2 ns of the other side's current into vdum, and that charge lands on
-*   CD in series with CF. With CF at 2 pF vdum swung 0.48 to 0.13 V at code 127 (vcp 0.30 V, ff_cold), the
-*   down side's dummy current fell in triode near the bottom of the swing, and the pump read 289 against
-*   307 uA (-5.9 %). CF is now 10 pF and RF 100 kOhm (the same 1 MHz loop: RF in series with CF loads vcp
-*   less than before at the crossover, and RF CF = 1 us settles a preset step within 0.3 mV in 5 us), and
-*   vdum swings about 60 mV at code 127.
-*   CD sits between vdum and vcpf, not vdd: with CD to vdd, vdum could follow a move of vcp only by a
-*   dummy charge CD dv, which the amplifier got by raising the up current, and the output path took
-*   t_up / (T - t_up) of that too: a negative capacitance of about 10 pF on vcp (through RF CF) that made
-*   the loop ring without lock. Across the inputs, CD carries vcpf's moves to vdum by itself. The dummy
-*   path's per-cycle charge then lands on CF (0.1 V at 100 uA, averaged to nothing by RF into vcp).
-* Switch drives: the steering switches take the detector's outputs directly (up, upb, dn, dnb: one
-* switch gate each, about 15 fF, on the kit flops' Q and QN), no gates of the pump's own.
-* hold: the two output switches meet at vo, which a transmission gate (xtn, xtp) joins to vcp; hold opens
-* it and joins vo to vdum instead (xhd), so both currents run on into vdum whatever up and dn do, the
-* replica stays balanced, and the open gate sees vo = vdum = vcp (its leakage is picoamps) (DR9). The gate
-* is static while the loop runs (no charge injected) and adds 10 to 20 mV of drop at 367 uA.
-* Devices: 38 MOSFETs (DAC 15, cascodes, source and steering 7, hold and its replica 6, amplifier 10),
-* 5 rppd, 3 cap_cmim of 58u units (the PCell holds at most 8 pF).
-* Merged against the first cut (45): the DAC's 2 I_unit and I_unit / 2 base devices, in parallel between
-* nd and vss with one gate, are one instance (w=2.5u m=2); the 12 gates of the drive logic became the
-* transmission gate, the hold switch and one inverter device with an rppd load; the amplifier's two tail
-* sources became rppd.
-* Power at tt, code 20: 100 uA pump + about 10 uA amplifier, about 0.13 mW; 0.42 mW at code 127, ff_cold
-* (budget 0.6 mW).
+* Matching: a static copy of each side's output path (source, cascode, switch held on, hold gate), each carrying
+* its own current, meets the other at vrep. The replica amplifier compares vrep with vcpf (vcp through RF CF,
+* 1 us, so it does not see the 144 MHz ripple on vcp) and sets vpg so that both copies carry the same current at
+* vcp's voltage. Nothing in this loop sees the detector's timing, so the pump's charge per period is its held
+* curve at every phase error. The copies are full size: the currents match as far as identical devices at
+* identical voltages do.
+* Replica loop: vpg integrates on CC and the two up sources' gates (about 10 pF), and vrep reaches vcpf through
+* RZ and CR, whose zero (about 2 MHz) sits below the crossover. Crossover 0.8 to 17 MHz over codes, corners and
+* the window, phase margin at least 51 deg. The zero's resistor is on the vrep side, where only the copies'
+* junctions load it; on the vpg side the two source gates (about 2 pF) would shunt it.
+*
+* Dummy node: the holder keeps vdum on vcp itself. At every switching the inner nodes (pd, pu, nd, nu) carry
+* their charge between vdum's level and vcp's, about 21 uS x (vdum - vcp) at vmid and 80 uS at 0.80 V at ss_hot,
+* and the dummy path's average imbalance equals the pump's average output current. So vdum must follow vcp within
+* the PLL's band with a transconductance of several mS: the holder crosses over at 15 to 44 MHz with at least
+* 54 deg of margin and gives 9 to 30 mS at 1 MHz. CD takes each period's dummy charge (vdum swings 10 mV at
+* code 20 and 35 mV at code 127). The holder sources several hundred uA but sinks only 60 uA (xhs). Beyond that
+* vdum rises until the up dummy current collapses, and it comes back within 0.5 us once the pulses balance.
+*
+* Amplifiers: complementary inputs (an NMOS pair for vcp above about 0.5 V, a PMOS pair below), each pair's tail
+* an rppd, so that the NMOS tail current rises with the common mode while the PMOS one falls and no tail
+* transistors are needed. At ss_hot and code 127 vpg sits only 0.11 V above the NMOS pair's tail node, so in the
+* replica amplifier both pairs fold into mirrors and vpg is driven by xa4 and xa9 alone. Its NMOS mirrors are
+* long and narrow, because in weak inversion a mirror whose drain sits 0.5 V above its diode carries 40 % more
+* current (DIBL), 13 mV of offset.
+*
+* Hold: hold opens the hold gate and joins vo to vdum instead (xhd), so both currents run on into vdum whatever
+* up and dn do, and the open gate sees vo = vdum = vcp within the holder's offset (DR9). The gate is static while the loop runs and adds 10 to 20 mV of drop at 367 uA.
+* Switch drives: the steering switches take the detector's outputs directly (up, upb, dn, dnb: one switch gate
+* each, about 15 fF).
+* Devices: 76 MOSFETs (DAC 15, cascodes, source and steering 7, hold and its copy 6, replica amplifier 12, static
+* replica 24, holder 12), 8 rppd, 5 cap_cmim (48.8 pF; a PCell holds at most 8 pF, a 58u square is 5 pF).
+* Supply at tt, vmid: 0.28 mA at code 20, 0.75 mA at code 127 (pump and replica each carry Icp).
 
 .subckt cp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp
 
 * ---- down current DAC: nbias mirrors, l=1u, drain switches ----
-xmb  nd nbias vss vss sg13_lv_nmos w=2.5u l=1u m=2      $ base 20 LSB = 2.5 I_unit, always on: the first cut's
-*                                                         2 x (w=2u) + (w=1u) in parallel, merged as 2 x 2.5u
+xmb  nd nbias vss vss sg13_lv_nmos w=2.5u l=1u m=2      $ base 20 LSB = 2.5 I_unit, always on
 xm0  d0 nbias vss vss sg13_lv_nmos w=0.25u l=1u         $ 1 LSB = I_unit / 8 = 2.5 uA (narrow: a few % low, steps stay under 5 %)
 xs0  nd icp0 d0 vss sg13_lv_nmos w=0.3u l=0.13u         $ drain switch: its drop eats headroom, not VGS
 xm1  d1 nbias vss vss sg13_lv_nmos w=0.5u l=1u          $ 2 LSB
@@ -86,48 +64,97 @@ xs6  nd icp6 d6 vss sg13_lv_nmos w=2u l=0.13u m=8
 * ---- down cascode and steering ----
 xnc  nu ncas nd vss sg13_lv_nmos w=2u l=0.5u m=16       $ ncas cascode sized for up to 18 I_unit
 xsn1 vo dn nu vss sg13_lv_nmos w=8u l=0.13u             $ down switch to the output (gate: the detector's dn)
-xsn2 vdo dnb nu vss sg13_lv_nmos w=8u l=0.13u           $ its complement to the replica path
+xsn2 vdo dnb nu vss sg13_lv_nmos w=8u l=0.13u           $ its complement to the dummy path
 
 * ---- up source, cascode and steering ----
-xps  pd vpg vdd vdd sg13_lv_pmos w=4u l=0.5u m=40       $ wide: at ss_hot, vcp = 0.85 V leaves 0.29 V for the whole up
-*                                                         path; m=24 with m=16 below gave 11 % low at 367 uA (see notes)
+xps  pd vpg vdd vdd sg13_lv_pmos w=4u l=0.5u m=40       $ wide: at ss_hot, vcp = 0.85 V leaves 0.29 V for the whole
+*                                                         up path (m=24 read 11 % low at 367 uA)
 xpc  pu pcas pd vdd sg13_lv_pmos w=4u l=0.5u m=32       $ pcas cascode, nearly as wide
 xsp1 vo upb pu vdd sg13_lv_pmos w=16u l=0.13u           $ up switch to the output (gate: the detector's upb)
-xsp2 vdo up pu vdd sg13_lv_pmos w=16u l=0.13u           $ its complement to the replica path
+xsp2 vdo up pu vdd sg13_lv_pmos w=16u l=0.13u           $ its complement to the dummy path
 
 * ---- hold: vo to vcp through a transmission gate, or to vdum ----
 xtn  vcp holdb vo vss sg13_lv_nmos w=8u l=0.13u m=4     $ NMOS half, carries the down current near vcp = 0.30 V:
 *                                                         32u for about 10 mV at 367 uA
 xtp  vcp hold vo vdd sg13_lv_pmos w=16u l=0.13u m=4     $ PMOS half, carries the up current near vcp = 0.85 V:
 *                                                         64u for about 25 mV at 330 uA
-xrn  vdum vdd vdo vss sg13_lv_nmos w=8u l=0.13u m=4      $ the gate's always-on copy in the replica path
+xrn  vdum vdd vdo vss sg13_lv_nmos w=8u l=0.13u m=4     $ the gate's always-on copy in the dummy path
 xrp  vdum vss vdo vdd sg13_lv_pmos w=16u l=0.13u m=4
-xhd  vdum hold vo vss sg13_lv_nmos w=8u l=0.13u         $ in hold, vo joins vdum: both currents run on into the
-*                                                         replica node, which stays balanced
+xhd  vdum hold vo vss sg13_lv_nmos w=8u l=0.13u         $ in hold, vo joins vdum
 xhi  holdb hold vss vss sg13_lv_nmos w=1u l=0.13u       $ holdb: NMOS against an rppd pull-up (a static control;
 xrh  vdd holdb vss rppd w=0.5u l=230u                   $ 120 kOhm, 10 uA only while hold is high)
 
-* ---- replica amplifier: vpg follows (vdum - vcp); complementary inputs, rppd tails, one output mirror ----
-xa1  a1 vdum ta vss sg13_lv_nmos w=2u l=0.5u            $ NMOS pair, weak inversion: works for vcp above about 0.5 V
-xa2  vpg vcpf ta vss sg13_lv_nmos w=2u l=0.5u
-xrta ta vss vss rppd w=0.5u l=96u                       $ tail about 50 kOhm: 0 at vcp 0.30 V, about 10 uA at 0.85 V
-xa3  a1 a1 vdd vdd sg13_lv_pmos w=8u l=1u               $ mirror load, wide: a1 stays within |VGS| (about 0.45 V) of vdd,
-xa4  vpg a1 vdd vdd sg13_lv_pmos w=8u l=1u              $ so the pair's drains stay above its source up to vcp = 0.85 V
-xa6  a6 vdum tb vdd sg13_lv_pmos w=1u l=0.5u            $ PMOS pair: works for vcp below about 0.6 V; narrow, so its
-xa7  a7 vcpf tb vdd sg13_lv_pmos w=1u l=0.5u            $ VSG lifts tb above vcp at 0.30 V
-xrtb vdd tb vss rppd w=0.5u l=96u                       $ tail about 50 kOhm: about 10 uA at vcp 0.30 V, 0 at 0.85 V
-xa8  a6 a6 vss vss sg13_lv_nmos w=4u l=1u               $ mirror load, wide for the same reason at vcp = 0.30 V
-xa9  vpg a6 vss vss sg13_lv_nmos w=4u l=1u
-xa10 a7 a7 vss vss sg13_lv_nmos w=4u l=1u               $ the PMOS pair's other drain, folded into the PMOS
-xa11 a1 a7 vss vss sg13_lv_nmos w=4u l=1u               $ mirror so that vpg can reach vdd - 0.2 V (see notes)
+* ---- static replica, up side: source, cascode, switch held on, hold gate ----
+xqps rpd vpg vdd vdd sg13_lv_pmos w=4u l=0.5u m=40      $ all full copies of the up path
+xqpc rpu pcas rpd vdd sg13_lv_pmos w=4u l=0.5u m=32
+xqsp vou vss rpu vdd sg13_lv_pmos w=16u l=0.13u
+xqun vrep vdd vou vss sg13_lv_nmos w=8u l=0.13u m=4     $ its own hold gate copy: it carries the up current
+xqup vrep vss vou vdd sg13_lv_pmos w=16u l=0.13u m=4    $ alone, as xtn/xtp do while up pumps
 
-* ---- loop components ----
-xrf  vcp vcpf vss rppd w=0.5u l=200u                    $ RF about 100 kOhm: the amplifier reads vcp's average
-xcf  vcpf vdd cap_cmim w=58u l=58u m=2                  $ CF 10 pF: 160 kHz; it takes the dummy path's charge
-xrz  vpg vz vss rppd w=0.5u l=15u                       $ RZ about 8 kOhm: the PI zero's resistor
-xcc  vz vdd cap_cmim w=58u l=58u                        $ CC 5 pF to vdd (vpg is referred to the PMOS source)
-xcd  vdum vcpf cap_cmim w=58u l=58u m=4                  $ CD 20 pF across the amplifier's inputs: vdum - vcpf is the dummy
-*                                                         path's integrated charge alone (10 mV per 100 uA x 2 ns), and vdum
-*                                                         follows vcpf with no dummy current (see the loop notes)
+* ---- static replica, down side: the whole DAC on the same icp nets, cascode, switch, hold gate ----
+xqmb rnd nbias vss vss sg13_lv_nmos w=2.5u l=1u m=2
+xqm0 rd0 nbias vss vss sg13_lv_nmos w=0.25u l=1u
+xqs0 rnd icp0 rd0 vss sg13_lv_nmos w=0.3u l=0.13u
+xqm1 rd1 nbias vss vss sg13_lv_nmos w=0.5u l=1u
+xqs1 rnd icp1 rd1 vss sg13_lv_nmos w=0.5u l=0.13u
+xqm2 rd2 nbias vss vss sg13_lv_nmos w=1u l=1u
+xqs2 rnd icp2 rd2 vss sg13_lv_nmos w=1u l=0.13u
+xqm3 rd3 nbias vss vss sg13_lv_nmos w=2u l=1u
+xqs3 rnd icp3 rd3 vss sg13_lv_nmos w=2u l=0.13u
+xqm4 rd4 nbias vss vss sg13_lv_nmos w=2u l=1u m=2
+xqs4 rnd icp4 rd4 vss sg13_lv_nmos w=2u l=0.13u m=2
+xqm5 rd5 nbias vss vss sg13_lv_nmos w=2u l=1u m=4
+xqs5 rnd icp5 rd5 vss sg13_lv_nmos w=2u l=0.13u m=4
+xqm6 rd6 nbias vss vss sg13_lv_nmos w=2u l=1u m=8
+xqs6 rnd icp6 rd6 vss sg13_lv_nmos w=2u l=0.13u m=8
+xqnc rnu ncas rnd vss sg13_lv_nmos w=2u l=0.5u m=16
+xqsn vod vdd rnu vss sg13_lv_nmos w=8u l=0.13u
+xqdn vrep vdd vod vss sg13_lv_nmos w=8u l=0.13u m=4
+xqdp vrep vss vod vdd sg13_lv_pmos w=16u l=0.13u m=4
+
+* ---- replica amplifier: vpg follows vrep - vcpf ----
+xa1  a1 vrep ta vss sg13_lv_nmos w=2u l=0.5u            $ NMOS pair, weak inversion: works for vcp above about 0.5 V
+xa2  a2 vcpf ta vss sg13_lv_nmos w=2u l=0.5u
+xrta ta vss vss rppd w=0.5u l=288u                      $ tail 150 kOhm: 0 at vcp 0.30 V, about 3 uA at 0.85 V
+xa5  a2 a2 vdd vdd sg13_lv_pmos w=1u l=1u               $ fold: xa2's current reaches vpg through a6's mirror
+xa12 a6 a2 vdd vdd sg13_lv_pmos w=1u l=1u
+xa3  a1 a1 vdd vdd sg13_lv_pmos w=1u l=1u               $ a1 and a2 sit one |VGS| below vdd, above the pair's
+xa4  vpg a1 vdd vdd sg13_lv_pmos w=1u l=1u              $ tail up to vcp = 0.85 V
+xa6  a6 vrep tb vdd sg13_lv_pmos w=1u l=0.5u            $ PMOS pair: works for vcp below about 0.6 V; narrow, so its
+xa7  a7 vcpf tb vdd sg13_lv_pmos w=1u l=0.5u            $ VSG lifts tb above vcp at 0.30 V
+xrtb vdd tb vss rppd w=0.5u l=288u                      $ tail 150 kOhm: about 2.5 uA at vcp 0.30 V, 0 at 0.85 V
+xa8  a6 a6 vss vss sg13_lv_nmos w=0.5u l=2u             $ long and narrow against DIBL (see the notes), and small
+xa9  vpg a6 vss vss sg13_lv_nmos w=0.5u l=2u            $ for the mirror poles
+xa10 a7 a7 vss vss sg13_lv_nmos w=0.5u l=2u             $ the PMOS pair's other drain, into a1's mirror
+xa11 a1 a7 vss vss sg13_lv_nmos w=0.5u l=2u
+
+* ---- replica loop ----
+xrf  vcp vcpf vss rppd w=0.5u l=200u                    $ RF about 100 kOhm: the amplifiers read vcp's average
+xcf  vcpf vdd cap_cmim w=58u l=58u m=2                  $ CF 10 pF: 160 kHz
+xcc  vpg vdd cap_cmim w=71u l=71u                       $ CC 7.5 pF to vdd (vpg is referred to the PMOS source):
+*                                                         with 5 pF the margin at ff_cold, code 127 was 45 deg
+xrz  vrep vz vss rppd w=0.5u l=14.5u                    $ RZ about 7.5 kOhm: the zero
+xcr  vz vcpf cap_cmim w=58u l=58u m=2                   $ CR 10 pF across the amplifier's inputs: vrep follows vcpf's
+*                                                         moves with no current from the copies
+
+* ---- holder: vdum follows vcp ----
+xh1  ha1 vdum hta vss sg13_lv_nmos w=5u l=0.5u          $ the complementary amplifier again, wider pairs and 25 kOhm
+xh2  hg vcp hta vss sg13_lv_nmos w=5u l=0.5u            $ tails (10 to 20 uA) for the gain at 1 MHz
+xhta hta vss vss rppd w=0.5u l=48u
+xh3  ha1 ha1 vdd vdd sg13_lv_pmos w=12u l=0.5u          $ wide: ha1 sits at hg's level, which cancels the offset of
+xh4  hg ha1 vdd vdd sg13_lv_pmos w=12u l=0.5u           $ the NMOS mirrors' unequal drains (5 mV with 4u)
+xh6  ha6 vdum htb vdd sg13_lv_pmos w=3u l=0.5u
+xh7  ha7 vcp htb vdd sg13_lv_pmos w=3u l=0.5u
+xhtb vdd htb vss rppd w=0.5u l=48u
+xh8  ha6 ha6 vss vss sg13_lv_nmos w=3u l=1u
+xh9  hg ha6 vss vss sg13_lv_nmos w=3u l=1u
+xh10 ha7 ha7 vss vss sg13_lv_nmos w=3u l=1u
+xh11 ha1 ha7 vss vss sg13_lv_nmos w=3u l=1u
+xho  vdum hg vdd vdd sg13_lv_pmos w=16u l=0.13u m=3     $ output: short for little gate load on hg, wide so that hg
+*                                                         stays 0.19 V above the NMOS pair's tail at ss_hot, 0.85 V
+xhs  vdum nbias vss vss sg13_lv_nmos w=2u l=1u m=3      $ sink 3 I_unit (60 uA): the holder's range the other way
+xrzh hg hz vss rppd w=0.5u l=46u                        $ PI zero at hg: 24 kOhm, 0.86 pF (about 8 MHz)
+xczh hz vdd cap_cmim w=24u l=24u
+xcd  vdum vss cap_cmim w=58u l=58u m=4                  $ CD 20 pF: each period's dummy charge
 
 .ends cp

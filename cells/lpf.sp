@@ -7,8 +7,8 @@
 * Loop, as built (benches/design/loop_ac.py: ngspice .ac of the pump in its locked state, this filter and the
 * varactors, tt): Icp = (20 + code) I_unit / 8, N = 20.42 (oscillator / reference), fc = 1 MHz.
 * Open loop T(s) = Icp Kvco Z(s) H3(s) / (N s) exp(-s Tref / 2), Z the impedance at vcp, H3 = vctrl / vcp.
-* Z counts what hangs on vcp besides this cell: the pump's replica network (RF 51 kOhm to vcpf, CF 2 pF,
-* CD 20 pF; about 3 deg of margin) and, through R3, the varactors: 1.94 pF while the tank oscillates
+* Z counts what hangs on vcp besides this cell: the pump's output and its replica network (RF 100 kOhm to vcpf,
+* CF 10 pF) and, through R3, the varactors: 1.94 pF while the tank oscillates
 * (band 14, vctrl 0.6 V; 1.22 pF small-signal at the DC operating point, 1.15 to 1.68 pF over 0.85 to 0.3 V).
 * T goes as the product Icp Kvco only: the trim is (20 + code) = K / Kvco with K = 4920 MHz/V at
 * I_unit 19.9 uA (1.22e4 A Hz/V); K / 35 MHz/V is code 121, K / 60 MHz/V code 62.
@@ -46,7 +46,7 @@
 * (doc/registers.md). The cp bench (pump held, its replica network on vcp) reads every node within 0.002 mV
 * of the ladder's node 5 us into each preset at every corner (preset_err_mv 0.0018 ss_hot, 0.0004 tt, 0.0011
 * ff_cold), and within preset_settle_mv of it 128 periods after each 0.19 V step (7.6 mV at ss_hot, 3.2 at
-* tt, 1.1 at ff_cold: vcp and vctrl lag c1 through R1 while the replica's RF CF CD charge).
+* tt, 1.1 at ff_cold: vcp and vctrl lag c1 through R1 while the replica's RF CF charge).
 * The pump is on hold during a preset (doc/interfaces.md). Each source reaches c1 only through devices
 * with over 0.5 V of drive at ss_hot: vhi (about 0.77 V) through PMOS, vlo (about 0.4 V) through NMOS,
 * vmid through an NMOS and a PMOS branch in parallel:

@@ -21,11 +21,13 @@ sys.path.insert(0, str(ROOT))
 
 from benches import loop, model as mb  # noqa: E402
 
-# The loop's design at tt (cells/lpf.sp): R1 13.5 kOhm, C1 80 pF, C2 2.1 pF, R3 3.0 kOhm. The fit at tt reads
-# 13.48 kOhm, 80.2 pF, 2.30 pF (C2 with the pump's output and the wires), 2.94 kOhm. C3 (0.4 pF drawn) reads
-# 0.45 pF with R3's and the plates' parasitics; it sets the third pole with the varactors (23 MHz), is not held
-# here. The replica's RF and CF (cells/cp.sp: 100 kOhm, 10 pF) follow R1 and C1 in the fit at their drawn ratios.
-DESIGN = {"r1": 13.5e3, "c1": 80e-12, "c2": 2.1e-12, "r3": 3.0e3}
+# The loop's design at tt (cells/lpf.sp): R1 13.5 kOhm, C1 80 pF, C2 2.1 pF, R3 3.0 kOhm. C2 is read with the
+# pump's output on vcp (the hold gates' and the switches' junctions, the holder's input gates), about 0.23 pF, so
+# it is held against 2.33 pF. The fit at tt reads 13.48 kOhm, 80.2 pF, 2.33 pF and 2.95 kOhm. C3 (0.4 pF drawn)
+# reads 0.45 pF with R3's and the plates' parasitics; it sets the third pole with the varactors (23 MHz), is not
+# held here. The replica's RF and CF (cells/cp.sp: 100 kOhm, 10 pF) follow R1 and C1 in the fit at their drawn
+# ratios.
+DESIGN = {"r1": 13.5e3, "c1": 80e-12, "c2": 2.33e-12, "r3": 3.0e3}
 TOL = 0.10                  # 10 %: a quarter of the bandwidth's spread left to the trim (0.75 to 1.25 MHz)
 C_VAR = 1.9e-12             # the varactors' capacitance under oscillation at vmid (benches/lib/chain_fit.py's ramp)
 

@@ -62,11 +62,11 @@ def nodeset(inst: str = "xsyn", vdd: float = 1.2) -> str:
     s += [(f"{x}.xpfd.xk", hi), (f"{x}.rck", lo)]
     # detector: refb = NOT ref high, its replica xm low, mclk high (the flops and their resets: mmd_ic)
     s += [(f"{x}.xpfd.refb", hi), (f"{x}.xpfd.xm", lo), ("mclk", hi)]
-    # pump: its replica amplifier (vpg drives the up source, which must match the down source into vdum,
-    # itself held at vcpf) is a high-gain loop; start it balanced: vdum, vo and vcpf at vcp's preset level
-    # (about mid), vpg one PMOS VSG (about 0.45 V) below vdd
-    s += [(f"{x}.xcp.vdum", mid), (f"{x}.xcp.vo", mid), (f"{x}.xcp.vcpf", mid), ("vcp", mid)]
-    s += [(f"{x}.xcp.vpg", vdd - 0.45), (f"{x}.xcp.vz", vdd - 0.45)]
+    # pump: its replica amplifier (vpg sets the up source so that the static copies balance at vrep) and the
+    # holder (vdum on vcp) are high-gain loops; start them balanced: vrep, vz, vdum, vo and vcpf at vcp's preset
+    # level (about mid), vpg and the holder's output gate one PMOS VSG (about 0.45 V) below vdd
+    s += [(f"{x}.xcp.{n}", mid) for n in ("vrep", "vz", "vdum", "vo", "vcpf")] + [("vcp", mid)]
+    s += [(f"{x}.xcp.{n}", vdd - 0.45) for n in ("vpg", "hg", "hz")]
     return _lines(s)
 
 
