@@ -1,17 +1,31 @@
 """Charge pump cp: the kit's PCells placed and wired by hand into build/gds/cp.gds."""
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sg13 import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, Sheet  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DUMMY_NET = "vdo"                                       # the replica switches' drain
-XTP_M = 4                                                # 16u units of the transmission gate's PMOS half
-RF_PIECES, CD_COLS, CF_UNITS = 8, 2, 2
 s = Sheet("cp")
 vias = {}
+
+
+def devices():
+    """Nets and sizes of every instance in cells/cp.sp: name -> (model, nets, w, l, m)."""
+    found = {}
+    for line in open(os.path.join(ROOT, "cells", "cp.sp")):
+        words = line.split("$")[0].split()
+        if not words or not words[0].startswith("x"):
+            continue
+        k = next(i for i, word in enumerate(words) if word.startswith(("sg13", "rppd", "cap_cmim")))
+        size = dict(re.findall(r"(\w+)=([\d.]+)u?\b", " ".join(words[k + 1:])))
+        found[words[0]] = (words[k], words[1:k], float(size["w"]), float(size["l"]), int(size.get("m", 1)))
+    return found
+
+
+DEV = devices()
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -51,8 +65,11 @@ def gate(d, top=True):
 
 
 # ---- spine: one Metal3 trunk a net, every row's Metal2 tracks run left to it ----
-NETS = ("vss vdd nbias ncas pcas icp0 icp1 icp2 icp3 icp4 icp5 icp6 up upb dn dnb hold holdb vcp vo vdum vdo "
-        "vpg vcpf vz nd nu pu pd a1 a6 a7 ta tb").split()
+# The pump's switching nets, the static controls, the holder, the biases and the replica loop in that order,
+# so that no pump trunk runs beside a replica trunk. In the rows a supply track lies between the two.
+NETS = ("vss vdd vdum vcp vo vdo nd nu pu pd up upb dn dnb hold holdb icp0 icp1 icp2 icp3 icp4 icp5 icp6 "
+        "hg ha1 ha6 ha7 hta htb hz nbias ncas pcas vpg vcpf vz a1 a2 a6 a7 ta tb vrep vou vod rpu rpd rnu "
+        "rnd").split()
 X_SPINE = 0.0
 trunk_x = {n: X_SPINE - 0.6 * i for i, n in enumerate(NETS)}
 trunk_y = {n: [] for n in NETS}
@@ -89,14 +106,6 @@ def stub(x, y_from, y_to):
     via(x, y_to, "Metal1", "Metal2")
 
 
-def merge(*ends):
-    out = {}
-    for e in ends:
-        for n, x in e.items():
-            out[n] = max(out.get(n, x), x)
-    return out
-
-
 def rail_taps(kind, x1, x2, y):
     """A supply rail in Metal1 with the kit's taps along it (ptap1 on vss, ntap1 on vdd)."""
     cell = s.pcell("ptap1") if kind == "ptap1" else s.pcell("ntap1", w="1u", l="1u")
@@ -124,6 +133,86 @@ def dummy(kind, x, y, w, l, rail):
     return d
 
 
+def fet(name, x, y_edge, ng, top):
+    """The schematic's instance as one PCell of ng fingers (its w times m), hung from y_edge when top."""
+    model, nets, w, l, m = DEV[name]
+    wf = w * m / ng
+    d = Mos(model[-4:], x, y_edge - wf if top else y_edge, w * m, l, ng)
+    drain, source = nets[0], nets[2]
+    d.nets = ([source, drain] * (ng // 2 + 1))[:ng + 1]
+    d.gate = nets[1]
+    return d
+
+
+class Row:
+    """One row on its own rail. NMOS devices hang from one top edge with their gates above it, PMOS devices
+    stand on one bottom edge with their gates below it; sources and drains reach Metal2 tracks in the band
+    on the other side of that edge, gates reach tracks beyond the gate bars. Where it matters, band gives the
+    tracks' order from the bottom up and gates from the bars outwards; the rail's net in band is a shield."""
+
+    def __init__(self, kind, y, parts, band=(), gates=(), x=X_ROW):
+        self.nmos = kind == "nmos"
+        rail_net = "vss" if self.nmos else "vdd"
+        widths, band, gates = [], list(band), list(gates)
+        for p in parts:
+            if isinstance(p, tuple) and p[0] != "dum":
+                model, nets, w, l, m = DEV[p[0]]
+                widths.append(w * m / p[1])
+                band += [n for n in (nets[2], nets[0]) if n != rail_net and n not in band]
+                gates += [nets[1]] if nets[1] not in gates else []
+            elif isinstance(p, tuple):
+                widths.append(p[1])
+        h = max(max(widths), 0.45 * len(band) + 0.1)
+        self.ys = {n: y + 0.2 + 0.45 * i for i, n in enumerate(band)}
+        self.g = {n: (y + h + 0.8 + 0.45 * j if self.nmos else y - 0.8 - 0.45 * j) for j, n in enumerate(gates)}
+        edge = y + h if self.nmos else y
+        self.rail = y - 0.8 if self.nmos else y + h + 1.3
+        ends, gx, gap = {}, {}, 0.4
+        for p in parts:
+            if not isinstance(p, tuple):
+                gap = p
+                continue
+            if p[0] == "dum":
+                d = dummy(kind, x, edge - p[1] if self.nmos else edge, p[1], p[2], self.rail)
+            else:
+                d = fet(p[0], x, edge, p[1], self.nmos)
+                for n, xe in pins(d, [None if n == rail_net else n for n in d.nets], self.ys).items():
+                    ends[n] = max(ends.get(n, xe), xe)
+                to_rail(d, [i for i, n in enumerate(d.nets) if n == rail_net], self.rail)
+                xg = sum(d.fingers[0]) / 2
+                stub(xg, gate(d, top=self.nmos), self.g[d.gate])
+                gx[d.gate] = max(gx.get(d.gate, xg), xg)
+            x = d.x1 + gap
+            gap = 0.4
+        self.x_end = x - gap
+        if rail_net in self.ys:
+            ends[rail_net] = self.x_end
+        for n, xe in ends.items():
+            track(n, self.ys[n], xe)
+        for n, xe in gx.items():
+            track(n, self.g[n], xe)
+        if self.nmos:
+            rail_taps("ptap1", X_ROW, self.x_end + 0.5, self.rail)
+            self.top = max(self.g.values(), default=edge) + 0.105
+        else:
+            rect(PSD, X_ROW - 0.18, y - 0.3, self.x_end + 0.5, y + h + 0.3)
+            rail_taps("ntap1", X_ROW, self.x_end + 0.5, self.rail)
+            self.top = self.rail + 0.5
+            self.bottom = min(self.g.values()) - 0.105
+        via(X_ROW + 0.3, self.rail, "Metal1", "Metal2")
+        track(rail_net, self.rail, X_ROW + 0.3)
+
+
+def nmos_above(row):
+    """The y of the next NMOS row's band, clear of row's gate tracks."""
+    return row.top + 1.5
+
+
+def pmos_above(row, gates):
+    """The y of the next PMOS row's band: its gate tracks clear of row's rail."""
+    return row.top + 1.1 + 0.45 * gates
+
+
 # ---- down DAC: nbias mirrors (l=1u) in one row, each bit's drain switch right above its mirror ----
 # Bits 3 to 6 (1, 2, 4 and 8 units of 2u) are interleaved about bit 3 in the centre so that every weight
 # has the same centroid; the base (2 x 2.5u) sits at both ends inside the dummies, the three narrow low bits
@@ -131,204 +220,112 @@ def dummy(kind, x, y, w, l, rail):
 COLS = "dum b 6 5 6 4 6 5 6 2 3 1 6 5 6 4 6 5 6 0 b dum".split()
 W_MIRROR = {"b": 2.5, "0": 0.25, "1": 0.5, "2": 1, "3": 2, "4": 2, "5": 2, "6": 2}
 W_SWITCH = {"0": 0.3, "1": 0.5, "2": 1, "3": 2, "4": 2, "5": 2, "6": 2}
-Y_SW = 3.1
-Y_ND, Y_VSS_A, Y_NBIAS, Y_RAIL_A = Y_SW + 0.15, 0.125, -0.3, -1.2
-Y_BIT = {k: 5.9 + 0.45 * k for k in range(7)}
-Y_DK = {"4": 0.575, "5": 1.025, "6": 1.475}            # the bits' shared drains (units of one bit in parallel)
-dk_x = {k: [] for k in Y_DK}
-x_last, bit_end, nb = 0, {}, []
-for i, c in enumerate(COLS):
+
+# Every column is drawn twice, for the pump and for its static replica, the pump's on the outer side of each
+# pair: both copies keep the pattern's centroids, and their currents match as neighbours do.
+CENTRE = COLS.index("3")
+PAIRS = [[("pump", c), ("replica", c)] if i <= CENTRE else [("replica", c), ("pump", c)]
+         for i, c in enumerate(COLS) if c != "dum"]
+ORDER = [("pump", "dum")] + [col for pair in PAIRS for col in pair] + [("pump", "dum")]
+Y_SW = 4.0
+Y_VSS_A, Y_NBIAS, Y_RAIL_A, Y_SHIELD = 0.125, -0.3, -1.2, Y_SW - 0.275
+Y_ND = {"pump": Y_SW + 0.15, "replica": Y_SW - 0.725}  # the replica's switches reach down to rnd, under a shield
+DRAIN = {"pump": "nd", "replica": "rnd"}
+Y_BIT = {k: 6.8 + 0.45 * k for k in range(7)}
+Y_DK = {"pump": {"4": 0.575, "5": 1.025, "6": 1.475},  # the bits' shared drains (units of one bit in parallel)
+        "replica": {"4": 1.925, "5": 2.375, "6": 2.825}}
+dk_x = {(copy, k): [] for copy in Y_DK for k in Y_DK[copy]}
+x_last, bit_end, nd_end = 0, {}, {}
+for i, (copy, c) in enumerate(ORDER):
     x = X_ROW + 2.2 * i
     if c == "dum":
         dummy("nmos", x, 0, 2, 1, Y_RAIL_A)
         continue
     m = Mos("nmos", x, 0, W_MIRROR[c], 1)
-    nb.append(gate(m, top=False))
+    gate(m, top=False)
     pins(m, ["vss", None], {"vss": Y_VSS_A})
     xd = m.strips[1]
+    y_nd = Y_ND[copy]
     if c == "b":
-        rect(METAL1, xd - 0.08, m.y1 - 0.1, xd + 0.08, Y_ND + 0.105)
-        via(xd, Y_ND, "Metal1", "Metal2")
+        rect(METAL1, xd - 0.08, m.y1 - 0.1, xd + 0.08, y_nd + 0.105)
+        via(xd, y_nd, "Metal1", "Metal2")
+        nd_end[copy] = xd
     else:
         rect(METAL1, xd - 0.08, m.y1 - 0.1, xd + 0.08, Y_SW + 0.1)
         sw = Mos("nmos", xd - 0.15, Y_SW, W_SWITCH[c], 0.13)
-        pins(sw, [None, "nd"], {"nd": Y_ND})
+        nd_end[copy] = pins(sw, [None, DRAIN[copy]], {DRAIN[copy]: y_nd})[DRAIN[copy]]
         xg = sum(sw.fingers[0]) / 2
         stub(xg, gate(sw), Y_BIT[int(c)])
         bit_end[int(c)] = max(bit_end.get(int(c), xg), xg)
-        if c in Y_DK:
-            via(xd, Y_DK[c], "Metal1", "Metal2")
-            dk_x[c].append(xd)
+        if c in Y_DK[copy]:
+            via(xd, Y_DK[copy][c], "Metal1", "Metal2")
+            dk_x[copy, c].append(xd)
     x_last = max(x_last, x + 2.2)
-rect(METAL1, X_ROW + 2.2 + 0.25, Y_NBIAS - 0.11, X_ROW + 2.2 * (len(COLS) - 2) + 1.5, Y_NBIAS + 0.11)
+rect(METAL1, X_ROW + 2.2 + 0.25, Y_NBIAS - 0.11, X_ROW + 2.2 * (len(ORDER) - 2) + 1.5, Y_NBIAS + 0.11)
 via(X_ROW + 2.2 + 0.6, Y_NBIAS, "Metal1", "Metal2")
 track("nbias", Y_NBIAS, X_ROW + 2.2 + 0.6)
-for k, xs in dk_x.items():
-    rect(METAL2, min(xs) - 0.145, Y_DK[k] - 0.1, max(xs) + 0.145, Y_DK[k] + 0.1)
+for (copy, k), xs in dk_x.items():
+    y = Y_DK[copy][k]
+    rect(METAL2, min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
 track("vss", Y_VSS_A, x_last)
-track("nd", Y_ND, x_last)
+track("vss", Y_SHIELD, x_last)
+for copy, x in nd_end.items():
+    track(DRAIN[copy], Y_ND[copy], x)
 for k, x in bit_end.items():
     track(f"icp{k}", Y_BIT[k], x)
 rail_taps("ptap1", X_ROW, x_last + 2.2, Y_RAIL_A)
 via(X_ROW + 0.3, Y_RAIL_A, "Metal1", "Metal2")
 track("vss", Y_RAIL_A, X_ROW + 0.3)
+x_rows = x_last + 2.2
 
-# ---- down cascode (16 fingers between dummies) and the down steering pair ----
-# The output switch and its replica switch sit side by side on the cascode's drain nu, so that the
-# replica path is a copy of the output path.
-Y_B = 10.3
-ys = {"nd": Y_B + 0.2, "nu": Y_B + 0.65, "vo": Y_B + 1.1, DUMMY_NET: Y_B + 1.55}
-rail_taps("ptap1", X_ROW, X_ROW + 25, Y_B - 0.8)
-dummy("nmos", X_ROW, Y_B, 2, 0.5, Y_B - 0.8)
-xnc = Mos("nmos", X_ROW + 1.58, Y_B, 32, 0.5, ng=16)
-dummy("nmos", X_ROW + 16.36, Y_B, 2, 0.5, Y_B - 0.8)
-xsn1 = Mos("nmos", X_ROW + 18.5, Y_B, 8, 0.13, ng=4)
-xsn2 = Mos("nmos", X_ROW + 21.5, Y_B, 8, 0.13, ng=4)
-ends = merge(pins(xnc, ["nd", "nu"] * 8 + ["nd"], ys), pins(xsn1, ["nu", "vo"] * 2 + ["nu"], ys),
-             pins(xsn2, ["nu", DUMMY_NET] * 2 + ["nu"], ys))
-for n, x in ends.items():
-    track(n, ys[n], x)
-g = {"ncas": Y_B + 3.1, "dn": Y_B + 3.55, "dnb": Y_B + 4.0}
-for d, n in ((xnc, "ncas"), (xsn1, "dn"), (xsn2, "dnb")):
-    xg = sum(d.fingers[0]) / 2
-    stub(xg, gate(d), g[n])
-    track(n, g[n], xg)
-via(X_ROW + 0.3, Y_B - 0.8, "Metal1", "Metal2")
-track("vss", Y_B - 0.8, X_ROW + 0.3)
+# ---- down cascodes (16 fingers each, between dummies) and the steering switches ----
+# The output switch, its complement and the replica's switch sit side by side, so that the dummy and the
+# replica paths are copies of the output path; the replica's cascode sits beside the pump's. A vdd track keeps
+# the switch drives off ncas.
+row_b = Row("nmos", Y_BIT[6] + 1.6, [("dum", 2, 0.5), ("xnc", 16), ("xqnc", 16), ("dum", 2, 0.5), 0.8,
+                                     ("xsn1", 4), ("xsn2", 4), ("xqsn", 4)],
+            band=["nd", "nu", "vo", "vdo", "vss", "rnd", "rnu", "vod"], gates=["ncas", "vdd", "dn", "dnb"])
 
-# ---- hold: the output's transmission gate (NMOS half) beside its always-on replica, vo to vdum in hold ----
-# The replica gate carries the dummy currents into vdum as the output gate carries the pump's into vcp,
-# so both paths see the same drop; it sits beside the output gate with the same fingers.
-Y_C = 16.0
-ys = {"vcp": Y_C + 0.2, "holdb": Y_C + 0.65, "vo": Y_C + 1.1, "vdum": Y_C + 1.55, "vdo": Y_C + 2.0}
-rail_taps("ptap1", X_ROW, X_ROW + 24, Y_C - 0.8)
-xtn = Mos("nmos", X_ROW, Y_C, 32, 0.13, ng=8)
-xrn = Mos("nmos", X_ROW + 5.0, Y_C, 32, 0.13, ng=8)
-xhd = Mos("nmos", X_ROW + 10.0, Y_C, 8, 0.13, ng=2)
-xhi = Mos("nmos", X_ROW + 12.0, Y_C, 1, 0.13)
-to_rail(xhi, [0], Y_C - 0.8)
-ends = merge(pins(xtn, ["vcp", "vo"] * 4 + ["vcp"], ys), pins(xrn, ["vdum", "vdo"] * 4 + ["vdum"], ys),
-             pins(xhd, ["vdum", "vo", "vdum"], ys), pins(xhi, [None, "holdb"], ys))
-for n, x in ends.items():
-    track(n, ys[n], x)
-g = {"holdb": Y_C + 4.8, "hold": Y_C + 5.25, "vdd": Y_C + 5.7}
-gx = {}
-for d, n in ((xtn, "holdb"), (xrn, "vdd"), (xhd, "hold"), (xhi, "hold")):
-    xg = sum(d.fingers[0]) / 2
-    stub(xg, gate(d), g[n])
-    gx[n] = max(gx.get(n, xg), xg)
-for n, x in gx.items():
-    track(n, g[n], x)
-via(X_ROW + 13.8, Y_C - 0.8, "Metal1", "Metal2")
-track("vss", Y_C - 0.8, X_ROW + 13.8)
+# ---- hold gates, NMOS halves: the output's, the replica's two copies, the dummy path's; vo to vdum in hold ----
+# Each always-on copy carries its currents as the output gate carries the pump's, so all paths see the same drop.
+row_c = Row("nmos", nmos_above(row_b), [("xtn", 8), ("xqun", 8), ("xqdn", 8), ("xrn", 8), 0.6, ("xhd", 2),
+                                        ("xhi", 1)],
+            band=["vdo", "vdum", "vo", "vcp", "holdb", "vss", "vou", "vrep", "vod"])
 
 # ---- replica amplifier, NMOS half: the input pair side by side, then the two mirrors ----
-Y_D = 23.4
-ys = {"ta": Y_D + 0.2, "a1": Y_D + 0.65, "vpg": Y_D + 1.1, "a6": Y_D + 1.55, "a7": Y_D + 2.0}
-rail_taps("ptap1", X_ROW, X_ROW + 12, Y_D - 0.8)
-xa1 = Mos("nmos", X_ROW, Y_D, 2, 0.5)
-xa2 = Mos("nmos", X_ROW + 1.6, Y_D, 2, 0.5)
-mirrors = [Mos("nmos", X_ROW + 3.5 + 2.1 * i, Y_D, 4, 1) for i in range(4)]
-for d in mirrors:
-    to_rail(d, [0], Y_D - 0.8)
-ends = merge(pins(xa1, ["ta", "a1"], ys), pins(xa2, ["ta", "vpg"], ys),
-             *(pins(d, [None, n], ys) for d, n in zip(mirrors, ["a6", "vpg", "a7", "a1"])))
-for n, x in ends.items():
-    track(n, ys[n], x)
-g = {"vdum": Y_D + 4.8, "vcpf": Y_D + 5.25, "a6": Y_D + 5.7, "a7": Y_D + 6.15}
-gx = {}
-for d, n in zip([xa1, xa2] + mirrors, ["vdum", "vcpf", "a6", "a6", "a7", "a7"]):
-    xg = sum(d.fingers[0]) / 2
-    stub(xg, gate(d), g[n])
-    gx[n] = max(gx.get(n, xg), xg)
-for n, x in gx.items():
-    track(n, g[n], x)
-via(X_ROW + 11.8, Y_D - 0.8, "Metal1", "Metal2")
-track("vss", Y_D - 0.8, X_ROW + 11.8)
+row_d = Row("nmos", nmos_above(row_c), [("xa1", 1), ("xa2", 1), 0.6, ("xa8", 1), ("xa9", 1), 0.6,
+                                        ("xa10", 1), ("xa11", 1)])
 
+# ---- holder, NMOS half: input pair, mirrors, and the sink ----
+row_h = Row("nmos", nmos_above(row_d), [("xh1", 2), ("xh2", 2), 0.6, ("xh8", 1), ("xh9", 1), 0.6,
+                                        ("xh10", 1), ("xh11", 1), 0.6, ("xhs", 3)])
 
-def pmos_row(y0, y1, x2):
-    """A vdd rail with ntap1 taps above a PMOS row (its nBuLay kept 0.5 um off the row's Activ), and one
-    pSD over the row so that the devices' own pSD leaves no notch."""
-    rect(PSD, X_ROW - 0.18, y0 - 0.3, x2, y1 + 0.3)
-    y = y1 + 1.3
-    rail_taps("ntap1", X_ROW, x2, y)
-    via(X_ROW + 0.3, y, "Metal1", "Metal2")
-    track("vdd", y, X_ROW + 0.3)
-    return y
+# ---- hold gates, PMOS halves in the same order, and the holder's output device ----
+# The n-well starts 1.3 um above the holder's gate tracks.
+row_e = Row("pmos", row_h.top + 3.5, [("xtp", 16), ("xqup", 16), ("xqdp", 16), ("xrp", 16), 0.6, ("xho", 12)],
+            band=["vdo", "vdum", "vo", "vcp", "vdd", "vou", "vrep", "vod"])
 
+# ---- replica amplifier, PMOS half: the mirrors, then the input pair ----
+row_ea = Row("pmos", pmos_above(row_e, 4), [("xa3", 1), ("xa4", 1), 0.6, ("xa5", 1), ("xa12", 1), 0.6,
+                                            ("xa6", 1), ("xa7", 1)])
 
-# ---- output transmission gate (PMOS half) and the amplifier's PMOS half ----
-Y_E = 33.4
-ys = {"vcp": Y_E + 0.2, "vo": Y_E + 0.65, "a1": Y_E + 1.1, "vpg": Y_E + 1.55, "tb": Y_E + 2.0,
-      "a6": Y_E + 2.45, "a7": Y_E + 2.9}
-if DUMMY_NET == "vdo":
-    ys.update({"vdum": Y_E + 3.35, "vdo": Y_E + 3.8})
-ng_tp = 4 * XTP_M
-xtp = Mos("pmos", X_ROW, Y_E, 16 * XTP_M, 0.13, ng=ng_tp)
-x = xtp.x1 + 0.6
-if DUMMY_NET == "vdo":
-    xrp = Mos("pmos", x, Y_E, 16 * XTP_M, 0.13, ng=ng_tp)
-    x = xrp.x1 + 0.6
-xa3 = Mos("pmos", x, Y_E, 8, 1, ng=2)
-xa4 = Mos("pmos", x + 3.5, Y_E, 8, 1, ng=2)
-xa6 = Mos("pmos", x + 7.0, Y_E, 1, 0.5)
-xa7 = Mos("pmos", x + 8.6, Y_E, 1, 0.5)
-x_end = xa7.x1
-rail = pmos_row(Y_E, xtp.y1, x_end + 0.5)
-to_rail(xa3, [0, 2], rail)
-to_rail(xa4, [0, 2], rail)
-row = [pins(xtp, ["vcp", "vo"] * (ng_tp // 2) + ["vcp"], ys), pins(xa3, [None, "a1", None], ys),
-       pins(xa4, [None, "vpg", None], ys), pins(xa6, ["tb", "a6"], ys), pins(xa7, ["tb", "a7"], ys)]
-if DUMMY_NET == "vdo":
-    row.append(pins(xrp, ["vdum", "vdo"] * (ng_tp // 2) + ["vdum"], ys))
-for n, x in merge(*row).items():
-    track(n, ys[n], x)
-g = {"hold": Y_E - 2.4, "a1": Y_E - 1.95, "vdum": Y_E - 1.5, "vcpf": Y_E - 1.05}
-gx = {}
-for d, n in ((xtp, "hold"), (xa3, "a1"), (xa4, "a1"), (xa6, "vdum"), (xa7, "vcpf")):
-    xg = sum(d.fingers[0]) / 2
-    stub(xg, gate(d, top=False), g[n])
-    gx[n] = max(gx.get(n, xg), xg)
-if DUMMY_NET == "vdo":
-    # the replica gate is always on: its gate bar ties to the vss rail below the channel
-    xg = sum(xrp.fingers[0]) / 2
-    stub(xg, gate(xrp, top=False), Y_E - 2.85)
-    track("vss", Y_E - 2.85, xg)
-for n, x in gx.items():
-    track(n, g[n], x)
+# ---- holder, PMOS half ----
+row_eh = Row("pmos", pmos_above(row_ea, 3), [("xh3", 4), ("xh4", 4), 0.6, ("xh6", 1), ("xh7", 1)])
 
-# ---- up cascode (32 fingers between dummies) and the up steering pair, as below ----
-Y_F = 42.3
-ys = {"pd": Y_F + 0.2, "pu": Y_F + 0.65, "vo": Y_F + 1.1, DUMMY_NET: Y_F + 1.55}
-xpc = Mos("pmos", X_ROW + 1.58, Y_F, 128, 0.5, ng=32)
-xsp1 = Mos("pmos", X_ROW + 32.5, Y_F, 16, 0.13, ng=4)
-xsp2 = Mos("pmos", X_ROW + 35.5, Y_F, 16, 0.13, ng=4)
-rail = pmos_row(Y_F, xpc.y1, xsp2.x1 + 0.5)
-dummy("pmos", X_ROW, Y_F, 4, 0.5, rail)
-dummy("pmos", X_ROW + 30.44, Y_F, 4, 0.5, rail)
-ends = merge(pins(xpc, ["pd", "pu"] * 16 + ["pd"], ys), pins(xsp1, ["pu", "vo"] * 2 + ["pu"], ys),
-             pins(xsp2, ["pu", DUMMY_NET] * 2 + ["pu"], ys))
-for n, x in ends.items():
-    track(n, ys[n], x)
-g = {"pcas": Y_F - 1.9, "upb": Y_F - 1.45, "up": Y_F - 1.0}
-for d, n in ((xpc, "pcas"), (xsp1, "upb"), (xsp2, "up")):
-    xg = sum(d.fingers[0]) / 2
-    stub(xg, gate(d, top=False), g[n])
-    track(n, g[n], xg)
+# ---- up cascodes (32 fingers each, between dummies) and the up steering switches, as below ----
+row_f = Row("pmos", pmos_above(row_eh, 4), [("dum", 4, 0.5), ("xpc", 32), ("xqpc", 32), ("dum", 4, 0.5), 0.8,
+                                            ("xsp1", 4), ("xsp2", 4), ("xqsp", 4)],
+            band=["pd", "pu", "vo", "vdo", "vdd", "rpd", "rpu", "vou"], gates=["pcas", "vss", "upb", "up"])
 
-# ---- up source: 40 fingers between dummies, sources to the rail above ----
-Y_G = 50.1
-xps = Mos("pmos", X_ROW + 1.58, Y_G, 160, 0.5, ng=40)
-rail = pmos_row(Y_G, xps.y1, X_ROW + 38.7)
-dummy("pmos", X_ROW, Y_G, 4, 0.5, rail)
-dummy("pmos", X_ROW + 37.48, Y_G, 4, 0.5, rail)
-to_rail(xps, range(0, 41, 2), rail)
-track("pd", Y_G + 0.2, pins(xps, [None, "pd"] * 20 + [None], {"pd": Y_G + 0.2})["pd"])
-xg = sum(xps.fingers[0]) / 2
-stub(xg, gate(xps, top=False), Y_G - 1.0)
-track("vpg", Y_G - 1.0, xg)
-rect(NWELL, X_ROW - 1.0, Y_E - 3.0, X_ROW + 40.0, rail + 1.0)
+# ---- up sources: the pump's and the replica's, 40 fingers each between dummies ----
+row_g = Row("pmos", pmos_above(row_f, 1), [("dum", 4, 0.5), ("xps", 40), ("xqps", 40), ("dum", 4, 0.5)],
+            band=["pd", "vdd", "rpd"])
+rows = [row_b, row_c, row_d, row_h, row_e, row_ea, row_eh, row_f, row_g]
+x_rows = max([x_rows] + [r.x_end + 0.5 for r in rows])
+rect(NWELL, X_ROW - 1.0, row_e.bottom - 0.4, max(r.x_end for r in rows[4:]) + 1.5, row_g.rail + 1.0)
+
+m4_lines = []
+
 
 def drop(net, x, y, top):
     """A Metal4 line from a device terminal or a plate (through a via stack) to the net's trunk."""
@@ -338,19 +335,26 @@ def drop(net, x, y, top):
             rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     else:
         via(x, y, "Metal4", top)
-    rect(METAL4, min(x, trunk_x[net]) - 0.145, y - 0.1, max(x, trunk_x[net]) + 0.145, y + 0.1)
+    x1, x2 = min(x, trunk_x[net]) - 0.145, max(x, trunk_x[net]) + 0.145
+    for other, y2, a, b in m4_lines:
+        if abs(y - y2) < 0.45 and x1 < b + 0.25 and a < x2 + 0.25:
+            raise ValueError(f"{net} and {other} meet on Metal4 at y = {y}")
+    m4_lines.append((net, y, x1, x2))
+    rect(METAL4, x1, y - 0.1, x2, y + 0.1)
     via(trunk_x[net], y, "Metal3", "Metal4")
     trunk_y[net].append(y)
 
 
-# ---- resistors: rppd in series pieces as the kit draws them, one tier each, left of the spine ----
+# ---- resistors: rppd in series pieces as the kit draws them, left of the spine ----
+# One tier each, the short ones beside the long ones; a resistor's ends lie at its own heights, so that no two
+# Metal4 lines to the spine share one.
 X_RES = X_SPINE - 0.6 * len(NETS) - 2.0
 
 
-def resistor(a, b, pieces, length, y):
+def resistor(a, b, pieces, length, y, x0=X_RES):
     """Pieces side by side going left, joined at alternate ends; a at the first piece's foot, b at the last's."""
     cell = s.pcell("rppd", w="0.5u", l=f"{length:g}u")
-    xs = [X_RES - 1.5 * i for i in range(pieces)]
+    xs = [x0 - 1.5 * i for i in range(pieces)]
     for x in xs:
         s.place(cell, x, y)
     for i in range(pieces - 1):
@@ -366,47 +370,61 @@ def resistor(a, b, pieces, length, y):
     drop(b, xb, yb, "Metal1")
 
 
-resistor("vcp", "vcpf", RF_PIECES, 25, 0)               # RF
-resistor("ta", "vss", 4, 24, 29)                         # NMOS pair's tail
-resistor("vdd", "tb", 4, 24, 57)                         # PMOS pair's tail
-resistor("vdd", "holdb", 10, 23, 85)                     # holdb's pull-up
-resistor("vpg", "vz", 1, 15, 112)                        # RZ
+resistor("vcp", "vcpf", 8, 25, 0)                         # RF
+resistor("hta", "vss", 2, 24, 1.5, X_RES - 13.5)          # holder's NMOS tail
+resistor("ta", "vss", 12, 24, 29)                         # replica amplifier's NMOS tail
+resistor("vdd", "tb", 12, 24, 57)                         # its PMOS tail
+resistor("vdd", "holdb", 10, 23, 85)                      # holdb's pull-up
+resistor("vdd", "htb", 2, 24, 86.5, X_RES - 16.5)         # holder's PMOS tail
+resistor("vrep", "vz", 1, 14.5, 112)                      # RZ
+resistor("hg", "hz", 4, 11.5, 113.5, X_RES - 3.0)         # the holder's zero
 
-# ---- capacitors: 58u cap_cmim units; each bottom plate (Metal5) on the quieter node ----
-# CC (vz over vdd) and CF (vcpf over vdd) put their bottom plates on the supply. CD's bottom plate is vcpf,
-# not vdum: the plate's parasitic to the substrate then adds to CF instead of hanging on the dummy node.
-X_CAP = X_ROW + 44
-unit = s.pcell("cmim", w="58u", l="58u")
+# ---- capacitors: cap_cmim units; each bottom plate (Metal5) on the quieter node ----
+# CD (vdum over vss) is nearest the rows. CR's bottom plate is vcpf, joined through a TopVia1 column to CF's
+# top plate; CF, CC and CZH put theirs on vdd, joined in Metal5. The top plates of CR, CC and CZH reach their
+# drops through tabs beyond the Metal5.
 TM1, TV1, M5 = (126, 0), (125, 0), (67, 0)
-X_CD, X_CF = X_CAP + 66, X_CAP + 66 + 61 * CD_COLS + 4
-s.place(unit, X_CAP, 0)
-for i in range(CD_COLS):
+unit = s.pcell("cmim", w="58u", l="58u")
+X_CD = x_rows + 9.0
+X_CR = X_CD + 61 + 58 + 8
+X_CF = X_CR + 58 + 7
+X_CC = X_CF + 58 + 4
+for i in range(2):
     for j in range(2):
         s.place(unit, X_CD + 61 * i, 61 * j)
-for j in range(CF_UNITS):
-    s.place(unit, X_CF + 61 * (j // 2), 61 * (j % 2))
-cd_right = X_CD + 61 * (CD_COLS - 1) + 58
-rect(M5, X_CD - 0.6, -0.6, cd_right + 4.6, 119.6)
+for x in (X_CR, X_CF):
+    for j in range(2):
+        s.place(unit, x, 61 * j)
+s.place(s.pcell("cmim", w="71u", l="71u"), X_CC, 48.0)
+s.place(s.pcell("cmim", w="24u", l="24u"), X_CC, 0)
+cd_right, cr_right, cf_right, cc_right = X_CD + 119, X_CR + 58, X_CF + 58, X_CC + 71
+
+rect(M5, X_CD - 0.6, -0.6, cd_right + 0.6, 119.6)
 rect(TM1, X_CD - 5.0, 0.02, cd_right - 0.02, 118.98)
-cf_right = X_CF + 61 * ((CF_UNITS - 1) // 2) + 58
-rect(M5, X_CF - 0.6, -0.6, cf_right + 0.6, 119.6 if CF_UNITS > 1 else 58.6)
-rect(TM1, cd_right + 1.8, 0.02, cf_right - 0.02, 118.98 if CF_UNITS > 1 else 57.98)
+drop("vdum", X_CD - 3.0, 30.0, "TopMetal1")
+drop("vss", X_CD - 0.3, 40.0, "Metal5")
+
+rect(M5, X_CR - 0.6, -0.6, cr_right + 4.6, 119.6)
+rect(TM1, X_CR - 5.0, 0.02, cr_right - 0.02, 118.98)
 for k in range(60):
     y = 1.0 + 1.9 * k
-    rect(TV1, cd_right + 2.8, y, cd_right + 3.22, y + 0.42)
-rect(TM1, X_CAP + 20, 57.0, X_CAP + 38, 66.0)
+    rect(TV1, cr_right + 2.8, y, cr_right + 3.22, y + 0.42)
+drop("vz", X_CR - 3.0, 50.0, "TopMetal1")
+drop("vcpf", X_CR - 0.3, 20.0, "Metal5")
 
-
-drop("vz", X_CAP + 29, 63.0, "TopMetal1")
-drop("vdum", X_CD - 3.0, 30.0, "TopMetal1")
-drop("vcpf", X_CD - 0.3, 20.0, "Metal5")
-drop("vdd", X_CAP - 0.3, 10.0, "Metal5")
-via(X_CF - 0.3, 10.0, "Metal4", "Metal5")
-rect(METAL4, X_CAP - 0.3, 9.9, X_CF - 0.3, 10.1)
+rect(TM1, cr_right + 1.8, 0.02, cf_right - 0.02, 118.98)
+rect(M5, X_CF - 0.6, -0.6, cf_right + 0.6, 119.6)
+rect(M5, cf_right, -0.6, X_CC, 24.6)
+rect(M5, cf_right, 47.4, X_CC, 119.6)
+drop("vdd", X_CF - 0.3, 10.0, "Metal5")
+rect(TM1, X_CC + 0.22, 48.22, cc_right + 5.0, 118.78)
+drop("vpg", cc_right + 3.0, 66.0, "TopMetal1")
+rect(TM1, X_CC + 0.03, 0.03, cc_right + 5.0, 23.97)
+drop("hz", cc_right + 3.0, 14.0, "TopMetal1")
 
 # ---- spine: trunks, and a label on every port and probed net ----
 LABELS = ("up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp "
-          "vpg vdum vcpf vz vo").split()
+          "vpg vdum vcpf vz vo vrep hg").split()
 trunk_x["pbias"] = X_SPINE - 0.6 * len(NETS)
 trunk_y["pbias"] = [60.0]
 for n, yy in trunk_y.items():

@@ -1160,6 +1160,19 @@ drain, dummies at the ends of each row) and extracted, `signoff run signoff/cp.t
 worst mismatch 1.05 / 2.89 / 1.01 % at tt / ss_hot / ff_cold (matching met), the worst at ss_hot being code 0 with vcp
 at 0.30 V.
 
+### The pump's static replica, drawn (release 3, layout/cp.py)
+
+- **The pump's switching nets reached the replica through neighbouring tracks** (commit dcd24f9). Extracted, the
+  first drawing of the static replica read cp_mismatch_pct 0.96 / 0.67 / 0.81 % at tt / ss_hot / ff_cold against
+  the schematic's 0.34 / 0.52 / 0.22 %. At tt the same netlist with every coupling capacitor moved to ground read
+  0.34 %, and with only the couplings between the replica loop or the biases and the other nets kept it read
+  0.72 % at code 0 and -0.72 % at code 127 (vcp 0.575 V). The largest were vdo to vod and nd to rnd (23 fF
+  each), pu to rpd (15 fF) and vo to rpu (14 fF), 226 fF in all, from tracks that were neighbours in every
+  row and trunks that were neighbours on the spine. Fix (commit cc39fc2): the trunks run in groups (pump, static
+  controls, holder, biases, replica loop), a supply track lies between the pump's tracks and the replica's in
+  every row, and vdd and vss gate tracks keep dn and upb off ncas and pcas. Those couplings now total 91 fF, and
+  `signoff run signoff/cp.toml -j 3` reads 0.30 / 0.45 / 0.29 %.
+
 ### The filter's fit with the pump's new replica branch (release 3)
 
 With the pump's RF 100 kOhm and CF 10 pF (commit 2a0261e), the replica's branch on vcp has RF CF = 1.0 us beside
