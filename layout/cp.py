@@ -278,12 +278,14 @@ via(X_ROW + 0.3, Y_RAIL_A, "Metal1", "Metal2")
 track("vss", Y_RAIL_A, X_ROW + 0.3)
 x_rows = x_last + 2.2
 
-# ---- down cascodes (16 fingers each, between dummies) and the steering switches ----
+# ---- the steering switches next to the spine, then the down cascodes (16 fingers each, between dummies) ----
 # The output switch, its complement and the replica's switch sit side by side, so that the dummy and the
-# replica paths are copies of the output path; the replica's cascode sits beside the pump's. A vdd track keeps
-# the switch drives off ncas.
-row_b = Row("nmos", Y_BIT[6] + 1.6, [("dum", 2, 0.5), ("xnc", 16), ("xqnc", 16), ("dum", 2, 0.5), 0.8,
-                                     ("xsn1", 4), ("xsn2", 4), ("xqsn", 4)],
+# replica paths are copies of the output path; the replica's cascode sits beside the pump's. The switches come
+# first so that the drive tracks (dn beside dnb, 0.45 um apart) stay short: run past both cascodes they coupled
+# 8 to 13 fF, and each drive's complement swinging the other way slowed its edges into a fixed charge of
+# about -10 fC a period. A vdd track keeps the switch drives off ncas.
+row_b = Row("nmos", Y_BIT[6] + 1.6, [("xsn1", 4), ("xsn2", 4), ("xqsn", 4), 0.8, ("dum", 2, 0.5), ("xnc", 16),
+                                     ("xqnc", 16), ("dum", 2, 0.5)],
             band=["nd", "nu", "vo", "vdo", "vss", "rnd", "rnu", "vod"], gates=["ncas", "vdd", "dn", "dnb"])
 
 # ---- hold gates, NMOS halves: the output's, the replica's two copies, the dummy path's; vo to vdum in hold ----
@@ -312,9 +314,9 @@ row_ea = Row("pmos", pmos_above(row_e, 4), [("xa3", 1), ("xa4", 1), 0.6, ("xa5",
 # ---- holder, PMOS half ----
 row_eh = Row("pmos", pmos_above(row_ea, 3), [("xh3", 4), ("xh4", 4), 0.6, ("xh6", 1), ("xh7", 1)])
 
-# ---- up cascodes (32 fingers each, between dummies) and the up steering switches, as below ----
-row_f = Row("pmos", pmos_above(row_eh, 4), [("dum", 4, 0.5), ("xpc", 32), ("xqpc", 32), ("dum", 4, 0.5), 0.8,
-                                            ("xsp1", 4), ("xsp2", 4), ("xqsp", 4)],
+# ---- the up steering switches next to the spine, then the up cascodes (32 fingers each, between dummies) ----
+row_f = Row("pmos", pmos_above(row_eh, 4), [("xsp1", 4), ("xsp2", 4), ("xqsp", 4), 0.8, ("dum", 4, 0.5),
+                                            ("xpc", 32), ("xqpc", 32), ("dum", 4, 0.5)],
             band=["pd", "pu", "vo", "vdo", "vdd", "rpd", "rpu", "vou"], gates=["pcas", "vss", "upb", "up"])
 
 # ---- up sources: the pump's and the replica's, 40 fingers each between dummies ----
