@@ -278,19 +278,19 @@ via(X_ROW + 0.3, Y_RAIL_A, "Metal1", "Metal2")
 track("vss", Y_RAIL_A, X_ROW + 0.3)
 x_rows = x_last + 2.2
 
-# ---- the steering switches next to the spine, then the down cascodes (16 fingers each, between dummies) ----
+# ---- the steering switches next to the spine, then the down cascodes (8 fingers each, between dummies) ----
 # The output switch, its complement and the replica's switch sit side by side, so that the dummy and the
 # replica paths are copies of the output path; the replica's cascode sits beside the pump's. The switches come
 # first so that the drive tracks (dn beside dnb, 0.45 um apart) stay short: run past both cascodes they coupled
 # 8 to 13 fF, and each drive's complement swinging the other way slowed its edges into a fixed charge of
 # about -10 fC a period. A vdd track keeps the switch drives off ncas.
-row_b = Row("nmos", Y_BIT[6] + 1.6, [("xsn1", 4), ("xsn2", 4), ("xqsn", 4), 0.8, ("dum", 2, 0.5), ("xnc", 16),
-                                     ("xqnc", 16), ("dum", 2, 0.5)],
+row_b = Row("nmos", Y_BIT[6] + 1.6, [("xsn1", 4), ("xsn2", 4), ("xqsn", 4), 0.8, ("dum", 4, 0.5), ("xnc", 8),
+                                     ("xqnc", 8), ("dum", 4, 0.5)],
             band=["nd", "nu", "vo", "vdo", "vss", "rnd", "rnu", "vod"], gates=["ncas", "vdd", "dn", "dnb"])
 
 # ---- hold gates, NMOS halves: the output's, the replica's two copies, the dummy path's; vo to vdum in hold ----
 # Each always-on copy carries its currents as the output gate carries the pump's, so all paths see the same drop.
-row_c = Row("nmos", nmos_above(row_b), [("xtn", 8), ("xqun", 8), ("xqdn", 8), ("xrn", 8), 0.6, ("xhd", 2),
+row_c = Row("nmos", nmos_above(row_b), [("xtn", 4), ("xqun", 4), ("xqdn", 4), ("xrn", 4), 0.6, ("xhd", 2),
                                         ("xhi", 1)],
             band=["vdo", "vdum", "vo", "vcp", "holdb", "vss", "vou", "vrep", "vod"])
 
@@ -304,7 +304,7 @@ row_h = Row("nmos", nmos_above(row_d), [("xh1", 2), ("xh2", 2), 0.6, ("xh8", 1),
 
 # ---- hold gates, PMOS halves in the same order, and the holder's output device ----
 # The n-well starts 1.3 um above the holder's gate tracks.
-row_e = Row("pmos", row_h.top + 3.5, [("xtp", 16), ("xqup", 16), ("xqdp", 16), ("xrp", 16), 0.6, ("xho", 12)],
+row_e = Row("pmos", row_h.top + 3.5, [("xtp", 8), ("xqup", 8), ("xqdp", 8), ("xrp", 8), 0.6, ("xho", 12)],
             band=["vdo", "vdum", "vo", "vcp", "vdd", "vou", "vrep", "vod"])
 
 # ---- replica amplifier, PMOS half: the mirrors, then the input pair ----
@@ -314,13 +314,16 @@ row_ea = Row("pmos", pmos_above(row_e, 4), [("xa3", 1), ("xa4", 1), 0.6, ("xa5",
 # ---- holder, PMOS half ----
 row_eh = Row("pmos", pmos_above(row_ea, 3), [("xh3", 4), ("xh4", 4), 0.6, ("xh6", 1), ("xh7", 1)])
 
-# ---- the up steering switches next to the spine, then the up cascodes (32 fingers each, between dummies) ----
-row_f = Row("pmos", pmos_above(row_eh, 4), [("xsp1", 4), ("xsp2", 4), ("xqsp", 4), 0.8, ("dum", 4, 0.5),
-                                            ("xpc", 32), ("xqpc", 32), ("dum", 4, 0.5)],
+# ---- the up steering switches next to the spine, then the up cascodes (16 fingers each, between dummies) ----
+row_f = Row("pmos", pmos_above(row_eh, 4), [("xsp1", 4), ("xsp2", 4), ("xqsp", 4), 0.8, ("dum", 8, 0.5),
+                                            ("xpc", 16), ("xqpc", 16), ("dum", 8, 0.5)],
             band=["pd", "pu", "vo", "vdo", "vdd", "rpd", "rpu", "vou"], gates=["pcas", "vss", "upb", "up"])
 
-# ---- up sources: the pump's and the replica's, 40 fingers each between dummies ----
-row_g = Row("pmos", pmos_above(row_f, 1), [("dum", 4, 0.5), ("xps", 40), ("xqps", 40), ("dum", 4, 0.5)],
+# ---- up sources: the pump's and the replica's, 20 fingers each between dummies ----
+# The wide devices (sources, cascodes, hold gates) are drawn with 8u fingers (4u for the down cascodes): the
+# extraction gives each finger its own device, and with the static replica 4u fingers made 428 of them, which
+# slowed every bench that holds the pump 1.4 to 1.8 times.
+row_g = Row("pmos", pmos_above(row_f, 1), [("dum", 8, 0.5), ("xps", 20), ("xqps", 20), ("dum", 8, 0.5)],
             band=["pd", "vdd", "rpd"])
 rows = [row_b, row_c, row_d, row_h, row_e, row_ea, row_eh, row_f, row_g]
 x_rows = max([x_rows] + [r.x_end + 0.5 for r in rows])
