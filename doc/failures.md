@@ -1160,19 +1160,6 @@ drain, dummies at the ends of each row) and extracted, `signoff run signoff/cp.t
 worst mismatch 1.05 / 2.89 / 1.01 % at tt / ss_hot / ff_cold (matching met), the worst at ss_hot being code 0 with vcp
 at 0.30 V.
 
-### The pump's static replica, drawn (release 3, layout/cp.py)
-
-- **The pump's switching nets reached the replica through neighbouring tracks** (commit dcd24f9). Extracted, the
-  first drawing of the static replica read cp_mismatch_pct 0.96 / 0.67 / 0.81 % at tt / ss_hot / ff_cold against
-  the schematic's 0.34 / 0.52 / 0.22 %. At tt the same netlist with every coupling capacitor moved to ground read
-  0.34 %, and with only the couplings between the replica loop or the biases and the other nets kept it read
-  0.72 % at code 0 and -0.72 % at code 127 (vcp 0.575 V). The largest were vdo to vod and nd to rnd (23 fF
-  each), pu to rpd (15 fF) and vo to rpu (14 fF), 226 fF in all, from tracks that were neighbours in every
-  row and trunks that were neighbours on the spine. Fix (commit cc39fc2): the trunks run in groups (pump, static
-  controls, holder, biases, replica loop), a supply track lies between the pump's tracks and the replica's in
-  every row, and vdd and vss gate tracks keep dn and upb off ncas and pcas. Those couplings now total 91 fF, and
-  `signoff run signoff/cp.toml -j 3` reads 0.30 / 0.45 / 0.29 %.
-
 ### The filter's fit with the pump's new replica branch (release 3)
 
 With the pump's RF 100 kOhm and CF 10 pF (commit 2a0261e), the replica's branch on vcp has RF CF = 1.0 us beside
@@ -1241,8 +1228,8 @@ Cause: the pump's replica compares vdum with vcpf, vcp through RF CF = 1 us sinc
 before). After any move of vcp, vcpf lags for about a microsecond. Over that time the switches' inner nodes move
 g_share (vcp - vcpf) from the output into the dummy path (34 uS, the model's Pump.g_share), and the replica
 answers it with the up current. That is a pole and zero near 160 kHz, beside the loop's zero at 147 kHz, and it
-settles with the 1 us time constant. Not changed in release 3. RF CF was raised so that vdum does not swing out of
-the dummy path's range at code 127 (the pump's matching, above), and a shorter RF CF needs either a smaller RF,
+settles with the 1 us time constant. Not changed until the static replica (below), which does not read the
+dummy path. RF CF was raised so that vdum does not swing out of the dummy path's range at code 127 (the pump's matching, above), and a shorter RF CF needs either a smaller RF,
 which loads vcp in parallel with R1, or a smaller CF, which brings the swing back. The lock rows hold with the
 tail (at most 50 ppm).
 
@@ -1253,3 +1240,100 @@ each configuration's verdict with `SIGNOFF (PASS|OPEN|...) NAME( |$)`, and a pas
 `SIGNOFF PASS cp: ...`, with a colon after the name. No configuration had passed before cp. Fix: the name may be
 followed by a colon. In the same run the loop bench took 17.1 / 16.5 / 18.3 minutes at tt / ss_hot / ff_cold (20 in
 CI), and 12.6 / 12.3 / 13.8 on its own in the runs of commit 9174e61 (15), so its pending entry is closed.
+
+## Release 3: the pump's gain in a skewed lock (cells/cp.sp; bandwidth_high, phase_margin, pump_free_gain)
+
+Figures are tt / ss_hot / ff_cold.
+
+- **The replica loop raised the detector's gain in a skewed lock.** The pump's replica amplifier held the dummy
+  path's charge of every period at zero, I_up (T - t_up) = I_dn (T - t_dn), and crossed over at 3 to 18 MHz. In
+  a skewed lock each side is on for about tau1 + tau2, so a change of phase error changed the output charge by
+  about T / (T - t_on) times the held curve's. The linear loop read the held curve, so the bandwidth, margin,
+  jitter and in-band rows missed the gain, while the model's replica state kept the step agreement. The model
+  bench's new check (`measure_pump_free`: the replica's ties opened, a 0.2 ns step of the phase error from the
+  lock point) read free over held 1.31 / 1.60 / 1.09 in (0,1) and 1.45 / 1.55 / 1.25 in (1,0), pump_free_gain
+  44.97 / 60.27 / 25.11 % against 5, and with that gain in the linear loop bandwidth_high 1.745 / 2.005 /
+  1.601 MHz and phase_margin 46.1 / 35.2 / 52.4 deg (`signoff sim signoff/lo_synth.toml model --corner C` on
+  commit f7f3cbc).
+- **Fix: a static replica** (commit 527783f). A full-size copy of each side's output path (source, cascode,
+  switch held on, hold gate) carries its own current into vrep, and the replica amplifier sets the up source's
+  gate so that the copies balance at vcpf. Nothing in that loop sees the detector's timing, so the charge a
+  period is the held curve's at every phase error. A holder amplifier keeps the dummy node on vcp, because the
+  switches' inner nodes carry 21 to 80 uS x (vdum - vcp) between the output and the dummy path, and that would
+  enter the output otherwise. The model drops its replica state (model/replica.py) and scales the curve's slope
+  by the measured free gain (Pump.free_gain). In the clean-clone CI run of commit 3fe2b1b the model bench read at tt / ss_hot
+  pump_free_gain 0.44 / 0.68 %, bandwidth_high 1.219 / 1.212 MHz, phase_margin 55.4 / 54.2 deg and
+  inband_folding 0.99 / -0.17 dB (its command logs; at ff_cold it ran past its 30 minutes).
+- **The zero's resistor on the vpg side.** The first cut put RZ in series with CC on vpg, where the two up
+  sources' gates (about 2 pF) shunt it, and the zero did not form. Fix: RZ on the vrep side, where only the
+  copies' junctions load it, with CR 10 pF from vz to vcpf.
+- **CC 5 pF.** The replica loop had 45 deg of margin at ff_cold and code 127. Fix: CC 7.5 pF (0.8 to 17 MHz
+  crossover over codes, corners and the window, at least 51 deg).
+- **DIBL in the amplifier's NMOS mirrors.** In weak inversion a mirror whose drain sits 0.5 V above its diode
+  carried 40 % more current, 13 mV of offset at vrep. Fix: the mirrors long and narrow (0.5 / 2 um).
+- **An RC at the holder's input.** It was meant to keep the 144 MHz ripple out of the holder, but it made vdum
+  lag vcp, and the lag enters the output through the inner nodes' charge. It was not kept: the holder reads vcp
+  directly and crosses over at 15 to 44 MHz, with CD 20 pF taking each period's dummy charge.
+- **The free check read too early.** With 5 free cycles before the step, the check read 1.07 at ss_hot. The
+  holder's zero (about 20 ns) was still settling vdum after the ties opened. Fix: 12 free cycles before the
+  step (the last 4 read) and 16 after it (the first 6 not read).
+- **The pump's switching nets reached the replica through neighbouring tracks.** The first drawing of the
+  static replica read cp_mismatch_pct 0.96 / 0.67 / 0.81 % extracted, against the schematic's 0.34 / 0.52 /
+  0.22 %. At tt the same netlist with every coupling capacitor moved to ground read 0.34 %. With only the
+  couplings between the replica loop or the biases and the other nets kept, it read 0.72 % at code 0 and
+  -0.72 % at code 127 (vcp 0.575 V). The largest were vdo to vod and nd to rnd (23 fF each), pu to rpd (15 fF)
+  and vo to rpu (14 fF), 226 fF in all, from tracks that were neighbours in every row and trunks that were
+  neighbours on the spine. Fix (commit 795e56d): the trunks run in groups (pump, static controls, holder,
+  biases, replica loop), a supply track lies between the pump's tracks and the replica's in every row, and vdd
+  and vss gate tracks keep dn and upb off ncas and pcas. Those couplings total 91 fF, and `signoff run
+  signoff/cp.toml -j 3` read 0.30 / 0.45 / 0.29 %.
+- **The switch drives ran past both cascodes.** With the replica's cascodes beside the pump's, the up/upb and
+  dn/dnb gate tracks ran 0.45 um apart past both of them (up to upb 13.0 fF, dn to dnb 7.9 fF, upb to vss
+  12.0 fF). Each drive's complement swings the other way, so each pair slowed its own edges, and the pump's fixed
+  charge went from about -6 fC to -16 fC a period at tt. In the clean-clone CI run of commit 1d8405f the pfd
+  bench read pfd_no_slip 4 cycles at ss_hot (the (0,0) and (1,1) check cycles 0.3 ns off e = 0), pfd_lin_10
+  2.65 ps at ss_hot and pfd_deadzone 38.3 / 50.6 / 27.7 ps. With only the up/upb and dn/dnb couplings taken out
+  of the extracted netlist, the (1,1) cycle at e = 0 read -8.7 fC (the extracted pump under the schematic
+  detector, tt). Fix (commit 2f49f2d): the switches sit next to the spine, so the drive tracks are short (up to
+  upb 1.6 fF, dn to dnb 1.9 fF), and the same cycle reads -8.4 fC. In the clean-clone CI run of commit
+  5237fe1 the pfd bench read no slip and no lost edge at any corner, and pfd_deadzone 17.2 / 23.5 / 11.1 ps
+  (pending, as before the static replica).
+- **The copies' cascode gates on the pump's bias lines (open).** In the clean-clone CI run of commit 5237fe1 the
+  pfd bench read pfd_lin_10 1.87 / 3.59 / 1.45 ps on the extracted detector and pump (2.02 / 1.46 / 1.37 with
+  the pump before the static replica, the clean-clone CI run of commit 7533227). On the schematics at ss_hot
+  (`signoff sim` with `--schematic`, commit 5237fe1 against commit 19be248) it read 3.21 ps against 0.53, the
+  lock points 0.004 ns apart: each (1,0) cycle's charge fell short of the old pump's by 0.33 fC with a long dn
+  pulse and by 0.96 fC with the shortest, while in (0,1) it fell short by 1.0 fC at every width. vpg and vdum
+  are held in that bench, and the cycle averages of nbias, ncas and pcas read the same for both pumps. With the
+  copies' gates and the holder's sink fed from ideal copies of nbias, ncas and pcas it read 0.55 ps; pcas alone
+  1.13, ncas alone 2.88, nbias alone 3.21. The copies' cascodes double the gate capacitance on pcas and ncas,
+  whose source is bias_beta's RCP or RCN and diode (about 13 kOhm), so each switching's kick recovers more
+  slowly, and a short dn pulse's charge bends away from the line. Tried and not kept:
+  - the copies' cascode gates through 20 kOhm of rppd (drawn, DRC and LVS clean): 0.83 ps on the schematics at
+    ss_hot, but 2.92 / 2.14 / 2.001 ps extracted (`signoff sim signoff/pfd_sr.toml pfd`), where the (1,0)
+    curve's bow at tt grew (a line through the 13 sweep cycles left -0.29 to +0.14 fC against -0.18 to +0.10)
+    and with either pump up's on-time fell 4 ps at the shortest dn pulse, the detector's knee (release 2
+    closed: the detector);
+  - 2 pF and 5 pF from pcas to vdd and ncas to vss (ideal capacitors): 5.31 and 5.60 ps on the schematics at
+    ss_hot, so the line's slower recovery, not the size of the kick, is what bends the curve.
+  With the wide devices drawn with 8u fingers (commit 3fe2b1b, below) its clean-clone CI run read 1.58 / 3.14 /
+  1.31 ps. The row stays pending (pfd_sr:spec:pfd_lin_10); next: a lower-impedance source for pcas and ncas at
+  the pump (a follower or a local diode), so that the copies' capacitance does not slow the lines.
+- **What the static replica costs.** The up source no longer follows the down source's noise through the
+  dummy path, and the copies' own sources add theirs through the amplifier, so the pump's flicker noise
+  reaches vcp from four sources instead of two. In the clean-clone CI run of commit 3fe2b1b jitter read 0.889 / 0.979 ps at tt /
+  ss_hot against 0.751 / 0.810 with the pump before (the clean-clone CI run of commit 7533227). The pump's area grew from 43013 to 62233 um2, and the
+  loop deck from 410 to 448 transistors (loop_transistor_budget).
+- **The benches that hold the extracted pump run 1.4 to 1.8 times longer.** The extraction gives each finger
+  its own device, so the static replica took the pump's extracted netlist to 428 MOSFET instances. In
+  `signoff sim ... --corner tt` runs of commit 5237fe1 on a lightly loaded machine the loop bench took 28.8
+  minutes, the model bench 23.4 (its pump sweep 11.8 and the free check 5.6) and the pump's bench 20.8,
+  against 16.4, 11.5 and 9.4 in the clean-clone CI run of commit 7533227. In the clean-clone CI run of commit
+  5237fe1, beside a `make loop-transistors` run, the loop and model benches at tt and the pump's bench at tt
+  ran past their 30 minutes. ngspice's KLU solver was tried and not kept: 136 s against 175 s for one of the pump
+  bench's runs, but its net charge read 2.57 % against 0.35 %. A run of the pump's bench with 300 ns switching
+  runs in place of 500 ns was stopped before it ended, to free the cores for CI. Fix (commit 3fe2b1b): the wide
+  devices drawn with 8u fingers (4u for the down cascodes), 292 instances, DRC clean and LVS matched. In its clean-clone CI run the pump's
+  bench took about 13 minutes a corner, the model bench 21 minutes at tt and ss_hot, the loop bench 25 to 27, and
+  the loop and model benches at ff_cold ran past their 30 minutes: not enough yet (bench_time).
+
