@@ -411,7 +411,8 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
        release only. Its benches took at most: loop 16.4 / 16.1 / 17.4 minutes, model about 11.5, pushing 8.5,
        tuning 6.2, retime 4.0; in their own configurations, the pump's bench about 9.4 minutes a corner and
        the detector's about 4.7. Every time-out is 30 minutes. With the pump's static replica (RV18) the loop,
-       model and pump benches took 28.8, 23.4 and 20.8 minutes at tt (``bench_time``, pending).
+       model and pump benches took 28.8, 23.4 and 20.8 minutes at tt in ``signoff sim`` runs of commit 5237fe1
+       (``bench_time``, pending).
 
    * - RV17
      - The crossings had not been run, and the project cited documents outside it. No block bench had run
@@ -529,7 +530,7 @@ the clean-clone CI run of commit 3fe2b1b (the pump with its static replica, RV18
      - pending (the detector's rows). ``pfd_lin_01`` 3.08 / 5.21 / 1.90 ps (1.25 / 2.63 / 1.74 on the
        schematics), ``pfd_lin_10`` 1.58 / 3.14 / 1.31 ps (at ss_hot the static replica's cascode gates slow
        pcas and ncas), ``pfd_deadzone`` 17.6 / 24.1 / 11.5 ps, all against 2 ps. ``pfd_kink`` 0.658 / 1.044 /
-       0.405 ns and tau2 1.993 / 2.279 / 1.804 ns hold. ``inband_folding`` is met (DR7).
+       0.405 ns and tau2 1.993 / 2.279 / 1.804 ns hold. ``inband_folding`` is met at tt and ss_hot (DR7).
 
    * - RV15
      - The model reads the pump's held curve, scaled by the gain measured with the replica free

@@ -321,8 +321,7 @@ row_f = Row("pmos", pmos_above(row_eh, 4), [("xsp1", 4), ("xsp2", 4), ("xqsp", 4
 
 # ---- up sources: the pump's and the replica's, 20 fingers each between dummies ----
 # The wide devices (sources, cascodes, hold gates) are drawn with 8u fingers (4u for the down cascodes): the
-# extraction gives each finger its own device, and with the static replica 4u fingers made 428 of them, which
-# slowed every bench that holds the pump 1.4 to 1.8 times.
+# extraction gives each finger its own device, and every bench that holds the pump pays for each one.
 row_g = Row("pmos", pmos_above(row_f, 1), [("dum", 8, 0.5), ("xps", 20), ("xqps", 20), ("dum", 8, 0.5)],
             band=["pd", "vdd", "rpd"])
 rows = [row_b, row_c, row_d, row_h, row_e, row_ea, row_eh, row_f, row_g]
