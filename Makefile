@@ -15,6 +15,7 @@ CONFIG  := signoff/lo_synth.toml
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 DRAWN   := pfd_sr cp
 GDS     := $(DRAWN:%=build/gds/%.gds)
+MERGED  := $(DRAWN:%=build/extracted/merged/%.spice)
 
 .PHONY: deps layout layout-png loop loop-transistors test pytest signoff signoff-drawn $(DRAWN:%=signoff-%) crossings tuning-ramp synth logic blocks clean
 
@@ -22,10 +23,16 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, numba, cocotb, pytest, matplotlib, PIL, klayout.db" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q -r requirements.txt
 
-layout: $(GDS)
+layout: $(GDS) $(MERGED)
 
 build/gds/%.gds: layout/%.py layout/sg13.py
 	$(KLAYOUT_PYTHON) layout/$*.py
+
+# the extracted netlists that signoff simulates: Magic's, with each device's fingers as one instance (the
+# configuration's cell_net entries emptied, signoff extract writes Magic's own)
+build/extracted/merged/%.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract $(DRAWN:%=-D %_net=) $(CONFIG) $*
+	$(PYTHON) layout/merge_fingers.py $*
 
 # doc/layout.png, a generated file, from the built GDS
 layout-png: deps layout
@@ -39,15 +46,15 @@ loop: deps
 loop-transistors: deps
 	@$(PYTHON) -m model.channels $(CHANNEL)
 	@$(MAKE) --no-print-directory layout
-	signoff extract $(CONFIG) $(DRAWN)
 	LO_CHANNEL=$(CHANNEL) $(PYTHON) benches/design/loop_transistors.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the synthesizer on seven cores; the drawn blocks' own configurations side by side, one core each
+# the synthesizer on six cores; the drawn blocks' own configurations side by side, one core each, and the
+# tests: no more runs than the 8 cores while the loop and model benches run
 signoff: deps layout
-	signoff run $(CONFIG) -j 7
+	signoff run $(CONFIG) -j 6
 
 signoff-drawn: $(DRAWN:%=signoff-%)
 

@@ -141,7 +141,7 @@ TT_HEADER = """* tt (stand-alone run)
 """
 LOOP_CELLS = ["bias_beta", "pfd_sr", "cp", "lpf", "vco", "div2_cml", "lo_buf", "cml2cmos", "tspc23", "mmd_ext",
               "retime"]
-DRAWN_CELLS = ["pfd_sr", "cp"]     # extracted by `signoff extract signoff/lo_synth.toml pfd_sr cp`
+DRAWN_CELLS = ["pfd_sr", "cp"]     # extracted and merged by `make layout` (layout/merge_fingers.py)
 
 
 class BenchError(RuntimeError):
@@ -1346,7 +1346,8 @@ def measure_transistor(raw, f, vdd, lock_off, cells_text, r1, t_stop, first_afte
 
 def corner_inputs(run_dir, drawn=False):
     """The corner, vdd, header and cells of a run: signoff's, or by hand the tt header and the schematics, with the
-    drawn blocks' extracted netlists from build/extracted where `drawn`."""
+    drawn blocks' extracted netlists as signoff simulates them (build/extracted/merged, `make layout`) where
+    `drawn`."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     header = os.environ.get("SIGNOFF_HEADER")
@@ -1363,9 +1364,9 @@ def corner_inputs(run_dir, drawn=False):
     else:
         parts = []
         for c in LOOP_CELLS:
-            path = ROOT / "build/extracted" / f"{c}.spice" if drawn and c in DRAWN_CELLS else ROOT / "cells" / f"{c}.sp"
+            path = ROOT / "build/extracted/merged" / f"{c}.spice" if drawn and c in DRAWN_CELLS else ROOT / "cells" / f"{c}.sp"
             if not path.exists():
-                raise BenchError(f"{path} missing: run `signoff extract signoff/lo_synth.toml {' '.join(DRAWN_CELLS)}`")
+                raise BenchError(f"{path} missing: run `make layout`")
             parts.append(path.read_text())
         cells_text = "\n".join(parts) + f"\n.include {KIT_CELLS}\n"
     missing = [c for c in LOOP_CELLS if not re.search(rf"(?im)^\.subckt\s+{c}\s", cells_text)]
