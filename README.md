@@ -115,7 +115,10 @@ with the kit's PCells placed through `layout/sg13.py`), written to `build/gds` b
 committed. Each has its own sign-off configuration (`signoff/pfd_sr.toml`, `signoff/cp.toml`): DRC on the kit's
 deck, LVS against the schematic, extraction, and the block's bench on the extracted netlist at the three corners.
 The synthesizer's configuration gives both their layout, so the loop, spur, retime and model benches simulate the
-extracted netlists too.
+extracted netlists too. The netlist simulated is Magic's extraction with each device's fingers as one instance
+(`layout/merge_fingers.py`, run by `make layout`; the pump's 292 MOSFETs become 79 instances, the detector's 121
+become 102), its junction areas averaged and every wiring capacitor kept; `tests/test_merge_fingers.py` holds
+the merged device's DC and AC currents to its fingers' within 1 ppm.
 
 | block | size (um) | area (um2) | wiring (fF) | DRC | LVS | block row (limit) | tt / ss_hot / ff_cold |
 |---|---|---|---|---|---|---|---|

@@ -1336,4 +1336,27 @@ Figures are tt / ss_hot / ff_cold.
   devices drawn with 8u fingers (4u for the down cascodes), 292 instances, DRC clean and LVS matched. In its clean-clone CI run the pump's
   bench took about 13 minutes a corner, the model bench 21 minutes at tt and ss_hot, the loop bench 25 to 27, and
   the loop and model benches at ff_cold ran past their 30 minutes: not enough yet (bench_time).
+  The settling run of that CI run at tt, rerun alone by ngspice with `rusage`, spent 482 s of its 667 in the
+  devices' evaluation, against 135 s in the matrix's factorisation. Second fix (commit 9e487e9): signoff
+  simulates Magic's extraction with each device's fingers as one instance (`layout/merge_fingers.py`, the cells'
+  `extracted`): the pump's 292 MOSFETs become 79 instances and the detector's 121 become 102, every wiring
+  capacitor kept, the junction areas averaged, so the circuit is the same to the devices' equations (held to
+  1 ppm by `tests/test_merge_fingers.py`). The same settling run took 474 s with it (292 s in the devices),
+  beside four other runs; its fdiv edges stayed within 5.3 ps of the fingers' run over 3 us. The synthesizer's
+  sign-off now runs on six cores, so that with the two blocks' configurations and the tests CI's runs do not
+  outnumber the 8 cores. In the clean-clone CI run of commit 9e487e9 (2041 s) the loop bench took 13.3 / 12.9 /
+  14.5 minutes at tt / ss_hot / ff_cold, the model bench 12.6 / 12.0 / 14.1, the pump's bench 8 to 16 (its
+  three corners one after another) and the detector's 4 to 7; every row that the loop and model benches feed had
+  its figure at each corner, and the rows of both runs read alike within the benches' own scatter
+  (model_agreement 7.07 / 7.06 % at tt / ss_hot against 5.98 / 8.52, pfd_lin_10 1.33 / 2.98 / 1.11 ps against
+  1.58 / 3.14 / 1.31, the pump's matching 0.29 / 0.43 / 0.18 % against 0.30 / 0.45 / 0.19).
+- **The spur bench's loop not yet settled in its window.** In the clean-clone CI run of commit 3fe2b1b mismatch
+  sample 9 at tt, and in that of commit 9e487e9 the run at ss_hot, drifted 77.5 and 85.5 ppm in the 36-cycle
+  window (limit 50), so the bench printed no spur figure and the sign-off failed. Cause: with the static
+  replica the pump's lock point still moves while vcp and the replica's filtered copy of it settle; at ss_hot the
+  servo's edge moved 0.006 cycle between its 21st and 30th update and then stayed within 0.0001, so after 24
+  updates the loop was released off its lock point and the 1 MHz loop could not pull it in before the window.
+  Fix (commit fd1e634): 40 servo updates. Rerun of the ss_hot deck of that CI run: 1.57 ppm, -53.28 dBc; with 64
+  updates 0.25 ppm, -53.28 dBc. `signoff sim signoff/lo_synth.toml spur --corner tt,ss_hot,ff_cold --samples 16`
+  on commit fd1e634: all 51 runs locked (drift -26.5 to +6.3 ppm), spur -53.98 to -50.86 dBc.
 
