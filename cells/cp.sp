@@ -38,9 +38,11 @@
 * up and dn do, and the open gate sees vo = vdum = vcp within the holder's offset (DR9). The gate is static while the loop runs and adds 10 to 20 mV of drop at 367 uA.
 * Switch drives: the steering switches take the detector's outputs directly (up, upb, dn, dnb: one switch gate
 * each, about 15 fF).
-* Devices: 76 MOSFETs (DAC 15, cascodes, source and steering 7, hold and its copy 6, replica amplifier 12, static
-* replica 24, holder 12), 8 rppd, 5 cap_cmim (48.8 pF; a PCell holds at most 8 pF, a 58u square is 5 pF).
-* Supply at tt, vmid: 0.28 mA at code 20, 0.75 mA at code 127 (pump and replica each carry Icp).
+* Devices: 82 MOSFETs (DAC 15, cascodes, source and steering 7, hold and its copy 6, replica amplifier 12, static
+* replica 24 and its cascode biases 6, holder 12), 10 rppd, 5 cap_cmim (48.8 pF; a PCell holds at most 8 pF, a
+* 58u square is 5 pF).
+* Supply at tt, vmid: 0.44 mA at code 20, 0.91 mA at code 127 (pump and replica each carry Icp; the copies'
+* cascode biases 8 I_unit).
 
 .subckt cp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp
 
@@ -86,7 +88,7 @@ xrh  vdd holdb vss rppd w=0.5u l=230u                   $ 120 kOhm, 10 uA only w
 
 * ---- static replica, up side: source, cascode, switch held on, hold gate ----
 xqps rpd vpg vdd vdd sg13_lv_pmos w=4u l=0.5u m=40      $ all full copies of the up path
-xqpc rpu pcas rpd vdd sg13_lv_pmos w=4u l=0.5u m=32
+xqpc rpu qpcas rpd vdd sg13_lv_pmos w=4u l=0.5u m=32
 xqsp vou vss rpu vdd sg13_lv_pmos w=16u l=0.13u
 xqun vrep vdd vou vss sg13_lv_nmos w=8u l=0.13u m=4     $ its own hold gate copy: it carries the up current
 xqup vrep vss vou vdd sg13_lv_pmos w=16u l=0.13u m=4    $ alone, as xtn/xtp do while up pumps
@@ -107,10 +109,20 @@ xqm5 rd5 nbias vss vss sg13_lv_nmos w=2u l=1u m=4
 xqs5 rnd icp5 rd5 vss sg13_lv_nmos w=2u l=0.13u m=4
 xqm6 rd6 nbias vss vss sg13_lv_nmos w=2u l=1u m=8
 xqs6 rnd icp6 rd6 vss sg13_lv_nmos w=2u l=0.13u m=8
-xqnc rnu ncas rnd vss sg13_lv_nmos w=2u l=0.5u m=16
+xqnc rnu qncas rnd vss sg13_lv_nmos w=2u l=0.5u m=16
 xqsn vod vdd rnu vss sg13_lv_nmos w=8u l=0.13u
 xqdn vrep vdd vod vss sg13_lv_nmos w=8u l=0.13u m=4
 xqdp vrep vss vod vdd sg13_lv_pmos w=16u l=0.13u m=4
+
+* ---- the copies' cascode biases: bias_beta's ncas and pcas generators again, at 4 I_unit ----
+* The copies' cascodes take their gates from these lines, at a quarter of bias_beta's impedance, so that their
+* gate capacitance stays off ncas and pcas, whose recovery from each switching's kick sets a short pulse's charge.
+xlp1 qncas pbias vdd vdd sg13_lv_pmos w=4u l=1u m=4     $ 4 I_unit from pbias
+xlr1 qncas qn3 vss rppd w=0.5u l=5.8u                   $ RCN / 4 (its heads included)
+xln1 qn3 qn3 vss vss sg13_lv_nmos w=2u l=1u m=4         $ nbias density: VGS equals the cascode's
+xlp2 qp4 qp4 vdd vdd sg13_lv_pmos w=4u l=1u m=4         $ pbias density: |VGS| equals the cascode's
+xlr2 qp4 qpcas vss rppd w=0.5u l=5.3u                   $ RCP / 4
+xln2 qpcas nbias vss vss sg13_lv_nmos w=2u l=1u m=4     $ 4 I_unit sink
 
 * ---- replica amplifier: vpg follows vrep - vcpf ----
 xa1  a1 vrep ta vss sg13_lv_nmos w=2u l=0.5u            $ NMOS pair, weak inversion: works for vcp above about 0.5 V

@@ -68,8 +68,8 @@ def gate(d, top=True):
 # The pump's switching nets, the static controls, the holder, the biases and the replica loop in that order,
 # so that no pump trunk runs beside a replica trunk. In the rows a supply track lies between the two.
 NETS = ("vss vdd vdum vcp vo vdo nd nu pu pd up upb dn dnb hold holdb icp0 icp1 icp2 icp3 icp4 icp5 icp6 "
-        "hg ha1 ha6 ha7 hta htb hz nbias ncas pcas vpg vcpf vz a1 a2 a6 a7 ta tb vrep vou vod rpu rpd rnu "
-        "rnd").split()
+        "hg ha1 ha6 ha7 hta htb hz nbias pbias ncas pcas qn3 qncas qp4 qpcas vpg vcpf vz a1 a2 a6 a7 ta tb "
+        "vrep vou vod rpu rpd rnu rnd").split()
 X_SPINE = 0.0
 trunk_x = {n: X_SPINE - 0.6 * i for i, n in enumerate(NETS)}
 trunk_y = {n: [] for n in NETS}
@@ -298,9 +298,9 @@ row_c = Row("nmos", nmos_above(row_b), [("xtn", 4), ("xqun", 4), ("xqdn", 4), ("
 row_d = Row("nmos", nmos_above(row_c), [("xa1", 1), ("xa2", 1), 0.6, ("xa8", 1), ("xa9", 1), 0.6,
                                         ("xa10", 1), ("xa11", 1)])
 
-# ---- holder, NMOS half: input pair, mirrors, and the sink ----
+# ---- holder, NMOS half: input pair, mirrors, and the sink; the copies' cascode biases' NMOS ----
 row_h = Row("nmos", nmos_above(row_d), [("xh1", 2), ("xh2", 2), 0.6, ("xh8", 1), ("xh9", 1), 0.6,
-                                        ("xh10", 1), ("xh11", 1), 0.6, ("xhs", 3)])
+                                        ("xh10", 1), ("xh11", 1), 0.6, ("xhs", 3), 0.6, ("xln1", 4), ("xln2", 4)])
 
 # ---- hold gates, PMOS halves in the same order, and the holder's output device ----
 # The n-well starts 1.3 um above the holder's gate tracks.
@@ -311,8 +311,9 @@ row_e = Row("pmos", row_h.top + 3.5, [("xtp", 8), ("xqup", 8), ("xqdp", 8), ("xr
 row_ea = Row("pmos", pmos_above(row_e, 4), [("xa3", 1), ("xa4", 1), 0.6, ("xa5", 1), ("xa12", 1), 0.6,
                                             ("xa6", 1), ("xa7", 1)])
 
-# ---- holder, PMOS half ----
-row_eh = Row("pmos", pmos_above(row_ea, 3), [("xh3", 4), ("xh4", 4), 0.6, ("xh6", 1), ("xh7", 1)])
+# ---- holder, PMOS half; the copies' cascode biases' PMOS ----
+row_eh = Row("pmos", pmos_above(row_ea, 5), [("xh3", 4), ("xh4", 4), 0.6, ("xh6", 1), ("xh7", 1), 0.6,
+                                            ("xlp1", 4), ("xlp2", 4)])
 
 # ---- the up steering switches next to the spine, then the up cascodes (16 fingers each, between dummies) ----
 row_f = Row("pmos", pmos_above(row_eh, 4), [("xsp1", 4), ("xsp2", 4), ("xqsp", 4), 0.8, ("dum", 8, 0.5),
@@ -382,6 +383,8 @@ resistor("vdd", "holdb", 10, 23, 85)                      # holdb's pull-up
 resistor("vdd", "htb", 2, 24, 86.5, X_RES - 16.5)         # holder's PMOS tail
 resistor("vrep", "vz", 1, 14.5, 112)                      # RZ
 resistor("hg", "hz", 4, 11.5, 113.5, X_RES - 3.0)         # the holder's zero
+resistor("qncas", "qn3", 1, 5.8, 115, X_RES - 9.5)        # the copies' RCN / 4
+resistor("qp4", "qpcas", 1, 5.3, 116.5, X_RES - 11.5)     # the copies' RCP / 4
 
 # ---- capacitors: cap_cmim units; each bottom plate (Metal5) on the quieter node ----
 # CD (vdum over vss) is nearest the rows. CR's bottom plate is vcpf, joined through a TopVia1 column to CF's
@@ -429,8 +432,6 @@ drop("hz", cc_right + 3.0, 14.0, "TopMetal1")
 # ---- spine: trunks, and a label on every port and probed net ----
 LABELS = ("up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp "
           "vpg vdum vcpf vz vo vrep hg").split()
-trunk_x["pbias"] = X_SPINE - 0.6 * len(NETS)
-trunk_y["pbias"] = [60.0]
 for n, yy in trunk_y.items():
     if yy:
         rect(METAL3, trunk_x[n] - 0.1, min(yy) - 0.5, trunk_x[n] + 0.1, max(yy) + 0.5)
