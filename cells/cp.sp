@@ -41,7 +41,7 @@
 * Devices: 82 MOSFETs (DAC 15, cascodes, source and steering 7, hold and its copy 6, replica amplifier 12, static
 * replica 24 and its cascode biases 6, holder 12), 10 rppd, 5 cap_cmim (48.8 pF; a PCell holds at most 8 pF, a
 * 58u square is 5 pF).
-* Supply at tt, vmid: 0.44 mA at code 20, 0.91 mA at code 127 (pump and replica each carry Icp; the copies'
+* Supply at tt, vmid: 0.43 mA at code 20, 0.90 mA at code 127 (pump and replica each carry Icp; the copies'
 * cascode biases 8 I_unit).
 
 .subckt cp up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 hold nbias pbias ncas pcas vdd vss vcp

@@ -7,8 +7,8 @@ pump gain in a skewed lock is RV18, and the plan's fixes for release 2 were chec
 Every finding has one row below.
 
 Severity is high when a binding row fails or the loop does not lock, medium for a project row or a margin,
-and low for documentation or method. Status is that of the clean-clone CI run of commit 328f6df, the run
-behind the README's results, and a pending finding names its entry on the pending list (``signoff/pending``).
+and low for documentation or method. Status is that of the clean-clone CI run of commit 328f6df, and a
+pending finding names its entry on the pending list (``signoff/pending``).
 Figures are given at tt / ss_hot / ff_cold and come from that run unless another commit is named.
 
 .. list-table::
@@ -407,12 +407,10 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - The model bench within 8 minutes a corner (its pump sweep, 6.8 minutes, and its curves, 3.7 and 3.5,
        are most of its 17), and every bench within 20 minutes a corner on a loaded machine.
      - The model-row fault in every CI run. CI within 45 minutes.
-     - partly met. The clean-clone CI run of commit 7533227 took 1850 s with the model-row fault still at
-       release only. Its benches took at most: loop 16.4 / 16.1 / 17.4 minutes, model about 11.5, pushing 8.5,
-       tuning 6.2, retime 4.0; in their own configurations, the pump's bench about 9.4 minutes a corner and
-       the detector's about 4.7. Every time-out is 30 minutes. With the pump's static replica (RV18) the loop,
-       model and pump benches took 28.8, 23.4 and 20.8 minutes at tt in ``signoff sim`` runs of commit 5237fe1
-       (``bench_time``, pending).
+     - partly met. The clean-clone CI run of commit 52942a3 took 2271 s with the model-row fault still at
+       release only. Its loop bench took 14.0 / 13.0 / 15.4 minutes and its model bench 12.8 / 12.7 / 13.1,
+       on the extracted netlists with each device's fingers as one instance (``layout/merge_fingers.py``).
+       Every time-out is 30 minutes.
 
    * - RV17
      - The crossings had not been run, and the project cited documents outside it. No block bench had run
@@ -432,9 +430,10 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - In a skewed lock the replica loop raised the pump's gain by T / (T - t_on): ``bandwidth_high`` 1.75 /
        2.01 / 1.60 MHz, ``phase_margin`` down to 35 deg.
      - high
-     - A static replica.
+     - A static replica, its cascodes on bias lines of their own.
      - ``pump_free_gain``
-     - met at tt and ss_hot: 0.44 / 0.68 %, ``bandwidth_high`` 1.219 / 1.212 MHz; no figure at ff_cold.
+     - met: 0.85 / 0.75 / 0.33 %, ``bandwidth_high`` 1.212 / 1.213 / 1.181 MHz, ``phase_margin`` 55.4 /
+       54.1 / 57.9 deg (the clean-clone CI run of commit 52942a3).
 
    * - RP1
      - A tau2 made by counting ck fails in (1,0). The late reset follows the reference's edge, which is not on
@@ -510,14 +509,15 @@ the clean-clone CI run of commit 3fe2b1b (the pump with its static replica, RV18
    * - DR7
      - tau1 is set by the flop's reset path, whose wiring grew with the drawing. The drivers of the long reset
        nets were doubled to hold re-arm at ss_hot (``doc/failures.md``, the drawn detector).
-     - pending (``pfd_sr:spec:pfd_tau1``). tau1 0.296 / 0.411 / 0.221 ns against 0.3 to 0.6 (0.242 / 0.333 /
-       0.182 on the schematics), re-arm 0.907 / 0.169 / 1.402 ns (``rearm`` met), no slip and no lost edge.
-       In-band 0.99 / -0.17 dB at tt / ss_hot against 3 dB; no figure at ff_cold.
+     - pending (``pfd_sr:spec:pfd_tau1``). tau1 0.297 / 0.411 / 0.221 ns against 0.3 to 0.6 (0.242 / 0.333 /
+       0.182 on the schematics), re-arm 0.908 / 0.169 / 1.402 ns (``rearm`` met), no slip and no lost edge.
+       In-band 0.96 / -0.14 / 1.62 dB against 3 dB (the clean-clone CI run of commit 52942a3).
 
    * - DR8
      - vcp's swing with the one-sided pulses depends on C2 and the pump's output capacitance, which the
        extraction adds to.
-     - met at tt and ss_hot. ``model_vcp_margin`` 0.164 / 0.108 V over the model's channels; no figure at ff_cold.
+     - met. ``model_vcp_margin`` 0.164 / 0.109 / 0.161 V over the model's channels (the clean-clone CI run of
+       commit 52942a3).
 
    * - DR9
      - The hold gate and its copies in the dummy path and the static replica are drawn side by side; hold
@@ -527,12 +527,13 @@ the clean-clone CI run of commit 3fe2b1b (the pump with its static replica, RV18
 
    * - RV12
      - The skewed curves' linearity is read on the extracted detector and pump.
-     - pending (the detector's rows). ``pfd_lin_01`` 3.08 / 5.21 / 1.90 ps (1.25 / 2.63 / 1.74 on the
-       schematics), ``pfd_lin_10`` 1.58 / 3.14 / 1.31 ps (at ss_hot the static replica's cascode gates slow
-       pcas and ncas), ``pfd_deadzone`` 17.6 / 24.1 / 11.5 ps, all against 2 ps. ``pfd_kink`` 0.658 / 1.044 /
-       0.405 ns and tau2 1.993 / 2.279 / 1.804 ns hold. ``inband_folding`` is met at tt and ss_hot (DR7).
+     - pending (the detector's rows), in the clean-clone CI run of commit 52942a3: ``pfd_lin_01`` 3.00 / 5.10
+       / 1.92 ps (1.25 / 2.63 / 1.74 on the schematics) and ``pfd_deadzone`` 21.2 / 27.0 / 14.2 ps against
+       2 ps; ``pfd_lin_10`` 1.70 / 1.72 / 1.11 ps, ``pfd_kink`` 0.658 / 1.044 / 0.405 ns and tau2 1.993 /
+       2.279 / 1.804 ns hold. ``inband_folding`` is met (DR7).
 
    * - RV15
      - The model reads the pump's held curve, scaled by the gain measured with the replica free
        (``Pump.free_gain``); with the static replica it carries no replica state.
-     - met at tt and ss_hot. ``model_agreement`` 5.98 / 8.52 % (the limit stays 20 %); no figure at ff_cold.
+     - met. ``model_agreement`` 6.58 / 5.97 / 3.85 % (the limit stays 20 %; the clean-clone CI run of commit
+       52942a3).

@@ -1298,7 +1298,7 @@ Figures are tt / ss_hot / ff_cold.
   upb 1.6 fF, dn to dnb 1.9 fF), and the same cycle reads -8.4 fC. In the clean-clone CI run of commit
   5237fe1 the pfd bench read no slip and no lost edge at any corner, and pfd_deadzone 17.2 / 23.5 / 11.1 ps
   (pending, as before the static replica).
-- **The copies' cascode gates on the pump's bias lines (open).** In the clean-clone CI run of commit 5237fe1 the
+- **The copies' cascode gates on the pump's bias lines (closed).** In the clean-clone CI run of commit 5237fe1 the
   pfd bench read pfd_lin_10 1.87 / 3.59 / 1.45 ps on the extracted detector and pump (2.02 / 1.46 / 1.37 with
   the pump before the static replica, the clean-clone CI run of commit 7533227). On the schematics at ss_hot
   (`signoff sim` with `--schematic`, commit 5237fe1 against commit 19be248) it read 3.21 ps against 0.53, the
@@ -1317,8 +1317,14 @@ Figures are tt / ss_hot / ff_cold.
   - 2 pF and 5 pF from pcas to vdd and ncas to vss (ideal capacitors): 5.31 and 5.60 ps on the schematics at
     ss_hot, so the line's slower recovery, not the size of the kick, is what bends the curve.
   With the wide devices drawn with 8u fingers (commit 3fe2b1b, below) its clean-clone CI run read 1.58 / 3.14 /
-  1.31 ps. The row stays pending (pfd_sr:spec:pfd_lin_10); next: a lower-impedance source for pcas and ncas at
-  the pump (a follower or a local diode), so that the copies' capacitance does not slow the lines.
+  1.31 ps, and 1.33 / 2.98 / 1.11 with the fingers merged (that of commit 9e487e9).
+  Fix (commit 7aade2b), the third attempt: the copies' cascodes take their gates from local lines, bias_beta's
+  ncas and pcas generators drawn again in the pump at 4 I_unit (a quarter of the impedance, 160 uA more), so
+  the pump's own ncas and pcas carry only the pump's cascodes, as before the static replica. On the schematics at
+  ss_hot it read 0.59 ps against 3.21. In the clean-clone CI run of commit 52942a3, extracted: pfd_lin_10 1.70 /
+  1.72 / 1.11 ps, met at each corner. It costs the (0,0) curve: pfd_deadzone 21.2 / 27.0 / 14.2 ps against
+  17.5 / 24.1 / 11.6 (pending, 2 ps), pfd_lin_01 3.00 / 5.10 / 1.92 against 3.12 / 5.05 / 2.17 (pending), the
+  pump's area 62620 um2 against 62233 and the loop deck 452 transistors against 448.
 - **What the static replica costs.** The up source no longer follows the down source's noise through the
   dummy path, and the copies' own sources add theirs through the amplifier, so the pump's flicker noise
   reaches vcp from four sources instead of two. In the clean-clone CI run of commit 3fe2b1b jitter read 0.889 / 0.979 ps at tt /
