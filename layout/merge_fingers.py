@@ -1,6 +1,6 @@
 """The drawn blocks' extracted netlists with each device's fingers as one instance (build/extracted/merged/).
 
-Magic writes one MOSFET a drawn finger (cp: 292 where the schematic has 76). Fingers that share all four nets,
+Magic writes one MOSFET a drawn finger (cp: 308 where the schematic has 82). Fingers that share all four nets,
 model, w and l are one device with m = their number; their junction areas and perimeters, which the model takes
 linearly (PSP's mult scales every current and charge), are averaged after a finger drawn the other way round
 has its drain and source exchanged. Every capacitor and resistor stays as Magic extracted it. In a mismatch
