@@ -194,8 +194,8 @@ let f_vhi_ghz = f_vhi / 1e9
 echo "spur: band 0, f(vlo $&vlo_v V) = $&f_vlo_ghz GHz, f(vhi $&vhi_v V) = $&f_vhi_ghz GHz: Kvco $&kv_mhz MHz/V, pump code $&code (two transients of this run, each from its own operating point)"
 * ---- the spur's circuit (osc = 0) with the measured gain ----
 * Cycle counts: the servo's updates, the settle after the release, the window. 40 updates: the lock point moves
-* while vcp and the replica's filtered copy of it settle (at ss_hot the edge still moved 0.006 cycle between the
-* 21st and the 30th update), and 24 left 85 ppm of drift in the window at ss_hot.
+* while vcp and the replica's filtered copy of it settle (at ss_hot the edge still moves 0.006 cycle between the
+* 21st and the 30th update, then under 0.0001).
 let nsrv = 40
 let nset = 8
 let nwin = 36

@@ -26,7 +26,8 @@ def number(s):
 
 
 def merge(lines):
-    """The netlist's lines with the fingers of each MOSFET merged; returns (lines, fingers in, instances out)."""
+    """The netlist's lines with the fingers of each MOSFET merged; returns (lines, MOSFET fingers read). A
+    parameter other than w, l, m, ad, as, pd, ps and pre_layout stops it, so that none is dropped unread."""
     out, groups, n_in = [], OrderedDict(), 0
     for line in lines:
         w = line.split()
@@ -38,6 +39,9 @@ def merge(lines):
         n_in += 1
         d, g, s, b, model = w[1:6]
         p = dict(x.split("=", 1) for x in w[6:])
+        extra = set(p) - {"w", "l", "m", "ad", "as", "pd", "ps", "pre_layout"}
+        if extra:
+            raise ValueError(f"merge_fingers: {w[0]} has {', '.join(sorted(extra))}, which the merge does not read")
         m = float(p.pop("m", "1"))
         key = (model, g, b, frozenset((d, s)), p.pop("w"), p.pop("l"), p.pop("pre_layout", "0"))
         if key not in groups:
