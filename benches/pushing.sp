@@ -16,10 +16,29 @@ pushing: supply pushing of the LO chain under 10 mV peak, 20 MHz ripple on vdd (
 * supply, the ripple from trip on
 vsup vdd 0 sin({vdd} {vrip} {frip} {trip} 0 0)
 
-xbias vdd 0 vdd nbias pbias ncas pcas vlo vmid vhi bias_beta
+xbias vdd 0 en nbias pbias ncas pcas vlo vmid vhi bias_beta
 
-* oscillator in band 0 (highest Kvco), coil centre tap to vdd
-xvco tank_p tank_n vctrl 0 0 0 0 0 vdd nbias vdd 0 vco
+* en and the band bits from kit buffers on the rippling supply, as lo_ctrl drives them; band 0 (highest Kvco)
+* unless the corner names a band in use there
+.param band=0
+.param b4={floor(band / 16)} b3={floor(band / 8) - 2 * floor(band / 16)}
+.param b2={floor(band / 4) - 2 * floor(band / 8)} b1={floor(band / 2) - 2 * floor(band / 4)}
+.param b0={band - 2 * floor(band / 2)}
+ven en_in 0 {vdd}
+vb4 band4_in 0 {b4 * vdd}
+vb3 band3_in 0 {b3 * vdd}
+vb2 band2_in 0 {b2 * vdd}
+vb1 band1_in 0 {b1 * vdd}
+vb0 band0_in 0 {b0 * vdd}
+xden en en_in vdd 0 sg13g2_buf_2
+xdb4 band4 band4_in vdd 0 sg13g2_buf_2
+xdb3 band3 band3_in vdd 0 sg13g2_buf_2
+xdb2 band2 band2_in vdd 0 sg13g2_buf_2
+xdb1 band1 band1_in vdd 0 sg13g2_buf_2
+xdb0 band0 band0_in vdd 0 sg13g2_buf_2
+
+* oscillator, coil centre tap to vdd
+xvco tank_p tank_n vctrl band4 band3 band2 band1 band0 en nbias vdd 0 vco
 xl tank_p tank_n vdd coil
 ikick tank_n tank_p pulse(0 1m 0.2n 20p 20p 100p 1)     ; the simulator has no noise to start it
 
@@ -58,7 +77,7 @@ bhb2 xvco.vgb2 0 i = 5e-4 * (0.5 * (v(xvco.vgb1) + v(xvco.vgb2)) - v(xvco.vgb)) 
 
 .control
 set num_threads=1
-save v(lo_p) v(lo_n) v(vctrl) v(vdd) v(vcp) v(tank_p) v(tank_n)
+save v(lo_p) v(lo_n) v(vctrl) v(vdd) v(vcp) v(tank_p) v(tank_n) v(en)
 * 1.5 ps: about 200 points a cycle of the oscillator (3.2 GHz in band 0)
 tran 1.5p 135n 20n 1.5p
 let lo = v(lo_p) - v(lo_n)
@@ -72,6 +91,8 @@ meas tran vctrl_rel avg v(vctrl) from=25n to=75n
 meas tran vcp_rel avg v(vcp) from=25n to=75n
 meas tran vctrl_rip avg v(vctrl) from=85n to=135n
 echo "f_lo_ghz = $&f_lo_ghz"
+meas tran en_v avg v(en) from=25n to=75n
+echo "en_v = $&en_v"
 echo "vctrl_v = $&vctrl_rel"
 echo "vcp_v = $&vcp_rel"
 let vctrl_drift_mv = (vctrl_rip - vctrl_rel) * 1000
