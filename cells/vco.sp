@@ -10,7 +10,8 @@
 * Tuning: vctrl drives the varactors' source/drain; their gates are AC-coupled to the tank and biased
 * just below vdd, so a HIGHER vctrl lowers the gate-channel voltage, cuts the inversion capacitance and
 * RAISES the frequency (Kvco > 0).
-* en: high runs the oscillator; low pulls the tail cascodes' gates to vss, which stops the tail current.
+* en: a CMOS control (gates only). High runs the oscillator; low switches off the cascode bias's mirror and pulls
+* the tail cascodes' gates to vss, which stops the tail current.
 *
 * Supply ripple (DR4, RV3): the varactor sees v(gate) - vctrl. Its gates are AC-coupled from the tank and
 * biased at vdd - 0.11 V and vdd - 0.47 V (rppd from vdd, vss-referred current sink), and the loop filter
@@ -18,9 +19,10 @@
 * their body (vss): source/drain junctions and the inverted channel's depletion. Long, shared-diffusion fingers
 * cut it to about a third and a local 1.3 pF to vdd holds vctrl (below): .ac of bias, vco, coil, divide-by-two
 * and the filter (pump on hold) reads 2.2 to 3.4 % of a 20 MHz vdd ripple on vctrl - vdd over the corners and
-* the pump's window, against 17.9 % with the first cut (ss_hot, vmid); the pushing bench reads 3.3 % at ss_hot. Paths left, small: the varactor's
-* threshold moves with its channel-to-body voltage, the pair's and the switches' junctions see vdd - vss, and
-* the tail follows nbias (bias_beta's supply rejection).
+* the pump's window, against 17.9 % with the first cut (ss_hot, vmid); the pushing bench reads 3.3 % at ss_hot.
+* What is left comes through the body (vss): the pair's drain junctions and threshold, and the varactors'
+* threshold, which moves with their channel-to-body voltage. At ss, -40 C, 1.14 V these set about 1.8 ps of
+* the pushing bench's 2.1 ps (doc/crossings.md).
 *
 * Device voltage rating: SG13G2 Process Specification Rev. 1.2 (IHP), section 2 "Process Control
 * Parameters", 2.1 NMOS and 2.2 PMOS: V_GS <= 1.65 V at 125 C for the thin-oxide (sg13_lv) devices;
@@ -49,21 +51,22 @@ xmt nt nbias vss vss sg13_lv_nmos w=2u l=1u m=300
 * cascode: 300 um at l=0.13u, Vgs about 0.66 V at 5.6 mA; keeps nt at about 0.28 V (mirror saturated) and
 * lifts the tail's output resistance so the 2f ripple of the common source node does not modulate it
 xmc tail ncas nt vss sg13_lv_nmos w=2u l=0.13u m=150
-* cascode gate: a diode carrying 12 x I_unit (240 uA) mirrored from nbias (vss-referred) through a 1:4 PMOS
-* mirror whose sources are en: ncas about 0.95 V (tt), one Vgs of the cascode plus about 0.35 V for the
-* mirror's drain. en low: no current, ncas = 0, tail off. Why this feed:
-* - settling (RV10): the tail node's 2f swing reaches ncas through the cascode's Cgs and is rectified there;
-*   with the first cut's 8 uA through 31 kOhm from en, ncas sank 20 mV over about 50 ns after start-up (tt,
-*   band 16), and the tank's frequency drifted 1.4 MHz (3 % of the band's range) after the tuning bench's
-*   reading. The rectified offset goes as the node's resistance: a 240 uA diode (about 1 kOhm) holds it.
-* - supply (RV3): fed through a resistor from en (= vdd), the diode carries vdd's ripple onto ncas and the
-*   tail (3.9 kOhm: the pushing bench's tank share at ss_hot rose from 1.6 to 3.0 ps in a 105 ns cut of the
-*   bench). A current mirrored from nbias does not follow vdd.
-xmcn ncp nbias vss vss sg13_lv_nmos w=2u l=1u m=3     ; 60 uA from nbias (the interface's mirror unit x 3)
-xmcp ncp ncp en en sg13_lv_pmos w=4u l=1u m=3          ; PMOS diode (the pbias unit x 3), sources at en
-xmcm ncas ncp en en sg13_lv_pmos w=4u l=1u m=12        ; mirror x 4: 240 uA into the ncas diode
-xmcd ncas ncas vss vss sg13_lv_nmos w=8u l=4u          ; diode sets ncas (30 uA/um)
-* en low: the mirror has no supply and the diode alone would leave ncas near its threshold; pull it to vss
+* cascode gate: a replica of the cascode at the tail's density on an rppd, fed 12 x I_unit (240 uA) from vdd by
+* a PMOS mirror of nbias. The rppd's drop is the tail mirror's drain voltage and goes as I_unit x rppd, as
+* bias_beta's ncas does: nt 0.18 / 0.28 / 0.39 V at ss -40 C 1.14 V / tt / ff 85 C 1.26 V.
+* ncas stays a low-resistance node (about 1.5 kOhm), because the tail's 2f swing is rectified on it through
+* the cascode's Cgs (RV10: a 31 kOhm feed drifted 20 mV after start-up). The mirror's gates are held to vdd
+* through 50 kOhm and 2 pF, so that the diode's lag and nbias's ripple do not reach the 240 uA at 20 MHz.
+xmcn ncn nbias vss vss sg13_lv_nmos w=2u l=1u m=3      ; 60 uA from nbias (the interface's mirror unit x 3)
+xmce ncp en ncn vss sg13_lv_nmos w=2u l=0.13u          ; en switch in the reference leg
+xmcp ncp ncp vdd vdd sg13_lv_pmos w=16u l=1u m=3        ; PMOS diode, a quarter of the pbias unit's density
+xmcu ncp en vdd vdd sg13_lv_pmos w=0.6u l=0.13u         ; en low: mirror gates to vdd
+xrcf ncp ncf vss rppd w=0.5u l=24u b=3                 ; about 50 kOhm
+xccf ncf vdd cap_cmim w=36.5u l=36.5u                 ; 2 pF to vdd: the mirror's gates follow vdd above 1.6 MHz
+xmcm ncas ncf vdd vdd sg13_lv_pmos w=16u l=1u m=12      ; mirror x 4: 240 uA into the replica
+xmcd ncas ncas ncr vss sg13_lv_nmos w=2u l=0.13u m=6    ; cascode replica, 20 uA/um as the tail's 5.6 mA in 300 um
+xrcr ncr vss vss rppd w=2u l=9.5u                      ; about 1.3 kOhm: 0.3 V for the tail mirror's drain
+* en low: no current, and ncas pulled to vss
 xien enb en vss vss sg13_lv_nmos w=0.3u l=0.13u        ; en inverted (static control: minimum size)
 xiep enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmoff ncas enb vss vss sg13_lv_nmos w=1u l=0.13u       ; ncas to vss while en is low
@@ -120,7 +123,7 @@ xcgb vgb vdd cap_cmim w=15u l=15u
 * slowed bias_beta's start-up from 1.0 to 2.5 us at ss_hot. The diode's 80 uA is a leg of the cascode
 * feed's PMOS mirror (xmcp, 60 uA from nbias). Stacks of four nbias units (w=2u l=1u), 32 times the
 * diode's gate area, for flicker.
-xmgp ngd ncp en en sg13_lv_pmos w=4u l=1u m=4      ; 80 uA
+xmgp ngd ncf vdd vdd sg13_lv_pmos w=16u l=1u m=4    ; 80 uA
 xmd1 ngd ngd nd1 vss sg13_lv_nmos w=2u l=1u m=16
 xmd2 nd1 ngd nd2 vss sg13_lv_nmos w=2u l=1u m=16
 xmd3 nd2 ngd nd3 vss sg13_lv_nmos w=2u l=1u m=16
@@ -223,7 +226,7 @@ xub4n b4n band4 vdd vdd sg13_lv_pmos w=0.3u l=1u
 cw_p tank_p vss 60f   ; tank node wiring
 cw_n tank_n vss 60f
 cw_b4 band4 vss 6f    ; band4 also drives the segment's inverter
-cw_en en vss 4f       ; en drives an inverter (and the PMOS mirror's sources)
+cw_en en vss 6f       ; en drives an inverter, the mirror's two switches and the RC below
 cw_end end vss 4f
 cw_nsf nsf vss 2f
 .ends vco

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed (DR1 to DR12) and read again for five more cases (SR1 to
 SR5). Release 1 was reviewed as first landed (RV1 to RV11), release 2 as landed (RV12 to RV17), release 3's
-pump gain in a skewed lock is RV18, and the plan's fixes for release 2 were checked by hand (RP1 to RP4).
+pump gain in a skewed lock is RV18, the oscillator's en RV19, and the plan's fixes for release 2 were checked by hand (RP1 to RP4).
 Every finding has one row below.
 
 Severity is high when a binding row fails or the loop does not lock, medium for a project row or a margin,
@@ -434,6 +434,13 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - ``pump_free_gain``
      - met: 0.85 / 0.75 / 0.33 %, ``bandwidth_high`` 1.212 / 1.213 / 1.181 MHz, ``phase_margin`` 55.4 /
        54.1 / 57.9 deg (the clean-clone CI run of commit 52942a3).
+
+   * - RV19
+     - The oscillator's cascode bias ran from en, so en's ripple reached the tail.
+     - high
+     - Bias from vdd; en drives gates.
+     - ``supply_pushing`` at the crossings
+     - pending: 2.08 ps at ss_cold, 0.70 at ff_hot_high.
 
    * - RP1
      - A tau2 made by counting ck fails in (1,0). The late reset follows the reference's edge, which is not on

@@ -119,7 +119,8 @@ def test_phase_step_response_reads_the_los_phase_against_the_reference(sign):
     assert n > 10
 
 
-# listed miss (signoff/pending, loop_transistor_budget): the retimed divider, the new detector and the pump hold 452
+# listed miss (signoff/pending, loop_transistor_budget): the retimed divider, the new detector, the pump and the
+# oscillator's cascode bias hold 454
 @pytest.mark.xfail(strict=True, reason="loop deck over the plan's 400 transistors (pending: loop_transistor_budget)")
 def test_loop_transistor_count():
     cells = "\n".join((ROOT / "cells" / f"{c}.sp").read_text() for c in loop.LOOP_CELLS)

@@ -13,9 +13,12 @@ them, outside CI. They are the corners of `benches/crossings.toml` (`signoff/cro
 | ff_hot_low | ff | 1.14 V | 85 C | bcs |
 | ss_hot_bcs | ss | 1.14 V | 85 C | bcs |
 | ff_cold_wcs | ff | 1.26 V | -40 C | wcs |
+| ff_hot_high | ff | 1.26 V | 85 C | bcs |
 
 The rows are the project's block rows of `signoff/lo_synth.toml` with the same limits. We added one for
-lo_count (lo_count_counts). Every run was one bench at one crossing, one thread, one run at a time:
+lo_count (lo_count_counts), and the specification's supply_pushing row at ss_cold and ff_hot_high, where the
+supply ripple's paths add. The other benches have not been run at ff_hot_high. Every run was one bench at one
+crossing on one thread (the pushing runs side by side with seven other simulations, the earlier ones one at a time):
 
     signoff sim benches/crossings.toml BENCH --corner C --out build/x_BENCH_C
 
@@ -56,7 +59,10 @@ the pump.
 ss_hot_bcs and ff_cold_wcs ran on commit 2e01916. ss_cold ran again on commit c176be9, which carries the
 oscillator's new gate bias (2.23 on 2e01916). A second run at ff_cold_wcs on c176be9 was stopped from outside
 after 47 s and not repeated in the time. The divider divides at every frequency with margin, and the
-oscillator's start-up gain misses at both cold crossings.
+oscillator's start-up gain misses at both cold crossings. With the oscillator's cascode bias fed from vdd
+(the pushing section below) the two cold crossings read 2.272 (ss_cold, swing margin 89.3 %) and 2.353
+(ff_cold_wcs, 265.2 %), in `signoff sim benches/crossings.toml div2_sense --corner C` runs of the working tree
+that became commit COMMIT.
 
 | corner | div2_swing_margin, % (at least 30) | div2_divides, frequencies (at most 0) | vco_startup (at least 2.5) | tank / divider least swing, mV | rows | minutes |
 |---|---|---|---|---|---|---|
@@ -104,6 +110,37 @@ minutes, so the other three crossings were not run in the time.
 | ff_hot_low | not run | | | | | |
 | ss_hot_bcs | not run | | | | | |
 | ff_cold_wcs | not run | | | | | |
+
+### pushing
+
+`benches/pushing.sp` with `benches/pushing_post.py`: bias_beta, the oscillator and coil, divide-by-two, buffer
+into the mixer load, cml2cmos, the filter floating on its capacitors and the pump on hold, under 10 mV peak of
+20 MHz on vdd. en and the band bits come from kit buffers (sg13g2_buf_2) on the rippling supply, as lo_ctrl
+drives them. The corner names a band in use there, whose LO frequency at vmid lies inside 1.44 to 1.50 GHz.
+Band 12 gives 1.4605 GHz at ss_cold and 1.468 GHz at ff_hot_high, where band 18 gives 1.413 GHz and is not in
+use. The runs are of the working tree that became commit COMMIT.
+
+| corner | band | supply_pushing, ps (at most 2) | vctrl ripple, % | floor, ps | en, V | rows | minutes |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 12 | 2.076 | 3.67 | 0.198 | 1.14 | missed: supply_pushing | 5.4 |
+| ff_hot_high | 12 | 0.700 | 3.27 | 0.061 | 1.26 | met | 5.5 |
+
+Band 18 at ff_hot_high, outside the range in use, reads 1.60 ps in the same deck run by hand.
+
+Before the mend the same bench read 3.56 ps at ss_cold (band 12) and 6.61 ps at ff_hot_high (band 18). The
+oscillator's cascode bias then took its current from the en pin through a PMOS mirror. The kit buffer held en
+at 0.89 V (ss_cold), 0.92 V (tt) and 0.98 V (ff_hot_high) against its 0.23 to 0.45 mA, and en's ripple
+reached ncas and the tail. The bias now runs from vdd, en drives gates only, and the tail mirror's drain
+voltage follows I_unit x rppd (`cells/vco.sp`).
+
+The miss at ss_cold is not in the bias. We ran the deck with the supply split into groups, one rippling at a
+time, and the TIE phasors add up to the whole within 0.1 ps. With ncas held by an ideal source the deck reads
+2.01 ps there. The tank's own path gives 1.78 ps of it, and rippling the device bodies with it shows where
+that path goes: the pair's drain junctions and threshold 0.98 ps, the varactors' threshold 0.67 ps and the
+bank's switches 0.18 ps. These are the vdd - vss voltages on the tank's devices, which no bias can hold. The
+divide-by-two and buffer add 0.40 ps, nearly in phase. Across the bands in use the figure runs from 1.96 ps
+(band 14) to 2.12 ps (band 8) with ncas behind an RC filter, and 1.25 times the tail current reads 1.97 ps. The
+row stays on `signoff/pending` as crossings:spec:supply_pushing.
 
 ## What failed and what was done
 
@@ -153,8 +190,9 @@ crossings the check took every point at the first reltol (1e-4).
 
 ## Open
 
-**vco_startup at the cold crossings (pending).** The start-up gain in band 31 at vctrl 0.30 V reads 2.22 at
-ss_cold (2.23 before the oscillator's new gate bias) and 2.33 at ff_cold_wcs against 2.5. The oscillator's tail is 400 x I_unit in that band, and I_unit
+**vco_startup at the cold crossings (pending).** The start-up gain in band 31 at vctrl 0.30 V reads 2.27 at
+ss_cold and 2.35 at ff_cold_wcs against 2.5 (2.22 and 2.33 before the cascode bias moved to vdd). The
+oscillator's tail is 400 x I_unit in that band, and I_unit
 is 12.6 and 14.5 uA there, so the pair's gm falls to 43.3 and 48.1 mS against a tank loss of 8.5 mS. We ran
 the bench's start-up part by hand on a netlist with the tail scaled up. At ss_cold 1.2 times the tail read 2.47
 and 1.3 times read 2.58, and at ff_cold_wcs 1.2 times read 2.58. The oscillator therefore needs about 25 % more
@@ -170,8 +208,8 @@ ss_cold). A bias with a flatter temperature coefficient would move every block a
 bias_beta was not changed. Every block that scales with I_unit should be judged with these spreads in mind.
 Of those benched here, only the oscillator's start-up misses a row.
 
-**Not run at the crossings.** The tuning, loop, model, spur and pushing benches are not block benches and
-were not run here, nor was the divider's mmd_delay bench, which came into `signoff/crossings.toml` with the
-retimed divider. The tank swings 1.60 to 1.86 V peak-to-peak at ff_hot_low and ss_hot_bcs (div2_sense's tank
+**Not run at the crossings.** The tuning, loop, model and spur benches are not block benches and were not run
+here. The pushing bench ran at ss_cold and ff_hot_high only, and the divider's mmd_delay bench, which came
+into `signoff/crossings.toml` with the retimed divider, was not run. The tank swings 1.60 to 1.86 V peak-to-peak at ff_hot_low and ss_hot_bcs (div2_sense's tank
 part), above the 1.66 V at which `cells/vco.sp` records its device-rating check (ff_cold, band 16). The
 rating was not checked again at those swings.

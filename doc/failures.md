@@ -1366,3 +1366,35 @@ Figures are tt / ss_hot / ff_cold.
   updates 0.25 ppm, -53.28 dBc. `signoff sim signoff/lo_synth.toml spur --corner tt,ss_hot,ff_cold --samples 16`
   on commit fd1e634: all 51 runs locked (drift -26.5 to +6.3 ppm), spur -53.98 to -50.86 dBc.
 
+
+## Release 3: the oscillator's en and cascode bias (cells/vco.sp; supply_pushing at the crossings)
+
+- **en was a supply pin, and its ripple reached the tail.** `signoff sim benches/crossings.toml pushing --corner
+  C` with en and the band bits from kit buffers (sg13g2_buf_2): 3.56 ps at ss_cold (band 12) and 6.61 ps at
+  ff_hot_high (band 18) against 2 ps; 3.77 ps at tt in band 0, where the bench with en on the ideal supply had
+  read 0.42. Cause: the PMOS mirror that fed the cascode's gate diode and the varactors' sink diode had its
+  sources on en, 0.23 to 0.45 mA, so the buffer held en at 0.89 to 0.98 V. ncas followed en's ripple, and the
+  tail mirror sat at 0.10 V of drain voltage at ss_cold (its gate diode, 8u x 4u, did not track the cascode)
+  and the cascode at 0.31 V at ff_hot_high. Ripple on en alone gave 1.61 ps at ss_cold and 4.71 ps at
+  ff_hot_high (band 12), in phase with the tank's own path at ss_cold and against it at tt and ff_hot_high.
+- **Attempt 1: the mirror on vdd, en on gates, a replica of the cascode on an rppd.** ncas = VGS of a cascode
+  replica at the tail's density plus 240 uA x 1.3 kOhm, so the tail mirror's drain follows I_unit x rppd (0.18
+  / 0.28 / 0.39 V at ss_cold / tt / ff_hot_high). Band 12: 2.14 ps at ss_cold, 1.69 ps at ff_hot_high, and
+  3.12 ps in band 18 there. A DC step of vdd still moved ncas by 0.52 of itself at ff_hot_high, where the 4u
+  PMOS mirror was in triode (0.73 V from gate to source, 0.31 V across it).
+- **Attempt 2: the PMOS mirror at a quarter of the density (16u).** 2.14 / 0.81 / 0.91 ps at ss_cold / tt /
+  ff_hot_high in band 12, 1.93 ps in band 18. .ac at the operating point put 26 % of a vdd ripple on ncas at
+  tt, and 22 % with nbias held by an ideal source.
+- **Attempt 3: filters.** ncas behind 20 kOhm and 2 pF: 2.03 / 1.18 / 0.51 ps (0.98 in band 18), but the
+  bench's floor rose from 0.04 to 0.27 ps at tt, because the pole settles with the tail's rectified 2f after
+  start-up (RV10), and 5 kOhm with 4 pF read 2.01 / 1.27 / 0.68 ps with a floor of 0.23 ps at ff_hot_high.
+  Kept: the mirror's gates held to vdd through 50 kOhm and 2 pF, which leaves ncas a low-resistance node:
+  2.08 / 0.92 / 0.70 ps, floor 0.07 ps at tt; 1.60 ps in band 18 at ff_hot_high (not in use there). At the main
+  corners in band 0 the bench reads 0.99 / 0.71 / 0.72 ps, floor 0.132 / 0.199 / 0.072 ps (pushing_floor is met).
+- **What is left at ss_cold is the tank.** The deck with the supply split into groups, one rippling at a time
+  (phasors add to the whole within 0.1 ps), and ncas held by an ideal source: 2.01 ps at ss_cold, of which the
+  tank's own path 1.78 ps and the divide-by-two and buffer 0.40 ps. Rippling the bodies of a device group with
+  the tank's supply takes out that group's path: the pair 0.98 ps (its drain junctions 0.43, from a run with
+  them set to zero), the varactors 0.67 ps, the bank 0.18 ps. Bands 8 / 12 / 14 read 2.12 / 2.03 / 1.96 ps
+  with the filtered ncas of attempt 3, and 1.25 times the tail current 1.97 ps. The row stays on the pending
+  list (crossings:spec:supply_pushing).

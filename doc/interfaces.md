@@ -20,6 +20,8 @@ ports"). This page fixes what that table leaves open, so that blocks designed si
 - One supply `vdd` (1.14 to 1.26 V) and `vss`; benches feed cells from `{vdd}`.
 - Digital controls (`band*`, `icp*`, `sel_r`, `sel_d`, `preset*`, `hold`, `en`, `p*`, `d*`): CMOS, 0 or vdd.
 - `en` is active high; `hold` is active high (both pump switches open).
+- `en` draws no DC current, so a kit standard cell drives it. It reaches gates in bias_beta and the oscillator,
+  and charges the oscillator's 3 pF start-up timer through 1 MOhm.
 
 ## Bias (bias_beta to every analog block)
 
