@@ -62,7 +62,7 @@ after 47 s and not repeated in the time. The divider divides at every frequency 
 oscillator's start-up gain misses at both cold crossings. With the oscillator's cascode bias fed from vdd
 (the pushing section below) the two cold crossings read 2.272 (ss_cold, swing margin 89.3 %) and 2.353
 (ff_cold_wcs, 265.2 %), in `signoff sim benches/crossings.toml div2_sense --corner C` runs of the working tree
-that became commit COMMIT.
+whose netlists are those of commit d17317c.
 
 | corner | div2_swing_margin, % (at least 30) | div2_divides, frequencies (at most 0) | vco_startup (at least 2.5) | tank / divider least swing, mV | rows | minutes |
 |---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ into the mixer load, cml2cmos, the filter floating on its capacitors and the pum
 20 MHz on vdd. en and the band bits come from kit buffers (sg13g2_buf_2) on the rippling supply, as lo_ctrl
 drives them. The corner names a band in use there, whose LO frequency at vmid lies inside 1.44 to 1.50 GHz.
 Band 12 gives 1.4605 GHz at ss_cold and 1.468 GHz at ff_hot_high, where band 18 gives 1.413 GHz and is not in
-use. The runs are of the working tree that became commit COMMIT.
+use. The runs are of the working tree whose netlists are those of commit d17317c.
 
 | corner | band | supply_pushing, ps (at most 2) | vctrl ripple, % | floor, ps | en, V | rows | minutes |
 |---|---|---|---|---|---|---|---|
