@@ -55,8 +55,8 @@ xmc tail ncas nt vss sg13_lv_nmos w=2u l=0.13u m=150
 * a PMOS mirror of nbias. The rppd's drop is the tail mirror's drain voltage and goes as I_unit x rppd, as
 * bias_beta's ncas does: nt 0.18 / 0.28 / 0.39 V at ss -40 C 1.14 V / tt / ff 85 C 1.26 V.
 * ncas stays a low-resistance node (about 1.5 kOhm), because the tail's 2f swing is rectified on it through
-* the cascode's Cgs (RV10: a 31 kOhm feed drifted 20 mV after start-up). The mirror's gates are held to vdd
-* through 50 kOhm and 2 pF, so that the diode's lag and nbias's ripple do not reach the 240 uA at 20 MHz.
+* the cascode's Cgs (RV10: a 31 kOhm feed drifted 20 mV after start-up). The mirror's gates follow vdd through
+* 50 kOhm and 2 pF, so that less of the diode's lag behind vdd and of nbias's ripple reaches the 240 uA.
 xmcn ncn nbias vss vss sg13_lv_nmos w=2u l=1u m=3      ; 60 uA from nbias (the interface's mirror unit x 3)
 xmce ncp en ncn vss sg13_lv_nmos w=2u l=0.13u          ; en switch in the reference leg
 xmcp ncp ncp vdd vdd sg13_lv_pmos w=16u l=1u m=3        ; PMOS diode, a quarter of the pbias unit's density

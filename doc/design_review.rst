@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (DR1 to DR12) and read again for five more cases (SR1 to
 SR5). Release 1 was reviewed as first landed (RV1 to RV11), release 2 as landed (RV12 to RV17), release 3's
-pump gain in a skewed lock is RV18, the oscillator's en RV19, and the plan's fixes for release 2 were checked by hand (RP1 to RP4).
+pump gain in a skewed lock is RV18, the oscillator's en RV19, and the plan's fixes for release 2 were checked
+by hand (RP1 to RP4).
 Every finding has one row below.
 
 Severity is high when a binding row fails or the loop does not lock, medium for a project row or a margin,

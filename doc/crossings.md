@@ -127,12 +127,6 @@ use. The runs are of the working tree whose netlists are those of commit d17317c
 
 Band 18 at ff_hot_high, outside the range in use, reads 1.60 ps in the same deck run by hand.
 
-Before the mend the same bench read 3.56 ps at ss_cold (band 12) and 6.61 ps at ff_hot_high (band 18). The
-oscillator's cascode bias then took its current from the en pin through a PMOS mirror. The kit buffer held en
-at 0.89 V (ss_cold), 0.92 V (tt) and 0.98 V (ff_hot_high) against its 0.23 to 0.45 mA, and en's ripple
-reached ncas and the tail. The bias now runs from vdd, en drives gates only, and the tail mirror's drain
-voltage follows I_unit x rppd (`cells/vco.sp`).
-
 The miss at ss_cold is not in the bias. We ran the deck with the supply split into groups, one rippling at a
 time, and the TIE phasors add up to the whole within 0.1 ps. With ncas held by an ideal source the deck reads
 2.01 ps there. The tank's own path gives 1.78 ps of it, and rippling the device bodies with it shows where
