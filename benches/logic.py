@@ -12,7 +12,7 @@ Three stages, one after another, one core:
 3. cocotb (Icarus): tests/cocotb/test_lo_ctrl.py closes lo_ctrl around the model's plant (model/plant.py),
    one case a test: channels_lock (every channel locks, each tune's pump code that of the trim rule, DR3),
    no_band, trim_range, no_osc, ref_stopped, lock_timeout, drift, cold_fill_hot_use, refused_writes,
-   overrides.
+   overrides, integer_after_fractional.
 
 It prints one line a case ("case NAME: pass|MISS ...", what the case saw) and `failures = N`, the cases that
 failed. A case that fails stays in and is listed as a miss; the bench still exits 0 once every case ran. It
@@ -41,7 +41,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ["lo_ctrl_pkg", "locount", "lowin", "bandsearch", "trim", "lockdet", "refmon", "regs", "seq", "mash111",
        "lo_ctrl"]
 CASES = ["channels_lock", "no_band", "trim_range", "no_osc", "ref_stopped", "lock_timeout", "drift",
-         "cold_fill_hot_use", "refused_writes", "overrides"]
+         "cold_fill_hot_use", "refused_writes", "overrides", "integer_after_fractional"]
 MIN_FLOPS = 500
 
 

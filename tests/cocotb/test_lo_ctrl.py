@@ -4,8 +4,9 @@ The cases of the logic bench (lo_synth's issue for release 2, item 4): every cha
 calibration cases that cannot succeed (NO_BAND, TRIM_RANGE, NO_OSC); the reference stopped in every sequencer
 state (DR9); a lock timeout; a slow drift after lock that ends in LOST_LOCK and a new search (DR12); the trim
 table filled at -40 C and used at 85 C (design review, SR1); refused register values; the band and trim
-overrides with the skew held (integer mode at (1,1)). Each test writes one line of what it saw to
-$LOGIC_RESULTS (a JSON-lines file) for benches/logic.py.
+overrides with the skew held (integer mode at (1,1)); integer mode tuned after a fractional tune, FRAC left
+at the channel's value. Each test writes one line of what it saw to $LOGIC_RESULTS (a JSON-lines file) for
+benches/logic.py.
 Limits are counts of reference periods (one period 6.944 ns), never times.
 """
 
@@ -13,6 +14,7 @@ import json
 import os
 
 import cocotb
+import numpy as np
 
 from lo_harness import (A_BAND, A_CTRL, A_FRAC, A_ID, A_LOCKTO, A_LOCKW, A_MODE, A_NINT, A_PSETTLE, A_SETTLE, A_SKEW,
                         A_STATUS, A_TBLIDX, A_TRIM, A_TRIMK, A_WRETRIM, A_WSRCH, A_WTRIM, CMD_CLEAR, CMD_TUNE, S,
@@ -494,3 +496,36 @@ async def overrides(dut):
                                        sorted(words), round(err1, 1)],
            band_trim=[st2["state"], ts2["band"], ts2["icp"]], far_band=[st3["state"], st3["fails"]])
     assert good, f"overrides: {st1} {ts1} words {words} {err1:.1f} ppm; {st2} {ts2}; {st3}"
+
+
+# ---- integer mode after a fractional tune ---------------------------------------------------------------------
+
+@cocotb.test()
+async def integer_after_fractional(dut):
+    """Locked fractional on LM, then MODE 0 and NINT 10 written with FRAC left at LM's value, and TUNE: LOCKED,
+    the word 10 throughout, the LO within 50 ppm of 1440 MHz (10 x 144 MHz; the register map's integer mode,
+    word = NINT, FRAC unused)."""
+    h = await power_up(dut, fast_fill=True)
+    lm = channel("LM")
+    ok0, _ = await tune(h, lm.frac)
+    st0, ts0 = await h.status(), await h.tune_status()
+    await clear(h)
+    await h.write(A_MODE, 0)
+    await h.write(A_NINT, 10)
+    ok1, n0 = await tune(h)
+    await h.periods(256)
+    st1, ts1 = await h.status(), await h.tune_status()
+    frac_reg = await h.read(A_FRAC)
+    words = {c["word"] for _, c, _, _ in h.log[-256:]}
+    err = h.last_err_ppm()
+    # the plant's f_osc / 2 at the periods' ends, a coarse look for a loop that did not lock (the pump's pulses
+    # leave it a few hundred ppm below the mean when locked; lo_harness.py)
+    f_lo = float(np.mean([o["f_osc"] for _, _, o, _ in h.log[-256:]])) / 2
+    lo_ppm = (f_lo / (10 * F_REF) - 1) * 1e6
+    h.stop("integer_after_fractional")
+    good = (st0["state"] == "LOCKED" and ok1 and st1["state"] == "LOCKED" and not st1["fails"]
+            and h.ctl()["lock"] == 1 and frac_reg == lm.frac and words == {10} and abs(err) <= 50)
+    record("integer_after_fractional", h=h, ok=good, fractional=[st0["state"], ts0["band"]],
+           integer=[st1["state"], st1["fails"], ts1["band"], sorted(words)], frac=frac_reg, err_ppm=round(err, 1),
+           f_lo_end_ppm=round(lo_ppm, 0))
+    assert good, f"integer after fractional: {st0} {ts0}; {st1} {ts1} words {words} {err:.1f} ppm, f_lo {lo_ppm:.0f} ppm"
