@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (DR1 to DR12) and read again for five more cases (SR1 to
 SR5). Release 1 was reviewed as first landed (RV1 to RV11), release 2 as landed (RV12 to RV17), release 3's
-pump gain in a skewed lock is RV18, the oscillator's en RV19, and the plan's fixes for release 2 were checked
-by hand (RP1 to RP4).
+pump gain in a skewed lock is RV18, the oscillator's en RV19, integer mode's targets RV20, and the plan's fixes
+for release 2 were checked by hand (RP1 to RP4).
 Every finding has one row below.
 
 Severity is high when a binding row fails or the loop does not lock, medium for a project row or a margin,
@@ -442,6 +442,13 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - Bias from vdd; en drives gates.
      - ``supply_pushing`` at the crossings
      - pending: 2.08 ps at ss_cold, 0.70 at ff_hot_high.
+
+   * - RV20
+     - In integer mode the search, trim and lock targets used FRAC; the word was NINT.
+     - high
+     - Targets from NINT alone in integer mode.
+     - The logic bench's ``integer_after_fractional``
+     - met.
 
    * - RP1
      - A tau2 made by counting ck fails in (1,0). The late reset follows the reference's edge, which is not on

@@ -250,7 +250,8 @@ and 200 points a cycle, and once more at the whole deck's own step (`trap_c`, `t
   model's rows, the logic around the model for the lock time and the channels), `logic` (synthesis, the reset
   test in Icarus, the cocotb cases: every channel, no band, trim out of range, no oscillator, the reference
   stopped in every sequencer state, lock timeout, drift to LOST_LOCK, the table filled cold and used hot,
-  refused register values; `no_corners`), `tuning` (band array on the oscillator, coverage at the divider's
+  refused register values, the band and trim overrides, integer mode after a fractional tune with FRAC left at
+  the channel's value; `no_corners`), `tuning` (band array on the oscillator, coverage at the divider's
   output, ratio sequence, lo_count), `retime` (word timing, DR1), `spur` (detector, pump and filter with the
   oscillator's gain measured in the same run, 16 mismatch samples), `pushing` (supply ripple, DR4, en and the
   band bits from kit buffers), and the block benches `pfd`, `mmd_delay`, `bias`, `cp`, `div2_sense`,

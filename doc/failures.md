@@ -1398,3 +1398,14 @@ Figures are tt / ss_hot / ff_cold.
   them set to zero), the varactors 0.67 ps, the bank 0.18 ps. Bands 8 / 12 / 14 read 2.12 / 2.03 / 1.96 ps
   with the filtered ncas of attempt 3, and 1.25 times the tail current 1.97 ps. The row stays on the pending
   list (crossings:spec:supply_pushing).
+
+## Release 3: integer mode's targets (rtl/seq.sv; the logic bench's integer_after_fractional)
+
+- **Integer mode with FRAC left at a channel's value never locked.** `python3 benches/logic.py --case
+  integer_after_fractional` on commit b680579 (LM locked fractional, then MODE 0 and NINT 10 with FRAC left,
+  and TUNE): LOCK_TIMEOUT, the plant's LO 23,602 ppm above 1440 MHz, in band 12, LM's. Cause: the sequencer
+  computed the search's, trim's and lock detector's targets from NINT and FRAC whatever the mode, while the MASH
+  gives word = NINT in integer mode; the band search and the trim aimed at LM and the lock detector at a
+  frequency the divider did not run. The overrides case tunes integer mode from reset, with FRAC at its reset
+  value of 0, so it did not see it. Fix: the targets take a fraction of 0 in integer mode. The case then locks
+  in band 16 within 0.1 ppm of 1440 MHz.

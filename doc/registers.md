@@ -43,7 +43,7 @@ the windows are read as they stand and are changed while the logic is idle. Rese
 | 0x00 | CTRL | 3..0 | one bit set | write only: 1 TUNE (tune to the channel; from any state but the power-up's), 2 STOP (hold at vmid, IDLE), 4 FILL (fill the trim table again), 8 CLEAR (failure bits, the lock event and reg_err) | - |
 | 0x01 | FRAC | 23..0 | 0 .. 7046430 (0.42 x 2^24) | F of N = NINT + F / 2^24 | 0 |
 | 0x02 | NINT | 3..0 | 7..14; 10 in fractional mode | the integer ratio | 10 |
-| 0x03 | MODE | 0 | 0, 1 | 1 fractional (the MASH runs from the release), 0 integer (word = NINT) | 1 |
+| 0x03 | MODE | 0 | 0, 1 | 1 fractional (the MASH runs from the release), 0 integer (word = NINT; FRAC kept, not used) | 1 |
 | 0x04 | SKEW | 2..0 | 0..4 | 4: automatic (DR8, below); 0..3: {sel_r, sel_d} set at the release | 4 |
 | 0x05 | BAND | 5..0 | 0..63 | bit 5 override on, bits 4..0 the band (no search; NO_BAND if the channel lies outside it) | 0 |
 | 0x06 | TRIM | 7..0 | 0..255 | bit 7 override on, bits 6..0 the pump code (no TRIM_RANGE) | 0 |
