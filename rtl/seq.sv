@@ -171,10 +171,7 @@ module seq
     // ---- targets of the channel copied at the tune's start ----
     // registered: their inputs stand through a tune, and the shift and add stay off the counters' paths (the
     // flow's 144 MHz, release 4); a window starts at least `settle` periods after the copy
-    logic          ch_frac_en_q;
     logic [LW-1:0] tgt_trim, tgt_zone;       // lambda counts over 2^k_retrim and 2^k_search
-    logic [23:0]   tgt_frac;                 // the MASH's fraction: none in integer mode (word = nint)
-    assign tgt_frac = ch_frac_en_q ? ch_frac : 24'd0;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tgt_search <= '0;
@@ -182,10 +179,10 @@ module seq
             tgt_trim   <= '0;
             tgt_zone   <= '0;
         end else begin
-            tgt_search <= target_count(ch_nint, tgt_frac, k_search);
-            tgt_lock   <= target_count(ch_nint, tgt_frac, k_lock);
-            tgt_trim   <= target_lam(ch_nint, tgt_frac, k_retrim);
-            tgt_zone   <= target_lam(ch_nint, tgt_frac, k_search);
+            tgt_search <= target_count(ch_nint, ch_frac, k_search);
+            tgt_lock   <= target_count(ch_nint, ch_frac, k_lock);
+            tgt_trim   <= target_lam(ch_nint, ch_frac, k_retrim);
+            tgt_zone   <= target_lam(ch_nint, ch_frac, k_search);
         end
     end
     function automatic logic [LW-1:0] absdiff(input logic [LW-1:0] a, input logic [LW-1:0] b);
@@ -230,6 +227,7 @@ module seq
     assign tr_band       = (st == S_TRIM) ? band : bs_band_sel;
     assign bs_fixed      = ch_band_ovr;
     assign bs_band_fixed = ch_band_ovr_val;
+    logic ch_frac_en_q;
     assign ch_frac_en    = ch_frac_en_q;
 
     // ---- the sequencer ----
@@ -336,7 +334,7 @@ module seq
                 count_en <= 1'b1;
             end else if (cmd_tune) begin
                 // copy the channel; the register block has refused any bad value
-                ch_frac         <= frac;
+                ch_frac         <= frac_en ? frac : '0;    // integer mode: N = NINT, FRAC left unused
                 ch_nint         <= nint;
                 ch_frac_en_q    <= frac_en;
                 ch_skew_auto    <= skew_auto;
