@@ -448,7 +448,7 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - high
      - Targets from NINT alone in integer mode.
      - The logic bench's ``integer_after_fractional``
-     - met: ``logic_failures`` 0 (the clean-clone CI run of commit 8aa3557).
+     - met: ``logic_failures`` 0 (``signoff sim signoff/lo_synth.toml logic`` on commit 6550431).
 
    * - RP1
      - A tau2 made by counting ck fails in (1,0). The late reset follows the reference's edge, which is not on

@@ -65,8 +65,8 @@ Figures from the clean-clone CI run of commit 8aa3557. A row with no figure has 
 
 The loop bench of the same run at tt / ss_hot / ff_cold (its command logs): the held whole deck 34.9 / 60.1 /
 70.9 ppm from its fit (`loop_held_fit`, at most 100), 0 count errors, 0 sign errors, 0 lost edges, power 15.47 /
-14.32 / 18.46 mW. In that run the loop bench took about 13.9 / 13.6 / 15.3 minutes a corner and the model bench
-13.0 / 13.0 / 13.6, read from the times of their output files (the sign-off on six cores beside the two blocks'
+14.32 / 18.46 mW. In that run the loop bench took about 12.9 / 12.8 / 14.2 minutes a corner and the model bench
+12.3 / 12.3 / 12.9, read from the times of their output files (the sign-off on six cores beside the two blocks'
 configurations and the tests).
 
 Project rows of the same run (tt / ss_hot / ff_cold), on the extracted blocks where they hold them: retime_words
@@ -104,7 +104,7 @@ reading, c fitted once a run from one point read at 50 and 200 points a cycle; c
 ngspice, c = 1.00), and a deck is compared with its fit only after both are corrected.
 
 Rows marked pending stand on `signoff/pending` with their reason. The design review table
-(`doc/design_review.rst`) gives every finding of the design reviews (DR1 to DR12, SR1 to SR5, RV1 to RV19, RP1 to
+(`doc/design_review.rst`) gives every finding of the design reviews (DR1 to DR12, SR1 to SR5, RV1 to RV20, RP1 to
 RP4) with its severity, fix, test and status, and `doc/failures.md` the design failures met and their fixes.
 
 ## Drawn blocks (release 3)
