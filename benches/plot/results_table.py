@@ -4,8 +4,9 @@ figure at each corner and whether it is met or pending.
 
     python3 benches/plot/results_table.py RUN_FOLDER "name of the run" [README.md] [--before COMMIT "name"]
 
-RUN_FOLDER is a run's output (build/signoff/lo_synth, holding spec/values.csv and report.json). The table
-goes between the README's markers <!-- results --> and <!-- /results -->. With --before, each figure is
+RUN_FOLDER is a run's output (build/signoff/lo_synth, holding spec/values.csv, report.json and the loop bench's
+spec/loop/tt/command.log, whose channel and band the power row names). The table goes between the README's
+markers <!-- results --> and <!-- /results -->. With --before, each figure is
 followed by the one that the README of COMMIT gave for the same row and corner, in parentheses (the earlier
 run, named as given).
 """
@@ -33,6 +34,19 @@ def earlier(commit):
         if len(cells) == 6 and cells[0] not in ("row", "---"):
             rows[cells[0]] = cells[2:5]
     return rows
+
+
+def loop_channel(run):
+    """Channel and band of the loop bench's run at tt, the run that gives the power row."""
+    log = run / "spec/loop/tt/command.log"
+    if not log.is_file():
+        sys.exit(f"results_table: {log} is missing; the power row names the loop run's channel and band")
+    text = log.read_text()
+    channel = re.search(r"^loop: corner tt, channel (\w+)$", text, re.M)
+    band = re.search(r"^band = (\d+)$", text, re.M)
+    if not (channel and band):
+        sys.exit(f"results_table: no channel or band line in {log}")
+    return channel.group(1), int(band.group(1))
 
 
 def table(run, name, before=None, before_name=""):
@@ -65,6 +79,8 @@ def table(run, name, before=None, before_name=""):
             else:
                 worst = max(got) if "max" in spec else min(got)
                 cells.append(f"{worst:.4g}" + (f" ({len(got)} samples)" if len(got) > 1 else ""))
+            if row == "power" and corner == "tt" and got:
+                cells[-1] += ", channel {} (band {})".format(*loop_channel(run))
             old = (before or {}).get(row, ["-"] * 3)[k]
             if before and old not in ("-", "none") and cells[-1] != "-":
                 cells[-1] += f" ({old})"
@@ -73,6 +89,8 @@ def table(run, name, before=None, before_name=""):
         status = ("pending" if row in pending else "no figure in this run" if not got
                   else ("stretch, " if spec.get("stretch") else "") + ("met" if inside else "not met"))
         lines.append(f"| {row} | {limit} | " + " | ".join(cells) + f" | {status} |")
+    lines += ["", "The power is one loop run's, on the channel and in the band named. Bands 16 to 31 switch on the",
+              "oscillator's tail segment, 100 x I_unit (2 mA) more than bands 0 to 15."]
     return "\n".join(lines)
 
 

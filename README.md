@@ -37,7 +37,7 @@ Figures from the clean-clone CI run of commit 8aa3557. A row with no figure has 
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| power | at most 50 mW | 15.47 | - | - | met |
+| power | at most 50 mW | 15.47, channel LK (band 13) | - | - | met |
 | lock_typical | at most 50 ppm | 29.3 | - | - | met |
 | lock_corners | at most 50 ppm | 29.3 | 40.1 | 35.86 | met |
 | model_agreement | at most 20 % | 2.256 | 6.956 | 3.297 | met |
@@ -61,13 +61,16 @@ Figures from the clean-clone CI run of commit 8aa3557. A row with no figure has 
 | flow_drc | at most 0 markers | none | - | - | pending |
 | ref_spur_stretch | at most -45 dBc (stretch) | -52.43 | -53.25 | -51.3 | stretch, met |
 | folding_cut | at least 6 dB (stretch) | 0.6008 | 1.403 | 0.3292 | stretch, not met |
+
+The power is one loop run's, on the channel and in the band named. Bands 16 to 31 switch on the
+oscillator's tail segment, 100 x I_unit (2 mA) more than bands 0 to 15.
 <!-- /results -->
 
 The loop bench of the same run at tt / ss_hot / ff_cold (its command logs): the held whole deck 34.9 / 60.1 /
 70.9 ppm from its fit (`loop_held_fit`, at most 100), 0 count errors, 0 sign errors, 0 lost edges, power 15.47 /
-14.32 / 18.46 mW. In that run the loop bench took about 12.9 / 12.8 / 14.2 minutes a corner and the model bench
-12.3 / 12.3 / 12.9, read from the times of their output files (the sign-off on six cores beside the two blocks'
-configurations and the tests).
+14.32 / 18.46 mW on channel LK in bands 13 / 10 / 16 (ff_cold's band 16 with the tail segment on). In that run
+the loop bench took about 12.9 / 12.8 / 14.2 minutes a corner and the model bench 12.3 / 12.3 / 12.9, read from the
+times of their output files (the sign-off on six cores beside the two blocks' configurations and the tests).
 
 Project rows of the same run (tt / ss_hot / ff_cold), on the extracted blocks where they hold them: retime_words
 0 / 0 / 0; mmd_p0_step 0.002 / 0.053 / -0.008 ps; ladder_low 0.425 / 0.382 / 0.472 V,
