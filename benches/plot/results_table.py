@@ -6,9 +6,8 @@ figure at each corner and whether it is met or pending.
 
 RUN_FOLDER is a run's output (build/signoff/lo_synth, holding spec/values.csv, report.json and the loop bench's
 spec/loop/tt/command.log, whose channel and band the power row names). The table goes between the README's
-markers <!-- results --> and <!-- /results -->. With --before, each figure is
-followed by the one that the README of COMMIT gave for the same row and corner, in parentheses (the earlier
-run, named as given).
+markers <!-- results --> and <!-- /results -->. With --before, each figure is followed by the one that the
+README of COMMIT gave for the same row and corner, in parentheses (the earlier run, named as given).
 """
 import csv
 import re
