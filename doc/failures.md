@@ -1407,5 +1407,5 @@ Figures are tt / ss_hot / ff_cold.
   computed the search's, trim's and lock detector's targets from NINT and FRAC whatever the mode, while the MASH
   gives word = NINT in integer mode; the band search and the trim aimed at LM and the lock detector at a
   frequency the divider did not run. The overrides case tunes integer mode from reset, with FRAC at its reset
-  value of 0, so it did not see it. Fix: the tune's copy of the channel takes a fraction of 0 in integer mode, so the targets use NINT alone. The case then locks
-  in band 16 within 0.1 ppm of 1440 MHz.
+  value of 0, so it did not see it. Fix: the tune's copy of the channel takes a fraction of 0 in integer mode,
+  so the targets use NINT alone. The case then locks in band 16 within 0.1 ppm of 1440 MHz.
