@@ -19,8 +19,9 @@ failed. A case that fails stays in and is listed as a miss; the bench still exit
 exits non-zero when a stage could not run (a tool missing, a build error, a case without a result).
 
     python3 benches/logic.py [--out DIR]                 # as signoff runs it (DIR: $SIGNOFF_DIR, or build/logic)
-    python3 benches/logic.py --lock-rows BLOCKS.json     # channels_lock alone on those blocks: prints
-                                                         # lock_time_us and channels_locked (the model bench)
+    python3 benches/logic.py --lock-rows BLOCKS.json     # channels_lock and release_phases on those blocks:
+                                                         # prints lock_time_us, channels_locked and
+                                                         # release_misses (the model bench)
     python3 benches/logic.py --case NAME                 # one cocotb case alone: exits 1 when it misses
                                                          # (the faults' own test)
 
@@ -42,6 +43,7 @@ RTL = ["lo_ctrl_pkg", "locount", "lowin", "bandsearch", "trim", "lockdet", "refm
        "lo_ctrl"]
 CASES = ["channels_lock", "no_band", "trim_range", "no_osc", "ref_stopped", "lock_timeout", "drift",
          "cold_fill_hot_use", "refused_writes", "overrides", "integer_after_fractional"]
+LOCK_CASES = ["channels_lock", "release_phases"]     # the model bench's, on its own blocks
 MIN_FLOPS = 500
 
 
@@ -158,6 +160,12 @@ def _describe(d):
         s += f", lock point within a quarter of its band's range of an edge (DR12): {len(d.get('near_edge', []))}"
         s += f", pump code off the trim rule: {d['off_rule'] or 'none'}" if "off_rule" in d else ""
         return s + (f", missed {d['missed']}" if d["missed"] else "") + f" [{d['blocks']}]"
+    if c == "release_phases":
+        ph = sorted(r["phase"] for r in d["rows"] if r["phase"] is not None)
+        gap = max(b - a for a, b in zip(ph, ph[1:] + [ph[0] + 1])) if ph else None
+        s = (f"{d['channel']} released {d['releases']} times, largest gap between release phases {gap:.3f} of a "
+             f"period, worst lock {d['lock_time_us_max']} us")
+        return s + (f", missed {d['missed']}" if d["missed"] else "") + f" [{d['blocks']}]"
     if c == "ref_stopped":
         return ("states (then, periods to hold) " + ", ".join(f"{k}->{v['after']} {v['to_hold']}"
                                                             for k, v in d["seen"].items())
@@ -173,7 +181,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     ap.add_argument("--lock-rows", metavar="BLOCKS_JSON", help="channels_lock alone on these blocks")
-    ap.add_argument("--case", choices=CASES, help="one cocotb case alone; exit 1 when it misses")
+    ap.add_argument("--case", choices=CASES + LOCK_CASES[1:], help="one cocotb case alone; exit 1 when it misses")
     a = ap.parse_args()
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -188,13 +196,14 @@ def main():
         return 0 if d["pass"] else 1
 
     if a.lock_rows:
-        got, status = cocotb_run(out, testcase="channels_lock",
+        got, status = cocotb_run(out, testcase=LOCK_CASES,
                                  extra_env={"LOGIC_BLOCKS": str(Path(a.lock_rows).resolve())})
-        d = got.get("channels_lock")
-        if not d or "rows" not in d:
-            print("error: channels_lock gave no result", file=sys.stderr)
-            return 1
-        print(f"case channels_lock: {'pass' if d['pass'] else 'MISS'}, {describe(d)}")
+        for c in LOCK_CASES:
+            if "rows" not in got.get(c, {}):
+                print(f"error: {c} gave no result", file=sys.stderr)
+                return 1
+            print(f"case {c}: {'pass' if got[c]['pass'] else 'MISS'}, {describe(got[c])}")
+        d = got["channels_lock"]
         # the worst channel's lock time only when every channel locked: a channel that never locked has none,
         # and the row then has no figure (it fails)
         if d["channels_locked"] == len(d["rows"]):
@@ -202,6 +211,7 @@ def main():
         else:
             print(f"lock_time_us: none, channels {d['missed']} did not lock")
         print(f"channels_locked = {d['channels_locked']}")
+        print(f"release_misses = {len(got['release_phases']['missed'])}")
         return 0
 
     lines, fails = [], 0
@@ -209,7 +219,7 @@ def main():
     lines.append(("synth_no_latch", ok, note))
     ok, note = reset_test(out)
     lines.append(("reset_known", ok, note))
-    got, status = cocotb_run(out)
+    got, status = cocotb_run(out, testcase=CASES)
     missing = [c for c in CASES if c not in got]
     for c in CASES:
         if c in got:

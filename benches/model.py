@@ -22,7 +22,9 @@ one ngspice run after another, one thread each:
   there averaged over two cycles; then again around e = T/2 - tau1 in KINK_STEP steps, a second deck),
   tau1 and tau2 from the up pulse's width at e = 0 in (0,0) and (1,1), the mclk and rck delays; the leakage
   with hold (benches/lib/model_pump.sp). Then the same with the replica free in each skewed state, a 0.2 ns step
-  of e from the lock point: the charge's change over the held curve's (pump_free_*, Pump.free_gain).
+  of e from the lock point: the charge's change over the held curve's (pump_free_*, Pump.free_gain). The
+  pump's compliance: each side's current into vcp against vcp, that side held on and the replica free, DC
+  sweeps at COMPLIANCE_CODES (benches/lib/model_compliance.sp, Pump.compliance).
 - filter: .ac of the pump in its locked steady state, cells/lpf.sp and the varactors' measured capacitance on
   vctrl; the elements R1, C1, C2, R3, C3 and the replica's RC fitted to the impedance at vcp and the transfer
   to vctrl (benches/lib/model_filter.sp).
@@ -116,6 +118,9 @@ FREE_PRE, FREE_POST = 12, 16             # free ones before and after the step; 
 FREE_SKIP = 6                            # after it are not read: the holder's zero (about 20 ns) settles vdum from
                                          # its tie to its own level, 3 to 9 mV lower at ss_hot
 FREE_RELTOL = 1e-3                       # a 20 fC step read over 13 cycles: the curve's reltol is not needed
+COMPLIANCE_CODES = (0, 16, 32, 48, 64, 96, 127)   # the trim's codes (29 to 40 at tt and ss_hot) and the
+                                                  # override's whole range
+COMPLIANCE_STEP = 0.01                   # V
 LOCK_EST = {"00": 0.0, "11": 0.0, "01": 2.0e-9, "10": -2.0e-9}   # tau2 is 1.6 to 2.3 ns at every corner
 MMD_WORDS = [7, 12, 9, 14, 8, 11, 13, 10]   # each ratio once (at tt the same ratio's edges agreed within 3 ps)
 LOCK_SPAN = 1.38e-9                      # the MASH's phase error, under 2 ck periods (model/linear.py)
@@ -405,6 +410,30 @@ def measure_pump_free(run_dir, header, netlist, vdd, pump, t_low):
         c = np.asarray(pump["curve"][st])
         dq_held = float(np.interp(e1, c[:, 0], c[:, 1]) - np.interp(e0, c[:, 0], c[:, 1]))
         out[st] = float(dq / dq_held)
+    return out
+
+
+def measure_compliance(run_dir, header, netlist, vdd, vmid):
+    """Each side's current into vcp against vcp, that side held on and the replica free, at COMPLIANCE_CODES
+    (model_compliance.sp): {"codes", "vcp", "up", "dn"} for Pump.compliance, currents positive."""
+    runs = []
+    for code in COMPLIANCE_CODES:
+        runs += [f"alter vicp{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(7)]
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            runs += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                     f"alter vdn dc={vdd * dn}", f"alter vdnb dc={vdd * (1 - dn)}",
+                     f"dc vvcp 0 {vdd:.4f} {COMPLIANCE_STEP}",
+                     f"wrdata compliance_{side}_{code}.txt i(vmeas)", "destroy all"]
+    run_deck(run_dir, "compliance", fill("model_compliance.sp", HEADER=header, NETLIST=netlist, VDD=vdd,
+                                         VMID=vmid, BITS=bits_lines("icp", 0, 7, vdd), RUNS="\n".join(runs)))
+    out = {"codes": list(COMPLIANCE_CODES), "vcp": None, "up": [], "dn": []}
+    for code in COMPLIANCE_CODES:
+        for side, sign in (("up", 1.0), ("dn", -1.0)):
+            d = np.loadtxt(run_dir / f"compliance_{side}_{code}.txt")
+            if d.ndim != 2 or d.shape[0] < int(vdd / COMPLIANCE_STEP):
+                raise BenchError(f"compliance sweep {side} at code {code}: {d.shape} points")
+            out["vcp"] = [float(x) for x in d[:, 0]]
+            out[side].append([float(sign * x) for x in d[:, 1]])
     return out
 
 
@@ -927,6 +956,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
     t_mmd = step("mmd", measure_mmd, run_dir, header, netlist, vdd, cv["f_ck"])
     pump = step("pump", lambda *a: measure_pump(*a, t_low=1.0 / cv["f_ck"]), run_dir, header, netlist, vdd, bias)
     free = step("pump_free", measure_pump_free, run_dir, header, netlist, vdd, pump, 1.0 / cv["f_ck"])
+    comp = step("compliance", measure_compliance, run_dir, header, netlist, vdd, bias["vmid"])
     c_lock = float(np.interp(v_mid, [c[0] for c in cv["c_var"]], [c[1] for c in cv["c_var"]]))
     filt = step("filter", measure_filter, run_dir, header, netlist, vdd, c_lock)
     cpn = step("pump_noise", measure_pump_noise, run_dir, header, netlist, vdd, bias)
@@ -950,7 +980,7 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
         div=Dividers(t_div2=cv["t_div2"], t_cml2cmos=cv["t_cml2cmos"], t_mmd=t_mmd, latency_ck=1),  # fdiv retimed on ck (cells/mmd_ext.sp)
         pfd=Detector(tau1=pump["tau1"], tau2=pump["tau2"], t_mclk=pump["t_mclk"], t_rck=pump["t_rck"]),
         pump=Pump(code=PUMP_CODE, i_unit=bias["i_unit"], vcp=bias["vmid"], curve=pump["curve"], leak_hold=pump["leak"],
-                  free_gain=free),
+                  free_gain=free, compliance=comp),
         filt=Filter(r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], r3=filt["r3"], c3=filt["c3"], c_var=filt["c_var"],
                     replica=filt["replica"], r_preset=float(np.mean(list(r_pre.values())))),
         noise=Noise(osc_phase=l_osc, pump_current=pump_noise, ref_jitter=jit["ref"], div_jitter=jit["div"],
@@ -986,6 +1016,9 @@ def measure(run_dir, corner, vdd, temp, header, netlist, log=print):
                               f"{FREE_PRE} cycles at each skewed state's lock point, then {FREE_POST} cycles "
                               f"{FREE_STEP * 1e9:.1f} ns later, read from the {FREE_SKIP + 1}th, against the held "
                               "curve between the same errors",
+            "pump.compliance": "benches/lib/model_compliance.sp: DC sweeps of vcp over the supply in "
+                               f"{COMPLIANCE_STEP * 1e3:.0f} mV steps, one side held on, the replica free, at codes "
+                               + ", ".join(map(str, COMPLIANCE_CODES)),
             "filt": "benches/lib/model_filter.sp: .ac at vcp, network fitted to Z and vctrl / vcp (replica: r in "
                     "series with c_a; c_b = 0: CR joins vcpf to vz, which the replica amplifier keeps on vcpf, "
                     f"so it carries no current seen from vcp); fit within {filt['fit_err'] * 100:.2f} %",

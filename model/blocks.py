@@ -79,6 +79,10 @@ class Pump:
     # {state: ratio}: the charge's change for a step of e with the replica free against the held curve's, in the
     # skewed states (benches/model.py measure_pump_free); the linear loop scales the curve's slope by it. Empty: 1
     free_gain: dict = field(default_factory=dict)
+    # each side's current against vcp with the replica free, one side held on (benches/model.py
+    # measure_compliance): {"codes": [c, ...], "vcp": [V, ...], "up": [[A at each vcp] a code], "dn": [...]},
+    # both positive. Empty: the model takes a square law at the window's ends (model/loop.py)
+    compliance: dict = field(default_factory=dict)
 
 
 @dataclass

@@ -77,6 +77,26 @@ class Core:
         if b.div.ratio_convention not in RATIO_CONVENTIONS:
             raise ValueError(f"unknown divider ratio convention {b.div.ratio_convention!r}")
         self.word_lag = RATIO_CONVENTIONS.index(b.div.ratio_convention)
+        self._comp = {}
+        self.no_comp = (np.zeros(0), np.zeros(0), np.zeros(0))
+
+    def compliance(self, code):
+        """(vcp, a_up, a_dn): each side's current against vcp as a share of its current at vmid, at pump code
+        `code` (linear in the code between the measured ones); empty arrays without Pump.compliance."""
+        c = getattr(self.blocks.pump, "compliance", None) or {}
+        if not c:
+            return self.no_comp
+        if code not in self._comp:
+            v = np.asarray(c["vcp"], float)
+            codes = np.asarray(c["codes"], float)
+            vmid = self.blocks.bias.vmid
+            shares = []
+            for side in ("up", "dn"):
+                cur = np.asarray(c[side], float)
+                rel = cur / np.array([np.interp(vmid, v, row) for row in cur])[:, None]
+                shares.append(np.array([np.interp(code, codes, rel[:, j]) for j in range(v.size)]))
+            self._comp[code] = (np.ascontiguousarray(v), shares[0], shares[1])
+        return self._comp[code]
 
     def scale(self, code):
         """The pump's current at `code` against its current at the curve's code: the measured DAC (Pump.dac)
@@ -100,6 +120,7 @@ class Core:
         PR[K.P_QSCALE] = self.scale(icp)
         PR[K.P_ICP] = pump_icp(self.i_unit_pump, b.pump.code) * PR[K.P_QSCALE]
         PR[K.P_RREF], PR[K.P_RDIV] = r_ref, r_div
+        PR[K.P_TAU1] = b.pfd.tau1
         PR[K.P_TMCLK] = b.pfd.t_mclk.get(st, 0.0)
         PR[K.P_TRCK] = b.pfd.t_rck.get(st, 0.0)
         PR[K.P_DCK] = self.d_ck
@@ -134,5 +155,5 @@ class Core:
               np.full(n, 10.0) if words is None else np.asarray(words, float),
               z if dth is None else np.asarray(dth, float), z if qn is None else np.asarray(qn, float),
               out["fd"], out["nfd"], out["count"], out["pherr"], out["cyc"], out["vcp"], out["vctrl"],
-              out["f_osc"], out["vcp_min"], out["vcp_max"])
+              out["f_osc"], out["vcp_min"], out["vcp_max"], *self.compliance(int(icp)))
         return out

@@ -19,26 +19,29 @@ mclk = the reference's falling edge + t_mclk(skew).
 
 Detector and pump: two flops, the reference's set by the reference's rising edge, the divider's by fdiv's;
 when both are set, the reference's resets after r_ref and the divider's after r_div (tau1, or tau1 + tau2
-for the side whose select is 1); an edge that finds its flop set or resetting is lost, as in the circuit.
+for the side whose select is 1); an edge that finds its flop set or resetting is lost, as in the circuit. So
+is an edge that sets its flop while the other flop still waits for its reset: the circuit clears the new one
+within tau1 (cells/pfd_sr.sp: the tau1 path sees both q high, the tau2 path has already fired), while both
+sources are on. A skewed loop that slips loses edges so, and its mean current takes the sign of the skew's
+one-sided pulse whichever way the frequency is off.
 The pump's current is +Icp while the reference's flop is set and -Icp while the divider's is; the measured
 curve Q(e) (Blocks.pump.curve, e = t_div - t_ref of the pair) sets the charge of each pair exactly: the
 difference Q(e) - Icp (e + r_ref - r_div) flows as a constant current from the second edge to the later
 reset (the curve continued beyond its measured e along the line of its outer 1 ns, model/core.py). With hold, both switches are open: the pump's leakage
 only, while the flops run on. A preset ties C1's node to the level through R_preset.
 
-The pump's compliance (cells/cp.sp: the down current from an NMOS mirror under a cascode, the up current from
-a PMOS source under a cascode, each through its steering switch and the hold gate): a stack keeps its current
-while vcp leaves it the window's headroom, vcp >= vsat_dn = Oscillator.vctrl_min above vss for the down side
-and vdd - vcp >= vsat_up = vdd - Oscillator.vctrl_max for the up side; below that the stack is in triode and
-its current falls as a square-law device's does,
+The pump's compliance: each side's current against vcp, measured with the replica free (Pump.compliance, the
+model bench's DC sweeps at a few codes), as a share of its current at vmid, a_up(vcp) and a_dn(vcp), taken
+at the pump code between the measured ones. The replica keeps the up current near Icp close to the rail
+(cells/cp.sp), so the table, not a square law, sets where a slipping loop comes to rest. Blocks without the
+table (the stand-in, the older files) take each stack as a square-law device out of saturation, the window's
+headroom vsat_dn = Oscillator.vctrl_min above vss and vsat_up = vdd - Oscillator.vctrl_max below vdd:
 
-    I_dn(vcp) = Icp a(vcp, vsat_dn),   I_up(vcp) = Icp a(vdd - vcp, vsat_up),   a(v, vs) = x (2 - x), x = v / vs <= 1,
+    a(v, vs) = x (2 - x),   x = v / vs <= 1   (v = vcp for the down side, vdd - vcp for the up side),
 
-to zero at the rail, so vcp and the nodes behind it stop at vss or vdd as the transistors' do. The curve's
-residual current (measured at vmid, both sides on) is scaled by the mean of the two shares. The replica
-amplifier, which would also pull the other side's current toward the weakened one within its own range, is not
-modelled: at a rail the loop has lost its pull either way. Outside the window the current is looked at again
-each DV_STEP of vcp (the filter's exact move assumes a constant current between two looks).
+to zero at the rail. The curve's residual current (measured at vmid, both sides on) is scaled by the mean of
+the two shares. Outside the window the current is looked at again each DV_STEP of vcp (the filter's exact move
+assumes a constant current between two looks).
 
 State between calls lives in two arrays (S: float, X: the filter's node voltages) so that the plant
 (model/plant.py, one reference period a call) and the rows' long runs share this one kernel.
@@ -55,8 +58,8 @@ TH, PCYC, T_FDIV, T_RCK, T_UPOFF, T_DNOFF, UPQ, DNQ, UPR, DNR, UP_T, DN_T, I_COR
     COUNT, PHERR, RATIO_PEND, PNEXT, NS = range(21)
 # PR (float64 parameters of a call)
 (P_TREF, P_ICP, P_QSCALE, P_RREF, P_RDIV, P_TMCLK, P_TRCK, P_DCK, P_LEAK, P_LEVEL, P_FSCALE, P_HOLD,
- P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, P_LAT_CK, P_WORD_LAG,
- NP) = range(23)
+ P_COUNT_EN, P_C0, P_V0, P_DV, P_REF_ON, P_VSAT_DN, P_VSAT_UP, P_VDD, P_LAT_CK, P_WORD_LAG, P_TAU1,
+ NP) = range(24)
 
 DV_STEP = 0.02     # V: outside the pump's window, vcp moves at most this much between two looks at its current
 
@@ -146,12 +149,13 @@ def _interp_clamped(x, xs, ys):
 
 @njit(cache=False)
 def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, qn,
-        fd, nfd, count, pherr, cyc, vcp_end, vctrl_end, f_end, vcp_min, vcp_max):
+        fd, nfd, count, pherr, cyc, vcp_end, vctrl_end, f_end, vcp_min, vcp_max, c_v, c_up, c_dn):
     """Advance len(t_per) reference periods. Period k runs from a reference rising edge to the next, t_per[k]
     long; the logic's word for it is words[k]; dth[k] (ck cycles) and qn[k] (C into vcp) are seeded noise
     added at its start (zeros for none). Outputs per period: fdiv edge times fd[k, :nfd[k]] (s after the
     period's reference edge), lo_count's count at the next reference edge, the last pair's phase error,
-    the oscillator's cycles in the period, vcp and vctrl at its end, f_osc at its end, vcp's extremes."""
+    the oscillator's cycles in the period, vcp and vctrl at its end, f_osc at its end, vcp's extremes.
+    c_v, c_up, c_dn: the compliance table at this code (empty: the square law)."""
     tref = PR[P_TREF]
     icp = PR[P_ICP]
     hold = PR[P_HOLD] > 0.5
@@ -182,7 +186,11 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
         if ref_on and S[UPQ] < 0.5 and S[UPR] < 0.5:
             S[UPQ] = 1.0
             S[UP_T] = 0.0
-            if S[DNQ] > 0.5 and S[DNR] < 0.5:
+            if S[DNQ] > 0.5 and S[DNR] > 0.5:
+                # the divider's flop still waits for its reset: this one is cleared with it (lost)
+                S[UPR] = 1.0
+                S[T_UPOFF] = PR[P_TAU1]
+            elif S[DNQ] > 0.5 and S[DNR] < 0.5:
                 e = S[DN_T] - 0.0
                 S[PHERR] = e
                 S[T_UPOFF] = PR[P_RREF]
@@ -224,10 +232,15 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
             if hold:
                 u0 = PR[P_LEAK]
             else:
-                a_dn = _sat(X[0], PR[P_VSAT_DN])
-                a_up = _sat(PR[P_VDD] - X[0], PR[P_VSAT_UP])
+                if c_v.shape[0] > 0:
+                    a_dn = _interp_clamped(X[0], c_v, c_dn)
+                    a_up = _interp_clamped(X[0], c_v, c_up)
+                else:
+                    a_dn = _sat(X[0], PR[P_VSAT_DN])
+                    a_up = _sat(PR[P_VDD] - X[0], PR[P_VSAT_UP])
                 u0 = icp * (a_up * S[UPQ] - a_dn * S[DNQ]) + 0.5 * (a_up + a_dn) * S[I_CORR]
-                if (a_dn < 1.0 or a_up < 1.0) and u0 != 0.0:
+                outside = X[0] < PR[P_VSAT_DN] or PR[P_VDD] - X[0] < PR[P_VSAT_UP]
+                if outside and u0 != 0.0:
                     # outside the window the current follows vcp: short steps (DV_STEP of vcp each)
                     h_max = DV_STEP * PR[P_C0] / abs(u0)
                     if tn - t > h_max:
@@ -306,7 +319,10 @@ def run(S, X, PR, lam, V, Vinv, bm, ftab, q_e, q_dq, t_mmd, t_per, words, dth, q
                 if S[DNQ] < 0.5 and S[DNR] < 0.5:
                     S[DNQ] = 1.0
                     S[DN_T] = t
-                    if S[UPQ] > 0.5 and S[UPR] < 0.5:
+                    if S[UPQ] > 0.5 and S[UPR] > 0.5:
+                        S[DNR] = 1.0
+                        S[T_DNOFF] = t + PR[P_TAU1]
+                    elif S[UPQ] > 0.5 and S[UPR] < 0.5:
                         e = t - S[UP_T]
                         S[PHERR] = e
                         S[T_UPOFF] = t + PR[P_RREF]

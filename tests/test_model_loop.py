@@ -18,7 +18,7 @@ from model import linear, noise, step            # noqa: E402
 from model.channels import channel                # noqa: E402
 from model.core import Core, pump_icp             # noqa: E402
 from model.filt import Network                    # noqa: E402
-from model.loop import _advance                   # noqa: E402
+from model.loop import _advance, new_state        # noqa: E402
 from model.mash111 import mean_ratio              # noqa: E402
 from model.standin import pump_curve, standin_blocks   # noqa: E402
 
@@ -177,3 +177,25 @@ def test_measured_dac_scales_the_pump():
     c = Core(b)
     assert c.scale(40) == pytest.approx(1.8)
     assert linear.pump_gain(c, "01", 40) == pytest.approx(1.02 * 1.8 * icp20, rel=1e-3)
+
+
+@pytest.mark.parametrize("state,offset,sign", [("00", +0.04, -1), ("00", -0.04, +1), ("10", +0.04, +1),
+                                               ("10", -0.04, +1), ("01", +0.04, -1), ("01", -0.04, -1)])
+def test_slipping_mean_current(state, offset, sign):
+    """The detector's mean current while the loop slips, the LO held 4 % off (divider fast for a positive
+    offset), vcp at vmid: (0,0) pulls toward the channel; a skewed state loses the edges that meet the other
+    flop's tau2 reset and pulls the way of its one-sided pulse either way. The extracted detector and pump at
+    ss_hot, code 20, gave -46.0 / +39.5 uA in (0,0) fast / (1,0) slow and +16.8 / -18.1 uA in (1,0) fast /
+    (0,1) slow."""
+    b = standin_blocks()
+    b.filt.c1 = b.filt.c2 = b.filt.c3 = 1e-3            # vcp stands still: the filter only integrates
+    b.filt.r1 = b.filt.r3 = 1.0
+    c = Core(b)
+    vmid = b.bias.vmid
+    f_vmid = c.osc.f(16, vmid)
+    n = 2000
+    S = new_state(0.3, word=10, preg=10)
+    X = np.full(c.net.n, vmid)
+    out = c.advance(S, X, n, band=16, icp=20, sel_r=int(state[0]), sel_d=int(state[1]),
+                    fscale=2 * 144e6 * 10 * (1 + offset) / f_vmid, words=np.full(n, 10.0))
+    assert np.sign(out["vcp"][-1] - vmid) == sign

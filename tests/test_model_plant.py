@@ -207,7 +207,8 @@ def test_pump_compliance_stops_vcp_at_the_rails(blocks):
 
 def test_pump_compliance_loses_lock_past_the_window(blocks):
     """An oscillator offset whose lock point would need vctrl at -0.05 V: the loop runs vcp into the down side's
-    triode, where the down current fades; vctrl stops above vss and the oscillator runs fast of the target
+    triode, where the down current fades; vctrl stops above vss, where the slipping loop's fading down pulses
+    meet the skew's one-sided up pulses (0.12 V on the stand-in), and the oscillator runs fast of the target
     (cycles slip)."""
     f_low = float(Oscillator(blocks.osc).f(16, -0.05))
     p = released(blocks)
@@ -215,6 +216,6 @@ def test_pump_compliance_loses_lock_past_the_window(blocks):
     w = mash_words(LK.frac, 1500)
     outs = [p.period(dict(HOLD_VMID, icp=40, hold=0, preset=0, sel_r=0, sel_d=1, word=int(w[n])))
             for n in range(1500)]
-    assert 0.0 <= outs[-1]["vctrl"] < 0.05 and min(o["vcp_min"] for o in outs) >= 0.0
+    assert 0.0 <= outs[-1]["vctrl"] < 0.2 and min(o["vcp_min"] for o in outs) >= 0.0
     f_mean = np.mean([o["osc_cycles"] for o in outs[-500:]]) * F_REF
     assert f_mean > F_LK * (1 + 300e-6)                    # at least 0.05 V x Kvco fast: slipping

@@ -5,7 +5,8 @@ calibration cases that cannot succeed (NO_BAND, TRIM_RANGE, NO_OSC); the referen
 state (DR9); a lock timeout; a slow drift after lock that ends in LOST_LOCK and a new search (DR12); the trim
 table filled at -40 C and used at 85 C (design review, SR1); refused register values; the band and trim
 overrides with the skew held (integer mode at (1,1)); integer mode tuned after a fractional tune, FRAC left
-at the channel's value. Each test writes one line of what it saw to $LOGIC_RESULTS (a JSON-lines file) for
+at the channel's value. The model bench runs release_phases on its own blocks: LS released at 64 phases of the
+divider. Each test writes one line of what it saw to $LOGIC_RESULTS (a JSON-lines file) for
 benches/logic.py.
 Limits are counts of reference periods (one period 6.944 ns), never times.
 """
@@ -17,8 +18,8 @@ import cocotb
 import numpy as np
 
 from lo_harness import (A_BAND, A_CTRL, A_FRAC, A_ID, A_LOCKTO, A_LOCKW, A_MODE, A_NINT, A_PSETTLE, A_SETTLE, A_SKEW,
-                        A_STATUS, A_TBLIDX, A_TRIM, A_TRIMK, A_WRETRIM, A_WSRCH, A_WTRIM, CMD_CLEAR, CMD_TUNE, S,
-                        STATES, T_REF, TRIM_K_GHZ, Harness, load_blocks)
+                        A_STATUS, A_TBLIDX, A_TRIM, A_TRIMK, A_WRETRIM, A_WSRCH, A_WTRIM, CMD_CLEAR, CMD_STOP,
+                        CMD_TUNE, S, STATES, T_REF, TRIM_K_GHZ, Harness, load_blocks)
 from model.channels import CHANNELS, F_REF, channel
 
 FRAC_MAX = 7046430
@@ -115,6 +116,63 @@ async def channels_lock(dut):
            lock_time_us_max=max(lock_us) if lock_us else None, missed=bad, off_rule=off_rule, rows=rows)
     assert not bad, f"channels not locked within 20 us and 50 ppm: {bad}"
     assert not off_rule, f"pump codes off the trim rule: {off_rule}"
+
+
+# ---- one channel released at every phase of the divider ----------------------------------------------------
+
+RELEASES = 64
+RELEASE_CHANNEL = "LS"
+PHASE_WAIT_MAX = 4000          # periods in IDLE for the divider's edge to reach the next phase
+
+
+@cocotb.test()
+async def release_phases(dut):
+    """LS tuned RELEASES times from the power-up fill, each TUNE issued when the divider's edge stands at the
+    next 1/RELEASES of the reference period (the held LO at vmid drifts against the reference). From TUNE to
+    the release every step takes the same periods, so the releases meet the divider at as many phases. Every
+    tune must be LOCKED within 2880 periods (20 us) of TUNE with the LO within 50 ppm. The phase recorded is
+    the divider's first edge after the release, in reference periods."""
+    h = await power_up(dut)
+    ch = channel(RELEASE_CHANNEL)
+    await h.write(A_FRAC, ch.frac)
+    rows, bad = [], []
+    for k in range(RELEASES):
+        await h.write(A_CTRL, CMD_STOP)
+        await clear(h)
+        await h.periods(512)
+        target = k / RELEASES
+
+        def at_target():
+            fd = h.log[-1][2]["fdiv"]
+            return bool(fd) and (fd[0] / T_REF - target) % 1.0 < 1.0 / (2 * RELEASES)
+        await h.until(at_target, PHASE_WAIT_MAX, step=1)
+        ok, n0 = await tune(h)
+        await h.periods(384)
+        st = await h.status()
+        ts = await h.tune_status()
+        lt = h.lock_time_periods(n0)
+        err = h.last_err_ppm()
+        rel = next((i for i, (n, c, o, _) in enumerate(h.log) if n > n0 and c["hold"] == 0), None)
+        phase = vcp_range = None
+        if rel is not None:
+            fd = next((o["fdiv"][0] for _, _, o, _ in h.log[rel:] if o["fdiv"]), None)
+            phase = None if fd is None else round(fd / T_REF, 3)
+            vcp_range = [round(min(o["vcp_min"] for _, _, o, _ in h.log[rel:]), 3),
+                         round(max(o["vcp_max"] for _, _, o, _ in h.log[rel:]), 3)]
+        good = (ok and st["state"] == "LOCKED" and not st["fails"] and lt is not None and lt <= LOCK_LIMIT
+                and abs(err) <= 50)
+        rows.append({"k": k, "phase": phase, "band": ts["band"], "icp": ts["icp"],
+                     "skew": f"{ts['sel_r']}{ts['sel_d']}",
+                     "lock_us": None if lt is None else round(lt * T_REF * 1e6, 2),
+                     "vcp": vcp_range, "err_ppm": round(err, 1), "state": st["state"], "fails": st["fails"]})
+        dut._log.info("%s", rows[-1])
+        if not good:
+            bad.append(k)
+    h.stop("release_phases")
+    lock_us = [r["lock_us"] for r in rows if r["lock_us"] is not None]
+    record("release_phases", h=h, ok=not bad, blocks=h.blocks_src, channel=RELEASE_CHANNEL, releases=len(rows),
+           missed=bad, lock_time_us_max=max(lock_us) if lock_us else None, rows=rows)
+    assert not bad, f"{RELEASE_CHANNEL}: releases {bad} not locked within 20 us and 50 ppm"
 
 
 # ---- calibration that cannot succeed ----------------------------------------------------------------------

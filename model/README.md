@@ -59,10 +59,14 @@ its MASH at a known reference edge shares the word sequence (and the MASH's phas
 - fdiv follows the ck edge that completes a cycle's count by t_div2 + t_cml2cmos + latency_ck / f_ck + t_mmd, with
   t_mmd keyed to the ratio of the cycle the edge ends. A divider retimed on ck is measured with latency_ck = 1,
   and t_mmd then runs from the retiming ck edge (equal values for every ratio when no word bit moves the edge).
-- The pump's compliance: each source keeps its current while vcp leaves it the window's headroom
-  (Oscillator.vctrl_min above vss for the down side, vdd - vctrl_max for the up side) and falls off below it as
-  a square-law device in triode, I = Icp x (2 - x), x = headroom / (window's headroom), to zero at the rail
-  (model/loop.py): vcp and vctrl stop at vss or vdd, and a lock point pushed past the window is lost near the
-  rail (the logic's drift case). The window is the interface's (0.30 V, vdd - 0.29 V), not a measured I(vcp).
+- The pump's compliance: each side's current against vcp as the model bench measures it with the replica free
+  (Pump.compliance, DC sweeps at seven codes), as a share of its current at vmid, interpolated in the code
+  (model/loop.py). The replica holds the up current near Icp up to about vdd - 0.1 V at ss_hot. Blocks
+  without the table take a square law below the window's headroom (Oscillator.vctrl_min above vss,
+  vdd - vctrl_max below vdd), I = Icp x (2 - x), x = headroom / (window's headroom). Either way vcp and vctrl
+  stop at vss or vdd, and a lock point pushed past the window is lost near the rail (the logic's drift case).
+- An edge that sets its flop while the other flop waits for its reset is cleared with it, both sources on
+  (cells/pfd_sr.sp's tau1 path): a skewed loop that slips pulls the way of its one-sided pulse, whichever way
+  the LO is off (the logic's release_phases case).
 - lo_count counts ck = f_osc / 2 rising edges while count_en is 1 (0 and code 0xAA while it is 0).
 - Jitter is kept as time error (s^2/Hz), which the divide-by-two keeps; dBc/Hz are quoted at the LO.
