@@ -200,8 +200,9 @@ def cap_cmim(subckt, inst):
 
 
 def skew_lines(vdd, sel, t_release):
-    """The detector's skew select: (0,0) while the pump holds, the chosen state from the release, as the
-    sequencer sets it. In (1,0) rck is fdiv delayed by the tau2 replica, which fires only while fdiv stays high
+    """The detector's skew select: (0,0) while the pump holds, the chosen state from the release. The bench
+    starts 0.5 ns from the lock point, where the sequencer, whose loop acquires at (0,0), has already set the
+    skew at its first good lock window. In (1,0) rck is fdiv delayed by the tau2 replica, which fires only while fdiv stays high
     longer than tau2; the retime flops start at P = 0 (their held nodes at DC), at which the divider divides by
     4 and fdiv is high for 3 ck periods (about 2 ns): a deck started in (1,0) never retimes a word and stays at
     4. In (0,0) rck is fdiv itself, and the MASH's reset word (10) reaches the divider within two cycles."""

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (DR1 to DR12) and read again for five more cases (SR1 to
 SR5). Release 1 was reviewed as first landed (RV1 to RV11), release 2 as landed (RV12 to RV17), release 3's
-pump gain in a skewed lock is RV18, the oscillator's en RV19, integer mode's targets RV20, and the plan's fixes
-for release 2 were checked by hand (RP1 to RP4).
+pump gain in a skewed lock is RV18, the oscillator's en RV19, integer mode's targets RV20, lock from any phase at
+the release RV21, and the plan's fixes for release 2 were checked by hand (RP1 to RP4).
 Every finding has one row below.
 
 Severity is high when a binding row fails or the loop does not lock, medium for a project row or a margin,
@@ -449,6 +449,14 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - Targets from NINT alone in integer mode.
      - The logic bench's ``integer_after_fractional``
      - met: ``logic_failures`` 0 (``signoff sim signoff/lo_synth.toml logic`` on commit 6550431).
+
+   * - RV21
+     - A skewed loop that slipped after the release pulled the way of its one-sided pulse: one LS release in
+       64 never locked at ss_hot.
+     - high
+     - Acquire at (0,0), the skew set at the first good lock window.
+     - ``release_misses``
+     - met: ``release_misses`` 0 at every corner of the model bench.
 
    * - RP1
      - A tau2 made by counting ck fails in (1,0). The late reset follows the reference's edge, which is not on

@@ -88,7 +88,7 @@ module lo_ctrl
     logic [4:0]    tr_band, tr_meas_band;
     logic [1:0]    tr_meas_preset;
     logic [7:0]    tr_entry, tr_code;
-    logic          ld_run, ld_watch, ld_locked, ld_timed_out, ld_slip;
+    logic          ld_run, ld_watch, ld_restart, ld_locked, ld_good, ld_timed_out, ld_slip;
     logic [2:0]    fdiv_gray;
 
     bandsearch u_bs (.clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .abort(bs_abort), .fixed(bs_fixed),
@@ -104,9 +104,9 @@ module lo_ctrl
                  .meas_preset(tr_meas_preset), .busy(tr_busy), .done(tr_done), .no_osc(tr_no_osc),
                  .c1(tr_c1), .c2(tr_c2), .code(tr_code));
 
-    lockdet u_ld (.clk(ref_clk), .rst_n(rst_ref_n), .run(ld_run), .watch(ld_watch), .settle, .kl(k_lock),
-                  .tol(lock_tol), .timeout(lock_timeout), .target(tgt_lock), .delta, .fdiv_gray,
-                  .locked(ld_locked), .timed_out(ld_timed_out), .slip(ld_slip));
+    lockdet u_ld (.clk(ref_clk), .rst_n(rst_ref_n), .run(ld_run), .watch(ld_watch), .restart(ld_restart),
+                  .settle, .kl(k_lock), .tol(lock_tol), .timeout(lock_timeout), .target(tgt_lock), .delta,
+                  .fdiv_gray, .locked(ld_locked), .good(ld_good), .timed_out(ld_timed_out), .slip(ld_slip));
 
     // ---- sequencer ----
     logic       mash_run, ch_frac_en, hold_q, lock_q, irq_q, ref_tog;
@@ -116,8 +116,8 @@ module lo_ctrl
                .k_search, .k_retrim, .k_lock, .trim_k, .no_ref, .bs_start, .bs_abort, .bs_fixed, .bs_band_fixed,
                .tgt_search, .bs_done, .bs_no_osc, .bs_band_try, .bs_band_sel, .bs_lam_sel, .tr_fill,
                .tr_single, .tr_abort, .tr_band, .tr_outer, .tr_side_hi, .tr_done, .tr_no_osc, .tr_meas_band,
-               .tr_meas_preset, .tr_c1, .tr_c2, .tr_code, .tr_entry, .ld_run, .ld_watch, .tgt_lock, .ld_locked,
-               .ld_timed_out, .ld_slip, .settle, .settle_pre, .ch_frac, .ch_nint, .mash_run, .ch_frac_en, .band,
+               .tr_meas_preset, .tr_c1, .tr_c2, .tr_code, .tr_entry, .ld_run, .ld_watch, .ld_restart, .tgt_lock,
+               .ld_locked, .ld_good, .ld_timed_out, .ld_slip, .settle, .settle_pre, .ch_frac, .ch_nint, .mash_run, .ch_frac_en, .band,
                .icp,
                .hold(hold_q), .sel_r, .sel_d, .preset, .vco_en, .count_en, .lock(lock_q), .irq(irq_q),
                .ref_tog, .st_status(st_status_seq), .st_tune);

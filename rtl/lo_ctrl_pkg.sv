@@ -18,8 +18,8 @@ package lo_ctrl_pkg;
         S_IDLE     = 4'd4,    // table filled, hold, preset vmid, waiting for a tune
         S_SEARCH   = 4'd5,    // band search at vmid (DR2)
         S_TRIM     = 4'd6,    // the chosen band counted again at vlo and vhi, code looked up (DR3, SR1)
-        S_RELEASE  = 4'd7,    // skew select set and preset released on the same reference edge (DR8)
-        S_LOCKWAIT = 4'd8,    // loop acquiring; lock detector running
+        S_RELEASE  = 4'd7,    // settling at the release's preset, then hold and preset released
+        S_LOCKWAIT = 4'd8,    // loop acquiring at (0,0), then in its skew (DR8); lock detector running
         S_LOCKED   = 4'd9,    // locked; slip watch (DR12)
         S_FAIL     = 4'd10    // a named failure stopped the tune: hold, preset vmid
     } state_t;

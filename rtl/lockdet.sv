@@ -4,7 +4,8 @@
 // counted one after another and a window is good when its count is within `tol` of the channel's target
 // (the MASH's phase error is under two LO periods and a sample is off by one count at most, so a locked loop
 // reads within 3). `locked` rises after NGOOD good windows in a row (3 x 128 periods, 2.7 us, by default).
-// Timeout: `timeout` x 64 reference periods after `run` rose without lock: LOCK_TIMEOUT.
+// Timeout: `timeout` x 64 reference periods after `run` rose without lock: LOCK_TIMEOUT. `good` pulses at each
+// good window; `restart` clears the run of good windows and starts a new window, the timeout running on.
 //
 // Loss of lock (while `watch`, locked): lo_count is off in lock (its power), so the detector counts cycle
 // slips instead: refmon counts fdiv's rising edges in a 3-bit Gray code in fdiv's domain; here it is
@@ -25,6 +26,7 @@ module lockdet
     input  logic          rst_n,
     input  logic          run,          // lock wait: lo_count on, windows counted
     input  logic          watch,        // locked: slip watch
+    input  logic          restart,      // one-period pulse while `run`
     input  logic [7:0]    settle,
     input  logic [3:0]    kl,           // lock window 2^kl
     input  logic [3:0]    tol,          // counts
@@ -33,6 +35,7 @@ module lockdet
     input  logic [3:0]    delta,
     input  logic [2:0]    fdiv_gray,    // from refmon, fdiv's domain
     output logic          locked,       // one-period pulse
+    output logic          good,         // one-period pulse: a window within tol
     output logic          timed_out,    // one-period pulse
     output logic          slip          // one-period pulse
 );
@@ -40,7 +43,7 @@ module lockdet
     // ---- frequency windows ----
     logic          win_start, win_done, win_busy, run_q;
     logic [CW-1:0] win_count;
-    logic [2:0]    good;
+    logic [2:0]    n_good;
     logic [13:0]   t_left;
 
     lowin u_win (.clk, .rst_n, .start(win_start), .abort(!run), .settle, .k(kl), .delta,
@@ -53,29 +56,35 @@ module lockdet
         if (!rst_n) begin
             run_q     <= 1'b0;
             win_start <= 1'b0;
-            good      <= '0;
+            n_good    <= '0;
             t_left    <= '0;
             locked    <= 1'b0;
+            good      <= 1'b0;
             timed_out <= 1'b0;
         end else begin
             run_q     <= run;
             win_start <= 1'b0;
             locked    <= 1'b0;
+            good      <= 1'b0;
             timed_out <= 1'b0;
             if (run && !run_q) begin                         // lock wait begins
-                good      <= '0;
+                n_good    <= '0;
                 t_left    <= {timeout, 6'd0};
                 win_start <= 1'b1;
             end else if (run) begin
                 if (t_left == 14'd1) timed_out <= 1'b1;
                 if (t_left != 0) t_left <= t_left - 1'b1;
-                if (win_done) begin
+                if (restart) begin
+                    n_good    <= '0;
+                    win_start <= 1'b1;
+                end else if (win_done) begin
                     if (err <= CW'(tol)) begin
-                        if (good == 3'(NGOOD - 1)) begin
+                        good <= 1'b1;
+                        if (n_good == 3'(NGOOD - 1)) begin
                             locked <= (t_left > 14'd1);
-                            good   <= '0;
-                        end else good <= good + 1'b1;
-                    end else good <= '0;
+                            n_good <= '0;
+                        end else n_good <= n_good + 1'b1;
+                    end else n_good <= '0;
                     win_start <= 1'b1;                        // windows back to back (settle counts too)
                 end
             end

@@ -9,11 +9,19 @@
 // side is counted once more at vlo and vhi, and NO_BAND if that one does not hold it either (or there is
 // none); TRIM_RANGE if the code is out of range; then the preset nearest the lock point is set for the
 // release, RV2: start near lock),
-// RELEASE (settle at that preset, then on one reference edge: skew select set, preset released, hold
-// released, the MASH started), LOCKWAIT (LOCK_TIMEOUT), LOCKED (a slip is LOST_LOCK: SEARCH again, DR12).
-// hold is asserted whenever a preset is active and in every state but LOCKWAIT and LOCKED
-// (doc/interfaces.md); the skew select stays (0,0) while the pump holds and is set at the release, not
-// before (doc/interfaces.md, the divider stalled in (1,0) with P = 0).
+// RELEASE (settle at that preset, then on one reference edge: preset released, hold released, the MASH
+// started), LOCKWAIT (the loop acquires at (0,0); the lock detector's first good window sets the chosen
+// skew and starts its count of good windows again; LOCK_TIMEOUT), LOCKED (a slip is LOST_LOCK: SEARCH
+// again, DR12). hold is asserted whenever a preset is active and in every state but LOCKWAIT and LOCKED
+// (doc/interfaces.md); the skew select stays (0,0) while the pump holds (doc/interfaces.md, the divider
+// stalled in (1,0) with P = 0).
+//
+// Acquisition at (0,0): while a skewed loop slips cycles, an edge that meets the other flop's tau2 reset is
+// lost, and the detector's mean current takes the sign of the skew's one-sided pulse whichever way the LO is
+// off. Released at an unlucky phase, a skewed loop could run to the window's edge and stay there. (0,0)
+// pulls toward the channel from any phase. After a good window (within the lock tolerance over 2^k_lock
+// periods) the loop is near lock, and the move to the skewed lock point is a phase step of tau2 that the
+// loop follows.
 //
 // Settling: `settle` follows a band change (the oscillator's band switch and the varactors' bias, briefly);
 // `settle_pre` follows a preset change, C1's node (80 pF) charging through the ladder and lpf's switches
@@ -106,8 +114,10 @@ module seq
     input  logic [7:0]    tr_entry,      // table[tr_band]
     output logic          ld_run,
     output logic          ld_watch,
+    output logic          ld_restart,
     output logic [CW-1:0] tgt_lock,
     input  logic          ld_locked,
+    input  logic          ld_good,
     input  logic          ld_timed_out,
     input  logic          ld_slip,
     input  logic [7:0]    settle,
@@ -140,6 +150,7 @@ module seq
     logic        bs_wait;              // SEARCH: C1's node still moving to vmid, the search not started
     logic [5:0]  fails;
     logic [1:0]  skew_ch;              // {sel_r, sel_d} chosen for this tune
+    logic        skew_pend;            // LOCKWAIT: acquiring at (0,0), the chosen skew not yet set
     logic [1:0]  pre_rel;              // preset to release from
     logic        ch_skew_auto, ch_band_ovr, ch_trim_ovr;
     logic [4:0]  ch_band_ovr_val;
@@ -250,6 +261,8 @@ module seq
             bs_wait         <= 1'b0;
             fails           <= '0;
             skew_ch         <= 2'b00;
+            skew_pend       <= 1'b0;
+            ld_restart      <= 1'b0;
             pre_rel         <= P_VMID;
             ch_frac         <= '0;
             ch_nint         <= 4'd10;
@@ -287,6 +300,7 @@ module seq
             tr_fill   <= 1'b0;
             tr_single <= 1'b0;
             tr_abort  <= 1'b0;
+            ld_restart <= 1'b0;
             irq       <= (|fails) | lock_evt;
             if (cmd_clear) begin
                 fails    <= '0;
@@ -439,18 +453,24 @@ module seq
                     S_RELEASE: begin
                         preset <= pre_rel;
                         if (n == 0) begin
-                            // one reference edge: skew set, preset and hold released, MASH started
-                            st       <= S_LOCKWAIT;
-                            preset   <= P_REL;
-                            hold     <= 1'b0;
-                            {sel_r, sel_d} <= skew_ch;
-                            mash_run <= ch_frac_en_q;
+                            // one reference edge: preset and hold released, MASH started; the loop acquires
+                            // at (0,0)
+                            st        <= S_LOCKWAIT;
+                            preset    <= P_REL;
+                            hold      <= 1'b0;
+                            skew_pend <= (skew_ch != 2'b00);
+                            mash_run  <= ch_frac_en_q;
                             count_en <= 1'b1;
                             ld_run   <= 1'b1;
                         end else n <= n - 1'b1;
                     end
                     S_LOCKWAIT: begin
-                        if (ld_locked) begin
+                        if (skew_pend && ld_good) begin
+                            // the first good window: the chosen skew, and the lock's windows counted anew
+                            {sel_r, sel_d} <= skew_ch;
+                            skew_pend      <= 1'b0;
+                            ld_restart     <= 1'b1;
+                        end else if (ld_locked && !skew_pend) begin
                             st       <= S_LOCKED;
                             lock     <= 1'b1;
                             lock_evt <= 1'b1;
@@ -496,6 +516,7 @@ module seq
         lock     <= 1'b0;
         ld_run   <= 1'b0;
         ld_watch <= 1'b0;
+        skew_pend <= 1'b0;
         bs_abort <= 1'b1;
         tr_abort <= 1'b1;
         bs_wait  <= 1'b0;

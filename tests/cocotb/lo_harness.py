@@ -152,8 +152,8 @@ class Harness:
 
     def _check(self, c):
         """doc/interfaces.md: hold is asserted whenever a preset is active; the skew select is (0,0) while the
-        pump holds and is set at the release (not checked while the reference is away, or for 64 periods after
-        it returns: refmon forces hold over a skew that stands)."""
+        pump holds (not checked while the reference is away, or for 64 periods after it returns: refmon forces
+        hold over a skew that stands)."""
         self._since_ref_off = 0 if not self.ref_on else self._since_ref_off + 1
         if c["preset"] != 0 and not c["hold"]:
             self.violations.append((self.n, "preset without hold"))

@@ -241,7 +241,8 @@ and 200 points a cycle, and once more at the whole deck's own step (`trap_c`, `t
 - The logic `lo_ctrl` (`rtl/`, one module a file, synthesisable SystemVerilog): the start-up and tune sequencer,
   the band search counting the LO through `lo_count` (DR2), the trim table filled at power-up and each tune's
   band counted again, on the half window that holds the lock point when it lies in an outer quarter (DR3;
-  design review, SR1), lock and loss-of-lock detection (DR12), the reference
+  design review, SR1), acquisition at (0,0) with the skew set at the first good lock window (RV21), lock and
+  loss-of-lock detection (DR12), the reference
   watchdog `refmon` on fdiv (DR9), the MASH and the serial register block with the skew select
   (`doc/registers.md`). Yosys reads it with `read_slang` and synthesises it with no latch (`make synth`).
 - The edge-by-edge model (`model/`, `model/README.md`): the oscillator's phase integrating its measured frequency
@@ -250,7 +251,8 @@ and 200 points a cycle, and once more at the whole deck's own step (`trap_c`, `t
   `.noise` and the impulse sensitivity function, jitter and in-band folding, the phase-step response; and the
   plant that the logic's cocotb tests close the RTL around.
 - Sign-off benches: `loop` (above), `model` (every block measured at the corner into the model's blocks, the
-  model's rows, the logic around the model for the lock time and the channels), `logic` (synthesis, the reset
+  model's rows, the logic around the model for the lock time, the channels and LS released at 64 phases of the
+  divider), `logic` (synthesis, the reset
   test in Icarus, the cocotb cases: every channel, no band, trim out of range, no oscillator, the reference
   stopped in every sequencer state, lock timeout, drift to LOST_LOCK, the table filled cold and used hot,
   refused register values, the band and trim overrides, integer mode after a fractional tune with FRAC left at

@@ -1409,3 +1409,28 @@ Figures are tt / ss_hot / ff_cold.
   frequency the divider did not run. The overrides case tunes integer mode from reset, with FRAC at its reset
   value of 0, so it did not see it. Fix: the tune's copy of the channel takes a fraction of 0 in integer mode,
   so the targets use NINT alone. The case then locks in band 16 within 0.1 ppm of 1440 MHz.
+
+## Release 3: lock from any phase at the release (rtl/seq.sv, rtl/lockdet.sv; release_misses)
+
+- **A skewed loop that slipped could run to the window's top and stay.** At ss_hot, LS picks band 9, code 35
+  and skew (1,0) and releases from vhi, about 2,700 ppm above the channel. The release meets the divider at
+  whatever phase stands. A long first pulse kicks the LO up to about 10,000 ppm, and the loop slips cycles. In
+  a skewed state a slipping detector loses every edge that sets its flop while the other flop waits for its
+  tau2 reset: the tau1 path clears the new one at once with both sources on. Its mean current then takes the
+  sign of the skew's one-sided pulse whichever way the LO is off. The extracted detector and pump at ss_hot,
+  code 20, the divider 4 % off: (1,0) fast +16.8 uA and (0,1) slow -18.1 uA, the wrong way, against (0,0)
+  fast -46.0 uA. Near the top the static replica holds the up current at or above its vmid value up to
+  1.08 V (code 32: 124 uA at vmid, 163 uA at 1.04 V, 0 only at 1.14 V), so the loop rests near the rail.
+- **Why the benches passed.** The model kept such an edge's flop set until the next pair, which pulled the
+  right way, and took the up current down as a square law from vdd - 0.29 V. The loop bench releases 0.5 ns
+  from the lock point and never slips, and the logic bench releases each channel once.
+- **The fault shown (commit 7a88550).** The model bench now measures each side's current against vcp with the
+  replica free and the model loses the edges as the circuit does (a unit test holds the signs above). Its new
+  logic case tunes LS from the power-up fill 64 times, each release at another phase of the divider.
+  `signoff sim signoff/lo_synth.toml model --corner ss_hot,ff_cold` on that commit: at ss_hot the release at
+  phase 0.369 never locked (LOCK_TIMEOUT, vcp up to 1.147 V), and channels_lock lost LC as well (band 12,
+  LOCK_TIMEOUT), so the bench gave no lock_time_us; at ff_cold all 64 locked, the worst in 18.78 us.
+- **Fix: acquire at (0,0).** The sequencer releases at (0,0), which pulls toward the channel from any phase,
+  and sets the chosen skew at the lock detector's first good window, whose count of good windows then starts
+  again. The step to the skewed lock point is a phase step of tau2 that the loop follows. The skewed-reset
+  detector, its select and DR8's choice of skew are unchanged.

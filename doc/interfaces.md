@@ -73,10 +73,13 @@ the end of its cycle, so P changes just after the divider edge, far from that wi
 fdiv edge k to k + 1 holds the P that stands just before edge k (measured in the loop bench's whole transistor
 run). The MMD word below gives the exact rule.
 
-The skew select is set at the release of the hold, not before: while the pump holds, the detector sits at
-(0,0), where rck is fdiv itself. The retime flops start at P = 0, the divider then divides by 4, and its fdiv
-is high for 3 ck periods (about 2 ns), shorter than the tau2 replica that delays rck in (1,0): started in
-(1,0), rck never fires and no word reaches the divider (doc/failures.md).
+The detector sits at (0,0) while the pump holds and while the loop acquires after the release. The
+sequencer sets the chosen skew at the lock detector's first good window and counts the lock's windows again
+from there. A skewed loop that slips loses the edges that meet the other flop's tau2 reset and pulls the way
+of its one-sided pulse whichever way the LO is off, while (0,0) pulls toward the channel. At (0,0) rck is
+fdiv itself. The retime flops start at P = 0, the divider then divides by 4, and its fdiv is high for 3 ck
+periods (about 2 ns), shorter than the tau2 replica that delays rck in (1,0): started in (1,0), rck never
+fires and no word reaches the divider (doc/failures.md).
 
 ## The MMD word
 

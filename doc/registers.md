@@ -44,7 +44,7 @@ the windows are read as they stand and are changed while the logic is idle. Rese
 | 0x01 | FRAC | 23..0 | 0 .. 7046430 (0.42 x 2^24) | F of N = NINT + F / 2^24 | 0 |
 | 0x02 | NINT | 3..0 | 7..14; 10 in fractional mode | the integer ratio | 10 |
 | 0x03 | MODE | 0 | 0, 1 | 1 fractional (the MASH runs from the release), 0 integer (word = NINT; FRAC kept, not used) | 1 |
-| 0x04 | SKEW | 2..0 | 0..4 | 4: automatic (DR8, below); 0..3: {sel_r, sel_d} set at the release | 4 |
+| 0x04 | SKEW | 2..0 | 0..4 | 4: automatic (DR8, below); 0..3: {sel_r, sel_d}, set at the lock detector's first good window after the release (the loop acquires at (0,0)) | 4 |
 | 0x05 | BAND | 5..0 | 0..63 | bit 5 override on, bits 4..0 the band (no search; NO_BAND if the channel lies outside it) | 0 |
 | 0x06 | TRIM | 7..0 | 0..255 | bit 7 override on, bits 6..0 the pump code (no TRIM_RANGE) | 0 |
 | 0x07 | WSEARCH | 3..0 | 4..9 | the search's window, 2^k reference periods | 6 (0.44 us) |
@@ -124,4 +124,5 @@ reference.
 The skew's one-sided charge comes first in the cycle and swings vcp one way: up in (0,1) (the divider lags, the
 up current flows alone first), down in (1,0). A lock point above vmid (the channel's count nearer the band's vhi
 count than its vlo count) gets (1,0), one at or below vmid gets (0,1). The skew stays (0,0) while the pump holds
-and is set on the release's reference edge (doc/interfaces.md).
+and while the loop acquires after the release. It is set at the lock detector's first good window, whose count
+of good windows then starts again (doc/interfaces.md).
