@@ -39,10 +39,9 @@ one ngspice run after another, one thread each:
   currents into vga and vgb in the chain at the ends of the lock points' range, and .noise of each group's mean gate voltage
   with their cross spectrum (benches/lib/model_gatenoise.sp).
 
-The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` beside six other benches, the
-measurements took 16.3 minutes of ngspice on one thread (curves 4.1, cvar 3.3, the pump's two decks of 98 + 14
-reference periods 5.0, ISF 1.4, gate gains 1.4, the divider 1.0), the model 2.1 and the logic's lock case 1.2:
-19.7 in all.
+The minutes of each step are printed (`minutes_*`); at tt, through `signoff sim` beside the two other corners'
+runs, the measurements took 13.0 minutes of ngspice on one thread (the pump's curves 5.4, its free replica
+2.6, the compliance 0.4), the model 0.9 and the logic's two lock cases 1.7: 15.6 in all.
 
 It writes blocks.json in $SIGNOFF_DIR, prints each measured figure as `name = number`, then runs the model
 (model.rows) and the logic's harness on that file for the loop's rows. A missing model or harness is a failure:

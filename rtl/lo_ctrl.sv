@@ -117,8 +117,8 @@ module lo_ctrl
                .tgt_search, .bs_done, .bs_no_osc, .bs_band_try, .bs_band_sel, .bs_lam_sel, .tr_fill,
                .tr_single, .tr_abort, .tr_band, .tr_outer, .tr_side_hi, .tr_done, .tr_no_osc, .tr_meas_band,
                .tr_meas_preset, .tr_c1, .tr_c2, .tr_code, .tr_entry, .ld_run, .ld_watch, .ld_restart, .tgt_lock,
-               .ld_locked, .ld_good, .ld_timed_out, .ld_slip, .settle, .settle_pre, .ch_frac, .ch_nint, .mash_run, .ch_frac_en, .band,
-               .icp,
+               .ld_locked, .ld_good, .ld_timed_out, .ld_slip, .settle, .settle_pre, .ch_frac, .ch_nint, .mash_run,
+               .ch_frac_en, .band, .icp,
                .hold(hold_q), .sel_r, .sel_d, .preset, .vco_en, .count_en, .lock(lock_q), .irq(irq_q),
                .ref_tog, .st_status(st_status_seq), .st_tune);
 

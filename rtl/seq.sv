@@ -300,8 +300,8 @@ module seq
             tr_fill   <= 1'b0;
             tr_single <= 1'b0;
             tr_abort  <= 1'b0;
-            ld_restart <= 1'b0;
             irq       <= (|fails) | lock_evt;
+            ld_restart <= 1'b0;
             if (cmd_clear) begin
                 fails    <= '0;
                 lock_evt <= 1'b0;
@@ -516,10 +516,10 @@ module seq
         lock     <= 1'b0;
         ld_run   <= 1'b0;
         ld_watch <= 1'b0;
-        skew_pend <= 1'b0;
         bs_abort <= 1'b1;
         tr_abort <= 1'b1;
         bs_wait  <= 1'b0;
+        skew_pend <= 1'b0;
     endtask
 
     assign ref_tog   = rt[1];

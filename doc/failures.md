@@ -1433,4 +1433,8 @@ Figures are tt / ss_hot / ff_cold.
 - **Fix: acquire at (0,0).** The sequencer releases at (0,0), which pulls toward the channel from any phase,
   and sets the chosen skew at the lock detector's first good window, whose count of good windows then starts
   again. The step to the skewed lock point is a phase step of tau2 that the loop follows. The skewed-reset
-  detector, its select and DR8's choice of skew are unchanged.
+  detector, its select and DR8's choice of skew are unchanged. `signoff sim signoff/lo_synth.toml model
+  --corner tt,ss_hot,ff_cold` on commit 762bb5b: every one of the 64 releases locked at each corner (the
+  worst in 15.31 / 14.69 / 15.31 us at tt / ss_hot / ff_cold), and so did every channel (lock_time_us 15.36 /
+  15.74 / 14.90 us, against 14.51 / 14.66 / 14.50 in the clean-clone CI run of commit de86335). The
+  acquisition at (0,0) and the step to the skewed lock point cost about 1 us of lock time.
