@@ -180,7 +180,7 @@ def _describe(d):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
-    ap.add_argument("--lock-rows", metavar="BLOCKS_JSON", help="channels_lock alone on these blocks")
+    ap.add_argument("--lock-rows", metavar="BLOCKS_JSON", help="channels_lock and release_phases on these blocks")
     ap.add_argument("--case", choices=CASES + LOCK_CASES[1:], help="one cocotb case alone; exit 1 when it misses")
     a = ap.parse_args()
     out = Path(a.out).resolve()
