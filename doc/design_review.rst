@@ -456,7 +456,7 @@ Figures are given at tt / ss_hot / ff_cold and come from that run unless another
      - high
      - Acquire at (0,0), the skew set at the first good lock window.
      - ``release_misses``
-     - met: ``release_misses`` 0 at every corner of the model bench.
+     - met: ``release_misses`` 0 / 0 / 0 (the clean-clone CI run of commit 29bb93a).
 
    * - RP1
      - A tau2 made by counting ck fails in (1,0). The late reset follows the reference's edge, which is not on
