@@ -5,9 +5,12 @@ figure at each corner and whether it is met or pending.
     python3 benches/plot/results_table.py RUN_FOLDER "name of the run" [README.md] [--before COMMIT "name"]
 
 RUN_FOLDER is a run's output (build/signoff/lo_synth, holding spec/values.csv, report.json and the loop bench's
-spec/loop/tt/command.log, whose channel and band the power row names). The table goes between the README's
-markers <!-- results --> and <!-- /results -->. With --before, each figure is followed by the one that the
-README of COMMIT gave for the same row and corner, in parentheses (the earlier run, named as given).
+spec/loop/tt/command.log, whose channel and band the power row names). A row that signoff/pending holds as unmet
+at a crossing (crossings:spec:ROW, whose reason opens "FIGURE UNIT at CORNER (band N) against ...") is not met,
+whatever CI's three corners read; its status names the crossing from benches/crossings.toml and that figure.
+The table goes between the README's markers <!-- results --> and <!-- /results -->. With --before, each figure is
+followed by the one that the README of COMMIT gave for the same row and corner, in parentheses (the earlier run,
+named as given).
 """
 import csv
 import re
@@ -48,6 +51,25 @@ def loop_channel(run):
     return channel.group(1), int(band.group(1))
 
 
+def crossing_misses(rows):
+    """{row: "not met at ss, -40 C, 1.14 V: 2.08 ps in band 12 (signoff/pending)"} for the table's rows among the
+    crossings' pending rows."""
+    corners = {c["name"]: c for c in tomllib.loads((ROOT / "benches/crossings.toml").read_text())["corner"]}
+    misses = {}
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if not line.startswith("crossings:spec:") or line.split()[0].split(":")[-1] not in rows:
+            continue
+        key, reason = line.split(None, 1)
+        got = re.match(r"([-\d.]+) (\S+) at (\w+) \(band (\d+)\) against ", reason)
+        if not got or got.group(3) not in corners:
+            sys.exit(f"results_table: unparsed pending row {key}: {reason[:80]}")
+        figure, unit, where, band = got.groups()
+        c = corners[where]
+        misses[key.split(":")[-1]] = (f"not met at {c['process']}, {c['temp']} C, {c['vdd']} V: "
+                                      f"{figure} {unit} in band {band} (signoff/pending)")
+    return misses
+
+
 def table(run, name, before=None, before_name=""):
     limits = tomllib.loads((ROOT / "signoff/lo_synth.limits.toml").read_text())
     values = {}
@@ -57,6 +79,7 @@ def table(run, name, before=None, before_name=""):
             values.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
     pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff/pending").read_text().splitlines()
                if line.startswith("lo_synth:spec:")}
+    crossings = crossing_misses({spec["name"] for spec in limits["spec"]})
     head = f"Figures from {name}"
     if before:
         head += f"; in parentheses, {before_name}"
@@ -87,6 +110,9 @@ def table(run, name, before=None, before_name=""):
         inside = all(("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"]) for v in got)
         status = ("pending" if row in pending else "no figure in this run" if not got
                   else ("stretch, " if spec.get("stretch") else "") + ("met" if inside else "not met"))
+        if row in crossings:
+            met = status == "met" or status.endswith(", met")
+            status = status[:-3] + crossings[row] if met else f"{status}; {crossings[row]}"
         lines.append(f"| {row} | {limit} | " + " | ".join(cells) + f" | {status} |")
     lines += ["", "The power is one loop run's, on the channel and in the band named. Bands 16 to 31 switch on the",
               "oscillator's tail segment, 100 x I_unit (2 mA) more than bands 0 to 15."]
