@@ -51,12 +51,12 @@ def loop_channel(run):
     return channel.group(1), int(band.group(1))
 
 
-def crossing_misses(rows):
+def crossing_misses(pending, rows):
     """{row: "not met at ss, -40 C, 1.14 V: 2.08 ps in band 12 (signoff/pending)"} for the table's rows among the
-    crossings' pending rows."""
+    crossings' lines of `pending`."""
     corners = {c["name"]: c for c in tomllib.loads((ROOT / "benches/crossings.toml").read_text())["corner"]}
     misses = {}
-    for line in (ROOT / "signoff/pending").read_text().splitlines():
+    for line in pending:
         if not line.startswith("crossings:spec:") or line.split()[0].split(":")[-1] not in rows:
             continue
         key, reason = line.split(None, 1)
@@ -77,9 +77,9 @@ def table(run, name, before=None, before_name=""):
         for row in csv.DictReader(f):
             corner = re.split(r"[ /]", row["where"])[0]          # "tt", or "tt sample 3"
             values.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
-    pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff/pending").read_text().splitlines()
-               if line.startswith("lo_synth:spec:")}
-    crossings = crossing_misses({spec["name"] for spec in limits["spec"]})
+    listed = (ROOT / "signoff/pending").read_text().splitlines()
+    pending = {line.split()[0].split(":")[-1] for line in listed if line.startswith("lo_synth:spec:")}
+    crossings = crossing_misses(listed, {spec["name"] for spec in limits["spec"]})
     head = f"Figures from {name}"
     if before:
         head += f"; in parentheses, {before_name}"
